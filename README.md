@@ -1,0 +1,70 @@
+# cutclock-regbank
+
+## 1 Description
+
+The cutclock library is a set of custom cells for the IHP SG13G2 process. The capture register bank of a radar receiver is tiled from its slices, and it must latch its bus with less clock energy and a smaller supply-current spike per edge than sixteen kit flip-flops. The plan is `doc/specification.md`, and the findings of its design review are tracked in `doc/design_review.rst`.
+
+## 2 Cells
+
+The table below gives the state of each cell. A cell is signed off only when no row of `signoff/pending` names it.
+
+| Cell | Function | Kind | State |
+|------|----------|------|-------|
+| cu_inv_x1 | Inverter | Row cell on CoreSite | Drawn, DRC, LVS, LEF and logic clean |
+| cu_clkdrv_x4 | Local clock driver of a 4-bit group | Slice | Not drawn |
+| cu_dff2_mb | 2-bit D flip-flop | Slice | Not drawn |
+| cu_dff4_mb | 4-bit D flip-flop | Slice | Not drawn |
+| cu_tapdecap_slice | Well taps, VDDC filter and decoupling | Slice | Not drawn |
+| cu_dffr4_mb | 4-bit D flip-flop with reset | Slice | Not drawn |
+| cu_dffe4_mb | 4-bit D flip-flop with clock enable | Slice | Not drawn |
+| cu_latch4_mb | 4-bit latch | Slice | Not drawn |
+| cu_fill_slice | Filler slice | Slice | Not drawn |
+| cu_end_slice | Bank boundary slice | Slice | Not drawn |
+| cu_bank16 | 16-bit capture bank | Hard macro | Not tiled |
+
+## 3 Usage
+
+The library is built and checked from the repository root with the two commands below.
+
+| Command | Action |
+|---------|--------|
+| `make` | Builds every view into `build/` and runs `signoff run signoff/cutclock.toml` |
+| `make check` | Builds every view, runs the project's tests, the whole `signoff run` and the two-way LVS |
+
+`make update` copies the rebuilt LEF files over the committed ones after a layout change. CI runs `.ci/run`, which installs what is missing, calls `make check` and prints `signoff/pending`.
+
+## 4 Sign-off
+
+The machine's `signoff` command is the sign-off of the library and a tool that the project needs. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures, each of which stands with its reason in `signoff/pending`, and no release is cut while that file holds a row. The limits of the specification are in `signoff/cutclock.limits.toml`, which is a locked copy and is never edited here.
+
+## 5 Required tools
+
+The tools below are used as installed on the machine. `.ci/run` installs the Debian packages tcl and tcllib when they are missing.
+
+| Tool | Use |
+|------|-----|
+| signoff | Sign-off of every cell |
+| Magic with the kit's technology file | GDS and LEF from the hand-drawn layouts |
+| KLayout and the kit's `run_lvs.py` | Second LVS verdict of each cell |
+| ngspice with the kit's PSP models | Benches |
+| tclsh with tcllib | Tests and project checks |
+| IHP SG13G2 process kit under `$PDK_ROOT` | Models, rule decks and reference cells |
+
+No named package is replaced by another. klayout-pex, which the plan names for the extraction comparison, is not installed yet because no step uses it.
+
+## 6 Repository layout
+
+Each folder holds one kind of file.
+
+| Folder | Contents |
+|--------|----------|
+| layout/ | Hand-placed Magic cells |
+| cells/ | Hand-written CDL schematics |
+| verilog/, lef/ | Committed views |
+| magic/ | Magic batch scripts for GDS and LEF |
+| check/ | Project checks |
+| benches/ | SPICE benches |
+| signoff/ | signoff configuration, locked limits and the pending list |
+| tests/ | Project tests, own cases in tests/cases/ |
+| doc/ | Specification and design review table |
+| .ci/run | CI entry point |
