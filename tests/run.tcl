@@ -39,7 +39,10 @@ cd $root
 file delete -force $scratch
 file mkdir $scratch
 foreach suite [lsort [glob -directory [file join $root tests] test_*.tcl]] {
-    source $suite
+    if {[catch {source $suite} message]} {
+        puts "FAIL  [file tail $suite] stopped: $message"
+        incr failed
+    }
 }
 
 puts "$passed passed, $failed failed"

@@ -6,15 +6,15 @@ set cases [file join $root tests cases lvs_two_way]
 
 # Each row: case, report, KLayout log, cell, exit code, output
 set table {
-    both_pass              report_pass.json    log_match.log       cu_inv_x1     0  {*agree, KLayout pass, signoff pass*}
-    both_fail              report_fail.json    log_differ.log      cu_inv_x1     0  {*agree, KLayout fail, signoff fail*}
-    kit_pass_signoff_fail  report_fail.json    log_match.log       cu_inv_x1     1  {*DISAGREE, KLayout pass, signoff fail*}
-    kit_fail_signoff_pass  report_pass.json    log_differ.log      cu_inv_x1     1  {*DISAGREE, KLayout fail, signoff pass*}
-    missing_report         no_such.json        log_match.log       cu_inv_x1     1  {*ERROR no signoff report*}
-    report_without_cell    report_no_cell.json log_match.log       cu_inv_x1     1  {*ERROR*0 lvs items for cu_inv_x1*}
-    garbled_report         report_garbled.json log_match.log       cu_inv_x1     1  {*ERROR*is not JSON*}
-    signoff_item_error     report_pass.json    log_match.log       cu_clkdrv_x4  1  {*ERROR*'error', which is no verdict*}
-    log_without_verdict    report_pass.json    log_no_verdict.log  cu_inv_x1     1  {*ERROR*states no verdict*}
+    both_pass              report_pass.json    kit_match.txt       cu_inv_x1     0  {*agree, KLayout pass, signoff pass*}
+    both_fail              report_fail.json    kit_differ.txt      cu_inv_x1     0  {*agree, KLayout fail, signoff fail*}
+    kit_pass_signoff_fail  report_fail.json    kit_match.txt       cu_inv_x1     1  {*DISAGREE, KLayout pass, signoff fail*}
+    kit_fail_signoff_pass  report_pass.json    kit_differ.txt      cu_inv_x1     1  {*DISAGREE, KLayout fail, signoff pass*}
+    missing_report         no_such.json        kit_match.txt       cu_inv_x1     1  {*ERROR no signoff report*}
+    report_without_cell    report_no_cell.json kit_match.txt       cu_inv_x1     1  {*ERROR*0 lvs items for cu_inv_x1*}
+    garbled_report         report_garbled.json kit_match.txt       cu_inv_x1     1  {*ERROR*is not JSON*}
+    signoff_item_error     report_pass.json    kit_match.txt       cu_clkdrv_x4  1  {*ERROR*'error', which is no verdict*}
+    log_without_verdict    report_pass.json    kit_no_verdict.txt  cu_inv_x1     1  {*ERROR*states no verdict*}
     missing_log            report_pass.json    {}                  cu_inv_x1     1  {*ERROR no KLayout LVS log*}
 }
 
