@@ -33,7 +33,7 @@ close $channel
 file delete $raw
 
 # Routing layers only
-# Magic lists the gate poly of an input pin in its PORT; a router must see
+# Magic lists the gate poly of an input pin in its PORT. A router must see
 # only metal there, so every group on another layer is dropped.
 set kept  {}
 set keep  1

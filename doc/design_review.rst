@@ -1,0 +1,174 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : findings of the plan reviews and their coverage
+.. ---------------------------------------------------------------------------
+
+=====================
+Design review table
+=====================
+
+1 Scope
+=======
+
+This table tracks the findings of the design review of the plan, DR-1 to
+DR-11, and the cases of the second plan review, R2-1 and R2-2. Each row gives
+the failing case, its severity, the fix taken into the plan, and the test or
+run that covers it. A row is covered only when that test or run exists and
+passes in CI. An open row names the issue step that will cover it, and the
+parts it waits for stand in ``signoff/pending``.
+
+2 Findings of the design review
+===============================
+
+The findings are listed in the order of the review, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 26 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run that covers it
+     - State
+   * - DR-1
+     - High
+     - Bisecting every constraint of every bit on a 5 by 5 grid needs tens of
+       thousands of ngspice sessions, hours against a 15 minute budget.
+     - One session per cell, corner and constraint kind, every bit bisected in
+       the same transient with 8 ``alterparam`` steps on a 2 by 2 grid. The
+       characteriser prints its planned session count and stops above 1,000.
+     - A characteriser test with a plan one session over the budget, and the
+       timed characterisation of cu_dff4_mb at both corners.
+     - Open, issue 3 step 3 and issue 7 step 5
+   * - DR-2
+     - High
+     - The VDDC decoupling did not fit the area split, so the droop or the
+       bank area failed.
+     - VDDC decoupling is sized from the clock charge budget of DR-3, with two
+       tapdecap slices of at least 0.4 pF each and an area split of 554 um2.
+     - The decap bench at ss, the vddc_droop row at every corner and the goal
+       on cu_bank16.area_um2.
+     - Open, issue 8 step 3 and the edge bench of group 2
+   * - DR-3
+     - High
+     - A 90 fC edge charge fails energy_ratio_rise at ss against the extracted
+       kit flip-flops and their buffer.
+     - A rising-edge charge budget of 70 fC at ss for the bank, 17.5 fC per
+       4-bit group, and at most 20 fF on the bank's CK pin.
+     - The group charge bench with its hand calculation from extracted
+       clock-net capacitance, then the edge bench at ss.
+     - Open, issue 7 step 3 and the edge bench of group 2
+   * - DR-4
+     - High
+     - With every D held no Q moves, the clock-to-Q measure finds nothing and
+       the run that carries every edge row is void.
+     - Energy in cycle 4, every D inverted while the clock is high in cycle 5,
+       clock to Q at the rising edge of cycle 6.
+     - ``signoff sim`` of the edge bench at ss, and the project's bench timing
+       check.
+     - Open, edge bench of group 2
+   * - DR-5
+     - High
+     - Minimum-width shared clock inverters give late and skewed internal
+       phases, so clk_to_q_ratio fails and master and slave conduct together.
+     - Minimum width only for the clocked transmission-gate devices. The
+       shared pair and the driver's output stage are sized to a phase slew of
+       at most 150 ps at ss.
+     - The LCK slew bench of cu_clkdrv_x4, the phase bench of cu_dff2_mb and
+       the edge bench at ss.
+     - Open, issue 5 step 5 and issue 6 step 5
+   * - DR-6
+     - High
+     - A fault planted in the layout alone stops extraction with an LVS
+       mismatch, so the function check never runs and catches nothing.
+     - Every planted fault patches the layout and the CDL together.
+     - The ``[[fault]]`` entries of cu_dff2_mb, cu_dff4_mb, cu_tapdecap_slice
+       and cu_dffe4_mb. Each stands as a ``plan:fault`` row of
+       ``signoff/pending`` until its cell exists.
+     - Open, issue 6 step 6, issue 7 step 4 and issue 8 step 5
+   * - DR-7
+     - Medium
+     - The routed check needs a block as soon as a row cell exists, but the
+       block was planned around the group 2 bank.
+     - The group 1 block holds cu_inv_x1 among kit glue logic, and the bank
+       macro is added when it exists.
+     - The routed check with no pending row.
+     - Open, issue 4
+   * - DR-8
+     - Medium
+     - VDDC droop was sized at ss, but the clock charge is larger and the
+       edges faster at tt.
+     - The droop is sized at tt, and at ff once that corner is added.
+     - The vddc_droop row at every corner, with a hand calculation of charge
+       over capacitance at each.
+     - Open, edge bench of group 2
+   * - DR-9
+     - Medium
+     - A 0.5 ns filter time constant doubled the series PMOS, while recovery
+       within half a period allows 0.8 ns.
+     - The time constant lies from 0.25 ns to 0.8 ns, and the series PMOS is
+       sized from its measured resistance at ss.
+     - The decap_tau row at every corner, and the recovery seen in the edge
+       bench at ss.
+     - Open, issue 8 step 3
+   * - DR-10
+     - Medium
+     - Cells with no logic had no binding bench rows, so nothing stood in for
+       the logic and arcs checks.
+     - Decap rows bind the VDDC capacitance and time constant. The fill and
+       end slices get a continuity bench with binding rows.
+     - ``signoff run --only logic,spec``, and the planted fault that halves
+       the decap gate.
+     - Open, issue 8 steps 3 and 5, and the continuity bench of group 2
+   * - DR-11
+     - Medium
+     - The flow's track script puts Metal2 tracks at 0.42 um, so the bank's
+       pins on the 0.48 um grid would be off the router's tracks.
+     - The block defines its own tracks from the technology LEF.
+     - The routed check with no off-track pin access reported by the router.
+     - Open, issue 4 step 3
+
+3 Cases of the second plan review
+=================================
+
+Both cases were tried on the kit side of the edge bench, which is the only
+side that exists. ``benches/review_kit.sp`` clocks extracted
+``sg13g2_dfrbp_1`` through ``sg13g2_buf_4`` at 200 MHz and was run with
+``signoff sim signoff/cutclock.toml review_kit --corner tt``. Both cases held
+for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 26 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run that covers it
+     - State
+   * - R2-1
+     - High
+     - The peak rows read only the fourth cycle, where no Q moves. On the kit
+       side, sixteen flip-flops whose Q rise into 10 fF drew a peak of
+       4.02 mA at the capturing edge, 1.71 times the 2.35 mA of the
+       clock-only edge, so the rows miss most of the spike of a bus change.
+     - The present rows stay. The project row peak_ratio_capture compares
+       both sides' peak supply current at the sixth rising edge, where every
+       Q rises into equal loads, and requires the bank's peak to be no larger
+       than the kit's.
+     - The row peak_ratio_capture of the edge bench at every corner.
+     - Open, edge bench of group 2
+   * - R2-2
+     - High
+     - clk_to_q_ratio had no Q load, bit or output edge. One kit flip-flop
+       went from 225 ps to 313 ps of clock to Q when 30 fF was put on Q, so a
+       bank with a weaker output stage can pass unloaded and fail in use, and
+       one early bit can hide a late group.
+     - The edge bench puts 30 fF on every Q of both sides and takes the
+       largest ratio over all sixteen bits and both Q edges, as section 6.2
+       of the specification states.
+     - The row clk_to_q_ratio of the edge bench at every corner.
+     - Open, edge bench of group 2, listed as
+       ``plan:edge:clk_to_q_all_bits``

@@ -1,0 +1,122 @@
+# cutclock Library Specification
+
+## 1 Scope
+
+This document specifies the cells of the cutclock library for IHP SG13G2, the template they are drawn to and the benches that judge them. The limits of the specification are held in `signoff/cutclock.limits.toml`, a locked file, and are referred to here by row name only. Rows that the project adds are in `signoff/cutclock.toml`. Items that are not met or not built yet are listed in `signoff/pending`.
+
+## 2 Operating conditions
+
+All devices are thin-oxide `sg13_lv_nmos` and `sg13_lv_pmos`. The corners below are signed off, with supply and temperature as the locked limits file gives them. They match the kit's Liberty corners of the same names.
+
+| Corner | Models | Liberty file |
+|--------|--------|--------------|
+| tt | mos_tt | lib/cutclock_typ_1p20V_25C.lib |
+| ss | mos_ss | lib/cutclock_slow_1p08V_125C.lib |
+
+The Liberty files are written by the characteriser, which is not built yet. Until they exist the corners carry no `lib` entry in `signoff/cutclock.toml`, because a path to a missing file stops the logic check as well as the liberty and arcs checks.
+
+## 3 Row cell template
+
+Row cells are drawn on the kit's CoreSite so that the flow can place them next to kit cells. The values below are those drawn in cu_inv_x1 and written to its GDS by `magic/gds.tcl`. Coordinates are in um from the cell origin at its lower left corner, and W is the cell width.
+
+| Item | Value |
+|------|-------|
+| Site | CoreSite, 0.48 um wide |
+| Cell height | 3.78 um |
+| Cell width | A whole number of sites |
+| VSS rail | Metal1 from y = -0.22 to 0.22, across the whole width |
+| VDD rail | Metal1 from y = 3.56 to 4.00, across the whole width |
+| NWell | From y = 1.75 to 4.17 and from x = -0.24 to W + 0.24 |
+| Substrate tap | `psubdiff` from y = -0.15 to 0.15, across the whole width |
+| NWell tap | `nsubdiff` from y = 3.63 to 3.93, across the whole width |
+| Tap contacts | 0.16 um squares centred on y = 0 and y = 3.78, at x = 0.24 + k x 0.48 |
+| pSD, tap band | From y = -0.18 to 0.18 and from x = -0.07 to W + 0.07 |
+| pSD, PMOS band | From y = 1.76 to 3.60 and from x = -0.07 to W + 0.07 |
+| Pins | Metal1, labelled in the top cell |
+| LEF | CLASS CORE, SITE CoreSite, SYMMETRY X Y |
+
+Magic writes pSD only as a halo around P+ diffusion. The two pSD bands are therefore given as the cell property MASKHINTS_PSD, and their extent is read from the written GDS. The bands reach past both cell sides so that the pSD of neighbours merges, because a gap narrower than the pSD.b space is a rule violation. The tap contacts lie on the site grid so that rows sharing a rail put them exactly on top of each other.
+
+## 4 Cells
+
+### 4.1 cu_inv_x1
+
+cu_inv_x1 is an inverter after the method of CMOS Inverter Design Using KLayout, section 5.3 Layout Phase. One PMOS stands over one NMOS with a shared poly gate, and the cell is three sites wide. Its devices are listed in the table below.
+
+| Device | Model | W (um) | L (um) | Source | Drain |
+|--------|-------|--------|--------|--------|-------|
+| MN0 | sg13_lv_nmos | 0.64 | 0.13 | VSS | Y |
+| MP0 | sg13_lv_pmos | 1.00 | 0.13 | VDD | Y |
+
+The PMOS is 1.56 times as wide as the NMOS, so that the rise and fall delays differ by less than 20% at tt. The pins are given in the following table.
+
+| Pin | Direction | Layer | Function |
+|-----|-----------|-------|----------|
+| A | Input | Metal1 | Data input |
+| Y | Output | Metal1 | Y = !A |
+| VDD | Supply | Metal1 rail | 1.2 V nominal |
+| VSS | Ground | Metal1 rail | 0 V |
+
+The figures below come from `signoff run signoff/cutclock.toml` (area and wiring) and from `signoff sim signoff/cutclock.toml inverter` at each corner (delays). The delays are taken at half the supply with a 50 ps input ramp and 5 fF on Y.
+
+| Figure | tt | ss |
+|--------|----|----|
+| Area (um2) | 5.44 | 5.44 |
+| Extracted wiring capacitance (fF) | 0.89 | 0.89 |
+| Fall delay (ps) | 34.4 | 49.0 |
+| Rise delay (ps) | 37.3 | 52.2 |
+| Rise over fall | 1.09 | 1.07 |
+
+The area equals that of the kit's sg13g2_inv_1. The `original` check finds that the cell differs from every kit cell.
+
+## 5 Specification rows
+
+### 5.1 Locked rows
+
+The rows below are defined in `signoff/cutclock.limits.toml`, which also gives their limits. A row must hold at every corner on the extracted netlists. Each binding row has a stretch row of the same figure, which is printed and gates nothing.
+
+| Row | Figure | Bench or view |
+|-----|--------|---------------|
+| energy_ratio_rise | edge.energy_ratio_rise | Edge bench |
+| energy_ratio_fall | edge.energy_ratio_fall | Edge bench |
+| peak_ratio_rise | edge.peak_ratio_rise | Edge bench |
+| peak_ratio_fall | edge.peak_ratio_fall | Edge bench |
+| clk_to_q_ratio | edge.clk_to_q_ratio | Edge bench |
+| vddc_droop | edge.vddc_droop_mv | Edge bench |
+| gated_energy_ratio | gating.energy_ratio | Gating bench |
+| decap_cap | decap.vddc_cap_pf | Decap bench |
+| decap_tau | decap.tau_ns | Decap bench |
+| Goal on bank area | cu_bank16.area_um2 | Layout of cu_bank16 |
+
+### 5.2 Project rows
+
+The rows below are added by the project in `signoff/cutclock.toml`, where their limits are given.
+
+| Row | Figure | Purpose |
+|-----|--------|---------|
+| inverter_balance | inverter.rise_over_fall | Rise and fall balance of cu_inv_x1, judged at tt only |
+| peak_ratio_capture | edge.peak_ratio_capture | Peak supply current of an edge that captures new data, bank over kit flip-flops |
+
+## 6 Benches
+
+### 6.1 Inverter bench
+
+`benches/inverter.sp` drives cu_inv_x1 with a 50 ps ramp into 5 fF and measures the fall and rise delays at half the supply. It prints rise_over_fall for the row inverter_balance.
+
+### 6.2 Edge bench
+
+The edge bench compares the extracted cu_bank16 with sixteen extracted `sg13g2_dfrbp_1` in one deck at one corner. Each side is clocked through its own `sg13g2_buf_4`, and each side's supply includes that buffer. The clock runs at 200 MHz, and cycle n begins at the n-th rising edge. The bench is not built yet. It is specified as follows.
+
+1. Every Q of both sides is loaded with 30 fF.
+2. Data inputs hold the stored values until the fifth cycle. Energy and the peak rows peak_ratio_rise and peak_ratio_fall are measured in the fourth cycle. The rising-edge window runs from the rising edge to the next falling edge, and the falling-edge window from the falling edge to the next rising edge, so that the recharge of VDDC is counted in the edge that caused it.
+3. Every D is inverted while the clock is high in the fifth cycle, so that every Q rises at the sixth rising edge. The peak supply current of each side in the sixth rising-edge window gives peak_ratio_capture.
+4. Every D is inverted again while the clock is high in the sixth cycle, so that every Q falls at the seventh rising edge.
+5. Clock to Q is measured from the input of each side's buffer to each Q at half the supply, at the sixth edge (Q rising) and at the seventh (Q falling). For each bit and each Q edge the bank's delay is divided by the delay of the same bit and edge of the kit side, and clk_to_q_ratio is the largest of these 32 ratios.
+6. No D edge lies inside an energy window of the fourth cycle.
+7. The bench also prints the VDDC droop, the phase skew of the shared inverters and each side's charge per edge.
+
+The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of the second plan review, which are described in `doc/design_review.rst`.
+
+## 7 Run times
+
+A clean clone ran `.ci/run` in 6 s on an 8-core machine of this workplace with nothing to install, of which `signoff run` took about 4 s. The time is dominated by DRC and abutment of cu_inv_x1.
