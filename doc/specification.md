@@ -57,17 +57,18 @@ The PMOS is 1.56 times as wide as the NMOS, so that the rise and fall delays dif
 | VDD | Supply | Metal1 rail | 1.2 V nominal |
 | VSS | Ground | Metal1 rail | 0 V |
 
-The figures below come from `signoff run signoff/cutclock.toml` (area and wiring) and from `signoff sim signoff/cutclock.toml inverter` at each corner (delays). The delays are taken at half the supply with a 50 ps input ramp and 5 fF on Y.
+The figures below come from `signoff run signoff/cutclock.toml` (area and wiring) and from `signoff sim signoff/cutclock.toml inverter` at each corner (delays), which simulates the kit's sg13g2_inv_1 beside the cell. The delays are taken at half the supply with a 50 ps input ramp and 5 fF on the output. Gate area is the sum of W times L over the devices on A, and the kit cell's area and gate area are taken from its LEF and CDL.
 
-| Figure | tt | ss |
-|--------|----|----|
-| Area (um2) | 5.44 | 5.44 |
-| Extracted wiring capacitance (fF) | 0.89 | 0.89 |
-| Fall delay (ps) | 34.4 | 49.0 |
-| Rise delay (ps) | 37.3 | 52.2 |
-| Rise over fall | 1.09 | 1.07 |
+| Figure | cu_inv_x1, tt | sg13g2_inv_1, tt | cu_inv_x1, ss | sg13g2_inv_1, ss |
+|--------|---------------|------------------|---------------|------------------|
+| Area (um2) | 5.44 | 5.44 | | |
+| Gate area on A (um2) | 0.213 | 0.242 | | |
+| Extracted wiring capacitance (fF) | 0.89 | | | |
+| Fall delay (ps) | 34.4 | 32.0 | 49.0 | 44.9 |
+| Rise delay (ps) | 37.3 | 35.5 | 52.2 | 49.3 |
+| Rise over fall | 1.09 | 1.11 | 1.07 | 1.10 |
 
-The area equals that of the kit's sg13g2_inv_1. The `original` check finds that the cell differs from every kit cell.
+The cell loads its input with 12% less gate than the kit's inverter and is 5% to 9% slower into 5 fF. The `original` check finds that the cell differs from every kit cell.
 
 ## 5 Specification rows
 
