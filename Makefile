@@ -37,13 +37,13 @@ lef: $(LEF)
 
 # Magic prints pages of set-up messages, so its output goes to a log that is
 # shown only when the script fails.
-build/gds/%.gds: layout/%.mag magic/gds.tcl
+build/gds/%.gds: layout/%.mag magic/gds.tcl magic/cell.tcl
 	@mkdir -p build/log
 	@echo "gds  $*"
 	@CELL=$* $(MAGIC) magic/gds.tcl > build/log/gds.$*.log 2>&1 \
 	    || (tail -20 build/log/gds.$*.log; exit 1)
 
-build/lef/%.lef: layout/%.mag magic/lef.tcl
+build/lef/%.lef: layout/%.mag magic/lef.tcl magic/cell.tcl
 	@mkdir -p build/log
 	@echo "lef  $*"
 	@CELL=$* $(MAGIC) magic/lef.tcl > build/log/lef.$*.log 2>&1 \

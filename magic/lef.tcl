@@ -2,23 +2,14 @@
 # lef.tcl : LEF abstract of one cell from its Magic layout
 # ----------------------------------------------------------------------------
 
+source magic/cell.tcl
+
 set cell    $::env(CELL)
-set source  layout/$cell.mag
 set target  build/lef/$cell.lef
 set raw     build/lef/$cell.magic.lef
 set metals  {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
 
-# Load the cell
-if {![file exists $source]} {
-    puts stderr "lef.tcl: no layout $source"
-    exit 1
-}
-load $source
-select top cell
-if {[box width] == 0} {
-    puts stderr "lef.tcl: $source is empty"
-    exit 1
-}
+set source  [load_cell lef.tcl $cell]
 
 # Abstract as Magic writes it
 file mkdir [file dirname $target]
