@@ -120,4 +120,4 @@ The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of
 
 ## 7 Run times
 
-A clean clone ran `.ci/run` in 6 s on an 8-core machine of this workplace with nothing to install, of which `signoff run` took about 4 s. The time is dominated by DRC and abutment of cu_inv_x1.
+A clean clone ran `.ci/run` in 8.2 s with an empty HOME on an 8-core machine of this workplace, with nothing to install. Within that run the longest checks of `signoff run` were drc and abutment of cu_inv_x1, at 4 s each.
