@@ -4,6 +4,7 @@
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python
+WORKERS    ?= $(shell nproc)
 export PDK_ROOT PYTHON_EXE
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -14,16 +15,20 @@ CELLS   := $(patsubst layout/%.mag,%,$(wildcard layout/*.mag))
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views gds lef update test signoff lvs check clean
+PLANS   := $(wildcard char/cells/*.tcl)
+PLANNED := $(patsubst char/cells/%.tcl,%,$(PLANS))
+LIBS    := build/lib/cutclock_typ_1p20V_25C.lib build/lib/cutclock_slow_1p08V_125C.lib
+
+.PHONY: all views gds lef char update test signoff lvs check clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
 # Entry points
 # ============================================================================
 
-all: views signoff
+all: views char signoff
 
-check: views test signoff lvs
+check: views char test signoff lvs
 
 # ============================================================================
 # Views
@@ -49,9 +54,34 @@ build/lef/%.lef: layout/%.mag magic/lef.tcl magic/cell.tcl
 	@CELL=$* $(MAGIC) magic/lef.tcl > build/log/lef.$*.log 2>&1 \
 	    || (tail -20 build/log/lef.$*.log; exit 1)
 
-# Committed copies, which [[rebuilt]] compares with the built ones
-update: views
+# ============================================================================
+# Characterisation
+# ============================================================================
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	@mkdir -p build/log
+	@echo "extract  $*"
+	@signoff extract $(CONFIG) $* > build/log/extract.$*.log 2>&1 \
+	    || (tail -20 build/log/extract.$*.log; exit 1)
+
+# One run writes both Liberty files, the Verilog models and the datasheets
+char: build/char/done
+
+build/char/done: $(PLANNED:%=build/extracted/%.spice) $(PLANNED:%=lef/%.lef) \
+                 $(PLANS) $(wildcard char/*.tcl)
+	tclsh char/char.tcl -workers $(WORKERS)
+	@touch $@
+
+# ============================================================================
+# Committed copies
+# ============================================================================
+
+# [[rebuilt]] compares the LEF, Liberty and Verilog copies with the built ones
+update: views char
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(PLANNED:%=build/verilog/%.v) verilog/
+	cp $(PLANNED:%=build/datasheets/%.md) doc/datasheets/
 
 # ============================================================================
 # Checks
@@ -60,7 +90,7 @@ update: views
 test:
 	tclsh tests/run.tcl
 
-signoff: views
+signoff: views char
 	signoff run $(CONFIG)
 
 # Reads the report of the signoff run before it

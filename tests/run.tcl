@@ -35,6 +35,45 @@ proc expect_exit {name expected result {pattern *}} {
     }
 }
 
+# Records one case: a script whose result must match a pattern
+proc expect_result {name script pattern} {
+    if {[catch {uplevel #0 $script} result]} {
+        puts "FAIL  $name: stopped with $result"
+        incr ::failed
+    } elseif {[string match $pattern $result]} {
+        puts "PASS  $name"
+        incr ::passed
+    } else {
+        puts "FAIL  $name: gave '$result', expected $pattern"
+        incr ::failed
+    }
+}
+
+# Records one case: a script that must stop with an error matching a pattern
+proc expect_error {name script pattern} {
+    if {![catch {uplevel #0 $script} result]} {
+        puts "FAIL  $name: gave '$result' where an error was expected"
+        incr ::failed
+    } elseif {[string match $pattern $result]} {
+        puts "PASS  $name"
+        incr ::passed
+    } else {
+        puts "FAIL  $name: stopped with '$result', expected $pattern"
+        incr ::failed
+    }
+}
+
+# Records one case: a figure within a share of its reference
+proc expect_near {name value reference share} {
+    if {[string is double -strict $value] && abs($value - $reference) <= $share * abs($reference)} {
+        puts "PASS  $name: $value against $reference"
+        incr ::passed
+    } else {
+        puts "FAIL  $name: $value is not within [expr {100 * $share}]% of $reference"
+        incr ::failed
+    }
+}
+
 cd $root
 file delete -force $scratch
 file mkdir $scratch

@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+# datasheet.tcl : one-page datasheet of a characterised cell
+# ----------------------------------------------------------------------------
+
+namespace eval datasheet {}
+
+proc datasheet::row {cells} {
+    return "| [join $cells { | }] |"
+}
+
+proc datasheet::rule {count} {
+    return "|[string repeat ------|  $count]"
+}
+
+proc datasheet::ps {seconds} {
+    return [format %.1f [expr {$seconds * 1e12}]]
+}
+
+proc datasheet::description {cell plan} {
+    if {[dict exists $plan description]} {
+        return [dict get $plan description]
+    }
+    return "$cell is a cell of the cutclock library."
+}
+
+# Columns headed by each corner, in the order given
+proc datasheet::corner_heads {corners words} {
+    set heads {}
+    foreach corner $corners {
+        foreach word $words {
+            lappend heads "$word, $corner"
+        }
+    }
+    return $heads
+}
+
+# Writes the datasheet of cell from entries, a dict of corner to plan, area
+# and result
+proc datasheet::write {path cell entries script} {
+    set corners [dict keys $entries]
+    set first   [dict get $entries [lindex $corners 0]]
+    set plan    [dict get $first plan]
+    set area    [dict get $first area]
+    lassign [plan::reference $plan] slew_index load_index
+    set slews [dict get $plan slews]
+    set loads [dict get $plan loads]
+    set slew  [lindex $slews $slew_index]
+    set load  [lindex $loads $load_index]
+    set run   "`make char` at [join $corners { and }]"
+    set conditions [join [lmap corner $corners {
+        set settings [plan::corner $corner]
+        format "%s (%s V, %s C)" $corner [dict get $settings vdd] [dict get $settings temp]
+    }] { and }]
+
+    set lines [list \
+        "<!-- [file tail $path] : datasheet written by $script, do not edit -->" \
+        "" \
+        "# $cell Datasheet" \
+        "" \
+        "## 1 Function" \
+        "" \
+        "[description $cell $plan] The figures are those of the Liberty files, characterised by $run on the netlist of `signoff extract`. The corners are $conditions." \
+        "" \
+        "## 2 Pins" \
+        "" \
+        "The pins of the cell are given in the following table." \
+        "" \
+        [row {Pin Direction Function}] \
+        [rule 3]]
+    foreach input [dict get $plan inputs] {
+        lappend lines [row [list $input Input "Data input"]]
+    }
+    dict for {output function} [dict get $plan outputs] {
+        lappend lines [row [list $output Output "$output = $function"]]
+    }
+    foreach {supply role} [dict get $plan supplies] {
+        lappend lines [row [list $supply Supply [expr {$role eq "power" ? "Power" : "Ground"}]]]
+    }
+
+    lappend lines "" "## 3 Area" "" \
+        "The cell covers [format %.2f $area] um2, as its LEF gives it." \
+        "" "## 4 Timing" "" \
+        "The delays below were measured by $run with an input slew of $slew ns, from the input's 50% point to the output's. A rising output is given as rise." \
+        "" \
+        [row [list "Arc" "Load (pF)" {*}[corner_heads $corners {"Rise (ps)" "Fall (ps)"}]]] \
+        [rule [expr {2 + 2 * [llength $corners]}]]
+    set transitions [list "" \
+        "The output transitions from 20% to 80% of the supply, measured by $run at the same points, are given below." \
+        "" \
+        [row [list "Arc" "Load (pF)" {*}[corner_heads $corners {"Rise (ps)" "Fall (ps)"}]]] \
+        [rule [expr {2 + 2 * [llength $corners]}]]]
+    foreach arc [dict get $plan arcs] {
+        lassign $arc from to
+        for {set index 0} {$index < [llength $loads]} {incr index} {
+            set delays {}
+            set slopes {}
+            foreach corner $corners {
+                set tables [dict get $entries $corner result arcs "$from $to"]
+                foreach kind {cell_rise cell_fall} {
+                    lappend delays [ps [lindex [dict get $tables $kind] $slew_index $index]]
+                }
+                foreach kind {rise_transition fall_transition} {
+                    lappend slopes [ps [lindex [dict get $tables $kind] $slew_index $index]]
+                }
+            }
+            lappend lines [row [list "$from to $to" [lindex $loads $index] {*}$delays]]
+            lappend transitions [row [list "$from to $to" [lindex $loads $index] {*}$slopes]]
+        }
+    }
+    lappend lines {*}$transitions
+
+    lappend lines "" "## 5 Input capacitance" "" \
+        "The capacitance of each input is its charge over the swing of the supply, measured by $run with an input slew of $slew ns and $load pF on every output." \
+        "" \
+        [row [list Pin {*}[corner_heads $corners {"Rise (fF)" "Fall (fF)"}]]] \
+        [rule [expr {1 + 2 * [llength $corners]}]]
+    foreach input [dict get $plan inputs] {
+        set values {}
+        foreach corner $corners {
+            set capacitance [dict get $entries $corner result capacitance $input]
+            foreach edge {rise fall} {
+                lappend values [format %.3f [expr {[dict get $capacitance $edge] * 1e15}]]
+            }
+        }
+        lappend lines [row [list $input {*}$values]]
+    }
+
+    lappend lines "" "## 6 Energy" "" \
+        "The internal energy of each output edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V squared. It was measured by $run with an input slew of $slew ns and $load pF of load." \
+        "" \
+        [row [list Arc {*}[corner_heads $corners {"Rise (fJ)" "Fall (fJ)"}]]] \
+        [rule [expr {1 + 2 * [llength $corners]}]]
+    set negative 0
+    foreach arc [dict get $plan arcs] {
+        lassign $arc from to
+        set values {}
+        foreach corner $corners {
+            set tables [dict get $entries $corner result arcs "$from $to"]
+            foreach kind {rise_energy fall_energy} {
+                set energy [lindex [dict get $tables $kind] $slew_index $load_index]
+                lappend values [format %.3f [expr {$energy * 1e15}]]
+                set negative [expr {$negative || $energy < 0}]
+            }
+        }
+        lappend lines [row [list "$from to $to" {*}$values]]
+    }
+    if {$negative} {
+        lappend lines "" "A negative figure is charge that the input's driver pushes into a supply through the gate capacitance of the cell. It is drawn again on the other edge, so the sum of both edges is the energy of a whole cycle."
+    }
+
+    lappend lines "" "## 7 Leakage" "" \
+        "The leakage power in each input state is drawn from every source, the driver of each high input included. It was measured by $run and is given below. The Liberty files give the largest state as the cell's leakage." \
+        "" \
+        [row [list State {*}[lmap corner $corners {format "%s (pW)" $corner}]]] \
+        [rule [expr {1 + [llength $corners]}]]
+    set states [dict get $first result leakage]
+    for {set index 0} {$index < [llength $states]} {incr index} {
+        set values {}
+        foreach corner $corners {
+            set state [lindex [dict get $entries $corner result leakage] $index]
+            lappend values [format %.1f [expr {[dict get $state power] * 1e12}]]
+        }
+        lappend lines [row [list "`[dict get [lindex $states $index] when]`" {*}$values]]
+    }
+
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}

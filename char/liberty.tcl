@@ -1,0 +1,262 @@
+# ----------------------------------------------------------------------------
+# liberty.tcl : Liberty library of one corner from characterised cells
+# ----------------------------------------------------------------------------
+
+namespace eval liberty {
+    # Units of the library, as in the kit's Liberty files. Energy follows
+    # from capacitance and voltage, in pJ.
+    variable time_scale        1e9
+    variable capacitance_scale 1e12
+    variable energy_scale      1e12
+    variable power_scale       1e12
+}
+
+# ============================================================================
+# Formatting
+# ============================================================================
+
+proc liberty::number {value} {
+    return [format %.6g $value]
+}
+
+proc liberty::index {values} {
+    return "\"[join [lmap value $values {number $value}] {, }]\""
+}
+
+# A table of rows, one row for each input slew, scaled into library units
+proc liberty::table {indent kind template slews loads rows scale} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$kind ($template) \{" \
+        "$pad  index_1 ([index $slews]);" \
+        "$pad  index_2 ([index $loads]);" \
+        "$pad  values ( \\"]
+    set count [llength $rows]
+    set number 0
+    foreach row $rows {
+        incr number
+        set text [index [lmap value $row {expr {$value * $scale}}]]
+        set tail [expr {$number < $count ? "," : ""}]
+        lappend lines "$pad    $text$tail \\"
+    }
+    lappend lines "$pad  );" "$pad\}"
+    return $lines
+}
+
+# First power and first ground supply of a plan, which the signal pins
+# are related to
+proc liberty::rails {plan} {
+    set power  ""
+    set ground ""
+    foreach {supply role} [dict get $plan supplies] {
+        if {$role eq "power" && $power eq ""} {
+            set power $supply
+        }
+        if {$role eq "ground" && $ground eq ""} {
+            set ground $supply
+        }
+    }
+    if {$power eq "" || $ground eq ""} {
+        error "a cell needs a power and a ground supply"
+    }
+    return [list $power $ground]
+}
+
+proc liberty::template_name {kind slews loads} {
+    return ${kind}_[llength $slews]x[llength $loads]
+}
+
+# ============================================================================
+# Library
+# ============================================================================
+
+proc liberty::header {corner cells} {
+    set settings [plan::corner $corner]
+    set name [dict get $settings library]
+    set vdd  [dict get $settings vdd]
+    set temp [dict get $settings temp]
+    set lines [list \
+        "library ($name) \{" \
+        "  comment : \"cutclock cells, characterised with ngspice on the netlists of signoff extract\";" \
+        "  delay_model : table_lookup;" \
+        "  capacitive_load_unit (1,pf);" \
+        "  current_unit : \"1uA\";" \
+        "  leakage_power_unit : \"1pW\";" \
+        "  pulling_resistance_unit : \"1kohm\";" \
+        "  time_unit : \"1ns\";" \
+        "  voltage_unit : \"1V\";" \
+        "  default_cell_leakage_power : 0;" \
+        "  default_fanout_load : 1;" \
+        "  default_inout_pin_cap : 0.006;" \
+        "  default_input_pin_cap : 0.006;" \
+        "  default_output_pin_cap : 0;" \
+        "  default_max_transition : 2.5074;" \
+        "  input_threshold_pct_fall : 50;" \
+        "  input_threshold_pct_rise : 50;" \
+        "  output_threshold_pct_fall : 50;" \
+        "  output_threshold_pct_rise : 50;" \
+        "  slew_derate_from_library : 1;" \
+        "  slew_lower_threshold_pct_fall : 20;" \
+        "  slew_lower_threshold_pct_rise : 20;" \
+        "  slew_upper_threshold_pct_fall : 80;" \
+        "  slew_upper_threshold_pct_rise : 80;" \
+        "  nom_process : 1;" \
+        "  nom_temperature : $temp;" \
+        "  nom_voltage : [number $vdd];"]
+
+    set supplies [dict create]
+    dict for {cell entry} $cells {
+        foreach {supply role} [dict get $entry plan supplies] {
+            dict set supplies $supply [expr {$role eq "power" ? $vdd : 0}]
+        }
+    }
+    dict for {supply voltage} $supplies {
+        lappend lines "  voltage_map ($supply, [number $voltage]);"
+    }
+
+    lappend lines \
+        "  operating_conditions ($name) \{" \
+        "    process : 1;" \
+        "    temperature : $temp;" \
+        "    voltage : [number $vdd];" \
+        "  \}" \
+        "  default_operating_conditions : $name;"
+
+    set written {}
+    dict for {cell entry} $cells {
+        set slews [dict get $entry plan slews]
+        set loads [dict get $entry plan loads]
+        foreach {kind group variable} {
+            delay  lu_table_template  input_net_transition
+            energy power_lut_template input_transition_time
+        } {
+            set template [template_name $kind $slews $loads]
+            if {$template in $written} {
+                continue
+            }
+            lappend written $template
+            lappend lines \
+                "  $group ($template) \{" \
+                "    variable_1 : $variable;" \
+                "    variable_2 : total_output_net_capacitance;" \
+                "    index_1 ([index $slews]);" \
+                "    index_2 ([index $loads]);" \
+                "  \}"
+        }
+    }
+    return $lines
+}
+
+# ============================================================================
+# Cells
+# ============================================================================
+
+proc liberty::cell {cell entry} {
+    variable time_scale
+    variable capacitance_scale
+    variable energy_scale
+    variable power_scale
+    set plan   [dict get $entry plan]
+    set result [dict get $entry result]
+    set slews  [dict get $plan slews]
+    set loads  [dict get $plan loads]
+    set delay  [template_name delay $slews $loads]
+    set energy [template_name energy $slews $loads]
+    lassign [rails $plan] power ground
+
+    set lines [list "  cell ($cell) \{" "    area : [number [dict get $entry area]];"]
+    if {[dict exists $plan footprint]} {
+        lappend lines "    cell_footprint : \"[dict get $plan footprint]\";"
+    }
+    foreach {supply role} [dict get $plan supplies] {
+        set type [expr {$role eq "power" ? "primary_power" : "primary_ground"}]
+        lappend lines "    pg_pin ($supply) \{" \
+            "      pg_type : $type;" \
+            "      voltage_name : $supply;" \
+            "    \}"
+    }
+
+    # Worst state, so that a leakage budget built on it holds in every state
+    set leakage [dict get $result leakage]
+    set worst [measure::greatest [lmap state $leakage {dict get $state power}]]
+    lappend lines "    cell_leakage_power : [number [expr {$worst * $power_scale}]];"
+    foreach state $leakage {
+        lappend lines "    leakage_power () \{" \
+            "      value : [number [expr {[dict get $state power] * $power_scale}]];" \
+            "      when : \"[dict get $state when]\";" \
+            "    \}"
+    }
+
+    foreach input [dict get $plan inputs] {
+        set capacitance [dict get $result capacitance $input]
+        set rise [dict get $capacitance rise]
+        set fall [dict get $capacitance fall]
+        lappend lines "    pin ($input) \{" \
+            "      direction : input;" \
+            "      related_power_pin : $power;" \
+            "      related_ground_pin : $ground;" \
+            "      capacitance : [number [expr {0.5 * ($rise + $fall) * $capacitance_scale}]];" \
+            "      rise_capacitance : [number [expr {$rise * $capacitance_scale}]];" \
+            "      fall_capacitance : [number [expr {$fall * $capacitance_scale}]];" \
+            "      max_transition : [number [lindex $slews end]];" \
+            "    \}"
+    }
+
+    dict for {output function} [dict get $plan outputs] {
+        lappend lines "    pin ($output) \{" \
+            "      direction : output;" \
+            "      function : \"$function\";" \
+            "      related_power_pin : $power;" \
+            "      related_ground_pin : $ground;" \
+            "      max_capacitance : [number [lindex $loads end]];"
+        foreach arc [dict get $plan arcs] {
+            lassign $arc from to sense side
+            if {$to ne $output} {
+                continue
+            }
+            set tables [dict get $result arcs "$from $to"]
+            lappend lines "      timing () \{" "        related_pin : \"$from\";"
+            if {[llength $side] > 0} {
+                lappend lines "        when : \"[plan::when $side]\";"
+            }
+            lappend lines "        timing_sense : $sense;" "        timing_type : combinational;"
+            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                lappend lines {*}[table 8 $kind $delay $slews $loads \
+                    [dict get $tables $kind] $time_scale]
+            }
+            lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$from\";"
+            if {[llength $side] > 0} {
+                lappend lines "        when : \"[plan::when $side]\";"
+            }
+            lappend lines {*}[table 8 rise_power $energy $slews $loads \
+                [dict get $tables rise_energy] $energy_scale]
+            lappend lines {*}[table 8 fall_power $energy $slews $loads \
+                [dict get $tables fall_energy] $energy_scale]
+            lappend lines "      \}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "  \}"
+    return $lines
+}
+
+# ============================================================================
+# File
+# ============================================================================
+
+# Writes every cell of cells, a dict of cell to plan, area and result
+proc liberty::write {path corner cells script} {
+    set lines [list \
+        "/* ------------------------------------------------------------------------" \
+        "   [file tail $path] : Liberty written by $script, do not edit" \
+        "   ------------------------------------------------------------------------ */" \
+        ""]
+    lappend lines {*}[header $corner $cells]
+    dict for {cell entry} $cells {
+        lappend lines {*}[cell $cell $entry]
+    }
+    lappend lines "\}"
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}

@@ -1,0 +1,254 @@
+# ----------------------------------------------------------------------------
+# measure.tcl : waveform and ngspice output readers, timing and charge measures
+# ----------------------------------------------------------------------------
+
+namespace eval measure {}
+
+# ============================================================================
+# ngspice output
+# ============================================================================
+
+# Reads a wrdata file written with wr_singlescale and wr_vecnames. Every
+# column named in columns must be present, every field a finite number and
+# time must increase, so that a cut or damaged file fails here.
+proc measure::read_waveforms {path columns} {
+    if {![file exists $path]} {
+        error "no waveform file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "waveform file $path holds [llength $lines] lines, too few for a transient"
+    }
+
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $header 0] ne "time"} {
+        error "waveform file $path has no header line starting with time"
+    }
+    set indices {}
+    foreach column $columns {
+        set index [lsearch -exact $header $column]
+        if {$index < 0} {
+            error "waveform file $path has no column $column"
+        }
+        lappend indices $index
+    }
+
+    set times  {}
+    set values [lrepeat [llength $columns] {}]
+    set number 1
+    set last   -Inf
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "waveform file $path line $number has [llength $fields] fields, not [llength $header]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                || [string match -nocase *inf* $field]} {
+                error "waveform file $path line $number holds '$field', which is no number"
+            }
+        }
+        set time [lindex $fields 0]
+        if {$time < $last} {
+            error "waveform file $path line $number goes back in time"
+        }
+        set last $time
+        lappend times $time
+        set column 0
+        foreach index $indices {
+            lset values $column end+1 [lindex $fields $index]
+            incr column
+        }
+    }
+
+    set waveforms [dict create time $times]
+    foreach column $columns list $values {
+        dict set waveforms $column $list
+    }
+    return $waveforms
+}
+
+# Reads the "name = value" lines that ngspice's print command writes. Each
+# expected name must appear exactly once with a finite number.
+proc measure::read_prints {text names} {
+    set found [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            dict lappend found $name $value
+        }
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "ngspice printed no value for $name"
+        }
+        set values [dict get $found $name]
+        if {[llength $values] != 1} {
+            error "ngspice printed $name [llength $values] times"
+        }
+        set value [lindex $values 0]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+            error "ngspice printed '$value' for $name, which is no number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# A run is void when ngspice reports an error or a failed measure, even if
+# it exits with status 0, which it does for many of them.
+proc measure::check_log {text} {
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line]
+            || [regexp -nocase {^\s*meas\S*\s.*\sfailed!?\s*$} $line]
+            || [string match "*Simulation interrupted*" $line]
+            || [string match "*no simulations run*" $line]
+            || [string match "*Unknown model type*" $line]
+            || [string match "*could not find a valid modelname*" $line]
+            || [string match "*Timestep too small*" $line]} {
+            error "ngspice reported: [string trim $line]"
+        }
+    }
+    if {![string match "*ngspice*done*" $text]} {
+        error "ngspice output does not end normally"
+    }
+}
+
+# ============================================================================
+# Waveform measures
+# ============================================================================
+
+# Time at which values cross level in direction rise or fall, by linear
+# interpolation, first crossing within the window from start to stop
+proc measure::crossing {times values level direction start stop} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not $direction"
+    }
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 < $start} {
+            continue
+        }
+        set t0 [lindex $times [expr {$i - 1}]]
+        if {$t0 > $stop} {
+            break
+        }
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$direction eq "rise"} {
+            set crossed [expr {$v0 < $level && $v1 >= $level}]
+        } else {
+            set crossed [expr {$v0 > $level && $v1 <= $level}]
+        }
+        if {!$crossed} {
+            continue
+        }
+        set time [expr {$t0 + ($level - $v0) * ($t1 - $t0) / double($v1 - $v0)}]
+        if {$time >= $start && $time <= $stop} {
+            return $time
+        }
+    }
+    error "no $direction crossing of $level between $start and $stop"
+}
+
+# Value at a time, by linear interpolation
+proc measure::value_at {times values time} {
+    set count [llength $times]
+    if {$count == 0 || $time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the waveform"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 >= $time} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set v0 [lindex $values [expr {$i - 1}]]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values 0]
+}
+
+# Trapezoidal integral of values from start to stop, with the end points
+# interpolated
+proc measure::integral {times values start stop} {
+    if {$stop <= $start} {
+        error "integral window from $start to $stop is empty"
+    }
+    set first [value_at $times $values $start]
+    set last  [value_at $times $values $stop]
+    set sum   0.0
+    set time  $start
+    set value $first
+    foreach t $times v $values {
+        if {$t <= $start} {
+            continue
+        }
+        if {$t >= $stop} {
+            break
+        }
+        set sum [expr {$sum + 0.5 * ($value + $v) * ($t - $time)}]
+        set time  $t
+        set value $v
+    }
+    return [expr {$sum + 0.5 * ($value + $last) * ($stop - $time)}]
+}
+
+# Mean of values over a window
+proc measure::mean {times values start stop} {
+    return [expr {[integral $times $values $start $stop] / ($stop - $start)}]
+}
+
+# Delay between a 50% crossing of the input and of the output within a window
+proc measure::delay {times input output vdd input_edge output_edge start stop} {
+    set level [expr {0.5 * $vdd}]
+    set from  [crossing $times $input  $level $input_edge  $start $stop]
+    set to    [crossing $times $output $level $output_edge $start $stop]
+    return [expr {$to - $from}]
+}
+
+# 20% to 80% transition time of an edge within a window
+proc measure::slew {times values vdd edge start stop} {
+    set low  [crossing $times $values [expr {0.2 * $vdd}] $edge $start $stop]
+    set high [crossing $times $values [expr {0.8 * $vdd}] $edge $start $stop]
+    return [expr {abs($high - $low)}]
+}
+
+# The output must be within tolerance of the rail it was driven to at the
+# end of a window, or the energy of that window is not the whole edge.
+proc measure::settled {times values rail stop tolerance} {
+    set value [value_at $times $values $stop]
+    if {abs($value - $rail) > $tolerance} {
+        error "output is at $value V, not within $tolerance V of $rail V, at $stop s"
+    }
+    return $value
+}
+
+# ============================================================================
+# Picks
+# ============================================================================
+
+# Greatest of a list of numbers, used where a worst case is reported
+proc measure::greatest {values} {
+    if {[llength $values] == 0} {
+        error "no values to pick the greatest from"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is no number"
+        }
+        if {$value > $result} {
+            set result $value
+        }
+    }
+    return $result
+}

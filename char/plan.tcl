@@ -1,0 +1,221 @@
+# ----------------------------------------------------------------------------
+# plan.tcl : corners, cell plans and the ngspice session plan
+# ----------------------------------------------------------------------------
+
+namespace eval plan {
+    # Sessions allowed for the whole library at both corners
+    variable budget 1000
+
+    # corner  models  VDD (V)  temperature (C)  Liberty library
+    variable corners {
+        tt  {models mos_tt  vdd 1.20  temp  25  library cutclock_typ_1p20V_25C}
+        ss  {models mos_ss  vdd 1.08  temp 125  library cutclock_slow_1p08V_125C}
+    }
+
+    variable required {supplies inputs outputs arcs slews loads verilog}
+    variable optional {description footprint settle_ns}
+    variable plans    {}
+}
+
+# ============================================================================
+# Corners
+# ============================================================================
+
+proc plan::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "no corner $name; the corners are [dict keys $corners]"
+    }
+    return [dict get $corners $name]
+}
+
+# ============================================================================
+# Cell plans
+# ============================================================================
+
+# Each plan file calls plan NAME BODY. The files are evaluated in a safe
+# interpreter, so a plan can compute a list but can touch no file.
+proc plan::load {folder} {
+    variable plans
+    set plans {}
+    set files [lsort [glob -nocomplain -directory $folder *.tcl]]
+    if {[llength $files] == 0} {
+        error "no cell plans in $folder"
+    }
+    foreach path $files {
+        set reader [interp create -safe]
+        $reader alias plan plan::define $path
+        set channel [open $path r]
+        set script [read $channel]
+        close $channel
+        if {[catch {$reader eval $script} message]} {
+            interp delete $reader
+            error "plan $path: $message"
+        }
+        interp delete $reader
+    }
+    return $plans
+}
+
+proc plan::define {path cell body} {
+    variable plans
+    variable required
+    variable optional
+    if {[file rootname [file tail $path]] ne $cell} {
+        error "plan of $cell is in a file of another name"
+    }
+    if {[dict exists $plans $cell]} {
+        error "$cell is planned twice"
+    }
+    if {[catch {dict size $body}]} {
+        error "the body is not a list of keys and values"
+    }
+    foreach key [dict keys $body] {
+        if {$key ni $required && $key ni $optional} {
+            error "unknown key $key"
+        }
+    }
+    foreach key $required {
+        if {![dict exists $body $key]} {
+            error "no $key"
+        }
+    }
+    if {![dict exists $body settle_ns]} {
+        dict set body settle_ns 8.0
+    }
+    check $cell $body
+    dict set plans $cell $body
+}
+
+proc plan::check {cell body} {
+    set pins {}
+    foreach {supply role} [dict get $body supplies] {
+        if {$role ni {power ground}} {
+            error "supply $supply has role $role, not power or ground"
+        }
+        lappend pins $supply
+    }
+    set inputs [dict get $body inputs]
+    if {[llength $inputs] == 0} {
+        error "no inputs"
+    }
+    lappend pins {*}$inputs
+    foreach {output function} [dict get $body outputs] {
+        lappend pins $output
+    }
+    if {[llength [lsort -unique $pins]] != [llength $pins]} {
+        error "a pin is named twice"
+    }
+
+    foreach arc [dict get $body arcs] {
+        lassign $arc from to sense side
+        if {$from ni $inputs} {
+            error "arc from $from, which is no input"
+        }
+        if {![dict exists [dict get $body outputs] $to]} {
+            error "arc to $to, which is no output"
+        }
+        if {$sense ni {positive_unate negative_unate}} {
+            error "arc $from to $to has sense $sense"
+        }
+        foreach {pin value} $side {
+            if {$pin ni $inputs || $pin eq $from || $value ni {0 1}} {
+                error "arc $from to $to has side state $pin=$value"
+            }
+        }
+    }
+
+    foreach axis {slews loads} {
+        set values [dict get $body $axis]
+        if {[llength $values] < 1} {
+            error "no $axis"
+        }
+        set last 0
+        foreach value $values {
+            if {![string is double -strict $value] || $value <= $last} {
+                error "$axis must be positive and increasing, at $value"
+            }
+            set last $value
+        }
+    }
+    set settle [dict get $body settle_ns]
+    if {![string is double -strict $settle] || $settle <= 0} {
+        error "settle_ns must be a positive number"
+    }
+}
+
+# Grid point of the pin capacitance, the Verilog delays and the datasheet,
+# the second slew and load of the grid
+proc plan::reference {plan} {
+    set slew [expr {min(1, [llength [dict get $plan slews]] - 1)}]
+    set load [expr {min(1, [llength [dict get $plan loads]] - 1)}]
+    return [list $slew $load]
+}
+
+# Input states for leakage, every combination of the inputs, first input
+# most significant
+proc plan::states {plan} {
+    set inputs [dict get $plan inputs]
+    set count  [llength $inputs]
+    set states {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state {}
+        for {set bit 0} {$bit < $count} {incr bit} {
+            set value [expr {($code >> ($count - 1 - $bit)) & 1}]
+            dict set state [lindex $inputs $bit] $value
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# Liberty condition of a state, as in "A&!B"
+proc plan::when {state} {
+    set terms {}
+    dict for {pin value} $state {
+        lappend terms [expr {$value ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+# ============================================================================
+# Session plan
+# ============================================================================
+
+# One session per arc and input slew with the loads swept inside it, one
+# for the input capacitances and one for leakage, per cell and corner
+proc plan::sessions {plans corners} {
+    set sessions {}
+    foreach cell [lsort [dict keys $plans]] {
+        set body [dict get $plans $cell]
+        foreach corner $corners {
+            plan::corner $corner
+            foreach arc [dict get $body arcs] {
+                set slews [dict get $body slews]
+                for {set index 0} {$index < [llength $slews]} {incr index} {
+                    lappend sessions [dict create cell $cell corner $corner \
+                        kind delay arc $arc slew $index]
+                }
+            }
+            lappend sessions [dict create cell $cell corner $corner kind capacitance]
+            lappend sessions [dict create cell $cell corner $corner kind leakage]
+        }
+    }
+    return $sessions
+}
+
+proc plan::check_budget {count} {
+    variable budget
+    if {$count > $budget} {
+        error "$count ngspice sessions planned, over the budget of $budget"
+    }
+}
+
+proc plan::session_name {session} {
+    set name "[dict get $session cell].[dict get $session corner].[dict get $session kind]"
+    if {[dict get $session kind] eq "delay"} {
+        lassign [dict get $session arc] from to
+        append name ".${from}_$to.slew[dict get $session slew]"
+    }
+    return $name
+}

@@ -1,0 +1,409 @@
+# ----------------------------------------------------------------------------
+# sessions.tcl : ngspice decks of each session kind and their readings
+# ----------------------------------------------------------------------------
+
+namespace eval sessions {
+    variable options "method=gear reltol=1e-4"
+
+    # Time step and largest time step of every transient. ngspice 45 gave
+    # up with "Timestep too small" at the end of the slowest ramp of the
+    # grid with a largest step of 2 ps, and ran every session with 1 ps.
+    variable step      1e-12
+    variable max_step  1e-12
+
+    # Output's distance from its rail at the end of a window, as a share of
+    # the supply
+    variable tolerance 0.01
+}
+
+# ============================================================================
+# Netlist
+# ============================================================================
+
+# Port order of the cell in the extracted netlist, which must hold exactly
+# the pins of the plan
+proc sessions::ports {netlist cell plan} {
+    if {![file exists $netlist]} {
+        error "no extracted netlist $netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "$netlist has no subcircuit $cell"
+    }
+    set ports [regexp -all -inline {\S+} $ports]
+    set pins [list {*}[dict keys [dict get $plan supplies]] {*}[dict get $plan inputs] \
+        {*}[dict keys [dict get $plan outputs]]]
+    if {[lsort $ports] ne [lsort $pins]} {
+        error "$cell has ports $ports in $netlist but pins $pins in its plan"
+    }
+    return $ports
+}
+
+proc sessions::net {pin} {
+    return [string tolower $pin]
+}
+
+# Supplies with their voltage at a corner
+proc sessions::supplies {plan vdd} {
+    set result {}
+    foreach {supply role} [dict get $plan supplies] {
+        dict set result $supply [expr {$role eq "power" ? $vdd : 0.0}]
+    }
+    return $result
+}
+
+# ============================================================================
+# Timing of a session
+# ============================================================================
+
+# Each edge gets a window of its ramp and a settling time. The first edge
+# follows a quiet lead-in, whose end gives the steady current before it.
+# Windows are rounded to whole picoseconds, which keeps the decks readable.
+proc sessions::timing {plan slew} {
+    set ramp   [expr {$slew * 1e-9 / 0.6}]
+    set window [expr {round(($ramp + [dict get $plan settle_ns] * 1e-9) * 1e12) * 1e-12}]
+    set start  [expr {round(0.2 * $window * 1e12) * 1e-12}]
+    return [dict create ramp $ramp window $window start $start]
+}
+
+# A transient runs 10 ps past its last window, so that the window's end
+# lies inside the waveform.
+proc sessions::stop {end} {
+    return [format %.12g [expr {$end + 10e-12}]]
+}
+
+# Piecewise-linear source that rises at each time of rises and falls at
+# each time of falls, starting low
+proc sessions::ramp_source {name net vdd ramp rises falls stop} {
+    set points [list 0 0]
+    set edges {}
+    foreach time $rises {
+        lappend edges [list $time 0 $vdd]
+    }
+    foreach time $falls {
+        lappend edges [list $time $vdd 0]
+    }
+    foreach edge [lsort -real -index 0 $edges] {
+        lassign $edge time from to
+        lappend points $time $from [expr {$time + $ramp}] $to
+    }
+    lappend points $stop [lindex $points end]
+    return "v$name $net 0 pwl([join [lmap value $points {format %.12g $value}] { }])"
+}
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+proc sessions::models {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+    if {![file exists $path]} {
+        error "no model file $path"
+    }
+    return $path
+}
+
+proc sessions::header {title plan cell corner netlist ports} {
+    variable options
+    set settings [plan::corner $corner]
+    set vdd [dict get $settings vdd]
+    set lines [list "* $title" \
+        ".lib [models] [dict get $settings models]" \
+        ".temp [dict get $settings temp]" \
+        ".include [file normalize $netlist]" \
+        "xdut [join [lmap port $ports {net $port}]] $cell"]
+    dict for {supply voltage} [supplies $plan $vdd] {
+        lappend lines "v[net $supply] [net $supply] 0 $voltage"
+    }
+    lappend lines ".option $options"
+    return $lines
+}
+
+proc sessions::deck {session plan netlist} {
+    set cell   [dict get $session cell]
+    set corner [dict get $session corner]
+    set name   [plan::session_name $session]
+    set ports  [ports $netlist $cell $plan]
+    set vdd    [dict get [plan::corner $corner] vdd]
+    set lines  [header "$cell at $corner, [dict get $session kind]" $plan $cell $corner $netlist $ports]
+    switch -- [dict get $session kind] {
+        delay       { lappend lines {*}[delay_deck $session $plan $vdd $name] }
+        capacitance { lappend lines {*}[capacitance_deck $plan $vdd $name] }
+        leakage     { lappend lines {*}[leakage_deck $plan $vdd] }
+        default     { error "unknown session kind [dict get $session kind]" }
+    }
+    lappend lines ".end"
+    return [join $lines "\n"]\n
+}
+
+# The related pin rises, then falls. The loads are swept in the session,
+# with one waveform file for each.
+proc sessions::delay_deck {session plan vdd name} {
+    variable step
+    variable max_step
+    lassign [dict get $session arc] from to sense side
+    set slew   [lindex [dict get $plan slews] [dict get $session slew]]
+    set times  [timing $plan $slew]
+    set start  [dict get $times start]
+    set window [dict get $times window]
+    set stop   [stop [expr {$start + 2 * $window}]]
+
+    set lines {}
+    foreach input [dict get $plan inputs] {
+        if {$input eq $from} {
+            lappend lines [ramp_source [net $input] [net $input] $vdd [dict get $times ramp] \
+                $start [expr {$start + $window}] $stop]
+        } else {
+            set level [expr {[dict exists $side $input] ? [dict get $side $input] * $vdd : 0}]
+            lappend lines "v[net $input] [net $input] 0 $level"
+        }
+    }
+    set loads [dict get $plan loads]
+    foreach output [dict keys [dict get $plan outputs]] {
+        lappend lines "cload_[net $output] [net $output] 0 [lindex $loads 0]p"
+    }
+
+    set saved [list v([net $from]) v([net $to])]
+    dict for {supply voltage} [supplies $plan $vdd] {
+        if {$voltage > 0} {
+            lappend saved i(v[net $supply])
+        }
+    }
+    lappend lines .control set\ wr_singlescale set\ wr_vecnames
+    set index 0
+    foreach load $loads {
+        lappend lines "alter cload_[net $to] = ${load}p" \
+            "tran $step $stop 0 $max_step" \
+            "wrdata $name.load$index.txt [join $saved]" \
+            "destroy all"
+        incr index
+    }
+    lappend lines quit .endc
+    return $lines
+}
+
+# Each input in turn rises and falls, the others held low, every output on
+# the reference load
+proc sessions::capacitance_deck {plan vdd name} {
+    variable step
+    variable max_step
+    lassign [plan::reference $plan] slew_index load_index
+    set times  [timing $plan [lindex [dict get $plan slews] $slew_index]]
+    set start  [dict get $times start]
+    set window [dict get $times window]
+    set inputs [dict get $plan inputs]
+    set stop   [stop [expr {$start + 2 * $window * [llength $inputs]}]]
+
+    set lines {}
+    set saved {}
+    set slot  0
+    foreach input $inputs {
+        set rise [expr {$start + 2 * $window * $slot}]
+        lappend lines [ramp_source [net $input] [net $input] $vdd [dict get $times ramp] \
+            $rise [expr {$rise + $window}] $stop]
+        lappend saved v([net $input]) i(v[net $input])
+        incr slot
+    }
+    set load [lindex [dict get $plan loads] $load_index]
+    foreach output [dict keys [dict get $plan outputs]] {
+        lappend lines "cload_[net $output] [net $output] 0 ${load}p"
+    }
+    lappend lines .control set\ wr_singlescale set\ wr_vecnames \
+        "tran $step $stop 0 $max_step" \
+        "wrdata $name.txt [join $saved]" \
+        quit .endc
+    return $lines
+}
+
+# One operating point for each input state
+proc sessions::leakage_deck {plan vdd} {
+    set lines {}
+    foreach input [dict get $plan inputs] {
+        lappend lines "v[net $input] [net $input] 0 dc 0"
+    }
+    lappend lines .control
+    set index 0
+    foreach state [plan::states $plan] {
+        dict for {input value} $state {
+            lappend lines "alter v[net $input] dc = [expr {$value * $vdd}]"
+        }
+        lappend lines op
+        dict for {source voltage} [sources $plan $vdd $state] {
+            lappend lines "let state${index}_$source = i(v$source)" \
+                "print state${index}_$source"
+        }
+        incr index
+    }
+    lappend lines quit .endc
+    return $lines
+}
+
+# Nets of the sources above ground in an input state, supplies and inputs,
+# with their voltage. An input's gate leakage is drawn from the cell that
+# drives it, so it counts as leakage of this cell.
+proc sessions::sources {plan vdd state} {
+    set result {}
+    dict for {supply voltage} [supplies $plan $vdd] {
+        if {$voltage > 0} {
+            dict set result [net $supply] $voltage
+        }
+    }
+    dict for {input value} $state {
+        if {$value} {
+            dict set result [net $input] $vdd
+        }
+    }
+    return $result
+}
+
+# ============================================================================
+# Readings
+# ============================================================================
+
+# Charge drawn from a source over an edge's window, less the steady current
+# that flows before and after it. ngspice gives a source's current into its
+# positive node, so charge drawn is the negative integral.
+proc sessions::edge_charge {times current start stop} {
+    set tail   [expr {0.1 * ($stop - $start)}]
+    set before [measure::mean $times $current [expr {$start - $tail}] $start]
+    set after  [measure::mean $times $current [expr {$stop - $tail}] $stop]
+    set steady [expr {0.5 * ($before + $after) * ($stop - $start)}]
+    return [expr {-([measure::integral $times $current $start $stop] - $steady)}]
+}
+
+proc sessions::result {session plan folder log} {
+    measure::check_log $log
+    set vdd  [dict get [plan::corner [dict get $session corner]] vdd]
+    set name [plan::session_name $session]
+    switch -- [dict get $session kind] {
+        delay       { return [read_delay $session $plan $vdd $folder $name] }
+        capacitance { return [read_capacitance $plan $vdd $folder $name] }
+        leakage     { return [read_leakage $plan $vdd $log] }
+    }
+    error "unknown session kind [dict get $session kind]"
+}
+
+# Delay, transition and internal energy of both output edges at each load.
+# Internal energy is the supply energy less the steady current's and, on a
+# rising output, less the C V squared that the supply puts into the load.
+proc sessions::read_delay {session plan vdd folder name} {
+    variable tolerance
+    lassign [dict get $session arc] from to sense
+    set slew   [lindex [dict get $plan slews] [dict get $session slew]]
+    set times  [timing $plan $slew]
+    set start  [dict get $times start]
+    set window [dict get $times window]
+    set powers {}
+    dict for {supply voltage} [supplies $plan $vdd] {
+        if {$voltage > 0} {
+            dict set powers i(v[net $supply]) $voltage
+        }
+    }
+    set columns [list v([net $from]) v([net $to]) {*}[dict keys $powers]]
+
+    if {$sense eq "negative_unate"} {
+        set edges {rise fall fall rise}
+    } else {
+        set edges {rise rise fall fall}
+    }
+    set result [dict create]
+    set index 0
+    foreach load [dict get $plan loads] {
+        set path [file join $folder $name.load$index.txt]
+        set waves [measure::read_waveforms $path $columns]
+        set time  [dict get $waves time]
+        set in    [dict get $waves v([net $from])]
+        set out   [dict get $waves v([net $to])]
+        set begin $start
+        foreach {input_edge output_edge} $edges {
+            set end [expr {$begin + $window}]
+            set rail [expr {$output_edge eq "rise" ? $vdd : 0.0}]
+            measure::settled $time $out $rail $end [expr {$tolerance * $vdd}]
+            set delay [measure::delay $time $in $out $vdd $input_edge $output_edge $begin $end]
+            set transition [measure::slew $time $out $vdd $output_edge $begin $end]
+            set energy 0.0
+            dict for {column voltage} $powers {
+                set charge [edge_charge $time [dict get $waves $column] $begin $end]
+                set energy [expr {$energy + $voltage * $charge}]
+            }
+            if {$output_edge eq "rise"} {
+                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            }
+            dict lappend result cell_$output_edge $delay
+            dict lappend result ${output_edge}_transition $transition
+            dict lappend result ${output_edge}_energy $energy
+            set begin $end
+        }
+        incr index
+    }
+    return $result
+}
+
+# Charge over swing of each input, rise and fall
+proc sessions::read_capacitance {plan vdd folder name} {
+    lassign [plan::reference $plan] slew_index
+    set times  [timing $plan [lindex [dict get $plan slews] $slew_index]]
+    set start  [dict get $times start]
+    set window [dict get $times window]
+    set inputs [dict get $plan inputs]
+    set columns {}
+    foreach input $inputs {
+        lappend columns v([net $input]) i(v[net $input])
+    }
+    set waves [measure::read_waveforms [file join $folder $name.txt] $columns]
+    set time  [dict get $waves time]
+
+    set result [dict create]
+    set slot 0
+    foreach input $inputs {
+        set current [dict get $waves i(v[net $input])]
+        set rise [expr {$start + 2 * $window * $slot}]
+        set fall [expr {$rise + $window}]
+        measure::crossing $time [dict get $waves v([net $input])] [expr {0.5 * $vdd}] rise $rise $fall
+        set rising  [expr {[edge_charge $time $current $rise $fall] / $vdd}]
+        set falling [expr {-[edge_charge $time $current $fall [expr {$fall + $window}]] / $vdd}]
+        foreach {edge value} [list rise $rising fall $falling] {
+            if {$value <= 0} {
+                error "$edge capacitance of $input is $value F, not positive"
+            }
+        }
+        dict set result $input [dict create rise $rising fall $falling]
+        incr slot
+    }
+    return $result
+}
+
+# Leakage power of each input state, from every source above ground
+proc sessions::read_leakage {plan vdd log} {
+    set states [plan::states $plan]
+    set names  {}
+    set index  0
+    foreach state $states {
+        foreach source [dict keys [sources $plan $vdd $state]] {
+            lappend names state${index}_$source
+        }
+        incr index
+    }
+    set values [measure::read_prints $log $names]
+
+    set result {}
+    set index 0
+    foreach state $states {
+        set power 0.0
+        dict for {source voltage} [sources $plan $vdd $state] {
+            set current [dict get $values state${index}_$source]
+            set power [expr {$power - $voltage * $current}]
+        }
+        if {$power <= 0} {
+            error "leakage of state [plan::when $state] is $power W, not positive"
+        }
+        lappend result [dict create when [plan::when $state] power $power]
+        incr index
+    }
+    return $result
+}
