@@ -38,9 +38,12 @@ The findings are listed in the order of the review, most serious first.
      - One session per cell, corner and constraint kind, every bit bisected in
        the same transient with 8 ``alterparam`` steps on a 2 by 2 grid. The
        characteriser prints its planned session count and stops above 1,000.
-     - A characteriser test with a plan one session over the budget, and the
-       timed characterisation of cu_dff4_mb at both corners.
-     - Open, issue 3 step 3 and issue 7 step 5
+     - The test char/budget/one_over of ``tests/test_char.tcl``, whose plan
+       of 1,001 sessions must stop the characteriser, and the timed
+       characterisation of cu_dff4_mb at both corners.
+     - Open, issue 6 step 4 and issue 7 step 5. The budget test passes in
+       CI, and the bisection of constraints and the timed run of cu_dff4_mb
+       come with the sequential cells.
    * - DR-2
      - High
      - The VDDC decoupling did not fit the area split, so the droop or the

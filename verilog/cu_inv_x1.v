@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// cu_inv_x1.v : functional model of the leaf inverter
+// cu_inv_x1.v : Verilog model written by char/char.tcl, do not edit
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -9,4 +9,9 @@ module cu_inv_x1 (A, Y);
     output Y;
 
     not (Y, A);
+
+    // Typical corner, input slew 0.0966 ns, load 0.0234 pF
+    specify
+        (A => Y) = (0.123, 0.112);
+    endspecify
 endmodule

@@ -10,7 +10,7 @@ The table below gives the state of each cell. A cell is signed off only when no 
 
 | Cell | Function | Kind | State |
 |------|----------|------|-------|
-| cu_inv_x1 | Inverter | Row cell on CoreSite | Drawn, DRC, LVS, LEF and logic clean |
+| cu_inv_x1 | Inverter | Row cell on CoreSite | Drawn, DRC, LVS, LEF, logic, Liberty and arcs clean |
 | cu_clkdrv_x4 | Local clock driver of a 4-bit group | Slice | Not drawn |
 | cu_dff2_mb | 2-bit D flip-flop | Slice | Not drawn |
 | cu_dff4_mb | 4-bit D flip-flop | Slice | Not drawn |
@@ -28,10 +28,10 @@ The library is built and checked from the repository root with the two commands 
 
 | Command | Action |
 |---------|--------|
-| `make` | Builds every view into `build/` and runs `signoff run signoff/cutclock.toml` |
-| `make check` | Builds every view, runs the project's tests, the whole `signoff run` and the two-way LVS |
+| `make` | Builds every view into `build/`, characterises the cells and runs `signoff run signoff/cutclock.toml` |
+| `make check` | Builds and characterises as `make` does, then runs the project's tests, the whole `signoff run` and the two-way LVS |
 
-`make update` copies the rebuilt LEF files over the committed ones after a layout change. CI runs `.ci/run`, which installs what is missing, calls `make check` and prints `signoff/pending`.
+`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. CI runs `.ci/run`, which installs what is missing, calls `make check` and prints `signoff/pending`.
 
 ## 4 Sign-off
 
@@ -46,7 +46,7 @@ The tools below are used as installed on the machine. `.ci/run` installs the Deb
 | signoff | Sign-off of every cell |
 | Magic with the kit's technology file | GDS and LEF from the hand-drawn layouts |
 | KLayout and the kit's `run_lvs.py` | Second LVS verdict of each cell |
-| ngspice with the kit's PSP models | Benches |
+| ngspice with the kit's PSP models | Benches and characterisation |
 | tclsh with tcllib | Tests and project checks |
 | IHP SG13G2 process kit under `$PDK_ROOT` | Models, rule decks and reference cells |
 
@@ -60,11 +60,12 @@ Each folder holds one kind of file.
 |--------|----------|
 | layout/ | Hand-placed Magic cells |
 | cells/ | Hand-written CDL schematics |
-| verilog/, lef/ | Committed views |
+| char/ | Characteriser, with one plan per cell in char/cells/ |
+| verilog/, lef/, lib/ | Committed views |
 | magic/ | Magic batch scripts for GDS and LEF |
 | check/ | Project checks |
 | benches/ | SPICE benches |
 | signoff/ | signoff configuration, locked limits and the pending list |
 | tests/ | Project tests, own cases in tests/cases/ |
-| doc/ | Specification and design review table |
+| doc/ | Specification, design review table and datasheets |
 | .ci/run | CI entry point |

@@ -13,7 +13,7 @@ All devices are thin-oxide `sg13_lv_nmos` and `sg13_lv_pmos`. The corners below 
 | tt | mos_tt | lib/cutclock_typ_1p20V_25C.lib |
 | ss | mos_ss | lib/cutclock_slow_1p08V_125C.lib |
 
-The Liberty files are written by the characteriser, which is not built yet. Until they exist the corners carry no `lib` entry in `signoff/cutclock.toml`, because a path to a missing file stops the logic check as well as the liberty and arcs checks.
+The Liberty files are written by the characteriser of section 7 and hold every characterised cell. They are the `lib` entries of the corners in `signoff/cutclock.toml`.
 
 ## 3 Row cell template
 
@@ -70,6 +70,19 @@ The figures below come from `signoff run signoff/cutclock.toml` (area and wiring
 
 The cell loads its input with 12% less gate than the kit's inverter and is 5% to 9% slower into 5 fF. The `original` check finds that the cell differs from every kit cell.
 
+The Liberty figures of the cell are compared in the next table with those of sg13g2_inv_1 in the kit's Liberty files of the same corners. Both are taken at an input slew of 0.0966 ns and a load of 0.0234 pF, a point of both grids. The cell's figures come from `make char`, and its full tables are in `doc/datasheets/cu_inv_x1.md`. Energy is given as the sum of the rising and falling output, because the two libraries split it between the edges in different ways. The kit gives the mean of its states as the cell's leakage, and this library the largest, so both states are listed.
+
+| Figure | cu_inv_x1, tt | sg13g2_inv_1, tt | cu_inv_x1, ss | sg13g2_inv_1, ss |
+|--------|---------------|------------------|---------------|------------------|
+| Rise delay (ps) | 123.3 | 127.4 | 171.7 | 172.2 |
+| Fall delay (ps) | 112.3 | 117.9 | 159.7 | 162.2 |
+| Rise transition (ps) | 112.3 | 110.2 | 173.2 | 159.3 |
+| Fall transition (ps) | 88.1 | 88.9 | 145.3 | 131.6 |
+| Input capacitance (fF) | 2.837 | 2.867 | 2.732 | 2.703 |
+| Internal energy, rise plus fall (fJ) | 3.233 | 3.464 | 2.744 | 2.973 |
+| Leakage with A low (pW) | 32.1 | 43.5 | 108.5 | 135.3 |
+| Leakage with A high (pW) | 69.7 | 82.5 | 424.5 | 477.8 |
+
 ## 5 Specification rows
 
 ### 5.1 Locked rows
@@ -118,6 +131,47 @@ The edge bench compares the extracted cu_bank16 with sixteen extracted `sg13g2_d
 
 The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of the second plan review, which are described in `doc/design_review.rst`.
 
-## 7 Run times
+## 7 Characterisation
 
-A clean clone ran `.ci/run` in 8.2 s with an empty HOME on an 8-core machine of this workplace, with nothing to install. Within that run the longest checks of `signoff run` were drc and abutment of cu_inv_x1, at 4 s each.
+### 7.1 Method
+
+`char/char.tcl` characterises the netlist that `signoff extract` writes to `build/extracted/`, with the kit's models of the corner, by the conventions of the kit's Liberty files. Each cell has a plan in `char/cells/`, which names its supplies, inputs, outputs with their functions, arcs, grid and Verilog body. The measurements are listed in the following table.
+
+| Item | Method |
+|------|--------|
+| Thresholds | 50% of the supply for delay, 20% to 80% for transitions |
+| Input waveform | Straight ramp from rail to rail over slew / 0.6 |
+| Grid | 5 input slews by 5 loads, taken from the kit's 7 by 7 grid |
+| Delay, transition, energy | One transient per load with the input rising and then falling, each edge in a window of its ramp and 8 ns |
+| Settling | The output must lie within 1% of the supply of its rail at the end of each window |
+| Pin capacitance | Charge from the input's source over the swing, rise and fall, at the reference point |
+| Internal energy | Energy from the supplies in the window, less the steady current before and after it, and less C V squared of the load on a rising output |
+| Leakage | Power from every source above ground, inputs included, at an operating point in each input state |
+| Cell leakage | The largest state |
+| Reference point | The second slew and load of the grid (0.0966 ns and 0.0234 pF for cu_inv_x1) |
+
+The reference point is used for the pin capacitance, the Verilog delays and the datasheet. Every transient runs with a time step of 1 ps. A run is void when ngspice reports an error, a failed measure or a step too small, when a waveform or printed value is missing or is no number, or when a crossing does not lie inside its window.
+
+### 7.2 Sessions and workers
+
+One ngspice session is run for each arc and input slew, with the loads swept inside it. One more session per cell and corner measures the input capacitances, and one the leakage. The characteriser prints the number of sessions it plans and stops before running any when that number is over the budget of 1,000, which holds for the whole library at both corners. The sessions go to a pool of workers whose size is given by `-workers` and defaults to the number of cores. Each worker runs in its own folder under `build/char/`, and each ngspice run uses one thread.
+
+### 7.3 Views
+
+One run writes the views below into `build/`. `make update` copies them over the committed ones, and `[[rebuilt]]` compares the Liberty and Verilog copies with the built ones in every `signoff run`.
+
+| View | Built | Committed |
+|------|-------|-----------|
+| Liberty, one file per corner | build/lib/ | lib/ |
+| Verilog model with specify delays of the typical corner at the reference point | build/verilog/ | verilog/ |
+| Datasheet | build/datasheets/ | doc/datasheets/ |
+
+### 7.4 Checks of the characteriser
+
+The characteriser is tested in `tests/test_char.tcl`. Two of its figures are compared with hand calculations. The input capacitance of cu_inv_x1 at tt is compared with the oxide capacitance of its gates, the sum of W L times 3.9 epsilon0 over the oxide thickness, with the typical thicknesses of SG13G2 Process Specification, section 2.16 Layer Thickness Values (2.65 nm for NMOS, 2.45 nm for PMOS). The hand figure is 2.92 fF, against 2.84 fF in the typical Liberty file of `make char`. The internal energy of a test cell, cu_inv_x1's devices with 50 fF inside the cell on Y, is compared with that capacitor's C V squared of 72 fJ. The test char/energy of `make test` characterises the cell at tt and gives 76.1 fJ on a rising output, the inverter's own energy included. Both figures must agree with their hand calculation within 15%.
+
+## 8 Run times
+
+A clean clone ran `.ci/run` in 8.2 s with an empty HOME on an 8-core machine of this workplace, with nothing to install, before the characteriser existed. Within that run the longest checks of `signoff run` were drc and abutment of cu_inv_x1, at 4 s each.
+
+One full characterisation of the library, cu_inv_x1 at tt and ss in 14 sessions, took 47.6 s with `tclsh char/char.tcl -workers 2` held to two cores by `taskset -c 0,1` on the same 8-core machine, and 27.4 s on eight workers within `make check`.
