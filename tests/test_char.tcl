@@ -115,20 +115,20 @@ proc read_text {path} {
 }
 set leakage_plan [dict create supplies {VDD power VSS ground} inputs {A} outputs {Y !A}]
 
-expect_result char/log/normal {measure::check_log [read_text [file join $logs leakage.log]]} {}
-expect_error  char/log/failed_measure {measure::check_log [read_text [file join $logs measure_failed.log]]} \
+expect_result char/log/normal {measure::check_log [read_text [file join $logs leakage.out]]} {}
+expect_error  char/log/failed_measure {measure::check_log [read_text [file join $logs measure_failed.out]]} \
     {ngspice reported: Error: measure*}
-expect_error  char/log/failed_measure_only {measure::check_log [read_text [file join $logs measure_failed_only.log]]} \
+expect_error  char/log/failed_measure_only {measure::check_log [read_text [file join $logs measure_failed_only.out]]} \
     {ngspice reported: meas tran tcross*failed!}
-expect_error  char/log/timestep {measure::check_log [read_text [file join $logs timestep.log]]} \
+expect_error  char/log/timestep {measure::check_log [read_text [file join $logs timestep.out]]} \
     {*Timestep too small*}
-expect_error  char/log/cut {measure::check_log [read_text [file join $logs cut.log]]} \
+expect_error  char/log/cut {measure::check_log [read_text [file join $logs cut.out]]} \
     {*does not end normally*}
 
 # State 0 draws 26.7 pA from VDD, state 1 draws 41.1 pA from VDD and 16.9 pA
 # from the driver of A, all at 1.2 V.
 expect_result char/leakage/normal {
-    lmap state [sessions::read_leakage $leakage_plan 1.2 [read_text [file join $logs leakage.log]]] {
+    lmap state [sessions::read_leakage $leakage_plan 1.2 [read_text [file join $logs leakage.out]]] {
         format %.4g [dict get $state power]
     }
 } {3.205e-11 6.966e-11}
@@ -139,8 +139,9 @@ foreach {case pattern} {
     leakage_twice   {*printed state1_a 2 times*}
     leakage_reverse {*leakage of state !A is *, not positive*}
 } {
-    expect_error char/leakage/$case [list sessions::read_leakage $leakage_plan 1.2 \
-        [read_text [file join $logs $case.log]]] $pattern
+    expect_error char/leakage/$case [list apply {{plan path} {
+        sessions::read_leakage $plan 1.2 [read_text $path]
+    }} $leakage_plan [file join $logs $case.out]] $pattern
 }
 
 # ============================================================================
