@@ -7,11 +7,16 @@ foreach part {measure plan sessions liberty} {
 }
 set char_cases [file join $root tests cases char]
 
-# Values of the first table of a group in a cell of a Liberty file
-proc liberty_values {path cell group} {
+proc read_text {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Values of the first table of a group in a cell of a Liberty file
+proc liberty_values {path cell group} {
+    set text [read_text $path]
     set start [string first "cell ($cell)" $text]
     if {$start < 0} {
         error "$path has no cell $cell"
@@ -28,9 +33,7 @@ proc liberty_values {path cell group} {
 
 # Pin capacitance of an input of a cell in a Liberty file
 proc liberty_capacitance {path cell pin} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set start [string first "cell ($cell)" $text]
     set start [expr {$start < 0 ? -1 : [string first "pin ($pin)" $text $start]}]
     if {$start < 0 || ![regexp -start $start {\n\s+capacitance : ([-+0-9.eE]+);} $text -> value]} {
@@ -107,12 +110,6 @@ expect_error  char/greatest/garbled {measure::greatest {32.05 6x.66}} {*no numbe
 # ============================================================================
 
 set logs [file join $char_cases logs]
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 set leakage_plan [dict create supplies {VDD power VSS ground} inputs {A} outputs {Y !A}]
 
 expect_result char/log/normal {measure::check_log [read_text [file join $logs leakage.out]]} {}
