@@ -107,8 +107,13 @@ proc plan::check {cell body} {
         error "a pin is named twice"
     }
 
+    set pairs {}
     foreach arc [dict get $body arcs] {
         lassign $arc from to sense side
+        if {"$from $to" in $pairs} {
+            error "arc $from to $to is planned twice"
+        }
+        lappend pairs "$from $to"
         if {$from ni $inputs} {
             error "arc from $from, which is no input"
         }

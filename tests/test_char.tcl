@@ -161,6 +161,9 @@ expect_exit char/plan/unknown_key 1 \
 expect_exit char/plan/zero_slew 1 \
     [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_zero_slew] \
     {*slews must be positive and increasing, at 0*}
+expect_exit char/plan/arc_twice 1 \
+    [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_twice_arc] \
+    {*arc A to Y is planned twice*}
 expect_exit char/plan/no_plans 1 \
     [run tclsh char/char.tcl -plan-only -plans tests/cases/char/logs] {*no cell plans*}
 expect_exit char/plan/unknown_corner 1 \
