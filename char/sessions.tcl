@@ -169,10 +169,8 @@ proc sessions::delay_deck {session plan vdd name} {
     }
 
     set saved [list v([net $from]) v([net $to])]
-    dict for {supply voltage} [supplies $plan $vdd] {
-        if {$voltage > 0} {
-            lappend saved i(v[net $supply])
-        }
+    foreach source [dict keys [sources $plan $vdd {}]] {
+        lappend saved i(v$source)
     }
     lappend lines .control set\ wr_singlescale set\ wr_vecnames
     set index 0
@@ -299,10 +297,8 @@ proc sessions::read_delay {session plan vdd folder name} {
     set start  [dict get $times start]
     set window [dict get $times window]
     set powers {}
-    dict for {supply voltage} [supplies $plan $vdd] {
-        if {$voltage > 0} {
-            dict set powers i(v[net $supply]) $voltage
-        }
+    dict for {source voltage} [sources $plan $vdd {}] {
+        dict set powers i(v$source) $voltage
     }
     set columns [list v([net $from]) v([net $to]) {*}[dict keys $powers]]
 
