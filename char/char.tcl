@@ -26,9 +26,7 @@ proc area {lef cell} {
     if {![file exists $path]} {
         error "no LEF $path for the area of $cell"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "LEF $path has no SIZE"
     }

@@ -163,8 +163,5 @@ proc datasheet::write {path cell entries script} {
         lappend lines [row [list "`[dict get [lindex $states $index] when]`" {*}$values]]
     }
 
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
+    measure::write_text $path [join $lines "\n"]\n
 }

@@ -255,8 +255,5 @@ proc liberty::write {path corner cells script} {
         lappend lines {*}[cell $cell $entry]
     }
     lappend lines "\}"
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
+    measure::write_text $path [join $lines "\n"]\n
 }

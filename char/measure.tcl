@@ -5,6 +5,25 @@
 namespace eval measure {}
 
 # ============================================================================
+# Files
+# ============================================================================
+
+proc measure::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Writes text as it is, making the folder first
+proc measure::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ============================================================================
 # ngspice output
 # ============================================================================
 
@@ -15,9 +34,7 @@ proc measure::read_waveforms {path columns} {
     if {![file exists $path]} {
         error "no waveform file $path"
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [split [string trim [read_text $path]] "\n"]
     if {[llength $lines] < 3} {
         error "waveform file $path holds [llength $lines] lines, too few for a transient"
     }

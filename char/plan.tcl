@@ -45,10 +45,7 @@ proc plan::load {folder} {
     foreach path $files {
         set reader [interp create -safe]
         $reader alias plan plan::define $path
-        set channel [open $path r]
-        set script [read $channel]
-        close $channel
-        if {[catch {$reader eval $script} message]} {
+        if {[catch {$reader eval [measure::read_text $path]} message]} {
             interp delete $reader
             error "plan $path: $message"
         }

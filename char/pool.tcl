@@ -31,9 +31,7 @@ proc pool::prepare {folder} {
         }
         lappend lines "osdi $path"
     }
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [join $lines "\n"]
-    close $channel
+    measure::write_text [file join $folder .spiceinit] [join $lines "\n"]\n
 }
 
 # ============================================================================
@@ -89,9 +87,7 @@ proc pool::start {job folder} {
     variable running
     variable buffers
     set name [dict get $job name]
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel [dict get $job deck]
-    close $channel
+    measure::write_text [file join $folder $name.sp] [dict get $job deck]
 
     set here [pwd]
     cd $folder
@@ -121,9 +117,7 @@ proc pool::collect {channel job folder} {
     if {[catch {close $channel} message]} {
         set problem "ngspice failed: $message"
     }
-    set log [open [file join $folder [dict get $job name].log] w]
-    puts -nonewline $log $output
-    close $log
+    measure::write_text [file join $folder [dict get $job name].log] $output
     incr running -1
     finish $job $folder $output $problem
 }

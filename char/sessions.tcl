@@ -26,9 +26,7 @@ proc sessions::ports {netlist cell plan} {
     if {![file exists $netlist]} {
         error "no extracted netlist $netlist"
     }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $netlist]
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
         error "$netlist has no subcircuit $cell"
     }

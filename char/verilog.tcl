@@ -49,8 +49,5 @@ proc verilog::write {path cell plan result script} {
     }
     lappend lines "    endspecify" "endmodule"
 
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
+    measure::write_text $path [join $lines "\n"]\n
 }

@@ -7,16 +7,9 @@ foreach part {measure plan sessions liberty} {
 }
 set char_cases [file join $root tests cases char]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Values of the first table of a group in a cell of a Liberty file
 proc liberty_values {path cell group} {
-    set text [read_text $path]
+    set text [measure::read_text $path]
     set start [string first "cell ($cell)" $text]
     if {$start < 0} {
         error "$path has no cell $cell"
@@ -33,7 +26,7 @@ proc liberty_values {path cell group} {
 
 # Pin capacitance of an input of a cell in a Liberty file
 proc liberty_capacitance {path cell pin} {
-    set text [read_text $path]
+    set text [measure::read_text $path]
     set start [string first "cell ($cell)" $text]
     set start [expr {$start < 0 ? -1 : [string first "pin ($pin)" $text $start]}]
     if {$start < 0 || ![regexp -start $start {\n\s+capacitance : ([-+0-9.eE]+);} $text -> value]} {
@@ -112,20 +105,20 @@ expect_error  char/greatest/garbled {measure::greatest {32.05 6x.66}} {*no numbe
 set logs [file join $char_cases logs]
 set leakage_plan [dict create supplies {VDD power VSS ground} inputs {A} outputs {Y !A}]
 
-expect_result char/log/normal {measure::check_log [read_text [file join $logs leakage.out]]} {}
-expect_error  char/log/failed_measure {measure::check_log [read_text [file join $logs measure_failed.out]]} \
+expect_result char/log/normal {measure::check_log [measure::read_text [file join $logs leakage.out]]} {}
+expect_error  char/log/failed_measure {measure::check_log [measure::read_text [file join $logs measure_failed.out]]} \
     {ngspice reported: Error: measure*}
-expect_error  char/log/failed_measure_only {measure::check_log [read_text [file join $logs measure_failed_only.out]]} \
+expect_error  char/log/failed_measure_only {measure::check_log [measure::read_text [file join $logs measure_failed_only.out]]} \
     {ngspice reported: meas tran tcross*failed!}
-expect_error  char/log/timestep {measure::check_log [read_text [file join $logs timestep.out]]} \
+expect_error  char/log/timestep {measure::check_log [measure::read_text [file join $logs timestep.out]]} \
     {*Timestep too small*}
-expect_error  char/log/cut {measure::check_log [read_text [file join $logs cut.out]]} \
+expect_error  char/log/cut {measure::check_log [measure::read_text [file join $logs cut.out]]} \
     {*does not end normally*}
 
 # State 0 draws 26.7 pA from VDD, state 1 draws 41.1 pA from VDD and 16.9 pA
 # from the driver of A, all at 1.2 V.
 expect_result char/leakage/normal {
-    lmap state [sessions::read_leakage $leakage_plan 1.2 [read_text [file join $logs leakage.out]]] {
+    lmap state [sessions::read_leakage $leakage_plan 1.2 [measure::read_text [file join $logs leakage.out]]] {
         format %.4g [dict get $state power]
     }
 } {3.205e-11 6.966e-11}
@@ -137,7 +130,7 @@ foreach {case pattern} {
     leakage_reverse {*leakage of state !A is *, not positive*}
 } {
     expect_error char/leakage/$case [list apply {{plan path} {
-        sessions::read_leakage $plan 1.2 [read_text $path]
+        sessions::read_leakage $plan 1.2 [measure::read_text $path]
     }} $leakage_plan [file join $logs $case.out]] $pattern
 }
 
@@ -222,7 +215,7 @@ if {[catch {
 set oxide {sg13_lv_nmos 2.65e-9 sg13_lv_pmos 2.45e-9}
 set permittivity [expr {3.9 * 8.854e-12}]
 set hand 0.0
-foreach line [split [read_text cells/cu_inv_x1.cdl] "\n"] {
+foreach line [split [measure::read_text cells/cu_inv_x1.cdl] "\n"] {
     if {[regexp {^M\S+\s+\S+\s+A\s+\S+\s+\S+\s+(\S+)\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> model width length]} {
         set hand [expr {$hand + $permittivity / [dict get $oxide $model] * $width * $length * 1e-12}]
     }
