@@ -174,4 +174,4 @@ The characteriser is tested in `tests/test_char.tcl`. Two of its figures are com
 
 A clean clone ran `.ci/run` in 74 s to 80 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within the 80 s run the characterisation took 42.8 s on two workers, and the longest checks of `signoff run` were abutment at 25 s and drc and arcs at 18 s each.
 
-One full characterisation of the library, cu_inv_x1 at tt and ss in 14 sessions, took between 38.5 s and 55.0 s in five runs on two workers held to two cores, and 27.4 s to 30.2 s on eight workers of the same machine.
+One full characterisation of the library, cu_inv_x1 at tt and ss in 14 sessions, took between 38.5 s and 62.6 s in six runs on two workers held to two cores, and 27.4 s to 30.2 s on eight workers of the same machine.
