@@ -4,8 +4,9 @@
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python
+FLOW_HOME  ?= /opt/orfs/flow
 WORKERS    ?= $(shell nproc)
-export PDK_ROOT PYTHON_EXE
+export PDK_ROOT PYTHON_EXE FLOW_HOME
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -19,16 +20,19 @@ PLANS   := $(wildcard char/cells/*.tcl)
 PLANNED := $(patsubst char/cells/%.tcl,%,$(PLANS))
 LIBS    := build/lib/cutclock_typ_1p20V_25C.lib build/lib/cutclock_slow_1p08V_125C.lib
 
-.PHONY: all views gds lef char update test signoff lvs check clean
+BLOCK_WORK := build/block
+BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/capture_control/base
+
+.PHONY: all views gds lef char block update test signoff lvs check clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
 # Entry points
 # ============================================================================
 
-all: views char signoff
+all: views char block signoff
 
-check: views char test signoff lvs
+check: views char block test signoff lvs
 
 # ============================================================================
 # Views
@@ -73,6 +77,27 @@ build/char/done: $(PLANNED:%=build/extracted/%.spice) $(PLANNED:%=lef/%.lef) \
 	@touch $@
 
 # ============================================================================
+# Routed block
+# ============================================================================
+
+# The flow keeps its own state under build/block, so a changed input starts it
+# afresh. TMPDIR is short because Yosys's abc can hang under a long one.
+block: $(BLOCK_WORK)/done
+
+$(BLOCK_WORK)/done: $(wildcard block/*) $(wildcard lef/*.lef) $(wildcard lib/*.lib) $(GDS)
+	@mkdir -p build/log
+	@echo "block  capture_control on $(WORKERS) cores"
+	@rm -rf $(BLOCK_WORK)
+	@start=$$(date +%s); \
+	TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+	    NUM_CORES=$(WORKERS) > build/log/block.log 2>&1 \
+	    || (tail -40 build/log/block.log; exit 1); \
+	echo "block  finished in $$(( $$(date +%s) - start )) s"
+	@test -s $(BLOCK_RUN)/6_final.gds && test -s $(BLOCK_RUN)/6_final.odb
+	@touch $@
+
+# ============================================================================
 # Committed copies
 # ============================================================================
 
@@ -90,7 +115,7 @@ update: views char
 test:
 	tclsh tests/run.tcl
 
-signoff: views char
+signoff: views char block
 	signoff run $(CONFIG)
 
 # Reads the report of the signoff run before it

@@ -28,10 +28,10 @@ The library is built and checked from the repository root with the two commands 
 
 | Command | Action |
 |---------|--------|
-| `make` | Builds every view into `build/`, characterises the cells and runs `signoff run signoff/cutclock.toml` |
-| `make check` | Builds and characterises as `make` does, then runs the project's tests, the whole `signoff run` and the two-way LVS |
+| `make` | Builds every view into `build/`, characterises the cells, places and routes the block and runs `signoff run signoff/cutclock.toml` |
+| `make check` | Builds, characterises and routes as `make` does, then runs the project's tests, the whole `signoff run` and the two-way LVS |
 
-`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. CI runs `.ci/run`, which installs what is missing, calls `make check` and prints `signoff/pending`.
+`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. CI runs `.ci/run`, which installs what is missing, calls `make check` and prints `signoff/pending`.
 
 ## 4 Sign-off
 
@@ -47,6 +47,7 @@ The tools below are used as installed on the machine. `.ci/run` installs the Deb
 | Magic with the kit's technology file | GDS and LEF from the hand-drawn layouts |
 | KLayout and the kit's `run_lvs.py` | Second LVS verdict of each cell |
 | ngspice with the kit's PSP models | Benches and characterisation |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | Placement and routing of the block |
 | tclsh with tcllib | Tests and project checks |
 | IHP SG13G2 process kit under `$PDK_ROOT` | Models, rule decks and reference cells |
 
@@ -61,6 +62,7 @@ Each folder holds one kind of file.
 | layout/ | Hand-placed Magic cells |
 | cells/ | Hand-written CDL schematics |
 | char/ | Characteriser, with one plan per cell in char/cells/ |
+| block/ | OpenROAD-flow-scripts design of the routed block |
 | verilog/, lef/, lib/ | Committed views |
 | magic/ | Magic batch scripts for GDS and LEF |
 | check/ | Project checks |

@@ -170,7 +170,57 @@ One run writes the views below into `build/`. `make update` copies them over the
 
 The characteriser is tested in `tests/test_char.tcl`. Two of its figures are compared with hand calculations. The input capacitance of cu_inv_x1 at tt is compared with the oxide capacitance of its gates, the sum of W L times 3.9 epsilon0 over the oxide thickness, with the typical thicknesses of SG13G2 Process Specification, section 2.16 Layer Thickness Values (2.65 nm for NMOS, 2.45 nm for PMOS). The hand figure is 2.92 fF, against 2.84 fF in the typical Liberty file of `make char`. The internal energy of a test cell, cu_inv_x1's devices with 50 fF inside the cell on Y, is compared with that capacitor's C V squared of 72 fJ. The test char/energy of `make test` characterises the cell at tt and gives 76.1 fJ on a rising output, the inverter's own energy included. Both figures must agree with their hand calculation within 15%.
 
-## 8 Run times
+## 8 Routed block
+
+### 8.1 Design
+
+The capture-control block `capture_control` shows the row cells placed and routed among kit cells by OpenROAD-flow-scripts on the ihp-sg13g2 platform. Its sources are in `block/`, and `make block` runs the flow into `build/block/`. The flow's final database and GDS are the `routed` inputs of `signoff/cutclock.toml`. The cu_bank16 macro is added to this block once it is tiled.
+
+The block holds a 4-bit capture strobe counter, a valid flag and a 4-bit capture register. The strobe leaves through two cu_inv_x1 in series, and each data input enters through a cu_inv_x1. Synthesis maps the remaining logic to the kit's cells. The ports are listed in the table below.
+
+| Port | Direction | Width | Function |
+|------|-----------|-------|----------|
+| clk | Input | 1 | Clock, 200 MHz |
+| rst_n | Input | 1 | Asynchronous reset, active low |
+| enable | Input | 1 | Counting enable, the counter is held at zero while low |
+| divide | Input | 4 | Terminal count, one strobe every divide + 1 cycles |
+| acknowledge | Input | 1 | Clears the valid flag |
+| data_in | Input | 4 | Data bus, captured on each strobe |
+| strobe | Output | 1 | Capture strobe, high in the cycle after each terminal count |
+| valid | Output | 1 | Set by a strobe, cleared by acknowledge |
+| data_out | Output | 4 | Last captured data |
+
+### 8.2 Flow settings
+
+The settings below differ from the platform's defaults. They are set in `block/config.mk`.
+
+| Setting | Value | Reason |
+|---------|-------|--------|
+| Library views | `lef/`, `build/gds/` and both Liberty files | The Liberty files go into the typical and slow lists, since the platform builds its Liberty lists from these |
+| Die and core | 150 um square, core from 20 um to 130 um | The platform's power ring needs a core of at least 100 um, 20 um inside the die |
+| Routing tracks | `block/make_tracks.tcl` | Every routing layer takes the pitch and offset of the technology LEF, so Metal2 tracks lie on the 0.48 um grid |
+| Power grid | `block/pdn.tcl` | The block's own copy of the platform grid, which the bank's macro grid will extend |
+| Kept instances | `block/keep_cells.tcl` | Every cu_ instance is marked dont_touch, after its supplies are connected |
+| Fill | sg13g2_fill_1 and sg13g2_fill_2 | Fill cells only, without decap cells |
+| OR_SEED | 7 | The flow's only seed, used by the detailed router |
+| NUM_CORES | The number of cores of the machine | Set by the project's Makefile |
+
+Global connection skips instances marked dont_touch, so `block/keep_cells.tcl` connects VDD and VSS before it marks them. The resizer then does not buffer the ports that a cu_inv_x1 drives or loads directly, which the flow reports as RSZ-0084 and RSZ-0085 warnings.
+
+### 8.3 Results
+
+The figures below are from one run of `make block` on two cores, in a clean environment held to two cores by `taskset -c 0,1`. Synthesis chose cu_inv_x1 for six further inverters, so the block holds twelve instances of it.
+
+| Item | Value |
+|------|-------|
+| Instances after synthesis | 42, of which 12 are cu_inv_x1 and 10 are sg13g2_dfrbpq_1 |
+| Cell area after synthesis | 825.6 um2 |
+| Worst setup slack at 200 MHz, typical corner | 3.46 ns |
+| Detailed route violations | 0 |
+| Pins without an access point in the detailed router | 0 |
+| `signoff` routed items | uses/cu_inv_x1, lvs (574 devices) and drc pass |
+
+## 9 Run times
 
 A clean clone ran `.ci/run` in 74 s to 80 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within the 80 s run the characterisation took 42.8 s on two workers, and the longest checks of `signoff run` were abutment at 25 s and drc and arcs at 18 s each.
 
