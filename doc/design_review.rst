@@ -97,7 +97,8 @@ The findings are listed in the order of the review, most serious first.
      - The group 1 block holds cu_inv_x1 among kit glue logic, and the bank
        macro is added when it exists.
      - The routed check with no pending row.
-     - Open, issue 4
+     - Covered by the clean-clone ``.ci/run`` of issue 4, in which routed
+       passed uses/cu_inv_x1, lvs and drc on the capture-control block.
    * - DR-8
      - Medium
      - VDDC droop was sized at ss, but the clock charge is larger and the
@@ -130,7 +131,10 @@ The findings are listed in the order of the review, most serious first.
        pins on the 0.48 um grid would be off the router's tracks.
      - The block defines its own tracks from the technology LEF.
      - The routed check with no off-track pin access reported by the router.
-     - Open, issue 4 step 3
+     - Covered by the clean-clone ``.ci/run`` of issue 4. The block's Metal2
+       tracks lie at a 0.48 um pitch, routed passed, and the detailed router
+       reported no pin without an access point. The macro's place on the
+       0.48 um grid comes with cu_bank16.
 
 3 Cases of the second plan review
 =================================

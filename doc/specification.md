@@ -209,7 +209,7 @@ Global connection skips instances marked dont_touch, so `block/keep_cells.tcl` c
 
 ### 8.3 Results
 
-The figures below are from one run of `make block` on two cores, in a clean environment held to two cores by `taskset -c 0,1`. Synthesis chose cu_inv_x1 for six further inverters, so the block holds twelve instances of it.
+The figures below are from the clean-clone `.ci/run` of section 9, which ran `make block` on two cores. Synthesis chose cu_inv_x1 for six further inverters, so the block holds twelve instances of it.
 
 | Item | Value |
 |------|-------|
@@ -222,6 +222,8 @@ The figures below are from one run of `make block` on two cores, in a clean envi
 
 ## 9 Run times
 
-A clean clone ran `.ci/run` in 74 s to 80 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within the 80 s run the characterisation took 42.8 s on two workers, and the longest checks of `signoff run` were abutment at 25 s and drc and arcs at 18 s each.
+A clean clone ran `.ci/run` in 179 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within that run the characterisation took 41.5 s on two workers, the routed block took 67 s on two cores, and the longest checks of `signoff run` were abutment at 56 s, routed at 52 s and arcs at 46 s.
 
 One full characterisation of the library, cu_inv_x1 at tt and ss in 14 sessions, took between 38.5 s and 62.6 s in six runs on two workers held to two cores, and 27.4 s to 30.2 s on eight workers of the same machine.
+
+The routed block took between 60 s and 83 s in three runs on two cores held by `taskset -c 0,1`, the 67 s of the CI run among them.
