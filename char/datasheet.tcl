@@ -68,7 +68,10 @@ proc datasheet::write {path cell entries script} {
         [row {Pin Direction Function}] \
         [rule 3]]
     foreach input [dict get $plan inputs] {
-        lappend lines [row [list $input Input "Data input"]]
+        set driven [lsort -unique [lmap arc [dict get $plan arcs] {
+            expr {[lindex $arc 0] eq $input ? [lindex $arc 1] : [continue]}
+        }]]
+        lappend lines [row [list $input Input "Drives [join $driven {, }]"]]
     }
     dict for {output function} [dict get $plan outputs] {
         lappend lines [row [list $output Output "$output = $function"]]

@@ -80,7 +80,9 @@ The findings are listed in the order of the review, most serious first.
        at most 150 ps at ss.
      - The LCK slew bench of cu_clkdrv_x4, the phase bench of cu_dff2_mb and
        the edge bench at ss.
-     - Open, issue 5 step 5 and issue 6 step 5
+     - Open, issue 6 step 5 and the edge bench of group 2. The LCK slew
+       part is covered by the row lck_slew in the clean-clone ``.ci/run``
+       of issue 5, at 69.7 ps at ss into the estimated group load.
    * - DR-6
      - High
      - A fault planted in the layout alone stops extraction with an LVS

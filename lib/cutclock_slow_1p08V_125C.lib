@@ -29,6 +29,7 @@ library (cutclock_slow_1p08V_125C) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
+  voltage_map (VDDC, 1.08);
   voltage_map (VDD, 1.08);
   voltage_map (VSS, 0);
   operating_conditions (cutclock_slow_1p08V_125C) {
@@ -40,14 +41,128 @@ library (cutclock_slow_1p08V_125C) {
   lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+    index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+    index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+    index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+    index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+  }
+  cell (cu_clkdrv_x4) {
+    area : 9.072;
+    pg_pin (VDDC) {
+      pg_type : primary_power;
+      voltage_name : VDDC;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 463.545;
+    leakage_power () {
+      value : 463.545;
+      when : "!CK";
+    }
+    leakage_power () {
+      value : 290.136;
+      when : "CK";
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VDDC;
+      related_ground_pin : VSS;
+      capacitance : 0.00197793;
+      rise_capacitance : 0.00197775;
+      fall_capacitance : 0.00197812;
+      max_transition : 0.3294;
+    }
+    pin (LCK) {
+      direction : output;
+      function : "CK";
+      related_power_pin : VDDC;
+      related_ground_pin : VSS;
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "CK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0947433, 0.105754, 0.126076, 0.165074, 0.242177", \
+            "0.108818, 0.119784, 0.140127, 0.179236, 0.256433", \
+            "0.130357, 0.141277, 0.161617, 0.200825, 0.278178", \
+            "0.17677, 0.18776, 0.20807, 0.247272, 0.324748", \
+            "0.223885, 0.235708, 0.256532, 0.29578, 0.373014" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0366046, 0.0492717, 0.0755867, 0.129807, 0.239729", \
+            "0.036644, 0.0493063, 0.0755993, 0.129807, 0.239729", \
+            "0.0367871, 0.0494058, 0.0756442, 0.129814, 0.239729", \
+            "0.0389724, 0.0507903, 0.0762118, 0.129941, 0.239737", \
+            "0.0451574, 0.0557711, 0.0794343, 0.131275, 0.240031" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.10306, 0.113989, 0.133301, 0.168958, 0.238215", \
+            "0.116775, 0.127696, 0.147062, 0.182797, 0.252087", \
+            "0.137896, 0.148793, 0.168201, 0.204047, 0.273439", \
+            "0.18356, 0.194555, 0.214063, 0.250039, 0.319585", \
+            "0.229678, 0.241512, 0.261809, 0.298255, 0.367709" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0367371, 0.0475313, 0.0692993, 0.113898, 0.205255", \
+            "0.0367756, 0.0475615, 0.0693038, 0.113894, 0.205253", \
+            "0.0369181, 0.0476724, 0.0693605, 0.113905, 0.205254", \
+            "0.0387587, 0.0489165, 0.0700085, 0.114137, 0.205297", \
+            "0.0448025, 0.0542265, 0.0739913, 0.116237, 0.205928" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0028191, 0.00287003, 0.00291172, 0.00291947, 0.00289825", \
+            "0.00274088, 0.0027855, 0.0028307, 0.00285448, 0.00284601", \
+            "0.00265056, 0.00268863, 0.00273481, 0.00277419, 0.00278795", \
+            "0.00256016, 0.00259207, 0.00263668, 0.00268653, 0.00272478", \
+            "0.00254233, 0.00256721, 0.002606, 0.00265563, 0.0027036" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.00521966, 0.00526627, 0.00529724, 0.0052979, 0.00527995", \
+            "0.00514279, 0.00518841, 0.00522769, 0.0052402, 0.00522698", \
+            "0.00506224, 0.00510325, 0.00514836, 0.00517833, 0.00518096", \
+            "0.00497379, 0.0050092, 0.00505727, 0.00510574, 0.0051349", \
+            "0.00495544, 0.00498299, 0.00502605, 0.00507835, 0.00512217" \
+          );
+        }
+      }
+    }
   }
   cell (cu_inv_x1) {
     area : 5.4432;

@@ -29,6 +29,7 @@ library (cutclock_typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
+  voltage_map (VDDC, 1.2);
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   operating_conditions (cutclock_typ_1p20V_25C) {
@@ -40,14 +41,128 @@ library (cutclock_typ_1p20V_25C) {
   lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+    index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+    index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+    index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+    index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+  }
+  cell (cu_clkdrv_x4) {
+    area : 9.072;
+    pg_pin (VDDC) {
+      pg_type : primary_power;
+      voltage_name : VDDC;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 81.9112;
+    leakage_power () {
+      value : 81.9112;
+      when : "!CK";
+    }
+    leakage_power () {
+      value : 63.6657;
+      when : "CK";
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VDDC;
+      related_ground_pin : VSS;
+      capacitance : 0.00202661;
+      rise_capacitance : 0.00202639;
+      fall_capacitance : 0.00202683;
+      max_transition : 0.3294;
+    }
+    pin (LCK) {
+      direction : output;
+      function : "CK";
+      related_power_pin : VDDC;
+      related_ground_pin : VSS;
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "CK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0599749, 0.0669965, 0.0799893, 0.104938, 0.154224", \
+            "0.0736318, 0.0806052, 0.0935983, 0.118638, 0.168038", \
+            "0.0937038, 0.100672, 0.113651, 0.138722, 0.188219", \
+            "0.128544, 0.136112, 0.149427, 0.174535, 0.2239", \
+            "0.160068, 0.168569, 0.182648, 0.207912, 0.257256" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0230343, 0.0312456, 0.0483084, 0.0834386, 0.154611", \
+            "0.0231168, 0.031313, 0.0483376, 0.0834417, 0.15461", \
+            "0.023827, 0.0317203, 0.0485042, 0.0834779, 0.154613", \
+            "0.0286076, 0.0355094, 0.050863, 0.0844464, 0.154851", \
+            "0.0345652, 0.0408545, 0.0547166, 0.0865453, 0.155733" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0668009, 0.0735622, 0.0853764, 0.106898, 0.148332", \
+            "0.0801187, 0.0868593, 0.0987062, 0.1203, 0.161783", \
+            "0.100077, 0.106833, 0.118726, 0.140404, 0.181974", \
+            "0.135538, 0.142907, 0.155399, 0.177516, 0.219105", \
+            "0.166985, 0.175177, 0.188531, 0.211231, 0.253244" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.022699, 0.0292162, 0.0422654, 0.0689219, 0.12363", \
+            "0.0227779, 0.0292809, 0.042296, 0.0689257, 0.123629", \
+            "0.0232277, 0.0295991, 0.0424733, 0.0689936, 0.123642", \
+            "0.0278813, 0.033612, 0.0454947, 0.0706677, 0.124217", \
+            "0.0336597, 0.0389899, 0.0499503, 0.0739066, 0.126138" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.00343178, 0.00349641, 0.00355549, 0.00357715, 0.00355968", \
+            "0.00328971, 0.00334117, 0.00340247, 0.00345136, 0.00346501", \
+            "0.00317997, 0.00322351, 0.00328384, 0.00334819, 0.00339184", \
+            "0.00315723, 0.00318588, 0.0032339, 0.00329831, 0.00336189", \
+            "0.0032463, 0.00326005, 0.00329304, 0.00334765, 0.00341334" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.00643725, 0.00649853, 0.00654485, 0.00655451, 0.006538", \
+            "0.00631194, 0.00636645, 0.00642293, 0.00645574, 0.00645556", \
+            "0.00621219, 0.00626057, 0.00632323, 0.00637995, 0.00640734", \
+            "0.00619491, 0.00622829, 0.00628294, 0.00635014, 0.00640552", \
+            "0.00628881, 0.00630588, 0.00634558, 0.00640706, 0.00647203" \
+          );
+        }
+      }
+    }
   }
   cell (cu_inv_x1) {
     area : 5.4432;

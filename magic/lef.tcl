@@ -13,7 +13,7 @@ set source  [load_cell lef.tcl $cell]
 
 # Abstract as Magic writes it
 file mkdir [file dirname $target]
-lef write $raw
+lef write $raw -toplayer
 if {![file exists $raw]} {
     puts stderr "lef.tcl: Magic wrote no $raw"
     exit 1

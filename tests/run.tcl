@@ -74,6 +74,32 @@ proc expect_near {name value reference share} {
     }
 }
 
+# Gate oxide capacitance in F of the devices of a CDL whose gate is a pin.
+# The thicknesses are the typical TGOXPW over the PWell for NMOS and TGOXNW
+# in the NWell for PMOS, from SG13G2 Process Specification section 2.16
+# Layer Thickness Values.
+proc oxide_capacitance {cdl pin} {
+    set oxide        {sg13_lv_nmos 2.65e-9 sg13_lv_pmos 2.45e-9}
+    set permittivity [expr {3.9 * 8.854e-12}]
+    set pattern      {^M\S+\s+\S+\s+PIN\s+\S+\s+\S+\s+(\S+)\s+w=([0-9.]+)u\s+l=([0-9.]+)u}
+    set pattern      [string map [list PIN $pin] $pattern]
+
+    set channel [open $cdl r]
+    set text    [read $channel]
+    close $channel
+
+    set total 0.0
+    foreach line [split $text "\n"] {
+        if {[regexp $pattern $line -> model width length]} {
+            set total [expr {$total + $permittivity / [dict get $oxide $model] * $width * $length * 1e-12}]
+        }
+    }
+    if {$total == 0.0} {
+        error "$cdl has no gate on $pin"
+    }
+    return $total
+}
+
 cd $root
 file delete -force $scratch
 file mkdir $scratch

@@ -139,7 +139,7 @@ foreach {case pattern} {
 # ============================================================================
 
 expect_exit char/plan/library 0 [run tclsh char/char.tcl -plan-only] \
-    {*14 ngspice sessions planned for 1 cells at tt and ss*}
+    {*28 ngspice sessions planned for 2 cells at tt and ss*}
 expect_exit char/budget/at_limit 0 \
     [run tclsh char/char.tcl -plan-only -corners tt -plans tests/cases/char/budget_1000] \
     {*1000 ngspice sessions planned*}
@@ -208,18 +208,9 @@ if {[catch {
 # Pin capacitance against gate area
 # ============================================================================
 
-# Gate oxide thickness, typical, from SG13G2 Process Specification section
-# 2.16 Layer Thickness Values: TGOXPW over the PWell for NMOS and TGOXNW in
-# the NWell for PMOS. The hand figure is the oxide capacitance of every gate
-# on A, W L epsilon over t.
-set oxide {sg13_lv_nmos 2.65e-9 sg13_lv_pmos 2.45e-9}
-set permittivity [expr {3.9 * 8.854e-12}]
-set hand 0.0
-foreach line [split [measure::read_text cells/cu_inv_x1.cdl] "\n"] {
-    if {[regexp {^M\S+\s+\S+\s+A\s+\S+\s+\S+\s+(\S+)\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> model width length]} {
-        set hand [expr {$hand + $permittivity / [dict get $oxide $model] * $width * $length * 1e-12}]
-    }
-}
+# The hand figure is the oxide capacitance of every gate on A, W L epsilon
+# over t, with the thicknesses that oxide_capacitance takes.
+set hand [oxide_capacitance cells/cu_inv_x1.cdl A]
 expect_result char/capacitance/hand_figure {format %.3g [expr {$hand * 1e15}]} 2.92
 if {[catch {liberty_capacitance lib/cutclock_typ_1p20V_25C.lib cu_inv_x1 A} value]} {
     puts "FAIL  char/capacitance/cu_inv_x1: $value"

@@ -1,0 +1,67 @@
+* ----------------------------------------------------------------------------
+* clkdrv.sp : LCK slew of cu_clkdrv_x4 beside sg13g2_buf_1
+* ----------------------------------------------------------------------------
+
+* Supplies
+vdd   vdd  0 {vdd}
+vddc  vddc 0 {vdd}
+vkit  vddk 0 {vdd}
+vload vddl 0 {vdd}
+vss   vss  0 0
+
+* CK edges of 0.1 ns from 20% to 80%, so 1/6 ns rail to rail
+.param ramp = 0.1n / 0.6
+vck   ck   0 pwl(0 0 1n 0 '1n + ramp' {vdd} 4n {vdd} '4n + ramp' 0)
+
+x1    ck lck  vddc vdd vss cu_clkdrv_x4
+xkit  lckk ck vddk vss sg13g2_buf_1
+
+* Group load, estimated until cu_dff4_mb exists. A cu_inv_x1 stands in for
+* the shared clock inverter, with 10 fF of phase line behind it, and 5 fF
+* stands in for 30 um of Metal3 LCK line at 0.15 fF/um. The stand-ins have
+* a supply of their own, so that each driver's supplies carry its own
+* energy and the charge of its load.
+xshare  lck phase vddl vss cu_inv_x1
+cphase  phase 0 10f
+cline   lck   0 5f
+
+* The same load on the kit's buffer
+xsharek lckk phasek vddl vss cu_inv_x1
+cphasek phasek 0 10f
+clinek  lckk   0 5f
+
+* Slews from 20% to 80% of the supply
+.tran 1p 7n
+.meas tran rise_20  when v(lck)='0.2 * vdd' rise=1
+.meas tran rise_80  when v(lck)='0.8 * vdd' rise=1
+.meas tran fall_80  when v(lck)='0.8 * vdd' fall=1
+.meas tran fall_20  when v(lck)='0.2 * vdd' fall=1
+.meas tran lck_rise_ps param='(rise_80 - rise_20) * 1e12'
+.meas tran lck_fall_ps param='(fall_20 - fall_80) * 1e12'
+.meas tran lck_slew_ps param='max(lck_rise_ps, lck_fall_ps)'
+
+.meas tran kit_rise_20  when v(lckk)='0.2 * vdd' rise=1
+.meas tran kit_rise_80  when v(lckk)='0.8 * vdd' rise=1
+.meas tran kit_fall_80  when v(lckk)='0.8 * vdd' fall=1
+.meas tran kit_fall_20  when v(lckk)='0.2 * vdd' fall=1
+.meas tran kit_rise_ps param='(kit_rise_80 - kit_rise_20) * 1e12'
+.meas tran kit_fall_ps param='(kit_fall_20 - kit_fall_80) * 1e12'
+
+* Delays from CK to LCK at half the supply
+.meas tran rise_delay     trig v(ck) val='vdd/2' rise=1 targ v(lck)  val='vdd/2' rise=1
+.meas tran fall_delay     trig v(ck) val='vdd/2' fall=1 targ v(lck)  val='vdd/2' fall=1
+.meas tran kit_rise_delay trig v(ck) val='vdd/2' rise=1 targ v(lckk) val='vdd/2' rise=1
+.meas tran kit_fall_delay trig v(ck) val='vdd/2' fall=1 targ v(lckk) val='vdd/2' fall=1
+.meas tran rise_delay_ps     param='rise_delay * 1e12'
+.meas tran fall_delay_ps     param='fall_delay * 1e12'
+.meas tran kit_rise_delay_ps param='kit_rise_delay * 1e12'
+.meas tran kit_fall_delay_ps param='kit_fall_delay * 1e12'
+
+* Energy of one clock cycle, both edges, drawn by each driver
+.meas tran charge_vddc integ i(vddc) from=0.5n to=7n
+.meas tran charge_vdd  integ i(vdd)  from=0.5n to=7n
+.meas tran charge_kit  integ i(vkit) from=0.5n to=7n
+.meas tran energy_fj     param='-(charge_vddc + charge_vdd) * vdd * 1e15'
+.meas tran kit_energy_fj param='-charge_kit * vdd * 1e15'
+
+.end

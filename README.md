@@ -11,7 +11,7 @@ The table below gives the state of each cell. A cell is signed off only when no 
 | Cell | Function | Kind | State |
 |------|----------|------|-------|
 | cu_inv_x1 | Inverter | Row cell on CoreSite | Drawn, DRC, LVS, LEF, logic, Liberty and arcs clean |
-| cu_clkdrv_x4 | Local clock driver of a 4-bit group | Slice | Not drawn |
+| cu_clkdrv_x4 | Local clock driver of a 4-bit group | Slice | Drawn, DRC, LVS, LEF, logic, Liberty and arcs clean |
 | cu_dff2_mb | 2-bit D flip-flop | Slice | Not drawn |
 | cu_dff4_mb | 4-bit D flip-flop | Slice | Not drawn |
 | cu_tapdecap_slice | Well taps, VDDC filter and decoupling | Slice | Not drawn |

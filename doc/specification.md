@@ -15,27 +15,40 @@ All devices are thin-oxide `sg13_lv_nmos` and `sg13_lv_pmos`. The corners below 
 
 The Liberty files are written by the characteriser of section 7 and hold every characterised cell. They are the `lib` entries of the corners in `signoff/cutclock.toml`.
 
-## 3 Row cell template
+## 3 Cell template
 
-Row cells are drawn on the kit's CoreSite so that the flow can place them next to kit cells. The values below are those drawn in cu_inv_x1 and written to its GDS by `magic/gds.tcl`. Coordinates are in um from the cell origin at its lower left corner, and W is the cell width.
+Every cell of the library is drawn to the template below, so that row cells sit in the kit's CoreSite rows and slices tile side by side without routing. Row cells are placed by the flow beside kit cells. Slices are tiled into the bank and carry the bank's clock and quiet supply on Metal3. The values were drawn in cu_inv_x1 and cu_clkdrv_x4 and are read from the GDS that `magic/gds.tcl` writes. Coordinates are in um from the cell origin at its lower left corner, W is the cell width, and the last column names the cells that each row binds.
 
-| Item | Value |
-|------|-------|
-| Site | CoreSite, 0.48 um wide |
-| Cell height | 3.78 um |
-| Cell width | A whole number of sites |
-| VSS rail | Metal1 from y = -0.22 to 0.22, across the whole width |
-| VDD rail | Metal1 from y = 3.56 to 4.00, across the whole width |
-| NWell | From y = 1.75 to 4.17 and from x = -0.24 to W + 0.24 |
-| Substrate tap | `psubdiff` from y = -0.15 to 0.15, across the whole width |
-| NWell tap | `nsubdiff` from y = 3.63 to 3.93, across the whole width |
-| Tap contacts | 0.16 um squares centred on y = 0 and y = 3.78, at x = 0.24 + k x 0.48 |
-| pSD, tap band | From y = -0.18 to 0.18 and from x = -0.07 to W + 0.07 |
-| pSD, PMOS band | From y = 1.76 to 3.60 and from x = -0.07 to W + 0.07 |
-| Pins | Metal1, labelled in the top cell |
-| LEF | CLASS CORE, SITE CoreSite, SYMMETRY X Y |
+| Item | Value | Cells |
+|------|-------|-------|
+| Height | 3.78 um, one CoreSite row | All |
+| Width | A whole number of 0.48 um sites, each of which is one Metal2 track | All |
+| VSS rail | Metal1 from y = -0.22 to 0.22, across the whole width | All |
+| VDD rail | Metal1 from y = 3.56 to 4.00, across the whole width | All |
+| NWell | From y = 1.75 to 4.17 and from x = -0.24 to W + 0.24 | All |
+| pSD, tap band | From y = -0.18 to 0.18 and from x = -0.07 to W + 0.07 | All |
+| pSD, PMOS band | From y = 1.76 to 3.60 and from x = -0.07 to W + 0.07 | All |
+| nSD | Not drawn, as n+ Activ is Activ outside pSD | All |
+| Substrate tap | `psubdiff` from y = -0.15 to 0.15, across the whole width | All |
+| NWell tap | `nsubdiff` from y = 3.63 to 3.93, across the whole width | All |
+| Tap contacts | 0.16 um squares centred on y = 0 and y = 3.78, at x = 0.24 + k x 0.48 | All |
+| Side clearance | Shapes that do not continue across a side stay 0.11 um from it on Activ, Metal2 and Metal3, and 0.09 um on GatPoly and Metal1 | All |
+| Row cell pins and LEF | Metal1 pins labelled in the top cell, LEF CLASS CORE, SITE CoreSite, SYMMETRY X Y | Row cells |
+| Slice LEF | CLASS BLOCK, SYMMETRY X Y, each pin on its top layer only, other metal as OBS | Slices |
+| CK | Metal3 from y = 1.58 to 1.78, on the 1.68 um track, across the whole width | Slices |
+| LCK | Metal3 from y = 2.00 to 2.20, on the 2.10 um track, from cu_clkdrv_x4 to the next cu_clkdrv_x4 | Slices |
+| VDDC | Metal3 from y = 2.72 to 3.16, 0.44 um wide and centred on the 2.94 um track, across the whole width | Slices |
+| Metal3 use | CK, LCK and VDDC only, with internal wiring on Metal1 and Metal2 | Slices |
+| Metal4 and above | Not drawn in slices, and free for the bank's Metal5 power straps | Slices |
+| Bit pitch | A whole number of Metal2 tracks, fixed by cu_dff2_mb | Flip-flop slices |
+| D pin | Metal2, 0.20 um wide, centred 0.48 um from the bit's left edge, from y = 3.00 to the top edge | Flip-flop slices |
+| Q pin | Metal2, 0.20 um wide, centred 0.96 um from the bit's left edge, from the bottom edge to y = 0.78 | Flip-flop slices |
+| EN pin | Metal2, 0.20 um wide, centred 0.48 um from the left edge of the control region, from y = 3.00 to the top edge | cu_dffe4_mb |
+| RB pin | Metal2, 0.20 um wide, centred 0.96 um from the left edge of the control region, from y = 3.00 to the top edge | cu_dffr4_mb |
 
-Magic writes pSD only as a halo around P+ diffusion. The two pSD bands are therefore given as the cell property MASKHINTS_PSD, and their extent is read from the written GDS. The bands reach past both cell sides so that the pSD of neighbours merges, because a gap narrower than the pSD.b space is a rule violation. The tap contacts lie on the site grid so that rows sharing a rail put them exactly on top of each other.
+Magic writes pSD only as a halo around P+ diffusion. The two pSD bands are therefore given as the cell property MASKHINTS_PSD, and their extent is read from the written GDS. The bands reach past both cell sides so that the pSD of neighbours merges, because a gap narrower than the pSD.b space is a rule violation. The tap contacts lie on the site grid so that rows sharing a rail put them exactly on top of each other. The side clearance is half the spacing rule of each layer, so that two cells that abut keep the full space between them.
+
+The Metal3 tracks are those of the technology LEF, 0.42 um apart from y = 0, so that CK, LCK and VDDC stay on router tracks wherever a row places a slice. Every pin centre on Metal2 lies on the 0.48 um grid of the site, which is the grid of the block's Metal2 tracks of section 8. The D and Q pins are 0.78 um long, which gives the 0.144 um2 of the M2.d minimum area.
 
 ## 4 Cells
 
@@ -83,6 +96,45 @@ The Liberty figures of the cell are compared in the next table with those of sg1
 | Leakage with A low (pW) | 32.1 | 43.5 | 108.5 | 135.3 |
 | Leakage with A high (pW) | 69.7 | 82.5 | 424.5 | 477.8 |
 
+### 4.2 cu_clkdrv_x4
+
+cu_clkdrv_x4 is the local clock driver of one 4-bit group and the first slice of the bank. Two inverters in series take CK from its Metal3 track and drive LCK, which starts in this slice and leaves at its right side. Both stages run from VDDC, and their PMOS bodies lie in the NWell, which is tied to VDD by the tap strip. The slice is five sites wide. Its devices are listed in the table below.
+
+| Device | Model | W (um) | L (um) | Source | Drain |
+|--------|-------|--------|--------|--------|-------|
+| MN1 | sg13_lv_nmos | 0.30 | 0.13 | VSS | CK_N |
+| MP1 | sg13_lv_pmos | 0.45 | 0.13 | VDDC | CK_N |
+| MN2 | sg13_lv_nmos | 0.64 | 0.13 | VSS | LCK |
+| MP2 | sg13_lv_pmos | 1.00 | 0.13 | VDDC | LCK |
+
+The first stage is of minimum size, with 0.30 um as the narrowest Activ that holds a contact inside its 0.07 um enclosure, so that CK carries little gate along the bank. The output stage is sized so that LCK meets a 20% to 80% slew of 150 ps at ss into the load of one 4-bit group, estimated below, with room for twice that load. At 16 fF and an input slew of 0.0966 ns the Liberty tables of ss give a rising slew of 130 ps. The pins are given in the following table.
+
+| Pin | Direction | Layer | Function |
+|-----|-----------|-------|----------|
+| CK | Input | Metal3 track | Bank clock, continued across the slice |
+| LCK | Output | Metal3 track | Local clock of the group, LCK = CK |
+| VDDC | Supply | Metal3 track | Quiet local supply of both stages, 1.2 V nominal |
+| VDD | Supply | Metal1 rail | NWell bias, 1.2 V nominal |
+| VSS | Ground | Metal1 rail | 0 V |
+
+In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, and the characteriser holds VDDC at that supply. Liberty gives VDDC as the related power pin of CK and LCK.
+
+The load of one group is estimated until cu_dff4_mb exists. A cu_inv_x1 stands in for the shared clock inverter of cu_dff4_mb, with 10 fF of phase line behind it, and 5 fF stands in for the Metal3 LCK line across the group. The line is taken as 30 um long, the driver and four bits of about 12 tracks, at 0.15 fF/um. Of that figure 77 aF/um is side coupling to CK across 0.22 um and 33 aF/um to VDDC across 0.52 um, for the 490 nm thickness TMET3 of SG13G2 Process Specification section 2.16, and 14 aF/um is area capacitance to Metal2 at the CAMET2/3 of its section 2.17. The sum of 124 aF/um is rounded up for fringe fields.
+
+The figures below come from `signoff sim signoff/cutclock.toml clkdrv`, which drives the cell and the kit's sg13g2_buf_1 side by side from the same CK edge of 0.1 ns from 20% to 80%, each into its own copy of the group load. Delays are taken at half the supply. The energy is that of one whole clock cycle drawn from each driver's supplies, and it includes the charge of the load. Area and input capacitance come from the LEF and Liberty files of both libraries.
+
+| Figure | cu_clkdrv_x4, tt | sg13g2_buf_1, tt | cu_clkdrv_x4, ss | sg13g2_buf_1, ss |
+|--------|------------------|------------------|------------------|------------------|
+| Area (um2) | 9.07 | 7.26 | | |
+| Input capacitance (fF) | 2.03 | 2.26 | 1.98 | 2.12 |
+| Rise delay (ps) | 111.9 | 97.5 | 158.0 | 135.6 |
+| Fall delay (ps) | 117.4 | 98.5 | 164.9 | 137.2 |
+| Rise slew, 20% to 80% (ps) | 45.3 | 39.5 | 69.7 | 60.3 |
+| Fall slew, 20% to 80% (ps) | 39.8 | 32.8 | 64.2 | 52.2 |
+| Energy of one cycle (fJ) | 20.9 | 22.5 | 16.9 | 18.2 |
+
+The driver loads CK with 7% to 10% less capacitance than the kit's buffer and draws 7% less energy per cycle, at a 15% to 20% longer delay, because its first stage is half as wide. It is 25% larger, as the slice carries the Metal3 tracks of the bank and the vias that reach them. The rising slew at ss gives the row lck_slew of section 5.2.
+
 ## 5 Specification rows
 
 ### 5.1 Locked rows
@@ -109,6 +161,7 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 | Row | Figure | Purpose |
 |-----|--------|---------|
 | inverter_balance | inverter.rise_over_fall | Rise and fall balance of cu_inv_x1, judged at tt only |
+| lck_slew | clkdrv.lck_slew_ps | Slower LCK edge of cu_clkdrv_x4 into the estimated group load, at most 150 ps |
 | peak_ratio_capture | edge.peak_ratio_capture | Peak supply current of an edge that captures new data, bank over kit flip-flops |
 
 ## 6 Benches
@@ -117,7 +170,13 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 
 `benches/inverter.sp` drives cu_inv_x1 with a 50 ps ramp into 5 fF and measures the fall and rise delays at half the supply. It prints rise_over_fall for the row inverter_balance.
 
-### 6.2 Edge bench
+### 6.2 Clock driver bench
+
+`benches/clkdrv.sp` drives cu_clkdrv_x4 and the kit's sg13g2_buf_1 from one CK edge of 0.1 ns from 20% to 80%, each into the estimated group load of section 4.2. It prints the 20% to 80% slews of both edges, with lck_slew_ps as the slower of them for the row lck_slew, the delays at half the supply and the energy of one cycle of each driver.
+
+The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. The capacitance on LCK is summed from the line, the gate oxide of the stand-in inverter, the doubled overlap and the drain junctions of the output stage at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2, and the extracted wiring. The output PMOS is taken to carry the typical IDSP013 of 215 uA/um until its drain voltage falls below VDD - |VTP10x013|, and to follow the square law below. This gives 39.8 ps from 10.38 fF, against 45.3 ps from the bench in the CI run of issue 5, and the test requires the two to agree within a factor of 1.5.
+
+### 6.3 Edge bench
 
 The edge bench compares the extracted cu_bank16 with sixteen extracted `sg13g2_dfrbp_1` in one deck at one corner. Each side is clocked through its own `sg13g2_buf_4`, and each side's supply includes that buffer. The clock runs at 200 MHz, and cycle n begins at the n-th rising edge. The bench is not built yet. It is specified as follows.
 

@@ -12,7 +12,7 @@ The pins of the cell are given in the following table.
 
 | Pin | Direction | Function |
 |------|------|------|
-| A | Input | Data input |
+| A | Input | Drives Y |
 | Y | Output | Y = !A |
 | VDD | Supply | Power |
 | VSS | Supply | Ground |
