@@ -281,8 +281,8 @@ The figures below are from the clean-clone `.ci/run` of section 9, which ran `ma
 
 ## 9 Run times
 
-A clean clone ran `.ci/run` in 179 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within that run the characterisation took 41.5 s on two workers, the routed block took 67 s on two cores, and the longest checks of `signoff run` were abutment at 56 s, routed at 52 s and arcs at 46 s.
+A clean clone ran `.ci/run` in 318 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within that run the characterisation of 28 sessions took 140.9 s on two workers, the routed block took 68 s on two cores, and the longest checks of `signoff run` were drc at 75 s and arcs at 66 s. This was the CI run of issue 5. The CI run of issue 4 took 179 s with 14 sessions.
 
-One full characterisation of the library, cu_inv_x1 at tt and ss in 14 sessions, took between 38.5 s and 62.6 s in six runs on two workers held to two cores, and 27.4 s to 30.2 s on eight workers of the same machine.
+One characterisation of cu_inv_x1 alone at tt and ss, 14 sessions, took between 38.5 s and 62.6 s in six runs on two workers held to two cores, and 27.4 s to 30.2 s on eight workers of the same machine. The 28 sessions with cu_clkdrv_x4 took 69.2 s and 80.1 s in two runs on eight workers.
 
-The routed block took between 60 s and 83 s in three runs on two cores held by `taskset -c 0,1`, the 67 s of the CI run among them.
+The routed block took between 60 s and 83 s in four runs on two cores held by `taskset -c 0,1`, the 67 s and 68 s of the two CI runs among them.
