@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach part {measure plan sessions pool liberty verilog datasheet} {
+foreach part {measure plan sessions constraints pool liberty verilog datasheet} {
     source [file join $here $part.tcl]
 }
 
@@ -116,6 +116,9 @@ proc assemble {plans sessions results lef} {
             }
             capacitance { dict set entries $corner $cell result capacitance $result }
             leakage     { dict set entries $corner $cell result leakage $result }
+            setup - hold - pulse {
+                dict set entries $corner $cell result [dict get $session kind] $result
+            }
         }
     }
     dict for {corner cells} $entries {

@@ -67,11 +67,22 @@ proc datasheet::write {path cell entries script} {
         "" \
         [row {Pin Direction Function}] \
         [rule 3]]
+    set data {}
+    if {[dict exists $plan clock]} {
+        set data [lreverse [constraints::registers $plan]]
+    }
     foreach input [dict get $plan inputs] {
         set driven [lsort -unique [lmap arc [dict get $plan arcs] {
             expr {[lindex $arc 0] eq $input ? [lindex $arc 1] : [continue]}
         }]]
-        lappend lines [row [list $input Input "Drives [join $driven {, }]"]]
+        if {[llength $driven] > 0} {
+            set function "Drives [join $driven {, }]"
+        } elseif {[dict exists $data $input]} {
+            set function "Data of [dict get $data $input]"
+        } else {
+            set function "Passes through, no function"
+        }
+        lappend lines [row [list $input Input $function]]
     }
     dict for {output function} [dict get $plan outputs] {
         lappend lines [row [list $output Output "$output = $function"]]
@@ -166,5 +177,37 @@ proc datasheet::write {path cell entries script} {
         lappend lines [row [list "`[dict get [lindex $states $index] when]`" {*}$values]]
     }
 
+    if {[dict exists $plan clock]} {
+        lappend lines {*}[checks $entries $corners $plan $run]
+    }
+
     measure::write_text $path [join $lines "\n"]\n
+}
+
+# Largest setup and hold of each data input over its grid and both edges,
+# and the clock's pulse widths
+proc datasheet::checks {entries corners plan run} {
+    set clock [dict get $plan clock]
+    set grid  [dict get $plan constraint_slews]
+    set lines [list "" "## 8 Timing checks" "" \
+        "Setup and hold were found by $run as the latest data edge, against $clock rising, that is still captured with at most 10% more clock-to-output delay. The table gives the largest value over both data edges and the clock and data slews of [join $grid { and }] ns. The Liberty files hold the full tables." \
+        "" \
+        [row [list Check {*}[lmap corner $corners {format "%s (ps)" $corner}]]] \
+        [rule [expr {1 + [llength $corners]}]]]
+    foreach {output data} [constraints::registers $plan] {
+        foreach kind {setup hold} {
+            set values {}
+            foreach corner $corners {
+                set tables [dict get $entries $corner result $kind $data]
+                set all [concat {*}[dict get $tables rise] {*}[dict get $tables fall]]
+                lappend values [ps [measure::greatest $all]]
+            }
+            lappend lines [row [list "[string totitle $kind] of $data" {*}$values]]
+        }
+    }
+    foreach side {high low} {
+        set values [lmap corner $corners {ps [dict get $entries $corner result pulse $side]}]
+        lappend lines [row [list "Pulse width of $clock, $side" {*}$values]]
+    }
+    return $lines
 }

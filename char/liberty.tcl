@@ -123,6 +123,20 @@ proc liberty::header {corner cells} {
 
     set written {}
     dict for {cell entry} $cells {
+        if {[dict exists $entry plan constraint_slews]} {
+            set grid [dict get $entry plan constraint_slews]
+            set template [template_name constraint $grid $grid]
+            if {$template ni $written} {
+                lappend written $template
+                lappend lines \
+                    "  lu_table_template ($template) \{" \
+                    "    variable_1 : related_pin_transition;" \
+                    "    variable_2 : constrained_pin_transition;" \
+                    "    index_1 ([index $grid]);" \
+                    "    index_2 ([index $grid]);" \
+                    "  \}"
+            }
+        }
         set slews [dict get $entry plan slews]
         set loads [dict get $entry plan loads]
         foreach {kind group variable} {
@@ -186,6 +200,18 @@ proc liberty::cell {cell entry} {
             "    \}"
     }
 
+    # One flip-flop group for each register
+    set clock ""
+    if {[dict exists $plan clock]} {
+        set clock [dict get $plan clock]
+        foreach {state data} [dict get $plan registers] {
+            lappend lines "    ff ($state, ${state}N) \{" \
+                "      clocked_on : \"$clock\";" \
+                "      next_state : \"$data\";" \
+                "    \}"
+        }
+    }
+
     foreach input [dict get $plan inputs] {
         set capacitance [dict get $result capacitance $input]
         set rise [dict get $capacitance rise]
@@ -197,8 +223,16 @@ proc liberty::cell {cell entry} {
             "      capacitance : [number [expr {0.5 * ($rise + $fall) * $capacitance_scale}]];" \
             "      rise_capacitance : [number [expr {$rise * $capacitance_scale}]];" \
             "      fall_capacitance : [number [expr {$fall * $capacitance_scale}]];" \
-            "      max_transition : [number [lindex $slews end]];" \
-            "    \}"
+            "      max_transition : [number [lindex $slews end]];"
+        if {$input eq $clock} {
+            set pulse [dict get $result pulse]
+            lappend lines "      clock : true;" \
+                "      min_pulse_width_high : [number [expr {[dict get $pulse high] * $time_scale}]];" \
+                "      min_pulse_width_low : [number [expr {[dict get $pulse low] * $time_scale}]];"
+        } elseif {$clock ne "" && $input in [dict values [dict get $plan registers]]} {
+            lappend lines {*}[constraint_timing $plan $result $input]
+        }
+        lappend lines "    \}"
     }
 
     dict for {output function} [dict get $plan outputs] {
@@ -218,7 +252,11 @@ proc liberty::cell {cell entry} {
             if {[llength $side] > 0} {
                 lappend lines "        when : \"[plan::when $side]\";"
             }
-            lappend lines "        timing_sense : $sense;" "        timing_type : combinational;"
+            if {$sense eq "rising_edge"} {
+                lappend lines "        timing_sense : non_unate;" "        timing_type : rising_edge;"
+            } else {
+                lappend lines "        timing_sense : $sense;" "        timing_type : combinational;"
+            }
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
                 lappend lines {*}[table 8 $kind $delay $slews $loads \
                     [dict get $tables $kind] $time_scale]
@@ -236,6 +274,27 @@ proc liberty::cell {cell entry} {
         lappend lines "    \}"
     }
     lappend lines "  \}"
+    return $lines
+}
+
+# Setup and hold of a data input against the rising clock, rows by clock
+# slew and columns by data slew
+proc liberty::constraint_timing {plan result input} {
+    variable time_scale
+    set grid     [dict get $plan constraint_slews]
+    set template [template_name constraint $grid $grid]
+    set lines {}
+    foreach kind {setup hold} {
+        set tables [dict get $result $kind $input]
+        lappend lines "      timing () \{" \
+            "        related_pin : \"[dict get $plan clock]\";" \
+            "        timing_type : ${kind}_rising;"
+        foreach edge {rise fall} {
+            lappend lines {*}[table 8 ${edge}_constraint $template $grid $grid \
+                [dict get $tables $edge] $time_scale]
+        }
+        lappend lines "      \}"
+    }
     return $lines
 }
 

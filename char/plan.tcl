@@ -13,7 +13,8 @@ namespace eval plan {
     }
 
     variable required {supplies inputs outputs arcs slews loads verilog}
-    variable optional {description footprint settle_ns}
+    variable optional {description footprint settle_ns clock registers constraint_slews}
+    variable clocked  {clock registers constraint_slews}
     variable plans    {}
 }
 
@@ -117,7 +118,11 @@ proc plan::check {cell body} {
         if {![dict exists [dict get $body outputs] $to]} {
             error "arc to $to, which is no output"
         }
-        if {$sense ni {positive_unate negative_unate}} {
+        if {$sense eq "rising_edge"} {
+            if {![dict exists $body clock] || $from ne [dict get $body clock]} {
+                error "arc $from to $to is clocked, but $from is not the clock"
+            }
+        } elseif {$sense ni {positive_unate negative_unate}} {
             error "arc $from to $to has sense $sense"
         }
         foreach {pin value} $side {
@@ -140,9 +145,54 @@ proc plan::check {cell body} {
             set last $value
         }
     }
+    check_clocked $body
+
     set settle [dict get $body settle_ns]
     if {![string is double -strict $settle] || $settle <= 0} {
         error "settle_ns must be a positive number"
+    }
+}
+
+# A clocked cell names its clock, pairs each state of its outputs' functions
+# with a data input, and gives the two slews of its 2 by 2 constraint grid
+proc plan::check_clocked {body} {
+    variable clocked
+    set given [lmap key $clocked {expr {[dict exists $body $key] ? $key : [continue]}}]
+    if {[llength $given] == 0} {
+        return
+    }
+    if {[llength $given] != [llength $clocked]} {
+        error "a clocked cell needs all of $clocked"
+    }
+    set inputs [dict get $body inputs]
+    if {[dict get $body clock] ni $inputs} {
+        error "the clock [dict get $body clock] is no input"
+    }
+    set registers [dict get $body registers]
+    if {[llength $registers] == 0 || [llength $registers] % 2} {
+        error "registers must pair each state with a data input"
+    }
+    set functions [dict values [dict get $body outputs]]
+    foreach {state data} $registers {
+        if {$data ni $inputs || $data eq [dict get $body clock]} {
+            error "register $state takes $data, which is no data input"
+        }
+        if {$state ni $functions} {
+            error "register $state drives no output"
+        }
+    }
+    set slews [dict get $body constraint_slews]
+    if {[llength $slews] != 2} {
+        error "constraint_slews must hold two slews"
+    }
+    lassign $slews first second
+    foreach value $slews {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "constraint_slews must be positive, at $value"
+        }
+    }
+    if {$second <= $first} {
+        error "constraint_slews must increase"
     }
 }
 
@@ -185,7 +235,8 @@ proc plan::when {state} {
 # ============================================================================
 
 # One session per arc and input slew with the loads swept inside it, one
-# for the input capacitances and one for leakage, per cell and corner
+# for the input capacitances and one for leakage, per cell and corner. A
+# clocked cell adds one session each for setup, hold and pulse width.
 proc plan::sessions {plans corners} {
     set sessions {}
     foreach cell [lsort [dict keys $plans]] {
@@ -201,6 +252,11 @@ proc plan::sessions {plans corners} {
             }
             lappend sessions [dict create cell $cell corner $corner kind capacitance]
             lappend sessions [dict create cell $cell corner $corner kind leakage]
+            if {[dict exists $body clock]} {
+                foreach kind {setup hold pulse} {
+                    lappend sessions [dict create cell $cell corner $corner kind $kind]
+                }
+            }
         }
     }
     return $sessions

@@ -11,6 +11,11 @@ namespace eval sessions {
     variable step      1e-12
     variable max_step  1e-12
 
+    # Largest time step of the sessions of clocked cells. One setup run of
+    # cu_dff2_mb at tt placed both outputs' crossings within 0.1 ps of a
+    # 1 ps run, in a fifth of the time.
+    variable clocked_max_step 5e-12
+
     # Output's distance from its rail at the end of a window, as a share of
     # the supply
     variable tolerance 0.01
@@ -133,6 +138,9 @@ proc sessions::deck {session plan netlist} {
         delay       { lappend lines {*}[delay_deck $session $plan $vdd $name] }
         capacitance { lappend lines {*}[capacitance_deck $plan $vdd $name] }
         leakage     { lappend lines {*}[leakage_deck $plan $vdd] }
+        setup - hold - pulse {
+            lappend lines {*}[constraints::deck $session $plan $vdd]
+        }
         default     { error "unknown session kind [dict get $session kind]" }
     }
     lappend lines ".end"
@@ -145,6 +153,9 @@ proc sessions::delay_deck {session plan vdd name} {
     variable step
     variable max_step
     lassign [dict get $session arc] from to sense side
+    if {$sense eq "rising_edge"} {
+        return [clocked_deck $session $plan $vdd $name]
+    }
     set slew   [lindex [dict get $plan slews] [dict get $session slew]]
     set times  [timing $plan $slew]
     set start  [dict get $times start]
@@ -175,6 +186,65 @@ proc sessions::delay_deck {session plan vdd name} {
     foreach load $loads {
         lappend lines "alter cload_[net $to] = ${load}p" \
             "tran $step $stop 0 $max_step" \
+            "wrdata $name.load$index.txt [join $saved]" \
+            "destroy all"
+        incr index
+    }
+    lappend lines quit .endc
+    return $lines
+}
+
+# Clock period of a clocked arc: high for one window and low for one and a
+# half, with the data moving one window before the next rise. The first
+# rise stores a zero.
+proc sessions::clocked_times {plan slew} {
+    set times  [timing $plan $slew]
+    set window [dict get $times window]
+    set first  [dict get $times start]
+    set rise   [expr {$first + 2.5 * $window}]
+    set fall   [expr {$rise + 2.5 * $window}]
+    return [dict merge $times [dict create first $first rise $rise fall $fall \
+        stop [stop [expr {$fall + $window}]]]]
+}
+
+# The arc's data input rises before the second clock rise and falls before
+# the third, so that its output rises at the second and falls at the third.
+# The other inputs are held low.
+proc sessions::clocked_deck {session plan vdd name} {
+    variable step
+    variable clocked_max_step
+    lassign [dict get $session arc] from to
+    set slew   [lindex [dict get $plan slews] [dict get $session slew]]
+    set times  [clocked_times $plan $slew]
+    set window [dict get $times window]
+    set stop   [dict get $times stop]
+    set data   [dict get [constraints::registers $plan] $to]
+    set edges  [list [dict get $times first] [dict get $times rise] [dict get $times fall]]
+
+    set lines [list [ramp_source [net $from] [net $from] $vdd [dict get $times ramp] \
+        $edges [lmap edge $edges {expr {$edge + $window}}] $stop]]
+    set ramp [expr {[lindex [dict get $plan slews] [lindex [plan::reference $plan] 0]] * 1e-9 / 0.6}]
+    lappend lines [ramp_source [net $data] [net $data] $vdd $ramp \
+        [expr {[dict get $times rise] - $window}] [expr {[dict get $times fall] - $window}] $stop]
+    foreach input [dict get $plan inputs] {
+        if {$input ni [list $from $data]} {
+            lappend lines "v[net $input] [net $input] 0 0"
+        }
+    }
+    set loads [dict get $plan loads]
+    foreach output [dict keys [dict get $plan outputs]] {
+        lappend lines "cload_[net $output] [net $output] 0 [lindex $loads 0]p"
+    }
+
+    set saved [list v([net $from]) v([net $to])]
+    foreach source [dict keys [sources $plan $vdd {}]] {
+        lappend saved i(v$source)
+    }
+    lappend lines .control set\ wr_singlescale set\ wr_vecnames
+    set index 0
+    foreach load $loads {
+        lappend lines "alter cload_[net $to] = ${load}p" \
+            "tran $step $stop 0 $clocked_max_step" \
             "wrdata $name.load$index.txt [join $saved]" \
             "destroy all"
         incr index
@@ -280,6 +350,7 @@ proc sessions::result {session plan folder log} {
         delay       { return [read_delay $session $plan $vdd $folder $name] }
         capacitance { return [read_capacitance $plan $vdd $folder $name] }
         leakage     { return [read_leakage $plan $vdd $log] }
+        setup - hold - pulse { return [constraints::read $session $plan $log] }
     }
     error "unknown session kind [dict get $session kind]"
 }
@@ -300,10 +371,19 @@ proc sessions::read_delay {session plan vdd folder name} {
     }
     set columns [list v([net $from]) v([net $to]) {*}[dict keys $powers]]
 
-    if {$sense eq "negative_unate"} {
+    # A clocked output rises at the second clock rise and falls at the
+    # third, each in the window of that rising edge, which ends where the
+    # clock falls
+    if {$sense eq "rising_edge"} {
+        set times [clocked_times $plan $slew]
+        set edges {rise rise rise fall}
+        set windows [list [dict get $times rise] [dict get $times fall]]
+    } elseif {$sense eq "negative_unate"} {
         set edges {rise fall fall rise}
+        set windows [list $start [expr {$start + $window}]]
     } else {
         set edges {rise rise fall fall}
+        set windows [list $start [expr {$start + $window}]]
     }
     set result [dict create]
     set index 0
@@ -313,8 +393,7 @@ proc sessions::read_delay {session plan vdd folder name} {
         set time  [dict get $waves time]
         set in    [dict get $waves v([net $from])]
         set out   [dict get $waves v([net $to])]
-        set begin $start
-        foreach {input_edge output_edge} $edges {
+        foreach {input_edge output_edge} $edges begin $windows {
             set end [expr {$begin + $window}]
             set rail [expr {$output_edge eq "rise" ? $vdd : 0.0}]
             measure::settled $time $out $rail $end [expr {$tolerance * $vdd}]
@@ -331,7 +410,6 @@ proc sessions::read_delay {session plan vdd folder name} {
             dict lappend result cell_$output_edge $delay
             dict lappend result ${output_edge}_transition $transition
             dict lappend result ${output_edge}_energy $energy
-            set begin $end
         }
         incr index
     }

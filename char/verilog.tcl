@@ -27,9 +27,14 @@ proc verilog::write {path cell plan result script} {
     foreach output $outputs {
         lappend lines "    output $output;"
     }
+    # The plan's body keeps its own indentation, less what all its lines share
     lappend lines ""
-    foreach line [split [string trim [dict get $plan verilog]] "\n"] {
-        lappend lines "    [string trim $line]"
+    set body   [split [string trimright [string trim [dict get $plan verilog] "\n"]] "\n"]
+    set common [lindex [lsort -integer [lmap line $body {
+        expr {[string trim $line] eq "" ? [continue] : [string length $line] - [string length [string trimleft $line]]}
+    }]] 0]
+    foreach line $body {
+        lappend lines [string trimright "    [string range $line $common end]"]
     }
 
     lappend lines "" \
@@ -40,12 +45,40 @@ proc verilog::write {path cell plan result script} {
         set tables [dict get $result arcs "$from $to"]
         set rise [lindex [dict get $tables cell_rise] $slew_index $load_index]
         set fall [lindex [dict get $tables cell_fall] $slew_index $load_index]
+        if {$sense eq "rising_edge"} {
+            set data [dict get [constraints::registers $plan] $to]
+            lappend lines [format "        (posedge %s => (%s : %s)) = (%.3f, %.3f);" \
+                $from $to $data [expr {$rise * 1e9}] [expr {$fall * 1e9}]]
+            continue
+        }
         set condition ""
         if {[llength $side] > 0} {
             set condition "if ([string map {& " && " ! ~} [plan::when $side]]) "
         }
         lappend lines [format "        %s(%s => %s) = (%.3f, %.3f);" \
             $condition $from $to [expr {$rise * 1e9}] [expr {$fall * 1e9}]]
+    }
+
+    # Checks of a clocked cell, the largest setup and hold of each data
+    # input over its tables, and the clock's pulse widths
+    if {[dict exists $plan clock]} {
+        set clock [dict get $plan clock]
+        foreach {output data} [constraints::registers $plan] {
+            set limits {}
+            foreach kind {setup hold} {
+                set values {}
+                foreach edge {rise fall} {
+                    lappend values {*}[concat {*}[dict get $result $kind $data $edge]]
+                }
+                lappend limits [expr {[measure::greatest $values] * 1e9}]
+            }
+            lappend lines [format "        \$setuphold (posedge %s, %s, %.3f, %.3f);" \
+                $clock $data {*}$limits]
+        }
+        foreach {edge side} {posedge high negedge low} {
+            lappend lines [format "        \$width (%s %s, %.3f);" \
+                $edge $clock [expr {[dict get $result pulse $side] * 1e9}]]
+        }
     }
     lappend lines "    endspecify" "endmodule"
 

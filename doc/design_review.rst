@@ -41,9 +41,10 @@ The findings are listed in the order of the review, most serious first.
      - The test char/budget/one_over of ``tests/test_char.tcl``, whose plan
        of 1,001 sessions must stop the characteriser, and the timed
        characterisation of cu_dff4_mb at both corners.
-     - Open, issue 6 step 4 and issue 7 step 5. The budget test passes in
-       CI, and the bisection of constraints and the timed run of cu_dff4_mb
-       come with the sequential cells.
+     - Open, issue 7 step 5. The budget test passes in the clean-clone
+       ``.ci/run`` of issue 6, in which cu_dff2_mb is bisected as planned, 3
+       sessions per corner for its constraints. The timed characterisation
+       of cu_dff4_mb comes with that cell.
    * - DR-2
      - High
      - The VDDC decoupling did not fit the area split, so the droop or the
@@ -80,9 +81,10 @@ The findings are listed in the order of the review, most serious first.
        at most 150 ps at ss.
      - The LCK slew bench of cu_clkdrv_x4, the phase bench of cu_dff2_mb and
        the edge bench at ss.
-     - Open, issue 6 step 5 and the edge bench of group 2. The LCK slew
-       part is covered by the row lck_slew in the clean-clone ``.ci/run``
-       of issue 5, at 69.7 ps at ss into the estimated group load.
+     - Open, edge bench of group 2. The row lck_slew of the clean-clone
+       ``.ci/run`` of issue 5 covers the driver, and the rows phase_slew and
+       phase_skew of the clean-clone ``.ci/run`` of issue 6 cover the phases
+       of cu_dff2_mb at every corner.
    * - DR-6
      - High
      - A fault planted in the layout alone stops extraction with an LVS
@@ -91,7 +93,9 @@ The findings are listed in the order of the review, most serious first.
      - The ``[[fault]]`` entries of cu_dff2_mb, cu_dff4_mb, cu_tapdecap_slice
        and cu_dffe4_mb. Each stands as a ``plan:fault`` row of
        ``signoff/pending`` until its cell exists.
-     - Open, issue 6 step 6, issue 7 step 4 and issue 8 step 5
+     - Open, issue 7 step 4 and issue 8 step 5. The fault d_clock_swapped
+       of cu_dff2_mb is caught by the function check in the clean-clone
+       ``.ci/run`` of issue 6.
    * - DR-7
      - Medium
      - The routed check needs a block as soon as a row cell exists, but the

@@ -50,6 +50,12 @@ library (cutclock_typ_1p20V_25C) {
     index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
     index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
   }
+  lu_table_template (constraint_2x2) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.05, 0.2");
+    index_2 ("0.05, 0.2");
+  }
   cell (cu_clkdrv_x4) {
     area : 9.072;
     pg_pin (VDDC) {
@@ -159,6 +165,375 @@ library (cutclock_typ_1p20V_25C) {
             "0.00621219, 0.00626057, 0.00632323, 0.00637995, 0.00640734", \
             "0.00619491, 0.00622829, 0.00628294, 0.00635014, 0.00640552", \
             "0.00628881, 0.00630588, 0.00634558, 0.00640706, 0.00647203" \
+          );
+        }
+      }
+    }
+  }
+  cell (cu_dff2_mb) {
+    area : 61.6896;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDC) {
+      pg_type : primary_power;
+      voltage_name : VDDC;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 614.591;
+    leakage_power () {
+      value : 484.04;
+      when : "!LCK&!D0&!D1&!CK";
+    }
+    leakage_power () {
+      value : 484.04;
+      when : "!LCK&!D0&!D1&CK";
+    }
+    leakage_power () {
+      value : 549.315;
+      when : "!LCK&!D0&D1&!CK";
+    }
+    leakage_power () {
+      value : 549.315;
+      when : "!LCK&!D0&D1&CK";
+    }
+    leakage_power () {
+      value : 549.315;
+      when : "!LCK&D0&!D1&!CK";
+    }
+    leakage_power () {
+      value : 549.315;
+      when : "!LCK&D0&!D1&CK";
+    }
+    leakage_power () {
+      value : 614.591;
+      when : "!LCK&D0&D1&!CK";
+    }
+    leakage_power () {
+      value : 614.591;
+      when : "!LCK&D0&D1&CK";
+    }
+    leakage_power () {
+      value : 560.801;
+      when : "LCK&!D0&!D1&!CK";
+    }
+    leakage_power () {
+      value : 560.801;
+      when : "LCK&!D0&!D1&CK";
+    }
+    leakage_power () {
+      value : 582.315;
+      when : "LCK&!D0&D1&!CK";
+    }
+    leakage_power () {
+      value : 582.315;
+      when : "LCK&!D0&D1&CK";
+    }
+    leakage_power () {
+      value : 582.314;
+      when : "LCK&D0&!D1&!CK";
+    }
+    leakage_power () {
+      value : 582.314;
+      when : "LCK&D0&!D1&CK";
+    }
+    leakage_power () {
+      value : 430.499;
+      when : "LCK&D0&D1&!CK";
+    }
+    leakage_power () {
+      value : 430.499;
+      when : "LCK&D0&D1&CK";
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "LCK";
+      next_state : "D0";
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "LCK";
+      next_state : "D1";
+    }
+    pin (LCK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0112058;
+      rise_capacitance : 0.0112409;
+      fall_capacitance : 0.0111707;
+      max_transition : 0.3294;
+      clock : true;
+      min_pulse_width_high : 0.235578;
+      min_pulse_width_low : 0.141438;
+    }
+    pin (D0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00590653;
+      rise_capacitance : 0.00586101;
+      fall_capacitance : 0.00595205;
+      max_transition : 0.3294;
+      timing () {
+        related_pin : "LCK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0214843, 0.0917968", \
+            "-0.03125, 0.0390625" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0332031, 0.109375", \
+            "-0.0078125, 0.0625" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "LCK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0332031, 0.0683593", \
+            "0.0800781, 0.109375" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.0332031", \
+            "0.0800781, 0.0566406" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0058456;
+      rise_capacitance : 0.00580306;
+      fall_capacitance : 0.00588813;
+      max_transition : 0.3294;
+      timing () {
+        related_pin : "LCK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0214843, 0.0917968", \
+            "-0.03125, 0.0390625" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0332031, 0.109375", \
+            "-0.0078125, 0.0625" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "LCK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0332031, 0.0683593", \
+            "0.0800781, 0.109375" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.0332031", \
+            "0.0800781, 0.0566406" \
+          );
+        }
+      }
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00442086;
+      rise_capacitance : 0.00442086;
+      fall_capacitance : 0.00442086;
+      max_transition : 0.3294;
+    }
+    pin (Q0) {
+      direction : output;
+      function : "IQ0";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "LCK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.18886, 0.233782, 0.269427, 0.33153, 0.438326", \
+            "0.203034, 0.247954, 0.283599, 0.345703, 0.452499", \
+            "0.223374, 0.268302, 0.30395, 0.366056, 0.472851", \
+            "0.262225, 0.307242, 0.342943, 0.405085, 0.511882", \
+            "0.299029, 0.344142, 0.379895, 0.442096, 0.548915" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0355193, 0.0733099, 0.111664, 0.181114, 0.318704", \
+            "0.0355198, 0.0733181, 0.111671, 0.181117, 0.318703", \
+            "0.0355288, 0.0733332, 0.11168, 0.181118, 0.318702", \
+            "0.0354665, 0.073365, 0.11176, 0.18116, 0.318717", \
+            "0.0355837, 0.0734302, 0.111839, 0.181251, 0.318783" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.245519, 0.311511, 0.360807, 0.428461, 0.528652", \
+            "0.259644, 0.32563, 0.374924, 0.442579, 0.54277", \
+            "0.280152, 0.346122, 0.395408, 0.46306, 0.56325", \
+            "0.321525, 0.387451, 0.436705, 0.504339, 0.604532", \
+            "0.364319, 0.43013, 0.479325, 0.546919, 0.64711" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0615571, 0.111253, 0.144034, 0.191044, 0.283154", \
+            "0.0615617, 0.111248, 0.144036, 0.191045, 0.283159", \
+            "0.0615627, 0.111246, 0.144034, 0.191043, 0.283159", \
+            "0.0615116, 0.11124, 0.144033, 0.191035, 0.283148", \
+            "0.0613182, 0.11117, 0.143974, 0.190978, 0.283114" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LCK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0351147, 0.0351773, 0.0352711, 0.0353741, 0.0354644", \
+            "0.034736, 0.0347982, 0.034892, 0.034995, 0.0350856", \
+            "0.0342868, 0.0343494, 0.0344444, 0.034548, 0.0346379", \
+            "0.0342185, 0.0342854, 0.0343877, 0.0344955, 0.034582", \
+            "0.034547, 0.0346261, 0.0347337, 0.0348439, 0.0349267" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0354564, 0.034971, 0.0349789, 0.0350523, 0.0351265", \
+            "0.035067, 0.0345803, 0.034588, 0.0346612, 0.0347353", \
+            "0.0346023, 0.0341116, 0.0341176, 0.0341901, 0.0342645", \
+            "0.0344906, 0.0339946, 0.0339933, 0.0340629, 0.0341401", \
+            "0.0347976, 0.0342907, 0.0342793, 0.0343461, 0.0344291" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output;
+      function : "IQ1";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "LCK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.183286, 0.228005, 0.263642, 0.325579, 0.431924", \
+            "0.197459, 0.242177, 0.277813, 0.339751, 0.446098", \
+            "0.217802, 0.262535, 0.298174, 0.360117, 0.466465", \
+            "0.256742, 0.301561, 0.33725, 0.399225, 0.505584", \
+            "0.293425, 0.338334, 0.374074, 0.436116, 0.542504" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.03403, 0.0721479, 0.110758, 0.179957, 0.317402", \
+            "0.0340203, 0.0721509, 0.110762, 0.179957, 0.317402", \
+            "0.0340176, 0.0721624, 0.110772, 0.179958, 0.317405", \
+            "0.0340276, 0.0722555, 0.110844, 0.179995, 0.317436", \
+            "0.0341295, 0.072367, 0.110953, 0.18013, 0.317498" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.239101, 0.305431, 0.354715, 0.421109, 0.520156", \
+            "0.253269, 0.319596, 0.36888, 0.435272, 0.534319", \
+            "0.273845, 0.340163, 0.389441, 0.455829, 0.554875", \
+            "0.315085, 0.381373, 0.430628, 0.496997, 0.596039", \
+            "0.357372, 0.423555, 0.472762, 0.539088, 0.638122" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0600369, 0.110502, 0.142364, 0.188256, 0.280399", \
+            "0.0600504, 0.110504, 0.14236, 0.188259, 0.280402", \
+            "0.0600526, 0.110502, 0.142355, 0.188257, 0.280402", \
+            "0.060008, 0.110482, 0.142334, 0.188237, 0.280391", \
+            "0.0598283, 0.110401, 0.142259, 0.188174, 0.280362" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LCK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0345081, 0.0345817, 0.0346855, 0.0347985, 0.0348893", \
+            "0.0341281, 0.0342015, 0.0343054, 0.0344186, 0.0345099", \
+            "0.0336765, 0.0337501, 0.0338547, 0.0339686, 0.0340601", \
+            "0.0336067, 0.0336806, 0.0337878, 0.0339035, 0.0339949", \
+            "0.0339244, 0.0340011, 0.0341097, 0.0342273, 0.0343198" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0350672, 0.0345616, 0.0345687, 0.0346408, 0.0347184", \
+            "0.0346817, 0.0341755, 0.0341824, 0.0342542, 0.0343316", \
+            "0.0342216, 0.0337139, 0.0337201, 0.0337913, 0.0338684", \
+            "0.0341183, 0.0336083, 0.0336111, 0.0336804, 0.033758", \
+            "0.0344248, 0.0339089, 0.0339062, 0.0339741, 0.0340545" \
           );
         }
       }

@@ -139,7 +139,7 @@ foreach {case pattern} {
 # ============================================================================
 
 expect_exit char/plan/library 0 [run tclsh char/char.tcl -plan-only] \
-    {*28 ngspice sessions planned for 2 cells at tt and ss*}
+    {*58 ngspice sessions planned for 3 cells at tt and ss*}
 expect_exit char/budget/at_limit 0 \
     [run tclsh char/char.tcl -plan-only -corners tt -plans tests/cases/char/budget_1000] \
     {*1000 ngspice sessions planned*}
@@ -157,6 +157,15 @@ expect_exit char/plan/zero_slew 1 \
 expect_exit char/plan/arc_twice 1 \
     [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_twice_arc] \
     {*arc A to Y is planned twice*}
+expect_exit char/plan/clocked_incomplete 1 \
+    [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_clocked_incomplete] \
+    {*a clocked cell needs all of clock registers constraint_slews*}
+expect_exit char/plan/clock_not_input 1 \
+    [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_clock_not_input] \
+    {*the clock CLK is no input*}
+expect_exit char/plan/edge_not_clock 1 \
+    [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_edge_not_clock] \
+    {*arc D to Q is clocked, but D is not the clock*}
 expect_exit char/plan/no_plans 1 \
     [run tclsh char/char.tcl -plan-only -plans tests/cases/char/logs] {*no cell plans*}
 expect_exit char/plan/unknown_corner 1 \

@@ -12,7 +12,7 @@ The table below gives the state of each cell. A cell is signed off only when no 
 |------|----------|------|-------|
 | cu_inv_x1 | Inverter | Row cell on CoreSite | Drawn, DRC, LVS, LEF, logic, Liberty and arcs clean |
 | cu_clkdrv_x4 | Local clock driver of a 4-bit group | Slice | Drawn, DRC, LVS, LEF, logic, Liberty and arcs clean |
-| cu_dff2_mb | 2-bit D flip-flop | Slice | Not drawn |
+| cu_dff2_mb | 2-bit D flip-flop | Slice | Drawn, DRC, LVS, LEF, logic, Liberty and arcs clean |
 | cu_dff4_mb | 4-bit D flip-flop | Slice | Not drawn |
 | cu_tapdecap_slice | Well taps, VDDC filter and decoupling | Slice | Not drawn |
 | cu_dffr4_mb | 4-bit D flip-flop with reset | Slice | Not drawn |
@@ -68,6 +68,6 @@ Each folder holds one kind of file.
 | check/ | Project checks |
 | benches/ | SPICE benches |
 | signoff/ | signoff configuration, locked limits and the pending list |
-| tests/ | Project tests, own cases in tests/cases/ |
+| tests/ | Project tests, own cases in tests/cases/, planted faults in tests/faults/ |
 | doc/ | Specification, design review table and datasheets |
 | .ci/run | CI entry point |

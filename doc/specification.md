@@ -17,7 +17,7 @@ The Liberty files are written by the characteriser of section 7 and hold every c
 
 ## 3 Cell template
 
-Every cell of the library is drawn to the template below, so that row cells sit in the kit's CoreSite rows and slices tile side by side without routing. Row cells are placed by the flow beside kit cells. Slices are tiled into the bank and carry the bank's clock and quiet supply on Metal3. The values were drawn in cu_inv_x1 and cu_clkdrv_x4 and are read from the GDS that `magic/gds.tcl` writes. Coordinates are in um from the cell origin at its lower left corner, W is the cell width, and the last column names the cells that each row binds.
+Every cell of the library is drawn to the template below, so that row cells sit in the kit's CoreSite rows and slices tile side by side without routing. Row cells are placed by the flow beside kit cells. Slices are tiled into the bank and carry the bank's clock and quiet supply on Metal3. The values were drawn in cu_inv_x1, cu_clkdrv_x4 and cu_dff2_mb and are read from the GDS that `magic/gds.tcl` writes. Coordinates are in um from the cell origin at its lower left corner, W is the cell width, and the last column names the cells that each row binds.
 
 | Item | Value | Cells |
 |------|-------|-------|
@@ -40,15 +40,15 @@ Every cell of the library is drawn to the template below, so that row cells sit 
 | VDDC | Metal3 from y = 2.72 to 3.16, 0.44 um wide and centred on the 2.94 um track, across the whole width | Slices |
 | Metal3 use | CK, LCK and VDDC only, with internal wiring on Metal1 and Metal2 | Slices |
 | Metal4 and above | Not drawn in slices, and free for the bank's Metal5 power straps | Slices |
-| Bit pitch | A whole number of Metal2 tracks, fixed by cu_dff2_mb | Flip-flop slices |
-| D pin | Metal2, 0.20 um wide, centred 0.48 um from the bit's left edge, from y = 3.00 to the top edge | Flip-flop slices |
-| Q pin | Metal2, 0.20 um wide, centred 0.96 um from the bit's left edge, from the bottom edge to y = 0.78 | Flip-flop slices |
+| Bit pitch | 13 Metal2 tracks, 6.24 um, fixed by cu_dff2_mb | Flip-flop slices |
+| D pin | Metal2, 0.20 um wide, centred 0.48 um from the bit's left edge, from the bit's NMOS contacts at y = 0.46 to the top edge | Flip-flop slices |
+| Q pin | Metal2, 0.20 um wide, centred 5.28 um from the bit's left edge, from the bottom edge to the bit's PMOS contacts at y = 3.18 | Flip-flop slices |
 | EN pin | Metal2, 0.20 um wide, centred 0.48 um from the left edge of the control region, from y = 3.00 to the top edge | cu_dffe4_mb |
 | RB pin | Metal2, 0.20 um wide, centred 0.96 um from the left edge of the control region, from y = 3.00 to the top edge | cu_dffr4_mb |
 
 Magic writes pSD only as a halo around P+ diffusion. The two pSD bands are therefore given as the cell property MASKHINTS_PSD, and their extent is read from the written GDS. The bands reach past both cell sides so that the pSD of neighbours merges, because a gap narrower than the pSD.b space is a rule violation. The tap contacts lie on the site grid so that rows sharing a rail put them exactly on top of each other. The side clearance is half the spacing rule of each layer, so that two cells that abut keep the full space between them.
 
-The Metal3 tracks are those of the technology LEF, 0.42 um apart from y = 0, so that CK, LCK and VDDC stay on router tracks wherever a row places a slice. Every pin centre on Metal2 lies on the 0.48 um grid of the site, which is the grid of the block's Metal2 tracks of section 8. The D and Q pins are 0.78 um long, which gives the 0.144 um2 of the M2.d minimum area.
+The Metal3 tracks are those of the technology LEF, 0.42 um apart from y = 0, so that CK, LCK and VDDC stay on router tracks wherever a row places a slice. Every pin centre on Metal2 lies on the 0.48 um grid of the site, which is the grid of the block's Metal2 tracks of section 8. The D and Q pins are the Metal2 straps that join each bit's NMOS and PMOS contacts, and they run on to the top and the bottom edge. The Q pin sits at the far side of the bit because the bit's output inverter ends the bit's diffusion.
 
 ## 4 Cells
 
@@ -135,6 +135,47 @@ The figures below come from `signoff sim signoff/cutclock.toml clkdrv`, which dr
 
 The driver loads CK with 7% to 10% less capacitance than the kit's buffer and draws 7% less energy per cycle, at a 15% to 20% longer delay, because its first stage is half as wide. It is 25% larger, as the slice carries the Metal3 tracks of the bank and the vias that reach them. The rising slew at ss gives the row lck_slew of section 5.2.
 
+### 4.3 cu_dff2_mb
+
+cu_dff2_mb is the first flip-flop slice and fixes the bit pitch. Its two bits are static master-slave flip-flops with transmission-gate latches and clocked feedback, and they share one set of clock inverters in the slice's control region on the left. The slice is 34 sites wide, the control region 8 and each bit 13. Its devices are listed in the table below, those of bit 0 standing for both bits.
+
+| Devices | Function | Model | W (um) |
+|---------|----------|-------|--------|
+| MNA, MPA | LCK to LCK_N, from VDDC | nmos, pmos | 0.64, 1.00 |
+| MND, MPD | LCK to LCK_D, from VDDC | nmos, pmos | 0.64, 1.00 |
+| MNB, MPB | LCK_D to LCK_P, from VDDC, three fingers each | nmos, pmos | 1.35, 2.10 |
+| MN00, MP00 | Master transmission gate, D0 to M0 | nmos, pmos | 0.30, 0.30 |
+| MN01, MN02, MP01, MP02 | Clocked master feedback from MB0 | nmos, pmos | 0.30 each |
+| MN03, MP03 | Master inverter, M0 to MB0 | nmos, pmos | 0.30, 0.30 |
+| MN04, MP04 | Slave transmission gate, MB0 to S0 | nmos, pmos | 0.30, 0.30 |
+| MN05, MN06, MP05, MP06 | Clocked slave feedback from SB0 | nmos, pmos | 0.30 each |
+| MN07, MP07 | Slave inverter, S0 to SB0 | nmos, pmos | 0.30, 0.30 |
+| MN08, MP08 | Output inverter, S0 to Q0, two fingers each | nmos, pmos | 1.00, 1.50 |
+
+Every device has L = 0.13 um. The clocked devices have the minimum contacted width of 0.30 um. LCK_N is high while the masters are transparent and LCK_P while the slaves are. A plain second inverter behind LCK_N would put LCK_P a whole loaded inverter delay behind LCK_N, more than the 50 ps that the phases may lie apart at ss. LCK_P is therefore driven from LCK through a first inverter of its own, MND and MPD, whose light load lets the two paths match. The phase lines run on Metal1 across both bits, two for each phase, with the lines of opposite phase 0.30 um apart and the data gates' contacts on a track of their own between them. The pins are given in the following table.
+
+| Pin | Direction | Layer | Function |
+|-----|-----------|-------|----------|
+| CK | Input | Metal3 track | Bank clock, passes through, no device |
+| LCK | Input | Metal3 track | Local clock, rising edge captures |
+| VDDC | Supply | Metal3 track | Quiet local supply of the clock inverters |
+| D0, D1 | Input | Metal2 | Data of bit 0 and bit 1 |
+| Q0, Q1 | Output | Metal2 | Stored data of bit 0 and bit 1 |
+| VDD | Supply | Metal1 rail | Data path and NWell bias |
+| VSS | Ground | Metal1 rail | 0 V |
+
+In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply. The characteriser treats LCK as the clock, and the Liberty files give one flip-flop group for each bit.
+
+The figures below come from `signoff sim signoff/cutclock.toml phases`, which drives cu_clkdrv_x4 and the slice behind it from one CK edge of 0.1 ns from 20% to 80%, with 30 fF on each Q. Phase slew is the slowest 20% to 80% edge of LCK_N and LCK_P at either CK edge, and phase skew the largest time between their half-supply points. Clock to Q is taken from CK at half the supply, through the driver.
+
+| Figure | tt | ss |
+|--------|----|----|
+| Phase slew (ps) | 89.8 | 139.0 |
+| Phase skew (ps) | 24.0 | 42.3 |
+| Clock to Q0 rising, from CK (ps) | 425.6 | 673.8 |
+
+Both phase rows are met at ss with 7% and 15% to spare, the slew by the rising LCK_N. The slice covers 61.7 um2, 30.8 um2 for each bit with its share of the clock inverters, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in `doc/datasheets/cu_dff2_mb.md`. The clock pin's own energy, at the falling edge and at rising edges that leave every output, is not characterised yet and stands in `signoff/pending`.
+
 ## 5 Specification rows
 
 ### 5.1 Locked rows
@@ -162,6 +203,8 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 |-----|--------|---------|
 | inverter_balance | inverter.rise_over_fall | Rise and fall balance of cu_inv_x1, judged at tt only |
 | lck_slew | clkdrv.lck_slew_ps | Slower LCK edge of cu_clkdrv_x4 into the estimated group load, at most 150 ps |
+| phase_slew | phases.phase_slew_ps | Slowest edge of LCK_N and LCK_P in cu_dff2_mb behind cu_clkdrv_x4, at most 150 ps |
+| phase_skew | phases.phase_skew_ps | Time between the half-supply points of LCK_N and LCK_P, at most 50 ps |
 | peak_ratio_capture | edge.peak_ratio_capture | Peak supply current of an edge that captures new data, bank over kit flip-flops |
 
 ## 6 Benches
@@ -176,7 +219,11 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 
 The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. The capacitance on LCK is summed from the line, the gate oxide of the stand-in inverter, the doubled overlap and the drain junctions of the output stage at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2, and the extracted wiring. The output PMOS is taken to carry the typical IDSP013 of 215 uA/um until its drain voltage falls below VDD - |VTP10x013|, and to follow the square law below. This gives 39.8 ps from 10.38 fF, against 45.3 ps from the bench in the CI run of issue 5, and the test requires the two to agree within a factor of 1.5.
 
-### 6.3 Edge bench
+### 6.3 Phase bench
+
+`benches/phases.sp` clocks cu_clkdrv_x4 and cu_dff2_mb from one CK source with 30 fF on each Q, and both bits capture a one at the second rising edge. It prints the slews of LCK_N and LCK_P at both CK edges, phase_slew_ps and phase_skew_ps for the rows of section 5.2, and the clock-to-Q delay of both bits.
+
+### 6.4 Edge bench
 
 The edge bench compares the extracted cu_bank16 with sixteen extracted `sg13g2_dfrbp_1` in one deck at one corner. Each side is clocked through its own `sg13g2_buf_4`, and each side's supply includes that buffer. The clock runs at 200 MHz, and cycle n begins at the n-th rising edge. The bench is not built yet. It is specified as follows.
 
@@ -209,11 +256,22 @@ The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of
 | Cell leakage | The largest state |
 | Reference point | The second slew and load of the grid (0.0966 ns and 0.0234 pF for cu_inv_x1) |
 
-The reference point is used for the pin capacitance, the Verilog delays and the datasheet. Every transient runs with a time step of 1 ps. A run is void when ngspice reports an error, a failed measure or a step too small, when a waveform or printed value is missing or is no number, or when a crossing does not lie inside its window.
+The reference point is used for the pin capacitance, the Verilog delays and the datasheet. Every transient of a cell without a clock runs with a time step of 1 ps. A run is void when ngspice reports an error, a failed measure or a step too small, when a waveform or printed value is missing or is no number, or when a crossing does not lie inside its window.
+
+A clocked cell names its clock, the state and data input of each register, and the two slews of its constraint grid. Its measurements differ from the table above as follows.
+
+| Item | Method |
+|------|--------|
+| Clock to output | The clock stores a zero, and the arc's data input then rises before the second rising edge and falls before the third. The clock is high for one window and low for one and a half, and the data moves one window before each rise. Each output edge's energy is that of its rising clock edge's window, which ends where the clock falls. The other data inputs are held low. |
+| Setup and hold | Bisection to the latest data edge, against the rising clock, whose capture still ends within 10% of the supply of the new rail with at most 10% more clock-to-output delay than a run with 1 ns of margin. The bracket runs from -0.5 ns to 1 ns, the run at its upper end must capture and the run at its lower end must not, and 8 steps follow. |
+| Constraint grid | 2 clock slews by 2 data slews, 0.05 ns and 0.2 ns for cu_dff2_mb |
+| Bits | Every bit has its own data time in the same transient. Two passes over the grid give each bit both data edges, bit 0 rising in the first and bit 1 falling. |
+| Pulse width | Bisection of the high and the low clock pulse at the grid's first slew, between the ramp plus 5 ps and 1 ns, for both data edges. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
+| Time step | 5 ps at most, against 1 ps for the other cells. One setup run of cu_dff2_mb at tt placed both outputs' crossings within 0.1 ps of a 1 ps run, in a fifth of the time. |
 
 ### 7.2 Sessions and workers
 
-One ngspice session is run for each arc and input slew, with the loads swept inside it. One more session per cell and corner measures the input capacitances, and one the leakage. The characteriser prints the number of sessions it plans and stops before running any when that number is over the budget of 1,000, which holds for the whole library at both corners. The sessions go to a pool of workers whose size is given by `-workers` and defaults to the number of cores. Each worker runs in its own folder under `build/char/`, and each ngspice run uses one thread.
+One ngspice session is run for each arc and input slew, with the loads swept inside it. One more session per cell and corner measures the input capacitances, and one the leakage. A clocked cell adds one session each for setup, hold and pulse width, inside which every bit and grid point is bisected with `alterparam`. The characteriser prints the number of sessions it plans and stops before running any when that number is over the budget of 1,000, which holds for the whole library at both corners. The sessions go to a pool of workers whose size is given by `-workers` and defaults to the number of cores. Each worker runs in its own folder under `build/char/`, and each ngspice run uses one thread.
 
 ### 7.3 Views
 
@@ -222,12 +280,14 @@ One run writes the views below into `build/`. `make update` copies them over the
 | View | Built | Committed |
 |------|-------|-----------|
 | Liberty, one file per corner | build/lib/ | lib/ |
-| Verilog model with specify delays of the typical corner at the reference point | build/verilog/ | verilog/ |
+| Verilog model with specify delays of the typical corner at the reference point, and for a clocked cell the largest setup and hold of each data input and the pulse widths | build/verilog/ | verilog/ |
 | Datasheet | build/datasheets/ | doc/datasheets/ |
 
 ### 7.4 Checks of the characteriser
 
 The characteriser is tested in `tests/test_char.tcl`. Two of its figures are compared with hand calculations. The input capacitance of cu_inv_x1 at tt is compared with the oxide capacitance of its gates, the sum of W L times 3.9 epsilon0 over the oxide thickness, with the typical thicknesses of SG13G2 Process Specification, section 2.16 Layer Thickness Values (2.65 nm for NMOS, 2.45 nm for PMOS). The hand figure is 2.92 fF, against 2.84 fF in the typical Liberty file of `make char`. The internal energy of a test cell, cu_inv_x1's devices with 50 fF inside the cell on Y, is compared with that capacitor's C V squared of 72 fJ. The test char/energy of `make test` characterises the cell at tt and gives 76.1 fJ on a rising output, the inverter's own energy included. Both figures must agree with their hand calculation within 15%.
+
+The bisection is tested in `tests/test_constraints.tcl`. Its judge runs in ngspice on an output whose delay is 109 ps and 111 ps against a reference of 100 ps, and passes the first and refuses the second. A bracket whose upper end does not capture, or whose lower end does, stops the characteriser, and so does a missing or garbled value. One setup time is checked by a second simulation with its own stimulus, the largest setup of D0 in the typical Liberty file. A data edge 5% earlier must be captured within 10% more delay, and one 30% later must not.
 
 ## 8 Routed block
 
