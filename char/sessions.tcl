@@ -150,7 +150,6 @@ proc sessions::deck {session plan netlist} {
 # The related pin rises, then falls. The loads are swept in the session,
 # with one waveform file for each.
 proc sessions::delay_deck {session plan vdd name} {
-    variable step
     variable max_step
     lassign [dict get $session arc] from to sense side
     if {$sense eq "rising_edge"} {
@@ -172,7 +171,16 @@ proc sessions::delay_deck {session plan vdd name} {
             lappend lines "v[net $input] [net $input] 0 $level"
         }
     }
+    lappend lines {*}[load_sweep $plan $vdd $from $to $name $stop $max_step]
+    return $lines
+}
+
+# Every output on the first load and one transient for each load of the
+# arc's output, each writing the input, the output and the supply currents
+proc sessions::load_sweep {plan vdd from to name stop max_step} {
+    variable step
     set loads [dict get $plan loads]
+    set lines {}
     foreach output [dict keys [dict get $plan outputs]] {
         lappend lines "cload_[net $output] [net $output] 0 [lindex $loads 0]p"
     }
@@ -211,7 +219,6 @@ proc sessions::clocked_times {plan slew} {
 # the third, so that its output rises at the second and falls at the third.
 # The other inputs are held low.
 proc sessions::clocked_deck {session plan vdd name} {
-    variable step
     variable clocked_max_step
     lassign [dict get $session arc] from to
     set slew   [lindex [dict get $plan slews] [dict get $session slew]]
@@ -231,25 +238,7 @@ proc sessions::clocked_deck {session plan vdd name} {
             lappend lines "v[net $input] [net $input] 0 0"
         }
     }
-    set loads [dict get $plan loads]
-    foreach output [dict keys [dict get $plan outputs]] {
-        lappend lines "cload_[net $output] [net $output] 0 [lindex $loads 0]p"
-    }
-
-    set saved [list v([net $from]) v([net $to])]
-    foreach source [dict keys [sources $plan $vdd {}]] {
-        lappend saved i(v$source)
-    }
-    lappend lines .control set\ wr_singlescale set\ wr_vecnames
-    set index 0
-    foreach load $loads {
-        lappend lines "alter cload_[net $to] = ${load}p" \
-            "tran $step $stop 0 $clocked_max_step" \
-            "wrdata $name.load$index.txt [join $saved]" \
-            "destroy all"
-        incr index
-    }
-    lappend lines quit .endc
+    lappend lines {*}[load_sweep $plan $vdd $from $to $name $stop $clocked_max_step]
     return $lines
 }
 
