@@ -260,6 +260,13 @@ proc constraints::judge {plan vdd times edges reference} {
     return $lines
 }
 
+# Expression of the bits' passes that is 1 when every bit passed, or that
+# is above 0 when any did
+proc constraints::verdict {bits kind} {
+    set passes [lmap bit [lsearch -all [lrepeat $bits 0] 0] {format pass%d $bit}]
+    return [join $passes [expr {$kind eq "every" ? " * " : " + "}]]
+}
+
 proc constraints::transient {times} {
     return [list reset "tran $sessions::step [number [expr {[dict get $times stop] + 10e-12}]] 0 $sessions::clocked_max_step"]
 }
@@ -271,9 +278,9 @@ proc constraints::bisection {kind tag edges plan vdd times} {
     variable time_low
     variable time_high
     variable width_high
-    set bits [llength $edges]
-    set every [join [lmap bit [lsearch -all $edges *] {format pass%d $bit}] " * "]
-    set any   [join [lmap bit [lsearch -all $edges *] {format pass%d $bit}] " + "]
+    set bits  [llength $edges]
+    set every [verdict $bits every]
+    set any   [verdict $bits any]
     if {$kind eq "pulse"} {
         set low  [expr {[lindex [dict get $plan slews] 0] * 1e-9 / 0.6 + 5e-12}]
         set high $width_high

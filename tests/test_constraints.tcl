@@ -89,6 +89,36 @@ proc judge_case {plan name delay} {
     measure::check_log $output
     return [dict get [measure::read_prints $output pass0] pass0]
 }
+# The same for two bits, with the verdicts that the bisection takes: every
+# bit must pass for the pulse width, and no bit may pass at a bracket's low
+# end for setup and hold
+proc verdict_case {name first second} {
+    set times   [dict create first 0.5e-9 fall 1.7e-9 capture 3.2e-9 check 4.69e-9 stop 4.7e-9]
+    set capture [dict get $times capture]
+    set folder  [file join $::scratch constraints $name]
+    pool::prepare $folder
+    set lines [list "* verdicts of $name"]
+    foreach net {q0 q1} delay [list $first $second] {
+        set cross [expr {$capture + $delay}]
+        lappend lines "v$net $net 0 pwl(0 0 [expr {$cross - 10e-12}] 0 [expr {$cross + 10e-12}] 1.2 1e-8 1.2)" \
+            "r$net $net 0 1k"
+    }
+    lappend lines ".control" "set reference0 = 100e-12" "set reference1 = 100e-12" \
+        "tran 1e-12 [expr {[dict get $times stop] + 10e-12}]" \
+        {*}[constraints::judge $::two_bits 1.2 $times {rise rise} 0] \
+        "let every = [constraints::verdict 2 every]" "let any = [constraints::verdict 2 any]" \
+        "print every any" quit .endc .end
+    measure::write_text [file join $folder verdict.sp] [join $lines "\n"]\n
+    lassign [run sh -c "cd $folder && ngspice -b verdict.sp"] code output
+    measure::check_log $output
+    set values [measure::read_prints $output {every any}]
+    return [list [expr {round([dict get $values every])}] [expr {round([dict get $values any])}]]
+}
+expect_result constraints/verdict_both_pass  {verdict_case both 105e-12 105e-12} {1 2}
+expect_result constraints/verdict_first_late {verdict_case first 130e-12 105e-12} {0 1}
+expect_result constraints/verdict_second_late {verdict_case second 105e-12 130e-12} {0 1}
+expect_result constraints/verdict_both_late  {verdict_case late 130e-12 130e-12} {0 0}
+
 set one_bit [dict replace $two_bits registers {IQ0 D0} outputs {Q0 IQ0}]
 expect_result constraints/push_out_under {judge_case $one_bit under 109e-12} 1*
 expect_result constraints/push_out_over  {judge_case $one_bit over 111e-12} 0*

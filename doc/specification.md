@@ -266,7 +266,7 @@ A clocked cell names its clock, the state and data input of each register, and t
 | Setup and hold | Bisection to the latest data edge, against the rising clock, whose capture still ends within 10% of the supply of the new rail with at most 10% more clock-to-output delay than a run with 1 ns of margin. The bracket runs from -0.5 ns to 1 ns, the run at its upper end must capture and the run at its lower end must not, and 8 steps follow. |
 | Constraint grid | 2 clock slews by 2 data slews, 0.05 ns and 0.2 ns for cu_dff2_mb |
 | Bits | Every bit has its own data time in the same transient. Two passes over the grid give each bit both data edges, bit 0 rising in the first and bit 1 falling. |
-| Pulse width | Bisection of the high and the low clock pulse at the grid's first slew, between the ramp plus 5 ps and 1 ns, for both data edges. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
+| Pulse width | Bisection of the high and the low clock pulse at the first input slew of the delay grid, between the ramp plus 5 ps and 1 ns, for both data edges. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
 | Time step | 5 ps at most, against 1 ps for the other cells. One setup run of cu_dff2_mb at tt placed both outputs' crossings within 0.1 ps of a 1 ps run, in a fifth of the time. |
 
 ### 7.2 Sessions and workers
@@ -287,7 +287,7 @@ One run writes the views below into `build/`. `make update` copies them over the
 
 The characteriser is tested in `tests/test_char.tcl`. Two of its figures are compared with hand calculations. The input capacitance of cu_inv_x1 at tt is compared with the oxide capacitance of its gates, the sum of W L times 3.9 epsilon0 over the oxide thickness, with the typical thicknesses of SG13G2 Process Specification, section 2.16 Layer Thickness Values (2.65 nm for NMOS, 2.45 nm for PMOS). The hand figure is 2.92 fF, against 2.84 fF in the typical Liberty file of `make char`. The internal energy of a test cell, cu_inv_x1's devices with 50 fF inside the cell on Y, is compared with that capacitor's C V squared of 72 fJ. The test char/energy of `make test` characterises the cell at tt and gives 76.1 fJ on a rising output, the inverter's own energy included. Both figures must agree with their hand calculation within 15%.
 
-The bisection is tested in `tests/test_constraints.tcl`. Its judge runs in ngspice on an output whose delay is 109 ps and 111 ps against a reference of 100 ps, and passes the first and refuses the second. A bracket whose upper end does not capture, or whose lower end does, stops the characteriser, and so does a missing or garbled value. One setup time is checked by a second simulation with its own stimulus, the largest setup of D0 in the typical Liberty file. A data edge 5% earlier must be captured within 10% more delay, and one 30% later must not.
+The bisection is tested in `tests/test_constraints.tcl`. Its judge runs in ngspice on an output whose delay is 109 ps and 111 ps against a reference of 100 ps, and passes the first and refuses the second. With two bits, one of them late in either order, the verdict of every bit fails and that of any bit passes. A bracket whose upper end does not capture, or whose lower end does, stops the characteriser, and so does a missing or garbled value. One setup time is checked by a second simulation with its own stimulus, the largest setup of D0 in the typical Liberty file. A data edge 5% earlier must be captured within 10% more delay, and one 30% later must not.
 
 ## 8 Routed block
 
