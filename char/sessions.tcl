@@ -12,9 +12,11 @@ namespace eval sessions {
     variable max_step  1e-12
 
     # Largest time step of the sessions of clocked cells. One setup run of
-    # cu_dff2_mb at tt placed both outputs' crossings within 0.1 ps of a
-    # 1 ps run, in a fifth of the time.
-    variable clocked_max_step 5e-12
+    # cu_dff2_mb at tt placed both outputs' crossings within 0.4 ps of a
+    # 1 ps run, in a seventh of the time. One clock-to-Q session at ss gave
+    # delays within 0.05%, transitions within 1% and energies within 0.15%
+    # of a 5 ps run.
+    variable clocked_max_step 10e-12
 
     # Output's distance from its rail at the end of a window, as a share of
     # the supply

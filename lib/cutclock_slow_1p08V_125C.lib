@@ -263,7 +263,7 @@ library (cutclock_slow_1p08V_125C) {
       related_ground_pin : VSS;
       capacitance : 0.0109973;
       rise_capacitance : 0.0110326;
-      fall_capacitance : 0.0109621;
+      fall_capacitance : 0.010962;
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.386204;
@@ -273,9 +273,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00586277;
-      rise_capacitance : 0.00581614;
-      fall_capacitance : 0.0059094;
+      capacitance : 0.00586116;
+      rise_capacitance : 0.00581295;
+      fall_capacitance : 0.00590937;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -292,7 +292,7 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.126953", \
+            "0.0566406, 0.132813", \
             "0.00390625, 0.0742187" \
           );
         }
@@ -304,8 +304,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.103516", \
-            "0.103516, 0.15625" \
+            "0.0507812, 0.103516", \
+            "0.103516, 0.150391" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -322,9 +322,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00580293;
-      rise_capacitance : 0.00576036;
-      fall_capacitance : 0.00584549;
+      capacitance : 0.00580098;
+      rise_capacitance : 0.0057565;
+      fall_capacitance : 0.00584547;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -334,14 +334,14 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0449219, 0.109375", \
-            "-0.0195312, 0.0449219" \
+            "-0.0195312, 0.0390625" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.126953", \
+            "0.0566406, 0.132813", \
             "0.00390625, 0.0742187" \
           );
         }
@@ -390,44 +390,44 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.310243, 0.382875, 0.439768, 0.538668, 0.706671", \
-            "0.324564, 0.397198, 0.454092, 0.552993, 0.720998", \
-            "0.346003, 0.41864, 0.475534, 0.574434, 0.742438", \
-            "0.392304, 0.464973, 0.521889, 0.6208, 0.788801", \
-            "0.442975, 0.515728, 0.572709, 0.671676, 0.83968" \
+            "0.309501, 0.382168, 0.439053, 0.537912, 0.705937", \
+            "0.324227, 0.396933, 0.453827, 0.552679, 0.720707", \
+            "0.346183, 0.418853, 0.475739, 0.574597, 0.742622", \
+            "0.392484, 0.465194, 0.522099, 0.620963, 0.788984", \
+            "0.443117, 0.515949, 0.57293, 0.671838, 0.839853" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0581233, 0.117426, 0.177619, 0.285056, 0.496362", \
-            "0.0581315, 0.11743, 0.177622, 0.285059, 0.49636", \
-            "0.0581409, 0.11742, 0.17761, 0.285044, 0.496363", \
-            "0.0581885, 0.117448, 0.177636, 0.285057, 0.496371", \
-            "0.05826, 0.117538, 0.17773, 0.28515, 0.496407" \
+            "0.0587576, 0.117935, 0.177908, 0.285223, 0.496461", \
+            "0.0590503, 0.117811, 0.177823, 0.285229, 0.496473", \
+            "0.0587348, 0.11794, 0.177909, 0.28522, 0.496459", \
+            "0.0587644, 0.11798, 0.17793, 0.285224, 0.49646", \
+            "0.0590394, 0.118059, 0.178001, 0.28527, 0.496507" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.401964, 0.509399, 0.589224, 0.700618, 0.865799", \
-            "0.416397, 0.523828, 0.603651, 0.715043, 0.880224", \
-            "0.437743, 0.545163, 0.624982, 0.736375, 0.901555", \
-            "0.48453, 0.591923, 0.671725, 0.783111, 0.948293", \
-            "0.538558, 0.645908, 0.725676, 0.837043, 1.00223" \
+            "0.401108, 0.508525, 0.588291, 0.699747, 0.864946", \
+            "0.41594, 0.523335, 0.603093, 0.714559, 0.879763", \
+            "0.437652, 0.545057, 0.62482, 0.736275, 0.901474", \
+            "0.48466, 0.592043, 0.671792, 0.783231, 0.948434", \
+            "0.538603, 0.645907, 0.725602, 0.837036, 1.00225" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0991186, 0.179401, 0.234222, 0.312662, 0.466307", \
-            "0.0991148, 0.1794, 0.234223, 0.312662, 0.466307", \
-            "0.0991282, 0.179398, 0.234216, 0.312666, 0.46631", \
-            "0.0991227, 0.179391, 0.234208, 0.312664, 0.466307", \
-            "0.099048, 0.179385, 0.234225, 0.312665, 0.466291" \
+            "0.0993345, 0.179602, 0.234427, 0.312847, 0.466457", \
+            "0.0994922, 0.179579, 0.234421, 0.312824, 0.466454", \
+            "0.0993324, 0.179601, 0.234428, 0.312849, 0.466459", \
+            "0.0993205, 0.179595, 0.234432, 0.312855, 0.466466", \
+            "0.0994301, 0.179562, 0.234422, 0.312812, 0.466438" \
           );
         }
       }
@@ -437,22 +437,22 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0284126, 0.0285024, 0.0285825, 0.0286635, 0.0287178", \
-            "0.028183, 0.0282724, 0.0283525, 0.0284336, 0.0284886", \
-            "0.0278845, 0.0279739, 0.028054, 0.0281352, 0.0281908", \
-            "0.0275573, 0.0276474, 0.0277293, 0.0278114, 0.0278672", \
-            "0.0275111, 0.0276045, 0.0276911, 0.027776, 0.0278313" \
+            "0.0283256, 0.0284144, 0.0284935, 0.0285729, 0.0273314", \
+            "0.0281427, 0.0282313, 0.0283103, 0.0283898, 0.0271756", \
+            "0.0279218, 0.0280102, 0.0280892, 0.0281687, 0.026999", \
+            "0.0275246, 0.0276138, 0.0276947, 0.0277754, 0.0267093", \
+            "0.0275139, 0.027606, 0.0276918, 0.0277755, 0.0268714" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0284698, 0.0282669, 0.0283022, 0.0283777, 0.0284472", \
-            "0.0282411, 0.0280369, 0.028072, 0.0281472, 0.0282164", \
-            "0.0279331, 0.0277285, 0.0277633, 0.0278383, 0.0279074", \
-            "0.027576, 0.0273694, 0.0274022, 0.0274764, 0.027546", \
-            "0.0274952, 0.0272853, 0.0273133, 0.0273853, 0.0274569" \
+            "0.0283798, 0.0281796, 0.0282144, 0.0282879, 0.0283276", \
+            "0.0281937, 0.0279911, 0.0280259, 0.0280994, 0.02814", \
+            "0.0279556, 0.0277531, 0.0277881, 0.0278619, 0.0279041", \
+            "0.0275432, 0.0273359, 0.0273681, 0.0274407, 0.0274863", \
+            "0.0274941, 0.0272843, 0.0273118, 0.0273824, 0.0274341" \
           );
         }
       }
@@ -471,44 +471,44 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.300543, 0.372805, 0.429684, 0.528374, 0.695572", \
-            "0.314875, 0.38714, 0.44402, 0.542712, 0.709911", \
-            "0.33631, 0.408576, 0.465457, 0.564149, 0.731349", \
-            "0.382634, 0.454933, 0.511833, 0.610542, 0.777746", \
-            "0.43338, 0.505758, 0.562716, 0.661483, 0.828703" \
+            "0.299823, 0.372116, 0.428979, 0.527633, 0.694849", \
+            "0.314564, 0.386887, 0.443762, 0.542408, 0.709623", \
+            "0.336494, 0.408789, 0.465654, 0.564308, 0.731526", \
+            "0.38283, 0.455166, 0.51205, 0.610715, 0.777936", \
+            "0.433547, 0.505994, 0.562947, 0.661658, 0.828886" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0556614, 0.115588, 0.176238, 0.28322, 0.494238", \
-            "0.0556763, 0.115593, 0.176242, 0.283222, 0.49424", \
-            "0.0556279, 0.115581, 0.176233, 0.283217, 0.494233", \
-            "0.0556598, 0.115617, 0.176266, 0.283242, 0.494242", \
-            "0.0558391, 0.11574, 0.176397, 0.283344, 0.494292" \
+            "0.0563632, 0.11605, 0.176494, 0.283393, 0.494358", \
+            "0.056509, 0.116006, 0.176453, 0.283373, 0.49435", \
+            "0.0563653, 0.116055, 0.176497, 0.283391, 0.494356", \
+            "0.0564146, 0.116106, 0.176533, 0.283408, 0.494362", \
+            "0.05657, 0.116203, 0.176642, 0.283458, 0.49438" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.390568, 0.498432, 0.57835, 0.687714, 0.851077", \
-            "0.40501, 0.512872, 0.592789, 0.702151, 0.865514", \
-            "0.42643, 0.534286, 0.614198, 0.723563, 0.886925", \
-            "0.47337, 0.58121, 0.661111, 0.770467, 0.933828", \
-            "0.52719, 0.634997, 0.714875, 0.824208, 0.987566" \
+            "0.389726, 0.497549, 0.577386, 0.686834, 0.85022", \
+            "0.404563, 0.512388, 0.592215, 0.701673, 0.865063", \
+            "0.426384, 0.534201, 0.614036, 0.723483, 0.886868", \
+            "0.47351, 0.581325, 0.661155, 0.770586, 0.933966", \
+            "0.52723, 0.634999, 0.714785, 0.824207, 0.987589" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0963819, 0.178128, 0.231585, 0.308333, 0.461945", \
-            "0.0963828, 0.178126, 0.231587, 0.308332, 0.461946", \
-            "0.0963765, 0.178128, 0.231587, 0.308337, 0.461947", \
-            "0.096361, 0.178121, 0.231581, 0.308331, 0.461949", \
-            "0.0963006, 0.178104, 0.231574, 0.30831, 0.461939" \
+            "0.096614, 0.178306, 0.231799, 0.308479, 0.462114", \
+            "0.0967449, 0.17827, 0.231758, 0.308521, 0.462077", \
+            "0.0966199, 0.178306, 0.231802, 0.30848, 0.462117", \
+            "0.0966474, 0.1783, 0.231811, 0.308481, 0.462121", \
+            "0.0966888, 0.178233, 0.231721, 0.308496, 0.462064" \
           );
         }
       }
@@ -518,22 +518,22 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0279188, 0.0280172, 0.0281041, 0.0281926, 0.0282486", \
-            "0.0276896, 0.0277878, 0.0278747, 0.0279634, 0.0280201", \
-            "0.02739, 0.0274883, 0.0275752, 0.027664, 0.0277215", \
-            "0.0270599, 0.0271585, 0.0272463, 0.0273358, 0.0273946", \
-            "0.0270122, 0.0271112, 0.0272006, 0.0272913, 0.0273515" \
+            "0.0278326, 0.0279297, 0.0280156, 0.0281028, 0.0269519", \
+            "0.0276498, 0.0277468, 0.0278328, 0.02792, 0.0267946", \
+            "0.0274267, 0.0275238, 0.0276098, 0.0276972, 0.0266138", \
+            "0.0270279, 0.0271252, 0.0272122, 0.0273004, 0.0263147", \
+            "0.0270159, 0.0271134, 0.0272019, 0.0272915, 0.0264586" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0281431, 0.0279358, 0.027971, 0.0280443, 0.0281151", \
-            "0.0279147, 0.0277068, 0.027742, 0.0278151, 0.0278857", \
-            "0.0276098, 0.0274018, 0.0274368, 0.0275096, 0.02758", \
-            "0.0272602, 0.0270513, 0.0270855, 0.0271577, 0.0272278", \
-            "0.0271852, 0.0269749, 0.027007, 0.0270779, 0.0271484" \
+            "0.0280542, 0.0278484, 0.0278831, 0.0279548, 0.0280012", \
+            "0.0278693, 0.0276621, 0.0276968, 0.0277685, 0.0278155", \
+            "0.0276361, 0.027429, 0.0274636, 0.0275353, 0.0275834", \
+            "0.0272267, 0.0270179, 0.0270515, 0.0271224, 0.0271728", \
+            "0.0271847, 0.0269742, 0.0270056, 0.0270753, 0.0271296" \
           );
         }
       }

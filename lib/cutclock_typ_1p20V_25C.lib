@@ -273,9 +273,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00590653;
-      rise_capacitance : 0.00586101;
-      fall_capacitance : 0.00595205;
+      capacitance : 0.00590535;
+      rise_capacitance : 0.00585867;
+      fall_capacitance : 0.00595204;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -313,7 +313,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0390625, 0.0332031", \
-            "0.0800781, 0.0566406" \
+            "0.0800781, 0.0507812" \
           );
         }
       }
@@ -322,8 +322,8 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0058456;
-      rise_capacitance : 0.00580306;
+      capacitance : 0.00584417;
+      rise_capacitance : 0.00580021;
       fall_capacitance : 0.00588813;
       max_transition : 0.3294;
       timing () {
@@ -390,44 +390,44 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.18886, 0.233782, 0.269427, 0.33153, 0.438326", \
-            "0.203034, 0.247954, 0.283599, 0.345703, 0.452499", \
-            "0.223374, 0.268302, 0.30395, 0.366056, 0.472851", \
-            "0.262225, 0.307242, 0.342943, 0.405085, 0.511882", \
-            "0.299029, 0.344142, 0.379895, 0.442096, 0.548915" \
+            "0.18837, 0.233394, 0.269053, 0.331089, 0.437899", \
+            "0.203144, 0.248244, 0.283897, 0.345926, 0.452754", \
+            "0.223399, 0.268501, 0.304149, 0.366182, 0.473001", \
+            "0.262451, 0.307559, 0.343266, 0.405328, 0.512131", \
+            "0.299413, 0.344695, 0.380444, 0.442576, 0.549404" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0355193, 0.0733099, 0.111664, 0.181114, 0.318704", \
-            "0.0355198, 0.0733181, 0.111671, 0.181117, 0.318703", \
-            "0.0355288, 0.0733332, 0.11168, 0.181118, 0.318702", \
-            "0.0354665, 0.073365, 0.11176, 0.18116, 0.318717", \
-            "0.0355837, 0.0734302, 0.111839, 0.181251, 0.318783" \
+            "0.0365222, 0.0740594, 0.112042, 0.181321, 0.318857", \
+            "0.0368822, 0.0740544, 0.112191, 0.181414, 0.318866", \
+            "0.0367468, 0.0740095, 0.112159, 0.181396, 0.318873", \
+            "0.0366342, 0.0741558, 0.112086, 0.181351, 0.318869", \
+            "0.0365617, 0.0741815, 0.112164, 0.181479, 0.318952" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.245519, 0.311511, 0.360807, 0.428461, 0.528652", \
-            "0.259644, 0.32563, 0.374924, 0.442579, 0.54277", \
-            "0.280152, 0.346122, 0.395408, 0.46306, 0.56325", \
-            "0.321525, 0.387451, 0.436705, 0.504339, 0.604532", \
-            "0.364319, 0.43013, 0.479325, 0.546919, 0.64711" \
+            "0.244739, 0.31072, 0.359911, 0.427685, 0.527909", \
+            "0.259419, 0.325397, 0.374586, 0.442337, 0.54258", \
+            "0.280193, 0.346169, 0.39537, 0.463092, 0.563329", \
+            "0.321534, 0.387393, 0.43652, 0.504266, 0.604505", \
+            "0.36483, 0.430629, 0.479732, 0.547398, 0.647635" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0615571, 0.111253, 0.144034, 0.191044, 0.283154", \
-            "0.0615617, 0.111248, 0.144036, 0.191045, 0.283159", \
-            "0.0615627, 0.111246, 0.144034, 0.191043, 0.283159", \
-            "0.0615116, 0.11124, 0.144033, 0.191035, 0.283148", \
-            "0.0613182, 0.11117, 0.143974, 0.190978, 0.283114" \
+            "0.0622178, 0.111587, 0.144358, 0.191328, 0.283398", \
+            "0.0620067, 0.11148, 0.144355, 0.191351, 0.283434", \
+            "0.0621685, 0.111561, 0.14435, 0.191366, 0.283402", \
+            "0.0620535, 0.111485, 0.144277, 0.191242, 0.283421", \
+            "0.0619234, 0.111458, 0.144267, 0.191283, 0.28335" \
           );
         }
       }
@@ -437,22 +437,22 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0351147, 0.0351773, 0.0352711, 0.0353741, 0.0354644", \
-            "0.034736, 0.0347982, 0.034892, 0.034995, 0.0350856", \
-            "0.0342868, 0.0343494, 0.0344444, 0.034548, 0.0346379", \
-            "0.0342185, 0.0342854, 0.0343877, 0.0344955, 0.034582", \
-            "0.034547, 0.0346261, 0.0347337, 0.0348439, 0.0349267" \
+            "0.0350039, 0.035064, 0.0351538, 0.0352532, 0.0353286", \
+            "0.0348348, 0.0348944, 0.034984, 0.0350832, 0.0351592", \
+            "0.0341821, 0.0342422, 0.0343335, 0.0344337, 0.0345098", \
+            "0.0342439, 0.034307, 0.0344059, 0.0345107, 0.0345863", \
+            "0.0345975, 0.0346926, 0.0348001, 0.0349083, 0.0349831" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0354564, 0.034971, 0.0349789, 0.0350523, 0.0351265", \
-            "0.035067, 0.0345803, 0.034588, 0.0346612, 0.0347353", \
-            "0.0346023, 0.0341116, 0.0341176, 0.0341901, 0.0342645", \
-            "0.0344906, 0.0339946, 0.0339933, 0.0340629, 0.0341401", \
-            "0.0347976, 0.0342907, 0.0342793, 0.0343461, 0.0344291" \
+            "0.0353127, 0.0348361, 0.0348449, 0.0349171, 0.03499", \
+            "0.0351165, 0.0346383, 0.0346478, 0.0347209, 0.0347942", \
+            "0.0344796, 0.0339898, 0.0339957, 0.0340673, 0.0341408", \
+            "0.0345044, 0.0340111, 0.0340086, 0.0340761, 0.0341514", \
+            "0.0348402, 0.0343345, 0.0343222, 0.0343877, 0.0344696" \
           );
         }
       }
@@ -471,44 +471,44 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.183286, 0.228005, 0.263642, 0.325579, 0.431924", \
-            "0.197459, 0.242177, 0.277813, 0.339751, 0.446098", \
-            "0.217802, 0.262535, 0.298174, 0.360117, 0.466465", \
-            "0.256742, 0.301561, 0.33725, 0.399225, 0.505584", \
-            "0.293425, 0.338334, 0.374074, 0.436116, 0.542504" \
+            "0.182744, 0.227639, 0.263284, 0.325147, 0.431515", \
+            "0.19765, 0.242469, 0.278105, 0.33998, 0.446332", \
+            "0.217883, 0.262742, 0.298392, 0.360258, 0.466614", \
+            "0.256926, 0.301904, 0.337592, 0.399485, 0.505862", \
+            "0.293699, 0.338866, 0.374614, 0.436583, 0.542997" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.03403, 0.0721479, 0.110758, 0.179957, 0.317402", \
-            "0.0340203, 0.0721509, 0.110762, 0.179957, 0.317402", \
-            "0.0340176, 0.0721624, 0.110772, 0.179958, 0.317405", \
-            "0.0340276, 0.0722555, 0.110844, 0.179995, 0.317436", \
-            "0.0341295, 0.072367, 0.110953, 0.18013, 0.317498" \
+            "0.0353513, 0.0729777, 0.111241, 0.180212, 0.317547", \
+            "0.0351916, 0.0728455, 0.111071, 0.180181, 0.317585", \
+            "0.0351293, 0.0729657, 0.111084, 0.180111, 0.31756", \
+            "0.0354694, 0.073085, 0.111318, 0.180257, 0.317562", \
+            "0.0349423, 0.0731751, 0.11141, 0.180363, 0.317632" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.239101, 0.305431, 0.354715, 0.421109, 0.520156", \
-            "0.253269, 0.319596, 0.36888, 0.435272, 0.534319", \
-            "0.273845, 0.340163, 0.389441, 0.455829, 0.554875", \
-            "0.315085, 0.381373, 0.430628, 0.496997, 0.596039", \
-            "0.357372, 0.423555, 0.472762, 0.539088, 0.638122" \
+            "0.238373, 0.304667, 0.353813, 0.42035, 0.519438", \
+            "0.253082, 0.319401, 0.36856, 0.435086, 0.53417", \
+            "0.273893, 0.340186, 0.389326, 0.455874, 0.554945", \
+            "0.315075, 0.381338, 0.430454, 0.496933, 0.596019", \
+            "0.357922, 0.424062, 0.473121, 0.53961, 0.638668" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0600369, 0.110502, 0.142364, 0.188256, 0.280399", \
-            "0.0600504, 0.110504, 0.14236, 0.188259, 0.280402", \
-            "0.0600526, 0.110502, 0.142355, 0.188257, 0.280402", \
-            "0.060008, 0.110482, 0.142334, 0.188237, 0.280391", \
-            "0.0598283, 0.110401, 0.142259, 0.188174, 0.280362" \
+            "0.0604294, 0.11067, 0.142652, 0.188509, 0.280682", \
+            "0.0607349, 0.11082, 0.142734, 0.188609, 0.280621", \
+            "0.0606793, 0.110784, 0.142706, 0.18857, 0.28061", \
+            "0.0605539, 0.110708, 0.142617, 0.188541, 0.280673", \
+            "0.0603742, 0.110629, 0.142578, 0.188473, 0.280549" \
           );
         }
       }
@@ -518,22 +518,22 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0345081, 0.0345817, 0.0346855, 0.0347985, 0.0348893", \
-            "0.0341281, 0.0342015, 0.0343054, 0.0344186, 0.0345099", \
-            "0.0336765, 0.0337501, 0.0338547, 0.0339686, 0.0340601", \
-            "0.0336067, 0.0336806, 0.0337878, 0.0339035, 0.0339949", \
-            "0.0339244, 0.0340011, 0.0341097, 0.0342273, 0.0343198" \
+            "0.0343975, 0.0344676, 0.0345678, 0.0346776, 0.0347544", \
+            "0.0342248, 0.0342951, 0.0343953, 0.0345052, 0.0345829", \
+            "0.0335722, 0.0336426, 0.0337438, 0.0338546, 0.0339333", \
+            "0.0336345, 0.0337039, 0.0338077, 0.0339206, 0.0340017", \
+            "0.0339685, 0.0340596, 0.0341694, 0.0342862, 0.0343719" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0350672, 0.0345616, 0.0345687, 0.0346408, 0.0347184", \
-            "0.0346817, 0.0341755, 0.0341824, 0.0342542, 0.0343316", \
-            "0.0342216, 0.0337139, 0.0337201, 0.0337913, 0.0338684", \
-            "0.0341183, 0.0336083, 0.0336111, 0.0336804, 0.033758", \
-            "0.0344248, 0.0339089, 0.0339062, 0.0339741, 0.0340545" \
+            "0.0349304, 0.0344306, 0.0344371, 0.0345076, 0.0345838", \
+            "0.0347419, 0.034241, 0.0342476, 0.0343182, 0.0343944", \
+            "0.0340991, 0.0335942, 0.0335998, 0.0336696, 0.0337455", \
+            "0.0341328, 0.0336244, 0.0336255, 0.0336926, 0.0337685", \
+            "0.0344674, 0.0339534, 0.0339497, 0.034016, 0.0340953" \
           );
         }
       }

@@ -22,8 +22,8 @@ module cu_dff2_mb (LCK, D0, D1, CK, Q0, Q1);
 
     // Typical corner, input slew 0.05 ns, load 0.0125 pF
     specify
-        (posedge LCK => (Q0 : D0)) = (0.248, 0.326);
-        (posedge LCK => (Q1 : D1)) = (0.242, 0.320);
+        (posedge LCK => (Q0 : D0)) = (0.248, 0.325);
+        (posedge LCK => (Q1 : D1)) = (0.242, 0.319);
         $setuphold (posedge LCK, D0, 0.109, 0.109);
         $setuphold (posedge LCK, D1, 0.109, 0.109);
         $width (posedge LCK, 0.236);

@@ -267,7 +267,8 @@ A clocked cell names its clock, the state and data input of each register, and t
 | Constraint grid | 2 clock slews by 2 data slews, 0.05 ns and 0.2 ns for cu_dff2_mb |
 | Bits | Every bit has its own data time in the same transient. Two passes over the grid give each bit both data edges, bit 0 rising in the first and bit 1 falling. |
 | Pulse width | Bisection of the high and the low clock pulse at the first input slew of the delay grid, between the ramp plus 5 ps and 1 ns, for both data edges. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
-| Time step | 5 ps at most, against 1 ps for the other cells. One setup run of cu_dff2_mb at tt placed both outputs' crossings within 0.1 ps of a 1 ps run, in a fifth of the time. |
+| Time step | 10 ps at most, against 1 ps for the other cells. One setup run of cu_dff2_mb at tt placed both outputs' crossings within 0.4 ps of a 1 ps run, and one clock-to-output session at ss gave delays within 0.05%, transitions within 1% and energies within 0.15% of a 5 ps run. |
+| Window | The plan's settling time after the ramp, 2 ns for cu_dff2_mb, whose outputs stop at 0.1 pF |
 
 ### 7.2 Sessions and workers
 
