@@ -342,8 +342,10 @@ The figures below are from the clean-clone `.ci/run` of section 9, which ran `ma
 
 ## 9 Run times
 
-A clean clone ran `.ci/run` in 318 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within that run the characterisation of 28 sessions took 140.9 s on two workers, the routed block took 68 s on two cores, and the longest checks of `signoff run` were drc at 75 s and arcs at 66 s. This was the CI run of issue 5. The CI run of issue 4 took 179 s with 14 sessions.
+A clean clone ran `.ci/run` in 736 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within that run the characterisation of 58 sessions took 401.8 s on two workers, the routed block took 72 s on two cores, and the longest checks of `signoff run` were arcs at 170 s, spec at 91 s, logic at 89 s and drc at 81 s. This was the CI run of issue 6, and the figures that this document names from the CI run of issue 6 come from it.
 
-One characterisation of cu_inv_x1 alone at tt and ss, 14 sessions, took between 38.5 s and 62.6 s in six runs on two workers held to two cores, and 27.4 s to 30.2 s on eight workers of the same machine. The 28 sessions with cu_clkdrv_x4 took 69.2 s and 80.1 s in two runs on eight workers.
+Of the characterisation's budget of 15 minutes on two cores, the library so far takes 6.7 minutes. The 30 sessions of cu_dff2_mb take most of it. A run with a 5 ps largest step and a 3 ns window for the clocked cells took 799.6 s in the CI run before it, and 58 sessions took 280.1 s on eight workers of the same machine with those settings.
 
-The routed block took between 60 s and 83 s in four runs on two cores held by `taskset -c 0,1`, the 67 s and 68 s of the two CI runs among them.
+The earlier CI runs took 179 s (issue 4, 14 sessions) and 318 s (issue 5, 28 sessions, 140.9 s of characterisation). One characterisation of cu_inv_x1 alone at tt and ss, 14 sessions, took between 38.5 s and 62.6 s in six runs on two workers held to two cores.
+
+The routed block took between 60 s and 83 s in six runs on two cores held by `taskset -c 0,1`, the 67 s, 68 s, 81 s and 72 s of four CI runs among them.
