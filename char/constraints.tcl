@@ -26,6 +26,12 @@ namespace eval constraints {
     variable high      1.2e-9
     variable low       1.5e-9
     variable settle    1.5e-9
+
+    # Where the data takes its new level when no bisected time moves it: a
+    # little after the clock falls, or early in the high phase for the low
+    # pulse, when the closed master keeps it from the output
+    variable after_fall 0.25e-9
+    variable in_high    0.6e-9
 }
 
 # ============================================================================
@@ -153,7 +159,7 @@ proc constraints::timing_deck {kind plan vdd} {
         if {$kind eq "setup"} {
             set points [list "[number $capture] - time$bit" "'new$bit'"]
         } else {
-            set points [list [number [expr {[dict get $times fall] + 0.25e-9}]] "'new$bit'" \
+            set points [list [number [expr {[dict get $times fall] + $constraints::after_fall}]] "'new$bit'" \
                 "[number $capture] + time$bit" "'old$bit'"]
         }
         lappend lines [source_line $data "'old$bit'" $points $last data_ramp]
@@ -205,7 +211,7 @@ proc constraints::pulse_deck {plan vdd} {
     set second "high * ([number $capture] + width) + (1 - high) * [number [expr {$capture + 1.5 * $constraints::settle}]]"
     lappend lines [source_line [dict get $plan clock] 0 [list [number $first] $vdd \
         $fall 0 [number $capture] $vdd $second 0] $last clock_ramp]
-    set change "high * [number [expr {[dict get $times fall] + 0.25e-9}]] + (1 - high) * [number [expr {$first + 0.6e-9}]]"
+    set change "high * [number [expr {[dict get $times fall] + $constraints::after_fall}]] + (1 - high) * [number [expr {$first + $constraints::in_high}]]"
     foreach {output data} $registers {
         lappend lines [source_line $data "'old'" [list $change "'new'"] $last data_ramp]
     }
