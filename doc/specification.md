@@ -176,6 +176,12 @@ The figures below come from `signoff sim signoff/cutclock.toml phases`, which dr
 
 Both phase rows are met at ss with 7% and 15% to spare, the slew by the rising LCK_N. The slice covers 61.7 um2, 30.8 um2 for each bit with its share of the clock inverters, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in `doc/datasheets/cu_dff2_mb.md`. The clock pin's own energy, at the falling edge and at rising edges that leave every output, is not characterised yet and stands in `signoff/pending`.
 
+### 4.4 cu_dff4_mb
+
+cu_dff4_mb repeats the bit of cu_dff2_mb four times at the same pitch, between two sets of the slice's clock inverters, the second mirrored at the right end so that the phase lines are driven from both ends. The slice is 68 sites wide and holds 84 devices. It is drawn and clean in drc, lvs, pex and lef, and it is not characterised yet.
+
+Its phases do not yet meet the limits of section 5.2 at ss. In a probe that drove its extracted netlist from cu_clkdrv_x4 with the stimulus of the phase bench, the slowest phase edge took 176 ps against 150 ps, with 20 ps of skew, and LCK itself rose in 165 ps. The probe is not a bench of the project. The slice's clock inverters and the output stage of cu_clkdrv_x4 are to be sized up with this cell, and the miss stands in `signoff/pending`.
+
 ## 5 Specification rows
 
 ### 5.1 Locked rows
