@@ -16,6 +16,8 @@ CELLS   := $(patsubst layout/%.mag,%,$(wildcard layout/*.mag))
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
 PLANS   := $(wildcard char/cells/*.tcl)
 PLANNED := $(patsubst char/cells/%.tcl,%,$(PLANS))
 LIBS    := build/lib/cutclock_typ_1p20V_25C.lib build/lib/cutclock_slow_1p08V_125C.lib
@@ -112,7 +114,8 @@ update: views char
 # Checks
 # ============================================================================
 
-test:
+# The tests simulate every cell's extracted netlist, characterised or not
+test: $(EXTRACTED)
 	tclsh tests/run.tcl
 
 signoff: views char block

@@ -62,7 +62,10 @@ The findings are listed in the order of the review, most serious first.
        4-bit group, and at most 20 fF on the bank's CK pin.
      - The group charge bench with its hand calculation from extracted
        clock-net capacitance, then the edge bench at ss.
-     - Open, issue 7 step 3 and the edge bench of group 2
+     - Open. In the clean-clone ``.ci/run`` of issue 7 the group charge
+       bench gives 64.1 fC at ss for the drawn cu_dff4_mb, against the 17.5
+       fC budget, within 15% of its hand calculation. The miss stands in
+       ``signoff/pending``.
    * - DR-4
      - High
      - With every D held no Q moves, the clock-to-Q measure finds nothing and

@@ -100,6 +100,35 @@ proc oxide_capacitance {cdl pin} {
     return $total
 }
 
+# Runs a bench's lines as signoff runs them, with the models, supply and
+# netlists of a corner in front, and returns the named figures it prints
+proc run_bench {name bench corner netlists figures} {
+    set folder [file join $::scratch $name]
+    pool::prepare $folder
+    set settings [plan::corner $corner]
+    set deck [list [lindex $bench 0] \
+        ".lib [sessions::models] [dict get $settings models]" \
+        ".temp [dict get $settings temp]" \
+        ".param vdd = [dict get $settings vdd]"]
+    foreach netlist $netlists {
+        lappend deck ".include [file normalize $netlist]"
+    }
+    lappend deck ".option $sessions::options" {*}[lrange $bench 1 end]
+
+    # A control block ends the run with ngspice's closing line, which
+    # measure::check_log looks for
+    set end [lsearch -exact $deck ".end"]
+    if {$end < 0} {
+        error "the bench has no .end line"
+    }
+    set deck [linsert $deck $end .control run quit .endc]
+    measure::write_text [file join $folder bench.sp] [join $deck "\n"]\n
+
+    lassign [run sh -c "cd $folder && ngspice -b bench.sp"] code output
+    measure::check_log $output
+    return [measure::read_prints $output $figures]
+}
+
 cd $root
 file delete -force $scratch
 file mkdir $scratch

@@ -67,37 +67,13 @@ set hand_rise   [expr {$load * $swing / $current * 1e12}]
 # Bench at tt
 # ============================================================================
 
-# Runs the bench's lines as signoff runs them, with the models, supply and
-# extracted netlists in front, and returns its three figures. The kit's
-# buffer beside the driver takes the kit's schematic netlist here, where
-# signoff extracts it, and no figure of it is read.
+# The kit's buffer beside the driver takes the kit's schematic netlist
+# here, where signoff extracts it, and no figure of it is read.
+set clkdrv_netlists [list build/extracted/cu_clkdrv_x4.spice build/extracted/cu_inv_x1.spice \
+    $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
+
 proc run_clkdrv {name bench} {
-    set folder [file join $::scratch $name]
-    pool::prepare $folder
-    set settings [plan::corner tt]
-    set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-    set deck [list [lindex $bench 0] \
-        ".lib [sessions::models] [dict get $settings models]" \
-        ".temp [dict get $settings temp]" \
-        ".param vdd = [dict get $settings vdd]" \
-        ".include [file normalize build/extracted/cu_clkdrv_x4.spice]" \
-        ".include [file normalize build/extracted/cu_inv_x1.spice]" \
-        ".include $kit" \
-        ".option $sessions::options" \
-        {*}[lrange $bench 1 end]]
-
-    # A control block ends the run with ngspice's closing line, which
-    # measure::check_log looks for
-    set end [lsearch -exact $deck ".end"]
-    if {$end < 0} {
-        error "the bench has no .end line"
-    }
-    set deck [linsert $deck $end .control run quit .endc]
-    measure::write_text [file join $folder clkdrv.sp] [join $deck "\n"]\n
-
-    lassign [run sh -c "cd $folder && ngspice -b clkdrv.sp"] code output
-    measure::check_log $output
-    return [measure::read_prints $output {lck_rise_ps lck_fall_ps lck_slew_ps}]
+    return [run_bench $name $bench tt $::clkdrv_netlists {lck_rise_ps lck_fall_ps lck_slew_ps}]
 }
 
 set bench [split [measure::read_text benches/clkdrv.sp] "\n"]

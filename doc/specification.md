@@ -180,7 +180,7 @@ Both phase rows are met at ss with 7% and 15% to spare, the slew by the rising L
 
 cu_dff4_mb repeats the bit of cu_dff2_mb four times at the same pitch, between two sets of the slice's clock inverters, the second mirrored at the right end so that the phase lines are driven from both ends. The slice is 68 sites wide and holds 84 devices. It is drawn and clean in drc, lvs, pex and lef, and it is not characterised yet.
 
-Its phases do not yet meet the limits of section 5.2 at ss. In a probe that drove its extracted netlist from cu_clkdrv_x4 with the stimulus of the phase bench, the slowest phase edge took 176 ps against 150 ps, with 20 ps of skew, and LCK itself rose in 165 ps. The probe is not a bench of the project. The slice's clock inverters and the output stage of cu_clkdrv_x4 are to be sized up with this cell, and the miss stands in `signoff/pending`.
+Its phases do not yet meet the limits of section 5.2 at ss. In a probe that drove its extracted netlist from cu_clkdrv_x4 with the stimulus of the phase bench, the slowest phase edge took 176 ps against 150 ps, with 20 ps of skew, and LCK itself rose in 165 ps. The probe is not a bench of the project. In the same probe, with the netlist's clock inverters widened by a quarter and a half and the driver's output stage doubled, the phases met the limits, at 134 ps and 24 ps. Wider devices add to a clock charge that already misses its budget, as section 6.4 shows, and both misses stand in `signoff/pending`.
 
 ## 5 Specification rows
 
@@ -211,6 +211,7 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 | lck_slew | clkdrv.lck_slew_ps | Slower LCK edge of cu_clkdrv_x4 into the estimated group load, at most 150 ps |
 | phase_slew | phases.phase_slew_ps | Slowest edge of LCK_N and LCK_P in cu_dff2_mb behind cu_clkdrv_x4, at most 150 ps |
 | phase_skew | phases.phase_skew_ps | Time between the half-supply points of LCK_N and LCK_P, at most 50 ps |
+| group_charge_rise | group_charge.charge_rise_fc | Charge of one 4-bit group at a rising CK edge, at most 17.5 fC, judged at ss only |
 | peak_ratio_capture | edge.peak_ratio_capture | Peak supply current of an edge that captures new data, bank over kit flip-flops |
 
 ## 6 Benches
@@ -229,7 +230,20 @@ The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. T
 
 `benches/phases.sp` clocks cu_clkdrv_x4 and cu_dff2_mb from one CK source with 30 fF on each Q, and both bits capture a one at the second rising edge. It prints the slews of LCK_N and LCK_P at both CK edges, phase_slew_ps and phase_skew_ps for the rows of section 5.2, and the clock-to-Q delay of both bits.
 
-### 6.4 Edge bench
+### 6.4 Group charge bench
+
+`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The figures of the CI run of issue 7 are given below, together with the hand calculation of the rising edge.
+
+| Figure | tt | ss |
+|--------|----|----|
+| Charge at the rising edge (fC) | 71.5 | 64.1 |
+| Charge at the falling edge (fC) | 74.5 | 66.5 |
+| Hand calculation of the rising edge (fC) | 71.1 | 64.0 |
+| Budget of the rising edge (fC) | | 17.5 |
+
+The drawn group misses the budget by a factor of 3.7 at ss, and the miss stands in `signoff/pending`. The hand calculation of `tests/test_group.tcl` multiplies the supply by the capacitance of the two nets that rise, LCK and LCK_P. Each net's capacitance is its extracted wiring to every net that does not rise with it, the oxide and overlap capacitance of the gates on it, and the drain junctions on it, at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2. Of the 64.0 fC at ss, 34.6 fC charges LCK_P, whose 32.0 fF are 20.4 fF of wiring, and 29.4 fC charges LCK, whose 27.2 fF hold 14.0 fF of gates in both sets of clock inverters. The test requires the bench within 15% of the hand figure at ss. Both edges draw about the same charge, so a swap of the two windows would not be caught by this comparison.
+
+### 6.5 Edge bench
 
 The edge bench compares the extracted cu_bank16 with sixteen extracted `sg13g2_dfrbp_1` in one deck at one corner. Each side is clocked through its own `sg13g2_buf_4`, and each side's supply includes that buffer. The clock runs at 200 MHz, and cycle n begins at the n-th rising edge. The bench is not built yet. It is specified as follows.
 
