@@ -13,8 +13,8 @@ namespace eval plan {
     }
 
     variable required {supplies inputs outputs arcs slews loads verilog}
-    variable optional {description footprint settle_ns clock registers constraint_slews}
-    variable clocked  {clock registers constraint_slews}
+    variable optional {description footprint settle_ns clock registers constraint_slews holds}
+    variable clocked  {clock registers constraint_slews holds}
     variable plans    {}
 }
 
@@ -154,7 +154,9 @@ proc plan::check {cell body} {
 }
 
 # A clocked cell names its clock, pairs each state of its outputs' functions
-# with a data input, and gives the two slews of its 2 by 2 constraint grid
+# with a data input, gives the two slews of its 2 by 2 constraint grid, and
+# names the prefixes of the nets that hold each bit, with the level of the
+# bit's data (D) or its inverse (!D) that each holds
 proc plan::check_clocked {body} {
     variable clocked
     set given [lmap key $clocked {expr {[dict exists $body $key] ? $key : [continue]}}]
@@ -179,6 +181,11 @@ proc plan::check_clocked {body} {
         }
         if {$state ni $functions} {
             error "register $state drives no output"
+        }
+    }
+    foreach {prefix sense} [dict get $body holds] {
+        if {$sense ni {D !D}} {
+            error "hold $prefix follows $sense, not D or !D"
         }
     }
     set slews [dict get $body constraint_slews]

@@ -246,25 +246,47 @@ proc sessions::clocked_deck {session plan vdd name} {
 
 # Each input in turn rises and falls, the others held low, every output on
 # the reference load
+# Time at which each input rises for its capacitance, one slot of two
+# windows each. A clocked cell's clock comes first and then rises again and
+# stays high, one window before the other inputs' slots, so that they move
+# while the master is closed, as data does after a clock edge.
+proc sessions::capacitance_slots {plan times} {
+    set start  [dict get $times start]
+    set window [dict get $times window]
+    set clock  [expr {[dict exists $plan clock] ? [dict get $plan clock] : ""}]
+    set inputs [dict get $plan inputs]
+    if {$clock ne ""} {
+        set inputs [concat [list $clock] [lsearch -all -inline -not -exact $inputs $clock]]
+    }
+    set slots {}
+    set rise $start
+    foreach input $inputs {
+        dict set slots $input $rise
+        set rise [expr {$rise + 2 * $window + ($input eq $clock ? $window : 0)}]
+    }
+    return [dict create slots $slots end $rise \
+        held [expr {$clock eq "" ? "" : [dict get $slots $clock] + 2 * $window}]]
+}
+
 proc sessions::capacitance_deck {plan vdd name} {
     variable step
     variable max_step
     lassign [plan::reference $plan] slew_index load_index
     set times  [timing $plan [lindex [dict get $plan slews] $slew_index]]
-    set start  [dict get $times start]
     set window [dict get $times window]
-    set inputs [dict get $plan inputs]
-    set stop   [stop [expr {$start + 2 * $window * [llength $inputs]}]]
+    set slots  [capacitance_slots $plan $times]
+    set stop   [stop [dict get $slots end]]
 
     set lines {}
     set saved {}
-    set slot  0
-    foreach input $inputs {
-        set rise [expr {$start + 2 * $window * $slot}]
+    dict for {input rise} [dict get $slots slots] {
+        set rises [list $rise]
+        if {[dict exists $plan clock] && $input eq [dict get $plan clock]} {
+            lappend rises [dict get $slots held]
+        }
         lappend lines [ramp_source [net $input] [net $input] $vdd [dict get $times ramp] \
-            $rise [expr {$rise + $window}] $stop]
+            $rises [expr {$rise + $window}] $stop]
         lappend saved v([net $input]) i(v[net $input])
-        incr slot
     }
     set load [lindex [dict get $plan loads] $load_index]
     foreach output [dict keys [dict get $plan outputs]] {
@@ -277,8 +299,13 @@ proc sessions::capacitance_deck {plan vdd name} {
     return $lines
 }
 
-# One operating point for each input state
+# One operating point for each input state. A clocked cell's operating
+# points are guided into stable states, since an unguided one may leave a
+# latch between its two levels.
 proc sessions::leakage_deck {plan vdd} {
+    if {[dict exists $plan clock]} {
+        return [clocked_leakage_deck $plan $vdd]
+    }
     set lines {}
     foreach input [dict get $plan inputs] {
         lappend lines "v[net $input] [net $input] 0 dc 0"
@@ -290,6 +317,42 @@ proc sessions::leakage_deck {plan vdd} {
             lappend lines "alter v[net $input] dc = [expr {$value * $vdd}]"
         }
         lappend lines op
+        dict for {source voltage} [sources $plan $vdd $state] {
+            lappend lines "let state${index}_$source = i(v$source)" \
+                "print state${index}_$source"
+        }
+        incr index
+    }
+    lappend lines quit .endc
+    return $lines
+}
+
+# Operating points of a clocked cell, each guided by a node set to the
+# stable state that a clock edge would leave: every net that the plan's
+# holds names takes its bit's data or its inverse, as the data input of
+# that state gives it
+proc sessions::clocked_leakage_deck {plan vdd} {
+    set inputs [dict get $plan inputs]
+    set lines  [list ".param [join [lmap input $inputs {format level_%s=0 [net $input]}] { }]"]
+    foreach input $inputs {
+        lappend lines "v[net $input] [net $input] 0 {$vdd * level_[net $input]}"
+    }
+    set bit 0
+    foreach {output data} [constraints::registers $plan] {
+        set level level_[net $data]
+        foreach {prefix sense} [dict get $plan holds] {
+            set value [expr {$sense eq "D" ? "$level" : "(1 - $level)"}]
+            lappend lines ".nodeset v(xdut.$prefix$bit)={$vdd * $value}"
+        }
+        incr bit
+    }
+    lappend lines .control
+    set index 0
+    foreach state [plan::states $plan] {
+        dict for {input value} $state {
+            lappend lines "alterparam level_[net $input] = $value"
+        }
+        lappend lines reset op
         dict for {source voltage} [sources $plan $vdd $state] {
             lappend lines "let state${index}_$source = i(v$source)" \
                 "print state${index}_$source"
@@ -411,7 +474,6 @@ proc sessions::read_delay {session plan vdd folder name} {
 proc sessions::read_capacitance {plan vdd folder name} {
     lassign [plan::reference $plan] slew_index
     set times  [timing $plan [lindex [dict get $plan slews] $slew_index]]
-    set start  [dict get $times start]
     set window [dict get $times window]
     set inputs [dict get $plan inputs]
     set columns {}
@@ -421,11 +483,11 @@ proc sessions::read_capacitance {plan vdd folder name} {
     set waves [measure::read_waveforms [file join $folder $name.txt] $columns]
     set time  [dict get $waves time]
 
+    set slots [dict get [capacitance_slots $plan $times] slots]
     set result [dict create]
-    set slot 0
     foreach input $inputs {
         set current [dict get $waves i(v[net $input])]
-        set rise [expr {$start + 2 * $window * $slot}]
+        set rise [dict get $slots $input]
         set fall [expr {$rise + $window}]
         measure::crossing $time [dict get $waves v([net $input])] [expr {0.5 * $vdd}] rise $rise $fall
         set rising  [expr {[edge_charge $time $current $rise $fall] / $vdd}]
@@ -436,7 +498,6 @@ proc sessions::read_capacitance {plan vdd folder name} {
             }
         }
         dict set result $input [dict create rise $rising fall $falling]
-        incr slot
     }
     return $result
 }

@@ -41,10 +41,11 @@ The findings are listed in the order of the review, most serious first.
      - The test char/budget/one_over of ``tests/test_char.tcl``, whose plan
        of 1,001 sessions must stop the characteriser, and the timed
        characterisation of cu_dff4_mb at both corners.
-     - Open, issue 7 step 5. The budget test passes in the clean-clone
-       ``.ci/run`` of issue 6, in which cu_dff2_mb is bisected as planned, 3
-       sessions per corner for its constraints. The timed characterisation
-       of cu_dff4_mb comes with that cell.
+     - Covered by the clean-clone ``.ci/run`` of issue 7, in which the
+       budget test passes and the library, cu_dff4_mb included, is
+       characterised at both corners in 84 sessions, 3 per clocked cell and
+       corner for its constraints. Its time is in the specification's run
+       times.
    * - DR-2
      - High
      - The VDDC decoupling did not fit the area split, so the droop or the
@@ -96,9 +97,9 @@ The findings are listed in the order of the review, most serious first.
      - The ``[[fault]]`` entries of cu_dff2_mb, cu_dff4_mb, cu_tapdecap_slice
        and cu_dffe4_mb. Each stands as a ``plan:fault`` row of
        ``signoff/pending`` until its cell exists.
-     - Open, issue 7 step 4 and issue 8 step 5. The fault d_clock_swapped
-       of cu_dff2_mb is caught by the function check in the clean-clone
-       ``.ci/run`` of issue 6.
+     - Open, issue 8 step 5 and group 2. The faults d_clock_swapped of
+       cu_dff2_mb and master_slave_cut of cu_dff4_mb are caught by the
+       function check in the clean-clone ``.ci/run`` of issue 7.
    * - DR-7
      - Medium
      - The routed check needs a block as soon as a row cell exists, but the

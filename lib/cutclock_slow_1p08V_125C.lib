@@ -56,6 +56,18 @@ library (cutclock_slow_1p08V_125C) {
     index_1 ("0.05, 0.2");
     index_2 ("0.05, 0.2");
   }
+  lu_table_template (delay_3x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294");
+    index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+  }
+  power_lut_template (energy_3x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294");
+    index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+  }
   cell (cu_clkdrv_x4) {
     area : 9.072;
     pg_pin (VDDC) {
@@ -184,37 +196,37 @@ library (cutclock_slow_1p08V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 3196.96;
+    cell_leakage_power : 2986.87;
     leakage_power () {
-      value : 2310.83;
+      value : 2986.87;
       when : "!LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2310.83;
+      value : 2986.87;
       when : "!LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 2753.9;
+      value : 2528.16;
       when : "!LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 2753.9;
+      value : 2528.16;
       when : "!LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 2753.9;
+      value : 2528.16;
       when : "!LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2753.9;
+      value : 2528.16;
       when : "!LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 3196.96;
+      value : 2069.45;
       when : "!LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 3196.96;
+      value : 2069.45;
       when : "!LCK&D0&D1&CK";
     }
     leakage_power () {
@@ -226,27 +238,27 @@ library (cutclock_slow_1p08V_125C) {
       when : "LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 3060.18;
+      value : 2474.41;
       when : "LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 3060.18;
+      value : 2474.41;
       when : "LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 3060.18;
+      value : 2474.41;
       when : "LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 3060.18;
+      value : 2474.41;
       when : "LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 3143.18;
+      value : 1971.64;
       when : "LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 3143.18;
+      value : 1971.64;
       when : "LCK&D0&D1&CK";
     }
     ff (IQ0, IQ0N) {
@@ -261,9 +273,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0109973;
-      rise_capacitance : 0.0110326;
-      fall_capacitance : 0.010962;
+      capacitance : 0.0109974;
+      rise_capacitance : 0.011033;
+      fall_capacitance : 0.0109617;
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.386204;
@@ -273,9 +285,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00586116;
-      rise_capacitance : 0.00581295;
-      fall_capacitance : 0.00590937;
+      capacitance : 0.00163427;
+      rise_capacitance : 0.00163427;
+      fall_capacitance : 0.00163427;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -322,9 +334,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00580098;
-      rise_capacitance : 0.0057565;
-      fall_capacitance : 0.00584547;
+      capacitance : 0.00157086;
+      rise_capacitance : 0.00157086;
+      fall_capacitance : 0.00157086;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -386,73 +398,61 @@ library (cutclock_slow_1p08V_125C) {
         related_pin : "LCK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.309501, 0.382168, 0.439053, 0.537912, 0.705937", \
-            "0.324227, 0.396933, 0.453827, 0.552679, 0.720707", \
-            "0.346183, 0.418853, 0.475739, 0.574597, 0.742622", \
-            "0.392484, 0.465194, 0.522099, 0.620963, 0.788984", \
-            "0.443117, 0.515949, 0.57293, 0.671838, 0.839853" \
+            "0.309304, 0.381989, 0.438881, 0.537735, 0.705757", \
+            "0.34619, 0.41886, 0.475746, 0.574604, 0.74263", \
+            "0.443124, 0.515955, 0.572937, 0.671844, 0.83986" \
           );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0587576, 0.117935, 0.177908, 0.285223, 0.496461", \
-            "0.0590503, 0.117811, 0.177823, 0.285229, 0.496473", \
-            "0.0587348, 0.11794, 0.177909, 0.28522, 0.496459", \
-            "0.0587644, 0.11798, 0.17793, 0.285224, 0.49646", \
-            "0.0590394, 0.118059, 0.178001, 0.28527, 0.496507" \
+            "0.0586874, 0.117965, 0.177923, 0.285208, 0.496448", \
+            "0.0587339, 0.117941, 0.177909, 0.28522, 0.496459", \
+            "0.0590404, 0.118059, 0.178001, 0.285271, 0.496507" \
           );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.401108, 0.508525, 0.588291, 0.699747, 0.864946", \
-            "0.41594, 0.523335, 0.603093, 0.714559, 0.879763", \
-            "0.437652, 0.545057, 0.62482, 0.736275, 0.901474", \
-            "0.48466, 0.592043, 0.671792, 0.783231, 0.948434", \
-            "0.538603, 0.645907, 0.725602, 0.837036, 1.00225" \
+            "0.400919, 0.508341, 0.588108, 0.69956, 0.864763", \
+            "0.437658, 0.545062, 0.624825, 0.73628, 0.901479", \
+            "0.538609, 0.645914, 0.725609, 0.837043, 1.00225" \
           );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0993345, 0.179602, 0.234427, 0.312847, 0.466457", \
-            "0.0994922, 0.179579, 0.234421, 0.312824, 0.466454", \
-            "0.0993324, 0.179601, 0.234428, 0.312849, 0.466459", \
-            "0.0993205, 0.179595, 0.234432, 0.312855, 0.466466", \
-            "0.0994301, 0.179562, 0.234422, 0.312812, 0.466438" \
+            "0.0993598, 0.179586, 0.234428, 0.312856, 0.466472", \
+            "0.0993321, 0.179601, 0.234428, 0.312849, 0.466459", \
+            "0.0994302, 0.179562, 0.234422, 0.312813, 0.466438" \
           );
         }
       }
       internal_power () {
         related_pin : "LCK";
-        rise_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0283256, 0.0284144, 0.0284935, 0.0285729, 0.0273314", \
-            "0.0281427, 0.0282313, 0.0283103, 0.0283898, 0.0271756", \
-            "0.0279218, 0.0280102, 0.0280892, 0.0281687, 0.026999", \
-            "0.0275246, 0.0276138, 0.0276947, 0.0277754, 0.0267093", \
-            "0.0275139, 0.027606, 0.0276918, 0.0277755, 0.0268714" \
+            "0.0283811, 0.0284698, 0.0285489, 0.0286283, 0.027388", \
+            "0.0279209, 0.0280093, 0.0280883, 0.0281678, 0.0269981", \
+            "0.0275126, 0.0276047, 0.0276905, 0.0277742, 0.02687" \
           );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0283798, 0.0281796, 0.0282144, 0.0282879, 0.0283276", \
-            "0.0281937, 0.0279911, 0.0280259, 0.0280994, 0.02814", \
-            "0.0279556, 0.0277531, 0.0277881, 0.0278619, 0.0279041", \
-            "0.0275432, 0.0273359, 0.0273681, 0.0274407, 0.0274863", \
-            "0.0274941, 0.0272843, 0.0273118, 0.0273824, 0.0274341" \
+            "0.0284366, 0.0282362, 0.0282709, 0.0283444, 0.0283841", \
+            "0.0279553, 0.0277527, 0.0277877, 0.0278615, 0.0279037", \
+            "0.0274934, 0.0272836, 0.0273111, 0.0273817, 0.0274333" \
           );
         }
       }
@@ -467,73 +467,842 @@ library (cutclock_slow_1p08V_125C) {
         related_pin : "LCK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.299823, 0.372116, 0.428979, 0.527633, 0.694849", \
-            "0.314564, 0.386887, 0.443762, 0.542408, 0.709623", \
-            "0.336494, 0.408789, 0.465654, 0.564308, 0.731526", \
-            "0.38283, 0.455166, 0.51205, 0.610715, 0.777936", \
-            "0.433547, 0.505994, 0.562947, 0.661658, 0.828886" \
+            "0.299627, 0.371937, 0.428808, 0.527456, 0.694669", \
+            "0.336501, 0.408797, 0.465661, 0.564315, 0.731533", \
+            "0.433554, 0.506001, 0.562954, 0.661664, 0.828893" \
           );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0563632, 0.11605, 0.176494, 0.283393, 0.494358", \
-            "0.056509, 0.116006, 0.176453, 0.283373, 0.49435", \
-            "0.0563653, 0.116055, 0.176497, 0.283391, 0.494356", \
-            "0.0564146, 0.116106, 0.176533, 0.283408, 0.494362", \
-            "0.05657, 0.116203, 0.176642, 0.283458, 0.49438" \
+            "0.0563496, 0.116079, 0.176512, 0.283386, 0.494351", \
+            "0.0563655, 0.116056, 0.176497, 0.283391, 0.494356", \
+            "0.0565711, 0.116202, 0.176642, 0.283458, 0.49438" \
           );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.389726, 0.497549, 0.577386, 0.686834, 0.85022", \
-            "0.404563, 0.512388, 0.592215, 0.701673, 0.865063", \
-            "0.426384, 0.534201, 0.614036, 0.723483, 0.886868", \
-            "0.47351, 0.581325, 0.661155, 0.770586, 0.933966", \
-            "0.52723, 0.634999, 0.714785, 0.824207, 0.987589" \
+            "0.389537, 0.497373, 0.577217, 0.686657, 0.850039", \
+            "0.426389, 0.534207, 0.614042, 0.723488, 0.886874", \
+            "0.527237, 0.635006, 0.714791, 0.824214, 0.987596" \
           );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.096614, 0.178306, 0.231799, 0.308479, 0.462114", \
-            "0.0967449, 0.17827, 0.231758, 0.308521, 0.462077", \
-            "0.0966199, 0.178306, 0.231802, 0.30848, 0.462117", \
-            "0.0966474, 0.1783, 0.231811, 0.308481, 0.462121", \
-            "0.0966888, 0.178233, 0.231721, 0.308496, 0.462064" \
+            "0.096651, 0.178297, 0.231817, 0.308489, 0.462121", \
+            "0.0966202, 0.178306, 0.231802, 0.30848, 0.462117", \
+            "0.0966889, 0.178233, 0.231721, 0.308496, 0.462064" \
           );
         }
       }
       internal_power () {
         related_pin : "LCK";
-        rise_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0278326, 0.0279297, 0.0280156, 0.0281028, 0.0269519", \
-            "0.0276498, 0.0277468, 0.0278328, 0.02792, 0.0267946", \
-            "0.0274267, 0.0275238, 0.0276098, 0.0276972, 0.0266138", \
-            "0.0270279, 0.0271252, 0.0272122, 0.0273004, 0.0263147", \
-            "0.0270159, 0.0271134, 0.0272019, 0.0272915, 0.0264586" \
+            "0.0278881, 0.0279852, 0.0280711, 0.0281582, 0.0270085", \
+            "0.0274258, 0.0275229, 0.0276089, 0.0276963, 0.0266129", \
+            "0.0270146, 0.0271121, 0.0272006, 0.0272902, 0.0264572" \
           );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0280542, 0.0278484, 0.0278831, 0.0279548, 0.0280012", \
-            "0.0278693, 0.0276621, 0.0276968, 0.0277685, 0.0278155", \
-            "0.0276361, 0.027429, 0.0274636, 0.0275353, 0.0275834", \
-            "0.0272267, 0.0270179, 0.0270515, 0.0271224, 0.0271728", \
-            "0.0271847, 0.0269742, 0.0270056, 0.0270753, 0.0271296" \
+            "0.0281109, 0.027905, 0.0279396, 0.0280113, 0.0280577", \
+            "0.0276357, 0.0274286, 0.0274633, 0.0275349, 0.027583", \
+            "0.0271839, 0.0269734, 0.0270048, 0.0270746, 0.0271289" \
+          );
+        }
+      }
+    }
+  }
+  cell (cu_dff4_mb) {
+    area : 123.379;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDC) {
+      pg_type : primary_power;
+      voltage_name : VDDC;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 5973.75;
+    leakage_power () {
+      value : 5973.75;
+      when : "!LCK&!D0&!D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 5973.75;
+      when : "!LCK&!D0&!D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 5515.04;
+      when : "!LCK&!D0&!D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 5515.04;
+      when : "!LCK&!D0&!D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 5515.04;
+      when : "!LCK&!D0&!D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 5515.04;
+      when : "!LCK&!D0&!D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 5056.33;
+      when : "!LCK&!D0&!D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 5056.33;
+      when : "!LCK&!D0&!D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 5515.04;
+      when : "!LCK&!D0&D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 5515.04;
+      when : "!LCK&!D0&D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 5056.34;
+      when : "!LCK&!D0&D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 5056.34;
+      when : "!LCK&!D0&D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 5056.34;
+      when : "!LCK&!D0&D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 5056.34;
+      when : "!LCK&!D0&D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 4597.62;
+      when : "!LCK&!D0&D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 4597.62;
+      when : "!LCK&!D0&D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 5515.04;
+      when : "!LCK&D0&!D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 5515.04;
+      when : "!LCK&D0&!D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 5056.33;
+      when : "!LCK&D0&!D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 5056.33;
+      when : "!LCK&D0&!D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 5056.33;
+      when : "!LCK&D0&!D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 5056.33;
+      when : "!LCK&D0&!D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 4597.62;
+      when : "!LCK&D0&!D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 4597.62;
+      when : "!LCK&D0&!D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 5056.34;
+      when : "!LCK&D0&D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 5056.34;
+      when : "!LCK&D0&D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 4597.62;
+      when : "!LCK&D0&D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 4597.62;
+      when : "!LCK&D0&D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 4597.62;
+      when : "!LCK&D0&D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 4597.62;
+      when : "!LCK&D0&D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 4138.91;
+      when : "!LCK&D0&D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 4138.91;
+      when : "!LCK&D0&D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 5954.36;
+      when : "LCK&!D0&!D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 5954.36;
+      when : "LCK&!D0&!D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 5451.6;
+      when : "LCK&!D0&!D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 5451.6;
+      when : "LCK&!D0&!D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 5451.6;
+      when : "LCK&!D0&!D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 5451.6;
+      when : "LCK&!D0&!D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&!D0&!D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&!D0&!D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 5451.6;
+      when : "LCK&!D0&D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 5451.6;
+      when : "LCK&!D0&D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&!D0&D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&!D0&D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&!D0&D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&!D0&D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 4446.06;
+      when : "LCK&!D0&D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 4446.06;
+      when : "LCK&!D0&D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 5451.6;
+      when : "LCK&D0&!D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 5451.6;
+      when : "LCK&D0&!D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&D0&!D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&D0&!D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&D0&!D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&D0&!D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 4446.06;
+      when : "LCK&D0&!D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 4446.06;
+      when : "LCK&D0&!D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&D0&D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 4948.82;
+      when : "LCK&D0&D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 4446.06;
+      when : "LCK&D0&D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 4446.06;
+      when : "LCK&D0&D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 4446.06;
+      when : "LCK&D0&D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 4446.06;
+      when : "LCK&D0&D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 3943.29;
+      when : "LCK&D0&D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 3943.29;
+      when : "LCK&D0&D1&D2&D3&CK";
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "LCK";
+      next_state : "D0";
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "LCK";
+      next_state : "D1";
+    }
+    ff (IQ2, IQ2N) {
+      clocked_on : "LCK";
+      next_state : "D2";
+    }
+    ff (IQ3, IQ3N) {
+      clocked_on : "LCK";
+      next_state : "D3";
+    }
+    pin (LCK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0219918;
+      rise_capacitance : 0.0220648;
+      fall_capacitance : 0.0219187;
+      max_transition : 0.3294;
+      clock : true;
+      min_pulse_width_high : 0.401266;
+      min_pulse_width_low : 0.246875;
+    }
+    pin (D0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00163427;
+      rise_capacitance : 0.00163427;
+      fall_capacitance : 0.00163427;
+      max_transition : 0.3294;
+      timing () {
+        related_pin : "LCK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.103516", \
+            "-0.03125, 0.0332031" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0507812, 0.121094", \
+            "-0.00195313, 0.0683593" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "LCK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0566406, 0.109375", \
+            "0.115235, 0.15625" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0566406, 0.0390625", \
+            "0.115235, 0.0800781" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0015692;
+      rise_capacitance : 0.0015692;
+      fall_capacitance : 0.0015692;
+      max_transition : 0.3294;
+      timing () {
+        related_pin : "LCK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.103516", \
+            "-0.03125, 0.0332031" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0507812, 0.121094", \
+            "-0.00195313, 0.0683593" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "LCK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0566406, 0.109375", \
+            "0.115235, 0.15625" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0566406, 0.0390625", \
+            "0.115235, 0.0800781" \
+          );
+        }
+      }
+    }
+    pin (D2) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0015692;
+      rise_capacitance : 0.0015692;
+      fall_capacitance : 0.0015692;
+      max_transition : 0.3294;
+      timing () {
+        related_pin : "LCK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.103516", \
+            "-0.03125, 0.0332031" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0507812, 0.121094", \
+            "-0.00195313, 0.0683593" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "LCK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0566406, 0.109375", \
+            "0.115235, 0.15625" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0566406, 0.0390625", \
+            "0.115235, 0.0800781" \
+          );
+        }
+      }
+    }
+    pin (D3) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00157001;
+      rise_capacitance : 0.00157001;
+      fall_capacitance : 0.00157001;
+      max_transition : 0.3294;
+      timing () {
+        related_pin : "LCK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.103516", \
+            "-0.03125, 0.0332031" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0507812, 0.121094", \
+            "-0.00195313, 0.0683593" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "LCK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0566406, 0.109375", \
+            "0.115235, 0.15625" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0566406, 0.0390625", \
+            "0.115235, 0.0800781" \
+          );
+        }
+      }
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00884432;
+      rise_capacitance : 0.00884432;
+      fall_capacitance : 0.00884432;
+      max_transition : 0.3294;
+    }
+    pin (Q0) {
+      direction : output;
+      function : "IQ0";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "LCK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.322676, 0.395351, 0.452277, 0.551222, 0.719271", \
+            "0.359103, 0.431784, 0.488713, 0.587658, 0.755708", \
+            "0.455722, 0.528534, 0.585525, 0.684512, 0.852569" \
+          );
+        }
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0588163, 0.117978, 0.178012, 0.285331, 0.496568", \
+            "0.0588948, 0.117967, 0.178004, 0.285344, 0.496572", \
+            "0.0592147, 0.117933, 0.177987, 0.285413, 0.496602" \
+          );
+        }
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.417313, 0.524662, 0.60446, 0.716009, 0.881226", \
+            "0.453687, 0.561024, 0.640819, 0.752367, 0.917583", \
+            "0.555036, 0.662301, 0.742034, 0.853536, 1.01875" \
+          );
+        }
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0993878, 0.179657, 0.234669, 0.313022, 0.466502", \
+            "0.0993824, 0.179668, 0.234671, 0.313022, 0.466503", \
+            "0.0992784, 0.179626, 0.234636, 0.313046, 0.466517" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LCK";
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0545881, 0.0546773, 0.054759, 0.0548403, 0.0535024", \
+            "0.0536413, 0.0537301, 0.0538117, 0.0538933, 0.0526342", \
+            "0.052667, 0.0527594, 0.0528473, 0.0529338, 0.0519625" \
+          );
+        }
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.054621, 0.0544165, 0.0544466, 0.0545181, 0.0545565", \
+            "0.0536543, 0.053448, 0.0534784, 0.0535503, 0.0535914", \
+            "0.0526456, 0.0524328, 0.052456, 0.0525241, 0.0525749" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output;
+      function : "IQ1";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "LCK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.322664, 0.395341, 0.452267, 0.551212, 0.719259", \
+            "0.35909, 0.431774, 0.488703, 0.587648, 0.755696", \
+            "0.45571, 0.528525, 0.585516, 0.684503, 0.852558" \
+          );
+        }
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0588077, 0.117973, 0.178007, 0.285324, 0.496561", \
+            "0.0588866, 0.117962, 0.177999, 0.285337, 0.496566", \
+            "0.0592082, 0.117928, 0.177982, 0.285408, 0.496596" \
+          );
+        }
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.417279, 0.524633, 0.604433, 0.71598, 0.881194", \
+            "0.453655, 0.560997, 0.640794, 0.752339, 0.917552", \
+            "0.555012, 0.662282, 0.742016, 0.853516, 1.01873" \
+          );
+        }
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0993793, 0.179651, 0.234663, 0.313014, 0.466494", \
+            "0.0993742, 0.179663, 0.234665, 0.313013, 0.466493", \
+            "0.0992689, 0.179622, 0.23463, 0.313037, 0.466508" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LCK";
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0545937, 0.0546828, 0.0547645, 0.0548459, 0.0535082", \
+            "0.0536468, 0.0537355, 0.0538172, 0.0538988, 0.0526398", \
+            "0.0526723, 0.0527647, 0.0528526, 0.0529392, 0.051968" \
+          );
+        }
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0546209, 0.0544164, 0.0544465, 0.054518, 0.0545564", \
+            "0.0536542, 0.0534479, 0.0534783, 0.0535502, 0.0535913", \
+            "0.0526455, 0.0524326, 0.0524559, 0.052524, 0.0525748" \
+          );
+        }
+      }
+    }
+    pin (Q2) {
+      direction : output;
+      function : "IQ2";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "LCK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.322664, 0.395341, 0.452267, 0.551213, 0.71926", \
+            "0.359091, 0.431775, 0.488703, 0.587649, 0.755697", \
+            "0.455711, 0.528525, 0.585516, 0.684503, 0.852559" \
+          );
+        }
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0588079, 0.117973, 0.178007, 0.285324, 0.496561", \
+            "0.0588868, 0.117962, 0.177999, 0.285337, 0.496566", \
+            "0.0592083, 0.117929, 0.177982, 0.285408, 0.496596" \
+          );
+        }
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.417279, 0.524633, 0.604433, 0.71598, 0.881194", \
+            "0.453655, 0.560997, 0.640794, 0.752339, 0.917552", \
+            "0.555012, 0.662282, 0.742016, 0.853516, 1.01873" \
+          );
+        }
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0993795, 0.179651, 0.234663, 0.313014, 0.466494", \
+            "0.0993744, 0.179663, 0.234665, 0.313013, 0.466493", \
+            "0.099269, 0.179622, 0.23463, 0.313037, 0.466508" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LCK";
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0545937, 0.0546829, 0.0547646, 0.0548459, 0.0535082", \
+            "0.0536468, 0.0537356, 0.0538172, 0.0538988, 0.0526398", \
+            "0.0526724, 0.0527647, 0.0528527, 0.0529392, 0.051968" \
+          );
+        }
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0546209, 0.0544164, 0.0544465, 0.054518, 0.0545564", \
+            "0.0536542, 0.0534479, 0.0534783, 0.0535502, 0.0535913", \
+            "0.0526455, 0.0524326, 0.0524559, 0.052524, 0.0525748" \
+          );
+        }
+      }
+    }
+    pin (Q3) {
+      direction : output;
+      function : "IQ3";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "LCK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.322593, 0.395209, 0.45207, 0.550912, 0.718858", \
+            "0.359023, 0.431646, 0.48851, 0.587352, 0.755298", \
+            "0.455649, 0.52841, 0.585347, 0.684239, 0.852189" \
+          );
+        }
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0588378, 0.118024, 0.178079, 0.285431, 0.496668", \
+            "0.0589191, 0.118015, 0.178072, 0.285434, 0.496674", \
+            "0.0592522, 0.117973, 0.178045, 0.285502, 0.496703" \
+          );
+        }
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.417683, 0.525051, 0.604936, 0.716558, 0.881846", \
+            "0.454043, 0.561398, 0.641279, 0.752899, 0.918187", \
+            "0.555288, 0.662559, 0.742363, 0.853937, 1.01923" \
+          );
+        }
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0994534, 0.179678, 0.234585, 0.312839, 0.466366", \
+            "0.0994456, 0.179688, 0.234586, 0.312845, 0.46637", \
+            "0.0993544, 0.179632, 0.234565, 0.312882, 0.466385" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LCK";
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0544653, 0.0545492, 0.05462, 0.0546796, 0.0533194", \
+            "0.0535187, 0.0536021, 0.053673, 0.0537327, 0.052451", \
+            "0.0525457, 0.0526334, 0.0527123, 0.0527791, 0.0517844" \
+          );
+        }
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0546241, 0.0544255, 0.0544683, 0.0545642, 0.0546291", \
+            "0.0536561, 0.0534557, 0.053499, 0.0535953, 0.0536631", \
+            "0.0526457, 0.052437, 0.0524709, 0.0525616, 0.0526393" \
           );
         }
       }

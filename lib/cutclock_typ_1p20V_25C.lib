@@ -56,6 +56,18 @@ library (cutclock_typ_1p20V_25C) {
     index_1 ("0.05, 0.2");
     index_2 ("0.05, 0.2");
   }
+  lu_table_template (delay_3x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294");
+    index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+  }
+  power_lut_template (energy_3x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294");
+    index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+  }
   cell (cu_clkdrv_x4) {
     area : 9.072;
     pg_pin (VDDC) {
@@ -184,61 +196,61 @@ library (cutclock_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 614.591;
+    cell_leakage_power : 563.094;
     leakage_power () {
-      value : 484.04;
+      value : 563.094;
       when : "!LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 484.04;
+      value : 563.094;
       when : "!LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 549.315;
+      value : 506.41;
       when : "!LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 549.315;
+      value : 506.41;
       when : "!LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 549.315;
+      value : 506.41;
       when : "!LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 549.315;
+      value : 506.41;
       when : "!LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 614.591;
+      value : 449.725;
       when : "!LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 614.591;
+      value : 449.725;
       when : "!LCK&D0&D1&CK";
     }
     leakage_power () {
-      value : 560.801;
+      value : 560.802;
       when : "LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 560.801;
+      value : 560.802;
       when : "LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 582.315;
+      value : 495.65;
       when : "LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 582.315;
+      value : 495.65;
       when : "LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 582.314;
+      value : 495.65;
       when : "LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 582.314;
+      value : 495.65;
       when : "LCK&D0&!D1&CK";
     }
     leakage_power () {
@@ -261,9 +273,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0112058;
-      rise_capacitance : 0.0112409;
-      fall_capacitance : 0.0111707;
+      capacitance : 0.011206;
+      rise_capacitance : 0.0112416;
+      fall_capacitance : 0.0111704;
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.235578;
@@ -273,9 +285,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00590535;
-      rise_capacitance : 0.00585867;
-      fall_capacitance : 0.00595204;
+      capacitance : 0.0016061;
+      rise_capacitance : 0.00160611;
+      fall_capacitance : 0.0016061;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -322,9 +334,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00584417;
-      rise_capacitance : 0.00580021;
-      fall_capacitance : 0.00588813;
+      capacitance : 0.00154269;
+      rise_capacitance : 0.0015427;
+      fall_capacitance : 0.00154269;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -386,73 +398,61 @@ library (cutclock_typ_1p20V_25C) {
         related_pin : "LCK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.18837, 0.233394, 0.269053, 0.331089, 0.437899", \
-            "0.203144, 0.248244, 0.283897, 0.345926, 0.452754", \
-            "0.223399, 0.268501, 0.304149, 0.366182, 0.473001", \
-            "0.262451, 0.307559, 0.343266, 0.405328, 0.512131", \
-            "0.299413, 0.344695, 0.380444, 0.442576, 0.549404" \
+            "0.18858, 0.233604, 0.269264, 0.3313, 0.43811", \
+            "0.223393, 0.268496, 0.304144, 0.366178, 0.472996", \
+            "0.299417, 0.344699, 0.380449, 0.442581, 0.549409" \
           );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0365222, 0.0740594, 0.112042, 0.181321, 0.318857", \
-            "0.0368822, 0.0740544, 0.112191, 0.181414, 0.318866", \
-            "0.0367468, 0.0740095, 0.112159, 0.181396, 0.318873", \
-            "0.0366342, 0.0741558, 0.112086, 0.181351, 0.318869", \
-            "0.0365617, 0.0741815, 0.112164, 0.181479, 0.318952" \
+            "0.0365221, 0.0740589, 0.112043, 0.18132, 0.318856", \
+            "0.036748, 0.0740094, 0.11216, 0.181396, 0.318873", \
+            "0.0365637, 0.0741822, 0.112164, 0.181479, 0.318952" \
           );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.244739, 0.31072, 0.359911, 0.427685, 0.527909", \
-            "0.259419, 0.325397, 0.374586, 0.442337, 0.54258", \
+            "0.244961, 0.310941, 0.36013, 0.427905, 0.52813", \
             "0.280193, 0.346169, 0.39537, 0.463092, 0.563329", \
-            "0.321534, 0.387393, 0.43652, 0.504266, 0.604505", \
-            "0.36483, 0.430629, 0.479732, 0.547398, 0.647635" \
+            "0.364833, 0.430632, 0.479735, 0.547401, 0.647638" \
           );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0622178, 0.111587, 0.144358, 0.191328, 0.283398", \
-            "0.0620067, 0.11148, 0.144355, 0.191351, 0.283434", \
-            "0.0621685, 0.111561, 0.14435, 0.191366, 0.283402", \
-            "0.0620535, 0.111485, 0.144277, 0.191242, 0.283421", \
-            "0.0619234, 0.111458, 0.144267, 0.191283, 0.28335" \
+            "0.062214, 0.111584, 0.144355, 0.191321, 0.283394", \
+            "0.0621687, 0.111561, 0.14435, 0.191366, 0.283402", \
+            "0.0619238, 0.111458, 0.144267, 0.191284, 0.28335" \
           );
         }
       }
       internal_power () {
         related_pin : "LCK";
-        rise_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0350039, 0.035064, 0.0351538, 0.0352532, 0.0353286", \
-            "0.0348348, 0.0348944, 0.034984, 0.0350832, 0.0351592", \
-            "0.0341821, 0.0342422, 0.0343335, 0.0344337, 0.0345098", \
-            "0.0342439, 0.034307, 0.0344059, 0.0345107, 0.0345863", \
-            "0.0345975, 0.0346926, 0.0348001, 0.0349083, 0.0349831" \
+            "0.035108, 0.0351679, 0.0352577, 0.0353571, 0.0354326", \
+            "0.0341793, 0.0342393, 0.0343307, 0.0344309, 0.034507", \
+            "0.0345943, 0.0346895, 0.0347971, 0.0349053, 0.0349801" \
           );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0353127, 0.0348361, 0.0348449, 0.0349171, 0.03499", \
-            "0.0351165, 0.0346383, 0.0346478, 0.0347209, 0.0347942", \
-            "0.0344796, 0.0339898, 0.0339957, 0.0340673, 0.0341408", \
-            "0.0345044, 0.0340111, 0.0340086, 0.0340761, 0.0341514", \
-            "0.0348402, 0.0343345, 0.0343222, 0.0343877, 0.0344696" \
+            "0.0354245, 0.0349476, 0.034956, 0.035028, 0.0351006", \
+            "0.0344776, 0.0339878, 0.0339937, 0.0340654, 0.0341389", \
+            "0.0348386, 0.0343328, 0.0343206, 0.034386, 0.0344679" \
           );
         }
       }
@@ -467,73 +467,842 @@ library (cutclock_typ_1p20V_25C) {
         related_pin : "LCK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.182744, 0.227639, 0.263284, 0.325147, 0.431515", \
-            "0.19765, 0.242469, 0.278105, 0.33998, 0.446332", \
-            "0.217883, 0.262742, 0.298392, 0.360258, 0.466614", \
-            "0.256926, 0.301904, 0.337592, 0.399485, 0.505862", \
-            "0.293699, 0.338866, 0.374614, 0.436583, 0.542997" \
+            "0.182956, 0.227851, 0.263496, 0.325359, 0.431728", \
+            "0.217878, 0.262737, 0.298387, 0.360253, 0.466609", \
+            "0.293703, 0.338871, 0.374619, 0.436588, 0.543002" \
           );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0353513, 0.0729777, 0.111241, 0.180212, 0.317547", \
-            "0.0351916, 0.0728455, 0.111071, 0.180181, 0.317585", \
-            "0.0351293, 0.0729657, 0.111084, 0.180111, 0.31756", \
-            "0.0354694, 0.073085, 0.111318, 0.180257, 0.317562", \
-            "0.0349423, 0.0731751, 0.11141, 0.180363, 0.317632" \
+            "0.0353526, 0.0729774, 0.111241, 0.180213, 0.317548", \
+            "0.03513, 0.0729658, 0.111084, 0.180111, 0.31756", \
+            "0.0349451, 0.0731757, 0.11141, 0.180363, 0.317632" \
           );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.238373, 0.304667, 0.353813, 0.42035, 0.519438", \
-            "0.253082, 0.319401, 0.36856, 0.435086, 0.53417", \
+            "0.238588, 0.304885, 0.354032, 0.420566, 0.519655", \
             "0.273893, 0.340186, 0.389326, 0.455874, 0.554945", \
-            "0.315075, 0.381338, 0.430454, 0.496933, 0.596019", \
-            "0.357922, 0.424062, 0.473121, 0.53961, 0.638668" \
+            "0.357925, 0.424065, 0.473124, 0.539613, 0.638671" \
           );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0604294, 0.11067, 0.142652, 0.188509, 0.280682", \
-            "0.0607349, 0.11082, 0.142734, 0.188609, 0.280621", \
-            "0.0606793, 0.110784, 0.142706, 0.18857, 0.28061", \
-            "0.0605539, 0.110708, 0.142617, 0.188541, 0.280673", \
-            "0.0603742, 0.110629, 0.142578, 0.188473, 0.280549" \
+            "0.0603976, 0.110669, 0.142658, 0.188505, 0.280685", \
+            "0.0606795, 0.110784, 0.142706, 0.18857, 0.28061", \
+            "0.0603744, 0.110629, 0.142578, 0.188473, 0.280549" \
           );
         }
       }
       internal_power () {
         related_pin : "LCK";
-        rise_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0343975, 0.0344676, 0.0345678, 0.0346776, 0.0347544", \
-            "0.0342248, 0.0342951, 0.0343953, 0.0345052, 0.0345829", \
-            "0.0335722, 0.0336426, 0.0337438, 0.0338546, 0.0339333", \
-            "0.0336345, 0.0337039, 0.0338077, 0.0339206, 0.0340017", \
-            "0.0339685, 0.0340596, 0.0341694, 0.0342862, 0.0343719" \
+            "0.0345018, 0.0345719, 0.0346721, 0.0347819, 0.0348587", \
+            "0.0335694, 0.0336397, 0.033741, 0.0338518, 0.0339304", \
+            "0.0339653, 0.0340564, 0.0341663, 0.0342831, 0.0343688" \
           );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0349304, 0.0344306, 0.0344371, 0.0345076, 0.0345838", \
-            "0.0347419, 0.034241, 0.0342476, 0.0343182, 0.0343944", \
-            "0.0340991, 0.0335942, 0.0335998, 0.0336696, 0.0337455", \
-            "0.0341328, 0.0336244, 0.0336255, 0.0336926, 0.0337685", \
-            "0.0344674, 0.0339534, 0.0339497, 0.034016, 0.0340953" \
+            "0.0350411, 0.034541, 0.0345474, 0.0346178, 0.0346939", \
+            "0.0340972, 0.0335923, 0.0335979, 0.0336677, 0.0337436", \
+            "0.0344658, 0.0339517, 0.033948, 0.0340144, 0.0340936" \
+          );
+        }
+      }
+    }
+  }
+  cell (cu_dff4_mb) {
+    area : 123.379;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDC) {
+      pg_type : primary_power;
+      voltage_name : VDDC;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 1126.19;
+    leakage_power () {
+      value : 1126.19;
+      when : "!LCK&!D0&!D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 1126.19;
+      when : "!LCK&!D0&!D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 1069.5;
+      when : "!LCK&!D0&!D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 1069.5;
+      when : "!LCK&!D0&!D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 1069.5;
+      when : "!LCK&!D0&!D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 1069.5;
+      when : "!LCK&!D0&!D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&!D0&!D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&!D0&!D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 1069.5;
+      when : "!LCK&!D0&D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 1069.5;
+      when : "!LCK&!D0&D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&!D0&D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&!D0&D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&!D0&D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&!D0&D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 956.135;
+      when : "!LCK&!D0&D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 956.135;
+      when : "!LCK&!D0&D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 1069.5;
+      when : "!LCK&D0&!D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 1069.5;
+      when : "!LCK&D0&!D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&D0&!D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&D0&!D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&D0&!D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&D0&!D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 956.136;
+      when : "!LCK&D0&!D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 956.136;
+      when : "!LCK&D0&!D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&D0&D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 1012.82;
+      when : "!LCK&D0&D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 956.135;
+      when : "!LCK&D0&D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 956.135;
+      when : "!LCK&D0&D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 956.136;
+      when : "!LCK&D0&D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 956.136;
+      when : "!LCK&D0&D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 899.452;
+      when : "!LCK&D0&D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 899.452;
+      when : "!LCK&D0&D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 1121.6;
+      when : "LCK&!D0&!D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 1121.6;
+      when : "LCK&!D0&!D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 1056.45;
+      when : "LCK&!D0&!D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 1056.45;
+      when : "LCK&!D0&!D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 1056.45;
+      when : "LCK&!D0&!D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 1056.45;
+      when : "LCK&!D0&!D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&!D0&!D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&!D0&!D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 1056.45;
+      when : "LCK&!D0&D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 1056.45;
+      when : "LCK&!D0&D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&!D0&D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&!D0&D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&!D0&D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&!D0&D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 926.149;
+      when : "LCK&!D0&D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 926.149;
+      when : "LCK&!D0&D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 1056.45;
+      when : "LCK&D0&!D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 1056.45;
+      when : "LCK&D0&!D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&D0&!D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&D0&!D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&D0&!D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&D0&!D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 926.149;
+      when : "LCK&D0&!D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 926.149;
+      when : "LCK&D0&!D1&D2&D3&CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&D0&D1&!D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 991.301;
+      when : "LCK&D0&D1&!D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 926.149;
+      when : "LCK&D0&D1&!D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 926.149;
+      when : "LCK&D0&D1&!D2&D3&CK";
+    }
+    leakage_power () {
+      value : 926.149;
+      when : "LCK&D0&D1&D2&!D3&!CK";
+    }
+    leakage_power () {
+      value : 926.149;
+      when : "LCK&D0&D1&D2&!D3&CK";
+    }
+    leakage_power () {
+      value : 860.998;
+      when : "LCK&D0&D1&D2&D3&!CK";
+    }
+    leakage_power () {
+      value : 860.998;
+      when : "LCK&D0&D1&D2&D3&CK";
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "LCK";
+      next_state : "D0";
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "LCK";
+      next_state : "D1";
+    }
+    ff (IQ2, IQ2N) {
+      clocked_on : "LCK";
+      next_state : "D2";
+    }
+    ff (IQ3, IQ3N) {
+      clocked_on : "LCK";
+      next_state : "D3";
+    }
+    pin (LCK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.022409;
+      rise_capacitance : 0.0224818;
+      fall_capacitance : 0.0223361;
+      max_transition : 0.3294;
+      clock : true;
+      min_pulse_width_high : 0.243109;
+      min_pulse_width_low : 0.152734;
+    }
+    pin (D0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0016061;
+      rise_capacitance : 0.00160611;
+      fall_capacitance : 0.0016061;
+      max_transition : 0.3294;
+      timing () {
+        related_pin : "LCK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.015625, 0.0859375", \
+            "-0.0371094, 0.0332031" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0273437, 0.103516", \
+            "-0.0136719, 0.0566406" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "LCK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.0683593", \
+            "0.0917968, 0.115235" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.0273437", \
+            "0.0800781, 0.0507812" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00154103;
+      rise_capacitance : 0.00154104;
+      fall_capacitance : 0.00154103;
+      max_transition : 0.3294;
+      timing () {
+        related_pin : "LCK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.015625, 0.0859375", \
+            "-0.0371094, 0.0332031" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0273437, 0.103516", \
+            "-0.0195312, 0.0566406" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "LCK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.0683593", \
+            "0.0917968, 0.115235" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.0273437", \
+            "0.0859375, 0.0507812" \
+          );
+        }
+      }
+    }
+    pin (D2) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00154103;
+      rise_capacitance : 0.00154104;
+      fall_capacitance : 0.00154103;
+      max_transition : 0.3294;
+      timing () {
+        related_pin : "LCK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.015625, 0.0859375", \
+            "-0.0371094, 0.0332031" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0273437, 0.103516", \
+            "-0.0195312, 0.0566406" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "LCK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.0683593", \
+            "0.0917968, 0.115235" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.0273437", \
+            "0.0800781, 0.0507812" \
+          );
+        }
+      }
+    }
+    pin (D3) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00154184;
+      rise_capacitance : 0.00154185;
+      fall_capacitance : 0.00154184;
+      max_transition : 0.3294;
+      timing () {
+        related_pin : "LCK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.015625, 0.0859375", \
+            "-0.0371094, 0.0332031" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0273437, 0.103516", \
+            "-0.0195312, 0.0566406" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "LCK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.0683593", \
+            "0.0917968, 0.115235" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0390625, 0.0273437", \
+            "0.0859375, 0.0507812" \
+          );
+        }
+      }
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00884432;
+      rise_capacitance : 0.00884432;
+      fall_capacitance : 0.00884432;
+      max_transition : 0.3294;
+    }
+    pin (Q0) {
+      direction : output;
+      function : "IQ0";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "LCK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.196896, 0.241964, 0.277618, 0.339704, 0.44654", \
+            "0.231279, 0.276306, 0.311967, 0.374061, 0.480886", \
+            "0.306917, 0.352166, 0.387912, 0.4501, 0.556972" \
+          );
+        }
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0367053, 0.0740262, 0.1122, 0.181475, 0.318929", \
+            "0.0365699, 0.0741063, 0.112129, 0.181439, 0.318923", \
+            "0.0367361, 0.0740536, 0.112334, 0.181628, 0.319034" \
+          );
+        }
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.255127, 0.321079, 0.370308, 0.438122, 0.538356", \
+            "0.289822, 0.355737, 0.404942, 0.472765, 0.573", \
+            "0.376662, 0.442397, 0.491498, 0.559243, 0.65947" \
+          );
+        }
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.062119, 0.111659, 0.144513, 0.191479, 0.283442", \
+            "0.0620936, 0.111638, 0.144489, 0.191432, 0.283437", \
+            "0.0618356, 0.111517, 0.144395, 0.191374, 0.283378" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LCK";
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0673875, 0.067447, 0.0675399, 0.0676412, 0.0677146", \
+            "0.0653804, 0.0654399, 0.0655341, 0.0656366, 0.0657112", \
+            "0.0659747, 0.0660673, 0.0661746, 0.0662843, 0.0663579" \
+          );
+        }
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0676756, 0.0671897, 0.0671927, 0.0672638, 0.0673395", \
+            "0.0656648, 0.0651701, 0.0651707, 0.0652408, 0.0653168", \
+            "0.0662433, 0.0657319, 0.0657136, 0.0657758, 0.0658599" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output;
+      function : "IQ1";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "LCK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.196888, 0.241957, 0.277612, 0.339698, 0.446533", \
+            "0.231271, 0.2763, 0.31196, 0.374054, 0.480879", \
+            "0.306911, 0.352162, 0.387908, 0.450096, 0.556967" \
+          );
+        }
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0367024, 0.0740224, 0.112197, 0.181471, 0.318925", \
+            "0.0365662, 0.0741028, 0.112127, 0.181435, 0.318919", \
+            "0.0367327, 0.0740498, 0.112331, 0.181624, 0.31903" \
+          );
+        }
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.255105, 0.32106, 0.37029, 0.438102, 0.538334", \
+            "0.289802, 0.35572, 0.404927, 0.472748, 0.572981", \
+            "0.376649, 0.442386, 0.491488, 0.559232, 0.659458" \
+          );
+        }
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0621137, 0.111656, 0.14451, 0.191474, 0.283437", \
+            "0.0620891, 0.111635, 0.144485, 0.191428, 0.283431", \
+            "0.0618307, 0.111514, 0.144391, 0.191369, 0.283372" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LCK";
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0673943, 0.0674538, 0.0675467, 0.0676481, 0.0677214", \
+            "0.065387, 0.0654464, 0.0655407, 0.0656432, 0.0657179", \
+            "0.0659813, 0.0660739, 0.0661812, 0.0662909, 0.0663646" \
+          );
+        }
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0676755, 0.0671896, 0.0671926, 0.0672636, 0.0673394", \
+            "0.0656647, 0.06517, 0.0651706, 0.0652406, 0.0653166", \
+            "0.0662433, 0.0657318, 0.0657135, 0.0657757, 0.0658597" \
+          );
+        }
+      }
+    }
+    pin (Q2) {
+      direction : output;
+      function : "IQ2";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "LCK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.196889, 0.241958, 0.277612, 0.339698, 0.446533", \
+            "0.231271, 0.2763, 0.311961, 0.374055, 0.480879", \
+            "0.306912, 0.352162, 0.387909, 0.450096, 0.556967" \
+          );
+        }
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0367025, 0.0740225, 0.112197, 0.181471, 0.318925", \
+            "0.0365663, 0.0741029, 0.112127, 0.181435, 0.318919", \
+            "0.0367327, 0.0740499, 0.112331, 0.181624, 0.31903" \
+          );
+        }
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.255105, 0.32106, 0.37029, 0.438102, 0.538334", \
+            "0.289802, 0.35572, 0.404927, 0.472748, 0.572981", \
+            "0.376649, 0.442387, 0.491488, 0.559232, 0.659458" \
+          );
+        }
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0621138, 0.111656, 0.14451, 0.191474, 0.283437", \
+            "0.0620892, 0.111635, 0.144486, 0.191428, 0.283431", \
+            "0.0618307, 0.111514, 0.144391, 0.191369, 0.283372" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LCK";
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0673944, 0.0674539, 0.0675467, 0.0676481, 0.0677214", \
+            "0.065387, 0.0654465, 0.0655407, 0.0656432, 0.0657179", \
+            "0.0659813, 0.0660739, 0.0661812, 0.0662909, 0.0663646" \
+          );
+        }
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0676755, 0.0671896, 0.0671926, 0.0672636, 0.0673393", \
+            "0.0656647, 0.06517, 0.0651706, 0.0652406, 0.0653166", \
+            "0.0662433, 0.0657318, 0.0657135, 0.0657757, 0.0658597" \
+          );
+        }
+      }
+    }
+    pin (Q3) {
+      direction : output;
+      function : "IQ3";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "LCK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.196845, 0.241878, 0.27749, 0.339509, 0.446278", \
+            "0.231231, 0.276226, 0.311843, 0.373873, 0.480632", \
+            "0.306854, 0.352084, 0.387802, 0.449934, 0.556737" \
+          );
+        }
+        rise_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0367408, 0.0740508, 0.112247, 0.181538, 0.318991", \
+            "0.0365912, 0.0741362, 0.112179, 0.181504, 0.318987", \
+            "0.0367739, 0.074076, 0.112373, 0.181682, 0.31909" \
+          );
+        }
+        cell_fall (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.255353, 0.321321, 0.370603, 0.438465, 0.538734", \
+            "0.290028, 0.355956, 0.405213, 0.473077, 0.573353", \
+            "0.376766, 0.442501, 0.491638, 0.559427, 0.659699" \
+          );
+        }
+        fall_transition (delay_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0621632, 0.111661, 0.14445, 0.191346, 0.283347", \
+            "0.0621294, 0.111635, 0.144423, 0.191298, 0.283358", \
+            "0.0618724, 0.111526, 0.144359, 0.191276, 0.283297" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LCK";
+        rise_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.0672353, 0.0672879, 0.0673666, 0.0674404, 0.0674814", \
+            "0.0652289, 0.0652816, 0.0653621, 0.0654375, 0.0654798", \
+            "0.0658231, 0.065912, 0.0660097, 0.0660969, 0.0661389" \
+          );
+        }
+        fall_power (energy_3x5) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
+          values ( \
+            "0.067678, 0.0672001, 0.0672206, 0.0673226, 0.0674315", \
+            "0.0656671, 0.0651785, 0.0651957, 0.0652963, 0.0654056", \
+            "0.0662415, 0.0657343, 0.0657275, 0.0658159, 0.0659335" \
           );
         }
       }

@@ -139,7 +139,7 @@ foreach {case pattern} {
 # ============================================================================
 
 expect_exit char/plan/library 0 [run tclsh char/char.tcl -plan-only] \
-    {*58 ngspice sessions planned for 3 cells at tt and ss*}
+    {*84 ngspice sessions planned for 4 cells at tt and ss*}
 expect_exit char/budget/at_limit 0 \
     [run tclsh char/char.tcl -plan-only -corners tt -plans tests/cases/char/budget_1000] \
     {*1000 ngspice sessions planned*}
@@ -159,10 +159,13 @@ expect_exit char/plan/arc_twice 1 \
     {*arc A to Y is planned twice*}
 expect_exit char/plan/clocked_incomplete 1 \
     [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_clocked_incomplete] \
-    {*a clocked cell needs all of clock registers constraint_slews*}
+    {*a clocked cell needs all of clock registers constraint_slews holds*}
 expect_exit char/plan/clock_not_input 1 \
     [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_clock_not_input] \
     {*the clock CLK is no input*}
+expect_exit char/plan/hold_sense 1 \
+    [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_hold_sense] \
+    {*hold mb follows Q, not D or !D*}
 expect_exit char/plan/edge_not_clock 1 \
     [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_edge_not_clock] \
     {*arc D to Q is clocked, but D is not the clock*}

@@ -20,10 +20,10 @@ module cu_dff2_mb (LCK, D0, D1, CK, Q0, Q1);
     assign Q0 = IQ0;
     assign Q1 = IQ1;
 
-    // Typical corner, input slew 0.05 ns, load 0.0125 pF
+    // Typical corner, input slew 0.0966 ns, load 0.0125 pF
     specify
-        (posedge LCK => (Q0 : D0)) = (0.248, 0.325);
-        (posedge LCK => (Q1 : D1)) = (0.242, 0.319);
+        (posedge LCK => (Q0 : D0)) = (0.268, 0.346);
+        (posedge LCK => (Q1 : D1)) = (0.263, 0.340);
         $setuphold (posedge LCK, D0, 0.109, 0.109);
         $setuphold (posedge LCK, D1, 0.109, 0.109);
         $width (posedge LCK, 0.236);

@@ -12,5 +12,6 @@ plan cu_flop {
     slews             {0.05 0.2}
     loads             {0.001 0.01}
     constraint_slews  {0.05 0.2}
+    holds             {m D  mb !D  s !D  sb D}
     verilog           {reg IQ; always @(posedge CLK) IQ <= D; assign Q = IQ;}
 }

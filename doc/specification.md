@@ -178,7 +178,7 @@ Both phase rows are met at ss with 7% and 15% to spare, the slew by the rising L
 
 ### 4.4 cu_dff4_mb
 
-cu_dff4_mb repeats the bit of cu_dff2_mb four times at the same pitch, between two sets of the slice's clock inverters, the second mirrored at the right end so that the phase lines are driven from both ends. The slice is 68 sites wide and holds 84 devices. It is drawn and clean in drc, lvs, pex and lef, and it is not characterised yet.
+cu_dff4_mb repeats the bit of cu_dff2_mb four times at the same pitch, between two sets of the slice's clock inverters, the second mirrored at the right end so that the phase lines are driven from both ends. The slice is 68 sites wide, covers 123.4 um2 and holds 84 devices. It is characterised like cu_dff2_mb, and its tables and timing checks are in `doc/datasheets/cu_dff4_mb.md`. Four such slices with their drivers come to 529.8 um2, so with the 166 um2 planned for the tapdecap and end slices the bank would exceed its area goal of 589 um2.
 
 Its phases do not yet meet the limits of section 5.2 at ss. In a probe that drove its extracted netlist from cu_clkdrv_x4 with the stimulus of the phase bench, the slowest phase edge took 176 ps against 150 ps, with 20 ps of skew, and LCK itself rose in 165 ps. The probe is not a bench of the project. In the same probe, with the netlist's clock inverters widened by a quarter and a half and the driver's output stage doubled, the phases met the limits, at 134 ps and 24 ps. Wider devices add to a clock charge that already misses its budget, as section 6.4 shows, and both misses stand in `signoff/pending`.
 
@@ -267,7 +267,7 @@ The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of
 |------|--------|
 | Thresholds | 50% of the supply for delay, 20% to 80% for transitions |
 | Input waveform | Straight ramp from rail to rail over slew / 0.6 |
-| Grid | 5 input slews by 5 loads, taken from the kit's 7 by 7 grid |
+| Grid | 5 input slews by 5 loads, taken from the kit's 7 by 7 grid, and 3 clock slews by 5 loads for a clocked cell |
 | Delay, transition, energy | One transient per load with the input rising and then falling, each edge in a window of its ramp and 8 ns |
 | Settling | The output must lie within 1% of the supply of its rail at the end of each window |
 | Pin capacitance | Charge from the input's source over the swing, rise and fall, at the reference point |
@@ -289,6 +289,8 @@ A clocked cell names its clock, the state and data input of each register, and t
 | Pulse width | Bisection of the high and the low clock pulse at the first input slew of the delay grid, between the ramp plus 5 ps and 1 ns, for both data edges. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
 | Time step | 10 ps at most, against 1 ps for the other cells. One setup run of cu_dff2_mb at tt placed both outputs' crossings within 0.4 ps of a 1 ps run, and one clock-to-output session at ss gave delays within 0.05%, transitions within 1% and energies within 0.15% of a 5 ps run. |
 | Window | The plan's settling time after the ramp, 2 ns for cu_dff2_mb, whose outputs stop at 0.1 pF |
+| Pin capacitance | The clock's own rise and fall come first. The clock then rises again and stays high, so that the data inputs move while the masters are closed, as data does after a clock edge. |
+| Leakage | The operating point of each state is guided by a node set, which puts the master and slave nets that the plan's holds name at the levels that a clock edge with that state's data would leave. Unguided, one operating point of cu_dff4_mb left a latch between its levels and gave 84 uW. |
 
 ### 7.2 Sessions and workers
 
