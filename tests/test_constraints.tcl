@@ -224,3 +224,17 @@ if {[catch {
     expect_result constraints/setup_thirty_percent_later \
         [list expr {$late < 0 || $late > 1.1 * $reference}] 1
 }
+
+# ============================================================================
+# Guided leakage points
+# ============================================================================
+
+# Each bit's hold nets follow that bit's data level, or its inverse
+set guided [dict replace $two_bits supplies {VDD power VSS ground} holds {m D mb !D}]
+set leakage [sessions::clocked_leakage_deck $guided 1.2]
+expect_result constraints/nodeset_of_data \
+    {expr {".nodeset v(xdut.m1)={1.2 * level_d1}" in $leakage}} 1
+expect_result constraints/nodeset_of_inverse \
+    {expr {".nodeset v(xdut.mb0)={1.2 * (1 - level_d0)}" in $leakage}} 1
+expect_result constraints/one_point_per_state \
+    {llength [lsearch -all -exact $leakage op]} 8
