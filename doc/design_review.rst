@@ -41,11 +41,11 @@ The findings are listed in the order of the review, most serious first.
      - The test char/budget/one_over of ``tests/test_char.tcl``, whose plan
        of 1,001 sessions must stop the characteriser, and the timed
        characterisation of cu_dff4_mb at both corners.
-     - Covered by the clean-clone ``.ci/run`` of issue 7, in which the
-       budget test passes and the library, cu_dff4_mb included, is
-       characterised at both corners in 84 sessions, 3 per clocked cell and
-       corner for its constraints. Its time is in the specification's run
-       times.
+     - Open, characterisation time. In the clean-clone ``.ci/run`` of
+       issue 7 the budget test passes and the library, cu_dff4_mb included,
+       is characterised at both corners in 84 sessions, 3 per clocked cell
+       and corner for its constraints, but in 18.8 minutes on two cores
+       against 15. The miss stands in ``signoff/pending``.
    * - DR-2
      - High
      - The VDDC decoupling did not fit the area split, so the droop or the

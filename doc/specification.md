@@ -232,13 +232,13 @@ The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. T
 
 ### 6.4 Group charge bench
 
-`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The figures of the CI run of issue 7 are given below, together with the hand calculation of the rising edge.
+`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The figures below come from `signoff sim signoff/cutclock.toml group_charge`, whose rising edge at ss the CI run of issue 7 repeats for the row, and the hand calculation from the test group/rising_charge of that run.
 
 | Figure | tt | ss |
 |--------|----|----|
 | Charge at the rising edge (fC) | 71.5 | 64.1 |
 | Charge at the falling edge (fC) | 74.5 | 66.5 |
-| Hand calculation of the rising edge (fC) | 71.1 | 64.0 |
+| Hand calculation of the rising edge (fC) | | 64.0 |
 | Budget of the rising edge (fC) | | 17.5 |
 
 The drawn group misses the budget by a factor of 3.7 at ss, and the miss stands in `signoff/pending`. The hand calculation of `tests/test_group.tcl` multiplies the supply by the capacitance of the two nets that rise, LCK and LCK_P. Each net's capacitance is its extracted wiring to every net that does not rise with it, the oxide and overlap capacitance of the gates on it, and the drain junctions on it, at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2. Of the 64.0 fC at ss, 34.6 fC charges LCK_P, whose 32.0 fF are 20.4 fF of wiring, and 29.4 fC charges LCK, whose 27.2 fF hold 14.0 fF of gates in both sets of clock inverters. The test requires the bench within 15% of the hand figure at ss. Both edges draw about the same charge, so a swap of the two windows would not be caught by this comparison.
@@ -364,10 +364,10 @@ The figures below are from the clean-clone `.ci/run` of section 9, which ran `ma
 
 ## 9 Run times
 
-A clean clone ran `.ci/run` in 736 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within that run the characterisation of 58 sessions took 401.8 s on two workers, the routed block took 72 s on two cores, and the longest checks of `signoff run` were arcs at 170 s, spec at 91 s, logic at 89 s and drc at 81 s. This was the CI run of issue 6, and the figures that this document names from the CI run of issue 6 come from it.
+A clean clone ran `.ci/run` in 2,560 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within that run the characterisation of 84 sessions took 1,128.5 s on two workers, the routed block took 73 s on two cores, and the longest checks of `signoff run` were arcs at 779 s, faults at 480 s and logic at 347 s. This was the CI run of issue 7, and the figures that this document names from the CI run of issue 7 come from it.
 
-Of the characterisation's budget of 15 minutes on two cores, the library so far takes 6.7 minutes. The 30 sessions of cu_dff2_mb take most of it. A run with a 5 ps largest step and a 3 ns window for the clocked cells took 799.6 s in the CI run before it, and 58 sessions took 280.1 s on eight workers of the same machine with those settings.
+The characterisation of the library, cu_dff4_mb included, thus takes 18.8 minutes on two cores, over the 15 minutes that the plan allows, and the miss stands in `signoff/pending`. The 42 sessions of cu_dff4_mb take most of it. Before cu_dff4_mb, the CI run of issue 6 characterised 58 sessions in 401.8 s and ran `.ci/run` in 736 s, and the run before it, with a 5 ps largest step and a 3 ns window for the clocked cells, took 799.6 s for the same sessions.
 
 The earlier CI runs took 179 s (issue 4, 14 sessions) and 318 s (issue 5, 28 sessions, 140.9 s of characterisation). One characterisation of cu_inv_x1 alone at tt and ss, 14 sessions, took between 38.5 s and 62.6 s in six runs on two workers held to two cores.
 
-The routed block took between 60 s and 83 s in six runs on two cores held by `taskset -c 0,1`, the 67 s, 68 s, 81 s and 72 s of four CI runs among them.
+The routed block took between 60 s and 83 s in seven runs on two cores held by `taskset -c 0,1`, the 67 s, 68 s, 81 s, 72 s and 73 s of five CI runs among them.
