@@ -51,6 +51,12 @@ proc constraints::registers {plan} {
     return $result
 }
 
+# Largest setup or hold of a data input over both edges and the grid
+proc constraints::largest {result kind data} {
+    set tables [dict get $result $kind $data]
+    return [measure::greatest [concat {*}[dict get $tables rise] {*}[dict get $tables fall]]]
+}
+
 # Clock and data slews of the four grid points, clock slew first
 proc constraints::grid {plan} {
     set points {}

@@ -198,9 +198,7 @@ proc datasheet::checks {entries corners plan run} {
         foreach kind {setup hold} {
             set values {}
             foreach corner $corners {
-                set tables [dict get $entries $corner result $kind $data]
-                set all [concat {*}[dict get $tables rise] {*}[dict get $tables fall]]
-                lappend values [ps [measure::greatest $all]]
+                lappend values [ps [constraints::largest [dict get $entries $corner result] $kind $data]]
             }
             lappend lines [row [list "[string totitle $kind] of $data" {*}$values]]
         }

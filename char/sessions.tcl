@@ -244,8 +244,6 @@ proc sessions::clocked_deck {session plan vdd name} {
     return $lines
 }
 
-# Each input in turn rises and falls, the others held low, every output on
-# the reference load
 # Time at which each input rises for its capacitance, one slot of two
 # windows each. A clocked cell's clock comes first and then rises again and
 # stays high, one window before the other inputs' slots, so that they move
@@ -268,6 +266,8 @@ proc sessions::capacitance_slots {plan times} {
         held [expr {$clock eq "" ? "" : [dict get $slots $clock] + 2 * $window}]]
 }
 
+# Each input in turn rises and falls, the others held low, or the clock
+# high after its own slot, every output on the reference load
 proc sessions::capacitance_deck {plan vdd name} {
     variable step
     variable max_step

@@ -64,14 +64,9 @@ proc verilog::write {path cell plan result script} {
     if {[dict exists $plan clock]} {
         set clock [dict get $plan clock]
         foreach {output data} [constraints::registers $plan] {
-            set limits {}
-            foreach kind {setup hold} {
-                set values {}
-                foreach edge {rise fall} {
-                    lappend values {*}[concat {*}[dict get $result $kind $data $edge]]
-                }
-                lappend limits [expr {[measure::greatest $values] * 1e9}]
-            }
+            set limits [lmap kind {setup hold} {
+                expr {[constraints::largest $result $kind $data] * 1e9}
+            }]
             lappend lines [format "        \$setuphold (posedge %s, %s, %.3f, %.3f);" \
                 $clock $data {*}$limits]
         }
