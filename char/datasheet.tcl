@@ -41,12 +41,7 @@ proc datasheet::write {path cell entries script} {
     set first   [dict get $entries [lindex $corners 0]]
     set plan    [dict get $first plan]
     set area    [dict get $first area]
-    lassign [plan::reference $plan] slew_index load_index
-    set slews [dict get $plan slews]
-    set loads [dict get $plan loads]
-    set slew  [lindex $slews $slew_index]
-    set load  [lindex $loads $load_index]
-    set run   "`make char` at [join $corners { and }]"
+    set run     "`make char` at [join $corners { and }]"
     set conditions [join [lmap corner $corners {
         set settings [plan::corner $corner]
         format "%s (%s V, %s C)" $corner [dict get $settings vdd] [dict get $settings temp]
@@ -92,12 +87,34 @@ proc datasheet::write {path cell entries script} {
     }
 
     lappend lines "" "## 3 Area" "" \
-        "The cell covers [format %.2f $area] um2, as its LEF gives it." \
-        "" "## 4 Timing" "" \
+        "The cell covers [format %.2f $area] um2, as its LEF gives it."
+    if {[plan::passive $plan]} {
+        lappend lines {*}[leakage $entries $corners $plan $run 4]
+    } else {
+        lappend lines {*}[signals $entries $corners $plan $run] \
+            {*}[leakage $entries $corners $plan $run 7]
+    }
+
+    if {[dict exists $plan clock]} {
+        lappend lines {*}[checks $entries $corners $plan $run]
+    }
+
+    measure::write_text $path [join $lines "\n"]\n
+}
+
+# Timing, input capacitance and energy at the reference grid point
+proc datasheet::signals {entries corners plan run} {
+    lassign [plan::reference $plan] slew_index load_index
+    set slews [dict get $plan slews]
+    set loads [dict get $plan loads]
+    set slew  [lindex $slews $slew_index]
+    set load  [lindex $loads $load_index]
+
+    set lines [list "" "## 4 Timing" "" \
         "The delays below were measured by $run with an input slew of $slew ns, from the input's 50% point to the output's. A rising output is given as rise." \
         "" \
         [row [list "Arc" "Load (pF)" {*}[corner_heads $corners {"Rise (ps)" "Fall (ps)"}]]] \
-        [rule [expr {2 + 2 * [llength $corners]}]]
+        [rule [expr {2 + 2 * [llength $corners]}]]]
     set transitions [list "" \
         "The output transitions from 20% to 80% of the supply, measured by $run at the same points, are given below." \
         "" \
@@ -161,27 +178,31 @@ proc datasheet::write {path cell entries script} {
     if {$negative} {
         lappend lines "" "A negative figure is charge that the input's driver pushes into a supply through the gate capacitance of the cell. It is drawn again on the other edge, so the sum of both edges is the energy of a whole cycle."
     }
+    return $lines
+}
 
-    lappend lines "" "## 7 Leakage" "" \
-        "The leakage power in each input state is drawn from every source, the driver of each high input included. It was measured by $run and is given below. The Liberty files give the largest state as the cell's leakage." \
-        "" \
+# Leakage of each input state. A cell without inputs has one state, which
+# the table calls All.
+proc datasheet::leakage {entries corners plan run number} {
+    if {[plan::passive $plan]} {
+        set text "The cell has no inputs, so its leakage power has a single state, drawn from every supply above ground. It was measured by $run and is given below."
+    } else {
+        set text "The leakage power in each input state is drawn from every source, the driver of each high input included. It was measured by $run and is given below. The Liberty files give the largest state as the cell's leakage."
+    }
+    set lines [list "" "## $number Leakage" "" $text "" \
         [row [list State {*}[lmap corner $corners {format "%s (pW)" $corner}]]] \
-        [rule [expr {1 + [llength $corners]}]]
-    set states [dict get $first result leakage]
+        [rule [expr {1 + [llength $corners]}]]]
+    set states [dict get $entries [lindex $corners 0] result leakage]
     for {set index 0} {$index < [llength $states]} {incr index} {
         set values {}
         foreach corner $corners {
             set state [lindex [dict get $entries $corner result leakage] $index]
             lappend values [format %.1f [expr {[dict get $state power] * 1e12}]]
         }
-        lappend lines [row [list "`[dict get [lindex $states $index] when]`" {*}$values]]
+        set when [dict get [lindex $states $index] when]
+        lappend lines [row [list [expr {$when eq "" ? "All" : "`$when`"}] {*}$values]]
     }
-
-    if {[dict exists $plan clock]} {
-        lappend lines {*}[checks $entries $corners $plan $run]
-    }
-
-    measure::write_text $path [join $lines "\n"]\n
+    return $lines
 }
 
 # Largest setup and hold of each data input over its grid and both edges,

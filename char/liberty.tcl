@@ -137,6 +137,11 @@ proc liberty::header {corner cells} {
                     "  \}"
             }
         }
+
+        # Tables only for cells with signal pins
+        if {[plan::passive [dict get $entry plan]]} {
+            continue
+        }
         set slews [dict get $entry plan slews]
         set loads [dict get $entry plan loads]
         foreach {kind group variable} {
@@ -165,17 +170,9 @@ proc liberty::header {corner cells} {
 # ============================================================================
 
 proc liberty::cell {cell entry} {
-    variable time_scale
-    variable capacitance_scale
-    variable energy_scale
     variable power_scale
     set plan   [dict get $entry plan]
     set result [dict get $entry result]
-    set slews  [dict get $plan slews]
-    set loads  [dict get $plan loads]
-    set delay  [template_name delay $slews $loads]
-    set energy [template_name energy $slews $loads]
-    lassign [rails $plan] power ground
 
     set lines [list "  cell ($cell) \{" "    area : [number [dict get $entry area]];"]
     if {[dict exists $plan footprint]} {
@@ -195,12 +192,33 @@ proc liberty::cell {cell entry} {
     lappend lines "    cell_leakage_power : [number [expr {$worst * $power_scale}]];"
     foreach state $leakage {
         lappend lines "    leakage_power () \{" \
-            "      value : [number [expr {[dict get $state power] * $power_scale}]];" \
-            "      when : \"[dict get $state when]\";" \
-            "    \}"
+            "      value : [number [expr {[dict get $state power] * $power_scale}]];"
+        if {[dict get $state when] ne ""} {
+            lappend lines "      when : \"[dict get $state when]\";"
+        }
+        lappend lines "    \}"
     }
 
+    lappend lines {*}[pins $plan $result] "  \}"
+    return $lines
+}
+
+# Flip-flop groups and signal pins with their timing and power tables
+proc liberty::pins {plan result} {
+    variable time_scale
+    variable capacitance_scale
+    variable energy_scale
+    if {[plan::passive $plan]} {
+        return {}
+    }
+    set slews  [dict get $plan slews]
+    set loads  [dict get $plan loads]
+    set delay  [template_name delay $slews $loads]
+    set energy [template_name energy $slews $loads]
+    lassign [rails $plan] power ground
+
     # One flip-flop group for each register
+    set lines {}
     set clock ""
     if {[dict exists $plan clock]} {
         set clock [dict get $plan clock]
@@ -273,7 +291,6 @@ proc liberty::cell {cell entry} {
         }
         lappend lines "    \}"
     }
-    lappend lines "  \}"
     return $lines
 }
 

@@ -12,7 +12,8 @@ namespace eval plan {
         ss  {models mos_ss  vdd 1.08  temp 125  library cutclock_slow_1p08V_125C}
     }
 
-    variable required {supplies inputs outputs arcs slews loads verilog}
+    variable required {supplies}
+    variable signal   {inputs outputs arcs slews loads verilog}
     variable optional {description footprint settle_ns clock registers constraint_slews holds}
     variable clocked  {clock registers constraint_slews holds}
     variable plans    {}
@@ -55,9 +56,13 @@ proc plan::load {folder} {
     return $plans
 }
 
+# A plan that gives none of the signal keys is a cell of supplies alone,
+# such as a decoupling slice. It is kept with empty lists of inputs, outputs
+# and arcs, so that the loops over them pass it by.
 proc plan::define {path cell body} {
     variable plans
     variable required
+    variable signal
     variable optional
     if {[file rootname [file tail $path]] ne $cell} {
         error "plan of $cell is in a file of another name"
@@ -69,11 +74,23 @@ proc plan::define {path cell body} {
         error "the body is not a list of keys and values"
     }
     foreach key [dict keys $body] {
-        if {$key ni $required && $key ni $optional} {
+        if {$key ni $required && $key ni $signal && $key ni $optional} {
             error "unknown key $key"
         }
     }
     foreach key $required {
+        if {![dict exists $body $key]} {
+            error "no $key"
+        }
+    }
+
+    set given [lmap key $signal {expr {[dict exists $body $key] ? $key : [continue]}}]
+    if {[llength $given] == 0} {
+        check_passive $body
+        dict set plans $cell [dict merge $body {inputs {} outputs {} arcs {}}]
+        return
+    }
+    foreach key $signal {
         if {![dict exists $body $key]} {
             error "no $key"
         }
@@ -85,7 +102,8 @@ proc plan::define {path cell body} {
     dict set plans $cell $body
 }
 
-proc plan::check {cell body} {
+# Supply names with their roles checked
+proc plan::check_supplies {body} {
     set pins {}
     foreach {supply role} [dict get $body supplies] {
         if {$role ni {power ground}} {
@@ -93,6 +111,34 @@ proc plan::check {cell body} {
         }
         lappend pins $supply
     }
+    return $pins
+}
+
+# A cell without signal pins is simulated for leakage only, so it takes no
+# clock and no settling time
+proc plan::check_passive {body} {
+    variable clocked
+    foreach key [list {*}$clocked settle_ns] {
+        if {[dict exists $body $key]} {
+            error "a cell without signal pins takes no $key"
+        }
+    }
+    set pins  [check_supplies $body]
+    set roles [dict values [dict get $body supplies]]
+    if {"power" ni $roles || "ground" ni $roles} {
+        error "a cell without signal pins needs a power and a ground supply"
+    }
+    if {[llength [lsort -unique $pins]] != [llength $pins]} {
+        error "a pin is named twice"
+    }
+}
+
+proc plan::passive {plan} {
+    return [expr {[llength [dict get $plan inputs]] == 0}]
+}
+
+proc plan::check {cell body} {
+    set pins [check_supplies $body]
     set inputs [dict get $body inputs]
     if {[llength $inputs] == 0} {
         error "no inputs"
@@ -243,13 +289,18 @@ proc plan::when {state} {
 
 # One session per arc and input slew with the loads swept inside it, one
 # for the input capacitances and one for leakage, per cell and corner. A
-# clocked cell adds one session each for setup, hold and pulse width.
+# clocked cell adds one session each for setup, hold and pulse width, and
+# a cell without signal pins has the leakage session alone.
 proc plan::sessions {plans corners} {
     set sessions {}
     foreach cell [lsort [dict keys $plans]] {
         set body [dict get $plans $cell]
         foreach corner $corners {
             plan::corner $corner
+            if {[passive $body]} {
+                lappend sessions [dict create cell $cell corner $corner kind leakage]
+                continue
+            }
             foreach arc [dict get $body arcs] {
                 set slews [dict get $body slews]
                 for {set index 0} {$index < [llength $slews]} {incr index} {

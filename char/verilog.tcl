@@ -4,23 +4,45 @@
 
 namespace eval verilog {}
 
-# Delays of the typical corner at the plan's reference grid point, the same
-# figures that the typical Liberty file holds there
 proc verilog::write {path cell plan result script} {
-    lassign [plan::reference $plan] slew_index load_index
-    set slew [lindex [dict get $plan slews] $slew_index]
-    set load [lindex [dict get $plan loads] $load_index]
-    set inputs  [dict get $plan inputs]
-    set outputs [dict keys [dict get $plan outputs]]
-
     set lines [list \
         "// ----------------------------------------------------------------------------" \
         "// [file tail $path] : Verilog model written by $script, do not edit" \
         "// ----------------------------------------------------------------------------" \
         "" \
         "`timescale 1ns / 1ps" \
-        "" \
-        "module $cell ([join [concat $inputs $outputs] {, }]);"]
+        ""]
+    if {[plan::passive $plan]} {
+        lappend lines {*}[supplies $cell $plan]
+    } else {
+        lappend lines {*}[model $cell $plan $result]
+    }
+    measure::write_text $path [join $lines "\n"]\n
+}
+
+# A cell without signal pins is its supply ports alone. It keeps the
+# timescale all the same, since iverilog -Wtimescale warns of a module
+# without one among modules that have one.
+proc verilog::supplies {cell plan} {
+    set ports [dict keys [dict get $plan supplies]]
+    set lines [list "module $cell ([join $ports {, }]);"]
+    foreach port $ports {
+        lappend lines "    inout  $port;"
+    }
+    lappend lines "endmodule"
+    return $lines
+}
+
+# Delays of the typical corner at the plan's reference grid point, the same
+# figures that the typical Liberty file holds there
+proc verilog::model {cell plan result} {
+    lassign [plan::reference $plan] slew_index load_index
+    set slew [lindex [dict get $plan slews] $slew_index]
+    set load [lindex [dict get $plan loads] $load_index]
+    set inputs  [dict get $plan inputs]
+    set outputs [dict keys [dict get $plan outputs]]
+
+    set lines [list "module $cell ([join [concat $inputs $outputs] {, }]);"]
     foreach input $inputs {
         lappend lines "    input  $input;"
     }
@@ -76,6 +98,5 @@ proc verilog::write {path cell plan result script} {
         }
     }
     lappend lines "    endspecify" "endmodule"
-
-    measure::write_text $path [join $lines "\n"]\n
+    return $lines
 }

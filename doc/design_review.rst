@@ -54,7 +54,10 @@ The findings are listed in the order of the review, most serious first.
        tapdecap slices of at least 0.4 pF each and an area split of 554 um2.
      - The decap bench at ss, the vddc_droop row at every corner and the goal
        on cu_bank16.area_um2.
-     - Open, issue 8 step 3 and the edge bench of group 2
+     - Open. The decap rows pass in the run of issue 8, with 0.444 pF per
+       slice at ss from ``signoff sim`` of the decap bench. The area split of
+       specification section 4.6 sums to 741.8 um2 against 589 um2, and the
+       droop waits for the edge bench. Both stand in ``signoff/pending``.
    * - DR-3
      - High
      - A 90 fC edge charge fails energy_ratio_rise at ss against the extracted
@@ -116,7 +119,10 @@ The findings are listed in the order of the review, most serious first.
      - The droop is sized at tt, and at ff once that corner is added.
      - The vddc_droop row at every corner, with a hand calculation of charge
        over capacitance at each.
-     - Open, edge bench of group 2
+     - Open. The hand calculation of specification section 6.6, from
+       ``signoff sim`` of the group charge and decap benches at tt and ss,
+       gives 332 mV at tt and 305 mV at ss on the falling edge, against
+       100 mV. The row waits for the edge bench of group 2.
    * - DR-9
      - Medium
      - A 0.5 ns filter time constant doubled the series PMOS, while recovery
@@ -125,7 +131,11 @@ The findings are listed in the order of the review, most serious first.
        sized from its measured resistance at ss.
      - The decap_tau row at every corner, and the recovery seen in the edge
        bench at ss.
-     - Open, issue 8 step 3
+     - Partly covered. decap_tau passes at tt and ss in the run of issue 8,
+       at 0.357 ns and 0.507 ns, and the test decap/resistance of
+       ``tests/test_decap.tcl`` finds the series resistance within 1% of
+       2.86 kOhm um over the drawn width at ss. The recovery waits for the
+       edge bench of group 2.
    * - DR-10
      - Medium
      - Cells with no logic had no binding bench rows, so nothing stood in for
@@ -134,7 +144,10 @@ The findings are listed in the order of the review, most serious first.
        end slices get a continuity bench with binding rows.
      - ``signoff run --only logic,spec``, and the planted fault that halves
        the decap gate.
-     - Open, issue 8 steps 3 and 5, and the continuity bench of group 2
+     - Partly covered. cu_tapdecap_slice names the decap bench as its
+       ``bench`` in ``signoff/cutclock.toml``, and the fault decap_halved
+       fails spec:decap_cap in the run of issue 8. The continuity bench of
+       the fill and end slices comes with group 2.
    * - DR-11
      - Medium
      - The flow's track script puts Metal2 tracks at 0.42 um, so the bank's

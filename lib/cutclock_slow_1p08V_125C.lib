@@ -1419,4 +1419,23 @@ library (cutclock_slow_1p08V_125C) {
       }
     }
   }
+  cell (cu_tapdecap_slice) {
+    area : 97.9776;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDC) {
+      pg_type : primary_power;
+      voltage_name : VDDC;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 2499.17;
+    leakage_power () {
+      value : 2499.17;
+    }
+  }
 }

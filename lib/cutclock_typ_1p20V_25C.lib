@@ -1419,4 +1419,23 @@ library (cutclock_typ_1p20V_25C) {
       }
     }
   }
+  cell (cu_tapdecap_slice) {
+    area : 97.9776;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDC) {
+      pg_type : primary_power;
+      voltage_name : VDDC;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 10120.5;
+    leakage_power () {
+      value : 10120.5;
+    }
+  }
 }

@@ -100,6 +100,40 @@ proc oxide_capacitance {cdl pin} {
     return $total
 }
 
+proc spice_value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set unit [string index $text end]
+    if {[dict exists $scale $unit]} {
+        return [expr {[string range $text 0 end-1] * [dict get $scale $unit]}]
+    }
+    return [expr {double($text)}]
+}
+
+# Coupling capacitors and devices of extracted netlists, with each net
+# renamed as given
+proc read_netlist {path names} {
+    set capacitors {}
+    set devices {}
+    foreach line [split [measure::read_text $path] "\n"] {
+        set words [lmap word [regexp -all -inline {\S+} $line] {
+            expr {[dict exists $names $word] ? [dict get $names $word] : $word}
+        }]
+        if {[string match C* [lindex $words 0]]} {
+            lappend capacitors [lrange $words 1 3]
+        } elseif {[string match X* [lindex $words 0]]} {
+            lassign $words name drain gate source body model
+            set sizes {}
+            foreach word [lrange $words 6 end] {
+                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    dict set sizes $key [spice_value $value]
+                }
+            }
+            lappend devices [list $drain $gate $source $model $sizes]
+        }
+    }
+    return [list $capacitors $devices]
+}
+
 # Runs a bench's lines as signoff runs them, with the models, supply and
 # netlists of a corner in front, and returns the named figures it prints
 proc run_bench {name bench corner netlists figures} {

@@ -2,7 +2,7 @@
 # test_char.tcl : cases of the characteriser and its writers
 # ----------------------------------------------------------------------------
 
-foreach part {measure plan sessions liberty} {
+foreach part {measure plan sessions liberty verilog datasheet} {
     source [file join $root char $part.tcl]
 }
 set char_cases [file join $root tests cases char]
@@ -139,7 +139,7 @@ foreach {case pattern} {
 # ============================================================================
 
 expect_exit char/plan/library 0 [run tclsh char/char.tcl -plan-only] \
-    {*84 ngspice sessions planned for 4 cells at tt and ss*}
+    {*86 ngspice sessions planned for 5 cells at tt and ss*}
 expect_exit char/budget/at_limit 0 \
     [run tclsh char/char.tcl -plan-only -corners tt -plans tests/cases/char/budget_1000] \
     {*1000 ngspice sessions planned*}
@@ -169,11 +169,86 @@ expect_exit char/plan/hold_sense 1 \
 expect_exit char/plan/edge_not_clock 1 \
     [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_edge_not_clock] \
     {*arc D to Q is clocked, but D is not the clock*}
+expect_exit char/plan/no_arcs 1 \
+    [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_no_arcs] {*no arcs*}
+expect_exit char/plan/passive_clock 1 \
+    [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_passive_clock] \
+    {*a cell without signal pins takes no clock*}
+expect_exit char/plan/passive_settle 1 \
+    [run tclsh char/char.tcl -plan-only -plans tests/cases/char/plan_passive_settle] \
+    {*a cell without signal pins takes no settle_ns*}
 expect_exit char/plan/no_plans 1 \
     [run tclsh char/char.tcl -plan-only -plans tests/cases/char/logs] {*no cell plans*}
 expect_exit char/plan/unknown_corner 1 \
     [run tclsh char/char.tcl -plan-only -corners nokit] {*no corner nokit*}
 expect_exit char/usage 2 [run tclsh char/char.tcl -bogus] {usage:*}
+
+# ============================================================================
+# Cells without signal pins
+# ============================================================================
+
+set passive        [file join $char_cases passive]
+set passive_output [file join $scratch char passive]
+
+expect_result char/passive/sessions {
+    set passive_plans [plan::load [file join $passive plans]]
+    join [lmap session [plan::sessions $passive_plans {tt ss}] {
+        format "%s %s %s" [dict get $session cell] [dict get $session corner] [dict get $session kind]
+    }] ,
+} {cu_tap tt leakage,cu_tap ss leakage}
+
+# One operating point with both supplies printed and no input to alter
+expect_result char/passive/leakage_deck {
+    set passive_deck [sessions::leakage_deck [dict get $passive_plans cu_tap] 1.2]
+    list [llength [lsearch -all -exact $passive_deck op]] [llength [lsearch -all $passive_deck alter*]] \
+        [lsearch -all -inline $passive_deck print*]
+} {1 0 {{print state0_vdd} {print state0_vddc}}}
+
+expect_result char/passive/verilog {
+    set passive_path [file join $passive_output cu_tap.v]
+    verilog::write $passive_path cu_tap [dict get $passive_plans cu_tap] {} char/char.tcl
+    set passive_text [measure::read_text $passive_path]
+    list [regexp -all -line {^module cu_tap \(VDD, VDDC, VSS\);$} $passive_text] \
+        [regexp -all -line {^    inout  (VDD|VDDC|VSS);$} $passive_text] \
+        [regexp -all {specify} $passive_text] [regexp -all -line {^endmodule$} $passive_text]
+} {1 3 0 1}
+
+# The tt run of cu_tapdecap_slice draws 0.237 nA from VDD and 8.196 nA from
+# VDDC, both at 1.2 V.
+if {[catch {
+    set passive_leakage [sessions::read_leakage [dict get $passive_plans cu_tap] 1.2 \
+        [measure::read_text [file join $passive leakage.out]]]
+} message]} {
+    puts "FAIL  char/passive/leakage: $message"
+    incr failed
+} else {
+    expect_result char/passive/leakage {
+        lmap state $passive_leakage {list [dict get $state when] [format %.4g [dict get $state power]]}
+    } {{{} 1.012e-08}}
+
+    # Area of the LEF of cu_tapdecap_slice, 25.92 by 3.78 um
+    set passive_entry [dict create plan [dict get $passive_plans cu_tap] area 97.9776 \
+        result [dict create leakage $passive_leakage]]
+    expect_result char/passive/liberty {
+        set passive_path [file join $passive_output cutclock_typ_1p20V_25C.lib]
+        liberty::write $passive_path tt [dict create cu_tap $passive_entry] char/char.tcl
+        set passive_text [measure::read_text $passive_path]
+        list [regexp -all {pg_pin \((VDD|VDDC|VSS)\)} $passive_text] \
+            [regexp -all {primary_ground} $passive_text] \
+            [regexp -all {leakage_power \(\)} $passive_text] [regexp -all {when} $passive_text] \
+            [regexp -all {\mpin \(} $passive_text] [regexp -all {template} $passive_text] \
+            [regexp -all -inline {\mcell_leakage_power : [0-9.]+;} $passive_text]
+    } {3 1 1 0 0 0 {{cell_leakage_power : 10120.5;}}}
+
+    # Both corners take the tt figures
+    expect_result char/passive/datasheet {
+        set passive_path [file join $passive_output cu_tap.md]
+        datasheet::write $passive_path cu_tap [dict create tt $passive_entry ss $passive_entry] char/char.tcl
+        set passive_text [measure::read_text $passive_path]
+        list [regexp -all -inline -line {^## .*$} $passive_text] \
+            [regexp -all -line {^\| All \| 10120\.5 \| 10120\.5 \|$} $passive_text]
+    } {{{## 1 Function} {## 2 Pins} {## 3 Area} {## 4 Leakage}} 1}
+}
 
 # ============================================================================
 # Runs that cannot start

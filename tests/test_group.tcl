@@ -21,40 +21,6 @@ set group_junction {sg13_lv_nmos 0.95e-3   sg13_lv_pmos 0.85e-3}
 # Capacitance of the switching clock nets
 # ============================================================================
 
-proc spice_value {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6}
-    set unit [string index $text end]
-    if {[dict exists $scale $unit]} {
-        return [expr {[string range $text 0 end-1] * [dict get $scale $unit]}]
-    }
-    return [expr {double($text)}]
-}
-
-# Coupling capacitors and devices of extracted netlists, with each net
-# renamed as given
-proc read_netlist {path names} {
-    set capacitors {}
-    set devices {}
-    foreach line [split [measure::read_text $path] "\n"] {
-        set words [lmap word [regexp -all -inline {\S+} $line] {
-            expr {[dict exists $names $word] ? [dict get $names $word] : $word}
-        }]
-        if {[string match C* [lindex $words 0]]} {
-            lappend capacitors [lrange $words 1 3]
-        } elseif {[string match X* [lindex $words 0]]} {
-            lassign $words name drain gate source body model
-            set sizes {}
-            foreach word [lrange $words 6 end] {
-                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                    dict set sizes $key [spice_value $value]
-                }
-            }
-            lappend devices [list $drain $gate $source $model $sizes]
-        }
-    }
-    return [list $capacitors $devices]
-}
-
 # Charge that the supplies give the nets of rising at one edge, each net's
 # wiring, gate and junction capacitance times the supply. Wiring to a net
 # that moves the same way draws nothing; every other net counts as still.
@@ -123,5 +89,6 @@ if {[catch {
 
 expect_result group/spice_value_femto {spice_value 85.49999f} 8.5499*e-14
 expect_result group/spice_value_plain {spice_value 1.9999e-16} 1.9999e-16
+expect_result group/spice_value_milli {spice_value 0.13344m} 0.00013344*
 expect_error  group/spice_value_garbled {spice_value 0.3x} {*}
 expect_error  group/no_netlist {read_netlist build/extracted/nokit.spice {}} {*no such file*}

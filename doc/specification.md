@@ -178,9 +178,52 @@ Both phase rows are met at ss with 7% and 15% to spare, the slew by the rising L
 
 ### 4.4 cu_dff4_mb
 
-cu_dff4_mb repeats the bit of cu_dff2_mb four times at the same pitch, between two sets of the slice's clock inverters, the second mirrored at the right end so that the phase lines are driven from both ends. The slice is 68 sites wide, covers 123.4 um2 and holds 84 devices. It is characterised like cu_dff2_mb, and its tables and timing checks are in `doc/datasheets/cu_dff4_mb.md`. Four such slices with their drivers come to 529.8 um2, so with the 166 um2 planned for the tapdecap and end slices the bank would exceed its area goal of 589 um2.
+cu_dff4_mb repeats the bit of cu_dff2_mb four times at the same pitch, between two sets of the slice's clock inverters, the second mirrored at the right end so that the phase lines are driven from both ends. The slice is 68 sites wide, covers 123.4 um2 and holds 84 devices. It is characterised like cu_dff2_mb, and its tables and timing checks are in `doc/datasheets/cu_dff4_mb.md`. Four such slices with their drivers come to 529.8 um2, which section 4.6 sets against the bank's area goal.
 
 Its phases do not yet meet the limits of section 5.2 at ss. In a probe that drove its extracted netlist from cu_clkdrv_x4 with the stimulus of the phase bench, the slowest phase edge took 176 ps against 150 ps, with 20 ps of skew, and LCK itself rose in 165 ps. The probe is not a bench of the project. In the same probe, with the netlist's clock inverters widened by a quarter and a half and the driver's output stage doubled, the phases met the limits, at 134 ps and 24 ps. Wider devices add to a clock charge that already misses its budget, as section 6.4 shows, and both misses stand in `signoff/pending`.
+
+### 4.5 cu_tapdecap_slice
+
+cu_tapdecap_slice feeds VDDC from VDD and holds the decoupling of both supplies. It has no logic. The slice is 54 sites wide (25.92 um) and holds the devices below, each drawn as parallel fingers. The NMOS fingers fill the lower half of the slice and the PMOS fingers the NWell, each half as one diffusion with the gate fingers joined by a poly bar in the middle of the slice.
+
+| Device | Model | Fingers | W (um) | L (um) | Gate | Drain and source |
+|--------|-------|---------|--------|--------|------|------------------|
+| MPS | sg13_lv_pmos | 2 | 1.24 | 0.13 | VSS | VDD to VDDC |
+| MPC | sg13_lv_pmos | 14 | 1.24 | 1.14 | VSS | VDDC |
+| MNC | sg13_lv_nmos | 17 | 0.66 | 1.10 | VDDC | VSS |
+| MPD | sg13_lv_pmos | 2 | 1.24 | 1.14 | VSS | VDD |
+
+MPS is the series element of architecture section 5.4, an always-on PMOS. MPC and MNC hold VDDC against VSS with 32.13 um2 of gate, and MPD holds VDD against VSS with 2.83 um2. The device widths are set by the template. The NMOS diffusion runs from y = 0.48 um to 1.14 um and the PMOS diffusion from 2.06 um to 3.30 um, because the kit's rules pSD.i and pSD.j keep every gate 0.30 um inside or outside the pSD bands of section 3, and NW.c and NW.d keep the diffusions 0.31 um from the NWell edge. The pins are given in the following table.
+
+| Pin | Layer | Function |
+|-----|-------|----------|
+| VDD | Metal1 rail | 1.2 V nominal, feeds VDDC through MPS |
+| VDDC | Metal3, on the track of section 3 | Quiet clock supply of the bank |
+| VSS | Metal2 straps onto the Metal1 rail | 0 V |
+
+CK crosses the slice on its Metal3 track as a plain wire, not a pin, so that the clock runs on to the first driver of the bank while the slice's Verilog model keeps only its supply ports. VSS reaches the PMOS gates through three Metal2 straps, and the LEF gives each pin on its top layer as section 3 states, so the VSS pin of the LEF is these straps. The cell's bench and reason in `signoff/cutclock.toml` let the decap bench of section 6.6 stand in for the logic and arcs checks. Its Liberty cell gives area, supply pins and leakage only.
+
+The figures below come from `signoff sim signoff/cutclock.toml decap`. The hand figures are those of the test decap/capacitance and decap/resistance in `tests/test_decap.tcl`, at ss.
+
+| Figure | tt | ss | Hand, ss |
+|--------|----|----|----------|
+| VDDC capacitance (pF) | 0.458 | 0.444 | 0.392 |
+| Time constant (ns) | 0.357 | 0.507 | |
+| Series resistance, time constant over capacitance (kOhm) | 0.780 | 1.142 | 1.153 |
+
+### 4.6 Area of the 16-bit bank
+
+The area split of architecture section 10 is set against the slices as drawn in the table below. Each width is a whole number of 0.48 um sites, and each area is the width times the row height of 3.78 um. The end slice is not drawn yet, and its planned area is used.
+
+| Slice | Sites | Area (um2) | In the bank | Bank area (um2) |
+|-------|-------|------------|-------------|-----------------|
+| cu_clkdrv_x4 | 5 | 9.07 | 4 | 36.3 |
+| cu_dff4_mb | 68 | 123.38 | 4 | 493.5 |
+| cu_tapdecap_slice | 54 | 97.98 | 2 | 196.0 |
+| cu_end_slice | | 8 (planned) | 2 | 16.0 |
+| Sum | | | | 741.8 |
+
+The sum exceeds the goal of 589 um2 on cu_bank16.area_um2 by 153 um2, and the miss stands in `signoff/pending`. The flip-flop slices take 141 um2 more than the 352 um2 of the plan's split, and the tapdecap slices 46 um2 more than its 150 um2. The gate of the tapdecap slice already fills most of both diffusion bands, so the slice can shrink little while it holds 0.40 pF.
 
 ## 5 Specification rows
 
@@ -256,6 +299,24 @@ The edge bench compares the extracted cu_bank16 with sixteen extracted `sg13g2_d
 7. The bench also prints the VDDC droop, the phase skew of the shared inverters and each side's charge per edge.
 
 The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of the second plan review, which are described in `doc/design_review.rst`.
+
+### 6.6 Decap bench
+
+`benches/decap.sp` holds the extracted cu_tapdecap_slice with VDD from an ideal source and no other path to VDDC. At 1 ns a current source draws 10 fC from VDDC in 2 ps. The drop at the end of that step gives vddc_cap_pf as the charge over the drop, and the area under the recovery, divided by the drop, gives tau_ns. The level just before the step is the reference of both, because VDDC settles a few microvolts below VDD on the leakage of the decoupling. The step lowers VDDC by about 22 mV, so the devices stay at their operating point. The bench prints both figures for the rows decap_cap and decap_tau, and its results are given in section 4.5.
+
+The hand figures of `tests/test_decap.tcl` are read from the extracted netlist. The capacitance is the drawn gate area of every device with drain and source on one net and VDDC on its gate or its channel, times 12.2 fF/um2. The resistance is 2.86 kOhm um over the summed width of the PMOS fingers from VDD to VDDC. Both factors are the ss figures of architecture section 5.4, and the test requires each hand figure within 15% of the bench at ss. The hand capacitance is 12% below the bench, because it leaves out the PMOS junctions to the NWell and the wiring.
+
+The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group comes from `signoff sim signoff/cutclock.toml group_charge` at each corner (its figures charge_rise_vddc_fc and charge_fall_vddc_fc), and the capacitance from the decap bench. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
+
+| Figure | tt | ss |
+|--------|----|----|
+| VDDC charge of one group, rising edge (fC) | 70.0 | 62.7 |
+| VDDC charge of one group, falling edge (fC) | 76.0 | 67.7 |
+| VDDC capacitance of two slices (pF) | 0.915 | 0.888 |
+| Droop, rising edge (mV) | 306 | 283 |
+| Droop, falling edge (mV) | 332 | 305 |
+
+The budget of the row vddc_droop is 100 mV. The estimate misses it by a factor of 3.3 at tt, for the same reason as the group charge of section 6.4 misses its budget. With the 17.5 fC per group of that budget, the same slices would give at most 79 mV. The row is judged by the edge bench, which needs cu_bank16, and it stands in `signoff/pending` with this estimate.
 
 ## 7 Characterisation
 
