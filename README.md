@@ -14,7 +14,7 @@ The table below gives the state of each cell. A cell is signed off only when no 
 | cu_clkdrv_x4 | Local clock driver of a 4-bit group | Slice | Drawn, DRC, LVS, LEF, logic, Liberty and arcs clean |
 | cu_dff2_mb | 2-bit D flip-flop | Slice | Drawn, DRC, LVS, LEF, logic, Liberty and arcs clean |
 | cu_dff4_mb | 4-bit D flip-flop | Slice | Drawn, DRC, LVS, LEF, logic, Liberty and arcs clean, phases and clock charge over their limits |
-| cu_tapdecap_slice | Well taps, VDDC filter and decoupling | Slice | Not drawn |
+| cu_tapdecap_slice | Well taps, VDDC filter and decoupling | Slice | Drawn, DRC, LVS, LEF and Liberty clean, decap rows met by its bench |
 | cu_dffr4_mb | 4-bit D flip-flop with reset | Slice | Not drawn |
 | cu_dffe4_mb | 4-bit D flip-flop with clock enable | Slice | Not drawn |
 | cu_latch4_mb | 4-bit latch | Slice | Not drawn |
