@@ -25,7 +25,7 @@ LIBS    := build/lib/cutclock_typ_1p20V_25C.lib build/lib/cutclock_slow_1p08V_12
 BLOCK_WORK := build/block
 BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/capture_control/base
 
-.PHONY: all views gds lef char block update test signoff lvs check clean
+.PHONY: all views gds lef char block update test signoff lvs rows check clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
@@ -34,7 +34,7 @@ BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/capture_control/base
 
 all: views char block signoff
 
-check: views char block test signoff lvs
+check: views char block test signoff lvs rows
 
 # ============================================================================
 # Views
@@ -121,9 +121,12 @@ test: $(EXTRACTED)
 signoff: views char block
 	signoff run $(CONFIG)
 
-# Reads the report of the signoff run before it
+# Both read the report of the signoff run before them
 lvs:
 	tclsh check/lvs_two_way.tcl $(CELLS)
+
+rows:
+	tclsh check/pending_rows.tcl
 
 clean:
 	rm -rf build

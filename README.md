@@ -29,7 +29,7 @@ The library is built and checked from the repository root with the two commands 
 | Command | Action |
 |---------|--------|
 | `make` | Builds every view into `build/`, characterises the cells, places and routes the block and runs `signoff run signoff/cutclock.toml` |
-| `make check` | Builds, characterises and routes as `make` does, then runs the project's tests, the whole `signoff run` and the two-way LVS |
+| `make check` | Builds, characterises and routes as `make` does, then runs the project's tests, the whole `signoff run`, the two-way LVS and the check of the pending rows |
 
 `make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. CI runs `.ci/run`, which installs what is missing, calls `make check` and prints `signoff/pending`.
 

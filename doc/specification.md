@@ -412,7 +412,7 @@ Global connection skips instances marked dont_touch, so `block/keep_cells.tcl` c
 
 ### 8.3 Results
 
-The figures below are from the clean-clone `.ci/run` of section 9, which ran `make block` on two cores. Synthesis chose cu_inv_x1 for six further inverters, so the block holds twelve instances of it.
+The figures below are from the clean-clone `.ci/run` of section 10, which ran `make block` on two cores. Synthesis chose cu_inv_x1 for six further inverters, so the block holds twelve instances of it.
 
 | Item | Value |
 |------|-------|
@@ -423,7 +423,27 @@ The figures below are from the clean-clone `.ci/run` of section 9, which ran `ma
 | Pins without an access point in the detailed router | 0 |
 | `signoff` routed items | uses/cu_inv_x1, lvs (574 devices) and drc pass |
 
-## 9 Run times
+## 9 Project checks
+
+### 9.1 Two-way LVS
+
+`check/lvs_two_way.tcl` runs the kit's `run_lvs.py` on the GDS and CDL of each drawn cell and requires its verdict to agree with the cell's lvs item in the report of the `signoff run` before it. `make check` runs it after `signoff run`, and its cases are in `tests/test_lvs_two_way.tcl`.
+
+### 9.2 Pending rows
+
+A row of `signoff/pending` must name something that still fails, or a regression of a fixed item would stand under its old row unseen. `signoff` reports a row under which nothing fails when the row names a whole check, but not when it names one item of a check that has other open items. `check/pending_rows.tcl` closes that gap, and the gap itself stands in `signoff/pending` as a row whose reason starts with 'tool:'.
+
+The check reads `signoff/pending` and `build/signoff/cutclock/report.json` of the run before it. Keys follow `signoff help`, NAME:CHECK or NAME:CHECK:ITEM with `*` allowed in NAME and ITEM. The rows are sorted as in the table below.
+
+| Row | Judged by the check |
+|-----|---------------------|
+| NAME:CHECK:ITEM, with NAME matching the run's name | Fails unless ITEM matches at least one item of CHECK whose status is not pass |
+| NAME:CHECK, with NAME matching the run's name | Counted and left to `signoff`, which reports such a row itself |
+| Any other key | Counted as a row of the project's own and not judged |
+
+A missing pending list or report, a report that is not JSON, an item without a name or a status, a row that names a check the report does not hold, a key of the run's name that is no key of `signoff`, and a row without a reason each fail the check. `make check` runs it after the two-way LVS, and its cases are in `tests/test_pending_rows.tcl`.
+
+## 10 Run times
 
 A clean clone ran `.ci/run` in 2,560 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within that run the characterisation of 84 sessions took 1,128.5 s on two workers, the routed block took 73 s on two cores, and the longest checks of `signoff run` were arcs at 779 s, faults at 480 s and logic at 347 s. This was the CI run of issue 7, and the figures that this document names from the CI run of issue 7 come from it.
 
