@@ -4,6 +4,7 @@
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python
+PYTHON312  ?= /root/.pyenv/versions/3.12.1/bin/python3.12
 FLOW_HOME  ?= /opt/orfs/flow
 WORKERS    ?= $(shell nproc)
 export PDK_ROOT PYTHON_EXE FLOW_HOME
@@ -17,6 +18,8 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KPEX_VENV := build/venv-kpex
+KPEXED    := $(CELLS:%=build/kpex/%.spice)
 
 PLANS   := $(wildcard char/cells/*.tcl)
 PLANNED := $(patsubst char/cells/%.tcl,%,$(PLANS))
@@ -25,7 +28,7 @@ LIBS    := build/lib/cutclock_typ_1p20V_25C.lib build/lib/cutclock_slow_1p08V_12
 BLOCK_WORK := build/block
 BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/capture_control/base
 
-.PHONY: all views gds lef char block update test signoff lvs rows check clean
+.PHONY: all views gds lef char block venv kpex update test signoff lvs rows extraction check clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
@@ -34,7 +37,7 @@ BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/capture_control/base
 
 all: views char block signoff
 
-check: views char block test signoff lvs rows
+check: views char block kpex test signoff lvs rows extraction
 
 # ============================================================================
 # Views
@@ -59,6 +62,34 @@ build/lef/%.lef: layout/%.mag magic/lef.tcl magic/cell.tcl
 	@echo "lef  $*"
 	@CELL=$* $(MAGIC) magic/lef.tcl > build/log/lef.$*.log 2>&1 \
 	    || (tail -20 build/log/lef.$*.log; exit 1)
+
+# ============================================================================
+# Second extraction
+# ============================================================================
+
+# klayout-pex needs Python 3.12, which the machine keeps under pyenv and off
+# PATH. HOME is empty, so that no user setting reaches pip.
+venv: $(KPEX_VENV)/done
+
+$(KPEX_VENV)/done:
+	@mkdir -p build/log
+	@echo "venv  klayout-pex"
+	@rm -rf $(KPEX_VENV)
+	@test -x $(PYTHON312) || (echo "no Python 3.12 at $(PYTHON312), give PYTHON312"; exit 1)
+	@home=$$(mktemp -d) && \
+	    env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$$home $(PYTHON312) -m venv $(KPEX_VENV) \
+	        > build/log/venv-kpex.log 2>&1 && \
+	    env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$$home $(KPEX_VENV)/bin/pip install \
+	        klayout-pex==0.6.12 >> build/log/venv-kpex.log 2>&1 \
+	    || (tail -20 build/log/venv-kpex.log; exit 1)
+	@touch $@
+
+# Each run takes one thread, and as many run at once as there are workers
+kpex: $(KPEX_VENV)/done
+	@$(MAKE) --no-print-directory -j $(WORKERS) $(KPEXED)
+
+build/kpex/%.spice: build/gds/%.gds cells/%.cdl extract/kpex.tcl $(KPEX_VENV)/done
+	@tclsh extract/kpex.tcl $*
 
 # ============================================================================
 # Characterisation
@@ -114,8 +145,9 @@ update: views char
 # Checks
 # ============================================================================
 
-# The tests simulate every cell's extracted netlist, characterised or not
-test: $(EXTRACTED)
+# The tests simulate every cell's netlists of both extractors, characterised
+# or not
+test: $(EXTRACTED) $(KPEXED)
 	tclsh tests/run.tcl
 
 signoff: views char block
@@ -127,6 +159,9 @@ lvs:
 
 rows:
 	tclsh check/pending_rows.tcl
+
+extraction: $(EXTRACTED) $(KPEXED)
+	tclsh check/extraction_compare.tcl $(CELLS)
 
 clean:
 	rm -rf build

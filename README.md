@@ -29,9 +29,9 @@ The library is built and checked from the repository root with the two commands 
 | Command | Action |
 |---------|--------|
 | `make` | Builds every view into `build/`, characterises the cells, places and routes the block and runs `signoff run signoff/cutclock.toml` |
-| `make check` | Builds, characterises and routes as `make` does, then runs the project's tests, the whole `signoff run`, the two-way LVS and the check of the pending rows |
+| `make check` | Builds, characterises and routes as `make` does, extracts every cell again with klayout-pex, then runs the project's tests, the whole `signoff run`, the two-way LVS, the check of the pending rows and the extraction comparison |
 
-`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. CI runs `.ci/run`, which installs what is missing, calls `make check` and prints `signoff/pending`.
+`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make venv` creates the Python 3.12 environment of klayout-pex in `build/venv-kpex/`, and `make kpex` writes the klayout-pex netlists into `build/kpex/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. CI runs `.ci/run`, which installs what is missing, creates that environment, calls `make check` and prints `signoff/pending`.
 
 ## 4 Sign-off
 
@@ -39,19 +39,20 @@ The machine's `signoff` command is the sign-off of the library and a tool that t
 
 ## 5 Required tools
 
-The tools below are used as installed on the machine. `.ci/run` installs the Debian packages tcl and tcllib when they are missing.
+The tools below are used as installed on the machine, except klayout-pex. `.ci/run` installs the Debian packages tcl and tcllib when they are missing, and klayout-pex 0.6.12 from PyPI into a virtual environment of the machine's Python 3.12 under `build/`.
 
 | Tool | Use |
 |------|-----|
 | signoff | Sign-off of every cell |
 | Magic with the kit's technology file | GDS and LEF from the hand-drawn layouts |
 | KLayout and the kit's `run_lvs.py` | Second LVS verdict of each cell |
+| klayout-pex 0.6.12, with the machine's Python 3.12 | Second extraction of each cell, for the extraction comparison |
 | ngspice with the kit's PSP models | Benches and characterisation |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | Placement and routing of the block |
 | tclsh with tcllib | Tests and project checks |
 | IHP SG13G2 process kit under `$PDK_ROOT` | Models, rule decks and reference cells |
 
-No named package is replaced by another. klayout-pex, which the plan names for the extraction comparison, is not installed yet because no step uses it.
+No named package is replaced by another.
 
 ## 6 Repository layout
 
@@ -66,6 +67,7 @@ Each folder holds one kind of file.
 | verilog/, lef/, lib/ | Committed views |
 | magic/ | Magic batch scripts for GDS and LEF |
 | check/ | Project checks |
+| extract/ | Second extraction of each cell by klayout-pex |
 | benches/ | SPICE benches |
 | signoff/ | signoff configuration, locked limits and the pending list |
 | tests/ | Project tests, own cases in tests/cases/, planted faults in tests/faults/ |

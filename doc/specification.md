@@ -443,6 +443,42 @@ The check reads `signoff/pending` and `build/signoff/cutclock/report.json` of th
 
 A missing pending list or report, a report that is not JSON, an item without a name or a status, a row that names a check the report does not hold, a key of the run's name that is no key of `signoff`, and a row without a reason each fail the check. `make check` runs it after the two-way LVS, and its cases are in `tests/test_pending_rows.tcl`.
 
+### 9.3 Extraction comparison
+
+Every drawn cell is extracted a second time by klayout-pex 0.6.12, in its 2.5D mode with coupling capacitance, from the cell's GDS and CDL. `make kpex` writes `build/kpex/CELL.spice` through `extract/kpex.tcl`, each cell in its own run folder under `build/kpex/run/` with one thread, and as many cells at once as there are workers. A run that fails, or a netlist without the whole subcircuit of the cell and at least one device, fails the target and leaves no netlist. Magic's netlist stays the one that the Liberty files are made from, as `signoff help drawn` requires.
+
+`check/extraction_compare.tcl` reads both netlists of each cell. It requires the same devices in each, counted by model, W and L finger by finger, and the same ports. A net's figure is its capacitance summed over every other net, with the substrate node of klayout-pex counted as VSS. Nets are matched by name first, which pairs the ports. klayout-pex numbers every inner net, so inner nets are then matched through the devices that they touch, and nets that the devices cannot tell apart, such as the two LCK_D nets of cu_dff4_mb, through their capacitance to nets already matched. The agreement below is the specification's.
+
+| Net | Agreement |
+|-----|-----------|
+| At least 0.5 fF in either netlist | Within 30% of Magic's figure |
+| Under 0.5 fF in both netlists | Within 0.15 fF |
+
+A cell whose comparison fails stands in `signoff/pending` as a row extraction:CELL with both figures of its worst net, and the check then reports it as open. A row on a cell that agrees fails the check, as does a cell that cannot be read. `make extraction` runs the comparison and prints one table per cell and a summary, and its cases are in `tests/test_extraction_compare.tcl`. The summary of `make extraction` on the netlists of this revision is given below, and the worst net is the one that uses the largest share of its agreement.
+
+| Cell | Worst net | Magic (fF) | klayout-pex (fF) | Nets outside | Verdict |
+|------|-----------|------------|------------------|--------------|---------|
+| cu_inv_x1 | Y | 0.443 | 0.319 | 0 | Pass |
+| cu_clkdrv_x4 | LCK | 0.812 | 0.548 | 1 | Open |
+| cu_dff2_mb | LCK | 6.044 | 3.569 | 14 | Open |
+| cu_dff4_mb | LCK | 12.085 | 7.133 | 25 | Open |
+| cu_tapdecap_slice | VSS | 23.894 | 15.925 | 3 | Open |
+
+klayout-pex gives less capacitance than Magic on every net of 0.5 fF or more, by 12% to 41%. The feed-through CK of cu_dff2_mb, a Metal3 line that touches no device, has 4.421 fF in Magic's netlist and 2.720 fF in klayout-pex's, so the difference lies in the wiring models of the two extractors and not in the devices.
+
+### 9.4 Second simulation on the klayout-pex netlists
+
+`tests/test_extraction_sim.tcl` runs the inverter bench on cu_inv_x1 and the group charge bench on cu_clkdrv_x4 with cu_dff4_mb twice at tt and at ss, once on Magic's netlists and once on klayout-pex's. klayout-pex writes the ports in an order of its own, so each of its subcircuits is wrapped in one with Magic's port order, joined by name. A delay must agree within 10% and a charge within 15% of the figure on Magic's netlists. The figures below come from that test, run by `make test`.
+
+| Figure | Magic, tt | klayout-pex, tt | Magic, ss | klayout-pex, ss |
+|--------|-----------|-----------------|-----------|-----------------|
+| cu_inv_x1 fall delay (ps) | 34.37 | 35.77 | 48.96 | 51.20 |
+| cu_inv_x1 rise delay (ps) | 37.32 | 38.81 | 52.15 | 54.39 |
+| Group charge, rising edge (fC) | 71.46 | 63.47 | 64.06 | 56.37 |
+| Group charge, falling edge (fC) | 74.56 | 67.17 | 66.47 | 59.39 |
+
+Every figure agrees. The klayout-pex netlists are simulated as written. They give no pre_layout parameter, so the kit's models take their default of 1 and add their own estimate of the gate overlap, which Magic's netlists switch off with pre_layout=0. That estimate raises the inverter's delays on the klayout-pex netlist although its output net holds less wiring, and it makes up part of the lower wiring capacitance in the group charge.
+
 ## 10 Run times
 
 A clean clone ran `.ci/run` in 2,560 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within that run the characterisation of 84 sessions took 1,128.5 s on two workers, the routed block took 73 s on two cores, and the longest checks of `signoff run` were arcs at 779 s, faults at 480 s and logic at 347 s. This was the CI run of issue 7, and the figures that this document names from the CI run of issue 7 come from it.
