@@ -2,6 +2,8 @@
 # extraction_compare.tcl : Magic and klayout-pex extractions must agree
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] .. char measure.tcl]
+
 set usage "usage: tclsh check/extraction_compare.tcl ?-magic DIR? ?-kpex DIR? ?-pending FILE? CELL ..."
 
 # ============================================================================
@@ -22,13 +24,6 @@ set substrate_renames {VSUBS VSS sub! VSS}
 # ============================================================================
 # Netlists
 # ============================================================================
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # SPICE number with an optional scale letter, in SI units
 proc spice_number {text} {
@@ -58,7 +53,7 @@ proc net_name {word renames} {
 proc statements {path} {
     set result {}
     set number 0
-    foreach line [split [read_file $path] "\n"] {
+    foreach line [split [measure::read_text $path] "\n"] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
@@ -514,7 +509,7 @@ proc listed_cells {path} {
         error "no pending list $path"
     }
     set cells {}
-    foreach line [split [read_file $path] "\n"] {
+    foreach line [split [measure::read_text $path] "\n"] {
         if {[regexp {^extraction:(\S+)\s+\S} [string trim $line] -> cell]} {
             lappend cells $cell
         }

@@ -2,7 +2,7 @@
 # lvs_two_way.tcl : kit KLayout LVS must agree with signoff's LVS
 # ----------------------------------------------------------------------------
 
-package require json
+source [file join [file dirname [file normalize [info script]]] report.tcl]
 
 set usage "usage: tclsh check/lvs_two_way.tcl ?-report FILE? ?-results DIR? ?-reuse? CELL ..."
 
@@ -10,20 +10,13 @@ set usage "usage: tclsh check/lvs_two_way.tcl ?-report FILE? ?-results DIR? ?-re
 # Verdicts
 # ============================================================================
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Verdict of the kit deck, from the log that run_lvs.py leaves in its folder
 proc klayout_verdict {folder cell} {
     set log [file join $folder $cell.log]
     if {![file exists $log]} {
         error "no KLayout LVS log $log"
     }
-    set text   [read_file $log]
+    set text   [measure::read_text $log]
     set match  [string match "*Congratulations! Netlists match.*" $text]
     set differ [string match "*ERROR : Netlists don't match*" $text]
     if {$match && !$differ} {
@@ -37,12 +30,7 @@ proc klayout_verdict {folder cell} {
 
 # Verdict of signoff, from the cell's lvs item in report.json
 proc signoff_verdict {report cell} {
-    if {![file exists $report]} {
-        error "no signoff report $report"
-    }
-    if {[catch {json::json2dict [read_file $report]} data]} {
-        error "signoff report $report is not JSON: $data"
-    }
+    set data [report::read $report]
     if {[catch {dict get $data checks lvs items} items]} {
         error "signoff report $report has no lvs check"
     }

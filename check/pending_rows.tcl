@@ -2,20 +2,13 @@
 # pending_rows.tcl : every pending row must name an open item
 # ----------------------------------------------------------------------------
 
-package require json
+source [file join [file dirname [file normalize [info script]]] report.tcl]
 
 set usage "usage: tclsh check/pending_rows.tcl ?-pending FILE? ?-report FILE?"
 
 # ============================================================================
 # Inputs
 # ============================================================================
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Rows of the pending list as {line key}, with comments and blank lines left
 # out. A row is a key and a reason.
@@ -25,7 +18,7 @@ proc read_rows {path} {
     }
     set rows {}
     set number 0
-    foreach line [split [read_file $path] "\n"] {
+    foreach line [split [measure::read_text $path] "\n"] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -41,12 +34,7 @@ proc read_rows {path} {
 
 # Name of the run and its checks, each a list of {name status}
 proc read_report {path} {
-    if {![file exists $path]} {
-        error "no signoff report $path"
-    }
-    if {[catch {json::json2dict [read_file $path]} data]} {
-        error "signoff report $path is not JSON: $data"
-    }
+    set data [report::read $path]
     if {![dict exists $data name] || ![dict exists $data checks]} {
         error "signoff report $path has no name or no checks"
     }

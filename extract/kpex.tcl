@@ -2,14 +2,9 @@
 # kpex.tcl : klayout-pex extraction of one drawn cell
 # ----------------------------------------------------------------------------
 
-set usage "usage: tclsh extract/kpex.tcl ?-venv DIR? CELL"
+source [file join [file dirname [file normalize [info script]]] .. char measure.tcl]
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+set usage "usage: tclsh extract/kpex.tcl ?-venv DIR? CELL"
 
 # ============================================================================
 # Netlist
@@ -21,7 +16,7 @@ proc check_netlist {path cell} {
     if {![file exists $path]} {
         error "klayout-pex wrote no netlist $path"
     }
-    set lines  [split [read_file $path] "\n"]
+    set lines  [split [measure::read_text $path] "\n"]
     set start  -1
     set finish -1
     set index  0
@@ -94,7 +89,7 @@ proc run_kpex {cell venv folder} {
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
             error "kpex did not run: $message"
         }
-        set tail [lrange [split [string trim [read_file $console]] "\n"] end-9 end]
+        set tail [lrange [split [string trim [measure::read_text $console]] "\n"] end-9 end]
         error "kpex stopped with exit code $code, see $console\n[join $tail \n]"
     }
     return [file join $folder ${cell}__$cell ${cell}_k25d_pex_netlist.spice]
