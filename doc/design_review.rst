@@ -41,11 +41,11 @@ The findings are listed in the order of the review, most serious first.
      - The test char/budget/one_over of ``tests/test_char.tcl``, whose plan
        of 1,001 sessions must stop the characteriser, and the timed
        characterisation of cu_dff4_mb at both corners.
-     - Open, characterisation time. In the clean-clone ``.ci/run`` of
-       issue 7 the budget test passes and the library, cu_dff4_mb included,
-       is characterised at both corners in 84 sessions, 3 per clocked cell
-       and corner for its constraints, but in 18.8 minutes on two cores
-       against 15. The miss stands in ``signoff/pending``.
+     - Open, characterisation time. In the clean-clone CI run of issue 8
+       the budget test passes and the library, cu_dff4_mb included, is
+       characterised at both corners in 86 sessions, 3 per clocked cell and
+       corner for its constraints, but in 16.7 minutes on two cores against
+       15. The miss stands in ``signoff/pending``.
    * - DR-2
      - High
      - The VDDC decoupling did not fit the area split, so the droop or the
@@ -54,10 +54,11 @@ The findings are listed in the order of the review, most serious first.
        tapdecap slices of at least 0.4 pF each and an area split of 554 um2.
      - The decap bench at ss, the vddc_droop row at every corner and the goal
        on cu_bank16.area_um2.
-     - Open. The decap rows pass in the run of issue 8, with 0.444 pF per
-       slice at ss from ``signoff sim`` of the decap bench. The area split of
-       specification section 4.6 sums to 741.8 um2 against 589 um2, and the
-       droop waits for the edge bench. Both stand in ``signoff/pending``.
+     - Open. The decap rows pass in the clean-clone CI run of issue 8, and
+       ``signoff sim`` of the decap bench gives 0.444 pF per slice at ss.
+       The area split of specification section 4.6 sums to 741.8 um2
+       against 589 um2, and the droop waits for the edge bench. Both stand
+       in ``signoff/pending``.
    * - DR-3
      - High
      - A 90 fC edge charge fails energy_ratio_rise at ss against the extracted
@@ -100,9 +101,11 @@ The findings are listed in the order of the review, most serious first.
      - The ``[[fault]]`` entries of cu_dff2_mb, cu_dff4_mb, cu_tapdecap_slice
        and cu_dffe4_mb. Each stands as a ``plan:fault`` row of
        ``signoff/pending`` until its cell exists.
-     - Open, issue 8 step 5 and group 2. The faults d_clock_swapped of
-       cu_dff2_mb and master_slave_cut of cu_dff4_mb are caught by the
-       function check in the clean-clone ``.ci/run`` of issue 7.
+     - Open, group 2. The faults d_clock_swapped of cu_dff2_mb and
+       master_slave_cut of cu_dff4_mb are caught by the function check, and
+       decap_halved of cu_tapdecap_slice by the row decap_cap, in the
+       clean-clone CI run of issue 8. The fault of cu_dffe4_mb comes with
+       that cell.
    * - DR-7
      - Medium
      - The routed check needs a block as soon as a row cell exists, but the
@@ -131,11 +134,11 @@ The findings are listed in the order of the review, most serious first.
        sized from its measured resistance at ss.
      - The decap_tau row at every corner, and the recovery seen in the edge
        bench at ss.
-     - Partly covered. decap_tau passes at tt and ss in the run of issue 8,
-       at 0.357 ns and 0.507 ns, and the test decap/resistance of
-       ``tests/test_decap.tcl`` finds the series resistance within 1% of
-       2.86 kOhm um over the drawn width at ss. The recovery waits for the
-       edge bench of group 2.
+     - Partly covered. decap_tau passes at tt and ss in the clean-clone CI
+       run of issue 8, at 0.357 ns and 0.507 ns, and the test
+       decap/resistance of ``tests/test_decap.tcl`` finds the series
+       resistance within 1% of 2.86 kOhm um over the drawn width at ss. The
+       recovery waits for the edge bench of group 2.
    * - DR-10
      - Medium
      - Cells with no logic had no binding bench rows, so nothing stood in for
@@ -146,8 +149,8 @@ The findings are listed in the order of the review, most serious first.
        the decap gate.
      - Partly covered. cu_tapdecap_slice names the decap bench as its
        ``bench`` in ``signoff/cutclock.toml``, and the fault decap_halved
-       fails spec:decap_cap in the run of issue 8. The continuity bench of
-       the fill and end slices comes with group 2.
+       fails spec:decap_cap in the clean-clone CI run of issue 8. The
+       continuity bench of the fill and end slices comes with group 2.
    * - DR-11
      - Medium
      - The flow's track script puts Metal2 tracks at 0.42 um, so the bank's

@@ -201,7 +201,7 @@ MPS is the series element of architecture section 5.4, an always-on PMOS. MPC an
 | VDDC | Metal3, on the track of section 3 | Quiet clock supply of the bank |
 | VSS | Metal2 straps onto the Metal1 rail | 0 V |
 
-CK crosses the slice on its Metal3 track as a plain wire, not a pin, so that the clock runs on to the first driver of the bank while the slice's Verilog model keeps only its supply ports. VSS reaches the PMOS gates through three Metal2 straps, and the LEF gives each pin on its top layer as section 3 states, so the VSS pin of the LEF is these straps. The cell's bench and reason in `signoff/cutclock.toml` let the decap bench of section 6.6 stand in for the logic and arcs checks. Its Liberty cell gives area, supply pins and leakage only.
+CK crosses the slice on its Metal3 track as a plain wire, not a pin, so that the clock runs on to the first driver of the bank while the slice's Verilog model keeps only its supply ports. VSS reaches the PMOS gates through three Metal2 straps, and the LEF gives each pin on its top layer as section 3 states, so the VSS pin of the LEF is these straps. The cell's bench and reason in `signoff/cutclock.toml` let the decap bench of section 6.6 stand in for the logic and arcs checks. Its Liberty cell gives area, supply pins and leakage only. `make char` measures a leakage of 10.1 nW at tt and 2.5 nW at ss, as `doc/datasheets/cu_tapdecap_slice.md` gives it. Almost all of it is drawn from VDDC, whose only paths to VSS are through gate oxide, so it is the gate current of the decoupling. It is lower at ss, where the supply is 1.08 V.
 
 The figures below come from `signoff sim signoff/cutclock.toml decap`. The hand figures are those of the test decap/capacitance and decap/resistance in `tests/test_decap.tcl`, at ss.
 
@@ -481,10 +481,16 @@ Every figure agrees. The klayout-pex netlists are simulated as written. They giv
 
 ## 10 Run times
 
-A clean clone ran `.ci/run` in 2,560 s with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`, with nothing to install. Within that run the characterisation of 84 sessions took 1,128.5 s on two workers, the routed block took 73 s on two cores, and the longest checks of `signoff run` were arcs at 779 s, faults at 480 s and logic at 347 s. This was the CI run of issue 7, and the figures that this document names from the CI run of issue 7 come from it.
+The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
 
-The characterisation of the library, cu_dff4_mb included, thus takes 18.8 minutes on two cores, over the 15 minutes that the plan allows, and the miss stands in `signoff/pending`. The 42 sessions of cu_dff4_mb take most of it. Before cu_dff4_mb, the CI run of issue 6 characterised 58 sessions in 401.8 s and ran `.ci/run` in 736 s, and the run before it, with a 5 ps largest step and a 3 ns window for the clocked cells, took 799.6 s for the same sessions.
+| Run | Commit | .ci/run (s) | Characterisation, 86 sessions (s) | Block (s) | arcs (s) | faults (s) | logic (s) |
+|-----|--------|-------------|-----------------------------------|-----------|----------|------------|-----------|
+| Issue 8 | 1d70898 | 2,259 | 1,001.4 | 80 | 668 | 412 | 271 |
+| Issue 12 | e833122 | 2,345 | 1,002.2 | 70 | 746 | 426 | 296 |
+| Issue 13 | 30e03d9 | 2,553 | 991.1 | 80 | 805 | 457 | 297 |
 
-The earlier CI runs took 179 s (issue 4, 14 sessions) and 318 s (issue 5, 28 sessions, 140.9 s of characterisation). One characterisation of cu_inv_x1 alone at tt and ss, 14 sessions, took between 38.5 s and 62.6 s in six runs on two workers held to two cores.
+The characterisation of the library takes about 16.7 minutes on two workers, over the 15 minutes that the plan allows, and the miss stands in `signoff/pending`. The 42 sessions of cu_dff4_mb take most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each.
 
-The routed block took between 60 s and 83 s in seven runs on two cores held by `taskset -c 0,1`, the 67 s, 68 s, 81 s, 72 s and 73 s of five CI runs among them.
+In the run of issue 13, `make venv` created the Python environment and installed klayout-pex in 48 s, and `make kpex` extracted the five cells on two workers with one thread each. The runs took 11.4 s for cu_inv_x1, 10.8 s for cu_clkdrv_x4, 27.5 s for cu_dff2_mb, 42.0 s for cu_dff4_mb and 11.8 s for cu_tapdecap_slice, 103.5 s in all. Run alone on two cores, the same two steps took 51.6 s and 57.7 s. The second simulation of section 9.4 takes about 20 s of `make test`.
+
+Before cu_tapdecap_slice, the CI run of issue 7 took 2,560 s, with 84 sessions of characterisation in 1,128.5 s. The CI run of issue 6 characterised 58 sessions in 401.8 s and ran `.ci/run` in 736 s, and the earlier runs took 179 s (issue 4, 14 sessions) and 318 s (issue 5, 28 sessions). The routed block took between 60 s and 83 s in ten runs on two cores, the CI runs among them.
