@@ -304,7 +304,7 @@ The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of
 
 `benches/decap.sp` holds the extracted cu_tapdecap_slice with VDD from an ideal source and no other path to VDDC. At 1 ns a current source draws 10 fC from VDDC in 2 ps. The drop at the end of that step gives vddc_cap_pf as the charge over the drop, and the area under the recovery, divided by the drop, gives tau_ns. The level just before the step is the reference of both, because VDDC settles a few microvolts below VDD on the leakage of the decoupling. The step lowers VDDC by about 22 mV, so the devices stay at their operating point. The bench prints both figures for the rows decap_cap and decap_tau, and its results are given in section 4.5.
 
-The hand figures of `tests/test_decap.tcl` are read from the extracted netlist. The capacitance is the drawn gate area of every device with drain and source on one net and VDDC on its gate or its channel, times 12.2 fF/um2. The resistance is 2.86 kOhm um over the summed width of the PMOS fingers from VDD to VDDC. Both factors are the ss figures of architecture section 5.4, and the test requires each hand figure within 15% of the bench at ss. The hand capacitance is 12% below the bench, because it leaves out the PMOS junctions to the NWell and the wiring.
+The hand figures of `tests/test_decap.tcl` are read from the extracted netlist. The capacitance is the drawn gate area of every device with drain and source on one net and VDDC on its gate or its channel, times 12.2 fF/um2. The resistance is 2.86 kOhm um over the summed width of the PMOS fingers from VDD to VDDC. Both factors are the ss figures of architecture section 5.4, and the test requires each hand figure within 15% of the bench at ss. The hand capacitance is 12% below the bench, which also sees the 19.7 fF of extracted wiring on VDDC and the junctions of the PMOS diffusions on VDDC that the hand figure leaves out.
 
 The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group comes from `signoff sim signoff/cutclock.toml group_charge` at each corner (its figures charge_rise_vddc_fc and charge_fall_vddc_fc), and the capacitance from the decap bench. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
 
