@@ -45,7 +45,8 @@ The findings are listed in the order of the review, most serious first.
        the budget test passes and the library, cu_dff4_mb included, is
        characterised at both corners in 86 sessions, 3 per clocked cell and
        corner for its constraints, but in 16.7 minutes on two cores against
-       15. The miss stands in ``signoff/pending``.
+       15, and in up to 19.8 minutes in the later CI runs of specification
+       section 10. The miss stands in ``signoff/pending``.
    * - DR-2
      - High
      - The VDDC decoupling did not fit the area split, so the droop or the
