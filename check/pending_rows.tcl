@@ -81,7 +81,7 @@ proc kind {key run} {
 
 # Statuses of the items of a check that a row's ITEM matches
 proc matched {key checks} {
-    lassign [split $key :] name check item
+    lassign [lrange [split $key :] 1 2] check item
     if {![dict exists $checks $check]} {
         error "row $key names check $check, which the report does not hold"
     }
