@@ -28,7 +28,10 @@ LIBS    := build/lib/cutclock_typ_1p20V_25C.lib build/lib/cutclock_slow_1p08V_12
 BLOCK_WORK := build/block
 BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/capture_control/base
 
-.PHONY: all views gds lef char block venv kpex update test signoff lvs rows extraction check clean
+STUDY      := build/clock_study
+STUDY_KIT  := build/extracted/sg13g2_buf_4.spice build/extracted/sg13g2_dfrbp_1.spice
+
+.PHONY: all views gds lef char block venv kpex study update test signoff lvs rows extraction check clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
@@ -129,6 +132,25 @@ $(BLOCK_WORK)/done: $(wildcard block/*) $(wildcard lef/*.lef) $(wildcard lib/*.l
 	echo "block  finished in $$(( $$(date +%s) - start )) s"
 	@test -s $(BLOCK_RUN)/6_final.gds && test -s $(BLOCK_RUN)/6_final.odb
 	@touch $@
+
+# ============================================================================
+# Clock study
+# ============================================================================
+
+# The kit's buffer and flip-flop, extracted as signoff extracts them, are
+# the kit side of the study's clock-to-Q bench
+build/extracted/sg13g2_%.spice:
+	@mkdir -p build/log
+	@echo "extract  sg13g2_$*"
+	@signoff extract $(CONFIG) sg13g2_$* > build/log/extract.sg13g2_$*.log 2>&1 \
+	    || (tail -20 build/log/extract.sg13g2_$*.log; exit 1)
+
+# Not part of check: the whole study takes about 11 minutes on 8 workers.
+# Its two reports are committed beside its scripts.
+study: build/extracted/cu_clkdrv_x4.spice build/extracted/cu_dff4_mb.spice $(STUDY_KIT)
+	tclsh benches/clock_study/wiring.tcl
+	tclsh benches/clock_study/study.tcl -workers $(WORKERS)
+	cp $(STUDY)/wiring.txt $(STUDY)/results.txt benches/clock_study/
 
 # ============================================================================
 # Committed copies

@@ -1,0 +1,254 @@
+# ----------------------------------------------------------------------------
+# candidates.tcl : clock networks of the study and their track plans
+# ----------------------------------------------------------------------------
+
+namespace eval candidates {
+    # Lengths in um of the drawn group, read from layout/cu_clkdrv_x4.mag
+    # and layout/cu_dff4_mb.mag. Each phase runs as two Metal1 lines, and
+    # the lines of LCK_P have LCK_N 0.30 um beside them over their whole
+    # length.
+    variable drawn {
+        driver      2.40
+        cell       32.64
+        lck_n      64.24
+        lck_p      56.16
+    }
+
+    # Pitches in um of the drawn bit's diffusion strip: its two ends, a gate,
+    # the gap between gates with a contact, the gap inside a series stack,
+    # the break in the strip before the output inverter, and the clearance
+    # to the next bit
+    variable pitches {
+        ends       0.68
+        gate       0.13
+        contacted  0.38
+        series     0.22
+        break      0.53
+        clearance  0.63
+        track      0.48
+    }
+
+    # Metal3 tracks of the new plan, counted from y = 0 at 0.42 um. CK takes
+    # track 1 with tracks 2 and 3 empty, VDDC is 0.44 um wide on track 8 and
+    # so closes track 7, and the phases take tracks 4 and 6 with track 5
+    # empty between them. LCK shares track 4 from the driver to the shared
+    # inverters only.
+    variable tracks {
+        ck      1
+        lck     4
+        open    4
+        shut    6
+        vddc    8
+    }
+
+    # Wiring of each clocked gate and of each finger of a clock inverter's
+    # output, besides the lines. In cu_dff2_mb the phase nets hold 1.483 fF
+    # (LCK_N) and 2.892 fF (LCK_P) beyond their Metal1 lines and the
+    # couplings local to the clock inverters, each with 8 gates, and LCK_N
+    # with the drains of one finger (MNA, MPA) and LCK_P of three (MNB, MPB).
+    # That gives 0.705 fF a finger and 0.097 fF a gate. A gate of the new
+    # plan adds a Metal2 stub from its Metal3 track to its contact, 0.55 um
+    # on average from tracks 4 and 6 to the contact heads at y = 1.45 and
+    # 2.19.
+    variable stub        0.097
+    variable drain       0.705
+    variable stub_metal2 0.55
+
+    # Neighbour of each test line that is a clock net of the copies
+    variable neighbours {
+        m1_phase_today  OPPOSITE
+        m1_phase_apart  OPPOSITE
+        m3_between      UPPER
+        m3_one_side     UPPER
+        ck_edge         INWARD
+        m2_phase        ""
+    }
+}
+
+# Figures of the test lines with the coupling to the clock-net neighbour
+# named as such
+proc candidates::figures {table} {
+    variable neighbours
+    set figures {}
+    dict for {structure neighbour} $neighbours {
+        if {![dict exists $table $structure]} {
+            error "the wiring table has no structure $structure"
+        }
+        set row [dict get $table $structure]
+        set coupling 0.0
+        if {$neighbour ne ""} {
+            set coupling [dict get $row $neighbour]
+        }
+        dict set figures $structure [dict create total [dict get $row total] coupling $coupling]
+    }
+    return $figures
+}
+
+# ============================================================================
+# Sizes
+# ============================================================================
+
+# Width in Metal2 tracks of a diffusion strip of gates, of which series sit
+# inside stacks, with its breaks and the extra length of long gates
+proc candidates::strip_tracks {gates series breaks extra} {
+    variable pitches
+    set width [expr {[dict get $pitches ends] + $gates * [dict get $pitches gate]
+        + $series * [dict get $pitches series]
+        + ($gates - 1 - $series) * [dict get $pitches contacted]
+        + $breaks * [dict get $pitches break]
+        + [dict get $pitches clearance] + $extra}]
+    return [expr {int(ceil($width / [dict get $pitches track] - 1e-9))}]
+}
+
+# Gates of the shared inverters, each as many fingers as the tallest
+# diffusion of the slice needs, 0.66 um for NMOS and 1.24 um for PMOS
+proc candidates::fingers {shared} {
+    set count 0
+    foreach {name input output widths} $shared {
+        lassign $widths n p
+        incr count [expr {max(int(ceil($n / 0.66 - 1e-9)), int(ceil($p / 1.24 - 1e-9)))}]
+    }
+    return $count
+}
+
+# Strip of the shared inverters. Two single-finger inverters share their
+# VSS and VDDC contacts, and each further pair starts a new strip.
+proc candidates::shared_columns {shared} {
+    set gates [fingers $shared]
+    set inverters [expr {[llength $shared] / 4}]
+    set breaks 0
+    if {$gates == $inverters} {
+        set breaks [expr {($inverters + 1) / 2 - 1}]
+    }
+    return [list $gates 0 $breaks 0.0]
+}
+
+# Tracks of one bit, of the shared inverters and of the 4-bit cell with them
+proc candidates::tracks {candidate} {
+    set bit [strip_tracks {*}[dict get $candidate columns bit]]
+    set shared [strip_tracks {*}[dict get $candidate columns shared]]
+    set sets [dict get $candidate columns sets]
+    return [list $bit $shared [expr {4 * $bit + $sets * $shared}]]
+}
+
+proc candidates::ck_per_um {candidate figures} {
+    return [dict get [group::figure $figures [dict get $candidate ck]] total]
+}
+
+# ============================================================================
+# Candidates
+# ============================================================================
+
+proc candidates::all {figures} {
+    variable drawn
+    variable stub_metal2
+    set cell   [dict get $drawn cell]
+    set driver [dict get $drawn driver]
+    set list {}
+
+    # The drawn group, the copy that is calibrated against the extracted
+    # group: two sets of three inverters, phase lines on Metal1, LCK on
+    # Metal3 0.22 um from CK across the driver and the cell. No test line
+    # has LCK's wide VDDC neighbour 0.52 um away or the local nets of the
+    # inverters, so those are read from the extracted cu_dff4_mb.
+    lappend list [dict create \
+        name      drawn \
+        label     "drawn group, two sets of three inverters, Metal1 phase lines" \
+        style     tg \
+        open      lck_n \
+        shut      lck_p \
+        driver    {first {0.30 0.45} output {0.64 1.00}} \
+        shared    {na lck lck_n {0.64 1.00}  nd lck lck_d {0.64 1.00}  nb lck_d lck_p {1.35 2.10}
+                   naf lck lck_n {0.64 1.00} ndf lck lck_df {0.64 1.00} nbf lck_df lck_p {1.35 2.10}} \
+        bit       {clocked {0.30 0.30} feedback {0.30 0.30} latch {0.30 0.30} output {1.00 1.50}} \
+        ck        m3_one_side \
+        runs      [list \
+            [list lck   m3_one_side [expr {$driver + $cell}] 1] \
+            [list lck_p m1_phase_today [dict get $drawn lck_p] 1] \
+            [list lck_n m1_phase_today [dict get $drawn lck_p] 1] \
+            [list lck_n m1_phase_apart [expr {[dict get $drawn lck_n] - [dict get $drawn lck_p]}] 0]] \
+        couplings [list \
+            [list lck   ck    m3_one_side    [expr {$driver + $cell}]] \
+            [list lck_p lck_n m1_phase_today [dict get $drawn lck_p]]] \
+        stub      $candidates::stub \
+        drain     $candidates::drain \
+        fixed     {{lck vss 2.68} {lck_d vss 2.04} {lck_df vss 2.04}} \
+        columns   {bit {10 2 1 0.0} shared {5 0 0 0.0} sets 2}]
+
+    # Bit sizes of each latch style. A keeper is a long inverter that is
+    # always on. Its latch inverters and the slave gate's PMOS are wider, so
+    # that the slave is written high through its keeper: with 0.50/0.80
+    # inverters and a 0.30 um PMOS the slave node of candidate e stopped at
+    # 0.42 V at fs and -40 C. The wider PMOS costs charge at the rising CK
+    # edge too, as its channel fills from VDD when its gate falls. A keeper
+    # of 0.40 um leaves the bit's strip 0.21 um inside 12 tracks.
+    set bits {
+        tg      {clocked {0.30 0.30} feedback {0.30 0.30} latch {0.30 0.30} output {1.00 1.50}}
+        c2mos   {clocked {0.30 0.30} feedback {0.30 0.30} latch {0.30 0.30} output {1.00 1.50}}
+        keeper  {clocked {0.30 0.30} slave {0.30 0.90} feedback {0.15 0.15} latch {0.50 1.00}
+                 output {1.00 1.50} keeper_length 0.40}
+    }
+
+    # One set of shared inverters beside the driver. LCK ends there, and
+    # the phases run over the bits on quiet Metal3 tracks. The driver and
+    # the shared inverters of each were chosen from charge runs at ss over
+    # a few sizings, for the least charge with a phase slew within 150 ps
+    # and, where the scheme can reach it, a skew within 50 ps.
+    foreach {name label style open shut shared output bit} {
+        a "three inverters in one set, transmission-gate latches"
+          tg lck_n lck_p
+          {na lck lck_n {0.50 0.80} nd lck lck_d {0.30 0.45} nb lck_d lck_p {0.64 1.00}}
+          {0.64 1.00} {10 2 0 0.0}
+        b "two-inverter chain, clocked-CMOS latches"
+          c2mos lck_n lck_p
+          {na lck lck_n {0.64 1.00} nb lck_n lck_p {0.64 1.00}}
+          {0.64 1.00} {12 4 0 0.0}
+        c "LCK as one phase, one inverter, clocked-CMOS latches"
+          c2mos lck_n lck
+          {na lck lck_n {0.64 1.00}}
+          {0.64 1.00} {12 4 0 0.0}
+        d "LCK as one phase, one inverter, latches with keepers"
+          keeper lck_n lck
+          {na lck lck_n {0.64 1.00}}
+          {0.64 1.00} {8 0 0 0.54}
+        e "three inverters in one set, latches with keepers"
+          keeper lck_n lck_p
+          {na lck lck_n {0.40 0.60} nd lck lck_d {0.30 0.45} nb lck_d lck_p {0.50 0.80}}
+          {0.50 0.80} {8 0 0 0.54}
+    } {
+        set candidate [dict create name $name label $label style $style open $open shut $shut \
+            driver [list first {0.30 0.45} output $output] shared $shared \
+            bit [dict get $bits $style] \
+            ck ck_edge drain $candidates::drain fixed {} \
+            columns [list bit $bit shared [shared_columns $shared] sets 1]]
+        lappend list [plan $candidate $figures]
+    }
+    return $list
+}
+
+# Runs of the new track plan: LCK from the driver to the shared inverters,
+# each phase over the four bits from the shared inverters on, and a phase
+# that is LCK itself from the driver on
+proc candidates::plan {candidate figures} {
+    variable pitches
+    variable drawn
+    variable stub_metal2
+    set metal2 [dict get $figures m2_phase total]
+    lassign [tracks $candidate] bit shared
+    set track  [dict get $pitches track]
+    set driver [dict get $drawn driver]
+    set inverters [expr {$shared * $track}]
+    set bits [expr {4 * $bit * $track}]
+    set runs {}
+    if {[dict get $candidate shut] eq "lck"} {
+        lappend runs [list lck ck_edge [expr {$driver + $inverters + $bits}] 0]
+    } else {
+        lappend runs [list lck ck_edge [expr {$driver + $inverters}] 0]
+        lappend runs [list [dict get $candidate shut] ck_edge $bits 0]
+    }
+    lappend runs [list [dict get $candidate open] ck_edge $bits 0]
+    dict set candidate runs $runs
+    dict set candidate stub [expr {$candidates::stub + $stub_metal2 * $metal2}]
+    dict set candidate couplings {}
+    return $candidate
+}

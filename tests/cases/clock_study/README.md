@@ -1,0 +1,30 @@
+# Cases of the clock study's test lines
+
+The files in this folder are inputs of `tests/test_clock_study_wiring.tcl`. They were written by hand as described below.
+
+## Netlists
+
+Each case folder has the layout that `benches/clock_study/lines.tcl` leaves: `ck_edge/LENGTH/flat.spice` for the lengths 12.48 um and 24.96 um. A netlist has the form of a Magic netlist of the CK edge line: Magic's banner, `.subckt ck_edge_12p48` without ports, capacitors C0 to C9 in fF and `.ends`. CK couples to INWARD, VSS, Q, D and VDD, and five capacitors join the other nets among themselves.
+
+The 12.48 um netlist of CK to each net is the same in every case but no_victim and floating. The 24.96 um netlist adds 12.48 um times the per-um figure of each net.
+
+| Case | Per-um figures or change | Outcome |
+|------|--------------------------|---------|
+| ck_inside | INWARD 0.040, VSS 0.051, Q 0.004, D 0.003, VDD 0.001, total 0.099 fF/um | Pass |
+| ck_over | As ck_inside with VSS 0.053, total 0.101 fF/um | FAIL against the CK row |
+| floating | As ck_inside, with Magic's `$ **FLOATING` remark after one capacitor | Pass, the remark is dropped |
+| missing | As ck_inside without the 24.96 um netlist, whose folder holds only an extraction log | Error |
+| garbled | As ck_inside with the value `0.4x6f` for CK to INWARD at 24.96 um | Error |
+| one_length | The 12.48 um folder alone | Error |
+| no_victim | CK renamed LCK in both netlists | Error |
+| unlabelled | As ck_inside with a capacitor from CK to `a_1234_56#`, a net without a label | Error |
+
+## Tables
+
+Each table has the heading and rows of `build/clock_study/wiring.txt` without its banner.
+
+| File | Change | Outcome |
+|------|--------|---------|
+| table_garbled.txt | INWARD is `n/a` | Error |
+| table_parts.txt | The parts add up to 0.095 fF/um against a total of 0.085 | Error |
+| table_no_ground.txt | No ground row | Error |
