@@ -13,7 +13,7 @@ The 12.48 um netlist of CK to each net is the same in every case but no_victim a
 | ck_inside | INWARD 0.040, VSS 0.051, Q 0.004, D 0.003, VDD 0.001, total 0.099 fF/um | Pass |
 | ck_over | As ck_inside with VSS 0.053, total 0.101 fF/um | FAIL against the CK row |
 | floating | As ck_inside, with Magic's `$ **FLOATING` remark after one capacitor | Pass, the remark is dropped |
-| missing | As ck_inside without the 24.96 um netlist, whose folder holds only an extraction log | Error |
+| missing | As ck_inside without the 24.96 um netlist, whose folder holds only the two lines that Magic printed, kept as `magic_output.txt` because the repository ignores `.log` files | Error |
 | garbled | As ck_inside with the value `0.4x6f` for CK to INWARD at 24.96 um | Error |
 | one_length | The 12.48 um folder alone | Error |
 | no_victim | CK renamed LCK in both netlists | Error |
