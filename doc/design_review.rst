@@ -10,7 +10,8 @@ Design review table
 =======
 
 This table tracks the findings of the design review of the plan, DR-1 to
-DR-11, and the cases of the second plan review, R2-1 and R2-2. Each row gives
+DR-11, the cases of the second plan review, R2-1 and R2-2, and the findings
+of the review of the clock network revision, DR-12 to DR-16. Each row gives
 the failing case, its severity, the fix taken into the plan, and the test or
 run that covers it. A row is covered only when that test or run exists and
 passes in CI. An open row names the issue step that will cover it, and the
@@ -206,3 +207,80 @@ for the plan.
      - The row clk_to_q_ratio of the edge bench at every corner.
      - Open, edge bench of group 2, listed as
        ``plan:edge:clk_to_q_all_bits``
+
+4 Findings of the clock network review
+======================================
+
+The first drawing of the 4-bit group drew 64.1 fC at ss against its 17.5 fC
+budget, and the plan was revised around a clock study that chooses one clock
+network for every flip-flop slice. A review of the revised plan found the
+cases below. The study of specification section 11 covers those that can be
+settled before the redraw, from its run of ``make study``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 26 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run that covers it
+     - State
+   * - DR-12
+     - High
+     - A grounded neighbour 0.22 um from CK couples 0.215 fF/um by the
+       Metal3 sidewall rule, as much as LCK did, so a supply track between
+       CK and LCK left CK near 0.27 fF/um and the bank's CK pin near 40 fF.
+     - CK takes an edge Metal3 track with the two tracks inward empty and no
+       Metal4 or Metal5 above it. The study measures it on a test line and
+       fits its track plan in the slice.
+     - The test line ck_edge of the clock study, with its hand calculation in
+       ``tests/test_clock_study_wiring.tcl``. The CK capacitance row on every
+       slice that carries CK comes with the redraw of the slices.
+     - Partly covered. The study's test line gives 0.085 fF/um for CK on
+       the track at y = 0.42 um, against 0.079 fF/um by hand, and the track
+       plan of specification section 11.6 keeps tracks 2 and 3 empty. The
+       CK row waits for the redraw.
+   * - DR-13
+     - High
+     - The bank cannot reach 589 um2 with a 4-bit cell of 60 tracks, since the
+       decoupling cannot shrink.
+     - cu_dff4_mb with its shared inverters is at most 53 Metal2 tracks, and
+       the study chooses among candidates that meet it.
+     - The study's width column, and a goal on cu_dff4_mb.area_um2 when the
+       cell is redrawn.
+     - Partly covered. The study estimates the width of each candidate from
+       the gate columns of its diffusion strips at the pitches of the drawn
+       bit, 51 tracks for the chosen network. The goal comes with the
+       redraw of cu_dff4_mb.
+   * - DR-14
+     - High
+     - Setup and hold of the 4-bit cells alone would take about 17 minutes of
+       characterisation on two workers, past the budget.
+     - Constraint transients start from a stored state, bisections start
+       from a neighbour's bracket, and the characteriser stops above the
+       transient count that fits its budget.
+     - The characterisation cost repair, with its profile, two-core CI run
+       and projection.
+     - Open, characterisation cost repair. ``plan:budget:characterisation``
+       stands in ``signoff/pending``.
+   * - DR-15
+     - Medium
+     - LCK ran over all four bits to the next driver and drove nothing there,
+       4.5 fC per group and rising edge.
+     - LCK ends at the shared inverters of the cell after each driver, and the
+       track over the bits is left empty.
+     - The group charge bench on the redrawn group, with its wiring split.
+     - Partly covered. The study's copies of candidates a, b and e put LCK
+       over the driver and the shared inverters only. In the chosen network
+       LCK is itself a phase and drives gates in every bit, so none of its
+       length is dead. The bench on the redrawn group waits for the redraw.
+   * - DR-16
+     - Medium
+     - A series PMOS of about 4 um in each tapdecap slice gives 0.21 ns at tt,
+       under the 0.25 ns bound, with a VDD current after an edge of 0.37 mA.
+     - Each slice holds about 2.5 um of series PMOS with its own 0.4 pF.
+     - The decap_tau row at every corner.
+     - Covered by the clean-clone CI run of issue 8. The drawn slice holds
+       2.48 um and gives 0.357 ns at tt and 0.507 ns at ss.

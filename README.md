@@ -31,7 +31,7 @@ The library is built and checked from the repository root with the two commands 
 | `make` | Builds every view into `build/`, characterises the cells, places and routes the block and runs `signoff run signoff/cutclock.toml` |
 | `make check` | Builds, characterises and routes as `make` does, extracts every cell again with klayout-pex, then runs the project's tests, the whole `signoff run`, the two-way LVS, the check of the pending rows and the extraction comparison |
 
-`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make venv` creates the Python 3.12 environment of klayout-pex in `build/venv-kpex/`, and `make kpex` writes the klayout-pex netlists into `build/kpex/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. CI runs `.ci/run`, which installs what is missing, creates that environment, calls `make check` and prints `signoff/pending`.
+`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make venv` creates the Python 3.12 environment of klayout-pex in `build/venv-kpex/`, and `make kpex` writes the klayout-pex netlists into `build/kpex/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. `make study` reruns the clock study of specification section 11 and copies its two reports into `benches/clock_study/`. It takes about ten minutes on 8 workers and is not part of `make check`. CI runs `.ci/run`, which installs what is missing, creates that environment, calls `make check` and prints `signoff/pending`.
 
 ## 4 Sign-off
 
@@ -68,7 +68,7 @@ Each folder holds one kind of file.
 | magic/ | Magic batch scripts for GDS and LEF |
 | check/ | Project checks |
 | extract/ | Second extraction of each cell by klayout-pex |
-| benches/ | SPICE benches |
+| benches/ | SPICE benches, and the clock study's test lines, group copies and benches in benches/clock_study/ |
 | signoff/ | signoff configuration, locked limits and the pending list |
 | tests/ | Project tests, own cases in tests/cases/, planted faults in tests/faults/ |
 | doc/ | Specification, design review table and datasheets |

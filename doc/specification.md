@@ -48,7 +48,7 @@ Every cell of the library is drawn to the template below, so that row cells sit 
 
 Magic writes pSD only as a halo around P+ diffusion. The two pSD bands are therefore given as the cell property MASKHINTS_PSD, and their extent is read from the written GDS. The bands reach past both cell sides so that the pSD of neighbours merges, because a gap narrower than the pSD.b space is a rule violation. The tap contacts lie on the site grid so that rows sharing a rail put them exactly on top of each other. The side clearance is half the spacing rule of each layer, so that two cells that abut keep the full space between them.
 
-The Metal3 tracks are those of the technology LEF, 0.42 um apart from y = 0, so that CK, LCK and VDDC stay on router tracks wherever a row places a slice. Every pin centre on Metal2 lies on the 0.48 um grid of the site, which is the grid of the block's Metal2 tracks of section 8. The D and Q pins are the Metal2 straps that join each bit's NMOS and PMOS contacts, and they run on to the top and the bottom edge. The Q pin sits at the far side of the bit because the bit's output inverter ends the bit's diffusion.
+The Metal3 tracks are those of the technology LEF, 0.42 um apart from y = 0, so that CK, LCK and VDDC stay on router tracks wherever a row places a slice. The clock study of section 11 moves CK, LCK and VDDC to other tracks and sets a bit pitch of 12 tracks for the slices that are redrawn on its network, as section 11.6 gives them. The table above holds for the slices as drawn until they are redrawn. Every pin centre on Metal2 lies on the 0.48 um grid of the site, which is the grid of the block's Metal2 tracks of section 8. The D and Q pins are the Metal2 straps that join each bit's NMOS and PMOS contacts, and they run on to the top and the bottom edge. The Q pin sits at the far side of the bit because the bit's output inverter ends the bit's diffusion.
 
 ## 4 Cells
 
@@ -284,7 +284,7 @@ The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. T
 | Hand calculation of the rising edge (fC) | | 64.0 |
 | Budget of the rising edge (fC) | | 17.5 |
 
-The drawn group misses the budget by a factor of 3.7 at ss, and the miss stands in `signoff/pending`. The hand calculation of `tests/test_group.tcl` multiplies the supply by the capacitance of the two nets that rise, LCK and LCK_P. Each net's capacitance is its extracted wiring to every net that does not rise with it, the oxide and overlap capacitance of the gates on it, and the drain junctions on it, at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2. Of the 64.0 fC at ss, 34.6 fC charges LCK_P, whose 32.0 fF are 20.4 fF of wiring, and 29.4 fC charges LCK, whose 27.2 fF hold 14.0 fF of gates in both sets of clock inverters. The test requires the bench within 15% of the hand figure at ss. Both edges draw about the same charge, so a swap of the two windows would not be caught by this comparison.
+The drawn group misses the budget by a factor of 3.7 at ss, and the miss stands in `signoff/pending`. The clock study of section 11 predicts 16.4 fC at ss for the network it chose. The hand calculation of `tests/test_group.tcl` multiplies the supply by the capacitance of the two nets that rise, LCK and LCK_P. Each net's capacitance is its extracted wiring to every net that does not rise with it, the oxide and overlap capacitance of the gates on it, and the drain junctions on it, at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2. Of the 64.0 fC at ss, 34.6 fC charges LCK_P, whose 32.0 fF are 20.4 fF of wiring, and 29.4 fC charges LCK, whose 27.2 fF hold 14.0 fF of gates in both sets of clock inverters. The test requires the bench within 15% of the hand figure at ss. Both edges draw about the same charge, so a swap of the two windows would not be caught by this comparison.
 
 ### 6.5 Edge bench
 
@@ -495,3 +495,135 @@ The characterisation of the library took from 16.5 to 19.8 minutes on two worker
 In the run of issue 13, `make venv` created the Python environment and installed klayout-pex in 48 s, and `make kpex` extracted the five cells on two workers with one thread each. The runs took 11.4 s for cu_inv_x1, 10.8 s for cu_clkdrv_x4, 27.5 s for cu_dff2_mb, 42.0 s for cu_dff4_mb and 11.8 s for cu_tapdecap_slice, 103.5 s in all. Run alone on two cores, the same two steps took 51.6 s and 57.7 s. The second simulation of section 9.4 takes about 20 s of `make test`.
 
 Before cu_tapdecap_slice, the CI run of issue 7 took 2,560 s, with 84 sessions of characterisation in 1,128.5 s. The CI run of issue 6 characterised 58 sessions in 401.8 s and ran `.ci/run` in 736 s, and the earlier runs took 179 s (issue 4, 14 sessions) and 318 s (issue 5, 28 sessions). The routed block took between 60 s and 83 s in ten runs on two cores, the CI runs among them.
+
+## 11 Clock network study
+
+### 11.1 Method
+
+The drawn group of cu_clkdrv_x4 and cu_dff4_mb draws 64.1 fC at ss on the rising CK edge against the 17.5 fC of group_charge_rise. The clock study chooses the clock network of every flip-flop slice before the slices are redrawn. It measures the wiring of each candidate clock track on extracted test lines, builds schematic-level copies of one group with that wiring, and runs every copy on the same benches at the corners of the table below. The study's scripts are in `benches/clock_study/`. `make study` reruns it from the extracted drawn cells and the kit's extracted `sg13g2_buf_4` and `sg13g2_dfrbp_1`, and writes its two reports, `benches/clock_study/wiring.txt` and `benches/clock_study/results.txt`. It took 612 s on 8 workers and is not part of `make check`. Every figure of this section comes from the run of `make study` at commit 6c6cb92, whose reports are committed. The tests of the study's readers, netlist writer and width estimate, and of the test lines against a hand calculation, are `tests/test_clock_study.tcl` and `tests/test_clock_study_wiring.tcl`, which `make test` runs.
+
+| Corner | Models | VDD (V) | Temperature (C) | Benches |
+|--------|--------|---------|-----------------|---------|
+| tt | mos_tt | 1.20 | 25 | All |
+| ss | mos_ss | 1.08 | 125 | All |
+| sf_hot, sf_cold | mos_sf | 1.08 | 125, -40 | Charge and race |
+| fs_hot, fs_cold | mos_fs | 1.08 | 125, -40 | Charge and race |
+
+Each copy is run on four benches, all with 30 fF on every Q and clock edges of 0.1 ns from 20% to 80% at 200 MHz.
+
+1. The charge bench is the group charge bench of section 6.4 on the copy. It also gives the phase slew and skew as the phase bench of section 6.3 defines them, at both edges of the third period. Two more runs, one without the copy's wiring and one of its clock inverters alone, split the rising-edge charge into wiring, clocked gates and inverters.
+2. The clock-to-Q bench drives the group's CK through the kit's `sg13g2_buf_4`, loaded also with the CK line of a 146.6 um bank and the first stages of three more drivers. The kit side is sixteen extracted `sg13g2_dfrbp_1` behind their own `sg13g2_buf_4`, as in the edge bench of section 6.5. Delays run from the buffer's input to Q at half the supply, with Q rising at one edge and falling at the next. The ratio is the larger of the two edges' ratios to the kit's.
+3. The constraint bench bisects setup and hold at one point in 9 halvings from -0.4 ns to 1.2 ns, which leaves 3 ps. A case passes when Q reaches the captured level within 1.1 times its delay with the data 1.2 ns from the edge and stays there until the next edge. A hold case is named by the data edge that follows the clock edge.
+4. The race bench moves D at nine times evenly spread over each CK edge's overlap window, which runs from the first time either phase has left its rail by a tenth of the supply to the last time either is within a tenth of its new rail. At a rising edge D either comes back to the stored level or leaves it, and Q must cross half the supply at most once and rest within a tenth of a rail. At a falling edge D leaves the level just stored, and Q must hold that level within a tenth of the supply until the next rising edge. Each corner tests 36 rising-edge cases, two levels and two motions at nine times, and 18 falling-edge cases, two levels at nine times, each of the latter twice.
+
+The rows that the network must meet are those of architecture section 5.3.2, judged at ss. The largest time step of every transient is 5 ps. One charge run of the drawn copy at ss gave the same charge within 0.01% and the same phase slew within 0.2 ps with 2 ps.
+
+### 11.2 Wiring of the test lines
+
+`benches/clock_study/lines.tcl` draws each test structure in Magic with the kit's technology file, over the rails, taps and Metal2 pin straps of the slice template, at two lengths that differ by two bits. Each is written to GDS and extracted in a fresh Magic with the commands that `signoff extract` uses, and `benches/clock_study/wiring.tcl` takes the figure per um from the difference of the two netlists, which removes the end effects. The figures are given in the following table in fF per um of line. Coupling is to the structure's clock neighbour, data to the bit's data straps, and ground to the substrate and both rails.
+
+| Structure | Line and what lies beside it | Total | Coupling | Data | Ground |
+|-----------|------------------------------|-------|----------|------|--------|
+| m1_phase_today | Metal1 LCK_P of cu_dff2_mb as drawn, LCK_N 0.30 um away | 0.260 | 0.151 | 0.091 | 0.018 |
+| m1_phase_apart | The same with the opposite phase 0.58 um away, behind the contact track | 0.191 | 0.036 | 0.106 | 0.049 |
+| m2_phase | Vertical Metal2 stub between two quiet straps on the neighbouring tracks | 0.339 | | 0.328 | 0.011 |
+| m3_between | Metal3 track with a line on each neighbouring track | 0.430 | 0.418 | 0.006 | 0.005 |
+| m3_one_side | Metal3 track with a line on one neighbouring track | 0.253 | 0.209 | 0.008 | 0.037 |
+| ck_edge | CK on the track at y = 0.42 um, the two tracks inward empty, a line on the third | 0.085 | 0.037 | 0.006 | 0.042 |
+
+A horizontal Metal2 phase line cannot cross a bit, as the D and Q straps together span its whole height, so Metal2 serves only as stubs. The Metal1 lines of today cost twice their coupling, as opposite phases swing in opposite directions, which gives 0.411 fF/um. `tests/test_clock_study_wiring.tcl` compares ck_edge with a hand calculation from the area, fringe and sidewall coefficients of the kit's Magic extraction rules, 0.079 fF/um, within 15%, and each coupling of m3_between with the Metal3 sidewall coefficient of 0.215 fF/um at 0.22 um, within 5%.
+
+### 11.3 Schematic copies and their calibration
+
+`benches/clock_study/group.tcl` writes each copy as one subcircuit of the driver, the shared inverters and four bits, with the kit's models and a contacted diffusion of 0.19 um on every device, the length that the 57 aF drains of the extracted cu_dff2_mb give. Each clock net carries the per-um figures of its track times its length. Each gate on a phase adds 0.097 fF, and each finger of a shared inverter that drives a phase 0.705 fF. These two figures were taken from cu_dff2_mb, whose LCK_N and LCK_P hold 1.483 fF and 2.892 fF beyond their Metal1 lines and the couplings local to the clock inverters, each with 8 gates and with one and three inverter fingers. The copy of the drawn group also carries three figures read from the extracted cu_dff4_mb, for which no test line stands: LCK's 2.68 fF to VDDC 0.52 um away and the 2.04 fF of each LCK_D net. A gate of the new track plan adds a Metal2 stub of 0.55 um, the mean distance from the phase tracks to the gate contacts.
+
+The copy of the drawn group is calibrated against the extracted group on every bench, which is also the second simulation of every kind of figure that the study reports. The charges are held within 10% by the study itself, which exits with an error otherwise. The figures are given in the following table.
+
+| Figure | Copy, tt | Extracted, tt | Copy, ss | Extracted, ss |
+|--------|----------|---------------|----------|---------------|
+| Charge, rising edge (fC) | 78.5 | 71.5 | 69.6 | 64.1 |
+| Charge, falling edge (fC) | 79.0 | 74.5 | 69.8 | 66.5 |
+| Phase slew (ps) | 118.1 | 112.4 | 181.9 | 175.1 |
+| Phase skew (ps) | 29.4 | 8.3 | 47.6 | 20.5 |
+| Clock to Q rising (ps) | 614.5 | 606.6 | 964.4 | 962.7 |
+| Clock to Q falling (ps) | 695.5 | 706.5 | 1,090.2 | 1,126.7 |
+| Latest setup (ps) | -140.6 | -115.6 | -218.8 | -181.3 |
+| Latest hold (ps) | 203.1 | 181.2 | 312.5 | 290.6 |
+| Race cases held | 432 of 432 | 432 of 432 | | |
+
+The copy draws 5% to 10% more charge than the extracted group. It gives slews within 5.1%, delays within 3.2% and the latest setup and hold within 38 ps. Its phase skew is 21 ps to 27 ps larger, so a skew from the study carries that error. The race counts cover all six corners.
+
+### 11.4 Candidates
+
+Each candidate has one set of shared inverters beside the driver, and LCK ends there unless it is itself a phase. The phases run over the bits on quiet Metal3 tracks, as section 11.6 places them, and reach each clocked gate through its own Metal2 stub. The driver and the shared inverters of each were chosen from charge runs at ss over a few sizings, which are not part of `make study`, for the least charge with a phase slew within 150 ps and, where the scheme can reach it, a skew within 50 ps. The candidates are given in the following table, with W of NMOS and PMOS in um and L = 0.13 um unless given.
+
+| Candidate | Phases | Latches | Shared inverters | Driver output | Clocked gates per bit |
+|-----------|--------|---------|------------------|---------------|-----------------------|
+| Drawn | LCK_N from LCK, LCK_P from LCK through LCK_D, two sets | Transmission gates, clocked feedback | 0.64/1.00, 0.64/1.00, 1.35/2.10, twice | 0.64/1.00 | 8 |
+| a | As drawn, one set | Transmission gates, clocked feedback | 0.50/0.80, 0.30/0.45, 0.64/1.00 | 0.64/1.00 | 8 |
+| b | LCK_N from LCK, LCK_P from LCK_N | Clocked CMOS | 0.64/1.00, 0.64/1.00 | 0.64/1.00 | 8 |
+| c | LCK itself and LCK_N from it | Clocked CMOS | 0.64/1.00 | 0.64/1.00 | 8 |
+| d | LCK itself and LCK_N from it | Transmission gates, keepers | 0.64/1.00 | 0.64/1.00 | 4 |
+| e | As a | Transmission gates, keepers | 0.40/0.60, 0.30/0.45, 0.50/0.80 | 0.50/0.80 | 4 |
+
+The clocked devices are 0.30 um wide and the latch inverters 0.30/0.30 in the drawn bit and in candidates a to c, whose feedback is a clocked inverter. A keeper is an inverter of 0.15/0.15 with L = 0.40 um that is always on. In the bits with keepers the latch inverters are 0.50/1.00 and the slave gate's PMOS 0.90 um, so that the slave is written high through its keeper. With 0.50/0.80 inverters and a 0.30 um PMOS the slave node of candidate e stopped at 0.42 V at fs and -40 C. Every output inverter is 1.00/1.50.
+
+The width of each cell is estimated from the gate columns of its diffusion strips at the pitches of the drawn bit, 0.51 um between contacted gates and 0.35 um inside a series stack, with two ends of 0.34 um, a break of 0.53 um and a clearance of 0.63 um to the next strip. The estimate gives the drawn cell its 68 sites. Each new bit is laid out as one strip without a break, which an ordering of its devices allows, and a bit with keepers adds the 0.27 um of each longer keeper gate.
+
+### 11.5 Results
+
+The figures at ss are given in the following table. Charges are in fC, times in ps, widths in Metal2 tracks, and the race counts cover all six corners. The rows are 17.5 fC, 150 ps of slew, 50 ps of skew, a ratio of 1.25, 0.10 fF/um of CK and 53 tracks.
+
+| Candidate | Rising charge | Wiring, gates, inverters | Falling charge | Slew | Skew | Clock to Q rise, fall | Ratio | Latest setup, hold | Race held | CK (fF/um) | Width | Misses |
+|-----------|---------------|--------------------------|----------------|------|------|-----------------------|-------|--------------------|-----------|------------|-------|--------|
+| Drawn | 69.6 | 39.4, 7.0, 23.1 | 69.8 | 181.9 | 47.6 | 964.4, 1,090.2 | 1.818 | -218.8, 312.5 | 432 of 432 | 0.253 | 68 | Charge, slew, ratio, CK, width |
+| a | 23.6 | 8.5, 7.1, 8.0 | 25.2 | 133.4 | 45.1 | 798.9, 912.4 | 1.521 | -118.8, 184.4 | 432 of 432 | 0.085 | 55 | Charge, ratio, width |
+| b | 22.5 | 8.7, 6.3, 7.5 | 23.4 | 118.3 | 139.2 | 884.7, 887.7 | 1.480 | -62.5, 150.0 | 432 of 432 | 0.085 | 61 | Charge, skew, ratio, width |
+| c | 18.9 | 7.9, 6.3, 4.7 | 20.8 | 118.8 | 139.3 | 712.7, 1,001.1 | 1.669 | 37.5, 171.9 | 432 of 432 | 0.085 | 59 | Charge, skew, ratio, width |
+| d | 16.4 | 5.0, 6.7, 4.7 | 15.7 | 96.1 | 113.0 | 677.1, 737.0 | 1.229 | 81.2, 168.7 | 432 of 432 | 0.085 | 51 | Skew |
+| e | 19.3 | 6.0, 6.7, 6.5 | 17.4 | 146.6 | 12.5 | 742.4, 757.6 | 1.263 | -21.9, 128.1 | 432 of 432 | 0.085 | 55 | Charge, ratio, width |
+
+The kit side gives 612.4 ps for Q rising and 599.7 ps for Q falling at ss, and 401.1 ps and 386.1 ps at tt. The figures at tt are given in the following table.
+
+| Candidate | Rising charge | Falling charge | Slew | Skew | Clock to Q rise, fall | Ratio | Latest setup, hold |
+|-----------|---------------|----------------|------|------|-----------------------|-------|--------------------|
+| Drawn | 78.5 | 79.0 | 118.1 | 29.4 | 614.5, 695.5 | 1.802 | -140.6, 203.1 |
+| a | 26.8 | 28.8 | 89.3 | 26.7 | 512.1, 584.8 | 1.515 | -75.0, 121.9 |
+| b | 25.4 | 26.6 | 78.9 | 86.6 | 564.7, 568.8 | 1.473 | -46.9, 96.9 |
+| c | 21.3 | 23.6 | 78.9 | 87.0 | 459.4, 642.3 | 1.664 | 18.7, 112.5 |
+| d | 18.7 | 17.8 | 64.5 | 71.6 | 437.2, 485.2 | 1.257 | 62.5, 106.2 |
+| e | 22.0 | 19.8 | 98.2 | 8.6 | 476.1, 496.8 | 1.287 | 3.1, 75.0 |
+
+Moving the phases to quiet Metal3 tracks and keeping one set of inverters removes two thirds of the drawn group's charge, but the eight clocked gates of a bit with clocked feedback keep candidates a to c above 17.5 fC. Keepers halve the clocked gates. A PMOS whose gate falls at the rising edge fills its channel from VDD, so the wider slave PMOS of the bits with keepers costs rising-edge charge too. An earlier run of the study, with 0.50/0.80 latch inverters, a 0.30 um slave PMOS and keepers of L = 0.50 um, gave 12.9 fC for d and 15.7 fC for e at ss, but ratios of 1.547 and 1.607, and 55 and 54 of the 72 race cases held at fs and -40 C. With the same bit, candidate e is 1.263 times the kit and d 1.229, as the phase that opens the slaves is LCK itself in d and two inverters behind it in e. Every candidate held every race case at all six corners, the two-inverter schemes with a skew of 113 ps to 139 ps included.
+
+### 11.6 Chosen network
+
+Candidate d is chosen. It meets every row at ss but the phase skew, with the least charge of the candidates, and no candidate meets every row. Its skew is that of the one inverter between LCK and LCK_N, and the race bench, which tests the failure that the skew row guards against, held at all six corners. LCK itself is the phase that opens the slaves. It runs from cu_clkdrv_x4 over the shared inverter and the four bits and ends at the last bit, so none of its length runs dead. The devices of the group are given in the following table, with L = 0.13 um unless given.
+
+| Devices | Function | W, NMOS and PMOS (um) |
+|---------|----------|-----------------------|
+| Driver, first stage | CK to CK_N, from VDDC | 0.30, 0.45 |
+| Driver, output stage | CK_N to LCK, from VDDC | 0.64, 1.00 |
+| Shared inverter | LCK to LCK_N, from VDDC | 0.64, 1.00 |
+| Master gate | D to M, on while LCK is low, NMOS gate LCK_N, PMOS gate LCK | 0.30, 0.30 |
+| Master inverter | M to MB | 0.50, 1.00 |
+| Master keeper | MB to M, always on, L = 0.40 um | 0.15, 0.15 |
+| Slave gate | MB to S, on while LCK is high, NMOS gate LCK, PMOS gate LCK_N | 0.30, 0.90 |
+| Slave inverter | S to SB | 0.50, 1.00 |
+| Slave keeper | SB to S, always on, L = 0.40 um | 0.15, 0.15 |
+| Output inverter | S to Q, two fingers | 1.00, 1.50 |
+
+The Metal3 tracks of every redrawn slice are given in the following table. Track 0 is not used, as its wire would cross the bottom edge, and VDDC's wide-metal space closes track 7.
+
+| Track | y (um) | Use |
+|-------|--------|-----|
+| 1 | 0.42 | CK, across the whole width |
+| 2, 3 | 0.84, 1.26 | Empty, CK's clearance |
+| 4 | 1.68 | LCK, from cu_clkdrv_x4 to the last bit of the cell after it |
+| 5 | 2.10 | Empty, between the phases |
+| 6 | 2.52 | LCK_N, from the shared inverter over the four bits |
+| 8 | 3.36 | VDDC, 0.44 um wide from y = 3.14 to 3.58, across the whole width |
+
+Each bit is 12 Metal2 tracks, 5.76 um, with an estimated strip of 5.55 um, and holds the D and Q straps and one Metal2 stub to each of its four clocked gates. The shared inverter takes 3 tracks, so cu_dff4_mb is 51 tracks, 24.48 um wide and 92.5 um2. The predicted figures at ss are 16.4 fC on the rising edge against 17.5 fC, of which 5.0 fC charge wiring, 6.7 fC the clocked gates and 4.7 fC the inverters, and 15.7 fC on the falling edge. CK carries 0.085 fF/um, of which 0.037 fF/um couples to LCK on track 4, which moves after CK's edge. The copy of the drawn group overstated the extracted charge by 8.6% at ss, so the redrawn group is expected near 15 fC.
+
+The network misses the phase_skew row with 113.0 ps at ss, and its clock-to-Q ratio of 1.257 at tt lies over the 1.25 that clk_to_q_ratio applies at every corner. Both misses stand in `signoff/pending`. The latest hold is 168.7 ps after CK at ss, for a falling data edge, against 312.5 ps for the copy of the drawn group.
