@@ -23,6 +23,29 @@ proc measure::write_text {path text} {
     close $channel
 }
 
+# Statements of a SPICE file with the line each starts on, continuation
+# lines joined and comments left out
+proc measure::statements {path} {
+    set result {}
+    set number 0
+    foreach line [split [read_text $path] "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $result] == 0} {
+                error "$path line $number continues no statement"
+            }
+            lset result end 1 "[lindex $result end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend result [list $number $line]
+    }
+    return $result
+}
+
 # ============================================================================
 # ngspice output
 # ============================================================================

@@ -48,29 +48,6 @@ proc net_name {word renames} {
     return $name
 }
 
-# Statements of a SPICE file with the line each starts on, continuation
-# lines joined and comments left out
-proc statements {path} {
-    set result {}
-    set number 0
-    foreach line [split [measure::read_text $path] "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $result] == 0} {
-                error "$path line $number continues no statement"
-            }
-            lset result end 1 "[lindex $result end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend result [list $number $line]
-    }
-    return $result
-}
-
 # Ports, devices and capacitors of the subcircuit of a cell. Every statement
 # must be read, so a line of an unknown kind stops the reading. A device is
 # its model, W and L in nm, then drain, gate, source and bulk; a capacitor
@@ -83,7 +60,7 @@ proc read_netlist {path cell renames} {
     set devices    {}
     set capacitors {}
     set state      before
-    foreach statement [statements $path] {
+    foreach statement [measure::statements $path] {
         lassign $statement number line
         set words [regexp -all -inline {\S+} $line]
         set where "$path line $number"

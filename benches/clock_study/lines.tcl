@@ -180,8 +180,7 @@ proc m3_one_side {length} {
 
 # CK on the lowest track whose wire stays inside the slice, 0.42 um, as the
 # track at y = 0 would cross the bottom edge. The tracks at 0.84 and 1.26 um
-# stay empty, and VDDC keeps its track at 2.94 um, which the top edge track
-# would not allow. The third track inward, 1.68 um, carries a line, as the
+# stay empty. The third track inward, 1.68 um, carries a line, as the
 # study's plan is free to use it.
 proc ck_edge {length} {
     draw_template $length

@@ -52,28 +52,10 @@ proc wiring::read_netlist {path victim} {
     if {![file exists $path]} {
         error "no netlist $path"
     }
-    set statements {}
-    set number 0
-    foreach line [split [measure::read_text $path] "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $statements] == 0} {
-                error "$path line $number continues no statement"
-            }
-            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend statements [list $number $line]
-    }
-
     set couplings {}
     set state before
     set found 0
-    foreach statement $statements {
+    foreach statement [measure::statements $path] {
         lassign $statement number line
         set where "$path line $number"
         regsub {\$.*} $line {} line
