@@ -48,6 +48,25 @@ expect_result clock_study/drawn_devices {
     study_count [group::netlist [study_candidate drawn] $study_figures] lck_n
 } {88 16}
 
+# Model, W and L of every device, from the drawn copy and from the CDL of
+# the driver and the 4-bit cell
+proc study_sizes {text pattern} {
+    set sizes {}
+    foreach line [split $text "\n"] {
+        if {[regexp $pattern $line -> model width length]} {
+            lappend sizes [list $model [format %.2f $width] [format %.2f $length]]
+        }
+    }
+    return [lsort $sizes]
+}
+
+expect_result clock_study/drawn_copy_is_cdl {
+    set pattern {^[MX]\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_\w+)\s+w=([0-9.]+)u\s+l=([0-9.]+)u}
+    set copy [study_sizes [group::netlist [study_candidate drawn] $study_figures] $pattern]
+    set cdl [study_sizes [measure::read_text cells/cu_clkdrv_x4.cdl]\n[measure::read_text cells/cu_dff4_mb.cdl] $pattern]
+    expr {$copy eq $cdl ? "same [llength $copy] devices" : "copy $copy, CDL $cdl"}
+} {same 88 devices}
+
 expect_result clock_study/keeper_gates {
     study_count [group::netlist [study_candidate d] $study_figures {bits}] lck_n
 } {62 8}

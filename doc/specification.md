@@ -535,7 +535,7 @@ A horizontal Metal2 phase line cannot cross a bit, as the D and Q straps togethe
 
 ### 11.3 Schematic copies and their calibration
 
-`benches/clock_study/group.tcl` writes each copy as one subcircuit of the driver, the shared inverters and four bits, with the kit's models and a contacted diffusion of 0.19 um on every device, the length that the 57 aF drains of the extracted cu_dff2_mb give. Each clock net carries the per-um figures of its track times its length. Each gate on a phase adds 0.097 fF, and each finger of a shared inverter that drives a phase 0.705 fF. These two figures were taken from cu_dff2_mb, whose LCK_N and LCK_P hold 1.483 fF and 2.892 fF beyond their Metal1 lines and the couplings local to the clock inverters, each with 8 gates and with one and three inverter fingers. The copy of the drawn group also carries three figures read from the extracted cu_dff4_mb, for which no test line stands: LCK's 2.68 fF to VDDC 0.52 um away and the 2.04 fF of each LCK_D net. A gate of the new track plan adds a Metal2 stub of 0.55 um, the mean distance from the phase tracks to the gate contacts.
+`benches/clock_study/group.tcl` writes each copy as one subcircuit of the driver, the shared inverters and four bits, with the kit's models and a contacted diffusion of 0.19 um on every device, the length that the 57 aF drains of the extracted cu_dff2_mb give. Each clock net carries the per-um figures of its track times its length. Each gate on a phase adds 0.097 fF, and each finger of a shared inverter that drives a phase 0.705 fF. These two figures were taken from cu_dff2_mb, whose LCK_N and LCK_P hold 1.483 fF and 2.892 fF beyond their Metal1 lines and the couplings local to the clock inverters, each with 8 gates and with one and three inverter fingers. The copy of the drawn group holds the devices of `cells/cu_clkdrv_x4.cdl` and `cells/cu_dff4_mb.cdl`, model, W and L alike, which `tests/test_clock_study.tcl` checks. It also carries three figures read from the extracted cu_dff4_mb, for which no test line stands: LCK's 2.68 fF to VDDC 0.52 um away and the 2.04 fF of each LCK_D net. A gate of the new track plan adds a Metal2 stub of 0.55 um, the mean distance from the phase tracks to the gate contacts.
 
 The copy of the drawn group is calibrated against the extracted group on every bench, which is also the second simulation of every kind of figure that the study reports. The charges are held within 10% by the study itself, which exits with an error otherwise. The figures are given in the following table.
 
@@ -598,7 +598,7 @@ Moving the phases to quiet Metal3 tracks and keeping one set of inverters remove
 
 ### 11.6 Chosen network
 
-Candidate d is chosen. It meets every row at ss but the phase skew, with the least charge of the candidates, and no candidate meets every row. Its skew is that of the one inverter between LCK and LCK_N, and the race bench, which tests the failure that the skew row guards against, held at all six corners. LCK itself is the phase that opens the slaves. It runs from cu_clkdrv_x4 over the shared inverter and the four bits and ends at the last bit, so none of its length runs dead. The devices of the group are given in the following table, with L = 0.13 um unless given.
+Candidate d is chosen. It meets every row at ss but the phase skew, with the least charge of the candidates, and no candidate meets every row. Its skew is that of the one inverter between LCK and LCK_N, and the race bench, which tests the failure that the skew row guards against, held at all six corners. LCK itself is the phase that opens the slaves. It runs from cu_clkdrv_x4 over the shared inverter and the four bits and ends at the last bit. This departs from the LCK row of the slice template in architecture section 4, which ends LCK at the shared inverters, but keeps its purpose, as none of LCK's length runs dead over the bits. In sizing runs of this bit, a shared inverter of 1.30/2.00 brought the skew only to 91.7 ps, for 2.6 fC more, and 18.97 fC in all, so the scheme cannot meet the skew row within the charge budget. The devices of the group are given in the following table, with L = 0.13 um unless given.
 
 | Devices | Function | W, NMOS and PMOS (um) |
 |---------|----------|-----------------------|
