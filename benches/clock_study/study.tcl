@@ -186,11 +186,11 @@ proc study::race_cases {rising falling} {
 # ============================================================================
 
 proc study::main {argv} {
+    variable root
     variable bracket
     variable halvings
     variable push_out
     variable bank_length
-    variable drivers
 
     set options [dict create -workers 1 -wiring build/clock_study/wiring.txt \
         -out build/clock_study -candidates {}]
@@ -209,7 +209,6 @@ proc study::main {argv} {
             expr {[dict get $candidate name] in [dict get $options -candidates] ? $candidate : [continue]}
         }]
     }
-    variable root
     set kit [list [file join $root build extracted sg13g2_buf_4.spice] \
         [file join $root build extracted sg13g2_dfrbp_1.spice]]
     foreach path $kit {
