@@ -520,7 +520,7 @@ The rows that the network must meet are those of architecture section 5.3.2, jud
 
 ### 11.2 Wiring of the test lines
 
-`benches/clock_study/lines.tcl` draws each test structure in Magic with the kit's technology file, over the rails, taps and Metal2 pin straps of the slice template, at two lengths that differ by two bits. Each is written to GDS and extracted in a fresh Magic with the commands that `signoff extract` uses, and `benches/clock_study/wiring.tcl` takes the figure per um from the difference of the two netlists, which removes the end effects. The figures are given in the following table in fF per um of line. Coupling is to the structure's clock neighbour, data to the bit's data straps, and ground to the substrate and both rails.
+`benches/clock_study/lines.tcl` draws each test structure in Magic with the kit's technology file, over the rails, taps and Metal2 pin straps of the slice template, at two lengths that differ by two bits, or by 1.20 um for the Metal2 stub. Each is written to GDS and extracted in a fresh Magic with the commands that `signoff extract` uses, and `benches/clock_study/wiring.tcl` takes the figure per um from the difference of the two netlists, which removes the end effects. The figures are given in the following table in fF per um of line. Coupling is to the structure's clock neighbour, data to the bit's data straps, and ground to the substrate and both rails.
 
 | Structure | Line and what lies beside it | Total | Coupling | Data | Ground |
 |-----------|------------------------------|-------|----------|------|--------|
