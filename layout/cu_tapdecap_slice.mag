@@ -506,29 +506,29 @@ rect 1210 -15 1230 200
 rect 2325 -15 2345 200
 rect 703 121 723 316
 rect 1869 121 1889 316
-rect 11 272 2581 316
+rect 11 272 2581 358
 << via2 >>
-rect 95 284 115 304
-rect 247 284 267 304
-rect 399 284 419 304
-rect 551 284 571 304
-rect 703 284 723 304
-rect 855 284 875 304
-rect 1007 284 1027 304
-rect 1565 284 1585 304
-rect 1717 284 1737 304
-rect 1869 284 1889 304
-rect 2021 284 2041 304
-rect 2173 284 2193 304
-rect 2325 284 2345 304
-rect 2477 284 2497 304
+rect 95 326 115 346
+rect 247 326 267 346
+rect 399 326 419 346
+rect 551 326 571 346
+rect 703 326 723 346
+rect 855 326 875 346
+rect 1007 326 1027 346
+rect 1565 326 1585 346
+rect 1717 326 1737 346
+rect 1869 326 1889 346
+rect 2021 326 2041 346
+rect 2173 326 2193 346
+rect 2325 326 2345 346
+rect 2477 326 2497 346
 << metal3 >>
-rect 0 158 2592 178
-rect 0 272 2592 316
+rect 0 32 2592 52
+rect 0 314 2592 358
 << labels >>
 flabel metal1 0 356 2592 400 0 FreeSans 80 0 0 0 VDD
 port 1 nsew power bidirectional
-flabel metal3 0 272 2592 316 0 FreeSans 80 0 0 0 VDDC
+flabel metal3 0 314 2592 358 0 FreeSans 80 0 0 0 VDDC
 port 2 nsew power bidirectional
 flabel metal1 0 -22 2592 22 0 FreeSans 80 0 0 0 VSS
 port 3 nsew ground bidirectional
