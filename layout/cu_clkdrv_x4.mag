@@ -4,37 +4,35 @@ timestamp 1797707900
 << nwell >>
 rect -24 175 264 417
 << nmos >>
-rect 62 50 75 80
-rect 172 50 185 114
+rect 86 110 99 140
+rect 140 76 153 140
 << pmos >>
-rect 62 210 75 255
-rect 172 210 185 310
+rect 86 210 99 255
+rect 140 210 153 310
 << ndiff >>
-rect 28 50 62 80
-rect 75 50 109 80
-rect 138 50 172 114
-rect 185 50 219 114
+rect 52 110 86 140
+rect 99 110 140 140
+rect 106 76 140 110
+rect 153 76 187 140
 << pdiff >>
-rect 28 210 62 255
-rect 75 210 109 255
-rect 138 210 172 310
-rect 185 210 219 310
+rect 52 210 86 255
+rect 99 210 140 255
+rect 106 255 140 310
+rect 153 210 187 310
 << ndiffc >>
-rect 35 57 51 73
-rect 86 57 102 73
-rect 145 57 161 73
-rect 145 91 161 107
-rect 196 57 212 73
-rect 196 91 212 107
+rect 59 117 75 133
+rect 113 83 129 99
+rect 113 117 129 133
+rect 164 83 180 99
+rect 164 117 180 133
 << pdiffc >>
-rect 35 217 51 233
-rect 86 217 102 233
-rect 145 217 161 233
-rect 145 251 161 267
-rect 145 285 161 301
-rect 196 217 212 233
-rect 196 251 212 267
-rect 196 285 212 301
+rect 59 217 75 233
+rect 113 217 129 233
+rect 113 251 129 267
+rect 113 285 129 301
+rect 164 217 180 233
+rect 164 251 180 267
+rect 164 285 180 301
 << psubdiff >>
 rect 0 -15 240 15
 << nsubdiff >>
@@ -52,55 +50,50 @@ rect 112 370 128 386
 rect 160 370 176 386
 rect 208 370 224 386
 << poly >>
-rect 62 32 75 50
-rect 62 80 75 210
-rect 62 255 75 273
-rect 33 116 62 146
-rect 172 32 185 50
-rect 172 114 185 210
-rect 172 310 185 328
-rect 143 130 172 160
+rect 63 55 99 85
+rect 86 85 99 110
+rect 86 140 99 210
+rect 86 255 99 273
+rect 140 58 153 76
+rect 140 140 153 160
+rect 117 160 153 190
+rect 140 190 153 210
+rect 140 310 153 328
 << polycont >>
-rect 40 123 56 139
-rect 150 137 166 153
+rect 70 62 86 78
+rect 124 167 140 183
 << metal1 >>
 rect 0 -22 240 22
 rect 0 356 240 400
-rect 35 22 51 78
-rect 35 212 51 279
-rect 32 279 54 309
-rect 33 116 63 194
-rect 84 52 108 238
-rect 84 130 168 160
-rect 145 22 161 112
-rect 145 212 161 279
-rect 142 279 164 309
-rect 194 52 218 306
+rect 63 57 93 89
+rect 113 78 129 138
+rect 121 22 137 99
+rect 59 112 75 238
+rect 59 162 140 188
+rect 110 212 132 337
+rect 161 78 183 306
 << via1 >>
-rect 38 170 58 190
-rect 33 284 53 304
-rect 143 284 163 304
-rect 196 200 216 220
+rect 68 58 88 78
+rect 162 158 182 178
+rect 111 312 131 332
 << metal2 >>
-rect 33 157 95 191
-rect 28 280 87 308
-rect 138 280 197 308
-rect 155 197 221 223
+rect 63 31 93 81
+rect 157 157 225 179
+rect 91 311 151 336
 << via2 >>
-rect 70 158 90 178
-rect 62 284 82 304
-rect 172 284 192 304
-rect 160 200 180 220
+rect 68 32 88 52
+rect 162 158 182 178
+rect 111 315 131 335
 << metal3 >>
-rect 0 158 240 178
-rect 150 200 240 220
-rect 0 272 240 316
+rect 0 32 240 52
+rect 157 158 240 178
+rect 0 314 240 358
 << labels >>
-flabel metal3 0 158 240 178 0 FreeSans 80 0 0 0 CK
+flabel metal3 0 32 240 52 0 FreeSans 80 0 0 0 CK
 port 1 nsew clock input
-flabel metal3 150 200 240 220 0 FreeSans 80 0 0 0 LCK
+flabel metal3 157 158 240 178 0 FreeSans 80 0 0 0 LCK
 port 2 nsew clock output
-flabel metal3 0 272 240 316 0 FreeSans 80 0 0 0 VDDC
+flabel metal3 0 314 240 358 0 FreeSans 80 0 0 0 VDDC
 port 3 nsew power bidirectional
 flabel metal1 0 356 240 400 0 FreeSans 80 0 0 0 VDD
 port 4 nsew power bidirectional
