@@ -1,189 +1,354 @@
 magic
 tech ihp-sg13g2
-timestamp 1797707900
+timestamp 1797752981
 << nwell >>
-rect -24 175 1656 417
+rect -24 175 1368 417
 << nmos >>
-rect 451 48 464 78
-rect 502 48 515 78
-rect 537 48 550 78
-rect 588 48 601 78
-rect 639 48 652 78
-rect 690 48 703 78
-rect 725 48 738 78
-rect 776 48 789 78
-rect 880 48 893 98
-rect 931 48 944 98
-rect 1075 48 1088 78
-rect 1126 48 1139 78
-rect 1161 48 1174 78
-rect 1212 48 1225 78
-rect 1263 48 1276 78
-rect 1314 48 1327 78
-rect 1349 48 1362 78
-rect 1400 48 1413 78
-rect 1504 48 1517 98
-rect 1555 48 1568 98
-rect 58 48 71 112
-rect 109 48 122 112
-rect 211 48 224 93
-rect 262 48 275 93
-rect 313 48 326 93
+rect 45 48 58 112
+rect 205 48 218 98
+rect 256 48 269 98
+rect 307 48 320 98
+rect 361 48 401 63
+rect 442 48 455 78
+rect 505 48 518 98
+rect 559 48 599 63
+rect 640 48 653 78
+rect 835 48 848 78
+rect 889 48 929 63
+rect 970 48 983 98
+rect 1033 48 1046 78
+rect 1087 48 1127 63
+rect 1168 48 1181 98
+rect 1219 48 1232 98
+rect 1270 48 1283 98
 << pmos >>
-rect 451 287 464 317
-rect 502 287 515 317
-rect 537 287 550 317
-rect 588 287 601 317
-rect 639 287 652 317
-rect 690 287 703 317
-rect 725 287 738 317
-rect 776 287 789 317
-rect 880 242 893 317
-rect 931 242 944 317
-rect 1075 287 1088 317
-rect 1126 287 1139 317
-rect 1161 287 1174 317
-rect 1212 287 1225 317
-rect 1263 287 1276 317
-rect 1314 287 1327 317
-rect 1349 287 1362 317
-rect 1400 287 1413 317
-rect 1504 242 1517 317
-rect 1555 242 1568 317
-rect 58 217 71 317
-rect 109 217 122 317
-rect 211 247 224 317
-rect 262 247 275 317
-rect 313 247 326 317
+rect 45 217 58 317
+rect 205 217 218 317
+rect 256 242 269 317
+rect 307 242 320 317
+rect 361 302 401 317
+rect 442 227 455 317
+rect 505 217 518 317
+rect 559 302 599 317
+rect 640 287 653 317
+rect 835 287 848 317
+rect 889 302 929 317
+rect 970 217 983 317
+rect 1033 227 1046 317
+rect 1087 302 1127 317
+rect 1168 242 1181 317
+rect 1219 242 1232 317
+rect 1270 217 1283 317
 << ndiff >>
-rect 417 48 451 78
-rect 464 48 502 78
-rect 515 48 537 78
-rect 550 48 588 78
-rect 601 48 639 78
-rect 652 48 690 78
-rect 703 48 725 78
-rect 738 48 776 78
-rect 789 48 823 78
-rect 846 48 880 98
-rect 893 48 931 98
-rect 944 48 978 98
-rect 1041 48 1075 78
-rect 1088 48 1126 78
-rect 1139 48 1161 78
-rect 1174 48 1212 78
-rect 1225 48 1263 78
-rect 1276 48 1314 78
-rect 1327 48 1349 78
-rect 1362 48 1400 78
-rect 1413 48 1447 78
-rect 1470 48 1504 98
-rect 1517 48 1555 98
-rect 1568 48 1602 98
-rect 24 48 58 112
-rect 71 48 109 112
-rect 122 48 156 112
-rect 177 48 211 93
-rect 224 48 262 93
-rect 275 48 313 93
-rect 326 48 360 93
+rect 11 71 45 112
+rect 11 55 18 71
+rect 34 55 45 71
+rect 11 48 45 55
+rect 58 105 92 112
+rect 58 89 69 105
+rect 85 89 92 105
+rect 58 71 92 89
+rect 58 55 69 71
+rect 85 55 92 71
+rect 58 48 92 55
+rect 171 71 205 98
+rect 171 55 178 71
+rect 194 55 205 71
+rect 171 48 205 55
+rect 218 71 256 98
+rect 218 55 229 71
+rect 245 55 256 71
+rect 218 48 256 55
+rect 269 71 307 98
+rect 269 55 280 71
+rect 296 55 307 71
+rect 269 48 307 55
+rect 320 71 354 98
+rect 320 55 331 71
+rect 347 63 354 71
+rect 462 78 505 98
+rect 408 71 442 78
+rect 408 63 415 71
+rect 347 55 361 63
+rect 320 48 361 55
+rect 401 55 415 63
+rect 431 55 442 71
+rect 401 48 442 55
+rect 455 71 505 78
+rect 455 55 478 71
+rect 494 55 505 71
+rect 455 48 505 55
+rect 518 71 552 98
+rect 518 55 529 71
+rect 545 63 552 71
+rect 606 71 640 78
+rect 606 63 613 71
+rect 545 55 559 63
+rect 518 48 559 55
+rect 599 55 613 63
+rect 629 55 640 71
+rect 599 48 640 55
+rect 653 71 687 78
+rect 653 55 664 71
+rect 680 55 687 71
+rect 653 48 687 55
+rect 801 71 835 78
+rect 801 55 808 71
+rect 824 55 835 71
+rect 801 48 835 55
+rect 848 71 882 78
+rect 848 55 859 71
+rect 875 63 882 71
+rect 936 71 970 98
+rect 936 63 943 71
+rect 875 55 889 63
+rect 848 48 889 55
+rect 929 55 943 63
+rect 959 55 970 71
+rect 929 48 970 55
+rect 983 78 1026 98
+rect 983 71 1033 78
+rect 983 55 994 71
+rect 1010 55 1033 71
+rect 983 48 1033 55
+rect 1046 71 1080 78
+rect 1046 55 1057 71
+rect 1073 63 1080 71
+rect 1134 71 1168 98
+rect 1134 63 1141 71
+rect 1073 55 1087 63
+rect 1046 48 1087 55
+rect 1127 55 1141 63
+rect 1157 55 1168 71
+rect 1127 48 1168 55
+rect 1181 71 1219 98
+rect 1181 55 1192 71
+rect 1208 55 1219 71
+rect 1181 48 1219 55
+rect 1232 71 1270 98
+rect 1232 55 1243 71
+rect 1259 55 1270 71
+rect 1232 48 1270 55
+rect 1283 71 1317 98
+rect 1283 55 1294 71
+rect 1310 55 1317 71
+rect 1283 48 1317 55
 << pdiff >>
-rect 417 287 451 317
-rect 464 287 502 317
-rect 515 287 537 317
-rect 550 287 588 317
-rect 601 287 639 317
-rect 652 287 690 317
-rect 703 287 725 317
-rect 738 287 776 317
-rect 789 287 823 317
-rect 846 242 880 317
-rect 893 242 931 317
-rect 944 242 978 317
-rect 1041 287 1075 317
-rect 1088 287 1126 317
-rect 1139 287 1161 317
-rect 1174 287 1212 317
-rect 1225 287 1263 317
-rect 1276 287 1314 317
-rect 1327 287 1349 317
-rect 1362 287 1400 317
-rect 1413 287 1447 317
-rect 1470 242 1504 317
-rect 1517 242 1555 317
-rect 1568 242 1602 317
-rect 24 217 58 317
-rect 71 217 109 317
-rect 122 217 156 317
-rect 177 247 211 317
-rect 224 247 262 317
-rect 275 247 313 317
-rect 326 247 360 317
+rect 11 310 45 317
+rect 11 294 18 310
+rect 34 294 45 310
+rect 11 276 45 294
+rect 11 260 18 276
+rect 34 260 45 276
+rect 11 242 45 260
+rect 11 226 18 242
+rect 34 226 45 242
+rect 11 217 45 226
+rect 58 310 92 317
+rect 58 294 69 310
+rect 85 294 92 310
+rect 58 276 92 294
+rect 58 260 69 276
+rect 85 260 92 276
+rect 58 242 92 260
+rect 58 226 69 242
+rect 85 226 92 242
+rect 58 217 92 226
+rect 171 310 205 317
+rect 171 294 178 310
+rect 194 294 205 310
+rect 171 217 205 294
+rect 218 310 256 317
+rect 218 294 229 310
+rect 245 294 256 310
+rect 218 242 256 294
+rect 269 310 307 317
+rect 269 294 280 310
+rect 296 294 307 310
+rect 269 242 307 294
+rect 320 310 361 317
+rect 320 294 331 310
+rect 347 302 361 310
+rect 401 310 442 317
+rect 401 302 415 310
+rect 347 294 354 302
+rect 320 242 354 294
+rect 218 217 249 242
+rect 408 294 415 302
+rect 431 294 442 310
+rect 408 227 442 294
+rect 455 310 505 317
+rect 455 294 478 310
+rect 494 294 505 310
+rect 455 227 505 294
+rect 467 217 505 227
+rect 518 310 559 317
+rect 518 294 529 310
+rect 545 302 559 310
+rect 599 310 640 317
+rect 599 302 613 310
+rect 545 294 552 302
+rect 518 217 552 294
+rect 606 294 613 302
+rect 629 294 640 310
+rect 606 287 640 294
+rect 653 310 687 317
+rect 653 294 664 310
+rect 680 294 687 310
+rect 653 287 687 294
+rect 801 310 835 317
+rect 801 294 808 310
+rect 824 294 835 310
+rect 801 287 835 294
+rect 848 310 889 317
+rect 848 294 859 310
+rect 875 302 889 310
+rect 929 310 970 317
+rect 929 302 943 310
+rect 875 294 882 302
+rect 848 287 882 294
+rect 936 294 943 302
+rect 959 294 970 310
+rect 936 217 970 294
+rect 983 310 1033 317
+rect 983 294 994 310
+rect 1010 294 1033 310
+rect 983 227 1033 294
+rect 1046 310 1087 317
+rect 1046 294 1057 310
+rect 1073 302 1087 310
+rect 1127 310 1168 317
+rect 1127 302 1141 310
+rect 1073 294 1080 302
+rect 1046 227 1080 294
+rect 983 217 1021 227
+rect 1134 294 1141 302
+rect 1157 294 1168 310
+rect 1134 242 1168 294
+rect 1181 310 1219 317
+rect 1181 294 1192 310
+rect 1208 294 1219 310
+rect 1181 242 1219 294
+rect 1232 310 1270 317
+rect 1232 294 1243 310
+rect 1259 294 1270 310
+rect 1232 242 1270 294
+rect 1239 217 1270 242
+rect 1283 310 1317 317
+rect 1283 294 1294 310
+rect 1310 294 1317 310
+rect 1283 217 1317 294
 << ndiffc >>
-rect 424 55 440 71
-rect 475 55 491 71
-rect 561 55 577 71
-rect 612 55 628 71
-rect 663 55 679 71
-rect 749 55 765 71
-rect 800 55 816 71
-rect 853 55 869 71
-rect 904 55 920 71
-rect 955 55 971 71
-rect 1048 55 1064 71
-rect 1099 55 1115 71
-rect 1185 55 1201 71
-rect 1236 55 1252 71
-rect 1287 55 1303 71
-rect 1373 55 1389 71
-rect 1424 55 1440 71
-rect 1477 55 1493 71
-rect 1528 55 1544 71
-rect 1579 55 1595 71
-rect 31 55 47 71
-rect 31 89 47 105
-rect 82 55 98 71
-rect 82 89 98 105
-rect 133 55 149 71
-rect 133 89 149 105
-rect 184 55 200 71
-rect 235 55 251 71
-rect 286 55 302 71
-rect 337 55 353 71
+rect 18 55 34 71
+rect 69 89 85 105
+rect 69 55 85 71
+rect 178 55 194 71
+rect 229 55 245 71
+rect 280 55 296 71
+rect 331 55 347 71
+rect 415 55 431 71
+rect 478 55 494 71
+rect 529 55 545 71
+rect 613 55 629 71
+rect 664 55 680 71
+rect 808 55 824 71
+rect 859 55 875 71
+rect 943 55 959 71
+rect 994 55 1010 71
+rect 1057 55 1073 71
+rect 1141 55 1157 71
+rect 1192 55 1208 71
+rect 1243 55 1259 71
+rect 1294 55 1310 71
 << pdiffc >>
-rect 424 294 440 310
-rect 475 294 491 310
-rect 561 294 577 310
-rect 612 294 628 310
-rect 663 294 679 310
-rect 749 294 765 310
-rect 800 294 816 310
-rect 853 294 869 310
-rect 904 294 920 310
-rect 955 294 971 310
-rect 1048 294 1064 310
-rect 1099 294 1115 310
-rect 1185 294 1201 310
-rect 1236 294 1252 310
-rect 1287 294 1303 310
-rect 1373 294 1389 310
-rect 1424 294 1440 310
-rect 1477 294 1493 310
-rect 1528 294 1544 310
-rect 1579 294 1595 310
-rect 31 294 47 310
-rect 31 260 47 276
-rect 31 226 47 242
-rect 82 294 98 310
-rect 133 294 149 310
-rect 184 294 200 310
-rect 235 294 251 310
-rect 286 294 302 310
-rect 337 294 353 310
+rect 18 294 34 310
+rect 18 260 34 276
+rect 18 226 34 242
+rect 69 294 85 310
+rect 69 260 85 276
+rect 69 226 85 242
+rect 178 294 194 310
+rect 229 294 245 310
+rect 280 294 296 310
+rect 331 294 347 310
+rect 415 294 431 310
+rect 478 294 494 310
+rect 529 294 545 310
+rect 613 294 629 310
+rect 664 294 680 310
+rect 808 294 824 310
+rect 859 294 875 310
+rect 943 294 959 310
+rect 994 294 1010 310
+rect 1057 294 1073 310
+rect 1141 294 1157 310
+rect 1192 294 1208 310
+rect 1243 294 1259 310
+rect 1294 294 1310 310
 << psubdiff >>
-rect 0 -15 1632 15
+rect 0 8 1344 15
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 208 8
+rect 224 -8 256 8
+rect 272 -8 304 8
+rect 320 -8 352 8
+rect 368 -8 400 8
+rect 416 -8 448 8
+rect 464 -8 496 8
+rect 512 -8 544 8
+rect 560 -8 592 8
+rect 608 -8 640 8
+rect 656 -8 688 8
+rect 704 -8 736 8
+rect 752 -8 784 8
+rect 800 -8 832 8
+rect 848 -8 880 8
+rect 896 -8 928 8
+rect 944 -8 976 8
+rect 992 -8 1024 8
+rect 1040 -8 1072 8
+rect 1088 -8 1120 8
+rect 1136 -8 1168 8
+rect 1184 -8 1216 8
+rect 1232 -8 1264 8
+rect 1280 -8 1312 8
+rect 1328 -8 1344 8
+rect 0 -15 1344 -8
 << nsubdiff >>
-rect 0 363 1632 393
+rect 0 386 1344 393
+rect 0 370 16 386
+rect 32 370 64 386
+rect 80 370 112 386
+rect 128 370 160 386
+rect 176 370 208 386
+rect 224 370 256 386
+rect 272 370 304 386
+rect 320 370 352 386
+rect 368 370 400 386
+rect 416 370 448 386
+rect 464 370 496 386
+rect 512 370 544 386
+rect 560 370 592 386
+rect 608 370 640 386
+rect 656 370 688 386
+rect 704 370 736 386
+rect 752 370 784 386
+rect 800 370 832 386
+rect 848 370 880 386
+rect 896 370 928 386
+rect 944 370 976 386
+rect 992 370 1024 386
+rect 1040 370 1072 386
+rect 1088 370 1120 386
+rect 1136 370 1168 386
+rect 1184 370 1216 386
+rect 1232 370 1264 386
+rect 1280 370 1312 386
+rect 1328 370 1344 386
+rect 0 363 1344 370
 << psubdiffcont >>
 rect 16 -8 32 8
 rect 64 -8 80 8
@@ -213,12 +378,6 @@ rect 1168 -8 1184 8
 rect 1216 -8 1232 8
 rect 1264 -8 1280 8
 rect 1312 -8 1328 8
-rect 1360 -8 1376 8
-rect 1408 -8 1424 8
-rect 1456 -8 1472 8
-rect 1504 -8 1520 8
-rect 1552 -8 1568 8
-rect 1600 -8 1616 8
 << nsubdiffcont >>
 rect 16 370 32 386
 rect 64 370 80 386
@@ -248,341 +407,586 @@ rect 1168 370 1184 386
 rect 1216 370 1232 386
 rect 1264 370 1280 386
 rect 1312 370 1328 386
-rect 1360 370 1376 386
-rect 1408 370 1424 386
-rect 1456 370 1472 386
-rect 1504 370 1520 386
-rect 1552 370 1568 386
-rect 1600 370 1616 386
 << poly >>
-rect 451 30 464 48
-rect 451 78 464 160
-rect 434 130 464 160
-rect 451 204 464 287
-rect 451 317 464 335
-rect 434 204 464 234
-rect 502 30 515 48
-rect 502 78 515 287
-rect 502 317 515 335
-rect 485 167 515 197
-rect 537 30 550 48
-rect 537 78 550 115
-rect 537 85 567 115
-rect 537 250 550 287
-rect 537 317 550 335
-rect 537 250 567 280
-rect 588 30 601 48
-rect 588 78 601 287
-rect 588 317 601 335
-rect 588 167 618 197
-rect 639 30 652 48
-rect 639 78 652 115
-rect 639 85 669 115
-rect 639 250 652 287
-rect 639 317 652 335
-rect 639 250 669 280
-rect 690 30 703 48
-rect 690 78 703 287
-rect 690 317 703 335
-rect 673 167 703 197
-rect 725 30 738 48
-rect 725 78 738 160
-rect 725 130 755 160
-rect 725 204 738 287
-rect 725 317 738 335
-rect 725 204 755 234
-rect 776 30 789 48
-rect 776 78 789 287
-rect 776 317 789 335
-rect 776 167 806 197
-rect 789 176 944 189
-rect 880 30 893 48
-rect 880 98 893 242
-rect 880 317 893 335
-rect 931 30 944 48
-rect 931 98 944 242
-rect 931 317 944 335
-rect 1075 30 1088 48
-rect 1075 78 1088 160
-rect 1058 130 1088 160
-rect 1075 204 1088 287
-rect 1075 317 1088 335
-rect 1058 204 1088 234
-rect 1126 30 1139 48
-rect 1126 78 1139 287
-rect 1126 317 1139 335
-rect 1109 167 1139 197
-rect 1161 30 1174 48
-rect 1161 78 1174 115
-rect 1161 85 1191 115
-rect 1161 250 1174 287
-rect 1161 317 1174 335
-rect 1161 250 1191 280
-rect 1212 30 1225 48
-rect 1212 78 1225 287
-rect 1212 317 1225 335
-rect 1212 167 1242 197
-rect 1263 30 1276 48
-rect 1263 78 1276 115
-rect 1263 85 1293 115
-rect 1263 250 1276 287
-rect 1263 317 1276 335
-rect 1263 250 1293 280
-rect 1314 30 1327 48
-rect 1314 78 1327 287
-rect 1314 317 1327 335
-rect 1297 167 1327 197
-rect 1349 30 1362 48
-rect 1349 78 1362 160
-rect 1349 130 1379 160
-rect 1349 204 1362 287
-rect 1349 317 1362 335
-rect 1349 204 1379 234
-rect 1400 30 1413 48
-rect 1400 78 1413 287
-rect 1400 317 1413 335
-rect 1400 167 1430 197
-rect 1413 176 1568 189
-rect 1504 30 1517 48
-rect 1504 98 1517 242
-rect 1504 317 1517 335
-rect 1555 30 1568 48
-rect 1555 98 1568 242
-rect 1555 317 1568 335
-rect 58 30 71 48
-rect 58 112 71 217
-rect 58 317 71 335
-rect 109 30 122 48
-rect 109 112 122 217
-rect 109 317 122 335
-rect 58 167 122 197
-rect 211 30 224 48
-rect 211 93 224 247
-rect 211 317 224 335
-rect 262 30 275 48
-rect 262 93 275 247
-rect 262 317 275 335
-rect 313 30 326 48
-rect 313 93 326 247
-rect 313 317 326 335
-rect 181 167 211 197
-rect 181 176 326 189
+rect 45 317 58 335
+rect 205 317 218 335
+rect 256 317 269 335
+rect 307 317 320 335
+rect 361 317 401 335
+rect 442 317 455 335
+rect 505 317 518 335
+rect 559 317 599 335
+rect 640 317 653 335
+rect 835 317 848 335
+rect 889 317 929 335
+rect 970 317 983 335
+rect 1033 317 1046 335
+rect 1087 317 1127 335
+rect 1168 317 1181 335
+rect 1219 317 1232 335
+rect 1270 317 1283 335
+rect 45 149 58 217
+rect 11 142 58 149
+rect 11 126 18 142
+rect 34 126 58 142
+rect 11 119 58 126
+rect 45 112 58 119
+rect 205 178 218 217
+rect 256 178 269 242
+rect 307 235 320 242
+rect 298 228 328 235
+rect 298 212 305 228
+rect 321 212 328 228
+rect 298 205 328 212
+rect 307 178 320 205
+rect 205 165 320 178
+rect 205 98 218 165
+rect 256 98 269 165
+rect 307 135 320 165
+rect 361 186 401 302
+rect 442 220 455 227
+rect 430 213 460 220
+rect 430 197 437 213
+rect 453 197 460 213
+rect 430 190 460 197
+rect 361 170 373 186
+rect 389 170 401 186
+rect 505 174 518 217
+rect 298 128 328 135
+rect 298 112 305 128
+rect 321 112 328 128
+rect 298 105 328 112
+rect 307 98 320 105
+rect 361 63 401 170
+rect 430 165 460 172
+rect 430 149 437 165
+rect 453 149 460 165
+rect 430 142 460 149
+rect 505 167 535 174
+rect 505 151 512 167
+rect 528 151 535 167
+rect 505 144 535 151
+rect 442 78 455 142
+rect 505 98 518 144
+rect 559 128 599 302
+rect 640 280 653 287
+rect 835 280 848 287
+rect 640 273 848 280
+rect 640 267 760 273
+rect 753 257 760 267
+rect 776 267 848 273
+rect 776 257 783 267
+rect 753 250 783 257
+rect 559 112 571 128
+rect 587 112 599 128
+rect 889 128 929 302
+rect 1033 220 1046 227
+rect 970 174 983 217
+rect 1028 213 1058 220
+rect 1028 197 1035 213
+rect 1051 197 1058 213
+rect 1028 190 1058 197
+rect 953 167 983 174
+rect 1087 186 1127 302
+rect 1168 235 1181 242
+rect 1160 228 1190 235
+rect 1160 212 1167 228
+rect 1183 212 1190 228
+rect 1160 205 1190 212
+rect 953 151 960 167
+rect 976 151 983 167
+rect 953 144 983 151
+rect 559 63 599 112
+rect 705 108 735 115
+rect 705 98 712 108
+rect 640 92 712 98
+rect 728 98 735 108
+rect 889 112 901 128
+rect 917 112 929 128
+rect 728 92 848 98
+rect 640 85 848 92
+rect 640 78 653 85
+rect 835 78 848 85
+rect 889 63 929 112
+rect 970 98 983 144
+rect 1028 165 1058 172
+rect 1028 149 1035 165
+rect 1051 149 1058 165
+rect 1028 142 1058 149
+rect 1087 170 1099 186
+rect 1115 170 1127 186
+rect 1033 78 1046 142
+rect 1087 63 1127 170
+rect 1168 178 1181 205
+rect 1219 178 1232 242
+rect 1270 178 1283 217
+rect 1168 165 1283 178
+rect 1168 135 1181 165
+rect 1160 128 1190 135
+rect 1160 112 1167 128
+rect 1183 112 1190 128
+rect 1160 105 1190 112
+rect 1168 98 1181 105
+rect 1219 98 1232 165
+rect 1270 98 1283 165
+rect 45 30 58 48
+rect 205 30 218 48
+rect 256 30 269 48
+rect 307 30 320 48
+rect 361 30 401 48
+rect 442 30 455 48
+rect 505 30 518 48
+rect 559 30 599 48
+rect 640 30 653 48
+rect 835 30 848 48
+rect 889 30 929 48
+rect 970 30 983 48
+rect 1033 30 1046 48
+rect 1087 30 1127 48
+rect 1168 30 1181 48
+rect 1219 30 1232 48
+rect 1270 30 1283 48
 << polycont >>
-rect 441 137 457 153
-rect 441 211 457 227
-rect 544 92 560 108
-rect 544 257 560 273
-rect 646 92 662 108
-rect 646 257 662 273
-rect 732 137 748 153
-rect 732 211 748 227
-rect 492 174 508 190
-rect 595 174 611 190
-rect 680 174 696 190
-rect 783 174 799 190
-rect 1065 137 1081 153
-rect 1065 211 1081 227
-rect 1168 92 1184 108
-rect 1168 257 1184 273
-rect 1270 92 1286 108
-rect 1270 257 1286 273
-rect 1356 137 1372 153
-rect 1356 211 1372 227
-rect 1116 174 1132 190
-rect 1219 174 1235 190
-rect 1304 174 1320 190
-rect 1407 174 1423 190
-rect 82 174 98 190
-rect 188 174 204 190
+rect 18 126 34 142
+rect 305 212 321 228
+rect 437 197 453 213
+rect 373 170 389 186
+rect 305 112 321 128
+rect 437 149 453 165
+rect 512 151 528 167
+rect 760 257 776 273
+rect 571 112 587 128
+rect 1035 197 1051 213
+rect 1167 212 1183 228
+rect 960 151 976 167
+rect 712 92 728 108
+rect 901 112 917 128
+rect 1035 149 1051 165
+rect 1099 170 1115 186
+rect 1167 112 1183 128
 << metal1 >>
-rect 417 43 447 73
-rect 468 43 498 73
-rect 556 22 582 73
-rect 605 43 635 73
-rect 656 43 686 73
-rect 744 22 770 73
-rect 793 43 823 73
-rect 848 22 874 73
-rect 897 43 927 73
-rect 950 22 976 73
-rect 417 291 447 321
-rect 468 291 498 321
-rect 556 291 582 356
-rect 605 291 635 321
-rect 656 291 686 321
-rect 744 291 770 356
-rect 793 291 823 321
-rect 848 291 874 356
-rect 897 291 927 321
-rect 950 291 976 356
-rect 487 171 539 193
-rect 564 171 616 193
-rect 675 171 727 193
-rect 752 171 804 193
-rect 1041 43 1071 73
-rect 1092 43 1122 73
-rect 1180 22 1206 73
-rect 1229 43 1259 73
-rect 1280 43 1310 73
-rect 1368 22 1394 73
-rect 1417 43 1447 73
-rect 1472 22 1498 73
-rect 1521 43 1551 73
-rect 1574 22 1600 73
-rect 1041 291 1071 321
-rect 1092 291 1122 321
-rect 1180 291 1206 356
-rect 1229 291 1259 321
-rect 1280 291 1310 321
-rect 1368 291 1394 356
-rect 1417 291 1447 321
-rect 1472 291 1498 356
-rect 1521 291 1551 321
-rect 1574 291 1600 356
-rect 1111 171 1163 193
-rect 1188 171 1240 193
-rect 1299 171 1351 193
-rect 1376 171 1428 193
-rect 26 43 52 321
-rect 82 22 98 110
-rect 75 291 105 338
-rect 126 43 156 110
-rect 126 291 156 321
-rect 179 22 205 73
-rect 281 22 307 73
-rect 228 43 258 73
-rect 330 43 360 73
-rect 228 291 258 321
-rect 330 291 360 321
-rect 177 291 207 338
-rect 279 291 309 338
-rect 75 171 105 236
-rect 126 171 209 193
-rect 26 137 1382 153
-rect 26 257 1296 273
-rect 228 92 1296 108
-rect 228 92 258 114
-rect 330 92 360 114
-rect 228 211 1382 227
-rect 228 211 258 233
-rect 330 211 360 233
-rect 0 -22 1632 22
-rect 0 356 1632 400
+rect 0 386 1344 400
+rect 0 370 16 386
+rect 32 370 64 386
+rect 80 370 112 386
+rect 128 370 160 386
+rect 176 370 208 386
+rect 224 370 256 386
+rect 272 370 304 386
+rect 320 370 352 386
+rect 368 370 400 386
+rect 416 370 448 386
+rect 464 370 496 386
+rect 512 370 544 386
+rect 560 370 592 386
+rect 608 370 640 386
+rect 656 370 688 386
+rect 704 370 736 386
+rect 752 370 784 386
+rect 800 370 832 386
+rect 848 370 880 386
+rect 896 370 928 386
+rect 944 370 976 386
+rect 992 370 1024 386
+rect 1040 370 1072 386
+rect 1088 370 1120 386
+rect 1136 370 1168 386
+rect 1184 370 1216 386
+rect 1232 370 1264 386
+rect 1280 370 1312 386
+rect 1328 370 1344 386
+rect 0 356 1344 370
+rect 13 315 39 320
+rect 13 295 16 315
+rect 36 295 39 315
+rect 13 294 18 295
+rect 34 294 39 295
+rect 13 276 39 294
+rect 13 260 18 276
+rect 34 260 39 276
+rect 13 242 39 260
+rect 13 226 18 242
+rect 34 226 39 242
+rect 13 221 39 226
+rect 64 310 90 315
+rect 64 294 69 310
+rect 85 294 90 310
+rect 64 276 90 294
+rect 64 260 69 276
+rect 85 260 90 276
+rect 64 242 90 260
+rect 64 240 69 242
+rect 85 240 90 242
+rect 64 220 67 240
+rect 87 220 90 240
+rect 11 144 41 151
+rect 11 124 16 144
+rect 36 124 41 144
+rect 11 121 41 124
+rect 64 105 90 220
+rect 64 89 69 105
+rect 85 89 90 105
+rect 18 71 34 76
+rect 18 22 34 55
+rect 64 71 90 89
+rect 64 55 69 71
+rect 85 55 90 71
+rect 64 50 90 55
+rect 178 310 194 315
+rect 178 186 194 294
+rect 229 310 245 356
+rect 229 289 245 294
+rect 273 313 303 321
+rect 273 293 278 313
+rect 298 293 303 313
+rect 273 291 303 293
+rect 331 310 347 356
+rect 331 289 347 294
+rect 415 310 431 315
+rect 415 269 431 294
+rect 305 253 431 269
+rect 478 310 494 315
+rect 305 228 321 253
+rect 305 207 321 212
+rect 430 230 460 235
+rect 430 210 435 230
+rect 455 210 460 230
+rect 430 197 437 210
+rect 453 197 460 210
+rect 430 195 460 197
+rect 178 170 373 186
+rect 389 170 394 186
+rect 178 71 194 170
+rect 430 167 460 176
+rect 430 147 435 167
+rect 455 147 460 167
+rect 430 146 460 147
+rect 478 128 494 294
+rect 529 310 545 356
+rect 529 289 545 294
+rect 613 310 629 315
+rect 613 172 629 294
+rect 657 313 687 321
+rect 657 293 662 313
+rect 682 293 687 313
+rect 657 291 687 293
+rect 801 313 831 321
+rect 801 293 806 313
+rect 826 293 831 313
+rect 801 291 831 293
+rect 859 310 875 315
+rect 753 275 783 280
+rect 753 255 758 275
+rect 778 255 783 275
+rect 753 250 783 255
+rect 512 167 629 172
+rect 528 151 629 167
+rect 512 146 629 151
+rect 300 112 305 128
+rect 321 112 431 128
+rect 178 50 194 55
+rect 229 71 245 76
+rect 229 22 245 55
+rect 273 71 303 73
+rect 273 51 278 71
+rect 298 51 303 71
+rect 273 43 303 51
+rect 331 71 347 76
+rect 331 22 347 55
+rect 415 71 431 112
+rect 415 50 431 55
+rect 478 112 571 128
+rect 587 112 592 128
+rect 478 71 494 112
+rect 478 50 494 55
+rect 529 71 545 76
+rect 529 22 545 55
+rect 613 71 629 146
+rect 859 172 875 294
+rect 943 310 959 356
+rect 943 289 959 294
+rect 994 310 1010 315
+rect 859 167 976 172
+rect 859 151 960 167
+rect 859 146 976 151
+rect 705 110 735 115
+rect 705 90 710 110
+rect 730 90 735 110
+rect 705 85 735 90
+rect 613 50 629 55
+rect 657 71 687 73
+rect 657 51 662 71
+rect 682 51 687 71
+rect 657 43 687 51
+rect 801 71 831 73
+rect 801 51 806 71
+rect 826 51 831 71
+rect 801 43 831 51
+rect 859 71 875 146
+rect 994 128 1010 294
+rect 1057 310 1073 315
+rect 1057 269 1073 294
+rect 1141 310 1157 356
+rect 1141 289 1157 294
+rect 1185 313 1215 321
+rect 1185 293 1190 313
+rect 1210 293 1215 313
+rect 1185 291 1215 293
+rect 1243 310 1259 356
+rect 1243 289 1259 294
+rect 1294 310 1310 315
+rect 1057 253 1183 269
+rect 1028 230 1058 235
+rect 1028 210 1033 230
+rect 1053 210 1058 230
+rect 1028 197 1035 210
+rect 1051 197 1058 210
+rect 1167 228 1183 253
+rect 1167 207 1183 212
+rect 1028 195 1058 197
+rect 1294 186 1310 294
+rect 1028 167 1058 176
+rect 1094 170 1099 186
+rect 1115 170 1310 186
+rect 1028 147 1033 167
+rect 1053 147 1058 167
+rect 1028 146 1058 147
+rect 896 112 901 128
+rect 917 112 1010 128
+rect 859 50 875 55
+rect 943 71 959 76
+rect 943 22 959 55
+rect 994 71 1010 112
+rect 994 50 1010 55
+rect 1057 112 1167 128
+rect 1183 112 1188 128
+rect 1057 71 1073 112
+rect 1057 50 1073 55
+rect 1141 71 1157 76
+rect 1141 22 1157 55
+rect 1185 71 1215 73
+rect 1185 51 1190 71
+rect 1210 51 1215 71
+rect 1185 43 1215 51
+rect 1243 71 1259 76
+rect 1243 22 1259 55
+rect 1294 71 1310 170
+rect 1294 50 1310 55
+rect 0 8 1344 22
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 208 8
+rect 224 -8 256 8
+rect 272 -8 304 8
+rect 320 -8 352 8
+rect 368 -8 400 8
+rect 416 -8 448 8
+rect 464 -8 496 8
+rect 512 -8 544 8
+rect 560 -8 592 8
+rect 608 -8 640 8
+rect 656 -8 688 8
+rect 704 -8 736 8
+rect 752 -8 784 8
+rect 800 -8 832 8
+rect 848 -8 880 8
+rect 896 -8 928 8
+rect 944 -8 976 8
+rect 992 -8 1024 8
+rect 1040 -8 1072 8
+rect 1088 -8 1120 8
+rect 1136 -8 1168 8
+rect 1184 -8 1216 8
+rect 1232 -8 1264 8
+rect 1280 -8 1312 8
+rect 1328 -8 1344 8
+rect 0 -22 1344 -8
 << via1 >>
-rect 422 51 442 71
-rect 473 51 493 71
-rect 610 51 630 71
-rect 661 51 681 71
-rect 798 51 818 71
-rect 902 51 922 71
-rect 422 293 442 313
-rect 473 293 493 313
-rect 610 293 630 313
-rect 661 293 681 313
-rect 798 293 818 313
-rect 902 293 922 313
-rect 514 172 534 192
-rect 569 172 589 192
-rect 702 172 722 192
-rect 757 172 777 192
-rect 1046 51 1066 71
-rect 1097 51 1117 71
-rect 1234 51 1254 71
-rect 1285 51 1305 71
-rect 1422 51 1442 71
-rect 1526 51 1546 71
-rect 1046 293 1066 313
-rect 1097 293 1117 313
-rect 1234 293 1254 313
-rect 1285 293 1305 313
-rect 1422 293 1442 313
-rect 1526 293 1546 313
-rect 1138 172 1158 192
-rect 1193 172 1213 192
-rect 1326 172 1346 192
-rect 1381 172 1401 192
-rect 131 51 151 71
-rect 131 293 151 313
-rect 131 172 151 192
-rect 80 215 100 235
-rect 233 51 253 71
-rect 233 293 253 313
-rect 233 93 253 113
-rect 233 212 253 232
-rect 335 51 355 71
-rect 335 293 355 313
-rect 335 93 355 113
-rect 335 212 355 232
-rect 80 316 100 336
-rect 182 316 202 336
-rect 284 316 304 336
+rect 16 310 36 315
+rect 16 295 18 310
+rect 18 295 34 310
+rect 34 295 36 310
+rect 67 226 69 240
+rect 69 226 85 240
+rect 85 226 87 240
+rect 67 220 87 226
+rect 16 142 36 144
+rect 16 126 18 142
+rect 18 126 34 142
+rect 34 126 36 142
+rect 16 124 36 126
+rect 278 310 298 313
+rect 278 294 280 310
+rect 280 294 296 310
+rect 296 294 298 310
+rect 278 293 298 294
+rect 435 213 455 230
+rect 435 210 437 213
+rect 437 210 453 213
+rect 453 210 455 213
+rect 435 165 455 167
+rect 435 149 437 165
+rect 437 149 453 165
+rect 453 149 455 165
+rect 435 147 455 149
+rect 662 310 682 313
+rect 662 294 664 310
+rect 664 294 680 310
+rect 680 294 682 310
+rect 662 293 682 294
+rect 806 310 826 313
+rect 806 294 808 310
+rect 808 294 824 310
+rect 824 294 826 310
+rect 806 293 826 294
+rect 758 273 778 275
+rect 758 257 760 273
+rect 760 257 776 273
+rect 776 257 778 273
+rect 758 255 778 257
+rect 278 55 280 71
+rect 280 55 296 71
+rect 296 55 298 71
+rect 278 51 298 55
+rect 710 108 730 110
+rect 710 92 712 108
+rect 712 92 728 108
+rect 728 92 730 108
+rect 710 90 730 92
+rect 662 55 664 71
+rect 664 55 680 71
+rect 680 55 682 71
+rect 662 51 682 55
+rect 806 55 808 71
+rect 808 55 824 71
+rect 824 55 826 71
+rect 806 51 826 55
+rect 1190 310 1210 313
+rect 1190 294 1192 310
+rect 1192 294 1208 310
+rect 1208 294 1210 310
+rect 1190 293 1210 294
+rect 1033 213 1053 230
+rect 1033 210 1035 213
+rect 1035 210 1051 213
+rect 1051 210 1053 213
+rect 1033 165 1053 167
+rect 1033 149 1035 165
+rect 1035 149 1051 165
+rect 1051 149 1053 165
+rect 1033 147 1053 149
+rect 1190 55 1192 71
+rect 1192 55 1208 71
+rect 1208 55 1210 71
+rect 1190 51 1210 55
 << metal2 >>
-rect 422 46 442 378
-rect 473 46 493 318
-rect 610 46 630 318
-rect 661 46 681 318
-rect 798 46 818 318
-rect 902 0 922 318
-rect 514 167 534 240
-rect 514 220 630 240
-rect 569 125 589 197
-rect 473 125 589 145
-rect 702 167 722 240
-rect 702 220 818 240
-rect 757 125 777 197
-rect 661 125 777 145
-rect 1046 46 1066 378
-rect 1097 46 1117 318
-rect 1234 46 1254 318
-rect 1285 46 1305 318
-rect 1422 46 1442 318
-rect 1526 0 1546 318
-rect 1138 167 1158 240
-rect 1138 220 1254 240
-rect 1193 125 1213 197
-rect 1097 125 1213 145
-rect 1326 167 1346 240
-rect 1326 220 1442 240
-rect 1381 125 1401 197
-rect 1285 125 1401 145
-rect 131 46 151 318
-rect 45 199 105 236
-rect 233 46 253 318
-rect 335 46 355 318
-rect 75 285 105 337
-rect 177 285 207 337
-rect 279 285 309 337
+rect 13 346 39 351
+rect 13 326 16 346
+rect 36 326 39 346
+rect 13 315 39 326
+rect 13 295 16 315
+rect 36 295 39 315
+rect 13 290 39 295
+rect 278 313 298 318
+rect 64 262 90 272
+rect 64 242 67 262
+rect 87 242 90 262
+rect 64 240 90 242
+rect 64 220 67 240
+rect 87 220 90 240
+rect 64 212 90 220
+rect 13 178 39 183
+rect 13 158 16 178
+rect 36 158 39 178
+rect 13 144 39 158
+rect 13 124 16 144
+rect 36 124 39 144
+rect 13 119 39 124
+rect 278 71 298 293
+rect 662 313 682 378
+rect 435 262 455 280
+rect 435 230 455 242
+rect 435 205 455 210
+rect 402 178 455 183
+rect 402 158 407 178
+rect 427 167 455 178
+rect 427 158 435 167
+rect 402 147 435 158
+rect 402 142 455 147
+rect 278 0 298 51
+rect 662 71 682 293
+rect 806 313 826 378
+rect 758 275 778 280
+rect 710 262 730 267
+rect 710 110 730 242
+rect 758 178 778 255
+rect 758 153 778 158
+rect 710 85 730 90
+rect 662 46 682 51
+rect 806 71 826 293
+rect 1190 313 1210 318
+rect 1033 262 1053 280
+rect 1033 230 1053 242
+rect 1033 205 1053 210
+rect 1033 178 1086 183
+rect 1033 167 1061 178
+rect 1053 158 1061 167
+rect 1081 158 1086 178
+rect 1053 147 1086 158
+rect 1033 142 1086 147
+rect 806 46 826 51
+rect 1190 71 1210 293
+rect 1190 0 1210 51
 << via2 >>
-rect 50 200 70 220
-rect 80 290 100 310
-rect 182 290 202 310
-rect 284 290 304 310
+rect 16 326 36 346
+rect 67 242 87 262
+rect 16 158 36 178
+rect 435 242 455 262
+rect 407 158 427 178
+rect 710 242 730 262
+rect 758 158 778 178
+rect 1033 242 1053 262
+rect 1061 158 1081 178
 << metal3 >>
-rect 0 158 1632 178
-rect 0 200 1632 220
-rect 0 272 1632 316
+rect 0 346 1344 358
+rect 0 326 16 346
+rect 36 326 1344 346
+rect 0 314 1344 326
+rect 62 242 67 262
+rect 87 242 435 262
+rect 455 242 710 262
+rect 730 242 1033 262
+rect 1053 242 1058 262
+rect 0 158 16 178
+rect 36 158 407 178
+rect 427 158 758 178
+rect 778 158 1061 178
+rect 1081 158 1086 178
+rect 0 32 1344 52
 << labels >>
-flabel metal3 0 158 1632 178 0 FreeSans 80 0 0 0 CK
+flabel metal3 0 32 1344 52 0 FreeSans 80 0 0 0 CK
 port 1 nsew clock input
-flabel metal3 0 200 1632 220 0 FreeSans 80 0 0 0 LCK
+flabel metal3 0 158 1086 178 0 FreeSans 80 0 0 0 LCK
 port 2 nsew clock input
-flabel metal3 0 272 1632 316 0 FreeSans 80 0 0 0 VDDC
+flabel metal3 0 314 1344 358 0 FreeSans 80 0 0 0 VDDC
 port 3 nsew power bidirectional
-flabel metal2 422 300 442 378 0 FreeSans 80 0 0 0 D0
+flabel metal2 662 300 682 378 0 FreeSans 80 0 0 0 D0
 port 4 nsew signal input
-flabel metal2 1046 300 1066 378 0 FreeSans 80 0 0 0 D1
+flabel metal2 806 300 826 378 0 FreeSans 80 0 0 0 D1
 port 5 nsew signal input
-flabel metal2 902 0 922 78 0 FreeSans 80 0 0 0 Q0
+flabel metal2 278 0 298 78 0 FreeSans 80 0 0 0 Q0
 port 6 nsew signal output
-flabel metal2 1526 0 1546 78 0 FreeSans 80 0 0 0 Q1
+flabel metal2 1190 0 1210 78 0 FreeSans 80 0 0 0 Q1
 port 7 nsew signal output
-flabel metal1 0 356 1632 400 0 FreeSans 80 0 0 0 VDD
+flabel metal1 0 356 1344 400 0 FreeSans 80 0 0 0 VDD
 port 8 nsew power bidirectional
-flabel metal1 0 -22 1632 22 0 FreeSans 80 0 0 0 VSS
+flabel metal1 0 -22 1344 22 0 FreeSans 80 0 0 0 VSS
 port 9 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1632 378
+string FIXED_BBOX 0 0 1344 378
 string LEFclass BLOCK
 string LEFsymmetry X Y
-string MASKHINTS_PSD -7 -18 1639 18 -7 176 1639 360
+string MASKHINTS_PSD -7 -18 1351 18 -7 176 1351 360
 << end >>
