@@ -22,29 +22,29 @@ cq1   q1 0 30f
 .tran 1p 9n
 
 * Slews from 20% to 80% of the supply at the first rising CK edge, where
-* LCK_N falls and LCK_P rises
+* LCK rises and LCK_N falls
 .meas tran n80       when v(x2.lck_n)='0.8 * vdd' fall=1
 .meas tran n20       when v(x2.lck_n)='0.2 * vdd' fall=1
-.meas tran p20       when v(x2.lck_p)='0.2 * vdd' rise=1
-.meas tran p80       when v(x2.lck_p)='0.8 * vdd' rise=1
+.meas tran p20       when v(lck)='0.2 * vdd' rise=1
+.meas tran p80       when v(lck)='0.8 * vdd' rise=1
 .meas tran n50       when v(x2.lck_n)='0.5 * vdd' fall=1
-.meas tran p50       when v(x2.lck_p)='0.5 * vdd' rise=1
+.meas tran p50       when v(lck)='0.5 * vdd' rise=1
 .meas tran lck_n_fall_ps param='(n20 - n80) * 1e12'
-.meas tran lck_p_rise_ps param='(p80 - p20) * 1e12'
+.meas tran lck_rise_ps param='(p80 - p20) * 1e12'
 
-* The same at the falling CK edge, where LCK_N rises and LCK_P falls
+* The same at the falling CK edge, where LCK falls and LCK_N rises
 .meas tran n20r      when v(x2.lck_n)='0.2 * vdd' rise=1 td=3n
 .meas tran n80r      when v(x2.lck_n)='0.8 * vdd' rise=1 td=3n
-.meas tran p80f      when v(x2.lck_p)='0.8 * vdd' fall=1
-.meas tran p20f      when v(x2.lck_p)='0.2 * vdd' fall=1
+.meas tran p80f      when v(lck)='0.8 * vdd' fall=1
+.meas tran p20f      when v(lck)='0.2 * vdd' fall=1
 .meas tran n50r      when v(x2.lck_n)='0.5 * vdd' rise=1 td=3n
-.meas tran p50f      when v(x2.lck_p)='0.5 * vdd' fall=1
+.meas tran p50f      when v(lck)='0.5 * vdd' fall=1
 .meas tran lck_n_rise_ps param='(n80r - n20r) * 1e12'
-.meas tran lck_p_fall_ps param='(p20f - p80f) * 1e12'
+.meas tran lck_fall_ps param='(p20f - p80f) * 1e12'
 
 * Slowest phase edge, and the largest distance between the half-supply
 * points of the two phases at either CK edge
-.meas tran phase_slew_ps param='max(max(lck_n_fall_ps, lck_p_rise_ps), max(lck_n_rise_ps, lck_p_fall_ps))'
+.meas tran phase_slew_ps param='max(max(lck_n_fall_ps, lck_rise_ps), max(lck_n_rise_ps, lck_fall_ps))'
 .meas tran phase_skew_ps param='max(abs(p50 - n50), abs(p50f - n50r)) * 1e12'
 
 * Clock to Q from CK at half the supply, second rising edge

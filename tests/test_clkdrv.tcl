@@ -20,15 +20,24 @@ set miller              {sg13_lv_nmos 0.36e-15 sg13_lv_pmos 0.35e-15}
 set junction            {sg13_lv_nmos 0.95e-3  sg13_lv_pmos 0.85e-3}
 set supply              1.2
 
-# Load capacitors of benches/clkdrv.sp
-set line_capacitance    5e-15
+# Flip-flop slices of benches/clkdrv.sp on LCK
+set slices              2
 
 # ============================================================================
 # Capacitance on LCK
 # ============================================================================
 
-# Gate of the stand-in shared inverter
-set load [expr {$line_capacitance + [oxide_capacitance cells/cu_inv_x1.cdl A]}]
+# Gates of both slices on LCK, the shared inverter's and the clocked gates
+# of the bits, each counted as its whole oxide
+set load [expr {$slices * [oxide_capacitance cells/cu_dff2_mb.cdl LCK]}]
+
+# Extracted wiring of LCK in both slices
+foreach line [split [measure::read_text build/extracted/cu_dff2_mb.spice] "\n"] {
+    if {[regexp {^Cw\S+\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]
+            && "LCK" in [list $first $second]} {
+        set load [expr {$load + $slices * $value}]
+    }
+}
 
 # Overlap of the output stage, doubled because its gate swings the other way
 set output_width {}
@@ -69,7 +78,7 @@ set hand_rise   [expr {$load * $swing / $current * 1e12}]
 
 # The kit's buffer beside the driver takes the kit's schematic netlist
 # here, where signoff extracts it, and no figure of it is read.
-set clkdrv_netlists [list build/extracted/cu_clkdrv_x4.spice build/extracted/cu_inv_x1.spice \
+set clkdrv_netlists [list build/extracted/cu_clkdrv_x4.spice build/extracted/cu_dff2_mb.spice \
     $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
 
 proc run_clkdrv {name bench} {

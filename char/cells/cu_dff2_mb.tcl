@@ -11,7 +11,7 @@
 # The holds are each bit's master and slave nets, which guide the leakage's
 # operating points.
 plan cu_dff2_mb {
-    description       "cu_dff2_mb is a 2-bit flip-flop slice of two static master-slave bits behind one set of clock inverters from VDDC, thirty-four Metal2 tracks wide."
+    description       "cu_dff2_mb is a 2-bit flip-flop slice of two static master-slave bits behind one shared clock inverter from VDDC, twenty-eight Metal2 tracks wide."
     supplies          {VDD power  VDDC power  VSS ground}
     inputs            {LCK D0 D1 CK}
     outputs           {Q0 IQ0 Q1 IQ1}
