@@ -95,9 +95,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDDC;
       related_ground_pin : VSS;
-      capacitance : 0.00197793;
-      rise_capacitance : 0.00197775;
-      fall_capacitance : 0.00197812;
+      capacitance : 0.00169159;
+      rise_capacitance : 0.0016914;
+      fall_capacitance : 0.00169178;
       max_transition : 0.3294;
     }
     pin (LCK) {
@@ -114,44 +114,44 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0947433, 0.105754, 0.126076, 0.165074, 0.242177", \
-            "0.108818, 0.119784, 0.140127, 0.179236, 0.256433", \
-            "0.130357, 0.141277, 0.161617, 0.200825, 0.278178", \
-            "0.17677, 0.18776, 0.20807, 0.247272, 0.324748", \
-            "0.223885, 0.235708, 0.256532, 0.29578, 0.373014" \
+            "0.0879228, 0.0989501, 0.119352, 0.158568, 0.235964", \
+            "0.102163, 0.113144, 0.133535, 0.172803, 0.25026", \
+            "0.123873, 0.134806, 0.155175, 0.19449, 0.272045", \
+            "0.169567, 0.180597, 0.200879, 0.240099, 0.317678", \
+            "0.214866, 0.226762, 0.24758, 0.286836, 0.36408" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0366046, 0.0492717, 0.0755867, 0.129807, 0.239729", \
-            "0.036644, 0.0493063, 0.0755993, 0.129807, 0.239729", \
-            "0.0367871, 0.0494058, 0.0756442, 0.129814, 0.239729", \
-            "0.0389724, 0.0507903, 0.0762118, 0.129941, 0.239737", \
-            "0.0451574, 0.0557711, 0.0794343, 0.131275, 0.240031" \
+            "0.0343864, 0.0471024, 0.0735323, 0.127898, 0.237902", \
+            "0.0344216, 0.0471333, 0.0735458, 0.1279, 0.237902", \
+            "0.034546, 0.0472186, 0.0735813, 0.127906, 0.237903", \
+            "0.0371624, 0.0488546, 0.0742651, 0.128039, 0.23791", \
+            "0.0435756, 0.0540827, 0.0776609, 0.129482, 0.23825" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.10306, 0.113989, 0.133301, 0.168958, 0.238215", \
-            "0.116775, 0.127696, 0.147062, 0.182797, 0.252087", \
-            "0.137896, 0.148793, 0.168201, 0.204047, 0.273439", \
-            "0.18356, 0.194555, 0.214063, 0.250039, 0.319585", \
-            "0.229678, 0.241512, 0.261809, 0.298255, 0.367709" \
+            "0.0955807, 0.106527, 0.125874, 0.16165, 0.231102", \
+            "0.109476, 0.1204, 0.139762, 0.175581, 0.245065", \
+            "0.130735, 0.141629, 0.161005, 0.196891, 0.266453", \
+            "0.175692, 0.186696, 0.206133, 0.242066, 0.311705", \
+            "0.219841, 0.231725, 0.25197, 0.288361, 0.35781" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0367371, 0.0475313, 0.0692993, 0.113898, 0.205255", \
-            "0.0367756, 0.0475615, 0.0693038, 0.113894, 0.205253", \
-            "0.0369181, 0.0476724, 0.0693605, 0.113905, 0.205254", \
-            "0.0387587, 0.0489165, 0.0700085, 0.114137, 0.205297", \
-            "0.0448025, 0.0542265, 0.0739913, 0.116237, 0.205928" \
+            "0.0345434, 0.0453514, 0.0671923, 0.111992, 0.203576", \
+            "0.0345836, 0.0453859, 0.0672093, 0.111995, 0.203576", \
+            "0.034706, 0.0454837, 0.067263, 0.112009, 0.203578", \
+            "0.0369474, 0.0470319, 0.0680489, 0.112276, 0.203623", \
+            "0.0432459, 0.0525653, 0.0722613, 0.114509, 0.20431" \
           );
         }
       }
@@ -161,29 +161,29 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0028191, 0.00287003, 0.00291172, 0.00291947, 0.00289825", \
-            "0.00274088, 0.0027855, 0.0028307, 0.00285448, 0.00284601", \
-            "0.00265056, 0.00268863, 0.00273481, 0.00277419, 0.00278795", \
-            "0.00256016, 0.00259207, 0.00263668, 0.00268653, 0.00272478", \
-            "0.00254233, 0.00256721, 0.002606, 0.00265563, 0.0027036" \
+            "0.00277421, 0.00283357, 0.0028939, 0.00293494, 0.00295349", \
+            "0.00270772, 0.00276035, 0.00281977, 0.0028687, 0.00289585", \
+            "0.00263539, 0.00268122, 0.00273884, 0.00279594, 0.00283722", \
+            "0.00257621, 0.00261304, 0.00266483, 0.00272513, 0.00278005", \
+            "0.00257678, 0.00260508, 0.00264906, 0.00270612, 0.00276537" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.00521966, 0.00526627, 0.00529724, 0.0052979, 0.00527995", \
-            "0.00514279, 0.00518841, 0.00522769, 0.0052402, 0.00522698", \
-            "0.00506224, 0.00510325, 0.00514836, 0.00517833, 0.00518096", \
-            "0.00497379, 0.0050092, 0.00505727, 0.00510574, 0.0051349", \
-            "0.00495544, 0.00498299, 0.00502605, 0.00507835, 0.00512217" \
+            "0.00439819, 0.0044585, 0.0045157, 0.0045535, 0.00457227", \
+            "0.0043326, 0.00438929, 0.00444879, 0.00449315, 0.0045168", \
+            "0.00426538, 0.00431627, 0.00437707, 0.00443175, 0.00446751", \
+            "0.00420557, 0.00424716, 0.00430481, 0.00436818, 0.00442061", \
+            "0.00420538, 0.00423705, 0.0042868, 0.00434936, 0.00440952" \
           );
         }
       }
     }
   }
   cell (cu_dff2_mb) {
-    area : 61.6896;
+    area : 50.8032;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -196,69 +196,69 @@ library (cutclock_slow_1p08V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 2986.87;
+    cell_leakage_power : 3375.8;
     leakage_power () {
-      value : 2986.87;
+      value : 3053.88;
       when : "!LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2986.87;
+      value : 3053.88;
       when : "!LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 2528.16;
+      value : 2707.22;
       when : "!LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 2528.16;
+      value : 2707.22;
       when : "!LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 2528.16;
+      value : 2707.22;
       when : "!LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2528.16;
+      value : 2707.22;
       when : "!LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 2069.45;
+      value : 2360.55;
       when : "!LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 2069.45;
+      value : 2360.55;
       when : "!LCK&D0&D1&CK";
     }
     leakage_power () {
-      value : 2977.17;
+      value : 3375.8;
       when : "LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2977.17;
+      value : 3375.8;
       when : "LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 2474.41;
+      value : 3025.82;
       when : "LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 2474.41;
+      value : 3025.82;
       when : "LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 2474.41;
+      value : 3025.82;
       when : "LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2474.41;
+      value : 3025.82;
       when : "LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 1971.64;
+      value : 2675.83;
       when : "LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 1971.64;
+      value : 2675.83;
       when : "LCK&D0&D1&CK";
     }
     ff (IQ0, IQ0N) {
@@ -273,21 +273,21 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0109974;
-      rise_capacitance : 0.011033;
-      fall_capacitance : 0.0109617;
+      capacitance : 0.0079257;
+      rise_capacitance : 0.0078582;
+      fall_capacitance : 0.00799319;
       max_transition : 0.3294;
       clock : true;
-      min_pulse_width_high : 0.386204;
-      min_pulse_width_low : 0.231812;
+      min_pulse_width_high : 0.201688;
+      min_pulse_width_low : 0.292062;
     }
     pin (D0) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00163427;
-      rise_capacitance : 0.00163427;
-      fall_capacitance : 0.00163427;
+      capacitance : 0.00134232;
+      rise_capacitance : 0.00134232;
+      fall_capacitance : 0.00134232;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -296,16 +296,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0449219, 0.109375", \
-            "-0.0195312, 0.0449219" \
+            "0.261719, 0.355469", \
+            "0.308594, 0.402344" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.132813", \
-            "0.00390625, 0.0742187" \
+            "0.0625, 0.144532", \
+            "0.0390625, 0.109375" \
           );
         }
       }
@@ -316,16 +316,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0507812, 0.103516", \
-            "0.103516, 0.150391" \
+            "0.00976562, -0.0078125", \
+            "0.0390625, -0.03125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.0449219", \
-            "0.109375, 0.0859375" \
+            "-0.119141, -0.212891", \
+            "-0.265625, -0.359375" \
           );
         }
       }
@@ -334,9 +334,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00157086;
-      rise_capacitance : 0.00157086;
-      fall_capacitance : 0.00157086;
+      capacitance : 0.00128606;
+      rise_capacitance : 0.00128606;
+      fall_capacitance : 0.00128606;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -345,16 +345,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0449219, 0.109375", \
-            "-0.0195312, 0.0390625" \
+            "0.261719, 0.361328", \
+            "0.308594, 0.402344" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.132813", \
-            "0.00390625, 0.0742187" \
+            "0.0625, 0.144532", \
+            "0.0332031, 0.109375" \
           );
         }
       }
@@ -365,16 +365,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0507812, 0.103516", \
-            "0.103516, 0.150391" \
+            "0.00976562, -0.00195313", \
+            "0.0390625, -0.0253906" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.0449219", \
-            "0.115235, 0.0859375" \
+            "-0.119141, -0.21875", \
+            "-0.265625, -0.359375" \
           );
         }
       }
@@ -383,9 +383,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00442086;
-      rise_capacitance : 0.00442086;
-      fall_capacitance : 0.00442086;
+      capacitance : 0.00117089;
+      rise_capacitance : 0.00117089;
+      fall_capacitance : 0.00117089;
       max_transition : 0.3294;
     }
     pin (Q0) {
@@ -402,36 +402,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.309304, 0.381989, 0.438881, 0.537735, 0.705757", \
-            "0.34619, 0.41886, 0.475746, 0.574604, 0.74263", \
-            "0.443124, 0.515955, 0.572937, 0.671844, 0.83986" \
+            "0.166307, 0.24299, 0.290809, 0.373223, 0.533548", \
+            "0.20442, 0.281083, 0.32895, 0.411412, 0.571781", \
+            "0.319, 0.394749, 0.442486, 0.524936, 0.685416" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0586874, 0.117965, 0.177923, 0.285208, 0.496448", \
-            "0.0587339, 0.117941, 0.177909, 0.28522, 0.496459", \
-            "0.0590404, 0.118059, 0.178001, 0.285271, 0.496507" \
+            "0.0614582, 0.107988, 0.15028, 0.251922, 0.475416", \
+            "0.0616227, 0.108266, 0.150238, 0.252051, 0.475459", \
+            "0.0621552, 0.108541, 0.150459, 0.252062, 0.475441" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.400919, 0.508341, 0.588108, 0.69956, 0.864763", \
-            "0.437658, 0.545062, 0.624825, 0.73628, 0.901479", \
-            "0.538609, 0.645914, 0.725609, 0.837043, 1.00225" \
+            "0.215069, 0.287899, 0.335561, 0.411278, 0.553142", \
+            "0.251796, 0.324659, 0.37227, 0.447969, 0.589828", \
+            "0.358662, 0.4315, 0.479117, 0.554765, 0.6966" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0993598, 0.179586, 0.234428, 0.312856, 0.466472", \
-            "0.0993321, 0.179601, 0.234428, 0.312849, 0.466459", \
-            "0.0994302, 0.179562, 0.234422, 0.312813, 0.466438" \
+            "0.0599354, 0.104482, 0.140077, 0.219631, 0.400275", \
+            "0.0600274, 0.104501, 0.140169, 0.21963, 0.400258", \
+            "0.0600411, 0.104453, 0.14022, 0.219557, 0.400303" \
           );
         }
       }
@@ -441,18 +441,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0283811, 0.0284698, 0.0285489, 0.0286283, 0.027388", \
-            "0.0279209, 0.0280093, 0.0280883, 0.0281678, 0.0269981", \
-            "0.0275126, 0.0276047, 0.0276905, 0.0277742, 0.02687" \
+            "0.0107497, 0.0108757, 0.010975, 0.0110554, 0.0106017", \
+            "0.0104244, 0.0105319, 0.0106271, 0.0107152, 0.0102942", \
+            "0.0106716, 0.0106887, 0.0107572, 0.0108473, 0.0105246" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0284366, 0.0282362, 0.0282709, 0.0283444, 0.0283841", \
-            "0.0279553, 0.0277527, 0.0277877, 0.0278615, 0.0279037", \
-            "0.0274934, 0.0272836, 0.0273111, 0.0273817, 0.0274333" \
+            "0.0138873, 0.0138063, 0.0138623, 0.0139411, 0.0140108", \
+            "0.0135657, 0.0134937, 0.0135459, 0.0136184, 0.0136865", \
+            "0.0139572, 0.0138876, 0.0139345, 0.0139959, 0.0140572" \
           );
         }
       }
@@ -471,36 +471,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.299627, 0.371937, 0.428808, 0.527456, 0.694669", \
-            "0.336501, 0.408797, 0.465661, 0.564315, 0.731533", \
-            "0.433554, 0.506001, 0.562954, 0.661664, 0.828893" \
+            "0.165442, 0.242, 0.289714, 0.372124, 0.532483", \
+            "0.203608, 0.28018, 0.327946, 0.410392, 0.570784", \
+            "0.318321, 0.394078, 0.441721, 0.524135, 0.684608" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0563496, 0.116079, 0.176512, 0.283386, 0.494351", \
-            "0.0563655, 0.116056, 0.176497, 0.283391, 0.494356", \
-            "0.0565711, 0.116202, 0.176642, 0.283458, 0.49438" \
+            "0.0610157, 0.107459, 0.149889, 0.251641, 0.475202", \
+            "0.0612627, 0.107829, 0.149911, 0.25177, 0.475254", \
+            "0.0617997, 0.108121, 0.150127, 0.251792, 0.47524" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.389537, 0.497373, 0.577217, 0.686657, 0.850039", \
-            "0.426389, 0.534207, 0.614042, 0.723488, 0.886874", \
-            "0.527237, 0.635006, 0.714791, 0.824214, 0.987596" \
+            "0.214986, 0.288145, 0.335765, 0.411444, 0.553288", \
+            "0.251663, 0.32486, 0.372434, 0.448102, 0.589941", \
+            "0.35842, 0.431568, 0.479162, 0.554796, 0.69663" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.096651, 0.178297, 0.231817, 0.308489, 0.462121", \
-            "0.0966202, 0.178306, 0.231802, 0.30848, 0.462117", \
-            "0.0966889, 0.178233, 0.231721, 0.308496, 0.462064" \
+            "0.0598419, 0.104321, 0.139827, 0.219388, 0.400102", \
+            "0.0599319, 0.104332, 0.139904, 0.219376, 0.400087", \
+            "0.0599582, 0.104314, 0.139975, 0.219308, 0.40013" \
           );
         }
       }
@@ -510,18 +510,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0278881, 0.0279852, 0.0280711, 0.0281582, 0.0270085", \
-            "0.0274258, 0.0275229, 0.0276089, 0.0276963, 0.0266129", \
-            "0.0270146, 0.0271121, 0.0272006, 0.0272902, 0.0264572" \
+            "0.0105815, 0.0106926, 0.0107899, 0.0108742, 0.0104311", \
+            "0.0102642, 0.010359, 0.0104502, 0.0105384, 0.0101259", \
+            "0.0105374, 0.0105475, 0.0106116, 0.0106974, 0.0103757" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0281109, 0.027905, 0.0279396, 0.0280113, 0.0280577", \
-            "0.0276357, 0.0274286, 0.0274633, 0.0275349, 0.027583", \
-            "0.0271839, 0.0269734, 0.0270048, 0.0270746, 0.0271289" \
+            "0.0137808, 0.0137043, 0.0137644, 0.0138432, 0.0139102", \
+            "0.0134541, 0.013387, 0.0134447, 0.0135193, 0.013585", \
+            "0.0138379, 0.0137687, 0.01382, 0.0138863, 0.0139497" \
           );
         }
       }

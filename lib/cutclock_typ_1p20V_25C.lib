@@ -88,16 +88,16 @@ library (cutclock_typ_1p20V_25C) {
       when : "!CK";
     }
     leakage_power () {
-      value : 63.6657;
+      value : 63.6655;
       when : "CK";
     }
     pin (CK) {
       direction : input;
       related_power_pin : VDDC;
       related_ground_pin : VSS;
-      capacitance : 0.00202661;
-      rise_capacitance : 0.00202639;
-      fall_capacitance : 0.00202683;
+      capacitance : 0.00174027;
+      rise_capacitance : 0.00174004;
+      fall_capacitance : 0.0017405;
       max_transition : 0.3294;
     }
     pin (LCK) {
@@ -114,44 +114,44 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0599749, 0.0669965, 0.0799893, 0.104938, 0.154224", \
-            "0.0736318, 0.0806052, 0.0935983, 0.118638, 0.168038", \
-            "0.0937038, 0.100672, 0.113651, 0.138722, 0.188219", \
-            "0.128544, 0.136112, 0.149427, 0.174535, 0.2239", \
-            "0.160068, 0.168569, 0.182648, 0.207912, 0.257256" \
+            "0.0559898, 0.0630276, 0.0760693, 0.101149, 0.150617", \
+            "0.0697786, 0.076768, 0.0897903, 0.114915, 0.164459", \
+            "0.0896573, 0.0966289, 0.109605, 0.134714, 0.184302", \
+            "0.123134, 0.130746, 0.144053, 0.169164, 0.218555", \
+            "0.153286, 0.161852, 0.175893, 0.201093, 0.250455" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0230343, 0.0312456, 0.0483084, 0.0834386, 0.154611", \
-            "0.0231168, 0.031313, 0.0483376, 0.0834417, 0.15461", \
-            "0.023827, 0.0317203, 0.0485042, 0.0834779, 0.154613", \
-            "0.0286076, 0.0355094, 0.050863, 0.0844464, 0.154851", \
-            "0.0345652, 0.0408545, 0.0547166, 0.0865453, 0.155733" \
+            "0.0216226, 0.029868, 0.0469984, 0.0822126, 0.153434", \
+            "0.021696, 0.0299143, 0.047017, 0.0822175, 0.153434", \
+            "0.0225625, 0.0304073, 0.0472026, 0.0822541, 0.153436", \
+            "0.0275474, 0.0343835, 0.0496925, 0.0832864, 0.153705", \
+            "0.0335126, 0.0397157, 0.0534985, 0.0853961, 0.154648" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0668009, 0.0735622, 0.0853764, 0.106898, 0.148332", \
-            "0.0801187, 0.0868593, 0.0987062, 0.1203, 0.161783", \
-            "0.100077, 0.106833, 0.118726, 0.140404, 0.181974", \
-            "0.135538, 0.142907, 0.155399, 0.177516, 0.219105", \
-            "0.166985, 0.175177, 0.188531, 0.211231, 0.253244" \
+            "0.0622537, 0.0690211, 0.0808368, 0.1024, 0.143931", \
+            "0.0757032, 0.0824447, 0.09427, 0.115878, 0.157453", \
+            "0.0955179, 0.102267, 0.114117, 0.135773, 0.177406", \
+            "0.129548, 0.136944, 0.149393, 0.171448, 0.213034", \
+            "0.15953, 0.16776, 0.181046, 0.203603, 0.245523" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.022699, 0.0292162, 0.0422654, 0.0689219, 0.12363", \
-            "0.0227779, 0.0292809, 0.042296, 0.0689257, 0.123629", \
-            "0.0232277, 0.0295991, 0.0424733, 0.0689936, 0.123642", \
-            "0.0278813, 0.033612, 0.0454947, 0.0706677, 0.124217", \
-            "0.0336597, 0.0389899, 0.0499503, 0.0739066, 0.126138" \
+            "0.0213389, 0.0278596, 0.040943, 0.067718, 0.122586", \
+            "0.0214097, 0.0279198, 0.0409766, 0.067727, 0.122586", \
+            "0.0219624, 0.028298, 0.0411849, 0.0678055, 0.122601", \
+            "0.026887, 0.032546, 0.0443775, 0.0695676, 0.123208", \
+            "0.0326992, 0.0379393, 0.0487901, 0.0727338, 0.125094" \
           );
         }
       }
@@ -161,29 +161,29 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.00343178, 0.00349641, 0.00355549, 0.00357715, 0.00355968", \
-            "0.00328971, 0.00334117, 0.00340247, 0.00345136, 0.00346501", \
-            "0.00317997, 0.00322351, 0.00328384, 0.00334819, 0.00339184", \
-            "0.00315723, 0.00318588, 0.0032339, 0.00329831, 0.00336189", \
-            "0.0032463, 0.00326005, 0.00329304, 0.00334765, 0.00341334" \
+            "0.00338247, 0.00345798, 0.00353894, 0.00359906, 0.00362942", \
+            "0.00326537, 0.0033276, 0.00340529, 0.00347999, 0.00353159", \
+            "0.00319249, 0.00324322, 0.00331427, 0.00339463, 0.00346372", \
+            "0.00320518, 0.00323785, 0.00329244, 0.0033664, 0.00344453", \
+            "0.00331493, 0.00333084, 0.00336836, 0.0034299, 0.00350558" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.00643725, 0.00649853, 0.00654485, 0.00655451, 0.006538", \
-            "0.00631194, 0.00636645, 0.00642293, 0.00645574, 0.00645556", \
-            "0.00621219, 0.00626057, 0.00632323, 0.00637995, 0.00640734", \
-            "0.00619491, 0.00622829, 0.00628294, 0.00635014, 0.00640552", \
-            "0.00628881, 0.00630588, 0.00634558, 0.00640706, 0.00647203" \
+            "0.00543222, 0.0055102, 0.00558768, 0.00564192, 0.00567054", \
+            "0.00532646, 0.00539506, 0.00547471, 0.00554298, 0.00558599", \
+            "0.00525769, 0.00531583, 0.00539388, 0.00547458, 0.00553648", \
+            "0.00527487, 0.00531357, 0.00537717, 0.00545828, 0.0055356", \
+            "0.00538944, 0.00540933, 0.00545514, 0.00552629, 0.00560617" \
           );
         }
       }
     }
   }
   cell (cu_dff2_mb) {
-    area : 61.6896;
+    area : 50.8032;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -196,69 +196,69 @@ library (cutclock_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 563.094;
+    cell_leakage_power : 672.421;
     leakage_power () {
-      value : 563.094;
+      value : 618.551;
       when : "!LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 563.094;
+      value : 618.551;
       when : "!LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 506.41;
+      value : 555.892;
       when : "!LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 506.41;
+      value : 555.892;
       when : "!LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 506.41;
+      value : 555.892;
       when : "!LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 506.41;
+      value : 555.892;
       when : "!LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 449.725;
+      value : 493.231;
       when : "!LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 449.725;
+      value : 493.231;
       when : "!LCK&D0&D1&CK";
     }
     leakage_power () {
-      value : 560.802;
+      value : 672.421;
       when : "LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 560.802;
+      value : 672.421;
       when : "LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 495.65;
+      value : 603.397;
       when : "LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 495.65;
+      value : 603.397;
       when : "LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 495.65;
+      value : 603.397;
       when : "LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 495.65;
+      value : 603.397;
       when : "LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 430.499;
+      value : 534.373;
       when : "LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 430.499;
+      value : 534.373;
       when : "LCK&D0&D1&CK";
     }
     ff (IQ0, IQ0N) {
@@ -273,21 +273,21 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.011206;
-      rise_capacitance : 0.0112416;
-      fall_capacitance : 0.0111704;
+      capacitance : 0.00811145;
+      rise_capacitance : 0.00811115;
+      fall_capacitance : 0.00811176;
       max_transition : 0.3294;
       clock : true;
-      min_pulse_width_high : 0.235578;
-      min_pulse_width_low : 0.141438;
+      min_pulse_width_high : 0.130141;
+      min_pulse_width_low : 0.194157;
     }
     pin (D0) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0016061;
-      rise_capacitance : 0.00160611;
-      fall_capacitance : 0.0016061;
+      capacitance : 0.00131415;
+      rise_capacitance : 0.00131416;
+      fall_capacitance : 0.00131415;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -296,16 +296,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0214843, 0.0917968", \
-            "-0.03125, 0.0390625" \
+            "0.179688, 0.279297", \
+            "0.238281, 0.337891" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0332031, 0.109375", \
-            "-0.0078125, 0.0625" \
+            "0.0449219, 0.121094", \
+            "0.0214843, 0.0976562" \
           );
         }
       }
@@ -316,16 +316,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0332031, 0.0683593", \
-            "0.0800781, 0.109375" \
+            "0.00390625, -0.0195312", \
+            "0.0214843, -0.0546875" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0332031", \
-            "0.0800781, 0.0507812" \
+            "-0.119141, -0.212891", \
+            "-0.22461, -0.324219" \
           );
         }
       }
@@ -334,9 +334,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00154269;
-      rise_capacitance : 0.0015427;
-      fall_capacitance : 0.00154269;
+      capacitance : 0.00125789;
+      rise_capacitance : 0.0012579;
+      fall_capacitance : 0.00125789;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -345,16 +345,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0214843, 0.0917968", \
-            "-0.03125, 0.0390625" \
+            "0.179688, 0.279297", \
+            "0.238281, 0.337891" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0332031, 0.109375", \
-            "-0.0078125, 0.0625" \
+            "0.0449219, 0.121094", \
+            "0.015625, 0.0976562" \
           );
         }
       }
@@ -365,16 +365,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0332031, 0.0683593", \
-            "0.0800781, 0.109375" \
+            "0.00390625, -0.0195312", \
+            "0.0214843, -0.0488281" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0332031", \
-            "0.0800781, 0.0566406" \
+            "-0.119141, -0.212891", \
+            "-0.230469, -0.330078" \
           );
         }
       }
@@ -383,9 +383,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00442086;
-      rise_capacitance : 0.00442086;
-      fall_capacitance : 0.00442086;
+      capacitance : 0.00117089;
+      rise_capacitance : 0.00117089;
+      fall_capacitance : 0.00117089;
       max_transition : 0.3294;
     }
     pin (Q0) {
@@ -402,36 +402,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.18858, 0.233604, 0.269264, 0.3313, 0.43811", \
-            "0.223393, 0.268496, 0.304144, 0.366178, 0.472996", \
-            "0.299417, 0.344699, 0.380449, 0.442581, 0.549409" \
+            "0.101364, 0.148362, 0.178839, 0.231369, 0.333749", \
+            "0.138529, 0.18551, 0.215938, 0.268519, 0.370949", \
+            "0.242259, 0.290623, 0.320715, 0.373034, 0.47539" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0365221, 0.0740589, 0.112043, 0.18132, 0.318856", \
-            "0.036748, 0.0740094, 0.11216, 0.181396, 0.318873", \
-            "0.0365637, 0.0741822, 0.112164, 0.181479, 0.318952" \
+            "0.0376992, 0.0680091, 0.0960624, 0.162105, 0.306708", \
+            "0.0379718, 0.0683299, 0.0960937, 0.162188, 0.306687", \
+            "0.0460637, 0.0707524, 0.0966465, 0.162251, 0.306664" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.244961, 0.310941, 0.36013, 0.427905, 0.52813", \
-            "0.280193, 0.346169, 0.39537, 0.463092, 0.563329", \
-            "0.364833, 0.430632, 0.479735, 0.547401, 0.647638" \
+            "0.139543, 0.186012, 0.215613, 0.261535, 0.346019", \
+            "0.176116, 0.222614, 0.252179, 0.298085, 0.382561", \
+            "0.262083, 0.308476, 0.337991, 0.383853, 0.468304" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.062214, 0.111584, 0.144355, 0.191321, 0.283394", \
-            "0.0621687, 0.111561, 0.14435, 0.191366, 0.283402", \
-            "0.0619238, 0.111458, 0.144267, 0.191284, 0.28335" \
+            "0.04037, 0.0670468, 0.0875196, 0.13376, 0.24043", \
+            "0.0402094, 0.0669195, 0.0874403, 0.133786, 0.240422", \
+            "0.0398771, 0.0668359, 0.0874589, 0.133765, 0.240384" \
           );
         }
       }
@@ -441,18 +441,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.035108, 0.0351679, 0.0352577, 0.0353571, 0.0354326", \
-            "0.0341793, 0.0342393, 0.0343307, 0.0344309, 0.034507", \
-            "0.0345943, 0.0346895, 0.0347971, 0.0349053, 0.0349801" \
+            "0.0133502, 0.0134438, 0.0135645, 0.0136695, 0.0137322", \
+            "0.0130517, 0.0131148, 0.0132242, 0.0133439, 0.0134321", \
+            "0.0144221, 0.0141738, 0.0142058, 0.0142857, 0.0143883" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0354245, 0.0349476, 0.034956, 0.035028, 0.0351006", \
-            "0.0344776, 0.0339878, 0.0339937, 0.0340654, 0.0341389", \
-            "0.0348386, 0.0343328, 0.0343206, 0.034386, 0.0344679" \
+            "0.0180956, 0.0178049, 0.0178478, 0.0179323, 0.0180141", \
+            "0.0178383, 0.0175683, 0.0176068, 0.0176809, 0.0177593", \
+            "0.0191962, 0.0189116, 0.0189376, 0.0189967, 0.0190654" \
           );
         }
       }
@@ -471,36 +471,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.182956, 0.227851, 0.263496, 0.325359, 0.431728", \
-            "0.217878, 0.262737, 0.298387, 0.360253, 0.466609", \
-            "0.293703, 0.338871, 0.374619, 0.436588, 0.543002" \
+            "0.100907, 0.147808, 0.178245, 0.230762, 0.333166", \
+            "0.138119, 0.185037, 0.21542, 0.267986, 0.370426", \
+            "0.241888, 0.290272, 0.320307, 0.372605, 0.474951" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0353526, 0.0729774, 0.111241, 0.180213, 0.317548", \
-            "0.03513, 0.0729658, 0.111084, 0.180111, 0.31756", \
-            "0.0349451, 0.0731757, 0.11141, 0.180363, 0.317632" \
+            "0.0374799, 0.0677166, 0.0958393, 0.161929, 0.306587", \
+            "0.0376067, 0.0680174, 0.0958942, 0.162, 0.306571", \
+            "0.0457954, 0.0704678, 0.0963857, 0.16208, 0.306539" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.238588, 0.304885, 0.354032, 0.420566, 0.519655", \
-            "0.273893, 0.340186, 0.389326, 0.455874, 0.554945", \
-            "0.357925, 0.424065, 0.473124, 0.539613, 0.638671" \
+            "0.139497, 0.186144, 0.215717, 0.261612, 0.346083", \
+            "0.176022, 0.222691, 0.252233, 0.298118, 0.382584", \
+            "0.261889, 0.308463, 0.337962, 0.383813, 0.468267" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0603976, 0.110669, 0.142658, 0.188505, 0.280685", \
-            "0.0606795, 0.110784, 0.142706, 0.18857, 0.28061", \
-            "0.0603744, 0.110629, 0.142578, 0.188473, 0.280549" \
+            "0.0403051, 0.0669016, 0.0873257, 0.133599, 0.240322", \
+            "0.0401463, 0.0668009, 0.0872676, 0.133618, 0.240313", \
+            "0.0398604, 0.0667564, 0.0873091, 0.133604, 0.240277" \
           );
         }
       }
@@ -510,18 +510,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0345018, 0.0345719, 0.0346721, 0.0347819, 0.0348587", \
-            "0.0335694, 0.0336397, 0.033741, 0.0338518, 0.0339304", \
-            "0.0339653, 0.0340564, 0.0341663, 0.0342831, 0.0343688" \
+            "0.0131527, 0.0132273, 0.0133444, 0.0134532, 0.0135234", \
+            "0.012869, 0.0129196, 0.0130237, 0.0131409, 0.0132319", \
+            "0.0142794, 0.0140236, 0.0140511, 0.0141247, 0.0142221" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0350411, 0.034541, 0.0345474, 0.0346178, 0.0346939", \
-            "0.0340972, 0.0335923, 0.0335979, 0.0336677, 0.0337436", \
-            "0.0344658, 0.0339517, 0.033948, 0.0340144, 0.0340936" \
+            "0.0179634, 0.0176739, 0.0177215, 0.0178064, 0.0178853", \
+            "0.017697, 0.0174278, 0.0174722, 0.01755, 0.017627", \
+            "0.0190407, 0.0187514, 0.0187819, 0.0188476, 0.0189213" \
           );
         }
       }

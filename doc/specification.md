@@ -17,7 +17,7 @@ The Liberty files are written by the characteriser of section 7 and hold every c
 
 ## 3 Cell template
 
-Every cell of the library is drawn to the template below, so that row cells sit in the kit's CoreSite rows and slices tile side by side without routing. Row cells are placed by the flow beside kit cells. Slices are tiled into the bank and carry the bank's clock and quiet supply on Metal3. The values were drawn in cu_inv_x1, cu_clkdrv_x4 and cu_dff2_mb and are read from the GDS that `magic/gds.tcl` writes. Coordinates are in um from the cell origin at its lower left corner, W is the cell width, and the last column names the cells that each row binds.
+Every cell of the library is drawn to the template below, so that row cells sit in the kit's CoreSite rows and slices tile side by side without routing. Row cells are placed by the flow beside kit cells. Slices are tiled into the bank and carry the bank's clock and quiet supply on Metal3. The values were drawn in cu_inv_x1, cu_clkdrv_x4, cu_dff2_mb and cu_tapdecap_slice and are read from the GDS that `magic/gds.tcl` writes. Coordinates are in um from the cell origin at its lower left corner, W is the cell width, and the last column names the cells that each row binds.
 
 | Item | Value | Cells |
 |------|-------|-------|
@@ -35,20 +35,24 @@ Every cell of the library is drawn to the template below, so that row cells sit 
 | Side clearance | Shapes that do not continue across a side stay 0.11 um from it on Activ, Metal2 and Metal3, and 0.09 um on GatPoly and Metal1 | All |
 | Row cell pins and LEF | Metal1 pins labelled in the top cell, LEF CLASS CORE, SITE CoreSite, SYMMETRY X Y | Row cells |
 | Slice LEF | CLASS BLOCK, SYMMETRY X Y, each pin on its top layer only, other metal as OBS | Slices |
-| CK | Metal3 from y = 1.58 to 1.78, on the 1.68 um track, across the whole width | Slices |
-| LCK | Metal3 from y = 2.00 to 2.20, on the 2.10 um track, from cu_clkdrv_x4 to the next cu_clkdrv_x4 | Slices |
-| VDDC | Metal3 from y = 2.72 to 3.16, 0.44 um wide and centred on the 2.94 um track, across the whole width | Slices |
-| Metal3 use | CK, LCK and VDDC only, with internal wiring on Metal1 and Metal2 | Slices |
+| CK | Metal3 from y = 0.32 to 0.52, on the 0.42 um track, across the whole width | Slices |
+| LCK | Metal3 from y = 1.58 to 1.78, on the 1.68 um track, from the output stage of cu_clkdrv_x4 to the last bit of the flip-flop slice after it | Slices |
+| LCK_N | Metal3 from y = 2.42 to 2.62, on the 2.52 um track, from the shared inverter to the last bit | Flip-flop slices |
+| VDDC | Metal3 from y = 3.14 to 3.58, 0.44 um wide and centred on the 3.36 um track, across the whole width | Slices |
+| Metal3 use | CK, LCK, LCK_N and VDDC only, with the tracks at 0.84, 1.26, 2.10 and 2.94 um empty and internal wiring on Metal1 and Metal2 | Slices |
 | Metal4 and above | Not drawn in slices, and free for the bank's Metal5 power straps | Slices |
-| Bit pitch | 13 Metal2 tracks, 6.24 um, fixed by cu_dff2_mb | Flip-flop slices |
-| D pin | Metal2, 0.20 um wide, centred 0.48 um from the bit's left edge, from the bit's NMOS contacts at y = 0.46 to the top edge | Flip-flop slices |
-| Q pin | Metal2, 0.20 um wide, centred 5.28 um from the bit's left edge, from the bottom edge to the bit's PMOS contacts at y = 3.18 | Flip-flop slices |
+| Control region | 3 Metal2 tracks at the left end, holding the shared clock inverter | Flip-flop slices |
+| Bit pair | 25 Metal2 tracks, 12.00 um, with the first bit mirrored about the pair's shared clock stubs | Flip-flop slices |
+| D pin | Metal2, 0.20 um wide, from the bit's NMOS contacts at y = 0.46 to the top edge, centred 5.28 um (first bit) or 6.72 um (second bit) from the pair's left edge | Flip-flop slices |
+| Q pin | Metal2, 0.20 um wide, from the bottom edge to the bit's PMOS contacts at y = 3.18, centred 1.44 um (first bit) or 10.56 um (second bit) from the pair's left edge | Flip-flop slices |
 | EN pin | Metal2, 0.20 um wide, centred 0.48 um from the left edge of the control region, from y = 3.00 to the top edge | cu_dffe4_mb |
 | RB pin | Metal2, 0.20 um wide, centred 0.96 um from the left edge of the control region, from y = 3.00 to the top edge | cu_dffr4_mb |
 
 Magic writes pSD only as a halo around P+ diffusion. The two pSD bands are therefore given as the cell property MASKHINTS_PSD, and their extent is read from the written GDS. The bands reach past both cell sides so that the pSD of neighbours merges, because a gap narrower than the pSD.b space is a rule violation. The tap contacts lie on the site grid so that rows sharing a rail put them exactly on top of each other. The side clearance is half the spacing rule of each layer, so that two cells that abut keep the full space between them.
 
-The Metal3 tracks are those of the technology LEF, 0.42 um apart from y = 0, so that CK, LCK and VDDC stay on router tracks wherever a row places a slice. The clock study of section 11 moves CK, LCK and VDDC to other tracks and sets a bit pitch of 12 tracks for the slices that are redrawn on its network, as section 11.6 gives them. The table above holds for the slices as drawn until they are redrawn. Every pin centre on Metal2 lies on the 0.48 um grid of the site, which is the grid of the block's Metal2 tracks of section 8. The D and Q pins are the Metal2 straps that join each bit's NMOS and PMOS contacts, and they run on to the top and the bottom edge. The Q pin sits at the far side of the bit because the bit's output inverter ends the bit's diffusion.
+The Metal3 tracks are those of the technology LEF, 0.42 um apart from y = 0, so that CK, LCK, LCK_N and VDDC stay on router tracks wherever a row places a slice. They are the tracks that the clock study of section 11.6 chose. CK runs on the lowest track with the two tracks above it empty, and one empty track lies between the two phases. The track at y = 0 is not used, as its wire would cross the bottom edge, and the wide VDDC closes the track at 2.94 um. cu_dff4_mb is still drawn to the first template, with CK at 1.68 um, LCK at 2.10 um, VDDC centred at 2.94 um and bits of 13 tracks, until it is redrawn.
+
+Every pin centre on Metal2 lies on the 0.48 um grid of the site, which is the grid of the block's Metal2 tracks of section 8. The D and Q pins are the Metal2 straps that join each bit's NMOS and PMOS contacts, and they run on to the top and the bottom edge. The two D pins of a pair lie near its middle, where the pair's master gates take their clock stubs, and the Q pins near its ends.
 
 ## 4 Cells
 
@@ -251,9 +255,9 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 | Row | Figure | Purpose |
 |-----|--------|---------|
 | inverter_balance | inverter.rise_over_fall | Rise and fall balance of cu_inv_x1, judged at tt only |
-| lck_slew | clkdrv.lck_slew_ps | Slower LCK edge of cu_clkdrv_x4 into the estimated group load, at most 150 ps |
-| phase_slew | phases.phase_slew_ps | Slowest edge of LCK_N and LCK_P in cu_dff2_mb behind cu_clkdrv_x4, at most 150 ps |
-| phase_skew | phases.phase_skew_ps | Time between the half-supply points of LCK_N and LCK_P, at most 50 ps |
+| lck_slew | clkdrv.lck_slew_ps | Slower LCK edge of cu_clkdrv_x4 into two extracted cu_dff2_mb, at most 150 ps |
+| phase_slew | phases.phase_slew_ps | Slowest edge of LCK and LCK_N in cu_dff2_mb behind cu_clkdrv_x4, at most 150 ps |
+| phase_skew | phases.phase_skew_ps | Time between the half-supply points of LCK and LCK_N, at most 50 ps |
 | group_charge_rise | group_charge.charge_rise_fc | Charge of one 4-bit group at a rising CK edge, at most 17.5 fC, judged at ss only |
 | peak_ratio_capture | edge.peak_ratio_capture | Peak supply current of an edge that captures new data, bank over kit flip-flops |
 
@@ -265,13 +269,13 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 
 ### 6.2 Clock driver bench
 
-`benches/clkdrv.sp` drives cu_clkdrv_x4 and the kit's sg13g2_buf_1 from one CK edge of 0.1 ns from 20% to 80%, each into the estimated group load of section 4.2. It prints the 20% to 80% slews of both edges, with lck_slew_ps as the slower of them for the row lck_slew, the delays at half the supply and the energy of one cycle of each driver.
+`benches/clkdrv.sp` drives cu_clkdrv_x4 and the kit's sg13g2_buf_1 from one CK edge of 0.1 ns from 20% to 80%. Each drives its own copy of a group load of four bits, two extracted cu_dff2_mb with 30 fF on each Q and their data held low, until cu_dff4_mb is redrawn. It prints the 20% to 80% slews of both edges, with lck_slew_ps as the slower of them for the row lck_slew, the delays at half the supply and the energy of one cycle of each driver.
 
-The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. The capacitance on LCK is summed from the line, the gate oxide of the stand-in inverter, the doubled overlap and the drain junctions of the output stage at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2, and the extracted wiring. The output PMOS is taken to carry the typical IDSP013 of 215 uA/um until its drain voltage falls below VDD - |VTP10x013|, and to follow the square law below. This gives 39.8 ps from 10.38 fF, against 45.3 ps from the bench in the CI run of issue 5, and the test requires the two to agree within a factor of 1.5.
+The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. The capacitance on LCK is summed from the gate oxide of every gate on LCK in both slices, their extracted LCK wiring, the doubled overlap and the drain junctions of the output stage at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2, and the driver's extracted wiring. The output PMOS is taken to carry the typical IDSP013 of 215 uA/um until its drain voltage falls below VDD - |VTP10x013|, and to follow the square law below. This gives 74.4 ps from 19.41 fF, against 79.0 ps from the bench in the CI run of issue 19, and the test requires the two to agree within a factor of 1.5.
 
 ### 6.3 Phase bench
 
-`benches/phases.sp` clocks cu_clkdrv_x4 and cu_dff2_mb from one CK source with 30 fF on each Q, and both bits capture a one at the second rising edge. It prints the slews of LCK_N and LCK_P at both CK edges, phase_slew_ps and phase_skew_ps for the rows of section 5.2, and the clock-to-Q delay of both bits.
+`benches/phases.sp` clocks cu_clkdrv_x4 and cu_dff2_mb from one CK source with 30 fF on each Q, and both bits capture a one at the second rising edge. The two phases are LCK and LCK_N inside cu_dff2_mb. The bench prints their slews at both CK edges, phase_slew_ps and phase_skew_ps for the rows of section 5.2, and the clock-to-Q delay of both bits.
 
 ### 6.4 Group charge bench
 

@@ -28,21 +28,21 @@ The delays below were measured by `make char` at tt and ss with an input slew of
 
 | Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
 |------|------|------|------|------|------|
-| CK to LCK | 0.002 | 73.6 | 80.1 | 108.8 | 116.8 |
-| CK to LCK | 0.004 | 80.6 | 86.9 | 119.8 | 127.7 |
-| CK to LCK | 0.008 | 93.6 | 98.7 | 140.1 | 147.1 |
-| CK to LCK | 0.016 | 118.6 | 120.3 | 179.2 | 182.8 |
-| CK to LCK | 0.032 | 168.0 | 161.8 | 256.4 | 252.1 |
+| CK to LCK | 0.002 | 69.8 | 75.7 | 102.2 | 109.5 |
+| CK to LCK | 0.004 | 76.8 | 82.4 | 113.1 | 120.4 |
+| CK to LCK | 0.008 | 89.8 | 94.3 | 133.5 | 139.8 |
+| CK to LCK | 0.016 | 114.9 | 115.9 | 172.8 | 175.6 |
+| CK to LCK | 0.032 | 164.5 | 157.5 | 250.3 | 245.1 |
 
 The output transitions from 20% to 80% of the supply, measured by `make char` at tt and ss at the same points, are given below.
 
 | Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
 |------|------|------|------|------|------|
-| CK to LCK | 0.002 | 23.1 | 22.8 | 36.6 | 36.8 |
-| CK to LCK | 0.004 | 31.3 | 29.3 | 49.3 | 47.6 |
-| CK to LCK | 0.008 | 48.3 | 42.3 | 75.6 | 69.3 |
-| CK to LCK | 0.016 | 83.4 | 68.9 | 129.8 | 113.9 |
-| CK to LCK | 0.032 | 154.6 | 123.6 | 239.7 | 205.3 |
+| CK to LCK | 0.002 | 21.7 | 21.4 | 34.4 | 34.6 |
+| CK to LCK | 0.004 | 29.9 | 27.9 | 47.1 | 45.4 |
+| CK to LCK | 0.008 | 47.0 | 41.0 | 73.5 | 67.2 |
+| CK to LCK | 0.016 | 82.2 | 67.7 | 127.9 | 112.0 |
+| CK to LCK | 0.032 | 153.4 | 122.6 | 237.9 | 203.6 |
 
 ## 5 Input capacitance
 
@@ -50,7 +50,7 @@ The capacitance of each input is its charge over the swing of the supply, measur
 
 | Pin | Rise (fF), tt | Fall (fF), tt | Rise (fF), ss | Fall (fF), ss |
 |------|------|------|------|------|
-| CK | 2.026 | 2.027 | 1.978 | 1.978 |
+| CK | 1.740 | 1.741 | 1.691 | 1.692 |
 
 ## 6 Energy
 
@@ -58,7 +58,7 @@ The internal energy of each output edge is the energy drawn from the supplies le
 
 | Arc | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
 |------|------|------|------|------|
-| CK to LCK | 3.341 | 6.366 | 2.786 | 5.188 |
+| CK to LCK | 3.328 | 5.395 | 2.760 | 4.389 |
 
 ## 7 Leakage
 

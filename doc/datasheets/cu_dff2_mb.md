@@ -4,7 +4,7 @@
 
 ## 1 Function
 
-cu_dff2_mb is a 2-bit flip-flop slice of two static master-slave bits behind one set of clock inverters from VDDC, thirty-four Metal2 tracks wide. The figures are those of the Liberty files, characterised by `make char` at tt and ss on the netlist of `signoff extract`. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_dff2_mb is a 2-bit flip-flop slice of two static master-slave bits behind one shared clock inverter from VDDC, twenty-eight Metal2 tracks wide. The figures are those of the Liberty files, characterised by `make char` at tt and ss on the netlist of `signoff extract`. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
 ## 2 Pins
 
@@ -24,7 +24,7 @@ The pins of the cell are given in the following table.
 
 ## 3 Area
 
-The cell covers 61.69 um2, as its LEF gives it.
+The cell covers 50.80 um2, as its LEF gives it.
 
 ## 4 Timing
 
@@ -32,31 +32,31 @@ The delays below were measured by `make char` at tt and ss with an input slew of
 
 | Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
 |------|------|------|------|------|------|
-| LCK to Q0 | 0.001 | 223.4 | 280.2 | 346.2 | 437.7 |
-| LCK to Q0 | 0.0125 | 268.5 | 346.2 | 418.9 | 545.1 |
-| LCK to Q0 | 0.025 | 304.1 | 395.4 | 475.7 | 624.8 |
-| LCK to Q0 | 0.05 | 366.2 | 463.1 | 574.6 | 736.3 |
-| LCK to Q0 | 0.1 | 473.0 | 563.3 | 742.6 | 901.5 |
-| LCK to Q1 | 0.001 | 217.9 | 273.9 | 336.5 | 426.4 |
-| LCK to Q1 | 0.0125 | 262.7 | 340.2 | 408.8 | 534.2 |
-| LCK to Q1 | 0.025 | 298.4 | 389.3 | 465.7 | 614.0 |
-| LCK to Q1 | 0.05 | 360.3 | 455.9 | 564.3 | 723.5 |
-| LCK to Q1 | 0.1 | 466.6 | 554.9 | 731.5 | 886.9 |
+| LCK to Q0 | 0.001 | 138.5 | 176.1 | 204.4 | 251.8 |
+| LCK to Q0 | 0.0125 | 185.5 | 222.6 | 281.1 | 324.7 |
+| LCK to Q0 | 0.025 | 215.9 | 252.2 | 328.9 | 372.3 |
+| LCK to Q0 | 0.05 | 268.5 | 298.1 | 411.4 | 448.0 |
+| LCK to Q0 | 0.1 | 370.9 | 382.6 | 571.8 | 589.8 |
+| LCK to Q1 | 0.001 | 138.1 | 176.0 | 203.6 | 251.7 |
+| LCK to Q1 | 0.0125 | 185.0 | 222.7 | 280.2 | 324.9 |
+| LCK to Q1 | 0.025 | 215.4 | 252.2 | 327.9 | 372.4 |
+| LCK to Q1 | 0.05 | 268.0 | 298.1 | 410.4 | 448.1 |
+| LCK to Q1 | 0.1 | 370.4 | 382.6 | 570.8 | 589.9 |
 
 The output transitions from 20% to 80% of the supply, measured by `make char` at tt and ss at the same points, are given below.
 
 | Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
 |------|------|------|------|------|------|
-| LCK to Q0 | 0.001 | 36.7 | 62.2 | 58.7 | 99.3 |
-| LCK to Q0 | 0.0125 | 74.0 | 111.6 | 117.9 | 179.6 |
-| LCK to Q0 | 0.025 | 112.2 | 144.3 | 177.9 | 234.4 |
-| LCK to Q0 | 0.05 | 181.4 | 191.4 | 285.2 | 312.8 |
-| LCK to Q0 | 0.1 | 318.9 | 283.4 | 496.5 | 466.5 |
-| LCK to Q1 | 0.001 | 35.1 | 60.7 | 56.4 | 96.6 |
-| LCK to Q1 | 0.0125 | 73.0 | 110.8 | 116.1 | 178.3 |
-| LCK to Q1 | 0.025 | 111.1 | 142.7 | 176.5 | 231.8 |
-| LCK to Q1 | 0.05 | 180.1 | 188.6 | 283.4 | 308.5 |
-| LCK to Q1 | 0.1 | 317.6 | 280.6 | 494.4 | 462.1 |
+| LCK to Q0 | 0.001 | 38.0 | 40.2 | 61.6 | 60.0 |
+| LCK to Q0 | 0.0125 | 68.3 | 66.9 | 108.3 | 104.5 |
+| LCK to Q0 | 0.025 | 96.1 | 87.4 | 150.2 | 140.2 |
+| LCK to Q0 | 0.05 | 162.2 | 133.8 | 252.1 | 219.6 |
+| LCK to Q0 | 0.1 | 306.7 | 240.4 | 475.5 | 400.3 |
+| LCK to Q1 | 0.001 | 37.6 | 40.1 | 61.3 | 59.9 |
+| LCK to Q1 | 0.0125 | 68.0 | 66.8 | 107.8 | 104.3 |
+| LCK to Q1 | 0.025 | 95.9 | 87.3 | 149.9 | 139.9 |
+| LCK to Q1 | 0.05 | 162.0 | 133.6 | 251.8 | 219.4 |
+| LCK to Q1 | 0.1 | 306.6 | 240.3 | 475.3 | 400.1 |
 
 ## 5 Input capacitance
 
@@ -64,10 +64,10 @@ The capacitance of each input is its charge over the swing of the supply, measur
 
 | Pin | Rise (fF), tt | Fall (fF), tt | Rise (fF), ss | Fall (fF), ss |
 |------|------|------|------|------|
-| LCK | 11.242 | 11.170 | 11.033 | 10.962 |
-| D0 | 1.606 | 1.606 | 1.634 | 1.634 |
-| D1 | 1.543 | 1.543 | 1.571 | 1.571 |
-| CK | 4.421 | 4.421 | 4.421 | 4.421 |
+| LCK | 8.111 | 8.112 | 7.858 | 7.993 |
+| D0 | 1.314 | 1.314 | 1.342 | 1.342 |
+| D1 | 1.258 | 1.258 | 1.286 | 1.286 |
+| CK | 1.171 | 1.171 | 1.171 | 1.171 |
 
 ## 6 Energy
 
@@ -75,8 +75,8 @@ The internal energy of each output edge is the energy drawn from the supplies le
 
 | Arc | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
 |------|------|------|------|------|
-| LCK to Q0 | 34.239 | 33.988 | 28.009 | 27.753 |
-| LCK to Q1 | 33.640 | 33.592 | 27.523 | 27.429 |
+| LCK to Q0 | 13.115 | 17.568 | 10.532 | 13.494 |
+| LCK to Q1 | 12.920 | 17.428 | 10.359 | 13.387 |
 
 ## 7 Leakage
 
@@ -84,22 +84,22 @@ The leakage power in each input state is drawn from every source, the driver of 
 
 | State | tt (pW) | ss (pW) |
 |------|------|------|
-| `!LCK&!D0&!D1&!CK` | 563.1 | 2986.9 |
-| `!LCK&!D0&!D1&CK` | 563.1 | 2986.9 |
-| `!LCK&!D0&D1&!CK` | 506.4 | 2528.2 |
-| `!LCK&!D0&D1&CK` | 506.4 | 2528.2 |
-| `!LCK&D0&!D1&!CK` | 506.4 | 2528.2 |
-| `!LCK&D0&!D1&CK` | 506.4 | 2528.2 |
-| `!LCK&D0&D1&!CK` | 449.7 | 2069.5 |
-| `!LCK&D0&D1&CK` | 449.7 | 2069.5 |
-| `LCK&!D0&!D1&!CK` | 560.8 | 2977.2 |
-| `LCK&!D0&!D1&CK` | 560.8 | 2977.2 |
-| `LCK&!D0&D1&!CK` | 495.7 | 2474.4 |
-| `LCK&!D0&D1&CK` | 495.7 | 2474.4 |
-| `LCK&D0&!D1&!CK` | 495.7 | 2474.4 |
-| `LCK&D0&!D1&CK` | 495.7 | 2474.4 |
-| `LCK&D0&D1&!CK` | 430.5 | 1971.6 |
-| `LCK&D0&D1&CK` | 430.5 | 1971.6 |
+| `!LCK&!D0&!D1&!CK` | 618.6 | 3053.9 |
+| `!LCK&!D0&!D1&CK` | 618.6 | 3053.9 |
+| `!LCK&!D0&D1&!CK` | 555.9 | 2707.2 |
+| `!LCK&!D0&D1&CK` | 555.9 | 2707.2 |
+| `!LCK&D0&!D1&!CK` | 555.9 | 2707.2 |
+| `!LCK&D0&!D1&CK` | 555.9 | 2707.2 |
+| `!LCK&D0&D1&!CK` | 493.2 | 2360.6 |
+| `!LCK&D0&D1&CK` | 493.2 | 2360.6 |
+| `LCK&!D0&!D1&!CK` | 672.4 | 3375.8 |
+| `LCK&!D0&!D1&CK` | 672.4 | 3375.8 |
+| `LCK&!D0&D1&!CK` | 603.4 | 3025.8 |
+| `LCK&!D0&D1&CK` | 603.4 | 3025.8 |
+| `LCK&D0&!D1&!CK` | 603.4 | 3025.8 |
+| `LCK&D0&!D1&CK` | 603.4 | 3025.8 |
+| `LCK&D0&D1&!CK` | 534.4 | 2675.8 |
+| `LCK&D0&D1&CK` | 534.4 | 2675.8 |
 
 ## 8 Timing checks
 
@@ -107,9 +107,9 @@ Setup and hold were found by `make char` at tt and ss as the latest data edge, a
 
 | Check | tt (ps) | ss (ps) |
 |------|------|------|
-| Setup of D0 | 109.4 | 132.8 |
-| Hold of D0 | 109.4 | 150.4 |
-| Setup of D1 | 109.4 | 132.8 |
-| Hold of D1 | 109.4 | 150.4 |
-| Pulse width of LCK, high | 235.6 | 386.2 |
-| Pulse width of LCK, low | 141.4 | 231.8 |
+| Setup of D0 | 337.9 | 402.3 |
+| Hold of D0 | 21.5 | 39.1 |
+| Setup of D1 | 337.9 | 402.3 |
+| Hold of D1 | 21.5 | 39.1 |
+| Pulse width of LCK, high | 130.1 | 201.7 |
+| Pulse width of LCK, low | 194.2 | 292.1 |
