@@ -72,7 +72,8 @@ if {[catch {
 
     set bench   [split [measure::read_text benches/group_charge.sp] "\n"]
     set figures [run_bench group_charge $bench ss \
-        {build/extracted/cu_clkdrv_x4.spice build/extracted/cu_dff4_mb.spice} {charge_rise_fc}]
+        {build/extracted/cu_clkdrv_x4.spice build/extracted/cu_dff4_mb.spice
+         build/extracted/cu_dff2_mb.spice} {charge_rise_fc}]
     set measured [expr {[dict get $figures charge_rise_fc] * 1e-15}]
 } message]} {
     puts "FAIL  group/rising_charge: $message"

@@ -102,7 +102,7 @@ The Liberty figures of the cell are compared in the next table with those of sg1
 
 ### 4.2 cu_clkdrv_x4
 
-cu_clkdrv_x4 is the local clock driver of one 4-bit group and the first slice of the bank. Two inverters in series take CK from its Metal3 track and drive LCK, which starts in this slice and leaves at its right side. Both stages run from VDDC, and their PMOS bodies lie in the NWell, which is tied to VDD by the tap strip. The slice is five sites wide. Its devices are listed in the table below.
+cu_clkdrv_x4 is the local clock driver of one 4-bit group and the first slice of the bank. Two inverters in series take CK from its Metal3 track and drive LCK, which starts in this slice and leaves at its right side. Both stages run from VDDC, and their PMOS bodies lie in the NWell, which is tied to VDD by the tap strip. The two stages share one diffusion strip in each half, with their sources joined between the gates. CK reaches the first gate through a via stack and a poly contact below the first stage's NMOS, so that only its own pads lie under the empty tracks above CK. The slice is five sites wide. Its devices are listed in the table below.
 
 | Device | Model | W (um) | L (um) | Source | Drain |
 |--------|-------|--------|--------|--------|-------|
@@ -111,7 +111,7 @@ cu_clkdrv_x4 is the local clock driver of one 4-bit group and the first slice of
 | MN2 | sg13_lv_nmos | 0.64 | 0.13 | VSS | LCK |
 | MP2 | sg13_lv_pmos | 1.00 | 0.13 | VDDC | LCK |
 
-The first stage is of minimum size, with 0.30 um as the narrowest Activ that holds a contact inside its 0.07 um enclosure, so that CK carries little gate along the bank. The output stage is sized so that LCK meets a 20% to 80% slew of 150 ps at ss into the load of one 4-bit group, estimated below, with room for twice that load. At 16 fF and an input slew of 0.0966 ns the Liberty tables of ss give a rising slew of 130 ps. The pins are given in the following table.
+The first stage is of minimum size, with 0.30 um as the narrowest Activ that holds a contact inside its 0.07 um enclosure, so that CK carries little gate along the bank. The output stage is sized so that LCK meets a 20% to 80% slew of 150 ps at ss into the load of one 4-bit group, with room to spare. The clock study of section 11 kept both stages at these sizes for the network it chose. At 16 fF and an input slew of 0.0966 ns the Liberty tables of ss give a rising slew of 128 ps. The pins are given in the following table.
 
 | Pin | Direction | Layer | Function |
 |-----|-----------|-------|----------|
@@ -123,46 +123,44 @@ The first stage is of minimum size, with 0.30 um as the narrowest Activ that hol
 
 In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, and the characteriser holds VDDC at that supply. Liberty gives VDDC as the related power pin of CK and LCK.
 
-The load of one group is estimated until cu_dff4_mb exists. A cu_inv_x1 stands in for the shared clock inverter of cu_dff4_mb, with 10 fF of phase line behind it, and 5 fF stands in for the Metal3 LCK line across the group. The line is taken as 30 um long, the driver and four bits of about 12 tracks, at 0.15 fF/um. Of that figure 77 aF/um is side coupling to CK across 0.22 um and 33 aF/um to VDDC across 0.52 um, for the 490 nm thickness TMET3 of SG13G2 Process Specification section 2.16, and 14 aF/um is area capacitance to Metal2 at the CAMET2/3 of its section 2.17. The sum of 124 aF/um is rounded up for fringe fields.
+The bench loads the driver with a group of four bits, two extracted cu_dff2_mb on LCK with 30 fF on each Q, until cu_dff4_mb is redrawn on the network of section 11.6.
 
-The figures below come from `signoff sim signoff/cutclock.toml clkdrv`, which drives the cell and the kit's sg13g2_buf_1 side by side from the same CK edge of 0.1 ns from 20% to 80%, each into its own copy of the group load. Delays are taken at half the supply. The energy is that of one whole clock cycle drawn from each driver's supplies, and it includes the charge of the load. Area and input capacitance come from the LEF and Liberty files of both libraries.
+The figures below come from `signoff sim signoff/cutclock.toml clkdrv`, which drives the cell and the kit's sg13g2_buf_1 side by side from the same CK edge of 0.1 ns from 20% to 80%, each into its own copy of the group load. Delays are taken at half the supply, and the figures come from runs of the command at commit @RUN@. The energy is that of one whole clock cycle drawn from each driver's supplies, and it includes the charge of the load. Area and input capacitance come from the LEF and Liberty files of both libraries.
 
 | Figure | cu_clkdrv_x4, tt | sg13g2_buf_1, tt | cu_clkdrv_x4, ss | sg13g2_buf_1, ss |
 |--------|------------------|------------------|------------------|------------------|
 | Area (um2) | 9.07 | 7.26 | | |
-| Input capacitance (fF) | 2.03 | 2.26 | 1.98 | 2.12 |
-| Rise delay (ps) | 111.9 | 97.5 | 158.0 | 135.6 |
-| Fall delay (ps) | 117.4 | 98.5 | 164.9 | 137.2 |
-| Rise slew, 20% to 80% (ps) | 45.3 | 39.5 | 69.7 | 60.3 |
-| Fall slew, 20% to 80% (ps) | 39.8 | 32.8 | 64.2 | 52.2 |
-| Energy of one cycle (fJ) | 20.9 | 22.5 | 16.9 | 18.2 |
+| Input capacitance (fF) | 1.74 | 2.26 | 1.69 | 2.12 |
+| Rise delay (ps) | 122.4 | 110.4 | 173.8 | 155.4 |
+| Fall delay (ps) | 125.1 | 108.8 | 177.6 | 153.7 |
+| Rise slew, 20% to 80% (ps) | 79.0 | 69.2 | 115.7 | 101.8 |
+| Fall slew, 20% to 80% (ps) | 60.4 | 50.4 | 96.9 | 80.6 |
+| Energy of one cycle (fJ) | 32.2 | 34.7 | 25.9 | 28.0 |
 
-The driver loads CK with 7% to 10% less capacitance than the kit's buffer and draws 7% less energy per cycle, at a 15% to 20% longer delay, because its first stage is half as wide. It is 25% larger, as the slice carries the Metal3 tracks of the bank and the vias that reach them. The rising slew at ss gives the row lck_slew of section 5.2.
+The driver loads CK with 20% to 23% less capacitance than the kit's buffer and draws 7% less energy per cycle, at an 11% to 16% longer delay, because its first stage is half as wide. It is 25% larger, as the slice carries the Metal3 tracks of the bank and the vias that reach them. The rising slew at ss gives the row lck_slew of section 5.2.
 
 ### 4.3 cu_dff2_mb
 
-cu_dff2_mb is the first flip-flop slice and fixes the bit pitch. Its two bits are static master-slave flip-flops with transmission-gate latches and clocked feedback, and they share one set of clock inverters in the slice's control region on the left. The slice is 34 sites wide, the control region 8 and each bit 13. Its devices are listed in the table below, those of bit 0 standing for both bits.
+cu_dff2_mb is the first flip-flop slice on the clock network of section 11.6, and it fixes the bit pair. Its two bits are static master-slave flip-flops with transmission-gate latches, each of which holds its level through a keeper. LCK itself opens the slaves, and LCK_N, made from LCK by one shared inverter on VDDC in the control region at the left end, opens the masters. The slice is 28 sites wide, the control region 3 and the bit pair 25. Its devices are listed in the table below, those of bit 0 standing for both bits.
 
-| Devices | Function | Model | W (um) |
-|---------|----------|-------|--------|
-| MNA, MPA | LCK to LCK_N, from VDDC | nmos, pmos | 0.64, 1.00 |
-| MND, MPD | LCK to LCK_D, from VDDC | nmos, pmos | 0.64, 1.00 |
-| MNB, MPB | LCK_D to LCK_P, from VDDC, three fingers each | nmos, pmos | 1.35, 2.10 |
-| MN00, MP00 | Master transmission gate, D0 to M0 | nmos, pmos | 0.30, 0.30 |
-| MN01, MN02, MP01, MP02 | Clocked master feedback from MB0 | nmos, pmos | 0.30 each |
-| MN03, MP03 | Master inverter, M0 to MB0 | nmos, pmos | 0.30, 0.30 |
-| MN04, MP04 | Slave transmission gate, MB0 to S0 | nmos, pmos | 0.30, 0.30 |
-| MN05, MN06, MP05, MP06 | Clocked slave feedback from SB0 | nmos, pmos | 0.30 each |
-| MN07, MP07 | Slave inverter, S0 to SB0 | nmos, pmos | 0.30, 0.30 |
-| MN08, MP08 | Output inverter, S0 to Q0, two fingers each | nmos, pmos | 1.00, 1.50 |
+| Devices | Function | W, NMOS and PMOS (um) | L (um) |
+|---------|----------|-----------------------|--------|
+| MNA, MPA | Shared inverter, LCK to LCK_N, from VDDC | 0.64, 1.00 | 0.13 |
+| MN00, MP00 | Master gate, D0 to M0, NMOS gate LCK_N, PMOS gate LCK | 0.30, 0.30 | 0.13 |
+| MN01, MP01 | Master keeper, MB0 to M0, always on | 0.15, 0.15 | 0.40 |
+| MN02, MP02 | Master inverter, M0 to MB0 | 0.50, 1.00 | 0.13 |
+| MN03, MP03 | Slave gate, MB0 to S0, NMOS gate LCK, PMOS gate LCK_N | 0.30, 0.90 | 0.13 |
+| MN04, MP04 | Slave keeper, SB0 to S0, always on | 0.15, 0.15 | 0.40 |
+| MN05, MP05 | Slave inverter, S0 to SB0 | 0.50, 1.00 | 0.13 |
+| MN06, MP06 | Output inverter, S0 to Q0, two fingers each | 1.00, 1.50 | 0.13 |
 
-Every device has L = 0.13 um. The clocked devices have the minimum contacted width of 0.30 um. LCK_N is high while the masters are transparent and LCK_P while the slaves are. A plain second inverter behind LCK_N would put LCK_P a whole loaded inverter delay behind LCK_N, more than the 50 ps that the phases may lie apart at ss. LCK_P is therefore driven from LCK through a first inverter of its own, MND and MPD, whose light load lets the two paths match. The phase lines run on Metal1 across both bits, two for each phase, with the lines of opposite phase 0.30 um apart and the data gates' contacts on a track of their own between them. The pins are given in the following table.
+Each bit is one diffusion strip in each half, with its gates in the order master gate, master keeper, master inverter, slave gate, slave keeper, the two output fingers and the slave inverter, from its D contact to its SB contact. The diffusion beside each keeper steps to the keeper's width 0.07 um away from its gate, as the rule Gat.d requires of the gate's end cap. The first bit of the pair is mirrored, so that the D ends of the two bits face each other. Their master gates take LCK_N through one poly bar above the NMOS and LCK through one below the PMOS, and each bar reaches its Metal3 track through a single stub between the two D pins. Each slave gate reaches LCK and LCK_N through a stack of its own between MB and S. The NMOS and PMOS halves of S are joined through the poly of the output and slave inverter gates, which leaves the middle of the S column to the slave gate's stacks. The pins are given in the following table.
 
 | Pin | Direction | Layer | Function |
 |-----|-----------|-------|----------|
 | CK | Input | Metal3 track | Bank clock, passes through, no device |
-| LCK | Input | Metal3 track | Local clock, rising edge captures |
-| VDDC | Supply | Metal3 track | Quiet local supply of the clock inverters |
+| LCK | Input | Metal3 track | Local clock, opens the slaves, rising edge captures |
+| VDDC | Supply | Metal3 track | Quiet local supply of the shared inverter |
 | D0, D1 | Input | Metal2 | Data of bit 0 and bit 1 |
 | Q0, Q1 | Output | Metal2 | Stored data of bit 0 and bit 1 |
 | VDD | Supply | Metal1 rail | Data path and NWell bias |
@@ -170,19 +168,20 @@ Every device has L = 0.13 um. The clocked devices have the minimum contacted wid
 
 In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply. The characteriser treats LCK as the clock, and the Liberty files give one flip-flop group for each bit.
 
-The figures below come from `signoff sim signoff/cutclock.toml phases`, which drives cu_clkdrv_x4 and the slice behind it from one CK edge of 0.1 ns from 20% to 80%, with 30 fF on each Q. Phase slew is the slowest 20% to 80% edge of LCK_N and LCK_P at either CK edge, and phase skew the largest time between their half-supply points. Clock to Q is taken from CK at half the supply, through the driver.
+The figures below come from `signoff sim signoff/cutclock.toml phases` and `race` at commit @RUN@. The phase bench drives cu_clkdrv_x4 and the slice behind it from one CK edge of 0.1 ns from 20% to 80%, with 30 fF on each Q. Phase slew is the slowest 20% to 80% edge of LCK and LCK_N at either CK edge, and phase skew the largest time between their half-supply points. Clock to Q is taken from CK at half the supply, through the driver. The race bench is described in section 6.7.
 
 | Figure | tt | ss |
 |--------|----|----|
-| Phase slew (ps) | 89.8 | 139.0 |
-| Phase skew (ps) | 24.0 | 42.3 |
-| Clock to Q0 rising, from CK (ps) | 425.6 | 673.8 |
+| Phase slew (ps) | 42.3 | 63.8 |
+| Phase skew (ps) | 53.4 | 87.4 |
+| Clock to Q0 rising, from CK (ps) | 324.3 | 505.8 |
+| Race cases that failed | @RACE_TT@ | @RACE_SS@ |
 
-Both phase rows are met at ss with 7% and 15% to spare, the slew by the rising LCK_N. The slice covers 61.7 um2, 30.8 um2 for each bit with its share of the clock inverters, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in `doc/datasheets/cu_dff2_mb.md`. The clock pin's own energy, at the falling edge and at rising edges that leave every output, is not characterised yet and stands in `signoff/pending`.
+The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in `doc/datasheets/cu_dff2_mb.md`. The setup of a rising data edge is 402 ps at ss for slews of 0.2 ns, against 133 ps for the slice that this one replaces, because the master gate's 0.30 um PMOS writes a one into M against the master keeper. The hold is 39 ps at ss, against 150 ps. The clock pin's own energy, at the falling edge and at rising edges that leave every output, is not characterised yet and stands in `signoff/pending`.
 
 ### 4.4 cu_dff4_mb
 
-cu_dff4_mb repeats the bit of cu_dff2_mb four times at the same pitch, between two sets of the slice's clock inverters, the second mirrored at the right end so that the phase lines are driven from both ends. The slice is 68 sites wide, covers 123.4 um2 and holds 84 devices. It is characterised like cu_dff2_mb, and its tables and timing checks are in `doc/datasheets/cu_dff4_mb.md`. Four such slices with their drivers come to 529.8 um2, which section 4.6 sets against the bank's area goal.
+cu_dff4_mb is still drawn on the first clock network, which cu_dff2_mb used before its redraw. Four bits of 13 tracks with transmission-gate latches and clocked feedback lie between two sets of three clock inverters, LCK to LCK_N, LCK to LCK_D and LCK_D to LCK_P, the second set mirrored at the right end so that the Metal1 phase lines LCK_N and LCK_P are driven from both ends. The slice is 68 sites wide, covers 123.4 um2 and holds 84 devices. It is characterised like cu_dff2_mb, and its tables and timing checks are in `doc/datasheets/cu_dff4_mb.md`. It is to be redrawn on the network of section 11.6 with two bit pairs of cu_dff2_mb. Four such slices with their drivers come to 529.8 um2, which section 4.6 sets against the bank's area goal.
 
 Its phases do not yet meet the limits of section 5.2 at ss. In a probe that drove its extracted netlist from cu_clkdrv_x4 with the stimulus of the phase bench, the slowest phase edge took 176 ps against 150 ps, with 20 ps of skew, and LCK itself rose in 165 ps. The probe is not a bench of the project. In the same probe, with the netlist's clock inverters widened by a quarter and a half and the driver's output stage doubled, the phases met the limits, at 134 ps and 24 ps. Wider devices add to a clock charge that already misses its budget, as section 6.4 shows, and both misses stand in `signoff/pending`.
 
@@ -207,12 +206,12 @@ MPS is the series element of architecture section 5.4, an always-on PMOS. MPC an
 
 CK crosses the slice on its Metal3 track as a plain wire, not a pin, so that the clock runs on to the first driver of the bank while the slice's Verilog model keeps only its supply ports. VSS reaches the PMOS gates through three Metal2 straps, and the LEF gives each pin on its top layer as section 3 states, so the VSS pin of the LEF is these straps. The cell's bench and reason in `signoff/cutclock.toml` let the decap bench of section 6.6 stand in for the logic and arcs checks. Its Liberty cell gives area, supply pins and leakage only. `make char` measures a leakage of 10.1 nW at tt and 2.5 nW at ss, as `doc/datasheets/cu_tapdecap_slice.md` gives it. Almost all of it is drawn from VDDC, whose only paths to VSS are through gate oxide, so it is the gate current of the decoupling. It is lower at ss, where the supply is 1.08 V.
 
-The figures below come from `signoff sim signoff/cutclock.toml decap`. The hand figures are those of the test decap/capacitance and decap/resistance in `tests/test_decap.tcl`, at ss.
+The figures below come from `signoff sim signoff/cutclock.toml decap` at commit @RUN@. The hand figures are those of the test decap/capacitance and decap/resistance in `tests/test_decap.tcl`, at ss.
 
 | Figure | tt | ss | Hand, ss |
 |--------|----|----|----------|
 | VDDC capacitance (pF) | 0.458 | 0.444 | 0.392 |
-| Time constant (ns) | 0.357 | 0.507 | |
+| Time constant (ns) | 0.358 | 0.508 | |
 | Series resistance, time constant over capacitance (kOhm) | 0.780 | 1.142 | 1.153 |
 
 ### 4.6 Area of the 16-bit bank
@@ -279,16 +278,18 @@ The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. T
 
 ### 6.4 Group charge bench
 
-`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The figures below come from `signoff sim signoff/cutclock.toml group_charge`, whose rising edge at ss the CI run of issue 7 repeats for the row, and the hand calculation from the test group/rising_charge of that run.
+`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The bench also clocks a second group on supplies of its own, cu_clkdrv_x4 driving two redrawn cu_dff2_mb, and prints its charges as dff2_pair_rise_fc and dff2_pair_fall_fc. It holds four bits on the chosen network of section 11.6, with two shared inverters where a redrawn cu_dff4_mb will have one. The figures below come from `signoff sim signoff/cutclock.toml group_charge` at commit @RUN@, and the hand calculation from the test group/rising_charge.
 
 | Figure | tt | ss |
 |--------|----|----|
-| Charge at the rising edge (fC) | 71.5 | 64.1 |
-| Charge at the falling edge (fC) | 74.5 | 66.5 |
-| Hand calculation of the rising edge (fC) | | 64.0 |
+| Charge at the rising edge (fC) | 71.4 | 64.0 |
+| Charge at the falling edge (fC) | 73.7 | 65.7 |
+| Hand calculation of the rising edge (fC) | | 63.7 |
 | Budget of the rising edge (fC) | | 17.5 |
+| Two cu_dff2_mb, charge at the rising edge (fC) | 24.7 | 22.1 |
+| Two cu_dff2_mb, charge at the falling edge (fC) | 23.0 | 20.6 |
 
-The drawn group misses the budget by a factor of 3.7 at ss, and the miss stands in `signoff/pending`. The clock study of section 11 predicts 16.4 fC at ss for the network it chose. The hand calculation of `tests/test_group.tcl` multiplies the supply by the capacitance of the two nets that rise, LCK and LCK_P. Each net's capacitance is its extracted wiring to every net that does not rise with it, the oxide and overlap capacitance of the gates on it, and the drain junctions on it, at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2. Of the 64.0 fC at ss, 34.6 fC charges LCK_P, whose 32.0 fF are 20.4 fF of wiring, and 29.4 fC charges LCK, whose 27.2 fF hold 14.0 fF of gates in both sets of clock inverters. The test requires the bench within 15% of the hand figure at ss. Both edges draw about the same charge, so a swap of the two windows would not be caught by this comparison.
+The drawn group misses the budget by a factor of 3.7 at ss, and the miss stands in `signoff/pending`. The group of two redrawn cu_dff2_mb draws a third of that charge, and section 11.7 sets it against the study's prediction. The hand calculation of `tests/test_group.tcl` multiplies the supply by the capacitance of the two nets that rise, LCK and LCK_P. Each net's capacitance is its extracted wiring to every net that does not rise with it, the oxide and overlap capacitance of the gates on it, and the drain junctions on it, at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2. Of the 63.7 fC at ss, 34.6 fC charges LCK_P, whose 32.0 fF are 20.4 fF of wiring, and 29.1 fC charges LCK, whose 26.9 fF hold 14.0 fF of gates in both sets of clock inverters. The test requires the bench within 15% of the hand figure at ss. Both edges draw about the same charge, so a swap of the two windows would not be caught by this comparison.
 
 ### 6.5 Edge bench
 
@@ -308,17 +309,17 @@ The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of
 
 `benches/decap.sp` holds the extracted cu_tapdecap_slice with VDD from an ideal source and no other path to VDDC. At 1 ns a current source draws 10 fC from VDDC in 2 ps. The drop at the end of that step gives vddc_cap_pf as the charge over the drop, and the area under the recovery, divided by the drop, gives tau_ns. The level just before the step is the reference of both, because VDDC settles a few microvolts below VDD on the leakage of the decoupling. The step lowers VDDC by about 22 mV, so the devices stay at their operating point. The bench prints both figures for the rows decap_cap and decap_tau, and its results are given in section 4.5.
 
-The hand figures of `tests/test_decap.tcl` are read from the extracted netlist. The capacitance is the drawn gate area of every device with drain and source on one net and VDDC on its gate or its channel, times 12.2 fF/um2. The resistance is 2.86 kOhm um over the summed width of the PMOS fingers from VDD to VDDC. Both factors are the ss figures of architecture section 5.4, and the test requires each hand figure within 15% of the bench at ss. The hand capacitance is 12% below the bench, which also sees the 19.7 fF of extracted wiring on VDDC and the junctions of the PMOS diffusions on VDDC that the hand figure leaves out.
+The hand figures of `tests/test_decap.tcl` are read from the extracted netlist. The capacitance is the drawn gate area of every device with drain and source on one net and VDDC on its gate or its channel, times 12.2 fF/um2. The resistance is 2.86 kOhm um over the summed width of the PMOS fingers from VDD to VDDC. Both factors are the ss figures of architecture section 5.4, and the test requires each hand figure within 15% of the bench at ss. The hand capacitance is 12% below the bench, which also sees the 19.8 fF of extracted wiring on VDDC and the junctions of the PMOS diffusions on VDDC that the hand figure leaves out.
 
-The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group comes from `signoff sim signoff/cutclock.toml group_charge` at each corner (its figures charge_rise_vddc_fc and charge_fall_vddc_fc), and the capacitance from the decap bench. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
+The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group comes from `signoff sim signoff/cutclock.toml group_charge` at each corner (its figures charge_rise_vddc_fc and charge_fall_vddc_fc), and the capacitance from the decap bench, both at commit @RUN@. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
 
 | Figure | tt | ss |
 |--------|----|----|
-| VDDC charge of one group, rising edge (fC) | 70.0 | 62.7 |
-| VDDC charge of one group, falling edge (fC) | 76.0 | 67.7 |
-| VDDC capacitance of two slices (pF) | 0.915 | 0.888 |
-| Droop, rising edge (mV) | 306 | 283 |
-| Droop, falling edge (mV) | 332 | 305 |
+| VDDC charge of one group, rising edge (fC) | 69.9 | 62.6 |
+| VDDC charge of one group, falling edge (fC) | 75.1 | 67.0 |
+| VDDC capacitance of two slices (pF) | 0.917 | 0.889 |
+| Droop, rising edge (mV) | 305 | 282 |
+| Droop, falling edge (mV) | 328 | 301 |
 
 The budget of the row vddc_droop is 100 mV. The estimate misses it by a factor of 3.3 at tt, for the same reason as the group charge of section 6.4 misses its budget. With the 17.5 fC per group of that budget, the same slices would give at most 79 mV. The row is judged by the edge bench, which needs cu_bank16, and it stands in `signoff/pending` with this estimate.
 
