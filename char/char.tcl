@@ -22,14 +22,7 @@ proc cores {} {
 }
 
 proc area {lef cell} {
-    set path [file join $lef $cell.lef]
-    if {![file exists $path]} {
-        error "no LEF $path for the area of $cell"
-    }
-    set text [measure::read_text $path]
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "LEF $path has no SIZE"
-    }
+    lassign [measure::lef_size [file join $lef $cell.lef] $cell] width height
     return [expr {$width * $height}]
 }
 

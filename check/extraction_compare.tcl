@@ -22,152 +22,6 @@ set small_net_ff    0.15
 set substrate_renames {VSUBS VSS sub! VSS}
 
 # ============================================================================
-# Netlists
-# ============================================================================
-
-# SPICE number with an optional scale letter, in SI units
-proc spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    set number {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$}
-    if {![regexp -nocase $number $text -> mantissa unit]} {
-        error "'$text' is no number"
-    }
-    set value [expr {double($mantissa)}]
-    if {$unit ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $unit]]}]
-    }
-    return $value
-}
-
-# klayout-pex escapes the $ of its unlabelled nets with a backslash
-proc net_name {word renames} {
-    regsub -all {\\(.)} $word {\1} name
-    if {[dict exists $renames $name]} {
-        return [dict get $renames $name]
-    }
-    return $name
-}
-
-# Ports, devices and capacitors of the subcircuit of a cell. Every statement
-# must be read, so a line of an unknown kind stops the reading. A device is
-# its model, W and L in nm, then drain, gate, source and bulk; a capacitor
-# is its two nets and its value in fF.
-proc read_netlist {path cell renames} {
-    if {![file exists $path]} {
-        error "no netlist $path"
-    }
-    set ports      {}
-    set devices    {}
-    set capacitors {}
-    set state      before
-    foreach statement [measure::statements $path] {
-        lassign $statement number line
-        set words [regexp -all -inline {\S+} $line]
-        set where "$path line $number"
-        set first [string tolower [lindex $words 0]]
-        switch -glob -- $state,$first {
-            before,.subckt {
-                if {[lindex $words 1] ne $cell} {
-                    error "$where opens subcircuit [lindex $words 1], not $cell"
-                }
-                set ports [lmap word [lrange $words 2 end] {net_name $word $renames}]
-                set state inside
-            }
-            inside,x* {
-                set nodes [lrange $words 1 4]
-                set model [lindex $words 5]
-                if {[llength $words] < 6 || [string match *=* "$nodes $model"]} {
-                    error "$where is a device without four terminals and a model"
-                }
-                set sizes {}
-                foreach word [lrange $words 6 end] {
-                    if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                        error "$where has a parameter '$word' that is no name=value"
-                    }
-                    dict set sizes [string tolower $key] $value
-                }
-                foreach key {w l} {
-                    if {![dict exists $sizes $key]} {
-                        error "$where gives the device no $key"
-                    }
-                    if {[catch {spice_number [dict get $sizes $key]} size]} {
-                        error "$where gives $key '[dict get $sizes $key]', which is no number"
-                    }
-                    dict set sizes $key [format %.1f [expr {$size * 1e9}]]
-                }
-                lappend devices [list [list $model [dict get $sizes w] [dict get $sizes l]] \
-                    {*}[lmap word $nodes {net_name $word $renames}]]
-            }
-            inside,c* {
-                if {[llength $words] != 4} {
-                    error "$where is a capacitor with [llength $words] fields, not 4"
-                }
-                if {[catch {spice_number [lindex $words 3]} value]} {
-                    error "$where gives capacitance '[lindex $words 3]', which is no number"
-                }
-                lappend capacitors [list [net_name [lindex $words 1] $renames] \
-                    [net_name [lindex $words 2] $renames] [expr {$value * 1e15}]]
-            }
-            inside,r* {
-                # Magic ties a net that touches nothing to ground through
-                # 1e15 ohm, for the simulator's sake. Such a tie carries no
-                # capacitance, and any lower resistor has no place here.
-                if {[llength $words] != 4 || [catch {spice_number [lindex $words 3]} value]
-                    || $value < 1e12} {
-                    error "$where is a resistor, which a capacitance extraction should not hold"
-                }
-            }
-            inside,.ends {
-                set state after
-            }
-            after,.end {
-            }
-            default {
-                error "$where is not read: $line"
-            }
-        }
-    }
-    if {$state eq "before"} {
-        error "$path has no subcircuit $cell"
-    }
-    if {$state eq "inside"} {
-        error "subcircuit $cell in $path has no .ends line"
-    }
-    if {[llength $devices] == 0} {
-        error "subcircuit $cell in $path holds no device"
-    }
-    return [dict create ports $ports devices $devices capacitors $capacitors]
-}
-
-# Capacitance of each net to every other net in fF. Every port and device
-# terminal is a net, with or without capacitance.
-proc net_totals {netlist} {
-    set totals {}
-    foreach net [dict get $netlist ports] {
-        dict set totals $net 0.0
-    }
-    foreach device [dict get $netlist devices] {
-        foreach net [lrange $device 1 end] {
-            dict set totals $net 0.0
-        }
-    }
-    foreach capacitor [dict get $netlist capacitors] {
-        lassign $capacitor first second value
-        foreach net [list $first $second] {
-            if {![dict exists $totals $net]} {
-                dict set totals $net 0.0
-            }
-        }
-        # A capacitor from VSS to the substrate joins a net to itself
-        if {$first ne $second} {
-            dict set totals $first  [expr {[dict get $totals $first]  + $value}]
-            dict set totals $second [expr {[dict get $totals $second] + $value}]
-        }
-    }
-    return $totals
-}
-
-# ============================================================================
 # Devices
 # ============================================================================
 
@@ -416,8 +270,8 @@ proc signed {value} {
 # Prints the table of a cell and returns its worst net with the problems
 # found, none when devices, ports and every net agree
 proc compare_cell {cell magic_folder kpex_folder} {
-    set magic [read_netlist [file join $magic_folder $cell.spice] $cell {}]
-    set kpex  [read_netlist [file join $kpex_folder $cell.spice] $cell $::substrate_renames]
+    set magic [measure::read_netlist [file join $magic_folder $cell.spice] $cell {}]
+    set kpex  [measure::read_netlist [file join $kpex_folder $cell.spice] $cell $::substrate_renames]
     set problems {}
 
     set differences [device_differences $magic $kpex]
@@ -438,8 +292,8 @@ proc compare_cell {cell magic_folder kpex_folder} {
         lappend problems "ports differ"
     }
 
-    set magic_totals [net_totals $magic]
-    set kpex_totals  [net_totals $kpex]
+    set magic_totals [measure::net_totals $magic]
+    set kpex_totals  [measure::net_totals $kpex]
     lassign [match_nets $magic $kpex [dict keys $magic_totals] [dict keys $kpex_totals]] \
         pairs magic_only kpex_only
 

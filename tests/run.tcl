@@ -150,23 +150,32 @@ proc run_bench {name bench corner netlists figures} {
     lappend deck ".option $sessions::options" {*}[lrange $bench 1 end]
 
     # A control block ends the run with ngspice's closing line, which
-    # measure::check_log looks for
+    # measure::check_log looks for. A bench with its own ends with quit.
     set end [lsearch -exact $deck ".end"]
     if {$end < 0} {
         error "the bench has no .end line"
     }
-    set deck [linsert $deck $end .control run quit .endc]
+    if {[lsearch -exact $deck ".control"] < 0} {
+        set deck [linsert $deck $end .control run quit .endc]
+    }
     measure::write_text [file join $folder bench.sp] [join $deck "\n"]\n
 
     lassign [run sh -c "cd $folder && ngspice -b bench.sp"] code output
+    measure::write_text [file join $folder bench.log] $output
     measure::check_log $output
     return [measure::read_prints $output $figures]
+}
+
+# Every test file, or those named on the command line
+set suites [lsort [glob -directory [file join $root tests] test_*.tcl]]
+if {$argc > 0} {
+    set suites [lmap name $argv {file join $root tests [file tail $name]}]
 }
 
 cd $root
 file delete -force $scratch
 file mkdir $scratch
-foreach suite [lsort [glob -directory [file join $root tests] test_*.tcl]] {
+foreach suite $suites {
     if {[catch {source $suite} message]} {
         puts "FAIL  [file tail $suite] stopped: $message"
         incr failed

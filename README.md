@@ -12,8 +12,8 @@ The table below gives the state of each cell. A cell is signed off only when no 
 |------|----------|------|-------|
 | cu_inv_x1 | Inverter | Row cell on CoreSite | Drawn, DRC, LVS, LEF, logic, Liberty and arcs clean |
 | cu_clkdrv_x4 | Local clock driver of a 4-bit group | Slice | Drawn on the chosen clock network, DRC, LVS, LEF, logic, Liberty and arcs clean |
-| cu_dff2_mb | 2-bit D flip-flop | Slice | Drawn on the chosen clock network, DRC, LVS, LEF, logic, Liberty and arcs clean, phase skew over its limit |
-| cu_dff4_mb | 4-bit D flip-flop | Slice | Drawn on the first clock network, DRC, LVS, LEF, logic, Liberty and arcs clean, phases and clock charge over their limits, to be redrawn |
+| cu_dff2_mb | 2-bit D flip-flop | Slice | Drawn on the chosen clock network, DRC, LVS, LEF, logic, Liberty and arcs clean, race bench held, phase skew over its limit |
+| cu_dff4_mb | 4-bit D flip-flop | Slice | Drawn on the first clock network, DRC, LVS, LEF, logic, Liberty and arcs clean, phases, clock charge and CK capacitance over their limits, to be redrawn |
 | cu_tapdecap_slice | Well taps, VDDC filter and decoupling | Slice | Drawn on the chosen clock network's tracks, DRC, LVS, LEF and Liberty clean, decap rows met by its bench |
 | cu_dffr4_mb | 4-bit D flip-flop with reset | Slice | Not drawn |
 | cu_dffe4_mb | 4-bit D flip-flop with clock enable | Slice | Not drawn |
@@ -31,7 +31,7 @@ The library is built and checked from the repository root with the two commands 
 | `make` | Builds every view into `build/`, characterises the cells, places and routes the block and runs `signoff run signoff/cutclock.toml` |
 | `make check` | Builds, characterises and routes as `make` does, extracts every cell again with klayout-pex, then runs the project's tests, the whole `signoff run`, the two-way LVS, the check of the pending rows and the extraction comparison |
 
-`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make venv` creates the Python 3.12 environment of klayout-pex in `build/venv-kpex/`, and `make kpex` writes the klayout-pex netlists into `build/kpex/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. `make study` reruns the clock study of specification section 11 and copies its two reports into `benches/clock_study/`. It takes about ten minutes on 8 workers and is not part of `make check`. CI runs `.ci/run`, which installs what is missing, creates that environment, calls `make check` and prints `signoff/pending`.
+`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make venv` creates the Python 3.12 environment of klayout-pex in `build/venv-kpex/`, and `make kpex` writes the klayout-pex netlists into `build/kpex/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. `make study` reruns the clock study of specification section 11 and copies its two reports into `benches/clock_study/`. It takes about ten minutes on 8 workers and is not part of `make check`. `tclsh tests/run.tcl test_NAME.tcl` runs the named test files alone, once the netlists that they read are built. CI runs `.ci/run`, which installs what is missing, creates that environment, calls `make check` and prints `signoff/pending`.
 
 ## 4 Sign-off
 

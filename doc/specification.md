@@ -259,6 +259,11 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 | phase_skew | phases.phase_skew_ps | Time between the half-supply points of LCK and LCK_N, at most 50 ps |
 | group_charge_rise | group_charge.charge_rise_fc | Charge of one 4-bit group at a rising CK edge, at most 17.5 fC, judged at ss only |
 | peak_ratio_capture | edge.peak_ratio_capture | Peak supply current of an edge that captures new data, bank over kit flip-flops |
+| race_failures | race.race_failures | Cases of the race bench in which Q of cu_dff2_mb did not hold, at most 0 |
+| ck_cap_clkdrv | ck_cap.clkdrv_ff_per_um | Capacitance on CK of cu_clkdrv_x4, its first stage included, per um of width, at most 0.10 fF/um |
+| ck_cap_dff2 | ck_cap.dff2_ff_per_um | Capacitance on CK of cu_dff2_mb per um of width, at most 0.10 fF/um |
+| ck_cap_dff4 | ck_cap.dff4_ff_per_um | Capacitance on CK of cu_dff4_mb per um of width, at most 0.10 fF/um |
+| ck_cap_tapdecap | ck_cap_tapdecap.tapdecap_ff_per_um | Capacitance on the CK wire of cu_tapdecap_slice per um of width, at most 0.10 fF/um |
 
 ## 6 Benches
 
@@ -322,6 +327,40 @@ The droop of VDDC at one clock edge is estimated by hand in the table below as t
 | Droop, falling edge (mV) | 328 | 301 |
 
 The budget of the row vddc_droop is 100 mV. The estimate misses it by a factor of 3.3 at tt, for the same reason as the group charge of section 6.4 misses its budget. With the 17.5 fC per group of that budget, the same slices would give at most 79 mV. The row is judged by the edge bench, which needs cu_bank16, and it stands in `signoff/pending` with this estimate.
+
+### 6.7 Race bench
+
+`benches/race.sp` repeats the race test of the clock study, item 4 of section 11.1, on the extracted cu_clkdrv_x4 and cu_dff2_mb. The driver clocks the slice from one CK source at 200 MHz with edges of 0.1 ns from 20% to 80%, and each Q carries 30 fF. LCK opens the slaves and LCK_N the masters, as in the network of section 11.6. A first transient with the data held low measures the overlap window of the second rising and the third falling CK edge on these two phases. Eighteen transients follow, in each of which `alterparam` sets the data sources of both bits, and every bit tests one rising-edge case and one falling-edge case. The cases and their judgement are those of the clock study, with the middle of each data ramp on its point of the window, so each corner tests 72 cases. The largest time step is 5 ps, as in the study.
+
+A case that cannot be measured counts as failed. A transient that stops early holds none of its cases, and a window that is not found voids the run, in which the bench also counts every case as failed. The bench prints race_cases, race_failures for the row race_failures, and the width of both windows. The present cu_dff2_mb opens its slaves on LCK_P, which follows LCK through two inverters, so its windows are taken on LCK and LCK_N until the slice is redrawn. The figures below come from `signoff sim signoff/cutclock.toml race` on the present cells, which took about 40 s per corner on one core.
+
+| Figure | tt | ss |
+|--------|----|----|
+| Window at the rising edge (ps) | 170.0 | 271.1 |
+| Window at the falling edge (ps) | 185.8 | 289.7 |
+| Cases | 72 | 72 |
+| Failures | 0 | 0 |
+
+`tests/test_race.tcl` runs the bench at tt on two stand-ins of cu_dff2_mb in `tests/cases/race/`. In one, each bit passes D to Q through two inverters, and the bench must fail the 36 falling-edge cases and hold the 36 rising-edge cases, whose Q moves once. In the other, LCK_N never moves, and the run must be void with all 72 cases failed.
+
+### 6.8 CK capacitance bench
+
+`benches/ck_cap.sp` places cu_clkdrv_x4, cu_dff2_mb and cu_dff4_mb side by side, each with its own CK source, and drives every CK with one rising and one falling edge of 0.1 ns from 20% to 80%. VDDC and VDD are held at the supply, and LCK and the data of the flip-flop slices are held low. LCK of cu_clkdrv_x4 is the driver's output and switches, unloaded. The charge that a CK source delivers from 0.1 ns before an edge to 1.9 ns after it, over the supply, is the capacitance that CK sees, the first stage of the driver included. Divided by the slice width it gives clkdrv_ff_per_um, dff2_ff_per_um and dff4_ff_per_um at the rising edge, and clkdrv_fall_ff_per_um, dff2_fall_ff_per_um and dff4_fall_ff_per_um at the falling edge. The widths are the SIZE of each LEF, given as parameters of the deck.
+
+CK crosses cu_tapdecap_slice as a wire without a port, as section 4.5 states, so no deck can drive it. The bench ck_cap_tapdecap therefore runs `benches/ck_cap_tapdecap.tcl`, which takes as CK the one net of the slice's netlist that is neither a port nor a device terminal. The script makes that net a port of a copy of the subcircuit, runs the stimulus and measures of ck_cap on it with the width from the slice's LEF, and prints tapdecap_ff_per_um and tapdecap_fall_ff_per_um.
+
+The figures of the rising edge are given in the following table. The falling edge gives the same figures within 0.02%. The flip-flop slices and the tapdecap slice carry no device on CK, so their figures do not depend on the corner.
+
+| Slice | Width (um) | tt (fF/um) | ss (fF/um) |
+|-------|------------|------------|------------|
+| cu_clkdrv_x4 | 2.40 | 0.844 | 0.824 |
+| cu_dff2_mb | 16.32 | 0.271 | 0.271 |
+| cu_dff4_mb | 32.64 | 0.271 | 0.271 |
+| cu_tapdecap_slice | 25.92 | 0.096 | 0.096 |
+
+The driver and both flip-flop slices miss the 0.10 fF/um of their rows, and the misses stand in `signoff/pending`. Of the 4.42 fF on CK of cu_dff2_mb, 3.42 fF couple to LCK 0.22 um away, which the track plan of section 11.6 moves. The driver's CK carries 2.03 fF at tt, of which 0.96 fF is extracted wiring and the rest the first stage. Architecture section 5.3.2 allows the first stage of each driver on top of 0.10 fF per um, while ck_cap_clkdrv includes it.
+
+`tests/test_ck_cap.tcl` holds each width parameter of the deck to the SIZE of lef/CELL.lef, and fails on a difference, a missing cell or a garbled LEF. It also compares dff2_ff_per_um at tt with the sum of the extracted capacitors on CK of cu_dff2_mb over its width and requires the two within 10%. They agree to four decimals, as nothing on CK moves but CK. The cases of the test are in `tests/cases/ck_cap/`.
 
 ## 7 Characterisation
 
