@@ -400,7 +400,10 @@ proc constraints::read {session plan log} {
     check_ends $values $tags
 
     # Table of each data input and edge, rows by clock slew, columns by
-    # data slew, as the grid points run
+    # data slew, as the grid points run. A case is named by the level that
+    # it captures, and Liberty names a table by the data edge that the check
+    # times. That edge is the captured level's own for setup, and the edge
+    # back to the old level, the opposite one, for hold.
     set result [dict create]
     set bit 0
     foreach {output data} $registers {
@@ -414,7 +417,11 @@ proc constraints::read {session plan log} {
                 }
                 lappend rows $row
             }
-            dict set result $data $edge $rows
+            set label $edge
+            if {$kind eq "hold"} {
+                set label [expr {$edge eq "rise" ? "fall" : "rise"}]
+            }
+            dict set result $data $label $rows
         }
         incr bit
     }

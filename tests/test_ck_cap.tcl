@@ -52,11 +52,11 @@ proc ck_cap_widths {deck folder} {
 
 expect_result ck_cap/widths {
     ck_cap_widths benches/ck_cap.sp lef
-} {cu_clkdrv_x4 2.4 cu_dff2_mb 16.32 cu_dff4_mb 32.64}
+} {cu_clkdrv_x4 2.4 cu_dff2_mb 13.44 cu_dff4_mb 32.64}
 
 expect_error ck_cap/width_differs {
     ck_cap_widths [file join $ck_cap_cases width_differs.sp] lef
-} {*gives width_dff2 16.8 um, and the LEF of cu_dff2_mb a width of 16.32 um}
+} {*gives width_dff2 13.92 um, and the LEF of cu_dff2_mb a width of 13.44 um}
 
 expect_error ck_cap/width_not_given {
     ck_cap_widths [file join $ck_cap_cases no_dff4.sp] lef
@@ -72,11 +72,83 @@ expect_error ck_cap/lef_missing {
 
 expect_error ck_cap/lef_garbled {
     ck_cap_widths benches/ck_cap.sp [file join $ck_cap_cases lef_garbled]
-} {*cu_dff2_mb.lef gives macro cu_dff2_mb 'SIZE 16.320 BY ;', which is no width BY height}
+} {*cu_dff2_mb.lef gives macro cu_dff2_mb 'SIZE 13.440 BY ;', which is no width BY height}
 
 expect_error ck_cap/lef_other_macro {
     measure::lef_size lef/cu_inv_x1.lef cu_dff2_mb
 } {LEF lef/cu_inv_x1.lef has no macro cu_dff2_mb}
+
+# ============================================================================
+# Devices of the driver
+# ============================================================================
+
+# Devices of one subcircuit of a deck or a CDL file, each as its name
+# without the x of a subcircuit instance, its four nets, model, W and L in nm
+proc ck_cap_devices {path cell} {
+    set devices {}
+    set inside  0
+    foreach statement [measure::statements $path] {
+        lassign $statement number line
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match {[mx]*} $first]} {
+            set sizes {}
+            foreach word [lrange $words 6 end] {
+                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    dict set sizes [string tolower $key] $value
+                }
+            }
+            foreach key {w l} {
+                if {![dict exists $sizes $key]
+                        || [catch {measure::spice_number [dict get $sizes $key]} size]} {
+                    error "$path line $number gives the device no number for $key"
+                }
+                dict set sizes $key [format %.1f [expr {$size * 1e9}]]
+            }
+            dict set devices [string trimleft $first x] [list \
+                {*}[string toupper [lrange $words 1 4]] [lindex $words 5] \
+                [dict get $sizes w] [dict get $sizes l]]
+        }
+    }
+    if {[dict size $devices] == 0} {
+        error "$path holds no device of $cell"
+    }
+    return $devices
+}
+
+# The deck's copy of the driver must hold the devices of its CDL
+proc ck_cap_copy {deck cdl} {
+    set copy   [ck_cap_devices $deck clkdrv_devices]
+    set source [ck_cap_devices $cdl cu_clkdrv_x4]
+    dict for {name device} $source {
+        if {![dict exists $copy $name]} {
+            error "$deck has no copy of device $name"
+        }
+        if {[dict get $copy $name] ne $device} {
+            error "$deck copies device $name as [dict get $copy $name], and $cdl gives $device"
+        }
+    }
+    if {[dict size $copy] != [dict size $source]} {
+        error "$deck copies [dict size $copy] devices, and $cdl holds [dict size $source]"
+    }
+    return match
+}
+
+expect_result ck_cap/driver_copy {
+    ck_cap_copy benches/ck_cap.sp cells/cu_clkdrv_x4.cdl
+} match
+
+expect_error ck_cap/driver_copy_wider {
+    ck_cap_copy [file join $ck_cap_cases copy_wider.sp] cells/cu_clkdrv_x4.cdl
+} {*copies device mn1 as CK_N CK VSS VSS sg13_lv_nmos 350.0 130.0, and cells/cu_clkdrv_x4.cdl gives CK_N CK VSS VSS sg13_lv_nmos 300.0 130.0}
+
+expect_error ck_cap/driver_copy_missing {
+    ck_cap_copy [file join $ck_cap_cases no_dff4.sp] cells/cu_clkdrv_x4.cdl
+} {*no_dff4.sp holds no device of clkdrv_devices}
 
 # ============================================================================
 # Hand figure
@@ -130,27 +202,62 @@ expect_error ck_cap/no_ck {
 } {*no_ck.spice has no net CK}
 
 # ============================================================================
-# Bench against the hand figure
+# Bench against the hand figures
 # ============================================================================
 
-# cu_dff2_mb has no device on CK, so the bench sees only its wiring. The
-# capacitance does not depend on the corner, and tt is run.
+# Wiring on CK of the driver, in fF per um of width. CK_N swings against
+# CK, so its coupling counts twice, and LCK follows CK to the same rail
+# within the window, so its coupling draws no charge.
+proc ck_cap_driver_hand {netlist width} {
+    set netlist [measure::read_netlist $netlist cu_clkdrv_x4 {ck_n CK_N}]
+    set weights {CK_N 2 LCK 0}
+    set total 0.0
+    set found 0
+    foreach capacitor [dict get $netlist capacitors] {
+        lassign $capacitor first second value
+        if {"CK" ni [list $first $second]} {
+            continue
+        }
+        set other [expr {$first eq "CK" ? $second : $first}]
+        set weight [expr {[dict exists $weights $other] ? [dict get $weights $other] : 1}]
+        set total [expr {$total + $weight * $value}]
+        set found 1
+    }
+    if {!$found} {
+        error "the netlist of cu_clkdrv_x4 has no capacitor on CK"
+    }
+    return [expr {$total / $width}]
+}
+
+# cu_dff2_mb has no device on CK, so the bench sees only its wiring, and
+# the driver's figure leaves out its devices. The capacitance hardly
+# depends on the corner, and tt is run.
 if {[catch {
     set ck_cap_width   [lindex [measure::lef_size lef/cu_dff2_mb.lef cu_dff2_mb] 0]
     set ck_cap_figure  [ck_cap_hand build/extracted/cu_dff2_mb.spice cu_dff2_mb $ck_cap_width]
+    set ck_cap_driver  [ck_cap_driver_hand build/extracted/cu_clkdrv_x4.spice \
+        [lindex [measure::lef_size lef/cu_clkdrv_x4.lef cu_clkdrv_x4] 0]]
     set ck_cap_deck    [split [measure::read_text benches/ck_cap.sp] "\n"]
     set ck_cap_netlist [lmap cell {cu_clkdrv_x4 cu_dff2_mb cu_dff4_mb} {
         file join build extracted $cell.spice
     }]
-    set ck_cap_bench [dict get [run_bench ck_cap $ck_cap_deck tt $ck_cap_netlist dff2_ff_per_um] \
-        dff2_ff_per_um]
+    set ck_cap_bench [run_bench ck_cap $ck_cap_deck tt $ck_cap_netlist \
+        {dff2_ff_per_um clkdrv_ff_per_um}]
 } message]} {
     puts "FAIL  ck_cap/bench_against_hand: $message"
     incr failed
 } else {
+    set ck_cap_slice [dict get $ck_cap_bench dff2_ff_per_um]
     puts "      cu_dff2_mb CK: hand [format %.4f $ck_cap_figure] fF/um,\
-        bench [format %.4f $ck_cap_bench] fF/um"
+        bench [format %.4f $ck_cap_slice] fF/um"
     expect_result ck_cap/bench_against_hand {
-        ck_cap_agreement $ck_cap_bench $ck_cap_figure
+        ck_cap_agreement $ck_cap_slice $ck_cap_figure
+    } agree
+
+    set ck_cap_stage [dict get $ck_cap_bench clkdrv_ff_per_um]
+    puts "      cu_clkdrv_x4 CK beyond its devices: hand [format %.4f $ck_cap_driver] fF/um,\
+        bench [format %.4f $ck_cap_stage] fF/um"
+    expect_result ck_cap/driver_against_hand {
+        ck_cap_agreement $ck_cap_stage $ck_cap_driver
     } agree
 }

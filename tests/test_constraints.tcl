@@ -65,6 +65,22 @@ foreach {data edge expected} {
         }} $setup $data $edge] $expected
 }
 
+# A hold case returns the data to its old level after capture, so the case
+# that captures a one is timed on a falling data edge and fills the fall
+# table. The hold case holds the times of the setup case.
+set hold [read_case hold $two_bits hold_two_bits]
+foreach {data edge expected} {
+    D0 fall {100 110 120 130}
+    D0 rise {102 112 122 132}
+    D1 rise {101 111 121 131}
+    D1 fall {103 113 123 133}
+} {
+    expect_result constraints/hold_$data$edge \
+        [list apply {{hold data edge} {
+            lmap value [concat {*}[dict get $hold $data $edge]] {expr {round($value * 1e12)}}
+        }} $hold $data $edge] $expected
+}
+
 # ============================================================================
 # Push-out against the reference delay
 # ============================================================================

@@ -1,6 +1,6 @@
 VERSION 5.7 ;
 MACRO cu_dff2_mb
   CLASS BLOCK ;
-  SIZE 16.320 BY 3.780 ;
+  SIZE 13.440 BY 3.780 ;
 END cu_dff2_mb
 END LIBRARY

@@ -260,7 +260,7 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 | group_charge_rise | group_charge.charge_rise_fc | Charge of one 4-bit group at a rising CK edge, at most 17.5 fC, judged at ss only |
 | peak_ratio_capture | edge.peak_ratio_capture | Peak supply current of an edge that captures new data, bank over kit flip-flops |
 | race_failures | race.race_failures | Cases of the race bench in which Q of cu_dff2_mb did not hold, at most 0 |
-| ck_cap_clkdrv | ck_cap.clkdrv_ff_per_um | Capacitance on CK of cu_clkdrv_x4, its first stage included, per um of width, at most 0.10 fF/um |
+| ck_cap_clkdrv | ck_cap.clkdrv_ff_per_um | Capacitance on CK of cu_clkdrv_x4 beyond that of its own devices, per um of width, at most 0.10 fF/um |
 | ck_cap_dff2 | ck_cap.dff2_ff_per_um | Capacitance on CK of cu_dff2_mb per um of width, at most 0.10 fF/um |
 | ck_cap_dff4 | ck_cap.dff4_ff_per_um | Capacitance on CK of cu_dff4_mb per um of width, at most 0.10 fF/um |
 | ck_cap_tapdecap | ck_cap_tapdecap.tapdecap_ff_per_um | Capacitance on the CK wire of cu_tapdecap_slice per um of width, at most 0.10 fF/um |
@@ -332,12 +332,12 @@ The budget of the row vddc_droop is 100 mV. The estimate misses it by a factor o
 
 `benches/race.sp` repeats the race test of the clock study, item 4 of section 11.1, on the extracted cu_clkdrv_x4 and cu_dff2_mb. The driver clocks the slice from one CK source at 200 MHz with edges of 0.1 ns from 20% to 80%, and each Q carries 30 fF. LCK opens the slaves and LCK_N the masters, as in the network of section 11.6. A first transient with the data held low measures the overlap window of the second rising and the third falling CK edge on these two phases. Eighteen transients follow, in each of which `alterparam` sets the data sources of both bits, and every bit tests one rising-edge case and one falling-edge case. The cases and their judgement are those of the clock study, with the middle of each data ramp on its point of the window, so each corner tests 72 cases. The largest time step is 5 ps, as in the study.
 
-A case that cannot be measured counts as failed. A transient that stops early holds none of its cases, and a window that is not found voids the run, in which the bench also counts every case as failed. The bench prints race_cases, race_failures for the row race_failures, and the width of both windows. The present cu_dff2_mb opens its slaves on LCK_P, which follows LCK through two inverters, so its windows are taken on LCK and LCK_N until the slice is redrawn. The figures below come from `signoff sim signoff/cutclock.toml race` on the present cells, which took about 40 s per corner on one core.
+A case that cannot be measured counts as failed. A transient that stops early holds none of its cases, and a window that is not found voids the run, in which the bench also counts every case as failed. The bench prints race_cases, race_failures for the row race_failures, and the width of both windows. The figures below come from `signoff sim signoff/cutclock.toml race` at commit @RUN@, which took 43 s to 55 s per corner on one core.
 
 | Figure | tt | ss |
 |--------|----|----|
-| Window at the rising edge (ps) | 170.0 | 271.1 |
-| Window at the falling edge (ps) | 185.8 | 289.7 |
+| Window at the rising edge (ps) | 106.2 | 169.3 |
+| Window at the falling edge (ps) | 111.4 | 175.0 |
 | Cases | 72 | 72 |
 | Failures | 0 | 0 |
 
@@ -345,22 +345,25 @@ A case that cannot be measured counts as failed. A transient that stops early ho
 
 ### 6.8 CK capacitance bench
 
-`benches/ck_cap.sp` places cu_clkdrv_x4, cu_dff2_mb and cu_dff4_mb side by side, each with its own CK source, and drives every CK with one rising and one falling edge of 0.1 ns from 20% to 80%. VDDC and VDD are held at the supply, and LCK and the data of the flip-flop slices are held low. LCK of cu_clkdrv_x4 is the driver's output and switches, unloaded. The charge that a CK source delivers from 0.1 ns before an edge to 1.9 ns after it, over the supply, is the capacitance that CK sees, the first stage of the driver included. Divided by the slice width it gives clkdrv_ff_per_um, dff2_ff_per_um and dff4_ff_per_um at the rising edge, and clkdrv_fall_ff_per_um, dff2_fall_ff_per_um and dff4_fall_ff_per_um at the falling edge. The widths are the SIZE of each LEF, given as parameters of the deck.
+`benches/ck_cap.sp` places cu_clkdrv_x4, cu_dff2_mb and cu_dff4_mb side by side, each with its own CK source, and drives every CK with one rising and one falling edge of 0.1 ns from 20% to 80%. VDDC and VDD are held at the supply, and LCK and the data of the flip-flop slices are held low. LCK of cu_clkdrv_x4 is the driver's output and switches, unloaded. The charge that a CK source delivers from 0.1 ns before an edge to 1.9 ns after it, over the supply, is the capacitance that CK sees. Divided by the slice width it gives dff2_ff_per_um and dff4_ff_per_um at the rising edge, and the same names with fall at the falling edge. The widths are the SIZE of each LEF, given as parameters of the deck.
+
+Architecture section 5.3.2 allows the first stage of each driver on top of the 0.10 fF per um. The deck therefore also drives a copy of the devices of `cells/cu_clkdrv_x4.cdl` without wiring, and clkdrv_ff_per_um is the driver's charge less that of the copy, over the supply and the width. The copy's devices are given pre_layout=0, as the extracted ones are, so that the models add no estimate of layout parasitics of their own. The driver's whole charge is printed as clkdrv_total_ff_per_um and that of the copy as clkdrv_stage_ff.
 
 CK crosses cu_tapdecap_slice as a wire without a port, as section 4.5 states, so no deck can drive it. The bench ck_cap_tapdecap therefore runs `benches/ck_cap_tapdecap.tcl`, which takes as CK the one net of the slice's netlist that is neither a port nor a device terminal. The script makes that net a port of a copy of the subcircuit, runs the stimulus and measures of ck_cap on it with the width from the slice's LEF, and prints tapdecap_ff_per_um and tapdecap_fall_ff_per_um.
 
-The figures of the rising edge are given in the following table. The falling edge gives the same figures within 0.02%. The flip-flop slices and the tapdecap slice carry no device on CK, so their figures do not depend on the corner.
+The figures of the rising edge are given in the following table, from runs of both benches at commit @RUN@. The falling edge gives the same figures within 0.02%. Only the driver carries devices on CK, so the figures of the other slices do not depend on the corner.
 
 | Slice | Width (um) | tt (fF/um) | ss (fF/um) |
 |-------|------------|------------|------------|
-| cu_clkdrv_x4 | 2.40 | 0.844 | 0.824 |
-| cu_dff2_mb | 16.32 | 0.271 | 0.271 |
+| cu_clkdrv_x4, beyond its devices | 2.40 | 0.278 | 0.278 |
+| cu_clkdrv_x4, whole | 2.40 | 0.725 | 0.705 |
+| cu_dff2_mb | 13.44 | 0.087 | 0.087 |
 | cu_dff4_mb | 32.64 | 0.271 | 0.271 |
-| cu_tapdecap_slice | 25.92 | 0.096 | 0.096 |
+| cu_tapdecap_slice | 25.92 | 0.074 | 0.074 |
 
-The driver and both flip-flop slices miss the 0.10 fF/um of their rows, and the misses stand in `signoff/pending`. Of the 4.42 fF on CK of cu_dff2_mb, 3.42 fF couple to LCK 0.22 um away, which the track plan of section 11.6 moves. The driver's CK carries 2.03 fF at tt, of which 0.96 fF is extracted wiring and the rest the first stage. Architecture section 5.3.2 allows the first stage of each driver on top of 0.10 fF per um, while ck_cap_clkdrv includes it.
+cu_dff2_mb and cu_tapdecap_slice meet their rows with CK on the track of section 3, where the clock study predicted 0.085 fF/um. cu_dff4_mb is still drawn with CK 0.22 um from LCK. The driver's 0.668 fF beyond its devices are 0.2 fF of Metal3 track and the via stack and poly that reach the first gate, with the coupling to CK_N counted twice as it swings against CK. The misses of the driver and of cu_dff4_mb stand in `signoff/pending`.
 
-`tests/test_ck_cap.tcl` holds each width parameter of the deck to the SIZE of lef/CELL.lef, and fails on a difference, a missing cell or a garbled LEF. It also compares dff2_ff_per_um at tt with the sum of the extracted capacitors on CK of cu_dff2_mb over its width and requires the two within 10%. They agree to four decimals, as nothing on CK moves but CK. The cases of the test are in `tests/cases/ck_cap/`.
+`tests/test_ck_cap.tcl` holds each width parameter of the deck to the SIZE of lef/CELL.lef, and fails on a difference, a missing cell or a garbled LEF. It holds the copy of the driver's devices to the CDL. It also compares two figures of one run at tt with hand figures from the extracted capacitors, within 10%. For cu_dff2_mb the hand figure is the sum of the capacitors on CK over the width, as nothing on CK moves but CK. For the driver it is the same sum with the coupling to CK_N counted twice and that to LCK not at all, as LCK ends the window at the rail to which CK went. In the CI run of issue 19 the two agree within 0.1%. The cases of the test are in `tests/cases/ck_cap/`.
 
 ## 7 Characterisation
 
@@ -498,17 +501,17 @@ Every drawn cell is extracted a second time by klayout-pex 0.6.12, in its 2.5D m
 | At least 0.5 fF in either netlist | Within 30% of Magic's figure |
 | Under 0.5 fF in both netlists | Within 0.15 fF |
 
-A cell whose comparison fails stands in `signoff/pending` as a row extraction:CELL with both figures of its worst net, and the check then reports it as open. A row on a cell that agrees fails the check, as does a cell that cannot be read. `make extraction` runs the comparison and prints one table per cell and a summary, and its cases are in `tests/test_extraction_compare.tcl`. The summary of `make extraction` on the netlists of this revision is given below, and the worst net is the one that uses the largest share of its agreement.
+A cell whose comparison fails stands in `signoff/pending` as a row extraction:CELL with both figures of its worst net, and the check then reports it as open. A row on a cell that agrees fails the check, as does a cell that cannot be read. `make extraction` runs the comparison and prints one table per cell and a summary, and its cases are in `tests/test_extraction_compare.tcl`. The summary of `make extraction` on the netlists of commit @RUN@ is given below, and the worst net is the one that uses the largest share of its agreement.
 
 | Cell | Worst net | Magic (fF) | klayout-pex (fF) | Nets outside | Verdict |
 |------|-----------|------------|------------------|--------------|---------|
 | cu_inv_x1 | Y | 0.443 | 0.319 | 0 | Pass |
-| cu_clkdrv_x4 | LCK | 0.812 | 0.548 | 1 | Open |
-| cu_dff2_mb | LCK | 6.044 | 3.569 | 14 | Open |
+| cu_clkdrv_x4 | LCK | 0.557 | 0.408 | 0 | Pass |
+| cu_dff2_mb | LCK_N | 4.086 | 2.640 | 4 | Open |
 | cu_dff4_mb | LCK | 12.085 | 7.133 | 25 | Open |
-| cu_tapdecap_slice | VSS | 23.894 | 15.925 | 3 | Open |
+| cu_tapdecap_slice | VDD | 7.929 | 5.584 | 0 | Pass |
 
-klayout-pex gives less capacitance than Magic on every net of 0.5 fF or more, by 12% to 41%. The feed-through CK of cu_dff2_mb, a Metal3 line that touches no device, has 4.421 fF in Magic's netlist and 2.720 fF in klayout-pex's, so the difference lies in the wiring models of the two extractors and not in the devices.
+klayout-pex gives less capacitance than Magic on every net of 0.5 fF or more, by 7% to 41%. The feed-through CK of cu_dff2_mb, a Metal3 line that touches no device, has 1.171 fF in Magic's netlist and 0.971 fF in klayout-pex's, so the difference lies in the wiring models of the two extractors and not in the devices.
 
 ### 9.4 Second simulation on the klayout-pex netlists
 

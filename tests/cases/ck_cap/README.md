@@ -8,11 +8,20 @@ Each deck holds only the width parameters of `benches/ck_cap.sp`, and each LEF o
 
 | Case | Change | Outcome |
 |------|--------|---------|
-| width_differs.sp | width_dff2 is 16.80 um, one site wider than the LEF | Error |
+| width_differs.sp | width_dff2 is 13.92 um, one site wider than the LEF | Error |
 | no_dff4.sp | width_dff4 is left out | Error |
 | extra_slice.sp | width_latch4 is added, for a slice that the bench does not place | Error |
 | lef_missing/ | cu_dff4_mb.lef is left out | Error |
-| lef_garbled/ | cu_dff2_mb.lef gives `SIZE 16.320 BY ;` | Error |
+| lef_garbled/ | cu_dff2_mb.lef gives `SIZE 13.440 BY ;` | Error |
+
+## Driver copy
+
+The deck holds only the subcircuit clkdrv_devices of `benches/ck_cap.sp`.
+
+| Case | Change | Outcome |
+|------|--------|---------|
+| copy_wider.sp | MN1 is 0.35 um wide, against 0.30 um in the CDL | Error |
+| no_dff4.sp | Holds no subcircuit clkdrv_devices | Error |
 
 ## Netlists
 
