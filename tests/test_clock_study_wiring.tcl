@@ -131,12 +131,29 @@ proc ck_edge_by_hand {rules} {
     return [expr {($plates + $lower + $upper + $straps + $inward) / $pitch / 1000.0}]
 }
 
+# Coupling per um in fF of two Metal3 lines a space apart, by the sidewall
+# rule alone
+proc metal3_sidewall {rules space} {
+    lassign [extraction_rule $rules {defaultsidewall allm3 metal3}] sidewall offset
+    return [expr {$sidewall / ($space + $offset) / 1000.0}]
+}
+
+# A coupling within a share of the sidewall rule, or an error
+proc sidewall_check {rules coupling space share} {
+    set hand [metal3_sidewall $rules $space]
+    set text "[format %.4f $coupling] fF/um at $space um"
+    if {abs($coupling - $hand) > $share * $hand} {
+        error "$text is not within [expr {100 * $share}]% of the sidewall rule's [format %.4f $hand] fF/um"
+    }
+    return "$text against [format %.4f $hand] fF/um"
+}
+
 set wiring_rules [extraction_rules \
     [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]]
 set wiring_output [file join $wiring_scratch measured.txt]
 expect_exit clock_study/measured_run 0 \
     [run tclsh benches/clock_study/wiring.tcl -lines [file join $wiring_scratch lines] \
-        -table $wiring_output ck_edge m3_between] \
+        -table $wiring_output ck_edge m3_between m3_phase_apart] \
     {*pass  ck_edge: CK * fF/um, within the CK row's 0.10 fF/um*}
 
 if {[catch {wiring::read $wiring_output} wiring_measured]} {
@@ -147,10 +164,25 @@ if {[catch {wiring::read $wiring_output} wiring_measured]} {
         [dict get $wiring_measured ck_edge total] [ck_edge_by_hand $wiring_rules] 0.15
 
     # Between two lines 0.22 um away, each side is the Metal3 sidewall rule
-    lassign [extraction_rule $wiring_rules {defaultsidewall allm3 metal3}] sidewall offset
-    set wiring_neighbour [expr {$sidewall / (0.22 + $offset) / 1000.0}]
+    set wiring_neighbour [metal3_sidewall $wiring_rules 0.22]
     expect_near clock_study/m3_between_lower \
         [dict get $wiring_measured m3_between LOWER] $wiring_neighbour 0.05
     expect_near clock_study/m3_between_upper \
         [dict get $wiring_measured m3_between UPPER] $wiring_neighbour 0.05
+
+    # The phases on tracks 4 and 6 are 0.64 um apart across the empty track 5
+    expect_result clock_study/m3_phase_apart_by_hand {
+        sidewall_check $wiring_rules [dict get $wiring_measured m3_phase_apart OPPOSITE] 0.64 0.05
+    } {*fF/um at 0.64 um against *}
 }
+
+# Hand-written lines 4.9% and 5.2% over the sidewall rule at 0.64 um
+expect_result clock_study/m3_phase_apart_inside {
+    sidewall_check $wiring_rules [dict get [wiring::measure \
+        [file join $wiring_cases apart_inside] m3_phase_apart PHASE] OPPOSITE] 0.64 0.05
+} {0.0664 fF/um at 0.64 um against 0.0633 fF/um}
+
+expect_error clock_study/m3_phase_apart_past {
+    sidewall_check $wiring_rules [dict get [wiring::measure \
+        [file join $wiring_cases apart_past] m3_phase_apart PHASE] OPPOSITE] 0.64 0.05
+} {0.0666 fF/um at 0.64 um is not within 5.0% of the sidewall rule's 0.0633 fF/um}

@@ -189,12 +189,22 @@ proc ck_edge {length} {
     net metal3 0 1.58 $length 1.78 INWARD
 }
 
+# The two phases of the new plan, on tracks 4 and 6 at 1.68 and 2.52 um
+# with track 5 empty between them. The victim is the lower one.
+proc m3_phase_apart {length} {
+    draw_template $length
+    draw_pins $length
+    net metal3 0 1.58 $length 1.78 PHASE
+    net metal3 0 2.42 $length 2.62 OPPOSITE
+}
+
 set plan [dict create \
     m1_phase_today $bit_lengths \
     m1_phase_apart $bit_lengths \
     m2_phase       {1.20 2.40} \
     m3_between     $bit_lengths \
     m3_one_side    $bit_lengths \
+    m3_phase_apart $bit_lengths \
     ck_edge        $bit_lengths]
 
 # ============================================================================

@@ -16,6 +16,7 @@ namespace eval wiring {
         m2_phase        PHASE
         m3_between      PHASE
         m3_one_side     PHASE
+        m3_phase_apart  PHASE
         ck_edge         CK
     }
 

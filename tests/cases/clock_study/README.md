@@ -19,6 +19,15 @@ The 12.48 um netlist of CK to each net is the same in every case but no_victim a
 | no_victim | CK renamed LCK in both netlists | Error |
 | unlabelled | As ck_inside with a capacitor from CK to `a_1234_56#`, a net without a label | Error |
 
+## Phase lines
+
+The folders apart_inside and apart_past hold the two lengths of the m3_phase_apart line in the same layout. The 12.48 um netlist is the one that Magic wrote for the line, and the 24.96 um netlist adds 12.48 um times the per-um figure of each net of PHASE and doubles the other capacitors. PHASE couples 0.004 fF/um to Q, 0.004 to D, 0.003 to VDD and 0.036 to VSS in both. The sidewall rule gives 0.0633 fF/um at 0.64 um.
+
+| Case | PHASE to OPPOSITE | Outcome |
+|------|-------------------|---------|
+| apart_inside | 0.0664 fF/um, 4.9% over the rule | Pass |
+| apart_past | 0.0666 fF/um, 5.2% over the rule | FAIL against the 5% of the hand check |
+
 ## Tables
 
 Each table has the heading and rows of `build/clock_study/wiring.txt` without its banner.
