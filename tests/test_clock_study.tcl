@@ -10,6 +10,7 @@ set study_figures [candidates::figures {
     m2_phase       {total 0.339 ground 0.011}
     m3_between     {total 0.430 UPPER 0.209 ground 0.005}
     m3_one_side    {total 0.253 UPPER 0.209 ground 0.037}
+    m3_phase_apart {total 0.109 OPPOSITE 0.063 ground 0.039}
     ck_edge        {total 0.085 INWARD 0.037 ground 0.042}
 }]
 
@@ -103,6 +104,60 @@ proc study_net_total {text net} {
 expect_near clock_study/drawn_lck_p_wiring \
     [study_net_total [group::netlist [study_candidate drawn] $study_figures] lck_p] \
     [expr {56.16 * 0.260 + 16 * 0.097 + 6 * 0.705}] 0.001
+
+# Wiring between two nets of a written netlist, both orders
+proc study_net_coupling {text one two} {
+    set total 0.0
+    foreach line [split $text "\n"] {
+        if {[string match Cw* $line] && [lsort [lrange $line 1 2]] eq [lsort [list $one $two]]} {
+            set total [expr {$total + [string trimright [lindex $line 3] f]}]
+        }
+    }
+    return $total
+}
+
+# Candidate d's phases couple over the four bits of 12 tracks, 23.04 um of
+# m3_phase_apart, and through the 16 clocked gates of the two phases. To
+# ground LCK has ck_edge over the driver and the 3 tracks of the shared
+# inverter, the rest of m3_phase_apart over the bits and the stubs of its
+# 8 gates.
+expect_near clock_study/plan_phase_coupling \
+    [study_net_coupling [group::netlist [study_candidate d] $study_figures] lck lck_n] \
+    [expr {23.04 * 0.063 + 16 * $candidates::gate_coupling}] 0.001
+
+expect_near clock_study/plan_lck_to_ground \
+    [study_net_coupling [group::netlist [study_candidate d] $study_figures] lck vss] \
+    [expr {(2.40 + 1.44) * 0.085 + 23.04 * (0.109 - 0.063) + 8 * $candidates::gate_stub}] 0.001
+
+# The same coupling in a candidate whose phases are both made by the shared
+# inverters, with 32 clocked gates on LCK_N and LCK_P
+expect_near clock_study/plan_phase_coupling_a \
+    [study_net_coupling [group::netlist [study_candidate a] $study_figures] lck_n lck_p] \
+    [expr {23.04 * 0.063 + 32 * $candidates::gate_coupling}] 0.001
+
+# ============================================================================
+# Gate wiring of the redrawn cell
+# ============================================================================
+
+# The lines of LCK and LCK_N in the extracted cu_dff2_mb, with the committed
+# figures of the test lines, give the study's two figures
+set study_cases [file join $root tests cases clock_study gate_wiring]
+
+expect_result clock_study/gate_wiring {
+    set wiring [candidates::gate_wiring [file join $study_cases redrawn.spice] \
+        [candidates::figures [wiring::read benches/clock_study/wiring.txt]]]
+    list [dict get $wiring gates] [dict get $wiring fingers] \
+        [format %.3f [dict get $wiring gate]] [format %.3f [dict get $wiring stub]] \
+        [format %.3f [dict get $wiring coupling]]
+} "{lck 4 lck_n 4} 1 0.588 $candidates::gate_stub $candidates::gate_coupling"
+
+expect_error clock_study/gate_wiring_garbled {
+    candidates::gate_wiring [file join $study_cases garbled.spice] $study_figures
+} {*garbled.spice line 25 gives capacitance '1.22x48e-15', which is no number}
+
+expect_error clock_study/gate_wiring_missing {
+    candidates::gate_wiring [file join $study_cases no_such.spice] $study_figures
+} {no extracted netlist *no_such.spice}
 
 # ============================================================================
 # Widths

@@ -42,17 +42,34 @@ namespace eval candidates {
     }
 
     # Wiring of each clocked gate and of each finger of a clock inverter's
-    # output, besides the lines. In cu_dff2_mb the phase nets hold 1.483 fF
+    # output in the drawn copy, besides the lines. In cu_dff2_mb as first
+    # drawn, whose bits cu_dff4_mb still holds, the phase nets hold 1.483 fF
     # (LCK_N) and 2.892 fF (LCK_P) beyond their Metal1 lines and the
     # couplings local to the clock inverters, each with 8 gates, and LCK_N
     # with the drains of one finger (MNA, MPA) and LCK_P of three (MNB, MPB).
-    # That gives 0.705 fF a finger and 0.097 fF a gate. A gate of the new
-    # plan adds a Metal2 stub from its Metal3 track to its contact, 0.55 um
-    # on average from tracks 4 and 6 to the contact heads at y = 1.45 and
-    # 2.19.
-    variable stub        0.097
-    variable drain       0.705
-    variable stub_metal2 0.55
+    # That gives 0.705 fF a finger and 0.097 fF a gate.
+    variable stub  0.097
+    variable drain 0.705
+
+    # Metal3 of the phases in the redrawn layout/cu_dff2_mb.mag, in um. LCK
+    # runs on track 4 from x = 0 to 10.86, and LCK_N on track 6 from 0.62 to
+    # 10.58, beside LCK over its whole length.
+    variable redrawn {
+        lck    10.86
+        lck_n   9.96
+    }
+
+    # Wiring of each clocked gate of the new plan, from the redrawn
+    # cu_dff2_mb by candidates::gate_wiring. LCK and LCK_N hold 0.588 fF a
+    # gate beyond their tracks, against the 0.283 fF of a gate and a 0.55 um
+    # Metal2 stub that the study took before the cell was drawn. The master
+    # pair's stubs cross the other phase's track and run beside each other,
+    # so 0.074 fF for each clocked gate of either phase couples the phases,
+    # which swing apart, and is kept as a coupling. The other 0.439 fF goes
+    # to ground and carries also what the m3_phase_apart line lacks beside
+    # the tracks, CK under LCK and VDDC over LCK_N.
+    variable gate_stub     0.439
+    variable gate_coupling 0.074
 
     # Neighbour of each test line that is a clock net of the copies
     variable neighbours {
@@ -60,6 +77,7 @@ namespace eval candidates {
         m1_phase_apart  OPPOSITE
         m3_between      UPPER
         m3_one_side     UPPER
+        m3_phase_apart  OPPOSITE
         ck_edge         INWARD
         m2_phase        ""
     }
@@ -141,7 +159,6 @@ proc candidates::ck_per_um {candidate figures} {
 
 proc candidates::all {figures} {
     variable drawn
-    variable stub_metal2
     set cell   [dict get $drawn cell]
     set driver [dict get $drawn driver]
     set list {}
@@ -171,6 +188,7 @@ proc candidates::all {figures} {
             [list lck   ck    m3_one_side    [expr {$driver + $cell}]] \
             [list lck_p lck_n m1_phase_today [dict get $drawn lck_p]]] \
         stub      $candidates::stub \
+        stub_coupling 0.0 \
         drain     $candidates::drain \
         fixed     {{lck vss 2.68} {lck_d vss 2.04} {lck_df vss 2.04}} \
         columns   {bit {10 2 1 0.0} shared {5 0 0 0.0} sets 2}]
@@ -227,28 +245,149 @@ proc candidates::all {figures} {
 }
 
 # Runs of the new track plan: LCK from the driver to the shared inverters,
-# each phase over the four bits from the shared inverters on, and a phase
-# that is LCK itself from the driver on
+# and each phase over the four bits from the shared inverters on, where the
+# other phase lies two tracks away. A phase that is LCK itself takes both.
 proc candidates::plan {candidate figures} {
     variable pitches
     variable drawn
-    variable stub_metal2
-    set metal2 [dict get $figures m2_phase total]
+    variable gate_stub
+    variable gate_coupling
     lassign [tracks $candidate] bit shared
     set track  [dict get $pitches track]
     set driver [dict get $drawn driver]
     set inverters [expr {$shared * $track}]
     set bits [expr {4 * $bit * $track}]
-    set runs {}
-    if {[dict get $candidate shut] eq "lck"} {
-        lappend runs [list lck ck_edge [expr {$driver + $inverters + $bits}] 0]
-    } else {
-        lappend runs [list lck ck_edge [expr {$driver + $inverters}] 0]
-        lappend runs [list [dict get $candidate shut] ck_edge $bits 0]
-    }
-    lappend runs [list [dict get $candidate open] ck_edge $bits 0]
-    dict set candidate runs $runs
-    dict set candidate stub [expr {$candidates::stub + $stub_metal2 * $metal2}]
-    dict set candidate couplings {}
+    set open [dict get $candidate open]
+    set shut [dict get $candidate shut]
+    dict set candidate runs [list \
+        [list lck   ck_edge        [expr {$driver + $inverters}] 0] \
+        [list $shut m3_phase_apart $bits 1] \
+        [list $open m3_phase_apart $bits 1]]
+    dict set candidate couplings [list [list $shut $open m3_phase_apart $bits]]
+    dict set candidate stub $gate_stub
+    dict set candidate stub_coupling $gate_coupling
     return $candidate
+}
+
+# ============================================================================
+# Gate wiring
+# ============================================================================
+
+# Capacitance in fF of each pair of nets of an extracted netlist, and its
+# devices as drain, gate, source and model, with every name in lower case
+proc candidates::read_extracted {path} {
+    if {![file exists $path]} {
+        error "no extracted netlist $path"
+    }
+    set pairs   {}
+    set devices {}
+    set state   before
+    foreach statement [measure::statements $path] {
+        lassign $statement number line
+        set where "$path line $number"
+        regsub {\$.*} $line {} line
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        switch -glob -- $state,[lindex $words 0] {
+            before,.subckt {
+                set state inside
+            }
+            inside,c* {
+                if {[llength $words] != 4} {
+                    error "$where is a capacitor with [llength $words] fields, not 4"
+                }
+                lassign $words name one two value
+                if {[catch {wiring::femtofarads $value} value]} {
+                    error "$where gives capacitance '[lindex $words 3]', which is no number"
+                }
+                set pair [lsort [list $one $two]]
+                dict set pairs $pair [expr {[wiring::share $pairs $pair] + $value}]
+            }
+            inside,x* {
+                if {[llength $words] < 6} {
+                    error "$where is a device with [llength $words] fields, fewer than 6"
+                }
+                lassign $words name drain gate source body model
+                lappend devices [list $drain $gate $source $model]
+            }
+            inside,.ends {
+                set state after
+            }
+            default {
+                error "$where is not read: $line"
+            }
+        }
+    }
+    if {$state ne "after"} {
+        error "$path holds no whole subcircuit"
+    }
+    return [list $pairs $devices]
+}
+
+# Wiring in fF of each clocked gate of a redrawn cell: LCK and LCK_N less
+# their Metal3 tracks at the figures of the test lines, and LCK_N less the
+# drains that the copies give the fingers of its inverter, over the clocked
+# gates of both. The coupling of the phases beyond the tracks is also given
+# per gate, and the stub is what stays on a gate without it.
+proc candidates::gate_wiring {path figures} {
+    variable redrawn
+    variable drain
+    lassign [read_extracted $path] pairs devices
+
+    # Clocked gates, and the fingers of the inverter from LCK to LCK_N
+    set gates   {lck 0 lck_n 0}
+    set fingers 0
+    foreach device $devices {
+        lassign $device drain_net gate source model
+        if {$gate eq "lck" && "lck_n" in [list $drain_net $source]} {
+            if {[string match *nmos $model]} {
+                incr fingers
+            }
+        } elseif {[dict exists $gates $gate]} {
+            dict incr gates $gate
+        }
+    }
+    dict for {net count} $gates {
+        if {$count == 0} {
+            error "$path has no clocked gate on [string toupper $net]"
+        }
+    }
+    if {$fingers == 0} {
+        error "$path has no inverter from LCK to LCK_N"
+    }
+
+    # Wiring of each phase and between them
+    set nets {lck 0.0 lck_n 0.0}
+    dict for {pair value} $pairs {
+        foreach net $pair {
+            if {[dict exists $nets $net]} {
+                dict set nets $net [expr {[dict get $nets $net] + $value}]
+            }
+        }
+    }
+    dict for {net value} $nets {
+        if {$value == 0.0} {
+            error "$path holds no capacitance of [string toupper $net]"
+        }
+    }
+    set between [wiring::share $pairs {lck lck_n}]
+
+    # Tracks at the figures of the test lines. LCK beyond LCK_N is a line
+    # alone, as ck_edge is.
+    set apart  [group::figure $figures m3_phase_apart]
+    set alone  [dict get [group::figure $figures ck_edge] total]
+    set beside [dict get $redrawn lck_n]
+    set tracks [dict create \
+        lck   [expr {$beside * [dict get $apart total] + ([dict get $redrawn lck] - $beside) * $alone}] \
+        lck_n [expr {$beside * [dict get $apart total]}]]
+
+    # Beyond the tracks, over the clocked gates
+    set beyond [dict create \
+        lck   [expr {[dict get $nets lck] - [dict get $tracks lck]}] \
+        lck_n [expr {[dict get $nets lck_n] - [dict get $tracks lck_n] - $drain * $fingers}]]
+    set count [expr {[dict get $gates lck] + [dict get $gates lck_n]}]
+    set gate [expr {([dict get $beyond lck] + [dict get $beyond lck_n]) / $count}]
+    set coupling [expr {($between - $beside * [dict get $apart coupling]) / $count}]
+    return [dict create nets $nets between $between tracks $tracks beyond $beyond \
+        gates $gates fingers $fingers gate $gate coupling $coupling \
+        stub [expr {$gate - 2 * $coupling}]]
 }

@@ -173,8 +173,9 @@ proc group::clock_inverters {candidate} {
 # Lumped capacitors of a candidate, from the per-um figures of the test lines.
 # A run puts its length of a structure on a net. Where the structure's
 # neighbour is a clock net of the copy, the coupling is given once as its own
-# entry and the run keeps only the rest. Each gate on a phase adds its stub,
-# and each finger of a clock inverter that drives a phase its drain wiring.
+# entry and the run keeps only the rest. Each gate on a phase adds its stub
+# and its coupling to the other phase, and each finger of a clock inverter
+# that drives a phase its drain wiring.
 proc group::wiring {candidate figures gates} {
     set capacitors {}
     foreach run [dict get $candidate runs] {
@@ -195,6 +196,9 @@ proc group::wiring {candidate figures gates} {
     foreach net [dict keys $gates] {
         lappend capacitors [list $net vss [expr {$stub * [dict get $gates $net]}]]
     }
+    lassign [dict keys $gates] open shut
+    set count [expr {[dict get $gates $open] + [dict get $gates $shut]}]
+    lappend capacitors [list $open $shut [expr {[dict get $candidate stub_coupling] * $count}]]
     set drain [dict get $candidate drain]
     foreach {name input output widths} [dict get $candidate shared] {
         if {[dict exists $gates $output]} {

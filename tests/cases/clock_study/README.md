@@ -1,6 +1,6 @@
 # Cases of the clock study's test lines
 
-The files in this folder are inputs of `tests/test_clock_study_wiring.tcl`. They were written by hand as described below.
+The files in this folder are inputs of `tests/test_clock_study_wiring.tcl` and `tests/test_clock_study.tcl`. They were written by hand or copied as described below.
 
 ## Netlists
 
@@ -27,6 +27,15 @@ The folders apart_inside and apart_past hold the two lengths of the m3_phase_apa
 |------|-------------------|---------|
 | apart_inside | 0.0664 fF/um, 4.9% over the rule | Pass |
 | apart_past | 0.0666 fF/um, 5.2% over the rule | FAIL against the 5% of the hand check |
+
+## Gate wiring
+
+The folder gate_wiring holds netlists of the redrawn cu_dff2_mb for the study's figure of the wiring of each clocked gate.
+
+| File | Content | Outcome |
+|------|---------|---------|
+| redrawn.spice | The lines of `build/extracted/cu_dff2_mb.spice` at commit 3b8ec98 that hold LCK or LCK_N: the devices with either as gate and every capacitor of either | 0.588 fF a gate |
+| garbled.spice | As redrawn.spice with the value `1.22x48e-15` for LCK to LCK_N | Error |
 
 ## Tables
 
