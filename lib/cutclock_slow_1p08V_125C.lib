@@ -316,16 +316,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00976562, -0.0078125", \
-            "0.0390625, -0.03125" \
+            "-0.119141, -0.212891", \
+            "-0.265625, -0.359375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.119141, -0.212891", \
-            "-0.265625, -0.359375" \
+            "0.00976562, -0.0078125", \
+            "0.0390625, -0.03125" \
           );
         }
       }
@@ -365,16 +365,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00976562, -0.00195313", \
-            "0.0390625, -0.0253906" \
+            "-0.119141, -0.21875", \
+            "-0.265625, -0.359375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.119141, -0.21875", \
-            "-0.265625, -0.359375" \
+            "0.00976562, -0.00195313", \
+            "0.0390625, -0.0253906" \
           );
         }
       }
@@ -861,16 +861,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.109375", \
-            "0.115235, 0.15625" \
+            "0.0566406, 0.0390625", \
+            "0.115235, 0.0800781" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.0390625", \
-            "0.115235, 0.0800781" \
+            "0.0566406, 0.109375", \
+            "0.115235, 0.15625" \
           );
         }
       }
@@ -910,16 +910,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.109375", \
-            "0.115235, 0.15625" \
+            "0.0566406, 0.0390625", \
+            "0.115235, 0.0800781" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.0390625", \
-            "0.115235, 0.0800781" \
+            "0.0566406, 0.109375", \
+            "0.115235, 0.15625" \
           );
         }
       }
@@ -959,16 +959,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.109375", \
-            "0.115235, 0.15625" \
+            "0.0566406, 0.0390625", \
+            "0.115235, 0.0800781" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.0390625", \
-            "0.115235, 0.0800781" \
+            "0.0566406, 0.109375", \
+            "0.115235, 0.15625" \
           );
         }
       }
@@ -1008,16 +1008,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.109375", \
-            "0.115235, 0.15625" \
+            "0.0566406, 0.0390625", \
+            "0.115235, 0.0800781" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.0390625", \
-            "0.115235, 0.0800781" \
+            "0.0566406, 0.109375", \
+            "0.115235, 0.15625" \
           );
         }
       }

@@ -316,16 +316,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00390625, -0.0195312", \
-            "0.0214843, -0.0546875" \
+            "-0.119141, -0.212891", \
+            "-0.22461, -0.324219" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.119141, -0.212891", \
-            "-0.22461, -0.324219" \
+            "0.00390625, -0.0195312", \
+            "0.0214843, -0.0546875" \
           );
         }
       }
@@ -365,16 +365,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00390625, -0.0195312", \
-            "0.0214843, -0.0488281" \
+            "-0.119141, -0.212891", \
+            "-0.230469, -0.330078" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.119141, -0.212891", \
-            "-0.230469, -0.330078" \
+            "0.00390625, -0.0195312", \
+            "0.0214843, -0.0488281" \
           );
         }
       }
@@ -861,16 +861,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0683593", \
-            "0.0917968, 0.115235" \
+            "0.0390625, 0.0273437", \
+            "0.0800781, 0.0507812" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0273437", \
-            "0.0800781, 0.0507812" \
+            "0.0390625, 0.0683593", \
+            "0.0917968, 0.115235" \
           );
         }
       }
@@ -910,16 +910,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0683593", \
-            "0.0917968, 0.115235" \
+            "0.0390625, 0.0273437", \
+            "0.0859375, 0.0507812" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0273437", \
-            "0.0859375, 0.0507812" \
+            "0.0390625, 0.0683593", \
+            "0.0917968, 0.115235" \
           );
         }
       }
@@ -959,16 +959,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0683593", \
-            "0.0917968, 0.115235" \
+            "0.0390625, 0.0273437", \
+            "0.0800781, 0.0507812" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0273437", \
-            "0.0800781, 0.0507812" \
+            "0.0390625, 0.0683593", \
+            "0.0917968, 0.115235" \
           );
         }
       }
@@ -1008,16 +1008,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0683593", \
-            "0.0917968, 0.115235" \
+            "0.0390625, 0.0273437", \
+            "0.0859375, 0.0507812" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0273437", \
-            "0.0859375, 0.0507812" \
+            "0.0390625, 0.0683593", \
+            "0.0917968, 0.115235" \
           );
         }
       }

@@ -548,7 +548,7 @@ Before cu_tapdecap_slice, the CI run of issue 7 took 2,560 s, with 84 sessions o
 
 ### 11.1 Method
 
-The drawn group of cu_clkdrv_x4 and cu_dff4_mb draws 64.1 fC at ss on the rising CK edge against the 17.5 fC of group_charge_rise. The clock study chooses the clock network of every flip-flop slice before the slices are redrawn. It measures the wiring of each candidate clock track on extracted test lines, builds schematic-level copies of one group with that wiring, and runs every copy on the same benches at the corners of the table below. The study's scripts are in `benches/clock_study/`. `make study` reruns it from the extracted drawn cells and the kit's extracted `sg13g2_buf_4` and `sg13g2_dfrbp_1`, and writes its two reports, `benches/clock_study/wiring.txt` and `benches/clock_study/results.txt`. It took 612 s on 8 workers and is not part of `make check`. Every figure of this section comes from the run of `make study` at commit 6c6cb92, whose reports are committed. The tests of the study's readers, netlist writer and width estimate, and of the test lines against a hand calculation, are `tests/test_clock_study.tcl` and `tests/test_clock_study_wiring.tcl`, which `make test` runs.
+The drawn group of cu_clkdrv_x4 and cu_dff4_mb draws 64.1 fC at ss on the rising CK edge against the 17.5 fC of group_charge_rise. The clock study chooses the clock network of every flip-flop slice before the slices are redrawn. It measures the wiring of each candidate clock track on extracted test lines, builds schematic-level copies of one group with that wiring, and runs every copy on the same benches at the corners of the table below. The study's scripts are in `benches/clock_study/`. `make study` reruns it from the extracted drawn cells and the kit's extracted `sg13g2_buf_4` and `sg13g2_dfrbp_1`, and writes its two reports, `benches/clock_study/wiring.txt` and `benches/clock_study/results.txt`. It took 826 s on 3 workers and is not part of `make check`. Every figure of this section comes from the run of `make study` on the sources of commit 1bc0fb4, after the redraw of cu_clkdrv_x4 and cu_dff2_mb, whose reports are committed. The tests of the study's readers, netlist writer and width estimate, and of the test lines against a hand calculation, are `tests/test_clock_study.tcl` and `tests/test_clock_study_wiring.tcl`, which `make test` runs.
 
 | Corner | Models | VDD (V) | Temperature (C) | Benches |
 |--------|--------|---------|-----------------|---------|
@@ -578,32 +578,33 @@ The rows that the network must meet are those of architecture section 5.3.2, jud
 | m3_between | Metal3 track with a line on each neighbouring track | 0.430 | 0.418 | 0.006 | 0.005 |
 | m3_one_side | Metal3 track with a line on one neighbouring track | 0.253 | 0.209 | 0.008 | 0.037 |
 | ck_edge | CK on the track at y = 0.42 um, the two tracks inward empty, a line on the third | 0.085 | 0.037 | 0.006 | 0.042 |
+| m3_phase_apart | Metal3 track 4 with the opposite phase on track 6, 0.64 um away across the empty track 5 | 0.109 | 0.063 | 0.008 | 0.039 |
 
-A horizontal Metal2 phase line cannot cross a bit, as the D and Q straps together span its whole height, so Metal2 serves only as stubs. The Metal1 lines of today cost twice their coupling, as opposite phases swing in opposite directions, which gives 0.411 fF/um. `tests/test_clock_study_wiring.tcl` compares ck_edge with a hand calculation from the area, fringe and sidewall coefficients of the kit's Magic extraction rules, 0.079 fF/um, within 15%, and each coupling of m3_between with the Metal3 sidewall coefficient of 0.215 fF/um at 0.22 um, within 5%.
+A horizontal Metal2 phase line cannot cross a bit, as the D and Q straps together span its whole height, so Metal2 serves only as stubs. The Metal1 lines of the first network cost twice their coupling, as opposite phases swing in opposite directions, which gives 0.411 fF/um. For the same reason each phase of the new track plan costs 0.172 fF/um along the bits. `tests/test_clock_study_wiring.tcl` compares ck_edge with a hand calculation from the area, fringe and sidewall coefficients of the kit's Magic extraction rules, 0.079 fF/um, within 15%, each coupling of m3_between with the Metal3 sidewall coefficient of 0.215 fF/um at 0.22 um, within 5%, and the coupling of m3_phase_apart with the same coefficient at 0.64 um, 0.0633 fF/um, within 5%.
 
 ### 11.3 Schematic copies and their calibration
 
-`benches/clock_study/group.tcl` writes each copy as one subcircuit of the driver, the shared inverters and four bits, with the kit's models and a contacted diffusion of 0.19 um on every device, the length that the 57 aF drains of the extracted cu_dff2_mb give. Each clock net carries the per-um figures of its track times its length. Each gate on a phase adds 0.097 fF, and each finger of a shared inverter that drives a phase 0.705 fF. These two figures were taken from cu_dff2_mb, whose LCK_N and LCK_P hold 1.483 fF and 2.892 fF beyond their Metal1 lines and the couplings local to the clock inverters, each with 8 gates and with one and three inverter fingers. The copy of the drawn group holds the devices of `cells/cu_clkdrv_x4.cdl` and `cells/cu_dff4_mb.cdl`, model, W and L alike, which `tests/test_clock_study.tcl` checks. It also carries three figures read from the extracted cu_dff4_mb, for which no test line stands: LCK's 2.68 fF to VDDC 0.52 um away and the 2.04 fF of each LCK_D net. A gate of the new track plan adds a Metal2 stub of 0.55 um, the mean distance from the phase tracks to the gate contacts.
+`benches/clock_study/group.tcl` writes each copy as one subcircuit of the driver, the shared inverters and four bits, with the kit's models and a contacted diffusion of 0.19 um on every device, the length that the 57 aF drains of the extracted cu_dff2_mb give. Each clock net carries the per-um figures of its track times its length. Each gate on a Metal1 phase of the drawn copy adds 0.097 fF, and each finger of a shared inverter that drives a phase 0.705 fF. These two figures were taken from cu_dff2_mb as first drawn, whose LCK_N and LCK_P held 1.483 fF and 2.892 fF beyond their Metal1 lines and the couplings local to the clock inverters, each with 8 gates and with one and three inverter fingers. The copy of the drawn group holds the devices of `cells/cu_clkdrv_x4.cdl` and `cells/cu_dff4_mb.cdl`, model, W and L alike, which `tests/test_clock_study.tcl` checks. It also carries three figures read from the extracted cu_dff4_mb, for which no test line stands: LCK's 2.68 fF to VDDC 0.52 um away and the 2.04 fF of each LCK_D net. Each clocked gate of the new track plan adds 0.588 fF, taken from the redrawn cu_dff2_mb, whose LCK and LCK_N hold 3.567 fF and 4.086 fF of wiring. Their tracks take 1.162 fF and 1.086 fF at the figures of ck_edge and m3_phase_apart, and the shared inverter's finger 0.705 fF, which leaves 2.405 fF and 2.296 fF for the four clocked gates on each. Of the 1.222 fF between the two phases, 0.595 fF lies beyond the tracks, where the master gates' stubs cross the other phase's track. The copies give it as a coupling of 0.074 fF between the phases for each clocked gate, and the other 0.439 fF of each gate to ground. The figure also holds the coupling of LCK to CK and of LCK_N to VDDC, for which no test line of the new plan stands, and the shared inverter's input stack. `tests/test_clock_study.tcl` recomputes it from a committed copy of the capacitors of LCK and LCK_N.
 
 The copy of the drawn group is calibrated against the extracted group on every bench, which is also the second simulation of every kind of figure that the study reports. The charges are held within 10% by the study itself, which exits with an error otherwise. The figures are given in the following table.
 
 | Figure | Copy, tt | Extracted, tt | Copy, ss | Extracted, ss |
 |--------|----------|---------------|----------|---------------|
-| Charge, rising edge (fC) | 78.5 | 71.5 | 69.6 | 64.1 |
-| Charge, falling edge (fC) | 79.0 | 74.5 | 69.8 | 66.5 |
-| Phase slew (ps) | 118.1 | 112.4 | 181.9 | 175.1 |
-| Phase skew (ps) | 29.4 | 8.3 | 47.6 | 20.5 |
-| Clock to Q rising (ps) | 614.5 | 606.6 | 964.4 | 962.7 |
-| Clock to Q falling (ps) | 695.5 | 706.5 | 1,090.2 | 1,126.7 |
-| Latest setup (ps) | -140.6 | -115.6 | -218.8 | -181.3 |
-| Latest hold (ps) | 203.1 | 181.2 | 312.5 | 290.6 |
+| Charge, rising edge (fC) | 78.5 | 71.4 | 69.6 | 64.0 |
+| Charge, falling edge (fC) | 79.0 | 73.7 | 69.8 | 65.7 |
+| Phase slew (ps) | 118.1 | 112.2 | 181.9 | 174.7 |
+| Phase skew (ps) | 29.4 | 8.5 | 47.6 | 20.8 |
+| Clock to Q rising (ps) | 614.5 | 600.7 | 964.4 | 952.9 |
+| Clock to Q falling (ps) | 695.5 | 700.6 | 1,090.2 | 1,116.7 |
+| Latest setup (ps) | -140.6 | -109.4 | -218.8 | -171.9 |
+| Latest hold (ps) | 203.1 | 175.0 | 312.5 | 281.2 |
 | Race cases held | 432 of 432 | 432 of 432 | | |
 
-The copy draws 5% to 10% more charge than the extracted group. It gives slews within 5.1%, delays within 3.2% and the latest setup and hold within 38 ps. Its phase skew is 21 ps to 27 ps larger, so a skew from the study carries that error. The race counts cover all six corners.
+The extracted group is the redrawn cu_clkdrv_x4 with cu_dff4_mb, which is still drawn on the first network, and the copy keeps the devices and wiring of both as first drawn. The copy draws 6.2% to 9.9% more charge than the extracted group. It gives slews within 5.3%, delays within 2.4% and the latest setup and hold within 47 ps. Its phase skew is 21 ps to 27 ps larger, so a skew from the study carries that error. The race counts cover all six corners.
 
 ### 11.4 Candidates
 
-Each candidate has one set of shared inverters beside the driver, and LCK ends there unless it is itself a phase. The phases run over the bits on quiet Metal3 tracks, as section 11.6 places them, and reach each clocked gate through its own Metal2 stub. The driver and the shared inverters of each were chosen from charge runs at ss over a few sizings, which are not part of `make study`, for the least charge with a phase slew within 150 ps and, where the scheme can reach it, a skew within 50 ps. The candidates are given in the following table, with W of NMOS and PMOS in um and L = 0.13 um unless given.
+Each candidate has one set of shared inverters beside the driver, and LCK ends there unless it is itself a phase. The phases run over the bits on tracks 4 and 6, as section 11.6 places them, with the coupling of m3_phase_apart between them, and each clocked gate adds the wiring of section 11.3. The driver and the shared inverters of each were chosen from charge runs at ss over a few sizings, which are not part of `make study`, for the least charge with a phase slew within 150 ps and, where the scheme can reach it, a skew within 50 ps. The candidates are given in the following table, with W of NMOS and PMOS in um and L = 0.13 um unless given.
 
 | Candidate | Phases | Latches | Shared inverters | Driver output | Clocked gates per bit |
 |-----------|--------|---------|------------------|---------------|-----------------------|
@@ -625,28 +626,28 @@ The figures at ss are given in the following table. Charges are in fC, times in 
 | Candidate | Rising charge | Wiring, gates, inverters | Falling charge | Slew | Skew | Clock to Q rise, fall | Ratio | Latest setup, hold | Race held | CK (fF/um) | Width | Misses |
 |-----------|---------------|--------------------------|----------------|------|------|-----------------------|-------|--------------------|-----------|------------|-------|--------|
 | Drawn | 69.6 | 39.4, 7.0, 23.1 | 69.8 | 181.9 | 47.6 | 964.4, 1,090.2 | 1.818 | -218.8, 312.5 | 432 of 432 | 0.253 | 68 | Charge, slew, ratio, CK, width |
-| a | 23.6 | 8.5, 7.1, 8.0 | 25.2 | 133.4 | 45.1 | 798.9, 912.4 | 1.521 | -118.8, 184.4 | 432 of 432 | 0.085 | 55 | Charge, ratio, width |
-| b | 22.5 | 8.7, 6.3, 7.5 | 23.4 | 118.3 | 139.2 | 884.7, 887.7 | 1.480 | -62.5, 150.0 | 432 of 432 | 0.085 | 61 | Charge, skew, ratio, width |
-| c | 18.9 | 7.9, 6.3, 4.7 | 20.8 | 118.8 | 139.3 | 712.7, 1,001.1 | 1.669 | 37.5, 171.9 | 432 of 432 | 0.085 | 59 | Charge, skew, ratio, width |
-| d | 16.4 | 5.0, 6.7, 4.7 | 15.7 | 96.1 | 113.0 | 677.1, 737.0 | 1.229 | 81.2, 168.7 | 432 of 432 | 0.085 | 51 | Skew |
-| e | 19.3 | 6.0, 6.7, 6.5 | 17.4 | 146.6 | 12.5 | 742.4, 757.6 | 1.263 | -21.9, 128.1 | 432 of 432 | 0.085 | 55 | Charge, ratio, width |
+| a | 33.5 | 18.4, 7.1, 8.0 | 35.2 | 231.0 | 42.6 | 882.6, 998.0 | 1.664 | -140.6, 206.2 | 432 of 432 | 0.085 | 55 | Charge, slew, ratio, width |
+| b | 31.9 | 18.1, 6.3, 7.5 | 32.8 | 158.9 | 225.2 | 1,016.5, 938.6 | 1.660 | -75.0, 256.2 | 432 of 432 | 0.085 | 61 | Charge, slew, skew, ratio, width |
+| c | 28.3 | 17.3, 6.3, 4.7 | 30.3 | 159.3 | 225.1 | 769.9, 1,139.1 | 1.899 | 25.0, 271.9 | 432 of 432 | 0.085 | 59 | Charge, slew, skew, ratio, width |
+| d | 22.0 | 10.6, 6.7, 4.7 | 21.2 | 123.8 | 164.0 | 721.8, 819.0 | 1.366 | 71.9, 215.6 | 432 of 432 | 0.085 | 51 | Charge, skew, ratio |
+| e | 25.3 | 12.1, 6.7, 6.5 | 23.5 | 227.7 | 16.7 | 811.8, 832.2 | 1.388 | -53.1, 134.4 | 432 of 432 | 0.085 | 55 | Charge, slew, ratio, width |
 
 The kit side gives 612.4 ps for Q rising and 599.7 ps for Q falling at ss, and 401.1 ps and 386.1 ps at tt. The figures at tt are given in the following table.
 
 | Candidate | Rising charge | Falling charge | Slew | Skew | Clock to Q rise, fall | Ratio | Latest setup, hold |
 |-----------|---------------|----------------|------|------|-----------------------|-------|--------------------|
 | Drawn | 78.5 | 79.0 | 118.1 | 29.4 | 614.5, 695.5 | 1.802 | -140.6, 203.1 |
-| a | 26.8 | 28.8 | 89.3 | 26.7 | 512.1, 584.8 | 1.515 | -75.0, 121.9 |
-| b | 25.4 | 26.6 | 78.9 | 86.6 | 564.7, 568.8 | 1.473 | -46.9, 96.9 |
-| c | 21.3 | 23.6 | 78.9 | 87.0 | 459.4, 642.3 | 1.664 | 18.7, 112.5 |
-| d | 18.7 | 17.8 | 64.5 | 71.6 | 437.2, 485.2 | 1.257 | 62.5, 106.2 |
-| e | 22.0 | 19.8 | 98.2 | 8.6 | 476.1, 496.8 | 1.287 | 3.1, 75.0 |
+| a | 37.9 | 39.8 | 153.2 | 31.3 | 563.6, 636.4 | 1.649 | -90.6, 134.4 |
+| b | 35.9 | 37.0 | 106.5 | 138.7 | 644.7, 598.7 | 1.607 | -53.1, 159.4 |
+| c | 31.7 | 34.0 | 106.7 | 138.6 | 494.8, 726.2 | 1.881 | 12.5, 178.1 |
+| d | 24.9 | 23.9 | 81.9 | 101.7 | 465.0, 535.8 | 1.388 | 56.2, 134.4 |
+| e | 28.7 | 26.5 | 149.8 | 17.8 | 518.7, 541.5 | 1.403 | -18.8, 78.1 |
 
-Moving the phases to quiet Metal3 tracks and keeping one set of inverters removes two thirds of the drawn group's charge, but the eight clocked gates of a bit with clocked feedback keep candidates a to c above 17.5 fC. Keepers halve the clocked gates. A PMOS whose gate falls at the rising edge fills its channel from VDD, so the wider slave PMOS of the bits with keepers costs rising-edge charge too. An earlier run of the study, with 0.50/0.80 latch inverters, a 0.30 um slave PMOS and keepers of L = 0.50 um, gave 12.9 fC for d and 15.7 fC for e at ss, but ratios of 1.547 and 1.607, and 55 and 54 of the 72 race cases held at fs and -40 C. With the same bit, candidate e is 1.263 times the kit and d 1.229, as the phase that opens the slaves is LCK itself in d and two inverters behind it in e. Every candidate held every race case at all six corners, the two-inverter schemes with a skew of 113 ps to 139 ps included.
+Moving the phases to Metal3 tracks and keeping one set of inverters removes half to two thirds of the drawn group's charge. No candidate meets 17.5 fC once the coupling of the two phases across track 5 and the wiring of each clocked gate are counted as the redrawn cu_dff2_mb measures them, and the eight clocked gates of a bit with clocked feedback keep candidates a to c above 28 fC. Keepers halve the clocked gates. A PMOS whose gate falls at the rising edge fills its channel from VDD, so the wider slave PMOS of the bits with keepers costs rising-edge charge too. An earlier run of the study, with the wiring figures of the first drawing, 0.50/0.80 latch inverters, a 0.30 um slave PMOS and keepers of L = 0.50 um, gave 55 and 54 of the 72 race cases held at fs and -40 C for d and e. With the same bit, candidate e is 1.388 times the kit and d 1.366, as the phase that opens the slaves is LCK itself in d and two inverters behind it in e. The shared inverters of a, b, c and e were sized for the wiring figures of the first drawing, and with the measured figures they miss the slew row. They were not sized again, as wider inverters add charge to candidates that already miss it by more than d. Every candidate held every race case at all six corners, the two-inverter schemes with a skew of 164 ps to 225 ps included.
 
 ### 11.6 Chosen network
 
-Candidate d is chosen. It meets every row at ss but the phase skew, with the least charge of the candidates, and no candidate meets every row. Its skew is that of the one inverter between LCK and LCK_N, and the race bench, which tests the failure that the skew row guards against, held at all six corners. LCK itself is the phase that opens the slaves. It runs from cu_clkdrv_x4 over the shared inverter and the four bits and ends at the last bit. This departs from the LCK row of the slice template in architecture section 4, which ends LCK at the shared inverters, but keeps its purpose, as none of LCK's length runs dead over the bits. In sizing runs of this bit, a shared inverter of 1.30/2.00 brought the skew only to 91.7 ps, for 2.6 fC more, and 18.97 fC in all, so the scheme cannot meet the skew row within the charge budget. The devices of the group are given in the following table, with L = 0.13 um unless given.
+Candidate d is chosen. It has the least charge and the lowest clock-to-Q ratio of the candidates, and it is the only one within the slew and width rows. No candidate meets every row, and d misses the charge, the phase skew and the ratio at ss. Its skew is that of the one inverter between LCK and LCK_N, and the race bench, which tests the failure that the skew row guards against, held at all six corners. LCK itself is the phase that opens the slaves. It runs from cu_clkdrv_x4 over the shared inverter and the four bits and ends at the last bit. This departs from the LCK row of the slice template in architecture section 4, which ends LCK at the shared inverters, but keeps its purpose, as none of LCK's length runs dead over the bits. In sizing runs of this bit with the wiring figures of the first drawing, a shared inverter of 1.30/2.00 brought the skew only from 113.0 ps to 91.7 ps, for 2.6 fC more, so the scheme cannot meet the skew row within the charge budget. These runs were not repeated with the measured wiring. The devices of the group are given in the following table, with L = 0.13 um unless given.
 
 | Devices | Function | W, NMOS and PMOS (um) |
 |---------|----------|-----------------------|
@@ -672,6 +673,19 @@ The Metal3 tracks of every redrawn slice are given in the following table. Track
 | 6 | 2.52 | LCK_N, from the shared inverter over the four bits |
 | 8 | 3.36 | VDDC, 0.44 um wide from y = 3.14 to 3.58, across the whole width |
 
-Each bit is 12 Metal2 tracks, 5.76 um, with an estimated strip of 5.55 um, and holds the D and Q straps and one Metal2 stub to each of its four clocked gates. The shared inverter takes 3 tracks, so cu_dff4_mb is 51 tracks, 24.48 um wide and 92.5 um2. The predicted figures at ss are 16.4 fC on the rising edge against 17.5 fC, of which 5.0 fC charge wiring, 6.7 fC the clocked gates and 4.7 fC the inverters, and 15.7 fC on the falling edge. CK carries 0.085 fF/um, of which 0.037 fF/um couples to LCK on track 4, which moves after CK's edge. The copy of the drawn group overstated the extracted charge by 8.6% at ss, so the redrawn group is expected near 15 fC.
+The study estimated each bit at 12 Metal2 tracks and the shared inverter at 3, so that cu_dff4_mb would be 51 tracks. The bit pair of section 3, as drawn in cu_dff2_mb, takes 25 tracks, which gives 53 tracks for cu_dff4_mb, 25.44 um wide and 96.2 um2. The predicted figures at ss are 22.0 fC on the rising edge against 17.5 fC, of which 10.6 fC charge wiring, 6.7 fC the clocked gates and 4.7 fC the inverters, and 21.2 fC on the falling edge. CK carries 0.085 fF/um, of which 0.037 fF/um couples to LCK on track 4, which moves after CK's edge. The copy of the drawn group overstated the extracted charge by 8.7% at ss, so the redrawn group is expected near 20 fC.
 
-The network misses the phase_skew row with 113.0 ps at ss, and its clock-to-Q ratio of 1.257 at tt lies over the 1.25 that clk_to_q_ratio applies at every corner. Both misses stand in `signoff/pending`. The latest hold is 168.7 ps after CK at ss, for a falling data edge, against 312.5 ps for the copy of the drawn group.
+The network misses group_charge_rise with 22.0 fC, phase_skew with 164.0 ps and clk_to_q_ratio with 1.366 at ss and 1.388 at tt. The misses stand in `signoff/pending`. The latest hold is 215.6 ps after CK at ss, for a falling data edge, against 312.5 ps for the copy of the drawn group.
+
+### 11.7 Redrawn cells against the study
+
+cu_clkdrv_x4 and cu_dff2_mb were redrawn on the chosen network, and the figures of their extracted netlists are set against the study's in the following table. The first prediction applies the wiring rules of the study's run at commit 6c6cb92 to the track lengths of cu_dff2_mb, 10.86 um of LCK and 9.96 um of LCK_N, each with four clocked gates. The corrected prediction is that of section 11.3, which takes its gate wiring from these same nets. The charge is that of four bits behind one driver, from the group charge bench of section 6.4 at commit @RUN@ for the drawn cells, where the two cu_dff2_mb bring two shared inverters and two LCK_N lines, and from candidate d for the study, whose group has one of each.
+
+| Figure | First prediction | Corrected prediction | Drawn |
+|--------|------------------|----------------------|-------|
+| CK of cu_dff2_mb (fF/um) | 0.085 | 0.085 | 0.087 |
+| LCK wiring of cu_dff2_mb (fF) | 2.06 | 3.57 | 3.567 |
+| LCK_N wiring of cu_dff2_mb (fF) | 2.68 | 4.09 | 4.086 |
+| Charge at the rising edge at ss, four bits (fC) | 16.4 | 22.0 | 22.1 |
+
+CK lies within 3% of its prediction. The first wiring rules understated LCK by 42% and LCK_N by 34%, for two reasons. The phases of the chosen plan lie one empty track apart and couple by 0.063 fF/um, which the first run left out, and the stacks and stubs of the drawn clocked gates carry 0.588 fF each, where the first run assumed 0.283 fF. Section 11.3 corrects both, and `benches/clock_study/wiring.txt` holds the new test line. The corrected prediction of the charge comes within 1% of the drawn group, which holds a second shared inverter and LCK_N line. The copies overstate the extracted charge by 6% to 10%, so a redrawn cu_dff4_mb with one shared inverter is expected near 20 fC at ss, over the 17.5 fC of group_charge_rise. The phases of cu_dff2_mb, with two bits on LCK_N, are faster than the study's four-bit group, at 63.8 ps of slew and 87.4 ps of skew at ss against 123.8 ps and 164.0 ps.
