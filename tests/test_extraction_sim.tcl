@@ -76,8 +76,14 @@ set kit_cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_s
 
 # Each row: bench, cells, other netlists, figures, unit, share
 set sim_benches [list \
-    inverter      {cu_inv_x1}                [list $kit_cells]  {fall_ps rise_ps}                ps  $delay_share \
-    group_charge  {cu_clkdrv_x4 cu_dff4_mb}  {}                 {charge_rise_fc charge_fall_fc}  fC  $charge_share]
+    inverter      {cu_inv_x1} \
+                  [list $kit_cells] \
+                  {fall_ps rise_ps} \
+                  ps  $delay_share \
+    group_charge  {cu_clkdrv_x4 cu_dff4_mb cu_dff2_mb} \
+                  {} \
+                  {charge_rise_fc charge_fall_fc dff2_pair_rise_fc dff2_pair_fall_fc} \
+                  fC  $charge_share]
 
 set wrapper_folder [file join $scratch extraction_sim]
 foreach {bench cells others figures unit share} $sim_benches {

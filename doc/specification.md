@@ -515,14 +515,16 @@ klayout-pex gives less capacitance than Magic on every net of 0.5 fF or more, by
 
 ### 9.4 Second simulation on the klayout-pex netlists
 
-`tests/test_extraction_sim.tcl` runs the inverter bench on cu_inv_x1 and the group charge bench on cu_clkdrv_x4 with cu_dff4_mb twice at tt and at ss, once on Magic's netlists and once on klayout-pex's. klayout-pex writes the ports in an order of its own, so each of its subcircuits is wrapped in one with Magic's port order, joined by name. A delay must agree within 10% and a charge within 15% of the figure on Magic's netlists. The figures below come from that test, run by `make test`.
+`tests/test_extraction_sim.tcl` runs the inverter bench on cu_inv_x1 and the group charge bench on cu_clkdrv_x4 with cu_dff4_mb and with two cu_dff2_mb twice at tt and at ss, once on Magic's netlists and once on klayout-pex's. klayout-pex writes the ports in an order of its own, so each of its subcircuits is wrapped in one with Magic's port order, joined by name. A delay must agree within 10% and a charge within 15% of the figure on Magic's netlists. The figures below come from that test, run by `make test` at commit @RUN@.
 
 | Figure | Magic, tt | klayout-pex, tt | Magic, ss | klayout-pex, ss |
 |--------|-----------|-----------------|-----------|-----------------|
 | cu_inv_x1 fall delay (ps) | 34.37 | 35.77 | 48.96 | 51.20 |
 | cu_inv_x1 rise delay (ps) | 37.32 | 38.81 | 52.15 | 54.39 |
-| Group charge, rising edge (fC) | 71.46 | 63.47 | 64.06 | 56.37 |
-| Group charge, falling edge (fC) | 74.56 | 67.17 | 66.47 | 59.39 |
+| Group charge, rising edge (fC) | 71.40 | 63.45 | 63.96 | 56.35 |
+| Group charge, falling edge (fC) | 73.69 | 66.69 | 65.67 | 58.97 |
+| Two cu_dff2_mb, rising edge (fC) | 24.61 | 24.60 | 22.10 | 21.79 |
+| Two cu_dff2_mb, falling edge (fC) | 22.96 | 23.15 | 20.57 | 20.50 |
 
 Every figure agrees. The klayout-pex netlists are simulated as written. They give no pre_layout parameter, so the kit's models take their default of 1 and add their own estimate of the gate overlap, which Magic's netlists switch off with pre_layout=0. That estimate raises the inverter's delays on the klayout-pex netlist although its output net holds less wiring, and it makes up part of the lower wiring capacitance in the group charge.
 
