@@ -125,7 +125,7 @@ In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, a
 
 The bench loads the driver with a group of four bits, two extracted cu_dff2_mb on LCK with 30 fF on each Q, until cu_dff4_mb is redrawn on the network of section 11.6.
 
-The figures below come from `signoff sim signoff/cutclock.toml clkdrv`, which drives the cell and the kit's sg13g2_buf_1 side by side from the same CK edge of 0.1 ns from 20% to 80%, each into its own copy of the group load. Delays are taken at half the supply, and the figures come from runs of the command at commit @RUN@. The energy is that of one whole clock cycle drawn from each driver's supplies, and it includes the charge of the load. Area and input capacitance come from the LEF and Liberty files of both libraries.
+The figures below come from `signoff sim signoff/cutclock.toml clkdrv`, which drives the cell and the kit's sg13g2_buf_1 side by side from the same CK edge of 0.1 ns from 20% to 80%, each into its own copy of the group load. Delays are taken at half the supply, and the figures come from runs of the command at commit 6e4528a. The energy is that of one whole clock cycle drawn from each driver's supplies, and it includes the charge of the load. Area and input capacitance come from the LEF and Liberty files of both libraries.
 
 | Figure | cu_clkdrv_x4, tt | sg13g2_buf_1, tt | cu_clkdrv_x4, ss | sg13g2_buf_1, ss |
 |--------|------------------|------------------|------------------|------------------|
@@ -168,16 +168,16 @@ Each bit is one diffusion strip in each half, with its gates in the order master
 
 In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply. The characteriser treats LCK as the clock, and the Liberty files give one flip-flop group for each bit.
 
-The figures below come from `signoff sim signoff/cutclock.toml phases` and `race` at commit @RUN@. The phase bench drives cu_clkdrv_x4 and the slice behind it from one CK edge of 0.1 ns from 20% to 80%, with 30 fF on each Q. Phase slew is the slowest 20% to 80% edge of LCK and LCK_N at either CK edge, and phase skew the largest time between their half-supply points. Clock to Q is taken from CK at half the supply, through the driver. The race bench is described in section 6.7.
+The figures below come from `signoff sim signoff/cutclock.toml phases` and `race` at commit 6e4528a. The phase bench drives cu_clkdrv_x4 and the slice behind it from one CK edge of 0.1 ns from 20% to 80%, with 30 fF on each Q. Phase slew is the slowest 20% to 80% edge of LCK and LCK_N at either CK edge, and phase skew the largest time between their half-supply points. Clock to Q is taken from CK at half the supply, through the driver. The race bench is described in section 6.7.
 
 | Figure | tt | ss |
 |--------|----|----|
 | Phase slew (ps) | 42.3 | 63.8 |
 | Phase skew (ps) | 53.4 | 87.4 |
 | Clock to Q0 rising, from CK (ps) | 324.3 | 505.8 |
-| Race cases that failed | @RACE_TT@ | @RACE_SS@ |
+| Race cases that failed, of 72 | 0 | 0 |
 
-The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in `doc/datasheets/cu_dff2_mb.md`. The setup of a rising data edge is 402 ps at ss for slews of 0.2 ns, against 133 ps for the slice that this one replaces, because the master gate's 0.30 um PMOS writes a one into M against the master keeper. The hold is 39 ps at ss, against 150 ps. The clock pin's own energy, at the falling edge and at rising edges that leave every output, is not characterised yet and stands in `signoff/pending`.
+The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in `doc/datasheets/cu_dff2_mb.md`. The setup of a rising data edge is 402 ps at ss for slews of 0.2 ns, against 133 ps for the slice that this one replaces, and that of a falling data edge 109 ps. No simulation has traced the cause yet. A likely one is the master gate's 0.30 um devices, which write a one into M against the master keeper. The hold is 39 ps at ss, against 150 ps. The clock pin's own energy, at the falling edge and at rising edges that leave every output, is not characterised yet and stands in `signoff/pending`.
 
 ### 4.4 cu_dff4_mb
 
@@ -206,7 +206,7 @@ MPS is the series element of architecture section 5.4, an always-on PMOS. MPC an
 
 CK crosses the slice on its Metal3 track as a plain wire, not a pin, so that the clock runs on to the first driver of the bank while the slice's Verilog model keeps only its supply ports. VSS reaches the PMOS gates through three Metal2 straps, and the LEF gives each pin on its top layer as section 3 states, so the VSS pin of the LEF is these straps. The cell's bench and reason in `signoff/cutclock.toml` let the decap bench of section 6.6 stand in for the logic and arcs checks. Its Liberty cell gives area, supply pins and leakage only. `make char` measures a leakage of 10.1 nW at tt and 2.5 nW at ss, as `doc/datasheets/cu_tapdecap_slice.md` gives it. Almost all of it is drawn from VDDC, whose only paths to VSS are through gate oxide, so it is the gate current of the decoupling. It is lower at ss, where the supply is 1.08 V.
 
-The figures below come from `signoff sim signoff/cutclock.toml decap` at commit @RUN@. The hand figures are those of the test decap/capacitance and decap/resistance in `tests/test_decap.tcl`, at ss.
+The figures below come from `signoff sim signoff/cutclock.toml decap` at commit 6e4528a. The hand figures are those of the test decap/capacitance and decap/resistance in `tests/test_decap.tcl`, at ss.
 
 | Figure | tt | ss | Hand, ss |
 |--------|----|----|----------|
@@ -283,7 +283,7 @@ The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. T
 
 ### 6.4 Group charge bench
 
-`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The bench also clocks a second group on supplies of its own, cu_clkdrv_x4 driving two redrawn cu_dff2_mb, and prints its charges as dff2_pair_rise_fc and dff2_pair_fall_fc. It holds four bits on the chosen network of section 11.6, with two shared inverters where a redrawn cu_dff4_mb will have one. The figures below come from `signoff sim signoff/cutclock.toml group_charge` at commit @RUN@, and the hand calculation from the test group/rising_charge.
+`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The bench also clocks a second group on supplies of its own, cu_clkdrv_x4 driving two redrawn cu_dff2_mb, and prints its charges as dff2_pair_rise_fc and dff2_pair_fall_fc. It holds four bits on the chosen network of section 11.6, with two shared inverters where a redrawn cu_dff4_mb will have one. The figures below come from `signoff sim signoff/cutclock.toml group_charge` at commit 6e4528a, and the hand calculation from the test group/rising_charge.
 
 | Figure | tt | ss |
 |--------|----|----|
@@ -316,7 +316,7 @@ The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of
 
 The hand figures of `tests/test_decap.tcl` are read from the extracted netlist. The capacitance is the drawn gate area of every device with drain and source on one net and VDDC on its gate or its channel, times 12.2 fF/um2. The resistance is 2.86 kOhm um over the summed width of the PMOS fingers from VDD to VDDC. Both factors are the ss figures of architecture section 5.4, and the test requires each hand figure within 15% of the bench at ss. The hand capacitance is 12% below the bench, which also sees the 19.8 fF of extracted wiring on VDDC and the junctions of the PMOS diffusions on VDDC that the hand figure leaves out.
 
-The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group comes from `signoff sim signoff/cutclock.toml group_charge` at each corner (its figures charge_rise_vddc_fc and charge_fall_vddc_fc), and the capacitance from the decap bench, both at commit @RUN@. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
+The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group comes from `signoff sim signoff/cutclock.toml group_charge` at each corner (its figures charge_rise_vddc_fc and charge_fall_vddc_fc), and the capacitance from the decap bench, both at commit 6e4528a. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
 
 | Figure | tt | ss |
 |--------|----|----|
@@ -332,7 +332,7 @@ The budget of the row vddc_droop is 100 mV. The estimate misses it by a factor o
 
 `benches/race.sp` repeats the race test of the clock study, item 4 of section 11.1, on the extracted cu_clkdrv_x4 and cu_dff2_mb. The driver clocks the slice from one CK source at 200 MHz with edges of 0.1 ns from 20% to 80%, and each Q carries 30 fF. LCK opens the slaves and LCK_N the masters, as in the network of section 11.6. A first transient with the data held low measures the overlap window of the second rising and the third falling CK edge on these two phases. Eighteen transients follow, in each of which `alterparam` sets the data sources of both bits, and every bit tests one rising-edge case and one falling-edge case. The cases and their judgement are those of the clock study, with the middle of each data ramp on its point of the window, so each corner tests 72 cases. The largest time step is 5 ps, as in the study.
 
-A case that cannot be measured counts as failed. A transient that stops early holds none of its cases, and a window that is not found voids the run, in which the bench also counts every case as failed. The bench prints race_cases, race_failures for the row race_failures, and the width of both windows. The figures below come from `signoff sim signoff/cutclock.toml race` at commit @RUN@, which took 43 s to 55 s per corner on one core.
+A case that cannot be measured counts as failed. A transient that stops early holds none of its cases, and a window that is not found voids the run, in which the bench also counts every case as failed. The bench prints race_cases, race_failures for the row race_failures, and the width of both windows. The figures below come from `signoff sim signoff/cutclock.toml race` at commit 6e4528a, which took 43 s to 55 s per corner on one core.
 
 | Figure | tt | ss |
 |--------|----|----|
@@ -351,7 +351,7 @@ Architecture section 5.3.2 allows the first stage of each driver on top of the 0
 
 CK crosses cu_tapdecap_slice as a wire without a port, as section 4.5 states, so no deck can drive it. The bench ck_cap_tapdecap therefore runs `benches/ck_cap_tapdecap.tcl`, which takes as CK the one net of the slice's netlist that is neither a port nor a device terminal. The script makes that net a port of a copy of the subcircuit, runs the stimulus and measures of ck_cap on it with the width from the slice's LEF, and prints tapdecap_ff_per_um and tapdecap_fall_ff_per_um.
 
-The figures of the rising edge are given in the following table, from runs of both benches at commit @RUN@. The falling edge gives the same figures within 0.02%. Only the driver carries devices on CK, so the figures of the other slices do not depend on the corner.
+The figures of the rising edge are given in the following table, from runs of both benches at commit 6e4528a. The falling edge gives the same figures within 0.02%. Only the driver carries devices on CK, so the figures of the other slices do not depend on the corner.
 
 | Slice | Width (um) | tt (fF/um) | ss (fF/um) |
 |-------|------------|------------|------------|
@@ -501,7 +501,7 @@ Every drawn cell is extracted a second time by klayout-pex 0.6.12, in its 2.5D m
 | At least 0.5 fF in either netlist | Within 30% of Magic's figure |
 | Under 0.5 fF in both netlists | Within 0.15 fF |
 
-A cell whose comparison fails stands in `signoff/pending` as a row extraction:CELL with both figures of its worst net, and the check then reports it as open. A row on a cell that agrees fails the check, as does a cell that cannot be read. `make extraction` runs the comparison and prints one table per cell and a summary, and its cases are in `tests/test_extraction_compare.tcl`. The summary of `make extraction` on the netlists of commit @RUN@ is given below, and the worst net is the one that uses the largest share of its agreement.
+A cell whose comparison fails stands in `signoff/pending` as a row extraction:CELL with both figures of its worst net, and the check then reports it as open. A row on a cell that agrees fails the check, as does a cell that cannot be read. `make extraction` runs the comparison and prints one table per cell and a summary, and its cases are in `tests/test_extraction_compare.tcl`. The summary of `make extraction` on the netlists of commit 6e4528a is given below, and the worst net is the one that uses the largest share of its agreement.
 
 | Cell | Worst net | Magic (fF) | klayout-pex (fF) | Nets outside | Verdict |
 |------|-----------|------------|------------------|--------------|---------|
@@ -515,7 +515,7 @@ klayout-pex gives less capacitance than Magic on every net of 0.5 fF or more, by
 
 ### 9.4 Second simulation on the klayout-pex netlists
 
-`tests/test_extraction_sim.tcl` runs the inverter bench on cu_inv_x1 and the group charge bench on cu_clkdrv_x4 with cu_dff4_mb and with two cu_dff2_mb twice at tt and at ss, once on Magic's netlists and once on klayout-pex's. klayout-pex writes the ports in an order of its own, so each of its subcircuits is wrapped in one with Magic's port order, joined by name. A delay must agree within 10% and a charge within 15% of the figure on Magic's netlists. The figures below come from that test, run by `make test` at commit @RUN@.
+`tests/test_extraction_sim.tcl` runs the inverter bench on cu_inv_x1 and the group charge bench on cu_clkdrv_x4 with cu_dff4_mb and with two cu_dff2_mb twice at tt and at ss, once on Magic's netlists and once on klayout-pex's. klayout-pex writes the ports in an order of its own, so each of its subcircuits is wrapped in one with Magic's port order, joined by name. A delay must agree within 10% and a charge within 15% of the figure on Magic's netlists. The figures below come from that test, run by `make test` at commit 6e4528a.
 
 | Figure | Magic, tt | klayout-pex, tt | Magic, ss | klayout-pex, ss |
 |--------|-----------|-----------------|-----------|-----------------|
@@ -681,7 +681,7 @@ The network misses group_charge_rise with 22.0 fC, phase_skew with 164.0 ps and 
 
 ### 11.7 Redrawn cells against the study
 
-cu_clkdrv_x4 and cu_dff2_mb were redrawn on the chosen network, and the figures of their extracted netlists are set against the study's in the following table. The first prediction applies the wiring rules of the study's run at commit 6c6cb92 to the track lengths of cu_dff2_mb, 10.86 um of LCK and 9.96 um of LCK_N, each with four clocked gates. The corrected prediction is that of section 11.3, which takes its gate wiring from these same nets. The charge is that of four bits behind one driver, from the group charge bench of section 6.4 at commit @RUN@ for the drawn cells, where the two cu_dff2_mb bring two shared inverters and two LCK_N lines, and from candidate d for the study, whose group has one of each.
+cu_clkdrv_x4 and cu_dff2_mb were redrawn on the chosen network, and the figures of their extracted netlists are set against the study's in the following table. The first prediction applies the wiring rules of the study's run at commit 6c6cb92 to the track lengths of cu_dff2_mb, 10.86 um of LCK and 9.96 um of LCK_N, each with four clocked gates. The corrected prediction is that of section 11.3, which takes its gate wiring from these same nets. The charge is that of four bits behind one driver, from the group charge bench of section 6.4 at commit 6e4528a for the drawn cells, where the two cu_dff2_mb bring two shared inverters and two LCK_N lines, and from candidate d for the study, whose group has one of each.
 
 | Figure | First prediction | Corrected prediction | Drawn |
 |--------|------------------|----------------------|-------|
