@@ -273,52 +273,24 @@ proc candidates::plan {candidate figures} {
 # Gate wiring
 # ============================================================================
 
-# Capacitance in fF of each pair of nets of an extracted netlist, and its
-# devices as drain, gate, source and model, with every name in lower case
+# Capacitance in fF of each pair of nets of the extracted cu_dff2_mb, and
+# its devices as drain, gate, source and model, with every name in lower
+# case. measure::read_netlist reads the netlist.
 proc candidates::read_extracted {path} {
     if {![file exists $path]} {
         error "no extracted netlist $path"
     }
-    set pairs   {}
-    set devices {}
-    set state   before
-    foreach statement [measure::statements $path] {
-        lassign $statement number line
-        set where "$path line $number"
-        regsub {\$.*} $line {} line
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        switch -glob -- $state,[lindex $words 0] {
-            before,.subckt {
-                set state inside
-            }
-            inside,c* {
-                if {[llength $words] != 4} {
-                    error "$where is a capacitor with [llength $words] fields, not 4"
-                }
-                lassign $words name one two value
-                if {[catch {wiring::femtofarads $value} value]} {
-                    error "$where gives capacitance '[lindex $words 3]', which is no number"
-                }
-                set pair [lsort [list $one $two]]
-                dict set pairs $pair [expr {[wiring::share $pairs $pair] + $value}]
-            }
-            inside,x* {
-                if {[llength $words] < 6} {
-                    error "$where is a device with [llength $words] fields, fewer than 6"
-                }
-                lassign $words name drain gate source body model
-                lappend devices [list $drain $gate $source $model]
-            }
-            inside,.ends {
-                set state after
-            }
-            default {
-                error "$where is not read: $line"
-            }
-        }
+    set netlist [measure::read_netlist $path cu_dff2_mb {}]
+    set pairs {}
+    foreach capacitor [dict get $netlist capacitors] {
+        lassign [string tolower $capacitor] one two value
+        set pair [lsort [list $one $two]]
+        dict set pairs $pair [expr {[wiring::share $pairs $pair] + $value}]
     }
-    if {$state ne "after"} {
-        error "$path holds no whole subcircuit"
+    set devices {}
+    foreach device [dict get $netlist devices] {
+        lassign [string tolower $device] sizes drain gate source
+        lappend devices [list $drain $gate $source [lindex $sizes 0]]
     }
     return [list $pairs $devices]
 }
