@@ -50,35 +50,26 @@ expect_result constraints/pulse_low_second_larger \
 # Each bit's times reach its own data input and edge
 # ============================================================================
 
-# The case's times are 100 + 10 grid + 2 pass + bit ps. Bit 0 rises in pass
-# 0 and bit 1 in pass 1, and rows run by clock slew.
-set setup [read_case setup $two_bits setup_two_bits]
-foreach {data edge expected} {
-    D0 rise {100 110 120 130}
-    D0 fall {102 112 122 132}
-    D1 fall {101 111 121 131}
-    D1 rise {103 113 123 133}
+# The case's times are 100 + 10 grid + 2 pass + bit ps. Bit 0 captures a
+# one in pass 0 and bit 1 in pass 1, and rows run by clock slew. A hold case
+# returns the data to its old level after capture, so the case that
+# captures a one is timed on a falling data edge and fills the fall table.
+# The hold log holds the times of the setup log.
+foreach {kind data edge expected} {
+    setup D0 rise {100 110 120 130}
+    setup D0 fall {102 112 122 132}
+    setup D1 fall {101 111 121 131}
+    setup D1 rise {103 113 123 133}
+    hold  D0 fall {100 110 120 130}
+    hold  D0 rise {102 112 122 132}
+    hold  D1 rise {101 111 121 131}
+    hold  D1 fall {103 113 123 133}
 } {
-    expect_result constraints/setup_$data$edge \
-        [list apply {{setup data edge} {
-            lmap value [concat {*}[dict get $setup $data $edge]] {expr {round($value * 1e12)}}
-        }} $setup $data $edge] $expected
-}
-
-# A hold case returns the data to its old level after capture, so the case
-# that captures a one is timed on a falling data edge and fills the fall
-# table. The hold case holds the times of the setup case.
-set hold [read_case hold $two_bits hold_two_bits]
-foreach {data edge expected} {
-    D0 fall {100 110 120 130}
-    D0 rise {102 112 122 132}
-    D1 rise {101 111 121 131}
-    D1 fall {103 113 123 133}
-} {
-    expect_result constraints/hold_$data$edge \
-        [list apply {{hold data edge} {
-            lmap value [concat {*}[dict get $hold $data $edge]] {expr {round($value * 1e12)}}
-        }} $hold $data $edge] $expected
+    expect_result constraints/${kind}_$data$edge \
+        [list apply {{kind data edge} {
+            set result [read_case $kind $::two_bits ${kind}_two_bits]
+            lmap value [concat {*}[dict get $result $data $edge]] {expr {round($value * 1e12)}}
+        }} $kind $data $edge] $expected
 }
 
 # ============================================================================
