@@ -261,3 +261,20 @@ if {[catch {
         ck_cap_agreement $ck_cap_stage $ck_cap_driver
     } agree
 }
+
+# ============================================================================
+# CK wire of the tapdecap slice
+# ============================================================================
+
+source benches/ck_cap_tapdecap.tcl
+
+# The wire is the one net that touches no device and no port
+expect_result ck_cap/tapdecap_wire {
+    tapdecap::ck_wire [measure::read_netlist build/extracted/cu_tapdecap_slice.spice \
+        cu_tapdecap_slice {}]
+} {net_*_m3}
+
+expect_error ck_cap/tapdecap_two_wires {
+    tapdecap::ck_wire [measure::read_netlist [file join $ck_cap_cases two_wires.spice] \
+        cu_tapdecap_slice {}]
+} {the slice has 2 nets that touch no device and no port*}

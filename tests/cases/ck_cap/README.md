@@ -25,10 +25,11 @@ The deck holds only the subcircuit clkdrv_devices of `benches/ck_cap.sp`.
 
 ## Netlists
 
-Each netlist has the form of Magic's netlist of cu_dff2_mb, with one device, capacitors in fF and Magic's 1e15 ohm tie of a floating net.
+Each netlist has the form of Magic's netlist of cu_dff2_mb, or of cu_tapdecap_slice for two_wires.spice, with one device, capacitors in fF and Magic's 1e15 ohm tie of a floating net.
 
 | Case | Change | Outcome |
 |------|--------|---------|
 | slice.spice | CK couples 0.8 fF to LCK, 0.5 fF to VSS, 0.3 fF to VDDC and 0.032 fF to D0, 1.632 fF or 0.100 fF/um over 16.32 um | 0.1000 fF/um, within 10% of 0.1099 and outside it at 0.1101 and 0.0899 |
 | garbled.spice | The capacitance from CK to VSS is `0.5xf` | Error |
 | no_ck.spice | CK renamed CKX | Error |
+| two_wires.spice | A tapdecap slice with a second Metal3 wire that touches no device and no port | Error |
