@@ -530,7 +530,7 @@ Every figure agrees. The klayout-pex netlists are simulated as written. They giv
 
 ## 10 Run times
 
-The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
+The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
 
 | Run | Commit | .ci/run (s) | Characterisation, 86 sessions (s) | Block (s) | arcs (s) | faults (s) | logic (s) |
 |-----|--------|-------------|-----------------------------------|-----------|----------|------------|-----------|
@@ -539,8 +539,9 @@ The clean-clone runs of `.ci/run` in the table below each started with an empty 
 | Issue 13 | 30e03d9 | 2,553 | 991.1 | 80 | 805 | 457 | 297 |
 | Issues 8, 12 and 13, last commit | 39a1faf | 2,795 | 1,188.9 | 89 | 852 | 435 | 350 |
 | Issue 18 | 8f684f4 | 2,454 | 931.4 | 90 | 827 | 366 | 450 |
+| Issue 19 | 6e4528a | 1,160 | 429.9 | 43 | 369 | 173 | 124 |
 
-The characterisation of the library took from 15.5 to 19.8 minutes on two workers in these runs, over the 15 minutes that the plan allows, and the miss stands in `signoff/pending`. The 42 sessions of cu_dff4_mb take most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each.
+The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, and 7.2 minutes in the run of issue 19. The row stands in `signoff/pending` until the budget of the whole library is projected. The 42 sessions of cu_dff4_mb take most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each.
 
 In the run of issue 13, `make venv` created the Python environment and installed klayout-pex in 48 s, and `make kpex` extracted the five cells on two workers with one thread each. The runs took 11.4 s for cu_inv_x1, 10.8 s for cu_clkdrv_x4, 27.5 s for cu_dff2_mb, 42.0 s for cu_dff4_mb and 11.8 s for cu_tapdecap_slice, 103.5 s in all. Run alone on two cores, the same two steps took 51.6 s and 57.7 s. The second simulation of section 9.4 takes about 20 s of `make test`.
 
