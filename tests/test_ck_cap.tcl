@@ -154,15 +154,25 @@ expect_error ck_cap/driver_copy_missing {
 # Hand figure
 # ============================================================================
 
-# Every extracted capacitor from CK to another net, in fF per um of width.
-# Nothing on CK moves but CK itself in the bench, so its charge over the
-# supply is this sum.
-proc ck_cap_hand {netlist cell width} {
-    set totals [measure::net_totals [measure::read_netlist $netlist $cell {}]]
-    if {![dict exists $totals CK]} {
+# Every extracted capacitor from CK to another net, in fF per um of width,
+# each times the weight of its other net, 1 unless given. Where nothing on
+# CK moves but CK itself, its charge over the supply is the plain sum.
+proc ck_cap_hand {netlist cell width {renames {}} {weights {}}} {
+    set read [measure::read_netlist $netlist $cell $renames]
+    if {![dict exists [measure::net_totals $read] CK]} {
         error "$netlist has no net CK"
     }
-    return [expr {[dict get $totals CK] / $width}]
+    set total 0.0
+    foreach capacitor [dict get $read capacitors] {
+        lassign $capacitor first second value
+        if {"CK" ni [list $first $second]} {
+            continue
+        }
+        set other  [expr {$first eq "CK" ? $second : $first}]
+        set weight [expr {[dict exists $weights $other] ? [dict get $weights $other] : 1}]
+        set total  [expr {$total + $weight * $value}]
+    }
+    return [expr {$total / $width}]
 }
 
 proc ck_cap_agreement {bench hand} {
@@ -205,38 +215,16 @@ expect_error ck_cap/no_ck {
 # Bench against the hand figures
 # ============================================================================
 
-# Wiring on CK of the driver, in fF per um of width. CK_N swings against
-# CK, so its coupling counts twice, and LCK follows CK to the same rail
-# within the window, so its coupling draws no charge.
-proc ck_cap_driver_hand {netlist width} {
-    set netlist [measure::read_netlist $netlist cu_clkdrv_x4 {ck_n CK_N}]
-    set weights {CK_N 2 LCK 0}
-    set total 0.0
-    set found 0
-    foreach capacitor [dict get $netlist capacitors] {
-        lassign $capacitor first second value
-        if {"CK" ni [list $first $second]} {
-            continue
-        }
-        set other [expr {$first eq "CK" ? $second : $first}]
-        set weight [expr {[dict exists $weights $other] ? [dict get $weights $other] : 1}]
-        set total [expr {$total + $weight * $value}]
-        set found 1
-    }
-    if {!$found} {
-        error "the netlist of cu_clkdrv_x4 has no capacitor on CK"
-    }
-    return [expr {$total / $width}]
-}
-
 # cu_dff2_mb has no device on CK, so the bench sees only its wiring, and
-# the driver's figure leaves out its devices. The capacitance hardly
-# depends on the corner, and tt is run.
+# the driver's figure leaves out its devices. In the driver CK_N swings
+# against CK, so its coupling counts twice, and LCK follows CK to the same
+# rail within the window, so its coupling draws no charge. The capacitance
+# hardly depends on the corner, and tt is run.
 if {[catch {
     set ck_cap_width   [lindex [measure::lef_size lef/cu_dff2_mb.lef cu_dff2_mb] 0]
     set ck_cap_figure  [ck_cap_hand build/extracted/cu_dff2_mb.spice cu_dff2_mb $ck_cap_width]
-    set ck_cap_driver  [ck_cap_driver_hand build/extracted/cu_clkdrv_x4.spice \
-        [lindex [measure::lef_size lef/cu_clkdrv_x4.lef cu_clkdrv_x4] 0]]
+    set ck_cap_driver  [ck_cap_hand build/extracted/cu_clkdrv_x4.spice cu_clkdrv_x4 \
+        [lindex [measure::lef_size lef/cu_clkdrv_x4.lef cu_clkdrv_x4] 0] {ck_n CK_N} {CK_N 2 LCK 0}]
     set ck_cap_deck    [split [measure::read_text benches/ck_cap.sp] "\n"]
     set ck_cap_netlist [lmap cell {cu_clkdrv_x4 cu_dff2_mb cu_dff4_mb} {
         file join build extracted $cell.spice
