@@ -11,7 +11,7 @@
 # The holds are each bit's master and slave nets, which guide the leakage's
 # operating points.
 plan cu_dff4_mb {
-    description       "cu_dff4_mb is a 4-bit flip-flop slice of four static master-slave bits between two sets of clock inverters from VDDC, sixty-eight Metal2 tracks wide."
+    description       "cu_dff4_mb is a 4-bit flip-flop slice of four static master-slave bits behind one shared clock inverter from VDDC, fifty-three Metal2 tracks wide."
     supplies          {VDD power  VDDC power  VSS ground}
     inputs            {LCK D0 D1 D2 D3 CK}
     outputs           {Q0 IQ0 Q1 IQ1 Q2 IQ2 Q3 IQ3}
