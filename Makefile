@@ -31,7 +31,7 @@ BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/capture_control/base
 STUDY      := build/clock_study
 STUDY_KIT  := build/extracted/sg13g2_buf_4.spice build/extracted/sg13g2_dfrbp_1.spice
 
-.PHONY: all views gds lef char block venv kpex study update test signoff lvs rows extraction check clean
+.PHONY: all views gds lef char block venv kpex study update test signoff lvs rows extraction area check clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
@@ -40,7 +40,7 @@ STUDY_KIT  := build/extracted/sg13g2_buf_4.spice build/extracted/sg13g2_dfrbp_1.
 
 all: views char block signoff
 
-check: views char block kpex test signoff lvs rows extraction
+check: views char block kpex test signoff lvs rows extraction area
 
 # ============================================================================
 # Views
@@ -184,6 +184,10 @@ rows:
 
 extraction: $(EXTRACTED) $(KPEXED)
 	tclsh check/extraction_compare.tcl $(CELLS)
+
+# The goals that signoff judges on the GDS box, judged on the LEF SIZE
+area:
+	tclsh check/cell_area.tcl cu_dff4_mb
 
 clean:
 	rm -rf build

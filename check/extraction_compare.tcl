@@ -61,10 +61,10 @@ proc device_differences {magic kpex} {
 # matched names of the other terminals, drain and source taken as a pair.
 # A signature held by one net on each side matches the two, and the rounds
 # go on while they match more nets. Nets that the devices cannot tell apart,
-# such as the two LCK_D nets at the ends of cu_dff4_mb, are paired by their
-# capacitance to the nets matched so far, closest first. A net that touches
-# no device is a floating net and is paired the same way with the floating
-# nets of the other side.
+# such as the outputs of two inverters that drive the same gates, are paired
+# by their capacitance to the nets matched so far, closest first. A net that
+# touches no device is a floating net and is paired the same way with the
+# floating nets of the other side.
 
 proc terminal_label {terminal net names} {
     if {$terminal eq $net} {

@@ -1,0 +1,3 @@
+[[goal]]
+figure = "cu_a.area_um2"
+max    = "wide"

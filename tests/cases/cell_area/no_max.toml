@@ -1,0 +1,2 @@
+[[goal]]
+figure = "cu_a.area_um2"

@@ -17,7 +17,7 @@ The Liberty files are written by the characteriser of section 7 and hold every c
 
 ## 3 Cell template
 
-Every cell of the library is drawn to the template below, so that row cells sit in the kit's CoreSite rows and slices tile side by side without routing. Row cells are placed by the flow beside kit cells. Slices are tiled into the bank and carry the bank's clock and quiet supply on Metal3. The values were drawn in cu_inv_x1, cu_clkdrv_x4, cu_dff2_mb and cu_tapdecap_slice and are read from the GDS that `magic/gds.tcl` writes. Coordinates are in um from the cell origin at its lower left corner, W is the cell width, and the last column names the cells that each row binds.
+Every cell of the library is drawn to the template below, so that row cells sit in the kit's CoreSite rows and slices tile side by side without routing. Row cells are placed by the flow beside kit cells. Slices are tiled into the bank and carry the bank's clock and quiet supply on Metal3. The values were drawn in cu_inv_x1, cu_clkdrv_x4, cu_dff2_mb, cu_dff4_mb and cu_tapdecap_slice and are read from the GDS that `magic/gds.tcl` writes. Coordinates are in um from the cell origin at its lower left corner, W is the cell width, and the last column names the cells that each row binds.
 
 | Item | Value | Cells |
 |------|-------|-------|
@@ -50,7 +50,7 @@ Every cell of the library is drawn to the template below, so that row cells sit 
 
 Magic writes pSD only as a halo around P+ diffusion. The two pSD bands are therefore given as the cell property MASKHINTS_PSD, and their extent is read from the written GDS. The bands reach past both cell sides so that the pSD of neighbours merges, because a gap narrower than the pSD.b space is a rule violation. The tap contacts lie on the site grid so that rows sharing a rail put them exactly on top of each other. The side clearance is half the spacing rule of each layer, so that two cells that abut keep the full space between them.
 
-The Metal3 tracks are those of the technology LEF, 0.42 um apart from y = 0, so that CK, LCK, LCK_N and VDDC stay on router tracks wherever a row places a slice. They are the tracks that the clock study of section 11.6 chose. CK runs on the lowest track with the two tracks above it empty, and one empty track lies between the two phases. The track at y = 0 is not used, as its wire would cross the bottom edge, and the wide VDDC closes the track at 2.94 um. cu_dff4_mb is still drawn to the first template, with CK at 1.68 um, LCK at 2.10 um, VDDC centred at 2.94 um and bits of 13 tracks, until it is redrawn.
+The Metal3 tracks are those of the technology LEF, 0.42 um apart from y = 0, so that CK, LCK, LCK_N and VDDC stay on router tracks wherever a row places a slice. They are the tracks that the clock study of section 11.6 chose. CK runs on the lowest track with the two tracks above it empty, and one empty track lies between the two phases. The track at y = 0 is not used, as its wire would cross the bottom edge, and the wide VDDC closes the track at 2.94 um.
 
 Every pin centre on Metal2 lies on the 0.48 um grid of the site, which is the grid of the block's Metal2 tracks of section 8. The D and Q pins are the Metal2 straps that join each bit's NMOS and PMOS contacts, and they run on to the top and the bottom edge. The two D pins of a pair lie near its middle, where the pair's master gates take their clock stubs, and the Q pins near its ends.
 
@@ -181,9 +181,16 @@ The phase slew meets its row with more than half to spare. The skew is the delay
 
 ### 4.4 cu_dff4_mb
 
-cu_dff4_mb is still drawn on the first clock network, which cu_dff2_mb used before its redraw. Four bits of 13 tracks with transmission-gate latches and clocked feedback lie between two sets of three clock inverters, LCK to LCK_N, LCK to LCK_D and LCK_D to LCK_P, the second set mirrored at the right end so that the Metal1 phase lines LCK_N and LCK_P are driven from both ends. The slice is 68 sites wide, covers 123.4 um2 and holds 84 devices. It is characterised like cu_dff2_mb, and its tables and timing checks are in `doc/datasheets/cu_dff4_mb.md`. It is to be redrawn on the network of section 11.6 with two bit pairs of cu_dff2_mb. Four such slices with their drivers come to 529.8 um2, which section 4.6 sets against the bank's area goal.
+cu_dff4_mb is the 4-bit flip-flop slice of the bank. It holds two bit pairs of cu_dff2_mb behind one control region, so its bits, devices and latch style are those of section 4.3 with two more bits, and the shared inverter MNA, MPA turns LCK into LCK_N for all four. The slice is 53 sites wide (25.44 um), covers 96.16 um2 and holds 58 devices. Each bit takes 24.04 um2 with its share of the shared inverter, against 25.40 um2 in cu_dff2_mb and 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The slice that it replaces, with two sets of three clock inverters and bits of 13 tracks, was 68 sites wide and covered 123.4 um2.
 
-Its phases do not yet meet the limits of section 5.2 at ss. In a probe that drove its extracted netlist from cu_clkdrv_x4 with the stimulus of the phase bench, the slowest phase edge took 176 ps against 150 ps, with 20 ps of skew, and LCK itself rose in 165 ps. The probe is not a bench of the project. In the same probe, with the netlist's clock inverters widened by a quarter and a half and the driver's output stage doubled, the phases met the limits, at 134 ps and 24 ps. Wider devices add to a clock charge that already misses its budget, as section 6.4 shows, and both misses stand in `signoff/pending`.
+The second pair lies 25 sites to the right of the first, so that bit 2 and bit 3 repeat bit 0 and bit 1 12.00 um further on. LCK opens the slaves of all four bits, so its Metal3 track runs from the left edge to the slave stack of bit 3 at x = 22.86 um, and LCK_N runs from the shared inverter to x = 22.58 um. The last 2.58 um of both tracks are left empty. The pins are those of cu_dff2_mb in section 4.3, with the data pins at the positions below.
+
+| Pin | Direction | Centre x (um) | Function |
+|-----|-----------|---------------|----------|
+| D0, D1, D2, D3 | Input | 6.72, 8.16, 18.72, 20.16 | Data of bits 0 to 3 |
+| Q0, Q1, Q2, Q3 | Output | 2.88, 12.00, 14.88, 24.00 | Stored data of bits 0 to 3 |
+
+In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, and the characteriser treats LCK as the clock with one flip-flop group for each bit. The timing checks and the clock-to-output tables are in `doc/datasheets/cu_dff4_mb.md`.
 
 ### 4.5 cu_tapdecap_slice
 
@@ -216,17 +223,19 @@ The figures below come from `signoff sim signoff/cutclock.toml decap` at commit 
 
 ### 4.6 Area of the 16-bit bank
 
-The area split of architecture section 10 is set against the slices as drawn in the table below. Each width is a whole number of 0.48 um sites, and each area is the width times the row height of 3.78 um. The end slice is not drawn yet, and its planned area is used.
+The area split of architecture section 10 is set against the slices as drawn in the table below. Each width is a whole number of 0.48 um sites, and each area is the width times the row height of 3.78 um, as the LEF SIZE gives it. The end slice is not drawn yet, and its planned area is used.
 
 | Slice | Sites | Area (um2) | In the bank | Bank area (um2) |
 |-------|-------|------------|-------------|-----------------|
 | cu_clkdrv_x4 | 5 | 9.07 | 4 | 36.3 |
-| cu_dff4_mb | 68 | 123.38 | 4 | 493.5 |
+| cu_dff4_mb | 53 | 96.16 | 4 | 384.7 |
 | cu_tapdecap_slice | 54 | 97.98 | 2 | 196.0 |
 | cu_end_slice | | 8 (planned) | 2 | 16.0 |
-| Sum | | | | 741.8 |
+| Sum | | | | 632.9 |
 
-The sum exceeds the goal of 589 um2 on cu_bank16.area_um2 by 153 um2, and the miss stands in `signoff/pending`. The flip-flop slices take 141 um2 more than the 352 um2 of the plan's split, and the tapdecap slices 46 um2 more than its 150 um2. The gate of the tapdecap slice already fills most of both diffusion bands, so the slice can shrink little while it holds 0.40 pF.
+cu_dff4_mb meets its goal of 96.2 um2 in `signoff/cutclock.toml`, which design review finding DR-13 sets so that four such slices leave the bank within 589 um2 beside two tapdecap slices of 74.4 um2. `signoff` reads the goal's figure from the box of the GDS, which holds the NWell overhang of section 3 and gives 113.79 um2, so `make area` runs `check/cell_area.tcl`, which judges the same goal on the LEF SIZE. That goal stands in `signoff/pending` as a fault of the tool.
+
+The sum exceeds the goal of 589 um2 on cu_bank16.area_um2 by 43.9 um2, and the miss stands in `signoff/pending`. The flip-flop slices take 32.7 um2 more than the 352 um2 of the plan's split, and the tapdecap slices 46 um2 more than its 150 um2. The bank fits its goal when each tapdecap slice is at most 41 sites (74.4 um2) and still holds 0.40 pF, which takes about 29 um2 of gate, 39% of the slice, where the drawn slice holds 32.13 um2 in 33%.
 
 ## 5 Specification rows
 
@@ -494,7 +503,7 @@ A missing pending list or report, a report that is not JSON, an item without a n
 
 Every drawn cell is extracted a second time by klayout-pex 0.6.12, in its 2.5D mode with coupling capacitance, from the cell's GDS and CDL. `make kpex` writes `build/kpex/CELL.spice` through `extract/kpex.tcl`, each cell in its own run folder under `build/kpex/run/` with one thread, and as many cells at once as there are workers. A run that fails, or a netlist without the whole subcircuit of the cell and at least one device, fails the target and leaves no netlist. Magic's netlist stays the one that the Liberty files are made from, as `signoff help drawn` requires.
 
-`check/extraction_compare.tcl` reads both netlists of each cell. It requires the same devices in each, counted by model, W and L finger by finger, and the same ports. A net's figure is its capacitance summed over every other net, with the substrate node of klayout-pex counted as VSS. Nets are matched by name first, which pairs the ports. klayout-pex numbers every inner net, so inner nets are then matched through the devices that they touch, and nets that the devices cannot tell apart, such as the two LCK_D nets of cu_dff4_mb, through their capacitance to nets already matched. The agreement below is the specification's.
+`check/extraction_compare.tcl` reads both netlists of each cell. It requires the same devices in each, counted by model, W and L finger by finger, and the same ports. A net's figure is its capacitance summed over every other net, with the substrate node of klayout-pex counted as VSS. Nets are matched by name first, which pairs the ports. klayout-pex numbers every inner net, so inner nets are then matched through the devices that they touch, and nets that the devices cannot tell apart, such as the outputs of two inverters that drive the same gates, through their capacitance to nets already matched. The agreement below is the specification's.
 
 | Net | Agreement |
 |-----|-----------|
@@ -508,7 +517,7 @@ A cell whose comparison fails stands in `signoff/pending` as a row extraction:CE
 | cu_inv_x1 | Y | 0.443 | 0.319 | 0 | Pass |
 | cu_clkdrv_x4 | LCK | 0.557 | 0.408 | 0 | Pass |
 | cu_dff2_mb | LCK_N | 4.086 | 2.640 | 4 | Open |
-| cu_dff4_mb | LCK | 12.085 | 7.133 | 25 | Open |
+| cu_dff4_mb | LCK_N | 7.924 | 5.060 | 6 | Open |
 | cu_tapdecap_slice | VDD | 7.929 | 5.584 | 0 | Pass |
 
 klayout-pex gives less capacitance than Magic on every net of 0.5 fF or more, by 7% to 41%. The feed-through CK of cu_dff2_mb, a Metal3 line that touches no device, has 1.171 fF in Magic's netlist and 0.971 fF in klayout-pex's, so the difference lies in the wiring models of the two extractors and not in the devices.
