@@ -11,7 +11,7 @@ vss   vss  0 0
 * holds to lef/CELL.lef
 .param width_clkdrv = 2.40
 .param width_dff2   = 13.44
-.param width_dff4   = 32.64
+.param width_dff4   = 25.44
 
 * One CK edge of 0.1 ns from 20% to 80% rising at 1 ns and falling at
 * 3 ns, from its own source for each slice

@@ -16,24 +16,22 @@ vck   ck   0 pwl(0 0 1n 0 '1n + ramp' {vdd} 4n {vdd} '4n + ramp' 0)
 x1    ck lck  vddc vdd vss cu_clkdrv_x4
 xkit  lckk ck vddk vss sg13g2_buf_1
 
-* Group load of four bits, two extracted cu_dff2_mb on LCK with 30 fF on
-* each Q, until cu_dff4_mb is redrawn. The loads have a supply of their own,
-* so that each driver's supplies carry its own energy and the charge of its
-* load. Their data is held low.
-xload1  ck lck  vddl 0 0 q1 q2 vddl vss cu_dff2_mb
-xload2  ck lck  vddl 0 0 q3 q4 vddl vss cu_dff2_mb
+* Group load of four bits, one extracted cu_dff4_mb on LCK with 30 fF on
+* each Q. The loads have a supply of their own, so that each driver's
+* supplies carry its own energy and the charge of its load. Their data is
+* held low.
+xload   ck lck  vddl 0 0 0 0 q0 q1 q2 q3 vddl vss cu_dff4_mb
+cq0     q0 0 30f
 cq1     q1 0 30f
 cq2     q2 0 30f
 cq3     q3 0 30f
-cq4     q4 0 30f
 
 * The same load on the kit's buffer
-xloadk1 ck lckk vddl 0 0 qk1 qk2 vddl vss cu_dff2_mb
-xloadk2 ck lckk vddl 0 0 qk3 qk4 vddl vss cu_dff2_mb
+xloadk  ck lckk vddl 0 0 0 0 qk0 qk1 qk2 qk3 vddl vss cu_dff4_mb
+cqk0    qk0 0 30f
 cqk1    qk1 0 30f
 cqk2    qk2 0 30f
 cqk3    qk3 0 30f
-cqk4    qk4 0 30f
 
 * Slews from 20% to 80% of the supply
 .tran 1p 7n

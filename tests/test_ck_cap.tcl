@@ -52,7 +52,7 @@ proc ck_cap_widths {deck folder} {
 
 expect_result ck_cap/widths {
     ck_cap_widths benches/ck_cap.sp lef
-} {cu_clkdrv_x4 2.4 cu_dff2_mb 13.44 cu_dff4_mb 32.64}
+} {cu_clkdrv_x4 2.4 cu_dff2_mb 13.44 cu_dff4_mb 25.44}
 
 expect_error ck_cap/width_differs {
     ck_cap_widths [file join $ck_cap_cases width_differs.sp] lef

@@ -20,22 +20,22 @@ set miller              {sg13_lv_nmos 0.36e-15 sg13_lv_pmos 0.35e-15}
 set junction            {sg13_lv_nmos 0.95e-3  sg13_lv_pmos 0.85e-3}
 set supply              1.2
 
-# Flip-flop slices of benches/clkdrv.sp on LCK
-set slices              2
+# Flip-flop slice of benches/clkdrv.sp on LCK
+set slice               cu_dff4_mb
 
 # ============================================================================
 # Capacitance on LCK
 # ============================================================================
 
-# Gates of both slices on LCK, the shared inverter's and the clocked gates
+# Gates of the slice on LCK, the shared inverter's and the clocked gates
 # of the bits, each counted as its whole oxide
-set load [expr {$slices * [oxide_capacitance cells/cu_dff2_mb.cdl LCK]}]
+set load [oxide_capacitance cells/$slice.cdl LCK]
 
-# Extracted wiring of LCK in both slices
-foreach line [split [measure::read_text build/extracted/cu_dff2_mb.spice] "\n"] {
+# Extracted wiring of LCK in the slice
+foreach line [split [measure::read_text build/extracted/$slice.spice] "\n"] {
     if {[regexp {^Cw\S+\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]
             && "LCK" in [list $first $second]} {
-        set load [expr {$load + $slices * $value}]
+        set load [expr {$load + $value}]
     }
 }
 
@@ -78,7 +78,7 @@ set hand_rise   [expr {$load * $swing / $current * 1e12}]
 
 # The kit's buffer beside the driver takes the kit's schematic netlist
 # here, where signoff extracts it, and no figure of it is read.
-set clkdrv_netlists [list build/extracted/cu_clkdrv_x4.spice build/extracted/cu_dff2_mb.spice \
+set clkdrv_netlists [list build/extracted/cu_clkdrv_x4.spice build/extracted/$slice.spice \
     $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
 
 proc run_clkdrv {name bench} {
