@@ -215,14 +215,16 @@ expect_error ck_cap/no_ck {
 # Bench against the hand figures
 # ============================================================================
 
-# cu_dff2_mb has no device on CK, so the bench sees only its wiring, and
-# the driver's figure leaves out its devices. In the driver CK_N swings
-# against CK, so its coupling counts twice, and LCK follows CK to the same
-# rail within the window, so its coupling draws no charge. The capacitance
-# hardly depends on the corner, and tt is run.
+# The flip-flop slices have no device on CK, so the bench sees only their
+# wiring, and the driver's figure leaves out its devices. In the driver
+# CK_N swings against CK, so its coupling counts twice, and LCK follows CK
+# to the same rail within the window, so its coupling draws no charge. The
+# capacitance hardly depends on the corner, and tt is run.
 if {[catch {
     set ck_cap_width   [lindex [measure::lef_size lef/cu_dff2_mb.lef cu_dff2_mb] 0]
     set ck_cap_figure  [ck_cap_hand build/extracted/cu_dff2_mb.spice cu_dff2_mb $ck_cap_width]
+    set ck_cap_group   [ck_cap_hand build/extracted/cu_dff4_mb.spice cu_dff4_mb \
+        [lindex [measure::lef_size lef/cu_dff4_mb.lef cu_dff4_mb] 0]]
     set ck_cap_driver  [ck_cap_hand build/extracted/cu_clkdrv_x4.spice cu_clkdrv_x4 \
         [lindex [measure::lef_size lef/cu_clkdrv_x4.lef cu_clkdrv_x4] 0] {ck_n CK_N} {CK_N 2 LCK 0}]
     set ck_cap_deck    [split [measure::read_text benches/ck_cap.sp] "\n"]
@@ -230,7 +232,7 @@ if {[catch {
         file join build extracted $cell.spice
     }]
     set ck_cap_bench [run_bench ck_cap $ck_cap_deck tt $ck_cap_netlist \
-        {dff2_ff_per_um clkdrv_ff_per_um}]
+        {dff2_ff_per_um dff4_ff_per_um clkdrv_ff_per_um}]
 } message]} {
     puts "FAIL  ck_cap/bench_against_hand: $message"
     incr failed
@@ -240,6 +242,13 @@ if {[catch {
         bench [format %.4f $ck_cap_slice] fF/um"
     expect_result ck_cap/bench_against_hand {
         ck_cap_agreement $ck_cap_slice $ck_cap_figure
+    } agree
+
+    set ck_cap_four [dict get $ck_cap_bench dff4_ff_per_um]
+    puts "      cu_dff4_mb CK: hand [format %.4f $ck_cap_group] fF/um,\
+        bench [format %.4f $ck_cap_four] fF/um"
+    expect_result ck_cap/dff4_against_hand {
+        ck_cap_agreement $ck_cap_four $ck_cap_group
     } agree
 
     set ck_cap_stage [dict get $ck_cap_bench clkdrv_ff_per_um]
