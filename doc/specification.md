@@ -273,9 +273,32 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 
 ### 6.2 Clock driver bench
 
-`benches/clkdrv.sp` drives cu_clkdrv_x4 and the kit's sg13g2_buf_1 from one CK edge of 0.1 ns from 20% to 80%. Each drives its own copy of a group load of four bits, two extracted cu_dff2_mb with 30 fF on each Q and their data held low, until cu_dff4_mb is redrawn. It prints the 20% to 80% slews of both edges, with lck_slew_ps as the slower of them for the row lck_slew, the delays at half the supply and the energy of one cycle of each driver.
+`benches/clkdrv.sp` drives cu_clkdrv_x4 and the kit's sg13g2_buf_1 from one CK source, whose edges take 0.1 ns from 20% to 80%. Each drives its own copy of the load of one 4-bit group, an extracted cu_dff4_mb on LCK with 30 fF on each Q and its data held low. The loads are fed from a supply of their own, so that the supplies of each driver carry its own energy and the charge of its load. The bench prints the 20% to 80% slews of both LCK edges, with lck_slew_ps as the slower of them for the row lck_slew, the delays from CK to LCK at half the supply and the energy of one clock cycle of each driver.
 
-The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. The capacitance on LCK is summed from the gate oxide of every gate on LCK in both slices, their extracted LCK wiring, the doubled overlap and the drain junctions of the output stage at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2, and the driver's extracted wiring. The output PMOS is taken to carry the typical IDSP013 of 215 uA/um until its drain voltage falls below VDD - |VTP10x013|, and to follow the square law below. This gives 74.4 ps from 19.41 fF, against 79.0 ps from the bench in the CI run of issue 19, and the test requires the two to agree within a factor of 1.5.
+The figures are given in the following table, from `signoff sim signoff/cutclock.toml clkdrv` at commit ac629e0.
+
+| Figure | cu_clkdrv_x4, tt | sg13g2_buf_1, tt | cu_clkdrv_x4, ss | sg13g2_buf_1, ss |
+|--------|------------------|------------------|------------------|------------------|
+| Rise delay (ps) | 116.1 | 104.8 | 164.4 | 147.0 |
+| Fall delay (ps) | 119.7 | 104.1 | 169.0 | 146.4 |
+| Rise slew, 20% to 80% (ps) | 61.1 | 54.5 | 92.5 | 82.4 |
+| Fall slew, 20% to 80% (ps) | 50.2 | 42.5 | 81.1 | 68.0 |
+| Energy of one cycle (fJ) | 28.5 | 31.0 | 23.1 | 25.2 |
+
+The rising edge is the slower one at both corners, and the row lck_slew is met at both, with 38% to spare at ss. The driver's delays are 11% to 15% longer than those of the kit's buffer and its slews 12% to 19% longer, and it draws 8% less energy per cycle.
+
+The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. The capacitance on LCK is summed from the parts in the following table. Gate oxide is counted over the whole gate area. Overlap and junctions are taken at the typical CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2, and the overlap counts twice, as the gate of the output stage swings against LCK.
+
+| Part | Capacitance (fF) |
+|------|------------------|
+| Gate oxide on LCK in cu_dff4_mb, the shared inverter and both clocked gates of each bit | 7.148 |
+| Extracted LCK wiring of cu_dff4_mb | 6.858 |
+| Overlap of the output stage of cu_clkdrv_x4 | 1.161 |
+| Drain junctions of the output stage | 0.496 |
+| Extracted LCK wiring of cu_clkdrv_x4 | 0.557 |
+| Sum | 16.220 |
+
+The output PMOS is taken to carry the typical IDSP013 of 215 uA/um until its drain voltage falls below VDD - |VTP10x013|, and to follow the square law below. This gives a rising slew of 62.1 ps, against 61.1 ps from the bench, in the run of `tclsh tests/run.tcl test_clkdrv.tcl` at commit 73a6e6e. The test requires the two to agree within a factor of 1.5, and lck_slew_ps to be the rising slew. A second run puts 3 kOhm in the driver's ground, which makes the fall the slower edge, and the test requires lck_slew_ps to follow it.
 
 ### 6.3 Phase bench
 
@@ -351,19 +374,19 @@ Architecture section 5.3.2 allows the first stage of each driver on top of the 0
 
 CK crosses cu_tapdecap_slice as a wire without a port, as section 4.5 states, so no deck can drive it. The bench ck_cap_tapdecap therefore runs `benches/ck_cap_tapdecap.tcl`, which takes as CK the one net of the slice's netlist that is neither a port nor a device terminal. The script makes that net a port of a copy of the subcircuit, runs the stimulus and measures of ck_cap on it with the width from the slice's LEF, and prints tapdecap_ff_per_um and tapdecap_fall_ff_per_um.
 
-The figures of the rising edge are given in the following table, from runs of both benches at commit 6e4528a. The falling edge gives the same figures within 0.02%. Only the driver carries devices on CK, so the figures of the other slices do not depend on the corner.
+The figures of the rising edge are given in the following table, from `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at commit ac629e0. The falling edge gives the same figures within 0.01%. Only the driver carries devices on CK, so the figures of the other slices do not depend on the corner.
 
-| Slice | Width (um) | tt (fF/um) | ss (fF/um) |
-|-------|------------|------------|------------|
-| cu_clkdrv_x4, beyond its devices | 2.40 | 0.278 | 0.278 |
-| cu_clkdrv_x4, whole | 2.40 | 0.725 | 0.705 |
-| cu_dff2_mb | 13.44 | 0.087 | 0.087 |
-| cu_dff4_mb | 32.64 | 0.271 | 0.271 |
-| cu_tapdecap_slice | 25.92 | 0.074 | 0.074 |
+| Slice | Width (um) | CK at tt (fF) | tt (fF/um) | ss (fF/um) |
+|-------|------------|---------------|------------|------------|
+| cu_clkdrv_x4, beyond its devices | 2.40 | 0.668 | 0.278 | 0.278 |
+| cu_clkdrv_x4, whole | 2.40 | 1.740 | 0.725 | 0.705 |
+| cu_dff2_mb | 13.44 | 1.171 | 0.087 | 0.087 |
+| cu_dff4_mb | 25.44 | 2.246 | 0.088 | 0.088 |
+| cu_tapdecap_slice | 25.92 | 1.917 | 0.074 | 0.074 |
 
-cu_dff2_mb and cu_tapdecap_slice meet their rows with CK on the track of section 3, where the clock study predicted 0.085 fF/um. cu_dff4_mb is still drawn with CK 0.22 um from LCK. The driver's 0.668 fF beyond its devices are 0.2 fF of Metal3 track and the via stack and poly that reach the first gate, with the coupling to CK_N counted twice as it swings against CK. The misses of the driver and of cu_dff4_mb stand in `signoff/pending`.
+The flip-flop slices and cu_tapdecap_slice meet their rows with CK on the track of section 3, where the clock study predicted 0.085 fF/um. CK of cu_dff4_mb couples 0.867 fF to LCK and 1.029 fF to VSS, and holds 1.3% more per um than that of cu_dff2_mb, as LCK runs along 22.86 um of its 25.44 um against 10.86 um of 13.44 um. The driver's 0.668 fF beyond its devices are 0.2 fF of Metal3 track and the via stack and poly that reach the first gate, with the coupling to CK_N counted twice as it swings against CK. The miss of the driver stands in `signoff/pending`.
 
-`tests/test_ck_cap.tcl` holds each width parameter of the deck to the SIZE of lef/CELL.lef, and fails on a difference, a missing cell or a garbled LEF. It holds the copy of the driver's devices to the CDL. It also compares two figures of one run at tt with hand figures from the extracted capacitors, within 10%. For cu_dff2_mb the hand figure is the sum of the capacitors on CK over the width, as nothing on CK moves but CK. For the driver it is the same sum with the coupling to CK_N counted twice and that to LCK not at all, as LCK ends the window at the rail to which CK went. In the CI run of issue 19 the two agree within 0.1%. The cases of the test are in `tests/cases/ck_cap/`.
+`tests/test_ck_cap.tcl` holds each width parameter of the deck to the SIZE of lef/CELL.lef, and fails on a difference, a missing cell or a garbled LEF. It holds the copy of the driver's devices to the CDL. It also compares three figures of one run at tt with hand figures from the extracted capacitors, within 10%. For cu_dff2_mb and cu_dff4_mb the hand figure is the sum of the capacitors on CK over the width, as nothing on CK moves but CK. For the driver it is the same sum with the coupling to CK_N counted twice and that to LCK not at all, as LCK ends the window at the rail to which CK went. In the run of `tclsh tests/run.tcl test_ck_cap.tcl` at commit 73a6e6e the hand figures are 0.0871, 0.0883 and 0.2782 fF/um, and the bench gives 0.0871, 0.0883 and 0.2783 fF/um. The cases of the test are in `tests/cases/ck_cap/`.
 
 ## 7 Characterisation
 
