@@ -30,6 +30,8 @@ BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/capture_control/base
 
 STUDY      := build/clock_study
 STUDY_KIT  := build/extracted/sg13g2_buf_4.spice build/extracted/sg13g2_dfrbp_1.spice
+FIRST      := benches/clock_study/first_drawing
+FIRST_OUT  := $(STUDY)/first_drawing
 
 .PHONY: all views gds lef char block venv kpex study update test signoff lvs rows extraction check clean
 .DELETE_ON_ERROR:
@@ -145,9 +147,27 @@ build/extracted/sg13g2_%.spice:
 	@signoff extract $(CONFIG) sg13g2_$* > build/log/extract.sg13g2_$*.log 2>&1 \
 	    || (tail -20 build/log/extract.sg13g2_$*.log; exit 1)
 
+# The study's extracted group holds cu_dff4_mb as first drawn. That drawing
+# is a study input under a name of its own and no cell of the library, so
+# it is extracted with a configuration of its own.
+$(FIRST_OUT)/cu_dff4_first.gds: $(FIRST)/cu_dff4_first.mag magic/gds.tcl magic/cell.tcl
+	@mkdir -p build/log
+	@echo "gds  cu_dff4_first"
+	@CELL=cu_dff4_first LAYOUT=$(FIRST) GDS=$@ $(MAGIC) magic/gds.tcl \
+	    > build/log/gds.cu_dff4_first.log 2>&1 \
+	    || (tail -20 build/log/gds.cu_dff4_first.log; exit 1)
+
+$(FIRST_OUT)/cu_dff4_first.spice: $(FIRST_OUT)/cu_dff4_first.gds $(FIRST)/cu_dff4_first.cdl \
+                                  $(FIRST)/first_drawing.toml
+	@mkdir -p build/log
+	@echo "extract  cu_dff4_first"
+	@signoff extract $(FIRST)/first_drawing.toml cu_dff4_first --to $(FIRST_OUT) \
+	    > build/log/extract.cu_dff4_first.log 2>&1 \
+	    || (tail -20 build/log/extract.cu_dff4_first.log; exit 1)
+
 # Not part of check: the whole study takes about 11 minutes on 8 workers.
 # Its two reports are committed beside its scripts.
-study: build/extracted/cu_clkdrv_x4.spice build/extracted/cu_dff4_mb.spice $(STUDY_KIT)
+study: build/extracted/cu_clkdrv_x4.spice $(FIRST_OUT)/cu_dff4_first.spice $(STUDY_KIT)
 	tclsh benches/clock_study/wiring.tcl
 	tclsh benches/clock_study/study.tcl -workers $(WORKERS)
 	cp $(STUDY)/wiring.txt $(STUDY)/results.txt benches/clock_study/
@@ -168,8 +188,8 @@ update: views char
 # ============================================================================
 
 # The tests simulate every cell's netlists of both extractors, characterised
-# or not
-test: $(EXTRACTED) $(KPEXED)
+# or not, and read the clock study's first cu_dff4_mb
+test: $(EXTRACTED) $(KPEXED) $(FIRST_OUT)/cu_dff4_first.spice
 	tclsh tests/run.tcl
 
 signoff: views char block

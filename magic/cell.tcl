@@ -2,10 +2,11 @@
 # cell.tcl : load one hand-drawn cell for the batch scripts
 # ----------------------------------------------------------------------------
 
-# Loads layout/CELL.mag and fails the batch run when it is missing or empty.
-# A missing file would load as an empty new cell, so it is refused first.
-proc load_cell {script cell} {
-    set source layout/$cell.mag
+# Loads FOLDER/CELL.mag, layout/ unless given, and fails the batch run when it
+# is missing or empty. A missing file would load as an empty new cell, so it is
+# refused first.
+proc load_cell {script cell {folder layout}} {
+    set source $folder/$cell.mag
     if {![file exists $source]} {
         puts stderr "$script: no layout $source"
         exit 1

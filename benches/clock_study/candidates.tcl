@@ -4,9 +4,9 @@
 
 namespace eval candidates {
     # Lengths in um of the drawn group, read from layout/cu_clkdrv_x4.mag
-    # and layout/cu_dff4_mb.mag. Each phase runs as two Metal1 lines, and
-    # the lines of LCK_P have LCK_N 0.30 um beside them over their whole
-    # length.
+    # and first_drawing/cu_dff4_first.mag. Each phase runs as two Metal1
+    # lines, and the lines of LCK_P have LCK_N 0.30 um beside them over
+    # their whole length.
     variable drawn {
         driver      2.40
         cell       32.64
@@ -43,7 +43,7 @@ namespace eval candidates {
 
     # Wiring of each clocked gate and of each finger of a clock inverter's
     # output in the drawn copy, besides the lines. In cu_dff2_mb as first
-    # drawn, whose bits cu_dff4_mb still holds, the phase nets hold 1.483 fF
+    # drawn, whose bits cu_dff4_first holds, the phase nets hold 1.483 fF
     # (LCK_N) and 2.892 fF (LCK_P) beyond their Metal1 lines and the
     # couplings local to the clock inverters, each with 8 gates, and LCK_N
     # with the drains of one finger (MNA, MPA) and LCK_P of three (MNB, MPB).
@@ -167,7 +167,7 @@ proc candidates::all {figures} {
     # group: two sets of three inverters, phase lines on Metal1, LCK on
     # Metal3 0.22 um from CK across the driver and the cell. No test line
     # has LCK's wide VDDC neighbour 0.52 um away or the local nets of the
-    # inverters, so those are read from the extracted cu_dff4_mb.
+    # inverters, so those are read from the extracted cu_dff4_first.
     lappend list [dict create \
         name      drawn \
         label     "drawn group, two sets of three inverters, Metal1 phase lines" \

@@ -120,14 +120,17 @@ proc study::netlists {candidates figures folder} {
 }
 
 # The extracted drawn group as a copy of its own, so that every figure of
-# the study is also taken on the netlists that signoff simulates
+# the study is also taken on the netlists that signoff simulates. The group
+# is the library's cu_clkdrv_x4 with cu_dff4_mb as first drawn, which the
+# study keeps as cu_dff4_first since cu_dff4_mb was redrawn.
 proc study::extracted {folder} {
     variable root
     set cells {}
-    foreach cell {cu_clkdrv_x4 cu_dff4_mb} {
-        set path [file join $root build extracted $cell.spice]
+    foreach relative {build/extracted/cu_clkdrv_x4.spice
+                      build/clock_study/first_drawing/cu_dff4_first.spice} {
+        set path [file join $root $relative]
         if {![file exists $path]} {
-            error "no extracted netlist $path; make it with make build/extracted/$cell.spice"
+            error "no extracted netlist $path; make it with make $relative"
         }
         lappend cells $path
     }
@@ -136,7 +139,7 @@ proc study::extracted {folder} {
         "* Extracted drawn group, written by benches/clock_study/study.tcl" \
         ".subckt group_extracted ck d0 d1 d2 d3 q0 q1 q2 q3 vdd vddc vss" \
         "x1 ck lck vddc vdd vss cu_clkdrv_x4" \
-        "x2 ck lck vddc d0 d1 d2 d3 q0 q1 q2 q3 vdd vss cu_dff4_mb" \
+        "x2 ck lck vddc d0 d1 d2 d3 q0 q1 q2 q3 vdd vss cu_dff4_first" \
         ".ends group_extracted"] "\n"]\n
     set candidate [dict create name extracted label "extracted drawn group" \
         open x2.lck_n shut x2.lck_p driver {first {0.30 0.45}} ck m3_one_side]
