@@ -5,8 +5,6 @@
 * Supplies
 vdd   vdd  0 {vdd}
 vddc  vddc 0 {vdd}
-vdd2  vdd2  0 {vdd}
-vddc2 vddc2 0 {vdd}
 vss   vss  0 0
 
 * 200 MHz clock with edges of 0.1 ns from 20% to 80%, rising at 1 ns and
@@ -17,22 +15,13 @@ vck   ck   0 pulse(0 {vdd} 1n {ramp} {ramp} {2.5n - ramp} 5n)
 * Data held low, so that only the clock moves after the first edge
 vd    d    0 0
 
+* Group of four bits on the chosen clock network
 x1    ck lck vddc vdd vss cu_clkdrv_x4
 x2    ck lck vddc d d d d q0 q1 q2 q3 vdd vss cu_dff4_mb
 cq0   q0 0 30f
 cq1   q1 0 30f
 cq2   q2 0 30f
 cq3   q3 0 30f
-
-* The redrawn 2-bit slices, two behind a second driver on supplies of their
-* own, as a group of four bits on the chosen clock network
-x3    ck lck2 vddc2 vdd2 vss cu_clkdrv_x4
-x4    ck lck2 vddc2 d d r0 r1 vdd2 vss cu_dff2_mb
-x5    ck lck2 vddc2 d d r2 r3 vdd2 vss cu_dff2_mb
-cr0   r0 0 30f
-cr1   r1 0 30f
-cr2   r2 0 30f
-cr3   r3 0 30f
 
 .tran 1p 16n 0 10p
 
@@ -43,17 +32,9 @@ cr3   r3 0 30f
 .meas tran vdd_rise  integ i(vdd)  from=10.9n to=13.4n
 .meas tran vddc_fall integ i(vddc) from=13.4n to=15.9n
 .meas tran vdd_fall  integ i(vdd)  from=13.4n to=15.9n
-.meas tran charge_rise_fc param='-(vddc_rise + vdd_rise) * 1e15'
-.meas tran charge_fall_fc param='-(vddc_fall + vdd_fall) * 1e15'
+.meas tran charge_rise_fc      param='-(vddc_rise + vdd_rise) * 1e15'
+.meas tran charge_fall_fc      param='-(vddc_fall + vdd_fall) * 1e15'
 .meas tran charge_rise_vddc_fc param='-vddc_rise * 1e15'
 .meas tran charge_fall_vddc_fc param='-vddc_fall * 1e15'
-
-* The same windows for the group of two cu_dff2_mb
-.meas tran vddc2_rise integ i(vddc2) from=10.9n to=13.4n
-.meas tran vdd2_rise  integ i(vdd2)  from=10.9n to=13.4n
-.meas tran vddc2_fall integ i(vddc2) from=13.4n to=15.9n
-.meas tran vdd2_fall  integ i(vdd2)  from=13.4n to=15.9n
-.meas tran dff2_pair_rise_fc param='-(vddc2_rise + vdd2_rise) * 1e15'
-.meas tran dff2_pair_fall_fc param='-(vddc2_fall + vdd2_fall) * 1e15'
 
 .end

@@ -112,13 +112,15 @@ proc measure::net_name {word renames} {
 # Ports, devices and capacitors of the subcircuit of a cell. Every statement
 # must be read, so a line of an unknown kind stops the reading. A device is
 # its model, W and L in nm, then drain, gate, source and bulk; a capacitor
-# is its two nets and its value in fF.
+# is its two nets and its value in fF. The drain and source areas in um2,
+# where the netlist gives them, follow in areas in the order of the devices.
 proc measure::read_netlist {path cell renames} {
     if {![file exists $path]} {
         error "no netlist $path"
     }
     set ports      {}
     set devices    {}
+    set areas      {}
     set capacitors {}
     set state      before
     foreach statement [measure::statements $path] {
@@ -156,6 +158,17 @@ proc measure::read_netlist {path cell renames} {
                     }
                     dict set sizes $key [format %.1f [expr {$size * 1e9}]]
                 }
+                set area {}
+                foreach key {ad as} {
+                    if {![dict exists $sizes $key]} {
+                        continue
+                    }
+                    if {[catch {spice_number [dict get $sizes $key]} value]} {
+                        error "$where gives $key '[dict get $sizes $key]', which is no number"
+                    }
+                    dict set area $key [expr {$value * 1e12}]
+                }
+                lappend areas $area
                 lappend devices [list [list $model [dict get $sizes w] [dict get $sizes l]] \
                     {*}[lmap word $nodes {net_name $word $renames}]]
             }
@@ -197,7 +210,7 @@ proc measure::read_netlist {path cell renames} {
     if {[llength $devices] == 0} {
         error "subcircuit $cell in $path holds no device"
     }
-    return [dict create ports $ports devices $devices capacitors $capacitors]
+    return [dict create ports $ports devices $devices areas $areas capacitors $capacitors]
 }
 
 # Capacitance of each net to every other net in fF. Every port and device

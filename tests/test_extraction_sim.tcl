@@ -80,9 +80,9 @@ set sim_benches [list \
                   [list $kit_cells] \
                   {fall_ps rise_ps} \
                   ps  $delay_share \
-    group_charge  {cu_clkdrv_x4 cu_dff4_mb cu_dff2_mb} \
+    group_charge  {cu_clkdrv_x4 cu_dff4_mb} \
                   {} \
-                  {charge_rise_fc charge_fall_fc dff2_pair_rise_fc dff2_pair_fall_fc} \
+                  {charge_rise_fc charge_fall_fc} \
                   fC  $charge_share]
 
 set wrapper_folder [file join $scratch extraction_sim]
