@@ -283,18 +283,34 @@ The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. T
 
 ### 6.4 Group charge bench
 
-`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The bench also clocks a second group on supplies of its own, cu_clkdrv_x4 driving two redrawn cu_dff2_mb, and prints its charges as dff2_pair_rise_fc and dff2_pair_fall_fc. It holds four bits on the chosen network of section 11.6, with two shared inverters where a redrawn cu_dff4_mb will have one. The figures below come from `signoff sim signoff/cutclock.toml group_charge` at commit 6e4528a, and the hand calculation from the test group/rising_charge.
+`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb, the group of four bits on the network of section 11.6, at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The figures below come from `signoff sim signoff/cutclock.toml group_charge` at commit 19f558c.
 
 | Figure | tt | ss |
 |--------|----|----|
-| Charge at the rising edge (fC) | 71.4 | 64.0 |
-| Charge at the falling edge (fC) | 73.7 | 65.7 |
-| Hand calculation of the rising edge (fC) | | 63.7 |
+| Charge at the rising edge (fC) | 22.5 | 20.2 |
+| Charge at the falling edge (fC) | 20.6 | 18.4 |
 | Budget of the rising edge (fC) | | 17.5 |
-| Two cu_dff2_mb, charge at the rising edge (fC) | 24.7 | 22.1 |
-| Two cu_dff2_mb, charge at the falling edge (fC) | 23.0 | 20.6 |
 
-The drawn group misses the budget by a factor of 3.7 at ss, and the miss stands in `signoff/pending`. The group of two redrawn cu_dff2_mb draws a third of that charge, and section 11.7 sets it against the study's prediction. The hand calculation of `tests/test_group.tcl` multiplies the supply by the capacitance of the two nets that rise, LCK and LCK_P. Each net's capacitance is its extracted wiring to every net that does not rise with it, the oxide and overlap capacitance of the gates on it, and the drain junctions on it, at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2. Of the 63.7 fC at ss, 34.6 fC charges LCK_P, whose 32.0 fF are 20.4 fF of wiring, and 29.1 fC charges LCK, whose 26.9 fF hold 14.0 fF of gates in both sets of clock inverters. The test requires the bench within 15% of the hand figure at ss. Both edges draw about the same charge, so a swap of the two windows would not be caught by this comparison.
+The group misses the budget by 15% at ss, and the miss stands in `signoff/pending`.
+
+The hand calculation of `tests/test_group.tcl` takes LCK as the one net that the supplies charge at the rising edge. CK comes from its own source two stages ahead of LCK, and CK_N and LCK_N fall. The supply is multiplied by three parts of LCK's capacitance in both cells, at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2.
+
+1. Wiring is every extracted capacitor from LCK to another net, with the coupling to CK_N and LCK_N counted twice. CK counts once, as a still net.
+2. Clocked gates are the oxide and overlap of the eight gates on LCK in the bits, the master PMOS and the slave NMOS of each bit, 0.30 um wide.
+3. Inverters are the gates of the shared inverter on LCK and the drain junctions of the driver's output stage on LCK. The gate-to-drain overlap of both stages counts twice, as gate and drain swing against each other.
+
+The hand figure at ss is set against the study's prediction for candidate d in the following table. The study splits its charge by two further runs of its copy, one without the wiring and one of the clock inverters alone, as item 1 of section 11.1 describes. Its parts are therefore charges of the copy, and those of the hand figure charges of capacitance on LCK, so the two splits compare only roughly.
+
+| Part at ss | Hand calculation (fC) | Study, candidate d (fC) |
+|------------|-----------------------|-------------------------|
+| Wiring | 10.8 | 10.6 |
+| Clocked gates | 5.5 | 6.7 |
+| Inverters | 6.2 | 4.7 |
+| Rising edge | 22.5 | 22.0 |
+
+Of the 10.8 fC of wiring, 5.4 fC charge the 2.48 fF between LCK and LCK_N in cu_dff4_mb, and 1.0 fC the coupling of LCK to CK. The bench lies 10% below the hand figure, and the test requires it within 15% at ss. The hand figure is a sum of capacitance on LCK. It leaves out the current through each inverter while both of its devices conduct, and the charge that VDD and VDDC give where CK_N and LCK_N fall against a net held high, such as the 1.90 fF from LCK_N to VDDC. It counts LCK's capacitance to VDD and VDDC, whose charge flows back into those supplies as LCK rises. The test also holds the hand calculation to a case with a known split and to bench figures just inside and just outside 15% either way, and it fails on a netlist that is missing, garbled or lacks LCK_N. Its cases are in `tests/cases/group/`.
+
+Design review finding DR-15 asks that LCK end at the shared inverters. The drawn cell does not meet that action. LCK is itself the phase that opens the slaves, as section 11.6 chose, so it runs on its Metal3 track from the left edge of cu_dff4_mb at x = 0 to the slave gate stack of the last bit at x = 22.86 um, 2.58 um short of the right edge. No part of it runs beyond its last gate, which was the cause of the 4.5 fC that DR-15 found, but its whole length over the bits is charged at each rising edge and lies in the wiring part above.
 
 ### 6.5 Edge bench
 
