@@ -528,7 +528,7 @@ library (cutclock_slow_1p08V_125C) {
     }
   }
   cell (cu_dff4_mb) {
-    area : 123.379;
+    area : 96.1632;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -541,261 +541,261 @@ library (cutclock_slow_1p08V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 5973.75;
+    cell_leakage_power : 6327.09;
     leakage_power () {
-      value : 5973.75;
+      value : 5999.27;
       when : "!LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 5973.75;
+      value : 5999.27;
       when : "!LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 5515.04;
+      value : 5652.61;
       when : "!LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 5515.04;
+      value : 5652.61;
       when : "!LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 5515.04;
+      value : 5652.61;
       when : "!LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 5515.04;
+      value : 5652.61;
       when : "!LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 5056.33;
+      value : 5305.94;
       when : "!LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 5056.33;
+      value : 5305.94;
       when : "!LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 5515.04;
+      value : 5652.61;
       when : "!LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 5515.04;
+      value : 5652.61;
       when : "!LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 5056.34;
+      value : 5305.94;
       when : "!LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 5056.34;
+      value : 5305.94;
       when : "!LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 5056.34;
+      value : 5305.94;
       when : "!LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 5056.34;
+      value : 5305.94;
       when : "!LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4597.62;
+      value : 4959.28;
       when : "!LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4597.62;
+      value : 4959.28;
       when : "!LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 5515.04;
+      value : 5652.61;
       when : "!LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 5515.04;
+      value : 5652.61;
       when : "!LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 5056.33;
+      value : 5305.94;
       when : "!LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 5056.33;
+      value : 5305.94;
       when : "!LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 5056.33;
+      value : 5305.94;
       when : "!LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 5056.33;
+      value : 5305.94;
       when : "!LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4597.62;
+      value : 4959.28;
       when : "!LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4597.62;
+      value : 4959.28;
       when : "!LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 5056.34;
+      value : 5305.94;
       when : "!LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 5056.34;
+      value : 5305.94;
       when : "!LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4597.62;
+      value : 4959.28;
       when : "!LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4597.62;
+      value : 4959.28;
       when : "!LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4597.62;
+      value : 4959.28;
       when : "!LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4597.62;
+      value : 4959.28;
       when : "!LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4138.91;
+      value : 4612.62;
       when : "!LCK&D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4138.91;
+      value : 4612.62;
       when : "!LCK&D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 5954.36;
+      value : 6327.09;
       when : "LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 5954.36;
+      value : 6327.09;
       when : "LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 5451.6;
+      value : 5977.1;
       when : "LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 5451.6;
+      value : 5977.1;
       when : "LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 5451.6;
+      value : 5977.1;
       when : "LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 5451.6;
+      value : 5977.1;
       when : "LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 5451.6;
+      value : 5977.1;
       when : "LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 5451.6;
+      value : 5977.1;
       when : "LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4446.06;
+      value : 5277.13;
       when : "LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4446.06;
+      value : 5277.13;
       when : "LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 5451.6;
+      value : 5977.1;
       when : "LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 5451.6;
+      value : 5977.1;
       when : "LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4446.06;
+      value : 5277.13;
       when : "LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4446.06;
+      value : 5277.13;
       when : "LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4948.82;
+      value : 5627.12;
       when : "LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4446.06;
+      value : 5277.13;
       when : "LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4446.06;
+      value : 5277.13;
       when : "LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4446.06;
+      value : 5277.13;
       when : "LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4446.06;
+      value : 5277.13;
       when : "LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 3943.29;
+      value : 4927.15;
       when : "LCK&D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 3943.29;
+      value : 4927.15;
       when : "LCK&D0&D1&D2&D3&CK";
     }
     ff (IQ0, IQ0N) {
@@ -818,21 +818,21 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0219918;
-      rise_capacitance : 0.0220648;
-      fall_capacitance : 0.0219187;
+      capacitance : 0.0133926;
+      rise_capacitance : 0.0132725;
+      fall_capacitance : 0.0135127;
       max_transition : 0.3294;
       clock : true;
-      min_pulse_width_high : 0.401266;
-      min_pulse_width_low : 0.246875;
+      min_pulse_width_high : 0.224281;
+      min_pulse_width_low : 0.295828;
     }
     pin (D0) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00163427;
-      rise_capacitance : 0.00163427;
-      fall_capacitance : 0.00163427;
+      capacitance : 0.00134232;
+      rise_capacitance : 0.00134232;
+      fall_capacitance : 0.00134232;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -841,16 +841,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.103516", \
-            "-0.03125, 0.0332031" \
+            "0.261719, 0.355469", \
+            "0.302735, 0.402344" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0507812, 0.121094", \
-            "-0.00195313, 0.0683593" \
+            "0.0449219, 0.115235", \
+            "0.015625, 0.0859375" \
           );
         }
       }
@@ -861,16 +861,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.0390625", \
-            "0.115235, 0.0800781" \
+            "-0.148438, -0.242187", \
+            "-0.265625, -0.359375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.109375", \
-            "0.115235, 0.15625" \
+            "0.0214843, 0.00390625", \
+            "0.0683593, 0.00390625" \
           );
         }
       }
@@ -879,9 +879,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0015692;
-      rise_capacitance : 0.0015692;
-      fall_capacitance : 0.0015692;
+      capacitance : 0.00128587;
+      rise_capacitance : 0.00128587;
+      fall_capacitance : 0.00128587;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -890,16 +890,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.103516", \
-            "-0.03125, 0.0332031" \
+            "0.261719, 0.355469", \
+            "0.308594, 0.402344" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0507812, 0.121094", \
-            "-0.00195313, 0.0683593" \
+            "0.0390625, 0.115235", \
+            "0.00390625, 0.0800781" \
           );
         }
       }
@@ -910,16 +910,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.0390625", \
-            "0.115235, 0.0800781" \
+            "-0.148438, -0.242187", \
+            "-0.265625, -0.359375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.109375", \
-            "0.115235, 0.15625" \
+            "0.0273437, 0.00976562", \
+            "0.0742187, 0.00390625" \
           );
         }
       }
@@ -928,9 +928,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0015692;
-      rise_capacitance : 0.0015692;
-      fall_capacitance : 0.0015692;
+      capacitance : 0.001343;
+      rise_capacitance : 0.001343;
+      fall_capacitance : 0.001343;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -939,16 +939,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.103516", \
-            "-0.03125, 0.0332031" \
+            "0.261719, 0.355469", \
+            "0.302735, 0.402344" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0507812, 0.121094", \
-            "-0.00195313, 0.0683593" \
+            "0.0390625, 0.115235", \
+            "0.015625, 0.0859375" \
           );
         }
       }
@@ -959,16 +959,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.0390625", \
-            "0.115235, 0.0800781" \
+            "-0.148438, -0.242187", \
+            "-0.265625, -0.359375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.109375", \
-            "0.115235, 0.15625" \
+            "0.0214843, 0.00390625", \
+            "0.0683593, 0.00390625" \
           );
         }
       }
@@ -977,9 +977,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00157001;
-      rise_capacitance : 0.00157001;
-      fall_capacitance : 0.00157001;
+      capacitance : 0.00128606;
+      rise_capacitance : 0.00128606;
+      fall_capacitance : 0.00128606;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -988,16 +988,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.103516", \
-            "-0.03125, 0.0332031" \
+            "0.261719, 0.355469", \
+            "0.308594, 0.402344" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0507812, 0.121094", \
-            "-0.00195313, 0.0683593" \
+            "0.0390625, 0.115235", \
+            "0.00390625, 0.0800781" \
           );
         }
       }
@@ -1008,16 +1008,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.0390625", \
-            "0.115235, 0.0800781" \
+            "-0.148438, -0.242187", \
+            "-0.265625, -0.359375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0566406, 0.109375", \
-            "0.115235, 0.15625" \
+            "0.0273437, 0.00976562", \
+            "0.0742187, 0.00390625" \
           );
         }
       }
@@ -1026,9 +1026,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00884432;
-      rise_capacitance : 0.00884432;
-      fall_capacitance : 0.00884432;
+      capacitance : 0.00224615;
+      rise_capacitance : 0.00224615;
+      fall_capacitance : 0.00224615;
       max_transition : 0.3294;
     }
     pin (Q0) {
@@ -1045,36 +1045,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.322676, 0.395351, 0.452277, 0.551222, 0.719271", \
-            "0.359103, 0.431784, 0.488713, 0.587658, 0.755708", \
-            "0.455722, 0.528534, 0.585525, 0.684512, 0.852569" \
+            "0.167956, 0.243148, 0.291018, 0.373467, 0.533814", \
+            "0.205774, 0.281135, 0.329058, 0.411554, 0.57194", \
+            "0.320516, 0.395398, 0.443211, 0.525695, 0.686187" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0588163, 0.117978, 0.178012, 0.285331, 0.496568", \
-            "0.0588948, 0.117967, 0.178004, 0.285344, 0.496572", \
-            "0.0592147, 0.117933, 0.177987, 0.285413, 0.496602" \
+            "0.0581931, 0.10728, 0.150225, 0.251976, 0.475451", \
+            "0.0583166, 0.107624, 0.150214, 0.252107, 0.475492", \
+            "0.0591406, 0.108045, 0.150455, 0.252147, 0.475482" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.417313, 0.524662, 0.60446, 0.716009, 0.881226", \
-            "0.453687, 0.561024, 0.640819, 0.752367, 0.917583", \
-            "0.555036, 0.662301, 0.742034, 0.853536, 1.01875" \
+            "0.267927, 0.340369, 0.38794, 0.463666, 0.605582", \
+            "0.30283, 0.375294, 0.422851, 0.498555, 0.640462", \
+            "0.414682, 0.48723, 0.534788, 0.610431, 0.752298" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0993878, 0.179657, 0.234669, 0.313022, 0.466502", \
-            "0.0993824, 0.179668, 0.234671, 0.313022, 0.466503", \
-            "0.0992784, 0.179626, 0.234636, 0.313046, 0.466517" \
+            "0.0603562, 0.104703, 0.140325, 0.219647, 0.400269", \
+            "0.0603647, 0.104689, 0.140321, 0.219658, 0.400269", \
+            "0.0603126, 0.104593, 0.140202, 0.219698, 0.400282" \
           );
         }
       }
@@ -1084,18 +1084,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0545881, 0.0546773, 0.054759, 0.0548403, 0.0535024", \
-            "0.0536413, 0.0537301, 0.0538117, 0.0538933, 0.0526342", \
-            "0.052667, 0.0527594, 0.0528473, 0.0529338, 0.0519625" \
+            "0.0131383, 0.0132588, 0.0133544, 0.0134328, 0.0129775", \
+            "0.0126545, 0.0127608, 0.0128526, 0.0129381, 0.0125147", \
+            "0.0125564, 0.0125839, 0.0126508, 0.0127374, 0.0124094" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.054621, 0.0544165, 0.0544466, 0.0545181, 0.0545565", \
-            "0.0536543, 0.053448, 0.0534784, 0.0535503, 0.0535914", \
-            "0.0526456, 0.0524328, 0.052456, 0.0525241, 0.0525749" \
+            "0.0169937, 0.0168649, 0.0169022, 0.01698, 0.0170634", \
+            "0.0164844, 0.016364, 0.0164006, 0.0164731, 0.0165537", \
+            "0.0164635, 0.0163585, 0.016394, 0.0164535, 0.0165222" \
           );
         }
       }
@@ -1114,36 +1114,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.322664, 0.395341, 0.452267, 0.551212, 0.719259", \
-            "0.35909, 0.431774, 0.488703, 0.587648, 0.755696", \
-            "0.45571, 0.528525, 0.585516, 0.684503, 0.852558" \
+            "0.167574, 0.242446, 0.290253, 0.372707, 0.533071", \
+            "0.205438, 0.280478, 0.32835, 0.410846, 0.571246", \
+            "0.320249, 0.394862, 0.442636, 0.525116, 0.685609" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0588077, 0.117973, 0.178007, 0.285324, 0.496561", \
-            "0.0588866, 0.117962, 0.177999, 0.285337, 0.496566", \
-            "0.0592082, 0.117928, 0.177982, 0.285408, 0.496596" \
+            "0.0580581, 0.10691, 0.150057, 0.251909, 0.475414", \
+            "0.0582045, 0.107317, 0.150093, 0.252044, 0.475465", \
+            "0.0590305, 0.107783, 0.150342, 0.252098, 0.475459" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.417279, 0.524633, 0.604433, 0.71598, 0.881194", \
-            "0.453655, 0.560997, 0.640794, 0.752339, 0.917552", \
-            "0.555012, 0.662282, 0.742016, 0.853516, 1.01873" \
+            "0.268341, 0.34094, 0.388636, 0.464402, 0.606315", \
+            "0.303222, 0.375847, 0.423526, 0.499273, 0.641178", \
+            "0.414996, 0.487706, 0.535372, 0.611067, 0.752937" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0993793, 0.179651, 0.234663, 0.313014, 0.466494", \
-            "0.0993742, 0.179663, 0.234665, 0.313013, 0.466493", \
-            "0.0992689, 0.179622, 0.23463, 0.313037, 0.466508" \
+            "0.0604847, 0.1049, 0.140528, 0.21973, 0.40029", \
+            "0.0604923, 0.104884, 0.140521, 0.219741, 0.400291", \
+            "0.0604552, 0.104804, 0.14042, 0.219798, 0.400282" \
           );
         }
       }
@@ -1153,18 +1153,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0545937, 0.0546828, 0.0547645, 0.0548459, 0.0535082", \
-            "0.0536468, 0.0537355, 0.0538172, 0.0538988, 0.0526398", \
-            "0.0526723, 0.0527647, 0.0528526, 0.0529392, 0.051968" \
+            "0.0130698, 0.0131867, 0.013282, 0.0133625, 0.0129122", \
+            "0.0125922, 0.0126951, 0.0127861, 0.0128722, 0.0124529", \
+            "0.012511, 0.0125366, 0.0126022, 0.0126879, 0.0123612" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0546209, 0.0544164, 0.0544465, 0.054518, 0.0545564", \
-            "0.0536542, 0.0534479, 0.0534783, 0.0535502, 0.0535913", \
-            "0.0526455, 0.0524326, 0.0524559, 0.052524, 0.0525748" \
+            "0.016901, 0.0167727, 0.0168119, 0.0168905, 0.0169733", \
+            "0.0163888, 0.0162689, 0.0163077, 0.0163817, 0.016462", \
+            "0.0163601, 0.0162548, 0.016292, 0.0163535, 0.0164233" \
           );
         }
       }
@@ -1183,36 +1183,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.322664, 0.395341, 0.452267, 0.551213, 0.71926", \
-            "0.359091, 0.431775, 0.488703, 0.587649, 0.755697", \
-            "0.455711, 0.528525, 0.585516, 0.684503, 0.852559" \
+            "0.167658, 0.242574, 0.290393, 0.372855, 0.533222", \
+            "0.205512, 0.280594, 0.328476, 0.410978, 0.57138", \
+            "0.320297, 0.394946, 0.442729, 0.525214, 0.685709" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0588079, 0.117973, 0.178007, 0.285324, 0.496561", \
-            "0.0588868, 0.117962, 0.177999, 0.285337, 0.496566", \
-            "0.0592083, 0.117929, 0.177982, 0.285408, 0.496596" \
+            "0.0581043, 0.106968, 0.150088, 0.251928, 0.475425", \
+            "0.0582421, 0.107362, 0.150116, 0.252064, 0.475473", \
+            "0.0590608, 0.10782, 0.150361, 0.252114, 0.475465" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.417279, 0.524633, 0.604433, 0.71598, 0.881194", \
-            "0.453655, 0.560997, 0.640794, 0.752339, 0.917552", \
-            "0.555012, 0.662282, 0.742016, 0.853516, 1.01873" \
+            "0.2683, 0.340895, 0.388589, 0.464355, 0.606267", \
+            "0.30318, 0.375801, 0.423479, 0.499225, 0.641131", \
+            "0.414953, 0.487658, 0.535323, 0.611018, 0.752888" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0993795, 0.179651, 0.234663, 0.313014, 0.466494", \
-            "0.0993744, 0.179663, 0.234665, 0.313013, 0.466493", \
-            "0.099269, 0.179622, 0.23463, 0.313037, 0.466508" \
+            "0.0604737, 0.104894, 0.140523, 0.21973, 0.400289", \
+            "0.0604812, 0.104878, 0.140516, 0.219741, 0.40029", \
+            "0.0604413, 0.104796, 0.140414, 0.219796, 0.400282" \
           );
         }
       }
@@ -1222,18 +1222,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0545937, 0.0546829, 0.0547646, 0.0548459, 0.0535082", \
-            "0.0536468, 0.0537356, 0.0538172, 0.0538988, 0.0526398", \
-            "0.0526724, 0.0527647, 0.0528527, 0.0529392, 0.051968" \
+            "0.0130809, 0.0131975, 0.0132928, 0.0133734, 0.0129227", \
+            "0.0126025, 0.0127053, 0.0127962, 0.0128823, 0.0124627", \
+            "0.0125206, 0.012546, 0.0126116, 0.0126973, 0.0123704" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0546209, 0.0544164, 0.0544465, 0.054518, 0.0545564", \
-            "0.0536542, 0.0534479, 0.0534783, 0.0535502, 0.0535913", \
-            "0.0526455, 0.0524326, 0.0524559, 0.052524, 0.0525748" \
+            "0.0169002, 0.0167719, 0.0168112, 0.0168898, 0.0169726", \
+            "0.0163879, 0.0162682, 0.016307, 0.0163811, 0.0164613", \
+            "0.0163592, 0.016254, 0.0162913, 0.0163528, 0.0164226" \
           );
         }
       }
@@ -1252,36 +1252,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.322593, 0.395209, 0.45207, 0.550912, 0.718858", \
-            "0.359023, 0.431646, 0.48851, 0.587352, 0.755298", \
-            "0.455649, 0.52841, 0.585347, 0.684239, 0.852189" \
+            "0.167125, 0.242182, 0.289894, 0.372342, 0.532735", \
+            "0.20501, 0.280238, 0.32801, 0.410491, 0.570914", \
+            "0.319894, 0.394686, 0.442355, 0.524806, 0.685304" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0588378, 0.118024, 0.178079, 0.285431, 0.496668", \
-            "0.0589191, 0.118015, 0.178072, 0.285434, 0.496674", \
-            "0.0592522, 0.117973, 0.178045, 0.285502, 0.496703" \
+            "0.058038, 0.1066, 0.149686, 0.25164, 0.475227", \
+            "0.0582263, 0.107029, 0.149736, 0.25178, 0.475282", \
+            "0.05901, 0.107477, 0.149974, 0.251836, 0.475277" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.417683, 0.525051, 0.604936, 0.716558, 0.881846", \
-            "0.454043, 0.561398, 0.641279, 0.752899, 0.918187", \
-            "0.555288, 0.662559, 0.742363, 0.853937, 1.01923" \
+            "0.267815, 0.340612, 0.38816, 0.463855, 0.60575", \
+            "0.302696, 0.375521, 0.423056, 0.498737, 0.640625", \
+            "0.414485, 0.487369, 0.534905, 0.610539, 0.752404" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0994534, 0.179678, 0.234585, 0.312839, 0.466366", \
-            "0.0994456, 0.179688, 0.234586, 0.312845, 0.46637", \
-            "0.0993544, 0.179632, 0.234565, 0.312882, 0.466385" \
+            "0.0602746, 0.104563, 0.14009, 0.219408, 0.400104", \
+            "0.0602806, 0.104547, 0.14008, 0.219414, 0.400103", \
+            "0.0602051, 0.10446, 0.13997, 0.21946, 0.400112" \
           );
         }
       }
@@ -1291,18 +1291,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0544653, 0.0545492, 0.05462, 0.0546796, 0.0533194", \
-            "0.0535187, 0.0536021, 0.053673, 0.0537327, 0.052451", \
-            "0.0525457, 0.0526334, 0.0527123, 0.0527791, 0.0517844" \
+            "0.0129133, 0.0130232, 0.0131193, 0.0132044, 0.012762", \
+            "0.0124377, 0.0125345, 0.0126249, 0.0127131, 0.0123007", \
+            "0.012366, 0.0123877, 0.012452, 0.0125369, 0.0122129" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0546241, 0.0544255, 0.0544683, 0.0545642, 0.0546291", \
-            "0.0536561, 0.0534557, 0.053499, 0.0535953, 0.0536631", \
-            "0.0526457, 0.052437, 0.0524709, 0.0525616, 0.0526393" \
+            "0.0168994, 0.0167749, 0.0168171, 0.0168958, 0.0169762", \
+            "0.0163861, 0.0162703, 0.0163127, 0.016388, 0.0164662", \
+            "0.0163566, 0.0162541, 0.0162942, 0.0163583, 0.0164284" \
           );
         }
       }

@@ -528,7 +528,7 @@ library (cutclock_typ_1p20V_25C) {
     }
   }
   cell (cu_dff4_mb) {
-    area : 123.379;
+    area : 96.1632;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -541,261 +541,261 @@ library (cutclock_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 1126.19;
+    cell_leakage_power : 1275.19;
     leakage_power () {
-      value : 1126.19;
+      value : 1205.05;
       when : "!LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1126.19;
+      value : 1205.05;
       when : "!LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1069.5;
+      value : 1142.39;
       when : "!LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1069.5;
+      value : 1142.39;
       when : "!LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1069.5;
+      value : 1142.39;
       when : "!LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1069.5;
+      value : 1142.39;
       when : "!LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1069.5;
+      value : 1142.39;
       when : "!LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1069.5;
+      value : 1142.39;
       when : "!LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 956.135;
+      value : 1017.07;
       when : "!LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 956.135;
+      value : 1017.07;
       when : "!LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1069.5;
+      value : 1142.39;
       when : "!LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1069.5;
+      value : 1142.39;
       when : "!LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 956.136;
+      value : 1017.07;
       when : "!LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 956.136;
+      value : 1017.07;
       when : "!LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1012.82;
+      value : 1079.73;
       when : "!LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 956.135;
+      value : 1017.07;
       when : "!LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 956.135;
+      value : 1017.07;
       when : "!LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 956.136;
+      value : 1017.07;
       when : "!LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 956.136;
+      value : 1017.07;
       when : "!LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 899.452;
+      value : 954.412;
       when : "!LCK&D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 899.452;
+      value : 954.412;
       when : "!LCK&D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1121.6;
+      value : 1275.19;
       when : "LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1121.6;
+      value : 1275.19;
       when : "LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1056.45;
+      value : 1206.16;
       when : "LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1056.45;
+      value : 1206.16;
       when : "LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1056.45;
+      value : 1206.16;
       when : "LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1056.45;
+      value : 1206.16;
       when : "LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1056.45;
+      value : 1206.16;
       when : "LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1056.45;
+      value : 1206.16;
       when : "LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 926.149;
+      value : 1068.11;
       when : "LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 926.149;
+      value : 1068.11;
       when : "LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1056.45;
+      value : 1206.16;
       when : "LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1056.45;
+      value : 1206.16;
       when : "LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 926.149;
+      value : 1068.11;
       when : "LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 926.149;
+      value : 1068.11;
       when : "LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 991.301;
+      value : 1137.14;
       when : "LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 926.149;
+      value : 1068.11;
       when : "LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 926.149;
+      value : 1068.11;
       when : "LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 926.149;
+      value : 1068.11;
       when : "LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 926.149;
+      value : 1068.11;
       when : "LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 860.998;
+      value : 999.09;
       when : "LCK&D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 860.998;
+      value : 999.09;
       when : "LCK&D0&D1&D2&D3&CK";
     }
     ff (IQ0, IQ0N) {
@@ -818,21 +818,21 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.022409;
-      rise_capacitance : 0.0224818;
-      fall_capacitance : 0.0223361;
+      capacitance : 0.0136452;
+      rise_capacitance : 0.0136449;
+      fall_capacitance : 0.0136455;
       max_transition : 0.3294;
       clock : true;
-      min_pulse_width_high : 0.243109;
-      min_pulse_width_low : 0.152734;
+      min_pulse_width_high : 0.145204;
+      min_pulse_width_low : 0.194157;
     }
     pin (D0) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0016061;
-      rise_capacitance : 0.00160611;
-      fall_capacitance : 0.0016061;
+      capacitance : 0.00131415;
+      rise_capacitance : 0.00131416;
+      fall_capacitance : 0.00131415;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -841,16 +841,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.015625, 0.0859375", \
-            "-0.0371094, 0.0332031" \
+            "0.179688, 0.279297", \
+            "0.238281, 0.337891" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0273437, 0.103516", \
-            "-0.0136719, 0.0566406" \
+            "0.0332031, 0.103516", \
+            "0.00390625, 0.0742187" \
           );
         }
       }
@@ -861,16 +861,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0273437", \
-            "0.0800781, 0.0507812" \
+            "-0.119141, -0.22461", \
+            "-0.22461, -0.324219" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0683593", \
-            "0.0917968, 0.115235" \
+            "0.015625, -0.0078125", \
+            "0.0390625, -0.0253906" \
           );
         }
       }
@@ -879,9 +879,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00154103;
-      rise_capacitance : 0.00154104;
-      fall_capacitance : 0.00154103;
+      capacitance : 0.0012577;
+      rise_capacitance : 0.00125771;
+      fall_capacitance : 0.0012577;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -890,8 +890,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.015625, 0.0859375", \
-            "-0.0371094, 0.0332031" \
+            "0.179688, 0.279297", \
+            "0.238281, 0.337891" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -899,7 +899,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0273437, 0.103516", \
-            "-0.0195312, 0.0566406" \
+            "-0.0078125, 0.0742187" \
           );
         }
       }
@@ -910,16 +910,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0273437", \
-            "0.0859375, 0.0507812" \
+            "-0.125, -0.22461", \
+            "-0.22461, -0.330078" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0683593", \
-            "0.0917968, 0.115235" \
+            "0.015625, -0.0078125", \
+            "0.0507812, -0.0195312" \
           );
         }
       }
@@ -928,9 +928,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00154103;
-      rise_capacitance : 0.00154104;
-      fall_capacitance : 0.00154103;
+      capacitance : 0.00131483;
+      rise_capacitance : 0.00131484;
+      fall_capacitance : 0.00131483;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -939,16 +939,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.015625, 0.0859375", \
-            "-0.0371094, 0.0332031" \
+            "0.179688, 0.279297", \
+            "0.238281, 0.337891" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0273437, 0.103516", \
-            "-0.0195312, 0.0566406" \
+            "0.0332031, 0.103516", \
+            "0.00390625, 0.0742187" \
           );
         }
       }
@@ -959,16 +959,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0273437", \
-            "0.0800781, 0.0507812" \
+            "-0.119141, -0.22461", \
+            "-0.22461, -0.324219" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0683593", \
-            "0.0917968, 0.115235" \
+            "0.015625, -0.0078125", \
+            "0.0390625, -0.0253906" \
           );
         }
       }
@@ -977,9 +977,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00154184;
-      rise_capacitance : 0.00154185;
-      fall_capacitance : 0.00154184;
+      capacitance : 0.00125789;
+      rise_capacitance : 0.0012579;
+      fall_capacitance : 0.00125789;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -988,8 +988,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.015625, 0.0859375", \
-            "-0.0371094, 0.0332031" \
+            "0.179688, 0.279297", \
+            "0.238281, 0.337891" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -997,7 +997,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0273437, 0.103516", \
-            "-0.0195312, 0.0566406" \
+            "-0.0078125, 0.0742187" \
           );
         }
       }
@@ -1008,16 +1008,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0273437", \
-            "0.0859375, 0.0507812" \
+            "-0.125, -0.22461", \
+            "-0.22461, -0.330078" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.0683593", \
-            "0.0917968, 0.115235" \
+            "0.015625, -0.0078125", \
+            "0.0507812, -0.0195312" \
           );
         }
       }
@@ -1026,9 +1026,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00884432;
-      rise_capacitance : 0.00884432;
-      fall_capacitance : 0.00884432;
+      capacitance : 0.00224615;
+      rise_capacitance : 0.00224615;
+      fall_capacitance : 0.00224615;
       max_transition : 0.3294;
     }
     pin (Q0) {
@@ -1045,36 +1045,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.196896, 0.241964, 0.277618, 0.339704, 0.44654", \
-            "0.231279, 0.276306, 0.311967, 0.374061, 0.480886", \
-            "0.306917, 0.352166, 0.387912, 0.4501, 0.556972" \
+            "0.102628, 0.148661, 0.179139, 0.231694, 0.334084", \
+            "0.139521, 0.185668, 0.216123, 0.268722, 0.37116", \
+            "0.245237, 0.292794, 0.32294, 0.375264, 0.477623" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0367053, 0.0740262, 0.1122, 0.181475, 0.318929", \
-            "0.0365699, 0.0741063, 0.112129, 0.181439, 0.318923", \
-            "0.0367361, 0.0740536, 0.112334, 0.181628, 0.319034" \
+            "0.0359358, 0.0675384, 0.0959693, 0.162128, 0.306719", \
+            "0.0363681, 0.0678713, 0.0960312, 0.162224, 0.306702", \
+            "0.0436955, 0.0702972, 0.0966422, 0.16229, 0.30672" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.255127, 0.321079, 0.370308, 0.438122, 0.538356", \
-            "0.289822, 0.355737, 0.404942, 0.472765, 0.573", \
-            "0.376662, 0.442397, 0.491498, 0.559243, 0.65947" \
+            "0.171143, 0.217367, 0.246922, 0.292851, 0.377357", \
+            "0.206553, 0.252791, 0.282332, 0.328241, 0.412741", \
+            "0.310843, 0.357232, 0.386757, 0.432633, 0.517102" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.062119, 0.111659, 0.144513, 0.191479, 0.283442", \
-            "0.0620936, 0.111638, 0.144489, 0.191432, 0.283437", \
-            "0.0618356, 0.111517, 0.144395, 0.191374, 0.283378" \
+            "0.0403012, 0.0670952, 0.087562, 0.133822, 0.240414", \
+            "0.0403446, 0.0670621, 0.0875479, 0.133828, 0.240422", \
+            "0.0405726, 0.067126, 0.0875868, 0.13386, 0.240426" \
           );
         }
       }
@@ -1084,18 +1084,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0673875, 0.067447, 0.0675399, 0.0676412, 0.0677146", \
-            "0.0653804, 0.0654399, 0.0655341, 0.0656366, 0.0657112", \
-            "0.0659747, 0.0660673, 0.0661746, 0.0662843, 0.0663579" \
+            "0.0164058, 0.0164988, 0.0166151, 0.0167176, 0.016779", \
+            "0.0157975, 0.0158677, 0.0159735, 0.0160891, 0.0161739", \
+            "0.0166773, 0.0164591, 0.0164908, 0.016569, 0.0166686" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0676756, 0.0671897, 0.0671927, 0.0672638, 0.0673395", \
-            "0.0656648, 0.0651701, 0.0651707, 0.0652408, 0.0653168", \
-            "0.0662433, 0.0657319, 0.0657136, 0.0657758, 0.0658599" \
+            "0.0221639, 0.0218089, 0.0218254, 0.0219064, 0.0220038", \
+            "0.0215477, 0.0212141, 0.0212311, 0.0213027, 0.0213941", \
+            "0.0225958, 0.0222693, 0.0222817, 0.0223349, 0.0224086" \
           );
         }
       }
@@ -1114,36 +1114,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.196888, 0.241957, 0.277612, 0.339698, 0.446533", \
-            "0.231271, 0.2763, 0.31196, 0.374054, 0.480879", \
-            "0.306911, 0.352162, 0.387908, 0.450096, 0.556967" \
+            "0.102428, 0.148276, 0.178731, 0.231284, 0.333687", \
+            "0.139356, 0.185337, 0.215761, 0.268361, 0.370807", \
+            "0.245072, 0.292507, 0.322633, 0.374956, 0.477315" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0367024, 0.0740224, 0.112197, 0.181471, 0.318925", \
-            "0.0365662, 0.0741028, 0.112127, 0.181435, 0.318919", \
-            "0.0367327, 0.0740498, 0.112331, 0.181624, 0.31903" \
+            "0.0358806, 0.0673078, 0.0958795, 0.162089, 0.306709", \
+            "0.0362569, 0.0676775, 0.0959508, 0.162179, 0.306694", \
+            "0.0436061, 0.0701704, 0.0965651, 0.162271, 0.306703" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.255105, 0.32106, 0.37029, 0.438102, 0.538334", \
-            "0.289802, 0.35572, 0.404927, 0.472748, 0.572981", \
-            "0.376649, 0.442386, 0.491488, 0.559232, 0.659458" \
+            "0.17141, 0.217758, 0.247374, 0.293332, 0.377836", \
+            "0.206792, 0.25315, 0.282753, 0.328694, 0.413193", \
+            "0.311026, 0.357525, 0.387114, 0.433023, 0.517496" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0621137, 0.111656, 0.14451, 0.191474, 0.283437", \
-            "0.0620891, 0.111635, 0.144485, 0.191428, 0.283431", \
-            "0.0618307, 0.111514, 0.144391, 0.191369, 0.283372" \
+            "0.0403381, 0.0672199, 0.0876756, 0.133888, 0.240415", \
+            "0.0403849, 0.0671864, 0.0876617, 0.133895, 0.240424", \
+            "0.0406238, 0.0672543, 0.0877052, 0.133928, 0.240428" \
           );
         }
       }
@@ -1153,18 +1153,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0673943, 0.0674538, 0.0675467, 0.0676481, 0.0677214", \
-            "0.065387, 0.0654464, 0.0655407, 0.0656432, 0.0657179", \
-            "0.0659813, 0.0660739, 0.0661812, 0.0662909, 0.0663646" \
+            "0.0163281, 0.0164161, 0.0165318, 0.0166365, 0.0167013", \
+            "0.0157307, 0.0157976, 0.015902, 0.0160174, 0.016104", \
+            "0.0166365, 0.0164157, 0.0164461, 0.0165225, 0.016621" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0676755, 0.0671896, 0.0671926, 0.0672636, 0.0673394", \
-            "0.0656647, 0.06517, 0.0651706, 0.0652406, 0.0653166", \
-            "0.0662433, 0.0657318, 0.0657135, 0.0657757, 0.0658597" \
+            "0.0220508, 0.0216945, 0.0217132, 0.0217952, 0.0218919", \
+            "0.021428, 0.0210933, 0.0211127, 0.0211863, 0.0212777", \
+            "0.022466, 0.0221365, 0.0221502, 0.0222059, 0.0222817" \
           );
         }
       }
@@ -1183,36 +1183,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.196889, 0.241958, 0.277612, 0.339698, 0.446533", \
-            "0.231271, 0.2763, 0.311961, 0.374055, 0.480879", \
-            "0.306912, 0.352162, 0.387909, 0.450096, 0.556967" \
+            "0.102466, 0.148337, 0.178796, 0.231354, 0.333758", \
+            "0.139384, 0.185388, 0.215815, 0.268418, 0.370864", \
+            "0.245093, 0.292538, 0.322668, 0.374993, 0.477353" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0367025, 0.0740225, 0.112197, 0.181471, 0.318925", \
-            "0.0365663, 0.0741029, 0.112127, 0.181435, 0.318919", \
-            "0.0367327, 0.0740499, 0.112331, 0.181624, 0.31903" \
+            "0.035899, 0.0673414, 0.0958945, 0.162099, 0.306712", \
+            "0.0362846, 0.0677038, 0.0959628, 0.16219, 0.306697", \
+            "0.0436201, 0.0701838, 0.0965772, 0.162277, 0.306707" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.255105, 0.32106, 0.37029, 0.438102, 0.538334", \
-            "0.289802, 0.35572, 0.404927, 0.472748, 0.572981", \
-            "0.376649, 0.442387, 0.491488, 0.559232, 0.659458" \
+            "0.171388, 0.217733, 0.247349, 0.293306, 0.377811", \
+            "0.20677, 0.253124, 0.282727, 0.328668, 0.413167", \
+            "0.311005, 0.3575, 0.387089, 0.432999, 0.517472" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0621138, 0.111656, 0.14451, 0.191474, 0.283437", \
-            "0.0620892, 0.111635, 0.144486, 0.191428, 0.283431", \
-            "0.0618307, 0.111514, 0.144391, 0.191369, 0.283372" \
+            "0.0403356, 0.0672167, 0.087674, 0.133887, 0.240416", \
+            "0.0403826, 0.0671832, 0.08766, 0.133894, 0.240425", \
+            "0.0406205, 0.067251, 0.0877036, 0.133927, 0.240429" \
           );
         }
       }
@@ -1222,18 +1222,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0673944, 0.0674539, 0.0675467, 0.0676481, 0.0677214", \
-            "0.065387, 0.0654465, 0.0655407, 0.0656432, 0.0657179", \
-            "0.0659813, 0.0660739, 0.0661812, 0.0662909, 0.0663646" \
+            "0.0163417, 0.0164293, 0.016545, 0.0166496, 0.0167145", \
+            "0.015743, 0.0158096, 0.015914, 0.0160295, 0.016116", \
+            "0.0166479, 0.016427, 0.0164573, 0.0165337, 0.0166322" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0676755, 0.0671896, 0.0671926, 0.0672636, 0.0673393", \
-            "0.0656647, 0.06517, 0.0651706, 0.0652406, 0.0653166", \
-            "0.0662433, 0.0657318, 0.0657135, 0.0657757, 0.0658597" \
+            "0.0220496, 0.0216935, 0.0217123, 0.0217943, 0.021891", \
+            "0.0214269, 0.0210923, 0.0211118, 0.0211854, 0.0212768", \
+            "0.022465, 0.0221356, 0.0221494, 0.0222051, 0.0222809" \
           );
         }
       }
@@ -1252,36 +1252,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.196845, 0.241878, 0.27749, 0.339509, 0.446278", \
-            "0.231231, 0.276226, 0.311843, 0.373873, 0.480632", \
-            "0.306854, 0.352084, 0.387802, 0.449934, 0.556737" \
+            "0.102167, 0.148103, 0.178511, 0.231055, 0.333477", \
+            "0.139113, 0.18519, 0.21556, 0.268146, 0.370603", \
+            "0.244887, 0.292402, 0.322465, 0.374767, 0.477125" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0367408, 0.0740508, 0.112247, 0.181538, 0.318991", \
-            "0.0365912, 0.0741362, 0.112179, 0.181504, 0.318987", \
-            "0.0367739, 0.074076, 0.112373, 0.181682, 0.31909" \
+            "0.0358584, 0.0671009, 0.0956729, 0.161918, 0.306596", \
+            "0.0361573, 0.0674799, 0.0957473, 0.162006, 0.306583", \
+            "0.0435393, 0.0699609, 0.0963135, 0.162107, 0.306584" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.255353, 0.321321, 0.370603, 0.438465, 0.538734", \
-            "0.290028, 0.355956, 0.405213, 0.473077, 0.573353", \
-            "0.376766, 0.442501, 0.491638, 0.559427, 0.659699" \
+            "0.171085, 0.217508, 0.247045, 0.292951, 0.377444", \
+            "0.20647, 0.252903, 0.28243, 0.328322, 0.412811", \
+            "0.310696, 0.357264, 0.386778, 0.432645, 0.517117" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0621632, 0.111661, 0.14445, 0.191346, 0.283347", \
-            "0.0621294, 0.111635, 0.144423, 0.191298, 0.283358", \
-            "0.0618724, 0.111526, 0.144359, 0.191276, 0.283297" \
+            "0.0402455, 0.0669961, 0.0874064, 0.133665, 0.240309", \
+            "0.0402904, 0.0669626, 0.0873903, 0.133668, 0.240316", \
+            "0.0405276, 0.0670434, 0.0874461, 0.133707, 0.24032" \
           );
         }
       }
@@ -1291,18 +1291,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0672353, 0.0672879, 0.0673666, 0.0674404, 0.0674814", \
-            "0.0652289, 0.0652816, 0.0653621, 0.0654375, 0.0654798", \
-            "0.0658231, 0.065912, 0.0660097, 0.0660969, 0.0661389" \
+            "0.0161381, 0.016216, 0.016332, 0.0164417, 0.0165133", \
+            "0.0155442, 0.015604, 0.0157074, 0.0158239, 0.0159147", \
+            "0.0164702, 0.0162437, 0.0162724, 0.016347, 0.0164448" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.067678, 0.0672001, 0.0672206, 0.0673226, 0.0674315", \
-            "0.0656671, 0.0651785, 0.0651957, 0.0652963, 0.0654056", \
-            "0.0662415, 0.0657343, 0.0657275, 0.0658159, 0.0659335" \
+            "0.0220465, 0.0216927, 0.021715, 0.0217973, 0.0218913", \
+            "0.0214221, 0.02109, 0.0211134, 0.0211893, 0.0212789", \
+            "0.0224582, 0.0221283, 0.0221447, 0.0222037, 0.0222817" \
           );
         }
       }
