@@ -123,21 +123,14 @@ The first stage is of minimum size, with 0.30 um as the narrowest Activ that hol
 
 In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, and the characteriser holds VDDC at that supply. Liberty gives VDDC as the related power pin of CK and LCK.
 
-The bench loads the driver with a group of four bits, two extracted cu_dff2_mb on LCK with 30 fF on each Q, until cu_dff4_mb is redrawn on the network of section 11.6.
-
-The figures below come from `signoff sim signoff/cutclock.toml clkdrv`, which drives the cell and the kit's sg13g2_buf_1 side by side from the same CK edge of 0.1 ns from 20% to 80%, each into its own copy of the group load. Delays are taken at half the supply, and the figures come from runs of the command at commit 6e4528a. The energy is that of one whole clock cycle drawn from each driver's supplies, and it includes the charge of the load. Area and input capacitance come from the LEF and Liberty files of both libraries.
+The area and the input capacitance of the driver are set against those of the kit's sg13g2_buf_1 in the table below, from the LEF and Liberty files of both libraries. The bench of section 6.2 compares the two drivers into the load of one 4-bit group.
 
 | Figure | cu_clkdrv_x4, tt | sg13g2_buf_1, tt | cu_clkdrv_x4, ss | sg13g2_buf_1, ss |
 |--------|------------------|------------------|------------------|------------------|
 | Area (um2) | 9.07 | 7.26 | | |
 | Input capacitance (fF) | 1.74 | 2.26 | 1.69 | 2.12 |
-| Rise delay (ps) | 122.4 | 110.4 | 173.8 | 155.4 |
-| Fall delay (ps) | 125.1 | 108.8 | 177.6 | 153.7 |
-| Rise slew, 20% to 80% (ps) | 79.0 | 69.2 | 115.7 | 101.8 |
-| Fall slew, 20% to 80% (ps) | 60.4 | 50.4 | 96.9 | 80.6 |
-| Energy of one cycle (fJ) | 32.2 | 34.7 | 25.9 | 28.0 |
 
-The driver loads CK with 20% to 23% less capacitance than the kit's buffer and draws 7% less energy per cycle, at an 11% to 16% longer delay, because its first stage is half as wide. It is 25% larger, as the slice carries the Metal3 tracks of the bank and the vias that reach them. The rising slew at ss gives the row lck_slew of section 5.2.
+The driver loads CK with 20% to 23% less capacitance than the kit's buffer, because its first stage is half as wide, at a longer delay into the same load. It is 25% larger, as the slice carries the Metal3 tracks of the bank and the vias that reach them.
 
 ### 4.3 cu_dff2_mb
 
@@ -263,7 +256,7 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 | Row | Figure | Purpose |
 |-----|--------|---------|
 | inverter_balance | inverter.rise_over_fall | Rise and fall balance of cu_inv_x1, judged at tt only |
-| lck_slew | clkdrv.lck_slew_ps | Slower LCK edge of cu_clkdrv_x4 into two extracted cu_dff2_mb, at most 150 ps |
+| lck_slew | clkdrv.lck_slew_ps | Slower LCK edge of cu_clkdrv_x4 into an extracted cu_dff4_mb, at most 150 ps |
 | phase_slew | phases.phase_slew_ps | Slowest edge of LCK and LCK_N in cu_dff2_mb behind cu_clkdrv_x4, at most 150 ps |
 | phase_skew | phases.phase_skew_ps | Time between the half-supply points of LCK and LCK_N, at most 50 ps |
 | group_charge_rise | group_charge.charge_rise_fc | Charge of one 4-bit group at a rising CK edge, at most 17.5 fC, judged at ss only |
