@@ -357,17 +357,17 @@ The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of
 
 The hand figures of `tests/test_decap.tcl` are read from the extracted netlist. The capacitance is the drawn gate area of every device with drain and source on one net and VDDC on its gate or its channel, times 12.2 fF/um2. The resistance is 2.86 kOhm um over the summed width of the PMOS fingers from VDD to VDDC. Both factors are the ss figures of architecture section 5.4, and the test requires each hand figure within 15% of the bench at ss. The hand capacitance is 12% below the bench, which also sees the 19.8 fF of extracted wiring on VDDC and the junctions of the PMOS diffusions on VDDC that the hand figure leaves out.
 
-The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group comes from `signoff sim signoff/cutclock.toml group_charge` at each corner (its figures charge_rise_vddc_fc and charge_fall_vddc_fc), and the capacitance from the decap bench, both at commit 6e4528a. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
+The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group comes from `signoff sim signoff/cutclock.toml group_charge` at commit 19f558c (its figures charge_rise_vddc_fc and charge_fall_vddc_fc), and the capacitance from the decap bench at commit 6e4528a, whose slice has not changed since. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
 
 | Figure | tt | ss |
 |--------|----|----|
-| VDDC charge of one group, rising edge (fC) | 69.9 | 62.6 |
-| VDDC charge of one group, falling edge (fC) | 75.1 | 67.0 |
+| VDDC charge of one group, rising edge (fC) | 19.8 | 17.9 |
+| VDDC charge of one group, falling edge (fC) | 23.3 | 20.7 |
 | VDDC capacitance of two slices (pF) | 0.917 | 0.889 |
-| Droop, rising edge (mV) | 305 | 282 |
-| Droop, falling edge (mV) | 328 | 301 |
+| Droop, rising edge (mV) | 86 | 80 |
+| Droop, falling edge (mV) | 102 | 93 |
 
-The budget of the row vddc_droop is 100 mV. The estimate misses it by a factor of 3.3 at tt, for the same reason as the group charge of section 6.4 misses its budget. With the 17.5 fC per group of that budget, the same slices would give at most 79 mV. The row is judged by the edge bench, which needs cu_bank16, and it stands in `signoff/pending` with this estimate.
+The budget of the row vddc_droop is 100 mV. The falling edge at tt exceeds it by 2%, and the other three estimates meet it. The falling edge draws more from VDDC, where the shared inverters charge LCK_N, than the rising edge, where the drivers charge LCK. The row is judged by the edge bench, which needs cu_bank16, and it stands in `signoff/pending` with this estimate.
 
 ### 6.7 Race bench
 
@@ -592,7 +592,7 @@ Before cu_tapdecap_slice, the CI run of issue 7 took 2,560 s, with 84 sessions o
 
 ### 11.1 Method
 
-The drawn group of cu_clkdrv_x4 and cu_dff4_mb draws 64.1 fC at ss on the rising CK edge against the 17.5 fC of group_charge_rise. The clock study chooses the clock network of every flip-flop slice before the slices are redrawn. It measures the wiring of each candidate clock track on extracted test lines, builds schematic-level copies of one group with that wiring, and runs every copy on the same benches at the corners of the table below. The study's scripts are in `benches/clock_study/`. `make study` reruns it from the extracted cu_clkdrv_x4, the extracted first drawing of cu_dff4_mb, which `benches/clock_study/first_drawing/` keeps as cu_dff4_first, and the kit's extracted `sg13g2_buf_4` and `sg13g2_dfrbp_1`, and writes its two reports, `benches/clock_study/wiring.txt` and `benches/clock_study/results.txt`. It took 826 s on 3 workers and is not part of `make check`. Every figure of this section comes from the run of `make study` on the sources of commit 1bc0fb4, after the redraw of cu_clkdrv_x4 and cu_dff2_mb, whose reports are committed. The tests of the study's readers, netlist writer and width estimate, and of the test lines against a hand calculation, are `tests/test_clock_study.tcl` and `tests/test_clock_study_wiring.tcl`, which `make test` runs.
+The first drawing of cu_dff4_mb behind cu_clkdrv_x4 drew 64.1 fC at ss on the rising CK edge against the 17.5 fC of group_charge_rise. The clock study chooses the clock network of every flip-flop slice before the slices are redrawn. It measures the wiring of each candidate clock track on extracted test lines, builds schematic-level copies of one group with that wiring, and runs every copy on the same benches at the corners of the table below. The study's scripts are in `benches/clock_study/`. `make study` reruns it from the extracted cu_clkdrv_x4, the extracted first drawing of cu_dff4_mb, which `benches/clock_study/first_drawing/` keeps as cu_dff4_first, and the kit's extracted `sg13g2_buf_4` and `sg13g2_dfrbp_1`, and writes its two reports, `benches/clock_study/wiring.txt` and `benches/clock_study/results.txt`. It took 826 s on 3 workers and is not part of `make check`. Every figure of this section comes from the run of `make study` on the sources of commit 1bc0fb4, after the redraw of cu_clkdrv_x4 and cu_dff2_mb, whose reports are committed. The tests of the study's readers, netlist writer and width estimate, and of the test lines against a hand calculation, are `tests/test_clock_study.tcl` and `tests/test_clock_study_wiring.tcl`, which `make test` runs.
 
 | Corner | Models | VDD (V) | Temperature (C) | Benches |
 |--------|--------|---------|-----------------|---------|
@@ -661,7 +661,7 @@ Each candidate has one set of shared inverters beside the driver, and LCK ends t
 
 The clocked devices are 0.30 um wide and the latch inverters 0.30/0.30 in the drawn bit and in candidates a to c, whose feedback is a clocked inverter. A keeper is an inverter of 0.15/0.15 with L = 0.40 um that is always on. In the bits with keepers the latch inverters are 0.50/1.00 and the slave gate's PMOS 0.90 um, so that the slave is written high through its keeper. With 0.50/0.80 inverters and a 0.30 um PMOS the slave node of candidate e stopped at 0.42 V at fs and -40 C. Every output inverter is 1.00/1.50.
 
-The width of each cell is estimated from the gate columns of its diffusion strips at the pitches of the drawn bit, 0.51 um between contacted gates and 0.35 um inside a series stack, with two ends of 0.34 um, a break of 0.53 um and a clearance of 0.63 um to the next strip. The estimate gives the drawn cell its 68 sites. Each new bit is laid out as one strip without a break, which an ordering of its devices allows, and a bit with keepers adds the 0.27 um of each longer keeper gate.
+The width of each cell is estimated from the gate columns of its diffusion strips at the pitches of the drawn bit, 0.51 um between contacted gates and 0.35 um inside a series stack, with two ends of 0.34 um, a break of 0.53 um and a clearance of 0.63 um to the next strip. The estimate gives the first drawing of cu_dff4_mb its 68 sites. Each new bit is laid out as one strip without a break, which an ordering of its devices allows, and a bit with keepers adds the 0.27 um of each longer keeper gate.
 
 ### 11.5 Results
 
