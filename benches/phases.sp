@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* phases.sp : internal clock phases of cu_dff2_mb behind cu_clkdrv_x4
+* phases.sp : internal clock phases of cu_dff4_mb behind cu_clkdrv_x4
 * ----------------------------------------------------------------------------
 
 * Supplies
@@ -11,13 +11,15 @@ vss   vss  0 0
 .param ramp = 0.1n / 0.6
 vck   ck   0 pwl(0 0 1n 0 '1n + ramp' {vdd} 4n {vdd} '4n + ramp' 0 7n 0 '7n + ramp' {vdd})
 
-* Both bits capture a one at the second rising edge
+* Every bit captures a one at the second rising edge
 vd    d    0 pwl(0 0 5n 0 5.1n {vdd})
 
 x1    ck lck vddc vdd vss cu_clkdrv_x4
-x2    ck lck vddc d d q0 q1 vdd vss cu_dff2_mb
+x2    ck lck vddc d d d d q0 q1 q2 q3 vdd vss cu_dff4_mb
 cq0   q0 0 30f
 cq1   q1 0 30f
+cq2   q2 0 30f
+cq3   q3 0 30f
 
 .tran 1p 9n
 
@@ -48,9 +50,13 @@ cq1   q1 0 30f
 .meas tran phase_skew_ps param='max(abs(p50 - n50), abs(p50f - n50r)) * 1e12'
 
 * Clock to Q from CK at half the supply, second rising edge
-.meas tran clk_to_q0 trig v(ck) val='0.5 * vdd' rise=2 targ v(q0) val='0.5 * vdd' rise=1
-.meas tran clk_to_q1 trig v(ck) val='0.5 * vdd' rise=2 targ v(q1) val='0.5 * vdd' rise=1
+.meas tran clk_to_q0    trig v(ck) val='0.5 * vdd' rise=2 targ v(q0) val='0.5 * vdd' rise=1
+.meas tran clk_to_q1    trig v(ck) val='0.5 * vdd' rise=2 targ v(q1) val='0.5 * vdd' rise=1
+.meas tran clk_to_q2    trig v(ck) val='0.5 * vdd' rise=2 targ v(q2) val='0.5 * vdd' rise=1
+.meas tran clk_to_q3    trig v(ck) val='0.5 * vdd' rise=2 targ v(q3) val='0.5 * vdd' rise=1
 .meas tran clk_to_q0_ps param='clk_to_q0 * 1e12'
 .meas tran clk_to_q1_ps param='clk_to_q1 * 1e12'
+.meas tran clk_to_q2_ps param='clk_to_q2 * 1e12'
+.meas tran clk_to_q3_ps param='clk_to_q3 * 1e12'
 
 .end

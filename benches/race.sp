@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* race.sp : data races through the clock phases of cu_dff2_mb
+* race.sp : data races through the clock phases of cu_dff4_mb
 * ----------------------------------------------------------------------------
 
 * Supplies
@@ -14,9 +14,11 @@ vss   vss  0 0
 vck   ck   0 pulse(0 {vdd} 1n {ramp} {ramp} {2.5n - ramp} 5n)
 
 x1    ck lck vddc vdd vss cu_clkdrv_x4
-x2    ck lck vddc d0 d1 q0 q1 vdd vss cu_dff2_mb
+x2    ck lck vddc d0 d1 d2 d3 q0 q1 q2 q3 vdd vss cu_dff4_mb
 cq0   q0 0 30f
 cq1   q1 0 30f
+cq2   q2 0 30f
+cq3   q3 0 30f
 
 * ============================================================================
 * Data of one bit
@@ -30,6 +32,8 @@ cq1   q1 0 30f
 * run that measures the windows.
 .param start0 = 0  early0 = 0  late0 = 0  keep0 = 0  rise0 = 6n  fall0 = 15n
 .param start1 = 0  early1 = 0  late1 = 0  keep1 = 0  rise1 = 6n  fall1 = 15n
+.param start2 = 0  early2 = 0  late2 = 0  keep2 = 0  rise2 = 6n  fall2 = 15n
+.param start3 = 0  early3 = 0  late3 = 0  keep3 = 0  rise3 = 6n  fall3 = 15n
 
 vd0   d0   0 pwl(0          {start0 * vdd}
 +                3.5n       {start0 * vdd}   {3.5n + ramp}   {early0 * vdd}
@@ -42,6 +46,18 @@ vd1   d1   0 pwl(0          {start1 * vdd}
 +                {rise1}    {early1 * vdd}   {rise1 + ramp}  {late1 * vdd}
 +                9.5n       {late1 * vdd}    {9.5n + ramp}   {keep1 * vdd}
 +                {fall1}    {keep1 * vdd}    {fall1 + ramp}  {(1 - keep1) * vdd})
+
+vd2   d2   0 pwl(0          {start2 * vdd}
++                3.5n       {start2 * vdd}   {3.5n + ramp}   {early2 * vdd}
++                {rise2}    {early2 * vdd}   {rise2 + ramp}  {late2 * vdd}
++                9.5n       {late2 * vdd}    {9.5n + ramp}   {keep2 * vdd}
++                {fall2}    {keep2 * vdd}    {fall2 + ramp}  {(1 - keep2) * vdd})
+
+vd3   d3   0 pwl(0          {start3 * vdd}
++                3.5n       {start3 * vdd}   {3.5n + ramp}   {early3 * vdd}
++                {rise3}    {early3 * vdd}   {rise3 + ramp}  {late3 * vdd}
++                9.5n       {late3 * vdd}    {9.5n + ramp}   {keep3 * vdd}
++                {fall3}    {keep3 * vdd}    {fall3 + ramp}  {(1 - keep3) * vdd})
 
 .control
 set num_threads=1
@@ -103,17 +119,21 @@ destroy all
 * Cases
 * ============================================================================
 
-* 36 cases at the second rising edge and 36 at the third falling edge, as
-* in the race bench of the clock study, two bits to a run. Case c stores
-* start = floor(c / 18) and, with motion = floor(c / 9) mod 2, either comes
-* back to start (motion 0) or leaves it (motion 1) at point c mod 9 of the
-* rising window. It then keeps motion and leaves it at the same point of
-* the falling window, so each falling case is tested twice. The middle of
-* each data ramp lies on its point.
+* The 36 cases of the race bench of the clock study, each at the second
+* rising and the third falling edge. Case c stores start = floor(c / 18)
+* and, with motion = floor(c / 9) mod 2, either comes back to start
+* (motion 0) or leaves it (motion 1) at point c mod 9 of the rising window.
+* It then keeps motion and leaves it at the same point of the falling
+* window. The middle of each data ramp lies on its point.
 if measured
     while run lt 18
-        foreach bit 0 1
-            let case   = 2 * run + $bit
+
+        * Run r gives cases 2r and 2r + 1 to both bit pairs, swapped on
+        * the second, so that each case runs on a mirrored first bit of
+        * one pair and on the second bit of the other
+        foreach bit 0 1 2 3
+            let order  = $bit + floor($bit / 2)
+            let case   = 2 * run + order - 2 * floor(order / 2)
             let start  = floor(case / 18)
             let motion = floor(case / 9) - 2 * floor(case / 18)
             let point  = (case - 9 * floor(case / 9)) / 8
@@ -129,7 +149,7 @@ if measured
             alterparam fall$bit  = $&fall
         end
         reset
-        save v(q0) v(q1)
+        save v(q0) v(q1) v(q2) v(q3)
         tran 1p 15.95n 0 5p
 
         * A case held at the rising edge crosses half the supply at most
@@ -143,8 +163,9 @@ if measured
         let span     = (time ge 5.9e-9) * (time le 8.5e-9)
         let rest     = (time ge 8.4e-9) * (time le 8.5e-9)
         let hold     = (time ge 13.45e-9) * (time le 15.9e-9)
-        foreach bit 0 1
-            let case      = 2 * run + $bit
+        foreach bit 0 1 2 3
+            let order     = $bit + floor($bit / 2)
+            let case      = 2 * run + order - 2 * floor(order / 2)
             let q         = v(q$bit)
             let above     = q gt (0.5 * supply)
             let crossings = mean(abs(above[1,samples-1] - above[0,samples-2]) * span[1,samples-1])
@@ -155,10 +176,10 @@ if measured
             let keep      = floor(case / 9) - 2 * floor(case / 18)
             let falling   = complete * (vecmax(abs(q - keep * supply) * hold) le band)
             if rising eq 0
-                echo race: case $&case failed at the rising edge
+                echo race: case $&case on bit $bit failed at the rising edge
             end
             if falling eq 0
-                echo race: case $&case failed at the falling edge
+                echo race: case $&case on bit $bit failed at the falling edge
             end
             let race_cases    = race_cases + 2
             let race_failures = race_failures + 2 - rising - falling
@@ -168,8 +189,8 @@ if measured
     end
 else
     echo race: the overlap windows could not be measured and every case fails
-    let race_cases    = 72
-    let race_failures = 72
+    let race_cases    = 144
+    let race_failures = 144
 end
 
 * ============================================================================

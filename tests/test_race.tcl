@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_race.tcl : race bench on stand-ins of cu_dff2_mb that cannot hold
+# test_race.tcl : race bench on stand-ins of cu_dff4_mb that cannot hold
 # ----------------------------------------------------------------------------
 
 foreach part {measure plan sessions pool} {
@@ -28,15 +28,31 @@ if {[catch {race_run transparent transparent.spice} race_figures]} {
 } else {
     expect_result race/transparent_cases {
         expr {round([dict get $race_figures race_cases])}
-    } 72
+    } 144
     expect_result race/transparent_failures {
         expr {round([dict get $race_figures race_failures])}
-    } 36
+    } 72
     set race_log [measure::read_text [file join $scratch race_transparent bench.log]]
     expect_result race/transparent_falling_only {
         list [regexp -all {failed at the falling edge} $race_log] \
             [regexp -all {failed at the rising edge} $race_log]
-    } {36 0}
+    } {72 0}
+
+    # Each bit fails the falling edge of its 18 cases. Each of the 36 cases
+    # fails on the mirrored first bit of one pair and the second bit of the
+    # other.
+    expect_result race/transparent_every_bit {
+        lmap bit {0 1 2 3} {
+            regexp -all "on bit $bit failed at the falling edge" $race_log
+        }
+    } {18 18 18 18}
+    expect_result race/transparent_every_case {
+        set race_bits [dict create]
+        foreach {line case bit} [regexp -all -inline {case (\d+) on bit (\d) failed} $race_log] {
+            dict lappend race_bits $case $bit
+        }
+        list [dict size $race_bits] [lsort -unique [lmap {case bits} $race_bits {lsort $bits}]]
+    } {36 {{0 3} {1 2}}}
 }
 
 # ============================================================================
@@ -54,4 +70,4 @@ expect_result race/still_failures {
     set race_figures [measure::read_prints $race_log {race_cases race_failures}]
     list [expr {round([dict get $race_figures race_cases])}] \
         [expr {round([dict get $race_figures race_failures])}]
-} {72 72}
+} {144 144}
