@@ -279,7 +279,24 @@ The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. T
 
 ### 6.3 Phase bench
 
-`benches/phases.sp` clocks cu_clkdrv_x4 and cu_dff2_mb from one CK source with 30 fF on each Q, and both bits capture a one at the second rising edge. The two phases are LCK and LCK_N inside cu_dff2_mb. The bench prints their slews at both CK edges, phase_slew_ps and phase_skew_ps for the rows of section 5.2, and the clock-to-Q delay of both bits.
+`benches/phases.sp` clocks cu_clkdrv_x4 and cu_dff4_mb from one CK source with edges of 0.1 ns from 20% to 80% and 30 fF on each Q, and all four bits capture a one at the second rising edge. The two phases are LCK and LCK_N inside cu_dff4_mb, where LCK opens the slaves and LCK_N, made by the shared inverter, the masters. The bench prints the 20% to 80% slew of each phase at both CK edges and the half-supply time of each phase edge. phase_slew_ps is the slowest of the four slews and phase_skew_ps the larger time between the half-supply points of the two phases at either CK edge, for the rows of section 5.2. The bench also prints the clock-to-Q delay of each bit, taken from CK at half the supply through the driver.
+
+The figures below come from `signoff sim signoff/cutclock.toml phases` at commit 02d6449. The skew at each edge is taken from the half-supply times that the bench prints.
+
+| Figure | tt | ss |
+|--------|----|----|
+| LCK rise at the rising CK edge (ps) | 61.1 | 92.5 |
+| LCK_N fall at the rising CK edge (ps) | 62.4 | 100.4 |
+| LCK fall at the falling CK edge (ps) | 50.2 | 81.1 |
+| LCK_N rise at the falling CK edge (ps) | 70.3 | 107.7 |
+| Skew at the rising CK edge (ps) | 89.0 | 145.4 |
+| Skew at the falling CK edge (ps) | 87.7 | 141.1 |
+| Clock to Q0 rising, from CK (ps) | 355.6 | 555.6 |
+| Clock to Q1 rising, from CK (ps) | 354.7 | 554.1 |
+| Clock to Q2 rising, from CK (ps) | 354.8 | 554.2 |
+| Clock to Q3 rising, from CK (ps) | 355.0 | 554.6 |
+
+The rise of LCK_N is the slowest phase edge at both corners and gives phase_slew_ps, which meets its row with 42 ps to spare at ss. The skew at the rising CK edge gives phase_skew_ps. It is the delay of the shared inverter into LCK_N, which carries all four bits, and it misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network. The miss stands in `signoff/pending`. Slew and skew lie 13% and 11% below the figures of candidate d at ss in section 11.5. The four bits reach Q within 1.5 ps of each other.
 
 ### 6.4 Group charge bench
 
@@ -330,18 +347,20 @@ The budget of the row vddc_droop is 100 mV. The estimate misses it by a factor o
 
 ### 6.7 Race bench
 
-`benches/race.sp` repeats the race test of the clock study, item 4 of section 11.1, on the extracted cu_clkdrv_x4 and cu_dff2_mb. The driver clocks the slice from one CK source at 200 MHz with edges of 0.1 ns from 20% to 80%, and each Q carries 30 fF. LCK opens the slaves and LCK_N the masters, as in the network of section 11.6. A first transient with the data held low measures the overlap window of the second rising and the third falling CK edge on these two phases. Eighteen transients follow, in each of which `alterparam` sets the data sources of both bits, and every bit tests one rising-edge case and one falling-edge case. The cases and their judgement are those of the clock study, with the middle of each data ramp on its point of the window, so each corner tests 72 cases. The largest time step is 5 ps, as in the study.
+`benches/race.sp` repeats the race test of the clock study, item 4 of section 11.1, on the extracted cu_clkdrv_x4 and cu_dff4_mb. The driver clocks the slice from one CK source at 200 MHz with edges of 0.1 ns from 20% to 80%, and each Q carries 30 fF. LCK opens the slaves and LCK_N the masters, as in the network of section 11.6. A first transient with the data held low measures the overlap window of the second rising and the third falling CK edge on these two phases. Eighteen transients follow, in each of which `alterparam` sets the data sources of the four bits, and every bit tests one rising-edge case and one falling-edge case. The cases and their judgement are those of the clock study, with the middle of each data ramp on its point of the window. Each transient gives two of the 36 cases to both bit pairs, in swapped order on the second pair, so that every case runs on the mirrored first bit of one pair and on the second bit of the other. Each corner thus tests 144 cases, 72 at each edge. The largest time step is 5 ps, as in the study.
 
-A case that cannot be measured counts as failed. A transient that stops early holds none of its cases, and a window that is not found voids the run, in which the bench also counts every case as failed. The bench prints race_cases, race_failures for the row race_failures, and the width of both windows. The figures below come from `signoff sim signoff/cutclock.toml race` at commit 6e4528a, which took 43 s to 55 s per corner on one core.
+A case that cannot be measured counts as failed. A transient that stops early holds none of its cases, and a window that is not found voids the run, in which the bench also counts every case as failed. The bench prints race_cases, race_failures for the row race_failures, and the width of both windows. The figures below come from `signoff sim signoff/cutclock.toml race` at commit 02d6449, run one corner at a time on one core, which took 50 s at tt and 58 s at ss.
 
 | Figure | tt | ss |
 |--------|----|----|
-| Window at the rising edge (ps) | 106.2 | 169.3 |
-| Window at the falling edge (ps) | 111.4 | 175.0 |
-| Cases | 72 | 72 |
+| Window at the rising edge (ps) | 172.6 | 276.2 |
+| Window at the falling edge (ps) | 181.3 | 284.6 |
+| Cases | 144 | 144 |
 | Failures | 0 | 0 |
 
-`tests/test_race.tcl` runs the bench at tt on two stand-ins of cu_dff2_mb in `tests/cases/race/`. In one, each bit passes D to Q through two inverters, and the bench must fail the 36 falling-edge cases and hold the 36 rising-edge cases, whose Q moves once. In the other, LCK_N never moves, and the run must be void with all 72 cases failed.
+Every case held at both corners.
+
+`tests/test_race.tcl` runs the bench at tt on two stand-ins of cu_dff4_mb in `tests/cases/race/`. In one, each bit passes D to Q through two inverters, and the bench must fail the 72 falling-edge cases, 18 on each bit, and hold the 72 rising-edge cases, whose Q moves once. The test also reads from the log that each of the 36 cases failed on bits 0 and 3 or on bits 1 and 2, which holds the bench to its order of cases. In the other, LCK_N never moves, and the run must be void with all 144 cases failed.
 
 ### 6.8 CK capacitance bench
 
