@@ -161,7 +161,7 @@ Each bit is one diffusion strip in each half, with its gates in the order master
 
 In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply. The characteriser treats LCK as the clock, and the Liberty files give one flip-flop group for each bit.
 
-The figures below come from `signoff sim signoff/cutclock.toml phases` and `race` at commit 6e4528a. The phase bench drives cu_clkdrv_x4 and the slice behind it from one CK edge of 0.1 ns from 20% to 80%, with 30 fF on each Q. Phase slew is the slowest 20% to 80% edge of LCK and LCK_N at either CK edge, and phase skew the largest time between their half-supply points. Clock to Q is taken from CK at half the supply, through the driver. The race bench is described in section 6.7.
+The figures below come from `signoff sim signoff/cutclock.toml phases` and `race` at commit 6e4528a, when both benches still ran on this slice. The phase bench drives cu_clkdrv_x4 and the slice behind it from one CK edge of 0.1 ns from 20% to 80%, with 30 fF on each Q. Phase slew is the slowest 20% to 80% edge of LCK and LCK_N at either CK edge, and phase skew the largest time between their half-supply points. Clock to Q is taken from CK at half the supply, through the driver. The race bench is described in section 6.7.
 
 | Figure | tt | ss |
 |--------|----|----|
@@ -184,6 +184,8 @@ The second pair lies 25 sites to the right of the first, so that bit 2 and bit 3
 | Q0, Q1, Q2, Q3 | Output | 2.88, 12.00, 14.88, 24.00 | Stored data of bits 0 to 3 |
 
 In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, and the characteriser treats LCK as the clock with one flip-flop group for each bit. The timing checks and the clock-to-output tables are in `doc/datasheets/cu_dff4_mb.md`.
+
+The phase and race benches of sections 6.3 and 6.7 run on this slice behind cu_clkdrv_x4. Its phases are slower than those of cu_dff2_mb, as LCK_N carries four bits, and the slowest phase edge takes 107.7 ps at ss against the 150 ps of phase_slew. The skew of 145.4 ps at ss misses phase_skew, and all 144 race cases hold at tt and ss. Clock to Q from CK takes 555.6 ps at ss, 50 ps longer than in cu_dff2_mb. The Liberty files give LCK 13.3 fF at ss, about half of it the gates of the bits and the shared inverter and half the Metal3 track with its stacks, and CK 2.25 fF. The setup of a rising data edge is 402 ps at ss, as in cu_dff2_mb, and the hold at most 74 ps at ss, against 39 ps in cu_dff2_mb, whose LCK_N falls 58 ps sooner after LCK.
 
 ### 4.5 cu_tapdecap_slice
 
@@ -257,11 +259,11 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 |-----|--------|---------|
 | inverter_balance | inverter.rise_over_fall | Rise and fall balance of cu_inv_x1, judged at tt only |
 | lck_slew | clkdrv.lck_slew_ps | Slower LCK edge of cu_clkdrv_x4 into an extracted cu_dff4_mb, at most 150 ps |
-| phase_slew | phases.phase_slew_ps | Slowest edge of LCK and LCK_N in cu_dff2_mb behind cu_clkdrv_x4, at most 150 ps |
+| phase_slew | phases.phase_slew_ps | Slowest edge of LCK and LCK_N in cu_dff4_mb behind cu_clkdrv_x4, at most 150 ps |
 | phase_skew | phases.phase_skew_ps | Time between the half-supply points of LCK and LCK_N, at most 50 ps |
 | group_charge_rise | group_charge.charge_rise_fc | Charge of one 4-bit group at a rising CK edge, at most 17.5 fC, judged at ss only |
 | peak_ratio_capture | edge.peak_ratio_capture | Peak supply current of an edge that captures new data, bank over kit flip-flops |
-| race_failures | race.race_failures | Cases of the race bench in which Q of cu_dff2_mb did not hold, at most 0 |
+| race_failures | race.race_failures | Cases of the race bench in which Q of cu_dff4_mb did not hold, at most 0 |
 | ck_cap_clkdrv | ck_cap.clkdrv_ff_per_um | Capacitance on CK of cu_clkdrv_x4 beyond that of its own devices, per um of width, at most 0.10 fF/um |
 | ck_cap_dff2 | ck_cap.dff2_ff_per_um | Capacitance on CK of cu_dff2_mb per um of width, at most 0.10 fF/um |
 | ck_cap_dff4 | ck_cap.dff4_ff_per_um | Capacitance on CK of cu_dff4_mb per um of width, at most 0.10 fF/um |
@@ -575,16 +577,14 @@ klayout-pex gives less capacitance than Magic on every net of 0.5 fF or more, by
 
 ### 9.4 Second simulation on the klayout-pex netlists
 
-`tests/test_extraction_sim.tcl` runs the inverter bench on cu_inv_x1 and the group charge bench on cu_clkdrv_x4 with cu_dff4_mb and with two cu_dff2_mb twice at tt and at ss, once on Magic's netlists and once on klayout-pex's. klayout-pex writes the ports in an order of its own, so each of its subcircuits is wrapped in one with Magic's port order, joined by name. A delay must agree within 10% and a charge within 15% of the figure on Magic's netlists. The figures below come from that test, run by `make test` at commit 6e4528a.
+`tests/test_extraction_sim.tcl` runs the inverter bench on cu_inv_x1 and the group charge bench on cu_clkdrv_x4 with cu_dff4_mb twice at tt and at ss, once on Magic's netlists and once on klayout-pex's. klayout-pex writes the ports in an order of its own, so each of its subcircuits is wrapped in one with Magic's port order, joined by name. A delay must agree within 10% and a charge within 15% of the figure on Magic's netlists. The figures below come from that test, run by `tclsh tests/run.tcl test_extraction_sim.tcl` at commit 462910a.
 
 | Figure | Magic, tt | klayout-pex, tt | Magic, ss | klayout-pex, ss |
 |--------|-----------|-----------------|-----------|-----------------|
 | cu_inv_x1 fall delay (ps) | 34.37 | 35.77 | 48.96 | 51.20 |
 | cu_inv_x1 rise delay (ps) | 37.32 | 38.81 | 52.15 | 54.39 |
-| Group charge, rising edge (fC) | 71.40 | 63.45 | 63.96 | 56.35 |
-| Group charge, falling edge (fC) | 73.69 | 66.69 | 65.67 | 58.97 |
-| Two cu_dff2_mb, rising edge (fC) | 24.61 | 24.60 | 22.10 | 21.79 |
-| Two cu_dff2_mb, falling edge (fC) | 22.96 | 23.15 | 20.57 | 20.50 |
+| Group charge, rising edge (fC) | 22.45 | 21.56 | 20.19 | 19.12 |
+| Group charge, falling edge (fC) | 20.53 | 19.78 | 18.44 | 17.56 |
 
 Every figure agrees. The klayout-pex netlists are simulated as written. They give no pre_layout parameter, so the kit's models take their default of 1 and add their own estimate of the gate overlap, which Magic's netlists switch off with pre_layout=0. That estimate raises the inverter's delays on the klayout-pex netlist although its output net holds less wiring, and it makes up part of the lower wiring capacitance in the group charge.
 
@@ -742,13 +742,18 @@ The network misses group_charge_rise with 22.0 fC, phase_skew with 164.0 ps and 
 
 ### 11.7 Redrawn cells against the study
 
-cu_clkdrv_x4 and cu_dff2_mb were redrawn on the chosen network, and the figures of their extracted netlists are set against the study's in the following table. The first prediction applies the wiring rules of the study's run at commit 6c6cb92 to the track lengths of cu_dff2_mb, 10.86 um of LCK and 9.96 um of LCK_N, each with four clocked gates. The corrected prediction is that of section 11.3, which takes its gate wiring from these same nets. The charge is that of four bits behind one driver, from the group charge bench of section 6.4 at commit 6e4528a for the drawn cells, where the two cu_dff2_mb bring two shared inverters and two LCK_N lines, and from candidate d for the study, whose group has one of each.
+cu_clkdrv_x4, cu_dff2_mb and cu_dff4_mb were redrawn on the chosen network, and the figures of their extracted netlists are set against the study's in the following table. The first prediction applies the wiring rules of the study's run at commit 6c6cb92 to the track lengths of cu_dff2_mb, 10.86 um of LCK and 9.96 um of LCK_N, each with four clocked gates. The corrected prediction is that of section 11.3, which takes its gate wiring from these same nets. The group figures are those of cu_clkdrv_x4 with cu_dff4_mb, from the group charge bench of section 6.4 at commit 19f558c and the phase bench of section 6.3 at commit 02d6449, and those of candidate d for the study.
 
 | Figure | First prediction | Corrected prediction | Drawn |
 |--------|------------------|----------------------|-------|
 | CK of cu_dff2_mb (fF/um) | 0.085 | 0.085 | 0.087 |
 | LCK wiring of cu_dff2_mb (fF) | 2.06 | 3.57 | 3.567 |
 | LCK_N wiring of cu_dff2_mb (fF) | 2.68 | 4.09 | 4.086 |
-| Charge at the rising edge at ss, four bits (fC) | 16.4 | 22.0 | 22.1 |
+| Group charge at the rising edge at ss (fC) | 16.4 | 22.0 | 20.2 |
+| Group charge at the falling edge at ss (fC) | | 21.2 | 18.4 |
+| Phase slew of the group at ss (ps) | | 123.8 | 107.7 |
+| Phase skew of the group at ss (ps) | | 164.0 | 145.4 |
 
-CK lies within 3% of its prediction. The first wiring rules understated LCK by 42% and LCK_N by 34%, for two reasons. The phases of the chosen plan lie one empty track apart and couple by 0.063 fF/um, which the first run left out, and the stacks and stubs of the drawn clocked gates carry 0.588 fF each, where the first run assumed 0.283 fF. Section 11.3 corrects both, and `benches/clock_study/wiring.txt` holds the new test line. The corrected prediction of the charge comes within 1% of the drawn group, which holds a second shared inverter and LCK_N line. The copies overstate the extracted charge by 6% to 10%, so a redrawn cu_dff4_mb with one shared inverter is expected near 20 fC at ss, over the 17.5 fC of group_charge_rise. The phases of cu_dff2_mb, with two bits on LCK_N, are faster than the study's four-bit group, at 63.8 ps of slew and 87.4 ps of skew at ss against 123.8 ps and 164.0 ps.
+CK lies within 3% of its prediction. The first wiring rules understated LCK by 42% and LCK_N by 34%, for two reasons. The phases of the chosen plan lie one empty track apart and couple by 0.063 fF/um, which the first run left out, and the stacks and stubs of the drawn clocked gates carry 0.588 fF each, where the first run assumed 0.283 fF. Section 11.3 corrects both, and `benches/clock_study/wiring.txt` holds the new test line.
+
+The redrawn group draws 8.3% less than the corrected prediction on the rising edge and 13% less on the falling edge at ss, within the 15% by which architecture section 5.3.2 requires the study to predict the extracted group, and near the 20 fC that section 11.6 expected from the copies' overstatement. It misses group_charge_rise by 2.7 fC. Its slew and skew lie 13% and 11% below the prediction.
