@@ -241,7 +241,10 @@ settled before the redraw, from its run of ``make study``.
      - Partly covered. The study's test line gives 0.085 fF/um for CK on
        the track at y = 0.42 um, against 0.079 fF/um by hand, and the track
        plan of specification section 11.6 keeps tracks 2 and 3 empty. The
-       CK row waits for the redraw.
+       redrawn cu_dff2_mb, cu_dff4_mb and cu_tapdecap_slice meet their CK
+       rows with 0.087, 0.088 and 0.074 fF/um. cu_clkdrv_x4 misses its row
+       with 0.278 fF/um beyond its devices, which stands in
+       ``signoff/pending``.
    * - DR-13
      - High
      - The bank cannot reach 589 um2 with a 4-bit cell of 60 tracks, since the
@@ -250,10 +253,12 @@ settled before the redraw, from its run of ``make study``.
        the study chooses among candidates that meet it.
      - The study's width column, and a goal on cu_dff4_mb.area_um2 when the
        cell is redrawn.
-     - Partly covered. The study estimates the width of each candidate from
-       the gate columns of its diffusion strips at the pitches of the drawn
-       bit, 51 tracks for the chosen network. The goal comes with the
-       redraw of cu_dff4_mb.
+     - Covered for the cell. The study estimated 51 tracks for the chosen
+       network, and the redrawn cu_dff4_mb takes 53 tracks, 96.16 um2 by its
+       LEF. ``check/cell_area.tcl`` holds it to the goal in ``make check``,
+       as ``signoff`` reads the goal's figure from the GDS box and that item
+       stands in ``signoff/pending`` as a fault of the tool. With the drawn
+       tapdecap slices the bank sums to 632.9 um2, specification section 4.6.
    * - DR-14
      - High
      - Setup and hold of the 4-bit cells alone would take about 17 minutes of
@@ -272,10 +277,13 @@ settled before the redraw, from its run of ``make study``.
      - LCK ends at the shared inverters of the cell after each driver, and the
        track over the bits is left empty.
      - The group charge bench on the redrawn group, with its wiring split.
-     - Partly covered. The study's copies of candidates a, b and e put LCK
-       over the driver and the shared inverters only. In the chosen network
-       LCK is itself a phase and drives gates in every bit, so none of its
-       length is dead. The bench on the redrawn group waits for the redraw.
+     - Covered by the group charge bench on the redrawn group and the split
+       of its hand calculation in ``tests/test_group.tcl``, with another
+       action than the fix. In the chosen network LCK is itself the slaves'
+       phase, so it runs over the bits to the slave stack of the last bit
+       and ends 2.58 um short of the right edge of cu_dff4_mb, with no
+       length beyond its last gate. Its wiring is charged at each rising
+       edge and lies in the 10.8 fC of wiring at ss.
    * - DR-16
      - Medium
      - A series PMOS of about 4 um in each tapdecap slice gives 0.21 ns at tt,

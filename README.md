@@ -12,8 +12,8 @@ The table below gives the state of each cell. A cell is signed off only when no 
 |------|----------|------|-------|
 | cu_inv_x1 | Inverter | Row cell on CoreSite | Drawn, DRC, LVS, LEF, logic, Liberty and arcs clean |
 | cu_clkdrv_x4 | Local clock driver of a 4-bit group | Slice | Drawn on the chosen clock network, DRC, LVS, LEF, logic, Liberty and arcs clean |
-| cu_dff2_mb | 2-bit D flip-flop | Slice | Drawn on the chosen clock network, DRC, LVS, LEF, logic, Liberty and arcs clean, race bench held, phase skew over its limit |
-| cu_dff4_mb | 4-bit D flip-flop | Slice | Drawn on the first clock network, DRC, LVS, LEF, logic, Liberty and arcs clean, phases, clock charge and CK capacitance over their limits, to be redrawn |
+| cu_dff2_mb | 2-bit D flip-flop | Slice | Drawn on the chosen clock network, DRC, LVS, LEF, logic, Liberty and arcs clean |
+| cu_dff4_mb | 4-bit D flip-flop | Slice | Drawn on the chosen clock network, DRC, LVS, LEF, logic, Liberty and arcs clean, race bench held, phase skew and clock charge over their limits |
 | cu_tapdecap_slice | Well taps, VDDC filter and decoupling | Slice | Drawn on the chosen clock network's tracks, DRC, LVS, LEF and Liberty clean, decap rows met by its bench |
 | cu_dffr4_mb | 4-bit D flip-flop with reset | Slice | Not drawn |
 | cu_dffe4_mb | 4-bit D flip-flop with clock enable | Slice | Not drawn |
