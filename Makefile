@@ -168,8 +168,8 @@ update: views char
 # ============================================================================
 
 # The tests simulate every cell's netlists of both extractors, characterised
-# or not
-test: $(EXTRACTED) $(KPEXED)
+# or not, and the kit's buffer and flip-flop of the kit group bench
+test: $(EXTRACTED) $(KPEXED) $(STUDY_KIT)
 	tclsh tests/run.tcl
 
 signoff: views char block
