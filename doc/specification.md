@@ -365,6 +365,46 @@ cu_dff2_mb and cu_tapdecap_slice meet their rows with CK on the track of section
 
 `tests/test_ck_cap.tcl` holds each width parameter of the deck to the SIZE of lef/CELL.lef, and fails on a difference, a missing cell or a garbled LEF. It holds the copy of the driver's devices to the CDL. It also compares two figures of one run at tt with hand figures from the extracted capacitors, within 10%. For cu_dff2_mb the hand figure is the sum of the capacitors on CK over the width, as nothing on CK moves but CK. For the driver it is the same sum with the coupling to CK_N counted twice and that to LCK not at all, as LCK ends the window at the rail to which CK went. In the CI run of issue 19 the two agree within 0.1%. The cases of the test are in `tests/cases/ck_cap/`.
 
+### 6.9 Projected energy ratio
+
+The rows energy_ratio_rise and energy_ratio_fall are judged by the edge bench of section 6.5, which needs cu_bank16. Until the bank is tiled, the ratio is projected from the group charge bench and a bench of the kit side, as described below. The projection is not a bench figure, and it judges no row.
+
+`benches/kit_group.sp` clocks sixteen extracted sg13g2_dfrbp_1 through one sg13g2_buf_4 on the conditions of the group charge bench of section 6.4. The clock runs at 200 MHz with edges of 0.1 ns from 20% to 80%, the data are held low, each Q carries 30 fF, and the charge is integrated over the same rising-edge and falling-edge windows of the third period. The flip-flops are reset before the first edge, so that every Q stays low. The kit side's charge is drawn from the supplies of the flip-flops and of their buffer. In the same deck a second sg13g2_buf_4 drives a lumped capacitor equal to the CK pin of the bank, and the charge from its supply is the charge of the bank's clock buffer. `signoff` provides both kit cells extracted from the kit's layout, as it does for every kit cell in a bench.
+
+The capacitance of the bank's CK pin is summed in the table below from the width of each slice and its CK figure at ss. The figures come from `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at commit a21fee5. The deck of ck_cap still divides the CK charge of cu_dff4_mb by the width of 32.64 um that the slice had before its redraw, so the figure of the table is that charge, 2.426 fC, over the supply and the drawn width of 25.44 um. cu_end_slice is not drawn, and its width is taken from its planned area of 8 um2 and its figure from the bare CK wire of cu_tapdecap_slice.
+
+| Part of the CK pin | Width (um) | CK figure at ss | In the bank | Capacitance (fF) |
+|--------------------|------------|-----------------|-------------|------------------|
+| cu_clkdrv_x4, beyond its devices | 2.40 | 0.278 fF/um | 4 | 2.67 |
+| cu_clkdrv_x4, first stage | | 1.024 fF | 4 | 4.10 |
+| cu_dff4_mb | 25.44 | 0.0883 fF/um | 4 | 8.98 |
+| cu_tapdecap_slice | 25.92 | 0.0740 fF/um | 2 | 3.83 |
+| cu_end_slice, planned | 2.12 | 0.0740 fF/um | 2 | 0.31 |
+| Sum | | | | 19.90 |
+
+At tt the driver's first stage takes 1.073 fF, which would add 0.2 fF, or 1%, to the pin. The deck uses the figures of ss at both corners.
+
+The bank's charge at each edge is four times the charge of one group from the group charge bench plus the charge of the bank's clock buffer. Both sides draw their charge at one supply voltage, so the ratio of the charges is the ratio of the energies. `check/energy_projection.tcl` reads the printed figures of both benches and computes the projection for each corner, and `tests/test_energy_projection.tcl` holds it to a hand case and to missing and garbled figures. The figures below come from `signoff sim signoff/cutclock.toml group_charge` and `kit_group` at commit 71215c2, of which the group charge is that of cu_clkdrv_x4 with the redrawn cu_dff4_mb.
+
+| Figure | tt | ss |
+|--------|----|----|
+| One group, rising edge (fC) | 22.5 | 20.2 |
+| One group, falling edge (fC) | 20.6 | 18.4 |
+| Bank's clock buffer into 19.90 fF, rising edge (fC) | 34.1 | 30.9 |
+| Bank's clock buffer into 19.90 fF, falling edge (fC) | 16.3 | 14.5 |
+| Bank, rising edge (fC) | 124.1 | 111.6 |
+| Bank, falling edge (fC) | 98.5 | 88.3 |
+| Kit side, rising edge (fC) | 191.1 | 170.1 |
+| Kit side, falling edge (fC) | 187.4 | 166.5 |
+| Kit side's buffer alone, rising edge (fC) | 74.2 | 64.9 |
+| Kit side's buffer alone, falling edge (fC) | 16.6 | 14.8 |
+| Projected energy ratio, rising edge | 0.650 | 0.656 |
+| Projected energy ratio, falling edge | 0.526 | 0.530 |
+
+The projection meets energy_ratio_rise with 6% to spare at ss and energy_ratio_fall with 24%, and misses both stretch rows. The group's rising-edge charge, 20.2 fC at ss against the 17.5 fC of group_charge_rise, makes up 72% of the bank's charge at that edge. The projection leaves out what only the tiled bank holds. These are the CK wiring between the slices beyond the figures above, the drawn end slices, and the recharge of VDDC through the series element of the tapdecap slices, since the group charge bench feeds VDDC from an ideal source. The windows also begin 0.1 ns before each CK edge, where those of the edge bench begin at the edge, and the groups see an edge of 0.1 ns where the bank's clock buffer gives 53 ps at ss. The bench kit_group took 18 s to 32 s per corner in six runs on two cores, extraction of both kit cells included.
+
+`tests/test_kit_group.tcl` holds the width parameters of the deck to the LEF of each drawn slice and runs the bench at ss. It compares the charge of one whole cycle of each side with a hand figure from the kit's Liberty file of ss at an input slew of 0.0966 ns. The kit side's hand figure is sixteen times the rise capacitance of the CLK pin times the supply, plus sixteen times the internal energy of both CLK edges with the data and Q low, over the supply, plus the buffer's internal energy of both edges at its load, over the supply. The bank's buffer is its load times the supply plus its internal energy in the same way. The cycle is compared rather than each edge, because the Liberty file splits the flip-flop's energy about evenly between the edges, where the bench finds 105.2 fC of the sixteen flip-flops' charge at the rising edge and 151.8 fC at the falling edge at ss. The test runs the deck with the simulator options of the characteriser, which move the kit side's charge by 0.1% from that of `signoff sim`, and requires each bench figure within 25% of its hand figure. In its run at commit 71215c2 the kit side drew 336.9 fC against a hand figure of 323.0 fC, and the bank's buffer 45.4 fC against 47.6 fC.
+
 ## 7 Characterisation
 
 ### 7.1 Method
