@@ -188,8 +188,9 @@ update: views char
 # ============================================================================
 
 # The tests simulate every cell's netlists of both extractors, characterised
-# or not, and read the clock study's first cu_dff4_mb
-test: $(EXTRACTED) $(KPEXED) $(FIRST_OUT)/cu_dff4_first.spice
+# or not, the clock study's first cu_dff4_mb, and the kit's buffer and
+# flip-flop of the kit group bench
+test: $(EXTRACTED) $(KPEXED) $(FIRST_OUT)/cu_dff4_first.spice $(STUDY_KIT)
 	tclsh tests/run.tcl
 
 signoff: views char block
