@@ -62,12 +62,10 @@ cq15   q15 0 30f
 * cu_bank16 is not tiled yet, so its CK pin is a lumped capacitor. Each
 * slice's share is its width times its CK figure at ss, from
 * `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at
-* commit a21fee5. The driver's figure is the CK wiring beyond its devices
-* plus its first stage, 1.692 fF in all. cu_dff4_mb's figure is its CK
-* charge of 2.426 fC over 1.08 V and 25.44 um, as the deck of ck_cap still
-* divides by the former width of 32.64 um. cu_end_slice is not drawn, so
-* its planned 8 um2 give its width and the bare CK wire of
-* cu_tapdecap_slice its figure. At tt the driver's first stage adds
+* commit ac629e0. The driver's figure is the CK wiring beyond its devices
+* plus its first stage, 1.692 fF in all. cu_end_slice is not drawn, so its
+* planned 8 um2 give its width and the bare CK wire of cu_tapdecap_slice
+* its figure. At tt the driver's first stage adds
 * 0.049 fF to each driver, 1% of the pin, which the deck leaves out.
 .param width_driver     = 2.40
 .param width_dff4       = 25.44

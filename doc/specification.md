@@ -433,7 +433,7 @@ The rows energy_ratio_rise and energy_ratio_fall are judged by the edge bench of
 
 `benches/kit_group.sp` clocks sixteen extracted sg13g2_dfrbp_1 through one sg13g2_buf_4 on the conditions of the group charge bench of section 6.4. The clock runs at 200 MHz with edges of 0.1 ns from 20% to 80%, the data are held low, each Q carries 30 fF, and the charge is integrated over the same rising-edge and falling-edge windows of the third period. The flip-flops are reset before the first edge, so that every Q stays low. The kit side's charge is drawn from the supplies of the flip-flops and of their buffer. In the same deck a second sg13g2_buf_4 drives a lumped capacitor equal to the CK pin of the bank, and the charge from its supply is the charge of the bank's clock buffer. `signoff` provides both kit cells extracted from the kit's layout, as it does for every kit cell in a bench.
 
-The capacitance of the bank's CK pin is summed in the table below from the width of each slice and its CK figure at ss. The figures come from `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at commit a21fee5. The deck of ck_cap still divides the CK charge of cu_dff4_mb by the width of 32.64 um that the slice had before its redraw, so the figure of the table is that charge, 2.426 fC, over the supply and the drawn width of 25.44 um. cu_end_slice is not drawn, and its width is taken from its planned area of 8 um2 and its figure from the bare CK wire of cu_tapdecap_slice.
+The capacitance of the bank's CK pin is summed in the table below from the width of each slice and its CK figure at ss. The figures are those of section 6.8, from `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at commit ac629e0. cu_end_slice is not drawn, and its width is taken from its planned area of 8 um2 and its figure from the bare CK wire of cu_tapdecap_slice.
 
 | Part of the CK pin | Width (um) | CK figure at ss | In the bank | Capacitance (fF) |
 |--------------------|------------|-----------------|-------------|------------------|
