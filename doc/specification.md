@@ -218,7 +218,7 @@ The figures below come from `signoff sim signoff/cutclock.toml decap` at commit 
 
 ### 4.6 Area of the 16-bit bank
 
-The area split of architecture section 10 is set against the slices as drawn in the table below. Each width is a whole number of 0.48 um sites, and each area is the width times the row height of 3.78 um, as the LEF SIZE gives it. The end slice is not drawn yet, and its planned area is used.
+The area split of architecture section 10 is set against the slices as drawn in the table below. Each width is a whole number of 0.48 um sites, and each area is the width times the row height of 3.78 um, as the SIZE of the LEF files that `make views` wrote at commit a21fee5 gives it. The end slice is not drawn yet, and its planned area is used.
 
 | Slice | Sites | Area (um2) | In the bank | Bank area (um2) |
 |-------|-------|------------|-------------|-----------------|
