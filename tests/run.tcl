@@ -134,6 +134,39 @@ proc read_netlist {path names} {
     return [list $capacitors $devices]
 }
 
+# Widths of the slices of a deck, its width_NAME parameters, each held to
+# the SIZE width of the slice's LEF in folder. slices gives the cell of each
+# NAME. A NAME in loose may stand without a LEF, and any other is refused.
+proc deck_widths {deck folder slices {loose {}}} {
+    set widths {}
+    foreach statement [measure::statements $deck] {
+        lassign $statement number line
+        if {![regexp -nocase {^\.param\s+width_(\w+)\s*=\s*(\S+)$} $line -> name value]} {
+            continue
+        }
+        if {![dict exists $slices $name] && $name ni $loose} {
+            error "$deck line $number gives the width of $name, which is no slice of the bench"
+        }
+        if {[catch {measure::spice_number $value} width]} {
+            error "$deck line $number gives width_$name '$value', which is no number"
+        }
+        dict set widths $name $width
+    }
+    set result {}
+    dict for {name cell} $slices {
+        if {![dict exists $widths $name]} {
+            error "$deck gives no width_$name for $cell"
+        }
+        set width [dict get $widths $name]
+        set size  [lindex [measure::lef_size [file join $folder $cell.lef] $cell] 0]
+        if {abs($width - $size) > 1e-6} {
+            error "$deck gives width_$name $width um, and the LEF of $cell a width of $size um"
+        }
+        lappend result $cell $size
+    }
+    return $result
+}
+
 # Runs a bench's lines as signoff runs them, with the models, supply and
 # netlists of a corner in front, and returns the named figures it prints
 proc run_bench {name bench corner netlists figures} {

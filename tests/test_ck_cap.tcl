@@ -18,60 +18,28 @@ set ck_cap_share 0.10
 # Widths
 # ============================================================================
 
-# The width parameters of a deck must name every slice of the bench, and
-# no other, and each must equal the SIZE width of the slice's LEF in folder
-proc ck_cap_widths {deck folder} {
-    set widths {}
-    foreach statement [measure::statements $deck] {
-        lassign $statement number line
-        if {![regexp -nocase {^\.param\s+width_(\w+)\s*=\s*(\S+)$} $line -> name value]} {
-            continue
-        }
-        if {![dict exists $::ck_cap_cells $name]} {
-            error "$deck line $number gives the width of $name, which is no slice of the bench"
-        }
-        if {[catch {measure::spice_number $value} width]} {
-            error "$deck line $number gives width_$name '$value', which is no number"
-        }
-        dict set widths $name $width
-    }
-    set result {}
-    dict for {name cell} $::ck_cap_cells {
-        if {![dict exists $widths $name]} {
-            error "$deck gives no width_$name for $cell"
-        }
-        set width [dict get $widths $name]
-        set size  [lindex [measure::lef_size [file join $folder $cell.lef] $cell] 0]
-        if {abs($width - $size) > 1e-6} {
-            error "$deck gives width_$name $width um, and the LEF of $cell a width of $size um"
-        }
-        lappend result $cell $size
-    }
-    return $result
-}
-
 expect_result ck_cap/widths {
-    ck_cap_widths benches/ck_cap.sp lef
+    deck_widths benches/ck_cap.sp lef $ck_cap_cells
 } {cu_clkdrv_x4 2.4 cu_dff2_mb 13.44 cu_dff4_mb 25.44}
 
 expect_error ck_cap/width_differs {
-    ck_cap_widths [file join $ck_cap_cases width_differs.sp] lef
+    deck_widths [file join $ck_cap_cases width_differs.sp] lef $ck_cap_cells
 } {*gives width_dff2 13.92 um, and the LEF of cu_dff2_mb a width of 13.44 um}
 
 expect_error ck_cap/width_not_given {
-    ck_cap_widths [file join $ck_cap_cases no_dff4.sp] lef
+    deck_widths [file join $ck_cap_cases no_dff4.sp] lef $ck_cap_cells
 } {*no_dff4.sp gives no width_dff4 for cu_dff4_mb}
 
 expect_error ck_cap/width_of_other_slice {
-    ck_cap_widths [file join $ck_cap_cases extra_slice.sp] lef
+    deck_widths [file join $ck_cap_cases extra_slice.sp] lef $ck_cap_cells
 } {*extra_slice.sp line 5 gives the width of latch4, which is no slice of the bench}
 
 expect_error ck_cap/lef_missing {
-    ck_cap_widths benches/ck_cap.sp [file join $ck_cap_cases lef_missing]
+    deck_widths benches/ck_cap.sp [file join $ck_cap_cases lef_missing] $ck_cap_cells
 } {no LEF *lef_missing/cu_dff4_mb.lef}
 
 expect_error ck_cap/lef_garbled {
-    ck_cap_widths benches/ck_cap.sp [file join $ck_cap_cases lef_garbled]
+    deck_widths benches/ck_cap.sp [file join $ck_cap_cases lef_garbled] $ck_cap_cells
 } {*cu_dff2_mb.lef gives macro cu_dff2_mb 'SIZE 13.440 BY ;', which is no width BY height}
 
 expect_error ck_cap/lef_other_macro {

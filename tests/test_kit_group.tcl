@@ -20,46 +20,22 @@ set kit_group_share 0.25
 # ============================================================================
 
 # Each drawn slice's width parameter must equal the SIZE width of its LEF,
-# so that a redrawn slice cannot leave the lumped CK pin on its old width
-proc kit_group_widths {deck folder} {
-    set widths {}
-    foreach statement [measure::statements $deck] {
-        lassign $statement number line
-        if {[regexp -nocase {^\.param\s+width_(\w+)\s*=\s*(\S+)$} $line -> name value]} {
-            if {[catch {measure::spice_number $value} width]} {
-                error "$deck line $number gives width_$name '$value', which is no number"
-            }
-            dict set widths $name $width
-        }
-    }
-    set result {}
-    dict for {name cell} $::kit_group_slices {
-        if {![dict exists $widths $name]} {
-            error "$deck gives no width_$name for $cell"
-        }
-        set size [lindex [measure::lef_size [file join $folder $cell.lef] $cell] 0]
-        if {abs([dict get $widths $name] - $size) > 1e-6} {
-            error "$deck gives width_$name [dict get $widths $name] um, and the LEF of $cell a width of $size um"
-        }
-        lappend result $cell $size
-    }
-    return $result
-}
-
+# so that a redrawn slice cannot leave the lumped CK pin on its old width.
+# The end slice alone may stand without a LEF.
 expect_result kit_group/widths {
-    kit_group_widths benches/kit_group.sp lef
+    deck_widths benches/kit_group.sp lef $kit_group_slices end
 } {cu_clkdrv_x4 2.4 cu_dff4_mb 25.44 cu_tapdecap_slice 25.92}
 
 expect_error kit_group/width_differs {
-    kit_group_widths [file join $kit_group_cases width_differs.sp] lef
+    deck_widths [file join $kit_group_cases width_differs.sp] lef $kit_group_slices end
 } {*gives width_dff4 32.64 um, and the LEF of cu_dff4_mb a width of 25.44 um}
 
 expect_error kit_group/width_not_given {
-    kit_group_widths [file join $kit_group_cases no_tapdecap.sp] lef
+    deck_widths [file join $kit_group_cases no_tapdecap.sp] lef $kit_group_slices end
 } {*no_tapdecap.sp gives no width_tapdecap for cu_tapdecap_slice}
 
 expect_error kit_group/width_garbled {
-    kit_group_widths [file join $kit_group_cases width_garbled.sp] lef
+    deck_widths [file join $kit_group_cases width_garbled.sp] lef $kit_group_slices end
 } {*width_garbled.sp line 1 gives width_driver '2.4O', which is no number}
 
 # ============================================================================
