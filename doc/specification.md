@@ -603,7 +603,7 @@ Every drawn cell is extracted a second time by klayout-pex 0.6.12, in its 2.5D m
 | At least 0.5 fF in either netlist | Within 30% of Magic's figure |
 | Under 0.5 fF in both netlists | Within 0.15 fF |
 
-A cell whose comparison fails stands in `signoff/pending` as a row extraction:CELL with both figures of its worst net, and the check then reports it as open. A row on a cell that agrees fails the check, as does a cell that cannot be read. `make extraction` runs the comparison and prints one table per cell and a summary, and its cases are in `tests/test_extraction_compare.tcl`. The summary of `make extraction` on the netlists of commit 6e4528a is given below, and the worst net is the one that uses the largest share of its agreement.
+A cell whose comparison fails stands in `signoff/pending` as a row extraction:CELL with both figures of its worst net, and the check then reports it as open. A row on a cell that agrees fails the check, as does a cell that cannot be read. `make extraction` runs the comparison and prints one table per cell and a summary, and its cases are in `tests/test_extraction_compare.tcl`. The summary of `make extraction` in the CI run of issue 20, on the netlists of commit c84b432, is given below, and the worst net is the one that uses the largest share of its agreement.
 
 | Cell | Worst net | Magic (fF) | klayout-pex (fF) | Nets outside | Verdict |
 |------|-----------|------------|------------------|--------------|---------|
@@ -613,7 +613,7 @@ A cell whose comparison fails stands in `signoff/pending` as a row extraction:CE
 | cu_dff4_mb | LCK_N | 7.924 | 5.060 | 6 | Open |
 | cu_tapdecap_slice | VDD | 7.929 | 5.584 | 0 | Pass |
 
-klayout-pex gives less capacitance than Magic on every net of 0.5 fF or more, by 7% to 41%. The feed-through CK of cu_dff2_mb, a Metal3 line that touches no device, has 1.171 fF in Magic's netlist and 0.971 fF in klayout-pex's, so the difference lies in the wiring models of the two extractors and not in the devices.
+klayout-pex gives less capacitance than Magic on every net of 0.5 fF or more, by 7% to 36%. The feed-through CK of cu_dff2_mb, a Metal3 line that touches no device, has 1.171 fF in Magic's netlist and 0.971 fF in klayout-pex's, so the difference lies in the wiring models of the two extractors and not in the devices.
 
 ### 9.4 Second simulation on the klayout-pex netlists
 
@@ -630,7 +630,7 @@ Every figure agrees. The klayout-pex netlists are simulated as written. They giv
 
 ## 10 Run times
 
-The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
+The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores, and during that of issue 20 one file of the project's tests. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
 
 | Run | Commit | .ci/run (s) | Characterisation, 86 sessions (s) | Block (s) | arcs (s) | faults (s) | logic (s) |
 |-----|--------|-------------|-----------------------------------|-----------|----------|------------|-----------|
@@ -640,8 +640,9 @@ The clean-clone runs of `.ci/run` in the table below each started with an empty 
 | Issues 8, 12 and 13, last commit | 39a1faf | 2,795 | 1,188.9 | 89 | 852 | 435 | 350 |
 | Issue 18 | 8f684f4 | 2,454 | 931.4 | 90 | 827 | 366 | 450 |
 | Issue 19 | 6e4528a | 1,160 | 429.9 | 43 | 369 | 173 | 124 |
+| Issue 20 | c84b432 | 852 | 305.5 | 39 | 258 | 98 | 95 |
 
-The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, and 7.2 minutes in the run of issue 19. The row stands in `signoff/pending` until the budget of the whole library is projected. The 42 sessions of cu_dff4_mb take most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each.
+The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, 7.2 minutes in the run of issue 19 and 5.1 minutes in that of issue 20, after the redraw of cu_dff4_mb. The row stands in `signoff/pending` until the budget of the whole library is projected. The 42 sessions of cu_dff4_mb take most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each.
 
 In the run of issue 13, `make venv` created the Python environment and installed klayout-pex in 48 s, and `make kpex` extracted the five cells on two workers with one thread each. The runs took 11.4 s for cu_inv_x1, 10.8 s for cu_clkdrv_x4, 27.5 s for cu_dff2_mb, 42.0 s for cu_dff4_mb and 11.8 s for cu_tapdecap_slice, 103.5 s in all. Run alone on two cores, the same two steps took 51.6 s and 57.7 s. The second simulation of section 9.4 takes about 20 s of `make test`.
 
