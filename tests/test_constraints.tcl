@@ -2,7 +2,7 @@
 # test_constraints.tcl : cases of the setup, hold and pulse width bisection
 # ----------------------------------------------------------------------------
 
-foreach part {measure plan sessions constraints pool} {
+foreach part {measure plan sessions constraints pool liberty} {
     source [file join $root char $part.tcl]
 }
 set constraint_cases [file join $root tests cases char constraints]
@@ -230,6 +230,500 @@ if {[catch {
         [list expr {$early > 0 && $early <= 1.1 * $reference}] 1
     expect_result constraints/setup_thirty_percent_later \
         [list expr {$late < 0 || $late > 1.1 * $reference}] 1
+}
+
+# ============================================================================
+# Judgement of the second simulations
+# ============================================================================
+
+# The flip-flop runs below are written apart from the characteriser's decks
+# and judge their outputs by the characteriser's rule: the output ends
+# within 10% of the supply of its new level, with at most 10% more delay
+# than a run with 1 ns of margin.
+set capture_tolerance 0.1
+set capture_push_out  1.10
+set flop_capture      3e-9
+set flop_stop         5e-9
+
+# Source through half-supply points, each edge a ramp centred on its time
+proc edge_source {net start points ramp stop} {
+    set pwl   [list 0 $start]
+    set level $start
+    foreach {time next} $points {
+        lappend pwl [expr {$time - $ramp / 2}] $level [expr {$time + $ramp / 2}] $next
+        set level $next
+    }
+    lappend pwl $stop $level
+    return "v$net $net 0 pwl([join [lmap value $pwl {format %.12g $value}] { }])"
+}
+
+# Job of one transient of a clocked cell at tt for pool::run. data gives
+# each driven data input its start level and points, and the other inputs
+# are held low. Every register output carries the plan's reference load,
+# and the job's result is the waveforms of those outputs.
+proc flop_job {name cell plan netlist clock data ramp} {
+    set settings [plan::corner tt]
+    set vdd      [dict get $settings vdd]
+    set ports    [sessions::ports $netlist $cell $plan]
+    set load     [lindex [dict get $plan loads] [lindex [plan::reference $plan] 1]]
+    set stop     $::flop_stop
+
+    set lines [list "* $name of $cell" \
+        ".lib [sessions::models] [dict get $settings models]" \
+        ".temp [dict get $settings temp]" \
+        ".include [file normalize $netlist]" \
+        "xdut [join [lmap port $ports {sessions::net $port}]] $cell"]
+    foreach {supply role} [dict get $plan supplies] {
+        set voltage [expr {$role eq "power" ? $vdd : 0}]
+        lappend lines "v[sessions::net $supply] [sessions::net $supply] 0 $voltage"
+    }
+    lappend lines [edge_source [sessions::net [dict get $plan clock]] 0 $clock $ramp $stop]
+    foreach input [dict get $plan inputs] {
+        if {[dict exists $data $input]} {
+            lassign [dict get $data $input] start points
+            lappend lines [edge_source [sessions::net $input] $start $points $ramp $stop]
+        } elseif {$input ne [dict get $plan clock]} {
+            lappend lines "v[sessions::net $input] [sessions::net $input] 0 0"
+        }
+    }
+
+    set saved {}
+    foreach {output input} [constraints::registers $plan] {
+        lappend lines "c[sessions::net $output] [sessions::net $output] 0 ${load}p"
+        lappend saved v([sessions::net $output])
+    }
+    lappend lines ".option $sessions::options" .control "set wr_singlescale" "set wr_vecnames" \
+        "tran 1e-12 $stop 0 1e-12" "wrdata $name.txt [join $saved]" quit .endc .end
+    return [dict create name $name deck [join $lines "\n"]\n \
+        reader [list apply {{name saved folder log} {
+            measure::check_log $log
+            measure::read_waveforms [file join $folder $name.txt] $saved
+        }} $name $saved]]
+}
+
+# Delay from the capture edge to the output's half-supply crossing toward
+# level, or -1 when the output ends outside the tolerance of that level
+proc capture_delay {waves output vdd level} {
+    set times  [dict get $waves time]
+    set values [dict get $waves v([sessions::net $output])]
+    if {abs([lindex $values end] - $level) > $::capture_tolerance * $vdd} {
+        return -1
+    }
+    set edge  [expr {$level > $vdd / 2 ? "rise" : "fall"}]
+    set cross [measure::crossing $times $values [expr {$vdd / 2}] $edge \
+        $::flop_capture [lindex $times end]]
+    return [expr {$cross - $::flop_capture}]
+}
+
+proc captured {delay reference} {
+    return [expr {$delay > 0 && $delay <= $::capture_push_out * $reference}]
+}
+
+# Misses of one edge's hold runs: the run later than the hold must
+# capture and the run earlier must not
+proc hold_verdict {edge reference later earlier} {
+    if {$reference <= 0} {
+        error "the reference run of the $edge edge does not capture"
+    }
+    set misses {}
+    if {![captured $later $reference]} {
+        lappend misses "$edge later"
+    }
+    if {[captured $earlier $reference]} {
+        lappend misses "$edge earlier"
+    }
+    return $misses
+}
+
+# Misses of one pulse's runs, each a list of the bits' delays: every bit
+# must capture the wider pulse, and at least one must miss the narrower
+proc pulse_verdict {side references wider narrower} {
+    set misses {}
+    set bit 0
+    set every 1
+    foreach reference $references late $wider short $narrower {
+        if {$reference <= 0} {
+            error "the reference run of the $side pulse does not capture bit $bit"
+        }
+        if {![captured $late $reference]} {
+            lappend misses "$side wider bit $bit"
+        }
+        if {![captured $short $reference]} {
+            set every 0
+        }
+        incr bit
+    }
+    if {$every} {
+        lappend misses "$side narrower"
+    }
+    return $misses
+}
+
+# Push-out and end level just inside and just past their limits, on a
+# falling output that crosses half of 1.2 V 100 ps after capture
+proc falling_output {end} {
+    set capture $::flop_capture
+    set times   [list 0 [expr {$capture + 90e-12}] [expr {$capture + 110e-12}] $::flop_stop]
+    return [dict create time $times v(q0) [list 1.2 1.2 0 $end]]
+}
+expect_result constraints/second/push_out_under {captured 109e-12 100e-12} 1
+expect_result constraints/second/push_out_over  {captured 111e-12 100e-12} 0
+expect_result constraints/second/no_capture     {captured -1 100e-12} 0
+expect_result constraints/second/end_inside \
+    {format %.4g [capture_delay [falling_output 0.119] Q0 1.2 0]} 1e-10
+expect_result constraints/second/end_outside \
+    {capture_delay [falling_output 0.121] Q0 1.2 0} -1
+
+expect_result constraints/second/hold_right \
+    {hold_verdict rise 100e-12 105e-12 -1} {}
+expect_result constraints/second/hold_later_disturbed \
+    {hold_verdict rise 100e-12 111e-12 -1} {{rise later}}
+expect_result constraints/second/hold_earlier_captures \
+    {hold_verdict fall 100e-12 105e-12 109e-12} {{fall earlier}}
+expect_error constraints/second/hold_no_reference \
+    {hold_verdict fall -1 105e-12 -1} {the reference run of the fall edge does not capture}
+
+# A bit that misses the wider pulse is named in either order, and one bit
+# that misses the narrower pulse is enough
+set pulse_references {100e-12 100e-12}
+expect_result constraints/second/pulse_right \
+    {pulse_verdict high $pulse_references {105e-12 105e-12} {-1 105e-12}} {}
+expect_result constraints/second/pulse_first_late \
+    {pulse_verdict high $pulse_references {111e-12 105e-12} {105e-12 -1}} {{high wider bit 0}}
+expect_result constraints/second/pulse_second_late \
+    {pulse_verdict low $pulse_references {105e-12 111e-12} {105e-12 -1}} {{low wider bit 1}}
+expect_result constraints/second/pulse_narrower_captures \
+    {pulse_verdict low $pulse_references {105e-12 105e-12} {105e-12 109e-12}} {{low narrower}}
+
+# ============================================================================
+# Liberty readers of the second simulations
+# ============================================================================
+
+# Body of the first group at or after start whose head is given, and the
+# index of its closing brace
+proc liberty_group {text start head} {
+    set open [string first $head $text $start]
+    if {$open < 0} {
+        error "no group $head"
+    }
+    set brace [string first "\{" $text $open]
+    set depth 0
+    for {set index $brace} {$brace >= 0 && $index < [string length $text]} {incr index} {
+        set character [string index $text $index]
+        if {$character eq "\{"} {
+            incr depth
+        } elseif {$character eq "\}" && [incr depth -1] == 0} {
+            return [list [string range $text [expr {$brace + 1}] [expr {$index - 1}]] $index]
+        }
+    }
+    error "group $head is not closed"
+}
+
+# Values of a table in a timing group, which must be four numbers
+proc table_values {timing kind} {
+    lassign [liberty_group $timing 0 "$kind ("] table
+    if {![regexp {values\s*\((.*)\)\s*;} $table -> inside]} {
+        error "the $kind table has no values"
+    }
+    set values [regexp -all -inline {[^\s",\\]+} $inside]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "the $kind table holds '$value', which is no number"
+        }
+    }
+    if {[llength $values] != 4} {
+        error "the $kind table holds [llength $values] values, not 4"
+    }
+    return $values
+}
+
+# Hold tables of a data input in Liberty text, rise and fall, in grid order
+proc hold_tables {text pin} {
+    lassign [liberty_group $text 0 "pin ($pin)"] body
+    set start 0
+    while {[set open [string first "timing ()" $body $start]] >= 0} {
+        lassign [liberty_group $body $open "timing ()"] timing start
+        if {[regexp {timing_type\s*:\s*hold_rising\s*;} $timing]} {
+            return [dict create rise [table_values $timing rise_constraint] \
+                fall [table_values $timing fall_constraint]]
+        }
+    }
+    error "pin $pin has no hold_rising group"
+}
+
+# Minimum pulse widths of a cell's clock in a Liberty file, in ns
+proc pulse_widths {path cell clock} {
+    lassign [liberty_group [measure::read_text $path] 0 "cell ($cell)"] body
+    lassign [liberty_group $body 0 "pin ($clock)"] pin
+    set widths [dict create]
+    foreach side {high low} {
+        if {![regexp -line "^\\s*min_pulse_width_$side\\s*:\\s*(\\S+)\\s*;\\s*\$" $pin -> value]} {
+            error "$cell gives no min_pulse_width_$side on $clock in $path"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$cell gives min_pulse_width_$side '$value' on $clock, which is no width"
+        }
+        dict set widths $side $value
+    }
+    return $widths
+}
+
+proc hold_case {name} {
+    return [hold_tables [measure::read_text [file join $::constraint_cases $name.lib]] D0]
+}
+expect_result constraints/liberty/hold_read {
+    set hold_read [hold_tables [measure::read_text lib/cutclock_typ_1p20V_25C.lib] D0]
+    lmap edge {rise fall} {llength [dict get $hold_read $edge]}
+} {4 4}
+expect_error constraints/liberty/hold_no_group \
+    {hold_case hold_no_group} {pin D0 has no hold_rising group}
+expect_error constraints/liberty/hold_garbled \
+    {hold_case hold_garbled} {the fall_constraint table holds '0.0039O625', which is no number}
+expect_error constraints/liberty/hold_three_values \
+    {hold_case hold_three_values} {the rise_constraint table holds 3 values, not 4}
+expect_error constraints/liberty/hold_no_pin \
+    {hold_tables "library (cases) \{\}" D0} {no group pin (D0)}
+expect_error constraints/liberty/width_missing \
+    [list pulse_widths [file join $constraint_cases width_missing.lib] cu_dff2_mb LCK] \
+    {cu_dff2_mb gives no min_pulse_width_low on LCK*}
+expect_error constraints/liberty/width_garbled \
+    [list pulse_widths [file join $constraint_cases width_garbled.lib] cu_dff2_mb LCK] \
+    {*min_pulse_width_low '0.19x4157' on LCK, which is no width}
+expect_error constraints/liberty/width_no_cell \
+    [list pulse_widths [file join $constraint_cases width_missing.lib] cu_dff4_mb LCK] \
+    {no group cell (cu_dff4_mb)}
+
+# ============================================================================
+# Hold of both data edges against a second simulation
+# ============================================================================
+
+# Each edge's run is placed a margin later and a margin earlier than its
+# hold. The holds of D0 in cu_dff2_mb differ between the data edges by
+# several margins, so a swap of the rise and fall tables moves each figure
+# past the other edge's boundary. The margin spans over three bisection
+# steps of 5.9 ps.
+set hold_margin 20e-12
+
+# Log of a cell's hold session at tt, run with the characteriser's deck
+proc hold_log {cell plan netlist} {
+    set session [dict create cell $cell corner tt kind hold]
+    set name    [plan::session_name $session]
+    set job     [dict create name $name deck [sessions::deck $session $plan $netlist] \
+        reader [list apply {{folder log} {measure::check_log $log; return $log}}]]
+    set results [pool::run [list $job] 1 [file join $::scratch constraints hold_session]]
+    return [dict get $results $name]
+}
+
+# Hold tables of a data input as the Liberty writer gives them. The writer
+# takes setup tables too, and the hold tables stand in for them, since only
+# the hold group is read back.
+proc written_hold {plan result pin} {
+    set lines [liberty::constraint_timing $plan [dict create setup $result hold $result] $pin]
+    return [hold_tables "pin ($pin) \{\n[join $lines \n]\n\}" $pin]
+}
+
+# Reading of a log by a patched copy of constraints.tcl. The copy is loaded
+# into an interpreter of its own, which leaves the product's procedures as
+# they are.
+proc patched_read {patch session plan log} {
+    set folder [file join $::scratch constraints patched]
+    file delete -force $folder
+    file mkdir $folder
+    set copy [file join $folder constraints.tcl]
+    file copy [file join $::root char constraints.tcl] $copy
+    lassign [run patch --forward --silent $copy $patch] code output
+    if {$code != 0} {
+        error "[file tail $patch] does not apply: $output"
+    }
+    set reader [interp create]
+    try {
+        foreach part {measure plan sessions} {
+            $reader eval [list source [file join $::root char $part.tcl]]
+        }
+        $reader eval [list source $copy]
+        return [$reader eval [list constraints::read $session $plan $log]]
+    } finally {
+        interp delete $reader
+    }
+}
+
+# Hold run of bit 0 at the first grid point. The first clock edge stores
+# the level after the data edge, the data takes the level before it in the
+# low phase, and the data edge follows the capture edge by time.
+proc hold_job {name cell plan netlist edge time} {
+    set vdd     [dict get [plan::corner tt] vdd]
+    set ramp    [expr {[lindex [dict get $plan constraint_slews] 0] * 1e-9 / 0.6}]
+    set after   [expr {$edge eq "rise" ? $vdd : 0}]
+    set before  [expr {$vdd - $after}]
+    set capture $::flop_capture
+    set input   [lindex [constraints::registers $plan] 1]
+    set clock   [list 0.5e-9 $vdd 1.5e-9 0 $capture $vdd]
+    set data    [dict create $input [list $after [list 2e-9 $before [expr {$capture + $time}] $after]]]
+    return [flop_job $name $cell $plan $netlist $clock $data $ramp]
+}
+
+# Runs of both edges of bit 0's hold tables, each with the data edge 1 ns
+# after the capture edge for reference and a margin later and earlier than
+# its hold. Returns the misses.
+proc hold_misses {name cell plan netlist tables} {
+    set vdd    [dict get [plan::corner tt] vdd]
+    lassign [constraints::registers $plan] output input
+    set jobs   {}
+    foreach edge {rise fall} {
+        set hold [expr {[lindex [dict get $tables $edge] 0] * 1e-9}]
+        foreach {run time} [list reference 1e-9 later [expr {$hold + $::hold_margin}] \
+                                earlier [expr {$hold - $::hold_margin}]] {
+            lappend jobs [hold_job ${name}_${edge}_$run $cell $plan $netlist $edge $time]
+        }
+    }
+    set waves [pool::run $jobs 2 [file join $::scratch constraints $name]]
+
+    set misses {}
+    foreach edge {rise fall} {
+        set level  [expr {$edge eq "rise" ? 0 : $vdd}]
+        set delays [lmap run {reference later earlier} {
+            capture_delay [dict get $waves ${name}_${edge}_$run] $output $vdd $level
+        }]
+        set shown [lmap delay $delays {
+            expr {$delay < 0 ? "no capture" : [format "%.1f ps" [expr {$delay * 1e12}]]}
+        }]
+        set hold  [format %.1f [expr {[lindex [dict get $tables $edge] 0] * 1e3}]]
+        puts "      $input $edge hold $hold ps in the $name reading: [lindex $shown 1] later,\
+              [lindex $shown 2] earlier, reference [lindex $shown 0]"
+        lappend misses {*}[hold_verdict $edge {*}$delays]
+    }
+    return $misses
+}
+
+# Holds of both edges at the first grid point, which must lie more than two
+# margins apart for a swap to show
+proc hold_gap {tables} {
+    set rise [lindex [dict get $tables rise] 0]
+    set fall [lindex [dict get $tables fall] 0]
+    set gap  [expr {abs($rise - $fall) * 1e-9}]
+    if {$gap <= 2 * $::hold_margin} {
+        error "the holds of both edges lie [format %.1f [expr {$gap * 1e12}]] ps apart,\
+            too close for a swap to show"
+    }
+    return [format %.1f [expr {$gap * 1e12}]]
+}
+expect_result constraints/hold/gap_over  {hold_gap {rise {-0.0401 0 0 0} fall {0 0 0 0}}} 40.1
+expect_error  constraints/hold/gap_under {hold_gap {rise {0 0 0 0} fall {0.0399 0 0 0}}} \
+    {the holds of both edges lie 39.9 ps apart, too close for a swap to show}
+expect_error  constraints/hold/no_netlist {
+    hold_log cu_dff2_mb [dict get [plan::load char/cells] cu_dff2_mb] build/tests/none/cu_dff2_mb.spice
+} {no extracted netlist*}
+
+# The session's log is read by the product and then by a copy patched with
+# the labelling that preceded issue 19, whose swap the runs must catch
+if {[catch {
+    set hold_plan    [dict get [plan::load char/cells] cu_dff2_mb]
+    set hold_netlist build/extracted/cu_dff2_mb.spice
+    set hold_session [dict create kind hold]
+    set hold_text    [hold_log cu_dff2_mb $hold_plan $hold_netlist]
+    set hold_reading [constraints::read $hold_session $hold_plan $hold_text]
+    set hold_product [written_hold $hold_plan $hold_reading D0]
+} message]} {
+    puts "FAIL  constraints/hold/session: $message"
+    incr failed
+} else {
+    expect_result constraints/hold/edges_apart {hold_gap $hold_product} *
+    expect_result constraints/hold/second_simulation \
+        {hold_misses product cu_dff2_mb $hold_plan $hold_netlist $hold_product} {}
+    expect_result constraints/hold/swap_caught {
+        set hold_patch   [file join $constraint_cases hold_label_swapped.patch]
+        set hold_swapped [written_hold $hold_plan \
+            [patched_read $hold_patch $hold_session $hold_plan $hold_text] D0]
+        join [hold_misses swapped cu_dff2_mb $hold_plan $hold_netlist $hold_swapped] ", "
+    } {rise earlier, fall later}
+}
+
+# ============================================================================
+# Pulse width against a second simulation
+# ============================================================================
+
+# Pulse run of every bit at the first slew of the delay grid. Even bits take
+# a rising and odd bits a falling data edge, so one run holds both. A high
+# pulse starts at the capture edge, after the data has moved in the low
+# phase. A low pulse ends at the capture edge, and the data moves in the
+# high phase before it, while the masters are closed.
+proc pulse_job {name cell plan netlist side width} {
+    set vdd     [dict get [plan::corner tt] vdd]
+    set ramp    [expr {[lindex [dict get $plan slews] 0] * 1e-9 / 0.6}]
+    set capture $::flop_capture
+    if {$side eq "high"} {
+        set clock [list 0.5e-9 $vdd 1.5e-9 0 $capture $vdd [expr {$capture + $width}] 0]
+        set move  1.8e-9
+    } else {
+        set clock [list 0.5e-9 $vdd [expr {$capture - $width}] 0 $capture $vdd]
+        set move  1.0e-9
+    }
+    set data [dict create]
+    set bit 0
+    foreach {output input} [constraints::registers $plan] {
+        set new [expr {$bit % 2 ? 0 : $vdd}]
+        dict set data $input [list [expr {$vdd - $new}] [list $move $new]]
+        incr bit
+    }
+    return [flop_job $name $cell $plan $netlist $clock $data $ramp]
+}
+
+# Runs of a cell's high and low pulse at 1 ns for reference, 5% wider and
+# 30% narrower than the widths given in ns. Returns the misses.
+proc pulse_misses {cell plan netlist widths} {
+    set vdd [dict get [plan::corner tt] vdd]
+    set jobs {}
+    foreach side {high low} {
+        set width [expr {[dict get $widths $side] * 1e-9}]
+        set runs [list reference 1e-9 wider [expr {1.05 * $width}] narrower [expr {0.70 * $width}]]
+        foreach {run time} $runs {
+            lappend jobs [pulse_job ${cell}_${side}_$run $cell $plan $netlist $side $time]
+        }
+    }
+    set waves [pool::run $jobs 2 [file join $::scratch constraints pulse_$cell]]
+
+    set misses {}
+    foreach side {high low} {
+        set delays {}
+        foreach run {reference wider narrower} {
+            set bit 0
+            set runs {}
+            foreach {output input} [constraints::registers $plan] {
+                lappend runs [capture_delay [dict get $waves ${cell}_${side}_$run] $output $vdd \
+                    [expr {$bit % 2 ? 0 : $vdd}]]
+                incr bit
+            }
+            lappend delays $runs
+        }
+        set shown [lmap runs $delays {
+            join [lmap delay $runs {
+                expr {$delay < 0 ? "none" : [format %.1f [expr {$delay * 1e12}]]}
+            }] /
+        }]
+        set width [format %.1f [expr {[dict get $widths $side] * 1e3}]]
+        puts "      $cell $side pulse $width ps: [lindex $shown 1] ps 5% wider,\
+              [lindex $shown 2] ps 30% narrower, reference [lindex $shown 0] ps"
+        lappend misses {*}[pulse_verdict $side {*}$delays]
+    }
+    return $misses
+}
+
+expect_error constraints/pulse/no_netlist \
+    {pulse_job missing cu_dff2_mb [dict get [plan::load char/cells] cu_dff2_mb] \
+        build/tests/none/cu_dff2_mb.spice high 1e-9} {no extracted netlist*}
+
+foreach cell {cu_dff2_mb cu_dff4_mb} {
+    if {[catch {
+        set pulse_plan   [dict get [plan::load char/cells] $cell]
+        set clock_widths [pulse_widths lib/cutclock_typ_1p20V_25C.lib $cell \
+            [dict get $pulse_plan clock]]
+    } message]} {
+        puts "FAIL  constraints/pulse/$cell: $message"
+        incr failed
+        continue
+    }
+    expect_result constraints/pulse/$cell \
+        [list pulse_misses $cell $pulse_plan build/extracted/$cell.spice $clock_widths] {}
 }
 
 # ============================================================================
