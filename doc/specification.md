@@ -522,6 +522,26 @@ The characteriser is tested in `tests/test_char.tcl`. Two of its figures are com
 
 The bisection is tested in `tests/test_constraints.tcl`. Its judge runs in ngspice on an output whose delay is 109 ps and 111 ps against a reference of 100 ps, and passes the first and refuses the second. With two bits, one of them late in either order, the verdict of every bit fails and that of any bit passes. A bracket whose upper end does not capture, or whose lower end does, stops the characteriser, and so does a missing or garbled value. One setup time is checked by a second simulation with its own stimulus, the largest setup of D0 in the typical Liberty file. A data edge 5% earlier must be captured within 10% more delay, and one 30% later must not.
 
+The hold is checked by a second simulation on both data edges, as Liberty names a hold table by the data edge that follows the clock edge and not by the level that the run captures. The test runs the hold session of cu_dff2_mb at tt with the characteriser's deck and takes the rise and fall tables of D0 as the Liberty writer gives them. At the first grid point, with clock and data slews of 0.05 ns, each data edge is simulated 20 ps later than its hold, where the level before the edge must be captured within 10% more delay than with the data edge 1 ns after the clock edge, and 20 ps earlier, where it must not. The margin spans more than three bisection steps of 5.9 ps, and the check fails when the holds of the two edges lie no more than two margins apart, too close for a swap to show. The same log is also read by a copy of `char/constraints.tcl` patched with `tests/cases/char/constraints/hold_label_swapped.patch`, a deliberate test bug that labels the tables by the captured level again, and the check must reject both of its figures. The run `tclsh tests/run.tcl test_constraints.tcl` at commit 42349bc gave the delays in the following table.
+
+| Data edge | Hold (ps) | Delay 20 ps later (ps) | Delay 20 ps earlier (ps) | Reference delay (ps) |
+|-----------|-----------|------------------------|--------------------------|----------------------|
+| Rise | -119.1 | 213.8 | 304.9 | 201.9 |
+| Fall | 3.9 | 165.7 | No capture | 164.5 |
+
+With the tables swapped, a rising data edge 16.1 ps before the clock edge was still captured, in 212.4 ps, and a falling data edge 99.1 ps before it was not captured. On a copy of the project with the patch applied to `char/constraints.tcl` itself, the same file failed the hold check with these two misses. It also failed the four cases of the log mapping for hold, and the check of the swap, whose patch no longer applied.
+
+The minimum pulse widths of cu_dff2_mb and cu_dff4_mb in the typical Liberty file are checked by a second simulation of each cell's extracted netlist at tt and the first slew of the delay grid. The even bits take a rising and the odd bits a falling data edge in the same run. Every bit must capture a pulse 5% wider within 10% more delay than a pulse of 1 ns, and at least one bit must miss a pulse 30% narrower. The same run gave the results in the following table, where the push-out is the largest increase of delay over the 1 ns pulse among the bits.
+
+| Cell | Pulse | Width (ps) | Push-out 5% wider (%) | Bits missing 30% narrower |
+|------|-------|------------|-----------------------|---------------------------|
+| cu_dff2_mb | High | 130.1 | 3.0 | 0, 1 |
+| cu_dff2_mb | Low | 194.2 | 6.2 | 0 |
+| cu_dff4_mb | High | 145.2 | 1.8 | 0, 1, 2, 3 |
+| cu_dff4_mb | Low | 194.2 | 7.5 | 0, 2 |
+
+With these two checks the file took 57 s on two cores, against 6 s at commit 4654f94, and the hold session alone takes 21 s on one core. Other simulations ran on the machine at the same time.
+
 ## 8 Routed block
 
 ### 8.1 Design
