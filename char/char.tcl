@@ -108,6 +108,7 @@ proc assemble {plans sessions results lef} {
                 }
             }
             capacitance { dict set entries $corner $cell result capacitance $result }
+            clock       { dict set entries $corner $cell result clock $result }
             leakage     { dict set entries $corner $cell result leakage $result }
             setup - hold - pulse {
                 dict set entries $corner $cell result [dict get $session kind] $result
@@ -124,6 +125,17 @@ proc assemble {plans sessions results lef} {
                 dict for {kind rows} [dict get $tables $cell $corner "$from $to"] {
                     set ordered [lmap index [lsort -integer [dict keys $rows]] {dict get $rows $index}]
                     dict set entries $corner $cell result arcs "$from $to" $kind $ordered
+                }
+
+                # A clocked output's edges carry what the clock's rise
+                # spends beyond its own energy with the data held
+                if {[dict exists $plan clock] && $from eq [dict get $plan clock]} {
+                    set own [dict get $entry result clock rise]
+                    foreach kind {rise_energy fall_energy} {
+                        set rows [dict get $entries $corner $cell result arcs "$from $to" $kind]
+                        dict set entries $corner $cell result arcs "$from $to" $kind \
+                            [sessions::less_pin $rows $own]
+                    }
                 }
             }
         }

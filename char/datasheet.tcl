@@ -156,8 +156,12 @@ proc datasheet::signals {entries corners plan run} {
         lappend lines [row [list $input {*}$values]]
     }
 
-    lappend lines "" "## 6 Energy" "" \
-        "The internal energy of each output edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V squared. It was measured by $run with an input slew of $slew ns and $load pF of load." \
+    set text "The internal energy of an edge is the supply voltage times the mean of the charge that the power pins draw and the charge that the ground pins return, less leakage and less half of the load's charge, as specification section 7.5 states."
+    if {[dict exists $plan clock]} {
+        append text " A clocked output's energy is that of its clock edge less the clock pin's own energy of section 6.2."
+    }
+    lappend lines "" "## 6 Energy" "" "### 6.1 Output edges" "" \
+        "$text It was measured by $run with an input slew of $slew ns and $load pF of load." \
         "" \
         [row [list Arc {*}[corner_heads $corners {"Rise (fJ)" "Fall (fJ)"}]]] \
         [rule [expr {1 + 2 * [llength $corners]}]]
@@ -176,7 +180,33 @@ proc datasheet::signals {entries corners plan run} {
         lappend lines [row [list "$from to $to" {*}$values]]
     }
     if {$negative} {
-        lappend lines "" "A negative figure is charge that the input's driver pushes into a supply through the gate capacitance of the cell. It is drawn again on the other edge, so the sum of both edges is the energy of a whole cycle."
+        lappend lines "" "A negative figure is energy that the edge returns to the supplies. The sum of both edges is the energy of a whole cycle."
+    }
+    if {[dict exists $plan clock]} {
+        lappend lines {*}[clock_energy $entries $corners $plan $run]
+    }
+    return $lines
+}
+
+# Energy of the clock pin at each clock slew, with no output moving
+proc datasheet::clock_energy {entries corners plan run} {
+    set clock [dict get $plan clock]
+    set lines [list "" "### 6.2 Clock pin" "" \
+        "The clock pin's own energy is that of each edge of $clock with the data held, so that no output moves, as the mean of the data held low and held high. It was measured by $run and is given below." \
+        "" \
+        [row [list "Slew (ns)" {*}[corner_heads $corners {"Rise (fJ)" "Fall (fJ)"}]]] \
+        [rule [expr {1 + 2 * [llength $corners]}]]]
+    set index 0
+    foreach slew [dict get $plan slews] {
+        set values {}
+        foreach corner $corners {
+            set energy [dict get $entries $corner result clock]
+            foreach edge {rise fall} {
+                lappend values [format %.3f [expr {[lindex [dict get $energy $edge] $index] * 1e15}]]
+            }
+        }
+        lappend lines [row [list $slew {*}$values]]
+        incr index
     }
     return $lines
 }

@@ -42,6 +42,15 @@ proc liberty::table {indent kind template slews loads rows scale} {
     return $lines
 }
 
+# A table of one row by input slew, scaled into library units
+proc liberty::vector {indent kind template slews values scale} {
+    set pad [string repeat " " $indent]
+    return [list "$pad$kind ($template) \{" \
+        "$pad  index_1 ([index $slews]);" \
+        "$pad  values ([index [lmap value $values {expr {$value * $scale}}]]);" \
+        "$pad\}"]
+}
+
 # First power and first ground supply of a plan, which the signal pins
 # are related to
 proc liberty::rails {plan} {
@@ -144,6 +153,17 @@ proc liberty::header {corner cells} {
         }
         set slews [dict get $entry plan slews]
         set loads [dict get $entry plan loads]
+        if {[dict exists $entry plan clock]} {
+            set template pin_energy_[llength $slews]
+            if {$template ni $written} {
+                lappend written $template
+                lappend lines \
+                    "  power_lut_template ($template) \{" \
+                    "    variable_1 : input_transition_time;" \
+                    "    index_1 ([index $slews]);" \
+                    "  \}"
+            }
+        }
         foreach {kind group variable} {
             delay  lu_table_template  input_net_transition
             energy power_lut_template input_transition_time
@@ -247,6 +267,7 @@ proc liberty::pins {plan result} {
             lappend lines "      clock : true;" \
                 "      min_pulse_width_high : [number [expr {[dict get $pulse high] * $time_scale}]];" \
                 "      min_pulse_width_low : [number [expr {[dict get $pulse low] * $time_scale}]];"
+            lappend lines {*}[clock_power $plan $result]
         } elseif {$clock ne "" && $input in [dict values [dict get $plan registers]]} {
             lappend lines {*}[constraint_timing $plan $result $input]
         }
@@ -291,6 +312,25 @@ proc liberty::pins {plan result} {
         }
         lappend lines "    \}"
     }
+    return $lines
+}
+
+# Internal power of the clock pin, its energy at each edge with the data
+# held, by clock slew
+proc liberty::clock_power {plan result} {
+    variable energy_scale
+    set slews    [dict get $plan slews]
+    set template pin_energy_[llength $slews]
+    set energy   [dict get $result clock]
+    set lines    [list "      internal_power () \{"]
+    foreach edge {rise fall} {
+        set values [dict get $energy $edge]
+        if {[llength $values] != [llength $slews]} {
+            error "the clock's $edge energy has [llength $values] figures for [llength $slews] slews"
+        }
+        lappend lines {*}[vector 8 ${edge}_power $template $slews $values $energy_scale]
+    }
+    lappend lines "      \}"
     return $lines
 }
 

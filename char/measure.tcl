@@ -469,6 +469,22 @@ proc measure::settled {times values rail stop tolerance} {
     return $value
 }
 
+# Every sample from start to stop within tolerance of a rail
+proc measure::within {times values rail start stop tolerance} {
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        if {$time > $stop} {
+            break
+        }
+        if {abs($value - $rail) > $tolerance} {
+            error "output is at $value V, not within $tolerance V of $rail V, at $time s"
+        }
+    }
+    return $rail
+}
+
 # ============================================================================
 # Picks
 # ============================================================================

@@ -289,8 +289,9 @@ proc plan::when {state} {
 
 # One session per arc and input slew with the loads swept inside it, one
 # for the input capacitances and one for leakage, per cell and corner. A
-# clocked cell adds one session each for setup, hold and pulse width, and
-# a cell without signal pins has the leakage session alone.
+# clocked cell adds one session each for the clock pin's energy, setup,
+# hold and pulse width, and a cell without signal pins has the leakage
+# session alone.
 proc plan::sessions {plans corners} {
     set sessions {}
     foreach cell [lsort [dict keys $plans]] {
@@ -311,7 +312,7 @@ proc plan::sessions {plans corners} {
             lappend sessions [dict create cell $cell corner $corner kind capacitance]
             lappend sessions [dict create cell $cell corner $corner kind leakage]
             if {[dict exists $body clock]} {
-                foreach kind {setup hold pulse} {
+                foreach kind {clock setup hold pulse} {
                     lappend sessions [dict create cell $cell corner $corner kind $kind]
                 }
             }

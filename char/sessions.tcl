@@ -21,6 +21,10 @@ namespace eval sessions {
     # Output's distance from its rail at the end of a window, as a share of
     # the supply
     variable tolerance 0.01
+
+    # Largest distance of a held output from its rail inside a window of
+    # the clock session, as a share of the supply
+    variable still 0.1
 }
 
 # ============================================================================
@@ -82,16 +86,22 @@ proc sessions::stop {end} {
 # Piecewise-linear source that rises at each time of rises and falls at
 # each time of falls, starting low
 proc sessions::ramp_source {name net vdd ramp rises falls stop} {
-    set points [list 0 0]
     set edges {}
     foreach time $rises {
-        lappend edges [list $time 0 $vdd]
+        lappend edges [list $time 0 $vdd $ramp]
     }
     foreach time $falls {
-        lappend edges [list $time $vdd 0]
+        lappend edges [list $time $vdd 0 $ramp]
     }
+    return [edge_source $name $net $edges $stop]
+}
+
+# Piecewise-linear source through edges of time, start level, end level
+# and ramp, starting low
+proc sessions::edge_source {name net edges stop} {
+    set points [list 0 0]
     foreach edge [lsort -real -index 0 $edges] {
-        lassign $edge time from to
+        lassign $edge time from to ramp
         lappend points $time $from [expr {$time + $ramp}] $to
     }
     lappend points $stop [lindex $points end]
@@ -139,6 +149,7 @@ proc sessions::deck {session plan netlist} {
     switch -- [dict get $session kind] {
         delay       { lappend lines {*}[delay_deck $session $plan $vdd $name] }
         capacitance { lappend lines {*}[capacitance_deck $plan $vdd $name] }
+        clock       { lappend lines {*}[clock_deck $plan $vdd $name] }
         leakage     { lappend lines {*}[leakage_deck $plan $vdd] }
         setup - hold - pulse {
             lappend lines {*}[constraints::deck $session $plan $vdd]
@@ -188,7 +199,7 @@ proc sessions::load_sweep {plan vdd from to name stop max_step} {
     }
 
     set saved [list v([net $from]) v([net $to])]
-    foreach source [dict keys [sources $plan $vdd {}]] {
+    foreach source [list {*}[dict keys [sources $plan $vdd {}]] {*}[grounds $plan]] {
         lappend saved i(v$source)
     }
     lappend lines .control set\ wr_singlescale set\ wr_vecnames
@@ -299,6 +310,81 @@ proc sessions::capacitance_deck {plan vdd name} {
     return $lines
 }
 
+# Pulses of the clock session, each a rise, ramp and window, with the data
+# level that it holds. The data is held low and then high, and each level
+# is first stored by a pulse at the first slew, whose edges are not
+# measured. Every other pulse is one slew of the grid, in turn.
+proc sessions::clock_pulses {plan} {
+    set slews  [dict get $plan slews]
+    set first  [timing $plan [lindex $slews 0]]
+    set time   [dict get $first start]
+    set pulses {}
+    set measured [list 0 {*}[lrepeat [llength $slews] 1]]
+    foreach level {0 1} {
+        foreach slew [list [lindex $slews 0] {*}$slews] kept $measured {
+            set times  [timing $plan $slew]
+            set window [dict get $times window]
+            lappend pulses [dict create rise $time ramp [dict get $times ramp] window $window \
+                level $level measured $kept]
+            set time [expr {$time + 2 * $window}]
+        }
+
+        # The data moves while the clock is low and settles through the
+        # open masters before the next rise
+        if {$level == 0} {
+            set data $time
+            set time [expr {$time + [dict get $first window]}]
+        }
+    }
+    return [dict create pulses $pulses data $data end $time]
+}
+
+# The clock pulses at every slew with the data held low and then high, so
+# that no output moves at a measured edge. Every output is on the
+# reference load.
+proc sessions::clock_deck {plan vdd name} {
+    variable step
+    variable clocked_max_step
+    set clock  [dict get $plan clock]
+    set times  [clock_pulses $plan]
+    set stop   [stop [dict get $times end]]
+    set edges  {}
+    foreach pulse [dict get $times pulses] {
+        set rise [dict get $pulse rise]
+        set ramp [dict get $pulse ramp]
+        lappend edges [list $rise 0 $vdd $ramp] \
+            [list [expr {$rise + [dict get $pulse window]}] $vdd 0 $ramp]
+    }
+    set lines [list [edge_source [net $clock] [net $clock] $edges $stop]]
+
+    lassign [plan::reference $plan] slew_index load_index
+    set ramp [dict get [timing $plan [lindex [dict get $plan slews] $slew_index]] ramp]
+    set data [dict values [constraints::registers $plan]]
+    foreach input [dict get $plan inputs] {
+        if {$input in $data} {
+            lappend lines [ramp_source [net $input] [net $input] $vdd $ramp \
+                [dict get $times data] {} $stop]
+        } elseif {$input ne $clock} {
+            lappend lines "v[net $input] [net $input] 0 0"
+        }
+    }
+
+    set load [lindex [dict get $plan loads] $load_index]
+    set saved [list v([net $clock])]
+    foreach output [dict keys [dict get $plan outputs]] {
+        lappend lines "cload_[net $output] [net $output] 0 ${load}p"
+        lappend saved v([net $output])
+    }
+    foreach source [list {*}[dict keys [sources $plan $vdd {}]] {*}[grounds $plan]] {
+        lappend saved i(v$source)
+    }
+    lappend lines .control set\ wr_singlescale set\ wr_vecnames \
+        "tran $step $stop 0 $clocked_max_step" \
+        "wrdata $name.txt [join $saved]" \
+        quit .endc
+    return $lines
+}
+
 # One operating point for each input state. A clocked cell's operating
 # points are guided into stable states, since an unguided one may leave a
 # latch between its two levels.
@@ -381,6 +467,17 @@ proc sessions::sources {plan vdd state} {
     return $result
 }
 
+# Nets of the ground supplies
+proc sessions::grounds {plan} {
+    set result {}
+    foreach {supply role} [dict get $plan supplies] {
+        if {$role eq "ground"} {
+            lappend result [net $supply]
+        }
+    }
+    return $result
+}
+
 # ============================================================================
 # Readings
 # ============================================================================
@@ -396,6 +493,63 @@ proc sessions::edge_charge {times current start stop} {
     return [expr {-([measure::integral $times $current $start $stop] - $steady)}]
 }
 
+# Internal energy of an edge by the convention of specification section
+# 7.5: the supply times the mean of the charge that the power pins draw and
+# the charge that the ground pins return, each less its steady current.
+# Gate charge that an input's swing pushes into one rail and draws from it
+# again on the next edge counts half on each.
+proc sessions::edge_energy {time waves powers grounds vdd begin end} {
+    if {[dict size $powers] == 0 || [llength $grounds] == 0} {
+        error "internal energy needs a power and a ground supply"
+    }
+    set drawn 0.0
+    dict for {column voltage} $powers {
+        set charge [supply_charge $time [dict get $waves $column] $begin $end]
+        set drawn  [expr {$drawn + $voltage * $charge}]
+    }
+    set returned 0.0
+    foreach column $grounds {
+        set charge   [supply_charge $time [dict get $waves $column] $begin $end]
+        set returned [expr {$returned - $vdd * $charge}]
+    }
+    return [expr {0.5 * ($drawn + $returned)}]
+}
+
+# Charge drawn from a supply over an edge's window, less the steady current
+# of the quiet stretch before it. The end of the window is no measure of
+# leakage, as a slow output still takes its load's current there. The
+# rising output of cu_inv_x1 into 0.3 pF at ss still drew 0.17 uA at the
+# end of its window, which counted as leakage took 0.57 fJ of its 1.4 fJ.
+proc sessions::supply_charge {times current start stop} {
+    set tail   [expr {0.1 * ($stop - $start)}]
+    set steady [measure::mean $times $current [expr {$start - $tail}] $start]
+    return [expr {-([measure::integral $times $current $start $stop] - $steady * ($stop - $start))}]
+}
+
+# Energy of each arc edge less the input's own energy at that edge, a row
+# of the arc's table for each slew against one figure of the pin
+proc sessions::less_pin {rows pin} {
+    if {[llength $rows] != [llength $pin]} {
+        error "[llength $rows] rows of arc energy against [llength $pin] figures of the pin"
+    }
+    set result {}
+    foreach row $rows own $pin {
+        check_number "pin energy" $own
+        lappend result [lmap value $row {
+            check_number "arc energy" $value
+            expr {$value - $own}
+        }]
+    }
+    return $result
+}
+
+proc sessions::check_number {what value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+        error "$what '$value' is no number"
+    }
+}
+
 proc sessions::result {session plan folder log} {
     measure::check_log $log
     set vdd  [dict get [plan::corner [dict get $session corner]] vdd]
@@ -403,6 +557,7 @@ proc sessions::result {session plan folder log} {
     switch -- [dict get $session kind] {
         delay       { return [read_delay $session $plan $vdd $folder $name] }
         capacitance { return [read_capacitance $plan $vdd $folder $name] }
+        clock       { return [read_clock $plan $vdd $folder $name] }
         leakage     { return [read_leakage $plan $vdd $log] }
         setup - hold - pulse { return [constraints::read $session $plan $log] }
     }
@@ -410,8 +565,10 @@ proc sessions::result {session plan folder log} {
 }
 
 # Delay, transition and internal energy of both output edges at each load.
-# Internal energy is the supply energy less the steady current's and, on a
-# rising output, less the C V squared that the supply puts into the load.
+# Either output edge moves the load's charge through one rail, so half of
+# that charge times the supply is taken from each edge's energy. The charge
+# is that of the output's swing inside the window, as the last percent of
+# the swing into 0.3 pF is worth more than the cell's own energy.
 proc sessions::read_delay {session plan vdd folder name} {
     variable tolerance
     lassign [dict get $session arc] from to sense
@@ -423,7 +580,8 @@ proc sessions::read_delay {session plan vdd folder name} {
     dict for {source voltage} [sources $plan $vdd {}] {
         dict set powers i(v$source) $voltage
     }
-    set columns [list v([net $from]) v([net $to]) {*}[dict keys $powers]]
+    set grounds [lmap source [grounds $plan] {format i(v%s) $source}]
+    set columns [list v([net $from]) v([net $to]) {*}[dict keys $powers] {*}$grounds]
 
     # A clocked output rises at the second clock rise and falls at the
     # third, each in the window of that rising edge, which ends where the
@@ -453,14 +611,9 @@ proc sessions::read_delay {session plan vdd folder name} {
             measure::settled $time $out $rail $end [expr {$tolerance * $vdd}]
             set delay [measure::delay $time $in $out $vdd $input_edge $output_edge $begin $end]
             set transition [measure::slew $time $out $vdd $output_edge $begin $end]
-            set energy 0.0
-            dict for {column voltage} $powers {
-                set charge [edge_charge $time [dict get $waves $column] $begin $end]
-                set energy [expr {$energy + $voltage * $charge}]
-            }
-            if {$output_edge eq "rise"} {
-                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
-            }
+            set swing  [expr {abs([measure::value_at $time $out $end] - [measure::value_at $time $out $begin])}]
+            set energy [edge_energy $time $waves $powers $grounds $vdd $begin $end]
+            set energy [expr {$energy - 0.5 * $load * 1e-12 * $swing * $vdd}]
             dict lappend result cell_$output_edge $delay
             dict lappend result ${output_edge}_transition $transition
             dict lappend result ${output_edge}_energy $energy
@@ -498,6 +651,59 @@ proc sessions::read_capacitance {plan vdd folder name} {
             }
         }
         dict set result $input [dict create rise $rising fall $falling]
+    }
+    return $result
+}
+
+# Internal energy of the clock's rise and fall at each slew, the mean of
+# the data held low and held high. Every output must stay near the rail of
+# the held data through each window and settle on it at the end.
+proc sessions::read_clock {plan vdd folder name} {
+    variable tolerance
+    variable still
+    set clock   [dict get $plan clock]
+    set outputs [dict keys [dict get $plan outputs]]
+    set powers  {}
+    dict for {source voltage} [sources $plan $vdd {}] {
+        dict set powers i(v$source) $voltage
+    }
+    set grounds [lmap source [grounds $plan] {format i(v%s) $source}]
+    set columns [list v([net $clock]) {*}[lmap output $outputs {format v(%s) [net $output]}] \
+        {*}[dict keys $powers] {*}$grounds]
+    set waves [measure::read_waveforms [file join $folder $name.txt] $columns]
+    set time  [dict get $waves time]
+
+    set energies [dict create]
+    foreach pulse [dict get [clock_pulses $plan] pulses] {
+        if {![dict get $pulse measured]} {
+            continue
+        }
+        set rise   [dict get $pulse rise]
+        set window [dict get $pulse window]
+        set level  [dict get $pulse level]
+        foreach edge {rise fall} begin [list $rise [expr {$rise + $window}]] {
+            set end [expr {$begin + $window}]
+            measure::crossing $time [dict get $waves v([net $clock])] [expr {0.5 * $vdd}] \
+                $edge $begin $end
+            foreach output $outputs {
+                set values [dict get $waves v([net $output])]
+                if {[catch {
+                    measure::within $time $values [expr {$level * $vdd}] $begin $end [expr {$still * $vdd}]
+                    measure::settled $time $values [expr {$level * $vdd}] $end [expr {$tolerance * $vdd}]
+                } message]} {
+                    error "$output moved at a clock $edge with the data held at $level: $message"
+                }
+            }
+            dict lappend energies "$level $edge" \
+                [edge_energy $time $waves $powers $grounds $vdd $begin $end]
+        }
+    }
+
+    set result {}
+    foreach edge {rise fall} {
+        dict set result $edge [lmap low [dict get $energies "0 $edge"] high [dict get $energies "1 $edge"] {
+            expr {0.5 * ($low + $high)}
+        }]
     }
     return $result
 }

@@ -56,6 +56,10 @@ library (cutclock_slow_1p08V_125C) {
     index_1 ("0.05, 0.2");
     index_2 ("0.05, 0.2");
   }
+  power_lut_template (pin_energy_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.3294");
+  }
   lu_table_template (delay_3x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -161,22 +165,22 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.00277421, 0.00283357, 0.0028939, 0.00293494, 0.00295349", \
-            "0.00270772, 0.00276035, 0.00281977, 0.0028687, 0.00289585", \
-            "0.00263539, 0.00268122, 0.00273884, 0.00279594, 0.00283722", \
-            "0.00257621, 0.00261304, 0.00266483, 0.00272513, 0.00278005", \
-            "0.00257678, 0.00260508, 0.00264906, 0.00270612, 0.00276537" \
+            "0.00375965, 0.00381899, 0.0038793, 0.00392034, 0.00393889", \
+            "0.00369344, 0.00374606, 0.00380547, 0.0038544, 0.00388156", \
+            "0.00362114, 0.00366696, 0.00372457, 0.00378167, 0.00382297", \
+            "0.00356203, 0.00359887, 0.00365066, 0.00371098, 0.00376591", \
+            "0.00356258, 0.00359087, 0.00363486, 0.00369193, 0.0037512" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.00439819, 0.0044585, 0.0045157, 0.0045535, 0.00457227", \
-            "0.0043326, 0.00438929, 0.00444879, 0.00449315, 0.0045168", \
-            "0.00426538, 0.00431627, 0.00437707, 0.00443175, 0.00446751", \
-            "0.00420557, 0.00424716, 0.00430481, 0.00436818, 0.00442061", \
-            "0.00420538, 0.00423705, 0.0042868, 0.00434936, 0.00440952" \
+            "0.00341221, 0.00347256, 0.00352979, 0.0035676, 0.00358638", \
+            "0.00334668, 0.00340339, 0.0034629, 0.00350726, 0.00353092", \
+            "0.00327951, 0.00333041, 0.00339122, 0.00344591, 0.00348167", \
+            "0.0032197, 0.00326128, 0.00331894, 0.0033823, 0.00343473", \
+            "0.00321955, 0.00325124, 0.00330097, 0.00336353, 0.00342369" \
           );
         }
       }
@@ -280,6 +284,16 @@ library (cutclock_slow_1p08V_125C) {
       clock : true;
       min_pulse_width_high : 0.201688;
       min_pulse_width_low : 0.292062;
+      internal_power () {
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00579496, 0.00545928, 0.00541045");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00433649, 0.00398337, 0.00395003");
+        }
+      }
     }
     pin (D0) {
       direction : input;
@@ -441,18 +455,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0107497, 0.0108757, 0.010975, 0.0110554, 0.0106017", \
-            "0.0104244, 0.0105319, 0.0106271, 0.0107152, 0.0102942", \
-            "0.0106716, 0.0106887, 0.0107572, 0.0108473, 0.0105246" \
+            "0.00950556, 0.00962649, 0.00972519, 0.00980555, 0.00985467", \
+            "0.00952828, 0.00963473, 0.00972948, 0.00981726, 0.00987495", \
+            "0.00985028, 0.00986591, 0.00993409, 0.0100241, 0.0101099" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0138873, 0.0138063, 0.0138623, 0.0139411, 0.0140108", \
-            "0.0135657, 0.0134937, 0.0135459, 0.0136184, 0.0136865", \
-            "0.0139572, 0.0138876, 0.0139345, 0.0139959, 0.0140572" \
+            "0.0126209, 0.0125428, 0.0125995, 0.0126787, 0.012749", \
+            "0.0126606, 0.0125889, 0.0126412, 0.0127137, 0.0127822", \
+            "0.0131364, 0.0130684, 0.0131155, 0.013177, 0.0132387" \
           );
         }
       }
@@ -510,18 +524,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0105815, 0.0106926, 0.0107899, 0.0108742, 0.0104311", \
-            "0.0102642, 0.010359, 0.0104502, 0.0105384, 0.0101259", \
-            "0.0105374, 0.0105475, 0.0106116, 0.0106974, 0.0103757" \
+            "0.00935785, 0.00946438, 0.00956102, 0.00964531, 0.00970071", \
+            "0.0093879, 0.00948167, 0.00957244, 0.00966036, 0.00972273", \
+            "0.00973523, 0.00974389, 0.00980768, 0.0098933, 0.00997724" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0137808, 0.0137043, 0.0137644, 0.0138432, 0.0139102", \
-            "0.0134541, 0.013387, 0.0134447, 0.0135193, 0.013585", \
-            "0.0138379, 0.0137687, 0.01382, 0.0138863, 0.0139497" \
+            "0.0124967, 0.0124238, 0.0124845, 0.0125637, 0.0126313", \
+            "0.0125315, 0.0124647, 0.0125226, 0.0125972, 0.0126634", \
+            "0.0129994, 0.0129318, 0.0129834, 0.0130498, 0.0131136" \
           );
         }
       }
@@ -825,6 +839,16 @@ library (cutclock_slow_1p08V_125C) {
       clock : true;
       min_pulse_width_high : 0.224281;
       min_pulse_width_low : 0.295828;
+      internal_power () {
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.0106353, 0.0101557, 0.00979111");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00773815, 0.00720338, 0.00688305");
+        }
+      }
     }
     pin (D0) {
       direction : input;
@@ -1084,18 +1108,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0131383, 0.0132588, 0.0133544, 0.0134328, 0.0129775", \
-            "0.0126545, 0.0127608, 0.0128526, 0.0129381, 0.0125147", \
-            "0.0125564, 0.0125839, 0.0126508, 0.0127374, 0.0124094" \
+            "0.0101203, 0.0102361, 0.0103311, 0.0104096, 0.0104578", \
+            "0.0101252, 0.0102306, 0.0103221, 0.0104073, 0.0104631", \
+            "0.0104353, 0.010461, 0.0105274, 0.0106138, 0.0106961" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0169937, 0.0168649, 0.0169022, 0.01698, 0.0170634", \
-            "0.0164844, 0.016364, 0.0164006, 0.0164731, 0.0165537", \
-            "0.0164635, 0.0163585, 0.016394, 0.0164535, 0.0165222" \
+            "0.013961, 0.0138355, 0.0138734, 0.0139517, 0.0140359", \
+            "0.0139572, 0.0138376, 0.0138743, 0.013947, 0.0140283", \
+            "0.0143447, 0.0142399, 0.0142755, 0.014335, 0.0144042" \
           );
         }
       }
@@ -1153,18 +1177,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0130698, 0.0131867, 0.013282, 0.0133625, 0.0129122", \
-            "0.0125922, 0.0126951, 0.0127861, 0.0128722, 0.0124529", \
-            "0.012511, 0.0125366, 0.0126022, 0.0126879, 0.0123612" \
+            "0.0100565, 0.0101688, 0.0102635, 0.0103441, 0.0103951", \
+            "0.010067, 0.0101692, 0.0102598, 0.0103456, 0.0104036", \
+            "0.0103934, 0.0104172, 0.0104824, 0.0105679, 0.01065" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.016901, 0.0167727, 0.0168119, 0.0168905, 0.0169733", \
-            "0.0163888, 0.0162689, 0.0163077, 0.0163817, 0.016462", \
-            "0.0163601, 0.0162548, 0.016292, 0.0163535, 0.0164233" \
+            "0.0138666, 0.0137417, 0.0137816, 0.0138606, 0.0139442", \
+            "0.01386, 0.0137409, 0.0137799, 0.0138541, 0.013935", \
+            "0.0142396, 0.0141346, 0.0141719, 0.0142335, 0.0143037" \
           );
         }
       }
@@ -1222,18 +1246,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0130809, 0.0131975, 0.0132928, 0.0133734, 0.0129227", \
-            "0.0126025, 0.0127053, 0.0127962, 0.0128823, 0.0124627", \
-            "0.0125206, 0.012546, 0.0126116, 0.0126973, 0.0123704" \
+            "0.0100647, 0.0101767, 0.0102715, 0.010352, 0.0104031", \
+            "0.0100748, 0.0101768, 0.0102673, 0.0103532, 0.0104112", \
+            "0.0104011, 0.0104247, 0.0104898, 0.0105753, 0.0106575" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0169002, 0.0167719, 0.0168112, 0.0168898, 0.0169726", \
-            "0.0163879, 0.0162682, 0.016307, 0.0163811, 0.0164613", \
-            "0.0163592, 0.016254, 0.0162913, 0.0163528, 0.0164226" \
+            "0.0138658, 0.013741, 0.0137809, 0.0138599, 0.0139436", \
+            "0.0138592, 0.0137402, 0.0137792, 0.0138534, 0.0139344", \
+            "0.0142388, 0.0141339, 0.0141712, 0.0142328, 0.014303" \
           );
         }
       }
@@ -1291,18 +1315,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0129133, 0.0130232, 0.0131193, 0.0132044, 0.012762", \
-            "0.0124377, 0.0125345, 0.0126249, 0.0127131, 0.0123007", \
-            "0.012366, 0.0123877, 0.012452, 0.0125369, 0.0122129" \
+            "0.009916, 0.0100215, 0.0101171, 0.0102022, 0.0102589", \
+            "0.00992852, 0.0100245, 0.0101145, 0.0102025, 0.0102653", \
+            "0.0102643, 0.0102841, 0.0103481, 0.0104328, 0.0105159" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0168994, 0.0167749, 0.0168171, 0.0168958, 0.0169762", \
-            "0.0163861, 0.0162703, 0.0163127, 0.016388, 0.0164662", \
-            "0.0163566, 0.0162541, 0.0162942, 0.0163583, 0.0164284" \
+            "0.0138489, 0.0137281, 0.013771, 0.0138501, 0.0139313", \
+            "0.0138413, 0.0137263, 0.0137689, 0.0138444, 0.0139233", \
+            "0.0142202, 0.014118, 0.0141581, 0.0142222, 0.0142929" \
           );
         }
       }
@@ -1398,22 +1422,22 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00281196, 0.00300256, 0.00302221, 0.00302633, 0.00169602", \
-            "0.00269567, 0.00291017, 0.00298074, 0.00301132, 0.00170424", \
-            "0.0028442, 0.00282932, 0.0029089, 0.00297465, 0.00172966", \
-            "0.00397024, 0.0032582, 0.0030587, 0.00299153, 0.00191699", \
-            "0.00574686, 0.00429566, 0.00369821, 0.0032834, 0.00231987" \
+            "0.00121736, 0.0014088, 0.00142857, 0.0014363, 0.0014036", \
+            "0.00110076, 0.00131561, 0.00138624, 0.00142032, 0.00139516", \
+            "0.00124933, 0.00123455, 0.0013142, 0.00138319, 0.00137339", \
+            "0.00237514, 0.00166313, 0.0014637, 0.00139889, 0.00137771", \
+            "0.00415144, 0.00270026, 0.00210285, 0.00168958, 0.00156076" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "-0.000262846, -8.13715e-05, -6.45027e-05, -5.80804e-05, -5.67897e-05", \
-            "-0.000403989, -0.000166425, -0.000102079, -7.276e-05, -6.58022e-05", \
-            "-0.000251939, -0.000247332, -0.000164343, -0.000102816, -8.51206e-05", \
-            "0.000917977, 0.00020911, 5.73253e-06, -6.30982e-05, -6.7792e-05", \
-            "0.00272878, 0.00132427, 0.00069959, 0.000264149, 0.000139988" \
+            "0.00133074, 0.00151162, 0.00152843, 0.00153481, 0.00153615", \
+            "0.00119074, 0.00142801, 0.00149234, 0.00152163, 0.00152864", \
+            "0.00134286, 0.00134742, 0.00143039, 0.00149188, 0.00150963", \
+            "0.00251305, 0.00180419, 0.00160079, 0.00153193, 0.00152728", \
+            "0.0043242, 0.00291969, 0.00229501, 0.00185954, 0.0017354" \
           );
         }
       }

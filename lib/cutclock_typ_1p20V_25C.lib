@@ -56,6 +56,10 @@ library (cutclock_typ_1p20V_25C) {
     index_1 ("0.05, 0.2");
     index_2 ("0.05, 0.2");
   }
+  power_lut_template (pin_energy_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.3294");
+  }
   lu_table_template (delay_3x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -161,22 +165,22 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.00338247, 0.00345798, 0.00353894, 0.00359906, 0.00362942", \
-            "0.00326537, 0.0033276, 0.00340529, 0.00347999, 0.00353159", \
-            "0.00319249, 0.00324322, 0.00331427, 0.00339463, 0.00346372", \
-            "0.00320518, 0.00323785, 0.00329244, 0.0033664, 0.00344453", \
-            "0.00331493, 0.00333084, 0.00336836, 0.0034299, 0.00350558" \
+            "0.00463481, 0.00471027, 0.00479117, 0.00485125, 0.00488158", \
+            "0.00451798, 0.00458014, 0.00465779, 0.00473246, 0.00478403", \
+            "0.00444545, 0.00449619, 0.00456726, 0.00464763, 0.00471673", \
+            "0.0044581, 0.00449073, 0.00454535, 0.0046193, 0.00469743", \
+            "0.00456787, 0.00458378, 0.0046213, 0.00468282, 0.0047585" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.00543222, 0.0055102, 0.00558768, 0.00564192, 0.00567054", \
-            "0.00532646, 0.00539506, 0.00547471, 0.00554298, 0.00558599", \
-            "0.00525769, 0.00531583, 0.00539388, 0.00547458, 0.00553648", \
-            "0.00527487, 0.00531357, 0.00537717, 0.00545828, 0.0055356", \
-            "0.00538944, 0.00540933, 0.00545514, 0.00552629, 0.00560617" \
+            "0.00417913, 0.00425717, 0.0043347, 0.00438898, 0.00441762", \
+            "0.00407348, 0.00414212, 0.0042218, 0.0042901, 0.00433312", \
+            "0.00400461, 0.00406275, 0.0041408, 0.00422151, 0.00428341", \
+            "0.00402188, 0.00406067, 0.00412415, 0.00420529, 0.00428261", \
+            "0.00413645, 0.00415634, 0.00420215, 0.00427334, 0.0043532" \
           );
         }
       }
@@ -280,6 +284,16 @@ library (cutclock_typ_1p20V_25C) {
       clock : true;
       min_pulse_width_high : 0.130141;
       min_pulse_width_low : 0.194157;
+      internal_power () {
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00700097, 0.00661259, 0.00694657");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00513523, 0.00479137, 0.00514063");
+        }
+      }
     }
     pin (D0) {
       direction : input;
@@ -441,18 +455,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0133502, 0.0134438, 0.0135645, 0.0136695, 0.0137322", \
-            "0.0130517, 0.0131148, 0.0132242, 0.0133439, 0.0134321", \
-            "0.0144221, 0.0141738, 0.0142058, 0.0142857, 0.0143883" \
+            "0.0120555, 0.0121402, 0.0122584, 0.0123621, 0.0124299", \
+            "0.012165, 0.0122163, 0.012323, 0.0124408, 0.0125329", \
+            "0.0132608, 0.0130152, 0.0130421, 0.0131201, 0.0132254" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0180956, 0.0178049, 0.0178478, 0.0179323, 0.0180141", \
-            "0.0178383, 0.0175683, 0.0176068, 0.0176809, 0.0177593", \
-            "0.0191962, 0.0189116, 0.0189376, 0.0189967, 0.0190654" \
+            "0.0167772, 0.016492, 0.0165364, 0.0166218, 0.016704", \
+            "0.0169517, 0.0166822, 0.0167205, 0.0167945, 0.0168728", \
+            "0.0180227, 0.017748, 0.0177752, 0.0178352, 0.0179045" \
           );
         }
       }
@@ -510,18 +524,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0131527, 0.0132273, 0.0133444, 0.0134532, 0.0135234", \
-            "0.012869, 0.0129196, 0.0130237, 0.0131409, 0.0132319", \
-            "0.0142794, 0.0140236, 0.0140511, 0.0141247, 0.0142221" \
+            "0.0118833, 0.0119497, 0.0120646, 0.0121722, 0.0122474", \
+            "0.0120068, 0.0120456, 0.0121471, 0.0122625, 0.0123575", \
+            "0.0131407, 0.0128885, 0.0129109, 0.0129827, 0.0130829" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0179634, 0.0176739, 0.0177215, 0.0178064, 0.0178853", \
-            "0.017697, 0.0174278, 0.0174722, 0.01755, 0.017627", \
-            "0.0190407, 0.0187514, 0.0187819, 0.0188476, 0.0189213" \
+            "0.0166233, 0.0163403, 0.0163895, 0.0164753, 0.0165546", \
+            "0.0167887, 0.0165201, 0.0165645, 0.0166423, 0.0167193", \
+            "0.0178457, 0.0175662, 0.0175979, 0.0176646, 0.0177389" \
           );
         }
       }
@@ -825,6 +839,16 @@ library (cutclock_typ_1p20V_25C) {
       clock : true;
       min_pulse_width_high : 0.145204;
       min_pulse_width_low : 0.194157;
+      internal_power () {
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.0130659, 0.0124033, 0.0123007");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00933762, 0.00862892, 0.00861909");
+        }
+      }
     }
     pin (D0) {
       direction : input;
@@ -1084,18 +1108,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0164058, 0.0164988, 0.0166151, 0.0167176, 0.016779", \
-            "0.0157975, 0.0158677, 0.0159735, 0.0160891, 0.0161739", \
-            "0.0166773, 0.0164591, 0.0164908, 0.016569, 0.0166686" \
+            "0.0128734, 0.0129584, 0.0130726, 0.013174, 0.0132406", \
+            "0.0129561, 0.0130164, 0.0131198, 0.0132337, 0.0133225", \
+            "0.0140331, 0.0138137, 0.0138407, 0.0139167, 0.014019" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0221639, 0.0218089, 0.0218254, 0.0219064, 0.0220038", \
-            "0.0215477, 0.0212141, 0.0212311, 0.0213027, 0.0213941", \
-            "0.0225958, 0.0222693, 0.0222817, 0.0223349, 0.0224086" \
+            "0.0186215, 0.0182728, 0.018291, 0.018373, 0.0184708", \
+            "0.0187177, 0.0183845, 0.0184016, 0.0184735, 0.018565", \
+            "0.019956, 0.0196344, 0.0196472, 0.0197007, 0.0197747" \
           );
         }
       }
@@ -1153,18 +1177,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0163281, 0.0164161, 0.0165318, 0.0166365, 0.0167013", \
-            "0.0157307, 0.0157976, 0.015902, 0.0160174, 0.016104", \
-            "0.0166365, 0.0164157, 0.0164461, 0.0165225, 0.016621" \
+            "0.0128015, 0.0128817, 0.0129953, 0.0130988, 0.0131688", \
+            "0.0128942, 0.0129511, 0.0130532, 0.013167, 0.0132576", \
+            "0.0139957, 0.0137746, 0.0138003, 0.0138747, 0.0139759" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0220508, 0.0216945, 0.0217132, 0.0217952, 0.0218919", \
-            "0.021428, 0.0210933, 0.0211127, 0.0211863, 0.0212777", \
-            "0.022466, 0.0221365, 0.0221502, 0.0222059, 0.0222817" \
+            "0.0185061, 0.0181565, 0.0181769, 0.0182599, 0.0183571", \
+            "0.018596, 0.0182617, 0.0182813, 0.0183552, 0.0184467", \
+            "0.0198243, 0.0194995, 0.0195137, 0.0195697, 0.0196458" \
           );
         }
       }
@@ -1222,18 +1246,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0163417, 0.0164293, 0.016545, 0.0166496, 0.0167145", \
-            "0.015743, 0.0158096, 0.015914, 0.0160295, 0.016116", \
-            "0.0166479, 0.016427, 0.0164573, 0.0165337, 0.0166322" \
+            "0.0128115, 0.0128914, 0.013005, 0.0131085, 0.0131785", \
+            "0.0129038, 0.0129604, 0.0130625, 0.0131762, 0.0132668", \
+            "0.0140052, 0.0137838, 0.0138094, 0.0138838, 0.0139849" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0220496, 0.0216935, 0.0217123, 0.0217943, 0.021891", \
-            "0.0214269, 0.0210923, 0.0211118, 0.0211854, 0.0212768", \
-            "0.022465, 0.0221356, 0.0221494, 0.0222051, 0.0222809" \
+            "0.018505, 0.0181556, 0.018176, 0.018259, 0.0183562", \
+            "0.0185949, 0.0182608, 0.0182804, 0.0183543, 0.0184458", \
+            "0.0198232, 0.0194987, 0.0195129, 0.0195689, 0.019645" \
           );
         }
       }
@@ -1291,18 +1315,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0161381, 0.016216, 0.016332, 0.0164417, 0.0165133", \
-            "0.0155442, 0.015604, 0.0157074, 0.0158239, 0.0159147", \
-            "0.0164702, 0.0162437, 0.0162724, 0.016347, 0.0164448" \
+            "0.0126312, 0.0127016, 0.0128155, 0.0129241, 0.0130009", \
+            "0.0127276, 0.0127773, 0.0128783, 0.0129933, 0.013088", \
+            "0.0138488, 0.013622, 0.013646, 0.0137186, 0.013819" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0220465, 0.0216927, 0.021715, 0.0217973, 0.0218913", \
-            "0.0214221, 0.02109, 0.0211134, 0.0211893, 0.0212789", \
-            "0.0224582, 0.0221283, 0.0221447, 0.0222037, 0.0222817" \
+            "0.018482, 0.0181353, 0.0181593, 0.0182426, 0.018337", \
+            "0.0185703, 0.0182387, 0.0182624, 0.0183384, 0.0184283", \
+            "0.0197967, 0.0194716, 0.0194885, 0.0195478, 0.019626" \
           );
         }
       }
@@ -1398,22 +1422,22 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00344517, 0.00374745, 0.00378948, 0.00380654, 0.00378074", \
-            "0.00342962, 0.00359692, 0.00370995, 0.00377519, 0.00376347", \
-            "0.00401216, 0.00365773, 0.00366136, 0.00372929, 0.00373235", \
-            "0.00718915, 0.00541374, 0.00465495, 0.00413713, 0.00397811", \
-            "0.0118122, 0.00871046, 0.00701987, 0.00550955, 0.00493504" \
+            "0.00140311, 0.00170678, 0.00174895, 0.00176611, 0.00177009", \
+            "0.0013869, 0.00155472, 0.00166781, 0.00173311, 0.00175041", \
+            "0.00196957, 0.00161522, 0.00161893, 0.00168693, 0.00171686", \
+            "0.00514654, 0.00337116, 0.00261239, 0.00209463, 0.00195515", \
+            "0.0097696, 0.00666786, 0.00497726, 0.00346696, 0.00290499" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "-0.000519025, -0.000225308, -0.000191323, -0.000177838, -0.000174702", \
-            "-0.000585535, -0.00036377, -0.000259417, -0.000205569, -0.000191865", \
-            "-3.21244e-05, -0.000337882, -0.000305155, -0.000239317, -0.000215326", \
-            "0.00311688, 0.00132093, 0.000601588, 0.000143013, 2.01114e-05", \
-            "0.00772996, 0.00454242, 0.00286116, 0.00142782, 0.000911952" \
+            "0.00152133, 0.00181398, 0.00184785, 0.00186129, 0.0018644", \
+            "0.00145681, 0.00167815, 0.00178244, 0.00183628, 0.00184996", \
+            "0.00201036, 0.00170456, 0.0017372, 0.00180301, 0.00182697", \
+            "0.00515943, 0.00336348, 0.00264414, 0.00218551, 0.00206258", \
+            "0.00977258, 0.00658501, 0.00490376, 0.00347041, 0.00295451" \
           );
         }
       }

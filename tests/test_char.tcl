@@ -139,7 +139,7 @@ foreach {case pattern} {
 # ============================================================================
 
 expect_exit char/plan/library 0 [run tclsh char/char.tcl -plan-only] \
-    {*86 ngspice sessions planned for 5 cells at tt and ss*}
+    {*90 ngspice sessions planned for 5 cells at tt and ss*}
 expect_exit char/budget/at_limit 0 \
     [run tclsh char/char.tcl -plan-only -corners tt -plans tests/cases/char/budget_1000] \
     {*1000 ngspice sessions planned*}
@@ -266,10 +266,12 @@ expect_exit char/run/no_workers 1 \
 # Energy against C V squared
 # ============================================================================
 
-# cu_load50f is cu_inv_x1 with 50 fF inside the cell on Y. Its internal
-# energy on a rising output must be that capacitor's C V squared, 72 fJ at
-# 1.2 V, and the falling output must draw almost nothing from VDD. The
-# inverter's own share is about 3.6 fJ, well inside the 15% allowed.
+# cu_load50f is cu_inv_x1 with 50 fF inside the cell on Y. On a rising
+# output VDD draws that capacitor's charge and the same charge leaves its
+# other plate into VSS, so the mean of both is its C V squared, 72 fJ at
+# 1.2 V. On a falling output the charge goes from Y into VSS and back into
+# the plate, and neither rail carries it. The inverter's own share is
+# about 1.6 fJ an edge, well inside the 15% allowed.
 set result [run tclsh char/char.tcl -workers 2 -corners tt -plans $energy/plans \
     -netlists $energy/netlists -lef $energy/lef -out build/tests/char/energy]
 expect_exit char/energy/run 0 $result {*3 sessions on 2 workers*}

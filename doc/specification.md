@@ -481,7 +481,7 @@ The projection meets energy_ratio_rise with 6% to spare at ss and energy_ratio_f
 | Delay, transition, energy | One transient per load with the input rising and then falling, each edge in a window of its ramp and 8 ns |
 | Settling | The output must lie within 1% of the supply of its rail at the end of each window |
 | Pin capacitance | Charge from the input's source over the swing, rise and fall, at the reference point |
-| Internal energy | Energy from the supplies in the window, less the steady current before and after it, and less C V squared of the load on a rising output |
+| Internal energy | Energy of the edge's window by the convention of section 7.5 |
 | Leakage | Power from every source above ground, inputs included, at an operating point in each input state |
 | Cell leakage | The largest state |
 | Reference point | The second slew and load of the grid (0.0966 ns and 0.0234 pF for cu_inv_x1) |
@@ -492,7 +492,8 @@ A clocked cell names its clock, the state and data input of each register, and t
 
 | Item | Method |
 |------|--------|
-| Clock to output | The clock stores a zero, and the arc's data input then rises before the second rising edge and falls before the third. The clock is high for one window and low for one and a half, and the data moves one window before each rise. Each output edge's energy is that of its rising clock edge's window, which ends where the clock falls. The other data inputs are held low. |
+| Clock to output | The clock stores a zero, and the arc's data input then rises before the second rising edge and falls before the third. The clock is high for one window and low for one and a half, and the data moves one window before each rise. Each output edge's energy is that of its rising clock edge's window, which ends where the clock falls, less the clock pin's own energy at the same slew. The other data inputs are held low. |
+| Clock pin energy | The clock pulses at each slew of the grid with the data held, as section 7.5 describes. |
 | Setup and hold | Bisection to the latest data edge, against the rising clock, whose capture still ends within 10% of the supply of the new rail with at most 10% more clock-to-output delay than a run with 1 ns of margin. The bracket runs from -0.5 ns to 1 ns, the run at its upper end must capture and the run at its lower end must not, and 8 steps follow. |
 | Constraint grid | 2 clock slews by 2 data slews, 0.05 ns and 0.2 ns for cu_dff2_mb |
 | Bits | Every bit has its own data time in the same transient. Two passes over the grid give each bit both data edges, bit 0 rising in the first and bit 1 falling. |
@@ -504,7 +505,7 @@ A clocked cell names its clock, the state and data input of each register, and t
 
 ### 7.2 Sessions and workers
 
-One ngspice session is run for each arc and input slew, with the loads swept inside it. One more session per cell and corner measures the input capacitances, and one the leakage. A clocked cell adds one session each for setup, hold and pulse width, inside which every bit and grid point is bisected with `alterparam`. The characteriser prints the number of sessions it plans and stops before running any when that number is over the budget of 1,000, which holds for the whole library at both corners. The sessions go to a pool of workers whose size is given by `-workers` and defaults to the number of cores. Each worker runs in its own folder under `build/char/`, and each ngspice run uses one thread.
+One ngspice session is run for each arc and input slew, with the loads swept inside it. One more session per cell and corner measures the input capacitances, and one the leakage. A clocked cell adds one session for the clock pin's energy and one session each for setup, hold and pulse width, inside which every bit and grid point is bisected with `alterparam`. The characteriser prints the number of sessions it plans and stops before running any when that number is over the budget of 1,000, which holds for the whole library at both corners. The sessions go to a pool of workers whose size is given by `-workers` and defaults to the number of cores. Each worker runs in its own folder under `build/char/`, and each ngspice run uses one thread.
 
 ### 7.3 Views
 
@@ -518,9 +519,59 @@ One run writes the views below into `build/`. `make update` copies them over the
 
 ### 7.4 Checks of the characteriser
 
-The characteriser is tested in `tests/test_char.tcl`. Two of its figures are compared with hand calculations. The input capacitance of cu_inv_x1 at tt is compared with the oxide capacitance of its gates, the sum of W L times 3.9 epsilon0 over the oxide thickness, with the typical thicknesses of SG13G2 Process Specification, section 2.16 Layer Thickness Values (2.65 nm for NMOS, 2.45 nm for PMOS). The hand figure is 2.92 fF, against 2.84 fF in the typical Liberty file of `make char`. The internal energy of a test cell, cu_inv_x1's devices with 50 fF inside the cell on Y, is compared with that capacitor's C V squared of 72 fJ. The test char/energy of `make test` characterises the cell at tt and gives 76.1 fJ on a rising output, the inverter's own energy included. Both figures must agree with their hand calculation within 15%.
+The characteriser is tested in `tests/test_char.tcl`. Two of its figures are compared with hand calculations. The input capacitance of cu_inv_x1 at tt is compared with the oxide capacitance of its gates, the sum of W L times 3.9 epsilon0 over the oxide thickness, with the typical thicknesses of SG13G2 Process Specification, section 2.16 Layer Thickness Values (2.65 nm for NMOS, 2.45 nm for PMOS). The hand figure is 2.92 fF, against 2.84 fF in the typical Liberty file of `make char`. The internal energy of a test cell, cu_inv_x1's devices with 50 fF inside the cell between Y and VSS, is compared with that capacitor's C V squared of 72 fJ. The capacitor's charge leaves through VSS as VDD charges it, so the convention of section 7.5 books all of it on the rising output. The test char/energy characterises the cell at tt and gave 73.7 fJ on a rising output, the inverter's own energy included, in the run of `tclsh tests/run.tcl test_char.tcl` for issue 21. Both figures must agree with their hand calculation within 15%.
 
 The bisection is tested in `tests/test_constraints.tcl`. Its judge runs in ngspice on an output whose delay is 109 ps and 111 ps against a reference of 100 ps, and passes the first and refuses the second. With two bits, one of them late in either order, the verdict of every bit fails and that of any bit passes. A bracket whose upper end does not capture, or whose lower end does, stops the characteriser, and so does a missing or garbled value. One setup time is checked by a second simulation with its own stimulus, the largest setup of D0 in the typical Liberty file. A data edge 5% earlier must be captured within 10% more delay, and one 30% later must not.
+
+### 7.5 Internal energy
+
+The internal energy of an edge is found from the current of every supply pin in the edge's window. The conventions are listed in the following table.
+
+| Item | Convention |
+|------|------------|
+| Edge | The supply voltage times the mean of the charge that the power pins draw and the charge that the ground pins return in the window |
+| Leakage | Each pin's steady current over the tenth of a window before the edge, taken for the whole window |
+| Load | Half of the charge that the output's swing in the window puts on or takes off the load, times the supply, on either output edge |
+| Clock pin | The energy of each clock edge with the data held, so that no output moves, as the mean of the data held low and held high, written as the clock pin's rise_power and fall_power by input transition, with no condition |
+| Clocked arc | The energy of the output edge's clock edge less the clock pin's rise at the same slew |
+
+Gate charge that an input's swing pushes into a rail is drawn from it again at the input's next edge. Counted from the power pins alone, as the characteriser did up to commit 4654f94, that charge was returned to VDD at the falling output of cu_inv_x1 and drawn at its rising output. The fall was then negative at 15 of the 25 grid points at tt, and the rise about twice that of sg13g2_inv_1 in the kit's typical Liberty file. In the mean of both rails such charge counts half at each edge. The sum of the rise and the fall of an arc is the energy that the power pins give over a cycle, less leakage and the load's C V squared, under either convention. Half of the load's charge at each output edge matches the switching power of half C V squared that a power analysis books for every transition of the output net.
+
+The leakage is taken before the edge alone, since a slow output still takes its load's current at the end of its window. The rising output of cu_inv_x1 into 0.3 pF at ss drew 0.17 uA there. The load's charge is that of the swing inside the window, since the last percent of a swing into 0.3 pF is worth more than the cell's own energy. With the steady current taken before and after the window and the load's whole C V squared, the sum of both edges at that load fell 1.3 fJ short.
+
+The clock pin's energy is measured in one session per clocked cell and corner. The clock pulses once at each slew of the grid with every data input low, and again with every data input high. Each level is first stored by a pulse that is not measured, CK is held low, and every output is on the reference load. Every output must stay within 10% of the supply of its rail inside each window and end within 1% of it. A power analysis thus books the clock pin at every clock edge and an arc only when its output moves, so that the edges of a capture bank at which Q holds carry their clock energy. The data inputs' own energy, at a data edge while the masters follow it, is not measured. One session of cu_dff4_mb at ss took 2.3 s run alone.
+
+The figures of cu_inv_x1 and cu_dff4_mb at the reference point, and the clock pin's figures at 0.0966 ns, are given in the following table. The figures after the change come from `make char WORKERS=2` for issue 21, which ran the 90 sessions in 336.4 s, and those before it from the Liberty files of commit 4654f94.
+
+| Figure (fJ) | Before, tt | After, tt | Before, ss | After, ss |
+|-------------|------------|-----------|------------|-----------|
+| cu_inv_x1, A to Y, rise | 3.597 | 1.555 | 2.910 | 1.316 |
+| cu_inv_x1, A to Y, fall | -0.364 | 1.678 | -0.166 | 1.428 |
+| cu_dff4_mb, LCK to Q0, rise | 15.868 | 13.016 | 12.761 | 10.231 |
+| cu_dff4_mb, LCK to Q0, fall | 21.214 | 18.385 | 16.364 | 13.838 |
+| cu_dff4_mb, LCK, rise | None | 12.403 | None | 10.156 |
+| cu_dff4_mb, LCK, fall | None | 8.629 | None | 7.203 |
+| cu_dff2_mb, LCK, rise | None | 6.613 | None | 5.459 |
+| cu_dff2_mb, LCK, fall | None | 4.791 | None | 3.983 |
+
+Only the energy tables of the Liberty files changed. The change of each cell's output edges over its grid is given in the following table.
+
+| Cell | tt | ss |
+|------|----|----|
+| cu_inv_x1 | Rise 2.0 fJ lower and fall 2.0 fJ higher | Rise 1.6 fJ lower and fall 1.6 fJ higher, except the rise at 0.3 pF, which is 0.3 fJ lower after the leakage correction |
+| cu_clkdrv_x4 | Rise 1.25 fJ higher and fall 1.25 fJ lower | Rise 0.99 fJ higher and fall 0.99 fJ lower |
+| cu_dff2_mb | Each edge 0.9 fJ to 1.3 fJ lower | Each edge 0.4 fJ to 1.3 fJ lower |
+| cu_dff4_mb | Each edge 2.6 fJ to 3.6 fJ lower | Each edge 1.7 fJ to 3.1 fJ lower |
+
+The sum of both edges of cu_inv_x1 and cu_clkdrv_x4 moved by less than 0.03 fJ, apart from the column of 0.3 pF of cu_inv_x1 at ss. The flip-flops' arcs no longer hold the clock's own energy at their clock edges, which now stands on the clock pin.
+
+The convention is tested in `tests/test_energy.tcl`, whose figures below come from its run for issue 21. No rise or fall of cu_inv_x1 may be negative, and the greater must lie within 1.15 times the smaller at every grid point. The largest ratio is 1.08 at tt and 1.11 at ss. One edge is checked by a second simulation with its own stimulus, the falling Q0 of cu_dff2_mb at tt at the reference point. A pulse source clocks it with a period of 6 ns, and the clock pin's share is the mean of a clock edge with all data low and one with all data high. The simulation gives 16.668 fJ against 16.682 fJ in the typical Liberty file, and must agree within 10%. The rise at the same point, 12.216 fJ, and the fall doubled are both refused, so the case tells a swapped edge and a factor of 2. The falling Y of cu_inv_x1 at its reference point is simulated in the same way and gives 1.678 fJ, as the Liberty file does. Its rise lies only 7% below, so that case does not tell a swapped edge.
+
+One clock pin figure is compared with the group charge bench of section 6.4 at ss. The test runs the bench with the supplies of cu_dff4_mb on sources of their own, once with the data held low and once held high, and takes the slice's share of the rising edge by the convention above. The driver's energy and the charge that the driver puts on LCK are left out of the comparison. The slice's share is 11.911 fJ with the data low and 9.768 fJ with it high, 10.839 fJ as their mean. The rise_power of LCK in the slow Liberty file at the bench's LCK transition of 0.0944 ns is 10.169 fJ, 6.2% lower, and the two must agree within 15%. CK moves in the bench and is held low in the session.
+
+OpenSTA's `report_power` reads the clock pin's figures. A cu_dff2_mb and a cu_dff4_mb, each clocked at 200 MHz with a transition of 0.0966 ns and the data still, report 2.281 uW and 4.206 uW of internal power. These are the sums of the clock pin's rise and fall in the typical Liberty file times the frequency, and must agree within 1%. With the typical Liberty file of commit 4654f94, OpenSTA reports no internal power for the same cu_dff2_mb.
+
+The test holds every judge to cases just inside and just outside its limit, in both directions where it compares two figures, and to missing and garbled input, with hand-made currents and waveform files and the Liberty cases of `tests/cases/energy/`. Run on a copy of commit 4654f94 with its Liberty files, the file failed the split at both corners, the inverter's second simulation at -0.364 fJ against 1.678 fJ, the comparison with the group charge bench and the OpenSTA checks, besides every case of the procedures that the commit lacks.
 
 ## 8 Routed block
 

@@ -54,11 +54,13 @@ The capacitance of each input is its charge over the swing of the supply, measur
 
 ## 6 Energy
 
-The internal energy of each output edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V squared. It was measured by `make char` at tt and ss with an input slew of 0.05 ns and 0.004 pF of load.
+### 6.1 Output edges
+
+The internal energy of an edge is the supply voltage times the mean of the charge that the power pins draw and the charge that the ground pins return, less leakage and less half of the load's charge, as specification section 7.5 states. It was measured by `make char` at tt and ss with an input slew of 0.05 ns and 0.004 pF of load.
 
 | Arc | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
 |------|------|------|------|------|
-| CK to LCK | 3.328 | 5.395 | 2.760 | 4.389 |
+| CK to LCK | 4.580 | 4.142 | 3.746 | 3.403 |
 
 ## 7 Leakage
 

@@ -71,12 +71,24 @@ The capacitance of each input is its charge over the swing of the supply, measur
 
 ## 6 Energy
 
-The internal energy of each output edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V squared. It was measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0125 pF of load.
+### 6.1 Output edges
+
+The internal energy of an edge is the supply voltage times the mean of the charge that the power pins draw and the charge that the ground pins return, less leakage and less half of the load's charge, as specification section 7.5 states. A clocked output's energy is that of its clock edge less the clock pin's own energy of section 6.2. It was measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0125 pF of load.
 
 | Arc | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
 |------|------|------|------|------|
-| LCK to Q0 | 13.115 | 17.568 | 10.532 | 13.494 |
-| LCK to Q1 | 12.920 | 17.428 | 10.359 | 13.387 |
+| LCK to Q0 | 12.216 | 16.682 | 9.635 | 12.589 |
+| LCK to Q1 | 12.046 | 16.520 | 9.482 | 12.465 |
+
+### 6.2 Clock pin
+
+The clock pin's own energy is that of each edge of LCK with the data held, so that no output moves, as the mean of the data held low and held high. It was measured by `make char` at tt and ss and is given below.
+
+| Slew (ns) | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
+|------|------|------|------|------|
+| 0.0186 | 7.001 | 5.135 | 5.795 | 4.336 |
+| 0.0966 | 6.613 | 4.791 | 5.459 | 3.983 |
+| 0.3294 | 6.947 | 5.141 | 5.410 | 3.950 |
 
 ## 7 Leakage
 

@@ -97,14 +97,26 @@ The capacitance of each input is its charge over the swing of the supply, measur
 
 ## 6 Energy
 
-The internal energy of each output edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V squared. It was measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0125 pF of load.
+### 6.1 Output edges
+
+The internal energy of an edge is the supply voltage times the mean of the charge that the power pins draw and the charge that the ground pins return, less leakage and less half of the load's charge, as specification section 7.5 states. A clocked output's energy is that of its clock edge less the clock pin's own energy of section 6.2. It was measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0125 pF of load.
 
 | Arc | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
 |------|------|------|------|------|
-| LCK to Q0 | 15.868 | 21.214 | 12.761 | 16.364 |
-| LCK to Q1 | 15.798 | 21.093 | 12.695 | 16.269 |
-| LCK to Q2 | 15.810 | 21.092 | 12.705 | 16.268 |
-| LCK to Q3 | 15.604 | 21.090 | 12.535 | 16.270 |
+| LCK to Q0 | 13.016 | 18.385 | 10.231 | 13.838 |
+| LCK to Q1 | 12.951 | 18.262 | 10.169 | 13.741 |
+| LCK to Q2 | 12.960 | 18.261 | 10.177 | 13.740 |
+| LCK to Q3 | 12.777 | 18.239 | 10.025 | 13.726 |
+
+### 6.2 Clock pin
+
+The clock pin's own energy is that of each edge of LCK with the data held, so that no output moves, as the mean of the data held low and held high. It was measured by `make char` at tt and ss and is given below.
+
+| Slew (ns) | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
+|------|------|------|------|------|
+| 0.0186 | 13.066 | 9.338 | 10.635 | 7.738 |
+| 0.0966 | 12.403 | 8.629 | 10.156 | 7.203 |
+| 0.3294 | 12.301 | 8.619 | 9.791 | 6.883 |
 
 ## 7 Leakage
 

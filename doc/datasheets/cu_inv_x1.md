@@ -53,13 +53,13 @@ The capacitance of each input is its charge over the swing of the supply, measur
 
 ## 6 Energy
 
-The internal energy of each output edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V squared. It was measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0234 pF of load.
+### 6.1 Output edges
+
+The internal energy of an edge is the supply voltage times the mean of the charge that the power pins draw and the charge that the ground pins return, less leakage and less half of the load's charge, as specification section 7.5 states. It was measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0234 pF of load.
 
 | Arc | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
 |------|------|------|------|------|
-| A to Y | 3.597 | -0.364 | 2.910 | -0.166 |
-
-A negative figure is charge that the input's driver pushes into a supply through the gate capacitance of the cell. It is drawn again on the other edge, so the sum of both edges is the energy of a whole cycle.
+| A to Y | 1.555 | 1.678 | 1.316 | 1.428 |
 
 ## 7 Leakage
 
