@@ -537,9 +537,9 @@ The internal energy of an edge is found from the current of every supply pin in 
 
 Gate charge that an input's swing pushes into a rail is drawn from it again at the input's next edge. Counted from the power pins alone, as the characteriser did up to commit 4654f94, that charge was returned to VDD at the falling output of cu_inv_x1 and drawn at its rising output. The fall was then negative at 15 of the 25 grid points at tt, and the rise about twice that of sg13g2_inv_1 in the kit's typical Liberty file. In the mean of both rails such charge counts half at each edge. The sum of the rise and the fall of an arc is the energy that the power pins give over a cycle, less leakage and the load's C V squared, under either convention. Half of the load's charge at each output edge matches the switching power of half C V squared that a power analysis books for every transition of the output net.
 
-The leakage is taken before the edge alone, since a slow output still takes its load's current at the end of its window. The rising output of cu_inv_x1 into 0.3 pF at ss drew 0.17 uA there. The load's charge is that of the swing inside the window, since the last percent of a swing into 0.3 pF is worth more than the cell's own energy. With the steady current taken before and after the window and the load's whole C V squared, the sum of both edges at that load fell 1.3 fJ short.
+The leakage is taken before the edge alone, since a slow output still takes its load's current at the end of its window. The rising output of cu_inv_x1 into 0.3 pF at ss drew 0.17 uA there in the characterisation of issue 21. The load's charge is that of the swing inside the window, since the last percent of a swing into 0.3 pF is worth more than the cell's own energy. With the steady current taken before and after the window and the load's whole C V squared, the sum of both edges at that load fell 1.3 fJ short.
 
-The clock pin's energy is measured in one session per clocked cell and corner. The clock pulses once at each slew of the grid with every data input low, and again with every data input high. Each level is first stored by a pulse that is not measured, CK is held low, and every output is on the reference load. Every output must stay within 10% of the supply of its rail inside each window and end within 1% of it. A power analysis thus books the clock pin at every clock edge and an arc only when its output moves, so that the edges of a capture bank at which Q holds carry their clock energy. The data inputs' own energy, at a data edge while the masters follow it, is not measured. One session of cu_dff4_mb at ss took 2.3 s run alone.
+The clock pin's energy is measured in one session per clocked cell and corner. The clock pulses once at each slew of the grid with every data input low, and again with every data input high. Each level is first stored by a pulse that is not measured, CK is held low, and every output is on the reference load. Every output must stay within 10% of the supply of its rail inside each window and end within 1% of it. With the clock's rise taken from the clocked arcs, a power analysis books the clock pin at every clock edge and an arc only when its output moves, so that the edges of a capture bank at which Q holds carry their clock energy. The data inputs' own energy, at a data edge while the masters follow it, is not measured. One session of cu_dff4_mb at ss took 2.3 s run alone.
 
 The figures of cu_inv_x1 and cu_dff4_mb at the reference point, and the clock pin's figures at 0.0966 ns, are given in the following table. The figures after the change come from `make char WORKERS=2` for issue 21, which ran the 90 sessions in 336.4 s, and those before it from the Liberty files of commit 4654f94.
 
