@@ -170,7 +170,7 @@ The figures below come from `signoff sim signoff/cutclock.toml phases` and `race
 | Clock to Q0 rising, from CK (ps) | 324.3 | 505.8 |
 | Race cases that failed, of 72 | 0 | 0 |
 
-The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in `doc/datasheets/cu_dff2_mb.md`. The setup of a rising data edge is 402 ps at ss for slews of 0.2 ns, against 133 ps for the slice that this one replaces, and that of a falling data edge 109 ps. No simulation has traced the cause yet. A likely one is the master gate's 0.30 um devices, which write a one into M against the master keeper. The hold is 39 ps at ss, against 150 ps. The clock pin's own energy, at the falling edge and at rising edges that leave every output, is not characterised yet and stands in `signoff/pending`.
+The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in `doc/datasheets/cu_dff2_mb.md`. The setup of a rising data edge is 402 ps at ss for slews of 0.2 ns, against 133 ps for the slice that this one replaces, and that of a falling data edge 109 ps. No simulation has traced the cause yet. A likely one is the master gate's 0.30 um devices, which write a one into M against the master keeper. The hold is 39 ps at ss, against 150 ps. The clock pin's own energy at edges that leave every output is given as the internal power of LCK, by the convention of section 7.5.
 
 ### 4.4 cu_dff4_mb
 
