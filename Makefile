@@ -33,7 +33,7 @@ STUDY_KIT  := build/extracted/sg13g2_buf_4.spice build/extracted/sg13g2_dfrbp_1.
 FIRST      := benches/clock_study/first_drawing
 FIRST_OUT  := $(STUDY)/first_drawing
 
-.PHONY: all views gds lef char block venv kpex study update test signoff lvs rows extraction area check clean
+.PHONY: all views gds lef char step block venv kpex study update test signoff lvs rows extraction area check clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
@@ -113,6 +113,13 @@ build/char/done: $(PLANNED:%=build/extracted/%.spice) $(PLANNED:%=lef/%.lef) \
                  $(PLANS) $(wildcard char/*.tcl)
 	tclsh char/char.tcl -workers $(WORKERS)
 	@touch $@
+
+# Not part of check: it characterises the library twice, with the chosen
+# largest steps and with every one halved. Its report is committed beside
+# its script.
+step: $(PLANNED:%=build/extracted/%.spice) $(PLANNED:%=lef/%.lef)
+	tclsh char/step_convergence.tcl -workers $(WORKERS)
+	cp build/step/step_convergence.txt char/
 
 # ============================================================================
 # Routed block

@@ -8,7 +8,8 @@ foreach part {measure plan sessions constraints pool liberty verilog datasheet} 
 }
 
 set usage "usage: tclsh char/char.tcl ?-workers N? ?-corners LIST? ?-plans DIR?\
-    ?-netlists DIR? ?-lef DIR? ?-out DIR? ?-plan-only?"
+    ?-netlists DIR? ?-lef DIR? ?-out DIR? ?-steps {KIND STEP ...}? ?-step-scale FACTOR?\
+    ?-plan-only?"
 
 # ============================================================================
 # Options
@@ -27,7 +28,7 @@ proc area {lef cell} {
 }
 
 set options [dict create -workers "" -corners {tt ss} -plans char/cells \
-    -netlists build/extracted -lef lef -out build -plan-only 0]
+    -netlists build/extracted -lef lef -out build -steps {} -step-scale 1 -plan-only 0]
 while {[llength $argv] > 0} {
     set argv [lassign $argv word]
     if {$word eq "-plan-only"} {
@@ -58,6 +59,10 @@ if {[catch {
     puts "char: [llength $sessions] ngspice sessions planned for\
         [dict size $plans] cells at [join $corners { and }]"
     plan::check_budget [llength $sessions]
+    sessions::set_steps [dict get $options -steps] [dict get $options -step-scale]
+    puts "char: largest steps [join [lmap {kind step} $sessions::max_steps {
+        format "%s %g ps" $kind [expr {$step * 1e12}]
+    }] {, }]"
 } message]} {
     puts stderr "char: $message"
     exit 1
@@ -155,5 +160,19 @@ if {[catch {
     exit 1
 }
 
-puts "char: [llength $sessions] sessions on $workers workers in\
-    [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+# Seconds of each session, which char/step_convergence.tcl adds up by kind,
+# and of the whole run
+set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+set lines [list "# sessions.txt : seconds of each ngspice session, written by $script" \
+    "# session corner step_kind largest_step_ps seconds"]
+foreach session $sessions {
+    set name [plan::session_name $session]
+    set kind [sessions::step_kind $session]
+    set step [expr {$kind eq "" ? "-" : [format %g [expr {[sessions::max_step $kind] * 1e12}]]}]
+    lappend lines [format "%-40s %-3s %-16s %-6s %8.2f" $name [dict get $session corner] \
+        [expr {$kind eq "" ? "-" : $kind}] $step [dict get $pool::seconds $name]]
+}
+lappend lines "# wall $seconds s on $workers workers"
+measure::write_text [file join $out char sessions.txt] [join $lines "\n"]\n
+
+puts "char: [llength $sessions] sessions on $workers workers in $seconds s"

@@ -280,7 +280,7 @@ proc constraints::verdict {bits kind} {
 }
 
 proc constraints::transient {times} {
-    return [list reset "tran $sessions::step [number [expr {[dict get $times stop] + 10e-12}]] 0 $sessions::clocked_max_step"]
+    return [list reset "tran $sessions::step [number [expr {[dict get $times stop] + 10e-12}]] 0 [sessions::max_step constraint]"]
 }
 
 # Runs at the bracket's high end, at its low end and then steps times. The

@@ -336,8 +336,9 @@ proc measure::read_prints {text names} {
     return $result
 }
 
-# A run is void when ngspice reports an error or a failed measure, even if
-# it exits with status 0, which it does for many of them.
+# A run is void when ngspice reports an error, a failed measure or a source
+# whose points go back in time, even if it exits with status 0, which it
+# does for many of them.
 proc measure::check_log {text} {
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\s*(error|fatal)\M} $line]
@@ -346,7 +347,8 @@ proc measure::check_log {text} {
             || [string match "*no simulations run*" $line]
             || [string match "*Unknown model type*" $line]
             || [string match "*could not find a valid modelname*" $line]
-            || [string match "*Timestep too small*" $line]} {
+            || [string match "*Timestep too small*" $line]
+            || [string match "*non-increasing PWL time points*" $line]} {
             error "ngspice reported: [string trim $line]"
         }
     }

@@ -9,6 +9,8 @@ namespace eval pool {
     variable done     0
     variable total    0
     variable results  {}
+    variable seconds  {}
+    variable started  {}
     variable failures {}
     variable buffers
     variable free     {}
@@ -40,13 +42,16 @@ proc pool::prepare {folder} {
 
 # Runs each job, a dict of name, deck and reader, on one of workers folders
 # under root. The reader is called with the worker folder and the ngspice
-# output and returns the job's result.
+# output and returns the job's result. The seconds of each run are kept in
+# pool::seconds.
 proc pool::run {jobs workers root} {
     variable queue    $jobs
     variable running  0
     variable done     0
     variable total    [llength $jobs]
     variable results  [dict create]
+    variable seconds  [dict create]
+    variable started  [dict create]
     variable failures {}
     variable free     {}
     if {![string is integer -strict $workers] || $workers < 1} {
@@ -86,8 +91,10 @@ proc pool::fill {} {
 proc pool::start {job folder} {
     variable running
     variable buffers
+    variable started
     set name [dict get $job name]
     measure::write_text [file join $folder $name.sp] [dict get $job deck]
+    dict set started $name [clock milliseconds]
 
     set here [pwd]
     cd $folder
@@ -126,9 +133,12 @@ proc pool::finish {job folder output problem} {
     variable done
     variable total
     variable results
+    variable seconds
+    variable started
     variable failures
     variable free
     set name [dict get $job name]
+    dict set seconds $name [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
     if {$problem eq "" && [catch {{*}[dict get $job reader] $folder $output} result]} {
         set problem $result
     }

@@ -5,18 +5,26 @@
 namespace eval sessions {
     variable options "method=gear reltol=1e-4"
 
-    # Time step and largest time step of every transient. ngspice 45 gave
-    # up with "Timestep too small" at the end of the slowest ramp of the
-    # grid with a largest step of 2 ps, and ran every session with 1 ps.
-    variable step      1e-12
-    variable max_step  1e-12
+    # Time step of every transient, which sets ngspice's first step
+    variable step 1e-12
 
-    # Largest time step of the sessions of clocked cells. One setup run of
-    # cu_dff2_mb at tt placed both outputs' crossings within 0.4 ps of a
-    # 1 ps run, in a seventh of the time. One clock-to-Q session at ss gave
-    # delays within 0.05%, transitions within 1% and energies within 0.15%
-    # of a 5 ps run.
-    variable clocked_max_step 10e-12
+    # Largest time step of each step kind, in s. The kinds are the delay
+    # sessions of cells without a clock, the clock-to-output sessions, the
+    # capacitance sessions and the setup, hold and pulse-width runs. In the
+    # run of char/step_convergence.tcl, halving every one of them moved no
+    # Liberty figure by more than 1% or its floor.
+    #
+    # ngspice 45 stopped with "Timestep too small" on reaching a source's
+    # corner with some steps, 2 ps in the delay sessions of cells without a
+    # clock and 1 ps in the clock-to-output sessions, where 0.9 ps and
+    # 1.1 ps ran. Such a run is void, so a new step must pass a whole
+    # characterisation.
+    variable max_steps {
+        combinational    1e-12
+        clock_to_output  5e-12
+        capacitance      1e-12
+        constraint      10e-12
+    }
 
     # Output's distance from its rail at the end of a window, as a share of
     # the supply
@@ -57,6 +65,53 @@ proc sessions::supplies {plan vdd} {
         dict set result $supply [expr {$role eq "power" ? $vdd : 0.0}]
     }
     return $result
+}
+
+# ============================================================================
+# Time steps
+# ============================================================================
+
+# Step kind of a session, empty for the operating points of leakage
+proc sessions::step_kind {session} {
+    switch -- [dict get $session kind] {
+        delay {
+            lassign [dict get $session arc] from to sense
+            return [expr {$sense eq "rising_edge" ? "clock_to_output" : "combinational"}]
+        }
+        capacitance          { return capacitance }
+        leakage              { return "" }
+        setup - hold - pulse { return constraint }
+    }
+    error "unknown session kind [dict get $session kind]"
+}
+
+proc sessions::max_step {kind} {
+    variable max_steps
+    if {![dict exists $max_steps $kind]} {
+        error "no largest step of kind $kind; the kinds are [dict keys $max_steps]"
+    }
+    return [format %.12g [dict get $max_steps $kind]]
+}
+
+# Replaces the largest steps of the kinds that steps names, then scales
+# every kind's step by scale
+proc sessions::set_steps {steps scale} {
+    variable max_steps
+    if {[catch {dict size $steps}]} {
+        error "steps must be pairs of a kind and a step, not '$steps'"
+    }
+    foreach value [list {*}[dict values $steps] $scale] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "a step or step scale must be a positive number, not '$value'"
+        }
+    }
+    dict for {kind value} $steps {
+        max_step $kind
+        dict set max_steps $kind $value
+    }
+    dict for {kind value} $max_steps {
+        dict set max_steps $kind [expr {$value * $scale}]
+    }
 }
 
 # ============================================================================
@@ -152,7 +207,6 @@ proc sessions::deck {session plan netlist} {
 # The related pin rises, then falls. The loads are swept in the session,
 # with one waveform file for each.
 proc sessions::delay_deck {session plan vdd name} {
-    variable max_step
     lassign [dict get $session arc] from to sense side
     if {$sense eq "rising_edge"} {
         return [clocked_deck $session $plan $vdd $name]
@@ -173,7 +227,7 @@ proc sessions::delay_deck {session plan vdd name} {
             lappend lines "v[net $input] [net $input] 0 $level"
         }
     }
-    lappend lines {*}[load_sweep $plan $vdd $from $to $name $stop $max_step]
+    lappend lines {*}[load_sweep $plan $vdd $from $to $name $stop [max_step combinational]]
     return $lines
 }
 
@@ -206,7 +260,8 @@ proc sessions::load_sweep {plan vdd from to name stop max_step} {
 
 # Clock period of a clocked arc: high for one window and low for one and a
 # half, with the data moving one window before the next rise. The first
-# rise stores a zero.
+# rise stores a zero. The transient stops after the clock's last fall, so
+# that the points of its source stay in time order.
 proc sessions::clocked_times {plan slew} {
     set times  [timing $plan $slew]
     set window [dict get $times window]
@@ -214,14 +269,13 @@ proc sessions::clocked_times {plan slew} {
     set rise   [expr {$first + 2.5 * $window}]
     set fall   [expr {$rise + 2.5 * $window}]
     return [dict merge $times [dict create first $first rise $rise fall $fall \
-        stop [stop [expr {$fall + $window}]]]]
+        stop [stop [expr {$fall + $window + [dict get $times ramp]}]]]]
 }
 
 # The arc's data input rises before the second clock rise and falls before
 # the third, so that its output rises at the second and falls at the third.
 # The other inputs are held low.
 proc sessions::clocked_deck {session plan vdd name} {
-    variable clocked_max_step
     lassign [dict get $session arc] from to
     set slew   [lindex [dict get $plan slews] [dict get $session slew]]
     set times  [clocked_times $plan $slew]
@@ -240,7 +294,7 @@ proc sessions::clocked_deck {session plan vdd name} {
             lappend lines "v[net $input] [net $input] 0 0"
         }
     }
-    lappend lines {*}[load_sweep $plan $vdd $from $to $name $stop $clocked_max_step]
+    lappend lines {*}[load_sweep $plan $vdd $from $to $name $stop [max_step clock_to_output]]
     return $lines
 }
 
@@ -270,7 +324,6 @@ proc sessions::capacitance_slots {plan times} {
 # high after its own slot, every output on the reference load
 proc sessions::capacitance_deck {plan vdd name} {
     variable step
-    variable max_step
     lassign [plan::reference $plan] slew_index load_index
     set times  [timing $plan [lindex [dict get $plan slews] $slew_index]]
     set window [dict get $times window]
@@ -293,7 +346,7 @@ proc sessions::capacitance_deck {plan vdd name} {
         lappend lines "cload_[net $output] [net $output] 0 ${load}p"
     }
     lappend lines .control set\ wr_singlescale set\ wr_vecnames \
-        "tran $step $stop 0 $max_step" \
+        "tran $step $stop 0 [max_step capacitance]" \
         "wrdata $name.txt [join $saved]" \
         quit .endc
     return $lines

@@ -112,6 +112,8 @@ expect_error  char/log/failed_measure_only {measure::check_log [measure::read_te
     {ngspice reported: meas tran tcross*failed!}
 expect_error  char/log/timestep {measure::check_log [measure::read_text [file join $logs timestep.out]]} \
     {*Timestep too small*}
+expect_error  char/log/pwl_order {measure::check_log [measure::read_text [file join $logs pwl_order.out]]} \
+    {*vlck has non-increasing PWL time points*}
 expect_error  char/log/cut {measure::check_log [measure::read_text [file join $logs cut.out]]} \
     {*does not end normally*}
 

@@ -31,7 +31,7 @@ The library is built and checked from the repository root with the two commands 
 | `make` | Builds every view into `build/`, characterises the cells, places and routes the block and runs `signoff run signoff/cutclock.toml` |
 | `make check` | Builds, characterises and routes as `make` does, extracts every cell again with klayout-pex, then runs the project's tests, the whole `signoff run`, the two-way LVS, the check of the pending rows and the extraction comparison |
 
-`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make venv` creates the Python 3.12 environment of klayout-pex in `build/venv-kpex/`, and `make kpex` writes the klayout-pex netlists into `build/kpex/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. `make study` reruns the clock study of specification section 11 and copies its two reports into `benches/clock_study/`. It takes about ten minutes on 8 workers and is not part of `make check`. `tclsh tests/run.tcl test_NAME.tcl` runs the named test files alone, once the netlists that they read are built. CI runs `.ci/run`, which installs what is missing, creates that environment, calls `make check` and prints `signoff/pending`.
+`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make venv` creates the Python 3.12 environment of klayout-pex in `build/venv-kpex/`, and `make kpex` writes the klayout-pex netlists into `build/kpex/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. `make study` reruns the clock study of specification section 11 and copies its two reports into `benches/clock_study/`. It takes about ten minutes on 8 workers and is not part of `make check`. `make step` characterises the library twice, with the chosen largest time steps and with every one halved, and copies its report into `char/`. It is not part of `make check` either. `tclsh tests/run.tcl test_NAME.tcl` runs the named test files alone, once the netlists that they read are built. CI runs `.ci/run`, which installs what is missing, creates that environment, calls `make check` and prints `signoff/pending`.
 
 ## 4 Sign-off
 
