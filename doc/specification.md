@@ -486,7 +486,7 @@ The projection meets energy_ratio_rise with 6% to spare at ss and energy_ratio_f
 | Cell leakage | The largest state |
 | Reference point | The second slew and load of the grid (0.0966 ns and 0.0234 pF for cu_inv_x1) |
 
-The reference point is used for the pin capacitance, the Verilog delays and the datasheet. Every transient of a cell without a clock runs with a time step of 1 ps. A run is void when ngspice reports an error, a failed measure or a step too small, when a waveform or printed value is missing or is no number, or when a crossing does not lie inside its window.
+The reference point is used for the pin capacitance, the Verilog delays and the datasheet. Each kind of transient runs with the largest time step that section 7.5 gives for it. A run is void when ngspice reports an error, a failed measure, a step too small or a source whose points go back in time, when a waveform or printed value is missing or is no number, or when a crossing does not lie inside its window.
 
 A clocked cell names its clock, the state and data input of each register, and the two slews of its constraint grid. Its measurements differ from the table above as follows.
 
@@ -497,7 +497,7 @@ A clocked cell names its clock, the state and data input of each register, and t
 | Constraint grid | 2 clock slews by 2 data slews, 0.05 ns and 0.2 ns for cu_dff2_mb |
 | Bits | Every bit has its own data time in the same transient. Two passes over the grid give each bit both data edges, bit 0 rising in the first and bit 1 falling. |
 | Pulse width | Bisection of the high and the low clock pulse at the first input slew of the delay grid, between the ramp plus 5 ps and 1 ns, for both data edges. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
-| Time step | 10 ps at most, against 1 ps for the other cells. One setup run of cu_dff2_mb at tt placed both outputs' crossings within 0.4 ps of a 1 ps run, and one clock-to-output session at ss gave delays within 0.05%, transitions within 1% and energies within 0.15% of a 5 ps run. |
+| Time step | The largest step of the clock-to-output sessions and that of the setup, hold and pulse-width runs are each chosen by the step convergence run of section 7.5. |
 | Window | The plan's settling time after the ramp, 2 ns for cu_dff2_mb, whose outputs stop at 0.1 pF |
 | Pin capacitance | The clock's own rise and fall come first. The clock then rises again and stays high, so that the data inputs move while the masters are closed, as data does after a clock edge. |
 | Leakage | The operating point of each state is guided by a node set, which puts the master and slave nets that the plan's holds name at the levels that a clock edge with that state's data would leave. Unguided, one operating point of cu_dff4_mb left a latch between its levels and gave 84 uW. |
@@ -521,6 +521,42 @@ One run writes the views below into `build/`. `make update` copies them over the
 The characteriser is tested in `tests/test_char.tcl`. Two of its figures are compared with hand calculations. The input capacitance of cu_inv_x1 at tt is compared with the oxide capacitance of its gates, the sum of W L times 3.9 epsilon0 over the oxide thickness, with the typical thicknesses of SG13G2 Process Specification, section 2.16 Layer Thickness Values (2.65 nm for NMOS, 2.45 nm for PMOS). The hand figure is 2.92 fF, against 2.84 fF in the typical Liberty file of `make char`. The internal energy of a test cell, cu_inv_x1's devices with 50 fF inside the cell on Y, is compared with that capacitor's C V squared of 72 fJ. The test char/energy of `make test` characterises the cell at tt and gives 76.1 fJ on a rising output, the inverter's own energy included. Both figures must agree with their hand calculation within 15%.
 
 The bisection is tested in `tests/test_constraints.tcl`. Its judge runs in ngspice on an output whose delay is 109 ps and 111 ps against a reference of 100 ps, and passes the first and refuses the second. With two bits, one of them late in either order, the verdict of every bit fails and that of any bit passes. A bracket whose upper end does not capture, or whose lower end does, stops the characteriser, and so does a missing or garbled value. One setup time is checked by a second simulation with its own stimulus, the largest setup of D0 in the typical Liberty file. A data edge 5% earlier must be captured within 10% more delay, and one 30% later must not.
+
+### 7.5 Time step
+
+Each kind of transient has its own largest time step, which is listed in the table below. Each step is chosen so that halving it moves no figure of the Liberty files by more than 1% of its value. Leakage comes from operating points and takes no step.
+
+| Kind | Transients | Largest step (ps) |
+|------|------------|-------------------|
+| Combinational | Delay, transition and energy of a cell without a clock | 1 |
+| Clock to output | Delay, transition and energy of a clocked arc | 5 |
+| Capacitance | Pin capacitance of every cell | 1 |
+| Constraint | Every run of the setup, hold and pulse-width bisections | 10 |
+
+Where 1% of a figure is less than the floor of its quantity, its change is judged against that floor. The floor is 0.1 ps for delays and transitions, 0.01 fJ for energies and 0.01 fF for pin capacitances. Setup, hold and pulse width land on the steps of their bisection, so any small shift of a bound can move them by a whole step. Their floor is one step, 5.86 ps for setup and hold and 3.91 ps for the widest bracket of the pulse width, with 0.001 ps added for the last digit that the Liberty file prints.
+
+`char/step_convergence.tcl` characterises the library with the chosen steps and again with every step halved, and compares the Liberty files of both runs figure by figure. It fails when a figure moves by more than its limit, and when a Liberty file or table is missing or garbled. `make step` runs it and copies its report to `char/step_convergence.txt`, and it is not part of `make check`. The largest changes in the run of `make step` on 3 workers on the sources of commit b1d8ad2 are listed in the table below, in percent of the figure and in ps for setup, hold and pulse width. Every largest change of a delay or a transition lies at the smallest load.
+
+| Kind | Quantity | tt | ss |
+|------|----------|----|----|
+| Combinational | Delay | 0.05% | 0.06% |
+| Combinational | Transition | 0.34% | 0.11% |
+| Combinational | Energy | 0.15% | 0.18% |
+| Clock to output | Delay | 0.42% | 0.26% |
+| Clock to output | Transition | 0.77% | 0.31% |
+| Clock to output | Energy | 0.19% | 0.12% |
+| Capacitance | Pin capacitance | 0.01% | 0.01% |
+| Constraint | Setup | 5.86 ps | 5.86 ps |
+| Constraint | Hold | 5.86 ps | 5.86 ps |
+| Constraint | Pulse width | 3.77 ps | 3.77 ps |
+
+The clock-to-output sessions ran with a largest step of 10 ps before. The run of `tclsh char/step_convergence.tcl -corners tt -plans tests/cases/step_convergence/old_step/plans -steps {clock_to_output 10e-12}` on the sources of b1d8ad2 characterises cu_dff2_mb at tt with that step and with 5 ps. It fails with 18 figures outside their limits, and its largest changes lie at the smallest load, 1.91% in a transition and 1.06% in a delay. Its Liberty files are kept in `tests/cases/step_convergence/old_step/`, where `tests/test_step_convergence.tcl` judges them.
+
+The committed Liberty files of commit 4654f94 were made with 10 ps. Against them, the Liberty files of `make char` on the sources of b1d8ad2 differ only in the clock-to-output tables of cu_dff2_mb and cu_dff4_mb. Their transitions change by up to 2.58% at tt and 1.18% at ss, their delays by up to 1.06% and 0.64%, and their energies by up to 0.52% and 0.29%. The Verilog delays and datasheets of both slices change with them.
+
+ngspice 45 stops with "Timestep too small" on reaching a corner of a source with some largest steps. With 1 ps, the clock-to-output session of cu_dff2_mb at tt stopped at the start of a data ramp, 984.5 ps after the clock corner before it. In single runs of the first load of that session, a data ramp moved 0.5 ps earlier was passed and the run stopped at the next data corner, and largest steps of 0.9 ps and 1.1 ps ran to the end. No clocked session needs 1 ps with the chosen steps. A run that stops is void, so a new step is taken only when a whole characterisation with it and with its half runs, as both runs of `make step` did.
+
+`make char` on two workers, held to two cores by `taskset` while other jobs ran on the rest of the machine, took 331.8 s on the sources of 4654f94 and 422.1 s on those of b1d8ad2. The session times of both runs of `make step` are listed in its report.
 
 ## 8 Routed block
 
