@@ -486,7 +486,7 @@ The projection meets energy_ratio_rise with 6% to spare at ss and energy_ratio_f
 | Cell leakage | The largest state |
 | Reference point | The second slew and load of the grid (0.0966 ns and 0.0234 pF for cu_inv_x1) |
 
-The reference point is used for the pin capacitance, the Verilog delays and the datasheet. Each kind of transient runs with the largest time step that section 7.5 gives for it. A run is void when ngspice reports an error, a failed measure, a step too small or a source whose points go back in time, when a waveform or printed value is missing or is no number, or when a crossing does not lie inside its window.
+The reference point is used for the pin capacitance, the Verilog delays and the datasheet. Each kind of transient runs with the largest time step that section 7.6 gives for it. A run is void when ngspice reports an error, a failed measure, a step too small or a source whose points go back in time, when a waveform or printed value is missing or is no number, or when a crossing does not lie inside its window.
 
 A clocked cell names its clock, the state and data input of each register, and the two slews of its constraint grid. Its measurements differ from the table above as follows.
 
@@ -498,7 +498,7 @@ A clocked cell names its clock, the state and data input of each register, and t
 | Constraint grid | 2 clock slews by 2 data slews, 0.05 ns and 0.2 ns for cu_dff2_mb |
 | Bits | Every bit has its own data time in the same transient. Two passes over the grid give each bit both data edges, bit 0 rising in the first and bit 1 falling. |
 | Pulse width | Bisection of the high and the low clock pulse at the first input slew of the delay grid, between the ramp plus 5 ps and 1 ns, for both data edges. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
-| Time step | The largest step of the clock-to-output sessions and that of the setup, hold and pulse-width runs are each chosen by the step convergence run of section 7.5. |
+| Time step | The largest step of the clock-to-output sessions and that of the setup, hold and pulse-width runs are each chosen by the step convergence run of section 7.6. |
 | Window | The plan's settling time after the ramp, 2 ns for cu_dff2_mb, whose outputs stop at 0.1 pF |
 | Pin capacitance | The clock's own rise and fall come first. The clock then rises again and stays high, so that the data inputs move while the masters are closed, as data does after a clock edge. |
 | Leakage | The operating point of each state is guided by a node set, which puts the master and slave nets that the plan's holds name at the levels that a clock edge with that state's data would leave. Unguided, one operating point of cu_dff4_mb left a latch between its levels and gave 84 uW. |
