@@ -83,6 +83,7 @@ proc sessions::step_kind {session} {
             return [expr {$sense eq "rising_edge" ? "clock_to_output" : "combinational"}]
         }
         capacitance          { return capacitance }
+        clock                { return clock_to_output }
         leakage              { return "" }
         setup - hold - pulse { return constraint }
     }
@@ -397,7 +398,6 @@ proc sessions::clock_pulses {plan} {
 # reference load.
 proc sessions::clock_deck {plan vdd name} {
     variable step
-    variable clocked_max_step
     set clock  [dict get $plan clock]
     set times  [clock_pulses $plan]
     set stop   [stop [dict get $times end]]
@@ -432,7 +432,7 @@ proc sessions::clock_deck {plan vdd name} {
         lappend saved i(v$source)
     }
     lappend lines .control set\ wr_singlescale set\ wr_vecnames \
-        "tran $step $stop 0 $clocked_max_step" \
+        "tran $step $stop 0 [max_step clock_to_output]" \
         "wrdata $name.txt [join $saved]" \
         quit .endc
     return $lines

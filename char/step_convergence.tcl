@@ -177,16 +177,26 @@ proc convergence::number {path what text} {
 }
 
 # Rows of a table, one for each value of index_1, each holding one value
-# for each value of index_2
+# for each value of index_2. A table by index_1 alone, as the clock pin's
+# power, comes back with one row for each value and "-" as its index_2.
 proc convergence::table_rows {path what table} {
-    foreach key {index_1 index_2 values} {
+    foreach key {index_1 values} {
         if {![dict exists $table complex $key]} {
             error "$path has no $key in $what"
         }
     }
-    set first  [split [lindex [dict get $table complex index_1] 0] ,]
+    set first [split [lindex [dict get $table complex index_1] 0] ,]
+    set rows  [dict get $table complex values]
+    if {![dict exists $table complex index_2]} {
+        set values [split [lindex $rows 0] ,]
+        if {[llength $rows] != 1 || [llength $values] != [llength $first]} {
+            error "$path gives $what [llength $values] values in [llength $rows] rows\
+                for [llength $first] values of index_1"
+        }
+        return [list [lmap value $first {number $path $what $value}] - \
+            [lmap value $values {list [number $path $what $value]}]]
+    }
     set second [split [lindex [dict get $table complex index_2] 0] ,]
-    set rows   [dict get $table complex values]
     if {[llength $rows] != [llength $first]} {
         error "$path gives $what [llength $rows] rows for [llength $first] values of index_1"
     }
@@ -265,7 +275,8 @@ proc convergence::figures {path} {
                         set scale $liberty::time_scale
                         set what "$place $from $quantity $table_name"
                     } elseif {[dict exists $tables $table_name]} {
-                        set kind [expr {$from in $clocks ? "clock_to_output" : "combinational"}]
+                        set clocked [expr {$from in $clocks || ($from eq "" && $pin_name in $clocks)}]
+                        set kind [expr {$clocked ? "clock_to_output" : "combinational"}]
                         set quantity [dict get $tables $table_name]
                         set scale [expr {$quantity eq "energy" ? $liberty::energy_scale : $liberty::time_scale}]
                     } else {
@@ -276,7 +287,8 @@ proc convergence::figures {path} {
                         set column 0
                         foreach load $second value $row {
                             add figures $path "$what $slew $load" $kind $quantity \
-                                [expr {$kind ne "constraint" && $column == 0}] [expr {$value / $scale}]
+                                [expr {$kind ne "constraint" && $load ne "-" && $column == 0}] \
+                                [expr {$value / $scale}]
                             incr column
                         }
                     }

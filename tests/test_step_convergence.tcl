@@ -116,6 +116,18 @@ expect_result step/largest/setup_last {step_case setup_size_last} \
 # ============================================================================
 
 expect_error step/input/missing {step_figures nokit} {no Liberty *nokit.lib}
+
+# A clock pin's power by input slew alone is a clock-to-output energy and
+# lies at no smallest load
+expect_result step/figures/clock_pin {
+    set clock_figures [step_figures clock_power]
+    lmap place [lsort [dict keys $clock_figures]] {
+        list $place [dict get $clock_figures $place kind] [dict get $clock_figures $place smallest] \
+            [format %.4g [expr {[dict get $clock_figures $place value] * 1e15}]]
+    }
+} {{{cu_flop CK  fall_power 0.02 -} clock_to_output 0 5} {{cu_flop CK  fall_power 0.1 -} clock_to_output 0 4.8} {{cu_flop CK  rise_power 0.02 -} clock_to_output 0 7} {{cu_flop CK  rise_power 0.1 -} clock_to_output 0 6.7}}
+expect_error step/input/clock_pin_short {step_figures clock_power_short} \
+    {*gives cu_flop CK  rise_power 1 values in 1 rows for 2 values of index_1}
 expect_error step/input/garbled_number {step_figures garbled_number} \
     {*gives '0.00x2' for cu_gate A rise_capacitance, which is no number}
 expect_error step/input/short_row {step_figures short_row} \
