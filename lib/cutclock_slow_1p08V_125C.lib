@@ -287,11 +287,11 @@ library (cutclock_slow_1p08V_125C) {
       internal_power () {
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00579496, 0.00545928, 0.00541045");
+          values ("0.00584632, 0.00548828, 0.00540722");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00433649, 0.00398337, 0.00395003");
+          values ("0.00437528, 0.00400575, 0.00394842");
         }
       }
     }
@@ -416,36 +416,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.166307, 0.24299, 0.290809, 0.373223, 0.533548", \
-            "0.20442, 0.281083, 0.32895, 0.411412, 0.571781", \
-            "0.319, 0.394749, 0.442486, 0.524936, 0.685416" \
+            "0.167377, 0.244169, 0.291744, 0.374188, 0.534561", \
+            "0.204811, 0.281638, 0.329234, 0.411726, 0.572141", \
+            "0.319046, 0.394937, 0.442403, 0.524883, 0.68541" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0614582, 0.107988, 0.15028, 0.251922, 0.475416", \
-            "0.0616227, 0.108266, 0.150238, 0.252051, 0.475459", \
-            "0.0621552, 0.108541, 0.150459, 0.252062, 0.475441" \
+            "0.0608747, 0.107299, 0.149615, 0.251732, 0.475397", \
+            "0.0610922, 0.10754, 0.149807, 0.251796, 0.475424", \
+            "0.0616191, 0.107813, 0.14998, 0.251804, 0.475405" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.215069, 0.287899, 0.335561, 0.411278, 0.553142", \
-            "0.251796, 0.324659, 0.37227, 0.447969, 0.589828", \
-            "0.358662, 0.4315, 0.479117, 0.554765, 0.6966" \
+            "0.216121, 0.289052, 0.33657, 0.412245, 0.554148", \
+            "0.252126, 0.325056, 0.372555, 0.448205, 0.590108", \
+            "0.358418, 0.431401, 0.478865, 0.554482, 0.69636" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0599354, 0.104482, 0.140077, 0.219631, 0.400275", \
-            "0.0600274, 0.104501, 0.140169, 0.21963, 0.400258", \
-            "0.0600411, 0.104453, 0.14022, 0.219557, 0.400303" \
+            "0.0595154, 0.103984, 0.139639, 0.21926, 0.40024", \
+            "0.0595585, 0.103935, 0.139642, 0.219257, 0.400242", \
+            "0.0596261, 0.103976, 0.139704, 0.219304, 0.400241" \
           );
         }
       }
@@ -455,18 +455,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00950556, 0.00962649, 0.00972519, 0.00980555, 0.00985467", \
-            "0.00952828, 0.00963473, 0.00972948, 0.00981726, 0.00987495", \
-            "0.00985028, 0.00986591, 0.00993409, 0.0100241, 0.0101099" \
+            "0.00950289, 0.00962596, 0.00972575, 0.00980727, 0.00985692", \
+            "0.00952656, 0.00963451, 0.00973039, 0.00981907, 0.00987711", \
+            "0.0098464, 0.00986154, 0.00993026, 0.0100208, 0.010107" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0126209, 0.0125428, 0.0125995, 0.0126787, 0.012749", \
-            "0.0126606, 0.0125889, 0.0126412, 0.0127137, 0.0127822", \
-            "0.0131364, 0.0130684, 0.0131155, 0.013177, 0.0132387" \
+            "0.0126101, 0.012536, 0.0125939, 0.0126736, 0.0127443", \
+            "0.0126599, 0.0125901, 0.0126437, 0.012717, 0.012786", \
+            "0.0131259, 0.0130587, 0.0131068, 0.0131688, 0.0132307" \
           );
         }
       }
@@ -485,36 +485,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.165442, 0.242, 0.289714, 0.372124, 0.532483", \
-            "0.203608, 0.28018, 0.327946, 0.410392, 0.570784", \
-            "0.318321, 0.394078, 0.441721, 0.524135, 0.684608" \
+            "0.166503, 0.243176, 0.290652, 0.373092, 0.533498", \
+            "0.20401, 0.280729, 0.328228, 0.410707, 0.571145", \
+            "0.318383, 0.394265, 0.441639, 0.524084, 0.684604" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0610157, 0.107459, 0.149889, 0.251641, 0.475202", \
-            "0.0612627, 0.107829, 0.149911, 0.25177, 0.475254", \
-            "0.0617997, 0.108121, 0.150127, 0.251792, 0.47524" \
+            "0.0604486, 0.106866, 0.149218, 0.251469, 0.4752", \
+            "0.0606698, 0.107091, 0.149393, 0.251523, 0.47522", \
+            "0.0611966, 0.107383, 0.149576, 0.251549, 0.475203" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.214986, 0.288145, 0.335765, 0.411444, 0.553288", \
-            "0.251663, 0.32486, 0.372434, 0.448102, 0.589941", \
-            "0.35842, 0.431568, 0.479162, 0.554796, 0.69663" \
+            "0.216038, 0.289302, 0.336778, 0.412416, 0.5543", \
+            "0.251994, 0.32526, 0.372723, 0.448344, 0.590227", \
+            "0.358181, 0.431475, 0.478909, 0.554514, 0.696392" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0598419, 0.104321, 0.139827, 0.219388, 0.400102", \
-            "0.0599319, 0.104332, 0.139904, 0.219376, 0.400087", \
-            "0.0599582, 0.104314, 0.139975, 0.219308, 0.40013" \
+            "0.059429, 0.103809, 0.139371, 0.219015, 0.400069", \
+            "0.0594676, 0.103762, 0.139379, 0.219004, 0.40007", \
+            "0.0595427, 0.103832, 0.139457, 0.21906, 0.400068" \
           );
         }
       }
@@ -524,18 +524,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00935785, 0.00946438, 0.00956102, 0.00964531, 0.00970071", \
-            "0.0093879, 0.00948167, 0.00957244, 0.00966036, 0.00972273", \
-            "0.00973523, 0.00974389, 0.00980768, 0.0098933, 0.00997724" \
+            "0.00935505, 0.00946396, 0.00956155, 0.00964684, 0.00970277", \
+            "0.0093859, 0.00948135, 0.00957317, 0.00966191, 0.00972461", \
+            "0.00973174, 0.00973993, 0.00980424, 0.00989037, 0.00997469" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0124967, 0.0124238, 0.0124845, 0.0125637, 0.0126313", \
-            "0.0125315, 0.0124647, 0.0125226, 0.0125972, 0.0126634", \
-            "0.0129994, 0.0129318, 0.0129834, 0.0130498, 0.0131136" \
+            "0.0124872, 0.0124182, 0.0124801, 0.0125598, 0.0126278", \
+            "0.0125312, 0.0124663, 0.0125254, 0.0126008, 0.0126675", \
+            "0.0129893, 0.0129225, 0.0129749, 0.0130419, 0.0131059" \
           );
         }
       }
@@ -842,11 +842,11 @@ library (cutclock_slow_1p08V_125C) {
       internal_power () {
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0106353, 0.0101557, 0.00979111");
+          values ("0.0106893, 0.0101798, 0.00980279");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00773815, 0.00720338, 0.00688305");
+          values ("0.00777478, 0.00722238, 0.00688956");
         }
       }
     }
@@ -1069,36 +1069,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.167956, 0.243148, 0.291018, 0.373467, 0.533814", \
-            "0.205774, 0.281135, 0.329058, 0.411554, 0.57194", \
-            "0.320516, 0.395398, 0.443211, 0.525695, 0.686187" \
+            "0.168967, 0.244358, 0.291979, 0.374457, 0.534851", \
+            "0.206083, 0.281697, 0.329347, 0.411871, 0.572304", \
+            "0.320548, 0.395619, 0.443156, 0.525667, 0.686206" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0581931, 0.10728, 0.150225, 0.251976, 0.475451", \
-            "0.0583166, 0.107624, 0.150214, 0.252107, 0.475492", \
-            "0.0591406, 0.108045, 0.150455, 0.252147, 0.475482" \
+            "0.0575516, 0.106627, 0.149593, 0.251776, 0.475425", \
+            "0.0579833, 0.106964, 0.1498, 0.251847, 0.475456", \
+            "0.0588174, 0.107368, 0.150031, 0.251883, 0.475447" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.267927, 0.340369, 0.38794, 0.463666, 0.605582", \
-            "0.30283, 0.375294, 0.422851, 0.498555, 0.640462", \
-            "0.414682, 0.48723, 0.534788, 0.610431, 0.752298" \
+            "0.268932, 0.341451, 0.38892, 0.464599, 0.606557", \
+            "0.303168, 0.375698, 0.423157, 0.498811, 0.640763", \
+            "0.414791, 0.487447, 0.534863, 0.610466, 0.752371" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0603562, 0.104703, 0.140325, 0.219647, 0.400269", \
-            "0.0603647, 0.104689, 0.140321, 0.219658, 0.400269", \
-            "0.0603126, 0.104593, 0.140202, 0.219698, 0.400282" \
+            "0.0598544, 0.104141, 0.13981, 0.219291, 0.400232", \
+            "0.0598765, 0.10412, 0.139795, 0.219291, 0.40024", \
+            "0.0598159, 0.10411, 0.139778, 0.219333, 0.400247" \
           );
         }
       }
@@ -1108,18 +1108,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0101203, 0.0102361, 0.0103311, 0.0104096, 0.0104578", \
-            "0.0101252, 0.0102306, 0.0103221, 0.0104073, 0.0104631", \
-            "0.0104353, 0.010461, 0.0105274, 0.0106138, 0.0106961" \
+            "0.0101141, 0.0102327, 0.0103287, 0.0104084, 0.0104572", \
+            "0.0101221, 0.0102295, 0.0103222, 0.0104084, 0.0104647", \
+            "0.0104316, 0.0104569, 0.0105239, 0.0106109, 0.0106935" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.013961, 0.0138355, 0.0138734, 0.0139517, 0.0140359", \
-            "0.0139572, 0.0138376, 0.0138743, 0.013947, 0.0140283", \
-            "0.0143447, 0.0142399, 0.0142755, 0.014335, 0.0144042" \
+            "0.0139433, 0.0138227, 0.0138621, 0.0139409, 0.0140255", \
+            "0.0139532, 0.0138368, 0.0138748, 0.0139483, 0.0140301", \
+            "0.0143437, 0.014241, 0.0142777, 0.0143379, 0.0144075" \
           );
         }
       }
@@ -1138,36 +1138,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.167574, 0.242446, 0.290253, 0.372707, 0.533071", \
-            "0.205438, 0.280478, 0.32835, 0.410846, 0.571246", \
-            "0.320249, 0.394862, 0.442636, 0.525116, 0.685609" \
+            "0.168593, 0.243649, 0.291217, 0.373697, 0.534108", \
+            "0.205748, 0.281032, 0.328637, 0.411163, 0.571608", \
+            "0.320279, 0.39508, 0.442582, 0.525089, 0.685629" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0580581, 0.10691, 0.150057, 0.251909, 0.475414", \
-            "0.0582045, 0.107317, 0.150093, 0.252044, 0.475465", \
-            "0.0590305, 0.107783, 0.150342, 0.252098, 0.475459" \
+            "0.0573906, 0.106297, 0.1494, 0.251714, 0.475402", \
+            "0.0578045, 0.106638, 0.149626, 0.251788, 0.475429", \
+            "0.0586648, 0.107088, 0.149888, 0.251836, 0.475422" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.268341, 0.34094, 0.388636, 0.464402, 0.606315", \
-            "0.303222, 0.375847, 0.423526, 0.499273, 0.641178", \
-            "0.414996, 0.487706, 0.535372, 0.611067, 0.752937" \
+            "0.269333, 0.342028, 0.389612, 0.465334, 0.607289", \
+            "0.303547, 0.376252, 0.423829, 0.499529, 0.641479", \
+            "0.415104, 0.487912, 0.535451, 0.6111, 0.753011" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0604847, 0.1049, 0.140528, 0.21973, 0.40029", \
-            "0.0604923, 0.104884, 0.140521, 0.219741, 0.400291", \
-            "0.0604552, 0.104804, 0.14042, 0.219798, 0.400282" \
+            "0.0599825, 0.104373, 0.140005, 0.219406, 0.40024", \
+            "0.0600103, 0.104331, 0.139995, 0.219398, 0.400246", \
+            "0.0599651, 0.104312, 0.139953, 0.21943, 0.400259" \
           );
         }
       }
@@ -1177,18 +1177,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0100565, 0.0101688, 0.0102635, 0.0103441, 0.0103951", \
-            "0.010067, 0.0101692, 0.0102598, 0.0103456, 0.0104036", \
-            "0.0103934, 0.0104172, 0.0104824, 0.0105679, 0.01065" \
+            "0.0100503, 0.0101654, 0.0102612, 0.0103428, 0.0103945", \
+            "0.0100639, 0.0101681, 0.0102599, 0.0103467, 0.0104052", \
+            "0.0103899, 0.0104133, 0.0104791, 0.0105651, 0.0106476" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0138666, 0.0137417, 0.0137816, 0.0138606, 0.0139442", \
-            "0.01386, 0.0137409, 0.0137799, 0.0138541, 0.013935", \
-            "0.0142396, 0.0141346, 0.0141719, 0.0142335, 0.0143037" \
+            "0.0138496, 0.0137295, 0.0137708, 0.0138504, 0.0139344", \
+            "0.0138561, 0.0137401, 0.0137804, 0.0138553, 0.0139367", \
+            "0.0142389, 0.0141358, 0.0141742, 0.0142365, 0.0143071" \
           );
         }
       }
@@ -1207,36 +1207,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.167658, 0.242574, 0.290393, 0.372855, 0.533222", \
-            "0.205512, 0.280594, 0.328476, 0.410978, 0.57138", \
-            "0.320297, 0.394946, 0.442729, 0.525214, 0.685709" \
+            "0.168676, 0.243778, 0.291358, 0.373845, 0.534258", \
+            "0.20582, 0.281149, 0.328763, 0.411295, 0.571743", \
+            "0.320328, 0.395164, 0.442675, 0.525187, 0.685729" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0581043, 0.106968, 0.150088, 0.251928, 0.475425", \
-            "0.0582421, 0.107362, 0.150116, 0.252064, 0.475473", \
-            "0.0590608, 0.10782, 0.150361, 0.252114, 0.475465" \
+            "0.0574414, 0.106342, 0.149433, 0.251731, 0.47541", \
+            "0.0578566, 0.106686, 0.149659, 0.251807, 0.475437", \
+            "0.0587042, 0.107128, 0.149915, 0.251852, 0.475429" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.2683, 0.340895, 0.388589, 0.464355, 0.606267", \
-            "0.30318, 0.375801, 0.423479, 0.499225, 0.641131", \
-            "0.414953, 0.487658, 0.535323, 0.611018, 0.752888" \
+            "0.269292, 0.341981, 0.389566, 0.465286, 0.607242", \
+            "0.303506, 0.376206, 0.423782, 0.499482, 0.641431", \
+            "0.415061, 0.487864, 0.535403, 0.61105, 0.752961" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0604737, 0.104894, 0.140523, 0.21973, 0.400289", \
-            "0.0604812, 0.104878, 0.140516, 0.219741, 0.40029", \
-            "0.0604413, 0.104796, 0.140414, 0.219796, 0.400282" \
+            "0.0599718, 0.104365, 0.140001, 0.219404, 0.40024", \
+            "0.059999, 0.104322, 0.139991, 0.219396, 0.400246", \
+            "0.0599507, 0.104306, 0.13995, 0.219429, 0.400259" \
           );
         }
       }
@@ -1246,18 +1246,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0100647, 0.0101767, 0.0102715, 0.010352, 0.0104031", \
-            "0.0100748, 0.0101768, 0.0102673, 0.0103532, 0.0104112", \
-            "0.0104011, 0.0104247, 0.0104898, 0.0105753, 0.0106575" \
+            "0.0100584, 0.0101733, 0.0102691, 0.0103507, 0.0104024", \
+            "0.0100717, 0.0101757, 0.0102675, 0.0103543, 0.0104128", \
+            "0.0103975, 0.0104207, 0.0104865, 0.0105725, 0.0106551" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0138658, 0.013741, 0.0137809, 0.0138599, 0.0139436", \
-            "0.0138592, 0.0137402, 0.0137792, 0.0138534, 0.0139344", \
-            "0.0142388, 0.0141339, 0.0141712, 0.0142328, 0.014303" \
+            "0.0138488, 0.0137288, 0.0137701, 0.0138497, 0.0139338", \
+            "0.0138553, 0.0137394, 0.0137797, 0.0138547, 0.0139361", \
+            "0.014238, 0.0141351, 0.0141735, 0.0142358, 0.0143065" \
           );
         }
       }
@@ -1276,36 +1276,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.167125, 0.242182, 0.289894, 0.372342, 0.532735", \
-            "0.20501, 0.280238, 0.32801, 0.410491, 0.570914", \
-            "0.319894, 0.394686, 0.442355, 0.524806, 0.685304" \
+            "0.16815, 0.243384, 0.290858, 0.373333, 0.533773", \
+            "0.205329, 0.280791, 0.328296, 0.410808, 0.571277", \
+            "0.319922, 0.394902, 0.442299, 0.52478, 0.685325" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.058038, 0.1066, 0.149686, 0.25164, 0.475227", \
-            "0.0582263, 0.107029, 0.149736, 0.25178, 0.475282", \
-            "0.05901, 0.107477, 0.149974, 0.251836, 0.475277" \
+            "0.0573507, 0.106022, 0.149019, 0.251461, 0.475222", \
+            "0.0577485, 0.106335, 0.149237, 0.251529, 0.475246", \
+            "0.0585853, 0.106769, 0.149492, 0.251578, 0.47524" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.267815, 0.340612, 0.38816, 0.463855, 0.60575", \
-            "0.302696, 0.375521, 0.423056, 0.498737, 0.640625", \
-            "0.414485, 0.487369, 0.534905, 0.610539, 0.752404" \
+            "0.26882, 0.341697, 0.389137, 0.464789, 0.606726", \
+            "0.303036, 0.375924, 0.423359, 0.498994, 0.640926", \
+            "0.414593, 0.487587, 0.534981, 0.610575, 0.752477" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0602746, 0.104563, 0.14009, 0.219408, 0.400104", \
-            "0.0602806, 0.104547, 0.14008, 0.219414, 0.400103", \
-            "0.0602051, 0.10446, 0.13997, 0.21946, 0.400112" \
+            "0.0597779, 0.104003, 0.139571, 0.219063, 0.400064", \
+            "0.0597958, 0.103976, 0.139553, 0.219057, 0.400072", \
+            "0.0597188, 0.103968, 0.139537, 0.219095, 0.400078" \
           );
         }
       }
@@ -1315,18 +1315,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.009916, 0.0100215, 0.0101171, 0.0102022, 0.0102589", \
-            "0.00992852, 0.0100245, 0.0101145, 0.0102025, 0.0102653", \
-            "0.0102643, 0.0102841, 0.0103481, 0.0104328, 0.0105159" \
+            "0.0099098, 0.0100183, 0.0101148, 0.0102009, 0.0102581", \
+            "0.00992542, 0.0100235, 0.0101147, 0.0102036, 0.0102668", \
+            "0.010261, 0.0102804, 0.0103449, 0.0104301, 0.0105136" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0138489, 0.0137281, 0.013771, 0.0138501, 0.0139313", \
-            "0.0138413, 0.0137263, 0.0137689, 0.0138444, 0.0139233", \
-            "0.0142202, 0.014118, 0.0141581, 0.0142222, 0.0142929" \
+            "0.0138321, 0.0137161, 0.0137604, 0.0138401, 0.0139217", \
+            "0.0138373, 0.0137255, 0.0137693, 0.0138456, 0.013925", \
+            "0.0142194, 0.0141192, 0.0141604, 0.0142253, 0.0142963" \
           );
         }
       }

@@ -287,11 +287,11 @@ library (cutclock_typ_1p20V_25C) {
       internal_power () {
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00700097, 0.00661259, 0.00694657");
+          values ("0.00711604, 0.0067052, 0.0069462");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00513523, 0.00479137, 0.00514063");
+          values ("0.00522339, 0.00483996, 0.00514013");
         }
       }
     }
@@ -416,36 +416,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.101364, 0.148362, 0.178839, 0.231369, 0.333749", \
-            "0.138529, 0.18551, 0.215938, 0.268519, 0.370949", \
-            "0.242259, 0.290623, 0.320715, 0.373034, 0.47539" \
+            "0.102443, 0.149623, 0.179767, 0.232314, 0.334762", \
+            "0.138805, 0.185873, 0.216006, 0.268584, 0.371089", \
+            "0.242426, 0.290916, 0.320744, 0.373095, 0.475531" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0376992, 0.0680091, 0.0960624, 0.162105, 0.306708", \
-            "0.0379718, 0.0683299, 0.0960937, 0.162188, 0.306687", \
-            "0.0460637, 0.0707524, 0.0966465, 0.162251, 0.306664" \
+            "0.0371484, 0.0671909, 0.095188, 0.161771, 0.306675", \
+            "0.0372592, 0.0673346, 0.0953382, 0.161804, 0.306688", \
+            "0.0451854, 0.0697327, 0.0960397, 0.161913, 0.306672" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.139543, 0.186012, 0.215613, 0.261535, 0.346019", \
-            "0.176116, 0.222614, 0.252179, 0.298085, 0.382561", \
-            "0.262083, 0.308476, 0.337991, 0.383853, 0.468304" \
+            "0.140577, 0.187337, 0.216717, 0.262492, 0.34704", \
+            "0.176706, 0.22347, 0.252831, 0.298582, 0.383126", \
+            "0.261895, 0.308521, 0.337893, 0.383635, 0.468167" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.04037, 0.0670468, 0.0875196, 0.13376, 0.24043", \
-            "0.0402094, 0.0669195, 0.0874403, 0.133786, 0.240422", \
-            "0.0398771, 0.0668359, 0.0874589, 0.133765, 0.240384" \
+            "0.0399202, 0.0663259, 0.0867146, 0.133199, 0.240289", \
+            "0.0399731, 0.0662589, 0.0866925, 0.133217, 0.24028", \
+            "0.0398723, 0.0663444, 0.0867865, 0.133269, 0.240305" \
           );
         }
       }
@@ -455,18 +455,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0120555, 0.0121402, 0.0122584, 0.0123621, 0.0124299", \
-            "0.012165, 0.0122163, 0.012323, 0.0124408, 0.0125329", \
-            "0.0132608, 0.0130152, 0.0130421, 0.0131201, 0.0132254" \
+            "0.0120461, 0.0121342, 0.012257, 0.0123646, 0.0124342", \
+            "0.0121596, 0.0122053, 0.0123119, 0.0124303, 0.0125226", \
+            "0.0132887, 0.0130429, 0.0130657, 0.013143, 0.0132485" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0167772, 0.016492, 0.0165364, 0.0166218, 0.016704", \
-            "0.0169517, 0.0166822, 0.0167205, 0.0167945, 0.0168728", \
-            "0.0180227, 0.017748, 0.0177752, 0.0178352, 0.0179045" \
+            "0.0167678, 0.0164879, 0.0165356, 0.0166231, 0.0167068", \
+            "0.0169759, 0.0167047, 0.0167455, 0.0168218, 0.0169016", \
+            "0.0180309, 0.017745, 0.0177769, 0.0178404, 0.0179116" \
           );
         }
       }
@@ -485,36 +485,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.100907, 0.147808, 0.178245, 0.230762, 0.333166", \
-            "0.138119, 0.185037, 0.21542, 0.267986, 0.370426", \
-            "0.241888, 0.290272, 0.320307, 0.372605, 0.474951" \
+            "0.101965, 0.149083, 0.179168, 0.231716, 0.33418", \
+            "0.138389, 0.185414, 0.215491, 0.268049, 0.370565", \
+            "0.242034, 0.290558, 0.320342, 0.372667, 0.475094" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0374799, 0.0677166, 0.0958393, 0.161929, 0.306587", \
-            "0.0376067, 0.0680174, 0.0958942, 0.162, 0.306571", \
-            "0.0457954, 0.0704678, 0.0963857, 0.16208, 0.306539" \
+            "0.0368989, 0.0669139, 0.0949102, 0.161613, 0.306541", \
+            "0.0370209, 0.0670809, 0.0950873, 0.161633, 0.306559", \
+            "0.0449847, 0.0694743, 0.0958113, 0.161755, 0.306547" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.139497, 0.186144, 0.215717, 0.261612, 0.346083", \
-            "0.176022, 0.222691, 0.252233, 0.298118, 0.382584", \
-            "0.261889, 0.308463, 0.337962, 0.383813, 0.468267" \
+            "0.140533, 0.187482, 0.216829, 0.262578, 0.347114", \
+            "0.17661, 0.223557, 0.252895, 0.298627, 0.383161", \
+            "0.261691, 0.308514, 0.337866, 0.383599, 0.468135" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0403051, 0.0669016, 0.0873257, 0.133599, 0.240322", \
-            "0.0401463, 0.0668009, 0.0872676, 0.133618, 0.240313", \
-            "0.0398604, 0.0667564, 0.0873091, 0.133604, 0.240277" \
+            "0.039852, 0.0661987, 0.0865361, 0.133047, 0.240182", \
+            "0.039901, 0.0661333, 0.0865112, 0.133059, 0.240172", \
+            "0.0398284, 0.0662575, 0.0866263, 0.133113, 0.240197" \
           );
         }
       }
@@ -524,18 +524,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0118833, 0.0119497, 0.0120646, 0.0121722, 0.0122474", \
-            "0.0120068, 0.0120456, 0.0121471, 0.0122625, 0.0123575", \
-            "0.0131407, 0.0128885, 0.0129109, 0.0129827, 0.0130829" \
+            "0.011873, 0.0119435, 0.0120625, 0.0121736, 0.0122505", \
+            "0.0119988, 0.0120322, 0.0121336, 0.0122495, 0.0123447", \
+            "0.013168, 0.0129151, 0.012933, 0.0130039, 0.0131042" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0166233, 0.0163403, 0.0163895, 0.0164753, 0.0165546", \
-            "0.0167887, 0.0165201, 0.0165645, 0.0166423, 0.0167193", \
-            "0.0178457, 0.0175662, 0.0175979, 0.0176646, 0.0177389" \
+            "0.0166156, 0.0163375, 0.01639, 0.016478, 0.0165587", \
+            "0.0168139, 0.0165432, 0.0165902, 0.0166702, 0.0167488", \
+            "0.0178546, 0.0175641, 0.0176005, 0.0176707, 0.017747" \
           );
         }
       }
@@ -842,11 +842,11 @@ library (cutclock_typ_1p20V_25C) {
       internal_power () {
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0130659, 0.0124033, 0.0123007");
+          values ("0.0131716, 0.0124565, 0.0122933");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00933762, 0.00862892, 0.00861909");
+          values ("0.00941323, 0.0086661, 0.00861589");
         }
       }
     }
@@ -1069,36 +1069,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.102628, 0.148661, 0.179139, 0.231694, 0.334084", \
-            "0.139521, 0.185668, 0.216123, 0.268722, 0.37116", \
-            "0.245237, 0.292794, 0.32294, 0.375264, 0.477623" \
+            "0.103659, 0.14994, 0.180103, 0.232663, 0.335127", \
+            "0.139733, 0.186056, 0.21621, 0.268804, 0.371315", \
+            "0.245449, 0.29317, 0.323016, 0.375386, 0.477833" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0359358, 0.0675384, 0.0959693, 0.162128, 0.306719", \
-            "0.0363681, 0.0678713, 0.0960312, 0.162224, 0.306702", \
-            "0.0436955, 0.0702972, 0.0966422, 0.16229, 0.30672" \
+            "0.0352726, 0.0667249, 0.0951455, 0.161776, 0.306691", \
+            "0.0354311, 0.066909, 0.0953001, 0.161825, 0.306704", \
+            "0.042887, 0.0692835, 0.0959112, 0.161933, 0.306678" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.171143, 0.217367, 0.246922, 0.292851, 0.377357", \
-            "0.206553, 0.252791, 0.282332, 0.328241, 0.412741", \
-            "0.310843, 0.357232, 0.386757, 0.432633, 0.517102" \
+            "0.17214, 0.218621, 0.247984, 0.293755, 0.378332", \
+            "0.206788, 0.253302, 0.282641, 0.328395, 0.412963", \
+            "0.310576, 0.357154, 0.386473, 0.432192, 0.516731" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0403012, 0.0670952, 0.087562, 0.133822, 0.240414", \
-            "0.0403446, 0.0670621, 0.0875479, 0.133828, 0.240422", \
-            "0.0405726, 0.067126, 0.0875868, 0.13386, 0.240426" \
+            "0.0401222, 0.0664211, 0.0868158, 0.133247, 0.240283", \
+            "0.0401233, 0.0664144, 0.0867978, 0.133255, 0.240282", \
+            "0.0403542, 0.0664546, 0.0868227, 0.133279, 0.240294" \
           );
         }
       }
@@ -1108,18 +1108,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0128734, 0.0129584, 0.0130726, 0.013174, 0.0132406", \
-            "0.0129561, 0.0130164, 0.0131198, 0.0132337, 0.0133225", \
-            "0.0140331, 0.0138137, 0.0138407, 0.0139167, 0.014019" \
+            "0.0128555, 0.0129462, 0.013065, 0.0131706, 0.0132394", \
+            "0.0129466, 0.0130033, 0.0131069, 0.0132213, 0.0133104", \
+            "0.0140595, 0.0138425, 0.0138674, 0.0139437, 0.0140466" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0186215, 0.0182728, 0.018291, 0.018373, 0.0184708", \
-            "0.0187177, 0.0183845, 0.0184016, 0.0184735, 0.018565", \
-            "0.019956, 0.0196344, 0.0196472, 0.0197007, 0.0197747" \
+            "0.0185924, 0.0182527, 0.0182751, 0.0183596, 0.018459", \
+            "0.0187111, 0.0183813, 0.0184019, 0.0184764, 0.0185697", \
+            "0.0199176, 0.019592, 0.0196081, 0.0196641, 0.0197395" \
           );
         }
       }
@@ -1138,36 +1138,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.102428, 0.148276, 0.178731, 0.231284, 0.333687", \
-            "0.139356, 0.185337, 0.215761, 0.268361, 0.370807", \
-            "0.245072, 0.292507, 0.322633, 0.374956, 0.477315" \
+            "0.103464, 0.149561, 0.179692, 0.232258, 0.334729", \
+            "0.139572, 0.185722, 0.21585, 0.26844, 0.370959", \
+            "0.245288, 0.292882, 0.322709, 0.375078, 0.477522" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0358806, 0.0673078, 0.0958795, 0.162089, 0.306709", \
-            "0.0362569, 0.0676775, 0.0959508, 0.162179, 0.306694", \
-            "0.0436061, 0.0701704, 0.0965651, 0.162271, 0.306703" \
+            "0.0351916, 0.0665446, 0.0950269, 0.161752, 0.306673", \
+            "0.0353636, 0.0667489, 0.0952026, 0.161794, 0.306689", \
+            "0.0428041, 0.0691512, 0.0958385, 0.161915, 0.306665" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.17141, 0.217758, 0.247374, 0.293332, 0.377836", \
-            "0.206792, 0.25315, 0.282753, 0.328694, 0.413193", \
-            "0.311026, 0.357525, 0.387114, 0.433023, 0.517496" \
+            "0.172415, 0.218996, 0.248433, 0.294236, 0.378813", \
+            "0.207035, 0.253648, 0.283068, 0.32885, 0.413419", \
+            "0.310762, 0.357434, 0.386833, 0.432583, 0.517127" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0403381, 0.0672199, 0.0876756, 0.133888, 0.240415", \
-            "0.0403849, 0.0671864, 0.0876617, 0.133895, 0.240424", \
-            "0.0406238, 0.0672543, 0.0877052, 0.133928, 0.240428" \
+            "0.0402086, 0.0665715, 0.0869467, 0.133313, 0.2403", \
+            "0.0402106, 0.0665362, 0.0869313, 0.133319, 0.240297", \
+            "0.0404386, 0.066581, 0.0869528, 0.133347, 0.240302" \
           );
         }
       }
@@ -1177,18 +1177,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0128015, 0.0128817, 0.0129953, 0.0130988, 0.0131688", \
-            "0.0128942, 0.0129511, 0.0130532, 0.013167, 0.0132576", \
-            "0.0139957, 0.0137746, 0.0138003, 0.0138747, 0.0139759" \
+            "0.0127833, 0.0128695, 0.0129876, 0.0130951, 0.0131672", \
+            "0.0128835, 0.0129369, 0.0130392, 0.0131535, 0.0132444", \
+            "0.0140228, 0.0138038, 0.0138271, 0.0139017, 0.0140034" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0185061, 0.0181565, 0.0181769, 0.0182599, 0.0183571", \
-            "0.018596, 0.0182617, 0.0182813, 0.0183552, 0.0184467", \
-            "0.0198243, 0.0194995, 0.0195137, 0.0195697, 0.0196458" \
+            "0.0184779, 0.018137, 0.0181615, 0.018247, 0.0183458", \
+            "0.01859, 0.0182589, 0.0182819, 0.0183584, 0.0184517", \
+            "0.0197863, 0.0194574, 0.0194748, 0.0195333, 0.0196108" \
           );
         }
       }
@@ -1207,36 +1207,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.102466, 0.148337, 0.178796, 0.231354, 0.333758", \
-            "0.139384, 0.185388, 0.215815, 0.268418, 0.370864", \
-            "0.245093, 0.292538, 0.322668, 0.374993, 0.477353" \
+            "0.103502, 0.149621, 0.179758, 0.232327, 0.3348", \
+            "0.139601, 0.185771, 0.215904, 0.268497, 0.371017", \
+            "0.245309, 0.292913, 0.322744, 0.375115, 0.47756" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.035899, 0.0673414, 0.0958945, 0.162099, 0.306712", \
-            "0.0362846, 0.0677038, 0.0959628, 0.16219, 0.306697", \
-            "0.0436201, 0.0701838, 0.0965772, 0.162277, 0.306707" \
+            "0.0352158, 0.066569, 0.0950466, 0.16176, 0.306678", \
+            "0.0353835, 0.066769, 0.0952183, 0.161803, 0.306693", \
+            "0.0428171, 0.069165, 0.0958477, 0.161921, 0.306667" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.171388, 0.217733, 0.247349, 0.293306, 0.377811", \
-            "0.20677, 0.253124, 0.282727, 0.328668, 0.413167", \
-            "0.311005, 0.3575, 0.387089, 0.432999, 0.517472" \
+            "0.172391, 0.218971, 0.248408, 0.29421, 0.378787", \
+            "0.207012, 0.253623, 0.283042, 0.328823, 0.413393", \
+            "0.310741, 0.357411, 0.386809, 0.432559, 0.517102" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0403356, 0.0672167, 0.087674, 0.133887, 0.240416", \
-            "0.0403826, 0.0671832, 0.08766, 0.133894, 0.240425", \
-            "0.0406205, 0.067251, 0.0877036, 0.133927, 0.240429" \
+            "0.0402025, 0.0665678, 0.0869447, 0.133312, 0.2403", \
+            "0.0402043, 0.0665321, 0.086929, 0.133318, 0.240296", \
+            "0.0404318, 0.0665788, 0.0869503, 0.133346, 0.240301" \
           );
         }
       }
@@ -1246,18 +1246,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0128115, 0.0128914, 0.013005, 0.0131085, 0.0131785", \
-            "0.0129038, 0.0129604, 0.0130625, 0.0131762, 0.0132668", \
-            "0.0140052, 0.0137838, 0.0138094, 0.0138838, 0.0139849" \
+            "0.0127934, 0.0128792, 0.0129972, 0.0131048, 0.0131769", \
+            "0.0128931, 0.0129462, 0.0130484, 0.0131627, 0.0132536", \
+            "0.0140322, 0.013813, 0.0138363, 0.0139108, 0.0140126" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.018505, 0.0181556, 0.018176, 0.018259, 0.0183562", \
-            "0.0185949, 0.0182608, 0.0182804, 0.0183543, 0.0184458", \
-            "0.0198232, 0.0194987, 0.0195129, 0.0195689, 0.019645" \
+            "0.0184767, 0.018136, 0.0181606, 0.0182461, 0.0183449", \
+            "0.0185889, 0.018258, 0.018281, 0.0183575, 0.0184508", \
+            "0.0197852, 0.0194566, 0.019474, 0.0195325, 0.01961" \
           );
         }
       }
@@ -1276,36 +1276,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.102167, 0.148103, 0.178511, 0.231055, 0.333477", \
-            "0.139113, 0.18519, 0.21556, 0.268146, 0.370603", \
-            "0.244887, 0.292402, 0.322465, 0.374767, 0.477125" \
+            "0.103203, 0.149395, 0.17947, 0.232033, 0.33452", \
+            "0.13933, 0.185579, 0.215649, 0.268225, 0.370756", \
+            "0.245106, 0.292779, 0.322541, 0.374891, 0.477332" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0358584, 0.0671009, 0.0956729, 0.161918, 0.306596", \
-            "0.0361573, 0.0674799, 0.0957473, 0.162006, 0.306583", \
-            "0.0435393, 0.0699609, 0.0963135, 0.162107, 0.306584" \
+            "0.0351475, 0.0663668, 0.0947869, 0.161594, 0.306555", \
+            "0.0353361, 0.0665718, 0.0949679, 0.161629, 0.306573", \
+            "0.0427583, 0.0689323, 0.0956007, 0.161754, 0.306552" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.171085, 0.217508, 0.247045, 0.292951, 0.377444", \
-            "0.20647, 0.252903, 0.28243, 0.328322, 0.412811", \
-            "0.310696, 0.357264, 0.386778, 0.432645, 0.517117" \
+            "0.172077, 0.218762, 0.248104, 0.293857, 0.37842", \
+            "0.2067, 0.253416, 0.282739, 0.328478, 0.413036", \
+            "0.310421, 0.357188, 0.38649, 0.432203, 0.516745" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0402455, 0.0669961, 0.0874064, 0.133665, 0.240309", \
-            "0.0402904, 0.0669626, 0.0873903, 0.133668, 0.240316", \
-            "0.0405276, 0.0670434, 0.0874461, 0.133707, 0.24032" \
+            "0.0400634, 0.0663111, 0.08665, 0.133099, 0.240181", \
+            "0.0400602, 0.0663032, 0.0866303, 0.133104, 0.240177", \
+            "0.0402879, 0.0663645, 0.0866731, 0.133133, 0.24019" \
           );
         }
       }
@@ -1315,18 +1315,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0126312, 0.0127016, 0.0128155, 0.0129241, 0.0130009", \
-            "0.0127276, 0.0127773, 0.0128783, 0.0129933, 0.013088", \
-            "0.0138488, 0.013622, 0.013646, 0.0137186, 0.013819" \
+            "0.0126131, 0.0126897, 0.0128079, 0.0129203, 0.0129991", \
+            "0.012717, 0.0127632, 0.0128644, 0.0129798, 0.0130748", \
+            "0.013876, 0.0136502, 0.0136714, 0.0137439, 0.0138449" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.018482, 0.0181353, 0.0181593, 0.0182426, 0.018337", \
-            "0.0185703, 0.0182387, 0.0182624, 0.0183384, 0.0184283", \
-            "0.0197967, 0.0194716, 0.0194885, 0.0195478, 0.019626" \
+            "0.0184537, 0.0181157, 0.0181438, 0.0182297, 0.0183257", \
+            "0.0185643, 0.0182357, 0.0182629, 0.0183416, 0.0184332", \
+            "0.0197586, 0.0194292, 0.0194493, 0.0195112, 0.0195908" \
           );
         }
       }

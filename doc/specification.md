@@ -606,16 +606,16 @@ Each kind of transient has its own largest time step, which is listed in the tab
 
 Where 1% of a figure is less than the floor of its quantity, its change is judged against that floor. The floor is 0.1 ps for delays and transitions, 0.01 fJ for energies and 0.01 fF for pin capacitances. Setup, hold and pulse width land on the steps of their bisection, so any small shift of a bound can move them by a whole step. Their floor is one step, 5.86 ps for setup and hold and 3.91 ps for the widest bracket of the pulse width, with 0.001 ps added for the last digit that the Liberty file prints.
 
-`char/step_convergence.tcl` characterises the library with the chosen steps and again with every step halved, and compares the Liberty files of both runs figure by figure. It fails when a figure moves by more than its limit, and when a Liberty file or table is missing or garbled. `make step` runs it and copies its report to `char/step_convergence.txt`, and it is not part of `make check`. The largest changes in the run of `make step` on 3 workers on the sources of commit b1d8ad2 are listed in the table below, in percent of the figure and in ps for setup, hold and pulse width. Every largest change of a delay or a transition lies at the smallest load.
+`char/step_convergence.tcl` characterises the library with the chosen steps and again with every step halved, and compares the Liberty files of both runs figure by figure. It fails when a figure moves by more than its limit, and when a Liberty file or table is missing or garbled. `make step` runs it and copies its report to `char/step_convergence.txt`, and it is not part of `make check`. The largest changes in the run of `make step` on 6 workers on the sources of commit 94a2b6b, which holds the clock session of section 7.5, are listed in the table below, in percent of the figure and in ps for setup, hold and pulse width. Every largest change of a delay or a transition lies at the smallest load, and the largest change of a clock-to-output energy lies in the clock pin's rise.
 
 | Kind | Quantity | tt | ss |
 |------|----------|----|----|
 | Combinational | Delay | 0.05% | 0.06% |
 | Combinational | Transition | 0.34% | 0.11% |
-| Combinational | Energy | 0.15% | 0.18% |
+| Combinational | Energy | 0.17% | 0.10% |
 | Clock to output | Delay | 0.42% | 0.26% |
 | Clock to output | Transition | 0.77% | 0.31% |
-| Clock to output | Energy | 0.19% | 0.12% |
+| Clock to output | Energy | 0.63% | 0.38% |
 | Capacitance | Pin capacitance | 0.01% | 0.01% |
 | Constraint | Setup | 5.86 ps | 5.86 ps |
 | Constraint | Hold | 5.86 ps | 5.86 ps |
@@ -628,6 +628,23 @@ The committed Liberty files of commit 4654f94 were made with 10 ps. Against them
 ngspice 45 stops with "Timestep too small" on reaching a corner of a source with some largest steps. With 1 ps, the clock-to-output session of cu_dff2_mb at tt stopped at the start of a data ramp, 984.5 ps after the clock corner before it. In single runs of the first load of that session, a data ramp moved 0.5 ps earlier was passed and the run stopped at the next data corner, and largest steps of 0.9 ps and 1.1 ps ran to the end. No clocked session needs 1 ps with the chosen steps. A run that stops is void, so a new step is taken only when a whole characterisation with it and with its half runs, as both runs of `make step` did.
 
 `make char` on two workers, held to two cores by `taskset` while other jobs ran on the rest of the machine, took 331.8 s on the sources of 4654f94 and 422.1 s on those of b1d8ad2. The session times of both runs of `make step` are listed in its report.
+
+### 7.7 Changes of the committed figures
+
+The repair of the hold labels, the time step and the energy split changed the committed Liberty files as given in the table below. The files of `make update` on the sources of commit 94a2b6b were compared with those of commit 4654f94 figure by figure through the Liberty reader of `char/step_convergence.tcl`, and each entry is the largest change of its kind at either corner. The hold labels had already been repaired in issue 19, so no setup, hold or pulse width changed by more than 0.1%, and neither did any pin capacitance.
+
+| Cell | Figure | Largest change, tt | Largest change, ss |
+|------|--------|--------------------|--------------------|
+| cu_inv_x1 | Energy | Fall up from 0.02 fJ to 2.06 fJ at 0.3 pF | Fall up from 0.006 fJ to 1.60 fJ |
+| cu_clkdrv_x4 | Energy | Rise up by 1.25 fJ, 39% | Rise up by 0.99 fJ, 38% |
+| cu_dff2_mb | Clock to Q delay | 1.06% (1.08 ps) at 0.001 pF | 0.64% |
+| cu_dff2_mb | Clock to Q transition | 1.91% at 0.001 pF | 0.98% |
+| cu_dff2_mb | Clock to Q energy | 9.8% lower, 1.30 fJ | 11.6% lower, 1.25 fJ |
+| cu_dff4_mb | Clock to Q delay | 1.01% (1.04 ps) at 0.001 pF | 0.61% |
+| cu_dff4_mb | Clock to Q transition | 2.58% at 0.001 pF | 1.18% |
+| cu_dff4_mb | Clock to Q energy | 21.8% lower, 3.53 fJ | 23.3% lower, 3.00 fJ |
+
+The energies of the flip-flops fall by the clock pin's share, which now stands in the new internal power of LCK. The Verilog models of cu_dff2_mb and cu_dff4_mb change by 0.001 ns in a few clock-to-Q delays.
 
 ## 8 Routed block
 
