@@ -42,7 +42,15 @@ FIRST_OUT  := $(STUDY)/first_drawing
 
 all: views char block signoff
 
-check: views char block kpex test signoff lvs rows extraction area
+# Each step is timed, so that CI's log gives the run time of every step
+CHECK_STEPS := views char block kpex test signoff lvs rows extraction area
+
+check:
+	@for step in $(CHECK_STEPS); do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step || exit 1; \
+	    echo "check: $$step in $$(( $$(date +%s) - start )) s"; \
+	done
 
 # ============================================================================
 # Views

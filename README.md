@@ -29,7 +29,7 @@ The library is built and checked from the repository root with the two commands 
 | Command | Action |
 |---------|--------|
 | `make` | Builds every view into `build/`, characterises the cells, places and routes the block and runs `signoff run signoff/cutclock.toml` |
-| `make check` | Builds, characterises and routes as `make` does, extracts every cell again with klayout-pex, then runs the project's tests, the whole `signoff run`, the two-way LVS, the check of the pending rows and the extraction comparison |
+| `make check` | Builds, characterises and routes as `make` does, extracts every cell again with klayout-pex, then runs the project's tests, the whole `signoff run`, the two-way LVS, the check of the pending rows, the extraction comparison and the area check of `check/cell_area.tcl`, and prints the time of each step |
 
 `make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make venv` creates the Python 3.12 environment of klayout-pex in `build/venv-kpex/`, and `make kpex` writes the klayout-pex netlists into `build/kpex/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. `make study` reruns the clock study of specification section 11 and copies its two reports into `benches/clock_study/`. It takes about ten minutes on 8 workers and is not part of `make check`. `make step` characterises the library twice, with the chosen largest time steps and with every one halved, and copies its report into `char/`. It is not part of `make check` either. `tclsh tests/run.tcl test_NAME.tcl` runs the named test files alone, once the netlists that they read are built. CI runs `.ci/run`, which installs what is missing, creates that environment, calls `make check` and prints `signoff/pending`.
 
@@ -39,7 +39,7 @@ The machine's `signoff` command is the sign-off of the library and a tool that t
 
 ## 5 Required tools
 
-The tools below are used as installed on the machine, except klayout-pex. `.ci/run` installs the Debian packages tcl and tcllib when they are missing, and klayout-pex 0.6.12 from PyPI into a virtual environment of the machine's Python 3.12 under `build/`.
+The tools below are used as installed on the machine, except klayout-pex. `.ci/run` installs the Debian packages tcl, tcllib and patch when they are missing, and klayout-pex 0.6.12 from PyPI into a virtual environment of the machine's Python 3.12 under `build/`.
 
 | Tool | Use |
 |------|-----|
