@@ -754,7 +754,7 @@ Every figure agrees. The klayout-pex netlists are simulated as written. They giv
 
 ## 10 Run times
 
-The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores, and during that of issue 20 one file of the project's tests. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
+The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores, during that of issue 20 one file of the project's tests, and during that of issue 21 the characterisation work of issue 22 on up to three cores. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
 
 | Run | Commit | .ci/run (s) | Characterisation, 86 sessions (s) | Block (s) | arcs (s) | faults (s) | logic (s) |
 |-----|--------|-------------|-----------------------------------|-----------|----------|------------|-----------|
@@ -765,6 +765,7 @@ The clean-clone runs of `.ci/run` in the table below each started with an empty 
 | Issue 18 | 8f684f4 | 2,454 | 931.4 | 90 | 827 | 366 | 450 |
 | Issue 19 | 6e4528a | 1,160 | 429.9 | 43 | 369 | 173 | 124 |
 | Issue 20 | c84b432 | 852 | 305.5 | 39 | 258 | 98 | 95 |
+| Issue 21 | 1f19086 | 1,215 | 449.8 (90 sessions) | 42 | 298 | 158 | 120 |
 
 The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, 7.2 minutes in the run of issue 19 and 5.1 minutes in that of issue 20, after the redraw of cu_dff4_mb. The row stands in `signoff/pending` until the budget of the whole library is projected. The 42 sessions of cu_dff4_mb take most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each.
 
