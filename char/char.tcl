@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach part {measure plan sessions constraints pool liberty verilog datasheet} {
+foreach part {measure plan sessions constraints pool profile liberty verilog datasheet} {
     source [file join $here $part.tcl]
 }
 
@@ -59,6 +59,16 @@ if {[catch {
     puts "char: [llength $sessions] ngspice sessions planned for\
         [dict size $plans] cells at [join $corners { and }]"
     plan::check_budget [llength $sessions]
+
+    set counts [dict create]
+    foreach session $sessions {
+        dict incr counts [sessions::cost_kind $session] \
+            [sessions::transients $session [dict get $plans [dict get $session cell]]]
+    }
+    puts "char: transients planned, [join [lmap {kind count} $counts {format "%s %d" $kind $count}] {, }]"
+    set planned [plan::check_transients $counts]
+    puts "char: [format %.1f [expr {$planned / 1000.0}]] s of one worker at the recorded times,\
+        within the budget of $plan::budget_seconds s"
     sessions::set_steps [dict get $options -steps] [dict get $options -step-scale]
     puts "char: largest steps [join [lmap {kind step} $sessions::max_steps {
         format "%s %g ps" $kind [expr {$step * 1e12}]
@@ -75,10 +85,21 @@ if {[dict get $options -plan-only]} {
 # Runs
 # ============================================================================
 
+# The longest sessions at the recorded times go first, so that no worker
+# is left with a long one at the end
+proc longest_first {sessions plans} {
+    set costs {}
+    foreach session $sessions {
+        set count [sessions::transients $session [dict get $plans [dict get $session cell]]]
+        lappend costs [list [plan::planned_ms [dict create [sessions::cost_kind $session] $count]] $session]
+    }
+    return [lmap cost [lsort -integer -decreasing -index 0 $costs] {lindex $cost 1}]
+}
+
 set out [dict get $options -out]
 set jobs {}
 if {[catch {
-    foreach session $sessions {
+    foreach session [longest_first $sessions $plans] {
         set cell    [dict get $session cell]
         set plan    [dict get $plans $cell]
         set netlist [file join [dict get $options -netlists] $cell.spice]
@@ -97,6 +118,26 @@ if {[catch {
 # Views
 # ============================================================================
 
+# Energy tables by load of each arc of a delay session. The outputs of a
+# session of several switched together, so their energies come from the
+# session of the reference slew, the bits session and the clock session
+# besides their own.
+proc energies {results session plan} {
+    set result [dict get $results [plan::session_name $session]]
+    set arcs   [dict keys [dict get $result arcs]]
+    if {[llength $arcs] == 1} {
+        return [dict create [lindex $arcs 0] [dict get $result energy]]
+    }
+    set cell      [dict get $session cell]
+    set corner    [dict get $session corner]
+    lassign [plan::reference $plan] slew_index load_index
+    set reference [dict get $results [plan::session_name [dict replace $session slew $slew_index]]]
+    set bits      [dict get $results [plan::session_name [dict create cell $cell corner $corner kind bits]]]
+    set held      [dict get $results [plan::session_name [dict create cell $cell corner $corner kind clock]] low_rise]
+    return [sessions::arc_energies $result $reference $bits [lindex $held [dict get $session slew]] \
+        [lindex $held $slew_index] $load_index]
+}
+
 # Gathers each cell's results at each corner into tables of slew by load
 proc assemble {plans sessions results lef} {
     set entries [dict create]
@@ -107,11 +148,20 @@ proc assemble {plans sessions results lef} {
         set result [dict get $results [plan::session_name $session]]
         switch -- [dict get $session kind] {
             delay {
-                lassign [dict get $session arc] from to
-                dict for {kind values} $result {
-                    dict set tables $cell $corner "$from $to" $kind [dict get $session slew] $values
+                set slew [dict get $session slew]
+                dict for {arc kinds} [dict get $result arcs] {
+                    dict for {kind values} $kinds {
+                        dict set tables $cell $corner $arc $kind $slew $values
+                    }
+                }
+
+                dict for {arc kinds} [energies $results $session [dict get $plans $cell]] {
+                    dict for {kind values} $kinds {
+                        dict set tables $cell $corner $arc $kind $slew $values
+                    }
                 }
             }
+            bits        {}
             capacitance { dict set entries $corner $cell result capacitance $result }
             clock       { dict set entries $corner $cell result clock $result }
             leakage     { dict set entries $corner $cell result leakage $result }
@@ -176,15 +226,20 @@ if {[catch {
 # and of the whole run
 set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
 set lines [list "# sessions.txt : seconds of each ngspice session, written by $script" \
-    "# session corner step_kind largest_step_ps seconds"]
+    "# session corner step_kind largest_step_ps seconds transients"]
 foreach session $sessions {
     set name [plan::session_name $session]
     set kind [sessions::step_kind $session]
     set step [expr {$kind eq "" ? "-" : [format %g [expr {[sessions::max_step $kind] * 1e12}]]}]
-    lappend lines [format "%-40s %-3s %-16s %-6s %8.2f" $name [dict get $session corner] \
-        [expr {$kind eq "" ? "-" : $kind}] $step [dict get $pool::seconds $name]]
+    lappend lines [format "%-40s %-3s %-16s %-6s %8.2f %5d" $name [dict get $session corner] \
+        [expr {$kind eq "" ? "-" : $kind}] $step [dict get $pool::seconds $name] \
+        [sessions::transients $session [dict get $plans [dict get $session cell]]]]
 }
 lappend lines "# wall $seconds s on $workers workers"
 measure::write_text [file join $out char sessions.txt] [join $lines "\n"]\n
+if {[catch {profile::report [file join $out char profile.txt] [file join $out char sessions.txt]} message]} {
+    puts stderr "char: $message"
+    exit 1
+}
 
 puts "char: [llength $sessions] sessions on $workers workers in $seconds s"

@@ -3,8 +3,11 @@
 # ----------------------------------------------------------------------------
 
 namespace eval constraints {
-    # Bisection steps after the two end runs
-    variable steps 8
+    # Bisection steps after the two end runs, and steps of a bracket seeded
+    # from the bound of a neighbouring grid point, which spans 2 ** 6
+    # bisection steps around it, 375 ps for setup and hold
+    variable steps        8
+    variable seeded_steps 6
 
     # Brackets of setup and hold time and the upper end of the pulse width,
     # in s. The pulse width's lower end is the clock ramp and 5 ps.
@@ -18,20 +21,12 @@ namespace eval constraints {
     variable tolerance 0.1
     variable push_out  1.10
 
-    # Clock edges of every run, half-supply points in s. The first rise
-    # stores the old data and the output settles in the high phase; the low
-    # phase holds the setup bracket and the ramps; the output settles again
-    # after capture.
-    variable first     0.5e-9
-    variable high      1.2e-9
-    variable low       1.5e-9
-    variable settle    1.5e-9
-
-    # Where the data takes its new level when no bisected time moves it: a
-    # little after the clock falls, or early in the high phase for the low
-    # pulse, when the closed master keeps it from the output
-    variable after_fall 0.25e-9
-    variable in_high    0.6e-9
+    # Every run starts from the stored state and holds one clock edge, the
+    # capture. It comes after the earliest edge that a bracket can ask for,
+    # with half of the slowest ramp and a quiet start before that, and the
+    # output settles for settle after it.
+    variable quiet  0.1e-9
+    variable settle 1.5e-9
 }
 
 # ============================================================================
@@ -78,21 +73,62 @@ proc constraints::number {value} {
     return [format %.12g $value]
 }
 
+# Bisections of a session in the order they run, each a tag, the tag
+# whose bound seeds its bracket or none, and whether it runs its own
+# reference at the bracket's high end. A grid point seeds the next one of
+# the other data slew or clock slew, and the points of one clock slew share
+# the first one's reference, as the data has settled a nanosecond before
+# either capture. Each pulse width is seeded from a high pulse, each with
+# a reference of its own. The low pulse of a falling data edge of the
+# flip-flops of group 1 lies 87 ps to 154 ps below that of a rising edge,
+# but within 57 ps of the high pulse of a rising edge.
+proc constraints::bisections {kind} {
+    if {$kind eq "pulse"} {
+        return {
+            high_rise  {}         1
+            high_fall  high_rise  1
+            low_rise   high_fall  1
+            low_fall   high_rise  1
+        }
+    }
+    set result {}
+    foreach pass {0 1} {
+        lappend result g0p$pass {}      1 \
+                       g1p$pass g0p$pass 0 \
+                       g2p$pass g0p$pass 1 \
+                       g3p$pass g2p$pass 0
+    }
+    return $result
+}
+
+# Transients of a setup, hold or pulse-width session
+proc constraints::transients {kind} {
+    variable steps
+    variable seeded_steps
+    set count 0
+    foreach {tag seed reference} [bisections $kind] {
+        incr count [expr {$seed eq "" ? 2 + $steps : $seeded_steps + $reference}]
+    }
+    return $count
+}
+
 # ============================================================================
 # Times
 # ============================================================================
 
-# Times of one run, fixed for every grid point
-proc constraints::times {} {
-    variable first
-    variable high
-    variable low
+# Times of every run of a plan's session. The earliest edge is a data edge
+# 1 ns before capture in a setup run, or a clock edge 1 ns before it for a
+# low pulse, each with half of its ramp before it.
+proc constraints::times {plan} {
+    variable time_high
+    variable width_high
+    variable quiet
     variable settle
-    set fall    [expr {$first + $high}]
-    set capture [expr {$fall + $low}]
-    return [dict create first $first fall $fall capture $capture \
-        check [expr {$capture + $settle - 10e-12}] stop [expr {$capture + $settle}] \
-        last [expr {$capture + 2 * $settle}]]
+    set slews [concat [dict get $plan constraint_slews] [lindex [dict get $plan slews] 0]]
+    set ramp  [expr {[measure::greatest $slews] * 1e-9 / 0.6}]
+    set capture [expr {max($time_high, $width_high) + $ramp / 2 + $quiet}]
+    return [dict create start 0 capture $capture check [expr {$capture + $settle - 10e-12}] \
+        stop [expr {$capture + $settle}] last [expr {$capture + 2 * $settle}]]
 }
 
 # Source of an input through half-supply points, each a time expression
@@ -126,6 +162,26 @@ proc constraints::surroundings {plan} {
     return $lines
 }
 
+# Initial conditions that put each bit's hold nets at the level that its
+# old data leaves, given by a parameter in volts for each bit. Every run
+# then starts from the state that a clock edge would have stored, and a
+# transparent latch takes its data input's level from there. Node sets
+# served the setup runs, but the operating point of a hold run, whose
+# open master starts against its data, lost them in gmin stepping and
+# stored the new level.
+proc constraints::stored {plan vdd levels} {
+    set lines {}
+    set bit 0
+    foreach {output data} [registers $plan] level $levels {
+        foreach {prefix sense} [dict get $plan holds] {
+            set value [expr {$sense eq "D" ? $level : "$vdd - $level"}]
+            lappend lines ".ic v(xdut.$prefix$bit)={$value}"
+        }
+        incr bit
+    }
+    return $lines
+}
+
 # ============================================================================
 # Decks
 # ============================================================================
@@ -140,13 +196,13 @@ proc constraints::deck {session plan vdd} {
 }
 
 # Setup or hold on the 2 by 2 grid. Each bit has its own bisected time in
-# the same transient, and two passes give each bit both data edges.
+# the same transient, and two passes give each bit both data edges. The
+# clock is low from the start and rises once, at capture.
 proc constraints::timing_deck {kind plan vdd} {
     variable time_high
     set registers [registers $plan]
     set bits      [expr {[llength $registers] / 2}]
-    set times     [times]
-    set first     [dict get $times first]
+    set times     [times $plan]
     set capture   [dict get $times capture]
     set last      [dict get $times last]
 
@@ -155,40 +211,39 @@ proc constraints::timing_deck {kind plan vdd} {
         lappend parameters time$bit=[number $time_high] old$bit=0 new$bit=0
     }
     set lines [list ".param [join $parameters { }]" {*}[surroundings $plan]]
-    lappend lines [source_line [dict get $plan clock] 0 [list [number $first] $vdd \
-        [number [dict get $times fall]] 0 [number $capture] $vdd] $last clock_ramp]
+    lappend lines {*}[stored $plan $vdd [lmap bit [lsearch -all [lrepeat $bits 0] 0] {format old%d $bit}]]
+    lappend lines [source_line [dict get $plan clock] 0 [list [number $capture] $vdd] $last clock_ramp]
 
-    # Setup moves the data to its new level at time before capture. Hold
-    # sets it early and returns it to the old level at time after capture.
+    # Setup moves the data from its old level to its new one at time before
+    # capture. Hold starts on the new level and returns to the old one at
+    # time after capture.
     set bit 0
     foreach {output data} $registers {
         if {$kind eq "setup"} {
-            set points [list "[number $capture] - time$bit" "'new$bit'"]
+            lappend lines [source_line $data "'old$bit'" \
+                [list "[number $capture] - time$bit" "'new$bit'"] $last data_ramp]
         } else {
-            set points [list [number [expr {[dict get $times fall] + $constraints::after_fall}]] "'new$bit'" \
-                "[number $capture] + time$bit" "'old$bit'"]
+            lappend lines [source_line $data "'new$bit'" \
+                [list "[number $capture] + time$bit" "'old$bit'"] $last data_ramp]
         }
-        lappend lines [source_line $data "'old$bit'" $points $last data_ramp]
         incr bit
     }
 
     lappend lines .control
-    set grid 0
-    foreach point [grid $plan] {
-        lassign $point clock_slew data_slew
-        foreach pass {0 1} {
-            set edges {}
-            lappend lines "alterparam clock_ramp = [number [expr {$clock_slew * 1e-9 / 0.6}]]" \
-                "alterparam data_ramp = [number [expr {$data_slew * 1e-9 / 0.6}]]"
-            for {set bit 0} {$bit < $bits} {incr bit} {
-                set edge [edge $bit $pass]
-                lappend edges $edge
-                lappend lines "alterparam old$bit = [expr {$edge eq "rise" ? 0 : $vdd}]" \
-                    "alterparam new$bit = [expr {$edge eq "rise" ? $vdd : 0}]"
-            }
-            lappend lines {*}[bisection $kind g${grid}p$pass $edges $plan $vdd $times]
+    set grid [grid $plan]
+    foreach {tag seed reference} [bisections $kind] {
+        regexp {^g(\d)p(\d)$} $tag -> point pass
+        lassign [lindex $grid $point] clock_slew data_slew
+        set edges {}
+        lappend lines "alterparam clock_ramp = [number [expr {$clock_slew * 1e-9 / 0.6}]]" \
+            "alterparam data_ramp = [number [expr {$data_slew * 1e-9 / 0.6}]]"
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set edge [edge $bit $pass]
+            lappend edges $edge
+            lappend lines "alterparam old$bit = [expr {$edge eq "rise" ? 0 : $vdd}]" \
+                "alterparam new$bit = [expr {$edge eq "rise" ? $vdd : 0}]"
         }
-        incr grid
+        lappend lines {*}[bisection $kind $tag $seed $reference $edges $plan $vdd $times]
     }
     lappend lines quit .endc
     return $lines
@@ -196,41 +251,39 @@ proc constraints::timing_deck {kind plan vdd} {
 
 # High and low clock pulse width, for both data edges. The width is the
 # clock's own, so one bisection serves every bit, and a run passes only
-# when every bit captures.
+# when every bit captures. The data takes its new level from the start.
+# A high pulse starts at capture from a low clock, whose open masters
+# follow the data. A low pulse ends at capture and starts from a high
+# clock, whose closed masters keep the old level until the pulse opens
+# them.
 proc constraints::pulse_deck {plan vdd} {
     set registers [registers $plan]
     set bits      [expr {[llength $registers] / 2}]
     set slew      [lindex [dict get $plan slews] 0]
     set ramp      [expr {$slew * 1e-9 / 0.6}]
-    set times     [times]
-    set first     [dict get $times first]
-    set capture   [dict get $times capture]
+    set times     [times $plan]
+    set capture   [number [dict get $times capture]]
     set last      [dict get $times last]
 
     set lines [list ".param width=[number $constraints::width_high] high=1 old=0 new=0\
         clock_ramp=[number $ramp] data_ramp=[number $ramp]" {*}[surroundings $plan]]
+    lappend lines {*}[stored $plan $vdd [lrepeat $bits old]]
 
-    # With high set, the pulse is the high phase from capture on. Otherwise
-    # it is the low phase that ends at capture, and the data moves while the
-    # clock is still high, so that only that low phase can pass it.
-    set fall   "high * [number [dict get $times fall]] + (1 - high) * ([number $capture] - width)"
-    set second "high * ([number $capture] + width) + (1 - high) * [number [expr {$capture + 1.5 * $constraints::settle}]]"
-    lappend lines [source_line [dict get $plan clock] 0 [list [number $first] $vdd \
-        $fall 0 [number $capture] $vdd $second 0] $last clock_ramp]
-    set change "high * [number [expr {[dict get $times fall] + $constraints::after_fall}]] + (1 - high) * [number [expr {$first + $constraints::in_high}]]"
+    set opening "high * $capture + (1 - high) * ($capture - width)"
+    set closing "high * ($capture + width) + (1 - high) * $capture"
+    lappend lines [source_line [dict get $plan clock] "'(1 - high) * $vdd'" \
+        [list $opening "'high * $vdd'" $closing "'(1 - high) * $vdd'"] $last clock_ramp]
     foreach {output data} $registers {
-        lappend lines [source_line $data "'old'" [list $change "'new'"] $last data_ramp]
+        lappend lines [source_line $data "'new'" {} $last data_ramp]
     }
 
     lappend lines .control
-    foreach high {1 0} {
-        foreach edge {rise fall} {
-            lappend lines "alterparam high = $high" \
-                "alterparam old = [expr {$edge eq "rise" ? 0 : $vdd}]" \
-                "alterparam new = [expr {$edge eq "rise" ? $vdd : 0}]"
-            set tag [expr {$high ? "high" : "low"}]_$edge
-            lappend lines {*}[bisection pulse $tag [lrepeat $bits $edge] $plan $vdd $times]
-        }
+    foreach {tag seed reference} [bisections pulse] {
+        lassign [split $tag _] side edge
+        lappend lines "alterparam high = [expr {$side eq "high"}]" \
+            "alterparam old = [expr {$edge eq "rise" ? 0 : $vdd}]" \
+            "alterparam new = [expr {$edge eq "rise" ? $vdd : 0}]"
+        lappend lines {*}[bisection pulse $tag $seed $reference [lrepeat $bits $edge] $plan $vdd $times]
     }
     lappend lines quit .endc
     return $lines
@@ -258,7 +311,7 @@ proc constraints::judge {plan vdd times edges reference} {
             "meas tran end$bit find v($net) at=[number [dict get $times check]]" \
             "if abs(end$bit - $rail) < [number [expr {$tolerance * $vdd}]]" \
             "let cross$bit = 0" \
-            "meas tran cross$bit when v($net)=[number [expr {$vdd / 2}]] $edge=1 from=[number [dict get $times fall]]" \
+            "meas tran cross$bit when v($net)=[number [expr {$vdd / 2}]] $edge=1 from=[number [dict get $times start]]" \
             "let delay$bit = cross$bit - $capture" \
             "if delay$bit > 0"
         if {$reference} {
@@ -283,10 +336,17 @@ proc constraints::transient {times} {
     return [list reset "tran $sessions::step [number [expr {[dict get $times stop] + 10e-12}]] 0 [sessions::max_step constraint]"]
 }
 
-# Runs at the bracket's high end, at its low end and then steps times. The
-# bracket's ends and its final pass side are echoed as name = value.
-proc constraints::bisection {kind tag edges plan vdd times} {
+# Lines of one bisection. A bracket of its own runs at its high end, which
+# gives the references, and at its low end, then steps times. A seeded
+# bracket spans seeded_steps steps around the seed's bound on the same
+# lattice, so that it ends on the bound that the whole bracket would give,
+# and its ends are not run: every bit must pass and fail at least once
+# inside it, or its bound may lie outside. The bracket's ends, the count of
+# bits left open by a seeded bracket and the bounds are echoed as
+# name = value.
+proc constraints::bisection {kind tag seed reference edges plan vdd times} {
     variable steps
+    variable seeded_steps
     variable time_low
     variable time_high
     variable width_high
@@ -304,23 +364,37 @@ proc constraints::bisection {kind tag edges plan vdd times} {
         set parameters [lmap bit [lsearch -all $edges *] {format time%d $bit}]
         set failed $any
     }
+    set lattice [expr {($high - $low) / 2 ** $steps}]
+    set half    [number [expr {$lattice * 2 ** ($seeded_steps - 1)}]]
 
     set lines {}
-    foreach parameter $parameters {
-        lappend lines "alterparam $parameter = [number $high]"
+    if {$reference} {
+        foreach parameter $parameters {
+            lappend lines "alterparam $parameter = [number $high]"
+        }
+        lappend lines {*}[transient $times] {*}[judge $plan $vdd $times $edges 1] \
+            "let verdict = $every" "set top_$tag = \"\$&verdict\"" "destroy all"
     }
-    lappend lines {*}[transient $times] {*}[judge $plan $vdd $times $edges 1] \
-        "let verdict = $every" "set top_$tag = \"\$&verdict\"" "destroy all"
-    foreach parameter $parameters {
-        lappend lines "alterparam $parameter = [number $low]"
+    if {$seed eq ""} {
+        foreach parameter $parameters {
+            lappend lines "alterparam $parameter = [number $low]"
+        }
+        lappend lines {*}[transient $times] {*}[judge $plan $vdd $times $edges 0] \
+            "let verdict = $failed" "set bottom_$tag = \"\$&verdict\"" "destroy all"
+        foreach parameter $parameters {
+            lappend lines "set low_$parameter = [number $low]" "set high_$parameter = [number $high]"
+        }
+        set count $steps
+    } else {
+        foreach parameter $parameters {
+            lappend lines "let edge = \$seed_${seed}_$parameter - $half" "set low_$parameter = \"\$&edge\"" \
+                "let edge = \$seed_${seed}_$parameter + $half" "set high_$parameter = \"\$&edge\"" \
+                "set passed_$parameter = 0" "set failed_$parameter = 0"
+        }
+        set count $seeded_steps
     }
-    lappend lines {*}[transient $times] {*}[judge $plan $vdd $times $edges 0] \
-        "let verdict = $failed" "set bottom_$tag = \"\$&verdict\"" "destroy all"
 
-    foreach parameter $parameters {
-        lappend lines "set low_$parameter = [number $low]" "set high_$parameter = [number $high]"
-    }
-    for {set step 0} {$step < $steps} {incr step} {
+    for {set step 0} {$step < $count} {incr step} {
         foreach parameter $parameters {
             lappend lines "let middle = (\$low_$parameter + \$high_$parameter) / 2" \
                 "set middle_$parameter = \"\$&middle\"" \
@@ -328,20 +402,29 @@ proc constraints::bisection {kind tag edges plan vdd times} {
         }
         lappend lines {*}[transient $times] {*}[judge $plan $vdd $times $edges 0]
         if {$kind eq "pulse"} {
-            lappend lines "let verdict = $every" "if verdict > 0" "set high_width = \"\$middle_width\"" \
-                "else" "set low_width = \"\$middle_width\"" "end"
-        } else {
-            for {set bit 0} {$bit < $bits} {incr bit} {
-                lappend lines "if pass$bit > 0" "set high_time$bit = \"\$middle_time$bit\"" \
-                    "else" "set low_time$bit = \"\$middle_time$bit\"" "end"
-            }
+            lappend lines "let verdict = $every"
+        }
+        foreach parameter $parameters {
+            set bit  [string range $parameter 4 end]
+            set test [expr {$kind eq "pulse" ? "verdict > 0" : "pass$bit > 0"}]
+            lappend lines "if $test" "set high_$parameter = \"\$middle_$parameter\"" "set passed_$parameter = 1" \
+                "else" "set low_$parameter = \"\$middle_$parameter\"" "set failed_$parameter = 1" "end"
         }
         lappend lines "destroy all"
     }
 
-    lappend lines "echo top_$tag = \$top_$tag" "echo bottom_$tag = \$bottom_$tag"
+    if {$reference} {
+        lappend lines "echo top_$tag = \$top_$tag"
+    }
+    if {$seed eq ""} {
+        lappend lines "echo bottom_$tag = \$bottom_$tag"
+    } else {
+        set open [join [lmap parameter $parameters {format "2 - \$passed_%s - \$failed_%s" $parameter $parameter}] " + "]
+        lappend lines "let open = $open" "echo open_$tag = \"\$&open\""
+    }
     foreach parameter $parameters {
-        lappend lines "echo ${kind}_${tag}_$parameter = \$high_$parameter"
+        lappend lines "set seed_${tag}_$parameter = \$high_$parameter" \
+            "echo ${kind}_${tag}_$parameter = \$high_$parameter"
     }
     return $lines
 }
@@ -350,54 +433,79 @@ proc constraints::bisection {kind tag edges plan vdd times} {
 # Readings
 # ============================================================================
 
-# Every bit must capture at the bracket's high end. At the low end every
-# bit must fail for setup and hold, and at least one for the pulse width,
-# or the bracket holds no bound.
-proc constraints::check_ends {values tags} {
-    foreach tag $tags {
-        if {[dict get $values top_$tag] != 1} {
+# Every bit must capture at the high end of a bracket of its own. At its
+# low end every bit must fail for setup and hold, and at least one for the
+# pulse width, or the bracket holds no bound. A seeded bracket must leave
+# no bit open.
+proc constraints::check_ends {values bisections} {
+    foreach {tag seed reference} $bisections {
+        if {$reference && [dict get $values top_$tag] != 1} {
             error "$tag: the bracket's high end does not capture"
         }
-        if {[dict get $values bottom_$tag] != 0} {
+        if {$seed eq "" && [dict get $values bottom_$tag] != 0} {
             error "$tag: the bracket's low end captures"
+        }
+        if {$seed ne "" && [dict get $values open_$tag] != 0} {
+            error "$tag: the bracket seeded from $seed holds no bound for\
+                [dict get $values open_$tag] of its bisected times"
         }
     }
 }
 
+# Bound on the lattice of the whole bracket. ngspice passes every time as
+# text of six digits, so a bound strays from its lattice point by up to a
+# few 1e-16 s, more after a seeded bracket, and is put back on it.
+proc constraints::lattice {kind plan value} {
+    variable steps
+    variable time_low
+    variable time_high
+    variable width_high
+    if {$kind eq "pulse"} {
+        set low  [expr {[lindex [dict get $plan slews] 0] * 1e-9 / 0.6 + 5e-12}]
+        set high $width_high
+    } else {
+        set low  $time_low
+        set high $time_high
+    }
+    set step [expr {($high - $low) / 2 ** $steps}]
+    return [expr {$low + round(($value - $low) / $step) * $step}]
+}
+
+# Names that a session's log must print for its bisections
+proc constraints::printed {kind bisections bits} {
+    set names {}
+    foreach {tag seed reference} $bisections {
+        if {$reference} {
+            lappend names top_$tag
+        }
+        lappend names [expr {$seed eq "" ? "bottom_$tag" : "open_$tag"}]
+        if {$kind eq "pulse"} {
+            lappend names pulse_${tag}_width
+        } else {
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                lappend names ${kind}_${tag}_time$bit
+            }
+        }
+    }
+    return $names
+}
+
 proc constraints::read {session plan log} {
-    set registers [registers $plan]
-    set bits      [expr {[llength $registers] / 2}]
-    set kind      [dict get $session kind]
+    set registers  [registers $plan]
+    set bits       [expr {[llength $registers] / 2}]
+    set kind       [dict get $session kind]
+    set bisections [bisections $kind]
+    set values     [measure::read_prints $log [printed $kind $bisections $bits]]
+    check_ends $values $bisections
 
     if {$kind eq "pulse"} {
-        set tags {high_rise high_fall low_rise low_fall}
-        set names {}
-        foreach tag $tags {
-            lappend names top_$tag bottom_$tag pulse_${tag}_width
-        }
-        set values [measure::read_prints $log $names]
-        check_ends $values $tags
         set result [dict create]
         foreach side {high low} {
             dict set result $side [measure::greatest \
-                [lmap edge {rise fall} {dict get $values pulse_${side}_${edge}_width}]]
+                [lmap edge {rise fall} {lattice pulse $plan [dict get $values pulse_${side}_${edge}_width]}]]
         }
         return $result
     }
-
-    set tags {}
-    foreach grid {0 1 2 3} {
-        lappend tags g${grid}p0 g${grid}p1
-    }
-    set names {}
-    foreach tag $tags {
-        lappend names top_$tag bottom_$tag
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend names ${kind}_${tag}_time$bit
-        }
-    }
-    set values [measure::read_prints $log $names]
-    check_ends $values $tags
 
     # Table of each data input and edge, rows by clock slew, columns by
     # data slew, as the grid points run. A case is named by the level that
@@ -413,7 +521,8 @@ proc constraints::read {session plan log} {
             foreach clock {0 1} {
                 set row {}
                 foreach column {0 1} {
-                    lappend row [dict get $values ${kind}_g[expr {2 * $clock + $column}]p${pass}_time$bit]
+                    lappend row [lattice $kind $plan \
+                        [dict get $values ${kind}_g[expr {2 * $clock + $column}]p${pass}_time$bit]]
                 }
                 lappend rows $row
             }

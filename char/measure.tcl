@@ -507,3 +507,61 @@ proc measure::greatest {values} {
     }
     return $result
 }
+
+# ============================================================================
+# Linear equations
+# ============================================================================
+
+# Solution of a square system, given as a list of rows and a list of
+# right-hand values, by elimination with partial pivoting. A pivot below
+# 1e-9 of the largest coefficient counts as none.
+proc measure::solve {rows values} {
+    set count [llength $rows]
+    if {$count == 0 || [llength $values] != $count} {
+        error "a system needs as many values as rows, not [llength $values] for $count"
+    }
+    set largest 0.0
+    foreach row $rows {
+        if {[llength $row] != $count} {
+            error "a row of $count unknowns holds [llength $row] coefficients"
+        }
+        foreach value $row {
+            set largest [expr {max($largest, abs($value))}]
+        }
+    }
+    for {set column 0} {$column < $count} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $count} {incr row} {
+            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $rows $pivot $column]) <= 1e-9 * $largest} {
+            error "the system is singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $rows $pivot]
+            lset rows $pivot [lindex $rows $column]
+            lset rows $column $swap
+            set swap [lindex $values $pivot]
+            lset values $pivot [lindex $values $column]
+            lset values $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $count} {incr row} {
+            set factor [expr {[lindex $rows $row $column] / double([lindex $rows $column $column])}]
+            for {set index $column} {$index < $count} {incr index} {
+                lset rows $row $index [expr {[lindex $rows $row $index] - $factor * [lindex $rows $column $index]}]
+            }
+            lset values $row [expr {[lindex $values $row] - $factor * [lindex $values $column]}]
+        }
+    }
+    set result [lrepeat $count 0.0]
+    for {set row [expr {$count - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $values $row]
+        for {set index [expr {$row + 1}]} {$index < $count} {incr index} {
+            set sum [expr {$sum - [lindex $rows $row $index] * [lindex $result $index]}]
+        }
+        lset result $row [expr {$sum / double([lindex $rows $row $row])}]
+    }
+    return $result
+}

@@ -6,6 +6,22 @@ namespace eval plan {
     # Sessions allowed for the whole library at both corners
     variable budget 1000
 
+    # Characterisation budget of the whole library at both corners, in
+    # seconds of one worker: 12 minutes on two workers
+    variable budget_seconds 1440
+
+    # Recorded milliseconds of one transient of each step kind, and of one
+    # operating point of a leakage session, on one worker of a run held to
+    # two cores. Each is the largest mean of one cell at either corner in
+    # the run of specification section 10.2.
+    variable transient_ms {
+        combinational        866
+        clock_to_output     2560
+        capacitance        24000
+        constraint           456
+        operating_point      450
+    }
+
     # corner  models  VDD (V)  temperature (C)  Liberty library
     variable corners {
         tt  {models mos_tt  vdd 1.20  temp  25  library cutclock_typ_1p20V_25C}
@@ -288,26 +304,43 @@ proc plan::when {state} {
 # ============================================================================
 
 # One session per arc and input slew with the loads swept inside it, one
-# for the input capacitances and one for leakage, per cell and corner. A
-# clocked cell adds one session each for the clock pin's energy, setup,
-# hold and pulse width, and a cell without signal pins has the leakage
-# session alone.
+# for the input capacitances and one for leakage, per cell and corner. The
+# clocked arcs of a cell share one session per slew, in which every bit
+# switches, and a cell of several bits adds one session that switches each
+# bit alone at the reference point. A clocked cell adds one session each
+# for the clock pin's energy, setup, hold and pulse width, and a cell
+# without signal pins has the leakage session alone.
 proc plan::sessions {plans corners} {
     set sessions {}
     foreach cell [lsort [dict keys $plans]] {
         set body [dict get $plans $cell]
+        set groups {}
+        set clocked {}
+        foreach arc [dict get $body arcs] {
+            if {[lindex $arc 2] eq "rising_edge"} {
+                lappend clocked $arc
+            } else {
+                lappend groups [list $arc]
+            }
+        }
+        if {[llength $clocked] > 0} {
+            lappend groups $clocked
+        }
         foreach corner $corners {
             plan::corner $corner
             if {[passive $body]} {
                 lappend sessions [dict create cell $cell corner $corner kind leakage]
                 continue
             }
-            foreach arc [dict get $body arcs] {
+            foreach arcs $groups {
                 set slews [dict get $body slews]
                 for {set index 0} {$index < [llength $slews]} {incr index} {
                     lappend sessions [dict create cell $cell corner $corner \
-                        kind delay arc $arc slew $index]
+                        kind delay arcs $arcs slew $index]
                 }
+            }
+            if {[llength $clocked] > 1} {
+                lappend sessions [dict create cell $cell corner $corner kind bits arcs $clocked]
             }
             lappend sessions [dict create cell $cell corner $corner kind capacitance]
             lappend sessions [dict create cell $cell corner $corner kind leakage]
@@ -328,11 +361,43 @@ proc plan::check_budget {count} {
     }
 }
 
+# Milliseconds of one worker that counts of transients by kind take at the
+# recorded time of each. Times are kept in whole milliseconds, so that a
+# count just over the budget is told from one at it.
+proc plan::planned_ms {counts} {
+    variable transient_ms
+    set total 0
+    dict for {kind count} $counts {
+        if {![dict exists $transient_ms $kind]} {
+            error "no recorded time of a transient of kind $kind"
+        }
+        incr total [expr {$count * [dict get $transient_ms $kind]}]
+    }
+    return $total
+}
+
+proc plan::check_transients {counts} {
+    variable budget_seconds
+    set planned [planned_ms $counts]
+    if {$planned > $budget_seconds * 1000} {
+        error "[tcl::mathop::+ 0 {*}[dict values $counts]] transients and operating points planned\
+            take [format %.1f [expr {$planned / 1000.0}]] s of one worker at the recorded times,\
+            over the budget of $budget_seconds s"
+    }
+    return $planned
+}
+
 proc plan::session_name {session} {
     set name "[dict get $session cell].[dict get $session corner].[dict get $session kind]"
     if {[dict get $session kind] eq "delay"} {
-        lassign [dict get $session arc] from to
-        append name ".${from}_$to.slew[dict get $session slew]"
+        set arcs [dict get $session arcs]
+        lassign [lindex $arcs 0] from to
+        if {[llength $arcs] == 1} {
+            append name ".${from}_$to"
+        } else {
+            append name ".$from"
+        }
+        append name ".slew[dict get $session slew]"
     }
     return $name
 }

@@ -79,11 +79,11 @@ proc sessions::supplies {plan vdd} {
 proc sessions::step_kind {session} {
     switch -- [dict get $session kind] {
         delay {
-            lassign [dict get $session arc] from to sense
+            lassign [lindex [dict get $session arcs] 0] from to sense
             return [expr {$sense eq "rising_edge" ? "clock_to_output" : "combinational"}]
         }
+        bits - clock         { return clock_to_output }
         capacitance          { return capacitance }
-        clock                { return clock_to_output }
         leakage              { return "" }
         setup - hold - pulse { return constraint }
     }
@@ -96,6 +96,25 @@ proc sessions::max_step {kind} {
         error "no largest step of kind $kind; the kinds are [dict keys $max_steps]"
     }
     return [format %.12g [dict get $max_steps $kind]]
+}
+
+# Kind of a session's transients at the recorded times, its step kind or
+# the operating points of a leakage session
+proc sessions::cost_kind {session} {
+    set kind [step_kind $session]
+    return [expr {$kind eq "" ? "operating_point" : $kind}]
+}
+
+# Transients of a session, or operating points of a leakage session
+proc sessions::transients {session plan} {
+    switch -- [dict get $session kind] {
+        delay                { return [llength [dict get $plan loads]] }
+        bits                 { return [llength [dict get $session arcs]] }
+        capacitance - clock  { return 1 }
+        leakage              { return [llength [plan::states $plan]] }
+        setup - hold - pulse { return [constraints::transients [dict get $session kind]] }
+    }
+    error "unknown session kind [dict get $session kind]"
 }
 
 # Replaces the largest steps of the kinds that steps names, then scales
@@ -204,6 +223,7 @@ proc sessions::deck {session plan netlist} {
     set lines  [header "$cell at $corner, [dict get $session kind]" $plan $cell $corner $netlist $ports]
     switch -- [dict get $session kind] {
         delay       { lappend lines {*}[delay_deck $session $plan $vdd $name] }
+        bits        { lappend lines {*}[bits_deck $session $plan $vdd $name] }
         capacitance { lappend lines {*}[capacitance_deck $plan $vdd $name] }
         clock       { lappend lines {*}[clock_deck $plan $vdd $name] }
         leakage     { lappend lines {*}[leakage_deck $plan $vdd] }
@@ -219,9 +239,13 @@ proc sessions::deck {session plan netlist} {
 # The related pin rises, then falls. The loads are swept in the session,
 # with one waveform file for each.
 proc sessions::delay_deck {session plan vdd name} {
-    lassign [dict get $session arc] from to sense side
+    set arcs [dict get $session arcs]
+    lassign [lindex $arcs 0] from to sense side
     if {$sense eq "rising_edge"} {
         return [clocked_deck $session $plan $vdd $name]
+    }
+    if {[llength $arcs] != 1} {
+        error "a session of a cell without a clock holds one arc, not [llength $arcs]"
     }
     set slew   [lindex [dict get $plan slews] [dict get $session slew]]
     set times  [timing $plan $slew]
@@ -239,13 +263,21 @@ proc sessions::delay_deck {session plan vdd name} {
             lappend lines "v[net $input] [net $input] 0 $level"
         }
     }
-    lappend lines {*}[load_sweep $plan $vdd $from $to $name $stop [max_step combinational]]
+    lappend lines {*}[load_sweep $plan $vdd $from [list $to] $name $stop [max_step combinational]]
     return $lines
 }
 
-# Every output on the first load and one transient for each load of the
-# arc's output, each writing the input, the output and the supply currents
-proc sessions::load_sweep {plan vdd from to name stop max_step} {
+# Load index of an arc's output in a transient. The outputs of a session
+# take the loads in turn, each one place further along, so that over as
+# many transients as there are loads every output meets every load.
+proc sessions::rotated {output transient count} {
+    return [expr {($output + $transient) % $count}]
+}
+
+# One transient for each load, with every output on the first load and
+# the arcs' outputs on their rotated loads. Each transient writes the
+# related input, the arcs' outputs and the supply currents.
+proc sessions::load_sweep {plan vdd from outputs name stop max_step} {
     variable step
     set loads [dict get $plan loads]
     set lines {}
@@ -253,18 +285,21 @@ proc sessions::load_sweep {plan vdd from to name stop max_step} {
         lappend lines "cload_[net $output] [net $output] 0 [lindex $loads 0]p"
     }
 
-    set saved [list v([net $from]) v([net $to])]
+    set saved [list v([net $from]) {*}[lmap output $outputs {format v(%s) [net $output]}]]
     foreach source [list {*}[dict keys [sources $plan $vdd {}]] {*}[grounds $plan]] {
         lappend saved i(v$source)
     }
     lappend lines .control set\ wr_singlescale set\ wr_vecnames
-    set index 0
-    foreach load $loads {
-        lappend lines "alter cload_[net $to] = ${load}p" \
-            "tran $step $stop 0 $max_step" \
-            "wrdata $name.load$index.txt [join $saved]" \
+    for {set transient 0} {$transient < [llength $loads]} {incr transient} {
+        set index 0
+        foreach output $outputs {
+            set load [lindex $loads [rotated $index $transient [llength $loads]]]
+            lappend lines "alter cload_[net $output] = ${load}p"
+            incr index
+        }
+        lappend lines "tran $step $stop 0 $max_step" \
+            "wrdata $name.load$transient.txt [join $saved]" \
             "destroy all"
-        incr index
     }
     lappend lines quit .endc
     return $lines
@@ -284,29 +319,93 @@ proc sessions::clocked_times {plan slew} {
         stop [stop [expr {$fall + $window + [dict get $times ramp]}]]]]
 }
 
-# The arc's data input rises before the second clock rise and falls before
-# the third, so that its output rises at the second and falls at the third.
-# The other inputs are held low.
+# The data inputs of the session's arcs rise before the second clock rise
+# and fall before the third, so that every arc's output rises at the
+# second and falls at the third. The other inputs are held low.
 proc sessions::clocked_deck {session plan vdd name} {
-    lassign [dict get $session arc] from to
-    set slew   [lindex [dict get $plan slews] [dict get $session slew]]
-    set times  [clocked_times $plan $slew]
-    set window [dict get $times window]
-    set stop   [dict get $times stop]
-    set data   [dict get [constraints::registers $plan] $to]
-    set edges  [list [dict get $times first] [dict get $times rise] [dict get $times fall]]
+    set arcs    [dict get $session arcs]
+    set from    [lindex $arcs 0 0]
+    set outputs [lmap arc $arcs {lindex $arc 1}]
+    set slew    [lindex [dict get $plan slews] [dict get $session slew]]
+    set times   [clocked_times $plan $slew]
+    set window  [dict get $times window]
+    set stop    [dict get $times stop]
+    set data    [lmap output $outputs {dict get [constraints::registers $plan] $output}]
+    set edges   [list [dict get $times first] [dict get $times rise] [dict get $times fall]]
 
     set lines [list [ramp_source [net $from] [net $from] $vdd [dict get $times ramp] \
         $edges [lmap edge $edges {expr {$edge + $window}}] $stop]]
     set ramp [expr {[lindex [dict get $plan slews] [lindex [plan::reference $plan] 0]] * 1e-9 / 0.6}]
-    lappend lines [ramp_source [net $data] [net $data] $vdd $ramp \
-        [expr {[dict get $times rise] - $window}] [expr {[dict get $times fall] - $window}] $stop]
+    foreach input $data {
+        lappend lines [ramp_source [net $input] [net $input] $vdd $ramp \
+            [expr {[dict get $times rise] - $window}] [expr {[dict get $times fall] - $window}] $stop]
+    }
     foreach input [dict get $plan inputs] {
-        if {$input ni [list $from $data]} {
+        if {$input ni [list $from {*}$data]} {
             lappend lines "v[net $input] [net $input] 0 0"
         }
     }
-    lappend lines {*}[load_sweep $plan $vdd $from $to $name $stop [max_step clock_to_output]]
+    lappend lines {*}[load_sweep $plan $vdd $from $outputs $name $stop [max_step clock_to_output]]
+    return $lines
+}
+
+# The clocked arcs at the reference point, one bit at a time, as a session
+# of one arc runs them. In each transient one data input moves, its output
+# is on the reference load and the other outputs on the first load. The
+# bits' own energies set each bit's share apart from the mean share that
+# the sessions of every bit give.
+proc sessions::bits_deck {session plan vdd name} {
+    variable step
+    set arcs    [dict get $session arcs]
+    set from    [lindex $arcs 0 0]
+    set outputs [lmap arc $arcs {lindex $arc 1}]
+    lassign [plan::reference $plan] slew_index load_index
+    set loads   [dict get $plan loads]
+    set times   [clocked_times $plan [lindex [dict get $plan slews] $slew_index]]
+    set window  [dict get $times window]
+    set stop    [dict get $times stop]
+    set data    [lmap output $outputs {dict get [constraints::registers $plan] $output}]
+    set edges   [list [dict get $times first] [dict get $times rise] [dict get $times fall]]
+    set ramp    [dict get $times ramp]
+
+    set lines [list ".param [join [lmap input $data {format moves_%s=0 [net $input]}] { }]" \
+        [ramp_source [net $from] [net $from] $vdd $ramp $edges \
+            [lmap edge $edges {expr {$edge + $window}}] $stop]]
+    set rise [expr {[dict get $times rise] - $window}]
+    set fall [expr {[dict get $times fall] - $window}]
+    foreach input $data {
+        set level "'moves_[net $input] * $vdd'"
+        lappend lines "v[net $input] [net $input] 0 pwl(0 0 [format %.12g $rise] 0\
+            [format %.12g [expr {$rise + $ramp}]] $level [format %.12g $fall] $level\
+            [format %.12g [expr {$fall + $ramp}]] 0 $stop 0)"
+    }
+    foreach input [dict get $plan inputs] {
+        if {$input ni [list $from {*}$data]} {
+            lappend lines "v[net $input] [net $input] 0 0"
+        }
+    }
+    foreach output [dict keys [dict get $plan outputs]] {
+        lappend lines "cload_[net $output] [net $output] 0 [lindex $loads 0]p"
+    }
+
+    lappend lines .control set\ wr_singlescale set\ wr_vecnames
+    foreach output $outputs input $data {
+        foreach other $data {
+            lappend lines "alterparam moves_[net $other] = [expr {$other eq $input}]"
+        }
+        lappend lines reset
+        foreach other $outputs {
+            set load [lindex $loads [expr {$other eq $output ? $load_index : 0}]]
+            lappend lines "alter cload_[net $other] = ${load}p"
+        }
+        set saved [list v([net $from]) v([net $output])]
+        foreach source [list {*}[dict keys [sources $plan $vdd {}]] {*}[grounds $plan]] {
+            lappend saved i(v$source)
+        }
+        lappend lines "tran $step $stop 0 [max_step clock_to_output]" \
+            "wrdata $name.[net $output].txt [join $saved]" "destroy all"
+    }
+    lappend lines quit .endc
     return $lines
 }
 
@@ -609,6 +708,7 @@ proc sessions::result {session plan folder log} {
     set name [plan::session_name $session]
     switch -- [dict get $session kind] {
         delay       { return [read_delay $session $plan $vdd $folder $name] }
+        bits        { return [read_bits $session $plan $vdd $folder $name] }
         capacitance { return [read_capacitance $plan $vdd $folder $name] }
         clock       { return [read_clock $plan $vdd $folder $name] }
         leakage     { return [read_leakage $plan $vdd $log] }
@@ -617,24 +717,31 @@ proc sessions::result {session plan folder log} {
     error "unknown session kind [dict get $session kind]"
 }
 
-# Delay, transition and internal energy of both output edges at each load.
-# Either output edge moves the load's charge through one rail, so half of
-# that charge times the supply is taken from each edge's energy. The charge
-# is that of the output's swing inside the window, as the last percent of
-# the swing into 0.3 pF is worth more than the cell's own energy.
+# Delay and transition of each arc's output edges at each load, and the
+# internal energy of each edge in each transient. Either output edge moves
+# the load's charge through one rail, so half of that charge times the
+# supply is taken from the edge's energy for every output of the session.
+# The charge is that of the output's swing inside the window, as the last
+# percent of the swing into 0.3 pF is worth more than the cell's own
+# energy. The result holds the tables of each arc by load under arcs and
+# the energies by transient under energy.
 proc sessions::read_delay {session plan vdd folder name} {
     variable tolerance
-    lassign [dict get $session arc] from to sense
-    set slew   [lindex [dict get $plan slews] [dict get $session slew]]
-    set times  [timing $plan $slew]
-    set start  [dict get $times start]
-    set window [dict get $times window]
-    set powers {}
+    set arcs    [dict get $session arcs]
+    lassign [lindex $arcs 0] from to sense
+    set outputs [lmap arc $arcs {lindex $arc 1}]
+    set loads   [dict get $plan loads]
+    set slew    [lindex [dict get $plan slews] [dict get $session slew]]
+    set times   [timing $plan $slew]
+    set start   [dict get $times start]
+    set window  [dict get $times window]
+    set powers  {}
     dict for {source voltage} [sources $plan $vdd {}] {
         dict set powers i(v$source) $voltage
     }
     set grounds [lmap source [grounds $plan] {format i(v%s) $source}]
-    set columns [list v([net $from]) v([net $to]) {*}[dict keys $powers] {*}$grounds]
+    set columns [list v([net $from]) {*}[lmap output $outputs {format v(%s) [net $output]}] \
+        {*}[dict keys $powers] {*}$grounds]
 
     # A clocked output rises at the second clock rise and falls at the
     # third, each in the window of that rising edge, which ends where the
@@ -650,30 +757,145 @@ proc sessions::read_delay {session plan vdd folder name} {
         set edges {rise rise fall fall}
         set windows [list $start [expr {$start + $window}]]
     }
-    set result [dict create]
-    set index 0
-    foreach load [dict get $plan loads] {
-        set path [file join $folder $name.load$index.txt]
+
+    set tables [dict create]
+    set energy [dict create]
+    for {set transient 0} {$transient < [llength $loads]} {incr transient} {
+        set path  [file join $folder $name.load$transient.txt]
         set waves [measure::read_waveforms $path $columns]
         set time  [dict get $waves time]
         set in    [dict get $waves v([net $from])]
-        set out   [dict get $waves v([net $to])]
         foreach {input_edge output_edge} $edges begin $windows {
-            set end [expr {$begin + $window}]
+            set end  [expr {$begin + $window}]
             set rail [expr {$output_edge eq "rise" ? $vdd : 0.0}]
-            measure::settled $time $out $rail $end [expr {$tolerance * $vdd}]
-            set delay [measure::delay $time $in $out $vdd $input_edge $output_edge $begin $end]
-            set transition [measure::slew $time $out $vdd $output_edge $begin $end]
+            set total [edge_energy $time $waves $powers $grounds $vdd $begin $end]
+            set index 0
+            foreach output $outputs {
+                set out   [dict get $waves v([net $output])]
+                set place [rotated $index $transient [llength $loads]]
+                set load  [lindex $loads $place]
+                if {[catch {
+                    measure::settled $time $out $rail $end [expr {$tolerance * $vdd}]
+                    set delay [measure::delay $time $in $out $vdd $input_edge $output_edge $begin $end]
+                    set transition [measure::slew $time $out $vdd $output_edge $begin $end]
+                } message]} {
+                    error "$output in transient $transient: $message"
+                }
+                set swing [expr {abs([measure::value_at $time $out $end] - [measure::value_at $time $out $begin])}]
+                set total [expr {$total - 0.5 * $load * 1e-12 * $swing * $vdd}]
+                dict set tables $output cell_$output_edge $place $delay
+                dict set tables $output ${output_edge}_transition $place $transition
+                incr index
+            }
+            dict lappend energy ${output_edge}_energy $total
+        }
+    }
+
+    set result [dict create]
+    foreach output $outputs {
+        dict for {kind places} [dict get $tables $output] {
+            dict set result arcs "$from $output" $kind \
+                [lmap place [lsort -integer [dict keys $places]] {dict get $places $place}]
+        }
+    }
+    dict set result energy $energy
+    return $result
+}
+
+# Energy of each bit's output edges at the reference point with that bit
+# alone switching, by the rules of read_delay
+proc sessions::read_bits {session plan vdd folder name} {
+    variable tolerance
+    set arcs   [dict get $session arcs]
+    set from   [lindex $arcs 0 0]
+    lassign [plan::reference $plan] slew_index load_index
+    set load   [lindex [dict get $plan loads] $load_index]
+    set times  [clocked_times $plan [lindex [dict get $plan slews] $slew_index]]
+    set window [dict get $times window]
+    set powers {}
+    dict for {source voltage} [sources $plan $vdd {}] {
+        dict set powers i(v$source) $voltage
+    }
+    set grounds [lmap source [grounds $plan] {format i(v%s) $source}]
+
+    set result [dict create]
+    foreach arc $arcs {
+        set output  [lindex $arc 1]
+        set columns [list v([net $from]) v([net $output]) {*}[dict keys $powers] {*}$grounds]
+        set waves   [measure::read_waveforms [file join $folder $name.[net $output].txt] $columns]
+        set time    [dict get $waves time]
+        set in      [dict get $waves v([net $from])]
+        set out     [dict get $waves v([net $output])]
+        foreach edge {rise fall} begin [list [dict get $times rise] [dict get $times fall]] {
+            set end  [expr {$begin + $window}]
+            set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+            if {[catch {
+                measure::settled $time $out $rail $end [expr {$tolerance * $vdd}]
+                measure::delay $time $in $out $vdd rise $edge $begin $end
+            } message]} {
+                error "$output alone: $message"
+            }
             set swing  [expr {abs([measure::value_at $time $out $end] - [measure::value_at $time $out $begin])}]
             set energy [edge_energy $time $waves $powers $grounds $vdd $begin $end]
-            set energy [expr {$energy - 0.5 * $load * 1e-12 * $swing * $vdd}]
-            dict lappend result cell_$output_edge $delay
-            dict lappend result ${output_edge}_transition $transition
-            dict lappend result ${output_edge}_energy $energy
+            dict set result $output ${edge}_energy [expr {$energy - 0.5 * $load * 1e-12 * $swing * $vdd}]
         }
-        incr index
     }
     return $result
+}
+
+# Energy of one output's edge at each load, from the energies of a
+# session's transients, in each of which every output switched on its
+# rotated load. The outputs share the supplies, so they are taken as equal,
+# and each transient holds the clock edge's own energy once, held, which
+# is given for the cell's stored levels before the edge. Each transient's
+# energy less held is then the sum of the outputs' shares at their loads,
+# and these sums are solved for the share at each load. held is 0 for a
+# session of one output, whose energies are its own.
+proc sessions::output_energies {energies outputs held} {
+    set count [llength $energies]
+    set matrix {}
+    set values {}
+    for {set transient 0} {$transient < $count} {incr transient} {
+        set row [lrepeat $count 0.0]
+        for {set output 0} {$output < $outputs} {incr output} {
+            set place [rotated $output $transient $count]
+            lset row $place [expr {[lindex $row $place] + 1.0}]
+        }
+        lappend matrix $row
+        check_number "transient energy" [lindex $energies $transient]
+        lappend values [expr {[lindex $energies $transient] - $held}]
+    }
+    if {[catch {measure::solve $matrix $values} shares]} {
+        error "$outputs outputs on $count loads cannot be told apart: $shares"
+    }
+    return [lmap share $shares {expr {$held + $share}}]
+}
+
+# Energy tables by load of each arc of a session of several outputs. Each
+# arc takes the mean share of its session's outputs, moved by the amount
+# by which its bit alone differs from the mean share at the reference
+# point. reference is the session of the reference slew, bits the result
+# of the bits session, and held and held_reference the clock's rise with
+# the data held low at both slews.
+proc sessions::arc_energies {result reference bits held held_reference load_index} {
+    set arcs    [dict keys [dict get $result arcs]]
+    set outputs [llength $arcs]
+    set tables  [dict create]
+    foreach kind {rise_energy fall_energy} {
+        set shares [output_energies [dict get $result energy $kind] $outputs $held]
+        set mean   [lindex [output_energies [dict get $reference energy $kind] $outputs $held_reference] \
+            $load_index]
+        foreach arc $arcs {
+            set output [lindex $arc 1]
+            if {![dict exists $bits $output $kind]} {
+                error "no $kind of $output switched alone"
+            }
+            set own [dict get $bits $output $kind]
+            check_number "energy of $output alone" $own
+            dict set tables $arc $kind [lmap share $shares {expr {$share + $own - $mean}}]
+        }
+    }
+    return $tables
 }
 
 # Charge over swing of each input, rise and fall
@@ -709,8 +931,10 @@ proc sessions::read_capacitance {plan vdd folder name} {
 }
 
 # Internal energy of the clock's rise and fall at each slew, the mean of
-# the data held low and held high. Every output must stay near the rail of
-# the held data through each window and settle on it at the end.
+# the data held low and held high, and under low_rise the rise with the
+# data held low, which the clocked arcs' sessions hold once. Every output
+# must stay near the rail of the held data through each window and settle
+# on it at the end.
 proc sessions::read_clock {plan vdd folder name} {
     variable tolerance
     variable still
@@ -758,6 +982,7 @@ proc sessions::read_clock {plan vdd folder name} {
             expr {0.5 * ($low + $high)}
         }]
     }
+    dict set result low_rise [dict get $energies "0 rise"]
     return $result
 }
 

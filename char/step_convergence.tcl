@@ -422,7 +422,8 @@ proc convergence::seconds {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[llength $line] != 5} {
+        # Runs before issue 22 wrote no transients
+        if {[llength $line] ni {5 6}} {
             error "$path has the line '$line', which is no session time"
         }
         lassign $line name corner kind step seconds

@@ -2,7 +2,7 @@
 # test_char.tcl : cases of the characteriser and its writers
 # ----------------------------------------------------------------------------
 
-foreach part {measure plan sessions liberty verilog datasheet} {
+foreach part {measure plan sessions constraints pool profile liberty verilog datasheet} {
     source [file join $root char $part.tcl]
 }
 set char_cases [file join $root tests cases char]
@@ -141,7 +141,10 @@ foreach {case pattern} {
 # ============================================================================
 
 expect_exit char/plan/library 0 [run tclsh char/char.tcl -plan-only] \
-    {*90 ngspice sessions planned for 5 cells at tt and ss*}
+    {*70 ngspice sessions planned for 5 cells at tt and ss*}
+expect_exit char/plan/transients 0 [run tclsh char/char.tcl -plan-only] \
+    {*transients planned, combinational 100, capacitance 8, operating_point 170,\
+        clock_to_output 76, constraint 588*within the budget of 1440 s*}
 expect_exit char/budget/at_limit 0 \
     [run tclsh char/char.tcl -plan-only -corners tt -plans tests/cases/char/budget_1000] \
     {*1000 ngspice sessions planned*}
@@ -184,6 +187,166 @@ expect_exit char/plan/no_plans 1 \
 expect_exit char/plan/unknown_corner 1 \
     [run tclsh char/char.tcl -plan-only -corners nokit] {*no corner nokit*}
 expect_exit char/usage 2 [run tclsh char/char.tcl -bogus] {usage:*}
+
+# ============================================================================
+# Transient budget
+# ============================================================================
+
+# The count of constraint transients that fits the budget at the recorded
+# time, alone, and one transient more
+set fitting [expr {$plan::budget_seconds * 1000 / [dict get $plan::transient_ms constraint]}]
+expect_result char/transients/at_limit \
+    [list plan::check_transients [dict create constraint $fitting]] *
+expect_error char/transients/one_over \
+    [list plan::check_transients [dict create constraint [expr {$fitting + 1}]]] \
+    "[expr {$fitting + 1}] transients and operating points planned take * s of one worker\
+        at the recorded times, over the budget of $plan::budget_seconds s"
+expect_error char/transients/unknown_kind \
+    {plan::planned_ms {constraint 1 guess 1}} {no recorded time of a transient of kind guess}
+
+# 200 slews by 40 loads of one inverter, 8,000 transients of 1 ps steps in
+# 202 sessions, which the session budget allows
+expect_exit char/transients/library_over 1 \
+    [run tclsh char/char.tcl -plan-only -corners tt -plans tests/cases/char/transients_over] \
+    {*202 ngspice sessions planned*8003 transients and operating points planned take * s*over the budget of 1440 s*}
+
+# ============================================================================
+# Bits in one transient
+# ============================================================================
+
+# Each output moves one load further in each transient
+expect_result char/bits/rotation {
+    lmap transient {0 1 2} {lmap output {0 1} {sessions::rotated $output $transient 3}}
+} {{0 1} {1 2} {2 0}}
+set bits_plan [dict create supplies {VDD power VSS ground} inputs {LCK D0 D1} \
+    outputs {Q0 IQ0 Q1 IQ1} clock LCK registers {IQ0 D0 IQ1 D1} \
+    arcs {{LCK Q0 rising_edge} {LCK Q1 rising_edge}} slews {0.06} loads {0.01 0.02 0.04} \
+    settle_ns 0.3]
+set bits_session [dict create cell cu_bits corner tt kind delay arcs [dict get $bits_plan arcs] slew 0]
+expect_result char/bits/loads_rotated {
+    lsearch -all -inline [sessions::clocked_deck $bits_session $bits_plan 1.2 bits] {alter *}
+} {{alter cload_q0 = 0.01p} {alter cload_q1 = 0.02p} {alter cload_q0 = 0.02p} {alter cload_q1 = 0.04p}\
+    {alter cload_q0 = 0.04p} {alter cload_q1 = 0.01p}}
+expect_result char/bits/data_moved {
+    llength [lsearch -all [sessions::clocked_deck $bits_session $bits_plan 1.2 bits] {vd[01] d[01] 0 pwl(*}]
+} 2
+
+# Waveform files of the session on a 1 ps grid. Each output crosses half
+# the supply 10 ps plus 1 ps per fF of its load plus its bit in ps after
+# the clock, over a ramp of 20 ps plus 1 ps per fF. No supply current
+# flows, so each edge's energy is the loads' half C V squared, negative.
+# drop names a column to leave out of one transient's file.
+proc bits_waves {folder {drop {}}} {
+    set plan   $::bits_plan
+    set loads  [dict get $plan loads]
+    set times  [sessions::clocked_times $plan 0.06]
+    set ramp   [expr {round([dict get $times ramp] * 1e12)}]
+    set window [expr {round([dict get $times window] * 1e12)}]
+    set stop   [expr {round([dict get $times stop] * 1e12)}]
+    set edges  [lmap key {first rise fall} {expr {round([dict get $times $key] * 1e12)}}]
+    file mkdir $folder
+    for {set transient 0} {$transient < 3} {incr transient} {
+        set columns {v(lck) v(q0) v(q1) i(vvdd) i(vvss)}
+        if {[lindex $drop 0] == $transient} {
+            set columns [lsearch -all -inline -not -exact $columns [lindex $drop 1]]
+        }
+        set lines [list "time [join $columns]"]
+        for {set time 0} {$time <= $stop} {incr time} {
+            set values [dict create i(vvdd) 0 i(vvss) 0 v(lck) 0.0]
+            foreach edge $edges {
+                set share [expr {min(1.0, max(0.0, ($time - $edge) / double($ramp)))}]
+                set share [expr {$time > $edge + $window ? max(0.0, 1.0 - ($time - $edge - $window) / double($ramp)) : $share}]
+                dict set values v(lck) [expr {max([dict get $values v(lck)], 1.2 * $share)}]
+            }
+            foreach bit {0 1} {
+                set load  [expr {[lindex $loads [sessions::rotated $bit $transient 3]] * 1000}]
+                set delay [expr {$ramp / 2.0 + 10 + $load + $bit}]
+                set slope [expr {20 + $load}]
+                set up    [expr {[lindex $edges 1] + $delay}]
+                set down  [expr {[lindex $edges 2] + $delay}]
+                set level [expr {min(1.0, max(0.0, 0.5 + ($time - $up) / $slope))}]
+                if {$time > [lindex $edges 2]} {
+                    set level [expr {min(1.0, max(0.0, 0.5 - ($time - $down) / $slope))}]
+                }
+                dict set values v(q$bit) [expr {1.2 * $level}]
+            }
+            lappend lines [join [list [format %.12g [expr {$time * 1e-12}]] \
+                {*}[lmap column $columns {dict get $values $column}]]]
+        }
+        measure::write_text [file join $folder bits.load$transient.txt] [join $lines "\n"]\n
+    }
+}
+
+set bits_folder [file join $scratch char bits]
+bits_waves [file join $bits_folder normal]
+if {[catch {sessions::read_delay $bits_session $bits_plan 1.2 [file join $bits_folder normal] bits} bits_read]} {
+    puts "FAIL  char/bits/read: $bits_read"
+    incr failed
+} else {
+    expect_result char/bits/q0_by_load {
+        lmap value [dict get $bits_read arcs {LCK Q0} cell_rise] {format %.1f [expr {$value * 1e12}]}
+    } {20.0 30.0 50.0}
+    expect_result char/bits/q1_by_load {
+        lmap value [dict get $bits_read arcs {LCK Q1} cell_fall] {format %.1f [expr {$value * 1e12}]}
+    } {21.0 31.0 51.0}
+    expect_result char/bits/q1_transition {
+        lmap value [dict get $bits_read arcs {LCK Q1} rise_transition] {format %.1f [expr {$value * 1e12}]}
+    } {18.0 24.0 36.0}
+
+    # Q0 and Q1 take 0.01 and 0.02 pF in the first transient, 0.02 and 0.04
+    # pF in the second and 0.04 and 0.01 pF in the third
+    expect_result char/bits/energy_by_transient {
+        lmap value [dict get $bits_read energy rise_energy] {format %.4g [expr {$value * 1e15}]}
+    } {-21.6 -43.2 -36}
+}
+expect_error char/bits/output_missing {
+    bits_waves [file join $bits_folder missing] {2 v(q1)}
+    sessions::read_delay $bits_session $bits_plan 1.2 [file join $bits_folder missing] bits
+} {*bits.load2.txt has no column v(q1)}
+expect_error char/bits/output_still {
+    bits_waves [file join $bits_folder still]
+    set bits_path [file join $bits_folder still bits.load1.txt]
+    set bits_lines [split [string trim [measure::read_text $bits_path]] "\n"]
+    set bits_lines [list [lindex $bits_lines 0] {*}[lmap line [lrange $bits_lines 1 end] {lset line 3 0.0; set line}]]
+    measure::write_text $bits_path [join $bits_lines "\n"]\n
+    sessions::read_delay $bits_session $bits_plan 1.2 [file join $bits_folder still] bits
+} {Q1 in transient 1: output is at 0.0 V*}
+
+# Two outputs on three loads with shares of 1, 2 and 4 fJ above a clock
+# edge of 10 fJ give 13, 16 and 15 fJ. Three outputs on three loads give
+# every transient the same sum, which tells no load from another.
+expect_result char/bits/energy_solved {
+    lmap value [sessions::output_energies {13e-15 16e-15 15e-15} 2 10e-15] {format %.4g [expr {$value * 1e15}]}
+} {11 12 14}
+expect_result char/bits/energy_one_output {
+    sessions::output_energies {13e-15 16e-15 15e-15} 1 0.0
+} {1.3e-14 1.6e-14 1.5e-14}
+expect_error char/bits/energy_alike {sessions::output_energies {13e-15 16e-15 15e-15} 3 10e-15} \
+    {3 outputs on 3 loads cannot be told apart: the system is singular}
+expect_error char/bits/energy_garbled {sessions::output_energies {13e-15 1x6e-15 15e-15} 2 10e-15} \
+    {transient energy '1x6e-15' is no number}
+
+# Shares of 11, 12 and 14 fJ at the three loads of the session. At the
+# reference point, the second load of a reference session of the same
+# sums, Q0 alone takes 12.5 fJ and Q1 11.0 fJ, so Q0's table lies 0.5 fJ
+# above the shares and Q1's 1.0 fJ below, in the order of either bit.
+set bits_sums [dict create arcs {{LCK Q0} {} {LCK Q1} {}} \
+    energy {rise_energy {13e-15 16e-15 15e-15} fall_energy {13e-15 16e-15 15e-15}}]
+foreach {case own} {
+    q0_above {Q0 {rise_energy 12.5e-15 fall_energy 12.5e-15} Q1 {rise_energy 11.0e-15 fall_energy 11.0e-15}}
+    q1_above {Q0 {rise_energy 11.0e-15 fall_energy 11.0e-15} Q1 {rise_energy 12.5e-15 fall_energy 12.5e-15}}
+} {
+    expect_result char/bits/offsets_$case [list apply {{sums own} {
+        set tables [sessions::arc_energies $sums $sums $own 10e-15 10e-15 1]
+        lmap arc {{LCK Q0} {LCK Q1}} {
+            lmap value [dict get $tables $arc rise_energy] {format %.4g [expr {$value * 1e15}]}
+        }
+    }} $bits_sums $own] [expr {$case eq "q0_above" ? {{11.5 12.5 14.5} {10 11 13}} : {{10 11 13} {11.5 12.5 14.5}}}]
+}
+expect_error char/bits/offset_missing {
+    sessions::arc_energies $bits_sums $bits_sums {Q0 {rise_energy 12.5e-15 fall_energy 12.5e-15}} \
+        10e-15 10e-15 1
+} {no rise_energy of Q1 switched alone}
 
 # ============================================================================
 # Cells without signal pins
@@ -309,3 +472,104 @@ if {[catch {liberty_capacitance lib/cutclock_typ_1p20V_25C.lib cu_inv_x1 A} valu
 } else {
     expect_near char/capacitance/cu_inv_x1 [expr {$value * 1e-12}] $hand 0.15
 }
+
+# ============================================================================
+# One bit against the session of every bit
+# ============================================================================
+
+# Bit 0 of cu_dff4_mb at tt, from the sessions in which every bit switches
+# and from sessions of its arc alone, as the characteriser ran each arc
+# before issue 22. Each figure must agree within 1% at three grid points
+# on the diagonal of the grid, the energies as the Liberty file gives them,
+# less the clock pin's rise. A session of the arc alone runs the first load
+# and the load of its grid point, so that the other outputs stay on the
+# first load as they did.
+set bits_cell    cu_dff4_mb
+set bits_real    [dict get [plan::load char/cells] $bits_cell]
+set bits_arcs    [dict get $bits_real arcs]
+set bits_points  {{0 0} {1 2} {2 4}}
+set bits_jobs    {}
+set bits_runs    [list [dict create cell $bits_cell corner tt kind clock] $bits_real \
+    [dict create cell $bits_cell corner tt kind bits arcs $bits_arcs] $bits_real]
+foreach point $bits_points {
+    lassign $point slew load
+    set loads [lsort -unique -real [lmap index [list 0 $load] {lindex [dict get $bits_real loads] $index}]]
+    lappend bits_runs [dict create cell $bits_cell corner tt kind delay arcs $bits_arcs slew $slew] \
+        $bits_real [dict create cell $bits_cell corner tt kind delay arcs [lrange $bits_arcs 0 0] \
+        slew $slew] [dict replace $bits_real loads $loads]
+}
+if {[catch {
+    foreach {session plan} $bits_runs {
+        lappend bits_jobs [dict create name [plan::session_name $session] \
+            deck [sessions::deck $session $plan build/extracted/$bits_cell.spice] \
+            reader [list sessions::result $session $plan]]
+    }
+    set bits_results [pool::run $bits_jobs 2 [file join $scratch char bits_sessions]]
+} message]} {
+    puts "FAIL  char/bits/sessions: $message"
+    incr failed
+} else {
+    set bits_clock [dict get $bits_results $bits_cell.tt.clock]
+    set bits_held  [dict get $bits_clock low_rise]
+    foreach point $bits_points {
+        lassign $point slew load
+        set every [dict get $bits_results $bits_cell.tt.delay.LCK.slew$slew]
+        set alone [dict get $bits_results $bits_cell.tt.delay.LCK_Q0.slew$slew]
+        set place [expr {$load == 0 ? 0 : 1}]
+        set pin   [lindex [dict get $bits_clock rise] $slew]
+        set shared [sessions::arc_energies $every [dict get $bits_results $bits_cell.tt.delay.LCK.slew1] \
+            [dict get $bits_results $bits_cell.tt.bits] [lindex $bits_held $slew] [lindex $bits_held 1] 1]
+        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+            expect_near char/bits/$kind/slew${slew}_load$load \
+                [lindex [dict get $every arcs {LCK Q0} $kind] $load] \
+                [lindex [dict get $alone arcs {LCK Q0} $kind] $place] 0.01
+        }
+        foreach kind {rise_energy fall_energy} {
+            expect_near char/bits/$kind/slew${slew}_load$load \
+                [expr {[lindex [dict get $shared {LCK Q0} $kind] $load] - $pin}] \
+                [expr {[lindex [dict get $alone energy $kind] $place] - $pin}] 0.01
+        }
+    }
+}
+
+# ============================================================================
+# Profile of a run
+# ============================================================================
+
+set profile_cases [file join $char_cases profile]
+expect_result char/profile/by_kind {
+    set profile_run [profile::read [file join $profile_cases hand.txt]]
+    set profile_sums [profile::sums [dict get $profile_run sessions] kind]
+    lmap group {{delay tt} {delay ss} {{delay clocked} tt} {bits tt} {setup ss}} {
+        list {*}[dict get $profile_sums $group]
+    }
+} {{sessions 2 transients 10 seconds 6.0} {sessions 1 transients 5 seconds 4.0}\
+    {sessions 1 transients 5 seconds 10.0} {sessions 1 transients 4 seconds 9.0}\
+    {sessions 1 transients 58 seconds 34.8}}
+expect_result char/profile/by_cell {
+    dict get [profile::sums [dict get $profile_run sessions] cell] {cu_flop tt}
+} {sessions 3 transients 67 seconds 48.0}
+
+# The largest mean per transient of a cell at either corner, the larger
+# one second in hand.txt and first in hand_first.txt
+expect_result char/profile/per_transient_second {
+    profile::per_transient [dict get $profile_run sessions]
+} {combinational 800 operating_point 150 clock_to_output 2112 constraint 600}
+expect_result char/profile/per_transient_first {
+    dict get [profile::per_transient [dict get [profile::read [file join $profile_cases hand_first.txt]] \
+        sessions]] combinational
+} 600
+foreach {case pattern} {
+    garbled         {*gives '3x.80' s for cu_flop.ss.setup, which is no time}
+    no_transients   {*gives '0' transients for cu_flop.ss.setup, which is no count}
+    no_wall         {*gives no wall time}
+    corner_mismatch {*has a session cu_flop.tt.setup, which names no cell, corner and kind}
+    nokit           {no session times *}
+} {
+    expect_error char/profile/$case [list profile::read [file join $profile_cases $case.txt]] $pattern
+}
+expect_result char/profile/report {
+    set profile_lines [profile::report [file join $scratch char profile.txt] [file join $profile_cases hand.txt]]
+    list [lindex $profile_lines 2] [lsearch -inline $profile_lines {setup*ss*}]
+} {{# wall 50.0 s on 2 workers, 93.1 s of the sessions}\
+    {setup                  ss            1         58      34.8        0.600}}

@@ -23,35 +23,90 @@ proc read_case {kind plan name} {
 
 foreach {case pattern} {
     pulse_never_captures   {high_fall: the bracket's high end does not capture}
-    pulse_low_end_captures {low_rise: the bracket's low end captures}
+    pulse_low_end_captures {high_rise: the bracket's low end captures}
+    pulse_seed_open        {low_fall: the bracket seeded from high_rise holds no bound for 1 of its bisected times}
     pulse_garbled          {*'1.2E-10x' for pulse_low_fall_width, which is no number}
     pulse_missing          {ngspice printed no value for pulse_high_fall_width}
 } {
     expect_error constraints/$case [list read_case pulse $two_bits $case] $pattern
 }
 expect_error constraints/setup_low_end_captures \
-    [list read_case setup $two_bits setup_low_end_captures] {g3p0: the bracket's low end captures}
+    [list read_case setup $two_bits setup_low_end_captures] {g0p1: the bracket's low end captures}
+expect_error constraints/setup_seed_open [list read_case setup $two_bits setup_seed_open] \
+    {g3p0: the bracket seeded from g2p0 holds no bound for 2 of its bisected times}
 expect_error constraints/no_log [list read_case pulse $two_bits nokit] {*no such file*}
+
+# A bound that strays from its lattice point by the six digits in which
+# ngspice passes it is put back, in either direction
+expect_result constraints/lattice_above {
+    format %.10g [expr {[constraints::lattice setup $two_bits 2.38282e-10] * 1e12}]
+} 238.28125
+expect_result constraints/lattice_below {
+    format %.10g [expr {[constraints::lattice setup $two_bits 2.38280e-10] * 1e12}]
+} 238.28125
+expect_result constraints/lattice_pulse {
+    format %.10g [expr {[constraints::lattice pulse $two_bits 1.30141e-10] * 1e12}]
+} 130.140625
+
+# ============================================================================
+# Runs of a session
+# ============================================================================
+
+# Each pass of setup and hold bisects its first grid point over the whole
+# bracket, 2 end runs and 8 steps, and seeds the other three, of 6 steps
+# each, one of them with a reference run of its own. The pulse width
+# bisects the high pulse of a rising data edge over the whole bracket and
+# seeds the other three, each with its reference.
+expect_result constraints/transients/setup {constraints::transients setup} [expr {2 * (10 + 6 + 7 + 6)}]
+expect_result constraints/transients/hold  {constraints::transients hold} [expr {2 * (10 + 6 + 7 + 6)}]
+expect_result constraints/transients/pulse {constraints::transients pulse} [expr {10 + 3 * 7}]
+
+# A seed's bound lies on the lattice of the whole bracket, and the seeded
+# bracket reaches 32 steps of 5.86 ps to either side of it
+expect_result constraints/seeded_half_width {
+    set seeded [constraints::bisection setup g1p0 g0p0 0 {rise} $two_bits 1.2 \
+        [constraints::times $two_bits]]
+    lsearch -all -inline $seeded {let edge = *}
+} {{let edge = $seed_g0p0_time0 - 1.875e-10} {let edge = $seed_g0p0_time0 + 1.875e-10}}
+expect_result constraints/seeded_no_end_runs {
+    llength [lsearch -all $seeded {tran *}]
+} 6
+
+# Every run starts from the stored state, each hold net of each bit at the
+# level that its old data leaves
+set stored_plan [dict replace $two_bits holds {m D mb !D}]
+expect_result constraints/stored_state {
+    constraints::stored $stored_plan 1.2 {old0 old1}
+} {{.ic v(xdut.m0)={old0}} {.ic v(xdut.mb0)={1.2 - old0}} {.ic v(xdut.m1)={old1}} {.ic v(xdut.mb1)={1.2 - old1}}}
+
+# The capture follows the earliest data edge of a bracket, 1 ns before it,
+# by half of the slowest ramp of 0.2 ns and 0.1 ns
+expect_result constraints/capture_time {
+    format %.4g [dict get [constraints::times $two_bits] capture]
+} 1.267e-09
 
 # ============================================================================
 # Greatest width over both data edges, in both orders
 # ============================================================================
 
-expect_result constraints/pulse_fall_larger \
-    {dict get [read_case pulse $two_bits pulse_fall_larger] high} 2.60E-10
-expect_result constraints/pulse_rise_larger \
-    {dict get [read_case pulse $two_bits pulse_rise_larger] high} 2.60E-10
-expect_result constraints/pulse_low_first_larger \
-    {dict get [read_case pulse $two_bits pulse_fall_larger] low} 1.30E-10
-expect_result constraints/pulse_low_second_larger \
-    {dict get [read_case pulse $two_bits pulse_rise_larger] low} 1.30E-10
+# The widths are steps of 3.77 ps above 36 ps, 28 and 60 steps for the high
+# pulse and 25 and 20 for the low one
+proc width_case {name side} {
+    set width [dict get [read_case pulse $::two_bits $name] $side]
+    return [expr {round(($width - 36e-12) / 3.765625e-12)}]
+}
+expect_result constraints/pulse_fall_larger {width_case pulse_fall_larger high} 60
+expect_result constraints/pulse_rise_larger {width_case pulse_rise_larger high} 60
+expect_result constraints/pulse_low_first_larger {width_case pulse_fall_larger low} 25
+expect_result constraints/pulse_low_second_larger {width_case pulse_rise_larger low} 25
 
 # ============================================================================
 # Each bit's times reach its own data input and edge
 # ============================================================================
 
-# The case's times are 100 + 10 grid + 2 pass + bit ps. Bit 0 captures a
-# one in pass 0 and bit 1 in pass 1, and rows run by clock slew. A hold case
+# The case's times are 100 + 10 grid + 2 pass + bit steps of 5.86 ps above
+# -0.5 ns. Bit 0 captures a one in pass 0 and bit 1 in pass 1, and rows run
+# by clock slew. A hold case
 # returns the data to its old level after capture, so the case that
 # captures a one is timed on a falling data edge and fills the fall table.
 # The hold log holds the times of the setup log.
@@ -68,7 +123,9 @@ foreach {kind data edge expected} {
     expect_result constraints/${kind}_$data$edge \
         [list apply {{kind data edge} {
             set result [read_case $kind $::two_bits ${kind}_two_bits]
-            lmap value [concat {*}[dict get $result $data $edge]] {expr {round($value * 1e12)}}
+            lmap value [concat {*}[dict get $result $data $edge]] {
+                expr {round(($value + 0.5e-9) / 5.859375e-12)}
+            }
         }} $kind $data $edge] $expected
 }
 
@@ -80,7 +137,7 @@ foreach {kind data edge expected} {
 # given delay after capture, with a reference delay of 100 ps. Just under
 # 10% more must pass and just over must not.
 proc judge_case {plan name delay} {
-    set times   [constraints::times]
+    set times   [constraints::times $plan]
     set capture [dict get $times capture]
     set cross   [expr {$capture + $delay}]
     set folder  [file join $::scratch constraints $name]
@@ -100,7 +157,7 @@ proc judge_case {plan name delay} {
 # bit must pass for the pulse width, and no bit may pass at a bracket's low
 # end for setup and hold
 proc verdict_case {name first second} {
-    set times   [dict create first 0.5e-9 fall 1.7e-9 capture 3.2e-9 check 4.69e-9 stop 4.7e-9]
+    set times   [dict create start 0 capture 1.3e-9 check 2.79e-9 stop 2.8e-9]
     set capture [dict get $times capture]
     set folder  [file join $::scratch constraints $name]
     pool::prepare $folder

@@ -228,7 +228,8 @@ expect_error energy/less_pin/garbled_arc {
 # 6 fC and returns none. With the data high, the rise draws 2 fC and
 # returns 4 fC and the fall draws 6 fC and returns 2 fC. At 1.2 V the
 # rise is 2.4 fJ and 3.6 fJ and the fall 3.6 fJ and 4.8 fJ, so the mean is
-# 3.0 fJ on the rise and 4.2 fJ on the fall.
+# 3.0 fJ on the rise and 4.2 fJ on the fall, and the rise with the data
+# held low 2.4 fJ.
 set energy_clock_plan [dict create supplies {VDD power VSS ground} inputs {LCK D0} \
     outputs {Q0 IQ0} clock LCK registers {IQ0 D0} slews {0.06 0.12} loads {0.001 0.01} \
     settle_ns 1.0]
@@ -295,7 +296,8 @@ proc energy_read_clock {name {change {}}} {
     return [dict map {edge values} $result {lmap value $values {format %.4g $value}}]
 }
 
-expect_result energy/clock/mean_of_levels {energy_read_clock normal} {rise {3e-15 3e-15} fall {4.2e-15 4.2e-15}}
+expect_result energy/clock/mean_of_levels {energy_read_clock normal} \
+    {rise {3e-15 3e-15} fall {4.2e-15 4.2e-15} low_rise {2.4e-15 2.4e-15}}
 
 # Time in ps 0.4 ns after the rise of the second measured pulse with the
 # data low, past that edge's charge block
@@ -307,7 +309,7 @@ proc energy_inside {} {
 # Q0 may stray 10% of the supply, 0.12 V, inside a window
 expect_result energy/clock/output_just_inside {
     dict size [energy_read_clock inside [list [energy_inside] 0.1199]]
-} 2
+} 3
 expect_error energy/clock/output_just_outside {
     energy_read_clock outside [list [energy_inside] 0.1201]
 } {Q0 moved at a clock rise with the data held at 0: output is at 0.1201 V*}

@@ -152,6 +152,10 @@ expect_result step/seconds/hand {
     list [dict get $hand_seconds "combinational tt"] [dict get $hand_seconds "combinational ss"] \
         [dict get $hand_seconds "- tt"] [dict get $hand_seconds wall] [dict get $hand_seconds workers]
 } {3.75 3.0 0.1 4.5 2}
+expect_result step/seconds/with_transients {
+    set hand_seconds [convergence::seconds [file join $step_cases sessions_transients.txt]]
+    list [dict get $hand_seconds "combinational tt"] [dict get $hand_seconds wall]
+} {3.75 4.5}
 expect_error step/seconds/no_wall {convergence::seconds [file join $step_cases sessions_no_wall.txt]} \
     {*gives no wall time}
 expect_error step/seconds/garbled {convergence::seconds [file join $step_cases sessions_garbled.txt]} \

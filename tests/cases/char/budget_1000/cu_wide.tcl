@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cu_wide.tcl : a plan of 998 input slews, for the session budget test
+# cu_wide.tcl : a plan of 998 input slews and one load, for the session budget test
 # ----------------------------------------------------------------------------
 
 set slews {}
@@ -13,5 +13,5 @@ plan cu_wide [dict create \
     outputs   {Y !A} \
     arcs      {{A Y negative_unate}} \
     slews     $slews \
-    loads     {0.001 0.0234} \
+    loads     {0.001} \
     verilog   {not (Y, A);}]
