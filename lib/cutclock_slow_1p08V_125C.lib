@@ -283,7 +283,7 @@ library (cutclock_slow_1p08V_125C) {
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.201688;
-      min_pulse_width_low : 0.292062;
+      min_pulse_width_low : 0.292063;
       internal_power () {
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
@@ -318,7 +318,7 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0625, 0.144532", \
+            "0.0625, 0.144531", \
             "0.0390625, 0.109375" \
           );
         }
@@ -338,7 +338,7 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00976562, -0.0078125", \
+            "0.00976563, -0.00195312", \
             "0.0390625, -0.03125" \
           );
         }
@@ -367,7 +367,7 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0625, 0.144532", \
+            "0.0625, 0.144531", \
             "0.0332031, 0.109375" \
           );
         }
@@ -387,8 +387,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00976562, -0.00195313", \
-            "0.0390625, -0.0253906" \
+            "0.00976563, -0.00195312", \
+            "0.0449219, -0.0253906" \
           );
         }
       }
@@ -416,36 +416,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.167377, 0.244169, 0.291744, 0.374188, 0.534561", \
-            "0.204811, 0.281638, 0.329234, 0.411726, 0.572141", \
-            "0.319046, 0.394937, 0.442403, 0.524883, 0.68541" \
+            "0.167205, 0.244022, 0.291591, 0.374039, 0.534418", \
+            "0.204638, 0.28148, 0.329072, 0.411569, 0.57199", \
+            "0.318637, 0.394526, 0.441984, 0.52447, 0.685004" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0608747, 0.107299, 0.149615, 0.251732, 0.475397", \
-            "0.0610922, 0.10754, 0.149807, 0.251796, 0.475424", \
-            "0.0616191, 0.107813, 0.14998, 0.251804, 0.475405" \
+            "0.0609853, 0.107293, 0.149611, 0.251739, 0.475406", \
+            "0.0611925, 0.107535, 0.149803, 0.251803, 0.475432", \
+            "0.0617023, 0.107807, 0.149965, 0.25181, 0.47541" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.216121, 0.289052, 0.33657, 0.412245, 0.554148", \
-            "0.252126, 0.325056, 0.372555, 0.448205, 0.590108", \
-            "0.358418, 0.431401, 0.478865, 0.554482, 0.69636" \
+            "0.216422, 0.28944, 0.336981, 0.412677, 0.55446", \
+            "0.252422, 0.325439, 0.37296, 0.448632, 0.590414", \
+            "0.358628, 0.431705, 0.479186, 0.554826, 0.696586" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0595154, 0.103984, 0.139639, 0.21926, 0.40024", \
-            "0.0595585, 0.103935, 0.139642, 0.219257, 0.400242", \
-            "0.0596261, 0.103976, 0.139704, 0.219304, 0.400241" \
+            "0.0597266, 0.104078, 0.1397, 0.219302, 0.400271", \
+            "0.059761, 0.104031, 0.139728, 0.219298, 0.400273", \
+            "0.0598205, 0.104083, 0.139776, 0.219355, 0.400275" \
           );
         }
       }
@@ -455,18 +455,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00950289, 0.00962596, 0.00972575, 0.00980727, 0.00985692", \
-            "0.00952656, 0.00963451, 0.00973039, 0.00981907, 0.00987711", \
-            "0.0098464, 0.00986154, 0.00993026, 0.0100208, 0.010107" \
+            "0.00950996, 0.00962302, 0.00973129, 0.00980821, 0.00986852", \
+            "0.00953869, 0.00963451, 0.00973869, 0.00981929, 0.00989007", \
+            "0.00987485, 0.00987594, 0.00995369, 0.010031, 0.0101287" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0126101, 0.012536, 0.0125939, 0.0126736, 0.0127443", \
-            "0.0126599, 0.0125901, 0.0126437, 0.012717, 0.012786", \
-            "0.0131259, 0.0130587, 0.0131068, 0.0131688, 0.0132307" \
+            "0.0126061, 0.0125375, 0.0125934, 0.0126751, 0.012741", \
+            "0.0126527, 0.0125901, 0.0126414, 0.012719, 0.0127813", \
+            "0.0131136, 0.0130523, 0.0130981, 0.0131672, 0.0132241" \
           );
         }
       }
@@ -485,36 +485,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.166503, 0.243176, 0.290652, 0.373092, 0.533498", \
-            "0.20401, 0.280729, 0.328228, 0.410707, 0.571145", \
-            "0.318383, 0.394265, 0.441639, 0.524084, 0.684604" \
+            "0.166337, 0.243065, 0.290522, 0.372959, 0.533361", \
+            "0.203844, 0.280609, 0.328088, 0.410565, 0.571001", \
+            "0.317978, 0.39389, 0.441242, 0.523685, 0.684202" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0604486, 0.106866, 0.149218, 0.251469, 0.4752", \
-            "0.0606698, 0.107091, 0.149393, 0.251523, 0.47522", \
-            "0.0611966, 0.107383, 0.149576, 0.251549, 0.475203" \
+            "0.0605664, 0.106861, 0.14921, 0.25147, 0.475202", \
+            "0.0607906, 0.107083, 0.149379, 0.251521, 0.475221", \
+            "0.0613158, 0.107364, 0.149548, 0.251546, 0.475202" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.216038, 0.289302, 0.336778, 0.412416, 0.5543", \
-            "0.251994, 0.32526, 0.372723, 0.448344, 0.590227", \
-            "0.358181, 0.431475, 0.478909, 0.554514, 0.696392" \
+            "0.216379, 0.289485, 0.337071, 0.412741, 0.554649", \
+            "0.25233, 0.325438, 0.37301, 0.448663, 0.590569", \
+            "0.358447, 0.431594, 0.479133, 0.55477, 0.69667" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.059429, 0.103809, 0.139371, 0.219015, 0.400069", \
-            "0.0594676, 0.103762, 0.139379, 0.219004, 0.40007", \
-            "0.0595427, 0.103832, 0.139457, 0.21906, 0.400068" \
+            "0.0595987, 0.103742, 0.139343, 0.21901, 0.400081", \
+            "0.0596279, 0.103703, 0.139359, 0.219006, 0.40008", \
+            "0.0596916, 0.103774, 0.139429, 0.219062, 0.400082" \
           );
         }
       }
@@ -524,18 +524,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00935505, 0.00946396, 0.00956155, 0.00964684, 0.00970277", \
-            "0.0093859, 0.00948135, 0.00957317, 0.00966191, 0.00972461", \
-            "0.00973174, 0.00973993, 0.00980424, 0.00989037, 0.00997469" \
+            "0.0093568, 0.00946987, 0.00957814, 0.00965505, 0.00971536", \
+            "0.00938554, 0.00948135, 0.00958554, 0.00966614, 0.00973692", \
+            "0.0097217, 0.00972278, 0.00980054, 0.00987783, 0.00997559" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0124872, 0.0124182, 0.0124801, 0.0125598, 0.0126278", \
-            "0.0125312, 0.0124663, 0.0125254, 0.0126008, 0.0126675", \
-            "0.0129893, 0.0129225, 0.0129749, 0.0130419, 0.0131059" \
+            "0.0124823, 0.0124137, 0.0124695, 0.0125512, 0.0126172", \
+            "0.0125288, 0.0124663, 0.0125175, 0.0125952, 0.0126575", \
+            "0.0129897, 0.0129284, 0.0129743, 0.0130434, 0.0131002" \
           );
         }
       }
@@ -866,14 +866,14 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.261719, 0.355469", \
-            "0.302735, 0.402344" \
+            "0.302734, 0.402344" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0449219, 0.115235", \
+            "0.0449219, 0.115234", \
             "0.015625, 0.0859375" \
           );
         }
@@ -885,7 +885,7 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.148438, -0.242187", \
+            "-0.148437, -0.236328", \
             "-0.265625, -0.359375" \
           );
         }
@@ -893,8 +893,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0214843, 0.00390625", \
-            "0.0683593, 0.00390625" \
+            "0.0214844, 0.00390625", \
+            "0.0683594, -0.00195312" \
           );
         }
       }
@@ -922,8 +922,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.115235", \
-            "0.00390625, 0.0800781" \
+            "0.0390625, 0.115234", \
+            "0.00976563, 0.0800781" \
           );
         }
       }
@@ -934,7 +934,7 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.148438, -0.242187", \
+            "-0.148437, -0.242188", \
             "-0.265625, -0.359375" \
           );
         }
@@ -942,8 +942,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0273437, 0.00976562", \
-            "0.0742187, 0.00390625" \
+            "0.0273438, 0.00976563", \
+            "0.0742188, 0.00390625" \
           );
         }
       }
@@ -964,14 +964,14 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.261719, 0.355469", \
-            "0.302735, 0.402344" \
+            "0.302734, 0.402344" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.115235", \
+            "0.0390625, 0.115234", \
             "0.015625, 0.0859375" \
           );
         }
@@ -983,7 +983,7 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.148438, -0.242187", \
+            "-0.148437, -0.242188", \
             "-0.265625, -0.359375" \
           );
         }
@@ -991,8 +991,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0214843, 0.00390625", \
-            "0.0683593, 0.00390625" \
+            "0.0214844, 0.00390625", \
+            "0.0683594, -0.00195312" \
           );
         }
       }
@@ -1020,8 +1020,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.115235", \
-            "0.00390625, 0.0800781" \
+            "0.0390625, 0.115234", \
+            "0.00976563, 0.0800781" \
           );
         }
       }
@@ -1032,7 +1032,7 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.148438, -0.242187", \
+            "-0.148437, -0.242188", \
             "-0.265625, -0.359375" \
           );
         }
@@ -1040,8 +1040,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0273437, 0.00976562", \
-            "0.0742187, 0.00390625" \
+            "0.0273438, 0.00976563", \
+            "0.0742188, 0.00390625" \
           );
         }
       }
@@ -1069,36 +1069,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.168967, 0.244358, 0.291979, 0.374457, 0.534851", \
-            "0.206083, 0.281697, 0.329347, 0.411871, 0.572304", \
-            "0.320548, 0.395619, 0.443156, 0.525667, 0.686206" \
+            "0.168356, 0.244145, 0.291783, 0.374284, 0.534684", \
+            "0.205537, 0.281531, 0.329195, 0.411743, 0.572182", \
+            "0.320146, 0.395526, 0.443068, 0.525601, 0.686148" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0575516, 0.106627, 0.149593, 0.251776, 0.475425", \
-            "0.0579833, 0.106964, 0.1498, 0.251847, 0.475456", \
-            "0.0588174, 0.107368, 0.150031, 0.251883, 0.475447" \
+            "0.0579393, 0.10687, 0.149665, 0.251815, 0.475443", \
+            "0.0584085, 0.107193, 0.149872, 0.251883, 0.475473", \
+            "0.0592916, 0.107559, 0.150081, 0.251911, 0.475461" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.268932, 0.341451, 0.38892, 0.464599, 0.606557", \
-            "0.303168, 0.375698, 0.423157, 0.498811, 0.640763", \
-            "0.414791, 0.487447, 0.534863, 0.610466, 0.752371" \
+            "0.269973, 0.34278, 0.390169, 0.465824, 0.607773", \
+            "0.304192, 0.377009, 0.424391, 0.500024, 0.641966", \
+            "0.41575, 0.488665, 0.536021, 0.611595, 0.753496" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0598544, 0.104141, 0.13981, 0.219291, 0.400232", \
-            "0.0598765, 0.10412, 0.139795, 0.219291, 0.40024", \
-            "0.0598159, 0.10411, 0.139778, 0.219333, 0.400247" \
+            "0.0603637, 0.104487, 0.139997, 0.219429, 0.400305", \
+            "0.0604056, 0.104459, 0.139997, 0.219428, 0.400303", \
+            "0.060431, 0.104407, 0.13993, 0.219445, 0.400321" \
           );
         }
       }
@@ -1108,18 +1108,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0101141, 0.0102327, 0.0103287, 0.0104084, 0.0104572", \
-            "0.0101221, 0.0102295, 0.0103222, 0.0104084, 0.0104647", \
-            "0.0104316, 0.0104569, 0.0105239, 0.0106109, 0.0106935" \
+            "0.0101086, 0.0102277, 0.0103358, 0.0104215, 0.0104656", \
+            "0.0101267, 0.0102295, 0.0103315, 0.0104232, 0.0104792", \
+            "0.0104605, 0.0104753, 0.0105466, 0.0106352, 0.0107227" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0139433, 0.0138227, 0.0138621, 0.0139409, 0.0140255", \
-            "0.0139532, 0.0138368, 0.0138748, 0.0139483, 0.0140301", \
-            "0.0143437, 0.014241, 0.0142777, 0.0143379, 0.0144075" \
+            "0.0139413, 0.0138232, 0.0138721, 0.0139487, 0.0140228", \
+            "0.0139482, 0.0138368, 0.0138855, 0.0139572, 0.014026", \
+            "0.0143316, 0.014234, 0.0142828, 0.014344, 0.0144" \
           );
         }
       }
@@ -1138,36 +1138,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.168593, 0.243649, 0.291217, 0.373697, 0.534108", \
-            "0.205748, 0.281032, 0.328637, 0.411163, 0.571608", \
-            "0.320279, 0.39508, 0.442582, 0.525089, 0.685629" \
+            "0.16775, 0.243077, 0.29041, 0.372858, 0.533171", \
+            "0.204971, 0.280504, 0.327873, 0.41037, 0.57072", \
+            "0.319645, 0.394629, 0.44189, 0.524367, 0.684814" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0573906, 0.106297, 0.1494, 0.251714, 0.475402", \
-            "0.0578045, 0.106638, 0.149626, 0.251788, 0.475429", \
-            "0.0586648, 0.107088, 0.149888, 0.251836, 0.475422" \
+            "0.0578214, 0.105941, 0.14884, 0.251443, 0.475396", \
+            "0.0582538, 0.106227, 0.14903, 0.251498, 0.475415", \
+            "0.0591706, 0.106672, 0.14928, 0.25154, 0.475407" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.269333, 0.342028, 0.389612, 0.465334, 0.607289", \
-            "0.303547, 0.376252, 0.423829, 0.499529, 0.641479", \
-            "0.415104, 0.487912, 0.535451, 0.6111, 0.753011" \
+            "0.270112, 0.342822, 0.390201, 0.465746, 0.607597", \
+            "0.304309, 0.377027, 0.424401, 0.499927, 0.641772", \
+            "0.415791, 0.488594, 0.535938, 0.611409, 0.753217" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0599825, 0.104373, 0.140005, 0.219406, 0.40024", \
-            "0.0600103, 0.104331, 0.139995, 0.219398, 0.400246", \
-            "0.0599651, 0.104312, 0.139953, 0.21943, 0.400259" \
+            "0.0602974, 0.103992, 0.139469, 0.21904, 0.400243", \
+            "0.0603392, 0.103959, 0.139467, 0.219037, 0.400243", \
+            "0.0603558, 0.10391, 0.139405, 0.219052, 0.400259" \
           );
         }
       }
@@ -1177,18 +1177,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0100503, 0.0101654, 0.0102612, 0.0103428, 0.0103945", \
-            "0.0100639, 0.0101681, 0.0102599, 0.0103467, 0.0104052", \
-            "0.0103899, 0.0104133, 0.0104791, 0.0105651, 0.0106476" \
+            "0.0100472, 0.0101662, 0.0102744, 0.0103601, 0.0104041", \
+            "0.0100653, 0.0101681, 0.0102701, 0.0103617, 0.0104177", \
+            "0.010399, 0.0104139, 0.0104852, 0.0105738, 0.0106612" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0138496, 0.0137295, 0.0137708, 0.0138504, 0.0139344", \
-            "0.0138561, 0.0137401, 0.0137804, 0.0138553, 0.0139367", \
-            "0.0142389, 0.0141358, 0.0141742, 0.0142365, 0.0143071" \
+            "0.0138446, 0.0137265, 0.0137754, 0.013852, 0.0139261", \
+            "0.0138515, 0.0137401, 0.0137888, 0.0138605, 0.0139293", \
+            "0.0142349, 0.0141373, 0.0141861, 0.0142473, 0.0143033" \
           );
         }
       }
@@ -1207,36 +1207,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.168676, 0.243778, 0.291358, 0.373845, 0.534258", \
-            "0.20582, 0.281149, 0.328763, 0.411295, 0.571743", \
-            "0.320328, 0.395164, 0.442675, 0.525187, 0.685729" \
+            "0.167956, 0.243026, 0.290425, 0.372863, 0.533281", \
+            "0.205165, 0.280438, 0.327873, 0.410361, 0.570813", \
+            "0.319816, 0.394532, 0.441858, 0.524325, 0.684872" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0574414, 0.106342, 0.149433, 0.251731, 0.47541", \
-            "0.0578566, 0.106686, 0.149659, 0.251807, 0.475437", \
-            "0.0587042, 0.107128, 0.149915, 0.251852, 0.475429" \
+            "0.0579856, 0.106377, 0.148868, 0.251415, 0.475222", \
+            "0.058434, 0.106673, 0.149058, 0.251468, 0.475241", \
+            "0.0593347, 0.107105, 0.149303, 0.251508, 0.475231" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.269292, 0.341981, 0.389566, 0.465286, 0.607242", \
-            "0.303506, 0.376206, 0.423782, 0.499482, 0.641431", \
-            "0.415061, 0.487864, 0.535403, 0.61105, 0.752961" \
+            "0.270199, 0.342558, 0.38988, 0.465643, 0.607534", \
+            "0.304395, 0.376764, 0.424081, 0.499823, 0.641707", \
+            "0.415877, 0.488332, 0.535618, 0.611304, 0.75315" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0599718, 0.104365, 0.140001, 0.219404, 0.40024", \
-            "0.059999, 0.104322, 0.139991, 0.219396, 0.400246", \
-            "0.0599507, 0.104306, 0.13995, 0.219429, 0.400259" \
+            "0.0603862, 0.104348, 0.139451, 0.218995, 0.40009", \
+            "0.0604294, 0.104312, 0.139446, 0.218991, 0.400091", \
+            "0.0604517, 0.104275, 0.139389, 0.219009, 0.400107" \
           );
         }
       }
@@ -1246,18 +1246,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0100584, 0.0101733, 0.0102691, 0.0103507, 0.0104024", \
-            "0.0100717, 0.0101757, 0.0102675, 0.0103543, 0.0104128", \
-            "0.0103975, 0.0104207, 0.0104865, 0.0105725, 0.0106551" \
+            "0.0100548, 0.0101738, 0.010282, 0.0103677, 0.0104117", \
+            "0.0100729, 0.0101757, 0.0102777, 0.0103693, 0.0104253", \
+            "0.0104066, 0.0104215, 0.0104927, 0.0105814, 0.0106688" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0138488, 0.0137288, 0.0137701, 0.0138497, 0.0139338", \
-            "0.0138553, 0.0137394, 0.0137797, 0.0138547, 0.0139361", \
-            "0.014238, 0.0141351, 0.0141735, 0.0142358, 0.0143065" \
+            "0.0138439, 0.0137258, 0.0137747, 0.0138514, 0.0139254", \
+            "0.0138508, 0.0137394, 0.0137881, 0.0138598, 0.0139286", \
+            "0.0142343, 0.0141367, 0.0141855, 0.0142466, 0.0143026" \
           );
         }
       }
@@ -1276,36 +1276,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.16815, 0.243384, 0.290858, 0.373333, 0.533773", \
-            "0.205329, 0.280791, 0.328296, 0.410808, 0.571277", \
-            "0.319922, 0.394902, 0.442299, 0.52478, 0.685325" \
+            "0.167553, 0.243188, 0.290669, 0.373161, 0.533595", \
+            "0.204801, 0.280643, 0.328153, 0.410683, 0.571147", \
+            "0.319537, 0.394833, 0.442229, 0.524725, 0.685267" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0573507, 0.106022, 0.149019, 0.251461, 0.475222", \
-            "0.0577485, 0.106335, 0.149237, 0.251529, 0.475246", \
-            "0.0585853, 0.106769, 0.149492, 0.251578, 0.47524" \
+            "0.0577482, 0.10626, 0.149101, 0.251493, 0.475234", \
+            "0.0581761, 0.106552, 0.149302, 0.251555, 0.475256", \
+            "0.0590381, 0.106963, 0.14954, 0.251597, 0.475248" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.26882, 0.341697, 0.389137, 0.464789, 0.606726", \
-            "0.303036, 0.375924, 0.423359, 0.498994, 0.640926", \
-            "0.414593, 0.487587, 0.534981, 0.610575, 0.752477" \
+            "0.269911, 0.342874, 0.390266, 0.465909, 0.608008", \
+            "0.304109, 0.377083, 0.424473, 0.500103, 0.642195", \
+            "0.4156, 0.488654, 0.53602, 0.611603, 0.753669" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0597779, 0.104003, 0.139571, 0.219063, 0.400064", \
-            "0.0597958, 0.103976, 0.139553, 0.219057, 0.400072", \
-            "0.0597188, 0.103968, 0.139537, 0.219095, 0.400078" \
+            "0.060258, 0.104185, 0.139651, 0.219142, 0.400115", \
+            "0.0602975, 0.104156, 0.139647, 0.219137, 0.40011", \
+            "0.0603054, 0.10411, 0.139591, 0.21915, 0.400128" \
           );
         }
       }
@@ -1315,18 +1315,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0099098, 0.0100183, 0.0101148, 0.0102009, 0.0102581", \
-            "0.00992542, 0.0100235, 0.0101147, 0.0102036, 0.0102668", \
-            "0.010261, 0.0102804, 0.0103449, 0.0104301, 0.0105136" \
+            "0.00990262, 0.0100217, 0.0101298, 0.0102155, 0.0102596", \
+            "0.00992072, 0.0100235, 0.0101255, 0.0102172, 0.0102732", \
+            "0.0102545, 0.0102693, 0.0103406, 0.0104292, 0.0105167" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0138321, 0.0137161, 0.0137604, 0.0138401, 0.0139217", \
-            "0.0138373, 0.0137255, 0.0137693, 0.0138456, 0.013925", \
-            "0.0142194, 0.0141192, 0.0141604, 0.0142253, 0.0142963" \
+            "0.0138299, 0.0137119, 0.0137607, 0.0138374, 0.0139115", \
+            "0.0138368, 0.0137255, 0.0137741, 0.0138458, 0.0139147", \
+            "0.0142203, 0.0141227, 0.0141715, 0.0142326, 0.0142886" \
           );
         }
       }

@@ -283,7 +283,7 @@ library (cutclock_typ_1p20V_25C) {
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.130141;
-      min_pulse_width_low : 0.194157;
+      min_pulse_width_low : 0.194156;
       internal_power () {
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
@@ -319,7 +319,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0449219, 0.121094", \
-            "0.0214843, 0.0976562" \
+            "0.0214844, 0.0976562" \
           );
         }
       }
@@ -331,7 +331,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "-0.119141, -0.212891", \
-            "-0.22461, -0.324219" \
+            "-0.224609, -0.324219" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -339,7 +339,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.00390625, -0.0195312", \
-            "0.0214843, -0.0546875" \
+            "0.0214844, -0.0488281" \
           );
         }
       }
@@ -368,7 +368,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0449219, 0.121094", \
-            "0.015625, 0.0976562" \
+            "0.0214844, 0.0917969" \
           );
         }
       }
@@ -379,7 +379,7 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.119141, -0.212891", \
+            "-0.119141, -0.21875", \
             "-0.230469, -0.330078" \
           );
         }
@@ -388,7 +388,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.00390625, -0.0195312", \
-            "0.0214843, -0.0488281" \
+            "0.0214844, -0.0488281" \
           );
         }
       }
@@ -416,36 +416,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.102443, 0.149623, 0.179767, 0.232314, 0.334762", \
-            "0.138805, 0.185873, 0.216006, 0.268584, 0.371089", \
-            "0.242426, 0.290916, 0.320744, 0.373095, 0.475531" \
+            "0.102289, 0.149493, 0.179634, 0.232183, 0.334636", \
+            "0.138658, 0.185736, 0.215866, 0.268446, 0.370958", \
+            "0.2416, 0.290177, 0.320011, 0.37236, 0.47481" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0371484, 0.0671909, 0.095188, 0.161771, 0.306675", \
-            "0.0372592, 0.0673346, 0.0953382, 0.161804, 0.306688", \
-            "0.0451854, 0.0697327, 0.0960397, 0.161913, 0.306672" \
+            "0.0372343, 0.0671896, 0.0951796, 0.161778, 0.306679", \
+            "0.0373228, 0.0673385, 0.0953342, 0.161808, 0.306692", \
+            "0.045439, 0.0698161, 0.096059, 0.161921, 0.306677" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.140577, 0.187337, 0.216717, 0.262492, 0.34704", \
-            "0.176706, 0.22347, 0.252831, 0.298582, 0.383126", \
-            "0.261895, 0.308521, 0.337893, 0.383635, 0.468167" \
+            "0.140684, 0.187498, 0.21689, 0.262678, 0.347147", \
+            "0.176804, 0.223615, 0.252993, 0.298758, 0.383223", \
+            "0.261849, 0.308528, 0.337913, 0.38367, 0.468118" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0399202, 0.0663259, 0.0867146, 0.133199, 0.240289", \
-            "0.0399731, 0.0662589, 0.0866925, 0.133217, 0.24028", \
-            "0.0398723, 0.0663444, 0.0867865, 0.133269, 0.240305" \
+            "0.0400457, 0.066386, 0.0867576, 0.133236, 0.240312", \
+            "0.040094, 0.0663159, 0.0867455, 0.13325, 0.240305", \
+            "0.0400098, 0.0664171, 0.0868384, 0.133306, 0.240329" \
           );
         }
       }
@@ -455,18 +455,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0120461, 0.0121342, 0.012257, 0.0123646, 0.0124342", \
-            "0.0121596, 0.0122053, 0.0123119, 0.0124303, 0.0125226", \
-            "0.0132887, 0.0130429, 0.0130657, 0.013143, 0.0132485" \
+            "0.0120527, 0.0121266, 0.0122603, 0.0123605, 0.0124445", \
+            "0.0121752, 0.0122053, 0.0123218, 0.0124281, 0.0125356", \
+            "0.0133235, 0.0130584, 0.0130937, 0.0131524, 0.0132714" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0167678, 0.0164879, 0.0165356, 0.0166231, 0.0167068", \
-            "0.0169759, 0.0167047, 0.0167455, 0.0168218, 0.0169016", \
-            "0.0180309, 0.017745, 0.0177769, 0.0178404, 0.0179116" \
+            "0.0167695, 0.0164918, 0.0165408, 0.0166272, 0.0167087", \
+            "0.0169722, 0.0167047, 0.0167464, 0.0168252, 0.0169009", \
+            "0.0180189, 0.0177357, 0.0177673, 0.0178373, 0.0179067" \
           );
         }
       }
@@ -485,36 +485,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.101965, 0.149083, 0.179168, 0.231716, 0.33418", \
-            "0.138389, 0.185414, 0.215491, 0.268049, 0.370565", \
-            "0.242034, 0.290558, 0.320342, 0.372667, 0.475094" \
+            "0.101815, 0.148978, 0.17905, 0.231596, 0.334057", \
+            "0.138245, 0.185303, 0.215366, 0.267924, 0.370438", \
+            "0.241211, 0.289854, 0.319624, 0.371941, 0.474367" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0368989, 0.0669139, 0.0949102, 0.161613, 0.306541", \
-            "0.0370209, 0.0670809, 0.0950873, 0.161633, 0.306559", \
-            "0.0449847, 0.0694743, 0.0958113, 0.161755, 0.306547" \
+            "0.0369913, 0.0669087, 0.0948967, 0.161615, 0.306541", \
+            "0.0370893, 0.06708, 0.0950778, 0.161631, 0.30656", \
+            "0.0452444, 0.0695829, 0.0958176, 0.161752, 0.306546" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.140533, 0.187482, 0.216829, 0.262578, 0.347114", \
-            "0.17661, 0.223557, 0.252895, 0.298627, 0.383161", \
-            "0.261691, 0.308514, 0.337866, 0.383599, 0.468135" \
+            "0.14066, 0.187504, 0.216923, 0.262692, 0.347245", \
+            "0.176727, 0.22357, 0.252979, 0.298731, 0.383282", \
+            "0.261692, 0.308405, 0.337834, 0.383589, 0.468141" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.039852, 0.0661987, 0.0865361, 0.133047, 0.240182", \
-            "0.039901, 0.0661333, 0.0865112, 0.133059, 0.240172", \
-            "0.0398284, 0.0662575, 0.0866263, 0.133113, 0.240197" \
+            "0.0399495, 0.066161, 0.0865198, 0.133052, 0.240191", \
+            "0.0399933, 0.0660957, 0.0864994, 0.133062, 0.240185", \
+            "0.0399356, 0.066219, 0.0866143, 0.133116, 0.240208" \
           );
         }
       }
@@ -524,18 +524,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.011873, 0.0119435, 0.0120625, 0.0121736, 0.0122505", \
-            "0.0119988, 0.0120322, 0.0121336, 0.0122495, 0.0123447", \
-            "0.013168, 0.0129151, 0.012933, 0.0130039, 0.0131042" \
+            "0.0118796, 0.0119535, 0.0120872, 0.0121874, 0.0122714", \
+            "0.0120021, 0.0120322, 0.0121487, 0.012255, 0.0123625", \
+            "0.0131504, 0.0128853, 0.0129206, 0.0129793, 0.0130983" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0166156, 0.0163375, 0.01639, 0.016478, 0.0165587", \
-            "0.0168139, 0.0165432, 0.0165902, 0.0166702, 0.0167488", \
-            "0.0178546, 0.0175641, 0.0176005, 0.0176707, 0.017747" \
+            "0.016608, 0.0163303, 0.0163793, 0.0164657, 0.0165472", \
+            "0.0168107, 0.0165432, 0.0165849, 0.0166637, 0.0167393", \
+            "0.0178573, 0.0175741, 0.0176058, 0.0176758, 0.0177452" \
           );
         }
       }
@@ -837,8 +837,8 @@ library (cutclock_typ_1p20V_25C) {
       fall_capacitance : 0.0136455;
       max_transition : 0.3294;
       clock : true;
-      min_pulse_width_high : 0.145204;
-      min_pulse_width_low : 0.194157;
+      min_pulse_width_high : 0.145203;
+      min_pulse_width_low : 0.194156;
       internal_power () {
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
@@ -874,7 +874,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0332031, 0.103516", \
-            "0.00390625, 0.0742187" \
+            "0.00390625, 0.0742188" \
           );
         }
       }
@@ -885,8 +885,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.119141, -0.22461", \
-            "-0.22461, -0.324219" \
+            "-0.119141, -0.224609", \
+            "-0.224609, -0.324219" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -922,8 +922,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0273437, 0.103516", \
-            "-0.0078125, 0.0742187" \
+            "0.0273438, 0.103516", \
+            "-0.00195312, 0.0742188" \
           );
         }
       }
@@ -934,8 +934,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.125, -0.22461", \
-            "-0.22461, -0.330078" \
+            "-0.125, -0.224609", \
+            "-0.224609, -0.330078" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -943,7 +943,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.015625, -0.0078125", \
-            "0.0507812, -0.0195312" \
+            "0.0449219, -0.0253906" \
           );
         }
       }
@@ -972,7 +972,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0332031, 0.103516", \
-            "0.00390625, 0.0742187" \
+            "0.00390625, 0.0742188" \
           );
         }
       }
@@ -983,8 +983,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.119141, -0.22461", \
-            "-0.22461, -0.324219" \
+            "-0.119141, -0.224609", \
+            "-0.224609, -0.324219" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -1020,8 +1020,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0273437, 0.103516", \
-            "-0.0078125, 0.0742187" \
+            "0.0273438, 0.103516", \
+            "-0.00195312, 0.0742188" \
           );
         }
       }
@@ -1032,8 +1032,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.125, -0.22461", \
-            "-0.22461, -0.330078" \
+            "-0.125, -0.224609", \
+            "-0.224609, -0.330078" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -1041,7 +1041,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.015625, -0.0078125", \
-            "0.0507812, -0.0195312" \
+            "0.0449219, -0.0253906" \
           );
         }
       }
@@ -1069,36 +1069,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.103659, 0.14994, 0.180103, 0.232663, 0.335127", \
-            "0.139733, 0.186056, 0.21621, 0.268804, 0.371315", \
-            "0.245449, 0.29317, 0.323016, 0.375386, 0.477833" \
+            "0.103233, 0.149763, 0.17994, 0.232519, 0.334987", \
+            "0.13937, 0.185923, 0.21609, 0.2687, 0.371218", \
+            "0.245095, 0.293027, 0.322874, 0.375258, 0.47771" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0352726, 0.0667249, 0.0951455, 0.161776, 0.306691", \
-            "0.0354311, 0.066909, 0.0953001, 0.161825, 0.306704", \
-            "0.042887, 0.0692835, 0.0959112, 0.161933, 0.306678" \
+            "0.0355002, 0.0668831, 0.0951958, 0.161807, 0.306702", \
+            "0.0356958, 0.0670641, 0.0953502, 0.16185, 0.306715", \
+            "0.0433442, 0.06944, 0.0959455, 0.161954, 0.306686" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.17214, 0.218621, 0.247984, 0.293755, 0.378332", \
-            "0.206788, 0.253302, 0.282641, 0.328395, 0.412963", \
-            "0.310576, 0.357154, 0.386473, 0.432192, 0.516731" \
+            "0.172518, 0.219143, 0.248463, 0.294219, 0.378796", \
+            "0.207154, 0.25381, 0.283112, 0.328846, 0.413416", \
+            "0.310807, 0.357528, 0.386808, 0.432508, 0.517047" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0401222, 0.0664211, 0.0868158, 0.133247, 0.240283", \
-            "0.0401233, 0.0664144, 0.0867978, 0.133255, 0.240282", \
-            "0.0403542, 0.0664546, 0.0868227, 0.133279, 0.240294" \
+            "0.0404415, 0.0666326, 0.0869388, 0.133328, 0.240346", \
+            "0.0404517, 0.0666017, 0.0869262, 0.133334, 0.240343", \
+            "0.0407002, 0.0666375, 0.0869428, 0.133361, 0.240348" \
           );
         }
       }
@@ -1108,18 +1108,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0128555, 0.0129462, 0.013065, 0.0131706, 0.0132394", \
-            "0.0129466, 0.0130033, 0.0131069, 0.0132213, 0.0133104", \
-            "0.0140595, 0.0138425, 0.0138674, 0.0139437, 0.0140466" \
+            "0.0128495, 0.0129371, 0.0130708, 0.0131836, 0.0132496", \
+            "0.0129558, 0.0130033, 0.0131162, 0.0132354, 0.0133278", \
+            "0.0141092, 0.0138706, 0.0139012, 0.0139755, 0.0140874" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0185924, 0.0182527, 0.0182751, 0.0183596, 0.018459", \
-            "0.0187111, 0.0183813, 0.0184019, 0.0184764, 0.0185697", \
-            "0.0199176, 0.019592, 0.0196081, 0.0196641, 0.0197395" \
+            "0.0185985, 0.0182563, 0.0182954, 0.0183756, 0.0184627", \
+            "0.0187105, 0.0183813, 0.0184203, 0.0184917, 0.0185694", \
+            "0.0199077, 0.0195793, 0.019616, 0.0196728, 0.0197338" \
           );
         }
       }
@@ -1138,36 +1138,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.103464, 0.149561, 0.179692, 0.232258, 0.334729", \
-            "0.139572, 0.185722, 0.21585, 0.26844, 0.370959", \
-            "0.245288, 0.292882, 0.322709, 0.375078, 0.477522" \
+            "0.102906, 0.149163, 0.17916, 0.231713, 0.334115", \
+            "0.139081, 0.18537, 0.215366, 0.267937, 0.370393", \
+            "0.244787, 0.292474, 0.322151, 0.374505, 0.476895" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0351916, 0.0665446, 0.0950269, 0.161752, 0.306673", \
-            "0.0353636, 0.0667489, 0.0952026, 0.161794, 0.306689", \
-            "0.0428041, 0.0691512, 0.0958385, 0.161915, 0.306665" \
+            "0.035414, 0.0663218, 0.0946743, 0.161588, 0.306665", \
+            "0.0356349, 0.0665406, 0.0948631, 0.161611, 0.306684", \
+            "0.043275, 0.0689077, 0.0955132, 0.161735, 0.306665" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.172415, 0.218996, 0.248433, 0.294236, 0.378813", \
-            "0.207035, 0.253648, 0.283068, 0.32885, 0.413419", \
-            "0.310762, 0.357434, 0.386833, 0.432583, 0.517127" \
+            "0.172614, 0.219126, 0.248442, 0.294119, 0.378659", \
+            "0.207222, 0.253764, 0.283062, 0.328719, 0.413251", \
+            "0.310808, 0.357411, 0.386685, 0.43231, 0.516818" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0402086, 0.0665715, 0.0869467, 0.133313, 0.2403", \
-            "0.0402106, 0.0665362, 0.0869313, 0.133319, 0.240297", \
-            "0.0404386, 0.066581, 0.0869528, 0.133347, 0.240302" \
+            "0.0403832, 0.0662665, 0.0865729, 0.133067, 0.240298", \
+            "0.0403906, 0.0662362, 0.0865575, 0.133076, 0.240294", \
+            "0.0406336, 0.0662994, 0.0865779, 0.133104, 0.240303" \
           );
         }
       }
@@ -1177,18 +1177,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0127833, 0.0128695, 0.0129876, 0.0130951, 0.0131672", \
-            "0.0128835, 0.0129369, 0.0130392, 0.0131535, 0.0132444", \
-            "0.0140228, 0.0138038, 0.0138271, 0.0139017, 0.0140034" \
+            "0.0127831, 0.0128707, 0.0130044, 0.0131172, 0.0131832", \
+            "0.0128894, 0.0129369, 0.0130498, 0.013169, 0.0132614", \
+            "0.0140428, 0.0138042, 0.0138349, 0.0139092, 0.0140211" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0184779, 0.018137, 0.0181615, 0.018247, 0.0183458", \
-            "0.01859, 0.0182589, 0.0182819, 0.0183584, 0.0184517", \
-            "0.0197863, 0.0194574, 0.0194748, 0.0195333, 0.0196108" \
+            "0.0184761, 0.0181339, 0.018173, 0.0182532, 0.0183402", \
+            "0.0185881, 0.0182589, 0.0182979, 0.0183692, 0.0184469", \
+            "0.0197853, 0.0194569, 0.0194936, 0.0195503, 0.0196113" \
           );
         }
       }
@@ -1207,36 +1207,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.103502, 0.149621, 0.179758, 0.232327, 0.3348", \
-            "0.139601, 0.185771, 0.215904, 0.268497, 0.371017", \
-            "0.245309, 0.292913, 0.322744, 0.375115, 0.47756" \
+            "0.103018, 0.149104, 0.179144, 0.231689, 0.334162", \
+            "0.139182, 0.1853, 0.215338, 0.267901, 0.370428", \
+            "0.244891, 0.292399, 0.322111, 0.374451, 0.476896" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0352158, 0.066569, 0.0950466, 0.16176, 0.306678", \
-            "0.0353835, 0.066769, 0.0952183, 0.161803, 0.306693", \
-            "0.0428171, 0.069165, 0.0958477, 0.161921, 0.306667" \
+            "0.0355138, 0.0665785, 0.0946845, 0.161567, 0.306549", \
+            "0.0357245, 0.0667958, 0.0948717, 0.16159, 0.306567", \
+            "0.0433586, 0.0691793, 0.0955224, 0.161712, 0.306548" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.172391, 0.218971, 0.248408, 0.29421, 0.378787", \
-            "0.207012, 0.253623, 0.283042, 0.328823, 0.413393", \
-            "0.310741, 0.357411, 0.386809, 0.432559, 0.517102" \
+            "0.172677, 0.21898, 0.248251, 0.294071, 0.378605", \
+            "0.207283, 0.253618, 0.282869, 0.32867, 0.413196", \
+            "0.310872, 0.357267, 0.386494, 0.432264, 0.516764" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0402025, 0.0665678, 0.0869447, 0.133312, 0.2403", \
-            "0.0402043, 0.0665321, 0.086929, 0.133318, 0.240296", \
-            "0.0404318, 0.0665788, 0.0869503, 0.133346, 0.240301" \
+            "0.0404417, 0.0665233, 0.0865653, 0.133047, 0.240207", \
+            "0.0404503, 0.0664915, 0.0865478, 0.133056, 0.240203", \
+            "0.0406939, 0.0665536, 0.0865793, 0.133084, 0.240213" \
           );
         }
       }
@@ -1246,18 +1246,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0127934, 0.0128792, 0.0129972, 0.0131048, 0.0131769", \
-            "0.0128931, 0.0129462, 0.0130484, 0.0131627, 0.0132536", \
-            "0.0140322, 0.013813, 0.0138363, 0.0139108, 0.0140126" \
+            "0.0127924, 0.0128799, 0.0130137, 0.0131265, 0.0131925", \
+            "0.0128987, 0.0129462, 0.0130591, 0.0131782, 0.0132706", \
+            "0.0140521, 0.0138135, 0.0138441, 0.0139184, 0.0140303" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0184767, 0.018136, 0.0181606, 0.0182461, 0.0183449", \
-            "0.0185889, 0.018258, 0.018281, 0.0183575, 0.0184508", \
-            "0.0197852, 0.0194566, 0.019474, 0.0195325, 0.01961" \
+            "0.0184751, 0.0181329, 0.0181721, 0.0182522, 0.0183393", \
+            "0.0185871, 0.018258, 0.0182969, 0.0183683, 0.018446", \
+            "0.0197843, 0.0194559, 0.0194927, 0.0195494, 0.0196104" \
           );
         }
       }
@@ -1276,36 +1276,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.103203, 0.149395, 0.17947, 0.232033, 0.33452", \
-            "0.13933, 0.185579, 0.215649, 0.268225, 0.370756", \
-            "0.245106, 0.292779, 0.322541, 0.374891, 0.477332" \
+            "0.102787, 0.149232, 0.179316, 0.231893, 0.334376", \
+            "0.138982, 0.185464, 0.215541, 0.268128, 0.370658", \
+            "0.244766, 0.292659, 0.322418, 0.374778, 0.477213" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0351475, 0.0663668, 0.0947869, 0.161594, 0.306555", \
-            "0.0353361, 0.0665718, 0.0949679, 0.161629, 0.306573", \
-            "0.0427583, 0.0689323, 0.0956007, 0.161754, 0.306552" \
+            "0.0353613, 0.0665141, 0.0948321, 0.161619, 0.306562", \
+            "0.0355886, 0.0667185, 0.0950147, 0.161648, 0.306579", \
+            "0.0431964, 0.0690849, 0.0956463, 0.16177, 0.306559" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.172077, 0.218762, 0.248104, 0.293857, 0.37842", \
-            "0.2067, 0.253416, 0.282739, 0.328478, 0.413036", \
-            "0.310421, 0.357188, 0.38649, 0.432203, 0.516745" \
+            "0.172482, 0.219182, 0.248503, 0.294251, 0.378927", \
+            "0.207092, 0.253823, 0.28313, 0.328862, 0.413531", \
+            "0.310687, 0.35747, 0.386755, 0.432461, 0.517113" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0400634, 0.0663111, 0.08665, 0.133099, 0.240181", \
-            "0.0400602, 0.0663032, 0.0866303, 0.133104, 0.240177", \
-            "0.0402879, 0.0663645, 0.0866731, 0.133133, 0.24019" \
+            "0.0403631, 0.0664205, 0.0867063, 0.133142, 0.240227", \
+            "0.0403699, 0.0663885, 0.0866915, 0.133147, 0.240223", \
+            "0.0406158, 0.0664545, 0.0867231, 0.13318, 0.240226" \
           );
         }
       }
@@ -1315,18 +1315,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0126131, 0.0126897, 0.0128079, 0.0129203, 0.0129991", \
-            "0.012717, 0.0127632, 0.0128644, 0.0129798, 0.0130748", \
-            "0.013876, 0.0136502, 0.0136714, 0.0137439, 0.0138449" \
+            "0.0126094, 0.0126969, 0.0128307, 0.0129435, 0.0130095", \
+            "0.0127157, 0.0127632, 0.0128761, 0.0129952, 0.0130876", \
+            "0.0138691, 0.0136305, 0.0136611, 0.0137354, 0.0138473" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0184537, 0.0181157, 0.0181438, 0.0182297, 0.0183257", \
-            "0.0185643, 0.0182357, 0.0182629, 0.0183416, 0.0184332", \
-            "0.0197586, 0.0194292, 0.0194493, 0.0195112, 0.0195908" \
+            "0.0184529, 0.0181107, 0.0181498, 0.01823, 0.018317", \
+            "0.0185649, 0.0182357, 0.0182747, 0.0183461, 0.0184237", \
+            "0.0197621, 0.0194337, 0.0194704, 0.0195271, 0.0195881" \
           );
         }
       }

@@ -22,7 +22,7 @@ module cu_dff2_mb (LCK, D0, D1, CK, Q0, Q1);
 
     // Typical corner, input slew 0.0966 ns, load 0.0125 pF
     specify
-        (posedge LCK => (Q0 : D0)) = (0.186, 0.223);
+        (posedge LCK => (Q0 : D0)) = (0.186, 0.224);
         (posedge LCK => (Q1 : D1)) = (0.185, 0.224);
         $setuphold (posedge LCK, D0, 0.338, 0.021);
         $setuphold (posedge LCK, D1, 0.338, 0.021);
