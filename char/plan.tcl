@@ -15,11 +15,11 @@ namespace eval plan {
     # two cores. Each is the largest mean of one cell at either corner in
     # the run of specification section 10.2.
     variable transient_ms {
-        combinational        866
-        clock_to_output     2560
-        capacitance        24000
-        constraint           456
-        operating_point      450
+        combinational        827
+        clock_to_output     2617
+        capacitance        22200
+        constraint           362
+        operating_point      160
     }
 
     # corner  models  VDD (V)  temperature (C)  Liberty library
