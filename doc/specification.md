@@ -492,12 +492,15 @@ A clocked cell names its clock, the state and data input of each register, and t
 
 | Item | Method |
 |------|--------|
-| Clock to output | The clock stores a zero, and the arc's data input then rises before the second rising edge and falls before the third. The clock is high for one window and low for one and a half, and the data moves one window before each rise. Each output edge's energy is that of its rising clock edge's window, which ends where the clock falls, less the clock pin's own energy at the same slew. The other data inputs are held low. |
+| Clock to output | The clock stores a zero, and the data inputs of every clocked arc then rise before the second rising edge and fall before the third, so that every bit switches in the same transient. The clock is high for one window and low for one and a half, and the data moves one window before each rise. Each output has a load of its own, and the loads rotate among the outputs from one transient to the next. Output b takes the load b places after the transient's own, so that over as many transients as there are loads every bit meets every load. Inputs of no arc are held low. |
+| Clock-to-output energy | The bits share the supplies, so a transient gives one energy for each edge, that of its rising clock edge's window, which ends where the clock falls, less each output's load energy. Less the clock's rise with the data held low, it is the sum of the bits' shares at their loads, and the sums of the transients are solved for the share at each load, the bits taken as equal. Each bit's table is then moved by the amount by which that bit alone differs from the mean share at the reference point, which one session per cell and corner measures with each bit switching alone in a transient of its own. The clock pin's own energy at the same slew is taken from every edge. |
 | Clock pin energy | The clock pulses at each slew of the grid with the data held, as section 7.5 describes. |
-| Setup and hold | Bisection to the latest data edge, against the rising clock, whose capture still ends within 10% of the supply of the new rail with at most 10% more clock-to-output delay than a run with 1 ns of margin. The bracket runs from -0.5 ns to 1 ns, the run at its upper end must capture and the run at its lower end must not, and 8 steps follow. |
+| Setup and hold | Bisection to the latest data edge, against the rising clock, whose capture still ends within 10% of the supply of the new rail with at most 10% more clock-to-output delay than a reference run with 1 ns of margin. The first grid point of each pass is bisected over the bracket from -0.5 ns to 1 ns in 8 steps of 5.86 ps, after a run at its upper end, which must capture and gives the reference, and one at its lower end, which must not. |
+| Seeded brackets | The other grid points of a pass are bisected in 6 steps inside a bracket of 64 steps around the bound of a neighbouring grid point, 375 ps wide. The bracket lies on the lattice of the whole bracket, so its bound is the one that the whole bracket would give. Its ends are not run, so every bit must pass and fail at least once inside it, or the characteriser stops. The second grid point is seeded from the first, the third from the first and the fourth from the third, and the points of one clock slew share the reference run of the first of them. ngspice passes each time as text of six digits, so every bound is put back on the lattice of its whole bracket. |
 | Constraint grid | 2 clock slews by 2 data slews, 0.05 ns and 0.2 ns for cu_dff2_mb |
 | Bits | Every bit has its own data time in the same transient. Two passes over the grid give each bit both data edges, bit 0 rising in the first and bit 1 falling. |
-| Pulse width | Bisection of the high and the low clock pulse at the first input slew of the delay grid, between the ramp plus 5 ps and 1 ns, for both data edges. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
+| Constraint runs | Each run starts from the state that a clock edge would have stored, set by initial conditions on the nets that the plan's holds name, at the levels of each bit's old data. The clock starts low, or high for a low pulse, the data of a hold or pulse-width run starts at its new level, and the capture edge is the run's only clock edge. It comes 1.27 ns after the start for slews up to 0.2 ns, after the earliest edge that a bracket can ask for and half of the slowest ramp, and the output settles for 1.5 ns after it. |
+| Pulse width | Bisection of the high and the low clock pulse at the first input slew of the delay grid, between the ramp plus 5 ps and 1 ns, for both data edges. The high pulse of a rising data edge is bisected over the whole bracket in 8 steps of 3.77 ps. The high pulse of a falling data edge and the low pulse of a rising one are seeded from the high pulses of the other data edge, and the low pulse of a falling data edge from the high pulse of a rising one, each in 6 steps with a reference run of its own. In the run of `make char` on the sources of commit 1f19086 for issue 22, the low pulse of a falling data edge of either flip-flop lay 87 ps to 154 ps below that of a rising edge, but within 57 ps of the high pulse of a rising edge. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
 | Time step | The largest step of the clock-to-output sessions and that of the setup, hold and pulse-width runs are each chosen by the step convergence run of section 7.6. |
 | Window | The plan's settling time after the ramp, 2 ns for cu_dff2_mb, whose outputs stop at 0.1 pF |
 | Pin capacitance | The clock's own rise and fall come first. The clock then rises again and stays high, so that the data inputs move while the masters are closed, as data does after a clock edge. |
@@ -505,7 +508,29 @@ A clocked cell names its clock, the state and data input of each register, and t
 
 ### 7.2 Sessions and workers
 
-One ngspice session is run for each arc and input slew, with the loads swept inside it. One more session per cell and corner measures the input capacitances, and one the leakage. A clocked cell adds one session for the clock pin's energy and one session each for setup, hold and pulse width, inside which every bit and grid point is bisected with `alterparam`. The characteriser prints the number of sessions it plans and stops before running any when that number is over the budget of 1,000, which holds for the whole library at both corners. The sessions go to a pool of workers whose size is given by `-workers` and defaults to the number of cores. Each worker runs in its own folder under `build/char/`, and each ngspice run uses one thread.
+One ngspice session is run for each arc and input slew of a cell without a clock, and one for each input slew of a clocked cell, whose clocked arcs share it, with the loads swept inside it in one transient for each load. A clocked cell of several bits adds a session in which each bit switches alone at the reference point. One more session per cell and corner measures the input capacitances, and one the leakage, with one operating point for each input state. A clocked cell adds one session for the clock pin's energy and one session each for setup, hold and pulse width, inside which every bit and grid point is bisected with `alterparam`. The transients of each session are listed in the following table for cu_dff4_mb.
+
+| Session | Transients | Sessions per corner |
+|---------|------------|---------------------|
+| Clock to output, one input slew | 5, one for each load | 3 |
+| Each bit alone | 4, one for each bit | 1 |
+| Capacitance | 1 | 1 |
+| Clock pin energy | 1 | 1 |
+| Setup or hold | 58, two passes of 10, 6, 7 and 6 | 2 |
+| Pulse width | 31, 10 for the first bisection and 7 for each other | 1 |
+| Leakage | 64 operating points | 1 |
+
+The characteriser prints the number of sessions it plans, and the number of transients and operating points by step kind with the seconds of one worker that they take at the recorded time of each kind. It stops before running any when the sessions are more than 1,000, or when those seconds are more than 1,440, 12 minutes on two workers, the budget of architecture section 10 for the whole library at both corners. The recorded times are kept in `char/plan.tcl` in whole milliseconds, so that a plan one transient over the budget is told from one at it. Each is the largest mean of one cell at either corner in the profile of section 10.2 and is listed in the following table with its cell. Each kind thus takes the time of its most costly cell, so the plan of group 1 takes 699.2 s at these times, against the 460.4 s that its sessions took in that run.
+
+| Kind | Recorded time (ms) | Cell and corner |
+|------|--------------------|-----------------|
+| Combinational transient | 827 | cu_clkdrv_x4, ss |
+| Clock-to-output transient | 2,617 | cu_dff4_mb, tt |
+| Capacitance transient | 22,200 | cu_dff4_mb, ss |
+| Constraint transient | 362 | cu_dff4_mb, ss |
+| Operating point | 160 | cu_tapdecap_slice, tt, a session of one operating point |
+
+The sessions go to a pool of workers whose size is given by `-workers` and defaults to the number of cores, the longest at the recorded times first. Each worker runs in its own folder under `build/char/`, and each ngspice run uses one thread. The seconds and transients of each session are written to `build/char/sessions.txt`, and `char/profile.tcl` sums them by session kind and by cell into `build/char/profile.txt`, with the largest mean time per transient of each kind.
 
 ### 7.3 Views
 
@@ -542,6 +567,23 @@ The minimum pulse widths of cu_dff2_mb and cu_dff4_mb in the typical Liberty fil
 | cu_dff4_mb | Low | 194.2 | 7.5 | 0, 2 |
 
 With these two checks the file took 57 s on two cores, against 6 s at commit 4654f94, and the hold session alone takes 21 s on one core. Other simulations ran on the machine at the same time.
+
+The sessions in which every bit switches are tested in `tests/test_char.tcl` against sessions of one arc, as the characteriser ran each arc before issue 22. The test runs cu_dff4_mb at tt with the characteriser's decks, and compares bit 0 at three grid points on the diagonal of the grid, where each delay, transition and energy must agree within 1%. A session of the arc alone runs the first load and the load of the grid point, so that the other outputs stay on the first load. The differences of the run of `tclsh tests/run.tcl test_char.tcl` for issue 22 are given in the following table, in percent of the figure of the arc alone.
+
+| Figure | 0.0186 ns, 0.001 pF | 0.0966 ns, 0.025 pF | 0.3294 ns, 0.1 pF |
+|--------|---------------------|---------------------|-------------------|
+| Delay, rise | -0.41 | -0.06 | -0.03 |
+| Delay, fall | 0.22 | 0.17 | 0.06 |
+| Transition, rise | 0.65 | 0.05 | 0.00 |
+| Transition, fall | 0.80 | 0.15 | 0.02 |
+| Energy, rise | -0.05 | 0.07 | 0.29 |
+| Energy, fall | 0.03 | 0.10 | -0.03 |
+
+The largest differences lie at the smallest load. Off the diagonal, the rising transition of every bit into 0.001 pF at 0.3294 ns lies 1.0% to 1.3% above that of its arc alone, section 7.7. In a run of the same sessions at 0.3294 ns with every largest step halved, made for issue 22, that difference moved by less than 0.03%, so it comes from switching every bit at once and not from the time step. Without the correction of each bit at the reference point, the rising energy of bit 0 lay 1.8% to 2.0% below that of its arc alone at 0.0186 ns, and that of bit 3 within 0.2%.
+
+The same file holds the cases of the readers. A rotation of two outputs on three loads must place each bit's delays and transitions at its own loads, from waveform files that the test writes. A session whose output is missing from one transient's file, or whose output does not switch in one transient, stops the reading with the name of the output and the transient. Two outputs on three loads with known shares must give those shares back, and three outputs on three loads, which give every transient the same sum, must stop the characteriser. The correction of each bit is tested with either bit the larger, and without one bit's energy. The transient budget is tested at the count of constraint transients that fits 1,440 s at the recorded time and one transient over it, and a plan of 200 slews by 40 loads, within the session budget, must stop the characteriser.
+
+The cases of the seeded bisections are in `tests/test_constraints.tcl`. A seeded bracket must reach 32 steps of 5.86 ps to either side of its seed and run 6 transients, and a log in which a seeded bracket leaves a bound open must stop the reading, for setup and for the pulse width. A setup or hold session must plan 58 transients and a pulse-width session 31. The initial conditions must put each hold net at its bit's old level or its inverse, and the capture must follow the earliest data edge by half of the slowest ramp and 0.1 ns.
 
 ### 7.5 Internal energy
 
@@ -606,7 +648,7 @@ Each kind of transient has its own largest time step, which is listed in the tab
 
 Where 1% of a figure is less than the floor of its quantity, its change is judged against that floor. The floor is 0.1 ps for delays and transitions, 0.01 fJ for energies and 0.01 fF for pin capacitances. Setup, hold and pulse width land on the steps of their bisection, so any small shift of a bound can move them by a whole step. Their floor is one step, 5.86 ps for setup and hold and 3.91 ps for the widest bracket of the pulse width, with 0.001 ps added for the last digit that the Liberty file prints.
 
-`char/step_convergence.tcl` characterises the library with the chosen steps and again with every step halved, and compares the Liberty files of both runs figure by figure. It fails when a figure moves by more than its limit, and when a Liberty file or table is missing or garbled. `make step` runs it and copies its report to `char/step_convergence.txt`, and it is not part of `make check`. The largest changes in the run of `make step` on 6 workers on the sources of commit 94a2b6b, which holds the clock session of section 7.5, are listed in the table below, in percent of the figure and in ps for setup, hold and pulse width. Every largest change of a delay or a transition lies at the smallest load, and the largest change of a clock-to-output energy lies in the clock pin's rise.
+`char/step_convergence.tcl` characterises the library with the chosen steps and again with every step halved, and compares the Liberty files of both runs figure by figure. It fails when a figure moves by more than its limit, and when a Liberty file or table is missing or garbled. `make step` runs it and copies its report to `char/step_convergence.txt`, and it is not part of `make check`. The largest changes in the run of `make step` on 3 workers on commit d331a1f, which switches every bit in one transient and seeds the constraint brackets, are listed in the table below, in percent of the figure and in ps for setup, hold and pulse width. Every largest change of a delay or a transition lies at the smallest load, and the largest change of a clock-to-output energy lies in the clock pin's rise.
 
 | Kind | Quantity | tt | ss |
 |------|----------|----|----|
@@ -614,7 +656,7 @@ Where 1% of a figure is less than the floor of its quantity, its change is judge
 | Combinational | Transition | 0.34% | 0.11% |
 | Combinational | Energy | 0.17% | 0.10% |
 | Clock to output | Delay | 0.42% | 0.26% |
-| Clock to output | Transition | 0.77% | 0.31% |
+| Clock to output | Transition | 0.70% | 0.29% |
 | Clock to output | Energy | 0.63% | 0.38% |
 | Capacitance | Pin capacitance | 0.01% | 0.01% |
 | Constraint | Setup | 5.86 ps | 5.86 ps |
@@ -645,6 +687,19 @@ The repair of the hold labels, the time step and the energy split changed the co
 | cu_dff4_mb | Clock to Q energy | 21.8% lower, 3.53 fJ | 23.3% lower, 3.00 fJ |
 
 The energies of the flip-flops fall by the clock pin's share, which now stands in the new internal power of LCK. The Verilog models of cu_dff2_mb and cu_dff4_mb change by 0.001 ns in a few clock-to-Q delays.
+
+Issue 22 switched every bit of a clocked cell in one transient and started each constraint run from the stored state, with seeded brackets. The files of `make update` on commit d331a1f were compared with those of commit 1f19086 in the same way, and the largest changes of each kind are given in the following table. The figures of cu_inv_x1, cu_clkdrv_x4 and cu_tapdecap_slice, every pin capacitance and every leakage are unchanged, and no pulse width moved by more than 0.001 ps. Every setup or hold that moved, 10 of the 96 at tt and 7 of the 96 at ss, moved by one bisection step of 5.86 ps, the floor of section 7.6.
+
+| Cell | Figure | Largest change, tt | Largest change, ss |
+|------|--------|--------------------|--------------------|
+| cu_dff2_mb | Clock to Q delay | 0.34% (0.83 ps) | 0.16% (0.34 ps) |
+| cu_dff2_mb | Clock to Q transition | 0.58% (0.26 ps) | 0.36% (0.21 ps) |
+| cu_dff2_mb | Clock to Q energy | 0.26% (0.035 fJ) | 0.29% (0.028 fJ) |
+| cu_dff4_mb | Clock to Q delay | 0.54% (0.56 ps) | 0.50% (0.84 ps) |
+| cu_dff4_mb | Clock to Q transition | 1.27% (0.54 ps) | 1.07% (0.63 ps) |
+| cu_dff4_mb | Clock to Q energy | 0.35% (0.050 fJ) | 0.28% (0.029 fJ) |
+
+Six transitions of cu_dff4_mb changed by more than the 1% of the test of section 7.4, every one into 0.001 pF at 0.3294 ns: the rising transition of each bit at tt, by 1.03% to 1.27%, and the rising transition of Q2 and the falling transition of Q0 at ss, by 1.07% and 1.03%. The Verilog models of both flip-flops change by up to 0.006 ns in a hold and 0.001 ns in a clock-to-Q delay.
 
 ## 8 Routed block
 
@@ -754,6 +809,8 @@ Every figure agrees. The klayout-pex netlists are simulated as written. They giv
 
 ## 10 Run times
 
+### 10.1 CI runs
+
 The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores, and during that of issue 20 one file of the project's tests. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
 
 | Run | Commit | .ci/run (s) | Characterisation, 86 sessions (s) | Block (s) | arcs (s) | faults (s) | logic (s) |
@@ -766,11 +823,82 @@ The clean-clone runs of `.ci/run` in the table below each started with an empty 
 | Issue 19 | 6e4528a | 1,160 | 429.9 | 43 | 369 | 173 | 124 |
 | Issue 20 | c84b432 | 852 | 305.5 | 39 | 258 | 98 | 95 |
 
-The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, 7.2 minutes in the run of issue 19 and 5.1 minutes in that of issue 20, after the redraw of cu_dff4_mb. The row stands in `signoff/pending` until the budget of the whole library is projected. The 42 sessions of cu_dff4_mb take most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each.
+The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, 7.2 minutes in the run of issue 19 and 5.1 minutes in that of issue 20, after the redraw of cu_dff4_mb. The 42 sessions of cu_dff4_mb took most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each. Section 10.2 gives the cost of the characterisation after issue 22, and section 10.3 projects it and the other steps for the whole library.
 
 In the run of issue 13, `make venv` created the Python environment and installed klayout-pex in 48 s, and `make kpex` extracted the five cells on two workers with one thread each. The runs took 11.4 s for cu_inv_x1, 10.8 s for cu_clkdrv_x4, 27.5 s for cu_dff2_mb, 42.0 s for cu_dff4_mb and 11.8 s for cu_tapdecap_slice, 103.5 s in all. Run alone on two cores, the same two steps took 51.6 s and 57.7 s. The second simulation of section 9.4 takes about 20 s of `make test`.
 
 Before cu_tapdecap_slice, the CI run of issue 7 took 2,560 s, with 84 sessions of characterisation in 1,128.5 s. The CI run of issue 6 characterised 58 sessions in 401.8 s and ran `.ci/run` in 736 s, and the earlier runs took 179 s (issue 4, 14 sessions) and 318 s (issue 5, 28 sessions). The routed block took between 60 s and 83 s in ten runs on two cores, the CI runs among them.
+
+### 10.2 Characterisation profile
+
+The profile below comes from `make char WORKERS=2` on commit d331a1f, held to two cores by `taskset` with no other job on the machine. It took 258.2 s for 70 sessions, 942 transients and operating points, whose sessions add up to 460.4 s. The same command on the sources of commit 1f19086, held to two cores while the CI run of that commit ran on two others, took 486.3 s for 90 sessions, 1,262 transients and operating points and 915.3 s of sessions, and wrote the Liberty files of that commit. Repeated with no other job on the machine, it took 491.9 s and wrote the same files. The time of each session kind is given in the following table, with the sessions and transients of the whole library at each corner.
+
+| Session kind | Sessions per corner | Transients per corner | tt (s) | ss (s) | Before, tt (s) | Before, ss (s) |
+|--------------|---------------------|-----------------------|--------|--------|----------------|----------------|
+| Delay of a cell without a clock | 10 | 50 | 33.5 | 35.6 | 37.5 | 36.0 |
+| Clock to output | 6 | 30 | 57.5 | 57.2 | 176.3 | 197.2 |
+| Each bit alone | 2 | 6 | 10.4 | 10.6 | None | None |
+| Capacitance | 4 | 4 | 29.9 | 30.6 | 32.7 | 37.5 |
+| Clock pin energy | 2 | 2 | 8.5 | 8.7 | 10.3 | 10.2 |
+| Leakage | 5 | 85 operating points | 8.6 | 9.0 | 10.2 | 15.2 |
+| Setup | 2 | 116 | 30.2 | 28.6 | 71.1 | 69.4 |
+| Hold | 2 | 116 | 30.9 | 32.4 | 72.2 | 73.5 |
+| Pulse width | 2 | 62 | 18.9 | 19.4 | 31.1 | 34.9 |
+| All | 35 | 471 | 228.4 | 232.1 | 441.4 | 473.9 |
+
+Before issue 22 the clock-to-output sessions were 18 per corner with 90 transients, setup and hold 160 transients each and the pulse width 80. A constraint transient of cu_dff4_mb took 0.32 s to 0.42 s at ss, against 0.54 s to 0.63 s before. The time of each cell is given in the following table.
+
+| Cell | tt (s) | ss (s) | Before, tt (s) | Before, ss (s) |
+|------|--------|--------|----------------|----------------|
+| cu_inv_x1 | 14.1 | 15.7 | 19.5 | 16.7 |
+| cu_clkdrv_x4 | 21.2 | 21.6 | 22.9 | 20.8 |
+| cu_dff2_mb | 59.1 | 60.1 | 94.0 | 105.7 |
+| cu_dff4_mb | 133.9 | 134.5 | 304.9 | 328.0 |
+| cu_tapdecap_slice | 0.2 | 0.1 | 0.2 | 2.6 |
+
+The sessions of cu_dff4_mb at ss are listed in the following table.
+
+| Session | Transients | Seconds |
+|---------|------------|---------|
+| Clock to output, 0.0186 ns, 0.0966 ns and 0.3294 ns | 5 each | 11.6, 11.5 and 14.0 |
+| Each bit alone | 4 | 8.6 |
+| Capacitance | 1 | 22.2 |
+| Clock pin energy | 1 | 5.7 |
+| Leakage | 64 operating points | 7.6 |
+| Setup | 58 | 18.4 |
+| Hold | 58 | 21.9 |
+| Pulse width | 31 | 13.0 |
+
+### 10.3 Projection of the whole library
+
+The whole library adds cu_dffr4_mb, cu_dffe4_mb, cu_latch4_mb, cu_fill_slice, cu_end_slice and cu_bank16 to group 1, with the edge, gating and continuity benches and the pairs array. Their characterisation is projected from the sessions of cu_dff4_mb in section 10.2, in seconds of one worker at both corners, with the assumptions of the following table. The time of a transient is taken in proportion to the devices of the netlist, as cu_dff4_mb's 66 devices took 1.7 to 2.5 times the time of cu_dff2_mb's 34 per transient in the run of section 10.2, or per window of the capacitance session. cu_bank16 is taken as four cu_dff4_mb, four cu_clkdrv_x4 and two cu_tapdecap_slice, 350 devices, 5.3 times those of cu_dff4_mb.
+
+| Cell | Sessions beyond those of cu_dff4_mb | Projected (s) |
+|------|-------------------------------------|---------------|
+| Group 1 | Measured in section 10.2 | 460.4 |
+| cu_dffr4_mb | The reset arcs of every bit, with their bits alone, recovery and removal, 128 leakage states and a seventh input's capacitance | 463 |
+| cu_dffe4_mb | Setup and hold of EN, 128 leakage states, a seventh input's capacitance and a clock session with EN low | 381 |
+| cu_latch4_mb | The arcs from each D to its Q, with their bits alone | 361 |
+| cu_fill_slice and cu_end_slice | One operating point each, as cu_tapdecap_slice | 1 |
+| cu_bank16 | 16 bits alone, 17 inputs in the capacitance session, three named leakage states, every transient 5.3 times as long | 2,013 |
+| Whole library | | 3,679 |
+
+On two workers at the packing of the run of section 10.2, 460.4 s of sessions in 258.2 s, the whole library takes 34.4 minutes, 22.4 minutes over the 12 minutes of architecture section 10. cu_bank16 alone takes 18.8 minutes, of which its capacitance session, with 35 windows at a largest step of 1 ps, takes 5.9 minutes and its bits alone 3.3 minutes. The other cells of group 2 take 11.3 minutes. The leakage session of the characteriser enumerates every input state today, 2 to the 17th for cu_bank16, and the projection takes the three named states that architecture section 8 gives for a multi-bit cell. Group 1's share of the budget, in proportion to its part of the projected whole, is 1.5 minutes, and group 1 took 4.3 minutes, 2.8 minutes over it.
+
+The other steps of `.ci/run` are projected from the run of `.ci/run` on commit 1f19086 held to two cores for issue 22, read from its log and from the times of the files that each step wrote. That run took 20.2 minutes from the first file that it wrote to the end of its log. Its views, extractions and klayout-pex took 51 s, the characterisation 449.8 s, the block 42 s, the project tests 158 s and `signoff run` 457 s, in which arcs took 298 s, spec 194 s, faults 158 s and logic 120 s, each check overlapping the others. `signoff` re-simulates each bit of a cell in arcs, and the simulations of arcs took 301 s of file times for cu_dff4_mb, 151 s for cu_dff2_mb, 254 s for cu_clkdrv_x4 and 149 s for cu_inv_x1, against 298 s for the check. The projection takes the arcs of a four-bit cell of group 2 as 1.0 to 1.3 times those of cu_dff4_mb, and those of cu_bank16 as four times the bits at 5.3 times the devices, 21 times. The klayout-pex run of cu_bank16 is taken as that of its slices, the block flow with the macro as the longest of the ten runs of section 10.1, the pairs array as the drc and lvs of group 1, and each cell of group 2 as adding half a minute of project tests. The edge bench is taken as the kit group bench and four group charge benches, each run for 30 ns instead of 16 ns at both corners, about 1.5 minutes. The project tests of commit ffd6838, with the test of section 7.4 that runs cu_dff4_mb, took 177.9 s held to two cores. The projection of each step is given in the following table, whose group-1 column takes that run with the characterisation of section 10.2 and these tests in place of its own.
+
+| Step | Group 1 (min) | Whole library, projected (min) | Budget (min) | Over (min) |
+|------|---------------|--------------------------------|--------------|------------|
+| Install | 0.5 | 0.5 | 2 | None |
+| GDS, LEF, extraction, klayout-pex | 0.9 | 2.6 | 4 | None |
+| Characterisation, two corners | 4.3 | 34.4 | 12 | 22.4 |
+| Bank tiling and block flow | 0.7 | 2 | 5 | None |
+| `signoff run` of the library, with faults and the edge bench | 7.6 | 52 | 30 | 22 |
+| `signoff run` of the pairs array | None | 1 | 3 | None |
+| Project tests | 3.0 | 6.0 | 3 | 3.0 |
+| Whole `.ci/run` | 17.4 | 98.5 | 60 | 38.5 |
+
+The arcs of cu_bank16 take 37 of the 52 minutes of `signoff run`, and its characterisation 18.8 of the 34.4 minutes, so cu_bank16 alone takes the projection past 60 minutes. Neither figure has been measured, since the bank is not tiled yet. The steps projected over their budget stand in `signoff/pending` as listed misses with these figures.
 
 ## 11 Clock network study
 
