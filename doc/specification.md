@@ -824,7 +824,7 @@ The clean-clone runs of `.ci/run` in the table below each started with an empty 
 | Issue 20 | c84b432 | 852 | 305.5 | 39 | 258 | 98 | 95 |
 | Issue 21 | 1f19086 | 1,215 | 449.8 (90 sessions) | 42 | 298 | 158 | 120 |
 
-The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, 7.2 minutes in the run of issue 19 and 5.1 minutes in that of issue 20, after the redraw of cu_dff4_mb. The 42 sessions of cu_dff4_mb took most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each. Section 10.2 gives the cost of the characterisation after issue 22, and section 10.3 projects it and the other steps for the whole library.
+The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, 7.2 minutes in the run of issue 19, 5.1 minutes in that of issue 20, after the redraw of cu_dff4_mb, and 7.5 minutes for 90 sessions in that of issue 21, after the clock session and the 5 ps clock-to-output step were added. The 42 sessions of cu_dff4_mb took most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each. Section 10.2 gives the cost of the characterisation after issue 22, and section 10.3 projects it and the other steps for the whole library.
 
 In the run of issue 13, `make venv` created the Python environment and installed klayout-pex in 48 s, and `make kpex` extracted the five cells on two workers with one thread each. The runs took 11.4 s for cu_inv_x1, 10.8 s for cu_clkdrv_x4, 27.5 s for cu_dff2_mb, 42.0 s for cu_dff4_mb and 11.8 s for cu_tapdecap_slice, 103.5 s in all. Run alone on two cores, the same two steps took 51.6 s and 57.7 s. The second simulation of section 9.4 takes about 20 s of `make test`.
 
