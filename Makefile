@@ -25,6 +25,10 @@ PLANS   := $(wildcard char/cells/*.tcl)
 PLANNED := $(patsubst char/cells/%.tcl,%,$(PLANS))
 LIBS    := build/lib/cutclock_typ_1p20V_25C.lib build/lib/cutclock_slow_1p08V_125C.lib
 
+SHEETS   := $(PLANNED:%=build/datasheets/%.md)
+PICTURES := $(PLANNED:%=build/datasheets/%.png)
+LYP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 BLOCK_WORK := build/block
 BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/capture_control/base
 
@@ -33,16 +37,16 @@ STUDY_KIT  := build/extracted/sg13g2_buf_4.spice build/extracted/sg13g2_dfrbp_1.
 FIRST      := benches/clock_study/first_drawing
 FIRST_OUT  := $(STUDY)/first_drawing
 
-.PHONY: all views gds lef char block venv kpex study update test signoff lvs rows extraction area check clean
+.PHONY: all views gds lef char datasheets block venv kpex study update test signoff lvs rows extraction area check clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
 # Entry points
 # ============================================================================
 
-all: views char block signoff
+all: views char datasheets block signoff
 
-check: views char block kpex test signoff lvs rows extraction area
+check: views char datasheets block kpex test signoff lvs rows extraction area
 
 # ============================================================================
 # Views
@@ -106,13 +110,30 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	@signoff extract $(CONFIG) $* > build/log/extract.$*.log 2>&1 \
 	    || (tail -20 build/log/extract.$*.log; exit 1)
 
-# One run writes both Liberty files, the Verilog models and the datasheets
+# One run writes both Liberty files and the Verilog models
 char: build/char/done
 
 build/char/done: $(PLANNED:%=build/extracted/%.spice) $(PLANNED:%=lef/%.lef) \
                  $(PLANS) $(wildcard char/*.tcl)
 	tclsh char/char.tcl -workers $(WORKERS)
 	@touch $@
+
+# ============================================================================
+# Datasheets
+# ============================================================================
+
+# The pages read the committed Liberty files and LEF, which [[rebuilt]]
+# holds equal to the built ones, and name the last commit of the
+# characterisation's inputs. That commit is no file, so the pages are
+# written on every call.
+datasheets: $(PICTURES)
+	@tclsh char/datasheet.tcl -out build/datasheets $(PLANNED)
+
+build/datasheets/%.png: build/gds/%.gds char/datasheet_picture.py
+	@mkdir -p build/datasheets build/log
+	@echo "picture  $*"
+	@$(PYTHON_EXE) char/datasheet_picture.py $* $< $(LYP) $@ > build/log/picture.$*.log 2>&1 \
+	    || (tail -20 build/log/picture.$*.log; exit 1)
 
 # ============================================================================
 # Routed block
@@ -176,12 +197,14 @@ study: build/extracted/cu_clkdrv_x4.spice $(FIRST_OUT)/cu_dff4_first.spice $(STU
 # Committed copies
 # ============================================================================
 
-# [[rebuilt]] compares the LEF, Liberty and Verilog copies with the built ones
+# [[rebuilt]] compares every copy with the built one. The datasheets are
+# written after the Liberty files are copied, as they read the copies.
 update: views char
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(PLANNED:%=build/verilog/%.v) verilog/
-	cp $(PLANNED:%=build/datasheets/%.md) doc/datasheets/
+	@$(MAKE) --no-print-directory datasheets
+	cp $(SHEETS) $(PICTURES) doc/datasheets/
 
 # ============================================================================
 # Checks
@@ -193,7 +216,7 @@ update: views char
 test: $(EXTRACTED) $(KPEXED) $(FIRST_OUT)/cu_dff4_first.spice $(STUDY_KIT)
 	tclsh tests/run.tcl
 
-signoff: views char block
+signoff: views char datasheets block
 	signoff run $(CONFIG)
 
 # Both read the report of the signoff run before them

@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
-# char.tcl : characterises the library and writes Liberty, Verilog, datasheets
+# char.tcl : characterises the library and writes its Liberty and Verilog
 # ----------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach part {measure plan sessions constraints pool liberty verilog datasheet} {
+foreach part {measure plan sessions constraints pool liberty verilog} {
     source [file join $here $part.tcl]
 }
 
@@ -138,11 +138,6 @@ if {[catch {
         liberty::write [file join $out lib $library.lib] $corner $cells $script
     }
     foreach cell [dict keys $plans] {
-        set cell_entries [dict create]
-        foreach corner $corners {
-            dict set cell_entries $corner [dict get $entries $corner $cell]
-        }
-        datasheet::write [file join $out datasheets $cell.md] $cell $cell_entries $script
         if {"tt" in $corners} {
             verilog::write [file join $out verilog $cell.v] $cell [dict get $plans $cell] \
                 [dict get $entries tt $cell result] $script

@@ -2,7 +2,7 @@
 # test_char.tcl : cases of the characteriser and its writers
 # ----------------------------------------------------------------------------
 
-foreach part {measure plan sessions liberty verilog datasheet} {
+foreach part {measure plan sessions liberty verilog} {
     source [file join $root char $part.tcl]
 }
 set char_cases [file join $root tests cases char]
@@ -239,15 +239,6 @@ if {[catch {
             [regexp -all {\mpin \(} $passive_text] [regexp -all {template} $passive_text] \
             [regexp -all -inline {\mcell_leakage_power : [0-9.]+;} $passive_text]
     } {3 1 1 0 0 0 {{cell_leakage_power : 10120.5;}}}
-
-    # Both corners take the tt figures
-    expect_result char/passive/datasheet {
-        set passive_path [file join $passive_output cu_tap.md]
-        datasheet::write $passive_path cu_tap [dict create tt $passive_entry ss $passive_entry] char/char.tcl
-        set passive_text [measure::read_text $passive_path]
-        list [regexp -all -inline -line {^## .*$} $passive_text] \
-            [regexp -all -line {^\| All \| 10120\.5 \| 10120\.5 \|$} $passive_text]
-    } {{{## 1 Function} {## 2 Pins} {## 3 Area} {## 4 Leakage}} 1}
 }
 
 # ============================================================================

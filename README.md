@@ -31,7 +31,7 @@ The library is built and checked from the repository root with the two commands 
 | `make` | Builds every view into `build/`, characterises the cells, places and routes the block and runs `signoff run signoff/cutclock.toml` |
 | `make check` | Builds, characterises and routes as `make` does, extracts every cell again with klayout-pex, then runs the project's tests, the whole `signoff run`, the two-way LVS, the check of the pending rows and the extraction comparison |
 
-`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make venv` creates the Python 3.12 environment of klayout-pex in `build/venv-kpex/`, and `make kpex` writes the klayout-pex netlists into `build/kpex/`. `make update` copies the rebuilt LEF, Liberty, Verilog and datasheet files over the committed ones after a change to a layout or a plan. `make study` reruns the clock study of specification section 11 and copies its two reports into `benches/clock_study/`. It takes about ten minutes on 8 workers and is not part of `make check`. `tclsh tests/run.tcl test_NAME.tcl` runs the named test files alone, once the netlists that they read are built. CI runs `.ci/run`, which installs what is missing, creates that environment, calls `make check` and prints `signoff/pending`.
+`make char` alone runs the characteriser, on as many workers as the machine has cores unless `WORKERS` is given. `make block` alone runs OpenROAD-flow-scripts on the capture-control block in `block/`, with the same number of cores, into `build/block/`. `make venv` creates the Python 3.12 environment of klayout-pex in `build/venv-kpex/`, and `make kpex` writes the klayout-pex netlists into `build/kpex/`. `make datasheets` writes the one-page datasheet of each cell, with its layout picture, into `build/datasheets/`. `make update` copies the rebuilt LEF, Liberty and Verilog files over the committed ones after a change to a layout or a plan, and then rewrites the datasheets and pictures in `doc/datasheets/` from them. `make study` reruns the clock study of specification section 11 and copies its two reports into `benches/clock_study/`. It takes about ten minutes on 8 workers and is not part of `make check`. `tclsh tests/run.tcl test_NAME.tcl` runs the named test files alone, once the netlists that they read are built. CI runs `.ci/run`, which installs what is missing, creates that environment, calls `make check` and prints `signoff/pending`.
 
 ## 4 Sign-off
 
@@ -45,7 +45,7 @@ The tools below are used as installed on the machine, except klayout-pex. `.ci/r
 |------|-----|
 | signoff | Sign-off of every cell |
 | Magic with the kit's technology file | GDS and LEF from the hand-drawn layouts |
-| KLayout and the kit's `run_lvs.py` | Second LVS verdict of each cell |
+| KLayout and the kit's `run_lvs.py` | Second LVS verdict of each cell, and the layout pictures of the datasheets |
 | klayout-pex 0.6.12, with the machine's Python 3.12 | Second extraction of each cell, for the extraction comparison |
 | ngspice with the kit's PSP models | Benches and characterisation |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | Placement and routing of the block |
@@ -62,7 +62,7 @@ Each folder holds one kind of file.
 |--------|----------|
 | layout/ | Hand-placed Magic cells |
 | cells/ | Hand-written CDL schematics |
-| char/ | Characteriser, with one plan per cell in char/cells/ |
+| char/ | Characteriser, with one plan per cell in char/cells/, and the datasheet writer |
 | block/ | OpenROAD-flow-scripts design of the routed block |
 | verilog/, lef/, lib/ | Committed views |
 | magic/ | Magic batch scripts for GDS and LEF |
@@ -71,5 +71,5 @@ Each folder holds one kind of file.
 | benches/ | SPICE benches, and the clock study's test lines, group copies and benches in benches/clock_study/ |
 | signoff/ | signoff configuration, locked limits and the pending list |
 | tests/ | Project tests, own cases in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Specification, design review table and datasheets |
+| doc/ | Specification, design review table, and the datasheets with their pictures |
 | .ci/run | CI entry point |

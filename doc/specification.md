@@ -514,7 +514,21 @@ One run writes the views below into `build/`. `make update` copies them over the
 |------|-------|-----------|
 | Liberty, one file per corner | build/lib/ | lib/ |
 | Verilog model with specify delays of the typical corner at the reference point, and for a clocked cell the largest setup and hold of each data input and the pulse widths | build/verilog/ | verilog/ |
-| Datasheet | build/datasheets/ | doc/datasheets/ |
+
+The datasheets are a step of their own after the characterisation. `make datasheets` writes one page for each planned cell into `build/datasheets/`, from the committed Liberty files and LEF, the description in the cell's plan, the kit's Liberty files of the same corners and the GDS of `make views`. `char/datasheet.tcl` writes the page, and `char/datasheet_picture.py` draws the layout with KLayout and the kit's layer properties `sg13g2.lyp` into a PNG of at most 800 by 300 pixels beside it. A page gives the cell's function, its picture and area, its pins and a table of its figures at tt and ss beside those of the kit cell in the table below.
+
+| Cell | Kit cell |
+|------|----------|
+| cu_inv_x1 | sg13g2_inv_1 |
+| cu_clkdrv_x4 | sg13g2_buf_1 |
+| cu_dff2_mb, cu_dff4_mb | sg13g2_dfrbp_1, one for each bit |
+| cu_tapdecap_slice | sg13g2_decap_8 |
+
+The figures are read at the reference point of the cell's grid. Between the points of a table, the kit's included, a figure is interpolated linearly along slew and load, and no table is extrapolated. The table of a clocked cell gives clock to Q for both output edges and setup and hold for both data edges, each the largest over the outputs or data inputs, with the clock and the data at the reference slew. It gives the clock pin's capacitance, its internal power at each edge and the leakage per bit. The kit flip-flop's clock energy is the mean of its CLK entries with the when `(!D * RESET_B * !Q * Q_N)` and `(D * RESET_B * Q * !Q_N)`, the states in which Q holds. Where the Liberty file gives the clock pin no internal power, the page gives that figure as not characterised. The table of a combinational cell gives the delays of both output edges, the input capacitance, the internal energy of both output edges summed and the leakage. A cell without signal pins gives its leakage alone. The leakage of both libraries is taken as their largest state.
+
+Each page names the run behind its figures by the commit of `make char`, the last commit that changed the characterisation's inputs. It is the first seven hex digits of `git log -1 --format=%H -- char cells layout magic`, with `char/datasheet.tcl` and `char/datasheet_picture.py` left out, so a commit of pages alone keeps the name. The pages are therefore committed after the commit of the inputs that they describe, and an input changed but not yet committed is named as such on the page.
+
+A page holds 60 lines of markdown source. `tests/test_datasheet.tcl` fails when a committed page is longer, or when a row of its figure table names a figure that the Liberty files do not hold or gives another value than they do. `make update` rewrites the pages and pictures after it has copied the Liberty files. Two `[[rebuilt]]` entries compare the committed pages and pictures with those of `make datasheets` in every `signoff run`, and `make check` writes them before that run. Two drawings of one GDS by the same KLayout are equal byte for byte, which the test also checks.
 
 ### 7.4 Checks of the characteriser
 
