@@ -251,7 +251,7 @@ expect_result datasheet/run_commit {
 # ============================================================================
 
 expect_exit datasheet/command/committed 0 [run tclsh char/datasheet.tcl -check -out doc/datasheets] \
-    {*pass doc/datasheets/cu_tapdecap_slice.md*}
+    {*pass  doc/datasheets/cu_tapdecap_slice.md*}
 
 # The committed page of cu_inv_x1 with a line more than a page holds
 set sheet_long [file join $sheet_output long]

@@ -1,70 +1,37 @@
-<!-- cu_clkdrv_x4.md : datasheet written by char/char.tcl, do not edit -->
+<!-- cu_clkdrv_x4.md : datasheet written by char/datasheet.tcl, do not edit -->
 
 # cu_clkdrv_x4 Datasheet
 
 ## 1 Function
 
-cu_clkdrv_x4 is a two-stage clock buffer from VDDC that drives LCK for one 4-bit group, five Metal2 tracks wide. The figures are those of the Liberty files, characterised by `make char` at tt and ss on the netlist of `signoff extract`. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_clkdrv_x4 is a two-stage clock buffer from VDDC that drives LCK for one 4-bit group, five Metal2 tracks wide. It is compared with sg13g2_buf_1 of the kit. Every figure of cu_clkdrv_x4 on this page comes from its LEF and the Liberty files of the run of `make char` at commit c9cd08c, and every figure of sg13g2_buf_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
-## 2 Pins
+## 2 Layout
+
+The layout below is drawn by KLayout from build/gds/cu_clkdrv_x4.gds with the kit's layer properties. The cell is 2.40 um wide and 3.78 um high and covers 9.07 um2, against 7.26 um2 for sg13g2_buf_1.
+
+![Layout of cu_clkdrv_x4, drawn by char/datasheet_picture.py](cu_clkdrv_x4.png)
+
+## 3 Pins
 
 The pins of the cell are given in the following table.
 
-| Pin | Direction | Function |
-|------|------|------|
-| CK | Input | Drives LCK |
-| LCK | Output | LCK = CK |
-| VDDC | Supply | Power |
-| VDD | Supply | Power |
-| VSS | Supply | Ground |
+| Pin | Direction | Layer | Function |
+|------|------|------|------|
+| CK | Input | Metal3 | Drives LCK |
+| LCK | Output | Metal3 | LCK = CK |
+| VDDC | Supply | Metal3 | Power |
+| VDD | Supply | Metal1 | Power |
+| VSS | Supply | Metal1 | Ground |
 
-## 3 Area
+## 4 Figures against the kit
 
-The cell covers 9.07 um2, as its LEF gives it.
+The figures below are read at the reference point of the cell's grid, an input slew of 0.05 ns and a load of 0.004 pF. Between the points of a table the figure is interpolated linearly along the slew and then along the load, as a timing tool reads it. Energy is given as the sum of the rising and falling output, because the two libraries split it between the edges in different ways. The leakage is the largest of the states that a Liberty cell lists, since the kit gives the mean of its states as the cell's leakage. The ratio is that of cu_clkdrv_x4 to sg13g2_buf_1, given where both figures are positive.
 
-## 4 Timing
-
-The delays below were measured by `make char` at tt and ss with an input slew of 0.05 ns, from the input's 50% point to the output's. A rising output is given as rise.
-
-| Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
-|------|------|------|------|------|------|
-| CK to LCK | 0.002 | 69.8 | 75.7 | 102.2 | 109.5 |
-| CK to LCK | 0.004 | 76.8 | 82.4 | 113.1 | 120.4 |
-| CK to LCK | 0.008 | 89.8 | 94.3 | 133.5 | 139.8 |
-| CK to LCK | 0.016 | 114.9 | 115.9 | 172.8 | 175.6 |
-| CK to LCK | 0.032 | 164.5 | 157.5 | 250.3 | 245.1 |
-
-The output transitions from 20% to 80% of the supply, measured by `make char` at tt and ss at the same points, are given below.
-
-| Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
-|------|------|------|------|------|------|
-| CK to LCK | 0.002 | 21.7 | 21.4 | 34.4 | 34.6 |
-| CK to LCK | 0.004 | 29.9 | 27.9 | 47.1 | 45.4 |
-| CK to LCK | 0.008 | 47.0 | 41.0 | 73.5 | 67.2 |
-| CK to LCK | 0.016 | 82.2 | 67.7 | 127.9 | 112.0 |
-| CK to LCK | 0.032 | 153.4 | 122.6 | 237.9 | 203.6 |
-
-## 5 Input capacitance
-
-The capacitance of each input is its charge over the swing of the supply, measured by `make char` at tt and ss with an input slew of 0.05 ns and 0.004 pF on every output.
-
-| Pin | Rise (fF), tt | Fall (fF), tt | Rise (fF), ss | Fall (fF), ss |
-|------|------|------|------|------|
-| CK | 1.740 | 1.741 | 1.691 | 1.692 |
-
-## 6 Energy
-
-The internal energy of each output edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V squared. It was measured by `make char` at tt and ss with an input slew of 0.05 ns and 0.004 pF of load.
-
-| Arc | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
-|------|------|------|------|------|
-| CK to LCK | 3.328 | 5.395 | 2.760 | 4.389 |
-
-## 7 Leakage
-
-The leakage power in each input state is drawn from every source, the driver of each high input included. It was measured by `make char` at tt and ss and is given below. The Liberty files give the largest state as the cell's leakage.
-
-| State | tt (pW) | ss (pW) |
-|------|------|------|
-| `!CK` | 81.9 | 463.5 |
-| `CK` | 63.7 | 290.1 |
+| Figure | cu_clkdrv_x4, tt | sg13g2_buf_1, tt | Ratio, tt | cu_clkdrv_x4, ss | sg13g2_buf_1, ss | Ratio, ss |
+|------|------|------|------|------|------|------|
+| Delay, output rising (ps) | 76.8 | 71.9 | 1.07 | 113.1 | 104.6 | 1.08 |
+| Delay, output falling (ps) | 82.4 | 73.4 | 1.12 | 120.4 | 106.0 | 1.14 |
+| Input capacitance (fF) | 1.740 | 2.263 | 0.77 | 1.692 | 2.115 | 0.80 |
+| Internal energy, rise plus fall (fJ) | 8.72 | 11.23 | 0.78 | 7.15 | 9.08 | 0.79 |
+| Leakage, largest state (pW) | 81.9 | 114.0 | 0.72 | 463.5 | 569.0 | 0.81 |

@@ -1,115 +1,48 @@
-<!-- cu_dff2_mb.md : datasheet written by char/char.tcl, do not edit -->
+<!-- cu_dff2_mb.md : datasheet written by char/datasheet.tcl, do not edit -->
 
 # cu_dff2_mb Datasheet
 
 ## 1 Function
 
-cu_dff2_mb is a 2-bit flip-flop slice of two static master-slave bits behind one shared clock inverter from VDDC, twenty-eight Metal2 tracks wide. The figures are those of the Liberty files, characterised by `make char` at tt and ss on the netlist of `signoff extract`. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_dff2_mb is a 2-bit flip-flop slice of two static master-slave bits behind one shared clock inverter from VDDC, twenty-eight Metal2 tracks wide. Each of its 2 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff2_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit c9cd08c, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
-## 2 Pins
+## 2 Layout
+
+The layout below is drawn by KLayout from build/gds/cu_dff2_mb.gds with the kit's layer properties. The cell is 13.44 um wide and 3.78 um high and covers 50.80 um2, 25.40 um2 for each bit, against 52.62 um2 for sg13g2_dfrbp_1.
+
+![Layout of cu_dff2_mb, drawn by char/datasheet_picture.py](cu_dff2_mb.png)
+
+## 3 Pins
 
 The pins of the cell are given in the following table.
 
-| Pin | Direction | Function |
-|------|------|------|
-| LCK | Input | Drives Q0, Q1 |
-| D0 | Input | Data of Q0 |
-| D1 | Input | Data of Q1 |
-| CK | Input | Passes through, no function |
-| Q0 | Output | Q0 = IQ0 |
-| Q1 | Output | Q1 = IQ1 |
-| VDD | Supply | Power |
-| VDDC | Supply | Power |
-| VSS | Supply | Ground |
+| Pin | Direction | Layer | Function |
+|------|------|------|------|
+| LCK | Input | Metal3 | Clock, its rising edge stores D0 and D1 |
+| D0 | Input | Metal2 | Data of Q0 |
+| D1 | Input | Metal2 | Data of Q1 |
+| CK | Input | Metal3 | Passes through, no arc |
+| Q0 | Output | Metal2 | D0 stored at the rising edge of LCK |
+| Q1 | Output | Metal2 | D1 stored at the rising edge of LCK |
+| VDD | Supply | Metal1 | Power |
+| VDDC | Supply | Metal3 | Power |
+| VSS | Supply | Metal1 | Ground |
 
-## 3 Area
+## 4 Figures against the kit
 
-The cell covers 50.80 um2, as its LEF gives it.
+The figures below are read at the reference point of the cell's grid, an input slew of 0.0966 ns and a load of 0.0125 pF. Between the points of a table the figure is interpolated linearly along the slew and then along the load, as a timing tool reads it. Setup and hold are read with a clock and a data slew of 0.0966 ns, and each is the largest over the data inputs, as clock to Q is over the outputs. Capacitance, clock energy and leakage are given per bit, the cell's figure over its flip-flops. The leakage is the largest of the states that a Liberty cell lists, since the kit gives the mean of its states as the cell's leakage. The ratio is that of cu_dff2_mb to sg13g2_dfrbp_1, given where both figures are positive.
 
-## 4 Timing
+| Figure | cu_dff2_mb, tt | sg13g2_dfrbp_1, tt | Ratio, tt | cu_dff2_mb, ss | sg13g2_dfrbp_1, ss | Ratio, ss |
+|------|------|------|------|------|------|------|
+| Clock to Q, Q rising (ps) | 185.5 | 258.0 | 0.72 | 281.1 | 384.5 | 0.73 |
+| Clock to Q, Q falling (ps) | 222.7 | 236.5 | 0.94 | 324.9 | 357.2 | 0.91 |
+| Setup, D rising (ps) | 228.8 | 125.8 | 1.82 | 306.7 | 205.2 | 1.49 |
+| Setup, D falling (ps) | 61.3 | 123.2 | 0.50 | 79.6 | 191.3 | 0.42 |
+| Hold, D rising (ps) | -181.6 | -68.8 | n/a | -193.8 | -109.0 | n/a |
+| Hold, D falling (ps) | -2.4 | -40.8 | n/a | 10.1 | -55.3 | n/a |
+| Clock pin capacitance per bit (fF) | 4.056 | 2.796 | 1.45 | 3.963 | 2.614 | 1.52 |
+| Clock energy per bit, rising edge, Q held (fJ) | not characterised | 10.57 | n/a | not characterised | 8.47 | n/a |
+| Clock energy per bit, falling edge, Q held (fJ) | not characterised | 15.37 | n/a | not characterised | 12.87 | n/a |
+| Leakage per bit, largest state (pW) | 336.2 | 652.1 | 0.52 | 1687.9 | 3177.0 | 0.53 |
 
-The delays below were measured by `make char` at tt and ss with an input slew of 0.0966 ns, from the input's 50% point to the output's. A rising output is given as rise.
-
-| Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
-|------|------|------|------|------|------|
-| LCK to Q0 | 0.001 | 138.5 | 176.1 | 204.4 | 251.8 |
-| LCK to Q0 | 0.0125 | 185.5 | 222.6 | 281.1 | 324.7 |
-| LCK to Q0 | 0.025 | 215.9 | 252.2 | 328.9 | 372.3 |
-| LCK to Q0 | 0.05 | 268.5 | 298.1 | 411.4 | 448.0 |
-| LCK to Q0 | 0.1 | 370.9 | 382.6 | 571.8 | 589.8 |
-| LCK to Q1 | 0.001 | 138.1 | 176.0 | 203.6 | 251.7 |
-| LCK to Q1 | 0.0125 | 185.0 | 222.7 | 280.2 | 324.9 |
-| LCK to Q1 | 0.025 | 215.4 | 252.2 | 327.9 | 372.4 |
-| LCK to Q1 | 0.05 | 268.0 | 298.1 | 410.4 | 448.1 |
-| LCK to Q1 | 0.1 | 370.4 | 382.6 | 570.8 | 589.9 |
-
-The output transitions from 20% to 80% of the supply, measured by `make char` at tt and ss at the same points, are given below.
-
-| Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
-|------|------|------|------|------|------|
-| LCK to Q0 | 0.001 | 38.0 | 40.2 | 61.6 | 60.0 |
-| LCK to Q0 | 0.0125 | 68.3 | 66.9 | 108.3 | 104.5 |
-| LCK to Q0 | 0.025 | 96.1 | 87.4 | 150.2 | 140.2 |
-| LCK to Q0 | 0.05 | 162.2 | 133.8 | 252.1 | 219.6 |
-| LCK to Q0 | 0.1 | 306.7 | 240.4 | 475.5 | 400.3 |
-| LCK to Q1 | 0.001 | 37.6 | 40.1 | 61.3 | 59.9 |
-| LCK to Q1 | 0.0125 | 68.0 | 66.8 | 107.8 | 104.3 |
-| LCK to Q1 | 0.025 | 95.9 | 87.3 | 149.9 | 139.9 |
-| LCK to Q1 | 0.05 | 162.0 | 133.6 | 251.8 | 219.4 |
-| LCK to Q1 | 0.1 | 306.6 | 240.3 | 475.3 | 400.1 |
-
-## 5 Input capacitance
-
-The capacitance of each input is its charge over the swing of the supply, measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0125 pF on every output.
-
-| Pin | Rise (fF), tt | Fall (fF), tt | Rise (fF), ss | Fall (fF), ss |
-|------|------|------|------|------|
-| LCK | 8.111 | 8.112 | 7.858 | 7.993 |
-| D0 | 1.314 | 1.314 | 1.342 | 1.342 |
-| D1 | 1.258 | 1.258 | 1.286 | 1.286 |
-| CK | 1.171 | 1.171 | 1.171 | 1.171 |
-
-## 6 Energy
-
-The internal energy of each output edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V squared. It was measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0125 pF of load.
-
-| Arc | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
-|------|------|------|------|------|
-| LCK to Q0 | 13.115 | 17.568 | 10.532 | 13.494 |
-| LCK to Q1 | 12.920 | 17.428 | 10.359 | 13.387 |
-
-## 7 Leakage
-
-The leakage power in each input state is drawn from every source, the driver of each high input included. It was measured by `make char` at tt and ss and is given below. The Liberty files give the largest state as the cell's leakage.
-
-| State | tt (pW) | ss (pW) |
-|------|------|------|
-| `!LCK&!D0&!D1&!CK` | 618.6 | 3053.9 |
-| `!LCK&!D0&!D1&CK` | 618.6 | 3053.9 |
-| `!LCK&!D0&D1&!CK` | 555.9 | 2707.2 |
-| `!LCK&!D0&D1&CK` | 555.9 | 2707.2 |
-| `!LCK&D0&!D1&!CK` | 555.9 | 2707.2 |
-| `!LCK&D0&!D1&CK` | 555.9 | 2707.2 |
-| `!LCK&D0&D1&!CK` | 493.2 | 2360.6 |
-| `!LCK&D0&D1&CK` | 493.2 | 2360.6 |
-| `LCK&!D0&!D1&!CK` | 672.4 | 3375.8 |
-| `LCK&!D0&!D1&CK` | 672.4 | 3375.8 |
-| `LCK&!D0&D1&!CK` | 603.4 | 3025.8 |
-| `LCK&!D0&D1&CK` | 603.4 | 3025.8 |
-| `LCK&D0&!D1&!CK` | 603.4 | 3025.8 |
-| `LCK&D0&!D1&CK` | 603.4 | 3025.8 |
-| `LCK&D0&D1&!CK` | 534.4 | 2675.8 |
-| `LCK&D0&D1&CK` | 534.4 | 2675.8 |
-
-## 8 Timing checks
-
-Setup and hold were found by `make char` at tt and ss as the latest data edge, against LCK rising, that is still captured with at most 10% more clock-to-output delay. The table gives the largest value over both data edges and the clock and data slews of 0.05 and 0.2 ns. The Liberty files hold the full tables.
-
-| Check | tt (ps) | ss (ps) |
-|------|------|------|
-| Setup of D0 | 337.9 | 402.3 |
-| Hold of D0 | 21.5 | 39.1 |
-| Setup of D1 | 337.9 | 402.3 |
-| Hold of D1 | 21.5 | 39.1 |
-| Pulse width of LCK, high | 130.1 | 201.7 |
-| Pulse width of LCK, low | 194.2 | 292.1 |
+The clock energy is the internal power of the clock pin at each edge. That of sg13g2_dfrbp_1 is the mean of the entries of CLK with the when `(!D * RESET_B * !Q * Q_N)` and `(D * RESET_B * Q * !Q_N)`, the states in which Q holds its level with the reset off. LCK of cu_dff2_mb has no internal power in the Liberty files of this run, so its clock energy is not characterised.

@@ -1,195 +1,52 @@
-<!-- cu_dff4_mb.md : datasheet written by char/char.tcl, do not edit -->
+<!-- cu_dff4_mb.md : datasheet written by char/datasheet.tcl, do not edit -->
 
 # cu_dff4_mb Datasheet
 
 ## 1 Function
 
-cu_dff4_mb is a 4-bit flip-flop slice of four static master-slave bits behind one shared clock inverter from VDDC, fifty-three Metal2 tracks wide. The figures are those of the Liberty files, characterised by `make char` at tt and ss on the netlist of `signoff extract`. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_dff4_mb is a 4-bit flip-flop slice of four static master-slave bits behind one shared clock inverter from VDDC, fifty-three Metal2 tracks wide. Each of its 4 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff4_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit c9cd08c, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
-## 2 Pins
+## 2 Layout
+
+The layout below is drawn by KLayout from build/gds/cu_dff4_mb.gds with the kit's layer properties. The cell is 25.44 um wide and 3.78 um high and covers 96.16 um2, 24.04 um2 for each bit, against 52.62 um2 for sg13g2_dfrbp_1.
+
+![Layout of cu_dff4_mb, drawn by char/datasheet_picture.py](cu_dff4_mb.png)
+
+## 3 Pins
 
 The pins of the cell are given in the following table.
 
-| Pin | Direction | Function |
-|------|------|------|
-| LCK | Input | Drives Q0, Q1, Q2, Q3 |
-| D0 | Input | Data of Q0 |
-| D1 | Input | Data of Q1 |
-| D2 | Input | Data of Q2 |
-| D3 | Input | Data of Q3 |
-| CK | Input | Passes through, no function |
-| Q0 | Output | Q0 = IQ0 |
-| Q1 | Output | Q1 = IQ1 |
-| Q2 | Output | Q2 = IQ2 |
-| Q3 | Output | Q3 = IQ3 |
-| VDD | Supply | Power |
-| VDDC | Supply | Power |
-| VSS | Supply | Ground |
+| Pin | Direction | Layer | Function |
+|------|------|------|------|
+| LCK | Input | Metal3 | Clock, its rising edge stores D0, D1, D2 and D3 |
+| D0 | Input | Metal2 | Data of Q0 |
+| D1 | Input | Metal2 | Data of Q1 |
+| D2 | Input | Metal2 | Data of Q2 |
+| D3 | Input | Metal2 | Data of Q3 |
+| CK | Input | Metal3 | Passes through, no arc |
+| Q0 | Output | Metal2 | D0 stored at the rising edge of LCK |
+| Q1 | Output | Metal2 | D1 stored at the rising edge of LCK |
+| Q2 | Output | Metal2 | D2 stored at the rising edge of LCK |
+| Q3 | Output | Metal2 | D3 stored at the rising edge of LCK |
+| VDD | Supply | Metal1 | Power |
+| VDDC | Supply | Metal3 | Power |
+| VSS | Supply | Metal1 | Ground |
 
-## 3 Area
+## 4 Figures against the kit
 
-The cell covers 96.16 um2, as its LEF gives it.
+The figures below are read at the reference point of the cell's grid, an input slew of 0.0966 ns and a load of 0.0125 pF. Between the points of a table the figure is interpolated linearly along the slew and then along the load, as a timing tool reads it. Setup and hold are read with a clock and a data slew of 0.0966 ns, and each is the largest over the data inputs, as clock to Q is over the outputs. Capacitance, clock energy and leakage are given per bit, the cell's figure over its flip-flops. The leakage is the largest of the states that a Liberty cell lists, since the kit gives the mean of its states as the cell's leakage. The ratio is that of cu_dff4_mb to sg13g2_dfrbp_1, given where both figures are positive.
 
-## 4 Timing
+| Figure | cu_dff4_mb, tt | sg13g2_dfrbp_1, tt | Ratio, tt | cu_dff4_mb, ss | sg13g2_dfrbp_1, ss | Ratio, ss |
+|------|------|------|------|------|------|------|
+| Clock to Q, Q rising (ps) | 185.7 | 258.0 | 0.72 | 281.1 | 384.5 | 0.73 |
+| Clock to Q, Q falling (ps) | 253.1 | 236.5 | 1.07 | 375.8 | 357.2 | 1.05 |
+| Setup, D rising (ps) | 228.8 | 125.8 | 1.82 | 305.4 | 205.2 | 1.49 |
+| Setup, D falling (ps) | 45.9 | 123.2 | 0.37 | 57.7 | 191.3 | 0.30 |
+| Hold, D rising (ps) | -184.1 | -68.8 | n/a | -214.0 | -109.0 | n/a |
+| Hold, D falling (ps) | 14.7 | -40.8 | n/a | 31.4 | -55.3 | n/a |
+| Clock pin capacitance per bit (fF) | 3.411 | 2.796 | 1.22 | 3.348 | 2.614 | 1.28 |
+| Clock energy per bit, rising edge, Q held (fJ) | not characterised | 10.57 | n/a | not characterised | 8.47 | n/a |
+| Clock energy per bit, falling edge, Q held (fJ) | not characterised | 15.37 | n/a | not characterised | 12.87 | n/a |
+| Leakage per bit, largest state (pW) | 318.8 | 652.1 | 0.49 | 1581.8 | 3177.0 | 0.50 |
 
-The delays below were measured by `make char` at tt and ss with an input slew of 0.0966 ns, from the input's 50% point to the output's. A rising output is given as rise.
-
-| Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
-|------|------|------|------|------|------|
-| LCK to Q0 | 0.001 | 139.5 | 206.6 | 205.8 | 302.8 |
-| LCK to Q0 | 0.0125 | 185.7 | 252.8 | 281.1 | 375.3 |
-| LCK to Q0 | 0.025 | 216.1 | 282.3 | 329.1 | 422.9 |
-| LCK to Q0 | 0.05 | 268.7 | 328.2 | 411.6 | 498.6 |
-| LCK to Q0 | 0.1 | 371.2 | 412.7 | 571.9 | 640.5 |
-| LCK to Q1 | 0.001 | 139.4 | 206.8 | 205.4 | 303.2 |
-| LCK to Q1 | 0.0125 | 185.3 | 253.2 | 280.5 | 375.8 |
-| LCK to Q1 | 0.025 | 215.8 | 282.8 | 328.3 | 423.5 |
-| LCK to Q1 | 0.05 | 268.4 | 328.7 | 410.8 | 499.3 |
-| LCK to Q1 | 0.1 | 370.8 | 413.2 | 571.2 | 641.2 |
-| LCK to Q2 | 0.001 | 139.4 | 206.8 | 205.5 | 303.2 |
-| LCK to Q2 | 0.0125 | 185.4 | 253.1 | 280.6 | 375.8 |
-| LCK to Q2 | 0.025 | 215.8 | 282.7 | 328.5 | 423.5 |
-| LCK to Q2 | 0.05 | 268.4 | 328.7 | 411.0 | 499.2 |
-| LCK to Q2 | 0.1 | 370.9 | 413.2 | 571.4 | 641.1 |
-| LCK to Q3 | 0.001 | 139.1 | 206.5 | 205.0 | 302.7 |
-| LCK to Q3 | 0.0125 | 185.2 | 252.9 | 280.2 | 375.5 |
-| LCK to Q3 | 0.025 | 215.6 | 282.4 | 328.0 | 423.1 |
-| LCK to Q3 | 0.05 | 268.1 | 328.3 | 410.5 | 498.7 |
-| LCK to Q3 | 0.1 | 370.6 | 412.8 | 570.9 | 640.6 |
-
-The output transitions from 20% to 80% of the supply, measured by `make char` at tt and ss at the same points, are given below.
-
-| Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
-|------|------|------|------|------|------|
-| LCK to Q0 | 0.001 | 36.4 | 40.3 | 58.3 | 60.4 |
-| LCK to Q0 | 0.0125 | 67.9 | 67.1 | 107.6 | 104.7 |
-| LCK to Q0 | 0.025 | 96.0 | 87.5 | 150.2 | 140.3 |
-| LCK to Q0 | 0.05 | 162.2 | 133.8 | 252.1 | 219.7 |
-| LCK to Q0 | 0.1 | 306.7 | 240.4 | 475.5 | 400.3 |
-| LCK to Q1 | 0.001 | 36.3 | 40.4 | 58.2 | 60.5 |
-| LCK to Q1 | 0.0125 | 67.7 | 67.2 | 107.3 | 104.9 |
-| LCK to Q1 | 0.025 | 96.0 | 87.7 | 150.1 | 140.5 |
-| LCK to Q1 | 0.05 | 162.2 | 133.9 | 252.0 | 219.7 |
-| LCK to Q1 | 0.1 | 306.7 | 240.4 | 475.5 | 400.3 |
-| LCK to Q2 | 0.001 | 36.3 | 40.4 | 58.2 | 60.5 |
-| LCK to Q2 | 0.0125 | 67.7 | 67.2 | 107.4 | 104.9 |
-| LCK to Q2 | 0.025 | 96.0 | 87.7 | 150.1 | 140.5 |
-| LCK to Q2 | 0.05 | 162.2 | 133.9 | 252.1 | 219.7 |
-| LCK to Q2 | 0.1 | 306.7 | 240.4 | 475.5 | 400.3 |
-| LCK to Q3 | 0.001 | 36.2 | 40.3 | 58.2 | 60.3 |
-| LCK to Q3 | 0.0125 | 67.5 | 67.0 | 107.0 | 104.5 |
-| LCK to Q3 | 0.025 | 95.7 | 87.4 | 149.7 | 140.1 |
-| LCK to Q3 | 0.05 | 162.0 | 133.7 | 251.8 | 219.4 |
-| LCK to Q3 | 0.1 | 306.6 | 240.3 | 475.3 | 400.1 |
-
-## 5 Input capacitance
-
-The capacitance of each input is its charge over the swing of the supply, measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0125 pF on every output.
-
-| Pin | Rise (fF), tt | Fall (fF), tt | Rise (fF), ss | Fall (fF), ss |
-|------|------|------|------|------|
-| LCK | 13.645 | 13.645 | 13.273 | 13.513 |
-| D0 | 1.314 | 1.314 | 1.342 | 1.342 |
-| D1 | 1.258 | 1.258 | 1.286 | 1.286 |
-| D2 | 1.315 | 1.315 | 1.343 | 1.343 |
-| D3 | 1.258 | 1.258 | 1.286 | 1.286 |
-| CK | 2.246 | 2.246 | 2.246 | 2.246 |
-
-## 6 Energy
-
-The internal energy of each output edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V squared. It was measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0125 pF of load.
-
-| Arc | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
-|------|------|------|------|------|
-| LCK to Q0 | 15.868 | 21.214 | 12.761 | 16.364 |
-| LCK to Q1 | 15.798 | 21.093 | 12.695 | 16.269 |
-| LCK to Q2 | 15.810 | 21.092 | 12.705 | 16.268 |
-| LCK to Q3 | 15.604 | 21.090 | 12.535 | 16.270 |
-
-## 7 Leakage
-
-The leakage power in each input state is drawn from every source, the driver of each high input included. It was measured by `make char` at tt and ss and is given below. The Liberty files give the largest state as the cell's leakage.
-
-| State | tt (pW) | ss (pW) |
-|------|------|------|
-| `!LCK&!D0&!D1&!D2&!D3&!CK` | 1205.1 | 5999.3 |
-| `!LCK&!D0&!D1&!D2&!D3&CK` | 1205.1 | 5999.3 |
-| `!LCK&!D0&!D1&!D2&D3&!CK` | 1142.4 | 5652.6 |
-| `!LCK&!D0&!D1&!D2&D3&CK` | 1142.4 | 5652.6 |
-| `!LCK&!D0&!D1&D2&!D3&!CK` | 1142.4 | 5652.6 |
-| `!LCK&!D0&!D1&D2&!D3&CK` | 1142.4 | 5652.6 |
-| `!LCK&!D0&!D1&D2&D3&!CK` | 1079.7 | 5305.9 |
-| `!LCK&!D0&!D1&D2&D3&CK` | 1079.7 | 5305.9 |
-| `!LCK&!D0&D1&!D2&!D3&!CK` | 1142.4 | 5652.6 |
-| `!LCK&!D0&D1&!D2&!D3&CK` | 1142.4 | 5652.6 |
-| `!LCK&!D0&D1&!D2&D3&!CK` | 1079.7 | 5305.9 |
-| `!LCK&!D0&D1&!D2&D3&CK` | 1079.7 | 5305.9 |
-| `!LCK&!D0&D1&D2&!D3&!CK` | 1079.7 | 5305.9 |
-| `!LCK&!D0&D1&D2&!D3&CK` | 1079.7 | 5305.9 |
-| `!LCK&!D0&D1&D2&D3&!CK` | 1017.1 | 4959.3 |
-| `!LCK&!D0&D1&D2&D3&CK` | 1017.1 | 4959.3 |
-| `!LCK&D0&!D1&!D2&!D3&!CK` | 1142.4 | 5652.6 |
-| `!LCK&D0&!D1&!D2&!D3&CK` | 1142.4 | 5652.6 |
-| `!LCK&D0&!D1&!D2&D3&!CK` | 1079.7 | 5305.9 |
-| `!LCK&D0&!D1&!D2&D3&CK` | 1079.7 | 5305.9 |
-| `!LCK&D0&!D1&D2&!D3&!CK` | 1079.7 | 5305.9 |
-| `!LCK&D0&!D1&D2&!D3&CK` | 1079.7 | 5305.9 |
-| `!LCK&D0&!D1&D2&D3&!CK` | 1017.1 | 4959.3 |
-| `!LCK&D0&!D1&D2&D3&CK` | 1017.1 | 4959.3 |
-| `!LCK&D0&D1&!D2&!D3&!CK` | 1079.7 | 5305.9 |
-| `!LCK&D0&D1&!D2&!D3&CK` | 1079.7 | 5305.9 |
-| `!LCK&D0&D1&!D2&D3&!CK` | 1017.1 | 4959.3 |
-| `!LCK&D0&D1&!D2&D3&CK` | 1017.1 | 4959.3 |
-| `!LCK&D0&D1&D2&!D3&!CK` | 1017.1 | 4959.3 |
-| `!LCK&D0&D1&D2&!D3&CK` | 1017.1 | 4959.3 |
-| `!LCK&D0&D1&D2&D3&!CK` | 954.4 | 4612.6 |
-| `!LCK&D0&D1&D2&D3&CK` | 954.4 | 4612.6 |
-| `LCK&!D0&!D1&!D2&!D3&!CK` | 1275.2 | 6327.1 |
-| `LCK&!D0&!D1&!D2&!D3&CK` | 1275.2 | 6327.1 |
-| `LCK&!D0&!D1&!D2&D3&!CK` | 1206.2 | 5977.1 |
-| `LCK&!D0&!D1&!D2&D3&CK` | 1206.2 | 5977.1 |
-| `LCK&!D0&!D1&D2&!D3&!CK` | 1206.2 | 5977.1 |
-| `LCK&!D0&!D1&D2&!D3&CK` | 1206.2 | 5977.1 |
-| `LCK&!D0&!D1&D2&D3&!CK` | 1137.1 | 5627.1 |
-| `LCK&!D0&!D1&D2&D3&CK` | 1137.1 | 5627.1 |
-| `LCK&!D0&D1&!D2&!D3&!CK` | 1206.2 | 5977.1 |
-| `LCK&!D0&D1&!D2&!D3&CK` | 1206.2 | 5977.1 |
-| `LCK&!D0&D1&!D2&D3&!CK` | 1137.1 | 5627.1 |
-| `LCK&!D0&D1&!D2&D3&CK` | 1137.1 | 5627.1 |
-| `LCK&!D0&D1&D2&!D3&!CK` | 1137.1 | 5627.1 |
-| `LCK&!D0&D1&D2&!D3&CK` | 1137.1 | 5627.1 |
-| `LCK&!D0&D1&D2&D3&!CK` | 1068.1 | 5277.1 |
-| `LCK&!D0&D1&D2&D3&CK` | 1068.1 | 5277.1 |
-| `LCK&D0&!D1&!D2&!D3&!CK` | 1206.2 | 5977.1 |
-| `LCK&D0&!D1&!D2&!D3&CK` | 1206.2 | 5977.1 |
-| `LCK&D0&!D1&!D2&D3&!CK` | 1137.1 | 5627.1 |
-| `LCK&D0&!D1&!D2&D3&CK` | 1137.1 | 5627.1 |
-| `LCK&D0&!D1&D2&!D3&!CK` | 1137.1 | 5627.1 |
-| `LCK&D0&!D1&D2&!D3&CK` | 1137.1 | 5627.1 |
-| `LCK&D0&!D1&D2&D3&!CK` | 1068.1 | 5277.1 |
-| `LCK&D0&!D1&D2&D3&CK` | 1068.1 | 5277.1 |
-| `LCK&D0&D1&!D2&!D3&!CK` | 1137.1 | 5627.1 |
-| `LCK&D0&D1&!D2&!D3&CK` | 1137.1 | 5627.1 |
-| `LCK&D0&D1&!D2&D3&!CK` | 1068.1 | 5277.1 |
-| `LCK&D0&D1&!D2&D3&CK` | 1068.1 | 5277.1 |
-| `LCK&D0&D1&D2&!D3&!CK` | 1068.1 | 5277.1 |
-| `LCK&D0&D1&D2&!D3&CK` | 1068.1 | 5277.1 |
-| `LCK&D0&D1&D2&D3&!CK` | 999.1 | 4927.1 |
-| `LCK&D0&D1&D2&D3&CK` | 999.1 | 4927.1 |
-
-## 8 Timing checks
-
-Setup and hold were found by `make char` at tt and ss as the latest data edge, against LCK rising, that is still captured with at most 10% more clock-to-output delay. The table gives the largest value over both data edges and the clock and data slews of 0.05 and 0.2 ns. The Liberty files hold the full tables.
-
-| Check | tt (ps) | ss (ps) |
-|------|------|------|
-| Setup of D0 | 337.9 | 402.3 |
-| Hold of D0 | 39.1 | 68.4 |
-| Setup of D1 | 337.9 | 402.3 |
-| Hold of D1 | 50.8 | 74.2 |
-| Setup of D2 | 337.9 | 402.3 |
-| Hold of D2 | 39.1 | 68.4 |
-| Setup of D3 | 337.9 | 402.3 |
-| Hold of D3 | 50.8 | 74.2 |
-| Pulse width of LCK, high | 145.2 | 224.3 |
-| Pulse width of LCK, low | 194.2 | 295.8 |
+The clock energy is the internal power of the clock pin at each edge. That of sg13g2_dfrbp_1 is the mean of the entries of CLK with the when `(!D * RESET_B * !Q * Q_N)` and `(D * RESET_B * Q * !Q_N)`, the states in which Q holds its level with the reset off. LCK of cu_dff4_mb has no internal power in the Liberty files of this run, so its clock energy is not characterised.

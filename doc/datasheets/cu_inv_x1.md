@@ -1,71 +1,36 @@
-<!-- cu_inv_x1.md : datasheet written by char/char.tcl, do not edit -->
+<!-- cu_inv_x1.md : datasheet written by char/datasheet.tcl, do not edit -->
 
 # cu_inv_x1 Datasheet
 
 ## 1 Function
 
-cu_inv_x1 is an inverter of one PMOS over one NMOS, three CoreSite sites wide. The figures are those of the Liberty files, characterised by `make char` at tt and ss on the netlist of `signoff extract`. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_inv_x1 is an inverter of one PMOS over one NMOS, three CoreSite sites wide. It is compared with sg13g2_inv_1 of the kit. Every figure of cu_inv_x1 on this page comes from its LEF and the Liberty files of the run of `make char` at commit c9cd08c, and every figure of sg13g2_inv_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
-## 2 Pins
+## 2 Layout
+
+The layout below is drawn by KLayout from build/gds/cu_inv_x1.gds with the kit's layer properties. The cell is 1.44 um wide and 3.78 um high and covers 5.44 um2, against 5.44 um2 for sg13g2_inv_1.
+
+![Layout of cu_inv_x1, drawn by char/datasheet_picture.py](cu_inv_x1.png)
+
+## 3 Pins
 
 The pins of the cell are given in the following table.
 
-| Pin | Direction | Function |
-|------|------|------|
-| A | Input | Drives Y |
-| Y | Output | Y = !A |
-| VDD | Supply | Power |
-| VSS | Supply | Ground |
+| Pin | Direction | Layer | Function |
+|------|------|------|------|
+| A | Input | Metal1 | Drives Y |
+| Y | Output | Metal1 | Y = !A |
+| VDD | Supply | Metal1 | Power |
+| VSS | Supply | Metal1 | Ground |
 
-## 3 Area
+## 4 Figures against the kit
 
-The cell covers 5.44 um2, as its LEF gives it.
+The figures below are read at the reference point of the cell's grid, an input slew of 0.0966 ns and a load of 0.0234 pF. Between the points of a table the figure is interpolated linearly along the slew and then along the load, as a timing tool reads it. Energy is given as the sum of the rising and falling output, because the two libraries split it between the edges in different ways. The leakage is the largest of the states that a Liberty cell lists, since the kit gives the mean of its states as the cell's leakage. The ratio is that of cu_inv_x1 to sg13g2_inv_1, given where both figures are positive.
 
-## 4 Timing
-
-The delays below were measured by `make char` at tt and ss with an input slew of 0.0966 ns, from the input's 50% point to the output's. A rising output is given as rise.
-
-| Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
-|------|------|------|------|------|------|
-| A to Y | 0.001 | 40.8 | 41.0 | 56.2 | 55.8 |
-| A to Y | 0.0234 | 123.3 | 112.3 | 171.7 | 159.7 |
-| A to Y | 0.0648 | 251.1 | 218.6 | 371.5 | 338.0 |
-| A to Y | 0.18 | 605.7 | 514.0 | 926.4 | 833.3 |
-| A to Y | 0.3 | 974.8 | 821.5 | 1504.3 | 1349.1 |
-
-The output transitions from 20% to 80% of the supply, measured by `make char` at tt and ss at the same points, are given below.
-
-| Arc | Load (pF) | Rise (ps), tt | Fall (ps), tt | Rise (ps), ss | Fall (ps), ss |
-|------|------|------|------|------|------|
-| A to Y | 0.001 | 29.6 | 25.8 | 34.3 | 30.5 |
-| A to Y | 0.0234 | 112.3 | 88.1 | 173.2 | 145.3 |
-| A to Y | 0.0648 | 296.7 | 231.2 | 458.7 | 384.8 |
-| A to Y | 0.18 | 810.8 | 631.8 | 1252.9 | 1051.2 |
-| A to Y | 0.3 | 1346.3 | 1049.2 | 2080.2 | 1745.4 |
-
-## 5 Input capacitance
-
-The capacitance of each input is its charge over the swing of the supply, measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0234 pF on every output.
-
-| Pin | Rise (fF), tt | Fall (fF), tt | Rise (fF), ss | Fall (fF), ss |
-|------|------|------|------|------|
-| A | 2.836 | 2.837 | 2.732 | 2.733 |
-
-## 6 Energy
-
-The internal energy of each output edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V squared. It was measured by `make char` at tt and ss with an input slew of 0.0966 ns and 0.0234 pF of load.
-
-| Arc | Rise (fJ), tt | Fall (fJ), tt | Rise (fJ), ss | Fall (fJ), ss |
-|------|------|------|------|------|
-| A to Y | 3.597 | -0.364 | 2.910 | -0.166 |
-
-A negative figure is charge that the input's driver pushes into a supply through the gate capacitance of the cell. It is drawn again on the other edge, so the sum of both edges is the energy of a whole cycle.
-
-## 7 Leakage
-
-The leakage power in each input state is drawn from every source, the driver of each high input included. It was measured by `make char` at tt and ss and is given below. The Liberty files give the largest state as the cell's leakage.
-
-| State | tt (pW) | ss (pW) |
-|------|------|------|
-| `!A` | 32.1 | 108.5 |
-| `A` | 69.7 | 424.5 |
+| Figure | cu_inv_x1, tt | sg13g2_inv_1, tt | Ratio, tt | cu_inv_x1, ss | sg13g2_inv_1, ss | Ratio, ss |
+|------|------|------|------|------|------|------|
+| Delay, output rising (ps) | 123.3 | 127.4 | 0.97 | 171.7 | 172.2 | 1.00 |
+| Delay, output falling (ps) | 112.3 | 117.8 | 0.95 | 159.7 | 162.2 | 0.98 |
+| Input capacitance (fF) | 2.837 | 2.867 | 0.99 | 2.732 | 2.703 | 1.01 |
+| Internal energy, rise plus fall (fJ) | 3.23 | 3.46 | 0.93 | 2.74 | 2.97 | 0.92 |
+| Leakage, largest state (pW) | 69.7 | 82.5 | 0.84 | 424.5 | 477.8 | 0.89 |
