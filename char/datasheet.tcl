@@ -147,10 +147,9 @@ proc datasheet::parse_body {tokens index_name {nested 0}} {
     while {$index < $count} {
         set name [lindex $tokens $index]
         if {$name eq "\}"} {
-            if {!$nested} {
-                return $body
+            if {$nested} {
+                incr index
             }
-            incr index
             return $body
         }
         if {[regexp {^[{}();:,]$} $name]} {
@@ -585,7 +584,7 @@ proc datasheet::leakage {cell} {
 }
 
 # Energy of each clock edge with Q held, in the library's units
-proc datasheet::clock_energy {name cell registers slew} {
+proc datasheet::clock_energy {name cell registers slew load} {
     variable held_states
     set clock [dict get $registers clock]
     set power [groups [dict get [pins $cell] $clock] internal_power]
@@ -599,7 +598,7 @@ proc datasheet::clock_energy {name cell registers slew} {
                 error "$clock of $name has [llength $found] internal_power groups with when $when"
             }
             foreach edge {rise fall} {
-                dict lappend energies $edge [lookup [table_of [lindex $found 0] ${edge}_power] $slew 0]
+                dict lappend energies $edge [lookup [table_of [lindex $found 0] ${edge}_power] $slew $load]
             }
         }
     } else {
@@ -616,7 +615,7 @@ proc datasheet::clock_energy {name cell registers slew} {
             return {}
         }
         foreach edge {rise fall} {
-            dict lappend energies $edge [lookup [table_of [lindex $plain 0] ${edge}_power] $slew 0]
+            dict lappend energies $edge [lookup [table_of [lindex $plain 0] ${edge}_power] $slew $load]
         }
     }
     return [dict map {edge values} $energies {
@@ -667,7 +666,7 @@ proc datasheet::figures {name cell reference} {
                 error "$clock has no capacitance"
             }
             dict set figures "Clock pin capacitance per bit (fF)" [expr {1e3 * $capacitance / $bits}]
-            set energy [clock_energy $name $cell $registers $slew]
+            set energy [clock_energy $name $cell $registers $slew $load]
             foreach edge {rise fall} word {rising falling} {
                 set label "Clock energy per bit, $word edge, Q held (fJ)"
                 if {[dict size $energy] == 0} {
