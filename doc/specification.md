@@ -837,8 +837,31 @@ The clean-clone runs of `.ci/run` in the table below each started with an empty 
 | Issue 19 | 6e4528a | 1,160 | 429.9 | 43 | 369 | 173 | 124 |
 | Issue 20 | c84b432 | 852 | 305.5 | 39 | 258 | 98 | 95 |
 | Issue 21 | 1f19086 | 1,215 | 449.8 (90 sessions) | 42 | 298 | 158 | 120 |
+| Issue 22 | 1c56fe5 | 1,018 | 274.7 (70 sessions) | 47 | 310 | 121 | 119 |
 
 The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, 7.2 minutes in the run of issue 19, 5.1 minutes in that of issue 20, after the redraw of cu_dff4_mb, and 7.5 minutes for 90 sessions in that of issue 21, after the clock session and the 5 ps clock-to-output step were added. The 42 sessions of cu_dff4_mb took most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each. Section 10.2 gives the cost of the characterisation after issue 22, and section 10.3 projects it and the other steps for the whole library.
+
+From the run of issue 22 on, `.ci/run` prints the time of the package install and of the klayout-pex environment, and `make check` the time of each of its steps. The run of issue 22 at commit 1c56fe5 had the machine to itself and gave the times in the following table. The checks of `signoff run` overlap, so their times add up to more than the step.
+
+| Step | Time (s) |
+|------|----------|
+| Debian packages, none missing | 0 |
+| klayout-pex environment | 28 |
+| Views, GDS and LEF | 4 |
+| Characterisation, with the extraction of every cell | 280 |
+| Routed block | 47 |
+| klayout-pex extraction | 24 |
+| Project tests, 508 cases | 179 |
+| `signoff run` | 431 |
+| Check arcs of `signoff run` | 310 |
+| Check spec of `signoff run` | 206 |
+| Check faults of `signoff run` | 121 |
+| Check logic of `signoff run` | 119 |
+| Check routed of `signoff run` | 42 |
+| Check drc of `signoff run` | 31 |
+| Two-way LVS | 25 |
+| Pending rows, extraction comparison and area check | 0 |
+| Whole `.ci/run` | 1,018 |
 
 In the run of issue 13, `make venv` created the Python environment and installed klayout-pex in 48 s, and `make kpex` extracted the five cells on two workers with one thread each. The runs took 11.4 s for cu_inv_x1, 10.8 s for cu_clkdrv_x4, 27.5 s for cu_dff2_mb, 42.0 s for cu_dff4_mb and 11.8 s for cu_tapdecap_slice, 103.5 s in all. Run alone on two cores, the same two steps took 51.6 s and 57.7 s. The second simulation of section 9.4 takes about 20 s of `make test`.
 
@@ -900,7 +923,7 @@ The whole library adds cu_dffr4_mb, cu_dffe4_mb, cu_latch4_mb, cu_fill_slice, cu
 
 On two workers at the packing of the run of section 10.2, 460.4 s of sessions in 258.2 s, the whole library takes 34.4 minutes, 22.4 minutes over the 12 minutes of architecture section 10. cu_bank16 alone takes 18.8 minutes, of which its capacitance session, with 35 windows at a largest step of 1 ps, takes 5.9 minutes and its bits alone 3.3 minutes. The other cells of group 2 take 11.3 minutes. The leakage session of the characteriser enumerates every input state today, 2 to the 17th for cu_bank16, and the projection takes the three named states that architecture section 8 gives for a multi-bit cell. Group 1's share of the budget, in proportion to its part of the projected whole, is 1.5 minutes, and group 1 took 4.3 minutes, 2.8 minutes over it.
 
-The other steps of `.ci/run` are projected from the run of `.ci/run` on commit 1f19086 held to two cores for issue 22, read from its log and from the times of the files that each step wrote. That run took 20.2 minutes from the first file that it wrote to the end of its log. Its views, extractions and klayout-pex took 51 s, the characterisation 449.8 s, the block 42 s, the project tests 158 s and `signoff run` 457 s, in which arcs took 298 s, spec 194 s, faults 158 s and logic 120 s, each check overlapping the others. `signoff` re-simulates each bit of a cell in arcs, and the simulations of arcs took 301 s of file times for cu_dff4_mb, 151 s for cu_dff2_mb, 254 s for cu_clkdrv_x4 and 149 s for cu_inv_x1, against 298 s for the check. The projection takes the arcs of a four-bit cell of group 2 as 1.0 to 1.3 times those of cu_dff4_mb, and those of cu_bank16 as four times the bits at 5.3 times the devices, 21 times. The klayout-pex run of cu_bank16 is taken as that of its slices, the block flow with the macro as the longest of the ten runs of section 10.1, the pairs array as the drc and lvs of group 1, and each cell of group 2 as adding half a minute of project tests. The edge bench is taken as the kit group bench and four group charge benches, each run for 30 ns instead of 16 ns at both corners, about 1.5 minutes. The project tests of commit ffd6838, with the test of section 7.4 that runs cu_dff4_mb, took 177.9 s held to two cores. The projection of each step is given in the following table, whose group-1 column takes that run with the characterisation of section 10.2 and these tests in place of its own.
+The other steps of `.ci/run` are projected from the CI run of issue 21 on commit 1f19086, held to two cores, read from its log and from the times of the files that each step wrote. That run took 20.2 minutes from the first file that it wrote to the end of its log. Its views, extractions and klayout-pex took 51 s, the characterisation 449.8 s, the block 42 s, the project tests 158 s and `signoff run` 457 s, in which arcs took 298 s, spec 194 s, faults 158 s and logic 120 s, each check overlapping the others. `signoff` re-simulates each bit of a cell in arcs, and the simulations of arcs took 301 s of file times for cu_dff4_mb, 151 s for cu_dff2_mb, 254 s for cu_clkdrv_x4 and 149 s for cu_inv_x1, against 298 s for the check. The projection takes the arcs of a four-bit cell of group 2 as 1.0 to 1.3 times those of cu_dff4_mb, and those of cu_bank16 as four times the bits at 5.3 times the devices, 21 times. The klayout-pex run of cu_bank16 is taken as that of its slices, the block flow with the macro as the longest of the ten runs of section 10.1, the pairs array as the drc and lvs of group 1, and each cell of group 2 as adding half a minute of project tests. The edge bench is taken as the kit group bench and four group charge benches, each run for 30 ns instead of 16 ns at both corners, about 1.5 minutes. The project tests of commit ffd6838, with the test of section 7.4 that runs cu_dff4_mb, took 177.9 s held to two cores. The projection of each step is given in the following table, whose group-1 column takes that run with the characterisation of section 10.2 and these tests in place of its own.
 
 | Step | Group 1 (min) | Whole library, projected (min) | Budget (min) | Over (min) |
 |------|---------------|--------------------------------|--------------|------------|
@@ -913,7 +936,7 @@ The other steps of `.ci/run` are projected from the run of `.ci/run` on commit 1
 | Project tests | 3.0 | 6.0 | 3 | 3.0 |
 | Whole `.ci/run` | 17.4 | 98.5 | 60 | 38.5 |
 
-The arcs of cu_bank16 take 37 of the 52 minutes of `signoff run`, and its characterisation 18.8 of the 34.4 minutes, so cu_bank16 alone takes the projection past 60 minutes. Neither figure has been measured, since the bank is not tiled yet. The steps projected over their budget stand in `signoff/pending` as listed misses with these figures.
+The CI run of issue 22, with the cheaper characterisation, took 17.0 minutes against the 17.4 minutes of the group 1 column. The arcs of cu_bank16 take 37 of the 52 minutes of `signoff run`, and its characterisation 18.8 of the 34.4 minutes, so cu_bank16 alone takes the projection past 60 minutes. Neither figure has been measured, since the bank is not tiled yet. The steps projected over their budget stand in `signoff/pending` as listed misses with these figures.
 
 ## 11 Clock network study
 
