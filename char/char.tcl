@@ -22,11 +22,6 @@ proc cores {} {
     return [string trim $count]
 }
 
-proc area {lef cell} {
-    lassign [measure::lef_size [file join $lef $cell.lef] $cell] width height
-    return [expr {$width * $height}]
-}
-
 set options [dict create -workers "" -corners {tt ss} -plans char/cells \
     -netlists build/extracted -lef lef -out build -steps {} -step-scale 1 -plan-only 0]
 while {[llength $argv] > 0} {
@@ -174,7 +169,7 @@ proc assemble {plans sessions results lef} {
         dict for {cell entry} $cells {
             set plan [dict get $plans $cell]
             dict set entries $corner $cell plan $plan
-            dict set entries $corner $cell area [area $lef $cell]
+            dict set entries $corner $cell area [measure::lef_area $lef $cell]
             foreach arc [dict get $plan arcs] {
                 lassign $arc from to
                 dict for {kind rows} [dict get $tables $cell $corner "$from $to"] {

@@ -82,6 +82,12 @@ proc measure::lef_size {path cell} {
     return [list [expr {double($width)}] [expr {double($height)}]]
 }
 
+# Placement area of a cell in um2, width times height of its LEF SIZE
+proc measure::lef_area {folder cell} {
+    lassign [lef_size [file join $folder $cell.lef] $cell] width height
+    return [expr {$width * $height}]
+}
+
 # ============================================================================
 # Extracted netlists
 # ============================================================================

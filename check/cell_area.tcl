@@ -57,12 +57,6 @@ proc area_goal {path cell} {
     return [lindex $maxima 0]
 }
 
-# Placement area of a cell, width times height of its LEF SIZE
-proc lef_area {folder cell} {
-    lassign [measure::lef_size [file join $folder $cell.lef] $cell] width height
-    return [expr {$width * $height}]
-}
-
 # ============================================================================
 # Main
 # ============================================================================
@@ -91,7 +85,7 @@ set failures 0
 foreach cell $cells {
     if {[catch {
         set goal [area_goal $config $cell]
-        set area [lef_area $folder $cell]
+        set area [measure::lef_area $folder $cell]
     } message]} {
         puts "cell_area: ERROR $message"
         incr failures
