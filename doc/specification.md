@@ -170,7 +170,7 @@ The figures below come from `signoff sim signoff/cutclock.toml phases` and `race
 | Clock to Q0 rising, from CK (ps) | 324.3 | 505.8 |
 | Race cases that failed, of 72 | 0 | 0 |
 
-The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff2_mb.md` sets the main figures beside those of sg13g2_dfrbp_1. The setup of a rising data edge is 402 ps at ss for slews of 0.2 ns, against 133 ps for the slice that this one replaces, and that of a falling data edge 109 ps. No simulation has traced the cause yet. A likely one is the master gate's 0.30 um devices, which write a one into M against the master keeper. The hold is 39 ps at ss, against 150 ps. The clock pin's own energy at edges that leave every output is given as the internal power of LCK, by the convention of section 7.5.
+The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff2_mb.md` sets the main figures beside those of sg13g2_dfrbp_1. The setup of a rising data edge is 402 ps at ss for slews of 0.2 ns, against 133 ps for the slice that this one replaces, and that of a falling data edge 109 ps. No simulation has traced the cause yet. A likely one is the master gate's 0.30 um devices, which write a one into M against the master keeper. The hold is at most 45 ps at ss in the Liberty files of `make char` at commit d331a1f, against 150 ps. The clock pin's own energy at edges that leave every output is given as the internal power of LCK, by the convention of section 7.5.
 
 ### 4.4 cu_dff4_mb
 
@@ -185,7 +185,7 @@ The second pair lies 25 sites to the right of the first, so that bit 2 and bit 3
 
 In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, and the characteriser treats LCK as the clock with one flip-flop group for each bit. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff4_mb.md` sets the main figures beside those of sg13g2_dfrbp_1.
 
-The phase and race benches of sections 6.3 and 6.7 run on this slice behind cu_clkdrv_x4. Its phases are slower than those of cu_dff2_mb, as LCK_N carries four bits, and the slowest phase edge takes 107.7 ps at ss against the 150 ps of phase_slew. The skew of 145.4 ps at ss misses phase_skew, and all 144 race cases hold at tt and ss. Clock to Q from CK takes 555.6 ps at ss, 50 ps longer than in cu_dff2_mb. The Liberty files give LCK 13.3 fF at ss, about half of it the gates of the bits and the shared inverter and half the Metal3 track with its stacks, and CK 2.25 fF. The setup of a rising data edge is 402 ps at ss, as in cu_dff2_mb, and the hold at most 74 ps at ss, against 39 ps in cu_dff2_mb, whose LCK_N falls 58 ps sooner after LCK.
+The phase and race benches of sections 6.3 and 6.7 run on this slice behind cu_clkdrv_x4. Its phases are slower than those of cu_dff2_mb, as LCK_N carries four bits, and the slowest phase edge takes 107.7 ps at ss against the 150 ps of phase_slew. The skew of 145.4 ps at ss misses phase_skew, and all 144 race cases hold at tt and ss. Clock to Q from CK takes 555.6 ps at ss, 50 ps longer than in cu_dff2_mb. The Liberty files give LCK 13.3 fF at ss, about half of it the gates of the bits and the shared inverter and half the Metal3 track with its stacks, and CK 2.25 fF. The setup of a rising data edge is 402 ps at ss, as in cu_dff2_mb, and the hold at most 74 ps at ss, against 45 ps in cu_dff2_mb, whose LCK_N falls 58 ps sooner after LCK. Both figures come from the Liberty files of `make char` at commit d331a1f.
 
 ### 4.5 cu_tapdecap_slice
 
