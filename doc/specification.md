@@ -825,7 +825,7 @@ Every figure agrees. The klayout-pex netlists are simulated as written. They giv
 
 ### 10.1 CI runs
 
-The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores, during that of issue 20 one file of the project's tests, and during that of issue 21 the characterisation work of issue 22 on up to three cores. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
+The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores, during that of issue 20 one file of the project's tests, and during that of issue 21 the characterisation work of issue 22 on up to three cores. The run of issue 23 and that of the last commit of issues 20 to 23 shared the machine for most of their time, each on two cores of its own. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
 
 | Run | Commit | .ci/run (s) | Characterisation, 86 sessions (s) | Block (s) | arcs (s) | faults (s) | logic (s) |
 |-----|--------|-------------|-----------------------------------|-----------|----------|------------|-----------|
@@ -838,6 +838,8 @@ The clean-clone runs of `.ci/run` in the table below each started with an empty 
 | Issue 20 | c84b432 | 852 | 305.5 | 39 | 258 | 98 | 95 |
 | Issue 21 | 1f19086 | 1,215 | 449.8 (90 sessions) | 42 | 298 | 158 | 120 |
 | Issue 22 | 1c56fe5 | 1,018 | 274.7 (70 sessions) | 47 | 310 | 121 | 119 |
+| Issue 23 | 5b11e73 | 972 | 250.5 (70 sessions) | 60 | 279 | 135 | 102 |
+| Issues 20 to 23, last commit | 62638c2 | 947 | 275.9 (70 sessions) | 43 | 308 | 88 | 141 |
 
 The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, 7.2 minutes in the run of issue 19, 5.1 minutes in that of issue 20, after the redraw of cu_dff4_mb, and 7.5 minutes for 90 sessions in that of issue 21, after the clock session and the 5 ps clock-to-output step were added. The 42 sessions of cu_dff4_mb took most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each. Section 10.2 gives the cost of the characterisation after issue 22, and section 10.3 projects it and the other steps for the whole library.
 
