@@ -634,6 +634,17 @@ proc sessions::grounds {plan} {
 # Readings
 # ============================================================================
 
+# Current vectors of the power sources, each with its voltage, and of the
+# ground sources
+proc sessions::supply_currents {plan vdd} {
+    set powers {}
+    dict for {source voltage} [sources $plan $vdd {}] {
+        dict set powers i(v$source) $voltage
+    }
+    set grounds [lmap source [grounds $plan] {format i(v%s) $source}]
+    return [list $powers $grounds]
+}
+
 # Charge drawn from a source over an edge's window, less the steady current
 # that flows before and after it. ngspice gives a source's current into its
 # positive node, so charge drawn is the negative integral.
@@ -735,11 +746,7 @@ proc sessions::read_delay {session plan vdd folder name} {
     set times   [timing $plan $slew]
     set start   [dict get $times start]
     set window  [dict get $times window]
-    set powers  {}
-    dict for {source voltage} [sources $plan $vdd {}] {
-        dict set powers i(v$source) $voltage
-    }
-    set grounds [lmap source [grounds $plan] {format i(v%s) $source}]
+    lassign [supply_currents $plan $vdd] powers grounds
     set columns [list v([net $from]) {*}[lmap output $outputs {format v(%s) [net $output]}] \
         {*}[dict keys $powers] {*}$grounds]
 
@@ -812,11 +819,7 @@ proc sessions::read_bits {session plan vdd folder name} {
     set load   [lindex [dict get $plan loads] $load_index]
     set times  [clocked_times $plan [lindex [dict get $plan slews] $slew_index]]
     set window [dict get $times window]
-    set powers {}
-    dict for {source voltage} [sources $plan $vdd {}] {
-        dict set powers i(v$source) $voltage
-    }
-    set grounds [lmap source [grounds $plan] {format i(v%s) $source}]
+    lassign [supply_currents $plan $vdd] powers grounds
 
     set result [dict create]
     foreach arc $arcs {
@@ -940,11 +943,7 @@ proc sessions::read_clock {plan vdd folder name} {
     variable still
     set clock   [dict get $plan clock]
     set outputs [dict keys [dict get $plan outputs]]
-    set powers  {}
-    dict for {source voltage} [sources $plan $vdd {}] {
-        dict set powers i(v$source) $voltage
-    }
-    set grounds [lmap source [grounds $plan] {format i(v%s) $source}]
+    lassign [supply_currents $plan $vdd] powers grounds
     set columns [list v([net $clock]) {*}[lmap output $outputs {format v(%s) [net $output]}] \
         {*}[dict keys $powers] {*}$grounds]
     set waves [measure::read_waveforms [file join $folder $name.txt] $columns]
