@@ -245,6 +245,7 @@ The rows below are defined in `signoff/cutclock.limits.toml`, which also gives t
 | peak_ratio_rise | edge.peak_ratio_rise | Edge bench |
 | peak_ratio_fall | edge.peak_ratio_fall | Edge bench |
 | clk_to_q_ratio | edge.clk_to_q_ratio | Edge bench |
+| peak_ratio_capture | edge.peak_ratio_capture | Edge bench |
 | vddc_droop | edge.vddc_droop_mv | Edge bench |
 | gated_energy_ratio | gating.energy_ratio | Gating bench |
 | decap_cap | decap.vddc_cap_pf | Decap bench |
@@ -262,7 +263,6 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 | phase_slew | phases.phase_slew_ps | Slowest edge of LCK and LCK_N in cu_dff4_mb behind cu_clkdrv_x4, at most 150 ps |
 | phase_skew | phases.phase_skew_ps | Time between the half-supply points of LCK and LCK_N, at most 50 ps |
 | group_charge_rise | group_charge.charge_rise_fc | Charge of one 4-bit group at a rising CK edge, at most 17.5 fC, judged at ss only |
-| peak_ratio_capture | edge.peak_ratio_capture | Peak supply current of an edge that captures new data, bank over kit flip-flops |
 | race_failures | race.race_failures | Cases of the race bench in which Q of cu_dff4_mb did not hold, at most 0 |
 | ck_cap_clkdrv | ck_cap.clkdrv_ff_per_um | Capacitance on CK of cu_clkdrv_x4 beyond that of its own devices, per um of width, at most 0.10 fF/um |
 | ck_cap_dff2 | ck_cap.dff2_ff_per_um | Capacitance on CK of cu_dff2_mb per um of width, at most 0.10 fF/um |
