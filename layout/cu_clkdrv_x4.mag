@@ -6,17 +6,21 @@ rect -24 175 264 417
 << nmos >>
 rect 86 110 99 140
 rect 140 76 153 140
+rect 86 95 99 110
 << pmos >>
-rect 86 210 99 255
+rect 86 210 99 240
 rect 140 210 153 310
 << ndiff >>
 rect 52 110 86 140
 rect 99 110 140 140
 rect 106 76 140 110
 rect 153 76 187 140
+rect 52 95 86 110
+rect 99 95 106 110
 << pdiff >>
-rect 52 210 86 255
-rect 99 210 140 255
+rect 52 210 86 240
+rect 99 210 140 240
+rect 106 240 140 255
 rect 106 255 140 310
 rect 153 210 187 310
 << ndiffc >>
@@ -51,7 +55,7 @@ rect 160 370 176 386
 rect 208 370 224 386
 << poly >>
 rect 63 55 99 85
-rect 86 85 99 110
+rect 86 85 99 95
 rect 86 140 99 210
 rect 86 255 99 273
 rect 140 58 153 76
@@ -59,6 +63,7 @@ rect 140 140 153 160
 rect 117 160 153 190
 rect 140 190 153 210
 rect 140 310 153 328
+rect 86 240 99 255
 << polycont >>
 rect 70 62 86 78
 rect 124 167 140 183

@@ -5,7 +5,7 @@ timestamp 1797752981
 rect -24 175 1368 417
 << nmos >>
 rect 45 48 58 112
-rect 205 48 218 98
+rect 205 48 218 78
 rect 256 48 269 98
 rect 307 48 320 98
 rect 361 48 401 63
@@ -20,25 +20,32 @@ rect 1033 48 1046 78
 rect 1087 48 1127 63
 rect 1168 48 1181 98
 rect 1219 48 1232 98
-rect 1270 48 1283 98
+rect 1270 48 1283 78
+rect 45 112 58 138
+rect 256 98 269 138
+rect 505 98 518 112
+rect 1219 98 1232 138
+rect 970 98 983 112
 << pmos >>
 rect 45 217 58 317
-rect 205 217 218 317
-rect 256 242 269 317
-rect 307 242 320 317
+rect 205 287 218 317
+rect 256 257 269 317
+rect 307 257 320 317
 rect 361 302 401 317
-rect 442 227 455 317
+rect 442 247 455 317
 rect 505 217 518 317
 rect 559 302 599 317
 rect 640 287 653 317
 rect 835 287 848 317
 rect 889 302 929 317
 rect 970 217 983 317
-rect 1033 227 1046 317
+rect 1033 247 1046 317
 rect 1087 302 1127 317
-rect 1168 242 1181 317
-rect 1219 242 1232 317
-rect 1270 217 1283 317
+rect 1168 257 1181 317
+rect 1219 257 1232 317
+rect 1270 287 1283 317
+rect 640 277 653 287
+rect 835 277 848 287
 << ndiff >>
 rect 11 71 45 112
 rect 11 55 18 71
@@ -51,11 +58,12 @@ rect 58 71 92 89
 rect 58 55 69 71
 rect 85 55 92 71
 rect 58 48 92 55
-rect 171 71 205 98
+rect 171 71 205 78
 rect 171 55 178 71
 rect 194 55 205 71
 rect 171 48 205 55
-rect 218 71 256 98
+rect 218 71 256 78
+rect 225 78 256 98
 rect 218 55 229 71
 rect 245 55 256 71
 rect 218 48 256 55
@@ -125,14 +133,25 @@ rect 1181 71 1219 98
 rect 1181 55 1192 71
 rect 1208 55 1219 71
 rect 1181 48 1219 55
-rect 1232 71 1270 98
+rect 1232 71 1270 78
+rect 1232 78 1263 98
 rect 1232 55 1243 71
 rect 1259 55 1270 71
 rect 1232 48 1270 55
-rect 1283 71 1317 98
+rect 1283 71 1317 78
 rect 1283 55 1294 71
 rect 1310 55 1317 71
 rect 1283 48 1317 55
+rect 11 112 45 138
+rect 58 112 92 138
+rect 225 98 256 138
+rect 269 98 293 138
+rect 482 98 505 112
+rect 518 98 541 112
+rect 1232 98 1263 138
+rect 1195 98 1219 138
+rect 983 98 1006 112
+rect 947 98 970 112
 << pdiff >>
 rect 11 310 45 317
 rect 11 294 18 310
@@ -157,30 +176,31 @@ rect 58 217 92 226
 rect 171 310 205 317
 rect 171 294 178 310
 rect 194 294 205 310
-rect 171 217 205 294
+rect 171 287 205 294
 rect 218 310 256 317
 rect 218 294 229 310
 rect 245 294 256 310
-rect 218 242 256 294
+rect 218 287 256 294
+rect 225 257 256 287
 rect 269 310 307 317
 rect 269 294 280 310
 rect 296 294 307 310
-rect 269 242 307 294
+rect 269 257 307 294
 rect 320 310 361 317
 rect 320 294 331 310
 rect 347 302 361 310
 rect 401 310 442 317
 rect 401 302 415 310
 rect 347 294 354 302
-rect 320 242 354 294
-rect 218 217 249 242
+rect 320 257 354 294
 rect 408 294 415 302
 rect 431 294 442 310
-rect 408 227 442 294
+rect 408 247 442 294
 rect 455 310 505 317
 rect 455 294 478 310
 rect 494 294 505 310
-rect 455 227 505 294
+rect 455 247 505 294
+rect 467 227 505 247
 rect 467 217 505 227
 rect 518 310 559 317
 rect 518 294 529 310
@@ -213,31 +233,36 @@ rect 936 217 970 294
 rect 983 310 1033 317
 rect 983 294 994 310
 rect 1010 294 1033 310
-rect 983 227 1033 294
+rect 983 247 1033 294
+rect 983 227 1021 247
 rect 1046 310 1087 317
 rect 1046 294 1057 310
 rect 1073 302 1087 310
 rect 1127 310 1168 317
 rect 1127 302 1141 310
 rect 1073 294 1080 302
-rect 1046 227 1080 294
+rect 1046 247 1080 294
 rect 983 217 1021 227
 rect 1134 294 1141 302
 rect 1157 294 1168 310
-rect 1134 242 1168 294
+rect 1134 257 1168 294
 rect 1181 310 1219 317
 rect 1181 294 1192 310
 rect 1208 294 1219 310
-rect 1181 242 1219 294
+rect 1181 257 1219 294
 rect 1232 310 1270 317
 rect 1232 294 1243 310
 rect 1259 294 1270 310
-rect 1232 242 1270 294
-rect 1239 217 1270 242
+rect 1232 287 1270 294
+rect 1232 257 1263 287
 rect 1283 310 1317 317
 rect 1283 294 1294 310
 rect 1310 294 1317 310
-rect 1283 217 1317 294
+rect 1283 287 1317 294
+rect 606 277 640 287
+rect 653 277 687 287
+rect 848 277 882 287
+rect 801 277 835 287
 << ndiffc >>
 rect 18 55 34 71
 rect 69 89 85 105
@@ -425,12 +450,6 @@ rect 1087 317 1127 335
 rect 1168 317 1181 335
 rect 1219 317 1232 335
 rect 1270 317 1283 335
-rect 45 149 58 217
-rect 11 142 58 149
-rect 11 126 18 142
-rect 34 126 58 142
-rect 11 119 58 126
-rect 45 112 58 119
 rect 205 178 218 217
 rect 256 178 269 242
 rect 307 235 320 242
@@ -441,7 +460,7 @@ rect 298 205 328 212
 rect 307 178 320 205
 rect 205 165 320 178
 rect 205 98 218 165
-rect 256 98 269 165
+rect 256 138 269 165
 rect 307 135 320 165
 rect 361 186 401 302
 rect 442 220 455 227
@@ -452,10 +471,6 @@ rect 430 190 460 197
 rect 361 170 373 186
 rect 389 170 401 186
 rect 505 174 518 217
-rect 298 128 328 135
-rect 298 112 305 128
-rect 321 112 328 128
-rect 298 105 328 112
 rect 307 98 320 105
 rect 361 63 401 170
 rect 430 165 460 172
@@ -467,16 +482,8 @@ rect 505 151 512 167
 rect 528 151 535 167
 rect 505 144 535 151
 rect 442 78 455 142
-rect 505 98 518 144
+rect 505 112 518 144
 rect 559 128 599 302
-rect 640 280 653 287
-rect 835 280 848 287
-rect 640 273 848 280
-rect 640 267 760 273
-rect 753 257 760 267
-rect 776 267 848 273
-rect 776 257 783 267
-rect 753 250 783 257
 rect 559 112 571 128
 rect 587 112 599 128
 rect 889 128 929 302
@@ -508,7 +515,7 @@ rect 640 85 848 92
 rect 640 78 653 85
 rect 835 78 848 85
 rect 889 63 929 112
-rect 970 98 983 144
+rect 970 112 983 144
 rect 1028 165 1058 172
 rect 1028 149 1035 165
 rect 1051 149 1058 165
@@ -522,12 +529,8 @@ rect 1219 178 1232 242
 rect 1270 178 1283 217
 rect 1168 165 1283 178
 rect 1168 135 1181 165
-rect 1160 128 1190 135
-rect 1160 112 1167 128
-rect 1183 112 1190 128
-rect 1160 105 1190 112
 rect 1168 98 1181 105
-rect 1219 98 1232 165
+rect 1219 138 1232 165
 rect 1270 98 1283 165
 rect 45 30 58 48
 rect 205 30 218 48
@@ -546,15 +549,48 @@ rect 1087 30 1127 48
 rect 1168 30 1181 48
 rect 1219 30 1232 48
 rect 1270 30 1283 48
+rect 45 138 58 146
+rect 11 146 58 153
+rect 11 153 18 169
+rect 34 153 58 169
+rect 11 169 58 176
+rect 45 176 58 217
+rect 640 257 760 263
+rect 776 257 848 263
+rect 640 263 848 270
+rect 753 247 760 257
+rect 776 247 783 257
+rect 753 240 783 247
+rect 640 270 653 277
+rect 835 270 848 277
+rect 205 217 218 287
+rect 256 242 269 257
+rect 307 242 320 257
+rect 442 227 455 247
+rect 205 78 218 98
+rect 300 105 330 112
+rect 300 112 307 128
+rect 323 112 330 128
+rect 300 128 330 135
+rect 307 98 320 105
+rect 307 135 320 165
+rect 1270 217 1283 287
+rect 1219 242 1232 257
+rect 1168 242 1181 257
+rect 1033 227 1046 247
+rect 1270 78 1283 98
+rect 1158 105 1188 112
+rect 1181 112 1188 128
+rect 1158 112 1165 128
+rect 1158 128 1188 135
+rect 1168 98 1181 105
+rect 1168 135 1181 165
 << polycont >>
-rect 18 126 34 142
 rect 305 212 321 228
 rect 437 197 453 213
 rect 373 170 389 186
-rect 305 112 321 128
 rect 437 149 453 165
 rect 512 151 528 167
-rect 760 257 776 273
 rect 571 112 587 128
 rect 1035 197 1051 213
 rect 1167 212 1183 228
@@ -563,7 +599,10 @@ rect 712 92 728 108
 rect 901 112 917 128
 rect 1035 149 1051 165
 rect 1099 170 1115 186
-rect 1167 112 1183 128
+rect 18 153 34 169
+rect 760 247 776 263
+rect 307 112 323 128
+rect 1165 112 1181 128
 << metal1 >>
 rect 0 386 1344 400
 rect 0 370 16 386
@@ -675,15 +714,10 @@ rect 801 293 806 313
 rect 826 293 831 313
 rect 801 291 831 293
 rect 859 310 875 315
-rect 753 275 783 280
-rect 753 255 758 275
-rect 778 255 783 275
-rect 753 250 783 255
 rect 512 167 629 172
 rect 528 151 629 167
 rect 512 146 629 151
-rect 300 112 305 128
-rect 321 112 431 128
+rect 323 112 431 128
 rect 178 50 194 55
 rect 229 71 245 76
 rect 229 22 245 55
@@ -758,8 +792,7 @@ rect 943 71 959 76
 rect 943 22 959 55
 rect 994 71 1010 112
 rect 994 50 1010 55
-rect 1057 112 1167 128
-rect 1183 112 1188 128
+rect 1057 112 1165 128
 rect 1057 71 1073 112
 rect 1057 50 1073 55
 rect 1141 71 1157 76
@@ -803,6 +836,13 @@ rect 1232 -8 1264 8
 rect 1280 -8 1312 8
 rect 1328 -8 1344 8
 rect 0 -22 1344 -8
+rect 11 151 41 178
+rect 753 240 783 245
+rect 753 265 783 270
+rect 753 245 758 265
+rect 778 245 783 265
+rect 302 112 307 128
+rect 1181 112 1186 128
 << via1 >>
 rect 16 310 36 315
 rect 16 295 18 310
@@ -841,11 +881,6 @@ rect 806 294 808 310
 rect 808 294 824 310
 rect 824 294 826 310
 rect 806 293 826 294
-rect 758 273 778 275
-rect 758 257 760 273
-rect 760 257 776 273
-rect 776 257 778 273
-rect 758 255 778 257
 rect 278 55 280 71
 rect 280 55 296 71
 rect 296 55 298 71
@@ -881,6 +916,7 @@ rect 1190 55 1192 71
 rect 1192 55 1208 71
 rect 1208 55 1210 71
 rect 1190 51 1210 55
+rect 758 245 778 265
 << metal2 >>
 rect 13 346 39 351
 rect 13 326 16 346
@@ -918,10 +954,9 @@ rect 402 142 455 147
 rect 278 0 298 51
 rect 662 71 682 293
 rect 806 313 826 378
-rect 758 275 778 280
 rect 710 262 730 267
 rect 710 110 730 242
-rect 758 178 778 255
+rect 758 178 778 245
 rect 758 153 778 158
 rect 710 85 730 90
 rect 662 46 682 51
@@ -939,6 +974,7 @@ rect 1033 142 1086 147
 rect 806 46 826 51
 rect 1190 71 1210 293
 rect 1190 0 1210 51
+rect 758 265 778 270
 << via2 >>
 rect 16 326 36 346
 rect 67 242 87 262

@@ -5,7 +5,7 @@ timestamp 1797759567
 rect -24 175 2568 417
 << nmos >>
 rect 45 48 58 112
-rect 205 48 218 98
+rect 205 48 218 78
 rect 256 48 269 98
 rect 307 48 320 98
 rect 361 48 401 63
@@ -20,8 +20,8 @@ rect 1033 48 1046 78
 rect 1087 48 1127 63
 rect 1168 48 1181 98
 rect 1219 48 1232 98
-rect 1270 48 1283 98
-rect 1405 48 1418 98
+rect 1270 48 1283 78
+rect 1405 48 1418 78
 rect 1456 48 1469 98
 rect 1507 48 1520 98
 rect 1561 48 1601 63
@@ -36,41 +36,54 @@ rect 2233 48 2246 78
 rect 2287 48 2327 63
 rect 2368 48 2381 98
 rect 2419 48 2432 98
-rect 2470 48 2483 98
+rect 2470 48 2483 78
+rect 45 112 58 138
+rect 256 98 269 138
+rect 505 98 518 112
+rect 1219 98 1232 138
+rect 970 98 983 112
+rect 1456 98 1469 138
+rect 1705 98 1718 112
+rect 2419 98 2432 138
+rect 2170 98 2183 112
 << pmos >>
 rect 45 217 58 317
-rect 205 217 218 317
-rect 256 242 269 317
-rect 307 242 320 317
+rect 205 287 218 317
+rect 256 257 269 317
+rect 307 257 320 317
 rect 361 302 401 317
-rect 442 227 455 317
+rect 442 247 455 317
 rect 505 217 518 317
 rect 559 302 599 317
 rect 640 287 653 317
 rect 835 287 848 317
 rect 889 302 929 317
 rect 970 217 983 317
-rect 1033 227 1046 317
+rect 1033 247 1046 317
 rect 1087 302 1127 317
-rect 1168 242 1181 317
-rect 1219 242 1232 317
-rect 1270 217 1283 317
-rect 1405 217 1418 317
-rect 1456 242 1469 317
-rect 1507 242 1520 317
+rect 1168 257 1181 317
+rect 1219 257 1232 317
+rect 1270 287 1283 317
+rect 1405 287 1418 317
+rect 1456 257 1469 317
+rect 1507 257 1520 317
 rect 1561 302 1601 317
-rect 1642 227 1655 317
+rect 1642 247 1655 317
 rect 1705 217 1718 317
 rect 1759 302 1799 317
 rect 1840 287 1853 317
 rect 2035 287 2048 317
 rect 2089 302 2129 317
 rect 2170 217 2183 317
-rect 2233 227 2246 317
+rect 2233 247 2246 317
 rect 2287 302 2327 317
-rect 2368 242 2381 317
-rect 2419 242 2432 317
-rect 2470 217 2483 317
+rect 2368 257 2381 317
+rect 2419 257 2432 317
+rect 2470 287 2483 317
+rect 640 277 653 287
+rect 835 277 848 287
+rect 1840 277 1853 287
+rect 2035 277 2048 287
 << ndiff >>
 rect 11 71 45 112
 rect 11 55 18 71
@@ -83,11 +96,12 @@ rect 58 71 92 89
 rect 58 55 69 71
 rect 85 55 92 71
 rect 58 48 92 55
-rect 171 71 205 98
+rect 171 71 205 78
 rect 171 55 178 71
 rect 194 55 205 71
 rect 171 48 205 55
-rect 218 71 256 98
+rect 218 71 256 78
+rect 225 78 256 98
 rect 218 55 229 71
 rect 245 55 256 71
 rect 218 48 256 55
@@ -157,19 +171,21 @@ rect 1181 71 1219 98
 rect 1181 55 1192 71
 rect 1208 55 1219 71
 rect 1181 48 1219 55
-rect 1232 71 1270 98
+rect 1232 71 1270 78
+rect 1232 78 1263 98
 rect 1232 55 1243 71
 rect 1259 55 1270 71
 rect 1232 48 1270 55
-rect 1283 71 1317 98
+rect 1283 71 1317 78
 rect 1283 55 1294 71
 rect 1310 55 1317 71
 rect 1283 48 1317 55
-rect 1371 71 1405 98
+rect 1371 71 1405 78
 rect 1371 55 1378 71
 rect 1394 55 1405 71
 rect 1371 48 1405 55
-rect 1418 71 1456 98
+rect 1418 71 1456 78
+rect 1425 78 1456 98
 rect 1418 55 1429 71
 rect 1445 55 1456 71
 rect 1418 48 1456 55
@@ -239,14 +255,33 @@ rect 2381 71 2419 98
 rect 2381 55 2392 71
 rect 2408 55 2419 71
 rect 2381 48 2419 55
-rect 2432 71 2470 98
+rect 2432 71 2470 78
+rect 2432 78 2463 98
 rect 2432 55 2443 71
 rect 2459 55 2470 71
 rect 2432 48 2470 55
-rect 2483 71 2517 98
+rect 2483 71 2517 78
 rect 2483 55 2494 71
 rect 2510 55 2517 71
 rect 2483 48 2517 55
+rect 11 112 45 138
+rect 58 112 92 138
+rect 225 98 256 138
+rect 269 98 293 138
+rect 482 98 505 112
+rect 518 98 541 112
+rect 1232 98 1263 138
+rect 1195 98 1219 138
+rect 983 98 1006 112
+rect 947 98 970 112
+rect 1425 98 1456 138
+rect 1469 98 1493 138
+rect 1682 98 1705 112
+rect 1718 98 1741 112
+rect 2432 98 2463 138
+rect 2395 98 2419 138
+rect 2183 98 2206 112
+rect 2147 98 2170 112
 << pdiff >>
 rect 11 310 45 317
 rect 11 294 18 310
@@ -271,30 +306,31 @@ rect 58 217 92 226
 rect 171 310 205 317
 rect 171 294 178 310
 rect 194 294 205 310
-rect 171 217 205 294
+rect 171 287 205 294
 rect 218 310 256 317
 rect 218 294 229 310
 rect 245 294 256 310
-rect 218 242 256 294
+rect 218 287 256 294
+rect 225 257 256 287
 rect 269 310 307 317
 rect 269 294 280 310
 rect 296 294 307 310
-rect 269 242 307 294
+rect 269 257 307 294
 rect 320 310 361 317
 rect 320 294 331 310
 rect 347 302 361 310
 rect 401 310 442 317
 rect 401 302 415 310
 rect 347 294 354 302
-rect 320 242 354 294
-rect 218 217 249 242
+rect 320 257 354 294
 rect 408 294 415 302
 rect 431 294 442 310
-rect 408 227 442 294
+rect 408 247 442 294
 rect 455 310 505 317
 rect 455 294 478 310
 rect 494 294 505 310
-rect 455 227 505 294
+rect 455 247 505 294
+rect 467 227 505 247
 rect 467 217 505 227
 rect 518 310 559 317
 rect 518 294 529 310
@@ -327,58 +363,60 @@ rect 936 217 970 294
 rect 983 310 1033 317
 rect 983 294 994 310
 rect 1010 294 1033 310
-rect 983 227 1033 294
+rect 983 247 1033 294
+rect 983 227 1021 247
 rect 1046 310 1087 317
 rect 1046 294 1057 310
 rect 1073 302 1087 310
 rect 1127 310 1168 317
 rect 1127 302 1141 310
 rect 1073 294 1080 302
-rect 1046 227 1080 294
+rect 1046 247 1080 294
 rect 983 217 1021 227
 rect 1134 294 1141 302
 rect 1157 294 1168 310
-rect 1134 242 1168 294
+rect 1134 257 1168 294
 rect 1181 310 1219 317
 rect 1181 294 1192 310
 rect 1208 294 1219 310
-rect 1181 242 1219 294
+rect 1181 257 1219 294
 rect 1232 310 1270 317
 rect 1232 294 1243 310
 rect 1259 294 1270 310
-rect 1232 242 1270 294
-rect 1239 217 1270 242
+rect 1232 287 1270 294
+rect 1232 257 1263 287
 rect 1283 310 1317 317
 rect 1283 294 1294 310
 rect 1310 294 1317 310
-rect 1283 217 1317 294
+rect 1283 287 1317 294
 rect 1371 310 1405 317
 rect 1371 294 1378 310
 rect 1394 294 1405 310
-rect 1371 217 1405 294
+rect 1371 287 1405 294
 rect 1418 310 1456 317
 rect 1418 294 1429 310
 rect 1445 294 1456 310
-rect 1418 242 1456 294
+rect 1418 287 1456 294
+rect 1425 257 1456 287
 rect 1469 310 1507 317
 rect 1469 294 1480 310
 rect 1496 294 1507 310
-rect 1469 242 1507 294
+rect 1469 257 1507 294
 rect 1520 310 1561 317
 rect 1520 294 1531 310
 rect 1547 302 1561 310
 rect 1601 310 1642 317
 rect 1601 302 1615 310
 rect 1547 294 1554 302
-rect 1520 242 1554 294
-rect 1418 217 1449 242
+rect 1520 257 1554 294
 rect 1608 294 1615 302
 rect 1631 294 1642 310
-rect 1608 227 1642 294
+rect 1608 247 1642 294
 rect 1655 310 1705 317
 rect 1655 294 1678 310
 rect 1694 294 1705 310
-rect 1655 227 1705 294
+rect 1655 247 1705 294
+rect 1667 227 1705 247
 rect 1667 217 1705 227
 rect 1718 310 1759 317
 rect 1718 294 1729 310
@@ -411,31 +449,40 @@ rect 2136 217 2170 294
 rect 2183 310 2233 317
 rect 2183 294 2194 310
 rect 2210 294 2233 310
-rect 2183 227 2233 294
+rect 2183 247 2233 294
+rect 2183 227 2221 247
 rect 2246 310 2287 317
 rect 2246 294 2257 310
 rect 2273 302 2287 310
 rect 2327 310 2368 317
 rect 2327 302 2341 310
 rect 2273 294 2280 302
-rect 2246 227 2280 294
+rect 2246 247 2280 294
 rect 2183 217 2221 227
 rect 2334 294 2341 302
 rect 2357 294 2368 310
-rect 2334 242 2368 294
+rect 2334 257 2368 294
 rect 2381 310 2419 317
 rect 2381 294 2392 310
 rect 2408 294 2419 310
-rect 2381 242 2419 294
+rect 2381 257 2419 294
 rect 2432 310 2470 317
 rect 2432 294 2443 310
 rect 2459 294 2470 310
-rect 2432 242 2470 294
-rect 2439 217 2470 242
+rect 2432 287 2470 294
+rect 2432 257 2463 287
 rect 2483 310 2517 317
 rect 2483 294 2494 310
 rect 2510 294 2517 310
-rect 2483 217 2517 294
+rect 2483 287 2517 294
+rect 606 277 640 287
+rect 653 277 687 287
+rect 848 277 882 287
+rect 801 277 835 287
+rect 1806 277 1840 287
+rect 1853 277 1887 287
+rect 2048 277 2082 287
+rect 2001 277 2035 287
 << ndiffc >>
 rect 18 55 34 71
 rect 69 89 85 105
@@ -775,12 +822,6 @@ rect 2287 317 2327 335
 rect 2368 317 2381 335
 rect 2419 317 2432 335
 rect 2470 317 2483 335
-rect 45 149 58 217
-rect 11 142 58 149
-rect 11 126 18 142
-rect 34 126 58 142
-rect 11 119 58 126
-rect 45 112 58 119
 rect 205 178 218 217
 rect 256 178 269 242
 rect 307 235 320 242
@@ -791,7 +832,7 @@ rect 298 205 328 212
 rect 307 178 320 205
 rect 205 165 320 178
 rect 205 98 218 165
-rect 256 98 269 165
+rect 256 138 269 165
 rect 307 135 320 165
 rect 361 186 401 302
 rect 442 220 455 227
@@ -802,10 +843,6 @@ rect 430 190 460 197
 rect 361 170 373 186
 rect 389 170 401 186
 rect 505 174 518 217
-rect 298 128 328 135
-rect 298 112 305 128
-rect 321 112 328 128
-rect 298 105 328 112
 rect 307 98 320 105
 rect 361 63 401 170
 rect 430 165 460 172
@@ -817,16 +854,8 @@ rect 505 151 512 167
 rect 528 151 535 167
 rect 505 144 535 151
 rect 442 78 455 142
-rect 505 98 518 144
+rect 505 112 518 144
 rect 559 128 599 302
-rect 640 280 653 287
-rect 835 280 848 287
-rect 640 273 848 280
-rect 640 267 760 273
-rect 753 257 760 267
-rect 776 267 848 273
-rect 776 257 783 267
-rect 753 250 783 257
 rect 559 112 571 128
 rect 587 112 599 128
 rect 889 128 929 302
@@ -858,7 +887,7 @@ rect 640 85 848 92
 rect 640 78 653 85
 rect 835 78 848 85
 rect 889 63 929 112
-rect 970 98 983 144
+rect 970 112 983 144
 rect 1028 165 1058 172
 rect 1028 149 1035 165
 rect 1051 149 1058 165
@@ -872,12 +901,8 @@ rect 1219 178 1232 242
 rect 1270 178 1283 217
 rect 1168 165 1283 178
 rect 1168 135 1181 165
-rect 1160 128 1190 135
-rect 1160 112 1167 128
-rect 1183 112 1190 128
-rect 1160 105 1190 112
 rect 1168 98 1181 105
-rect 1219 98 1232 165
+rect 1219 138 1232 165
 rect 1270 98 1283 165
 rect 1405 178 1418 217
 rect 1456 178 1469 242
@@ -889,7 +914,7 @@ rect 1498 205 1528 212
 rect 1507 178 1520 205
 rect 1405 165 1520 178
 rect 1405 98 1418 165
-rect 1456 98 1469 165
+rect 1456 138 1469 165
 rect 1507 135 1520 165
 rect 1561 186 1601 302
 rect 1642 220 1655 227
@@ -900,10 +925,6 @@ rect 1630 190 1660 197
 rect 1561 170 1573 186
 rect 1589 170 1601 186
 rect 1705 174 1718 217
-rect 1498 128 1528 135
-rect 1498 112 1505 128
-rect 1521 112 1528 128
-rect 1498 105 1528 112
 rect 1507 98 1520 105
 rect 1561 63 1601 170
 rect 1630 165 1660 172
@@ -915,16 +936,8 @@ rect 1705 151 1712 167
 rect 1728 151 1735 167
 rect 1705 144 1735 151
 rect 1642 78 1655 142
-rect 1705 98 1718 144
+rect 1705 112 1718 144
 rect 1759 128 1799 302
-rect 1840 280 1853 287
-rect 2035 280 2048 287
-rect 1840 273 2048 280
-rect 1840 267 1960 273
-rect 1953 257 1960 267
-rect 1976 267 2048 273
-rect 1976 257 1983 267
-rect 1953 250 1983 257
 rect 1759 112 1771 128
 rect 1787 112 1799 128
 rect 2089 128 2129 302
@@ -956,7 +969,7 @@ rect 1840 85 2048 92
 rect 1840 78 1853 85
 rect 2035 78 2048 85
 rect 2089 63 2129 112
-rect 2170 98 2183 144
+rect 2170 112 2183 144
 rect 2228 165 2258 172
 rect 2228 149 2235 165
 rect 2251 149 2258 165
@@ -970,12 +983,8 @@ rect 2419 178 2432 242
 rect 2470 178 2483 217
 rect 2368 165 2483 178
 rect 2368 135 2381 165
-rect 2360 128 2390 135
-rect 2360 112 2367 128
-rect 2383 112 2390 128
-rect 2360 105 2390 112
 rect 2368 98 2381 105
-rect 2419 98 2432 165
+rect 2419 138 2432 165
 rect 2470 98 2483 165
 rect 45 30 58 48
 rect 205 30 218 48
@@ -1010,15 +1019,78 @@ rect 2287 30 2327 48
 rect 2368 30 2381 48
 rect 2419 30 2432 48
 rect 2470 30 2483 48
+rect 45 138 58 146
+rect 11 146 58 153
+rect 11 153 18 169
+rect 34 153 58 169
+rect 11 169 58 176
+rect 45 176 58 217
+rect 640 257 760 263
+rect 776 257 848 263
+rect 640 263 848 270
+rect 753 247 760 257
+rect 776 247 783 257
+rect 753 240 783 247
+rect 640 270 653 277
+rect 835 270 848 277
+rect 205 217 218 287
+rect 256 242 269 257
+rect 307 242 320 257
+rect 442 227 455 247
+rect 205 78 218 98
+rect 300 105 330 112
+rect 300 112 307 128
+rect 323 112 330 128
+rect 300 128 330 135
+rect 307 98 320 105
+rect 307 135 320 165
+rect 1270 217 1283 287
+rect 1219 242 1232 257
+rect 1168 242 1181 257
+rect 1033 227 1046 247
+rect 1270 78 1283 98
+rect 1158 105 1188 112
+rect 1181 112 1188 128
+rect 1158 112 1165 128
+rect 1158 128 1188 135
+rect 1168 98 1181 105
+rect 1168 135 1181 165
+rect 1840 257 1960 263
+rect 1976 257 2048 263
+rect 1840 263 2048 270
+rect 1953 247 1960 257
+rect 1976 247 1983 257
+rect 1953 240 1983 247
+rect 1840 270 1853 277
+rect 2035 270 2048 277
+rect 1405 217 1418 287
+rect 1456 242 1469 257
+rect 1507 242 1520 257
+rect 1642 227 1655 247
+rect 1405 78 1418 98
+rect 1500 105 1530 112
+rect 1500 112 1507 128
+rect 1523 112 1530 128
+rect 1500 128 1530 135
+rect 1507 98 1520 105
+rect 1507 135 1520 165
+rect 2470 217 2483 287
+rect 2419 242 2432 257
+rect 2368 242 2381 257
+rect 2233 227 2246 247
+rect 2470 78 2483 98
+rect 2358 105 2388 112
+rect 2381 112 2388 128
+rect 2358 112 2365 128
+rect 2358 128 2388 135
+rect 2368 98 2381 105
+rect 2368 135 2381 165
 << polycont >>
-rect 18 126 34 142
 rect 305 212 321 228
 rect 437 197 453 213
 rect 373 170 389 186
-rect 305 112 321 128
 rect 437 149 453 165
 rect 512 151 528 167
-rect 760 257 776 273
 rect 571 112 587 128
 rect 1035 197 1051 213
 rect 1167 212 1183 228
@@ -1027,14 +1099,11 @@ rect 712 92 728 108
 rect 901 112 917 128
 rect 1035 149 1051 165
 rect 1099 170 1115 186
-rect 1167 112 1183 128
 rect 1505 212 1521 228
 rect 1637 197 1653 213
 rect 1573 170 1589 186
-rect 1505 112 1521 128
 rect 1637 149 1653 165
 rect 1712 151 1728 167
-rect 1960 257 1976 273
 rect 1771 112 1787 128
 rect 2235 197 2251 213
 rect 2367 212 2383 228
@@ -1043,7 +1112,13 @@ rect 1912 92 1928 108
 rect 2101 112 2117 128
 rect 2235 149 2251 165
 rect 2299 170 2315 186
-rect 2367 112 2383 128
+rect 18 153 34 169
+rect 760 247 776 263
+rect 307 112 323 128
+rect 1165 112 1181 128
+rect 1960 247 1976 263
+rect 1507 112 1523 128
+rect 2365 112 2381 128
 << metal1 >>
 rect 0 386 2544 400
 rect 0 370 16 386
@@ -1180,15 +1255,10 @@ rect 801 293 806 313
 rect 826 293 831 313
 rect 801 291 831 293
 rect 859 310 875 315
-rect 753 275 783 280
-rect 753 255 758 275
-rect 778 255 783 275
-rect 753 250 783 255
 rect 512 167 629 172
 rect 528 151 629 167
 rect 512 146 629 151
-rect 300 112 305 128
-rect 321 112 431 128
+rect 323 112 431 128
 rect 178 50 194 55
 rect 229 71 245 76
 rect 229 22 245 55
@@ -1263,8 +1333,7 @@ rect 943 71 959 76
 rect 943 22 959 55
 rect 994 71 1010 112
 rect 994 50 1010 55
-rect 1057 112 1167 128
-rect 1183 112 1188 128
+rect 1057 112 1165 128
 rect 1057 71 1073 112
 rect 1057 50 1073 55
 rect 1141 71 1157 76
@@ -1320,15 +1389,10 @@ rect 2001 293 2006 313
 rect 2026 293 2031 313
 rect 2001 291 2031 293
 rect 2059 310 2075 315
-rect 1953 275 1983 280
-rect 1953 255 1958 275
-rect 1978 255 1983 275
-rect 1953 250 1983 255
 rect 1712 167 1829 172
 rect 1728 151 1829 167
 rect 1712 146 1829 151
-rect 1500 112 1505 128
-rect 1521 112 1631 128
+rect 1523 112 1631 128
 rect 1378 50 1394 55
 rect 1429 71 1445 76
 rect 1429 22 1445 55
@@ -1403,8 +1467,7 @@ rect 2143 71 2159 76
 rect 2143 22 2159 55
 rect 2194 71 2210 112
 rect 2194 50 2210 55
-rect 2257 112 2367 128
-rect 2383 112 2388 128
+rect 2257 112 2365 128
 rect 2257 71 2273 112
 rect 2257 50 2273 55
 rect 2341 71 2357 76
@@ -1473,6 +1536,19 @@ rect 2432 -8 2464 8
 rect 2480 -8 2512 8
 rect 2528 -8 2544 8
 rect 0 -22 2544 -8
+rect 11 151 41 178
+rect 753 240 783 245
+rect 753 265 783 270
+rect 753 245 758 265
+rect 778 245 783 265
+rect 302 112 307 128
+rect 1181 112 1186 128
+rect 1953 240 1983 245
+rect 1953 265 1983 270
+rect 1953 245 1958 265
+rect 1978 245 1983 265
+rect 1502 112 1507 128
+rect 2381 112 2386 128
 << via1 >>
 rect 16 310 36 315
 rect 16 295 18 310
@@ -1511,11 +1587,6 @@ rect 806 294 808 310
 rect 808 294 824 310
 rect 824 294 826 310
 rect 806 293 826 294
-rect 758 273 778 275
-rect 758 257 760 273
-rect 760 257 776 273
-rect 776 257 778 273
-rect 758 255 778 257
 rect 278 55 280 71
 rect 280 55 296 71
 rect 296 55 298 71
@@ -1575,11 +1646,6 @@ rect 2006 294 2008 310
 rect 2008 294 2024 310
 rect 2024 294 2026 310
 rect 2006 293 2026 294
-rect 1958 273 1978 275
-rect 1958 257 1960 273
-rect 1960 257 1976 273
-rect 1976 257 1978 273
-rect 1958 255 1978 257
 rect 1478 55 1480 71
 rect 1480 55 1496 71
 rect 1496 55 1498 71
@@ -1615,6 +1681,8 @@ rect 2390 55 2392 71
 rect 2392 55 2408 71
 rect 2408 55 2410 71
 rect 2390 51 2410 55
+rect 758 245 778 265
+rect 1958 245 1978 265
 << metal2 >>
 rect 13 346 39 351
 rect 13 326 16 346
@@ -1652,10 +1720,9 @@ rect 402 142 455 147
 rect 278 0 298 51
 rect 662 71 682 293
 rect 806 313 826 378
-rect 758 275 778 280
 rect 710 262 730 267
 rect 710 110 730 242
-rect 758 178 778 255
+rect 758 178 778 245
 rect 758 153 778 158
 rect 710 85 730 90
 rect 662 46 682 51
@@ -1688,10 +1755,9 @@ rect 1602 142 1655 147
 rect 1478 0 1498 51
 rect 1862 71 1882 293
 rect 2006 313 2026 378
-rect 1958 275 1978 280
 rect 1910 262 1930 267
 rect 1910 110 1930 242
-rect 1958 178 1978 255
+rect 1958 178 1978 245
 rect 1958 153 1978 158
 rect 1910 85 1930 90
 rect 1862 46 1882 51
@@ -1709,6 +1775,8 @@ rect 2233 142 2286 147
 rect 2006 46 2026 51
 rect 2390 71 2410 293
 rect 2390 0 2410 51
+rect 758 265 778 270
+rect 1958 265 1978 270
 << via2 >>
 rect 16 326 36 346
 rect 67 242 87 262
