@@ -10,12 +10,13 @@ Design review table
 =======
 
 This table tracks the findings of the design review of the plan, DR-1 to
-DR-11, the cases of the second plan review, R2-1 and R2-2, and the findings
-of the review of the clock network revision, DR-12 to DR-16. Each row gives
-the failing case, its severity, the fix taken into the plan, and the test or
-run that covers it. A row is covered only when that test or run exists and
-passes in CI. An open row names the issue step that will cover it, and the
-parts it waits for stand in ``signoff/pending``.
+DR-11, the cases of the second plan review, R2-1 and R2-2, the findings of
+the review of the clock network revision, DR-12 to DR-16, and the findings
+of the review of the bank's sign-off and the clock-to-Q repair, DR-17 to
+DR-21. Each row gives the failing case, its severity, the fix taken into the
+plan, and the test or run that covers it. A row is covered only when that
+test or run exists and passes in CI. An open row names the issue step that
+will cover it, and the parts it waits for stand in ``signoff/pending``.
 
 2 Findings of the design review
 ===============================
@@ -189,12 +190,16 @@ for the plan.
        side, sixteen flip-flops whose Q rise into 10 fF drew a peak of
        4.02 mA at the capturing edge, 1.71 times the 2.35 mA of the
        clock-only edge, so the rows miss most of the spike of a bus change.
-     - The present rows stay. The project row peak_ratio_capture compares
-       both sides' peak supply current at the sixth rising edge, where every
-       Q rises into equal loads, and requires the bank's peak to be no larger
-       than the kit's.
-     - The row peak_ratio_capture of the edge bench at every corner.
-     - Open, edge bench of group 2
+     - The present rows stay. The row peak_ratio_capture compares both
+       sides' peak supply current at the rising edge where every Q rises
+       into 30 fF, and requires the bank's peak to be no larger than the
+       kit's. It was first a project row. Commit 92fd7c2 took it into the
+       locked limits of ``signoff/cutclock.limits.toml``, at most 1.0 with
+       a stretch row at 0.60, and deleted the project's row of that name
+       from ``signoff/cutclock.toml``.
+     - The locked row peak_ratio_capture of the edge bench at every corner.
+     - Open, edge bench of group 2. The row stands as
+       ``cutclock:spec:peak_ratio_capture`` in ``signoff/pending``.
    * - R2-2
      - High
      - clk_to_q_ratio had no Q load, bit or output edge. One kit flip-flop
@@ -292,3 +297,116 @@ settled before the redraw, from its run of ``make study``.
      - The decap_tau row at every corner.
      - Covered by the clean-clone CI run of issue 8. The drawn slice holds
        2.48 um and gives 0.357 ns at tt and 0.507 ns at ss.
+
+5 Findings of the bank sign-off review
+======================================
+
+A run of the extracted group cells tiled as a bank missed the binding
+clock-to-Q row on the edge where Q falls. The plan was revised so that the
+bit is repaired before group 2 copies it, the bank's timing model is derived
+from the slices, and the edge bench stands in for the bank's logic and arcs.
+A review of that revision found the cases below. None is covered yet, and
+each row names the issue and item that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 26 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run that covers it
+     - State
+   * - DR-17
+     - High
+     - The budget lines of the CI run filled all 60 minutes. A 30 ns edge
+       bench takes at least 11 minutes per corner, as the bank side costs 8 s
+       and the kit side 14 s of one core per simulated ns at ss. A check of
+       the bank's timing model by bisection on the flat bank would add about
+       7.7 minutes per corner with no line of its own, and group 1 ran 1.8 to
+       2.2 times slower on a shared machine.
+     - Energy is taken in the second cycle once a comparison run finds its
+       charge within 0.5% of the fourth cycle's on both sides, which brings
+       the deck to about 24 ns. The model check simulates capture at the
+       model's setup and hold and failure 30% short of each, about six
+       transients per corner, under a line of 3 minutes. The lines sum to 55
+       minutes, and a run on a shared machine is recorded beside the idle
+       one.
+     - The edge bench's time per corner and its cycle comparison in
+       specification section 10, from issue 37 item 2, and the model check's
+       time in the CI log, from issue 35 item 2.
+     - Open, issues 35 and 37. Neither the edge bench nor the model check
+       exists yet. The budget table of specification section 10.3 still
+       holds the earlier lines, 30 minutes for ``signoff run`` and 3 for the
+       project tests, and no issue sets its lines to the 55 minute split or
+       records a shared-machine run beside an idle one.
+   * - DR-18
+     - Medium
+     - In the chosen network LCK drives half of the clocked gates of every
+       bit directly, the master PMOS and the slave NMOS. A bypass fault that
+       only drives the shared inverter from LCK leaves the gated clock on
+       the other half, and so breaks the cell in another way than a bypassed
+       clock gate does.
+     - The patch disconnects the clock gate's output and ties the
+       gated-clock track to LCK in layout and CDL, so that the bits and the
+       shared inverter are clocked exactly as in cu_dff4_mb.
+     - The fault clock_gate_bypassed of cu_dffe4_mb, which must fail
+       gated_energy_ratio, from issue 31 item 5.
+     - Open, issue 31. The fault stands as
+       ``plan:fault:clock_gate_bypassed`` in ``signoff/pending``.
+   * - DR-19
+     - Medium
+     - On a small design of kit cells, OpenSTA's ``write_timing_model`` gave
+       the sum of the instances' Liberty areas as the area, no ``ff`` group
+       or function on Q, scalar constraints and delay tables indexed by load
+       alone. The bank's model would give 632.9 um2 against a LEF SIZE of
+       about 735 um2, which the liberty check refuses as a disagreement of
+       views, and Q could not be judged against a function.
+     - The project's Liberty writer writes the bank's cell from the model's
+       tables, with an ``ff`` group and a function for each bit and the area
+       of the LEF SIZE.
+     - The liberty check of ``signoff`` on cu_bank16 at tt and ss, from
+       issue 35 item 1.
+     - Open, issue 35. The rows ``cutclock:liberty:cu_bank16/*`` stand in
+       ``signoff/pending``.
+   * - DR-20
+     - Medium
+     - The plan listed the bank's arcs that are not simulated again under a
+       ``tool:`` row. Their cause is the project's CI budget and not a fault
+       of ``signoff``, and with the edge bench standing in, no item of
+       ``signoff`` fails under such a row, so it would say too little.
+     - The project row ``plan:bank:arcs_not_resimulated`` gives the choice
+       and its measured cost and blocks a release. The check of the bank's
+       timing model is a project check of ``make check`` and fails CI when
+       the model is off.
+     - ``check/pending_rows.tcl``, which reads a ``plan:`` row as the
+       project's own and judges it against no item of the report, and the
+       tests of the model check, among them a model shifted by 10% that must
+       fail, from issue 35 items 2 and 3.
+     - Open, issue 35, which adds the row with the time of the bank's logic
+       and arcs measured once in ``signoff run``, and the model check with
+       its tests.
+   * - DR-21
+     - Medium
+     - The repair's energy target of 0.65 lay below the present projection
+       of 0.656 at ss, and a larger shared inverter, the only lever
+       measured, cannot close the clock-to-Q gap alone. Doubled in a probe,
+       it moved Q falling by 46 ps at ss and 26 ps at tt, to ratios near
+       1.245 and 1.27 against the kit flip-flop, for 1.6 fC more per group.
+     - The repair may not raise the projected ratio above 0.656 at ss. The
+       preferred lever takes clocked load off LCK_N, most of it the four
+       slave PMOS of 0.9 um, with a slave whose rising write does not wait
+       for LCK_N. The setup of a rising D, a master write ratioed against
+       the keeper, is given at the six corners of the clock study, since
+       D rising reached MB in 210 ps at ss and in 441 ps at fs and -40 C.
+     - The row clk_to_q_group of ``benches/clk_to_q.sp`` at tt and ss in
+       ``signoff/cutclock.toml``, the race bench at the six corners in
+       ``signoff/corners.toml`` with ``benches/setup_hold.sp`` for the
+       setup, and the projection of ``check/energy_projection.tcl`` of
+       specification section 6.9, from issue 28 items 1 to 3.
+     - Open, issue 28, under way on main. The two benches, the row and the
+       six-corner configuration are on main at commit 36b820b, and the
+       projection and its tests were there before. The repaired cells and
+       their figures are not, and no target of the Makefile runs
+       ``signoff/corners.toml`` yet.
