@@ -12,6 +12,6 @@ module cu_clkdrv_x4 (CK, LCK);
 
     // Typical corner, input slew 0.05 ns, load 0.004 pF
     specify
-        (CK => LCK) = (0.077, 0.082);
+        (CK => LCK) = (0.067, 0.101);
     endspecify
 endmodule

@@ -22,11 +22,11 @@ module cu_dff2_mb (LCK, D0, D1, CK, Q0, Q1);
 
     // Typical corner, input slew 0.0966 ns, load 0.0125 pF
     specify
-        (posedge LCK => (Q0 : D0)) = (0.186, 0.224);
-        (posedge LCK => (Q1 : D1)) = (0.185, 0.224);
-        $setuphold (posedge LCK, D0, 0.338, 0.021);
-        $setuphold (posedge LCK, D1, 0.338, 0.021);
-        $width (posedge LCK, 0.130);
-        $width (negedge LCK, 0.194);
+        (posedge LCK => (Q0 : D0)) = (0.179, 0.206);
+        (posedge LCK => (Q1 : D1)) = (0.179, 0.207);
+        $setuphold (posedge LCK, D0, 0.297, 0.004);
+        $setuphold (posedge LCK, D1, 0.297, 0.004);
+        $width (posedge LCK, 0.123);
+        $width (negedge LCK, 0.134);
     endspecify
 endmodule

@@ -30,15 +30,15 @@ module cu_dff4_mb (LCK, D0, D1, D2, D3, CK, Q0, Q1, Q2, Q3);
 
     // Typical corner, input slew 0.0966 ns, load 0.0125 pF
     specify
-        (posedge LCK => (Q0 : D0)) = (0.186, 0.254);
-        (posedge LCK => (Q1 : D1)) = (0.185, 0.254);
-        (posedge LCK => (Q2 : D2)) = (0.185, 0.254);
-        (posedge LCK => (Q3 : D3)) = (0.185, 0.254);
-        $setuphold (posedge LCK, D0, 0.338, 0.039);
-        $setuphold (posedge LCK, D1, 0.338, 0.045);
-        $setuphold (posedge LCK, D2, 0.338, 0.039);
-        $setuphold (posedge LCK, D3, 0.338, 0.045);
-        $width (posedge LCK, 0.145);
-        $width (negedge LCK, 0.194);
+        (posedge LCK => (Q0 : D0)) = (0.180, 0.225);
+        (posedge LCK => (Q1 : D1)) = (0.179, 0.226);
+        (posedge LCK => (Q2 : D2)) = (0.179, 0.226);
+        (posedge LCK => (Q3 : D3)) = (0.179, 0.226);
+        $setuphold (posedge LCK, D0, 0.297, 0.021);
+        $setuphold (posedge LCK, D1, 0.297, 0.027);
+        $setuphold (posedge LCK, D2, 0.297, 0.021);
+        $setuphold (posedge LCK, D3, 0.297, 0.027);
+        $width (posedge LCK, 0.123);
+        $width (negedge LCK, 0.134);
     endspecify
 endmodule

@@ -4,7 +4,7 @@
 
 ## 1 Function
 
-cu_clkdrv_x4 is a two-stage clock buffer from VDDC that drives LCK for one 4-bit group, five Metal2 tracks wide. It is compared with sg13g2_buf_1 of the kit. Every figure of cu_clkdrv_x4 on this page comes from its LEF and the Liberty files of the run of `make char` at commit a432c2d, and every figure of sg13g2_buf_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_clkdrv_x4 is a two-stage clock buffer from VDDC that drives LCK for one 4-bit group, five Metal2 tracks wide. It is compared with sg13g2_buf_1 of the kit. Every figure of cu_clkdrv_x4 on this page comes from its LEF and the Liberty files of the run of `make char` at commit 5389392, and every figure of sg13g2_buf_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
 ## 2 Layout
 
@@ -30,8 +30,8 @@ The figures below are read at the reference point of the cell's grid, an input s
 
 | Figure | cu_clkdrv_x4, tt | sg13g2_buf_1, tt | Ratio, tt | cu_clkdrv_x4, ss | sg13g2_buf_1, ss | Ratio, ss |
 |------|------|------|------|------|------|------|
-| Delay, output rising (ps) | 76.8 | 71.9 | 1.07 | 113.1 | 104.6 | 1.08 |
-| Delay, output falling (ps) | 82.4 | 73.4 | 1.12 | 120.4 | 106.0 | 1.14 |
-| Input capacitance (fF) | 1.740 | 2.263 | 0.77 | 1.692 | 2.115 | 0.80 |
-| Internal energy, rise plus fall (fJ) | 8.72 | 11.23 | 0.78 | 7.15 | 9.08 | 0.79 |
-| Leakage, largest state (pW) | 81.9 | 114.0 | 0.72 | 463.5 | 569.0 | 0.81 |
+| Delay, output rising (ps) | 67.0 | 71.9 | 0.93 | 95.9 | 104.6 | 0.92 |
+| Delay, output falling (ps) | 100.8 | 73.4 | 1.37 | 151.5 | 106.0 | 1.43 |
+| Input capacitance (fF) | 1.814 | 2.263 | 0.80 | 1.762 | 2.115 | 0.83 |
+| Internal energy, rise plus fall (fJ) | 8.76 | 11.23 | 0.78 | 7.17 | 9.08 | 0.79 |
+| Leakage, largest state (pW) | 83.2 | 114.0 | 0.73 | 489.5 | 569.0 | 0.86 |
