@@ -39,8 +39,8 @@ x4    ck4 lck4 vddc vdd vss clkdrv_devices
 * the models from adding their own estimate of layout parasitics, as the
 * extracted devices do.
 .subckt clkdrv_devices CK LCK VDDC VDD VSS
-xmn1  CK_N CK   VSS  VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1 pre_layout=0
-xmp1  CK_N CK   VDDC VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 pre_layout=0
+xmn1  CK_N CK   VSS  VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 pre_layout=0
+xmp1  CK_N CK   VDDC VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1 pre_layout=0
 xmn2  LCK  CK_N VSS  VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1 pre_layout=0
 xmp2  LCK  CK_N VDDC VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1 pre_layout=0
 .ends clkdrv_devices
