@@ -62,19 +62,19 @@ cq15   q15 0 30f
 * cu_bank16 is not tiled yet, so its CK pin is a lumped capacitor. Each
 * slice's share is its width times its CK figure at ss, from
 * `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at
-* commit ac629e0. The driver's figure is the CK wiring beyond its devices
-* plus its first stage, 1.692 fF in all. cu_end_slice is not drawn, so its
+* commit da136c5. The driver's figure is the CK wiring beyond its devices
+* plus its first stage, 1.762 fF in all. cu_end_slice is not drawn, so its
 * planned 8 um2 give its width and the bare CK wire of cu_tapdecap_slice
 * its figure. At tt the driver's first stage adds
-* 0.049 fF to each driver, 1% of the pin, which the deck leaves out.
+* 0.052 fF to each driver, 1% of the pin, which the deck leaves out.
 .param width_driver     = 2.40
 .param width_dff4       = 25.44
 .param width_tapdecap   = 25.92
 .param width_end        = 2.116
-.param ck_driver_per_um = 0.2782f
-.param ck_driver_stage  = 1.0238f
-.param ck_dff4_per_um   = 0.08829f
-.param ck_wire_per_um   = 0.07396f
+.param ck_driver_per_um = 0.27904f
+.param ck_driver_stage  = 1.0921f
+.param ck_dff4_per_um   = 0.088309f
+.param ck_wire_per_um   = 0.073955f
 .param bank_ck = {4 * (width_driver * ck_driver_per_um + ck_driver_stage)
 +                + 4 * width_dff4 * ck_dff4_per_um
 +                + 2 * width_tapdecap * ck_wire_per_um
