@@ -32,10 +32,12 @@ LYP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 BLOCK_WORK := build/block
 BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/capture_control/base
 
-STUDY      := build/clock_study
-STUDY_KIT  := build/extracted/sg13g2_buf_4.spice build/extracted/sg13g2_dfrbp_1.spice
-FIRST      := benches/clock_study/first_drawing
-FIRST_OUT  := $(STUDY)/first_drawing
+STUDY       := build/clock_study
+STUDY_KIT   := build/extracted/sg13g2_buf_4.spice build/extracted/sg13g2_dfrbp_1.spice
+FIRST       := benches/clock_study/first_drawing
+FIRST_OUT   := $(STUDY)/first_drawing
+FIRST_GDS   := $(FIRST_OUT)/cu_clkdrv_first.gds $(FIRST_OUT)/cu_dff4_first.gds
+FIRST_SPICE := $(FIRST_GDS:%.gds=%.spice)
 
 .PHONY: all views gds lef char step datasheets block venv kpex study update test signoff lvs rows extraction area check clean
 .DELETE_ON_ERROR:
@@ -183,27 +185,27 @@ build/extracted/sg13g2_%.spice:
 	@signoff extract $(CONFIG) sg13g2_$* > build/log/extract.sg13g2_$*.log 2>&1 \
 	    || (tail -20 build/log/extract.sg13g2_$*.log; exit 1)
 
-# The study's extracted group holds cu_dff4_mb as first drawn. That drawing
-# is a study input under a name of its own and no cell of the library, so
-# it is extracted with a configuration of its own.
-$(FIRST_OUT)/cu_dff4_first.gds: $(FIRST)/cu_dff4_first.mag magic/gds.tcl magic/cell.tcl
+# The study's extracted group holds cu_clkdrv_x4 as drawn at commit 480be74
+# and cu_dff4_mb as first drawn. Both drawings are study inputs under names
+# of their own and no cells of the library, so they are extracted with a
+# configuration of their own.
+$(FIRST_GDS): $(FIRST_OUT)/%.gds: $(FIRST)/%.mag magic/gds.tcl magic/cell.tcl
 	@mkdir -p build/log
-	@echo "gds  cu_dff4_first"
-	@CELL=cu_dff4_first LAYOUT=$(FIRST) GDS=$@ $(MAGIC) magic/gds.tcl \
-	    > build/log/gds.cu_dff4_first.log 2>&1 \
-	    || (tail -20 build/log/gds.cu_dff4_first.log; exit 1)
+	@echo "gds  $*"
+	@CELL=$* LAYOUT=$(FIRST) GDS=$@ $(MAGIC) magic/gds.tcl \
+	    > build/log/gds.$*.log 2>&1 \
+	    || (tail -20 build/log/gds.$*.log; exit 1)
 
-$(FIRST_OUT)/cu_dff4_first.spice: $(FIRST_OUT)/cu_dff4_first.gds $(FIRST)/cu_dff4_first.cdl \
-                                  $(FIRST)/first_drawing.toml
+$(FIRST_SPICE): $(FIRST_OUT)/%.spice: $(FIRST_OUT)/%.gds $(FIRST)/%.cdl $(FIRST)/first_drawing.toml
 	@mkdir -p build/log
-	@echo "extract  cu_dff4_first"
-	@signoff extract $(FIRST)/first_drawing.toml cu_dff4_first --to $(FIRST_OUT) \
-	    > build/log/extract.cu_dff4_first.log 2>&1 \
-	    || (tail -20 build/log/extract.cu_dff4_first.log; exit 1)
+	@echo "extract  $*"
+	@signoff extract $(FIRST)/first_drawing.toml $* --to $(FIRST_OUT) \
+	    > build/log/extract.$*.log 2>&1 \
+	    || (tail -20 build/log/extract.$*.log; exit 1)
 
 # Not part of check: the whole study takes about 11 minutes on 8 workers.
 # Its two reports are committed beside its scripts.
-study: build/extracted/cu_clkdrv_x4.spice $(FIRST_OUT)/cu_dff4_first.spice $(STUDY_KIT)
+study: $(FIRST_SPICE) $(STUDY_KIT)
 	tclsh benches/clock_study/wiring.tcl
 	tclsh benches/clock_study/study.tcl -workers $(WORKERS)
 	cp $(STUDY)/wiring.txt $(STUDY)/results.txt benches/clock_study/
@@ -226,9 +228,9 @@ update: views char
 # ============================================================================
 
 # The tests simulate every cell's netlists of both extractors, characterised
-# or not, the clock study's first cu_dff4_mb, and the kit's buffer and
-# flip-flop of the kit group bench
-test: $(EXTRACTED) $(KPEXED) $(FIRST_OUT)/cu_dff4_first.spice $(STUDY_KIT)
+# or not, the clock study's drawn group, and the kit's buffer and flip-flop
+# of the kit group bench
+test: $(EXTRACTED) $(KPEXED) $(FIRST_SPICE) $(STUDY_KIT)
 	tclsh tests/run.tcl
 
 signoff: views char datasheets block

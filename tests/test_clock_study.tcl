@@ -43,14 +43,15 @@ proc study_count {text phase} {
 # ============================================================================
 
 # The drawn copy holds the 84 devices of the first cu_dff4_mb and the 4 of
-# the driver, with four gates of each bit on LCK_N. A bit with keepers has
-# 14 devices and two gates on each phase.
+# the study's driver, with four gates of each bit on LCK_N. A bit with
+# keepers has 14 devices and two gates on each phase.
 expect_result clock_study/drawn_devices {
     study_count [group::netlist [study_candidate drawn] $study_figures] lck_n
 } {88 16}
 
 # Model, W and L of every device, from the drawn copy and from the CDL of
-# the driver and of the first 4-bit cell, kept as cu_dff4_first
+# the study's driver and first 4-bit cell, kept as cu_clkdrv_first and
+# cu_dff4_first
 proc study_sizes {text pattern} {
     set sizes {}
     foreach line [split $text "\n"] {
@@ -64,8 +65,10 @@ proc study_sizes {text pattern} {
 expect_result clock_study/drawn_copy_is_cdl {
     set pattern {^[MX]\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_\w+)\s+w=([0-9.]+)u\s+l=([0-9.]+)u}
     set copy [study_sizes [group::netlist [study_candidate drawn] $study_figures] $pattern]
-    set first [file join benches clock_study first_drawing cu_dff4_first.cdl]
-    set cdl [study_sizes [measure::read_text cells/cu_clkdrv_x4.cdl]\n[measure::read_text $first] $pattern]
+    set folder [file join benches clock_study first_drawing]
+    set driver [measure::read_text [file join $folder cu_clkdrv_first.cdl]]
+    set first  [measure::read_text [file join $folder cu_dff4_first.cdl]]
+    set cdl [study_sizes $driver\n$first $pattern]
     expr {$copy eq $cdl ? "same [llength $copy] devices" : "copy $copy, CDL $cdl"}
 } {same 88 devices}
 
@@ -164,14 +167,15 @@ expect_error clock_study/gate_wiring_missing {
 # Extracted group
 # ============================================================================
 
-# The extracted group is the library's driver with the first cu_dff4_mb,
+# The extracted group is the study's driver with the first cu_dff4_mb,
 # whose netlist gives the copy its fixed 2.68 fF from LCK to VDDC
-set study_first [file join $root build clock_study first_drawing cu_dff4_first.spice]
+set study_driver [file join $root build clock_study first_drawing cu_clkdrv_first.spice]
+set study_first  [file join $root build clock_study first_drawing cu_dff4_first.spice]
 
 expect_result clock_study/extracted_group {
     lassign [study::extracted [file join $scratch clock_study_extracted]] candidate files
-    concat [lindex [split [measure::read_text [lindex $files 0]] "\n"] end-2] [lrange $files 1 end]
-} "x2 ck lck vddc d0 d1 d2 d3 q0 q1 q2 q3 vdd vss cu_dff4_first [file join $root build extracted cu_clkdrv_x4.spice] $study_first"
+    concat {*}[lrange [split [measure::read_text [lindex $files 0]] "\n"] end-3 end-2] [lrange $files 1 end]
+} "x1 ck lck vddc vdd vss cu_clkdrv_first x2 ck lck vddc d0 d1 d2 d3 q0 q1 q2 q3 vdd vss cu_dff4_first $study_driver $study_first"
 
 # Capacitance in fF between two nets of an extracted netlist
 proc study_pair {path cell one two} {
@@ -189,17 +193,26 @@ catch {study_pair $study_first cu_dff4_first lck vddc} study_lck_to_vddc
 expect_near clock_study/first_drawing_lck_to_vddc $study_lck_to_vddc \
     [lindex [dict get [study_candidate drawn] fixed] 0 2] 0.005
 
-# A root that holds the driver's netlist and not the first drawing's
-expect_error clock_study/extracted_group_missing {
+# Roots that hold one netlist of the group and not the other
+proc study_extracted_from {folder present} {
     set kept $study::root
-    set study::root [file join $scratch clock_study_no_first]
-    measure::write_text [file join $study::root build extracted cu_clkdrv_x4.spice] ""
+    set study::root [file join $::scratch $folder]
+    file delete -force $study::root
+    measure::write_text [file join $study::root build clock_study first_drawing $present] ""
     try {
-        study::extracted [file join $scratch clock_study_extracted]
+        study::extracted [file join $::scratch clock_study_extracted]
     } finally {
         set study::root $kept
     }
+}
+
+expect_error clock_study/extracted_group_missing {
+    study_extracted_from clock_study_no_first cu_clkdrv_first.spice
 } {no extracted netlist *cu_dff4_first.spice; make it with make build/clock_study/first_drawing/cu_dff4_first.spice}
+
+expect_error clock_study/extracted_group_no_driver {
+    study_extracted_from clock_study_no_driver cu_dff4_first.spice
+} {no extracted netlist *cu_clkdrv_first.spice; make it with make build/clock_study/first_drawing/cu_clkdrv_first.spice}
 
 # ============================================================================
 # Widths

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 namespace eval candidates {
-    # Lengths in um of the drawn group, read from layout/cu_clkdrv_x4.mag
-    # and first_drawing/cu_dff4_first.mag. Each phase runs as two Metal1
+    # Lengths in um of the drawn group, read from cu_clkdrv_first.mag and
+    # cu_dff4_first.mag in first_drawing/. Each phase runs as two Metal1
     # lines, and the lines of LCK_P have LCK_N 0.30 um beside them over
     # their whole length.
     variable drawn {

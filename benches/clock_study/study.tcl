@@ -121,12 +121,13 @@ proc study::netlists {candidates figures folder} {
 
 # The extracted drawn group as a copy of its own, so that every figure of
 # the study is also taken on the netlists that signoff simulates. The group
-# is the library's cu_clkdrv_x4 with cu_dff4_mb as first drawn, which the
-# study keeps as cu_dff4_first since cu_dff4_mb was redrawn.
+# is cu_clkdrv_x4 as drawn at commit 480be74 with cu_dff4_mb as first drawn.
+# The study keeps them as cu_clkdrv_first and cu_dff4_first, as the library
+# has resized the one and redrawn the other since.
 proc study::extracted {folder} {
     variable root
     set cells {}
-    foreach relative {build/extracted/cu_clkdrv_x4.spice
+    foreach relative {build/clock_study/first_drawing/cu_clkdrv_first.spice
                       build/clock_study/first_drawing/cu_dff4_first.spice} {
         set path [file join $root $relative]
         if {![file exists $path]} {
@@ -138,7 +139,7 @@ proc study::extracted {folder} {
     measure::write_text $path [join [list \
         "* Extracted drawn group, written by benches/clock_study/study.tcl" \
         ".subckt group_extracted ck d0 d1 d2 d3 q0 q1 q2 q3 vdd vddc vss" \
-        "x1 ck lck vddc vdd vss cu_clkdrv_x4" \
+        "x1 ck lck vddc vdd vss cu_clkdrv_first" \
         "x2 ck lck vddc d0 d1 d2 d3 q0 q1 q2 q3 vdd vss cu_dff4_first" \
         ".ends group_extracted"] "\n"]\n
     set candidate [dict create name extracted label "extracted drawn group" \

@@ -944,7 +944,7 @@ The CI run of issue 22, with the cheaper characterisation, took 17.0 minutes aga
 
 ### 11.1 Method
 
-The first drawing of cu_dff4_mb behind cu_clkdrv_x4 drew 64.1 fC at ss on the rising CK edge against the 17.5 fC of group_charge_rise. The clock study chooses the clock network of every flip-flop slice before the slices are redrawn. It measures the wiring of each candidate clock track on extracted test lines, builds schematic-level copies of one group with that wiring, and runs every copy on the same benches at the corners of the table below. The study's scripts are in `benches/clock_study/`. `make study` reruns it from the extracted cu_clkdrv_x4, the extracted first drawing of cu_dff4_mb, which `benches/clock_study/first_drawing/` keeps as cu_dff4_first, and the kit's extracted `sg13g2_buf_4` and `sg13g2_dfrbp_1`, and writes its two reports, `benches/clock_study/wiring.txt` and `benches/clock_study/results.txt`. It took 826 s on 3 workers and is not part of `make check`. Every figure of this section comes from the run of `make study` on the sources of commit 1bc0fb4, after the redraw of cu_clkdrv_x4 and cu_dff2_mb, whose reports are committed. The tests of the study's readers, netlist writer and width estimate, and of the test lines against a hand calculation, are `tests/test_clock_study.tcl` and `tests/test_clock_study_wiring.tcl`, which `make test` runs.
+The first drawing of cu_dff4_mb behind cu_clkdrv_x4 drew 64.1 fC at ss on the rising CK edge against the 17.5 fC of group_charge_rise. The clock study chooses the clock network of every flip-flop slice before the slices are redrawn. It measures the wiring of each candidate clock track on extracted test lines, builds schematic-level copies of one group with that wiring, and runs every copy on the same benches at the corners of the table below. The study's scripts are in `benches/clock_study/`. The drawn group of the study is cu_clkdrv_x4 as drawn at commit 480be74, before its first stage was resized, with the first drawing of cu_dff4_mb, and `benches/clock_study/first_drawing/` keeps the two as cu_clkdrv_first and cu_dff4_first. `make study` reruns the study from their extracted netlists and the kit's extracted `sg13g2_buf_4` and `sg13g2_dfrbp_1`, and writes its two reports, `benches/clock_study/wiring.txt` and `benches/clock_study/results.txt`. It took 826 s on 3 workers and is not part of `make check`. Every figure of this section comes from the run of `make study` on the sources of commit 1bc0fb4, after the redraw of cu_clkdrv_x4 and cu_dff2_mb, whose reports are committed. The tests of the study's readers, netlist writer and width estimate, and of the test lines against a hand calculation, are `tests/test_clock_study.tcl` and `tests/test_clock_study_wiring.tcl`, which `make test` runs.
 
 | Corner | Models | VDD (V) | Temperature (C) | Benches |
 |--------|--------|---------|-----------------|---------|
@@ -980,7 +980,7 @@ A horizontal Metal2 phase line cannot cross a bit, as the D and Q straps togethe
 
 ### 11.3 Schematic copies and their calibration
 
-`benches/clock_study/group.tcl` writes each copy as one subcircuit of the driver, the shared inverters and four bits, with the kit's models and a contacted diffusion of 0.19 um on every device, the length that the 57 aF drains of the extracted cu_dff2_mb give. Each clock net carries the per-um figures of its track times its length. Each gate on a Metal1 phase of the drawn copy adds 0.097 fF, and each finger of a shared inverter that drives a phase 0.705 fF. These two figures were taken from cu_dff2_mb as first drawn, whose LCK_N and LCK_P held 1.483 fF and 2.892 fF beyond their Metal1 lines and the couplings local to the clock inverters, each with 8 gates and with one and three inverter fingers. The copy of the drawn group holds the devices of `cells/cu_clkdrv_x4.cdl` and `benches/clock_study/first_drawing/cu_dff4_first.cdl`, model, W and L alike, which `tests/test_clock_study.tcl` checks. It also carries three figures read from the extracted cu_dff4_first, for which no test line stands: LCK's 2.68 fF to VDDC 0.52 um away and the 2.04 fF of each LCK_D net. Each clocked gate of the new track plan adds 0.588 fF, taken from the redrawn cu_dff2_mb, whose LCK and LCK_N hold 3.567 fF and 4.086 fF of wiring. Their tracks take 1.162 fF and 1.086 fF at the figures of ck_edge and m3_phase_apart, and the shared inverter's finger 0.705 fF, which leaves 2.405 fF and 2.296 fF for the four clocked gates on each. Of the 1.222 fF between the two phases, 0.595 fF lies beyond the tracks, where the master gates' stubs cross the other phase's track. The copies give it as a coupling of 0.074 fF between the phases for each clocked gate, and the other 0.439 fF of each gate to ground. The figure also holds the coupling of LCK to CK and of LCK_N to VDDC, for which no test line of the new plan stands, and the shared inverter's input stack. `tests/test_clock_study.tcl` recomputes it from a committed copy of the capacitors of LCK and LCK_N.
+`benches/clock_study/group.tcl` writes each copy as one subcircuit of the driver, the shared inverters and four bits, with the kit's models and a contacted diffusion of 0.19 um on every device, the length that the 57 aF drains of the extracted cu_dff2_mb give. Each clock net carries the per-um figures of its track times its length. Each gate on a Metal1 phase of the drawn copy adds 0.097 fF, and each finger of a shared inverter that drives a phase 0.705 fF. These two figures were taken from cu_dff2_mb as first drawn, whose LCK_N and LCK_P held 1.483 fF and 2.892 fF beyond their Metal1 lines and the couplings local to the clock inverters, each with 8 gates and with one and three inverter fingers. The copy of the drawn group holds the devices of `cu_clkdrv_first.cdl` and `cu_dff4_first.cdl` in `benches/clock_study/first_drawing/`, model, W and L alike, which `tests/test_clock_study.tcl` checks. It also carries three figures read from the extracted cu_dff4_first, for which no test line stands: LCK's 2.68 fF to VDDC 0.52 um away and the 2.04 fF of each LCK_D net. Each clocked gate of the new track plan adds 0.588 fF, taken from the redrawn cu_dff2_mb, whose LCK and LCK_N hold 3.567 fF and 4.086 fF of wiring. Their tracks take 1.162 fF and 1.086 fF at the figures of ck_edge and m3_phase_apart, and the shared inverter's finger 0.705 fF, which leaves 2.405 fF and 2.296 fF for the four clocked gates on each. Of the 1.222 fF between the two phases, 0.595 fF lies beyond the tracks, where the master gates' stubs cross the other phase's track. The copies give it as a coupling of 0.074 fF between the phases for each clocked gate, and the other 0.439 fF of each gate to ground. The figure also holds the coupling of LCK to CK and of LCK_N to VDDC, for which no test line of the new plan stands, and the shared inverter's input stack. `tests/test_clock_study.tcl` recomputes it from a committed copy of the capacitors of LCK and LCK_N.
 
 The copy of the drawn group is calibrated against the extracted group on every bench, which is also the second simulation of every kind of figure that the study reports. The charges are held within 10% by the study itself, which exits with an error otherwise. The figures are given in the following table.
 
@@ -996,7 +996,7 @@ The copy of the drawn group is calibrated against the extracted group on every b
 | Latest hold (ps) | 203.1 | 175.0 | 312.5 | 281.2 |
 | Race cases held | 432 of 432 | 432 of 432 | | |
 
-The extracted group is the redrawn cu_clkdrv_x4 with cu_dff4_first, the first drawing of cu_dff4_mb on the first network, and the copy keeps the devices and wiring of both as first drawn. The copy draws 6.2% to 9.9% more charge than the extracted group. It gives slews within 5.3%, delays within 2.4% and the latest setup and hold within 47 ps. Its phase skew is 21 ps to 27 ps larger, so a skew from the study carries that error. The race counts cover all six corners.
+The extracted group is cu_clkdrv_first with cu_dff4_first, the first drawing of cu_dff4_mb on the first network, and the copy keeps the devices and wiring of both. The copy draws 6.2% to 9.9% more charge than the extracted group. It gives slews within 5.3%, delays within 2.4% and the latest setup and hold within 47 ps. Its phase skew is 21 ps to 27 ps larger, so a skew from the study carries that error. The race counts cover all six corners.
 
 ### 11.4 Candidates
 
