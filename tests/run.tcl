@@ -167,11 +167,9 @@ proc deck_widths {deck folder slices {loose {}}} {
     return $result
 }
 
-# Runs a bench's lines as signoff runs them, with the models, supply and
-# netlists of a corner in front, and returns the named figures it prints
-proc run_bench {name bench corner netlists figures} {
-    set folder [file join $::scratch $name]
-    pool::prepare $folder
+# Lines of a bench as signoff runs them, with the models, supply and
+# netlists of a corner in front
+proc bench_deck {bench corner netlists} {
     set settings [plan::corner $corner]
     set deck [list [lindex $bench 0] \
         ".lib [sessions::models] [dict get $settings models]" \
@@ -191,6 +189,14 @@ proc run_bench {name bench corner netlists figures} {
     if {[lsearch -exact $deck ".control"] < 0} {
         set deck [linsert $deck $end .control run quit .endc]
     }
+    return $deck
+}
+
+# Runs a bench at a corner and returns the named figures it prints
+proc run_bench {name bench corner netlists figures} {
+    set folder [file join $::scratch $name]
+    pool::prepare $folder
+    set deck [bench_deck $bench $corner $netlists]
     measure::write_text [file join $folder bench.sp] [join $deck "\n"]\n
 
     lassign [run sh -c "cd $folder && ngspice -b bench.sp"] code output
