@@ -14,7 +14,7 @@ MPA  LCK_N LCK   VDDC VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 
 * Bit 0
 MN00 M0    LCK_N D0    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP00 M0    LCK   D0    VDD  sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
+MP00 M0    LCK   D0    VDD  sg13_lv_pmos w=0.37u l=0.13u ng=1 m=1
 MN01 M0    MB0   VSS   VSS  sg13_lv_nmos w=0.15u l=0.40u ng=1 m=1
 MP01 M0    MB0   VDD   VDD  sg13_lv_pmos w=0.15u l=0.40u ng=1 m=1
 MN02 MB0   M0    VSS   VSS  sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
@@ -30,7 +30,7 @@ MP06 Q0    S0    VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
 
 * Bit 1
 MN10 M1    LCK_N D1    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP10 M1    LCK   D1    VDD  sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
+MP10 M1    LCK   D1    VDD  sg13_lv_pmos w=0.37u l=0.13u ng=1 m=1
 MN11 M1    MB1   VSS   VSS  sg13_lv_nmos w=0.15u l=0.40u ng=1 m=1
 MP11 M1    MB1   VDD   VDD  sg13_lv_pmos w=0.15u l=0.40u ng=1 m=1
 MN12 MB1   M1    VSS   VSS  sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1

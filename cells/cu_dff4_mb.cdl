@@ -14,7 +14,7 @@ MPA  LCK_N LCK   VDDC VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 
 * Bit 0
 MN00 M0    LCK_N D0    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP00 M0    LCK   D0    VDD  sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
+MP00 M0    LCK   D0    VDD  sg13_lv_pmos w=0.37u l=0.13u ng=1 m=1
 MN01 M0    MB0   VSS   VSS  sg13_lv_nmos w=0.15u l=0.40u ng=1 m=1
 MP01 M0    MB0   VDD   VDD  sg13_lv_pmos w=0.15u l=0.40u ng=1 m=1
 MN02 MB0   M0    VSS   VSS  sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
@@ -30,7 +30,7 @@ MP06 Q0    S0    VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
 
 * Bit 1
 MN10 M1    LCK_N D1    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP10 M1    LCK   D1    VDD  sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
+MP10 M1    LCK   D1    VDD  sg13_lv_pmos w=0.37u l=0.13u ng=1 m=1
 MN11 M1    MB1   VSS   VSS  sg13_lv_nmos w=0.15u l=0.40u ng=1 m=1
 MP11 M1    MB1   VDD   VDD  sg13_lv_pmos w=0.15u l=0.40u ng=1 m=1
 MN12 MB1   M1    VSS   VSS  sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
@@ -46,7 +46,7 @@ MP16 Q1    S1    VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
 
 * Bit 2
 MN20 M2    LCK_N D2    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP20 M2    LCK   D2    VDD  sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
+MP20 M2    LCK   D2    VDD  sg13_lv_pmos w=0.37u l=0.13u ng=1 m=1
 MN21 M2    MB2   VSS   VSS  sg13_lv_nmos w=0.15u l=0.40u ng=1 m=1
 MP21 M2    MB2   VDD   VDD  sg13_lv_pmos w=0.15u l=0.40u ng=1 m=1
 MN22 MB2   M2    VSS   VSS  sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
@@ -62,7 +62,7 @@ MP26 Q2    S2    VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
 
 * Bit 3
 MN30 M3    LCK_N D3    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP30 M3    LCK   D3    VDD  sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
+MP30 M3    LCK   D3    VDD  sg13_lv_pmos w=0.37u l=0.13u ng=1 m=1
 MN31 M3    MB3   VSS   VSS  sg13_lv_nmos w=0.15u l=0.40u ng=1 m=1
 MP31 M3    MB3   VDD   VDD  sg13_lv_pmos w=0.15u l=0.40u ng=1 m=1
 MN32 MB3   M3    VSS   VSS  sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1

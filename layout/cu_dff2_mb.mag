@@ -44,8 +44,8 @@ rect 1087 302 1127 317
 rect 1168 257 1181 317
 rect 1219 257 1232 317
 rect 1270 287 1283 317
-rect 640 277 653 287
-rect 835 277 848 287
+rect 640 280 653 287
+rect 835 280 848 287
 << ndiff >>
 rect 11 71 45 112
 rect 11 55 18 71
@@ -259,10 +259,10 @@ rect 1283 310 1317 317
 rect 1283 294 1294 310
 rect 1310 294 1317 310
 rect 1283 287 1317 294
-rect 606 277 640 287
-rect 653 277 687 287
-rect 848 277 882 287
-rect 801 277 835 287
+rect 606 280 640 287
+rect 653 280 687 287
+rect 848 280 882 287
+rect 801 280 835 287
 << ndiffc >>
 rect 18 55 34 71
 rect 69 89 85 105
@@ -561,8 +561,8 @@ rect 640 263 848 270
 rect 753 247 760 257
 rect 776 247 783 257
 rect 753 240 783 247
-rect 640 270 653 277
-rect 835 270 848 277
+rect 640 270 653 280
+rect 835 270 848 280
 rect 205 217 218 287
 rect 256 242 269 257
 rect 307 242 320 257

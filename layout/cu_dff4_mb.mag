@@ -80,10 +80,10 @@ rect 2287 302 2327 317
 rect 2368 257 2381 317
 rect 2419 257 2432 317
 rect 2470 287 2483 317
-rect 640 277 653 287
-rect 835 277 848 287
-rect 1840 277 1853 287
-rect 2035 277 2048 287
+rect 640 280 653 287
+rect 835 280 848 287
+rect 1840 280 1853 287
+rect 2035 280 2048 287
 << ndiff >>
 rect 11 71 45 112
 rect 11 55 18 71
@@ -475,14 +475,14 @@ rect 2483 310 2517 317
 rect 2483 294 2494 310
 rect 2510 294 2517 310
 rect 2483 287 2517 294
-rect 606 277 640 287
-rect 653 277 687 287
-rect 848 277 882 287
-rect 801 277 835 287
-rect 1806 277 1840 287
-rect 1853 277 1887 287
-rect 2048 277 2082 287
-rect 2001 277 2035 287
+rect 606 280 640 287
+rect 653 280 687 287
+rect 848 280 882 287
+rect 801 280 835 287
+rect 1806 280 1840 287
+rect 1853 280 1887 287
+rect 2048 280 2082 287
+rect 2001 280 2035 287
 << ndiffc >>
 rect 18 55 34 71
 rect 69 89 85 105
@@ -1031,8 +1031,8 @@ rect 640 263 848 270
 rect 753 247 760 257
 rect 776 247 783 257
 rect 753 240 783 247
-rect 640 270 653 277
-rect 835 270 848 277
+rect 640 270 653 280
+rect 835 270 848 280
 rect 205 217 218 287
 rect 256 242 269 257
 rect 307 242 320 257
@@ -1061,8 +1061,8 @@ rect 1840 263 2048 270
 rect 1953 247 1960 257
 rect 1976 247 1983 257
 rect 1953 240 1983 247
-rect 1840 270 1853 277
-rect 2035 270 2048 277
+rect 1840 270 1853 280
+rect 2035 270 2048 280
 rect 1405 217 1418 287
 rect 1456 242 1469 257
 rect 1507 242 1520 257
