@@ -202,59 +202,59 @@ library (cutclock_slow_1p08V_125C) {
     }
     cell_leakage_power : 2688.98;
     leakage_power () {
-      value : 2329.1;
+      value : 2315.72;
       when : "!LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2329.1;
+      value : 2315.72;
       when : "!LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 2381.54;
+      value : 2374.7;
       when : "!LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 2381.54;
+      value : 2374.7;
       when : "!LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 2381.54;
+      value : 2374.7;
       when : "!LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2381.54;
+      value : 2374.7;
       when : "!LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 2434;
+      value : 2433.68;
       when : "!LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 2434;
+      value : 2433.68;
       when : "!LCK&D0&D1&CK";
     }
     leakage_power () {
-      value : 2589.67;
+      value : 2576.24;
       when : "LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2589.67;
+      value : 2576.24;
       when : "LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 2639.32;
+      value : 2632.61;
       when : "LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 2639.32;
+      value : 2632.61;
       when : "LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 2639.32;
+      value : 2632.61;
       when : "LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2639.32;
+      value : 2632.61;
       when : "LCK&D0&!D1&CK";
     }
     leakage_power () {
@@ -277,21 +277,21 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00854097;
-      rise_capacitance : 0.00847505;
-      fall_capacitance : 0.0086069;
+      capacitance : 0.00857164;
+      rise_capacitance : 0.00857127;
+      fall_capacitance : 0.008572;
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.182859;
-      min_pulse_width_low : 0.197922;
+      min_pulse_width_low : 0.21675;
       internal_power () {
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00587786, 0.00553086, 0.00550484");
+          values ("0.00588198, 0.00553253, 0.00550532");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0043019, 0.00389079, 0.00390771");
+          values ("0.00430598, 0.00389451, 0.00391016");
         }
       }
     }
@@ -299,9 +299,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00140585;
-      rise_capacitance : 0.00140585;
-      fall_capacitance : 0.00140584;
+      capacitance : 0.00138608;
+      rise_capacitance : 0.00138608;
+      fall_capacitance : 0.00138608;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -310,8 +310,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.191406, 0.285156", \
-            "0.244141, 0.337891" \
+            "0.203125, 0.296875", \
+            "0.255859, 0.349609" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -330,8 +330,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0722656, -0.154297", \
-            "-0.212891, -0.300781" \
+            "-0.078125, -0.160156", \
+            "-0.21875, -0.3125" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -339,7 +339,7 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.00390625, -0.0136719", \
-            "0.015625, -0.0546875" \
+            "0.015625, -0.0488281" \
           );
         }
       }
@@ -348,9 +348,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00133944;
-      rise_capacitance : 0.00133944;
-      fall_capacitance : 0.00133943;
+      capacitance : 0.00131966;
+      rise_capacitance : 0.00131966;
+      fall_capacitance : 0.00131966;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -359,8 +359,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.191406, 0.285156", \
-            "0.244141, 0.337891" \
+            "0.208984, 0.296875", \
+            "0.255859, 0.349609" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -379,8 +379,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.078125, -0.160156", \
-            "-0.212891, -0.306641" \
+            "-0.0839844, -0.166016", \
+            "-0.224609, -0.3125" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -416,36 +416,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.155893, 0.230495, 0.289855, 0.393404, 0.593805", \
-            "0.193577, 0.268087, 0.327382, 0.430965, 0.631447", \
-            "0.306149, 0.379532, 0.438397, 0.541803, 0.742415" \
+            "0.155992, 0.23062, 0.289987, 0.39354, 0.593941", \
+            "0.193636, 0.268164, 0.327464, 0.431049, 0.631532", \
+            "0.306181, 0.379576, 0.438446, 0.541853, 0.742466" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0558167, 0.119213, 0.182206, 0.313758, 0.5918", \
-            "0.0559729, 0.119319, 0.182301, 0.313787, 0.591814", \
-            "0.0571423, 0.119348, 0.182151, 0.313667, 0.591781" \
+            "0.0558471, 0.119244, 0.182228, 0.313769, 0.591803", \
+            "0.0559982, 0.119344, 0.182315, 0.313796, 0.591817", \
+            "0.0571577, 0.119364, 0.182163, 0.313673, 0.591783" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.193465, 0.257973, 0.298541, 0.358665, 0.458907", \
-            "0.23066, 0.295233, 0.335815, 0.395965, 0.496224", \
-            "0.327282, 0.392084, 0.432705, 0.492894, 0.59317" \
+            "0.193453, 0.257964, 0.298532, 0.358657, 0.4589", \
+            "0.230637, 0.295211, 0.335793, 0.395944, 0.496204", \
+            "0.327253, 0.392051, 0.432671, 0.49286, 0.593137" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.063887, 0.097054, 0.122478, 0.172393, 0.286669", \
-            "0.0641062, 0.0971809, 0.122606, 0.172475, 0.286702", \
-            "0.0645551, 0.0975316, 0.122879, 0.17263, 0.286756" \
+            "0.0638883, 0.0970566, 0.122481, 0.172395, 0.28667", \
+            "0.0641055, 0.0971817, 0.122607, 0.172477, 0.286703", \
+            "0.064543, 0.0975268, 0.122877, 0.172631, 0.286756" \
           );
         }
       }
@@ -455,18 +455,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00868262, 0.00881353, 0.00894683, 0.00905736, 0.00913936", \
-            "0.00870225, 0.00881519, 0.00893671, 0.00904646, 0.00914353", \
-            "0.00900615, 0.00901622, 0.00909902, 0.00919431, 0.00931308" \
+            "0.00868306, 0.00881368, 0.00894694, 0.00905752, 0.00913956", \
+            "0.0087025, 0.00881527, 0.00893678, 0.00904655, 0.00914363", \
+            "0.00900623, 0.00901622, 0.00909899, 0.00919428, 0.00931305" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0124722, 0.0121999, 0.0122295, 0.0122667, 0.0123148", \
-            "0.0125647, 0.0122949, 0.0123157, 0.0123506, 0.0123961", \
-            "0.0130418, 0.012766, 0.012776, 0.0128094, 0.0128492" \
+            "0.0124645, 0.0121922, 0.0122218, 0.012259, 0.0123071", \
+            "0.012558, 0.0122883, 0.0123092, 0.012344, 0.0123895", \
+            "0.0130348, 0.0127591, 0.0127692, 0.0128025, 0.0128424" \
           );
         }
       }
@@ -485,36 +485,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.15516, 0.229666, 0.288902, 0.392341, 0.592772", \
-            "0.19292, 0.267383, 0.326565, 0.430018, 0.63051", \
-            "0.305591, 0.379088, 0.437891, 0.541177, 0.741755" \
+            "0.155256, 0.229788, 0.289032, 0.392474, 0.592906", \
+            "0.192978, 0.267459, 0.326646, 0.430101, 0.630593", \
+            "0.305622, 0.379131, 0.437939, 0.541227, 0.741805" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0553447, 0.118761, 0.18169, 0.313303, 0.591516", \
-            "0.0554765, 0.118885, 0.181827, 0.313351, 0.591529", \
-            "0.0567085, 0.11902, 0.181747, 0.31328, 0.591509" \
+            "0.0553768, 0.118794, 0.181714, 0.313315, 0.59152", \
+            "0.0555032, 0.118905, 0.181841, 0.313358, 0.591532", \
+            "0.0567248, 0.119037, 0.18176, 0.313287, 0.591512" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.19474, 0.25959, 0.300356, 0.360451, 0.460807", \
-            "0.231755, 0.296638, 0.337405, 0.397508, 0.497869", \
-            "0.327875, 0.392834, 0.433618, 0.493757, 0.594145" \
+            "0.194729, 0.259581, 0.300347, 0.360443, 0.460799", \
+            "0.231731, 0.296616, 0.337383, 0.397487, 0.497849", \
+            "0.327845, 0.392801, 0.433584, 0.493723, 0.594112" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0644071, 0.097218, 0.122468, 0.172244, 0.286504", \
-            "0.0644836, 0.0972908, 0.122527, 0.172289, 0.28651", \
-            "0.0647653, 0.0974853, 0.122685, 0.172363, 0.286548" \
+            "0.0644089, 0.0972209, 0.122471, 0.172246, 0.286505", \
+            "0.0644837, 0.0972925, 0.122529, 0.172291, 0.286511", \
+            "0.0647538, 0.0974809, 0.122684, 0.172362, 0.286548" \
           );
         }
       }
@@ -524,18 +524,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00853188, 0.00866279, 0.00879609, 0.00890662, 0.00898862", \
-            "0.00855151, 0.00866445, 0.00878597, 0.00889572, 0.00899279", \
-            "0.00885541, 0.00886548, 0.00894828, 0.00904357, 0.00916234" \
+            "0.00853234, 0.00866296, 0.00879622, 0.0089068, 0.00898884", \
+            "0.00855178, 0.00866455, 0.00878606, 0.00889582, 0.00899291", \
+            "0.0088555, 0.0088655, 0.00894827, 0.00904356, 0.00916233" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0124406, 0.0121683, 0.0121979, 0.0122351, 0.0122832", \
-            "0.0125331, 0.0122633, 0.0122841, 0.012319, 0.0123645", \
-            "0.0130102, 0.0127344, 0.0127444, 0.0127778, 0.0128176" \
+            "0.012433, 0.0121606, 0.0121903, 0.0122275, 0.0122755", \
+            "0.0125265, 0.0122567, 0.0122776, 0.0123124, 0.012358", \
+            "0.0130032, 0.0127276, 0.0127376, 0.012771, 0.0128108" \
           );
         }
       }
@@ -557,251 +557,251 @@ library (cutclock_slow_1p08V_125C) {
     }
     cell_leakage_power : 4951.63;
     leakage_power () {
-      value : 4488.35;
+      value : 4461.57;
       when : "!LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4488.35;
+      value : 4461.57;
       when : "!LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4540.79;
+      value : 4520.56;
       when : "!LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4540.79;
+      value : 4520.56;
       when : "!LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4540.79;
+      value : 4520.56;
       when : "!LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4540.79;
+      value : 4520.56;
       when : "!LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4540.79;
+      value : 4520.56;
       when : "!LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4540.79;
+      value : 4520.56;
       when : "!LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4645.68;
+      value : 4638.52;
       when : "!LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4645.68;
+      value : 4638.52;
       when : "!LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4540.79;
+      value : 4520.56;
       when : "!LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4540.79;
+      value : 4520.56;
       when : "!LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4645.68;
+      value : 4638.52;
       when : "!LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4645.68;
+      value : 4638.52;
       when : "!LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4593.24;
+      value : 4579.53;
       when : "!LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4645.68;
+      value : 4638.52;
       when : "!LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4645.68;
+      value : 4638.52;
       when : "!LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4645.68;
+      value : 4638.52;
       when : "!LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4645.68;
+      value : 4638.52;
       when : "!LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4698.13;
+      value : 4697.5;
       when : "!LCK&D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4698.13;
+      value : 4697.5;
       when : "!LCK&D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4753.01;
+      value : 4726.15;
       when : "LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4753.01;
+      value : 4726.15;
       when : "LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4802.66;
+      value : 4782.52;
       when : "LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4802.66;
+      value : 4782.52;
       when : "LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4802.66;
+      value : 4782.52;
       when : "LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4802.66;
+      value : 4782.52;
       when : "LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4802.66;
+      value : 4782.52;
       when : "LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4802.66;
+      value : 4782.52;
       when : "LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4901.97;
+      value : 4895.26;
       when : "LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4901.97;
+      value : 4895.26;
       when : "LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4802.66;
+      value : 4782.52;
       when : "LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4802.66;
+      value : 4782.52;
       when : "LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4901.97;
+      value : 4895.26;
       when : "LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4901.97;
+      value : 4895.26;
       when : "LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4852.32;
+      value : 4838.9;
       when : "LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4901.97;
+      value : 4895.26;
       when : "LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4901.97;
+      value : 4895.26;
       when : "LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4901.97;
+      value : 4895.26;
       when : "LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4901.97;
+      value : 4895.26;
       when : "LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
@@ -832,21 +832,21 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0141158;
-      rise_capacitance : 0.0139978;
-      fall_capacitance : 0.0142337;
+      capacitance : 0.0141635;
+      rise_capacitance : 0.0141631;
+      fall_capacitance : 0.0141639;
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.186625;
-      min_pulse_width_low : 0.201688;
+      min_pulse_width_low : 0.21675;
       internal_power () {
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0105091, 0.0100171, 0.00970468");
+          values ("0.0105177, 0.0100212, 0.00970604");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0075354, 0.00686435, 0.0066169");
+          values ("0.0075446, 0.00687265, 0.0066229");
         }
       }
     }
@@ -854,9 +854,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00140585;
-      rise_capacitance : 0.00140585;
-      fall_capacitance : 0.00140584;
+      capacitance : 0.00138608;
+      rise_capacitance : 0.00138608;
+      fall_capacitance : 0.00138608;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -865,8 +865,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.191406, 0.285156", \
-            "0.244141, 0.337891" \
+            "0.203125, 0.296875", \
+            "0.255859, 0.349609" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -885,16 +885,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0957031, -0.183594", \
-            "-0.212891, -0.306641" \
+            "-0.101562, -0.189453", \
+            "-0.21875, -0.3125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00976563, -0.00195312", \
-            "0.0449219, -0.0253906" \
+            "0.00976563, -0.0078125", \
+            "0.0390625, -0.0253906" \
           );
         }
       }
@@ -903,9 +903,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00133926;
-      rise_capacitance : 0.00133926;
-      fall_capacitance : 0.00133925;
+      capacitance : 0.00131947;
+      rise_capacitance : 0.00131947;
+      fall_capacitance : 0.00131947;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -914,8 +914,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.191406, 0.285156", \
-            "0.244141, 0.337891" \
+            "0.203125, 0.296875", \
+            "0.255859, 0.349609" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -934,8 +934,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.101562, -0.189453", \
-            "-0.212891, -0.306641" \
+            "-0.107422, -0.195312", \
+            "-0.224609, -0.318359" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -943,7 +943,7 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.015625, -0.00195312", \
-            "0.0449219, -0.0253906" \
+            "0.0507812, -0.0195312" \
           );
         }
       }
@@ -952,9 +952,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00140654;
-      rise_capacitance : 0.00140654;
-      fall_capacitance : 0.00140653;
+      capacitance : 0.00138677;
+      rise_capacitance : 0.00138677;
+      fall_capacitance : 0.00138677;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -963,8 +963,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.191406, 0.285156", \
-            "0.244141, 0.337891" \
+            "0.203125, 0.296875", \
+            "0.255859, 0.349609" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -983,16 +983,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0957031, -0.189453", \
-            "-0.212891, -0.306641" \
+            "-0.101562, -0.195312", \
+            "-0.21875, -0.3125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00976563, -0.00195312", \
-            "0.0449219, -0.0253906" \
+            "0.00976563, -0.0078125", \
+            "0.0390625, -0.03125" \
           );
         }
       }
@@ -1001,9 +1001,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00133944;
-      rise_capacitance : 0.00133944;
-      fall_capacitance : 0.00133943;
+      capacitance : 0.00131966;
+      rise_capacitance : 0.00131966;
+      fall_capacitance : 0.00131966;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -1012,8 +1012,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.191406, 0.285156", \
-            "0.244141, 0.337891" \
+            "0.203125, 0.296875", \
+            "0.255859, 0.349609" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -1032,8 +1032,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.101562, -0.189453", \
-            "-0.212891, -0.306641" \
+            "-0.107422, -0.195312", \
+            "-0.224609, -0.318359" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -1041,7 +1041,7 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.015625, -0.00195312", \
-            "0.0449219, -0.0253906" \
+            "0.0507812, -0.0195312" \
           );
         }
       }
@@ -1069,36 +1069,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.15646, 0.231129, 0.290627, 0.394266, 0.594671", \
-            "0.194231, 0.26892, 0.328366, 0.43203, 0.632511", \
-            "0.310083, 0.38373, 0.442753, 0.546242, 0.746854" \
+            "0.156557, 0.231255, 0.29076, 0.394402, 0.594808", \
+            "0.194288, 0.268997, 0.328447, 0.432114, 0.632595", \
+            "0.310115, 0.383777, 0.442803, 0.546294, 0.746906" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0548316, 0.119386, 0.182508, 0.313946, 0.591833", \
-            "0.0552252, 0.119569, 0.182608, 0.313989, 0.591853", \
-            "0.0563635, 0.119556, 0.182432, 0.313846, 0.591819" \
+            "0.0548802, 0.119417, 0.182531, 0.313956, 0.591836", \
+            "0.0552502, 0.119593, 0.182625, 0.313997, 0.591856", \
+            "0.0563776, 0.119574, 0.182445, 0.313852, 0.591822" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.226791, 0.290846, 0.331256, 0.391289, 0.491651", \
-            "0.262311, 0.326421, 0.366824, 0.426865, 0.527236", \
-            "0.372732, 0.437141, 0.477561, 0.537623, 0.637997" \
+            "0.226787, 0.290844, 0.331255, 0.391289, 0.491652", \
+            "0.262303, 0.326415, 0.366819, 0.426861, 0.527232", \
+            "0.372709, 0.437117, 0.477537, 0.5376, 0.637975" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0636734, 0.0969081, 0.122318, 0.172271, 0.286618", \
-            "0.0637741, 0.0969862, 0.122398, 0.172326, 0.286637", \
-            "0.064308, 0.0973267, 0.122686, 0.172515, 0.286708" \
+            "0.0636752, 0.0969107, 0.122321, 0.172273, 0.286619", \
+            "0.063775, 0.0969886, 0.1224, 0.172328, 0.286638", \
+            "0.0643025, 0.0973256, 0.122687, 0.172516, 0.286709" \
           );
         }
       }
@@ -1108,18 +1108,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00910503, 0.0092393, 0.00937592, 0.00949555, 0.00955846", \
-            "0.00911726, 0.00923492, 0.00935779, 0.00947837, 0.00955805", \
-            "0.00943123, 0.00945086, 0.00953258, 0.00963731, 0.00974639" \
+            "0.00909805, 0.00923205, 0.00936864, 0.00948831, 0.00955127", \
+            "0.00911171, 0.00922921, 0.00935207, 0.00947267, 0.00955237", \
+            "0.00942536, 0.00944492, 0.00952663, 0.00963135, 0.00974044" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0132429, 0.0129375, 0.0129787, 0.0130288, 0.0130767", \
-            "0.013278, 0.0129782, 0.013015, 0.0130589, 0.0131028", \
-            "0.0137814, 0.0134871, 0.0135183, 0.0135506, 0.0135821" \
+            "0.0132281, 0.0129227, 0.0129639, 0.013014, 0.013062", \
+            "0.0132664, 0.0129667, 0.0130035, 0.0130473, 0.0130912", \
+            "0.0137692, 0.0134749, 0.0135061, 0.0135384, 0.0135699" \
           );
         }
       }
@@ -1138,36 +1138,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.155621, 0.229951, 0.289184, 0.39252, 0.592786", \
-            "0.193438, 0.267813, 0.327007, 0.430369, 0.630703", \
-            "0.309325, 0.382785, 0.441604, 0.544817, 0.745265" \
+            "0.155716, 0.230074, 0.289315, 0.392653, 0.592921", \
+            "0.193493, 0.267888, 0.327086, 0.430451, 0.630786", \
+            "0.309356, 0.38283, 0.441653, 0.544868, 0.745317" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0543642, 0.118672, 0.181594, 0.3132, 0.591682", \
-            "0.0547384, 0.118838, 0.181743, 0.313247, 0.591697", \
-            "0.0560163, 0.118973, 0.181677, 0.31317, 0.591678" \
+            "0.0543959, 0.118706, 0.181618, 0.313212, 0.591686", \
+            "0.0547646, 0.118859, 0.181758, 0.313254, 0.5917", \
+            "0.0560308, 0.118991, 0.181688, 0.313177, 0.59168" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.228014, 0.292164, 0.33282, 0.39257, 0.49297", \
-            "0.263432, 0.327625, 0.368264, 0.42802, 0.528428", \
-            "0.37341, 0.437774, 0.478408, 0.538175, 0.638592" \
+            "0.22801, 0.292163, 0.332819, 0.39257, 0.492971", \
+            "0.263425, 0.327619, 0.36826, 0.428016, 0.528425", \
+            "0.373386, 0.43775, 0.478384, 0.538152, 0.63857" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.064079, 0.0968741, 0.121987, 0.171814, 0.28643", \
-            "0.0641596, 0.0969265, 0.122049, 0.171856, 0.286443", \
-            "0.0645223, 0.0971202, 0.122223, 0.171969, 0.2865" \
+            "0.0640806, 0.0968766, 0.12199, 0.171816, 0.286431", \
+            "0.0641604, 0.0969286, 0.122052, 0.171858, 0.286444", \
+            "0.0645173, 0.0971195, 0.122224, 0.171971, 0.286501" \
           );
         }
       }
@@ -1177,18 +1177,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00904605, 0.00918033, 0.00931694, 0.00943657, 0.00949948", \
-            "0.00905828, 0.00917594, 0.00929881, 0.0094194, 0.00949907", \
-            "0.00937225, 0.00939188, 0.0094736, 0.00957833, 0.00968742" \
+            "0.00903909, 0.00917309, 0.00930968, 0.00942935, 0.00949231", \
+            "0.00905275, 0.00917025, 0.00929311, 0.00941371, 0.00949341", \
+            "0.0093664, 0.00938596, 0.00946767, 0.00957239, 0.00968148" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0132372, 0.0129318, 0.012973, 0.0130231, 0.013071", \
-            "0.0132723, 0.0129725, 0.0130093, 0.0130532, 0.0130971", \
-            "0.0137757, 0.0134814, 0.0135125, 0.0135449, 0.0135764" \
+            "0.0132224, 0.012917, 0.0129582, 0.0130083, 0.0130563", \
+            "0.0132607, 0.012961, 0.0129978, 0.0130416, 0.0130855", \
+            "0.0137635, 0.0134692, 0.0135004, 0.0135327, 0.0135642" \
           );
         }
       }
@@ -1207,36 +1207,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.155838, 0.229845, 0.28917, 0.39251, 0.592922", \
-            "0.193647, 0.2677, 0.326984, 0.430351, 0.63083", \
-            "0.309518, 0.38265, 0.441558, 0.544772, 0.745364" \
+            "0.155934, 0.22997, 0.289303, 0.392645, 0.593059", \
+            "0.193704, 0.267775, 0.327065, 0.430434, 0.630914", \
+            "0.30955, 0.382696, 0.441608, 0.544823, 0.745416" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0545038, 0.118965, 0.181595, 0.313157, 0.591454", \
-            "0.0548944, 0.119123, 0.181742, 0.313203, 0.591469", \
-            "0.0561411, 0.119249, 0.18167, 0.313124, 0.591448" \
+            "0.0545353, 0.118999, 0.181619, 0.313168, 0.591458", \
+            "0.0549205, 0.119149, 0.181757, 0.31321, 0.591472", \
+            "0.0561556, 0.119267, 0.181681, 0.31313, 0.591451" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.228117, 0.29206, 0.332564, 0.392582, 0.492803", \
-            "0.263536, 0.32752, 0.368012, 0.428032, 0.52826", \
-            "0.37352, 0.437675, 0.478162, 0.538193, 0.638428" \
+            "0.228114, 0.292058, 0.332563, 0.392582, 0.492804", \
+            "0.263529, 0.327514, 0.368008, 0.428028, 0.528256", \
+            "0.373496, 0.437651, 0.478139, 0.53817, 0.638405" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0641675, 0.0971794, 0.122056, 0.171839, 0.286266", \
-            "0.0642546, 0.0972334, 0.122119, 0.171881, 0.286279", \
-            "0.0646153, 0.0974319, 0.122297, 0.171994, 0.286335" \
+            "0.0641693, 0.097182, 0.122058, 0.171841, 0.286267", \
+            "0.0642555, 0.0972356, 0.122121, 0.171883, 0.28628", \
+            "0.0646105, 0.0974312, 0.122297, 0.171995, 0.286336" \
           );
         }
       }
@@ -1246,18 +1246,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00905422, 0.00918849, 0.00932511, 0.00944474, 0.00950765", \
-            "0.00906645, 0.00918411, 0.00930697, 0.00942756, 0.00950724", \
-            "0.00938042, 0.00940005, 0.00948177, 0.0095865, 0.00969558" \
+            "0.00904728, 0.00918128, 0.00931787, 0.00943753, 0.0095005", \
+            "0.00906093, 0.00917844, 0.00930129, 0.0094219, 0.00950159", \
+            "0.00937459, 0.00939414, 0.00947585, 0.00958058, 0.00968966" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0132395, 0.0129341, 0.0129753, 0.0130254, 0.0130734", \
-            "0.0132746, 0.0129749, 0.0130117, 0.0130555, 0.0130995", \
-            "0.0137781, 0.0134838, 0.0135149, 0.0135473, 0.0135787" \
+            "0.0132248, 0.0129194, 0.0129606, 0.0130106, 0.0130586", \
+            "0.013263, 0.0129633, 0.0130001, 0.0130439, 0.0130879", \
+            "0.0137658, 0.0134716, 0.0135027, 0.0135351, 0.0135665" \
           );
         }
       }
@@ -1276,36 +1276,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.155788, 0.230194, 0.289486, 0.392972, 0.593427", \
-            "0.193629, 0.268091, 0.327341, 0.43084, 0.631346", \
-            "0.309574, 0.383152, 0.442034, 0.54537, 0.745964" \
+            "0.155883, 0.230318, 0.289618, 0.393107, 0.593562", \
+            "0.193685, 0.268166, 0.327421, 0.430922, 0.631429", \
+            "0.309606, 0.383197, 0.442083, 0.545421, 0.746016" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0543571, 0.118727, 0.181773, 0.31337, 0.591531", \
-            "0.0547352, 0.118898, 0.181914, 0.313418, 0.591549", \
-            "0.0559229, 0.119028, 0.181845, 0.313352, 0.591529" \
+            "0.0543881, 0.11876, 0.181796, 0.313381, 0.591535", \
+            "0.054761, 0.118923, 0.181928, 0.313427, 0.591552", \
+            "0.0559372, 0.119045, 0.181856, 0.313358, 0.591532" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.228058, 0.29256, 0.333107, 0.393121, 0.493622", \
-            "0.263475, 0.328024, 0.368559, 0.42858, 0.529086", \
-            "0.37341, 0.438101, 0.478646, 0.538687, 0.639205" \
+            "0.228054, 0.292558, 0.333106, 0.393121, 0.493622", \
+            "0.263468, 0.328019, 0.368554, 0.428576, 0.529083", \
+            "0.373386, 0.438077, 0.478622, 0.538664, 0.639182" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0641882, 0.0971338, 0.122346, 0.172159, 0.286452", \
-            "0.0642724, 0.0971815, 0.122398, 0.172194, 0.286469", \
-            "0.0646059, 0.0973672, 0.122562, 0.172293, 0.286516" \
+            "0.0641898, 0.0971363, 0.122348, 0.172161, 0.286453", \
+            "0.0642733, 0.0971837, 0.122401, 0.172196, 0.28647", \
+            "0.0646009, 0.0973666, 0.122562, 0.172295, 0.286517" \
           );
         }
       }
@@ -1315,18 +1315,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00889304, 0.00902732, 0.00916393, 0.00928356, 0.00934647", \
-            "0.00890527, 0.00902293, 0.0091458, 0.00926639, 0.00934606", \
-            "0.00921924, 0.00923887, 0.00932059, 0.00942532, 0.00953441" \
+            "0.00888609, 0.00902009, 0.00915668, 0.00927634, 0.00933931", \
+            "0.00889974, 0.00901725, 0.00914011, 0.00926071, 0.0093404", \
+            "0.0092134, 0.00923295, 0.00931466, 0.00941939, 0.00952847" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0132312, 0.0129258, 0.012967, 0.0130171, 0.013065", \
-            "0.0132663, 0.0129665, 0.0130033, 0.0130472, 0.0130911", \
-            "0.0137697, 0.0134754, 0.0135066, 0.0135389, 0.0135704" \
+            "0.0132164, 0.012911, 0.0129522, 0.0130023, 0.0130503", \
+            "0.0132547, 0.012955, 0.0129918, 0.0130356, 0.0130795", \
+            "0.0137575, 0.0134632, 0.0134944, 0.0135267, 0.0135582" \
           );
         }
       }

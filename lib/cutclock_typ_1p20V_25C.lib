@@ -200,61 +200,61 @@ library (cutclock_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 607.121;
+    cell_leakage_power : 607.023;
     leakage_power () {
-      value : 558.181;
+      value : 558.178;
       when : "!LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 558.181;
+      value : 558.178;
       when : "!LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 526.771;
+      value : 526.224;
       when : "!LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 526.771;
+      value : 526.224;
       when : "!LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 526.771;
+      value : 526.224;
       when : "!LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 526.771;
+      value : 526.224;
       when : "!LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 495.361;
+      value : 494.271;
       when : "!LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 495.361;
+      value : 494.271;
       when : "!LCK&D0&D1&CK";
     }
     leakage_power () {
-      value : 607.121;
+      value : 607.023;
       when : "LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 607.121;
+      value : 607.023;
       when : "LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 571.287;
+      value : 571.238;
       when : "LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 571.287;
+      value : 571.238;
       when : "LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 571.287;
+      value : 571.238;
       when : "LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 571.287;
+      value : 571.238;
       when : "LCK&D0&!D1&CK";
     }
     leakage_power () {
@@ -277,21 +277,21 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00867947;
-      rise_capacitance : 0.00861135;
-      fall_capacitance : 0.00874758;
+      capacitance : 0.00864393;
+      rise_capacitance : 0.00857582;
+      fall_capacitance : 0.00871204;
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.122609;
-      min_pulse_width_low : 0.133906;
+      min_pulse_width_low : 0.145203;
       internal_power () {
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00713916, 0.00681577, 0.00715232");
+          values ("0.00714383, 0.00681726, 0.00715292");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00505944, 0.00470307, 0.00517864");
+          values ("0.00506463, 0.00470718, 0.00518061");
         }
       }
     }
@@ -299,9 +299,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00137354;
-      rise_capacitance : 0.00137355;
-      fall_capacitance : 0.00137353;
+      capacitance : 0.00135502;
+      rise_capacitance : 0.00135503;
+      fall_capacitance : 0.00135501;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -310,8 +310,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.138672, 0.232422", \
-            "0.203125, 0.296875" \
+            "0.144531, 0.244141", \
+            "0.208984, 0.308594" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -330,15 +330,15 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0839844, -0.177734", \
-            "-0.189453, -0.283203" \
+            "-0.0898437, -0.183594", \
+            "-0.195312, -0.294922" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.00195312, -0.0253906", \
+            "-0.00195312, -0.03125", \
             "0.00390625, -0.0664062" \
           );
         }
@@ -348,9 +348,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00130713;
-      rise_capacitance : 0.00130714;
-      fall_capacitance : 0.00130712;
+      capacitance : 0.0012886;
+      rise_capacitance : 0.00128861;
+      fall_capacitance : 0.00128859;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -359,8 +359,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.138672, 0.232422", \
-            "0.203125, 0.296875" \
+            "0.144531, 0.244141", \
+            "0.208984, 0.308594" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -379,15 +379,15 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0839844, -0.177734", \
-            "-0.189453, -0.283203" \
+            "-0.0898437, -0.183594", \
+            "-0.195312, -0.294922" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.00195312, -0.0253906", \
+            "-0.00195312, -0.03125", \
             "0.00390625, -0.0664062" \
           );
         }
@@ -416,36 +416,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0959486, 0.142712, 0.179983, 0.245715, 0.37336", \
-            "0.132469, 0.178957, 0.216107, 0.281836, 0.409577", \
-            "0.231137, 0.280155, 0.316851, 0.382112, 0.509693" \
+            "0.0959948, 0.142771, 0.180045, 0.245779, 0.373425", \
+            "0.132494, 0.178991, 0.216143, 0.281873, 0.409615", \
+            "0.23115, 0.280173, 0.31687, 0.382132, 0.509714" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0344004, 0.0750065, 0.115542, 0.200777, 0.380563", \
-            "0.0344444, 0.0750007, 0.115561, 0.200783, 0.380568", \
-            "0.0440267, 0.0787879, 0.116811, 0.200911, 0.380549" \
+            "0.0344164, 0.0750215, 0.115552, 0.200781, 0.380565", \
+            "0.0344584, 0.07501, 0.115567, 0.200787, 0.380569", \
+            "0.0440304, 0.0787941, 0.116817, 0.200915, 0.38055" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.127839, 0.169717, 0.195194, 0.231939, 0.292433", \
-            "0.164162, 0.20611, 0.231596, 0.268356, 0.328863", \
-            "0.236879, 0.278503, 0.303949, 0.340728, 0.401231" \
+            "0.127833, 0.169712, 0.195189, 0.231934, 0.292429", \
+            "0.164145, 0.206093, 0.231579, 0.26834, 0.328848", \
+            "0.236866, 0.278488, 0.303933, 0.340711, 0.401214" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0433225, 0.0630638, 0.0772993, 0.106248, 0.174224", \
-            "0.0435382, 0.063207, 0.0774281, 0.106327, 0.174247", \
-            "0.0435135, 0.063139, 0.0774789, 0.106396, 0.174278" \
+            "0.0433237, 0.0630653, 0.0773007, 0.106249, 0.174225", \
+            "0.0435367, 0.0632065, 0.0774284, 0.106327, 0.174248", \
+            "0.0435091, 0.0631359, 0.0774756, 0.106395, 0.174277" \
           );
         }
       }
@@ -455,18 +455,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0108985, 0.0110265, 0.0111953, 0.0113422, 0.011463", \
-            "0.0110041, 0.0110816, 0.0112175, 0.0113598, 0.0115083", \
-            "0.0120717, 0.0118509, 0.0118947, 0.0119755, 0.0121203" \
+            "0.0108991, 0.0110267, 0.0111955, 0.0113424, 0.0114633", \
+            "0.0110043, 0.0110817, 0.0112175, 0.0113599, 0.0115084", \
+            "0.0120717, 0.0118508, 0.0118945, 0.0119753, 0.0121201" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0166869, 0.0160815, 0.0160871, 0.0161095, 0.0161654", \
-            "0.0169742, 0.0163712, 0.0163621, 0.0163815, 0.0164323", \
-            "0.017939, 0.0172999, 0.017274, 0.0172943, 0.0173366" \
+            "0.0166775, 0.0160721, 0.0160777, 0.0161001, 0.016156", \
+            "0.0169655, 0.0163625, 0.0163535, 0.0163728, 0.0164237", \
+            "0.0179298, 0.0172908, 0.017265, 0.0172852, 0.0173276" \
           );
         }
       }
@@ -485,36 +485,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0955596, 0.14228, 0.179476, 0.24515, 0.37281", \
-            "0.132129, 0.178636, 0.215726, 0.281385, 0.409118", \
-            "0.230785, 0.279926, 0.316588, 0.381789, 0.509339" \
+            "0.0956047, 0.142338, 0.179538, 0.245213, 0.372874", \
+            "0.132153, 0.178669, 0.215761, 0.281421, 0.409155", \
+            "0.230799, 0.279943, 0.316607, 0.381809, 0.50936" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0341241, 0.0747411, 0.115249, 0.200524, 0.380382", \
-            "0.0341458, 0.0747661, 0.115292, 0.200529, 0.380392", \
-            "0.0438358, 0.0785839, 0.116569, 0.200684, 0.380381" \
+            "0.0341405, 0.0747568, 0.11526, 0.200528, 0.380385", \
+            "0.0341605, 0.0747756, 0.115299, 0.200532, 0.380394", \
+            "0.0438397, 0.0785902, 0.116575, 0.200688, 0.380382" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.128646, 0.170689, 0.196265, 0.232976, 0.293545", \
-            "0.164727, 0.206798, 0.232372, 0.269087, 0.329667", \
-            "0.237203, 0.278851, 0.304395, 0.341138, 0.401731" \
+            "0.128639, 0.170684, 0.19626, 0.232972, 0.293541", \
+            "0.16471, 0.206781, 0.232356, 0.269071, 0.329652", \
+            "0.23719, 0.278837, 0.304379, 0.341121, 0.401714" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.043617, 0.0631225, 0.0772571, 0.106135, 0.174108", \
-            "0.0437002, 0.0631967, 0.0773156, 0.106192, 0.174108", \
-            "0.0435941, 0.0630464, 0.0773151, 0.106203, 0.174143" \
+            "0.0436186, 0.0631238, 0.0772583, 0.106136, 0.174109", \
+            "0.0436993, 0.0631968, 0.0773163, 0.106192, 0.174109", \
+            "0.0435897, 0.0630424, 0.077312, 0.106201, 0.174142" \
           );
         }
       }
@@ -524,18 +524,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0107349, 0.0108628, 0.0110317, 0.0111786, 0.0112994", \
-            "0.0108404, 0.010918, 0.0110538, 0.0111962, 0.0113447", \
-            "0.0119081, 0.0116872, 0.011731, 0.0118118, 0.0119566" \
+            "0.0107355, 0.010863, 0.0110318, 0.0111788, 0.0112996", \
+            "0.0108407, 0.010918, 0.0110539, 0.0111962, 0.0113447", \
+            "0.011908, 0.0116871, 0.0117309, 0.0118117, 0.0119565" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0166173, 0.0160119, 0.0160175, 0.0160399, 0.0160958", \
-            "0.0169046, 0.0163016, 0.0162925, 0.0163119, 0.0163627", \
-            "0.0178693, 0.0172303, 0.0172044, 0.0172247, 0.017267" \
+            "0.016608, 0.0160025, 0.0160082, 0.0160305, 0.0160864", \
+            "0.0168959, 0.0162929, 0.0162839, 0.0163033, 0.0163541", \
+            "0.0178602, 0.0172212, 0.0171954, 0.0172157, 0.017258" \
           );
         }
       }
@@ -555,261 +555,261 @@ library (cutclock_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 1133.86;
+    cell_leakage_power : 1133.66;
     leakage_power () {
-      value : 1075.55;
+      value : 1075.54;
       when : "!LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1075.55;
+      value : 1075.54;
       when : "!LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1044.14;
+      value : 1043.59;
       when : "!LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1044.14;
+      value : 1043.59;
       when : "!LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1044.14;
+      value : 1043.59;
       when : "!LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1044.14;
+      value : 1043.59;
       when : "!LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1044.14;
+      value : 1043.59;
       when : "!LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1044.14;
+      value : 1043.59;
       when : "!LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 981.318;
+      value : 979.68;
       when : "!LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 981.318;
+      value : 979.68;
       when : "!LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1044.14;
+      value : 1043.59;
       when : "!LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1044.14;
+      value : 1043.59;
       when : "!LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 981.318;
+      value : 979.68;
       when : "!LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 981.318;
+      value : 979.68;
       when : "!LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1012.73;
+      value : 1011.63;
       when : "!LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 981.318;
+      value : 979.68;
       when : "!LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 981.318;
+      value : 979.68;
       when : "!LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 981.318;
+      value : 979.68;
       when : "!LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 981.318;
+      value : 979.68;
       when : "!LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 949.908;
+      value : 947.725;
       when : "!LCK&D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 949.908;
+      value : 947.725;
       when : "!LCK&D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1133.86;
+      value : 1133.66;
       when : "LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1133.86;
+      value : 1133.66;
       when : "LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1098.03;
+      value : 1097.88;
       when : "LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1098.03;
+      value : 1097.88;
       when : "LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1098.03;
+      value : 1097.88;
       when : "LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1098.03;
+      value : 1097.88;
       when : "LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1098.03;
+      value : 1097.88;
       when : "LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1098.03;
+      value : 1097.88;
       when : "LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 1026.36;
+      value : 1026.31;
       when : "LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 1026.36;
+      value : 1026.31;
       when : "LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1098.03;
+      value : 1097.88;
       when : "LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1098.03;
+      value : 1097.88;
       when : "LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 1026.36;
+      value : 1026.31;
       when : "LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 1026.36;
+      value : 1026.31;
       when : "LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1062.19;
+      value : 1062.1;
       when : "LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1026.36;
+      value : 1026.31;
       when : "LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1026.36;
+      value : 1026.31;
       when : "LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1026.36;
+      value : 1026.31;
       when : "LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1026.36;
+      value : 1026.31;
       when : "LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 990.528;
+      value : 990.527;
       when : "LCK&D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 990.528;
+      value : 990.527;
       when : "LCK&D0&D1&D2&D3&CK";
     }
     ff (IQ0, IQ0N) {
@@ -832,21 +832,21 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0142683;
-      rise_capacitance : 0.0141458;
-      fall_capacitance : 0.0143908;
+      capacitance : 0.0141972;
+      rise_capacitance : 0.0140747;
+      fall_capacitance : 0.0143198;
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.122609;
-      min_pulse_width_low : 0.133906;
+      min_pulse_width_low : 0.145203;
       internal_power () {
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0129219, 0.0122562, 0.0122299");
+          values ("0.0129317, 0.01226, 0.0122312");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0090156, 0.0082182, 0.00837871");
+          values ("0.00902709, 0.00822761, 0.00838392");
         }
       }
     }
@@ -854,9 +854,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00137354;
-      rise_capacitance : 0.00137355;
-      fall_capacitance : 0.00137353;
+      capacitance : 0.00135502;
+      rise_capacitance : 0.00135503;
+      fall_capacitance : 0.00135501;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -865,8 +865,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.138672, 0.232422", \
-            "0.203125, 0.296875" \
+            "0.144531, 0.244141", \
+            "0.208984, 0.308594" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -885,8 +885,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0898437, -0.183594", \
-            "-0.189453, -0.283203" \
+            "-0.0957031, -0.189453", \
+            "-0.195312, -0.294922" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -894,7 +894,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.00390625, -0.0195312", \
-            "0.0214844, -0.0429687" \
+            "0.0214844, -0.0488281" \
           );
         }
       }
@@ -903,9 +903,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00130695;
-      rise_capacitance : 0.00130696;
-      fall_capacitance : 0.00130694;
+      capacitance : 0.00128841;
+      rise_capacitance : 0.00128842;
+      fall_capacitance : 0.0012884;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -914,8 +914,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.138672, 0.232422", \
-            "0.203125, 0.296875" \
+            "0.144531, 0.244141", \
+            "0.208984, 0.308594" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -934,8 +934,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0898437, -0.183594", \
-            "-0.189453, -0.283203" \
+            "-0.0957031, -0.189453", \
+            "-0.195312, -0.294922" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -952,9 +952,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00137423;
-      rise_capacitance : 0.00137424;
-      fall_capacitance : 0.00137422;
+      capacitance : 0.00135571;
+      rise_capacitance : 0.00135572;
+      fall_capacitance : 0.0013557;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -963,8 +963,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.138672, 0.232422", \
-            "0.203125, 0.296875" \
+            "0.144531, 0.244141", \
+            "0.208984, 0.308594" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -983,8 +983,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0898437, -0.183594", \
-            "-0.189453, -0.283203" \
+            "-0.0957031, -0.189453", \
+            "-0.195312, -0.294922" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -992,7 +992,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.00390625, -0.0195312", \
-            "0.0214844, -0.0429687" \
+            "0.0214844, -0.0488281" \
           );
         }
       }
@@ -1001,9 +1001,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00130713;
-      rise_capacitance : 0.00130714;
-      fall_capacitance : 0.00130712;
+      capacitance : 0.0012886;
+      rise_capacitance : 0.00128861;
+      fall_capacitance : 0.00128859;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -1012,8 +1012,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.138672, 0.232422", \
-            "0.203125, 0.296875" \
+            "0.144531, 0.244141", \
+            "0.208984, 0.308594" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -1032,8 +1032,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0898437, -0.183594", \
-            "-0.189453, -0.283203" \
+            "-0.0957031, -0.189453", \
+            "-0.195312, -0.294922" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -1069,36 +1069,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0965105, 0.143276, 0.18063, 0.246411, 0.374063", \
-            "0.133217, 0.179813, 0.217057, 0.282828, 0.41057", \
-            "0.237706, 0.286176, 0.322918, 0.38826, 0.515865" \
+            "0.0965563, 0.143336, 0.180693, 0.246475, 0.374129", \
+            "0.133241, 0.179847, 0.217093, 0.282865, 0.410608", \
+            "0.237721, 0.286194, 0.322938, 0.388281, 0.515887" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0337997, 0.0750617, 0.115692, 0.200878, 0.380584", \
-            "0.0339833, 0.0750623, 0.115705, 0.200902, 0.380586", \
-            "0.0424194, 0.0781733, 0.116639, 0.200952, 0.380556" \
+            "0.0338248, 0.0750762, 0.115701, 0.200884, 0.380586", \
+            "0.0339963, 0.075076, 0.115714, 0.200906, 0.380587", \
+            "0.0424239, 0.0781791, 0.116644, 0.200955, 0.380558" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.14762, 0.189223, 0.214595, 0.251282, 0.311856", \
-            "0.183585, 0.225261, 0.250634, 0.287334, 0.347914", \
-            "0.27773, 0.319478, 0.344862, 0.381571, 0.442149" \
+            "0.147618, 0.189222, 0.214595, 0.251283, 0.311857", \
+            "0.183577, 0.225254, 0.250627, 0.287328, 0.347908", \
+            "0.277718, 0.319464, 0.344847, 0.381556, 0.442134" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.043116, 0.0629837, 0.0772221, 0.106183, 0.174195", \
-            "0.0432839, 0.063071, 0.0773043, 0.106249, 0.174225", \
-            "0.0437292, 0.0634172, 0.077546, 0.106388, 0.174274" \
+            "0.0431173, 0.062985, 0.0772233, 0.106184, 0.174195", \
+            "0.0432839, 0.063072, 0.0773054, 0.10625, 0.174225", \
+            "0.043724, 0.0634141, 0.0775448, 0.106388, 0.174275" \
           );
         }
       }
@@ -1108,18 +1108,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0114623, 0.0115974, 0.0117709, 0.0119306, 0.0120301", \
-            "0.0115644, 0.0116542, 0.0117919, 0.0119459, 0.0120771", \
-            "0.0126465, 0.0124525, 0.0124975, 0.0125899, 0.0127281" \
+            "0.0114538, 0.0115885, 0.011762, 0.0119217, 0.0120213", \
+            "0.0115571, 0.0116467, 0.0117844, 0.0119384, 0.0120696", \
+            "0.0126385, 0.0124444, 0.0124893, 0.0125817, 0.01272" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0177546, 0.0171115, 0.0171349, 0.0171742, 0.0172237", \
-            "0.0179569, 0.0173239, 0.01734, 0.0173682, 0.0174089", \
-            "0.0191857, 0.0185296, 0.0185361, 0.0185503, 0.0185737" \
+            "0.0177366, 0.0170936, 0.0171169, 0.0171562, 0.0172057", \
+            "0.0179417, 0.0173087, 0.0173248, 0.0173531, 0.0173938", \
+            "0.0191691, 0.0185132, 0.0185197, 0.0185339, 0.0185572" \
           );
         }
       }
@@ -1138,36 +1138,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0960695, 0.142629, 0.179819, 0.245444, 0.372998", \
-            "0.132811, 0.179233, 0.216326, 0.281943, 0.409578", \
-            "0.237177, 0.285578, 0.3222, 0.3874, 0.514919" \
+            "0.0961142, 0.142687, 0.179881, 0.245508, 0.373063", \
+            "0.132835, 0.179266, 0.216361, 0.281979, 0.409615", \
+            "0.237191, 0.285596, 0.32222, 0.387421, 0.51494" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0335015, 0.0746254, 0.115167, 0.200458, 0.380495", \
-            "0.0337142, 0.0746712, 0.115217, 0.200475, 0.380505", \
-            "0.04223, 0.0778377, 0.116201, 0.200583, 0.380487" \
+            "0.0335173, 0.0746409, 0.115178, 0.200462, 0.380497", \
+            "0.0337277, 0.0746805, 0.115223, 0.200479, 0.380507", \
+            "0.0422347, 0.0778438, 0.116207, 0.200586, 0.380489" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.148378, 0.18996, 0.215443, 0.251947, 0.312584", \
-            "0.184206, 0.22583, 0.251306, 0.287815, 0.34846", \
-            "0.278059, 0.319673, 0.345151, 0.381658, 0.442307" \
+            "0.148377, 0.18996, 0.215443, 0.251947, 0.312584", \
+            "0.184198, 0.225823, 0.251299, 0.287808, 0.348454", \
+            "0.278047, 0.319659, 0.345136, 0.381643, 0.442292" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0433408, 0.0628335, 0.0769158, 0.105829, 0.174076", \
-            "0.0434458, 0.0628856, 0.0769891, 0.105875, 0.174092", \
-            "0.0437712, 0.0631427, 0.0771611, 0.105977, 0.174129" \
+            "0.0433421, 0.0628349, 0.076917, 0.10583, 0.174076", \
+            "0.0434461, 0.0628862, 0.0769899, 0.105876, 0.174092", \
+            "0.0437662, 0.0631387, 0.0771591, 0.105977, 0.174129" \
           );
         }
       }
@@ -1177,18 +1177,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0114073, 0.0115423, 0.0117159, 0.0118755, 0.0119751", \
-            "0.0115093, 0.0115992, 0.0117368, 0.0118909, 0.0120221", \
-            "0.0125915, 0.0123975, 0.0124425, 0.0125349, 0.0126731" \
+            "0.0113988, 0.0115335, 0.011707, 0.0118667, 0.0119663", \
+            "0.0115021, 0.0115917, 0.0117294, 0.0118834, 0.0120146", \
+            "0.0125835, 0.0123894, 0.0124343, 0.0125267, 0.0126649" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0177317, 0.0170887, 0.0171121, 0.0171513, 0.0172008", \
-            "0.017934, 0.017301, 0.0173171, 0.0173454, 0.0173861", \
-            "0.0191629, 0.0185068, 0.0185132, 0.0185274, 0.0185508" \
+            "0.0177138, 0.0170708, 0.0170941, 0.0171333, 0.0171829", \
+            "0.0179189, 0.0172859, 0.017302, 0.0173302, 0.0173709", \
+            "0.0191463, 0.0184903, 0.0184968, 0.018511, 0.0185344" \
           );
         }
       }
@@ -1207,36 +1207,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0961902, 0.142546, 0.179788, 0.245413, 0.373066", \
-            "0.132927, 0.179143, 0.216288, 0.281904, 0.409637", \
-            "0.237305, 0.285494, 0.322161, 0.387354, 0.514947" \
+            "0.0962355, 0.142605, 0.179851, 0.245477, 0.373131", \
+            "0.132951, 0.179176, 0.216323, 0.28194, 0.409674", \
+            "0.237319, 0.285512, 0.322181, 0.387375, 0.514969" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0335838, 0.0748121, 0.115162, 0.200428, 0.380346", \
-            "0.0338124, 0.0748566, 0.11521, 0.200443, 0.380355", \
-            "0.0423014, 0.0780342, 0.116194, 0.200551, 0.380337" \
+            "0.0335996, 0.074828, 0.115173, 0.200432, 0.380348", \
+            "0.0338259, 0.0748661, 0.115217, 0.200448, 0.380357", \
+            "0.0423061, 0.0780404, 0.1162, 0.200554, 0.380339" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.148449, 0.189914, 0.215299, 0.251971, 0.312449", \
-            "0.184277, 0.225784, 0.251162, 0.287839, 0.348323", \
-            "0.27814, 0.31964, 0.345012, 0.381696, 0.442177" \
+            "0.148448, 0.189914, 0.215299, 0.251972, 0.31245", \
+            "0.184269, 0.225777, 0.251155, 0.287833, 0.348317", \
+            "0.278128, 0.319625, 0.344997, 0.381681, 0.442163" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0433998, 0.0630655, 0.0769669, 0.105855, 0.173974", \
-            "0.0435036, 0.0631263, 0.0770414, 0.105902, 0.17399", \
-            "0.0438326, 0.0633856, 0.0772117, 0.106002, 0.174026" \
+            "0.0434012, 0.0630669, 0.076968, 0.105856, 0.173975", \
+            "0.043504, 0.0631269, 0.0770421, 0.105902, 0.173991", \
+            "0.0438277, 0.0633816, 0.0772096, 0.106002, 0.174026" \
           );
         }
       }
@@ -1246,18 +1246,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0114172, 0.0115523, 0.0117258, 0.0118855, 0.011985", \
-            "0.0115193, 0.0116091, 0.0117468, 0.0119008, 0.0120321", \
-            "0.0126015, 0.0124075, 0.0124524, 0.0125449, 0.0126831" \
+            "0.0114088, 0.0115435, 0.011717, 0.0118767, 0.0119763", \
+            "0.0115121, 0.0116017, 0.0117394, 0.0118934, 0.0120246", \
+            "0.0125935, 0.0123994, 0.0124443, 0.0125367, 0.0126749" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0177347, 0.0170916, 0.017115, 0.0171542, 0.0172038", \
-            "0.017937, 0.017304, 0.0173201, 0.0173483, 0.017389", \
-            "0.0191658, 0.0185097, 0.0185162, 0.0185304, 0.0185538" \
+            "0.0177167, 0.0170737, 0.017097, 0.0171363, 0.0171858", \
+            "0.0179218, 0.0172888, 0.0173049, 0.0173332, 0.0173739", \
+            "0.0191492, 0.0184933, 0.0184998, 0.018514, 0.0185374" \
           );
         }
       }
@@ -1276,36 +1276,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0961643, 0.142788, 0.180018, 0.245722, 0.373398", \
-            "0.132922, 0.179422, 0.216556, 0.28224, 0.409984", \
-            "0.237404, 0.285884, 0.322559, 0.387825, 0.51541" \
+            "0.0962092, 0.142846, 0.18008, 0.245785, 0.373463", \
+            "0.132946, 0.179455, 0.216591, 0.282276, 0.41002", \
+            "0.237419, 0.285902, 0.322579, 0.387846, 0.515432" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0334971, 0.0746809, 0.11528, 0.200549, 0.380394", \
-            "0.0337154, 0.0747127, 0.115321, 0.200576, 0.380403", \
-            "0.0421491, 0.0778774, 0.116318, 0.200686, 0.380384" \
+            "0.0335127, 0.0746961, 0.11529, 0.200553, 0.380396", \
+            "0.0337286, 0.0747219, 0.115327, 0.200581, 0.380404", \
+            "0.0421536, 0.0778834, 0.116323, 0.20069, 0.380385" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.148414, 0.190245, 0.215688, 0.252361, 0.313022", \
-            "0.184232, 0.226109, 0.251549, 0.288228, 0.348895", \
-            "0.278074, 0.319921, 0.345356, 0.382042, 0.44272" \
+            "0.148413, 0.190245, 0.215688, 0.252361, 0.313023", \
+            "0.184224, 0.226101, 0.251542, 0.288221, 0.348889", \
+            "0.278062, 0.319906, 0.345342, 0.382028, 0.442706" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0434412, 0.0630518, 0.0771868, 0.106078, 0.174093", \
-            "0.0435407, 0.0631266, 0.0772524, 0.106128, 0.174104", \
-            "0.0438633, 0.0633765, 0.0774149, 0.106209, 0.174136" \
+            "0.0434425, 0.0630532, 0.0771879, 0.106079, 0.174094", \
+            "0.043541, 0.0631273, 0.0772532, 0.106128, 0.174105", \
+            "0.0438583, 0.0633727, 0.077413, 0.106209, 0.174137" \
           );
         }
       }
@@ -1315,18 +1315,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0112241, 0.0113592, 0.0115327, 0.0116923, 0.0117919", \
-            "0.0113262, 0.011416, 0.0115537, 0.0117077, 0.0118389", \
-            "0.0124083, 0.0122143, 0.0122593, 0.0123517, 0.0124899" \
+            "0.0112156, 0.0113503, 0.0115238, 0.0116835, 0.0117831", \
+            "0.0113189, 0.0114085, 0.0115462, 0.0117002, 0.0118314", \
+            "0.0124003, 0.0122062, 0.0122511, 0.0123435, 0.0124818" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0177142, 0.0170711, 0.0170945, 0.0171337, 0.0171833", \
-            "0.0179165, 0.0172834, 0.0172996, 0.0173278, 0.0173685", \
-            "0.0191453, 0.0184892, 0.0184957, 0.0185099, 0.0185332" \
+            "0.0176962, 0.0170532, 0.0170765, 0.0171158, 0.0171653", \
+            "0.0179013, 0.0172683, 0.0172844, 0.0173127, 0.0173534", \
+            "0.0191287, 0.0184727, 0.0184792, 0.0184934, 0.0185168" \
           );
         }
       }

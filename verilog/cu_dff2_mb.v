@@ -24,9 +24,9 @@ module cu_dff2_mb (LCK, D0, D1, CK, Q0, Q1);
     specify
         (posedge LCK => (Q0 : D0)) = (0.179, 0.206);
         (posedge LCK => (Q1 : D1)) = (0.179, 0.207);
-        $setuphold (posedge LCK, D0, 0.297, 0.004);
-        $setuphold (posedge LCK, D1, 0.297, 0.004);
+        $setuphold (posedge LCK, D0, 0.309, 0.004);
+        $setuphold (posedge LCK, D1, 0.309, 0.004);
         $width (posedge LCK, 0.123);
-        $width (negedge LCK, 0.134);
+        $width (negedge LCK, 0.145);
     endspecify
 endmodule

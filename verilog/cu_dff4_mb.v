@@ -34,11 +34,11 @@ module cu_dff4_mb (LCK, D0, D1, D2, D3, CK, Q0, Q1, Q2, Q3);
         (posedge LCK => (Q1 : D1)) = (0.179, 0.226);
         (posedge LCK => (Q2 : D2)) = (0.179, 0.226);
         (posedge LCK => (Q3 : D3)) = (0.179, 0.226);
-        $setuphold (posedge LCK, D0, 0.297, 0.021);
-        $setuphold (posedge LCK, D1, 0.297, 0.027);
-        $setuphold (posedge LCK, D2, 0.297, 0.021);
-        $setuphold (posedge LCK, D3, 0.297, 0.027);
+        $setuphold (posedge LCK, D0, 0.309, 0.021);
+        $setuphold (posedge LCK, D1, 0.309, 0.027);
+        $setuphold (posedge LCK, D2, 0.309, 0.021);
+        $setuphold (posedge LCK, D3, 0.309, 0.027);
         $width (posedge LCK, 0.123);
-        $width (negedge LCK, 0.134);
+        $width (negedge LCK, 0.145);
     endspecify
 endmodule
