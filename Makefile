@@ -39,7 +39,7 @@ FIRST_OUT   := $(STUDY)/first_drawing
 FIRST_GDS   := $(FIRST_OUT)/cu_clkdrv_first.gds $(FIRST_OUT)/cu_dff4_first.gds
 FIRST_SPICE := $(FIRST_GDS:%.gds=%.spice)
 
-.PHONY: all views gds lef char step datasheets block venv kpex study update test signoff lvs rows extraction area check clean
+.PHONY: all views gds lef char step datasheets block venv kpex study update test signoff corners lvs rows extraction area check clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
@@ -49,7 +49,7 @@ FIRST_SPICE := $(FIRST_GDS:%.gds=%.spice)
 all: views char datasheets block signoff
 
 # Each step is timed, so that CI's log gives the run time of every step
-CHECK_STEPS := views char datasheets block kpex test signoff lvs rows extraction area
+CHECK_STEPS := views char datasheets block kpex test signoff corners lvs rows extraction area
 
 check:
 	@for step in $(CHECK_STEPS); do \
@@ -235,6 +235,11 @@ test: $(EXTRACTED) $(KPEXED) $(FIRST_SPICE) $(STUDY_KIT)
 
 signoff: views char datasheets block
 	signoff run $(CONFIG)
+
+# The race bench of the group at the six corners of the clock study, which
+# have no Liberty files and so stand in a configuration of their own
+corners: views
+	signoff run signoff/corners.toml
 
 # Both read the report of the signoff run before them
 lvs:
