@@ -6,6 +6,7 @@ set root    [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests]
 set passed  0
 set failed  0
+set missed  0
 
 # Runs a command from the project root and returns its exit code and output
 proc run {args} {
@@ -20,59 +21,7 @@ proc run {args} {
     return [list -1 $output]
 }
 
-# Records one case: exit code and a line of its output as expected
-proc expect_exit {name expected result {pattern *}} {
-    lassign $result code output
-    if {$code == $expected && [string match $pattern $output]} {
-        puts "PASS  $name"
-        incr ::passed
-    } else {
-        puts "FAIL  $name: exit $code, expected $expected with output $pattern"
-        foreach line [split $output "\n"] {
-            puts "      $line"
-        }
-        incr ::failed
-    }
-}
-
-# Records one case: a script whose result must match a pattern
-proc expect_result {name script pattern} {
-    if {[catch {uplevel #0 $script} result]} {
-        puts "FAIL  $name: stopped with $result"
-        incr ::failed
-    } elseif {[string match $pattern $result]} {
-        puts "PASS  $name"
-        incr ::passed
-    } else {
-        puts "FAIL  $name: gave '$result', expected $pattern"
-        incr ::failed
-    }
-}
-
-# Records one case: a script that must stop with an error matching a pattern
-proc expect_error {name script pattern} {
-    if {![catch {uplevel #0 $script} result]} {
-        puts "FAIL  $name: gave '$result' where an error was expected"
-        incr ::failed
-    } elseif {[string match $pattern $result]} {
-        puts "PASS  $name"
-        incr ::passed
-    } else {
-        puts "FAIL  $name: stopped with '$result', expected $pattern"
-        incr ::failed
-    }
-}
-
-# Records one case: a figure within a share of its reference
-proc expect_near {name value reference share} {
-    if {[string is double -strict $value] && abs($value - $reference) <= $share * abs($reference)} {
-        puts "PASS  $name: $value against $reference"
-        incr ::passed
-    } else {
-        puts "FAIL  $name: $value is not within [expr {100 * $share}]% of $reference"
-        incr ::failed
-    }
-}
+source [file join $root tests verdicts.tcl]
 
 # Gate oxide capacitance in F of the devices of a CDL whose gate is a pin.
 # The thicknesses are the typical TGOXPW over the PWell for NMOS and TGOXNW
@@ -212,6 +161,8 @@ if {$argc > 0} {
 }
 
 cd $root
+set listed [listed_misses [file join $root signoff pending]]
+set seen   {}
 file delete -force $scratch
 file mkdir $scratch
 foreach suite $suites {
@@ -221,5 +172,13 @@ foreach suite $suites {
     }
 }
 
-puts "$passed passed, $failed failed"
+# A row of a listed miss must name a case that ran, when every file runs
+if {$argc == 0} {
+    foreach name [unseen_misses] {
+        puts "FAIL  $name: listed as a miss in signoff/pending, but no case of that name ran"
+        incr failed
+    }
+}
+
+puts "$passed passed, $failed failed, $missed listed misses"
 exit [expr {$failed > 0}]

@@ -112,7 +112,7 @@ expect_result ck_cap/driver_copy {
 
 expect_error ck_cap/driver_copy_wider {
     ck_cap_copy [file join $ck_cap_cases copy_wider.sp] cells/cu_clkdrv_x4.cdl
-} {*copies device mn1 as CK_N CK VSS VSS sg13_lv_nmos 350.0 130.0, and cells/cu_clkdrv_x4.cdl gives CK_N CK VSS VSS sg13_lv_nmos 300.0 130.0}
+} {*copies device mn1 as CK_N CK VSS VSS sg13_lv_nmos 550.0 130.0, and cells/cu_clkdrv_x4.cdl gives CK_N CK VSS VSS sg13_lv_nmos 450.0 130.0}
 
 expect_error ck_cap/driver_copy_missing {
     ck_cap_copy [file join $ck_cap_cases no_dff4.sp] cells/cu_clkdrv_x4.cdl

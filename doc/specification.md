@@ -106,12 +106,12 @@ cu_clkdrv_x4 is the local clock driver of one 4-bit group and the first slice of
 
 | Device | Model | W (um) | L (um) | Source | Drain |
 |--------|-------|--------|--------|--------|-------|
-| MN1 | sg13_lv_nmos | 0.30 | 0.13 | VSS | CK_N |
-| MP1 | sg13_lv_pmos | 0.45 | 0.13 | VDDC | CK_N |
+| MN1 | sg13_lv_nmos | 0.45 | 0.13 | VSS | CK_N |
+| MP1 | sg13_lv_pmos | 0.30 | 0.13 | VDDC | CK_N |
 | MN2 | sg13_lv_nmos | 0.64 | 0.13 | VSS | LCK |
 | MP2 | sg13_lv_pmos | 1.00 | 0.13 | VDDC | LCK |
 
-The first stage is of minimum size, with 0.30 um as the narrowest Activ that holds a contact inside its 0.07 um enclosure, so that CK carries little gate along the bank. The output stage is sized so that LCK meets a 20% to 80% slew of 150 ps at ss into the load of one 4-bit group, with room to spare. The clock study of section 11 kept both stages at these sizes for the network it chose. At 16 fF and an input slew of 0.0966 ns the Liberty tables of ss give a rising slew of 128 ps. The pins are given in the following table.
+The first stage carries 0.75 um of gate on CK, so that CK carries little gate along the bank. Its PMOS is 0.30 um wide, the narrowest Activ that holds a contact inside its 0.07 um enclosure, and its NMOS 0.45 um, so that CK_N falls and LCK rises sooner at the rising CK edge, which captures. The clock study of section 11 chose the network with a first stage of 0.30 um and 0.45 um, and the clock-to-Q repair of section 6.10 turned that skew round at the same gate width. The output stage is sized so that LCK meets a 20% to 80% slew of 150 ps at ss into the load of one 4-bit group, with room to spare. At 16 fF and an input slew of 0.0966 ns the Liberty tables of ss give a rising slew of 126 ps, and LCK rises 176 ps and falls 231 ps after CK. The pins are given in the following table.
 
 | Pin | Direction | Layer | Function |
 |-----|-----------|-------|----------|
@@ -128,9 +128,9 @@ The area and the input capacitance of the driver are set against those of the ki
 | Figure | cu_clkdrv_x4, tt | sg13g2_buf_1, tt | cu_clkdrv_x4, ss | sg13g2_buf_1, ss |
 |--------|------------------|------------------|------------------|------------------|
 | Area (um2) | 9.07 | 7.26 | | |
-| Input capacitance (fF) | 1.74 | 2.26 | 1.69 | 2.12 |
+| Input capacitance (fF) | 1.81 | 2.26 | 1.76 | 2.12 |
 
-The driver loads CK with 20% to 23% less capacitance than the kit's buffer, because its first stage is half as wide, at a longer delay into the same load. It is 25% larger, as the slice carries the Metal3 tracks of the bank and the vias that reach them.
+The driver loads CK with 17% to 20% less capacitance than the kit's buffer, because its first stage is narrower. Into the same load its rising output is as fast as the buffer's and its falling output 38% slower, as section 6.2 gives. It is 25% larger, as the slice carries the Metal3 tracks of the bank and the vias that reach them.
 
 ### 4.3 cu_dff2_mb
 
@@ -138,16 +138,16 @@ cu_dff2_mb is the first flip-flop slice on the clock network of section 11.6, an
 
 | Devices | Function | W, NMOS and PMOS (um) | L (um) |
 |---------|----------|-----------------------|--------|
-| MNA, MPA | Shared inverter, LCK to LCK_N, from VDDC | 0.64, 1.00 | 0.13 |
-| MN00, MP00 | Master gate, D0 to M0, NMOS gate LCK_N, PMOS gate LCK | 0.30, 0.30 | 0.13 |
+| MNA, MPA | Shared inverter, LCK to LCK_N, from VDDC | 0.90, 1.00 | 0.13 |
+| MN00, MP00 | Master gate, D0 to M0, NMOS gate LCK_N, PMOS gate LCK | 0.30, 0.37 | 0.13 |
 | MN01, MP01 | Master keeper, MB0 to M0, always on | 0.15, 0.15 | 0.40 |
-| MN02, MP02 | Master inverter, M0 to MB0 | 0.50, 1.00 | 0.13 |
-| MN03, MP03 | Slave gate, MB0 to S0, NMOS gate LCK, PMOS gate LCK_N | 0.30, 0.90 | 0.13 |
+| MN02, MP02 | Master inverter, M0 to MB0 | 0.64, 1.00 | 0.13 |
+| MN03, MP03 | Slave gate, MB0 to S0, NMOS gate LCK, PMOS gate LCK_N | 0.30, 0.70 | 0.13 |
 | MN04, MP04 | Slave keeper, SB0 to S0, always on | 0.15, 0.15 | 0.40 |
-| MN05, MP05 | Slave inverter, S0 to SB0 | 0.50, 1.00 | 0.13 |
-| MN06, MP06 | Output inverter, S0 to Q0, two fingers each | 1.00, 1.50 | 0.13 |
+| MN05, MP05 | Slave inverter, S0 to SB0 | 0.30, 0.30 | 0.13 |
+| MN06, MP06 | Output inverter, S0 to Q0, NMOS fingers of 0.90 and 0.50 um, PMOS fingers of 0.60 um | 1.40, 1.20 | 0.13 |
 
-Each bit is one diffusion strip in each half, with its gates in the order master gate, master keeper, master inverter, slave gate, slave keeper, the two output fingers and the slave inverter, from its D contact to its SB contact. The diffusion beside each keeper steps to the keeper's width 0.07 um away from its gate, as the rule Gat.d requires of the gate's end cap. The first bit of the pair is mirrored, so that the D ends of the two bits face each other. Their master gates take LCK_N through one poly bar above the NMOS and LCK through one below the PMOS, and each bar reaches its Metal3 track through a single stub between the two D pins. Each slave gate reaches LCK and LCK_N through a stack of its own between MB and S. The NMOS and PMOS halves of S are joined through the poly of the output and slave inverter gates, which leaves the middle of the S column to the slave gate's stacks. The pins are given in the following table.
+The sizes are those of the clock-to-Q repair of section 6.10. Each bit is one diffusion strip in each half, with its gates in the order master gate, master keeper, master inverter, slave gate, slave keeper, the two output fingers and the slave inverter, from its D contact to its SB contact. The wider NMOS finger of the output inverter is the one beside the slave inverter. The diffusion beside each keeper steps to the keeper's width 0.07 um away from its gate, as the rule Gat.d requires of the gate's end cap. The first bit of the pair is mirrored, so that the D ends of the two bits face each other. Their master gates take LCK_N through one poly bar above the NMOS and LCK through one below the PMOS, and each bar reaches its Metal3 track through a single stub between the two D pins. Each slave gate reaches LCK and LCK_N through a stack of its own between MB and S. The NMOS and PMOS halves of S are joined through the poly of the output and slave inverter gates, which leaves the middle of the S column to the slave gate's stacks. The pins are given in the following table.
 
 | Pin | Direction | Layer | Function |
 |-----|-----------|-------|----------|
@@ -161,7 +161,7 @@ Each bit is one diffusion strip in each half, with its gates in the order master
 
 In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply. The characteriser treats LCK as the clock, and the Liberty files give one flip-flop group for each bit.
 
-The figures below come from `signoff sim signoff/cutclock.toml phases` and `race` at commit 6e4528a, when both benches still ran on this slice. The phase bench drives cu_clkdrv_x4 and the slice behind it from one CK edge of 0.1 ns from 20% to 80%, with 30 fF on each Q. Phase slew is the slowest 20% to 80% edge of LCK and LCK_N at either CK edge, and phase skew the largest time between their half-supply points. Clock to Q is taken from CK at half the supply, through the driver. The race bench is described in section 6.7.
+The figures below come from `signoff sim signoff/cutclock.toml phases` and `race` at commit 6e4528a, when both benches still ran on this slice, and describe its bit before the repair of section 6.10. The phase bench drives cu_clkdrv_x4 and the slice behind it from one CK edge of 0.1 ns from 20% to 80%, with 30 fF on each Q. Phase slew is the slowest 20% to 80% edge of LCK and LCK_N at either CK edge, and phase skew the largest time between their half-supply points. Clock to Q is taken from CK at half the supply, through the driver. The race bench is described in section 6.7.
 
 | Figure | tt | ss |
 |--------|----|----|
@@ -170,7 +170,7 @@ The figures below come from `signoff sim signoff/cutclock.toml phases` and `race
 | Clock to Q0 rising, from CK (ps) | 324.3 | 505.8 |
 | Race cases that failed, of 72 | 0 | 0 |
 
-The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff2_mb.md` sets the main figures beside those of sg13g2_dfrbp_1. The setup of a rising data edge is 402 ps at ss for slews of 0.2 ns, against 133 ps for the slice that this one replaces, and that of a falling data edge 109 ps. No simulation has traced the cause yet. A likely one is the master gate's 0.30 um devices, which write a one into M against the master keeper. The hold is at most 45 ps at ss in the Liberty files of `make char` at commit d331a1f, against 150 ps. The clock pin's own energy at edges that leave every output is given as the internal power of LCK, by the convention of section 7.5.
+The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff2_mb.md` sets the main figures beside those of sg13g2_dfrbp_1. In the Liberty files of `make char` at commit f3b135e, the setup of a rising data edge is at most 350 ps at ss, for slews of 0.2 ns, against 402 ps before the repair and 133 ps for the first drawing of the slice, and that of a falling data edge 156 ps. The master's write of a one into M against the master keeper makes the rising edge the slower, as section 6.11 traces. The hold is at most 22 ps at ss, against 45 ps before the repair. The clock pin's own energy at edges that leave every output is given as the internal power of LCK, by the convention of section 7.5.
 
 ### 4.4 cu_dff4_mb
 
@@ -185,7 +185,7 @@ The second pair lies 25 sites to the right of the first, so that bit 2 and bit 3
 
 In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, and the characteriser treats LCK as the clock with one flip-flop group for each bit. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff4_mb.md` sets the main figures beside those of sg13g2_dfrbp_1.
 
-The phase and race benches of sections 6.3 and 6.7 run on this slice behind cu_clkdrv_x4. Its phases are slower than those of cu_dff2_mb, as LCK_N carries four bits, and the slowest phase edge takes 107.7 ps at ss against the 150 ps of phase_slew. The skew of 145.4 ps at ss misses phase_skew, and all 144 race cases hold at tt and ss. Clock to Q from CK takes 555.6 ps at ss, 50 ps longer than in cu_dff2_mb. The Liberty files give LCK 13.3 fF at ss, about half of it the gates of the bits and the shared inverter and half the Metal3 track with its stacks, and CK 2.25 fF. The setup of a rising data edge is 402 ps at ss, as in cu_dff2_mb, and the hold at most 74 ps at ss, against 45 ps in cu_dff2_mb, whose LCK_N falls 58 ps sooner after LCK. Both figures come from the Liberty files of `make char` at commit d331a1f.
+The phase, race, clock-to-Q and setup benches of sections 6.3, 6.7, 6.10 and 6.11 run on this slice behind cu_clkdrv_x4. Its phases are slower than those of cu_dff2_mb, as LCK_N carries four bits, and the slowest phase edge takes 106.4 ps at ss against the 150 ps of phase_slew. The skew of 142.2 ps at ss misses phase_skew, and all 144 race cases hold at each of the six corners of section 6.7. Clock to Q from CK takes 550.5 ps at ss for a rising Q. The Liberty files of `make char` at commit f3b135e give LCK 14.2 fF at ss, about half of it the gates of the bits and the shared inverter and half the Metal3 track with its stacks, and CK 2.25 fF. In the same files the setup of a rising data edge is at most 350 ps at ss, as in cu_dff2_mb, and the hold at most 51 ps at ss, against 22 ps in cu_dff2_mb, whose LCK_N falls sooner after LCK. Before the repair the two figures were 402 ps and 74 ps.
 
 ### 4.5 cu_tapdecap_slice
 
@@ -263,6 +263,7 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 | phase_slew | phases.phase_slew_ps | Slowest edge of LCK and LCK_N in cu_dff4_mb behind cu_clkdrv_x4, at most 150 ps |
 | phase_skew | phases.phase_skew_ps | Time between the half-supply points of LCK and LCK_N, at most 50 ps |
 | group_charge_rise | group_charge.charge_rise_fc | Charge of one 4-bit group at a rising CK edge, at most 17.5 fC, judged at ss only |
+| clk_to_q_group | clk_to_q.ratio | Clock to Q of one group behind its sg13g2_buf_4 over that of sg13g2_dfrbp_1, worse Q edge, at most 1.25 |
 | race_failures | race.race_failures | Cases of the race bench in which Q of cu_dff4_mb did not hold, at most 0 |
 | ck_cap_clkdrv | ck_cap.clkdrv_ff_per_um | Capacitance on CK of cu_clkdrv_x4 beyond that of its own devices, per um of width, at most 0.10 fF/um |
 | ck_cap_dff2 | ck_cap.dff2_ff_per_um | Capacitance on CK of cu_dff2_mb per um of width, at most 0.10 fF/um |
@@ -279,80 +280,80 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 
 `benches/clkdrv.sp` drives cu_clkdrv_x4 and the kit's sg13g2_buf_1 from one CK source, whose edges take 0.1 ns from 20% to 80%. Each drives its own copy of the load of one 4-bit group, an extracted cu_dff4_mb on LCK with 30 fF on each Q and its data held low. The loads are fed from a supply of their own, so that the supplies of each driver carry its own energy and the charge of its load. The bench prints the 20% to 80% slews of both LCK edges, with lck_slew_ps as the slower of them for the row lck_slew, the delays from CK to LCK at half the supply and the energy of one clock cycle of each driver.
 
-The figures are given in the following table, from `signoff sim signoff/cutclock.toml clkdrv` at commit ac629e0.
+The figures are given in the following table, from `signoff sim signoff/cutclock.toml clkdrv` at commit d51f130, on the driver of the repair of section 6.10.
 
 | Figure | cu_clkdrv_x4, tt | sg13g2_buf_1, tt | cu_clkdrv_x4, ss | sg13g2_buf_1, ss |
 |--------|------------------|------------------|------------------|------------------|
-| Rise delay (ps) | 116.1 | 104.8 | 164.4 | 147.0 |
-| Fall delay (ps) | 119.7 | 104.1 | 169.0 | 146.4 |
-| Rise slew, 20% to 80% (ps) | 61.1 | 54.5 | 92.5 | 82.4 |
-| Fall slew, 20% to 80% (ps) | 50.2 | 42.5 | 81.1 | 68.0 |
-| Energy of one cycle (fJ) | 28.5 | 31.0 | 23.1 | 25.2 |
+| Rise delay (ps) | 104.3 | 105.6 | 147.6 | 148.7 |
+| Fall delay (ps) | 142.4 | 105.4 | 205.5 | 148.4 |
+| Rise slew, 20% to 80% (ps) | 64.6 | 58.4 | 97.4 | 88.4 |
+| Fall slew, 20% to 80% (ps) | 56.1 | 44.0 | 90.7 | 70.4 |
+| Energy of one cycle (fJ) | 29.9 | 32.4 | 23.9 | 25.9 |
 
-The rising edge is the slower one at both corners, and the row lck_slew is met at both, with 38% to spare at ss. The driver's delays are 11% to 15% longer than those of the kit's buffer and its slews 12% to 19% longer, and it draws 8% less energy per cycle.
+The rising edge is the slower one at both corners, and the row lck_slew is met at both, with 35% to spare at ss. The driver's rising delay lies within 1.3% of the kit buffer's and its falling delay 35% to 38% above it, as its first stage favours the rising edge. Its slews are 10% to 29% longer, and it draws 8% less energy per cycle.
 
 The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. The capacitance on LCK is summed from the parts in the following table. Gate oxide is counted over the whole gate area. Overlap and junctions are taken at the typical CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2, and the overlap counts twice, as the gate of the output stage swings against LCK.
 
 | Part | Capacitance (fF) |
 |------|------------------|
-| Gate oxide on LCK in cu_dff4_mb, the shared inverter and both clocked gates of each bit | 7.148 |
-| Extracted LCK wiring of cu_dff4_mb | 6.858 |
+| Gate oxide on LCK in cu_dff4_mb, the shared inverter and both clocked gates of each bit | 8.101 |
+| Extracted LCK wiring of cu_dff4_mb | 6.847 |
 | Overlap of the output stage of cu_clkdrv_x4 | 1.161 |
 | Drain junctions of the output stage | 0.496 |
 | Extracted LCK wiring of cu_clkdrv_x4 | 0.557 |
-| Sum | 16.220 |
+| Sum | 17.162 |
 
-The output PMOS is taken to carry the typical IDSP013 of 215 uA/um until its drain voltage falls below VDD - |VTP10x013|, and to follow the square law below. This gives a rising slew of 62.1 ps, against 61.1 ps from the bench, in the run of `tclsh tests/run.tcl test_clkdrv.tcl` at commit 73a6e6e. The test requires the two to agree within a factor of 1.5, and lck_slew_ps to be the rising slew. A second run puts 3 kOhm in the driver's ground, which makes the fall the slower edge, and the test requires lck_slew_ps to follow it.
+The output PMOS is taken to carry the typical IDSP013 of 215 uA/um until its drain voltage falls below VDD - |VTP10x013|, and to follow the square law below. This gives a rising slew of 65.7 ps, against 64.6 ps from the bench, on the cells of the repair of section 6.10 in the clean-clone CI run of commit 9cc8404. The run of `tclsh tests/run.tcl test_clkdrv.tcl` at commit 73a6e6e gave 62.1 ps against 61.1 ps on 16.220 fF before the repair. The test requires the two to agree within a factor of 1.5, and lck_slew_ps to be the rising slew. A second run puts 3 kOhm in the driver's ground, which makes the fall the slower edge, and the test requires lck_slew_ps to follow it.
 
 ### 6.3 Phase bench
 
 `benches/phases.sp` clocks cu_clkdrv_x4 and cu_dff4_mb from one CK source with edges of 0.1 ns from 20% to 80% and 30 fF on each Q, and all four bits capture a one at the second rising edge. The two phases are LCK and LCK_N inside cu_dff4_mb, where LCK opens the slaves and LCK_N, made by the shared inverter, the masters. The bench prints the 20% to 80% slew of each phase at both CK edges and the half-supply time of each phase edge. phase_slew_ps is the slowest of the four slews and phase_skew_ps the larger time between the half-supply points of the two phases at either CK edge, for the rows of section 5.2. The bench also prints the clock-to-Q delay of each bit, taken from CK at half the supply through the driver.
 
-The figures below come from `signoff sim signoff/cutclock.toml phases` at commit 02d6449. The skew at each edge is taken from the half-supply times that the bench prints.
+The figures below come from `signoff sim signoff/cutclock.toml phases` at commit d51f130, on the cells of the repair of section 6.10. The skew at each edge is taken from the half-supply times that the bench prints.
 
 | Figure | tt | ss |
 |--------|----|----|
-| LCK rise at the rising CK edge (ps) | 61.1 | 92.5 |
-| LCK_N fall at the rising CK edge (ps) | 62.4 | 100.4 |
-| LCK fall at the falling CK edge (ps) | 50.2 | 81.1 |
-| LCK_N rise at the falling CK edge (ps) | 70.3 | 107.7 |
-| Skew at the rising CK edge (ps) | 89.0 | 145.4 |
-| Skew at the falling CK edge (ps) | 87.7 | 141.1 |
-| Clock to Q0 rising, from CK (ps) | 355.6 | 555.6 |
-| Clock to Q1 rising, from CK (ps) | 354.7 | 554.1 |
-| Clock to Q2 rising, from CK (ps) | 354.8 | 554.2 |
-| Clock to Q3 rising, from CK (ps) | 355.0 | 554.6 |
+| LCK rise at the rising CK edge (ps) | 64.6 | 97.4 |
+| LCK_N fall at the rising CK edge (ps) | 49.2 | 77.3 |
+| LCK fall at the falling CK edge (ps) | 56.1 | 90.7 |
+| LCK_N rise at the falling CK edge (ps) | 69.2 | 106.4 |
+| Skew at the rising CK edge (ps) | 72.8 | 118.1 |
+| Skew at the falling CK edge (ps) | 88.1 | 142.2 |
+| Clock to Q0 rising, from CK (ps) | 352.9 | 550.5 |
+| Clock to Q1 rising, from CK (ps) | 351.9 | 548.9 |
+| Clock to Q2 rising, from CK (ps) | 352.0 | 549.1 |
+| Clock to Q3 rising, from CK (ps) | 352.3 | 549.5 |
 
-The rise of LCK_N is the slowest phase edge at both corners and gives phase_slew_ps, which meets its row with 42 ps to spare at ss. The skew at the rising CK edge gives phase_skew_ps. It is the delay of the shared inverter into LCK_N, which carries all four bits, and it misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network. The miss stands in `signoff/pending`. Slew and skew lie 13% and 11% below the figures of candidate d at ss in section 11.5. The four bits reach Q within 1.5 ps of each other.
+The rise of LCK_N is the slowest phase edge at both corners and gives phase_slew_ps, which meets its row with 44 ps to spare at ss. The skew at the falling CK edge gives phase_skew_ps. It is the delay of the shared inverter's PMOS into LCK_N, which carries all four bits, and it misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network. The miss stands in `signoff/pending`. The wider NMOS of the shared inverter shortened the skew at the rising CK edge, at which the masters close, from 145.4 ps to 118.1 ps at ss. Slew and skew lie 14% and 13% below the figures of candidate d at ss in section 11.5. The four bits reach Q within 1.6 ps of each other.
 
 ### 6.4 Group charge bench
 
-`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb, the group of four bits on the network of section 11.6, at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The figures below come from `signoff sim signoff/cutclock.toml group_charge` at commit 19f558c.
+`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb, the group of four bits on the network of section 11.6, at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The figures below come from `signoff sim signoff/cutclock.toml group_charge`, at commit 19f558c before the repair of section 6.10 and at commit d51f130 after it.
 
-| Figure | tt | ss |
-|--------|----|----|
-| Charge at the rising edge (fC) | 22.5 | 20.2 |
-| Charge at the falling edge (fC) | 20.6 | 18.4 |
-| Budget of the rising edge (fC) | | 17.5 |
+| Figure | Before, tt | Repaired, tt | Before, ss | Repaired, ss |
+|--------|------------|--------------|------------|--------------|
+| Charge at the rising edge (fC) | 22.5 | 22.5 | 20.2 | 20.1 |
+| Charge at the falling edge (fC) | 20.6 | 20.9 | 18.4 | 18.7 |
+| Budget of the rising edge (fC) | | | | 17.5 |
 
-The group misses the budget by 15% at ss, and the miss stands in `signoff/pending`.
+The repaired group misses the budget by 15% at ss, and the miss stands in `signoff/pending`. The repair left the rising edge's charge 0.1 fC lower at ss, as the narrower slave PMOS pays for the wider NMOS of the shared inverter, and raised the falling edge's by 0.3 fC.
 
 The hand calculation of `tests/test_group.tcl` takes LCK as the one net that the supplies charge at the rising edge. CK comes from its own source two stages ahead of LCK, and CK_N and LCK_N fall. The supply is multiplied by three parts of LCK's capacitance in both cells, at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2.
 
 1. Wiring is every extracted capacitor from LCK to another net, with the coupling to CK_N and LCK_N counted twice. CK counts once, as a still net.
-2. Clocked gates are the oxide and overlap of the eight gates on LCK in the bits, the master PMOS and the slave NMOS of each bit, 0.30 um wide.
+2. Clocked gates are the oxide and overlap of the eight gates on LCK in the bits, the master PMOS of 0.37 um and the slave NMOS of 0.30 um of each bit.
 3. Inverters are the gates of the shared inverter on LCK and the drain junctions of the driver's output stage on LCK. The gate-to-drain overlap of both stages counts twice, as gate and drain swing against each other.
 
-The hand figure at ss is set against the study's prediction for candidate d in the following table. The study splits its charge by two further runs of its copy, one without the wiring and one of the clock inverters alone, as item 1 of section 11.1 describes. Its parts are therefore charges of the copy, and those of the hand figure charges of capacitance on LCK, so the two splits compare only roughly.
+The hand figure at ss on the cells of the repair of section 6.10, from the clean-clone `.ci/run` of commit 9cc8404, and the hand figure before the repair are set against the study's prediction for candidate d in the following table. The study splits its charge by two further runs of its copy, one without the wiring and one of the clock inverters alone, as item 1 of section 11.1 describes. Its parts are therefore charges of the copy, and those of the hand figure charges of capacitance on LCK, so the two splits compare only roughly.
 
-| Part at ss | Hand calculation (fC) | Study, candidate d (fC) |
-|------------|-----------------------|-------------------------|
-| Wiring | 10.8 | 10.6 |
-| Clocked gates | 5.5 | 6.7 |
-| Inverters | 6.2 | 4.7 |
-| Rising edge | 22.5 | 22.0 |
+| Part at ss | Hand calculation (fC) | Hand calculation before the repair (fC) | Study, candidate d (fC) |
+|------------|-----------------------|-----------------------------------------|-------------------------|
+| Wiring | 10.8 | 10.8 | 10.6 |
+| Clocked gates | 6.2 | 5.5 | 6.7 |
+| Inverters | 6.9 | 6.2 | 4.7 |
+| Rising edge | 23.9 | 22.5 | 22.0 |
 
-Of the 10.8 fC of wiring, 5.4 fC charge the 2.48 fF between LCK and LCK_N in cu_dff4_mb, and 1.0 fC the coupling of LCK to CK. The bench lies 10% below the hand figure, and the test requires it within 15% at ss. The hand figure is a sum of capacitance on LCK. It leaves out the current through each inverter while both of its devices conduct, and the charge that VDD and VDDC give where CK_N and LCK_N fall against a net held high, such as the 1.90 fF from LCK_N to VDDC. It counts LCK's capacitance to VDD and VDDC, whose charge flows back into those supplies as LCK rises. The test also holds the hand calculation to a case with a known split and to bench figures just inside and just outside 15% either way, and it fails on a netlist that is missing, garbled or lacks LCK_N. Its cases are in `tests/cases/group/`.
+Of the 10.8 fC of wiring, 5.4 fC charge the 2.48 fF between LCK and LCK_N in cu_dff4_mb, and 1.0 fC the coupling of LCK to CK. The test requires the bench within 15% of the hand figure at ss. Before the repair the bench lay 10% below it. After the repair it lies 16% below, 20.03 fC against 23.85 fC, and the case stands in `signoff/pending` as the listed miss test:group/rising_charge. The repair added gate on LCK, the wider master PMOS and the shared inverter's wider NMOS, which the hand figure counts whole, and took gate off LCK_N, which the hand figure leaves out. The hand figure is a sum of capacitance on LCK. It leaves out the current through each inverter while both of its devices conduct, and the charge that VDD and VDDC give where CK_N and LCK_N fall against a net held high, such as the 1.90 fF from LCK_N to VDDC. It counts LCK's capacitance to VDD and VDDC, whose charge flows back into those supplies as LCK rises. The test also holds the hand calculation to a case with a known split and to bench figures just inside and just outside 15% either way, and it fails on a netlist that is missing, garbled or lacks LCK_N. Its cases are in `tests/cases/group/`.
 
 Design review finding DR-15 asks that LCK end at the shared inverters. The drawn cell does not meet that action. LCK is itself the phase that opens the slaves, as section 11.6 chose, so it runs on its Metal3 track from the left edge of cu_dff4_mb at x = 0 to the slave gate stack of the last bit at x = 22.86 um, 2.58 um short of the right edge. No part of it runs beyond its last gate, which was the cause of the 4.5 fC that DR-15 found, but its whole length over the bits is charged at each rising edge and lies in the wiring part above.
 
@@ -376,32 +377,34 @@ The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of
 
 The hand figures of `tests/test_decap.tcl` are read from the extracted netlist. The capacitance is the drawn gate area of every device with drain and source on one net and VDDC on its gate or its channel, times 12.2 fF/um2. The resistance is 2.86 kOhm um over the summed width of the PMOS fingers from VDD to VDDC. Both factors are the ss figures of architecture section 5.4, and the test requires each hand figure within 15% of the bench at ss. The hand capacitance is 12% below the bench, which also sees the 19.8 fF of extracted wiring on VDDC and the junctions of the PMOS diffusions on VDDC that the hand figure leaves out.
 
-The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group comes from `signoff sim signoff/cutclock.toml group_charge` at commit 19f558c (its figures charge_rise_vddc_fc and charge_fall_vddc_fc), and the capacitance from the decap bench at commit 6e4528a, whose slice has not changed since. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
+The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group comes from `signoff sim signoff/cutclock.toml group_charge` at commit d51f130, on the cells of the repair of section 6.10 (its figures charge_rise_vddc_fc and charge_fall_vddc_fc), and the capacitance from the decap bench at commit 6e4528a, whose slice has not changed since. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
 
 | Figure | tt | ss |
 |--------|----|----|
-| VDDC charge of one group, rising edge (fC) | 19.8 | 17.9 |
-| VDDC charge of one group, falling edge (fC) | 23.3 | 20.7 |
+| VDDC charge of one group, rising edge (fC) | 20.7 | 18.5 |
+| VDDC charge of one group, falling edge (fC) | 22.6 | 20.2 |
 | VDDC capacitance of two slices (pF) | 0.917 | 0.889 |
-| Droop, rising edge (mV) | 86 | 80 |
-| Droop, falling edge (mV) | 102 | 93 |
+| Droop, rising edge (mV) | 90 | 83 |
+| Droop, falling edge (mV) | 99 | 91 |
 
-The budget of the row vddc_droop is 100 mV. The falling edge at tt exceeds it by 2%, and the other three estimates meet it. The falling edge draws more from VDDC, where the shared inverters charge LCK_N, than the rising edge, where the drivers charge LCK. The row is judged by the edge bench, which needs cu_bank16, and it stands in `signoff/pending` with this estimate.
+The budget of the row vddc_droop is 100 mV. All four estimates meet it, the falling edge at tt by 1%. Before the repair the same estimate gave 102 mV at tt on the falling edge, from 23.3 fC per group. The falling edge draws more from VDDC, where the shared inverters charge LCK_N, than the rising edge, where the drivers charge LCK. The row is judged by the edge bench, which needs cu_bank16, and it stands in `signoff/pending` with this estimate.
 
 ### 6.7 Race bench
 
 `benches/race.sp` repeats the race test of the clock study, item 4 of section 11.1, on the extracted cu_clkdrv_x4 and cu_dff4_mb. The driver clocks the slice from one CK source at 200 MHz with edges of 0.1 ns from 20% to 80%, and each Q carries 30 fF. LCK opens the slaves and LCK_N the masters, as in the network of section 11.6. A first transient with the data held low measures the overlap window of the second rising and the third falling CK edge on these two phases. Eighteen transients follow, in each of which `alterparam` sets the data sources of the four bits, and every bit tests one rising-edge case and one falling-edge case. The cases and their judgement are those of the clock study, with the middle of each data ramp on its point of the window. Each transient gives two of the 36 cases to both bit pairs, in swapped order on the second pair, so that every case runs on the mirrored first bit of one pair and on the second bit of the other. Each corner thus tests 144 cases, 72 at each edge. The largest time step is 5 ps, as in the study.
 
-A case that cannot be measured counts as failed. A transient that stops early holds none of its cases, and a window that is not found voids the run, in which the bench also counts every case as failed. The bench prints race_cases, race_failures for the row race_failures, and the width of both windows. The figures below come from `signoff sim signoff/cutclock.toml race` at commit 02d6449, run one corner at a time on one core, which took 50 s at tt and 58 s at ss.
+A case that cannot be measured counts as failed. A transient that stops early holds none of its cases, and a window that is not found voids the run, in which the bench also counts every case as failed. The bench prints race_cases, race_failures for the row race_failures, and the width of both windows. It runs at tt and ss in `signoff/cutclock.toml` and at the six corners of the clock study in `signoff/corners.toml`, which section 6.11 describes. One corner took 50 s at tt and 58 s at ss on one core at commit 02d6449. The figures below come from `signoff sim signoff/corners.toml race` at commit d51f130, on the cells of the repair of section 6.10.
 
-| Figure | tt | ss |
-|--------|----|----|
-| Window at the rising edge (ps) | 172.6 | 276.2 |
-| Window at the falling edge (ps) | 181.3 | 284.6 |
-| Cases | 144 | 144 |
-| Failures | 0 | 0 |
+| Corner | Window at the rising edge (ps) | Window at the falling edge (ps) | Cases | Failures |
+|--------|--------------------------------|---------------------------------|-------|----------|
+| tt, 1.20 V, 25 C | 143.2 | 185.0 | 144 | 0 |
+| ss, 1.08 V, 125 C | 227.6 | 292.3 | 144 | 0 |
+| sf, 1.08 V, 125 C | 182.2 | 221.0 | 144 | 0 |
+| sf, 1.08 V, -40 C | 178.2 | 212.9 | 144 | 0 |
+| fs, 1.08 V, 125 C | 182.8 | 248.1 | 144 | 0 |
+| fs, 1.08 V, -40 C | 179.2 | 235.9 | 144 | 0 |
 
-Every case held at both corners.
+Every case held at every corner. The cells before the repair also held every case at the six corners, in the first run of `signoff run signoff/corners.toml` at commit 36b820b. The repair narrowed the window at the rising edge at ss from 276.2 ps, as the wider shared NMOS brings LCK_N down sooner.
 
 `tests/test_race.tcl` runs the bench at tt on two stand-ins of cu_dff4_mb in `tests/cases/race/`. In one, each bit passes D to Q through two inverters, and the bench must fail the 72 falling-edge cases, 18 on each bit, and hold the 72 rising-edge cases, whose Q moves once. The test also reads from the log that each of the 36 cases failed on bits 0 and 3 or on bits 1 and 2, which holds the bench to its order of cases. In the other, LCK_N never moves, and the run must be void with all 144 cases failed.
 
@@ -413,17 +416,17 @@ Architecture section 5.3.2 allows the first stage of each driver on top of the 0
 
 CK crosses cu_tapdecap_slice as a wire without a port, as section 4.5 states, so no deck can drive it. The bench ck_cap_tapdecap therefore runs `benches/ck_cap_tapdecap.tcl`, which takes as CK the one net of the slice's netlist that is neither a port nor a device terminal. The script makes that net a port of a copy of the subcircuit, runs the stimulus and measures of ck_cap on it with the width from the slice's LEF, and prints tapdecap_ff_per_um and tapdecap_fall_ff_per_um.
 
-The figures of the rising edge are given in the following table, from `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at commit ac629e0. The falling edge gives the same figures within 0.01%. Only the driver carries devices on CK, so the figures of the other slices do not depend on the corner.
+The figures of the rising edge are given in the following table, from `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at commit d51f130, with the driver of the repair of section 6.10. The falling edge gives the same figures within 0.01%. Only the driver carries devices on CK, so the figures of the other slices do not depend on the corner.
 
 | Slice | Width (um) | CK at tt (fF) | tt (fF/um) | ss (fF/um) |
 |-------|------------|---------------|------------|------------|
-| cu_clkdrv_x4, beyond its devices | 2.40 | 0.668 | 0.278 | 0.278 |
-| cu_clkdrv_x4, whole | 2.40 | 1.740 | 0.725 | 0.705 |
+| cu_clkdrv_x4, beyond its devices | 2.40 | 0.670 | 0.279 | 0.279 |
+| cu_clkdrv_x4, whole | 2.40 | 1.814 | 0.756 | 0.734 |
 | cu_dff2_mb | 13.44 | 1.171 | 0.087 | 0.087 |
 | cu_dff4_mb | 25.44 | 2.246 | 0.088 | 0.088 |
 | cu_tapdecap_slice | 25.92 | 1.917 | 0.074 | 0.074 |
 
-The flip-flop slices and cu_tapdecap_slice meet their rows with CK on the track of section 3, where the clock study predicted 0.085 fF/um. CK of cu_dff4_mb couples 0.867 fF to LCK and 1.029 fF to VSS, and holds 1.3% more per um than that of cu_dff2_mb, as LCK runs along 22.86 um of its 25.44 um against 10.86 um of 13.44 um. The driver's 0.668 fF beyond its devices are 0.2 fF of Metal3 track and the via stack and poly that reach the first gate, with the coupling to CK_N counted twice as it swings against CK. The miss of the driver stands in `signoff/pending`.
+The flip-flop slices and cu_tapdecap_slice meet their rows with CK on the track of section 3, where the clock study predicted 0.085 fF/um. CK of cu_dff4_mb couples 0.867 fF to LCK and 1.029 fF to VSS, and holds 1.3% more per um than that of cu_dff2_mb, as LCK runs along 22.86 um of its 25.44 um against 10.86 um of 13.44 um. The driver's 0.670 fF beyond its devices are 0.2 fF of Metal3 track and the via stack and poly that reach the first gate, with the coupling to CK_N counted twice as it swings against CK. The miss of the driver stands in `signoff/pending`.
 
 `tests/test_ck_cap.tcl` holds each width parameter of the deck to the SIZE of lef/CELL.lef, and fails on a difference, a missing cell or a garbled LEF. It holds the copy of the driver's devices to the CDL. It also compares three figures of one run at tt with hand figures from the extracted capacitors, within 10%. For cu_dff2_mb and cu_dff4_mb the hand figure is the sum of the capacitors on CK over the width, as nothing on CK moves but CK. For the driver it is the same sum with the coupling to CK_N counted twice and that to LCK not at all, as LCK ends the window at the rail to which CK went. In the run of `tclsh tests/run.tcl test_ck_cap.tcl` at commit 73a6e6e the hand figures are 0.0871, 0.0883 and 0.2782 fF/um, and the bench gives 0.0871, 0.0883 and 0.2783 fF/um. The cases of the test are in `tests/cases/ck_cap/`.
 
@@ -433,39 +436,141 @@ The rows energy_ratio_rise and energy_ratio_fall are judged by the edge bench of
 
 `benches/kit_group.sp` clocks sixteen extracted sg13g2_dfrbp_1 through one sg13g2_buf_4 on the conditions of the group charge bench of section 6.4. The clock runs at 200 MHz with edges of 0.1 ns from 20% to 80%, the data are held low, each Q carries 30 fF, and the charge is integrated over the same rising-edge and falling-edge windows of the third period. The flip-flops are reset before the first edge, so that every Q stays low. The kit side's charge is drawn from the supplies of the flip-flops and of their buffer. In the same deck a second sg13g2_buf_4 drives a lumped capacitor equal to the CK pin of the bank, and the charge from its supply is the charge of the bank's clock buffer. `signoff` provides both kit cells extracted from the kit's layout, as it does for every kit cell in a bench.
 
-The capacitance of the bank's CK pin is summed in the table below from the width of each slice and its CK figure at ss. The figures are those of section 6.8, from `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at commit ac629e0. cu_end_slice is not drawn, and its width is taken from its planned area of 8 um2 and its figure from the bare CK wire of cu_tapdecap_slice.
+The capacitance of the bank's CK pin is summed in the table below from the width of each slice and its CK figure at ss. The figures are those of section 6.8, from `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at commit d51f130, with the driver of the repair of section 6.10. cu_end_slice is not drawn, and its width is taken from its planned area of 8 um2 and its figure from the bare CK wire of cu_tapdecap_slice.
 
 | Part of the CK pin | Width (um) | CK figure at ss | In the bank | Capacitance (fF) |
 |--------------------|------------|-----------------|-------------|------------------|
-| cu_clkdrv_x4, beyond its devices | 2.40 | 0.278 fF/um | 4 | 2.67 |
-| cu_clkdrv_x4, first stage | | 1.024 fF | 4 | 4.10 |
-| cu_dff4_mb | 25.44 | 0.0883 fF/um | 4 | 8.98 |
+| cu_clkdrv_x4, beyond its devices | 2.40 | 0.279 fF/um | 4 | 2.68 |
+| cu_clkdrv_x4, first stage | | 1.092 fF | 4 | 4.37 |
+| cu_dff4_mb | 25.44 | 0.0883 fF/um | 4 | 8.99 |
 | cu_tapdecap_slice | 25.92 | 0.0740 fF/um | 2 | 3.83 |
 | cu_end_slice, planned | 2.12 | 0.0740 fF/um | 2 | 0.31 |
-| Sum | | | | 19.90 |
+| Sum | | | | 20.18 |
 
-At tt the driver's first stage takes 1.073 fF, which would add 0.2 fF, or 1%, to the pin. The deck uses the figures of ss at both corners.
+The first stage of the driver before the repair took 1.024 fF, and the pin 19.90 fF. At tt the first stage takes 1.144 fF, which would add 0.2 fF, or 1%, to the pin. The deck uses the figures of ss at both corners.
 
-The bank's charge at each edge is four times the charge of one group from the group charge bench plus the charge of the bank's clock buffer. Both sides draw their charge at one supply voltage, so the ratio of the charges is the ratio of the energies. `check/energy_projection.tcl` reads the printed figures of both benches and computes the projection for each corner, and `tests/test_energy_projection.tcl` holds it to a hand case and to missing and garbled figures. The figures below come from `signoff sim signoff/cutclock.toml group_charge` and `kit_group` at commit 71215c2, of which the group charge is that of cu_clkdrv_x4 with the redrawn cu_dff4_mb.
+The bank's charge at each edge is four times the charge of one group from the group charge bench plus the charge of the bank's clock buffer. Both sides draw their charge at one supply voltage, so the ratio of the charges is the ratio of the energies. `check/energy_projection.tcl` reads the printed figures of both benches and computes the projection for each corner, and `tests/test_energy_projection.tcl` holds it to a hand case and to missing and garbled figures. The figures below come from `signoff sim signoff/cutclock.toml group_charge` and `kit_group` at commit d51f130, on the cells of the repair of section 6.10.
 
 | Figure | tt | ss |
 |--------|----|----|
-| One group, rising edge (fC) | 22.5 | 20.2 |
-| One group, falling edge (fC) | 20.6 | 18.4 |
-| Bank's clock buffer into 19.90 fF, rising edge (fC) | 34.1 | 30.9 |
-| Bank's clock buffer into 19.90 fF, falling edge (fC) | 16.3 | 14.5 |
-| Bank, rising edge (fC) | 124.1 | 111.6 |
-| Bank, falling edge (fC) | 98.5 | 88.3 |
+| One group, rising edge (fC) | 22.5 | 20.1 |
+| One group, falling edge (fC) | 20.9 | 18.7 |
+| Bank's clock buffer into 20.18 fF, rising edge (fC) | 34.4 | 31.2 |
+| Bank's clock buffer into 20.18 fF, falling edge (fC) | 16.3 | 14.5 |
+| Bank, rising edge (fC) | 124.3 | 111.4 |
+| Bank, falling edge (fC) | 99.8 | 89.4 |
 | Kit side, rising edge (fC) | 191.1 | 170.1 |
 | Kit side, falling edge (fC) | 187.4 | 166.5 |
 | Kit side's buffer alone, rising edge (fC) | 74.2 | 64.9 |
 | Kit side's buffer alone, falling edge (fC) | 16.6 | 14.8 |
-| Projected energy ratio, rising edge | 0.650 | 0.656 |
-| Projected energy ratio, falling edge | 0.526 | 0.530 |
+| Projected energy ratio, rising edge | 0.650 | 0.655 |
+| Projected energy ratio, falling edge | 0.533 | 0.537 |
 
-The projection meets energy_ratio_rise with 6% to spare at ss and energy_ratio_fall with 24%, and misses both stretch rows. The group's rising-edge charge, 20.2 fC at ss against the 17.5 fC of group_charge_rise, makes up 72% of the bank's charge at that edge. The projection leaves out what only the tiled bank holds. These are the CK wiring between the slices beyond the figures above, the drawn end slices, and the recharge of VDDC through the series element of the tapdecap slices, since the group charge bench feeds VDDC from an ideal source. The windows also begin 0.1 ns before each CK edge, where those of the edge bench begin at the edge, and the groups see an edge of 0.1 ns where the bank's clock buffer gives 53 ps at ss. The bench kit_group took 18 s to 32 s per corner in six runs on two cores, extraction of both kit cells included.
+The projection meets energy_ratio_rise with 6% to spare at ss and energy_ratio_fall with 23%, and misses both stretch rows. Before the repair, at commit 71215c2, it gave 0.656 and 0.530 at ss, and the repair was held to no more than 0.656 on the rising edge. The group's rising-edge charge, 20.1 fC at ss against the 17.5 fC of group_charge_rise, makes up 72% of the bank's charge at that edge. The projection leaves out what only the tiled bank holds. These are the CK wiring between the slices beyond the figures above, the drawn end slices, and the recharge of VDDC through the series element of the tapdecap slices, since the group charge bench feeds VDDC from an ideal source. The windows also begin 0.1 ns before each CK edge, where those of the edge bench begin at the edge, and the groups see an edge of 0.1 ns where the bank's clock buffer gives 53 ps at ss. The bench kit_group took 18 s to 32 s per corner in six runs on two cores, extraction of both kit cells included.
 
-`tests/test_kit_group.tcl` holds the width parameters of the deck to the LEF of each drawn slice and runs the bench at ss. It compares the charge of one whole cycle of each side with a hand figure from the kit's Liberty file of ss at an input slew of 0.0966 ns. The kit side's hand figure is sixteen times the rise capacitance of the CLK pin times the supply, plus sixteen times the internal energy of both CLK edges with the data and Q low, over the supply, plus the buffer's internal energy of both edges at its load, over the supply. The bank's buffer is its load times the supply plus its internal energy in the same way. The cycle is compared rather than each edge, because the Liberty file splits the flip-flop's energy about evenly between the edges, where the bench finds 105.2 fC of the sixteen flip-flops' charge at the rising edge and 151.8 fC at the falling edge at ss. The test runs the deck with the simulator options of the characteriser, which move the kit side's charge by 0.1% from that of `signoff sim`, and requires each bench figure within 25% of its hand figure. In its run at commit 71215c2 the kit side drew 336.9 fC against a hand figure of 323.0 fC, and the bank's buffer 45.4 fC against 47.6 fC.
+`tests/test_kit_group.tcl` holds the width parameters of the deck to the LEF of each drawn slice and runs the bench at ss. It compares the charge of one whole cycle of each side with a hand figure from the kit's Liberty file of ss at an input slew of 0.0966 ns. The kit side's hand figure is sixteen times the rise capacitance of the CLK pin times the supply, plus sixteen times the internal energy of both CLK edges with the data and Q low, over the supply, plus the buffer's internal energy of both edges at its load, over the supply. The bank's buffer is its load times the supply plus its internal energy in the same way. The cycle is compared rather than each edge, because the Liberty file splits the flip-flop's energy about evenly between the edges, where the bench finds 105.2 fC of the sixteen flip-flops' charge at the rising edge and 151.8 fC at the falling edge at ss. The test runs the deck with the simulator options of the characteriser, which move the kit side's charge by 0.1% from that of `signoff sim`, and requires each bench figure within 25% of its hand figure. In its run at commit 71215c2 the kit side drew 336.9 fC against a hand figure of 323.0 fC, and the bank's buffer 45.4 fC against 47.6 fC. In the clean-clone `.ci/run` of commit 9cc8404, with the bank's CK pin at 20.18 fF, the bank's buffer drew 45.7 fC against 47.9 fC, and the kit side as before.
+
+### 6.10 Clock-to-Q bench
+
+`benches/clk_to_q.sp` holds one group on the conditions of the edge bench of section 6.5, light enough to run in CI at both corners. A kit sg13g2_buf_4 drives CK of cu_clkdrv_x4 and cu_dff4_mb, and a lumped capacitor carries the rest of the bank's CK pin. The pin is summed in section 6.9 to 20.18 fF at ss, of which the group's own driver and slice, 1.762 fF and 2.247 fF, are in the extracted netlists. Another sg13g2_buf_4 drives one sg13g2_dfrbp_1, with the CLK pins of the other fifteen lumped at the rise_capacitance of the kit's Liberty file of the corner, 2.970 fF at tt and 2.786 fF at ss. Both buffers take one CK source of 200 MHz with edges of 0.1 ns from 20% to 80%, and every Q carries 30 fF. The first edge stores a zero. Every D rises while the clock is high in the first cycle and falls while it is high in the second, so that every Q rises at the second edge and falls at the third.
+
+Clock to Q runs from the CK source to each Q, both at half the supply. For each Q edge the worst of the four bits is divided by the kit flip-flop's delay of the same edge, and the figure ratio is the larger of the two quotients. A delay that is not positive sets ratio to 99, so that a Q which moves before its clock cannot pass. The project row clk_to_q_group holds ratio to 1.25 at tt and ss. It is the forerunner of the locked row clk_to_q_ratio on one group, and it is removed when the edge bench exists. The bench also prints phase_skew_ps, the larger time from LCK to LCK_N at half the supply at the two capturing edges.
+
+The figures in the following table come from `signoff sim signoff/cutclock.toml clk_to_q`, at commit 36b820b for the group before the repair described below and at commit d51f130 for the repaired group.
+
+| Figure | Before, tt | Repaired, tt | Before, ss | Repaired, ss |
+|--------|------------|--------------|------------|--------------|
+| Group, Q rising (ps) | 445.5 | 444.8 | 698.6 | 693.4 |
+| Group, Q falling (ps) | 507.3 | 466.0 | 784.5 | 711.6 |
+| Kit flip-flop, Q rising (ps) | 402.0 | 402.0 | 611.9 | 611.9 |
+| Kit flip-flop, Q falling (ps) | 386.7 | 386.7 | 598.6 | 598.6 |
+| Ratio, Q rising | 1.108 | 1.106 | 1.142 | 1.133 |
+| Ratio, Q falling | 1.312 | 1.205 | 1.311 | 1.189 |
+| Phase skew at the capturing edges (ps) | 89.1 | 72.7 | 145.4 | 118.1 |
+
+The repaired group meets clk_to_q_group with 3.6% to spare at tt and 4.9% at ss, and the falling Q is still the slower edge. Before the repair the group missed the row by 5% at both corners, close to the clock study's prediction of 1.366 at ss and 1.388 at tt in section 11.5. The four bits lie within 1.8 ps of each other on each edge.
+
+`tests/test_clk_to_q.tcl` checks the bench. It holds the width parameters of the deck to the LEF of each slice. It runs a copy of the deck in which fifteen more extracted flip-flops take the place of the lumped capacitor, and requires the kit flip-flop's delays within 2% of those with the lumped pins. In its run at commit c3f9dbd the lumped pins gave delays 0.44 ps and 0.83 ps shorter than the sixteen flip-flops at ss, for the rising and the falling Q, and 1.21 ps and 1.01 ps longer at tt, all within 0.3%. The test also measures every delay again from the waveforms of a run at tt with the project's own reader, and requires each printed delay within 0.5 ps, each Q at the other rail before its edge and each ratio equal to the quotient of the printed delays. A copy of the deck with three deliberately wrong measures, a rising Q measured at its fall, a falling Q timed from the wrong edge and a ratio taken over the wrong kit delay, must show exactly those misses. Copies with a heavier load on one bit, in either order, and with the kit's Q pulled towards either rail must move the worst bit and the larger ratio accordingly. Copies in which a Q crosses before its clock must print 99, and a deck without its ratio or with its data held must fail.
+
+#### 6.10.1 Repair of the bit
+
+On the network of section 11.6 the slave passes a rising level through its NMOS alone until LCK_N falls one loaded inverter after LCK. A lone NMOS of 0.30 um with its gate at 1.0 V carries 48 uA at ss and 125 C with its source at ground and 0.4 uA with it at 0.5 V, so S stops near half the supply until the slave PMOS opens, and the output inverter then follows a slow S. The waveforms of the group at ss before the repair show LCK at half the supply 307 ps after CK, LCK_N 453 ps after it, S at 0.2 V only at 465 ps, at 0.5 V at 569 ps and at 0.9 V at 745 ps, and Q at half the supply at 784 ps.
+
+The repair was chosen by probe runs on copies of the extracted netlists of commit 36b820b in which the widths of the devices were changed, at tt and ss on the clock-to-Q and group charge benches, and at the six corners of section 6.11 on the race and setup benches. These copies and their scripts are not kept in the repository. The main levers are given in the following table as ratios of the falling Q at tt and ss and as the group's rising-edge charge at ss.
+
+| Lever | Ratio, tt | Ratio, ss | Charge at ss (fC) |
+|-------|-----------|-----------|-------------------|
+| None | 1.312 | 1.311 | 20.18 |
+| Shared inverter doubled to 1.28 and 2.00 um | 1.244 | 1.233 | 21.56 |
+| Shared inverter NMOS at 1.28 um | 1.226 | 1.216 | 21.28 |
+| Driver's first stage at 0.45 um NMOS and 0.30 um PMOS | 1.282 | 1.277 | 20.22 |
+| Slave inverter at 0.30 and 0.30 um | 1.287 | 1.288 | 20.17 |
+| Output inverter at 1.30 and 1.30 um | 1.276 | 1.270 | 20.18 |
+| Slave PMOS at 0.60 um | 1.397 | 1.389 | 19.01 |
+| Slave PMOS removed | Q does not fall | Q does not fall | |
+
+A slave with no PMOS, or one written on both nodes through NMOS devices clocked by LCK alone, was also probed with stacks of LCK and MB pulling SB low. Without its PMOS the slave never wrote a one. With the stacks it wrote, but its keeper had to be strong enough to lift S, and the same keeper then held S up against the NMOS that writes a zero, so that Q rose 1.57 to 1.73 times later than the kit's. The levers that add no gate to LCK or LCK_N were therefore combined. The first stage of the driver was turned round at the same gate width, so that LCK rises sooner. The shared inverter's NMOS, which pulls LCK_N down at the capturing edge, was widened. The slave PMOS was narrowed, which takes gate off LCK_N and pays for the shared inverter's charge. The slave inverter, whose output drives only the slave keeper, was made small, which takes gate off S, and the output inverter was given a wider NMOS and narrower PMOS, which lowers its threshold towards the level that the slave NMOS reaches alone. The master's PMOS and its inverter's NMOS were widened for the setup of section 6.11. The sizes are those of section 4.3, and the table below gives the change of each device.
+
+| Device | Before (um) | Repaired (um) |
+|--------|-------------|---------------|
+| Driver, first stage, NMOS and PMOS | 0.30, 0.45 | 0.45, 0.30 |
+| Shared inverter, NMOS and PMOS | 0.64, 1.00 | 0.90, 1.00 |
+| Master gate, PMOS | 0.30 | 0.37 |
+| Master inverter, NMOS and PMOS | 0.50, 1.00 | 0.64, 1.00 |
+| Slave gate, PMOS | 0.90 | 0.70 |
+| Slave inverter, NMOS and PMOS | 0.50, 1.00 | 0.30, 0.30 |
+| Output inverter, NMOS and PMOS | 1.00, 1.50 | 1.40, 1.20 |
+
+The master PMOS was first drawn at 0.40 um at commit 5389392. It gave a group charge of 20.13 fC at ss, and with the driver's larger first stage on the bank's CK pin the projection of section 6.9 came to 0.657, above the 0.656 of the group before the repair, which the repair must not exceed. At 0.37 um the charge is 20.05 fC and the projection 0.655. Every device keeps its place in the bit, and the cell widths are unchanged. The output inverter's wider NMOS finger grows upward beside the slave inverter, and the gate contact of the other finger moved 0.02 um away from it. The master PMOS grows downward, with the poly bar of both master gates 0.10 um lower. The shared inverter's NMOS grows upward, with its gate contact 0.27 um higher.
+
+The repaired cells pass drc, lvs, pex, lef and original in `signoff run`, and the kit's KLayout LVS agrees. The race bench holds every case at the six corners of section 6.11. The group's charge is given in section 6.4 and the projected energy ratio in section 6.9.
+
+### 6.11 Setup, hold and the master's write
+
+`benches/setup_hold.sp` finds the setup and hold of one group at its CK pin, through cu_clkdrv_x4, and of the kit flip-flop at its CLK pin. Both take one ideal CK source of 200 MHz with edges of 0.1 ns from 20% to 80%, and every Q carries 30 fF. Each side tests four cases on its four bits at the second rising edge, the setup of a rising and of a falling data edge and the hold of each, a hold being named by the data edge that follows the clock edge. The offset of a case runs between the middles of the data and clock ramps. A case passes when its Q crosses half the supply towards the level it should capture within 1.1 times its delay with the data 1.2 ns from the edge, and lies within 10% of the supply of that level at the falling edge and at the end of the run. Inside one ngspice session the offset of every case is bisected with `alterparam`, from a bracket of 0.5 ns on the failing side to 1.2 ns on the passing side in 10 halvings, which leaves 1.7 ps. The run at the passing end gives the reference delays, and the run at the failing end must fail every case. When either end gives the other verdict, the bench prints usable as 0 and every constraint as 99000 ps. No row judges the bench.
+
+`benches/master_write.sp` traces the write of an open master. LCK is held low, so that every master of cu_dff4_mb is open and every slave shut, and D rises at 1 ns and falls at 3 ns. The bench prints the time from D to the master node M0 and to its inverse MB0, each at half the supply.
+
+Both benches run at tt and ss with `signoff sim signoff/cutclock.toml`, and at the six corners of the clock study with `signoff sim signoff/corners.toml`. That configuration holds cu_clkdrv_x4 and cu_dff4_mb at tt and ss and at the skewed corners sf and fs at 1.08 V and 125 C and -40 C, which have no Liberty files. Its one row is race_failures of the race bench of section 6.7, and `make check` runs it, so that the race is judged at all six corners in every CI run.
+
+The setup and hold at tt and ss are given in the following table, from `signoff sim signoff/cutclock.toml setup_hold` at commit 36b820b before the repair of section 6.10 and at commit d51f130 after it.
+
+| Figure (ps) | Group before, tt | Group, tt | Kit, tt | Group before, ss | Group, ss | Kit, ss |
+|-------------|------------------|-----------|---------|------------------|-----------|---------|
+| Setup, D rising | 82.7 | 57.8 | 154.1 | 117.6 | 76.1 | 260.4 |
+| Setup, D falling | -86.6 | -65.0 | 144.1 | -141.4 | -108.2 | 238.8 |
+| Hold, D rising | -48.4 | -31.8 | -40.1 | -55.1 | -26.9 | -43.5 |
+| Hold, D falling | 120.9 | 97.7 | -46.8 | 195.6 | 160.7 | -61.7 |
+| Clock to Q, Q rising | 352.8 | 349.5 | 278.2 | 551.3 | 545.3 | 419.9 |
+| Clock to Q, Q falling | 414.7 | 373.2 | 263.1 | 637.2 | 567.0 | 406.6 |
+
+At its CK pin the group needs the data for less time before the edge than the kit flip-flop, because the driver delays LCK, and for longer after it, until LCK_N has closed the masters. Its hold of a falling data edge, 160.7 ps at ss, is the figure that a block must meet when it drives D from a register on the same clock. The Liberty files give the slice's own constraints at LCK, as section 4.4 does.
+
+The setup of a rising data edge at the six corners is given in the following table, from `signoff sim signoff/corners.toml setup_hold` on the same two commits.
+
+| Corner | Group before (ps) | Group (ps) | Kit (ps) |
+|--------|-------------------|------------|----------|
+| tt, 1.20 V, 25 C | 82.7 | 57.8 | 154.1 |
+| ss, 1.08 V, 125 C | 117.6 | 76.1 | 260.4 |
+| sf, 1.08 V, 125 C | 59.5 | 41.2 | 210.6 |
+| sf, 1.08 V, -40 C | 107.6 | 69.4 | 212.2 |
+| fs, 1.08 V, 125 C | 101.0 | 67.8 | 198.9 |
+| fs, 1.08 V, -40 C | 374.9 | 170.7 | 197.3 |
+
+The write of the master is traced in the following table, from `signoff sim signoff/corners.toml master_write` on the same two commits. Each entry gives the time from D to M0 and from D to MB0.
+
+| Corner | D rising, before (ps) | D rising (ps) | D falling, before (ps) | D falling (ps) |
+|--------|-----------------------|---------------|------------------------|----------------|
+| tt, 1.20 V, 25 C | 88.9, 173.2 | 81.5, 142.5 | 59.3, 100.4 | 58.8, 101.1 |
+| ss, 1.08 V, 125 C | 100.8, 234.2 | 89.9, 187.2 | 73.3, 135.0 | 72.8, 136.2 |
+| sf, 1.08 V, 125 C | 80.0, 168.8 | 74.4, 142.6 | 65.1, 109.7 | 64.0, 110.1 |
+| sf, 1.08 V, -40 C | 99.2, 221.7 | 88.9, 177.7 | 75.8, 124.4 | 75.5, 125.5 |
+| fs, 1.08 V, 125 C | 93.4, 191.5 | 84.7, 155.2 | 60.0, 112.5 | 59.5, 113.6 |
+| fs, 1.08 V, -40 C | 306.2, 467.2 | 137.7, 260.1 | 69.7, 122.0 | 69.7, 123.4 |
+
+The late node is M on a rising data edge. M is written through the master gate against the master keeper, whose NMOS holds M low. The gate's NMOS passes a one only up to about half the supply, and its PMOS was 0.30 um wide, so at fs and -40 C, with slow PMOS and a strong keeper NMOS, M took 306 ps to reach half the supply before the repair, against 70 ps for a falling edge. MB then follows slowly, as M crosses the master inverter's threshold slowly, and reached half the supply 161 ps after M. The repair widened the master PMOS to 0.37 um and the master inverter's NMOS to 0.64 um, which lowers the threshold that M must reach. The rising data edge now reaches M in 138 ps and MB in 260 ps at fs and -40 C, and its setup at the group's CK pin falls from 374.9 ps to 170.7 ps, within the kit flip-flop's 197.3 ps at that corner. At the other five corners the group's setup lies 62% to 80% below the kit's. A wider master PMOS of 0.45 um brought the setup at fs and -40 C to 111 ps in a probe run, at 0.39 fC more per group at ss, which the charge limit of section 6.10 left no room for.
+
+`tests/test_setup_hold.tcl` checks the bench at one point with a second simulation. It runs the bench at tt and then a deck of its own with three copies of the group and four kit flip-flops on one clock. One copy takes the data 1.2 ns away, one places each of the eight cases 20 ps on the passing side of its printed constraint, and one 20 ps on the failing side. Each case must capture within 1.1 times the reference on the passing side and fail on the other, and the reference delays must agree with the bench's within 1%. The group's rising and falling setups lie more than two margins apart, so a swap of the two would show. The kit's two setups lie 10 ps apart, and a swap of those would not. A stand-in of cu_dff4_mb whose Q pins never move must make the bench print usable 0 and 99000 ps, and a missing or garbled figure must fail.
 
 ## 7 Characterisation
 
@@ -662,21 +767,22 @@ Each kind of transient has its own largest time step, which is listed in the tab
 
 Where 1% of a figure is less than the floor of its quantity, its change is judged against that floor. The floor is 0.1 ps for delays and transitions, 0.01 fJ for energies and 0.01 fF for pin capacitances. Setup, hold and pulse width land on the steps of their bisection, so any small shift of a bound can move them by a whole step. Their floor is one step, 5.86 ps for setup and hold and 3.91 ps for the widest bracket of the pulse width, with 0.001 ps added for the last digit that the Liberty file prints.
 
-`char/step_convergence.tcl` characterises the library with the chosen steps and again with every step halved, and compares the Liberty files of both runs figure by figure. It fails when a figure moves by more than its limit, and when a Liberty file or table is missing or garbled. `make step` runs it and copies its report to `char/step_convergence.txt`, and it is not part of `make check`. The largest changes in the run of `make step` on 3 workers on commit d331a1f, which switches every bit in one transient and seeds the constraint brackets, are listed in the table below, in percent of the figure and in ps for setup, hold and pulse width. Every largest change of a delay or a transition lies at the smallest load, and the largest change of a clock-to-output energy lies in the clock pin's rise.
+`char/step_convergence.tcl` characterises the library with the chosen steps and again with every step halved, and compares the Liberty files of both runs figure by figure. It fails when a figure moves by more than its limit, and when a Liberty file or table is missing or garbled. `make step` runs it and copies its report to `char/step_convergence.txt`, and it is not part of `make check`. The largest changes in the run of `make step` on 3 workers on commit d331a1f, which switches every bit in one transient and seeds the constraint brackets, and in the run on 4 workers on commit 9cc8404, with the cells of the repair of section 6.10, are listed in the table below, in percent of the figure and in ps for setup, hold and pulse width. Every largest change of a delay or a transition lies at the smallest load, and the largest change of a clock-to-output energy lies in the clock pin's rise.
 
-| Kind | Quantity | tt | ss |
-|------|----------|----|----|
-| Combinational | Delay | 0.05% | 0.06% |
-| Combinational | Transition | 0.34% | 0.11% |
-| Combinational | Energy | 0.17% | 0.10% |
-| Clock to output | Delay | 0.42% | 0.26% |
-| Clock to output | Transition | 0.70% | 0.29% |
-| Clock to output | Energy | 0.63% | 0.38% |
-| Capacitance | Pin capacitance | 0.01% | 0.01% |
-| Constraint | Setup | 5.86 ps | 5.86 ps |
-| Constraint | Hold | 5.86 ps | 5.86 ps |
-| Constraint | Pulse width | 3.77 ps | 3.77 ps |
+| Kind | Quantity | d331a1f, tt | d331a1f, ss | 9cc8404, tt | 9cc8404, ss |
+|------|----------|-------------|-------------|-------------|-------------|
+| Combinational | Delay | 0.05% | 0.06% | 0.05% | 0.06% |
+| Combinational | Transition | 0.34% | 0.11% | 0.34% | 0.11% |
+| Combinational | Energy | 0.17% | 0.10% | 0.17% | 0.10% |
+| Clock to output | Delay | 0.42% | 0.26% | 0.41% | 0.27% |
+| Clock to output | Transition | 0.70% | 0.29% | 1.01% | 0.39% |
+| Clock to output | Energy | 0.63% | 0.38% | 0.94% | 0.56% |
+| Capacitance | Pin capacitance | 0.01% | 0.01% | 0.02% | 0.01% |
+| Constraint | Setup | 5.86 ps | 5.86 ps | 0.00 ps | 5.86 ps |
+| Constraint | Hold | 5.86 ps | 5.86 ps | 5.86 ps | 5.86 ps |
+| Constraint | Pulse width | 3.77 ps | 3.77 ps | 3.77 ps | 3.77 ps |
 
+The run on commit 9cc8404 fails. Two rising transitions of cu_dff4_mb into 0.001 pF at tt move by more than 1%, the larger by 1.01% or 0.342 ps at an input slew of 0.0966 ns, and the miss stands in `signoff/pending`. Its report is the committed `char/step_convergence.txt`. No run has traced why the repaired bit moves more than the bit before it.
 The clock-to-output sessions ran with a largest step of 10 ps before. The run of `tclsh char/step_convergence.tcl -corners tt -plans tests/cases/step_convergence/old_step/plans -steps {clock_to_output 10e-12}` on the sources of b1d8ad2 characterises cu_dff2_mb at tt with that step and with 5 ps. It fails with 18 figures outside their limits, and its largest changes lie at the smallest load, 1.91% in a transition and 1.06% in a delay. Its Liberty files are kept in `tests/cases/step_convergence/old_step/`, where `tests/test_step_convergence.tcl` judges them.
 
 The committed Liberty files of commit 4654f94 were made with 10 ps. Against them, the Liberty files of `make char` on the sources of b1d8ad2 differ only in the clock-to-output tables of cu_dff2_mb and cu_dff4_mb. Their transitions change by up to 2.58% at tt and 1.18% at ss, their delays by up to 1.06% and 0.64%, and their energies by up to 0.52% and 0.29%. The Verilog delays and datasheets of both slices change with them.
@@ -714,6 +820,35 @@ Issue 22 switched every bit of a clocked cell in one transient and started each 
 | cu_dff4_mb | Clock to Q energy | 0.35% (0.050 fJ) | 0.28% (0.029 fJ) |
 
 Six transitions of cu_dff4_mb changed by more than the 1% of the test of section 7.4, every one into 0.001 pF at 0.3294 ns: the rising transition of each bit at tt, by 1.03% to 1.27%, and the rising transition of Q2 and the falling transition of Q0 at ss, by 1.07% and 1.03%. The Verilog models of both flip-flops change by up to 0.006 ns in a hold and 0.001 ns in a clock-to-Q delay.
+
+### 7.8 Figures after the clock-to-Q repair
+
+The repair of section 6.10 changed the committed Liberty files of cu_clkdrv_x4, cu_dff2_mb and cu_dff4_mb. The figures of cu_dff4_mb at the reference point of its datasheet are given in the following table, from the Liberty files of `make char` at commit a432c2d before the repair and at commit f3b135e after it.
+
+| Figure of cu_dff4_mb | Before, tt | Repaired, tt | Before, ss | Repaired, ss |
+|----------------------|------------|--------------|------------|--------------|
+| Clock to Q, Q rising (ps) | 185.9 | 179.8 | 281.5 | 269.0 |
+| Clock to Q, Q falling (ps) | 253.8 | 226.1 | 377.1 | 328.0 |
+| Setup, D rising (ps) | 228.8 | 195.5 | 305.4 | 248.6 |
+| Setup, D falling (ps) | 45.9 | 56.7 | 57.7 | 78.3 |
+| Hold, D rising (ps) | -184.1 | -156.3 | -212.7 | -165.8 |
+| Hold, D falling (ps) | 12.9 | -0.6 | 31.4 | 16.0 |
+| Clock pin capacitance per bit (fF) | 3.411 | 3.549 | 3.348 | 3.541 |
+| Clock energy per bit, rising edge, Q held (fJ) | 3.11 | 3.06 | 2.54 | 2.51 |
+| Clock energy per bit, falling edge, Q held (fJ) | 2.17 | 2.06 | 1.81 | 1.72 |
+| Leakage per bit, largest state (pW) | 318.8 | 283.4 | 1581.8 | 1237.9 |
+
+The second simulations of section 7.4 and 7.5 on the repaired cells are given in the following table, from the project tests of the clean-clone `.ci/run` of commit 9cc8404. Each passed.
+
+| Check | Figure on the repaired cells |
+|-------|------------------------------|
+| Hold of D0 of cu_dff2_mb at tt, rising data edge | -89.8 ps, captured in 197.2 ps 20 ps later and 261.1 ps 20 ps earlier, against a reference of 184.7 ps |
+| Hold of D0 of cu_dff2_mb at tt, falling data edge | -2.0 ps, captured in 158.9 ps 20 ps later and not 20 ps earlier, against a reference of 157.7 ps |
+| High pulse of cu_dff2_mb and cu_dff4_mb at tt | 122.6 ps, largest push-out 2.5% and 3.1% at 5% wider, every bit missing 30% narrower |
+| Low pulse of cu_dff2_mb and cu_dff4_mb at tt | 145.2 ps, largest push-out 6.6% and 7.4% at 5% wider, bit 0 and bits 0 and 2 missing 30% narrower |
+| Falling Q0 of cu_dff2_mb at tt | 16.283 fJ simulated against 16.362 fJ in the Liberty file |
+| Rising LCK of cu_dff4_mb at ss | 10.703 fJ in the group charge bench against 10.017 fJ in the Liberty file |
+| Internal power in OpenSTA at 200 MHz | 2.305 uW for cu_dff2_mb and 4.098 uW for cu_dff4_mb, as their Liberty files give |
 
 ## 8 Routed block
 
@@ -796,30 +931,34 @@ Every drawn cell is extracted a second time by klayout-pex 0.6.12, in its 2.5D m
 | At least 0.5 fF in either netlist | Within 30% of Magic's figure |
 | Under 0.5 fF in both netlists | Within 0.15 fF |
 
-A cell whose comparison fails stands in `signoff/pending` as a row extraction:CELL with both figures of its worst net, and the check then reports it as open. A row on a cell that agrees fails the check, as does a cell that cannot be read. `make extraction` runs the comparison and prints one table per cell and a summary, and its cases are in `tests/test_extraction_compare.tcl`. The summary of `make extraction` in the CI run of issue 20, on the netlists of commit c84b432, is given below, and the worst net is the one that uses the largest share of its agreement.
+A cell whose comparison fails stands in `signoff/pending` as a row extraction:CELL with both figures of its worst net, and the check then reports it as open. A row on a cell that agrees fails the check, as does a cell that cannot be read. `make extraction` runs the comparison and prints one table per cell and a summary, and its cases are in `tests/test_extraction_compare.tcl`. The summary of `make extraction` on the netlists of commit d51f130, with the cells of the repair of section 6.10, is given below, and the worst net is the one that uses the largest share of its agreement.
 
 | Cell | Worst net | Magic (fF) | klayout-pex (fF) | Nets outside | Verdict |
 |------|-----------|------------|------------------|--------------|---------|
 | cu_inv_x1 | Y | 0.443 | 0.319 | 0 | Pass |
 | cu_clkdrv_x4 | LCK | 0.557 | 0.408 | 0 | Pass |
-| cu_dff2_mb | LCK_N | 4.086 | 2.640 | 4 | Open |
-| cu_dff4_mb | LCK_N | 7.924 | 5.060 | 6 | Open |
+| cu_dff2_mb | LCK_N | 4.140 | 2.662 | 4 | Open |
+| cu_dff4_mb | LCK_N | 8.002 | 5.093 | 6 | Open |
 | cu_tapdecap_slice | VDD | 7.929 | 5.584 | 0 | Pass |
 
 klayout-pex gives less capacitance than Magic on every net of 0.5 fF or more, by 7% to 36%. The feed-through CK of cu_dff2_mb, a Metal3 line that touches no device, has 1.171 fF in Magic's netlist and 0.971 fF in klayout-pex's, so the difference lies in the wiring models of the two extractors and not in the devices.
 
 ### 9.4 Second simulation on the klayout-pex netlists
 
-`tests/test_extraction_sim.tcl` runs the inverter bench on cu_inv_x1 and the group charge bench on cu_clkdrv_x4 with cu_dff4_mb twice at tt and at ss, once on Magic's netlists and once on klayout-pex's. klayout-pex writes the ports in an order of its own, so each of its subcircuits is wrapped in one with Magic's port order, joined by name. A delay must agree within 10% and a charge within 15% of the figure on Magic's netlists. The figures below come from that test, run by `tclsh tests/run.tcl test_extraction_sim.tcl` at commit 462910a.
+`tests/test_extraction_sim.tcl` runs the inverter bench on cu_inv_x1 and the group charge bench on cu_clkdrv_x4 with cu_dff4_mb twice at tt and at ss, once on Magic's netlists and once on klayout-pex's. klayout-pex writes the ports in an order of its own, so each of its subcircuits is wrapped in one with Magic's port order, joined by name. A delay must agree within 10% and a charge within 15% of the figure on Magic's netlists. The figures below come from that test in the clean-clone `.ci/run` of commit 9cc8404, on the cells of the repair of section 6.10.
 
 | Figure | Magic, tt | klayout-pex, tt | Magic, ss | klayout-pex, ss |
 |--------|-----------|-----------------|-----------|-----------------|
 | cu_inv_x1 fall delay (ps) | 34.37 | 35.77 | 48.96 | 51.20 |
 | cu_inv_x1 rise delay (ps) | 37.32 | 38.81 | 52.15 | 54.39 |
-| Group charge, rising edge (fC) | 22.45 | 21.56 | 20.19 | 19.12 |
-| Group charge, falling edge (fC) | 20.53 | 19.78 | 18.44 | 17.56 |
+| Group charge, rising edge (fC) | 22.42 | 21.28 | 20.03 | 18.85 |
+| Group charge, falling edge (fC) | 20.89 | 20.04 | 18.72 | 17.77 |
 
 Every figure agrees. The klayout-pex netlists are simulated as written. They give no pre_layout parameter, so the kit's models take their default of 1 and add their own estimate of the gate overlap, which Magic's netlists switch off with pre_layout=0. That estimate raises the inverter's delays on the klayout-pex netlist although its output net holds less wiring, and it makes up part of the lower wiring capacitance in the group charge.
+
+### 9.5 Listed misses of the project tests
+
+A case of the project tests that fails while its check stands is kept, and it is listed in `signoff/pending` as a row test:NAME with its reason, so that the one pending list holds every miss of the project. `tests/verdicts.tcl` reads those rows before the tests run. A listed case that fails is printed as MISS and counted apart, and it does not fail the run. A listed case that passes fails the run, as its row must then be removed, and so does a listed name that no case of a whole run reports. A row test:NAME without a reason stops the run. The last line of `make test` gives the passed, failed and listed cases. The cases of the verdicts are in `tests/test_verdicts.tcl`, each run in an interpreter of its own.
 
 ## 10 Run times
 
@@ -1026,6 +1165,7 @@ The figures at ss are given in the following table. Charges are in fC, times in 
 | b | 31.9 | 18.1, 6.3, 7.5 | 32.8 | 158.9 | 225.2 | 1,016.5, 938.6 | 1.660 | -75.0, 256.2 | 432 of 432 | 0.085 | 61 | Charge, slew, skew, ratio, width |
 | c | 28.3 | 17.3, 6.3, 4.7 | 30.3 | 159.3 | 225.1 | 769.9, 1,139.1 | 1.899 | 25.0, 271.9 | 432 of 432 | 0.085 | 59 | Charge, slew, skew, ratio, width |
 | d | 22.0 | 10.6, 6.7, 4.7 | 21.2 | 123.8 | 164.0 | 721.8, 819.0 | 1.366 | 71.9, 215.6 | 432 of 432 | 0.085 | 51 | Charge, skew, ratio |
+| d, repaired and drawn | 20.1 | | 18.7 | 106.4 | 142.2 | 693.4, 711.6 | 1.189 | 76.1, 160.7 | 864 of 864 | 0.088 | 53 | Charge, skew |
 | e | 25.3 | 12.1, 6.7, 6.5 | 23.5 | 227.7 | 16.7 | 811.8, 832.2 | 1.388 | -53.1, 134.4 | 432 of 432 | 0.085 | 55 | Charge, slew, ratio, width |
 
 The kit side gives 612.4 ps for Q rising and 599.7 ps for Q falling at ss, and 401.1 ps and 386.1 ps at tt. The figures at tt are given in the following table.
@@ -1037,9 +1177,10 @@ The kit side gives 612.4 ps for Q rising and 599.7 ps for Q falling at ss, and 4
 | b | 35.9 | 37.0 | 106.5 | 138.7 | 644.7, 598.7 | 1.607 | -53.1, 159.4 |
 | c | 31.7 | 34.0 | 106.7 | 138.6 | 494.8, 726.2 | 1.881 | 12.5, 178.1 |
 | d | 24.9 | 23.9 | 81.9 | 101.7 | 465.0, 535.8 | 1.388 | 56.2, 134.4 |
+| d, repaired and drawn | 22.5 | 20.9 | 69.2 | 88.1 | 444.8, 466.0 | 1.205 | 57.8, 97.7 |
 | e | 28.7 | 26.5 | 149.8 | 17.8 | 518.7, 541.5 | 1.403 | -18.8, 78.1 |
 
-Moving the phases to Metal3 tracks and keeping one set of inverters removes half to two thirds of the drawn group's charge. No candidate meets 17.5 fC once the coupling of the two phases across track 5 and the wiring of each clocked gate are counted as the redrawn cu_dff2_mb measures them, and the eight clocked gates of a bit with clocked feedback keep candidates a to c above 28 fC. Keepers halve the clocked gates. A PMOS whose gate falls at the rising edge fills its channel from VDD, so the wider slave PMOS of the bits with keepers costs rising-edge charge too. An earlier run of the study, with the wiring figures of the first drawing, 0.50/0.80 latch inverters, a 0.30 um slave PMOS and keepers of L = 0.50 um, gave 55 and 54 of the 72 race cases held at fs and -40 C for d and e. With the same bit, candidate e is 1.388 times the kit and d 1.366, as the phase that opens the slaves is LCK itself in d and two inverters behind it in e. The shared inverters of a, b, c and e were sized for the wiring figures of the first drawing, and with the measured figures they miss the slew row. They were not sized again, as wider inverters add charge to candidates that already miss it by more than d. Every candidate held every race case at all six corners, the two-inverter schemes with a skew of 164 ps to 225 ps included.
+The rows named d, repaired and drawn, give the extracted cu_clkdrv_x4 and cu_dff4_mb of the repair of section 6.10 on the library's benches at commit d51f130 and not on the study's. They are the charge and phases of sections 6.4 and 6.3, the clock to Q of section 6.10, the setup and hold at the group's CK pin of section 6.11, the race bench of section 6.7 at the six corners and the CK figure of section 6.8. Their clock to Q is taken behind the bank's lumped CK pin of 20.18 fF, where the study's copies carried the CK line of a 146.6 um bank. Moving the phases to Metal3 tracks and keeping one set of inverters removes half to two thirds of the drawn group's charge. No candidate meets 17.5 fC once the coupling of the two phases across track 5 and the wiring of each clocked gate are counted as the redrawn cu_dff2_mb measures them, and the eight clocked gates of a bit with clocked feedback keep candidates a to c above 28 fC. Keepers halve the clocked gates. A PMOS whose gate falls at the rising edge fills its channel from VDD, so the wider slave PMOS of the bits with keepers costs rising-edge charge too. An earlier run of the study, with the wiring figures of the first drawing, 0.50/0.80 latch inverters, a 0.30 um slave PMOS and keepers of L = 0.50 um, gave 55 and 54 of the 72 race cases held at fs and -40 C for d and e. With the same bit, candidate e is 1.388 times the kit and d 1.366, as the phase that opens the slaves is LCK itself in d and two inverters behind it in e. The shared inverters of a, b, c and e were sized for the wiring figures of the first drawing, and with the measured figures they miss the slew row. They were not sized again, as wider inverters add charge to candidates that already miss it by more than d. Every candidate held every race case at all six corners, the two-inverter schemes with a skew of 164 ps to 225 ps included.
 
 ### 11.6 Chosen network
 

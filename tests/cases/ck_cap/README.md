@@ -20,7 +20,7 @@ The deck holds only the subcircuit clkdrv_devices of `benches/ck_cap.sp`.
 
 | Case | Change | Outcome |
 |------|--------|---------|
-| copy_wider.sp | MN1 is 0.35 um wide, against 0.30 um in the CDL | Error |
+| copy_wider.sp | MN1 is 0.55 um wide, against 0.45 um in the CDL | Error |
 | no_dff4.sp | Holds no subcircuit clkdrv_devices | Error |
 
 ## Netlists
