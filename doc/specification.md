@@ -111,7 +111,7 @@ cu_clkdrv_x4 is the local clock driver of one 4-bit group and the first slice of
 | MN2 | sg13_lv_nmos | 0.64 | 0.13 | VSS | LCK |
 | MP2 | sg13_lv_pmos | 1.00 | 0.13 | VDDC | LCK |
 
-The first stage carries 0.75 um of gate on CK, so that CK carries little gate along the bank. Its PMOS is 0.30 um wide, the narrowest Activ that holds a contact inside its 0.07 um enclosure, and its NMOS 0.45 um, so that CK_N falls and LCK rises sooner at the rising CK edge, which captures. The clock study of section 11 chose the network with a first stage of 0.30 um and 0.45 um, and the clock-to-Q repair of section 6.10 turned that skew round at the same gate width. The output stage is sized so that LCK meets a 20% to 80% slew of 150 ps at ss into the load of one 4-bit group, with room to spare. At 16 fF and an input slew of 0.0966 ns the Liberty tables of ss give a rising slew of 126 ps, and LCK rises 176 ps and falls 231 ps after CK. The pins are given in the following table.
+The first stage carries 0.75 um of gate on CK, so that CK carries little gate along the bank. Its PMOS is 0.30 um wide, the narrowest Activ that holds a contact inside its 0.07 um enclosure, and its NMOS 0.45 um, so that CK_N falls and LCK rises sooner at the rising CK edge, which captures. The clock study of section 11 chose the network with a first stage of 0.30 um and 0.45 um, and the clock-to-Q repair of section 6.10 turned that skew round at the same gate width. The output stage is sized so that LCK meets a 20% to 80% slew of 150 ps at ss into the load of one 4-bit group, with room to spare. At 16 fF and an input slew of 0.0966 ns the Liberty tables of ss give a rising slew of 126 ps, and in the same tables LCK rises 176 ps and falls 231 ps after CK. The pins are given in the following table.
 
 | Pin | Direction | Layer | Function |
 |-----|-----------|-------|----------|
@@ -130,7 +130,7 @@ The area and the input capacitance of the driver are set against those of the ki
 | Area (um2) | 9.07 | 7.26 | | |
 | Input capacitance (fF) | 1.81 | 2.26 | 1.76 | 2.12 |
 
-The driver loads CK with 17% to 20% less capacitance than the kit's buffer, because its first stage is narrower. Into the same load its rising output is as fast as the buffer's and its falling output 38% slower, as section 6.2 gives. It is 25% larger, as the slice carries the Metal3 tracks of the bank and the vias that reach them.
+The driver loads CK with 17% to 20% less capacitance than the kit's buffer, because its first stage is narrower. Into the same load its rising delay lies within 1.3% of the buffer's and its falling delay is 35% to 38% longer, as section 6.2 gives. It is 25% larger, as the slice carries the Metal3 tracks of the bank and the vias that reach them.
 
 ### 4.3 cu_dff2_mb
 
@@ -404,7 +404,7 @@ A case that cannot be measured counts as failed. A transient that stops early ho
 | fs, 1.08 V, 125 C | 182.8 | 248.1 | 144 | 0 |
 | fs, 1.08 V, -40 C | 179.2 | 235.9 | 144 | 0 |
 
-Every case held at every corner. The cells before the repair also held every case at the six corners, in the first run of `signoff run signoff/corners.toml` at commit 36b820b. The repair narrowed the window at the rising edge at ss from 276.2 ps, as the wider shared NMOS brings LCK_N down sooner.
+Every case held at every corner. The cells before the repair also held every case at the six corners, in the first run of `signoff run signoff/corners.toml` at commit 36b820b. The repair narrowed the window at the rising edge at ss from 276.2 ps to 227.6 ps, as the wider shared NMOS brings LCK_N down sooner.
 
 `tests/test_race.tcl` runs the bench at tt on two stand-ins of cu_dff4_mb in `tests/cases/race/`. In one, each bit passes D to Q through two inverters, and the bench must fail the 72 falling-edge cases, 18 on each bit, and hold the 72 rising-edge cases, whose Q moves once. The test also reads from the log that each of the 36 cases failed on bits 0 and 3 or on bits 1 and 2, which holds the bench to its order of cases. In the other, LCK_N never moves, and the run must be void with all 144 cases failed.
 
