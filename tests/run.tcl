@@ -161,8 +161,8 @@ if {$argc > 0} {
 }
 
 cd $root
-set listed [listed_misses [file join $root signoff pending]]
-set seen   {}
+set listed_misses_of_tests [listed_misses [file join $root signoff pending]]
+set reported_cases {}
 file delete -force $scratch
 file mkdir $scratch
 foreach suite $suites {

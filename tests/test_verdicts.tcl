@@ -30,8 +30,8 @@ proc verdict_counts {listed calls} {
     set child [interp create]
     $child eval [list source [file join $::root tests verdicts.tcl]]
     $child eval {proc puts {args} {}}
-    $child eval [list set ::listed $listed]
-    $child eval {set ::passed 0; set ::failed 0; set ::missed 0; set ::seen {}}
+    $child eval [list set ::listed_misses_of_tests $listed]
+    $child eval {set ::passed 0; set ::failed 0; set ::missed 0; set ::reported_cases {}}
     foreach call $calls {
         $child eval $call
     }

@@ -22,8 +22,8 @@ proc listed_misses {path} {
 }
 
 proc record_pass {name {detail ""}} {
-    dict set ::seen $name 1
-    if {[dict exists $::listed $name]} {
+    dict set ::reported_cases $name 1
+    if {[dict exists $::listed_misses_of_tests $name]} {
         puts "FAIL  $name: passes, but signoff/pending lists it as a miss$detail"
         incr ::failed
     } else {
@@ -33,8 +33,8 @@ proc record_pass {name {detail ""}} {
 }
 
 proc record_fail {name message} {
-    dict set ::seen $name 1
-    if {[dict exists $::listed $name]} {
+    dict set ::reported_cases $name 1
+    if {[dict exists $::listed_misses_of_tests $name]} {
         puts "MISS  $name: $message, listed in signoff/pending"
         incr ::missed
     } else {
@@ -90,7 +90,7 @@ proc expect_near {name value reference share} {
 # Names of listed misses that no case of a whole run reported, whose rows
 # stand for nothing
 proc unseen_misses {} {
-    return [lmap name [dict keys $::listed] {
-        expr {[dict exists $::seen $name] ? [continue] : $name}
+    return [lmap name [dict keys $::listed_misses_of_tests] {
+        expr {[dict exists $::reported_cases $name] ? [continue] : $name}
     }]
 }
