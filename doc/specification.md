@@ -488,13 +488,13 @@ The figures in the following table come from `signoff sim signoff/cutclock.toml 
 | Ratio, Q falling | 1.312 | 1.205 | 1.311 | 1.189 |
 | Phase skew at the capturing edges (ps) | 89.1 | 72.7 | 145.4 | 118.1 |
 
-The repaired group meets clk_to_q_group with 3.6% to spare at tt and 4.9% at ss, and the falling Q is still the slower edge. Before the repair the group missed the row by 5% at both corners, close to the clock study's prediction of 1.366 at ss and 1.388 at tt in section 11.5. The four bits lie within 1.8 ps of each other on each edge.
+The repaired group meets clk_to_q_group with 3.6% to spare at tt and 4.9% at ss, and the falling Q is still the slower edge. Before the repair the group missed the row by 5% at both corners, close to the clock study's prediction of 1.366 at ss and 1.388 at tt in section 11.5. The four bits lie within 1.6 ps of each other on each edge.
 
 `tests/test_clk_to_q.tcl` checks the bench. It holds the width parameters of the deck to the LEF of each slice. It runs a copy of the deck in which fifteen more extracted flip-flops take the place of the lumped capacitor, and requires the kit flip-flop's delays within 2% of those with the lumped pins. In its run at commit c3f9dbd the lumped pins gave delays 0.44 ps and 0.83 ps shorter than the sixteen flip-flops at ss, for the rising and the falling Q, and 1.21 ps and 1.01 ps longer at tt, all within 0.3%. The test also measures every delay again from the waveforms of a run at tt with the project's own reader, and requires each printed delay within 0.5 ps, each Q at the other rail before its edge and each ratio equal to the quotient of the printed delays. A copy of the deck with three deliberately wrong measures, a rising Q measured at its fall, a falling Q timed from the wrong edge and a ratio taken over the wrong kit delay, must show exactly those misses. Copies with a heavier load on one bit, in either order, and with the kit's Q pulled towards either rail must move the worst bit and the larger ratio accordingly. Copies in which a Q crosses before its clock must print 99, and a deck without its ratio or with its data held must fail.
 
 #### 6.10.1 Repair of the bit
 
-On the network of section 11.6 the slave passes a rising level through its NMOS alone until LCK_N falls one loaded inverter after LCK. A lone NMOS of 0.30 um with its gate at 1.0 V carries 48 uA at ss and 125 C with its source at ground and 0.4 uA with it at 0.5 V, so S stops near half the supply until the slave PMOS opens, and the output inverter then follows a slow S. The waveforms of the group at ss before the repair show LCK at half the supply 307 ps after CK, LCK_N 453 ps after it, S at 0.2 V only at 465 ps, at 0.5 V at 569 ps and at 0.9 V at 745 ps, and Q at half the supply at 784 ps.
+On the network of section 11.6 the slave passes a rising level through its NMOS alone until LCK_N falls one loaded inverter after LCK. A lone NMOS of 0.30 um with its gate and drain at 1.0 V carries 48 uA at ss and 125 C with its source at ground and 0.4 uA with it at 0.5 V, so S stops near half the supply until the slave PMOS opens, and the output inverter then follows a slow S. The waveforms of the group at ss before the repair show LCK at half the supply 307 ps after the CK source, LCK_N 453 ps after it, S at 0.2 V only at 465 ps, at 0.5 V at 569 ps and at 0.9 V at 745 ps, and Q at half the supply at 784 ps.
 
 The repair was chosen by probe runs on copies of the extracted netlists of commit 36b820b in which the widths of the devices were changed, at tt and ss on the clock-to-Q and group charge benches, and at the six corners of section 6.11 on the race and setup benches. These copies and their scripts are not kept in the repository. The main levers are given in the following table as ratios of the falling Q at tt and ss and as the group's rising-edge charge at ss.
 
@@ -509,7 +509,7 @@ The repair was chosen by probe runs on copies of the extracted netlists of commi
 | Slave PMOS at 0.60 um | 1.397 | 1.389 | 19.01 |
 | Slave PMOS removed | Q does not fall | Q does not fall | |
 
-A slave with no PMOS, or one written on both nodes through NMOS devices clocked by LCK alone, was also probed with stacks of LCK and MB pulling SB low. Without its PMOS the slave never wrote a one. With the stacks it wrote, but its keeper had to be strong enough to lift S, and the same keeper then held S up against the NMOS that writes a zero, so that Q rose 1.57 to 1.73 times later than the kit's. The levers that add no gate to LCK or LCK_N were therefore combined. The first stage of the driver was turned round at the same gate width, so that LCK rises sooner. The shared inverter's NMOS, which pulls LCK_N down at the capturing edge, was widened. The slave PMOS was narrowed, which takes gate off LCK_N and pays for the shared inverter's charge. The slave inverter, whose output drives only the slave keeper, was made small, which takes gate off S, and the output inverter was given a wider NMOS and narrower PMOS, which lowers its threshold towards the level that the slave NMOS reaches alone. The master's PMOS and its inverter's NMOS were widened for the setup of section 6.11. The sizes are those of section 4.3, and the table below gives the change of each device.
+Two slaves without the PMOS were also probed. One had no PMOS at all and never wrote a one. The other was written on both nodes through NMOS devices clocked by LCK alone, with a stack of NMOS devices on LCK and MB pulling SB low. It wrote, but its keeper had to be strong enough to lift S, and the same keeper then held S up against the NMOS that writes a zero, so that the rising Q took 1.39 to 1.73 times the kit's delay in the sizes that wrote at all. Sizing levers were therefore combined, and the gate that they add to LCK was paid for by gate taken off LCK_N. The first stage of the driver was turned round at the same gate width, so that LCK rises sooner. The shared inverter's NMOS, which pulls LCK_N down at the capturing edge, was widened. The slave PMOS was narrowed, which takes gate off LCK_N and pays for the shared inverter's charge. The slave inverter, whose output drives only the slave keeper, was made small, which takes gate off S, and the output inverter was given a wider NMOS and narrower PMOS, which lowers its threshold towards the level that the slave NMOS reaches alone. The master's PMOS and its inverter's NMOS were widened for the setup of section 6.11. The sizes are those of section 4.3, and the table below gives the change of each device.
 
 | Device | Before (um) | Repaired (um) |
 |--------|-------------|---------------|
