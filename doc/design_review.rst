@@ -305,8 +305,9 @@ A run of the extracted group cells tiled as a bank missed the binding
 clock-to-Q row on the edge where Q falls. The plan was revised so that the
 bit is repaired before group 2 copies it, the bank's timing model is derived
 from the slices, and the edge bench stands in for the bank's logic and arcs.
-A review of that revision found the cases below. None is covered yet, and
-each row names the issue and item that will cover it.
+A review of that revision found the cases below. DR-21 is covered by the
+repair of issue 28, and each other row names the issue and item that will
+cover it.
 
 .. list-table::
    :header-rows: 1
@@ -405,8 +406,12 @@ each row names the issue and item that will cover it.
        ``signoff/corners.toml`` with ``benches/setup_hold.sp`` for the
        setup, and the projection of ``check/energy_projection.tcl`` of
        specification section 6.9, from issue 28 items 1 to 3.
-     - Open, issue 28, under way on main. The two benches, the row and the
-       six-corner configuration are on main at commit 36b820b, and the
-       projection and its tests were there before. The repaired cells and
-       their figures are not, and no target of the Makefile runs
-       ``signoff/corners.toml`` yet.
+     - Covered by the clean-clone CI run of issue 28 at commit 4faf8cc.
+       clk_to_q_group holds at 1.205 at tt and 1.189 at ss, the race bench
+       holds every case at the six corners, which ``make check`` runs, and
+       the projection gives 0.655 at ss, as specification sections 6.9 to
+       6.11 give. The repair took 0.2 um of slave PMOS off LCK_N but kept a
+       slave whose rising write waits for LCK_N, as the probed slaves
+       without that PMOS did not write a one or held S up against a zero,
+       section 6.10.1. The setup of a rising D at the six corners, 41 ps to
+       171 ps at the group's CK pin, is in section 6.11.
