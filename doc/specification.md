@@ -303,7 +303,7 @@ The slew is compared in `tests/test_clkdrv.tcl` with a hand calculation at tt. T
 | Extracted LCK wiring of cu_clkdrv_x4 | 0.557 |
 | Sum | 17.162 |
 
-The output PMOS is taken to carry the typical IDSP013 of 215 uA/um until its drain voltage falls below VDD - |VTP10x013|, and to follow the square law below. This gives a rising slew of 65.7 ps, against 64.6 ps from the bench, on the cells of the repair of section 6.10 in the clean-clone CI run of commit 9cc8404. The run of `tclsh tests/run.tcl test_clkdrv.tcl` at commit 73a6e6e gave 62.1 ps against 61.1 ps on 16.220 fF before the repair. The test requires the two to agree within a factor of 1.5, and lck_slew_ps to be the rising slew. A second run puts 3 kOhm in the driver's ground, which makes the fall the slower edge, and the test requires lck_slew_ps to follow it.
+The output PMOS is taken to carry the typical IDSP013 of 215 uA/um until its drain voltage falls below VDD - |VTP10x013|, and to follow the square law below. This gives a rising slew of 65.7 ps, against 64.6 ps from the bench, on the cells of the repair of section 6.10 in the CI run of issue 28 at commit 4faf8cc. The run of `tclsh tests/run.tcl test_clkdrv.tcl` at commit 73a6e6e gave 62.1 ps against 61.1 ps on 16.220 fF before the repair. The test requires the two to agree within a factor of 1.5, and lck_slew_ps to be the rising slew. A second run puts 3 kOhm in the driver's ground, which makes the fall the slower edge, and the test requires lck_slew_ps to follow it.
 
 ### 6.3 Phase bench
 
@@ -344,7 +344,7 @@ The hand calculation of `tests/test_group.tcl` takes LCK as the one net that the
 2. Clocked gates are the oxide and overlap of the eight gates on LCK in the bits, the master PMOS of 0.37 um and the slave NMOS of 0.30 um of each bit.
 3. Inverters are the gates of the shared inverter on LCK and the drain junctions of the driver's output stage on LCK. The gate-to-drain overlap of both stages counts twice, as gate and drain swing against each other.
 
-The hand figure at ss on the cells of the repair of section 6.10, from the clean-clone `.ci/run` of commit 9cc8404, and the hand figure before the repair are set against the study's prediction for candidate d in the following table. The study splits its charge by two further runs of its copy, one without the wiring and one of the clock inverters alone, as item 1 of section 11.1 describes. Its parts are therefore charges of the copy, and those of the hand figure charges of capacitance on LCK, so the two splits compare only roughly.
+The hand figure at ss on the cells of the repair of section 6.10, from the CI run of issue 28 at commit 4faf8cc, and the hand figure before the repair are set against the study's prediction for candidate d in the following table. The study splits its charge by two further runs of its copy, one without the wiring and one of the clock inverters alone, as item 1 of section 11.1 describes. Its parts are therefore charges of the copy, and those of the hand figure charges of capacitance on LCK, so the two splits compare only roughly.
 
 | Part at ss | Hand calculation (fC) | Hand calculation before the repair (fC) | Study, candidate d (fC) |
 |------------|-----------------------|-----------------------------------------|-------------------------|
@@ -468,7 +468,7 @@ The bank's charge at each edge is four times the charge of one group from the gr
 
 The projection meets energy_ratio_rise with 6% to spare at ss and energy_ratio_fall with 23%, and misses both stretch rows. Before the repair, at commit 71215c2, it gave 0.656 and 0.530 at ss, and the repair was held to no more than 0.656 on the rising edge. The group's rising-edge charge, 20.1 fC at ss against the 17.5 fC of group_charge_rise, makes up 72% of the bank's charge at that edge. The projection leaves out what only the tiled bank holds. These are the CK wiring between the slices beyond the figures above, the drawn end slices, and the recharge of VDDC through the series element of the tapdecap slices, since the group charge bench feeds VDDC from an ideal source. The windows also begin 0.1 ns before each CK edge, where those of the edge bench begin at the edge, and the groups see an edge of 0.1 ns where the bank's clock buffer gives 53 ps at ss. The bench kit_group took 18 s to 32 s per corner in six runs on two cores, extraction of both kit cells included.
 
-`tests/test_kit_group.tcl` holds the width parameters of the deck to the LEF of each drawn slice and runs the bench at ss. It compares the charge of one whole cycle of each side with a hand figure from the kit's Liberty file of ss at an input slew of 0.0966 ns. The kit side's hand figure is sixteen times the rise capacitance of the CLK pin times the supply, plus sixteen times the internal energy of both CLK edges with the data and Q low, over the supply, plus the buffer's internal energy of both edges at its load, over the supply. The bank's buffer is its load times the supply plus its internal energy in the same way. The cycle is compared rather than each edge, because the Liberty file splits the flip-flop's energy about evenly between the edges, where the bench finds 105.2 fC of the sixteen flip-flops' charge at the rising edge and 151.8 fC at the falling edge at ss. The test runs the deck with the simulator options of the characteriser, which move the kit side's charge by 0.1% from that of `signoff sim`, and requires each bench figure within 25% of its hand figure. In its run at commit 71215c2 the kit side drew 336.9 fC against a hand figure of 323.0 fC, and the bank's buffer 45.4 fC against 47.6 fC. In the clean-clone `.ci/run` of commit 9cc8404, with the bank's CK pin at 20.18 fF, the bank's buffer drew 45.7 fC against 47.9 fC, and the kit side as before.
+`tests/test_kit_group.tcl` holds the width parameters of the deck to the LEF of each drawn slice and runs the bench at ss. It compares the charge of one whole cycle of each side with a hand figure from the kit's Liberty file of ss at an input slew of 0.0966 ns. The kit side's hand figure is sixteen times the rise capacitance of the CLK pin times the supply, plus sixteen times the internal energy of both CLK edges with the data and Q low, over the supply, plus the buffer's internal energy of both edges at its load, over the supply. The bank's buffer is its load times the supply plus its internal energy in the same way. The cycle is compared rather than each edge, because the Liberty file splits the flip-flop's energy about evenly between the edges, where the bench finds 105.2 fC of the sixteen flip-flops' charge at the rising edge and 151.8 fC at the falling edge at ss. The test runs the deck with the simulator options of the characteriser, which move the kit side's charge by 0.1% from that of `signoff sim`, and requires each bench figure within 25% of its hand figure. In its run at commit 71215c2 the kit side drew 336.9 fC against a hand figure of 323.0 fC, and the bank's buffer 45.4 fC against 47.6 fC. In the CI run of issue 28 at commit 4faf8cc, with the bank's CK pin at 20.18 fF, the bank's buffer drew 45.7 fC against 47.9 fC, and the kit side as before.
 
 ### 6.10 Clock-to-Q bench
 
@@ -838,7 +838,7 @@ The repair of section 6.10 changed the committed Liberty files of cu_clkdrv_x4, 
 | Clock energy per bit, falling edge, Q held (fJ) | 2.17 | 2.06 | 1.81 | 1.72 |
 | Leakage per bit, largest state (pW) | 318.8 | 283.4 | 1581.8 | 1237.9 |
 
-The second simulations of section 7.4 and 7.5 on the repaired cells are given in the following table, from the project tests of the clean-clone `.ci/run` of commit 9cc8404. Each passed.
+The second simulations of section 7.4 and 7.5 on the repaired cells are given in the following table, from the project tests of the CI run of issue 28 at commit 4faf8cc. Each passed.
 
 | Check | Figure on the repaired cells |
 |-------|------------------------------|
@@ -945,7 +945,7 @@ klayout-pex gives less capacitance than Magic on every net of 0.5 fF or more, by
 
 ### 9.4 Second simulation on the klayout-pex netlists
 
-`tests/test_extraction_sim.tcl` runs the inverter bench on cu_inv_x1 and the group charge bench on cu_clkdrv_x4 with cu_dff4_mb twice at tt and at ss, once on Magic's netlists and once on klayout-pex's. klayout-pex writes the ports in an order of its own, so each of its subcircuits is wrapped in one with Magic's port order, joined by name. A delay must agree within 10% and a charge within 15% of the figure on Magic's netlists. The figures below come from that test in the clean-clone `.ci/run` of commit 9cc8404, on the cells of the repair of section 6.10.
+`tests/test_extraction_sim.tcl` runs the inverter bench on cu_inv_x1 and the group charge bench on cu_clkdrv_x4 with cu_dff4_mb twice at tt and at ss, once on Magic's netlists and once on klayout-pex's. klayout-pex writes the ports in an order of its own, so each of its subcircuits is wrapped in one with Magic's port order, joined by name. A delay must agree within 10% and a charge within 15% of the figure on Magic's netlists. The figures below come from that test in the CI run of issue 28 at commit 4faf8cc, on the cells of the repair of section 6.10.
 
 | Figure | Magic, tt | klayout-pex, tt | Magic, ss | klayout-pex, ss |
 |--------|-----------|-----------------|-----------|-----------------|
