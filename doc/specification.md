@@ -404,7 +404,7 @@ A case that cannot be measured counts as failed. A transient that stops early ho
 | fs, 1.08 V, 125 C | 182.8 | 248.1 | 144 | 0 |
 | fs, 1.08 V, -40 C | 179.2 | 235.9 | 144 | 0 |
 
-Every case held at every corner. The cells before the repair also held every case at the six corners, in the first run of `signoff run signoff/corners.toml` at commit 36b820b. The repair narrowed the window at the rising edge at ss from 276.2 ps to 227.6 ps, as the wider shared NMOS brings LCK_N down sooner.
+Every case held at every corner. The cells before the repair also held every case at the six corners, in the first run of `signoff run signoff/corners.toml`, on the cells of commit 36b820b. The repair narrowed the window at the rising edge at ss from 276.2 ps to 227.6 ps, as the wider shared NMOS brings LCK_N down sooner.
 
 `tests/test_race.tcl` runs the bench at tt on two stand-ins of cu_dff4_mb in `tests/cases/race/`. In one, each bit passes D to Q through two inverters, and the bench must fail the 72 falling-edge cases, 18 on each bit, and hold the 72 rising-edge cases, whose Q moves once. The test also reads from the log that each of the 36 cases failed on bits 0 and 3 or on bits 1 and 2, which holds the bench to its order of cases. In the other, LCK_N never moves, and the run must be void with all 144 cases failed.
 
@@ -531,9 +531,9 @@ The repaired cells pass drc, lvs, pex, lef and original in `signoff run`, and th
 
 `benches/master_write.sp` traces the write of an open master. LCK is held low, so that every master of cu_dff4_mb is open and every slave shut, and D rises at 1 ns and falls at 3 ns. The bench prints the time from D to the master node M0 and to its inverse MB0, each at half the supply.
 
-Both benches run at tt and ss with `signoff sim signoff/cutclock.toml`, and at the six corners of the clock study with `signoff sim signoff/corners.toml`. That configuration holds cu_clkdrv_x4 and cu_dff4_mb at tt and ss and at the skewed corners sf and fs at 1.08 V and 125 C and -40 C, which have no Liberty files. Its one row is race_failures of the race bench of section 6.7, and `make check` runs it, so that the race is judged at all six corners in every CI run.
+The setup and hold bench runs at tt and ss with `signoff sim signoff/cutclock.toml`, and both benches run at the six corners of the clock study with `signoff sim signoff/corners.toml`. That configuration holds cu_clkdrv_x4 and cu_dff4_mb at tt and ss and at the skewed corners sf and fs at 1.08 V and 125 C and -40 C, which have no Liberty files. Its one row is race_failures of the race bench of section 6.7, and `make check` runs it, so that the race is judged at all six corners in every CI run.
 
-The setup and hold at tt and ss are given in the following table, from `signoff sim signoff/cutclock.toml setup_hold` at commit 36b820b before the repair of section 6.10 and at commit d51f130 after it.
+The setup and hold at tt and ss are given in the following table, from `signoff sim` of the bench at commit d51f130 after the repair of section 6.10. The figures before the repair come from the same bench and `signoff/corners.toml` of commit a8f5b8b on the cells of commit 36b820b.
 
 | Figure (ps) | Group before, tt | Group, tt | Kit, tt | Group before, ss | Group, ss | Kit, ss |
 |-------------|------------------|-----------|---------|------------------|-----------|---------|
@@ -546,7 +546,7 @@ The setup and hold at tt and ss are given in the following table, from `signoff 
 
 At its CK pin the group needs the data for less time before the edge than the kit flip-flop, because the driver delays LCK, and for longer after it, until LCK_N has closed the masters. Its hold of a falling data edge, 160.7 ps at ss, is the figure that a block must meet when it drives D from a register on the same clock. The Liberty files give the slice's own constraints at LCK, as section 4.4 does.
 
-The setup of a rising data edge at the six corners is given in the following table, from `signoff sim signoff/corners.toml setup_hold` on the same two commits.
+The setup of a rising data edge at the six corners is given in the following table, from `signoff sim signoff/corners.toml setup_hold` on the same cells.
 
 | Corner | Group before (ps) | Group (ps) | Kit (ps) |
 |--------|-------------------|------------|----------|
@@ -557,7 +557,7 @@ The setup of a rising data edge at the six corners is given in the following tab
 | fs, 1.08 V, 125 C | 101.0 | 67.8 | 198.9 |
 | fs, 1.08 V, -40 C | 374.9 | 170.7 | 197.3 |
 
-The write of the master is traced in the following table, from `signoff sim signoff/corners.toml master_write` on the same two commits. Each entry gives the time from D to M0 and from D to MB0.
+The write of the master is traced in the following table, from `signoff sim signoff/corners.toml master_write` on the same cells. Each entry gives the time from D to M0 and from D to MB0.
 
 | Corner | D rising, before (ps) | D rising (ps) | D falling, before (ps) | D falling (ps) |
 |--------|-----------------------|---------------|------------------------|----------------|
