@@ -79,8 +79,7 @@ proc clk_to_q_kept {case name variable} {
     if {[catch {
         clk_to_q_read [measure::read_text [file join $::scratch clk_to_q $name.log]]
     } figures]} {
-        puts "FAIL  clk_to_q/$case: $figures"
-        incr ::failed
+        record_fail clk_to_q/$case $figures
         return 0
     }
     return 1
@@ -135,8 +134,7 @@ proc clk_to_q_lef_width {cell} {
 if {[catch {
     lmap {name cell} $clk_to_q_slices {list $cell [clk_to_q_lef_width $cell]}
 } clk_to_q_sizes]} {
-    puts "FAIL  clk_to_q/widths: $clk_to_q_sizes"
-    incr failed
+    record_fail clk_to_q/widths $clk_to_q_sizes
 } else {
     expect_result clk_to_q/widths {
         deck_widths benches/clk_to_q.sp lef $clk_to_q_slices end
@@ -249,8 +247,7 @@ if {[catch {
     puts [format "      %d runs on 2 workers in %.1f s" [llength $clk_to_q_jobs] \
         [expr {([clock milliseconds] - $clk_to_q_started) / 1000.0}]]
 } message]} {
-    puts "FAIL  clk_to_q/runs: $message"
-    incr failed
+    record_fail clk_to_q/runs $message
 }
 
 # ============================================================================
@@ -317,6 +314,16 @@ proc clk_to_q_wave_worst {delays edge} {
     return [measure::greatest [lmap bit {0 1 2 3} {dict get $delays bank_$edge$bit}]]
 }
 
+# Each printed figure of the deck beside its value from the waveforms, in s
+proc clk_to_q_wave_figures {wave} {
+    return [list \
+        bank_rise_ps  [clk_to_q_wave_worst $wave rise] \
+        bank_fall_ps  [clk_to_q_wave_worst $wave fall] \
+        kit_rise_ps   [dict get $wave kit_rise] \
+        kit_fall_ps   [dict get $wave kit_fall] \
+        phase_skew_ps [dict get $wave phase_skew]]
+}
+
 # Printed figures that disagree with the waveforms by more than 0.5 ps, or
 # ratios that differ from those of the printed delays
 proc clk_to_q_disagree {printed wave} {
@@ -326,12 +333,7 @@ proc clk_to_q_disagree {printed wave} {
             lappend names $name
         }
     }
-    foreach {figure delay} [list \
-            bank_rise_ps  [clk_to_q_wave_worst $wave rise] \
-            bank_fall_ps  [clk_to_q_wave_worst $wave fall] \
-            kit_rise_ps   [dict get $wave kit_rise] \
-            kit_fall_ps   [dict get $wave kit_fall] \
-            phase_skew_ps [dict get $wave phase_skew]] {
+    foreach {figure delay} [clk_to_q_wave_figures $wave] {
         if {abs([dict get $printed $figure] - $delay * 1e12) > $::clk_to_q_wave_ps} {
             lappend names $figure
         }
@@ -355,15 +357,9 @@ if {[clk_to_q_kept waves waves clk_to_q_printed]} {
     if {[catch {
         clk_to_q_wave_delays [file join $scratch clk_to_q waves.txt] [dict get [plan::corner tt] vdd]
     } clk_to_q_wave]} {
-        puts "FAIL  clk_to_q/waves: $clk_to_q_wave"
-        incr failed
+        record_fail clk_to_q/waves $clk_to_q_wave
     } else {
-        foreach {figure delay} [list \
-                bank_rise_ps  [clk_to_q_wave_worst $clk_to_q_wave rise] \
-                bank_fall_ps  [clk_to_q_wave_worst $clk_to_q_wave fall] \
-                kit_rise_ps   [dict get $clk_to_q_wave kit_rise] \
-                kit_fall_ps   [dict get $clk_to_q_wave kit_fall] \
-                phase_skew_ps [dict get $clk_to_q_wave phase_skew]] {
+        foreach {figure delay} [clk_to_q_wave_figures $clk_to_q_wave] {
             puts [format "      %-13s printed %.3f ps, waveform %.3f ps" \
                 $figure [dict get $clk_to_q_printed $figure] [expr {$delay * 1e12}]]
         }

@@ -96,8 +96,7 @@ if {[catch {
              [file join $setup_hold_cases ideal_kit.spice]] \
         $setup_hold_figures
 } setup_hold_still]} {
-    puts "FAIL  setup_hold/still: $setup_hold_still"
-    incr failed
+    record_fail setup_hold/still $setup_hold_still
 } else {
     expect_result setup_hold/still_usable {
         expr {[dict get $setup_hold_still usable] == 0}
@@ -296,8 +295,7 @@ set setup_hold_vdd [dict get [plan::corner tt] vdd]
 if {[catch {
     setup_hold_run setup_hold_tt $setup_hold_bench $setup_hold_netlists $setup_hold_figures
 } setup_hold_tt]} {
-    puts "FAIL  setup_hold/tt: $setup_hold_tt"
-    incr failed
+    record_fail setup_hold/tt $setup_hold_tt
 } else {
     puts "      bench at tt: [join [lmap name [lrange $setup_hold_figures 1 end] {
         format {%s %.1f} $name [dict get $setup_hold_tt $name]}] {, }]"
@@ -312,8 +310,7 @@ if {[catch {
     } 1
 
     if {[catch {setup_hold_check $setup_hold_tt $setup_hold_vdd} setup_hold_waves]} {
-        puts "FAIL  setup_hold/check: $setup_hold_waves"
-        incr failed
+        record_fail setup_hold/check $setup_hold_waves
     } else {
         set index 0
         foreach name $setup_hold_constraints {
