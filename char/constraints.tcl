@@ -9,6 +9,12 @@ namespace eval constraints {
     variable steps        8
     variable seeded_steps 6
 
+    # Widenings of a seeded bracket that holds no bound. Each moves the
+    # bracket by its own width past its last tried end and bisects it again.
+    # Two reach about 0.93 ns from the seed for setup and hold, more than
+    # half of the whole bracket.
+    variable widenings    2
+
     # Brackets of setup and hold time and the upper end of the pulse width,
     # in s. The pulse width's lower end is the clock ramp and 5 ps.
     variable time_low   -0.5e-9
@@ -336,36 +342,91 @@ proc constraints::transient {times} {
     return [list reset "tran $sessions::step [number [expr {[dict get $times stop] + 10e-12}]] 0 [sessions::max_step constraint]"]
 }
 
+# Ends of the whole bracket of a kind, in s. A pulse is never shorter than
+# the clock ramp and 5 ps, so that its source's points stay in time order.
+proc constraints::ends {kind plan} {
+    variable time_low
+    variable time_high
+    variable width_high
+    if {$kind eq "pulse"} {
+        return [list [expr {[lindex [dict get $plan slews] 0] * 1e-9 / 0.6 + 5e-12}] $width_high]
+    }
+    return [list $time_low $time_high]
+}
+
+# Lines that place a parameter's seeded bracket of width at the low end
+# that want gives, held inside the whole bracket from low to high
+proc constraints::place {parameter want width low high} {
+    set top [number [expr {$high - $width}]]
+    return [list "let want = $want" \
+        "if want < [number $low]" "let want = [number $low]" "end" \
+        "if want > $top" "let want = $top" "end" \
+        "set low_$parameter = \"\$&want\"" \
+        "let want = want + [number $width]" "set high_$parameter = \"\$&want\""]
+}
+
+# Lines of one bisection step. Only the parameters still open move, and
+# the others rest on their passing end.
+proc constraints::step_lines {kind parameters guarded plan vdd times edges} {
+    set lines {}
+    foreach parameter $parameters {
+        set middle [list "let middle = (\$low_$parameter + \$high_$parameter) / 2" \
+            "set middle_$parameter = \"\$&middle\"" "alterparam $parameter = \$middle_$parameter"]
+        if {$guarded} {
+            lappend lines "if \$open_$parameter > 0" {*}$middle \
+                "else" "alterparam $parameter = \$high_$parameter" "end"
+        } else {
+            lappend lines {*}$middle
+        }
+    }
+    lappend lines {*}[transient $times] {*}[judge $plan $vdd $times $edges 0]
+    if {$kind eq "pulse"} {
+        lappend lines "let verdict = [verdict [llength $edges] every]"
+    }
+    foreach parameter $parameters {
+        set bit    [string range $parameter 4 end]
+        set test   [expr {$kind eq "pulse" ? "verdict > 0" : "pass$bit > 0"}]
+        set update [list "if $test" "set high_$parameter = \"\$middle_$parameter\"" \
+            "set passed_$parameter = 1" "else" "set low_$parameter = \"\$middle_$parameter\"" \
+            "set failed_$parameter = 1" "end"]
+        if {$guarded} {
+            lappend lines "if \$open_$parameter > 0" {*}$update "end"
+        } else {
+            lappend lines {*}$update
+        }
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
 # Lines of one bisection. A bracket of its own runs at its high end, which
 # gives the references, and at its low end, then steps times. A seeded
 # bracket spans seeded_steps steps around the seed's bound on the same
 # lattice, so that it ends on the bound that the whole bracket would give,
-# and its ends are not run: every bit must pass and fail at least once
-# inside it, or its bound may lie outside. The bracket's ends, the count of
-# bits left open by a seeded bracket and the bounds are echoed as
+# and its ends are not run. A parameter that never passed or never failed
+# inside it may have its bound outside, so its bracket is moved by its
+# width past the end that it never left and bisected again, up to
+# widenings times, always inside the whole bracket. The bracket's ends,
+# the count of parameters left open and the bounds are echoed as
 # name = value.
 proc constraints::bisection {kind tag seed reference edges plan vdd times} {
     variable steps
     variable seeded_steps
-    variable time_low
-    variable time_high
-    variable width_high
+    variable widenings
     set bits  [llength $edges]
     set every [verdict $bits every]
     set any   [verdict $bits any]
+    lassign [ends $kind $plan] low high
     if {$kind eq "pulse"} {
-        set low  [expr {[lindex [dict get $plan slews] 0] * 1e-9 / 0.6 + 5e-12}]
-        set high $width_high
         set parameters {width}
         set failed $every
     } else {
-        set low  $time_low
-        set high $time_high
         set parameters [lmap bit [lsearch -all $edges *] {format time%d $bit}]
         set failed $any
     }
     set lattice [expr {($high - $low) / 2 ** $steps}]
-    set half    [number [expr {$lattice * 2 ** ($seeded_steps - 1)}]]
+    set width   [expr {$lattice * 2 ** $seeded_steps}]
+    set half    [number [expr {$width / 2}]]
 
     set lines {}
     if {$reference} {
@@ -384,33 +445,32 @@ proc constraints::bisection {kind tag seed reference edges plan vdd times} {
         foreach parameter $parameters {
             lappend lines "set low_$parameter = [number $low]" "set high_$parameter = [number $high]"
         }
-        set count $steps
+        for {set step 0} {$step < $steps} {incr step} {
+            lappend lines {*}[step_lines $kind $parameters 0 $plan $vdd $times $edges]
+        }
     } else {
         foreach parameter $parameters {
-            lappend lines "let edge = \$seed_${seed}_$parameter - $half" "set low_$parameter = \"\$&edge\"" \
-                "let edge = \$seed_${seed}_$parameter + $half" "set high_$parameter = \"\$&edge\"" \
-                "set passed_$parameter = 0" "set failed_$parameter = 0"
+            lappend lines {*}[place $parameter "\$seed_${seed}_$parameter - $half" $width $low $high] \
+                "set passed_$parameter = 0" "set failed_$parameter = 0" "set open_$parameter = 1"
         }
-        set count $seeded_steps
-    }
+        for {set step 0} {$step < $seeded_steps} {incr step} {
+            lappend lines {*}[step_lines $kind $parameters 0 $plan $vdd $times $edges]
+        }
 
-    for {set step 0} {$step < $count} {incr step} {
-        foreach parameter $parameters {
-            lappend lines "let middle = (\$low_$parameter + \$high_$parameter) / 2" \
-                "set middle_$parameter = \"\$&middle\"" \
-                "alterparam $parameter = \$middle_$parameter"
+        # Widenings
+        set open [join [lmap parameter $parameters {format "2 - \$passed_%s - \$failed_%s" $parameter $parameter}] " + "]
+        for {set round 0} {$round < $widenings} {incr round} {
+            lappend lines "let open = $open" "if open > 0"
+            foreach parameter $parameters {
+                lappend lines "if \$passed_$parameter + \$failed_$parameter < 2" \
+                    "if \$passed_$parameter > 0" \
+                    {*}[place $parameter "\$high_$parameter - [number $width]" $width $low $high] \
+                    "else" {*}[place $parameter "\$low_$parameter" $width $low $high] "end" \
+                    "set open_$parameter = 1" "else" "set open_$parameter = 0" "end"
+            }
+            lappend lines "repeat $seeded_steps" \
+                {*}[step_lines $kind $parameters 1 $plan $vdd $times $edges] "end" "end"
         }
-        lappend lines {*}[transient $times] {*}[judge $plan $vdd $times $edges 0]
-        if {$kind eq "pulse"} {
-            lappend lines "let verdict = $every"
-        }
-        foreach parameter $parameters {
-            set bit  [string range $parameter 4 end]
-            set test [expr {$kind eq "pulse" ? "verdict > 0" : "pass$bit > 0"}]
-            lappend lines "if $test" "set high_$parameter = \"\$middle_$parameter\"" "set passed_$parameter = 1" \
-                "else" "set low_$parameter = \"\$middle_$parameter\"" "set failed_$parameter = 1" "end"
-        }
-        lappend lines "destroy all"
     }
 
     if {$reference} {
@@ -419,8 +479,10 @@ proc constraints::bisection {kind tag seed reference edges plan vdd times} {
     if {$seed eq ""} {
         lappend lines "echo bottom_$tag = \$bottom_$tag"
     } else {
-        set open [join [lmap parameter $parameters {format "2 - \$passed_%s - \$failed_%s" $parameter $parameter}] " + "]
-        lappend lines "let open = $open" "echo open_$tag = \"\$&open\""
+        foreach parameter $parameters {
+            lappend lines "let open = 2 - \$passed_$parameter - \$failed_$parameter" \
+                "echo open_${tag}_$parameter = \"\$&open\""
+        }
     }
     foreach parameter $parameters {
         lappend lines "set seed_${tag}_$parameter = \$high_$parameter" \
@@ -436,8 +498,10 @@ proc constraints::bisection {kind tag seed reference edges plan vdd times} {
 # Every bit must capture at the high end of a bracket of its own. At its
 # low end every bit must fail for setup and hold, and at least one for the
 # pulse width, or the bracket holds no bound. A seeded bracket must leave
-# no bit open.
-proc constraints::check_ends {values bisections} {
+# no parameter open after its widenings.
+proc constraints::check_ends {session plan values bisections} {
+    variable widenings
+    set kind [dict get $session kind]
     foreach {tag seed reference} $bisections {
         if {$reference && [dict get $values top_$tag] != 1} {
             error "$tag: the bracket's high end does not capture"
@@ -445,11 +509,52 @@ proc constraints::check_ends {values bisections} {
         if {$seed eq "" && [dict get $values bottom_$tag] != 0} {
             error "$tag: the bracket's low end captures"
         }
-        if {$seed ne "" && [dict get $values open_$tag] != 0} {
-            error "$tag: the bracket seeded from $seed holds no bound for\
-                [dict get $values open_$tag] of its bisected times"
+        if {$seed eq ""} {
+            continue
+        }
+        foreach parameter [parameters $kind $plan] {
+            if {[dict get $values open_${tag}_$parameter] != 0} {
+                error "[place_name $session $plan $tag $parameter]: the bracket seeded from $seed\
+                    holds no bound after $widenings widenings"
+            }
         }
     }
+}
+
+# Bisected parameters of a kind, one time of each bit or the pulse width
+proc constraints::parameters {kind plan} {
+    if {$kind eq "pulse"} {
+        return {width}
+    }
+    set bits [expr {[llength [registers $plan]] / 2}]
+    return [lmap bit [lsearch -all [lrepeat $bits 0] 0] {format time%d $bit}]
+}
+
+# Cell, corner, arc and grid point of a bisected parameter, as an error
+# names it
+proc constraints::place_name {session plan tag parameter} {
+    set kind  [dict get $session kind]
+    set where ""
+    foreach key {cell corner} {
+        if {[dict exists $session $key]} {
+            lappend where [dict get $session $key]
+        }
+    }
+    set where [expr {[llength $where] ? "[join $where { at }], " : ""}]
+    set clock [dict get $plan clock]
+    if {$kind eq "pulse"} {
+        lassign [split $tag _] side edge
+        set moving [dict get {rise rising fall falling} $edge]
+        return "${where}$side pulse of $clock with data $moving,\
+            at slew [lindex [dict get $plan slews] 0] ns"
+    }
+    regexp {^g(\d)p(\d)$} $tag -> point pass
+    set bit  [string range $parameter 4 end]
+    set data [lindex [registers $plan] [expr {2 * $bit + 1}]]
+    lassign [lindex [grid $plan] $point] clock_slew data_slew
+    set moving [dict get {rise rising fall falling} [edge $bit $pass]]
+    return "${where}$kind of $data $moving to $clock,\
+        at clock slew $clock_slew ns and data slew $data_slew ns"
 }
 
 # Bound on the lattice of the whole bracket. ngspice passes every time as
@@ -457,34 +562,26 @@ proc constraints::check_ends {values bisections} {
 # few 1e-16 s, more after a seeded bracket, and is put back on it.
 proc constraints::lattice {kind plan value} {
     variable steps
-    variable time_low
-    variable time_high
-    variable width_high
-    if {$kind eq "pulse"} {
-        set low  [expr {[lindex [dict get $plan slews] 0] * 1e-9 / 0.6 + 5e-12}]
-        set high $width_high
-    } else {
-        set low  $time_low
-        set high $time_high
-    }
+    lassign [ends $kind $plan] low high
     set step [expr {($high - $low) / 2 ** $steps}]
     return [expr {$low + round(($value - $low) / $step) * $step}]
 }
 
 # Names that a session's log must print for its bisections
-proc constraints::printed {kind bisections bits} {
+proc constraints::printed {kind plan bisections} {
     set names {}
     foreach {tag seed reference} $bisections {
         if {$reference} {
             lappend names top_$tag
         }
-        lappend names [expr {$seed eq "" ? "bottom_$tag" : "open_$tag"}]
-        if {$kind eq "pulse"} {
-            lappend names pulse_${tag}_width
-        } else {
-            for {set bit 0} {$bit < $bits} {incr bit} {
-                lappend names ${kind}_${tag}_time$bit
+        foreach parameter [parameters $kind $plan] {
+            if {$seed ne ""} {
+                lappend names open_${tag}_$parameter
             }
+            lappend names ${kind}_${tag}_$parameter
+        }
+        if {$seed eq ""} {
+            lappend names bottom_$tag
         }
     }
     return $names
@@ -495,8 +592,8 @@ proc constraints::read {session plan log} {
     set bits       [expr {[llength $registers] / 2}]
     set kind       [dict get $session kind]
     set bisections [bisections $kind]
-    set values     [measure::read_prints $log [printed $kind $bisections $bits]]
-    check_ends $values $bisections
+    set values     [measure::read_prints $log [printed $kind $plan $bisections]]
+    check_ends $session $plan $values $bisections
 
     if {$kind eq "pulse"} {
         set result [dict create]

@@ -24,7 +24,7 @@ proc read_case {kind plan name} {
 foreach {case pattern} {
     pulse_never_captures   {high_fall: the bracket's high end does not capture}
     pulse_low_end_captures {high_rise: the bracket's low end captures}
-    pulse_seed_open        {low_fall: the bracket seeded from high_rise holds no bound for 1 of its bisected times}
+    pulse_seed_open        {low pulse of LCK with data falling, at slew 0.0186 ns: the bracket seeded from high_rise holds no bound after 2 widenings}
     pulse_garbled          {*'1.2E-10x' for pulse_low_fall_width, which is no number}
     pulse_missing          {ngspice printed no value for pulse_high_fall_width}
 } {
@@ -33,7 +33,7 @@ foreach {case pattern} {
 expect_error constraints/setup_low_end_captures \
     [list read_case setup $two_bits setup_low_end_captures] {g0p1: the bracket's low end captures}
 expect_error constraints/setup_seed_open [list read_case setup $two_bits setup_seed_open] \
-    {g3p0: the bracket seeded from g2p0 holds no bound for 2 of its bisected times}
+    {setup of D1 falling to LCK, at clock slew 0.2 ns and data slew 0.2 ns: the bracket seeded from g2p0 holds no bound after 2 widenings}
 expect_error constraints/no_log [list read_case pulse $two_bits nokit] {*no such file*}
 
 # A bound that strays from its lattice point by the six digits in which
@@ -62,15 +62,19 @@ expect_result constraints/transients/hold  {constraints::transients hold} [expr 
 expect_result constraints/transients/pulse {constraints::transients pulse} [expr {10 + 3 * 7}]
 
 # A seed's bound lies on the lattice of the whole bracket, and the seeded
-# bracket reaches 32 steps of 5.86 ps to either side of it
+# bracket reaches 32 steps of 5.86 ps to either side of it. Its ends are
+# not run, and each widening bisects again in a loop of six steps.
 expect_result constraints/seeded_half_width {
     set seeded [constraints::bisection setup g1p0 g0p0 0 {rise} $two_bits 1.2 \
         [constraints::times $two_bits]]
-    lsearch -all -inline $seeded {let edge = *}
-} {{let edge = $seed_g0p0_time0 - 1.875e-10} {let edge = $seed_g0p0_time0 + 1.875e-10}}
+    lindex [lsearch -all -inline $seeded {let want = *}] 0
+} {let want = $seed_g0p0_time0 - 1.875e-10}
 expect_result constraints/seeded_no_end_runs {
     llength [lsearch -all $seeded {tran *}]
-} 6
+} [expr {6 + $constraints::widenings}]
+expect_result constraints/seeded_widening_loops {
+    lsearch -all -inline $seeded {repeat *}
+} [lrepeat $constraints::widenings {repeat 6}]
 
 # Every run starts from the stored state, each hold net of each bit at the
 # level that its old data leaves
