@@ -187,6 +187,21 @@ proc assemble {plans sessions results lef} {
                             [sessions::less_pin $rows $own]
                     }
                 }
+                foreach kind {rise_energy fall_energy} {
+                    sessions::check_energies "$cell at $corner, $kind of $from to $to" \
+                        [dict get $entries $corner $cell result arcs "$from $to" $kind]
+                }
+            }
+
+            # Clock pin's energy at each data level
+            if {[dict exists $entry result clock]} {
+                foreach level {low high} {
+                    foreach edge {rise fall} {
+                        sessions::check_energies \
+                            "$cell at $corner, [dict get $plan clock] $edge energy with the data held $level" \
+                            [lmap value [dict get $entry result clock $level $edge] {list $value}]
+                    }
+                }
             }
         }
     }

@@ -605,8 +605,25 @@ proc datasheet::clock_energy {name cell registers slew load} {
         set plain [lmap group $power {
             expr {[attribute [lindex $group 1] when] eq "" ? [lindex $group 1] : [continue]}
         }]
+
+        # A cell of the library gives the data held high and held low
         if {[llength $plain] == 0 && [llength $power] > 0} {
-            error "$clock of $name has internal power only under when conditions"
+            set data [dict get $registers data]
+            foreach when [list [join $data &] [join [lmap input $data {format !%s $input}] &]] {
+                set found [lmap group $power {
+                    expr {[attribute [lindex $group 1] when] eq $when ? [lindex $group 1] : [continue]}
+                }]
+                if {[llength $found] != 1} {
+                    error "$clock of $name has [llength $found] internal_power groups with when $when\
+                        and none without a when"
+                }
+                foreach edge {rise fall} {
+                    dict lappend energies $edge [lookup [table_of [lindex $found 0] ${edge}_power] $slew $load]
+                }
+            }
+            return [dict map {edge values} $energies {
+                expr {[tcl::mathop::+ {*}$values] / [llength $values]}
+            }]
         }
         if {[llength $plain] > 1} {
             error "$clock of $name has [llength $plain] internal_power groups without when"
@@ -970,6 +987,14 @@ proc datasheet::page {name options} {
         if {[dict exists $held_states $kit]} {
             set states [lmap when [dict get $held_states $kit] {format `%s` $when}]
             append text " That of $kit is the mean of the entries of $kit_clock with the when [join $states { and }], the states in which Q holds its level with the reset off."
+        }
+        set leveled [lmap group [groups [dict get [pins $cell] $clock] internal_power] {
+            expr {[attribute [lindex $group 1] when] eq "" ? [continue] : 1}
+        }]
+        if {[llength $leveled] > 0} {
+            set data [dict get [registers $cell] data]
+            set held [list "`[join $data &]`" "`[join [lmap input $data {format !%s $input}] &]`"]
+            append text " That of $name is the mean of the entries of $clock with the when [join $held { and }], in which every data input is held at one level."
         }
         if {$missing} {
             append text " $clock of $name has no internal power in the Liberty files of this run, so its clock energy is not characterised."

@@ -316,21 +316,39 @@ proc liberty::pins {plan result} {
 }
 
 # Internal power of the clock pin, its energy at each edge with the data
-# held, by clock slew
+# held, by clock slew. Every data input held high and every one held low
+# each have a group. A cell of several bits adds a group for the states of
+# mixed data with the mean of the two, the figure that the arcs' energies
+# are reckoned against. The conditions share no state and cover them all,
+# because OpenSTA weights every group by the chance of its condition and
+# counts a group without a when in every state, on top of the others.
 proc liberty::clock_power {plan result} {
     variable energy_scale
     set slews    [dict get $plan slews]
     set template pin_energy_[llength $slews]
     set energy   [dict get $result clock]
-    set lines    [list "      internal_power () \{"]
-    foreach edge {rise fall} {
-        set values [dict get $energy $edge]
-        if {[llength $values] != [llength $slews]} {
-            error "the clock's $edge energy has [llength $values] figures for [llength $slews] slews"
-        }
-        lappend lines {*}[vector 8 ${edge}_power $template $slews $values $energy_scale]
+    set data     [lmap {state input} [dict get $plan registers] {set input}]
+    set inverse  [lmap input $data {format !%s $input}]
+    set groups   [list high [join $data &] low [join $inverse &]]
+    if {[llength $data] > 1} {
+        lappend groups mean "([join $data |])&([join $inverse |])"
     }
-    lappend lines "      \}"
+    set lines {}
+    foreach {level when} $groups {
+        lappend lines "      internal_power () \{" "        when : \"$when\";"
+        foreach edge {rise fall} {
+            set key [expr {$level eq "mean" ? $edge : "$level $edge"}]
+            if {![dict exists $energy {*}$key]} {
+                error "no clock $edge energy with the data held [expr {$level eq "mean" ? "at either level" : $level}]"
+            }
+            set values [dict get $energy {*}$key]
+            if {[llength $values] != [llength $slews]} {
+                error "the clock's $edge energy has [llength $values] figures for [llength $slews] slews"
+            }
+            lappend lines {*}[vector 8 ${edge}_power $template $slews $values $energy_scale]
+        }
+        lappend lines "      \}"
+    }
     return $lines
 }
 

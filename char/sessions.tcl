@@ -144,12 +144,16 @@ proc sessions::set_steps {steps scale} {
 
 # Each edge gets a window of its ramp and a settling time. The first edge
 # follows a quiet lead-in, whose end gives the steady current before it.
+# The second edge of an unclocked input comes a window after the first's
+# window ends. An output that the first window leaves 1% from its rail
+# into a large load would otherwise still discharge into the second, and
+# a two-input NAND at ss counted 16% too much on its rising edge so.
 # Windows are rounded to whole picoseconds, which keeps the decks readable.
 proc sessions::timing {plan slew} {
     set ramp   [expr {$slew * 1e-9 / 0.6}]
     set window [expr {round(($ramp + [dict get $plan settle_ns] * 1e-9) * 1e12) * 1e-12}]
     set start  [expr {round(0.2 * $window * 1e12) * 1e-12}]
-    return [dict create ramp $ramp window $window start $start]
+    return [dict create ramp $ramp window $window start $start second [expr {$start + 2 * $window}]]
 }
 
 # A transient runs 10 ps past its last window, so that the window's end
@@ -250,14 +254,14 @@ proc sessions::delay_deck {session plan vdd name} {
     set slew   [lindex [dict get $plan slews] [dict get $session slew]]
     set times  [timing $plan $slew]
     set start  [dict get $times start]
-    set window [dict get $times window]
-    set stop   [stop [expr {$start + 2 * $window}]]
+    set second [dict get $times second]
+    set stop   [stop [expr {$second + [dict get $times window]}]]
 
     set lines {}
     foreach input [dict get $plan inputs] {
         if {$input eq $from} {
             lappend lines [ramp_source [net $input] [net $input] $vdd [dict get $times ramp] \
-                $start [expr {$start + $window}] $stop]
+                $start $second $stop]
         } else {
             set level [expr {[dict exists $side $input] ? [dict get $side $input] * $vdd : 0}]
             lappend lines "v[net $input] [net $input] 0 $level"
@@ -660,32 +664,38 @@ proc sessions::edge_charge {times current start stop} {
 # 7.5: the supply times the mean of the charge that the power pins draw and
 # the charge that the ground pins return, each less its steady current.
 # Gate charge that an input's swing pushes into one rail and draws from it
-# again on the next edge counts half on each.
-proc sessions::edge_energy {time waves powers grounds vdd begin end} {
+# again on the next edge counts half on each. The steady current is that
+# of the stretch of a tenth of the window that ends at quiet, the edge's
+# own start unless another is given.
+proc sessions::edge_energy {time waves powers grounds vdd begin end {quiet ""}} {
     if {[dict size $powers] == 0 || [llength $grounds] == 0} {
         error "internal energy needs a power and a ground supply"
     }
+    if {$quiet eq ""} {
+        set quiet $begin
+    }
     set drawn 0.0
     dict for {column voltage} $powers {
-        set charge [supply_charge $time [dict get $waves $column] $begin $end]
+        set charge [supply_charge $time [dict get $waves $column] $begin $end $quiet]
         set drawn  [expr {$drawn + $voltage * $charge}]
     }
     set returned 0.0
     foreach column $grounds {
-        set charge   [supply_charge $time [dict get $waves $column] $begin $end]
+        set charge   [supply_charge $time [dict get $waves $column] $begin $end $quiet]
         set returned [expr {$returned - $vdd * $charge}]
     }
     return [expr {0.5 * ($drawn + $returned)}]
 }
 
 # Charge drawn from a supply over an edge's window, less the steady current
-# of the quiet stretch before it. The end of the window is no measure of
-# leakage, as a slow output still takes its load's current there. The
-# rising output of cu_inv_x1 into 0.3 pF at ss still drew 0.17 uA at the
-# end of its window, which counted as leakage took 0.57 fJ of its 1.4 fJ.
-proc sessions::supply_charge {times current start stop} {
+# of a quiet stretch of a tenth of the window that ends at quiet. The end
+# of the window is no measure of leakage, as a slow output still takes its
+# load's current there. The rising output of cu_inv_x1 into 0.3 pF at ss
+# still drew 0.17 uA at the end of its window, which counted as leakage
+# took 0.57 fJ of its 1.4 fJ.
+proc sessions::supply_charge {times current start stop quiet} {
     set tail   [expr {0.1 * ($stop - $start)}]
-    set steady [measure::mean $times $current [expr {$start - $tail}] $start]
+    set steady [measure::mean $times $current [expr {$quiet - $tail}] $quiet]
     return [expr {-([measure::integral $times $current $start $stop] - $steady * ($stop - $start))}]
 }
 
@@ -704,6 +714,23 @@ proc sessions::less_pin {rows pin} {
         }]
     }
     return $result
+}
+
+# Every figure of an energy table, rows by slew and columns by load, or a
+# row of a pin's own figures by slew, must be positive
+proc sessions::check_energies {what rows} {
+    set slew 0
+    foreach row $rows {
+        set load 0
+        foreach value $row {
+            check_number $what $value
+            if {$value <= 0} {
+                error "$what is $value J at slew $slew and load $load of the grid, not positive"
+            }
+            incr load
+        }
+        incr slew
+    }
 }
 
 proc sessions::check_number {what value} {
@@ -752,17 +779,20 @@ proc sessions::read_delay {session plan vdd folder name} {
 
     # A clocked output rises at the second clock rise and falls at the
     # third, each in the window of that rising edge, which ends where the
-    # clock falls
+    # clock falls. The stretch before each of them is quiet. Before an
+    # unclocked output's second edge a large load still draws a little
+    # current, which taken as leakage for the whole window would outweigh
+    # it, so both edges take their steady current from the lead-in, in the
+    # state that each leaves or enters.
     if {$sense eq "rising_edge"} {
         set times [clocked_times $plan $slew]
         set edges {rise rise rise fall}
         set windows [list [dict get $times rise] [dict get $times fall]]
-    } elseif {$sense eq "negative_unate"} {
-        set edges {rise fall fall rise}
-        set windows [list $start [expr {$start + $window}]]
+        set quiets $windows
     } else {
-        set edges {rise rise fall fall}
-        set windows [list $start [expr {$start + $window}]]
+        set edges [expr {$sense eq "negative_unate" ? {rise fall fall rise} : {rise rise fall fall}}]
+        set windows [list $start [dict get $times second]]
+        set quiets [list $start $start]
     }
 
     set tables [dict create]
@@ -772,10 +802,10 @@ proc sessions::read_delay {session plan vdd folder name} {
         set waves [measure::read_waveforms $path $columns]
         set time  [dict get $waves time]
         set in    [dict get $waves v([net $from])]
-        foreach {input_edge output_edge} $edges begin $windows {
+        foreach {input_edge output_edge} $edges begin $windows quiet $quiets {
             set end  [expr {$begin + $window}]
             set rail [expr {$output_edge eq "rise" ? $vdd : 0.0}]
-            set total [edge_energy $time $waves $powers $grounds $vdd $begin $end]
+            set total [edge_energy $time $waves $powers $grounds $vdd $begin $end $quiet]
             set index 0
             foreach output $outputs {
                 set out   [dict get $waves v([net $output])]
@@ -934,8 +964,9 @@ proc sessions::read_capacitance {plan vdd folder name} {
 }
 
 # Internal energy of the clock's rise and fall at each slew, the mean of
-# the data held low and held high, and under low_rise the rise with the
-# data held low, which the clocked arcs' sessions hold once. Every output
+# the data held low and held high, under low and high each level's own,
+# and under low_rise the rise with the data held low, which the clocked
+# arcs' sessions hold once. Every output
 # must stay near the rail of the held data through each window and settle
 # on it at the end.
 proc sessions::read_clock {plan vdd folder name} {
@@ -980,6 +1011,8 @@ proc sessions::read_clock {plan vdd folder name} {
         dict set result $edge [lmap low [dict get $energies "0 $edge"] high [dict get $energies "1 $edge"] {
             expr {0.5 * ($low + $high)}
         }]
+        dict set result low $edge [dict get $energies "0 $edge"]
+        dict set result high $edge [dict get $energies "1 $edge"]
     }
     dict set result low_rise [dict get $energies "0 rise"]
     return $result

@@ -266,9 +266,13 @@ proc convergence::figures {path} {
             foreach group [concat [children $pin timing] [children $pin internal_power]] {
                 set from [attribute $group related_pin]
                 set type [attribute $group timing_type]
+                set when [attribute $group when]
                 foreach table [dict get $group groups] {
                     set table_name [dict get $table name]
                     set what "$place $from $table_name"
+                    if {$when ne ""} {
+                        set what "$place $from when $when $table_name"
+                    }
                     if {$type in {setup_rising hold_rising}} {
                         set kind constraint
                         set quantity [lindex [split $type _] 0]

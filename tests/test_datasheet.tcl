@@ -126,6 +126,20 @@ expect_result datasheet/not_characterised {
         [regexp {LCK of cu_dfft has no internal power} [datasheet::read_text $sheet_unpowered_path]]
 } {{{not characterised} 12.00 n/a {not characterised} 12.00 n/a} 1}
 
+# The clock pin's power by data level, as the library writes it. The data
+# held high gives 20 fJ on the rise at 0.1 ns and held low 10 fJ, so the
+# cell's figure is their mean of 15 fJ, 7.50 fJ per bit, where the plain
+# group gave 6.00.
+set sheet_plain  [string trimright [datasheet::read_text [file join $sheet_cases clock_plain.txt]] "\n"]
+set sheet_levels [string trimright [datasheet::read_text [file join $sheet_cases clock_levels.txt]] "\n"]
+set sheet_levels_path [sheet_page levels [sheet_options [sheet_copy [file join $sheet_cases lib] levels \
+    [list $sheet_plain $sheet_levels]]]]
+expect_result datasheet/clock_levels {
+    set sheet_text [datasheet::read_text $sheet_levels_path]
+    list [lrange [dict get [sheet_rows $sheet_levels_path] "Clock energy per bit, rising edge, Q held (fJ)"] 0 2] \
+        [regexp {That of cu_dfft is the mean of the entries of LCK with the when `D0&D1` and `!D0&!D1`} $sheet_text]
+} {{7.50 12.00 0.62} 1}
+
 # ============================================================================
 # Page check
 # ============================================================================
@@ -206,7 +220,7 @@ expect_error datasheet/input/past_kit_table {
 expect_error datasheet/input/clock_power_under_when {
     datasheet::page cu_dfft [sheet_options [sheet_copy $sheet_lib under_when \
         {"      internal_power () \{\n        rise_power (pin_energy_3)" "      internal_power () \{\n        when : \"D0\";\n        rise_power (pin_energy_3)"}]]
-} {LCK of cu_dfft has internal power only under when conditions}
+} {LCK of cu_dfft has 0 internal_power groups with when D0&D1 and none without a when}
 expect_error datasheet/input/lef_pins {
     set sheet_lef [file join $sheet_output lef]
     datasheet::write_text [file join $sheet_lef cu_dfft.lef] \

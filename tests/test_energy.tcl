@@ -62,15 +62,40 @@ proc energy_numbers {text} {
     return $result
 }
 
+# Bodies of every group of a kind and name inside text, in their order
+proc energy_groups {text kind name} {
+    set pattern [format {(^|\s)%s \(%s\) \{} $kind $name]
+    set bodies {}
+    set start 0
+    while {[regexp -indices -start $start $pattern $text found]} {
+        set open  [lindex $found 1]
+        set close [energy_close $text $open]
+        lappend bodies [string range $text [expr {$open + 1}] [expr {$close - 1}]]
+        set start $close
+    }
+    return $bodies
+}
+
 # Table KIND of the internal power of a pin, as index_1, index_2 (empty for
-# a pin's own table) and rows, in library units
-proc energy_table {path cell pin kind} {
+# a pin's own table) and rows, in library units. The group is the one whose
+# when is the given condition, or the one without a when.
+proc energy_table {path cell pin kind {when ""}} {
     set text [measure::read_text $path]
     if {[catch {
         set body  [energy_group $text cell $cell]
         set body  [energy_group $body pin $pin]
-        set body  [energy_group $body internal_power {}]
-        set table [energy_group $body $kind {[^)]*}]
+        set found {}
+        foreach group [energy_groups $body internal_power {}] {
+            set condition ""
+            regexp {when : "([^"]*)";} $group -> condition
+            if {$condition eq $when} {
+                lappend found $group
+            }
+        }
+        if {[llength $found] != 1} {
+            error "[llength $found] internal_power groups with when '$when'"
+        }
+        set table [energy_group [lindex $found 0] $kind {[^)]*}]
     } message]} {
         error "$path has no $kind of $cell pin $pin: $message"
     }
@@ -188,6 +213,26 @@ expect_result energy/convention/tail {
     format %.4g [sessions::edge_energy $energy_tail_times $energy_tail {i(vvdd) 1.2} {i(vvss)} 1.2 1e-9 2e-9]
 } 3.63e-15
 
+# The same blocks one window later, from 2 to 3 ns, after a previous edge
+# whose load returns 1 uA more into VSS until the window starts. Taken
+# from the stretch before the window, that current would count as 1 fC
+# of leakage and the edge would give 3.0 fJ. Taken from the quiet lead-in
+# that ends at 1 ns, it counts for nothing and the edge gives 3.6 fJ.
+set energy_late_times {0 1e-9 1.8e-9 2e-9 2.0001e-9 2.3e-9 2.4e-9 2.6e-9 2.7e-9 3e-9 4e-9}
+set energy_late [dict create time $energy_late_times \
+    i(vvdd) [lmap share {0 0 0 0 0 0 1 1 0 0 0} {expr {-1e-9 - $share * 2e-15 / 0.3e-9}}] \
+    i(vvss) [lmap share {0 0 0 0 0 0 1 1 0 0 0} tail {0 0 1 1 0 0 0 0 0 0 0} {
+        expr {1e-9 + $tail * 1e-6 + $share * 4e-15 / 0.3e-9}
+    }]]
+expect_result energy/convention/quiet_lead_in {
+    format %.3g [sessions::edge_energy $energy_late_times $energy_late {i(vvdd) 1.2} {i(vvss)} 1.2 \
+        2e-9 3e-9 1e-9]
+} 3.6e-15
+expect_result energy/convention/quiet_own_start {
+    format %.3g [sessions::edge_energy $energy_late_times $energy_late {i(vvdd) 1.2} {i(vvss)} 1.2 \
+        2e-9 3e-9]
+} 3e-15
+
 expect_error energy/convention/no_ground {
     sessions::edge_energy $energy_times $energy_waves {i(vvdd) 1.2} {} 1.2 1e-9 2e-9
 } {internal energy needs a power and a ground supply}
@@ -219,6 +264,23 @@ expect_error energy/less_pin/garbled_arc {
 } {arc energy 'nan' is no number}
 
 # ============================================================================
+# Sign of every energy
+# ============================================================================
+
+expect_result energy/sign/smallest_positive {
+    sessions::check_energies "Y rise" {{1e-15 2e-15} {3e-15 1e-21}}
+} {}
+expect_error energy/sign/zero {
+    sessions::check_energies "Y rise" {{1e-15 2e-15} {3e-15 0.0}}
+} {Y rise is 0.0 J at slew 1 and load 1 of the grid, not positive}
+expect_error energy/sign/negative_first {
+    sessions::check_energies "Y fall" {{-1e-21 2e-15} {3e-15 4e-15}}
+} {Y fall is -1e-21 J at slew 0 and load 0 of the grid, not positive}
+expect_error energy/sign/garbled {
+    sessions::check_energies "Y fall" {{1e-15 2e-15x}}
+} {Y fall '2e-15x' is no number}
+
+# ============================================================================
 # Clock session on hand-made waveforms
 # ============================================================================
 
@@ -228,8 +290,8 @@ expect_error energy/less_pin/garbled_arc {
 # 6 fC and returns none. With the data high, the rise draws 2 fC and
 # returns 4 fC and the fall draws 6 fC and returns 2 fC. At 1.2 V the
 # rise is 2.4 fJ and 3.6 fJ and the fall 3.6 fJ and 4.8 fJ, so the mean is
-# 3.0 fJ on the rise and 4.2 fJ on the fall, and the rise with the data
-# held low 2.4 fJ.
+# 3.0 fJ on the rise and 4.2 fJ on the fall. Each level keeps its own
+# figures, and the rise with the data held low is 2.4 fJ.
 set energy_clock_plan [dict create supplies {VDD power VSS ground} inputs {LCK D0} \
     outputs {Q0 IQ0} clock LCK registers {IQ0 D0} slews {0.06 0.12} loads {0.001 0.01} \
     settle_ns 1.0]
@@ -293,11 +355,17 @@ proc energy_read_clock {name {change {}}} {
     file mkdir $folder
     energy_clock_waves [file join $folder session.txt] $::energy_clock_plan 1.2 $change
     set result [sessions::read_clock $::energy_clock_plan 1.2 $folder session]
-    return [dict map {edge values} $result {lmap value $values {format %.4g $value}}]
+    return [dict map {key values} $result {
+        if {$key in {low high}} {
+            dict map {edge figures} $values {lmap value $figures {format %.4g $value}}
+        } else {
+            lmap value $values {format %.4g $value}
+        }
+    }]
 }
 
 expect_result energy/clock/mean_of_levels {energy_read_clock normal} \
-    {rise {3e-15 3e-15} fall {4.2e-15 4.2e-15} low_rise {2.4e-15 2.4e-15}}
+    {rise {3e-15 3e-15} low {rise {2.4e-15 2.4e-15} fall {3.6e-15 3.6e-15}} high {rise {3.6e-15 3.6e-15} fall {4.8e-15 4.8e-15}} fall {4.2e-15 4.2e-15} low_rise {2.4e-15 2.4e-15}}
 
 # Time in ps 0.4 ns after the rise of the second measured pulse with the
 # data low, past that edge's charge block
@@ -309,7 +377,7 @@ proc energy_inside {} {
 # Q0 may stray 10% of the supply, 0.12 V, inside a window
 expect_result energy/clock/output_just_inside {
     dict size [energy_read_clock inside [list [energy_inside] 0.1199]]
-} 3
+} 5
 expect_error energy/clock/output_just_outside {
     energy_read_clock outside [list [energy_inside] 0.1201]
 } {Q0 moved at a clock rise with the data held at 0: output is at 0.1201 V*}
@@ -346,22 +414,55 @@ expect_error energy/clock/stuck_high {
 # Liberty of the clock pin
 # ============================================================================
 
+# Each data level has its group. The levels' figures differ in both
+# orders between the two slews, so a swap of the groups shows. A cell of
+# one bit has no states of mixed data.
+set energy_clock_levels {clock {
+    rise {3e-15 3.1e-15} fall {4.2e-15 4e-15}
+    low  {rise {2e-15 4.1e-15} fall {4.4e-15 3.5e-15}}
+    high {rise {4e-15 2.1e-15} fall {4e-15 4.5e-15}}
+}}
 expect_result energy/liberty/clock_power {
-    string trim [join [liberty::clock_power $energy_clock_plan \
-        {clock {rise {3e-15 3.1e-15} fall {4.2e-15 4e-15}}}] "\n"]
+    string trim [join [liberty::clock_power $energy_clock_plan $energy_clock_levels] "\n"]
 } {internal_power () \{
+        when : "D0";
         rise_power (pin_energy_2) \{
           index_1 ("0.06, 0.12");
-          values ("0.003, 0.0031");
+          values ("0.004, 0.0021");
         \}
         fall_power (pin_energy_2) \{
           index_1 ("0.06, 0.12");
-          values ("0.0042, 0.004");
+          values ("0.004, 0.0045");
+        \}
+      \}
+      internal_power () \{
+        when : "!D0";
+        rise_power (pin_energy_2) \{
+          index_1 ("0.06, 0.12");
+          values ("0.002, 0.0041");
+        \}
+        fall_power (pin_energy_2) \{
+          index_1 ("0.06, 0.12");
+          values ("0.0044, 0.0035");
         \}
       \}}
 
+# The states of mixed data of a wider cell take the mean, under a condition
+# that shares no state with the other two
+expect_result energy/liberty/clock_power_bits {
+    set plan [dict replace $energy_clock_plan registers {IQ0 D0 IQ1 D1 IQ2 D2}]
+    set lines [liberty::clock_power $plan $energy_clock_levels]
+    set mixed [lsearch -exact $lines {        when : "(D0|D1|D2)&(!D0|!D1|!D2)";}]
+    list [lsearch -all -inline $lines {*when*}] [lindex $lines [expr {$mixed + 3}]]
+} {{{        when : "D0&D1&D2";} {        when : "!D0&!D1&!D2";} {        when : "(D0|D1|D2)&(!D0|!D1|!D2)";}} {          values ("0.003, 0.0031");}}
+
+expect_error energy/liberty/clock_power_no_level {
+    liberty::clock_power $energy_clock_plan {clock {rise {3e-15 3.1e-15} fall {4.2e-15 4e-15}}}
+} {no clock rise energy with the data held high}
+
 expect_error energy/liberty/clock_power_short {
-    liberty::clock_power $energy_clock_plan {clock {rise {3e-15} fall {4.2e-15 4e-15}}}
+    liberty::clock_power $energy_clock_plan [dict create clock [dict replace \
+        [dict get $energy_clock_levels clock] high {rise {3e-15} fall {4.2e-15 4e-15}}]]
 } {the clock's rise energy has 1 figures for 2 slews}
 
 expect_error energy/liberty/clock_power_missing {
@@ -391,6 +492,23 @@ expect_error energy/table/garbled {
 expect_error energy/table/short {
     energy_table [file join $energy_cases tables.lib] cu_tick CK fall_power
 } {*gives 2 rows for fall_power of cu_tick pin CK}
+# A pin of several groups gives the one of the asked condition, in any
+# order of the groups, and refuses a condition that two groups share
+foreach {case when expected} {
+    high  D0&D1     {0.006 0.0061}
+    low   !D0&!D1   {0.002 0.0021}
+    plain {}        {0.004 0.0041}
+} {
+    expect_result energy/table/when_$case [list apply {{when} {
+        dict get [energy_table [file join $::energy_cases tables.lib] cu_levels CK rise_power $when] rows
+    }} $when] $expected
+}
+expect_error energy/table/when_absent {
+    energy_table [file join $energy_cases tables.lib] cu_levels CK rise_power D0
+} {*0 internal_power groups with when 'D0'}
+expect_error energy/table/when_twice {
+    energy_table [file join $energy_cases tables.lib] cu_levels CKB rise_power D0
+} {*2 internal_power groups with when 'D0'}
 expect_error energy/table/missing_file {
     energy_table [file join $energy_cases absent.lib] cu_tick CK rise_power
 } {*absent.lib*}
@@ -436,7 +554,9 @@ expect_error energy/split/cu_inv_x1_old {
 # source, and its windows run from 50 ps before each rising edge for
 # 2.5 ns. The clock pin's own energy is the mean of the second edge, all
 # data low, and the sixth, all data high. Q0 rises at the third edge and
-# falls at the fourth. Leakage is left in, under 0.01 fJ a window at tt.
+# falls at the fourth. The clock's falls at 4 ns, all data low, and at
+# 28 ns, all data high, give its falling edge at each level. Leakage is
+# left in, under 0.01 fJ a window at tt.
 set energy_second {
     {* second simulation of the falling Q0 of cu_dff2_mb}
     {vvdd  vdd  0 {vdd}}
@@ -460,7 +580,15 @@ set energy_second {
     {.meas tran high_vdd  integ i(vvdd)  from=30.95n to=33.45n}
     {.meas tran high_vddc integ i(vvddc) from=30.95n to=33.45n}
     {.meas tran high_vss  integ i(vvss)  from=30.95n to=33.45n}
+    {.meas tran lowfall_vdd   integ i(vvdd)  from=3.95n  to=6.45n}
+    {.meas tran lowfall_vddc  integ i(vvddc) from=3.95n  to=6.45n}
+    {.meas tran lowfall_vss   integ i(vvss)  from=3.95n  to=6.45n}
+    {.meas tran highfall_vdd  integ i(vvdd)  from=27.95n to=30.45n}
+    {.meas tran highfall_vddc integ i(vvddc) from=27.95n to=30.45n}
+    {.meas tran highfall_vss  integ i(vvss)  from=27.95n to=30.45n}
     {.meas tran low_fc  param='(low_vss - low_vdd - low_vddc) * 1e15'}
+    {.meas tran lowfall_fc  param='(lowfall_vss - lowfall_vdd - lowfall_vddc) * 1e15'}
+    {.meas tran highfall_fc param='(highfall_vss - highfall_vdd - highfall_vddc) * 1e15'}
     {.meas tran fall_fc param='(fall_vss - fall_vdd - fall_vddc) * 1e15'}
     {.meas tran high_fc param='(high_vss - high_vdd - high_vddc) * 1e15'}
     {.meas tran q0_rest find v(q0) at=9.4n}
@@ -479,7 +607,7 @@ expect_error energy/second/garbled    {energy_agreement 1.0 1.0x 0.10} {energy '
 if {[catch {
     set energy_supply [dict get [plan::corner tt] vdd]
     set energy_prints [run_bench energy_second $energy_second tt build/extracted/cu_dff2_mb.spice \
-        {low_fc fall_fc high_fc q0_rest q0_fall q1_high}]
+        {low_fc fall_fc high_fc lowfall_fc highfall_fc q0_rest q0_fall q1_high}]
     foreach {name rail} [list q0_rest 0 q0_fall 0 q1_high $energy_supply] {
         if {abs([dict get $energy_prints $name] - $rail) > 0.01 * $energy_supply} {
             error "$name is [dict get $energy_prints $name] V, not at its rail of $rail V"
@@ -511,6 +639,47 @@ if {[catch {
     expect_error energy/second/doubled {
         energy_agreement [expr {2 * $energy_listed}] $energy_simulated $energy_second_share
     } {*is not within 10% of*}
+}
+
+# The clock pin's energy at each data level against the same deck. The
+# levels' rising edges lie about 11% apart, so they are held to 5%, which
+# refuses the other level's figure.
+set energy_level_share 0.05
+if {[catch {
+    set energy_levels [dict create]
+    foreach {level when} {low !D0&!D1 high D0&D1} {
+        foreach {edge charge} [list rise ${level}_fc fall ${level}fall_fc] {
+            dict set energy_levels $level $edge simulated \
+                [expr {0.5 * $energy_supply * [dict get $energy_prints $charge]}]
+            dict set energy_levels $level $edge listed [expr {1e3 * [energy_at_slew \
+                [energy_table $energy_typ cu_dff2_mb LCK ${edge}_power $when] 0.0966]}]
+        }
+    }
+} message]} {
+    puts "FAIL  energy/second/levels: $message"
+    incr failed
+} else {
+    dict for {level edges} $energy_levels {
+        dict for {edge figures} $edges {
+            puts "      LCK $edge of cu_dff2_mb at tt with the data $level:\
+                [format %.3f [dict get $figures simulated]] fJ simulated,\
+                [format %.3f [dict get $figures listed]] fJ in the Liberty file"
+            expect_result energy/second/clock_${level}_$edge [list energy_agreement \
+                [dict get $figures listed] [dict get $figures simulated] $energy_level_share] agree
+        }
+    }
+    expect_error energy/second/clock_levels_swapped {
+        energy_agreement [dict get $energy_levels low rise listed] \
+            [dict get $energy_levels high rise simulated] $energy_level_share
+    } {*is not within 5% of*}
+    expect_error energy/second/clock_levels_swapped_back {
+        energy_agreement [dict get $energy_levels high rise listed] \
+            [dict get $energy_levels low rise simulated] $energy_level_share
+    } {*is not within 5% of*}
+    expect_error energy/second/clock_level_doubled {
+        energy_agreement [expr {2 * [dict get $energy_levels high rise listed]}] \
+            [dict get $energy_levels high rise simulated] $energy_level_share
+    } {*is not within 5% of*}
 }
 
 # The falling Y of cu_inv_x1 at tt at its reference point of 0.0966 ns and
@@ -643,8 +812,9 @@ expect_result energy/group/agreement_cases {
 expect_error energy/group/past_above {energy_agreement 1.1501 1.0 0.15} {1.15 is not within 15% of 1}
 expect_error energy/group/past_below {energy_agreement 0.8499 1.0 0.15} {0.8499 is not within 15% of 1}
 
-# The slice's share of the rising edge at ss, the mean of the data held low
-# and held high, against the rise_power of LCK at the bench's LCK slew
+# The slice's share of the rising edge at ss with the data held low and
+# held high, and their mean, against the rise_power of LCK at each level
+# at the bench's LCK slew
 if {[catch {
     set energy_supply [dict get [plan::corner ss] vdd]
     set energy_shares {}
@@ -662,18 +832,25 @@ if {[catch {
     }
     set energy_share [expr {0.5 * ([lindex $energy_shares 0] + [lindex $energy_shares 1])}]
     set energy_slew  [expr {0.5 * ([lindex $energy_slews 0] + [lindex $energy_slews 1])}]
-    set energy_pin   [expr {1e3 * [energy_at_slew \
-        [energy_table $energy_slow cu_dff4_mb LCK rise_power] $energy_slew]}]
+    set energy_pins  [lmap when {!D0&!D1&!D2&!D3 D0&D1&D2&D3} {
+        expr {1e3 * [energy_at_slew [energy_table $energy_slow cu_dff4_mb LCK rise_power $when] $energy_slew]}
+    }]
+    set energy_pin   [expr {0.5 * ([lindex $energy_pins 0] + [lindex $energy_pins 1])}]
 } message]} {
     puts "FAIL  energy/group/clock_pin: $message"
     incr failed
 } else {
     puts "      rising LCK of cu_dff4_mb at ss: slice [format %.3f $energy_share] fJ in the bench\
         (data low [format %.3f [lindex $energy_shares 0]], high [format %.3f [lindex $energy_shares 1]]),\
-        [format %.3f $energy_pin] fJ in the Liberty file at [format %.4f $energy_slew] ns"
+        [format %.3f $energy_pin] fJ in the Liberty file at [format %.4f $energy_slew] ns\
+        (data low [format %.3f [lindex $energy_pins 0]], high [format %.3f [lindex $energy_pins 1]])"
     expect_result energy/group/clock_pin {
         energy_agreement $energy_pin $energy_share $energy_bench_share
     } agree
+    foreach {level index} {low 0 high 1} {
+        expect_result energy/group/clock_pin_$level [list energy_agreement \
+            [lindex $energy_pins $index] [lindex $energy_shares $index] $energy_bench_share] agree
+    }
 }
 
 # ============================================================================
@@ -710,11 +887,18 @@ proc energy_report {library top cell} {
     return $internal
 }
 
-# OpenSTA's internal power of a slice against the clock pin's figures
+# OpenSTA's internal power of a slice against the clock pin's figures.
+# With the data still, each data input is high half of the time, and
+# OpenSTA weights each group by the chance of its condition. The groups of
+# mixed data hold the mean of the two levels, so the slice's power is that
+# mean.
 proc energy_clock_check {library top cell} {
+    set data [lmap bit {0 1 2 3} {expr {$cell eq "cu_dff2_mb" && $bit > 1 ? [continue] : "D$bit"}}]
     set listed 0.0
     foreach kind {rise_power fall_power} {
-        set listed [expr {$listed + 1e-12 * [energy_at_slew [energy_table $library $cell LCK $kind] 0.0966]}]
+        foreach when [list [join $data &] [join [lmap input $data {format !%s $input}] &]] {
+            set listed [expr {$listed + 0.5e-12 * [energy_at_slew [energy_table $library $cell LCK $kind $when] 0.0966]}]
+        }
     }
     set internal [energy_report $library $top $cell]
     puts "      $cell in OpenSTA: [format %.4g $internal] W of internal power,\

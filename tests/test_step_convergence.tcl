@@ -126,6 +126,10 @@ expect_result step/figures/clock_pin {
             [format %.4g [expr {[dict get $clock_figures $place value] * 1e15}]]
     }
 } {{{cu_flop CK  fall_power 0.02 -} clock_to_output 0 5} {{cu_flop CK  fall_power 0.1 -} clock_to_output 0 4.8} {{cu_flop CK  rise_power 0.02 -} clock_to_output 0 7} {{cu_flop CK  rise_power 0.1 -} clock_to_output 0 6.7}}
+# A group of a data level is a figure of its own beside the plain group
+expect_result step/figures/clock_pin_levels {
+    lsort [dict keys [step_figures clock_power_levels]]
+} {{cu_flop CK  fall_power 0.02 -} {cu_flop CK  fall_power 0.1 -} {cu_flop CK  rise_power 0.02 -} {cu_flop CK  rise_power 0.1 -} {cu_flop CK  when D rise_power 0.02 -} {cu_flop CK  when D rise_power 0.1 -}}
 expect_error step/input/clock_pin_short {step_figures clock_power_short} \
     {*gives cu_flop CK  rise_power 1 values in 1 rows for 2 values of index_1}
 expect_error step/input/garbled_number {step_figures garbled_number} \

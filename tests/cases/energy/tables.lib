@@ -42,4 +42,47 @@ library (cases) {
       }
     }
   }
+  cell (cu_levels) {
+    pin (CK) {
+      direction : input;
+      clock : true;
+      internal_power () {
+        when : "D0&D1";
+        rise_power (pin_energy_2) {
+          index_1 ("0.0186, 0.0966");
+          values ("0.006, 0.0061");
+        }
+      }
+      internal_power () {
+        when : "!D0&!D1";
+        rise_power (pin_energy_2) {
+          index_1 ("0.0186, 0.0966");
+          values ("0.002, 0.0021");
+        }
+      }
+      internal_power () {
+        rise_power (pin_energy_2) {
+          index_1 ("0.0186, 0.0966");
+          values ("0.004, 0.0041");
+        }
+      }
+    }
+    pin (CKB) {
+      direction : input;
+      internal_power () {
+        when : "D0";
+        rise_power (pin_energy_2) {
+          index_1 ("0.0186, 0.0966");
+          values ("0.006, 0.0061");
+        }
+      }
+      internal_power () {
+        when : "D0";
+        rise_power (pin_energy_2) {
+          index_1 ("0.0186, 0.0966");
+          values ("0.002, 0.0021");
+        }
+      }
+    }
+  }
 }

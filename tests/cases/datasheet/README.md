@@ -20,3 +20,5 @@ The figures are worked in the table below. Setup and hold of cu_dfft are read at
 | Leakage per bit, largest state (pW) | 300 / 2 = 150 | 600 | 1000 / 2 = 500 | 600 |
 
 The kit's clock energies are the means of its entries with the `when` of Q held low and Q held high, 10 and 14 fJ and 12 and 16 fJ by slew on the rising edge.
+
+The case `datasheet/clock_levels` replaces the plain group of LCK in the typical file with the groups of `clock_levels.txt`, in which the data held high gives 20 fJ and held low 10 fJ on the rising edge at 0.1 ns. The page's figure is their mean, 15 / 2 = 7.5 fJ per bit, and the ratio to the kit is 7.5 / 12 = 0.625.
