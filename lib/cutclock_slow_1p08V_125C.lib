@@ -176,11 +176,11 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.00334212, 0.00340165, 0.00346959, 0.00352284, 0.00355294", \
-            "0.00327311, 0.00332913, 0.0033957, 0.00345159, 0.0034847", \
-            "0.00322677, 0.00327601, 0.00333817, 0.00339712, 0.00343744", \
-            "0.00317681, 0.0032153, 0.00327086, 0.00333447, 0.00338914", \
-            "0.00317818, 0.00320591, 0.0032521, 0.00331307, 0.00337424" \
+            "0.00333993, 0.00339946, 0.0034674, 0.00352064, 0.00355075", \
+            "0.0032709, 0.00332692, 0.00339349, 0.00344938, 0.00348249", \
+            "0.00322454, 0.00327378, 0.00333594, 0.00339489, 0.00343521", \
+            "0.00317453, 0.00321303, 0.00326858, 0.00333219, 0.00338687", \
+            "0.00317585, 0.00320357, 0.00324977, 0.00331073, 0.0033719" \
           );
         }
       }
@@ -285,6 +285,29 @@ library (cutclock_slow_1p08V_125C) {
       min_pulse_width_high : 0.182859;
       min_pulse_width_low : 0.21675;
       internal_power () {
+        when : "D0&D1";
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00559875, 0.00524587, 0.0052162");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.004431, 0.00403539, 0.00405178");
+        }
+      }
+      internal_power () {
+        when : "!D0&!D1";
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00616522, 0.00581919, 0.00579444");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00418096, 0.00375364, 0.00376854");
+        }
+      }
+      internal_power () {
+        when : "(D0|D1)&(!D0|!D1)";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
           values ("0.00588198, 0.00553253, 0.00550532");
@@ -840,6 +863,29 @@ library (cutclock_slow_1p08V_125C) {
       min_pulse_width_high : 0.186625;
       min_pulse_width_low : 0.21675;
       internal_power () {
+        when : "D0&D1&D2&D3";
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00987387, 0.00939584, 0.00906846");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00786947, 0.0072219, 0.00698608");
+        }
+      }
+      internal_power () {
+        when : "!D0&!D1&!D2&!D3";
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.0111615, 0.0106466, 0.0103436");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00721973, 0.0065234, 0.00625973");
+        }
+      }
+      internal_power () {
+        when : "(D0|D1|D2|D3)&(!D0|!D1|!D2|!D3)";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
           values ("0.0105177, 0.0100212, 0.00970604");
@@ -1375,9 +1421,9 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0270649, 0.136442, 0.335943, 0.890688, 1.46848", \
-            "0.0562152, 0.171658, 0.371513, 0.926447, 1.50429", \
-            "0.0966764, 0.278229, 0.478127, 1.03325, 1.61118", \
+            "0.0270649, 0.136442, 0.335943, 0.890688, 1.46849", \
+            "0.0562152, 0.171658, 0.371513, 0.926447, 1.5043", \
+            "0.0966764, 0.278229, 0.478127, 1.03325, 1.61119", \
             "0.1554, 0.560976, 0.890784, 1.46309, 2.04076", \
             "0.184579, 0.772179, 1.27725, 2.03598, 2.61484" \
           );
@@ -1422,11 +1468,11 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00121736, 0.0014088, 0.00142857, 0.0014363, 0.0014036", \
-            "0.00110076, 0.00131561, 0.00138624, 0.00142032, 0.00139516", \
-            "0.00124933, 0.00123455, 0.0013142, 0.00138319, 0.00137339", \
-            "0.00237514, 0.00166313, 0.0014637, 0.00139889, 0.00137771", \
-            "0.00415144, 0.00270026, 0.00210285, 0.00168958, 0.00156076" \
+            "0.0012199, 0.00141134, 0.00143111, 0.00143885, 0.00144018", \
+            "0.00110334, 0.00131819, 0.00138883, 0.00142291, 0.00143094", \
+            "0.00125204, 0.00123726, 0.0013169, 0.0013859, 0.0014069", \
+            "0.00237834, 0.00166633, 0.0014669, 0.00140209, 0.00140391", \
+            "0.0041553, 0.00270412, 0.00210671, 0.00169344, 0.00158014" \
           );
         }
         fall_power (energy_5x5) {

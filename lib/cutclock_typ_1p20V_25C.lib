@@ -141,7 +141,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
             "0.0797938, 0.0873953, 0.100233, 0.122722, 0.164778", \
-            "0.0932084, 0.100774, 0.113591, 0.136091, 0.17817", \
+            "0.0932083, 0.100774, 0.113591, 0.136091, 0.17817", \
             "0.114138, 0.121675, 0.134482, 0.157008, 0.199134", \
             "0.156572, 0.164531, 0.177689, 0.200326, 0.242449", \
             "0.196875, 0.20573, 0.219897, 0.243423, 0.285998" \
@@ -176,11 +176,11 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.00407013, 0.00414522, 0.00423296, 0.00430396, 0.00434575", \
-            "0.00398291, 0.00404859, 0.00413084, 0.00420631, 0.00425644", \
-            "0.00393011, 0.00398382, 0.00405943, 0.00414132, 0.0042067", \
-            "0.00394982, 0.00398218, 0.00404016, 0.00411873, 0.00419736", \
-            "0.00406267, 0.00407418, 0.00411206, 0.00417786, 0.00425671" \
+            "0.00406991, 0.004145, 0.00423274, 0.00430374, 0.00434553", \
+            "0.00398269, 0.00404837, 0.00413061, 0.00420609, 0.00425622", \
+            "0.00392988, 0.00398359, 0.0040592, 0.00414109, 0.00420648", \
+            "0.00394959, 0.00398195, 0.00403993, 0.0041185, 0.00419713", \
+            "0.00406244, 0.00407394, 0.00411182, 0.00417763, 0.00425647" \
           );
         }
       }
@@ -285,6 +285,29 @@ library (cutclock_typ_1p20V_25C) {
       min_pulse_width_high : 0.122609;
       min_pulse_width_low : 0.145203;
       internal_power () {
+        when : "D0&D1";
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.0067495, 0.00642528, 0.00675505");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00519482, 0.00485695, 0.00532734");
+        }
+      }
+      internal_power () {
+        when : "!D0&!D1";
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00753817, 0.00720923, 0.0075508");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00493444, 0.0045574, 0.00503389");
+        }
+      }
+      internal_power () {
+        when : "(D0|D1)&(!D0|!D1)";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
           values ("0.00714383, 0.00681726, 0.00715292");
@@ -840,6 +863,29 @@ library (cutclock_typ_1p20V_25C) {
       min_pulse_width_high : 0.122609;
       min_pulse_width_low : 0.145203;
       internal_power () {
+        when : "D0&D1&D2&D3";
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.0120541, 0.011399, 0.0113588");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00937653, 0.00861674, 0.00877135");
+        }
+      }
+      internal_power () {
+        when : "!D0&!D1&!D2&!D3";
+        rise_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.0138093, 0.013121, 0.0131036");
+        }
+        fall_power (pin_energy_3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00867765, 0.00783847, 0.00799648");
+        }
+      }
+      internal_power () {
+        when : "(D0|D1|D2|D3)&(!D0|!D1|!D2|!D3)";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
           values ("0.0129317, 0.01226, 0.0122312");
@@ -1422,11 +1468,11 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00140311, 0.00170678, 0.00174895, 0.00176611, 0.00177009", \
-            "0.0013869, 0.00155472, 0.00166781, 0.00173311, 0.00175041", \
-            "0.00196957, 0.00161522, 0.00161893, 0.00168693, 0.00171686", \
-            "0.00514654, 0.00337116, 0.00261239, 0.00209463, 0.00195515", \
-            "0.0097696, 0.00666786, 0.00497726, 0.00346696, 0.00290499" \
+            "0.0014034, 0.00170706, 0.00174924, 0.00176639, 0.0017704", \
+            "0.0013872, 0.00155501, 0.0016681, 0.0017334, 0.00175072", \
+            "0.00196988, 0.00161552, 0.00161924, 0.00168723, 0.00171719", \
+            "0.00514691, 0.00337152, 0.00261275, 0.00209499, 0.00195553", \
+            "0.00977003, 0.0066683, 0.0049777, 0.00346739, 0.00290544" \
           );
         }
         fall_power (energy_5x5) {

@@ -4,7 +4,7 @@
 
 ## 1 Function
 
-cu_dff4_mb is a 4-bit flip-flop slice of four static master-slave bits behind one shared clock inverter from VDDC, fifty-three Metal2 tracks wide. Each of its 4 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff4_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit 0f86b8c, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_dff4_mb is a 4-bit flip-flop slice of four static master-slave bits behind one shared clock inverter from VDDC, fifty-three Metal2 tracks wide. Each of its 4 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff4_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit 76e3463, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
 ## 2 Layout
 
@@ -49,4 +49,4 @@ The figures below are read at the reference point of the cell's grid, an input s
 | Clock energy per bit, falling edge, Q held (fJ) | 2.06 | 15.37 | 0.13 | 1.72 | 12.87 | 0.13 |
 | Leakage per bit, largest state (pW) | 283.4 | 652.1 | 0.43 | 1237.9 | 3177.0 | 0.39 |
 
-The clock energy is the internal power of the clock pin at each edge. That of sg13g2_dfrbp_1 is the mean of the entries of CLK with the when `(!D * RESET_B * !Q * Q_N)` and `(D * RESET_B * Q * !Q_N)`, the states in which Q holds its level with the reset off.
+The clock energy is the internal power of the clock pin at each edge. That of sg13g2_dfrbp_1 is the mean of the entries of CLK with the when `(!D * RESET_B * !Q * Q_N)` and `(D * RESET_B * Q * !Q_N)`, the states in which Q holds its level with the reset off. That of cu_dff4_mb is the mean of the entries of LCK with the when `D0&D1&D2&D3` and `!D0&!D1&!D2&!D3`, in which every data input is held at one level.

@@ -4,7 +4,7 @@
 
 ## 1 Function
 
-cu_inv_x1 is an inverter of one PMOS over one NMOS, three CoreSite sites wide. It is compared with sg13g2_inv_1 of the kit. Every figure of cu_inv_x1 on this page comes from its LEF and the Liberty files of the run of `make char` at commit 0f86b8c, and every figure of sg13g2_inv_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_inv_x1 is an inverter of one PMOS over one NMOS, three CoreSite sites wide. It is compared with sg13g2_inv_1 of the kit. Every figure of cu_inv_x1 on this page comes from its LEF and the Liberty files of the run of `make char` at commit 76e3463, and every figure of sg13g2_inv_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
 ## 2 Layout
 
@@ -32,5 +32,5 @@ The figures below are read at the reference point of the cell's grid, an input s
 | Delay, output rising (ps) | 123.3 | 127.4 | 0.97 | 171.7 | 172.2 | 1.00 |
 | Delay, output falling (ps) | 112.3 | 117.8 | 0.95 | 159.7 | 162.2 | 0.98 |
 | Input capacitance (fF) | 2.837 | 2.867 | 0.99 | 2.732 | 2.703 | 1.01 |
-| Internal energy, rise plus fall (fJ) | 3.23 | 3.46 | 0.93 | 2.74 | 2.97 | 0.92 |
+| Internal energy, rise plus fall (fJ) | 3.23 | 3.46 | 0.93 | 2.75 | 2.97 | 0.92 |
 | Leakage, largest state (pW) | 69.7 | 82.5 | 0.84 | 424.5 | 477.8 | 0.89 |
