@@ -314,12 +314,12 @@ proc edge_source {net start points ramp stop} {
     return "v$net $net 0 pwl([join [lmap value $pwl {format %.12g $value}] { }])"
 }
 
-# Job of one transient of a clocked cell at tt for pool::run. data gives
-# each driven data input its start level and points, and the other inputs
-# are held low. Every register output carries the plan's reference load,
-# and the job's result is the waveforms of those outputs.
-proc flop_job {name cell plan netlist clock data ramp} {
-    set settings [plan::corner tt]
+# Job of one transient of a clocked cell at a corner for pool::run. data
+# gives each driven data input its start level and points, and the other
+# inputs are held low. Every register output carries the plan's reference
+# load, and the job's result is the waveforms of those outputs.
+proc flop_job {name cell plan corner netlist clock data ramp} {
+    set settings [plan::corner $corner]
     set vdd      [dict get $settings vdd]
     set ports    [sessions::ports $netlist $cell $plan]
     set load     [lindex [dict get $plan loads] [lindex [plan::reference $plan] 1]]
@@ -561,14 +561,20 @@ expect_error constraints/liberty/width_no_cell \
 # steps of 5.9 ps.
 set hold_margin 20e-12
 
-# Log of a cell's hold session at tt, run with the characteriser's deck
-proc hold_log {cell plan netlist} {
-    set session [dict create cell $cell corner tt kind hold]
-    set name    [plan::session_name $session]
-    set job     [dict create name $name deck [sessions::deck $session $plan $netlist] \
-        reader [list apply {{folder log} {measure::check_log $log; return $log}}]]
-    set results [pool::run [list $job] 1 [file join $::scratch constraints hold_session]]
-    return [dict get $results $name]
+# Logs of a cell's hold session at each corner, run with the characteriser's
+# deck. The corners run side by side, so a failed run stops them all.
+proc hold_logs {cell plan corners netlist} {
+    set jobs  {}
+    set names {}
+    foreach corner $corners {
+        set session [dict create cell $cell corner $corner kind hold]
+        set name    [plan::session_name $session]
+        lappend jobs [dict create name $name deck [sessions::deck $session $plan $netlist] \
+            reader [list apply {{folder log} {measure::check_log $log; return $log}}]]
+        lappend names $corner $name
+    }
+    set results [pool::run $jobs 2 [file join $::scratch constraints hold_session]]
+    return [dict map {corner name} $names {dict get $results $name}]
 }
 
 # Hold tables of a data input as the Liberty writer gives them. The writer
@@ -607,8 +613,8 @@ proc patched_read {patch session plan log} {
 # Hold run of bit 0 at the first grid point. The first clock edge stores
 # the level after the data edge, the data takes the level before it in the
 # low phase, and the data edge follows the capture edge by time.
-proc hold_job {name cell plan netlist edge time} {
-    set vdd     [dict get [plan::corner tt] vdd]
+proc hold_job {name cell plan corner netlist edge time} {
+    set vdd     [dict get [plan::corner $corner] vdd]
     set ramp    [expr {[lindex [dict get $plan constraint_slews] 0] * 1e-9 / 0.6}]
     set after   [expr {$edge eq "rise" ? $vdd : 0}]
     set before  [expr {$vdd - $after}]
@@ -616,36 +622,56 @@ proc hold_job {name cell plan netlist edge time} {
     set input   [lindex [constraints::registers $plan] 1]
     set clock   [list 0.5e-9 $vdd 1.5e-9 0 $capture $vdd]
     set data    [dict create $input [list $after [list 2e-9 $before [expr {$capture + $time}] $after]]]
-    return [flop_job $name $cell $plan $netlist $clock $data $ramp]
+    return [flop_job $name $cell $plan $corner $netlist $clock $data $ramp]
 }
 
-# Runs of both edges of bit 0's hold tables, each with the data edge 1 ns
-# after the capture edge for reference and a margin later and earlier than
-# its hold. Returns the misses.
-proc hold_misses {name cell plan netlist tables} {
-    set vdd    [dict get [plan::corner tt] vdd]
-    lassign [constraints::registers $plan] output input
-    set jobs   {}
+# Delay of bit 0 in a hold run of a data edge, toward the level before
+# that edge
+proc hold_delay {plan corner edge waves} {
+    set vdd   [dict get [plan::corner $corner] vdd]
+    set level [expr {$edge eq "rise" ? 0 : $vdd}]
+    return [capture_delay $waves [lindex [constraints::registers $plan] 0] $vdd $level]
+}
+
+# Delays of both edges with the data edge 1 ns after the capture edge. Both
+# readings of a corner share them, as these runs do not depend on the hold.
+proc hold_references {cell plan corner netlist} {
+    set jobs  [lmap edge {rise fall} {
+        hold_job reference_$edge $cell $plan $corner $netlist $edge 1e-9
+    }]
+    set waves [pool::run $jobs 2 [file join $::scratch constraints $corner reference]]
+
+    set delays {}
+    foreach edge {rise fall} {
+        dict set delays $edge [hold_delay $plan $corner $edge [dict get $waves reference_$edge]]
+    }
+    return $delays
+}
+
+# Runs of both edges of bit 0's hold tables at a corner, a margin later and
+# earlier than each hold, judged against the references. Returns the misses.
+proc hold_misses {name cell plan corner netlist tables references} {
+    set input [lindex [constraints::registers $plan] 1]
+    set jobs  {}
     foreach edge {rise fall} {
         set hold [expr {[lindex [dict get $tables $edge] 0] * 1e-9}]
-        foreach {run time} [list reference 1e-9 later [expr {$hold + $::hold_margin}] \
+        foreach {run time} [list later [expr {$hold + $::hold_margin}] \
                                 earlier [expr {$hold - $::hold_margin}]] {
-            lappend jobs [hold_job ${name}_${edge}_$run $cell $plan $netlist $edge $time]
+            lappend jobs [hold_job ${name}_${edge}_$run $cell $plan $corner $netlist $edge $time]
         }
     }
-    set waves [pool::run $jobs 2 [file join $::scratch constraints $name]]
+    set waves [pool::run $jobs 2 [file join $::scratch constraints $corner $name]]
 
     set misses {}
     foreach edge {rise fall} {
-        set level  [expr {$edge eq "rise" ? 0 : $vdd}]
-        set delays [lmap run {reference later earlier} {
-            capture_delay [dict get $waves ${name}_${edge}_$run] $output $vdd $level
-        }]
+        set delays [list [dict get $references $edge] {*}[lmap run {later earlier} {
+            hold_delay $plan $corner $edge [dict get $waves ${name}_${edge}_$run]
+        }]]
         set shown [lmap delay $delays {
             expr {$delay < 0 ? "no capture" : [format "%.1f ps" [expr {$delay * 1e12}]]}
         }]
         set hold  [format %.1f [expr {[lindex [dict get $tables $edge] 0] * 1e3}]]
-        puts "      $input $edge hold $hold ps in the $name reading: [lindex $shown 1] later,\
+        puts "      $input $edge hold $hold ps at $corner in the $name reading: [lindex $shown 1] later,\
               [lindex $shown 2] earlier, reference [lindex $shown 0]"
         lappend misses {*}[hold_verdict $edge {*}$delays]
     }
@@ -668,31 +694,64 @@ expect_result constraints/hold/gap_over  {hold_gap {rise {-0.0401 0 0 0} fall {0
 expect_error  constraints/hold/gap_under {hold_gap {rise {0 0 0 0} fall {0.0399 0 0 0}}} \
     {the holds of both edges lie 39.9 ps apart, too close for a swap to show}
 expect_error  constraints/hold/no_netlist {
-    hold_log cu_dff2_mb [dict get [plan::load char/cells] cu_dff2_mb] build/tests/none/cu_dff2_mb.spice
+    hold_logs cu_dff2_mb [dict get [plan::load char/cells] cu_dff2_mb] {tt ss} \
+        build/tests/none/cu_dff2_mb.spice
 } {no extracted netlist*}
 
-# The session's log is read by the product and then by a copy patched with
+# Corner of the second simulations
+expect_error  constraints/hold/no_corner {
+    hold_job nocorner cu_dff2_mb [dict get [plan::load char/cells] cu_dff2_mb] nocorner \
+        build/extracted/cu_dff2_mb.spice rise 1e-9
+} {no corner nocorner; the corners are tt ss}
+expect_result constraints/hold/ss_deck {
+    set deck [split [dict get [hold_job deck cu_dff2_mb [dict get [plan::load char/cells] cu_dff2_mb] \
+        ss build/extracted/cu_dff2_mb.spice rise 1e-9] deck] "\n"]
+    list [lsearch -inline -glob $deck {.lib * mos_*}] [lsearch -inline -glob $deck {.temp *}] \
+        [lsearch -inline -glob $deck {vvdd *}]
+} {{.lib * mos_ss} {.temp 125} {vvdd vdd 0 1.08}}
+
+# Each corner's log is read by the product and then by a copy patched with
 # the labelling that preceded issue 19, whose swap the runs must catch
+set hold_corners {tt ss}
 if {[catch {
     set hold_plan    [dict get [plan::load char/cells] cu_dff2_mb]
     set hold_netlist build/extracted/cu_dff2_mb.spice
     set hold_session [dict create kind hold]
-    set hold_text    [hold_log cu_dff2_mb $hold_plan $hold_netlist]
-    set hold_reading [constraints::read $hold_session $hold_plan $hold_text]
-    set hold_product [written_hold $hold_plan $hold_reading D0]
+    set hold_patch   [file join $constraint_cases hold_label_swapped.patch]
+    set hold_texts   [hold_logs cu_dff2_mb $hold_plan $hold_corners $hold_netlist]
 } message]} {
-    puts "FAIL  constraints/hold/session: $message"
-    incr failed
+    foreach hold_corner $hold_corners {
+        record_fail constraints/hold/$hold_corner/session $message
+    }
 } else {
-    expect_result constraints/hold/edges_apart {hold_gap $hold_product} *
-    expect_result constraints/hold/second_simulation \
-        {hold_misses product cu_dff2_mb $hold_plan $hold_netlist $hold_product} {}
-    expect_result constraints/hold/swap_caught {
-        set hold_patch   [file join $constraint_cases hold_label_swapped.patch]
-        set hold_swapped [written_hold $hold_plan \
-            [patched_read $hold_patch $hold_session $hold_plan $hold_text] D0]
-        join [hold_misses swapped cu_dff2_mb $hold_plan $hold_netlist $hold_swapped] ", "
-    } {rise earlier, fall later}
+    foreach hold_corner $hold_corners {
+        set hold_text [dict get $hold_texts $hold_corner]
+        if {[catch {
+            set hold_product [written_hold $hold_plan \
+                [constraints::read $hold_session $hold_plan $hold_text] D0]
+        } message]} {
+            record_fail constraints/hold/$hold_corner/session $message
+            continue
+        }
+        expect_result constraints/hold/$hold_corner/edges_apart {hold_gap $hold_product} *
+
+        if {[catch {
+            set hold_references [hold_references cu_dff2_mb $hold_plan $hold_corner $hold_netlist]
+        } message]} {
+            record_fail constraints/hold/$hold_corner/reference $message
+            continue
+        }
+        expect_result constraints/hold/$hold_corner/second_simulation {
+            hold_misses product cu_dff2_mb $hold_plan $hold_corner $hold_netlist \
+                $hold_product $hold_references
+        } {}
+        expect_result constraints/hold/$hold_corner/swap_caught {
+            set hold_swapped [written_hold $hold_plan \
+                [patched_read $hold_patch $hold_session $hold_plan $hold_text] D0]
+            join [hold_misses swapped cu_dff2_mb $hold_plan $hold_corner $hold_netlist \
+                $hold_swapped $hold_references] ", "
+        } {rise earlier, fall later}
+    }
 }
 
 # ============================================================================
@@ -722,7 +781,7 @@ proc pulse_job {name cell plan netlist side width} {
         dict set data $input [list [expr {$vdd - $new}] [list $move $new]]
         incr bit
     }
-    return [flop_job $name $cell $plan $netlist $clock $data $ramp]
+    return [flop_job $name $cell $plan tt $netlist $clock $data $ramp]
 }
 
 # Runs of a cell's high and low pulse at 1 ns for reference, 5% wider and
