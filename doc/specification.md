@@ -667,16 +667,18 @@ The characteriser is tested in `tests/test_char.tcl`. Two of its figures are com
 
 The bisection is tested in `tests/test_constraints.tcl`. Its judge runs in ngspice on an output whose delay is 109 ps and 111 ps against a reference of 100 ps, and passes the first and refuses the second. With two bits, one of them late in either order, the verdict of every bit fails and that of any bit passes. A bracket whose upper end does not capture, or whose lower end does, stops the characteriser, and so does a missing or garbled value. One setup time is checked by a second simulation with its own stimulus, the largest setup of D0 in the typical Liberty file. A data edge 5% earlier must be captured within 10% more delay, and one 30% later must not.
 
-The hold is checked by a second simulation on both data edges, as Liberty names a hold table by the data edge that follows the clock edge and not by the level that the run captures. The test runs the hold session of cu_dff2_mb at tt with the characteriser's deck and takes the rise and fall tables of D0 as the Liberty writer gives them. At the first grid point, with clock and data slews of 0.05 ns, each data edge is simulated 20 ps later than its hold, where the level before the edge must be captured within 10% more delay than with the data edge 1 ns after the clock edge, and 20 ps earlier, where it must not. The margin spans more than three bisection steps of 5.9 ps, and the check fails when the holds of the two edges lie no more than two margins apart, too close for a swap to show. The same log is also read by a copy of `char/constraints.tcl` patched with `tests/cases/char/constraints/hold_label_swapped.patch`, a deliberate test bug that labels the tables by the captured level again, and the check must reject both of its figures. The run `tclsh tests/run.tcl test_constraints.tcl` at commit 42349bc gave the delays in the following table.
+The hold is checked by a second simulation on both data edges, as Liberty names a hold table by the data edge that follows the clock edge and not by the level that the run captures. The test runs the hold session of cu_dff2_mb at tt and at ss with the characteriser's deck, the two corners side by side, and takes the rise and fall tables of D0 as the Liberty writer gives them. Each corner is then checked on its own models, supply and temperature. At the first grid point, with clock and data slews of 0.05 ns, each data edge is simulated 20 ps later than its hold, where the level before the edge must be captured within 10% more delay than with the data edge 1 ns after the clock edge, and 20 ps earlier, where it must not. The two reference runs of a corner serve both readings of its log. The margin spans more than three bisection steps of 5.9 ps, and the check fails when the holds of the two edges lie no more than two margins apart, too close for a swap to show. The same log is also read by a copy of `char/constraints.tcl` patched with `tests/cases/char/constraints/hold_label_swapped.patch`, a deliberate test bug that labels the tables by the captured level again, and the check must reject both of its figures. The run `tclsh tests/run.tcl test_constraints.tcl` at commit 03bfd57 gave the delays in the following table. The holds of the two edges lie 87.8 ps apart at tt and 82.0 ps apart at ss.
 
-| Data edge | Hold (ps) | Delay 20 ps later (ps) | Delay 20 ps earlier (ps) | Reference delay (ps) |
-|-----------|-----------|------------------------|--------------------------|----------------------|
-| Rise | -119.1 | 213.8 | 304.9 | 201.9 |
-| Fall | 3.9 | 165.7 | No capture | 164.5 |
+| Corner | Data edge | Hold (ps) | Delay 20 ps later (ps) | Delay 20 ps earlier (ps) | Reference delay (ps) |
+|--------|-----------|-----------|------------------------|--------------------------|----------------------|
+| tt | Rise | -89.8 | 197.2 | 261.1 | 184.7 |
+| tt | Fall | -2.0 | 158.9 | No capture | 157.7 |
+| ss | Rise | -78.1 | 297.0 | 307.0 | 272.6 |
+| ss | Fall | 3.9 | 247.9 | 420.7 | 246.1 |
 
-With the tables swapped, a rising data edge 16.1 ps before the clock edge was still captured, in 212.4 ps, and a falling data edge 99.1 ps before it was not captured. On a copy of the project with the patch applied to `char/constraints.tcl` itself, the same file failed the hold check with these two misses. It also failed the four cases of the log mapping for hold, and the check of the swap, whose patch no longer applied.
+With the tables swapped, a rising data edge 22.0 ps before the clock edge was still captured at tt, in 196.1 ps, and one 16.1 ps before it at ss, in 295.4 ps. A falling data edge 69.8 ps before the clock edge at tt and 58.1 ps before it at ss was not captured. At commit 42349bc the holds at tt were -119.1 ps for the rising and 3.9 ps for the falling edge. On a copy of commit 03bfd57 with the patch applied to `char/constraints.tcl` itself, the same file failed the hold check at both corners, each time because a rising data edge 20 ps earlier than its hold was still captured and a falling data edge 20 ps later than its hold was not. It also failed the four cases of the log mapping for hold, and the check of the swap at both corners, whose patch no longer applied.
 
-The minimum pulse widths of cu_dff2_mb and cu_dff4_mb in the typical Liberty file are checked by a second simulation of each cell's extracted netlist at tt and the first slew of the delay grid. The even bits take a rising and the odd bits a falling data edge in the same run. Every bit must capture a pulse 5% wider within 10% more delay than a pulse of 1 ns, and at least one bit must miss a pulse 30% narrower. The same run gave the results in the following table, where the push-out is the largest increase of delay over the 1 ns pulse among the bits.
+The minimum pulse widths of cu_dff2_mb and cu_dff4_mb in the typical Liberty file are checked by a second simulation of each cell's extracted netlist at tt and the first slew of the delay grid. The even bits take a rising and the odd bits a falling data edge in the same run. Every bit must capture a pulse 5% wider within 10% more delay than a pulse of 1 ns, and at least one bit must miss a pulse 30% narrower. The run at commit 42349bc gave the results in the following table, where the push-out is the largest increase of delay over the 1 ns pulse among the bits.
 
 | Cell | Pulse | Width (ps) | Push-out 5% wider (%) | Bits missing 30% narrower |
 |------|-------|------------|-----------------------|---------------------------|
@@ -685,7 +687,7 @@ The minimum pulse widths of cu_dff2_mb and cu_dff4_mb in the typical Liberty fil
 | cu_dff4_mb | High | 145.2 | 1.8 | 0, 1, 2, 3 |
 | cu_dff4_mb | Low | 194.2 | 7.5 | 0, 2 |
 
-With these two checks the file took 57 s on two cores, against 6 s at commit 4654f94, and the hold session alone takes 21 s on one core. Other simulations ran on the machine at the same time.
+With these two checks the file took 57 s on two cores at commit 42349bc, against 6 s at commit 4654f94, and the hold session alone takes 21 s on one core. With the hold at both corners, the file took 151 s at commit 03bfd57 and 108 s at commit 80956b9, in runs one after the other on the same machine. The hold section took 85 s and 53 s of these. Other simulations ran on the machine at the same time in all of these runs.
 
 The sessions in which every bit switches are tested in `tests/test_char.tcl` against sessions of one arc, as the characteriser ran each arc before issue 22. The test runs cu_dff4_mb at tt with the characteriser's decks, and compares bit 0 at three grid points on the diagonal of the grid, where each delay, transition and energy must agree within 1%. A session of the arc alone runs the first load and the load of the grid point, so that the other outputs stay on the first load. The differences of the run of `tclsh tests/run.tcl test_char.tcl` for issue 22 are given in the following table, in percent of the figure of the arc alone.
 
