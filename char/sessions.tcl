@@ -11,14 +11,15 @@ namespace eval sessions {
     # Largest time step of each step kind, in s. The kinds are the delay
     # sessions of cells without a clock, the clock-to-output sessions, the
     # capacitance sessions and the setup, hold and pulse-width runs. In the
-    # run of char/step_convergence.tcl, halving every one of them moved no
-    # Liberty figure by more than 1% or its floor.
+    # run of char/step_convergence.txt, halving every one of them moved all
+    # but three Liberty figures by less than 1% or their floor, and
+    # signoff/pending lists the three.
     #
     # ngspice 45 stopped with "Timestep too small" on reaching a source's
     # corner with some steps, 2 ps in the delay sessions of cells without a
-    # clock and 1 ps in the clock-to-output sessions, where 0.9 ps and
-    # 1.1 ps ran. Such a run is void, so a new step must pass a whole
-    # characterisation.
+    # clock, 1 ps in the clock-to-output sessions, where 0.9 ps and 1.1 ps
+    # ran, and 4 ps in the clock sessions. Such a run is void, so a new step
+    # must pass a whole characterisation.
     variable max_steps {
         combinational    1e-12
         clock_to_output  5e-12

@@ -24,13 +24,13 @@ set energy_load_settled 0.001
 set energy_load_quiet 40e-9
 set energy_load_step  5e-12
 
-# Arc and slew indices of the second simulation. In a run of this file on
-# a copy of the characteriser that took each edge's steady current from the
-# lead-in, the rise of A to Y at 0.0966 ns and 0.3 pF lay 12% below its
-# fall and that of B to Y 1%, so only A to Y at the first slew tells a
+# Arc and slew indices of the second simulation. In the run of this file
+# for issue 29, the rise of A to Y at 0.0966 ns and 0.3 pF lay 14% below
+# its fall and that of B to Y 3%, so only A to Y at the first slew tells a
 # swapped edge. The second slew is compared too, as its input falls over
-# 2.1 ns while the pull-down still discharges what the first edge of the
-# characteriser's session left on the load.
+# 2.1 ns, and a load that the first edge of a session left 1.5 mV off its
+# rail made the rise 17% too large there until the second edge was moved
+# a window later.
 set energy_load_arc    {A Y negative_unate {B 1}}
 set energy_load_points {0 1}
 
