@@ -583,7 +583,7 @@ The late node is M on a rising data edge. M is written through the master gate a
 | Thresholds | 50% of the supply for delay, 20% to 80% for transitions |
 | Input waveform | Straight ramp from rail to rail over slew / 0.6 |
 | Grid | 5 input slews by 5 loads, taken from the kit's 7 by 7 grid, and 3 clock slews by 5 loads for a clocked cell |
-| Delay, transition, energy | One transient per load with the input rising and then falling, each edge in a window of its ramp and 8 ns |
+| Delay, transition, energy | One transient per load with the input rising and then falling two windows later, each edge in a window of its ramp and 8 ns |
 | Settling | The output must lie within 1% of the supply of its rail at the end of each window |
 | Pin capacitance | Charge from the input's source over the swing, rise and fall, at the reference point |
 | Internal energy | Energy of the edge's window by the convention of section 7.5 |
@@ -601,11 +601,11 @@ A clocked cell names its clock, the state and data input of each register, and t
 | Clock-to-output energy | The bits share the supplies, so a transient gives one energy for each edge, that of its rising clock edge's window, which ends where the clock falls, less each output's load energy. Less the clock's rise with the data held low, it is the sum of the bits' shares at their loads, and the sums of the transients are solved for the share at each load, the bits taken as equal. Each bit's table is then moved by the amount by which that bit alone differs from the mean share at the reference point, which one session per cell and corner measures with each bit switching alone in a transient of its own. The clock pin's own energy at the same slew is taken from every edge. |
 | Clock pin energy | The clock pulses at each slew of the grid with the data held, as section 7.5 describes. |
 | Setup and hold | Bisection to the latest data edge, against the rising clock, whose capture still ends within 10% of the supply of the new rail with at most 10% more clock-to-output delay than a reference run with 1 ns of margin. The first grid point of each pass is bisected over the bracket from -0.5 ns to 1 ns in 8 steps of 5.86 ps, after a run at its upper end, which must capture and gives the reference, and one at its lower end, which must not. |
-| Seeded brackets | The other grid points of a pass are bisected in 6 steps inside a bracket of 64 steps around the bound of a neighbouring grid point, 375 ps wide. The bracket lies on the lattice of the whole bracket, so its bound is the one that the whole bracket would give. Its ends are not run, so every bit must pass and fail at least once inside it, or the characteriser stops. The second grid point is seeded from the first, the third from the first and the fourth from the third, and the points of one clock slew share the reference run of the first of them. ngspice passes each time as text of six digits, so every bound is put back on the lattice of its whole bracket. |
+| Seeded brackets | The other grid points of a pass are bisected in 6 steps inside a bracket of 64 steps around the bound of a neighbouring grid point, 375 ps wide and held inside the whole bracket. The bracket lies on the lattice of the whole bracket, so its bound is the one that the whole bracket would give. Its ends are not run, so a bit that never fails or never passes inside it may have its bound outside. Such a bit's bracket is moved by its own width past the end that the bit never left and bisected again in 6 steps, up to two times, while the other bits rest on their passing end. The characteriser stops with the cell, corner, data input, edge and grid point of a bit that is still open after the second widening. The second grid point is seeded from the first, the third from the first and the fourth from the third, and the points of one clock slew share the reference run of the first of them. ngspice passes each time as text of six digits, so every bound is put back on the lattice of its whole bracket. |
 | Constraint grid | 2 clock slews by 2 data slews, 0.05 ns and 0.2 ns for cu_dff2_mb |
 | Bits | Every bit has its own data time in the same transient. Two passes over the grid give each bit both data edges, bit 0 rising in the first and bit 1 falling. |
 | Constraint runs | Each run starts from the state that a clock edge would have stored, set by initial conditions on the nets that the plan's holds name, at the levels of each bit's old data. The clock starts low, or high for a low pulse, the data of a hold or pulse-width run starts at its new level, and the capture edge is the run's only clock edge. It comes 1.27 ns after the start for slews up to 0.2 ns, after the earliest edge that a bracket can ask for and half of the slowest ramp, and the output settles for 1.5 ns after it. |
-| Pulse width | Bisection of the high and the low clock pulse at the first input slew of the delay grid, between the ramp plus 5 ps and 1 ns, for both data edges. The high pulse of a rising data edge is bisected over the whole bracket in 8 steps of 3.77 ps. The high pulse of a falling data edge and the low pulse of a rising one are seeded from the high pulses of the other data edge, and the low pulse of a falling data edge from the high pulse of a rising one, each in 6 steps with a reference run of its own. In the run of `make char` on the sources of commit 1f19086 for issue 22, the low pulse of a falling data edge of either flip-flop lay 87 ps to 154 ps below that of a rising edge, but within 57 ps of the high pulse of a rising edge. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
+| Pulse width | Bisection of the high and the low clock pulse at the first input slew of the delay grid, between the ramp plus 5 ps and 1 ns, for both data edges. No pulse narrower than the ramp plus 5 ps is tried, seeded brackets included, so that the clock source's points stay in time order. The high pulse of a rising data edge is bisected over the whole bracket in 8 steps of 3.77 ps. The high pulse of a falling data edge and the low pulse of a rising one are seeded from the high pulses of the other data edge, and the low pulse of a falling data edge from the high pulse of a rising one, each in 6 steps with a reference run of its own and widened as a seeded bracket of setup and hold is. In the run of `make char` on the sources of commit 1f19086 for issue 22, the low pulse of a falling data edge of either flip-flop lay 87 ps to 154 ps below that of a rising edge, but within 57 ps of the high pulse of a rising edge. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
 | Time step | The largest step of the clock-to-output sessions and that of the setup, hold and pulse-width runs are each chosen by the step convergence run of section 7.6. |
 | Window | The plan's settling time after the ramp, 2 ns for cu_dff2_mb, whose outputs stop at 0.1 pF |
 | Pin capacitance | The clock's own rise and fall come first. The clock then rises again and stays high, so that the data inputs move while the masters are closed, as data does after a clock edge. |
@@ -624,6 +624,8 @@ One ngspice session is run for each arc and input slew of a cell without a clock
 | Setup or hold | 58, two passes of 10, 6, 7 and 6 | 2 |
 | Pulse width | 31, 10 for the first bisection and 7 for each other | 1 |
 | Leakage | 64 operating points | 1 |
+
+A widening of a seeded bracket, section 7.1, adds 6 transients to its session, at most 12 for each seeded bracket, and the planned counts below leave them out. No bracket of group 1 was widened in the run of section 7.9, whose setup and hold sessions ran 58 transients each and its pulse-width sessions 31.
 
 The characteriser prints the number of sessions it plans, and the number of transients and operating points by step kind with the seconds of one worker that they take at the recorded time of each kind. It stops before running any when the sessions are more than 1,000, or when those seconds are more than 1,440, 12 minutes on two workers, the budget of architecture section 10 for the whole library at both corners. The recorded times are kept in `char/plan.tcl` in whole milliseconds, so that a plan one transient over the budget is told from one at it. Each is the largest mean of one cell at either corner in the profile of section 10.2 and is listed in the following table with its cell. Each kind thus takes the time of its most costly cell, so the plan of group 1 takes 699.2 s at these times, against the 460.4 s that its sessions took in that run.
 
@@ -704,7 +706,18 @@ The largest differences lie at the smallest load. Off the diagonal, the rising t
 
 The same file holds the cases of the readers. A rotation of two outputs on three loads must place each bit's delays and transitions at its own loads, from waveform files that the test writes. A session whose output is missing from one transient's file, or whose output does not switch in one transient, stops the reading with the name of the output and the transient. Two outputs on three loads with known shares must give those shares back, and three outputs on three loads, which give every transient the same sum, must stop the characteriser. The correction of each bit is tested with either bit the larger, and without one bit's energy. The transient budget is tested at the count of constraint transients that fits 1,440 s at the recorded time and one transient over it, and a plan of 200 slews by 40 loads, within the session budget, must stop the characteriser.
 
-The cases of the seeded bisections are in `tests/test_constraints.tcl`. A seeded bracket must reach 32 steps of 5.86 ps to either side of its seed and run 6 transients, and a log in which a seeded bracket leaves a bound open must stop the reading, for setup and for the pulse width. A setup or hold session must plan 58 transients and a pulse-width session 31. The initial conditions must put each hold net at its bit's old level or its inverse, and the capture must follow the earliest data edge by half of the slowest ramp and 0.1 ns.
+The cases of the seeded bisections are in `tests/test_constraints.tcl`. A seeded bracket must reach 32 steps of 5.86 ps to either side of its seed, run 6 transients and hold two widening loops of 6 steps, and a log in which a seeded bracket leaves a bound open after its widenings must stop the reading with the data input, edge and grid point, for setup and for the pulse width. A setup or hold session must plan 58 transients and a pulse-width session 31. The initial conditions must put each hold net at its bit's old level or its inverse, and the capture must follow the earliest data edge by half of the slowest ramp and 0.1 ns.
+
+The widening and the floor of the pulse width are tested in `tests/test_brackets.tcl` on two behavioural flip-flops of two bits in `tests/cases/char/brackets/`, whose setup and pulse widths are set by their netlists. The masters of test_moving_setup close when the clock, delayed by 500 ps, reaches 1% of its swing, 0.49 of the ramp before its midpoint, so its setup grows and its hold shrinks by 0.49 of the growth of the clock ramp. Each case sets the second constraint slew of its plan and runs a session at tt with the characteriser's deck. The moves between the first and the third grid point are compared with that hand figure, within two lattice steps, and must lie outside the seed's window of 187.5 ps. From the seed of -377 ps, whose first window the whole bracket's low end shifts up to end at -125 ps, two widenings reach a bound of 607 ps. The cases and the run of `tclsh tests/run.tcl test_brackets.tcl` for issue 29 are listed in the following table.
+
+| Case | Second slew (ns) | Move by hand (ps) | Move found (ps) | Result |
+|------|------------------|-------------------|-----------------|--------|
+| Setup, both data edges | 0.356 | 249.9 | 246.1 | One widening |
+| Hold, both data edges | 0.356 | -249.9 | -252.0 | One widening |
+| Setup just inside the count | 1.195 | 935.1 | 931.6 | Two widenings |
+| Setup just past the count | 1.317 | 1034.6 | None | Stops with cell, corner, D0 rising, both slews |
+
+The masters of test_pulse_gap follow the data through 300 ps below 40% of the clock's swing, and the slaves follow them through 60 ps above 60%. Its high pulse came to 54.8 ps, 18.8 ps above the floor of the ramp and 5 ps, so the seeded brackets around it reach below the ramp, and its low pulse to 698.8 ps, which only widened brackets reach. On the characteriser of commit 80956b9 the setup session of the first case stopped with `g2p0: the bracket seeded from g0p0 holds no bound for 2 of its bisected times`, and the pulse session with `ngspice reported: Warning : voltage source vlck has non-increasing PWL time points.` The file takes about 7 s on two workers.
 
 ### 7.5 Internal energy
 
@@ -713,16 +726,17 @@ The internal energy of an edge is found from the current of every supply pin in 
 | Item | Convention |
 |------|------------|
 | Edge | The supply voltage times the mean of the charge that the power pins draw and the charge that the ground pins return in the window |
-| Leakage | Each pin's steady current over the tenth of a window before the edge, taken for the whole window |
+| Leakage | Each pin's steady current over a quiet tenth of a window, taken for the whole window. It is the tenth before the edge for a clocked output and the clock pin, and the tenth before the first edge, at the end of the lead-in, for both edges of an unclocked output |
 | Load | Half of the charge that the output's swing in the window puts on or takes off the load, times the supply, on either output edge |
-| Clock pin | The energy of each clock edge with the data held, so that no output moves, as the mean of the data held low and held high, written as the clock pin's rise_power and fall_power by input transition, with no condition |
-| Clocked arc | The energy of the output edge's clock edge less the clock pin's rise at the same slew |
+| Clock pin | The energy of each clock edge with the data held, so that no output moves, written as the clock pin's rise_power and fall_power by input transition. One group holds every data input held high and one every data input held low, each with its `when`. A cell of several bits adds a group with the mean of the two under the `when` of mixed data, such as `(D0\|D1)&(!D0\|!D1)` |
+| Clocked arc | The energy of the output edge's clock edge less the mean of the clock pin's rise with the data held low and held high, at the same slew |
+| Sign | Every energy of an arc or of the clock pin must be positive at every grid point, or the characteriser stops with the cell, corner, arc and grid point |
 
 Gate charge that an input's swing pushes into a rail is drawn from it again at the input's next edge. Counted from the power pins alone, as the characteriser did up to commit 4654f94, that charge was returned to VDD at the falling output of cu_inv_x1 and drawn at its rising output. The fall was then negative at 15 of the 25 grid points at tt, and the rise about twice that of sg13g2_inv_1 in the kit's typical Liberty file. In the mean of both rails such charge counts half at each edge. The sum of the rise and the fall of an arc is the energy that the power pins give over a cycle, less leakage and the load's C V squared, under either convention. Half of the load's charge at each output edge matches the switching power of half C V squared that a power analysis books for every transition of the output net.
 
-The leakage is taken before the edge alone, since a slow output still takes its load's current at the end of its window. The rising output of cu_inv_x1 into 0.3 pF at ss drew 0.17 uA there in the characterisation of issue 21. The load's charge is that of the swing inside the window, since the last percent of a swing into 0.3 pF is worth more than the cell's own energy. With the steady current taken before and after the window and the load's whole C V squared, the sum of both edges at that load fell 1.3 fJ short.
+The leakage is taken from a quiet stretch before the edge, since a slow output still takes its load's current at the end of its window. The rising output of cu_inv_x1 into 0.3 pF at ss drew 0.17 uA there in the characterisation of issue 21. The second edge of an unclocked output follows the first window by a window of its own, and both of its edges take the steady current of the lead-in, in the state that the first edge leaves and the second enters. Up to commit 80956b9 the second edge came at the end of the first window and took its steady current from there, where a large load still drew current from the first edge. The two-input NAND test cell of section 7.9 then gave a rising edge of -3.9 fJ into 0.3 pF at ss. The load's charge is that of the swing inside the window, since the last percent of a swing into 0.3 pF is worth more than the cell's own energy. With the steady current taken before and after the window and the load's whole C V squared, the sum of both edges at that load fell 1.3 fJ short.
 
-The clock pin's energy is measured in one session per clocked cell and corner. The clock pulses once at each slew of the grid with every data input low, and again with every data input high. Each level is first stored by a pulse that is not measured, CK is held low, and every output is on the reference load. Every output must stay within 10% of the supply of its rail inside each window and end within 1% of it. With the clock's rise taken from the clocked arcs, a power analysis books the clock pin at every clock edge and an arc only when its output moves, so that the edges of a capture bank at which Q holds carry their clock energy. The data inputs' own energy, at a data edge while the masters follow it, is not measured. One session of cu_dff4_mb at ss took 2.3 s run alone.
+The clock pin's energy is measured in one session per clocked cell and corner. The clock pulses once at each slew of the grid with every data input low, and again with every data input high. Each level is first stored by a pulse that is not measured, CK is held low, and every output is on the reference load. Every output must stay within 10% of the supply of its rail inside each window and end within 1% of it. Each level is written as a group of its own, and a cell of several bits adds the mean of the two under the condition of mixed data, so that the conditions share no state and cover them all. OpenSTA weights each group by the chance of its condition, and it counts a group without a condition in every state besides the others. With such a group of the mean beside the two levels, as the kit writes its flip-flops, OpenSTA reported 1.5 times the clock power of cu_dff2_mb and 1.125 times that of cu_dff4_mb, the chances of the two levels with the data still being a quarter and a sixteenth. With the clock's rise taken from the clocked arcs, a power analysis books the clock pin at every clock edge and an arc only when its output moves, so that the edges of a capture bank at which Q holds carry their clock energy. The data inputs' own energy, at a data edge while the masters follow it, is not measured. One session of cu_dff4_mb at ss took 2.3 s run alone.
 
 The figures of cu_inv_x1 and cu_dff4_mb at the reference point, and the clock pin's figures at 0.0966 ns, are given in the following table. The figures after the change come from `make char WORKERS=2` for issue 21, which ran the 90 sessions in 336.4 s, and those before it from the Liberty files of commit 4654f94.
 
@@ -750,9 +764,20 @@ The sum of both edges of cu_inv_x1 and cu_clkdrv_x4 moved by less than 0.03 fJ, 
 
 The convention is tested in `tests/test_energy.tcl`, whose figures below come from its run for issue 21. No rise or fall of cu_inv_x1 may be negative, and the greater must lie within 1.15 times the smaller at every grid point. The largest ratio is 1.08 at tt and 1.11 at ss. One edge is checked by a second simulation with its own stimulus, the falling Q0 of cu_dff2_mb at tt at the reference point. A pulse source clocks it with a period of 6 ns, and the clock pin's share is the mean of a clock edge with all data low and one with all data high. The simulation gives 16.668 fJ against 16.682 fJ in the typical Liberty file, and must agree within 10%. The rise at the same point, 12.216 fJ, and the fall doubled are both refused, so the case tells a swapped edge and a factor of 2. The falling Y of cu_inv_x1 at its reference point is simulated in the same way and gives 1.678 fJ, as the Liberty file does. Its rise lies only 7% below, so that case does not tell a swapped edge.
 
-One clock pin figure is compared with the group charge bench of section 6.4 at ss. The test runs the bench with the supplies of cu_dff4_mb on sources of their own, once with the data held low and once held high, and takes the slice's share of the rising edge by the convention above. The driver's energy and the charge that the driver puts on LCK are left out of the comparison. The slice's share is 11.911 fJ with the data low and 9.768 fJ with it high, 10.839 fJ as their mean. The rise_power of LCK in the slow Liberty file at the bench's LCK transition of 0.0944 ns is 10.169 fJ, 6.2% lower, and the two must agree within 15%. CK moves in the bench and is held low in the session.
+The same deck of cu_dff2_mb gives the clock pin's energy at each data level, from the clock's rise and fall with every data input low and with every one high. The run of `tclsh tests/run.tcl test_energy.tcl` for issue 29 gave the figures of the following table, at tt and 0.0966 ns, against the typical Liberty file of section 7.9.
 
-OpenSTA's `report_power` reads the clock pin's figures. A cu_dff2_mb and a cu_dff4_mb, each clocked at 200 MHz with a transition of 0.0966 ns and the data still, report 2.281 uW and 4.206 uW of internal power. These are the sums of the clock pin's rise and fall in the typical Liberty file times the frequency, and must agree within 1%. With the typical Liberty file of commit 4654f94, OpenSTA reports no internal power for the same cu_dff2_mb.
+| Edge | Data | Simulated (fJ) | Liberty (fJ) |
+|------|------|----------------|--------------|
+| Rise | Low | 7.218 | 7.209 |
+| Rise | High | 6.486 | 6.425 |
+| Fall | Low | 4.490 | 4.557 |
+| Fall | High | 4.782 | 4.857 |
+
+Each must agree within 5%. The two levels' rises lie 11% apart, and the Liberty figure of either level against the simulation of the other is refused, as is a doubled figure, so the case tells swapped levels and a factor of 2.
+
+One clock pin figure is compared with the group charge bench of section 6.4 at ss. The test runs the bench with the supplies of cu_dff4_mb on sources of their own, once with the data held low and once held high, and takes the slice's share of the rising edge by the convention above. The driver's energy and the charge that the driver puts on LCK are left out of the comparison. In the run of `tclsh tests/run.tcl test_energy.tcl` for issue 29, the slice's share is 11.395 fJ with the data low and 10.012 fJ with it high, 10.703 fJ as their mean, at the bench's LCK transition of 0.0999 ns. The rise_power of LCK in the slow Liberty file of section 7.9 at that transition is 10.642 fJ with the data low and 9.391 fJ with it high, and their mean 10.017 fJ is 6.4% lower than the bench's. Each level and the mean must agree within 15%. CK moves in the bench and is held low in the session.
+
+OpenSTA's `report_power` reads the clock pin's figures. A cu_dff2_mb and a cu_dff4_mb, each clocked at 200 MHz with a transition of 0.0966 ns and the data still, report 2.305 uW and 4.098 uW of internal power in the same run. With the data still, each data input is high half of the time, so OpenSTA weights the two levels and the mixed data by their chances, and the power is the mean of the two levels' rise and fall in the typical Liberty file times the frequency. The two must agree within 1%. With the typical Liberty file of commit 4654f94, OpenSTA reports no internal power for the same cu_dff2_mb.
 
 The test holds every judge to cases just inside and just outside its limit, in both directions where it compares two figures, and to missing and garbled input, with hand-made currents and waveform files and the Liberty cases of `tests/cases/energy/`. Run on a copy of commit 4654f94 with its Liberty files, the file failed the split at both corners, the inverter's second simulation at -0.364 fJ against 1.678 fJ, the comparison with the group charge bench and the OpenSTA checks, besides every case of the procedures that the commit lacks.
 
@@ -784,7 +809,9 @@ Where 1% of a figure is less than the floor of its quantity, its change is judge
 | Constraint | Hold | 5.86 ps | 5.86 ps | 5.86 ps | 5.86 ps |
 | Constraint | Pulse width | 3.77 ps | 3.77 ps | 3.77 ps | 3.77 ps |
 
-The run on commit 9cc8404 fails. Two rising transitions of cu_dff4_mb into 0.001 pF at tt move by more than 1%, the larger by 1.01% or 0.342 ps at an input slew of 0.0966 ns, and the miss stands in `signoff/pending`. Its report is the committed `char/step_convergence.txt`. No run has traced why the repaired bit moves more than the bit before it.
+The run on commit 9cc8404 fails. Two rising transitions of cu_dff4_mb into 0.001 pF at tt move by more than 1%, the larger by 1.01% or 0.342 ps at an input slew of 0.0966 ns, and the miss stands in `signoff/pending`. No run has traced why the repaired bit moves more than the bit before it.
+
+The run of `make step` on 6 workers on the sources of commit 76e3463, with the clock pin's energy at each data level of section 7.9, fails with 3 figures. The two transitions above move as before, and the rise_power of LCK of cu_dff2_mb with the data held high at 0.0186 ns at tt moves by 1.02%, 0.069 fJ. The group of mixed data, with the mean that the clock pin gave before, stays within 1%, and every other figure moves as in the run on commit 9cc8404. Its report is the committed `char/step_convergence.txt`. A largest clock-to-output step of 4 ps was tried in the same way, and every clock session stopped with "Timestep too small" 37.5 ns into its transient, so the step stays at 5 ps.
 The clock-to-output sessions ran with a largest step of 10 ps before. The run of `tclsh char/step_convergence.tcl -corners tt -plans tests/cases/step_convergence/old_step/plans -steps {clock_to_output 10e-12}` on the sources of b1d8ad2 characterises cu_dff2_mb at tt with that step and with 5 ps. It fails with 18 figures outside their limits, and its largest changes lie at the smallest load, 1.91% in a transition and 1.06% in a delay. Its Liberty files are kept in `tests/cases/step_convergence/old_step/`, where `tests/test_step_convergence.tcl` judges them.
 
 The committed Liberty files of commit 4654f94 were made with 10 ps. Against them, the Liberty files of `make char` on the sources of b1d8ad2 differ only in the clock-to-output tables of cu_dff2_mb and cu_dff4_mb. Their transitions change by up to 2.58% at tt and 1.18% at ss, their delays by up to 1.06% and 0.64%, and their energies by up to 0.52% and 0.29%. The Verilog delays and datasheets of both slices change with them.
@@ -851,6 +878,44 @@ The second simulations of section 7.4 and 7.5 on the repaired cells are given in
 | Falling Q0 of cu_dff2_mb at tt | 16.283 fJ simulated against 16.362 fJ in the Liberty file |
 | Rising LCK of cu_dff4_mb at ss | 10.703 fJ in the group charge bench against 10.017 fJ in the Liberty file |
 | Internal power in OpenSTA at 200 MHz | 2.305 uW for cu_dff2_mb and 4.098 uW for cu_dff4_mb, as their Liberty files give |
+
+### 7.9 Repair of the characteriser
+
+Issue 29 repaired four weaknesses of the characteriser, which sections 7.1 and 7.5 describe as it now works. A seeded bracket that holds no bound is widened, every tried pulse lies above the clock ramp, an unclocked edge takes its leakage from the lead-in with its second edge a window later, every energy must be positive, and the clock pin gives its energy for each data level. The Liberty files of this section come from `make char WORKERS=6` on the sources of commit 76e3463, which ran the 70 sessions of group 1 in 243.3 s while other simulations ran on the machine. They are compared with those of `make char` at commit 80956b9.
+
+No bracket of group 1 needed a widening, and every setup, hold and pulse width is unchanged. The figures that moved are listed in the following table.
+
+| Figure | tt | ss |
+|--------|----|----|
+| cu_inv_x1, rising energy into 0.3 pF | Within 0.02% | 1.2% to 2.6% higher, 1.404 fJ to 1.440 fJ at 0.0186 ns |
+| cu_inv_x1, other energies | Within 0.02% | Within 0.2% |
+| cu_clkdrv_x4, falling energy | Within 0.01% | Within 0.07% |
+| Delays and transitions | Within 0.0001 ps | One delay 0.01 ps longer, 1468.49 ps of cu_inv_x1 |
+| Arcs of cu_dff2_mb and cu_dff4_mb | Unchanged | Unchanged |
+
+The clock pin's group without a condition became the group of mixed data with the same figures, and the groups of the two levels were added. Their figures at 0.0966 ns are given in the following table.
+
+| Clock energy at 0.0966 ns (fJ) | Data low, tt | Data high, tt | Data low, ss | Data high, ss |
+|--------------------------------|--------------|---------------|--------------|---------------|
+| cu_dff2_mb, rise | 7.209 | 6.425 | 5.819 | 5.246 |
+| cu_dff2_mb, fall | 4.557 | 4.857 | 3.754 | 4.035 |
+| cu_dff4_mb, rise | 13.121 | 11.399 | 10.647 | 9.396 |
+| cu_dff4_mb, fall | 7.838 | 8.617 | 6.523 | 7.222 |
+
+The levels of the slices lie 7% to 15% apart. The flip-flop of the kit differs by about a factor of two on its falling edge, 17.7 fJ with D high against 8.7 fJ with D low at 0.0186 ns in its slow Liberty file, with Q held.
+
+The energy at the largest load is tested in `tests/test_energy_load.tcl` on a two-input NAND test cell of the project, `tests/cases/char/nand2/test_nand2.spice`, with NMOS of 0.72 um in series, A next to Y, and PMOS of 0.84 um. Its plan takes slews of 0.0966 ns and 1.263 ns and loads of 0.001 pF and 0.3 pF. The test runs the delay sessions of both arcs at ss with the characteriser's decks, and every rise and fall energy must be positive. A second simulation drives A with B high into 0.3 pF at ss with 40 ns of quiet before and after each edge, takes each supply's steady current from the quiet stretch before each edge, and gives each edge's energy by the convention of section 7.5. The figures of the characteriser must agree with it within 10%. At 0.0966 ns the rise lies 14% below the fall, and the other edge's figure and a doubled figure are both refused. The figures of the arc A to Y into 0.3 pF are listed in the following table, from runs of the file for issue 29 on the characteriser of commit 80956b9, on a copy that took the leakage from the lead-in with the second edge still at the end of the first window, and on the repaired characteriser.
+
+| Slew (ns) | Edge | Second simulation (fJ) | Commit 80956b9 (fJ) | Lead-in only (fJ) | Repaired (fJ) |
+|-----------|------|------------------------|---------------------|-------------------|---------------|
+| 0.0966 | Rise | 1.690 | -3.878 | 1.762 | 1.719 |
+| 0.0966 | Fall | 2.017 | 1.998 | 1.998 | 1.998 |
+| 1.263 | Rise | 1.622 | -2.768 | 1.894 | 1.645 |
+| 1.263 | Fall | 1.996 | 1.976 | 1.976 | 1.976 |
+
+On the characteriser of commit 80956b9 the file failed first with `energy_load/signs/test_nand2: stopped with 4 energies are not positive: rise_energy of A to Y at 0.0966 ns and 0.3 pF is -3.878 fJ`, and the rises of both slews failed the second simulation. With the lead-in alone, the first edge left the load 1.5 mV above ground at the start of the second window, whose discharge during the slow input's fall made the rise at 1.263 ns 17% too large.
+
+The hold's second simulation at ss, section 7.4, was added by the same issue. It passes on the characteriser of commit 80956b9 as well, so it extends what is checked rather than showing a repair. Applied to `char/constraints.tcl` itself, the patch of the swapped hold tables fails it at both corners.
 
 ## 8 Routed block
 
