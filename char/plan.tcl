@@ -13,9 +13,11 @@ namespace eval plan {
     # Recorded milliseconds of one transient of each step kind, and of one
     # operating point of a leakage session, on one worker of a run held to
     # two cores. Each is the largest mean of one cell at either corner in
-    # the run of specification section 10.2.
+    # the run of specification section 10.2. The combinational transient
+    # grew by 1.54 when its second edge moved a window later, as two runs
+    # side by side measured, and its time is scaled by that.
     variable transient_ms {
-        combinational        827
+        combinational       1274
         clock_to_output     2617
         capacitance        22200
         constraint           362

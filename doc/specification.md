@@ -627,11 +627,11 @@ One ngspice session is run for each arc and input slew of a cell without a clock
 
 A widening of a seeded bracket, section 7.1, adds 6 transients to its session, at most 12 for each seeded bracket, and the planned counts below leave them out. No bracket of group 1 was widened in the run of section 7.9, whose setup and hold sessions ran 58 transients each and its pulse-width sessions 31.
 
-The characteriser prints the number of sessions it plans, and the number of transients and operating points by step kind with the seconds of one worker that they take at the recorded time of each kind. It stops before running any when the sessions are more than 1,000, or when those seconds are more than 1,440, 12 minutes on two workers, the budget of architecture section 10 for the whole library at both corners. The recorded times are kept in `char/plan.tcl` in whole milliseconds, so that a plan one transient over the budget is told from one at it. Each is the largest mean of one cell at either corner in the profile of section 10.2 and is listed in the following table with its cell. Each kind thus takes the time of its most costly cell, so the plan of group 1 takes 699.2 s at these times, against the 460.4 s that its sessions took in that run.
+The characteriser prints the number of sessions it plans, and the number of transients and operating points by step kind with the seconds of one worker that they take at the recorded time of each kind. It stops before running any when the sessions are more than 1,000, or when those seconds are more than 1,440, 12 minutes on two workers, the budget of architecture section 10 for the whole library at both corners. The recorded times are kept in `char/plan.tcl` in whole milliseconds, so that a plan one transient over the budget is told from one at it. Each is the largest mean of one cell at either corner in the profile of section 10.2 and is listed in the following table with its cell. Each kind thus takes the time of its most costly cell, so the plan of group 1 takes 743.9 s at these times. The combinational time of 827 ms in that profile is scaled by 1.54, the growth of the largest mean of a cell when the second edge of an unclocked input moved a window later for issue 29. Two runs of `tclsh char/char.tcl -workers 2`, on the sources of commit 80956b9 and of commit cce8618, each held to two cores of its own at the same time, gave 2,265 ms and 3,488 ms for it.
 
 | Kind | Recorded time (ms) | Cell and corner |
 |------|--------------------|-----------------|
-| Combinational transient | 827 | cu_clkdrv_x4, ss |
+| Combinational transient | 1,274 | cu_clkdrv_x4, ss, scaled by 1.54 |
 | Clock-to-output transient | 2,617 | cu_dff4_mb, tt |
 | Capacitance transient | 22,200 | cu_dff4_mb, ss |
 | Constraint transient | 362 | cu_dff4_mb, ss |
@@ -1031,7 +1031,7 @@ A case of the project tests that fails while its check stands is kept, and it is
 
 ### 10.1 CI runs
 
-The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores, during that of issue 20 one file of the project's tests, and during that of issue 21 the characterisation work of issue 22 on up to three cores. The run of issue 23 and that of the last commit of issues 20 to 23 shared the machine for most of their time, each on two cores of its own. During the run of issue 28 one KLayout LVS of the five cells ran on the other cores for a few minutes. It ran the race bench at the six corners of `signoff/corners.toml` in 95 s and the project tests, 628 cases and one listed miss, in 176 s. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
+The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores, during that of issue 20 one file of the project's tests, and during that of issue 21 the characterisation work of issue 22 on up to three cores. The run of issue 23 and that of the last commit of issues 20 to 23 shared the machine for most of their time, each on two cores of its own. During the run of issue 28 one KLayout LVS of the five cells ran on the other cores for a few minutes. It ran the race bench at the six corners of `signoff/corners.toml` in 95 s and the project tests, 628 cases and one listed miss, in 176 s. The machine of the run of issue 29 was about three times slower, as the routed block, which issue 29 did not change, took 83 s against 26 s. Two characterisations of group 1 ran beside it on four other cores for its first 11 minutes. It ran the project tests, 709 cases and one listed miss, in 844 s and the corners in 397 s. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
 
 | Run | Commit | .ci/run (s) | Characterisation, 86 sessions (s) | Block (s) | arcs (s) | faults (s) | logic (s) |
 |-----|--------|-------------|-----------------------------------|-----------|----------|------------|-----------|
@@ -1047,6 +1047,7 @@ The clean-clone runs of `.ci/run` in the table below each started with an empty 
 | Issue 23 | 5b11e73 | 972 | 250.5 (70 sessions) | 60 | 279 | 135 | 102 |
 | Issues 20 to 23, last commit | 62638c2 | 947 | 275.9 (70 sessions) | 43 | 308 | 88 | 141 |
 | Issue 28 | 4faf8cc | 752 | 167.5 (70 sessions) | 26 | 162 | 66 | 55 |
+| Issue 29 | cce8618 | 3,035 | 578.2 (70 sessions) | 83 | 701 | 271 | 269 |
 
 The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, 7.2 minutes in the run of issue 19, 5.1 minutes in that of issue 20, after the redraw of cu_dff4_mb, and 7.5 minutes for 90 sessions in that of issue 21, after the clock session and the 5 ps clock-to-output step were added. The 42 sessions of cu_dff4_mb took most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each. Section 10.2 gives the cost of the characterisation after issue 22, and section 10.3 projects it and the other steps for the whole library.
 
