@@ -146,9 +146,9 @@ proc sessions::set_steps {steps scale} {
 # Each edge gets a window of its ramp and a settling time. The first edge
 # follows a quiet lead-in, whose end gives the steady current before it.
 # The second edge of an unclocked input comes a window after the first's
-# window ends. An output that the first window leaves 1% from its rail
-# into a large load would otherwise still discharge into the second, and
-# a two-input NAND at ss counted 16% too much on its rising edge so.
+# window ends. An output that the first window leaves up to 1% from its
+# rail into a large load would otherwise still discharge into the second,
+# and a two-input NAND at ss counted 17% too much on its rising edge so.
 # Windows are rounded to whole picoseconds, which keeps the decks readable.
 proc sessions::timing {plan slew} {
     set ramp   [expr {$slew * 1e-9 / 0.6}]
