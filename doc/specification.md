@@ -269,6 +269,7 @@ The rows below are added by the project in `signoff/cutclock.toml`, where their 
 | ck_cap_dff2 | ck_cap.dff2_ff_per_um | Capacitance on CK of cu_dff2_mb per um of width, at most 0.10 fF/um |
 | ck_cap_dff4 | ck_cap.dff4_ff_per_um | Capacitance on CK of cu_dff4_mb per um of width, at most 0.10 fF/um |
 | ck_cap_tapdecap | ck_cap_tapdecap.tapdecap_ff_per_um | Capacitance on the CK wire of cu_tapdecap_slice per um of width, at most 0.10 fF/um |
+| d_fanout_wrong_bits | d_fanout.wrong_bits | Bits of four cu_dff4_mb and four cu_dff2_mb, D0 of each slice on one kit sg13g2_buf_1, that miss a one or a zero, of 16, at most 0 |
 
 ## 6 Benches
 
@@ -571,6 +572,18 @@ The write of the master is traced in the following table, from `signoff sim sign
 The late node is M on a rising data edge. M is written through the master gate against the master keeper, whose NMOS holds M low. The gate's NMOS passes a one only up to about half the supply, and its PMOS was 0.30 um wide, so at fs and -40 C, with slow PMOS and a strong keeper NMOS, M took 306 ps to reach half the supply before the repair, against 70 ps for a falling edge. MB then follows slowly, as M crosses the master inverter's threshold slowly, and reached half the supply 161 ps after M. The repair widened the master PMOS to 0.37 um and the master inverter's NMOS to 0.64 um, which lowers the threshold that M must reach. The rising data edge now reaches M in 138 ps and MB in 260 ps at fs and -40 C, and its setup at the group's CK pin falls from 374.9 ps to 170.7 ps, within the kit flip-flop's 197.3 ps at that corner. At the other five corners the group's setup lies 62% to 80% below the kit's. A wider master PMOS of 0.45 um brought the setup at fs and -40 C to 111 ps in a probe run, at 0.39 fC more per group at ss, which the charge limit of section 6.10 left no room for.
 
 `tests/test_setup_hold.tcl` checks the bench at one point with a second simulation. It runs the bench at tt and then a deck of its own with three copies of the group and four kit flip-flops on one clock. One copy takes the data 1.2 ns away, one places each of the eight cases 20 ps on the passing side of its printed constraint, and one 20 ps on the failing side. Each case must capture within 1.1 times the reference on the passing side and fail on the other, and the reference delays must agree with the bench's within 1%. The group's rising and falling setups lie more than two margins apart, so a swap of the two would show. The kit's two setups lie 10 ps apart, and a swap of those would not. A stand-in of cu_dff4_mb whose Q pins never move must make the bench print usable 0 and 99000 ps, and a missing or garbled figure must fail.
+
+### 6.12 D fan-out bench
+
+`benches/d_fanout.sp` drives D0 of four extracted cu_dff4_mb from one kit sg13g2_buf_1, and D0 of four extracted cu_dff2_mb from another, with the other D pins held low and 12.5 fF on every Q. LCK comes from an ideal source at 200 MHz with edges of 0.1 ns from 20% to 80%, VDDC from the supply, and the buffers' input is a ramp of 0.1 ns. The input rises while LCK is high in the first cycle and falls while it is high in the second, so that each master opens at a falling LCK edge against the level that it holds. The bench reads each Q0 2 ns after the capturing edges of a one and of a zero, and prints as wrong_bits the count of the 16 that lie on the other side of half the supply. It also prints how far each D net lies from its rail just before each capturing edge.
+
+The results of `signoff sim signoff/cutclock.toml d_fanout` on the cells of commit 2312ce1 are given in the following table. No bit captures the one. Each open master's keeper, whose devices conduct at all times, draws current from the D net until its master flips, and four of them hold the D net of one sg13g2_buf_1 too far below the supply for any master to flip. The row d_fanout_wrong_bits is a listed miss in `signoff/pending`.
+
+| Figure | tt | ss |
+|--------|----|----|
+| Wrong bits of cu_dff4_mb, of 8 | 4 | 4 |
+| Wrong bits of cu_dff2_mb, of 8 | 4 | 4 |
+| D of either slice below the supply before the capture of the one (mV) | 294 | 212 |
 
 ## 7 Characterisation
 
