@@ -583,6 +583,12 @@ proc datasheet::leakage {cell} {
     return $value
 }
 
+# Conditions of every data input held high and of every one held low, as
+# the library's clock pins give them
+proc datasheet::held_levels {data} {
+    return [list [join $data &] [join [lmap input $data {format !%s $input}] &]]
+}
+
 # Energy of each clock edge with Q held, in the library's units
 proc datasheet::clock_energy {name cell registers slew load} {
     variable held_states
@@ -608,8 +614,7 @@ proc datasheet::clock_energy {name cell registers slew load} {
 
         # A cell of the library gives the data held high and held low
         if {[llength $plain] == 0 && [llength $power] > 0} {
-            set data [dict get $registers data]
-            foreach when [list [join $data &] [join [lmap input $data {format !%s $input}] &]] {
+            foreach when [held_levels [dict get $registers data]] {
                 set found [lmap group $power {
                     expr {[attribute [lindex $group 1] when] eq $when ? [lindex $group 1] : [continue]}
                 }]
@@ -992,8 +997,7 @@ proc datasheet::page {name options} {
             expr {[attribute [lindex $group 1] when] eq "" ? [continue] : 1}
         }]
         if {[llength $leveled] > 0} {
-            set data [dict get [registers $cell] data]
-            set held [list "`[join $data &]`" "`[join [lmap input $data {format !%s $input}] &]`"]
+            set held [lmap when [held_levels [dict get [registers $cell] data]] {format `%s` $when}]
             append text " That of $name is the mean of the entries of $clock with the when [join $held { and }], in which every data input is held at one level."
         }
         if {$missing} {
