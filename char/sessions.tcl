@@ -415,9 +415,9 @@ proc sessions::bits_deck {session plan vdd name} {
 }
 
 # Time at which each input rises for its capacitance, one slot of two
-# windows each. A clocked cell's clock comes first and then rises again and
-# stays high, one window before the other inputs' slots, so that they move
-# while the master is closed, as data does after a clock edge.
+# windows each. A clocked cell's clock comes first and then stays low, so
+# that the other inputs move while the masters are open and charge the
+# master nets behind them, as data does before a capturing edge.
 proc sessions::capacitance_slots {plan times} {
     set start  [dict get $times start]
     set window [dict get $times window]
@@ -430,14 +430,13 @@ proc sessions::capacitance_slots {plan times} {
     set rise $start
     foreach input $inputs {
         dict set slots $input $rise
-        set rise [expr {$rise + 2 * $window + ($input eq $clock ? $window : 0)}]
+        set rise [expr {$rise + 2 * $window}]
     }
-    return [dict create slots $slots end $rise \
-        held [expr {$clock eq "" ? "" : [dict get $slots $clock] + 2 * $window}]]
+    return [dict create slots $slots end $rise]
 }
 
-# Each input in turn rises and falls, the others held low, or the clock
-# high after its own slot, every output on the reference load
+# Each input in turn rises and falls, the others held low, every output on
+# the reference load
 proc sessions::capacitance_deck {plan vdd name} {
     variable step
     lassign [plan::reference $plan] slew_index load_index
@@ -449,12 +448,8 @@ proc sessions::capacitance_deck {plan vdd name} {
     set lines {}
     set saved {}
     dict for {input rise} [dict get $slots slots] {
-        set rises [list $rise]
-        if {[dict exists $plan clock] && $input eq [dict get $plan clock]} {
-            lappend rises [dict get $slots held]
-        }
         lappend lines [ramp_source [net $input] [net $input] $vdd [dict get $times ramp] \
-            $rises [expr {$rise + $window}] $stop]
+            [list $rise] [expr {$rise + $window}] $stop]
         lappend saved v([net $input]) i(v[net $input])
     }
     set load [lindex [dict get $plan loads] $load_index]

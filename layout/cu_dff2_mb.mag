@@ -1,31 +1,28 @@
 magic
 tech ihp-sg13g2
-timestamp 1797752981
+timestamp 1797839617
 << nwell >>
 rect -24 175 1368 417
 << nmos >>
-rect 45 48 58 112
+rect 45 48 58 144
 rect 205 48 218 78
-rect 256 48 269 98
+rect 256 48 269 138
 rect 307 48 320 98
 rect 361 48 401 63
 rect 442 48 455 78
-rect 505 48 518 98
-rect 559 48 599 63
-rect 640 48 653 78
-rect 835 48 848 78
-rect 889 48 929 63
-rect 970 48 983 98
+rect 505 48 518 112
+rect 559 48 572 63
+rect 590 48 603 63
+rect 647 48 660 63
+rect 828 48 841 63
+rect 885 48 898 63
+rect 916 48 929 63
+rect 970 48 983 112
 rect 1033 48 1046 78
 rect 1087 48 1127 63
 rect 1168 48 1181 98
-rect 1219 48 1232 98
+rect 1219 48 1232 138
 rect 1270 48 1283 78
-rect 45 112 58 138
-rect 256 98 269 138
-rect 505 98 518 112
-rect 1219 98 1232 138
-rect 970 98 983 112
 << pmos >>
 rect 45 217 58 317
 rect 205 287 218 317
@@ -34,27 +31,28 @@ rect 307 257 320 317
 rect 361 302 401 317
 rect 442 247 455 317
 rect 505 217 518 317
-rect 559 302 599 317
-rect 640 287 653 317
-rect 835 287 848 317
-rect 889 302 929 317
+rect 559 302 572 317
+rect 590 302 603 317
+rect 647 302 660 317
+rect 828 302 841 317
+rect 885 302 898 317
+rect 916 302 929 317
 rect 970 217 983 317
 rect 1033 247 1046 317
 rect 1087 302 1127 317
 rect 1168 257 1181 317
 rect 1219 257 1232 317
 rect 1270 287 1283 317
-rect 640 280 653 287
-rect 835 280 848 287
 << ndiff >>
-rect 11 71 45 112
+rect 11 71 45 144
 rect 11 55 18 71
 rect 34 55 45 71
 rect 11 48 45 55
-rect 58 105 92 112
+rect 58 105 92 144
 rect 58 89 69 105
 rect 85 89 92 105
 rect 58 71 92 89
+rect 225 78 256 138
 rect 58 55 69 71
 rect 85 55 92 71
 rect 58 48 92 55
@@ -63,10 +61,10 @@ rect 171 55 178 71
 rect 194 55 205 71
 rect 171 48 205 55
 rect 218 71 256 78
-rect 225 78 256 98
 rect 218 55 229 71
 rect 245 55 256 71
 rect 218 48 256 55
+rect 269 98 293 138
 rect 269 71 307 98
 rect 269 55 280 71
 rect 296 55 307 71
@@ -74,6 +72,7 @@ rect 269 48 307 55
 rect 320 71 354 98
 rect 320 55 331 71
 rect 347 63 354 71
+rect 482 98 505 112
 rect 462 78 505 98
 rect 408 71 442 78
 rect 408 63 415 71
@@ -86,34 +85,43 @@ rect 455 71 505 78
 rect 455 55 478 71
 rect 494 55 505 71
 rect 455 48 505 55
+rect 518 98 541 112
 rect 518 71 552 98
 rect 518 55 529 71
 rect 545 63 552 71
-rect 606 71 640 78
-rect 606 63 613 71
+rect 610 71 640 78
+rect 610 63 617 71
 rect 545 55 559 63
 rect 518 48 559 55
-rect 599 55 613 63
-rect 629 55 640 71
-rect 599 48 640 55
-rect 653 71 687 78
-rect 653 55 664 71
-rect 680 55 687 71
-rect 653 48 687 55
-rect 801 71 835 78
-rect 801 55 808 71
-rect 824 55 835 71
-rect 801 48 835 55
-rect 848 71 882 78
-rect 848 55 859 71
-rect 875 63 882 71
+rect 572 48 590 63
+rect 603 55 617 63
+rect 633 63 640 71
+rect 667 71 697 78
+rect 667 63 674 71
+rect 633 55 647 63
+rect 603 48 647 55
+rect 660 55 674 63
+rect 690 55 697 71
+rect 660 48 697 55
+rect 791 71 821 78
+rect 791 55 798 71
+rect 814 63 821 71
+rect 848 71 878 78
+rect 848 63 855 71
+rect 814 55 828 63
+rect 791 48 828 55
+rect 841 55 855 63
+rect 871 63 878 71
+rect 947 98 970 112
 rect 936 71 970 98
 rect 936 63 943 71
-rect 875 55 889 63
-rect 848 48 889 55
+rect 871 55 885 63
+rect 841 48 885 55
+rect 898 48 916 63
 rect 929 55 943 63
 rect 959 55 970 71
 rect 929 48 970 55
+rect 983 98 1006 112
 rect 983 78 1026 98
 rect 983 71 1033 78
 rect 983 55 994 71
@@ -122,6 +130,7 @@ rect 983 48 1033 55
 rect 1046 71 1080 78
 rect 1046 55 1057 71
 rect 1073 63 1080 71
+rect 1195 98 1219 138
 rect 1134 71 1168 98
 rect 1134 63 1141 71
 rect 1073 55 1087 63
@@ -133,8 +142,8 @@ rect 1181 71 1219 98
 rect 1181 55 1192 71
 rect 1208 55 1219 71
 rect 1181 48 1219 55
+rect 1232 78 1263 138
 rect 1232 71 1270 78
-rect 1232 78 1263 98
 rect 1232 55 1243 71
 rect 1259 55 1270 71
 rect 1232 48 1270 55
@@ -142,16 +151,6 @@ rect 1283 71 1317 78
 rect 1283 55 1294 71
 rect 1310 55 1317 71
 rect 1283 48 1317 55
-rect 11 112 45 138
-rect 58 112 92 138
-rect 225 98 256 138
-rect 269 98 293 138
-rect 482 98 505 112
-rect 518 98 541 112
-rect 1232 98 1263 138
-rect 1195 98 1219 138
-rect 983 98 1006 112
-rect 947 98 970 112
 << pdiff >>
 rect 11 310 45 317
 rect 11 294 18 310
@@ -167,12 +166,6 @@ rect 58 310 92 317
 rect 58 294 69 310
 rect 85 294 92 310
 rect 58 276 92 294
-rect 58 260 69 276
-rect 85 260 92 276
-rect 58 242 92 260
-rect 58 226 69 242
-rect 85 226 92 242
-rect 58 217 92 226
 rect 171 310 205 317
 rect 171 294 178 310
 rect 194 294 205 310
@@ -181,6 +174,12 @@ rect 218 310 256 317
 rect 218 294 229 310
 rect 245 294 256 310
 rect 218 287 256 294
+rect 58 260 69 276
+rect 85 260 92 276
+rect 58 242 92 260
+rect 58 226 69 242
+rect 85 226 92 242
+rect 58 217 92 226
 rect 225 257 256 287
 rect 269 310 307 317
 rect 269 294 280 310
@@ -200,33 +199,38 @@ rect 455 310 505 317
 rect 455 294 478 310
 rect 494 294 505 310
 rect 455 247 505 294
-rect 467 227 505 247
-rect 467 217 505 227
+rect 467 217 505 247
 rect 518 310 559 317
 rect 518 294 529 310
 rect 545 302 559 310
-rect 599 310 640 317
-rect 599 302 613 310
+rect 572 302 590 317
+rect 603 310 647 317
+rect 603 302 617 310
 rect 545 294 552 302
 rect 518 217 552 294
-rect 606 294 613 302
-rect 629 294 640 310
-rect 606 287 640 294
-rect 653 310 687 317
-rect 653 294 664 310
-rect 680 294 687 310
-rect 653 287 687 294
-rect 801 310 835 317
-rect 801 294 808 310
-rect 824 294 835 310
-rect 801 287 835 294
-rect 848 310 889 317
-rect 848 294 859 310
-rect 875 302 889 310
+rect 610 294 617 302
+rect 633 302 647 310
+rect 660 310 697 317
+rect 660 302 674 310
+rect 633 294 640 302
+rect 610 287 640 294
+rect 667 294 674 302
+rect 690 294 697 310
+rect 667 287 697 294
+rect 791 310 828 317
+rect 791 294 798 310
+rect 814 302 828 310
+rect 841 310 885 317
+rect 841 302 855 310
+rect 814 294 821 302
+rect 791 287 821 294
+rect 848 294 855 302
+rect 871 302 885 310
+rect 898 302 916 317
 rect 929 310 970 317
 rect 929 302 943 310
-rect 875 294 882 302
-rect 848 287 882 294
+rect 871 294 878 302
+rect 848 287 878 294
 rect 936 294 943 302
 rect 959 294 970 310
 rect 936 217 970 294
@@ -234,7 +238,6 @@ rect 983 310 1033 317
 rect 983 294 994 310
 rect 1010 294 1033 310
 rect 983 247 1033 294
-rect 983 227 1021 247
 rect 1046 310 1087 317
 rect 1046 294 1057 310
 rect 1073 302 1087 310
@@ -242,7 +245,7 @@ rect 1127 310 1168 317
 rect 1127 302 1141 310
 rect 1073 294 1080 302
 rect 1046 247 1080 294
-rect 983 217 1021 227
+rect 983 217 1021 247
 rect 1134 294 1141 302
 rect 1157 294 1168 310
 rect 1134 257 1168 294
@@ -254,15 +257,11 @@ rect 1232 310 1270 317
 rect 1232 294 1243 310
 rect 1259 294 1270 310
 rect 1232 287 1270 294
-rect 1232 257 1263 287
 rect 1283 310 1317 317
 rect 1283 294 1294 310
 rect 1310 294 1317 310
 rect 1283 287 1317 294
-rect 606 280 640 287
-rect 653 280 687 287
-rect 848 280 882 287
-rect 801 280 835 287
+rect 1232 257 1263 287
 << ndiffc >>
 rect 18 55 34 71
 rect 69 89 85 105
@@ -274,10 +273,10 @@ rect 331 55 347 71
 rect 415 55 431 71
 rect 478 55 494 71
 rect 529 55 545 71
-rect 613 55 629 71
-rect 664 55 680 71
-rect 808 55 824 71
-rect 859 55 875 71
+rect 617 55 633 71
+rect 674 55 690 71
+rect 798 55 814 71
+rect 855 55 871 71
 rect 943 55 959 71
 rect 994 55 1010 71
 rect 1057 55 1073 71
@@ -290,19 +289,19 @@ rect 18 294 34 310
 rect 18 260 34 276
 rect 18 226 34 242
 rect 69 294 85 310
-rect 69 260 85 276
-rect 69 226 85 242
 rect 178 294 194 310
 rect 229 294 245 310
+rect 69 260 85 276
+rect 69 226 85 242
 rect 280 294 296 310
 rect 331 294 347 310
 rect 415 294 431 310
 rect 478 294 494 310
 rect 529 294 545 310
-rect 613 294 629 310
-rect 664 294 680 310
-rect 808 294 824 310
-rect 859 294 875 310
+rect 617 294 633 310
+rect 674 294 690 310
+rect 798 294 814 310
+rect 855 294 871 310
 rect 943 294 959 310
 rect 994 294 1010 310
 rect 1057 294 1073 310
@@ -440,82 +439,121 @@ rect 307 317 320 335
 rect 361 317 401 335
 rect 442 317 455 335
 rect 505 317 518 335
-rect 559 317 599 335
-rect 640 317 653 335
-rect 835 317 848 335
-rect 889 317 929 335
+rect 559 317 572 335
+rect 590 317 603 335
+rect 647 317 660 335
+rect 828 317 841 335
+rect 885 317 898 335
+rect 916 317 929 335
 rect 970 317 983 335
 rect 1033 317 1046 335
 rect 1087 317 1127 335
 rect 1168 317 1181 335
 rect 1219 317 1232 335
 rect 1270 317 1283 335
-rect 205 178 218 217
-rect 256 178 269 242
-rect 307 235 320 242
+rect 45 181 58 217
+rect 11 174 58 181
+rect 11 158 18 174
+rect 34 158 58 174
+rect 11 151 58 158
+rect 45 144 58 151
+rect 205 178 218 287
+rect 256 178 269 257
+rect 307 235 320 257
 rect 298 228 328 235
 rect 298 212 305 228
 rect 321 212 328 228
 rect 298 205 328 212
 rect 307 178 320 205
 rect 205 165 320 178
-rect 205 98 218 165
+rect 205 78 218 165
 rect 256 138 269 165
 rect 307 135 320 165
 rect 361 186 401 302
-rect 442 220 455 227
+rect 442 220 455 247
 rect 430 213 460 220
 rect 430 197 437 213
 rect 453 197 460 213
 rect 430 190 460 197
+rect 505 210 518 217
+rect 505 203 535 210
 rect 361 170 373 186
 rect 389 170 401 186
-rect 505 174 518 217
+rect 505 187 512 203
+rect 528 187 535 203
+rect 505 180 535 187
+rect 300 128 330 135
+rect 300 112 307 128
+rect 323 112 330 128
+rect 300 105 330 112
 rect 307 98 320 105
 rect 361 63 401 170
 rect 430 165 460 172
 rect 430 149 437 165
 rect 453 149 460 165
 rect 430 142 460 149
-rect 505 167 535 174
-rect 505 151 512 167
-rect 528 151 535 167
-rect 505 144 535 151
 rect 442 78 455 142
-rect 505 112 518 144
-rect 559 128 599 302
-rect 559 112 571 128
-rect 587 112 599 128
-rect 889 128 929 302
-rect 1033 220 1046 227
-rect 970 174 983 217
+rect 505 112 518 180
+rect 559 149 572 302
+rect 590 226 603 302
+rect 647 270 660 302
+rect 828 270 841 302
+rect 647 257 841 270
+rect 590 213 660 226
+rect 542 142 572 149
+rect 542 126 549 142
+rect 565 126 572 142
+rect 542 119 572 126
+rect 559 63 572 119
+rect 590 174 620 181
+rect 590 158 597 174
+rect 613 158 620 174
+rect 590 151 620 158
+rect 590 63 603 151
+rect 647 98 660 213
+rect 760 188 773 257
+rect 885 226 898 302
+rect 828 213 898 226
+rect 751 181 781 188
+rect 751 165 758 181
+rect 774 165 781 181
+rect 751 158 781 165
+rect 705 121 735 128
+rect 705 105 712 121
+rect 728 105 735 121
+rect 705 98 735 105
+rect 828 98 841 213
+rect 868 174 898 181
+rect 868 158 875 174
+rect 891 158 898 174
+rect 868 151 898 158
+rect 647 85 841 98
+rect 647 63 660 85
+rect 828 63 841 85
+rect 885 63 898 151
+rect 916 149 929 302
+rect 1033 220 1046 247
+rect 970 210 983 217
+rect 953 203 983 210
+rect 953 187 960 203
+rect 976 187 983 203
 rect 1028 213 1058 220
 rect 1028 197 1035 213
 rect 1051 197 1058 213
 rect 1028 190 1058 197
-rect 953 167 983 174
+rect 953 180 983 187
+rect 916 142 946 149
+rect 916 126 923 142
+rect 939 126 946 142
+rect 916 119 946 126
+rect 916 63 929 119
+rect 970 112 983 180
 rect 1087 186 1127 302
-rect 1168 235 1181 242
+rect 1168 235 1181 257
 rect 1160 228 1190 235
 rect 1160 212 1167 228
 rect 1183 212 1190 228
 rect 1160 205 1190 212
-rect 953 151 960 167
-rect 976 151 983 167
-rect 953 144 983 151
-rect 559 63 599 112
-rect 705 108 735 115
-rect 705 98 712 108
-rect 640 92 712 98
-rect 728 98 735 108
-rect 889 112 901 128
-rect 917 112 929 128
-rect 728 92 848 98
-rect 640 85 848 92
-rect 640 78 653 85
-rect 835 78 848 85
-rect 889 63 929 112
-rect 970 112 983 144
 rect 1028 165 1058 172
 rect 1028 149 1035 165
 rect 1051 149 1058 165
@@ -525,13 +563,17 @@ rect 1115 170 1127 186
 rect 1033 78 1046 142
 rect 1087 63 1127 170
 rect 1168 178 1181 205
-rect 1219 178 1232 242
-rect 1270 178 1283 217
+rect 1219 178 1232 257
+rect 1270 178 1283 287
 rect 1168 165 1283 178
 rect 1168 135 1181 165
-rect 1168 98 1181 105
 rect 1219 138 1232 165
-rect 1270 98 1283 165
+rect 1158 128 1188 135
+rect 1158 112 1165 128
+rect 1181 112 1188 128
+rect 1158 105 1188 112
+rect 1168 98 1181 105
+rect 1270 78 1283 165
 rect 45 30 58 48
 rect 205 30 218 48
 rect 256 30 269 48
@@ -539,69 +581,37 @@ rect 307 30 320 48
 rect 361 30 401 48
 rect 442 30 455 48
 rect 505 30 518 48
-rect 559 30 599 48
-rect 640 30 653 48
-rect 835 30 848 48
-rect 889 30 929 48
+rect 559 30 572 48
+rect 590 30 603 48
+rect 647 30 660 48
+rect 828 30 841 48
+rect 885 30 898 48
+rect 916 30 929 48
 rect 970 30 983 48
 rect 1033 30 1046 48
 rect 1087 30 1127 48
 rect 1168 30 1181 48
 rect 1219 30 1232 48
 rect 1270 30 1283 48
-rect 45 138 58 146
-rect 11 146 58 153
-rect 11 153 18 169
-rect 34 153 58 169
-rect 11 169 58 176
-rect 45 176 58 217
-rect 640 257 760 263
-rect 776 257 848 263
-rect 640 263 848 270
-rect 753 247 760 257
-rect 776 247 783 257
-rect 753 240 783 247
-rect 640 270 653 280
-rect 835 270 848 280
-rect 205 217 218 287
-rect 256 242 269 257
-rect 307 242 320 257
-rect 442 227 455 247
-rect 205 78 218 98
-rect 300 105 330 112
-rect 300 112 307 128
-rect 323 112 330 128
-rect 300 128 330 135
-rect 307 98 320 105
-rect 307 135 320 165
-rect 1270 217 1283 287
-rect 1219 242 1232 257
-rect 1168 242 1181 257
-rect 1033 227 1046 247
-rect 1270 78 1283 98
-rect 1158 105 1188 112
-rect 1181 112 1188 128
-rect 1158 112 1165 128
-rect 1158 128 1188 135
-rect 1168 98 1181 105
-rect 1168 135 1181 165
 << polycont >>
+rect 18 158 34 174
 rect 305 212 321 228
 rect 437 197 453 213
 rect 373 170 389 186
+rect 512 187 528 203
+rect 307 112 323 128
 rect 437 149 453 165
-rect 512 151 528 167
-rect 571 112 587 128
+rect 549 126 565 142
+rect 597 158 613 174
+rect 758 165 774 181
+rect 712 105 728 121
+rect 875 158 891 174
+rect 960 187 976 203
 rect 1035 197 1051 213
+rect 923 126 939 142
 rect 1167 212 1183 228
-rect 960 151 976 167
-rect 712 92 728 108
-rect 901 112 917 128
 rect 1035 149 1051 165
 rect 1099 170 1115 186
-rect 18 153 34 169
-rect 760 247 776 263
-rect 307 112 323 128
 rect 1165 112 1181 128
 << metal1 >>
 rect 0 386 1344 400
@@ -658,7 +668,10 @@ rect 64 240 69 242
 rect 85 240 90 242
 rect 64 220 67 240
 rect 87 220 90 240
-rect 11 144 41 151
+rect 11 174 41 178
+rect 11 158 18 174
+rect 34 158 41 174
+rect 11 144 41 158
 rect 11 124 16 144
 rect 36 124 41 144
 rect 11 121 41 124
@@ -700,23 +713,37 @@ rect 430 167 460 176
 rect 430 147 435 167
 rect 455 147 460 167
 rect 430 146 460 147
-rect 478 128 494 294
+rect 478 149 494 294
 rect 529 310 545 356
 rect 529 289 545 294
-rect 613 310 629 315
-rect 613 172 629 294
-rect 657 313 687 321
+rect 617 310 633 315
+rect 617 221 633 294
+rect 657 313 694 321
 rect 657 293 662 313
-rect 682 293 687 313
-rect 657 291 687 293
-rect 801 313 831 321
-rect 801 293 806 313
+rect 682 310 694 313
+rect 690 294 694 310
+rect 682 293 694 294
+rect 657 288 694 293
+rect 794 313 831 321
+rect 794 310 806 313
+rect 794 294 798 310
+rect 794 293 806 294
 rect 826 293 831 313
-rect 801 291 831 293
-rect 859 310 875 315
-rect 512 167 629 172
-rect 528 151 629 167
-rect 512 146 629 151
+rect 794 288 831 293
+rect 855 310 871 315
+rect 855 221 871 294
+rect 943 310 959 356
+rect 943 289 959 294
+rect 994 310 1010 315
+rect 512 205 676 221
+rect 512 203 528 205
+rect 512 182 528 187
+rect 590 176 620 181
+rect 590 156 595 176
+rect 615 156 620 176
+rect 590 151 620 156
+rect 478 142 566 149
+rect 302 112 307 128
 rect 323 112 431 128
 rect 178 50 194 55
 rect 229 71 245 76
@@ -729,35 +756,25 @@ rect 331 71 347 76
 rect 331 22 347 55
 rect 415 71 431 112
 rect 415 50 431 55
-rect 478 112 571 128
-rect 587 112 592 128
-rect 478 71 494 112
-rect 478 50 494 55
-rect 529 71 545 76
-rect 529 22 545 55
-rect 613 71 629 146
-rect 859 172 875 294
-rect 943 310 959 356
-rect 943 289 959 294
-rect 994 310 1010 315
-rect 859 167 976 172
-rect 859 151 960 167
-rect 859 146 976 151
-rect 705 110 735 115
-rect 705 90 710 110
-rect 730 90 735 110
-rect 705 85 735 90
-rect 613 50 629 55
-rect 657 71 687 73
-rect 657 51 662 71
-rect 682 51 687 71
-rect 657 43 687 51
-rect 801 71 831 73
-rect 801 51 806 71
-rect 826 51 831 71
-rect 801 43 831 51
-rect 859 71 875 146
-rect 994 128 1010 294
+rect 478 126 549 142
+rect 565 126 566 142
+rect 660 133 676 205
+rect 812 205 976 221
+rect 751 183 781 188
+rect 751 163 756 183
+rect 776 163 781 183
+rect 751 158 781 163
+rect 478 119 566 126
+rect 478 71 494 119
+rect 617 117 676 133
+rect 812 133 828 205
+rect 960 203 976 205
+rect 960 182 976 187
+rect 868 176 898 181
+rect 868 156 873 176
+rect 893 156 898 176
+rect 868 151 898 156
+rect 994 149 1010 294
 rect 1057 310 1073 315
 rect 1057 269 1073 294
 rect 1141 310 1157 356
@@ -779,20 +796,46 @@ rect 1167 228 1183 253
 rect 1167 207 1183 212
 rect 1028 195 1058 197
 rect 1294 186 1310 294
+rect 922 142 1010 149
 rect 1028 167 1058 176
 rect 1094 170 1099 186
 rect 1115 170 1310 186
 rect 1028 147 1033 167
 rect 1053 147 1058 167
 rect 1028 146 1058 147
-rect 896 112 901 128
-rect 917 112 1010 128
-rect 859 50 875 55
+rect 705 123 735 128
+rect 478 50 494 55
+rect 529 71 545 76
+rect 529 22 545 55
+rect 617 71 633 117
+rect 705 103 710 123
+rect 730 103 735 123
+rect 812 117 871 133
+rect 922 126 923 142
+rect 939 126 1010 142
+rect 922 119 1010 126
+rect 705 98 735 103
+rect 617 50 633 55
+rect 657 73 694 76
+rect 657 51 662 73
+rect 682 71 694 73
+rect 690 55 694 71
+rect 682 51 694 55
+rect 657 43 694 51
+rect 794 73 831 76
+rect 794 71 806 73
+rect 794 55 798 71
+rect 794 51 806 55
+rect 826 51 831 73
+rect 794 43 831 51
+rect 855 71 871 117
+rect 855 50 871 55
 rect 943 71 959 76
 rect 943 22 959 55
-rect 994 71 1010 112
+rect 994 71 1010 119
 rect 994 50 1010 55
 rect 1057 112 1165 128
+rect 1181 112 1186 128
 rect 1057 71 1073 112
 rect 1057 50 1073 55
 rect 1141 71 1157 76
@@ -836,13 +879,6 @@ rect 1232 -8 1264 8
 rect 1280 -8 1312 8
 rect 1328 -8 1344 8
 rect 0 -22 1344 -8
-rect 11 151 41 178
-rect 753 240 783 245
-rect 753 265 783 270
-rect 753 245 758 265
-rect 778 245 783 265
-rect 302 112 307 128
-rect 1181 112 1186 128
 << via1 >>
 rect 16 310 36 315
 rect 16 295 18 310
@@ -852,11 +888,7 @@ rect 67 226 69 240
 rect 69 226 85 240
 rect 85 226 87 240
 rect 67 220 87 226
-rect 16 142 36 144
-rect 16 126 18 142
-rect 18 126 34 142
-rect 34 126 36 142
-rect 16 124 36 126
+rect 16 124 36 144
 rect 278 310 298 313
 rect 278 294 280 310
 rect 280 294 296 310
@@ -872,32 +904,32 @@ rect 437 149 453 165
 rect 453 149 455 165
 rect 435 147 455 149
 rect 662 310 682 313
-rect 662 294 664 310
-rect 664 294 680 310
-rect 680 294 682 310
+rect 662 294 674 310
+rect 674 294 682 310
 rect 662 293 682 294
 rect 806 310 826 313
-rect 806 294 808 310
-rect 808 294 824 310
-rect 824 294 826 310
+rect 806 294 814 310
+rect 814 294 826 310
 rect 806 293 826 294
+rect 595 174 615 176
+rect 595 158 597 174
+rect 597 158 613 174
+rect 613 158 615 174
+rect 595 156 615 158
 rect 278 55 280 71
 rect 280 55 296 71
 rect 296 55 298 71
 rect 278 51 298 55
-rect 710 108 730 110
-rect 710 92 712 108
-rect 712 92 728 108
-rect 728 92 730 108
-rect 710 90 730 92
-rect 662 55 664 71
-rect 664 55 680 71
-rect 680 55 682 71
-rect 662 51 682 55
-rect 806 55 808 71
-rect 808 55 824 71
-rect 824 55 826 71
-rect 806 51 826 55
+rect 756 181 776 183
+rect 756 165 758 181
+rect 758 165 774 181
+rect 774 165 776 181
+rect 756 163 776 165
+rect 873 174 893 176
+rect 873 158 875 174
+rect 875 158 891 174
+rect 891 158 893 174
+rect 873 156 893 158
 rect 1190 310 1210 313
 rect 1190 294 1192 310
 rect 1192 294 1208 310
@@ -912,11 +944,23 @@ rect 1033 149 1035 165
 rect 1035 149 1051 165
 rect 1051 149 1053 165
 rect 1033 147 1053 149
+rect 710 121 730 123
+rect 710 105 712 121
+rect 712 105 728 121
+rect 728 105 730 121
+rect 710 103 730 105
+rect 662 71 682 73
+rect 662 55 674 71
+rect 674 55 682 71
+rect 662 51 682 55
+rect 806 71 826 73
+rect 806 55 814 71
+rect 814 55 826 71
+rect 806 51 826 55
 rect 1190 55 1192 71
 rect 1192 55 1208 71
 rect 1208 55 1210 71
 rect 1190 51 1210 55
-rect 758 245 778 265
 << metal2 >>
 rect 13 346 39 351
 rect 13 326 16 346
@@ -950,21 +994,29 @@ rect 402 158 407 178
 rect 427 167 455 178
 rect 427 158 435 167
 rect 402 147 435 158
+rect 586 178 624 185
+rect 586 156 595 178
+rect 615 156 624 178
+rect 586 147 624 156
 rect 402 142 455 147
 rect 278 0 298 51
-rect 662 71 682 293
+rect 662 73 682 293
 rect 806 313 826 378
 rect 710 262 730 267
-rect 710 110 730 242
-rect 758 178 778 245
-rect 758 153 778 158
-rect 710 85 730 90
+rect 710 123 730 242
+rect 756 183 776 202
+rect 756 130 776 158
+rect 710 85 730 103
 rect 662 46 682 51
-rect 806 71 826 293
+rect 806 73 826 293
 rect 1190 313 1210 318
 rect 1033 262 1053 280
 rect 1033 230 1053 242
 rect 1033 205 1053 210
+rect 864 178 902 185
+rect 864 156 873 178
+rect 893 156 902 178
+rect 864 147 902 156
 rect 1033 178 1086 183
 rect 1033 167 1061 178
 rect 1053 158 1061 167
@@ -974,16 +1026,20 @@ rect 1033 142 1086 147
 rect 806 46 826 51
 rect 1190 71 1210 293
 rect 1190 0 1210 51
-rect 758 265 778 270
 << via2 >>
 rect 16 326 36 346
 rect 67 242 87 262
 rect 16 158 36 178
 rect 435 242 455 262
 rect 407 158 427 178
+rect 595 176 615 178
+rect 595 158 615 176
 rect 710 242 730 262
-rect 758 158 778 178
+rect 756 163 776 178
+rect 756 158 776 163
 rect 1033 242 1053 262
+rect 873 176 893 178
+rect 873 158 893 176
 rect 1061 158 1081 178
 << metal3 >>
 rect 0 346 1344 358
@@ -997,8 +1053,10 @@ rect 730 242 1033 262
 rect 1053 242 1058 262
 rect 0 158 16 178
 rect 36 158 407 178
-rect 427 158 758 178
-rect 778 158 1061 178
+rect 427 158 595 178
+rect 615 158 756 178
+rect 776 158 873 178
+rect 893 158 1061 178
 rect 1081 158 1086 178
 rect 0 32 1344 52
 << labels >>
@@ -1024,5 +1082,5 @@ port 9 nsew ground bidirectional
 string FIXED_BBOX 0 0 1344 378
 string LEFclass BLOCK
 string LEFsymmetry X Y
-string MASKHINTS_PSD -7 -18 1351 18 -7 176 1351 360
+string MASKHINTS_PSD -7 176 1351 360 -7 -18 1351 18
 << end >>

@@ -1,51 +1,46 @@
 magic
 tech ihp-sg13g2
-timestamp 1797759567
+timestamp 1797839621
 << nwell >>
 rect -24 175 2568 417
 << nmos >>
-rect 45 48 58 112
+rect 45 48 58 144
 rect 205 48 218 78
-rect 256 48 269 98
+rect 256 48 269 138
 rect 307 48 320 98
 rect 361 48 401 63
 rect 442 48 455 78
-rect 505 48 518 98
-rect 559 48 599 63
-rect 640 48 653 78
-rect 835 48 848 78
-rect 889 48 929 63
-rect 970 48 983 98
+rect 505 48 518 112
+rect 559 48 572 63
+rect 590 48 603 63
+rect 647 48 660 63
+rect 828 48 841 63
+rect 885 48 898 63
+rect 916 48 929 63
+rect 970 48 983 112
 rect 1033 48 1046 78
 rect 1087 48 1127 63
 rect 1168 48 1181 98
-rect 1219 48 1232 98
+rect 1219 48 1232 138
 rect 1270 48 1283 78
 rect 1405 48 1418 78
-rect 1456 48 1469 98
+rect 1456 48 1469 138
 rect 1507 48 1520 98
 rect 1561 48 1601 63
 rect 1642 48 1655 78
-rect 1705 48 1718 98
-rect 1759 48 1799 63
-rect 1840 48 1853 78
-rect 2035 48 2048 78
-rect 2089 48 2129 63
-rect 2170 48 2183 98
+rect 1705 48 1718 112
+rect 1759 48 1772 63
+rect 1790 48 1803 63
+rect 1847 48 1860 63
+rect 2028 48 2041 63
+rect 2085 48 2098 63
+rect 2116 48 2129 63
+rect 2170 48 2183 112
 rect 2233 48 2246 78
 rect 2287 48 2327 63
 rect 2368 48 2381 98
-rect 2419 48 2432 98
+rect 2419 48 2432 138
 rect 2470 48 2483 78
-rect 45 112 58 138
-rect 256 98 269 138
-rect 505 98 518 112
-rect 1219 98 1232 138
-rect 970 98 983 112
-rect 1456 98 1469 138
-rect 1705 98 1718 112
-rect 2419 98 2432 138
-rect 2170 98 2183 112
 << pmos >>
 rect 45 217 58 317
 rect 205 287 218 317
@@ -54,10 +49,12 @@ rect 307 257 320 317
 rect 361 302 401 317
 rect 442 247 455 317
 rect 505 217 518 317
-rect 559 302 599 317
-rect 640 287 653 317
-rect 835 287 848 317
-rect 889 302 929 317
+rect 559 302 572 317
+rect 590 302 603 317
+rect 647 302 660 317
+rect 828 302 841 317
+rect 885 302 898 317
+rect 916 302 929 317
 rect 970 217 983 317
 rect 1033 247 1046 317
 rect 1087 302 1127 317
@@ -70,29 +67,28 @@ rect 1507 257 1520 317
 rect 1561 302 1601 317
 rect 1642 247 1655 317
 rect 1705 217 1718 317
-rect 1759 302 1799 317
-rect 1840 287 1853 317
-rect 2035 287 2048 317
-rect 2089 302 2129 317
+rect 1759 302 1772 317
+rect 1790 302 1803 317
+rect 1847 302 1860 317
+rect 2028 302 2041 317
+rect 2085 302 2098 317
+rect 2116 302 2129 317
 rect 2170 217 2183 317
 rect 2233 247 2246 317
 rect 2287 302 2327 317
 rect 2368 257 2381 317
 rect 2419 257 2432 317
 rect 2470 287 2483 317
-rect 640 280 653 287
-rect 835 280 848 287
-rect 1840 280 1853 287
-rect 2035 280 2048 287
 << ndiff >>
-rect 11 71 45 112
+rect 11 71 45 144
 rect 11 55 18 71
 rect 34 55 45 71
 rect 11 48 45 55
-rect 58 105 92 112
+rect 58 105 92 144
 rect 58 89 69 105
 rect 85 89 92 105
 rect 58 71 92 89
+rect 225 78 256 138
 rect 58 55 69 71
 rect 85 55 92 71
 rect 58 48 92 55
@@ -101,10 +97,10 @@ rect 171 55 178 71
 rect 194 55 205 71
 rect 171 48 205 55
 rect 218 71 256 78
-rect 225 78 256 98
 rect 218 55 229 71
 rect 245 55 256 71
 rect 218 48 256 55
+rect 269 98 293 138
 rect 269 71 307 98
 rect 269 55 280 71
 rect 296 55 307 71
@@ -112,6 +108,7 @@ rect 269 48 307 55
 rect 320 71 354 98
 rect 320 55 331 71
 rect 347 63 354 71
+rect 482 98 505 112
 rect 462 78 505 98
 rect 408 71 442 78
 rect 408 63 415 71
@@ -124,34 +121,43 @@ rect 455 71 505 78
 rect 455 55 478 71
 rect 494 55 505 71
 rect 455 48 505 55
+rect 518 98 541 112
 rect 518 71 552 98
 rect 518 55 529 71
 rect 545 63 552 71
-rect 606 71 640 78
-rect 606 63 613 71
+rect 610 71 640 78
+rect 610 63 617 71
 rect 545 55 559 63
 rect 518 48 559 55
-rect 599 55 613 63
-rect 629 55 640 71
-rect 599 48 640 55
-rect 653 71 687 78
-rect 653 55 664 71
-rect 680 55 687 71
-rect 653 48 687 55
-rect 801 71 835 78
-rect 801 55 808 71
-rect 824 55 835 71
-rect 801 48 835 55
-rect 848 71 882 78
-rect 848 55 859 71
-rect 875 63 882 71
+rect 572 48 590 63
+rect 603 55 617 63
+rect 633 63 640 71
+rect 667 71 697 78
+rect 667 63 674 71
+rect 633 55 647 63
+rect 603 48 647 55
+rect 660 55 674 63
+rect 690 55 697 71
+rect 660 48 697 55
+rect 791 71 821 78
+rect 791 55 798 71
+rect 814 63 821 71
+rect 848 71 878 78
+rect 848 63 855 71
+rect 814 55 828 63
+rect 791 48 828 55
+rect 841 55 855 63
+rect 871 63 878 71
+rect 947 98 970 112
 rect 936 71 970 98
 rect 936 63 943 71
-rect 875 55 889 63
-rect 848 48 889 55
+rect 871 55 885 63
+rect 841 48 885 55
+rect 898 48 916 63
 rect 929 55 943 63
 rect 959 55 970 71
 rect 929 48 970 55
+rect 983 98 1006 112
 rect 983 78 1026 98
 rect 983 71 1033 78
 rect 983 55 994 71
@@ -160,6 +166,7 @@ rect 983 48 1033 55
 rect 1046 71 1080 78
 rect 1046 55 1057 71
 rect 1073 63 1080 71
+rect 1195 98 1219 138
 rect 1134 71 1168 98
 rect 1134 63 1141 71
 rect 1073 55 1087 63
@@ -171,8 +178,9 @@ rect 1181 71 1219 98
 rect 1181 55 1192 71
 rect 1208 55 1219 71
 rect 1181 48 1219 55
+rect 1232 78 1263 138
+rect 1425 78 1456 138
 rect 1232 71 1270 78
-rect 1232 78 1263 98
 rect 1232 55 1243 71
 rect 1259 55 1270 71
 rect 1232 48 1270 55
@@ -185,10 +193,10 @@ rect 1371 55 1378 71
 rect 1394 55 1405 71
 rect 1371 48 1405 55
 rect 1418 71 1456 78
-rect 1425 78 1456 98
 rect 1418 55 1429 71
 rect 1445 55 1456 71
 rect 1418 48 1456 55
+rect 1469 98 1493 138
 rect 1469 71 1507 98
 rect 1469 55 1480 71
 rect 1496 55 1507 71
@@ -196,6 +204,7 @@ rect 1469 48 1507 55
 rect 1520 71 1554 98
 rect 1520 55 1531 71
 rect 1547 63 1554 71
+rect 1682 98 1705 112
 rect 1662 78 1705 98
 rect 1608 71 1642 78
 rect 1608 63 1615 71
@@ -208,34 +217,43 @@ rect 1655 71 1705 78
 rect 1655 55 1678 71
 rect 1694 55 1705 71
 rect 1655 48 1705 55
+rect 1718 98 1741 112
 rect 1718 71 1752 98
 rect 1718 55 1729 71
 rect 1745 63 1752 71
-rect 1806 71 1840 78
-rect 1806 63 1813 71
+rect 1810 71 1840 78
+rect 1810 63 1817 71
 rect 1745 55 1759 63
 rect 1718 48 1759 55
-rect 1799 55 1813 63
-rect 1829 55 1840 71
-rect 1799 48 1840 55
-rect 1853 71 1887 78
-rect 1853 55 1864 71
-rect 1880 55 1887 71
-rect 1853 48 1887 55
-rect 2001 71 2035 78
-rect 2001 55 2008 71
-rect 2024 55 2035 71
-rect 2001 48 2035 55
-rect 2048 71 2082 78
-rect 2048 55 2059 71
-rect 2075 63 2082 71
+rect 1772 48 1790 63
+rect 1803 55 1817 63
+rect 1833 63 1840 71
+rect 1867 71 1897 78
+rect 1867 63 1874 71
+rect 1833 55 1847 63
+rect 1803 48 1847 55
+rect 1860 55 1874 63
+rect 1890 55 1897 71
+rect 1860 48 1897 55
+rect 1991 71 2021 78
+rect 1991 55 1998 71
+rect 2014 63 2021 71
+rect 2048 71 2078 78
+rect 2048 63 2055 71
+rect 2014 55 2028 63
+rect 1991 48 2028 55
+rect 2041 55 2055 63
+rect 2071 63 2078 71
+rect 2147 98 2170 112
 rect 2136 71 2170 98
 rect 2136 63 2143 71
-rect 2075 55 2089 63
-rect 2048 48 2089 55
+rect 2071 55 2085 63
+rect 2041 48 2085 55
+rect 2098 48 2116 63
 rect 2129 55 2143 63
 rect 2159 55 2170 71
 rect 2129 48 2170 55
+rect 2183 98 2206 112
 rect 2183 78 2226 98
 rect 2183 71 2233 78
 rect 2183 55 2194 71
@@ -244,6 +262,7 @@ rect 2183 48 2233 55
 rect 2246 71 2280 78
 rect 2246 55 2257 71
 rect 2273 63 2280 71
+rect 2395 98 2419 138
 rect 2334 71 2368 98
 rect 2334 63 2341 71
 rect 2273 55 2287 63
@@ -255,8 +274,8 @@ rect 2381 71 2419 98
 rect 2381 55 2392 71
 rect 2408 55 2419 71
 rect 2381 48 2419 55
+rect 2432 78 2463 138
 rect 2432 71 2470 78
-rect 2432 78 2463 98
 rect 2432 55 2443 71
 rect 2459 55 2470 71
 rect 2432 48 2470 55
@@ -264,24 +283,6 @@ rect 2483 71 2517 78
 rect 2483 55 2494 71
 rect 2510 55 2517 71
 rect 2483 48 2517 55
-rect 11 112 45 138
-rect 58 112 92 138
-rect 225 98 256 138
-rect 269 98 293 138
-rect 482 98 505 112
-rect 518 98 541 112
-rect 1232 98 1263 138
-rect 1195 98 1219 138
-rect 983 98 1006 112
-rect 947 98 970 112
-rect 1425 98 1456 138
-rect 1469 98 1493 138
-rect 1682 98 1705 112
-rect 1718 98 1741 112
-rect 2432 98 2463 138
-rect 2395 98 2419 138
-rect 2183 98 2206 112
-rect 2147 98 2170 112
 << pdiff >>
 rect 11 310 45 317
 rect 11 294 18 310
@@ -297,12 +298,6 @@ rect 58 310 92 317
 rect 58 294 69 310
 rect 85 294 92 310
 rect 58 276 92 294
-rect 58 260 69 276
-rect 85 260 92 276
-rect 58 242 92 260
-rect 58 226 69 242
-rect 85 226 92 242
-rect 58 217 92 226
 rect 171 310 205 317
 rect 171 294 178 310
 rect 194 294 205 310
@@ -311,6 +306,12 @@ rect 218 310 256 317
 rect 218 294 229 310
 rect 245 294 256 310
 rect 218 287 256 294
+rect 58 260 69 276
+rect 85 260 92 276
+rect 58 242 92 260
+rect 58 226 69 242
+rect 85 226 92 242
+rect 58 217 92 226
 rect 225 257 256 287
 rect 269 310 307 317
 rect 269 294 280 310
@@ -330,33 +331,38 @@ rect 455 310 505 317
 rect 455 294 478 310
 rect 494 294 505 310
 rect 455 247 505 294
-rect 467 227 505 247
-rect 467 217 505 227
+rect 467 217 505 247
 rect 518 310 559 317
 rect 518 294 529 310
 rect 545 302 559 310
-rect 599 310 640 317
-rect 599 302 613 310
+rect 572 302 590 317
+rect 603 310 647 317
+rect 603 302 617 310
 rect 545 294 552 302
 rect 518 217 552 294
-rect 606 294 613 302
-rect 629 294 640 310
-rect 606 287 640 294
-rect 653 310 687 317
-rect 653 294 664 310
-rect 680 294 687 310
-rect 653 287 687 294
-rect 801 310 835 317
-rect 801 294 808 310
-rect 824 294 835 310
-rect 801 287 835 294
-rect 848 310 889 317
-rect 848 294 859 310
-rect 875 302 889 310
+rect 610 294 617 302
+rect 633 302 647 310
+rect 660 310 697 317
+rect 660 302 674 310
+rect 633 294 640 302
+rect 610 287 640 294
+rect 667 294 674 302
+rect 690 294 697 310
+rect 667 287 697 294
+rect 791 310 828 317
+rect 791 294 798 310
+rect 814 302 828 310
+rect 841 310 885 317
+rect 841 302 855 310
+rect 814 294 821 302
+rect 791 287 821 294
+rect 848 294 855 302
+rect 871 302 885 310
+rect 898 302 916 317
 rect 929 310 970 317
 rect 929 302 943 310
-rect 875 294 882 302
-rect 848 287 882 294
+rect 871 294 878 302
+rect 848 287 878 294
 rect 936 294 943 302
 rect 959 294 970 310
 rect 936 217 970 294
@@ -364,7 +370,6 @@ rect 983 310 1033 317
 rect 983 294 994 310
 rect 1010 294 1033 310
 rect 983 247 1033 294
-rect 983 227 1021 247
 rect 1046 310 1087 317
 rect 1046 294 1057 310
 rect 1073 302 1087 310
@@ -372,7 +377,7 @@ rect 1127 310 1168 317
 rect 1127 302 1141 310
 rect 1073 294 1080 302
 rect 1046 247 1080 294
-rect 983 217 1021 227
+rect 983 217 1021 247
 rect 1134 294 1141 302
 rect 1157 294 1168 310
 rect 1134 257 1168 294
@@ -384,7 +389,6 @@ rect 1232 310 1270 317
 rect 1232 294 1243 310
 rect 1259 294 1270 310
 rect 1232 287 1270 294
-rect 1232 257 1263 287
 rect 1283 310 1317 317
 rect 1283 294 1294 310
 rect 1310 294 1317 310
@@ -397,6 +401,7 @@ rect 1418 310 1456 317
 rect 1418 294 1429 310
 rect 1445 294 1456 310
 rect 1418 287 1456 294
+rect 1232 257 1263 287
 rect 1425 257 1456 287
 rect 1469 310 1507 317
 rect 1469 294 1480 310
@@ -416,33 +421,38 @@ rect 1655 310 1705 317
 rect 1655 294 1678 310
 rect 1694 294 1705 310
 rect 1655 247 1705 294
-rect 1667 227 1705 247
-rect 1667 217 1705 227
+rect 1667 217 1705 247
 rect 1718 310 1759 317
 rect 1718 294 1729 310
 rect 1745 302 1759 310
-rect 1799 310 1840 317
-rect 1799 302 1813 310
+rect 1772 302 1790 317
+rect 1803 310 1847 317
+rect 1803 302 1817 310
 rect 1745 294 1752 302
 rect 1718 217 1752 294
-rect 1806 294 1813 302
-rect 1829 294 1840 310
-rect 1806 287 1840 294
-rect 1853 310 1887 317
-rect 1853 294 1864 310
-rect 1880 294 1887 310
-rect 1853 287 1887 294
-rect 2001 310 2035 317
-rect 2001 294 2008 310
-rect 2024 294 2035 310
-rect 2001 287 2035 294
-rect 2048 310 2089 317
-rect 2048 294 2059 310
-rect 2075 302 2089 310
+rect 1810 294 1817 302
+rect 1833 302 1847 310
+rect 1860 310 1897 317
+rect 1860 302 1874 310
+rect 1833 294 1840 302
+rect 1810 287 1840 294
+rect 1867 294 1874 302
+rect 1890 294 1897 310
+rect 1867 287 1897 294
+rect 1991 310 2028 317
+rect 1991 294 1998 310
+rect 2014 302 2028 310
+rect 2041 310 2085 317
+rect 2041 302 2055 310
+rect 2014 294 2021 302
+rect 1991 287 2021 294
+rect 2048 294 2055 302
+rect 2071 302 2085 310
+rect 2098 302 2116 317
 rect 2129 310 2170 317
 rect 2129 302 2143 310
-rect 2075 294 2082 302
-rect 2048 287 2082 294
+rect 2071 294 2078 302
+rect 2048 287 2078 294
 rect 2136 294 2143 302
 rect 2159 294 2170 310
 rect 2136 217 2170 294
@@ -450,7 +460,6 @@ rect 2183 310 2233 317
 rect 2183 294 2194 310
 rect 2210 294 2233 310
 rect 2183 247 2233 294
-rect 2183 227 2221 247
 rect 2246 310 2287 317
 rect 2246 294 2257 310
 rect 2273 302 2287 310
@@ -458,7 +467,7 @@ rect 2327 310 2368 317
 rect 2327 302 2341 310
 rect 2273 294 2280 302
 rect 2246 247 2280 294
-rect 2183 217 2221 227
+rect 2183 217 2221 247
 rect 2334 294 2341 302
 rect 2357 294 2368 310
 rect 2334 257 2368 294
@@ -470,19 +479,11 @@ rect 2432 310 2470 317
 rect 2432 294 2443 310
 rect 2459 294 2470 310
 rect 2432 287 2470 294
-rect 2432 257 2463 287
 rect 2483 310 2517 317
 rect 2483 294 2494 310
 rect 2510 294 2517 310
 rect 2483 287 2517 294
-rect 606 280 640 287
-rect 653 280 687 287
-rect 848 280 882 287
-rect 801 280 835 287
-rect 1806 280 1840 287
-rect 1853 280 1887 287
-rect 2048 280 2082 287
-rect 2001 280 2035 287
+rect 2432 257 2463 287
 << ndiffc >>
 rect 18 55 34 71
 rect 69 89 85 105
@@ -494,10 +495,10 @@ rect 331 55 347 71
 rect 415 55 431 71
 rect 478 55 494 71
 rect 529 55 545 71
-rect 613 55 629 71
-rect 664 55 680 71
-rect 808 55 824 71
-rect 859 55 875 71
+rect 617 55 633 71
+rect 674 55 690 71
+rect 798 55 814 71
+rect 855 55 871 71
 rect 943 55 959 71
 rect 994 55 1010 71
 rect 1057 55 1073 71
@@ -512,10 +513,10 @@ rect 1531 55 1547 71
 rect 1615 55 1631 71
 rect 1678 55 1694 71
 rect 1729 55 1745 71
-rect 1813 55 1829 71
-rect 1864 55 1880 71
-rect 2008 55 2024 71
-rect 2059 55 2075 71
+rect 1817 55 1833 71
+rect 1874 55 1890 71
+rect 1998 55 2014 71
+rect 2055 55 2071 71
 rect 2143 55 2159 71
 rect 2194 55 2210 71
 rect 2257 55 2273 71
@@ -528,19 +529,19 @@ rect 18 294 34 310
 rect 18 260 34 276
 rect 18 226 34 242
 rect 69 294 85 310
-rect 69 260 85 276
-rect 69 226 85 242
 rect 178 294 194 310
 rect 229 294 245 310
+rect 69 260 85 276
+rect 69 226 85 242
 rect 280 294 296 310
 rect 331 294 347 310
 rect 415 294 431 310
 rect 478 294 494 310
 rect 529 294 545 310
-rect 613 294 629 310
-rect 664 294 680 310
-rect 808 294 824 310
-rect 859 294 875 310
+rect 617 294 633 310
+rect 674 294 690 310
+rect 798 294 814 310
+rect 855 294 871 310
 rect 943 294 959 310
 rect 994 294 1010 310
 rect 1057 294 1073 310
@@ -555,10 +556,10 @@ rect 1531 294 1547 310
 rect 1615 294 1631 310
 rect 1678 294 1694 310
 rect 1729 294 1745 310
-rect 1813 294 1829 310
-rect 1864 294 1880 310
-rect 2008 294 2024 310
-rect 2059 294 2075 310
+rect 1817 294 1833 310
+rect 1874 294 1890 310
+rect 1998 294 2014 310
+rect 2055 294 2071 310
 rect 2143 294 2159 310
 rect 2194 294 2210 310
 rect 2257 294 2273 310
@@ -796,10 +797,12 @@ rect 307 317 320 335
 rect 361 317 401 335
 rect 442 317 455 335
 rect 505 317 518 335
-rect 559 317 599 335
-rect 640 317 653 335
-rect 835 317 848 335
-rect 889 317 929 335
+rect 559 317 572 335
+rect 590 317 603 335
+rect 647 317 660 335
+rect 828 317 841 335
+rect 885 317 898 335
+rect 916 317 929 335
 rect 970 317 983 335
 rect 1033 317 1046 335
 rect 1087 317 1127 335
@@ -812,82 +815,121 @@ rect 1507 317 1520 335
 rect 1561 317 1601 335
 rect 1642 317 1655 335
 rect 1705 317 1718 335
-rect 1759 317 1799 335
-rect 1840 317 1853 335
-rect 2035 317 2048 335
-rect 2089 317 2129 335
+rect 1759 317 1772 335
+rect 1790 317 1803 335
+rect 1847 317 1860 335
+rect 2028 317 2041 335
+rect 2085 317 2098 335
+rect 2116 317 2129 335
 rect 2170 317 2183 335
 rect 2233 317 2246 335
 rect 2287 317 2327 335
 rect 2368 317 2381 335
 rect 2419 317 2432 335
 rect 2470 317 2483 335
-rect 205 178 218 217
-rect 256 178 269 242
-rect 307 235 320 242
+rect 45 181 58 217
+rect 11 174 58 181
+rect 11 158 18 174
+rect 34 158 58 174
+rect 11 151 58 158
+rect 45 144 58 151
+rect 205 178 218 287
+rect 256 178 269 257
+rect 307 235 320 257
 rect 298 228 328 235
 rect 298 212 305 228
 rect 321 212 328 228
 rect 298 205 328 212
 rect 307 178 320 205
 rect 205 165 320 178
-rect 205 98 218 165
+rect 205 78 218 165
 rect 256 138 269 165
 rect 307 135 320 165
 rect 361 186 401 302
-rect 442 220 455 227
+rect 442 220 455 247
 rect 430 213 460 220
 rect 430 197 437 213
 rect 453 197 460 213
 rect 430 190 460 197
+rect 505 210 518 217
+rect 505 203 535 210
 rect 361 170 373 186
 rect 389 170 401 186
-rect 505 174 518 217
+rect 505 187 512 203
+rect 528 187 535 203
+rect 505 180 535 187
+rect 300 128 330 135
+rect 300 112 307 128
+rect 323 112 330 128
+rect 300 105 330 112
 rect 307 98 320 105
 rect 361 63 401 170
 rect 430 165 460 172
 rect 430 149 437 165
 rect 453 149 460 165
 rect 430 142 460 149
-rect 505 167 535 174
-rect 505 151 512 167
-rect 528 151 535 167
-rect 505 144 535 151
 rect 442 78 455 142
-rect 505 112 518 144
-rect 559 128 599 302
-rect 559 112 571 128
-rect 587 112 599 128
-rect 889 128 929 302
-rect 1033 220 1046 227
-rect 970 174 983 217
+rect 505 112 518 180
+rect 559 149 572 302
+rect 590 226 603 302
+rect 647 270 660 302
+rect 828 270 841 302
+rect 647 257 841 270
+rect 590 213 660 226
+rect 542 142 572 149
+rect 542 126 549 142
+rect 565 126 572 142
+rect 542 119 572 126
+rect 559 63 572 119
+rect 590 174 620 181
+rect 590 158 597 174
+rect 613 158 620 174
+rect 590 151 620 158
+rect 590 63 603 151
+rect 647 98 660 213
+rect 760 188 773 257
+rect 885 226 898 302
+rect 828 213 898 226
+rect 751 181 781 188
+rect 751 165 758 181
+rect 774 165 781 181
+rect 751 158 781 165
+rect 705 121 735 128
+rect 705 105 712 121
+rect 728 105 735 121
+rect 705 98 735 105
+rect 828 98 841 213
+rect 868 174 898 181
+rect 868 158 875 174
+rect 891 158 898 174
+rect 868 151 898 158
+rect 647 85 841 98
+rect 647 63 660 85
+rect 828 63 841 85
+rect 885 63 898 151
+rect 916 149 929 302
+rect 1033 220 1046 247
+rect 970 210 983 217
+rect 953 203 983 210
+rect 953 187 960 203
+rect 976 187 983 203
 rect 1028 213 1058 220
 rect 1028 197 1035 213
 rect 1051 197 1058 213
 rect 1028 190 1058 197
-rect 953 167 983 174
+rect 953 180 983 187
+rect 916 142 946 149
+rect 916 126 923 142
+rect 939 126 946 142
+rect 916 119 946 126
+rect 916 63 929 119
+rect 970 112 983 180
 rect 1087 186 1127 302
-rect 1168 235 1181 242
+rect 1168 235 1181 257
 rect 1160 228 1190 235
 rect 1160 212 1167 228
 rect 1183 212 1190 228
 rect 1160 205 1190 212
-rect 953 151 960 167
-rect 976 151 983 167
-rect 953 144 983 151
-rect 559 63 599 112
-rect 705 108 735 115
-rect 705 98 712 108
-rect 640 92 712 98
-rect 728 98 735 108
-rect 889 112 901 128
-rect 917 112 929 128
-rect 728 92 848 98
-rect 640 85 848 92
-rect 640 78 653 85
-rect 835 78 848 85
-rect 889 63 929 112
-rect 970 112 983 144
 rect 1028 165 1058 172
 rect 1028 149 1035 165
 rect 1051 149 1058 165
@@ -897,79 +939,114 @@ rect 1115 170 1127 186
 rect 1033 78 1046 142
 rect 1087 63 1127 170
 rect 1168 178 1181 205
-rect 1219 178 1232 242
-rect 1270 178 1283 217
+rect 1219 178 1232 257
+rect 1270 178 1283 287
 rect 1168 165 1283 178
 rect 1168 135 1181 165
-rect 1168 98 1181 105
 rect 1219 138 1232 165
-rect 1270 98 1283 165
-rect 1405 178 1418 217
-rect 1456 178 1469 242
-rect 1507 235 1520 242
+rect 1158 128 1188 135
+rect 1158 112 1165 128
+rect 1181 112 1188 128
+rect 1158 105 1188 112
+rect 1168 98 1181 105
+rect 1270 78 1283 165
+rect 1405 178 1418 287
+rect 1456 178 1469 257
+rect 1507 235 1520 257
 rect 1498 228 1528 235
 rect 1498 212 1505 228
 rect 1521 212 1528 228
 rect 1498 205 1528 212
 rect 1507 178 1520 205
 rect 1405 165 1520 178
-rect 1405 98 1418 165
+rect 1405 78 1418 165
 rect 1456 138 1469 165
 rect 1507 135 1520 165
 rect 1561 186 1601 302
-rect 1642 220 1655 227
+rect 1642 220 1655 247
 rect 1630 213 1660 220
 rect 1630 197 1637 213
 rect 1653 197 1660 213
 rect 1630 190 1660 197
+rect 1705 210 1718 217
+rect 1705 203 1735 210
 rect 1561 170 1573 186
 rect 1589 170 1601 186
-rect 1705 174 1718 217
+rect 1705 187 1712 203
+rect 1728 187 1735 203
+rect 1705 180 1735 187
+rect 1500 128 1530 135
+rect 1500 112 1507 128
+rect 1523 112 1530 128
+rect 1500 105 1530 112
 rect 1507 98 1520 105
 rect 1561 63 1601 170
 rect 1630 165 1660 172
 rect 1630 149 1637 165
 rect 1653 149 1660 165
 rect 1630 142 1660 149
-rect 1705 167 1735 174
-rect 1705 151 1712 167
-rect 1728 151 1735 167
-rect 1705 144 1735 151
 rect 1642 78 1655 142
-rect 1705 112 1718 144
-rect 1759 128 1799 302
-rect 1759 112 1771 128
-rect 1787 112 1799 128
-rect 2089 128 2129 302
-rect 2233 220 2246 227
-rect 2170 174 2183 217
+rect 1705 112 1718 180
+rect 1759 149 1772 302
+rect 1790 226 1803 302
+rect 1847 270 1860 302
+rect 2028 270 2041 302
+rect 1847 257 2041 270
+rect 1790 213 1860 226
+rect 1742 142 1772 149
+rect 1742 126 1749 142
+rect 1765 126 1772 142
+rect 1742 119 1772 126
+rect 1759 63 1772 119
+rect 1790 174 1820 181
+rect 1790 158 1797 174
+rect 1813 158 1820 174
+rect 1790 151 1820 158
+rect 1790 63 1803 151
+rect 1847 98 1860 213
+rect 1960 188 1973 257
+rect 2085 226 2098 302
+rect 2028 213 2098 226
+rect 1951 181 1981 188
+rect 1951 165 1958 181
+rect 1974 165 1981 181
+rect 1951 158 1981 165
+rect 1905 121 1935 128
+rect 1905 105 1912 121
+rect 1928 105 1935 121
+rect 1905 98 1935 105
+rect 2028 98 2041 213
+rect 2068 174 2098 181
+rect 2068 158 2075 174
+rect 2091 158 2098 174
+rect 2068 151 2098 158
+rect 1847 85 2041 98
+rect 1847 63 1860 85
+rect 2028 63 2041 85
+rect 2085 63 2098 151
+rect 2116 149 2129 302
+rect 2233 220 2246 247
+rect 2170 210 2183 217
+rect 2153 203 2183 210
+rect 2153 187 2160 203
+rect 2176 187 2183 203
 rect 2228 213 2258 220
 rect 2228 197 2235 213
 rect 2251 197 2258 213
 rect 2228 190 2258 197
-rect 2153 167 2183 174
+rect 2153 180 2183 187
+rect 2116 142 2146 149
+rect 2116 126 2123 142
+rect 2139 126 2146 142
+rect 2116 119 2146 126
+rect 2116 63 2129 119
+rect 2170 112 2183 180
 rect 2287 186 2327 302
-rect 2368 235 2381 242
+rect 2368 235 2381 257
 rect 2360 228 2390 235
 rect 2360 212 2367 228
 rect 2383 212 2390 228
 rect 2360 205 2390 212
-rect 2153 151 2160 167
-rect 2176 151 2183 167
-rect 2153 144 2183 151
-rect 1759 63 1799 112
-rect 1905 108 1935 115
-rect 1905 98 1912 108
-rect 1840 92 1912 98
-rect 1928 98 1935 108
-rect 2089 112 2101 128
-rect 2117 112 2129 128
-rect 1928 92 2048 98
-rect 1840 85 2048 92
-rect 1840 78 1853 85
-rect 2035 78 2048 85
-rect 2089 63 2129 112
-rect 2170 112 2183 144
 rect 2228 165 2258 172
 rect 2228 149 2235 165
 rect 2251 149 2258 165
@@ -979,13 +1056,17 @@ rect 2315 170 2327 186
 rect 2233 78 2246 142
 rect 2287 63 2327 170
 rect 2368 178 2381 205
-rect 2419 178 2432 242
-rect 2470 178 2483 217
+rect 2419 178 2432 257
+rect 2470 178 2483 287
 rect 2368 165 2483 178
 rect 2368 135 2381 165
-rect 2368 98 2381 105
 rect 2419 138 2432 165
-rect 2470 98 2483 165
+rect 2358 128 2388 135
+rect 2358 112 2365 128
+rect 2381 112 2388 128
+rect 2358 105 2388 112
+rect 2368 98 2381 105
+rect 2470 78 2483 165
 rect 45 30 58 48
 rect 205 30 218 48
 rect 256 30 269 48
@@ -993,10 +1074,12 @@ rect 307 30 320 48
 rect 361 30 401 48
 rect 442 30 455 48
 rect 505 30 518 48
-rect 559 30 599 48
-rect 640 30 653 48
-rect 835 30 848 48
-rect 889 30 929 48
+rect 559 30 572 48
+rect 590 30 603 48
+rect 647 30 660 48
+rect 828 30 841 48
+rect 885 30 898 48
+rect 916 30 929 48
 rect 970 30 983 48
 rect 1033 30 1046 48
 rect 1087 30 1127 48
@@ -1009,115 +1092,55 @@ rect 1507 30 1520 48
 rect 1561 30 1601 48
 rect 1642 30 1655 48
 rect 1705 30 1718 48
-rect 1759 30 1799 48
-rect 1840 30 1853 48
-rect 2035 30 2048 48
-rect 2089 30 2129 48
+rect 1759 30 1772 48
+rect 1790 30 1803 48
+rect 1847 30 1860 48
+rect 2028 30 2041 48
+rect 2085 30 2098 48
+rect 2116 30 2129 48
 rect 2170 30 2183 48
 rect 2233 30 2246 48
 rect 2287 30 2327 48
 rect 2368 30 2381 48
 rect 2419 30 2432 48
 rect 2470 30 2483 48
-rect 45 138 58 146
-rect 11 146 58 153
-rect 11 153 18 169
-rect 34 153 58 169
-rect 11 169 58 176
-rect 45 176 58 217
-rect 640 257 760 263
-rect 776 257 848 263
-rect 640 263 848 270
-rect 753 247 760 257
-rect 776 247 783 257
-rect 753 240 783 247
-rect 640 270 653 280
-rect 835 270 848 280
-rect 205 217 218 287
-rect 256 242 269 257
-rect 307 242 320 257
-rect 442 227 455 247
-rect 205 78 218 98
-rect 300 105 330 112
-rect 300 112 307 128
-rect 323 112 330 128
-rect 300 128 330 135
-rect 307 98 320 105
-rect 307 135 320 165
-rect 1270 217 1283 287
-rect 1219 242 1232 257
-rect 1168 242 1181 257
-rect 1033 227 1046 247
-rect 1270 78 1283 98
-rect 1158 105 1188 112
-rect 1181 112 1188 128
-rect 1158 112 1165 128
-rect 1158 128 1188 135
-rect 1168 98 1181 105
-rect 1168 135 1181 165
-rect 1840 257 1960 263
-rect 1976 257 2048 263
-rect 1840 263 2048 270
-rect 1953 247 1960 257
-rect 1976 247 1983 257
-rect 1953 240 1983 247
-rect 1840 270 1853 280
-rect 2035 270 2048 280
-rect 1405 217 1418 287
-rect 1456 242 1469 257
-rect 1507 242 1520 257
-rect 1642 227 1655 247
-rect 1405 78 1418 98
-rect 1500 105 1530 112
-rect 1500 112 1507 128
-rect 1523 112 1530 128
-rect 1500 128 1530 135
-rect 1507 98 1520 105
-rect 1507 135 1520 165
-rect 2470 217 2483 287
-rect 2419 242 2432 257
-rect 2368 242 2381 257
-rect 2233 227 2246 247
-rect 2470 78 2483 98
-rect 2358 105 2388 112
-rect 2381 112 2388 128
-rect 2358 112 2365 128
-rect 2358 128 2388 135
-rect 2368 98 2381 105
-rect 2368 135 2381 165
 << polycont >>
+rect 18 158 34 174
 rect 305 212 321 228
 rect 437 197 453 213
 rect 373 170 389 186
+rect 512 187 528 203
+rect 307 112 323 128
 rect 437 149 453 165
-rect 512 151 528 167
-rect 571 112 587 128
+rect 549 126 565 142
+rect 597 158 613 174
+rect 758 165 774 181
+rect 712 105 728 121
+rect 875 158 891 174
+rect 960 187 976 203
 rect 1035 197 1051 213
+rect 923 126 939 142
 rect 1167 212 1183 228
-rect 960 151 976 167
-rect 712 92 728 108
-rect 901 112 917 128
 rect 1035 149 1051 165
 rect 1099 170 1115 186
+rect 1165 112 1181 128
 rect 1505 212 1521 228
 rect 1637 197 1653 213
 rect 1573 170 1589 186
+rect 1712 187 1728 203
+rect 1507 112 1523 128
 rect 1637 149 1653 165
-rect 1712 151 1728 167
-rect 1771 112 1787 128
+rect 1749 126 1765 142
+rect 1797 158 1813 174
+rect 1958 165 1974 181
+rect 1912 105 1928 121
+rect 2075 158 2091 174
+rect 2160 187 2176 203
 rect 2235 197 2251 213
+rect 2123 126 2139 142
 rect 2367 212 2383 228
-rect 2160 151 2176 167
-rect 1912 92 1928 108
-rect 2101 112 2117 128
 rect 2235 149 2251 165
 rect 2299 170 2315 186
-rect 18 153 34 169
-rect 760 247 776 263
-rect 307 112 323 128
-rect 1165 112 1181 128
-rect 1960 247 1976 263
-rect 1507 112 1523 128
 rect 2365 112 2381 128
 << metal1 >>
 rect 0 386 2544 400
@@ -1199,7 +1222,10 @@ rect 64 240 69 242
 rect 85 240 90 242
 rect 64 220 67 240
 rect 87 220 90 240
-rect 11 144 41 151
+rect 11 174 41 178
+rect 11 158 18 174
+rect 34 158 41 174
+rect 11 144 41 158
 rect 11 124 16 144
 rect 36 124 41 144
 rect 11 121 41 124
@@ -1241,23 +1267,37 @@ rect 430 167 460 176
 rect 430 147 435 167
 rect 455 147 460 167
 rect 430 146 460 147
-rect 478 128 494 294
+rect 478 149 494 294
 rect 529 310 545 356
 rect 529 289 545 294
-rect 613 310 629 315
-rect 613 172 629 294
-rect 657 313 687 321
+rect 617 310 633 315
+rect 617 221 633 294
+rect 657 313 694 321
 rect 657 293 662 313
-rect 682 293 687 313
-rect 657 291 687 293
-rect 801 313 831 321
-rect 801 293 806 313
+rect 682 310 694 313
+rect 690 294 694 310
+rect 682 293 694 294
+rect 657 288 694 293
+rect 794 313 831 321
+rect 794 310 806 313
+rect 794 294 798 310
+rect 794 293 806 294
 rect 826 293 831 313
-rect 801 291 831 293
-rect 859 310 875 315
-rect 512 167 629 172
-rect 528 151 629 167
-rect 512 146 629 151
+rect 794 288 831 293
+rect 855 310 871 315
+rect 855 221 871 294
+rect 943 310 959 356
+rect 943 289 959 294
+rect 994 310 1010 315
+rect 512 205 676 221
+rect 512 203 528 205
+rect 512 182 528 187
+rect 590 176 620 181
+rect 590 156 595 176
+rect 615 156 620 176
+rect 590 151 620 156
+rect 478 142 566 149
+rect 302 112 307 128
 rect 323 112 431 128
 rect 178 50 194 55
 rect 229 71 245 76
@@ -1270,35 +1310,25 @@ rect 331 71 347 76
 rect 331 22 347 55
 rect 415 71 431 112
 rect 415 50 431 55
-rect 478 112 571 128
-rect 587 112 592 128
-rect 478 71 494 112
-rect 478 50 494 55
-rect 529 71 545 76
-rect 529 22 545 55
-rect 613 71 629 146
-rect 859 172 875 294
-rect 943 310 959 356
-rect 943 289 959 294
-rect 994 310 1010 315
-rect 859 167 976 172
-rect 859 151 960 167
-rect 859 146 976 151
-rect 705 110 735 115
-rect 705 90 710 110
-rect 730 90 735 110
-rect 705 85 735 90
-rect 613 50 629 55
-rect 657 71 687 73
-rect 657 51 662 71
-rect 682 51 687 71
-rect 657 43 687 51
-rect 801 71 831 73
-rect 801 51 806 71
-rect 826 51 831 71
-rect 801 43 831 51
-rect 859 71 875 146
-rect 994 128 1010 294
+rect 478 126 549 142
+rect 565 126 566 142
+rect 660 133 676 205
+rect 812 205 976 221
+rect 751 183 781 188
+rect 751 163 756 183
+rect 776 163 781 183
+rect 751 158 781 163
+rect 478 119 566 126
+rect 478 71 494 119
+rect 617 117 676 133
+rect 812 133 828 205
+rect 960 203 976 205
+rect 960 182 976 187
+rect 868 176 898 181
+rect 868 156 873 176
+rect 893 156 898 176
+rect 868 151 898 156
+rect 994 149 1010 294
 rect 1057 310 1073 315
 rect 1057 269 1073 294
 rect 1141 310 1157 356
@@ -1320,20 +1350,46 @@ rect 1167 228 1183 253
 rect 1167 207 1183 212
 rect 1028 195 1058 197
 rect 1294 186 1310 294
+rect 922 142 1010 149
 rect 1028 167 1058 176
 rect 1094 170 1099 186
 rect 1115 170 1310 186
 rect 1028 147 1033 167
 rect 1053 147 1058 167
 rect 1028 146 1058 147
-rect 896 112 901 128
-rect 917 112 1010 128
-rect 859 50 875 55
+rect 705 123 735 128
+rect 478 50 494 55
+rect 529 71 545 76
+rect 529 22 545 55
+rect 617 71 633 117
+rect 705 103 710 123
+rect 730 103 735 123
+rect 812 117 871 133
+rect 922 126 923 142
+rect 939 126 1010 142
+rect 922 119 1010 126
+rect 705 98 735 103
+rect 617 50 633 55
+rect 657 73 694 76
+rect 657 51 662 73
+rect 682 71 694 73
+rect 690 55 694 71
+rect 682 51 694 55
+rect 657 43 694 51
+rect 794 73 831 76
+rect 794 71 806 73
+rect 794 55 798 71
+rect 794 51 806 55
+rect 826 51 831 73
+rect 794 43 831 51
+rect 855 71 871 117
+rect 855 50 871 55
 rect 943 71 959 76
 rect 943 22 959 55
-rect 994 71 1010 112
+rect 994 71 1010 119
 rect 994 50 1010 55
 rect 1057 112 1165 128
+rect 1181 112 1186 128
 rect 1057 71 1073 112
 rect 1057 50 1073 55
 rect 1141 71 1157 76
@@ -1375,23 +1431,37 @@ rect 1630 167 1660 176
 rect 1630 147 1635 167
 rect 1655 147 1660 167
 rect 1630 146 1660 147
-rect 1678 128 1694 294
+rect 1678 149 1694 294
 rect 1729 310 1745 356
 rect 1729 289 1745 294
-rect 1813 310 1829 315
-rect 1813 172 1829 294
-rect 1857 313 1887 321
+rect 1817 310 1833 315
+rect 1817 221 1833 294
+rect 1857 313 1894 321
 rect 1857 293 1862 313
-rect 1882 293 1887 313
-rect 1857 291 1887 293
-rect 2001 313 2031 321
-rect 2001 293 2006 313
+rect 1882 310 1894 313
+rect 1890 294 1894 310
+rect 1882 293 1894 294
+rect 1857 288 1894 293
+rect 1994 313 2031 321
+rect 1994 310 2006 313
+rect 1994 294 1998 310
+rect 1994 293 2006 294
 rect 2026 293 2031 313
-rect 2001 291 2031 293
-rect 2059 310 2075 315
-rect 1712 167 1829 172
-rect 1728 151 1829 167
-rect 1712 146 1829 151
+rect 1994 288 2031 293
+rect 2055 310 2071 315
+rect 2055 221 2071 294
+rect 2143 310 2159 356
+rect 2143 289 2159 294
+rect 2194 310 2210 315
+rect 1712 205 1876 221
+rect 1712 203 1728 205
+rect 1712 182 1728 187
+rect 1790 176 1820 181
+rect 1790 156 1795 176
+rect 1815 156 1820 176
+rect 1790 151 1820 156
+rect 1678 142 1766 149
+rect 1502 112 1507 128
 rect 1523 112 1631 128
 rect 1378 50 1394 55
 rect 1429 71 1445 76
@@ -1404,35 +1474,25 @@ rect 1531 71 1547 76
 rect 1531 22 1547 55
 rect 1615 71 1631 112
 rect 1615 50 1631 55
-rect 1678 112 1771 128
-rect 1787 112 1792 128
-rect 1678 71 1694 112
-rect 1678 50 1694 55
-rect 1729 71 1745 76
-rect 1729 22 1745 55
-rect 1813 71 1829 146
-rect 2059 172 2075 294
-rect 2143 310 2159 356
-rect 2143 289 2159 294
-rect 2194 310 2210 315
-rect 2059 167 2176 172
-rect 2059 151 2160 167
-rect 2059 146 2176 151
-rect 1905 110 1935 115
-rect 1905 90 1910 110
-rect 1930 90 1935 110
-rect 1905 85 1935 90
-rect 1813 50 1829 55
-rect 1857 71 1887 73
-rect 1857 51 1862 71
-rect 1882 51 1887 71
-rect 1857 43 1887 51
-rect 2001 71 2031 73
-rect 2001 51 2006 71
-rect 2026 51 2031 71
-rect 2001 43 2031 51
-rect 2059 71 2075 146
-rect 2194 128 2210 294
+rect 1678 126 1749 142
+rect 1765 126 1766 142
+rect 1860 133 1876 205
+rect 2012 205 2176 221
+rect 1951 183 1981 188
+rect 1951 163 1956 183
+rect 1976 163 1981 183
+rect 1951 158 1981 163
+rect 1678 119 1766 126
+rect 1678 71 1694 119
+rect 1817 117 1876 133
+rect 2012 133 2028 205
+rect 2160 203 2176 205
+rect 2160 182 2176 187
+rect 2068 176 2098 181
+rect 2068 156 2073 176
+rect 2093 156 2098 176
+rect 2068 151 2098 156
+rect 2194 149 2210 294
 rect 2257 310 2273 315
 rect 2257 269 2273 294
 rect 2341 310 2357 356
@@ -1454,20 +1514,46 @@ rect 2367 228 2383 253
 rect 2367 207 2383 212
 rect 2228 195 2258 197
 rect 2494 186 2510 294
+rect 2122 142 2210 149
 rect 2228 167 2258 176
 rect 2294 170 2299 186
 rect 2315 170 2510 186
 rect 2228 147 2233 167
 rect 2253 147 2258 167
 rect 2228 146 2258 147
-rect 2096 112 2101 128
-rect 2117 112 2210 128
-rect 2059 50 2075 55
+rect 1905 123 1935 128
+rect 1678 50 1694 55
+rect 1729 71 1745 76
+rect 1729 22 1745 55
+rect 1817 71 1833 117
+rect 1905 103 1910 123
+rect 1930 103 1935 123
+rect 2012 117 2071 133
+rect 2122 126 2123 142
+rect 2139 126 2210 142
+rect 2122 119 2210 126
+rect 1905 98 1935 103
+rect 1817 50 1833 55
+rect 1857 73 1894 76
+rect 1857 51 1862 73
+rect 1882 71 1894 73
+rect 1890 55 1894 71
+rect 1882 51 1894 55
+rect 1857 43 1894 51
+rect 1994 73 2031 76
+rect 1994 71 2006 73
+rect 1994 55 1998 71
+rect 1994 51 2006 55
+rect 2026 51 2031 73
+rect 1994 43 2031 51
+rect 2055 71 2071 117
+rect 2055 50 2071 55
 rect 2143 71 2159 76
 rect 2143 22 2159 55
-rect 2194 71 2210 112
+rect 2194 71 2210 119
 rect 2194 50 2210 55
 rect 2257 112 2365 128
+rect 2381 112 2386 128
 rect 2257 71 2273 112
 rect 2257 50 2273 55
 rect 2341 71 2357 76
@@ -1536,19 +1622,6 @@ rect 2432 -8 2464 8
 rect 2480 -8 2512 8
 rect 2528 -8 2544 8
 rect 0 -22 2544 -8
-rect 11 151 41 178
-rect 753 240 783 245
-rect 753 265 783 270
-rect 753 245 758 265
-rect 778 245 783 265
-rect 302 112 307 128
-rect 1181 112 1186 128
-rect 1953 240 1983 245
-rect 1953 265 1983 270
-rect 1953 245 1958 265
-rect 1978 245 1983 265
-rect 1502 112 1507 128
-rect 2381 112 2386 128
 << via1 >>
 rect 16 310 36 315
 rect 16 295 18 310
@@ -1558,11 +1631,7 @@ rect 67 226 69 240
 rect 69 226 85 240
 rect 85 226 87 240
 rect 67 220 87 226
-rect 16 142 36 144
-rect 16 126 18 142
-rect 18 126 34 142
-rect 34 126 36 142
-rect 16 124 36 126
+rect 16 124 36 144
 rect 278 310 298 313
 rect 278 294 280 310
 rect 280 294 296 310
@@ -1578,32 +1647,32 @@ rect 437 149 453 165
 rect 453 149 455 165
 rect 435 147 455 149
 rect 662 310 682 313
-rect 662 294 664 310
-rect 664 294 680 310
-rect 680 294 682 310
+rect 662 294 674 310
+rect 674 294 682 310
 rect 662 293 682 294
 rect 806 310 826 313
-rect 806 294 808 310
-rect 808 294 824 310
-rect 824 294 826 310
+rect 806 294 814 310
+rect 814 294 826 310
 rect 806 293 826 294
+rect 595 174 615 176
+rect 595 158 597 174
+rect 597 158 613 174
+rect 613 158 615 174
+rect 595 156 615 158
 rect 278 55 280 71
 rect 280 55 296 71
 rect 296 55 298 71
 rect 278 51 298 55
-rect 710 108 730 110
-rect 710 92 712 108
-rect 712 92 728 108
-rect 728 92 730 108
-rect 710 90 730 92
-rect 662 55 664 71
-rect 664 55 680 71
-rect 680 55 682 71
-rect 662 51 682 55
-rect 806 55 808 71
-rect 808 55 824 71
-rect 824 55 826 71
-rect 806 51 826 55
+rect 756 181 776 183
+rect 756 165 758 181
+rect 758 165 774 181
+rect 774 165 776 181
+rect 756 163 776 165
+rect 873 174 893 176
+rect 873 158 875 174
+rect 875 158 891 174
+rect 891 158 893 174
+rect 873 156 893 158
 rect 1190 310 1210 313
 rect 1190 294 1192 310
 rect 1192 294 1208 310
@@ -1618,6 +1687,19 @@ rect 1033 149 1035 165
 rect 1035 149 1051 165
 rect 1051 149 1053 165
 rect 1033 147 1053 149
+rect 710 121 730 123
+rect 710 105 712 121
+rect 712 105 728 121
+rect 728 105 730 121
+rect 710 103 730 105
+rect 662 71 682 73
+rect 662 55 674 71
+rect 674 55 682 71
+rect 662 51 682 55
+rect 806 71 826 73
+rect 806 55 814 71
+rect 814 55 826 71
+rect 806 51 826 55
 rect 1190 55 1192 71
 rect 1192 55 1208 71
 rect 1208 55 1210 71
@@ -1637,32 +1719,32 @@ rect 1637 149 1653 165
 rect 1653 149 1655 165
 rect 1635 147 1655 149
 rect 1862 310 1882 313
-rect 1862 294 1864 310
-rect 1864 294 1880 310
-rect 1880 294 1882 310
+rect 1862 294 1874 310
+rect 1874 294 1882 310
 rect 1862 293 1882 294
 rect 2006 310 2026 313
-rect 2006 294 2008 310
-rect 2008 294 2024 310
-rect 2024 294 2026 310
+rect 2006 294 2014 310
+rect 2014 294 2026 310
 rect 2006 293 2026 294
+rect 1795 174 1815 176
+rect 1795 158 1797 174
+rect 1797 158 1813 174
+rect 1813 158 1815 174
+rect 1795 156 1815 158
 rect 1478 55 1480 71
 rect 1480 55 1496 71
 rect 1496 55 1498 71
 rect 1478 51 1498 55
-rect 1910 108 1930 110
-rect 1910 92 1912 108
-rect 1912 92 1928 108
-rect 1928 92 1930 108
-rect 1910 90 1930 92
-rect 1862 55 1864 71
-rect 1864 55 1880 71
-rect 1880 55 1882 71
-rect 1862 51 1882 55
-rect 2006 55 2008 71
-rect 2008 55 2024 71
-rect 2024 55 2026 71
-rect 2006 51 2026 55
+rect 1956 181 1976 183
+rect 1956 165 1958 181
+rect 1958 165 1974 181
+rect 1974 165 1976 181
+rect 1956 163 1976 165
+rect 2073 174 2093 176
+rect 2073 158 2075 174
+rect 2075 158 2091 174
+rect 2091 158 2093 174
+rect 2073 156 2093 158
 rect 2390 310 2410 313
 rect 2390 294 2392 310
 rect 2392 294 2408 310
@@ -1677,12 +1759,23 @@ rect 2233 149 2235 165
 rect 2235 149 2251 165
 rect 2251 149 2253 165
 rect 2233 147 2253 149
+rect 1910 121 1930 123
+rect 1910 105 1912 121
+rect 1912 105 1928 121
+rect 1928 105 1930 121
+rect 1910 103 1930 105
+rect 1862 71 1882 73
+rect 1862 55 1874 71
+rect 1874 55 1882 71
+rect 1862 51 1882 55
+rect 2006 71 2026 73
+rect 2006 55 2014 71
+rect 2014 55 2026 71
+rect 2006 51 2026 55
 rect 2390 55 2392 71
 rect 2392 55 2408 71
 rect 2408 55 2410 71
 rect 2390 51 2410 55
-rect 758 245 778 265
-rect 1958 245 1978 265
 << metal2 >>
 rect 13 346 39 351
 rect 13 326 16 346
@@ -1716,21 +1809,29 @@ rect 402 158 407 178
 rect 427 167 455 178
 rect 427 158 435 167
 rect 402 147 435 158
+rect 586 178 624 185
+rect 586 156 595 178
+rect 615 156 624 178
+rect 586 147 624 156
 rect 402 142 455 147
 rect 278 0 298 51
-rect 662 71 682 293
+rect 662 73 682 293
 rect 806 313 826 378
 rect 710 262 730 267
-rect 710 110 730 242
-rect 758 178 778 245
-rect 758 153 778 158
-rect 710 85 730 90
+rect 710 123 730 242
+rect 756 183 776 202
+rect 756 130 776 158
+rect 710 85 730 103
 rect 662 46 682 51
-rect 806 71 826 293
+rect 806 73 826 293
 rect 1190 313 1210 318
 rect 1033 262 1053 280
 rect 1033 230 1053 242
 rect 1033 205 1053 210
+rect 864 178 902 185
+rect 864 156 873 178
+rect 893 156 902 178
+rect 864 147 902 156
 rect 1033 178 1086 183
 rect 1033 167 1061 178
 rect 1053 158 1061 167
@@ -1751,21 +1852,29 @@ rect 1602 158 1607 178
 rect 1627 167 1655 178
 rect 1627 158 1635 167
 rect 1602 147 1635 158
+rect 1786 178 1824 185
+rect 1786 156 1795 178
+rect 1815 156 1824 178
+rect 1786 147 1824 156
 rect 1602 142 1655 147
 rect 1478 0 1498 51
-rect 1862 71 1882 293
+rect 1862 73 1882 293
 rect 2006 313 2026 378
 rect 1910 262 1930 267
-rect 1910 110 1930 242
-rect 1958 178 1978 245
-rect 1958 153 1978 158
-rect 1910 85 1930 90
+rect 1910 123 1930 242
+rect 1956 183 1976 202
+rect 1956 130 1976 158
+rect 1910 85 1930 103
 rect 1862 46 1882 51
-rect 2006 71 2026 293
+rect 2006 73 2026 293
 rect 2390 313 2410 318
 rect 2233 262 2253 280
 rect 2233 230 2253 242
 rect 2233 205 2253 210
+rect 2064 178 2102 185
+rect 2064 156 2073 178
+rect 2093 156 2102 178
+rect 2064 147 2102 156
 rect 2233 178 2286 183
 rect 2233 167 2261 178
 rect 2253 158 2261 167
@@ -1775,23 +1884,31 @@ rect 2233 142 2286 147
 rect 2006 46 2026 51
 rect 2390 71 2410 293
 rect 2390 0 2410 51
-rect 758 265 778 270
-rect 1958 265 1978 270
 << via2 >>
 rect 16 326 36 346
 rect 67 242 87 262
 rect 16 158 36 178
 rect 435 242 455 262
 rect 407 158 427 178
+rect 595 176 615 178
+rect 595 158 615 176
 rect 710 242 730 262
-rect 758 158 778 178
+rect 756 163 776 178
+rect 756 158 776 163
 rect 1033 242 1053 262
+rect 873 176 893 178
+rect 873 158 893 176
 rect 1061 158 1081 178
 rect 1635 242 1655 262
 rect 1607 158 1627 178
+rect 1795 176 1815 178
+rect 1795 158 1815 176
 rect 1910 242 1930 262
-rect 1958 158 1978 178
+rect 1956 163 1976 178
+rect 1956 158 1976 163
 rect 2233 242 2253 262
+rect 2073 176 2093 178
+rect 2073 158 2093 176
 rect 2261 158 2281 178
 << metal3 >>
 rect 0 346 2544 358
@@ -1808,11 +1925,15 @@ rect 1930 242 2233 262
 rect 2253 242 2258 262
 rect 0 158 16 178
 rect 36 158 407 178
-rect 427 158 758 178
-rect 778 158 1061 178
+rect 427 158 595 178
+rect 615 158 756 178
+rect 776 158 873 178
+rect 893 158 1061 178
 rect 1081 158 1607 178
-rect 1627 158 1958 178
-rect 1978 158 2261 178
+rect 1627 158 1795 178
+rect 1815 158 1956 178
+rect 1976 158 2073 178
+rect 2093 158 2261 178
 rect 2281 158 2286 178
 rect 0 32 2544 52
 << labels >>
@@ -1846,5 +1967,5 @@ port 13 nsew ground bidirectional
 string FIXED_BBOX 0 0 2544 378
 string LEFclass BLOCK
 string LEFsymmetry X Y
-string MASKHINTS_PSD -7 -18 2551 18 -7 176 2551 360
+string MASKHINTS_PSD -7 176 2551 360 -7 -18 2551 18
 << end >>
