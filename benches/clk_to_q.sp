@@ -26,16 +26,16 @@ vrst   rstb   0 pwl(0 0 0.5n 0 0.55n {vdd})
 * ============================================================================
 
 * One group behind the bank's clock buffer. The rest of the bank's CK pin
-* is lumped: specification section 6.9 sums the whole pin to 20.18 fF from
+* is lumped: specification section 6.9 sums the whole pin to 20.20 fF from
 * the ck_cap and ck_cap_tapdecap benches at ss, and the group's own 1.762 fF
-* of driver and 2.247 fF of cu_dff4_mb are in the extracted netlists here.
+* of driver and 2.252 fF of cu_dff4_mb are in the extracted netlists here.
 .param width_driver     = 2.40
 .param width_dff4       = 25.44
 .param width_tapdecap   = 25.92
 .param width_end        = 2.116
 .param ck_driver_per_um = 0.27904f
 .param ck_driver_stage  = 1.0921f
-.param ck_dff4_per_um   = 0.088309f
+.param ck_dff4_per_um   = 0.088531f
 .param ck_wire_per_um   = 0.073955f
 .param ck_driver = {width_driver * ck_driver_per_um + ck_driver_stage}
 .param ck_dff4   = {width_dff4 * ck_dff4_per_um}

@@ -62,7 +62,7 @@ cq15   q15 0 30f
 * cu_bank16 is not tiled yet, so its CK pin is a lumped capacitor. Each
 * slice's share is its width times its CK figure at ss, from
 * `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at
-* commit da136c5. The driver's figure is the CK wiring beyond its devices
+* commit da136c5, and that of cu_dff4_mb at commit c1c72d9. The driver's figure is the CK wiring beyond its devices
 * plus its first stage, 1.762 fF in all. cu_end_slice is not drawn, so its
 * planned 8 um2 give its width and the bare CK wire of cu_tapdecap_slice
 * its figure. At tt the driver's first stage adds
@@ -73,7 +73,7 @@ cq15   q15 0 30f
 .param width_end        = 2.116
 .param ck_driver_per_um = 0.27904f
 .param ck_driver_stage  = 1.0921f
-.param ck_dff4_per_um   = 0.088309f
+.param ck_dff4_per_um   = 0.088531f
 .param ck_wire_per_um   = 0.073955f
 .param bank_ck = {4 * (width_driver * ck_driver_per_um + ck_driver_stage)
 +                + 4 * width_dff4 * ck_dff4_per_um

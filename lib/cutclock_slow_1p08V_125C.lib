@@ -200,69 +200,69 @@ library (cutclock_slow_1p08V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 2688.98;
+    cell_leakage_power : 2496.52;
     leakage_power () {
-      value : 2315.72;
+      value : 2189.32;
       when : "!LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2315.72;
+      value : 2189.32;
       when : "!LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 2374.7;
+      value : 2094.16;
       when : "!LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 2374.7;
+      value : 2094.16;
       when : "!LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 2374.7;
+      value : 2094.16;
       when : "!LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2374.7;
+      value : 2094.16;
       when : "!LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 2433.68;
+      value : 1999;
       when : "!LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 2433.68;
+      value : 1999;
       when : "!LCK&D0&D1&CK";
     }
     leakage_power () {
-      value : 2576.24;
+      value : 2496.52;
       when : "LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2576.24;
+      value : 2496.52;
       when : "LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 2632.61;
+      value : 2383.99;
       when : "LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 2632.61;
+      value : 2383.99;
       when : "LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 2632.61;
+      value : 2383.99;
       when : "LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2632.61;
+      value : 2383.99;
       when : "LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 2688.98;
+      value : 2271.47;
       when : "LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 2688.98;
+      value : 2271.47;
       when : "LCK&D0&D1&CK";
     }
     ff (IQ0, IQ0N) {
@@ -277,44 +277,44 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00857164;
-      rise_capacitance : 0.00857127;
-      fall_capacitance : 0.008572;
+      capacitance : 0.0097363;
+      rise_capacitance : 0.00973584;
+      fall_capacitance : 0.00973675;
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.182859;
-      min_pulse_width_low : 0.21675;
+      min_pulse_width_low : 0.212984;
       internal_power () {
         when : "D0&D1";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00559875, 0.00524587, 0.0052162");
+          values ("0.00649752, 0.00612934, 0.00609741");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.004431, 0.00403539, 0.00405178");
+          values ("0.00469236, 0.00427185, 0.00425353");
         }
       }
       internal_power () {
         when : "!D0&!D1";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00616522, 0.00581919, 0.00579444");
+          values ("0.0069182, 0.00655595, 0.00653604");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00418096, 0.00375364, 0.00376854");
+          values ("0.00432325, 0.00379112, 0.0037148");
         }
       }
       internal_power () {
         when : "(D0|D1)&(!D0|!D1)";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00588198, 0.00553253, 0.00550532");
+          values ("0.00670786, 0.00634264, 0.00631672");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00430598, 0.00389451, 0.00391016");
+          values ("0.0045078, 0.00403148, 0.00398416");
         }
       }
     }
@@ -322,9 +322,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00138608;
-      rise_capacitance : 0.00138608;
-      fall_capacitance : 0.00138608;
+      capacitance : 0.00523369;
+      rise_capacitance : 0.00523328;
+      fall_capacitance : 0.0052341;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -333,16 +333,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.203125, 0.296875", \
-            "0.255859, 0.349609" \
+            "0.185547, 0.255859", \
+            "0.244141, 0.308594" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0800781, 0.15625", \
-            "0.0566406, 0.126953" \
+            "0.0742188, 0.138672", \
+            "0.0449219, 0.109375" \
           );
         }
       }
@@ -353,16 +353,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.078125, -0.160156", \
-            "-0.21875, -0.3125" \
+            "-0.0546875, -0.0546875", \
+            "-0.130859, -0.189453" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00390625, -0.0136719", \
-            "0.015625, -0.0488281" \
+            "0.00390625, 0.00390625", \
+            "0.0214844, -0.03125" \
           );
         }
       }
@@ -371,9 +371,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00131966;
-      rise_capacitance : 0.00131966;
-      fall_capacitance : 0.00131966;
+      capacitance : 0.00512191;
+      rise_capacitance : 0.0051215;
+      fall_capacitance : 0.00512231;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -382,16 +382,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.208984, 0.296875", \
-            "0.255859, 0.349609" \
+            "0.185547, 0.255859", \
+            "0.244141, 0.308594" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0800781, 0.15625", \
-            "0.0507812, 0.126953" \
+            "0.0742188, 0.138672", \
+            "0.0449219, 0.109375" \
           );
         }
       }
@@ -402,16 +402,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0839844, -0.166016", \
-            "-0.224609, -0.3125" \
+            "-0.0546875, -0.0546875", \
+            "-0.136719, -0.189453" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00390625, -0.0136719", \
-            "0.0214844, -0.0488281" \
+            "0.00390625, 0.00390625", \
+            "0.0273438, -0.03125" \
           );
         }
       }
@@ -420,9 +420,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00117105;
-      rise_capacitance : 0.00117105;
-      fall_capacitance : 0.00117105;
+      capacitance : 0.00117388;
+      rise_capacitance : 0.00117388;
+      fall_capacitance : 0.00117388;
       max_transition : 0.3294;
     }
     pin (Q0) {
@@ -439,36 +439,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.155992, 0.23062, 0.289987, 0.39354, 0.593941", \
-            "0.193636, 0.268164, 0.327464, 0.431049, 0.631532", \
-            "0.306181, 0.379576, 0.438446, 0.541853, 0.742466" \
+            "0.156315, 0.231037, 0.29038, 0.393884, 0.59425", \
+            "0.194041, 0.268632, 0.327891, 0.431417, 0.631862", \
+            "0.307285, 0.380735, 0.439577, 0.542937, 0.743517" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0558471, 0.119244, 0.182228, 0.313769, 0.591803", \
-            "0.0559982, 0.119344, 0.182315, 0.313796, 0.591817", \
-            "0.0571577, 0.119364, 0.182163, 0.313673, 0.591783" \
+            "0.0560322, 0.119298, 0.182201, 0.313691, 0.591745", \
+            "0.0561761, 0.119378, 0.182239, 0.313698, 0.591748", \
+            "0.0573109, 0.11939, 0.182131, 0.313593, 0.591724" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.193453, 0.257964, 0.298532, 0.358657, 0.4589", \
-            "0.230637, 0.295211, 0.335793, 0.395944, 0.496204", \
-            "0.327253, 0.392051, 0.432671, 0.49286, 0.593137" \
+            "0.19644, 0.261017, 0.301482, 0.361397, 0.461403", \
+            "0.2338, 0.298441, 0.338901, 0.398836, 0.498854", \
+            "0.329953, 0.394792, 0.435298, 0.49527, 0.595305" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0638883, 0.0970566, 0.122481, 0.172395, 0.28667", \
-            "0.0641055, 0.0971817, 0.122607, 0.172477, 0.286703", \
-            "0.064543, 0.0975268, 0.122877, 0.172631, 0.286756" \
+            "0.0645764, 0.0971567, 0.122289, 0.171961, 0.286251", \
+            "0.0647502, 0.0972861, 0.122409, 0.172044, 0.286275", \
+            "0.0652253, 0.0975866, 0.122639, 0.172178, 0.286328" \
           );
         }
       }
@@ -478,18 +478,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00868306, 0.00881368, 0.00894694, 0.00905752, 0.00913956", \
-            "0.0087025, 0.00881527, 0.00893678, 0.00904655, 0.00914363", \
-            "0.00900623, 0.00901622, 0.00909899, 0.00919428, 0.00931305" \
+            "0.00877057, 0.00890241, 0.0090349, 0.00914588, 0.00922663", \
+            "0.00879177, 0.00890522, 0.00902607, 0.00913628, 0.00923243", \
+            "0.00909508, 0.00910429, 0.00918638, 0.00928186, 0.00940036" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0124645, 0.0121922, 0.0122218, 0.012259, 0.0123071", \
-            "0.012558, 0.0122883, 0.0123092, 0.012344, 0.0123895", \
-            "0.0130348, 0.0127591, 0.0127692, 0.0128025, 0.0128424" \
+            "0.0124765, 0.0121949, 0.0122229, 0.0122602, 0.0123083", \
+            "0.0125804, 0.0123013, 0.0123206, 0.0123556, 0.0124012", \
+            "0.0130566, 0.0127727, 0.0127815, 0.0128146, 0.0128545" \
           );
         }
       }
@@ -508,36 +508,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.155256, 0.229788, 0.289032, 0.392474, 0.592906", \
-            "0.192978, 0.267459, 0.326646, 0.430101, 0.630593", \
-            "0.305622, 0.379131, 0.437939, 0.541227, 0.741805" \
+            "0.155284, 0.229856, 0.289068, 0.39246, 0.592859", \
+            "0.193106, 0.267595, 0.326733, 0.43013, 0.630587", \
+            "0.306555, 0.380087, 0.438862, 0.5421, 0.742651" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0553768, 0.118794, 0.181714, 0.313315, 0.59152", \
-            "0.0555032, 0.118905, 0.181841, 0.313358, 0.591532", \
-            "0.0567248, 0.119037, 0.18176, 0.313287, 0.591512" \
+            "0.0554566, 0.118797, 0.181653, 0.313232, 0.591464", \
+            "0.055587, 0.118868, 0.181742, 0.313248, 0.591463", \
+            "0.0568527, 0.119044, 0.181711, 0.313207, 0.591456" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.194729, 0.259581, 0.300347, 0.360443, 0.460799", \
-            "0.231731, 0.296616, 0.337383, 0.397487, 0.497849", \
-            "0.327845, 0.392801, 0.433584, 0.493723, 0.594112" \
+            "0.197825, 0.262741, 0.303374, 0.36325, 0.463355", \
+            "0.234984, 0.299925, 0.340561, 0.400452, 0.500569", \
+            "0.330652, 0.395658, 0.436313, 0.496228, 0.596364" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0644089, 0.0972209, 0.122471, 0.172246, 0.286505", \
-            "0.0644837, 0.0972925, 0.122529, 0.172291, 0.286511", \
-            "0.0647538, 0.0974809, 0.122684, 0.172362, 0.286548" \
+            "0.0649839, 0.0973087, 0.122264, 0.171816, 0.28607", \
+            "0.065149, 0.0973545, 0.122326, 0.171842, 0.286095", \
+            "0.0653948, 0.0975291, 0.12244, 0.171916, 0.286101" \
           );
         }
       }
@@ -547,18 +547,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00853234, 0.00866296, 0.00879622, 0.0089068, 0.00898884", \
-            "0.00855178, 0.00866455, 0.00878606, 0.00889582, 0.00899291", \
-            "0.0088555, 0.0088655, 0.00894827, 0.00904356, 0.00916233" \
+            "0.0085943, 0.00872615, 0.00885863, 0.00896961, 0.00905037", \
+            "0.0086155, 0.00872895, 0.0088498, 0.00896001, 0.00905616", \
+            "0.00891881, 0.00892802, 0.00901011, 0.00910559, 0.00922409" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.012433, 0.0121606, 0.0121903, 0.0122275, 0.0122755", \
-            "0.0125265, 0.0122567, 0.0122776, 0.0123124, 0.012358", \
-            "0.0130032, 0.0127276, 0.0127376, 0.012771, 0.0128108" \
+            "0.0124446, 0.0121631, 0.012191, 0.0122284, 0.0122765", \
+            "0.0125485, 0.0122694, 0.0122887, 0.0123238, 0.0123694", \
+            "0.0130247, 0.0127408, 0.0127497, 0.0127827, 0.0128227" \
           );
         }
       }
@@ -578,261 +578,261 @@ library (cutclock_slow_1p08V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 4951.63;
+    cell_leakage_power : 4566.28;
     leakage_power () {
-      value : 4461.57;
+      value : 4193.72;
       when : "!LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4461.57;
+      value : 4193.72;
       when : "!LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4520.56;
+      value : 4098.56;
       when : "!LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4520.56;
+      value : 4098.56;
       when : "!LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4520.56;
+      value : 4098.56;
       when : "!LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4520.56;
+      value : 4098.56;
       when : "!LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4520.56;
+      value : 4098.56;
       when : "!LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4520.56;
+      value : 4098.56;
       when : "!LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4638.52;
+      value : 3908.25;
       when : "!LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4638.52;
+      value : 3908.25;
       when : "!LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4520.56;
+      value : 4098.56;
       when : "!LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4520.56;
+      value : 4098.56;
       when : "!LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4638.52;
+      value : 3908.25;
       when : "!LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4638.52;
+      value : 3908.25;
       when : "!LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4579.53;
+      value : 4003.4;
       when : "!LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4638.52;
+      value : 3908.25;
       when : "!LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4638.52;
+      value : 3908.25;
       when : "!LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4638.52;
+      value : 3908.25;
       when : "!LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4638.52;
+      value : 3908.25;
       when : "!LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4697.5;
+      value : 3813.1;
       when : "!LCK&D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4697.5;
+      value : 3813.1;
       when : "!LCK&D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4726.15;
+      value : 4566.28;
       when : "LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4726.15;
+      value : 4566.28;
       when : "LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4782.52;
+      value : 4453.75;
       when : "LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4782.52;
+      value : 4453.75;
       when : "LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4782.52;
+      value : 4453.75;
       when : "LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4782.52;
+      value : 4453.75;
       when : "LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4782.52;
+      value : 4453.75;
       when : "LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4782.52;
+      value : 4453.75;
       when : "LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4895.26;
+      value : 4228.7;
       when : "LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4895.26;
+      value : 4228.7;
       when : "LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4782.52;
+      value : 4453.75;
       when : "LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4782.52;
+      value : 4453.75;
       when : "LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4895.26;
+      value : 4228.7;
       when : "LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4895.26;
+      value : 4228.7;
       when : "LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4838.9;
+      value : 4341.23;
       when : "LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 4895.26;
+      value : 4228.7;
       when : "LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 4895.26;
+      value : 4228.7;
       when : "LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 4895.26;
+      value : 4228.7;
       when : "LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 4895.26;
+      value : 4228.7;
       when : "LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 4951.63;
+      value : 4116.18;
       when : "LCK&D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 4951.63;
+      value : 4116.18;
       when : "LCK&D0&D1&D2&D3&CK";
     }
     ff (IQ0, IQ0N) {
@@ -855,44 +855,44 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0141635;
-      rise_capacitance : 0.0141631;
-      fall_capacitance : 0.0141639;
+      capacitance : 0.0163981;
+      rise_capacitance : 0.0163975;
+      fall_capacitance : 0.0163987;
       max_transition : 0.3294;
       clock : true;
-      min_pulse_width_high : 0.186625;
-      min_pulse_width_low : 0.21675;
+      min_pulse_width_high : 0.182859;
+      min_pulse_width_low : 0.220516;
       internal_power () {
         when : "D0&D1&D2&D3";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00987387, 0.00939584, 0.00906846");
+          values ("0.0116241, 0.0111359, 0.0108077");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00786947, 0.0072219, 0.00698608");
+          values ("0.00839899, 0.00772604, 0.00740766");
         }
       }
       internal_power () {
         when : "!D0&!D1&!D2&!D3";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0111615, 0.0106466, 0.0103436");
+          values ("0.0125997, 0.012051, 0.0117638");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00721973, 0.0065234, 0.00625973");
+          values ("0.00750567, 0.00660239, 0.00616157");
         }
       }
       internal_power () {
         when : "(D0|D1|D2|D3)&(!D0|!D1|!D2|!D3)";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0105177, 0.0100212, 0.00970604");
+          values ("0.0121119, 0.0115934, 0.0112858");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0075446, 0.00687265, 0.0066229");
+          values ("0.00795233, 0.00716422, 0.00678461");
         }
       }
     }
@@ -900,9 +900,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00138608;
-      rise_capacitance : 0.00138608;
-      fall_capacitance : 0.00138608;
+      capacitance : 0.00523373;
+      rise_capacitance : 0.00523328;
+      fall_capacitance : 0.00523417;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -911,16 +911,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.203125, 0.296875", \
-            "0.255859, 0.349609" \
+            "0.191406, 0.261719", \
+            "0.25, 0.320313" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0625, 0.138672", \
-            "0.0390625, 0.109375" \
+            "0.0566406, 0.121094", \
+            "0.0273438, 0.0859375" \
           );
         }
       }
@@ -931,16 +931,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.101562, -0.189453", \
-            "-0.21875, -0.3125" \
+            "-0.0722656, -0.113281", \
+            "-0.136719, -0.201172" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00976563, -0.0078125", \
-            "0.0390625, -0.0253906" \
+            "0.015625, 0.0214844", \
+            "0.0507812, -0.00195312" \
           );
         }
       }
@@ -949,9 +949,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00131947;
-      rise_capacitance : 0.00131947;
-      fall_capacitance : 0.00131947;
+      capacitance : 0.00512175;
+      rise_capacitance : 0.00512131;
+      fall_capacitance : 0.00512218;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -960,16 +960,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.203125, 0.296875", \
-            "0.255859, 0.349609" \
+            "0.191406, 0.261719", \
+            "0.25, 0.314453" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0625, 0.132813", \
-            "0.0273438, 0.0976562" \
+            "0.0507812, 0.121094", \
+            "0.0214844, 0.0859375" \
           );
         }
       }
@@ -980,16 +980,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.107422, -0.195312", \
-            "-0.224609, -0.318359" \
+            "-0.0722656, -0.113281", \
+            "-0.142578, -0.201172" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.015625, -0.00195312", \
-            "0.0507812, -0.0195312" \
+            "0.015625, 0.0214844", \
+            "0.0566406, -0.00195312" \
           );
         }
       }
@@ -998,9 +998,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00138677;
-      rise_capacitance : 0.00138677;
-      fall_capacitance : 0.00138677;
+      capacitance : 0.00523438;
+      rise_capacitance : 0.00523393;
+      fall_capacitance : 0.00523482;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -1009,16 +1009,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.203125, 0.296875", \
-            "0.255859, 0.349609" \
+            "0.191406, 0.261719", \
+            "0.25, 0.320313" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0625, 0.138672", \
-            "0.0390625, 0.109375" \
+            "0.0566406, 0.121094", \
+            "0.0273438, 0.0859375" \
           );
         }
       }
@@ -1029,16 +1029,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.101562, -0.195312", \
-            "-0.21875, -0.3125" \
+            "-0.0722656, -0.113281", \
+            "-0.136719, -0.201172" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00976563, -0.0078125", \
-            "0.0390625, -0.03125" \
+            "0.015625, 0.0214844", \
+            "0.0507812, -0.00195312" \
           );
         }
       }
@@ -1047,9 +1047,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00131966;
-      rise_capacitance : 0.00131966;
-      fall_capacitance : 0.00131966;
+      capacitance : 0.00512194;
+      rise_capacitance : 0.0051215;
+      fall_capacitance : 0.00512237;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -1058,16 +1058,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.203125, 0.296875", \
-            "0.255859, 0.349609" \
+            "0.191406, 0.261719", \
+            "0.25, 0.314453" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0625, 0.138672", \
-            "0.0273438, 0.0976562" \
+            "0.0507812, 0.121094", \
+            "0.0214844, 0.0859375" \
           );
         }
       }
@@ -1078,16 +1078,16 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.107422, -0.195312", \
-            "-0.224609, -0.318359" \
+            "-0.0722656, -0.113281", \
+            "-0.142578, -0.201172" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.015625, -0.00195312", \
-            "0.0507812, -0.0195312" \
+            "0.015625, 0.0214844", \
+            "0.0566406, -0.00195312" \
           );
         }
       }
@@ -1096,9 +1096,9 @@ library (cutclock_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00224657;
-      rise_capacitance : 0.00224657;
-      fall_capacitance : 0.00224657;
+      capacitance : 0.00225222;
+      rise_capacitance : 0.00225222;
+      fall_capacitance : 0.00225222;
       max_transition : 0.3294;
     }
     pin (Q0) {
@@ -1115,36 +1115,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.156557, 0.231255, 0.29076, 0.394402, 0.594808", \
-            "0.194288, 0.268997, 0.328447, 0.432114, 0.632595", \
-            "0.310115, 0.383777, 0.442803, 0.546294, 0.746906" \
+            "0.156147, 0.230779, 0.290247, 0.393835, 0.594202", \
+            "0.193899, 0.268545, 0.327944, 0.431549, 0.631987", \
+            "0.310409, 0.384145, 0.443149, 0.546587, 0.747159" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0548802, 0.119417, 0.182531, 0.313956, 0.591836", \
-            "0.0552502, 0.119593, 0.182625, 0.313997, 0.591856", \
-            "0.0563776, 0.119574, 0.182445, 0.313852, 0.591822" \
+            "0.0546267, 0.119347, 0.18244, 0.313865, 0.591772", \
+            "0.0550559, 0.119491, 0.182499, 0.313875, 0.591776", \
+            "0.056469, 0.119637, 0.182422, 0.313774, 0.591757" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.226787, 0.290844, 0.331255, 0.391289, 0.491652", \
-            "0.262303, 0.326415, 0.366819, 0.426861, 0.527232", \
-            "0.372709, 0.437117, 0.477537, 0.5376, 0.637975" \
+            "0.229889, 0.294022, 0.334328, 0.39416, 0.494282", \
+            "0.265523, 0.329706, 0.370007, 0.429848, 0.52998", \
+            "0.376011, 0.44045, 0.48077, 0.540628, 0.640761" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0636752, 0.0969107, 0.122321, 0.172273, 0.286619", \
-            "0.063775, 0.0969886, 0.1224, 0.172328, 0.286638", \
-            "0.0643025, 0.0973256, 0.122687, 0.172516, 0.286709" \
+            "0.0642904, 0.0970076, 0.122123, 0.171852, 0.286211", \
+            "0.0644136, 0.097079, 0.122213, 0.171901, 0.286234", \
+            "0.0648656, 0.0973852, 0.122468, 0.172075, 0.286286" \
           );
         }
       }
@@ -1154,18 +1154,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00909805, 0.00923205, 0.00936864, 0.00948831, 0.00955127", \
-            "0.00911171, 0.00922921, 0.00935207, 0.00947267, 0.00955237", \
-            "0.00942536, 0.00944492, 0.00952663, 0.00963135, 0.00974044" \
+            "0.00910524, 0.009242, 0.00937784, 0.00949742, 0.00955832", \
+            "0.00911485, 0.00923483, 0.00935699, 0.00947759, 0.0095554", \
+            "0.00943289, 0.00945312, 0.0095344, 0.00963935, 0.00974724" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0132281, 0.0129227, 0.0129639, 0.013014, 0.013062", \
-            "0.0132664, 0.0129667, 0.0130035, 0.0130473, 0.0130912", \
-            "0.0137692, 0.0134749, 0.0135061, 0.0135384, 0.0135699" \
+            "0.0131573, 0.0128436, 0.0128833, 0.0129328, 0.0129808", \
+            "0.013193, 0.0128847, 0.01292, 0.0129633, 0.0130072", \
+            "0.0137099, 0.0134074, 0.0134373, 0.013469, 0.0135003" \
           );
         }
       }
@@ -1184,36 +1184,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.155716, 0.230074, 0.289315, 0.392653, 0.592921", \
-            "0.193493, 0.267888, 0.327086, 0.430451, 0.630786", \
-            "0.309356, 0.38283, 0.441653, 0.544868, 0.745317" \
+            "0.155034, 0.229237, 0.288423, 0.391707, 0.591937", \
+            "0.192843, 0.267089, 0.326222, 0.429521, 0.629815", \
+            "0.309438, 0.382923, 0.44171, 0.54487, 0.745282" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0543959, 0.118706, 0.181618, 0.313212, 0.591686", \
-            "0.0547646, 0.118859, 0.181758, 0.313254, 0.5917", \
-            "0.0560308, 0.118991, 0.181688, 0.313177, 0.59168" \
+            "0.05406, 0.118526, 0.181462, 0.313096, 0.591619", \
+            "0.0544285, 0.118685, 0.181591, 0.313123, 0.591617", \
+            "0.0560362, 0.118983, 0.181619, 0.313083, 0.591615" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.22801, 0.292163, 0.332819, 0.39257, 0.492971", \
-            "0.263425, 0.327619, 0.36826, 0.428016, 0.528425", \
-            "0.373386, 0.43775, 0.478384, 0.538152, 0.63857" \
+            "0.231171, 0.295393, 0.335927, 0.39548, 0.495649", \
+            "0.266715, 0.330968, 0.371491, 0.431047, 0.531223", \
+            "0.376777, 0.441173, 0.481687, 0.54124, 0.641419" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0640806, 0.0968766, 0.12199, 0.171816, 0.286431", \
-            "0.0641604, 0.0969286, 0.122052, 0.171858, 0.286444", \
-            "0.0645173, 0.0971195, 0.122224, 0.171971, 0.286501" \
+            "0.0646769, 0.096951, 0.12181, 0.171374, 0.286024", \
+            "0.0647532, 0.0970016, 0.121864, 0.171415, 0.286036", \
+            "0.065023, 0.0971518, 0.121997, 0.171535, 0.286065" \
           );
         }
       }
@@ -1223,18 +1223,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00903909, 0.00917309, 0.00930968, 0.00942935, 0.00949231", \
-            "0.00905275, 0.00917025, 0.00929311, 0.00941371, 0.00949341", \
-            "0.0093664, 0.00938596, 0.00946767, 0.00957239, 0.00968148" \
+            "0.00902097, 0.00915774, 0.00929358, 0.00941315, 0.00947405", \
+            "0.00903058, 0.00915057, 0.00927272, 0.00939332, 0.00947113", \
+            "0.00934863, 0.00936885, 0.00945014, 0.00955508, 0.00966297" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0132224, 0.012917, 0.0129582, 0.0130083, 0.0130563", \
-            "0.0132607, 0.012961, 0.0129978, 0.0130416, 0.0130855", \
-            "0.0137635, 0.0134692, 0.0135004, 0.0135327, 0.0135642" \
+            "0.0131522, 0.0128385, 0.0128781, 0.0129277, 0.0129756", \
+            "0.0131878, 0.0128795, 0.0129149, 0.0129581, 0.013002", \
+            "0.0137048, 0.0134023, 0.0134321, 0.0134639, 0.0134952" \
           );
         }
       }
@@ -1253,36 +1253,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.155934, 0.22997, 0.289303, 0.392645, 0.593059", \
-            "0.193704, 0.267775, 0.327065, 0.430434, 0.630914", \
-            "0.30955, 0.382696, 0.441608, 0.544823, 0.745416" \
+            "0.155558, 0.229522, 0.288808, 0.392094, 0.592469", \
+            "0.193346, 0.267346, 0.326577, 0.429879, 0.630317", \
+            "0.309864, 0.383075, 0.441955, 0.545116, 0.74567" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0545353, 0.118999, 0.181619, 0.313168, 0.591458", \
-            "0.0549205, 0.119149, 0.181757, 0.31321, 0.591472", \
-            "0.0561556, 0.119267, 0.181681, 0.31313, 0.591451" \
+            "0.0543182, 0.118906, 0.181508, 0.313062, 0.591392", \
+            "0.0547272, 0.119045, 0.181626, 0.313086, 0.591391", \
+            "0.0562307, 0.119323, 0.181634, 0.313045, 0.591387" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.228114, 0.292058, 0.332563, 0.392582, 0.492804", \
-            "0.263529, 0.327514, 0.368008, 0.428028, 0.528256", \
-            "0.373496, 0.437651, 0.478139, 0.53817, 0.638405" \
+            "0.231233, 0.29525, 0.335648, 0.395455, 0.495441", \
+            "0.266774, 0.330823, 0.371209, 0.431019, 0.531011", \
+            "0.376826, 0.441015, 0.481394, 0.541202, 0.641194" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0641693, 0.097182, 0.122058, 0.171841, 0.286267", \
-            "0.0642555, 0.0972356, 0.122121, 0.171883, 0.28628", \
-            "0.0646105, 0.0974312, 0.122297, 0.171995, 0.286336" \
+            "0.0647654, 0.097272, 0.121885, 0.171404, 0.285864", \
+            "0.0648421, 0.0973247, 0.121941, 0.171445, 0.285876", \
+            "0.065109, 0.0974801, 0.122077, 0.171564, 0.285901" \
           );
         }
       }
@@ -1292,18 +1292,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00904728, 0.00918128, 0.00931787, 0.00943753, 0.0095005", \
-            "0.00906093, 0.00917844, 0.00930129, 0.0094219, 0.00950159", \
-            "0.00937459, 0.00939414, 0.00947585, 0.00958058, 0.00968966" \
+            "0.0090531, 0.00918987, 0.00932571, 0.00944528, 0.00950618", \
+            "0.00906271, 0.0091827, 0.00930485, 0.00942545, 0.00950326", \
+            "0.00938076, 0.00940099, 0.00948227, 0.00958722, 0.0096951" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0132248, 0.0129194, 0.0129606, 0.0130106, 0.0130586", \
-            "0.013263, 0.0129633, 0.0130001, 0.0130439, 0.0130879", \
-            "0.0137658, 0.0134716, 0.0135027, 0.0135351, 0.0135665" \
+            "0.013154, 0.0128402, 0.0128799, 0.0129294, 0.0129774", \
+            "0.0131896, 0.0128813, 0.0129166, 0.0129599, 0.0130038", \
+            "0.0137066, 0.013404, 0.0134339, 0.0134656, 0.013497" \
           );
         }
       }
@@ -1322,36 +1322,36 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.155883, 0.230318, 0.289618, 0.393107, 0.593562", \
-            "0.193685, 0.268166, 0.327421, 0.430922, 0.631429", \
-            "0.309606, 0.383197, 0.442083, 0.545421, 0.746016" \
+            "0.155189, 0.229476, 0.288719, 0.392154, 0.592572", \
+            "0.193027, 0.267363, 0.32655, 0.429986, 0.630453", \
+            "0.309684, 0.38329, 0.442138, 0.545421, 0.74598" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0543881, 0.11876, 0.181796, 0.313381, 0.591535", \
-            "0.054761, 0.118923, 0.181928, 0.313427, 0.591552", \
-            "0.0559372, 0.119045, 0.181856, 0.313358, 0.591532" \
+            "0.0540692, 0.118583, 0.181641, 0.313264, 0.591469", \
+            "0.0544423, 0.118733, 0.181761, 0.313291, 0.591469", \
+            "0.0559531, 0.119037, 0.181784, 0.313262, 0.591466" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.228054, 0.292558, 0.333106, 0.393121, 0.493622", \
-            "0.263468, 0.328019, 0.368554, 0.428576, 0.529083", \
-            "0.373386, 0.438077, 0.478622, 0.538664, 0.639182" \
+            "0.231217, 0.295785, 0.336229, 0.396043, 0.496293", \
+            "0.266759, 0.331365, 0.371803, 0.431621, 0.531876", \
+            "0.376778, 0.441509, 0.481942, 0.541768, 0.642027" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0641898, 0.0971363, 0.122348, 0.172161, 0.286453", \
-            "0.0642733, 0.0971837, 0.122401, 0.172196, 0.28647", \
-            "0.0646009, 0.0973666, 0.122562, 0.172295, 0.286517" \
+            "0.0647859, 0.0972134, 0.122155, 0.171724, 0.28604", \
+            "0.0648603, 0.0972586, 0.122201, 0.171756, 0.286047", \
+            "0.0651055, 0.0974095, 0.122345, 0.171871, 0.286079" \
           );
         }
       }
@@ -1361,18 +1361,18 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.00888609, 0.00902009, 0.00915668, 0.00927634, 0.00933931", \
-            "0.00889974, 0.00901725, 0.00914011, 0.00926071, 0.0093404", \
-            "0.0092134, 0.00923295, 0.00931466, 0.00941939, 0.00952847" \
+            "0.00886743, 0.0090042, 0.00914004, 0.00925962, 0.00932051", \
+            "0.00887705, 0.00899703, 0.00911918, 0.00923978, 0.00931759", \
+            "0.00919509, 0.00921532, 0.0092966, 0.00940155, 0.00950944" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0132164, 0.012911, 0.0129522, 0.0130023, 0.0130503", \
-            "0.0132547, 0.012955, 0.0129918, 0.0130356, 0.0130795", \
-            "0.0137575, 0.0134632, 0.0134944, 0.0135267, 0.0135582" \
+            "0.013146, 0.0128323, 0.012872, 0.0129215, 0.0129695", \
+            "0.0131817, 0.0128734, 0.0129087, 0.012952, 0.0129959", \
+            "0.0136986, 0.0133961, 0.013426, 0.0134577, 0.013489" \
           );
         }
       }

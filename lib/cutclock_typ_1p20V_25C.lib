@@ -200,69 +200,69 @@ library (cutclock_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 607.023;
+    cell_leakage_power : 511.452;
     leakage_power () {
-      value : 558.178;
+      value : 448.222;
       when : "!LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 558.178;
+      value : 448.222;
       when : "!LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 526.224;
+      value : 435.706;
       when : "!LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 526.224;
+      value : 435.706;
       when : "!LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 526.224;
+      value : 435.706;
       when : "!LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 526.224;
+      value : 435.706;
       when : "!LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 494.271;
+      value : 423.19;
       when : "!LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 494.271;
+      value : 423.19;
       when : "!LCK&D0&D1&CK";
     }
     leakage_power () {
-      value : 607.023;
+      value : 511.452;
       when : "LCK&!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 607.023;
+      value : 511.452;
       when : "LCK&!D0&!D1&CK";
     }
     leakage_power () {
-      value : 571.238;
+      value : 494.704;
       when : "LCK&!D0&D1&!CK";
     }
     leakage_power () {
-      value : 571.238;
+      value : 494.704;
       when : "LCK&!D0&D1&CK";
     }
     leakage_power () {
-      value : 571.238;
+      value : 494.704;
       when : "LCK&D0&!D1&!CK";
     }
     leakage_power () {
-      value : 571.238;
+      value : 494.704;
       when : "LCK&D0&!D1&CK";
     }
     leakage_power () {
-      value : 535.454;
+      value : 477.956;
       when : "LCK&D0&D1&!CK";
     }
     leakage_power () {
-      value : 535.454;
+      value : 477.956;
       when : "LCK&D0&D1&CK";
     }
     ff (IQ0, IQ0N) {
@@ -277,44 +277,44 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00864393;
-      rise_capacitance : 0.00857582;
-      fall_capacitance : 0.00871204;
+      capacitance : 0.00983359;
+      rise_capacitance : 0.00976652;
+      fall_capacitance : 0.00990066;
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.122609;
-      min_pulse_width_low : 0.145203;
+      min_pulse_width_low : 0.122609;
       internal_power () {
         when : "D0&D1";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0067495, 0.00642528, 0.00675505");
+          values ("0.00788338, 0.00754818, 0.00788696");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00519482, 0.00485695, 0.00532734");
+          values ("0.00550632, 0.00512183, 0.00555035");
         }
       }
       internal_power () {
         when : "!D0&!D1";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00753817, 0.00720923, 0.0075508");
+          values ("0.00845211, 0.00812129, 0.0084826");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00493444, 0.0045574, 0.00503389");
+          values ("0.0050266, 0.00449641, 0.00488726");
         }
       }
       internal_power () {
         when : "(D0|D1)&(!D0|!D1)";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00714383, 0.00681726, 0.00715292");
+          values ("0.00816775, 0.00783474, 0.00818478");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00506463, 0.00470718, 0.00518061");
+          values ("0.00526646, 0.00480912, 0.0052188");
         }
       }
     }
@@ -322,9 +322,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00135502;
-      rise_capacitance : 0.00135503;
-      fall_capacitance : 0.00135501;
+      capacitance : 0.00529311;
+      rise_capacitance : 0.00529292;
+      fall_capacitance : 0.00529329;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -333,16 +333,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.144531, 0.244141", \
-            "0.208984, 0.308594" \
+            "0.115234, 0.185547", \
+            "0.162109, 0.226563" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0507812, 0.126953", \
-            "0.0390625, 0.109375" \
+            "0.0449219, 0.109375", \
+            "0.0273438, 0.0859375" \
           );
         }
       }
@@ -353,16 +353,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0898437, -0.183594", \
-            "-0.195312, -0.294922" \
+            "-0.0429687, -0.0429687", \
+            "-0.101562, -0.166016" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.00195312, -0.03125", \
-            "0.00390625, -0.0664062" \
+            "-0.00195312, 0.00976563", \
+            "0.00390625, -0.0371094" \
           );
         }
       }
@@ -371,9 +371,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0012886;
-      rise_capacitance : 0.00128861;
-      fall_capacitance : 0.00128859;
+      capacitance : 0.00518131;
+      rise_capacitance : 0.00518114;
+      fall_capacitance : 0.00518148;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -382,16 +382,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.144531, 0.244141", \
-            "0.208984, 0.308594" \
+            "0.115234, 0.185547", \
+            "0.162109, 0.226563" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0507812, 0.126953", \
-            "0.0332031, 0.109375" \
+            "0.0449219, 0.109375", \
+            "0.0273438, 0.0859375" \
           );
         }
       }
@@ -402,16 +402,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0898437, -0.183594", \
-            "-0.195312, -0.294922" \
+            "-0.0429687, -0.0429687", \
+            "-0.101562, -0.166016" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.00195312, -0.03125", \
-            "0.00390625, -0.0664062" \
+            "-0.00195312, 0.00976563", \
+            "0.00976563, -0.0371094" \
           );
         }
       }
@@ -420,9 +420,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00117105;
-      rise_capacitance : 0.00117105;
-      fall_capacitance : 0.00117105;
+      capacitance : 0.00117388;
+      rise_capacitance : 0.00117388;
+      fall_capacitance : 0.00117388;
       max_transition : 0.3294;
     }
     pin (Q0) {
@@ -439,36 +439,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0959948, 0.142771, 0.180045, 0.245779, 0.373425", \
-            "0.132494, 0.178991, 0.216143, 0.281873, 0.409615", \
-            "0.23115, 0.280173, 0.31687, 0.382132, 0.509714" \
+            "0.0963284, 0.143164, 0.18042, 0.246123, 0.373748", \
+            "0.133046, 0.179601, 0.216733, 0.282428, 0.410149", \
+            "0.232157, 0.281125, 0.317803, 0.383048, 0.510613" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0344164, 0.0750215, 0.115552, 0.200781, 0.380565", \
-            "0.0344584, 0.07501, 0.115567, 0.200787, 0.380569", \
-            "0.0440304, 0.0787941, 0.116817, 0.200915, 0.38055" \
+            "0.0345981, 0.0750498, 0.115526, 0.200729, 0.38053", \
+            "0.0346479, 0.0750262, 0.115528, 0.200741, 0.380528", \
+            "0.043881, 0.0787489, 0.116771, 0.20088, 0.38052" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.127833, 0.169712, 0.195189, 0.231934, 0.292429", \
-            "0.164145, 0.206093, 0.231579, 0.26834, 0.328848", \
-            "0.236866, 0.278488, 0.303933, 0.340711, 0.401214" \
+            "0.129619, 0.171473, 0.19686, 0.233452, 0.293781", \
+            "0.166041, 0.207964, 0.233341, 0.269943, 0.330287", \
+            "0.238229, 0.279761, 0.305137, 0.341778, 0.40211" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0433237, 0.0630653, 0.0773007, 0.106249, 0.174225", \
-            "0.0435367, 0.0632065, 0.0774284, 0.106327, 0.174248", \
-            "0.0435091, 0.0631359, 0.0774756, 0.106395, 0.174277" \
+            "0.0436448, 0.0630702, 0.0771416, 0.10597, 0.173917", \
+            "0.0437763, 0.0631729, 0.0772248, 0.106047, 0.17392", \
+            "0.0437392, 0.0631025, 0.0772794, 0.106095, 0.173985" \
           );
         }
       }
@@ -478,18 +478,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0108991, 0.0110267, 0.0111955, 0.0113424, 0.0114633", \
-            "0.0110043, 0.0110817, 0.0112175, 0.0113599, 0.0115084", \
-            "0.0120717, 0.0118508, 0.0118945, 0.0119753, 0.0121201" \
+            "0.0110069, 0.0111352, 0.0113029, 0.0114506, 0.01157", \
+            "0.0111149, 0.0111911, 0.011326, 0.011469, 0.0116167", \
+            "0.0121764, 0.0119557, 0.0119985, 0.0120791, 0.0122235" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0166775, 0.0160721, 0.0160777, 0.0161001, 0.016156", \
-            "0.0169655, 0.0163625, 0.0163535, 0.0163728, 0.0164237", \
-            "0.0179298, 0.0172908, 0.017265, 0.0172852, 0.0173276" \
+            "0.0166726, 0.0160556, 0.0160586, 0.016081, 0.0161365", \
+            "0.0169827, 0.0163678, 0.0163563, 0.0163755, 0.0164261", \
+            "0.0179343, 0.0172872, 0.0172596, 0.0172795, 0.0173216" \
           );
         }
       }
@@ -508,36 +508,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0956047, 0.142338, 0.179538, 0.245213, 0.372874", \
-            "0.132153, 0.178669, 0.215761, 0.281421, 0.409155", \
-            "0.230799, 0.279943, 0.316607, 0.381809, 0.50936" \
+            "0.0957954, 0.142561, 0.17974, 0.245385, 0.373026", \
+            "0.132584, 0.179135, 0.216205, 0.281831, 0.409544", \
+            "0.231739, 0.280831, 0.317475, 0.382659, 0.510197" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0341405, 0.0747568, 0.11526, 0.200528, 0.380385", \
-            "0.0341605, 0.0747756, 0.115299, 0.200532, 0.380394", \
-            "0.0438397, 0.0785902, 0.116575, 0.200688, 0.380382" \
+            "0.0342061, 0.0747641, 0.115224, 0.200473, 0.380351", \
+            "0.0343142, 0.074779, 0.115255, 0.200477, 0.380355", \
+            "0.0436951, 0.0785503, 0.116533, 0.200654, 0.380354" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.128639, 0.170684, 0.19626, 0.232972, 0.293541", \
-            "0.16471, 0.206781, 0.232356, 0.269071, 0.329652", \
-            "0.23719, 0.278837, 0.304379, 0.341121, 0.401714" \
+            "0.130487, 0.17251, 0.197971, 0.234524, 0.294925", \
+            "0.166673, 0.20869, 0.234153, 0.270724, 0.331134", \
+            "0.238594, 0.280176, 0.305644, 0.342244, 0.402663" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0436186, 0.0631238, 0.0772583, 0.106136, 0.174109", \
-            "0.0436993, 0.0631968, 0.0773163, 0.106192, 0.174109", \
-            "0.0435897, 0.0630424, 0.077312, 0.106201, 0.174142" \
+            "0.0438482, 0.0630856, 0.077048, 0.105854, 0.173785", \
+            "0.0438797, 0.0631054, 0.0771114, 0.10588, 0.173794", \
+            "0.0438354, 0.0630398, 0.0770997, 0.105915, 0.173842" \
           );
         }
       }
@@ -547,18 +547,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0107355, 0.010863, 0.0110318, 0.0111788, 0.0112996", \
-            "0.0108407, 0.010918, 0.0110539, 0.0111962, 0.0113447", \
-            "0.011908, 0.0116871, 0.0117309, 0.0118117, 0.0119565" \
+            "0.0108139, 0.0109421, 0.0111098, 0.0112575, 0.0113769", \
+            "0.0109218, 0.0109981, 0.011133, 0.0112759, 0.0114237", \
+            "0.0119833, 0.0117626, 0.0118055, 0.011886, 0.0120305" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.016608, 0.0160025, 0.0160082, 0.0160305, 0.0160864", \
-            "0.0168959, 0.0162929, 0.0162839, 0.0163033, 0.0163541", \
-            "0.0178602, 0.0172212, 0.0171954, 0.0172157, 0.017258" \
+            "0.0166034, 0.0159864, 0.0159893, 0.0160118, 0.0160673", \
+            "0.0169135, 0.0162986, 0.0162871, 0.0163063, 0.0163569", \
+            "0.0178651, 0.017218, 0.0171904, 0.0172103, 0.0172524" \
           );
         }
       }
@@ -578,261 +578,261 @@ library (cutclock_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 1133.66;
+    cell_leakage_power : 940.031;
     leakage_power () {
-      value : 1075.54;
+      value : 853.494;
       when : "!LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1075.54;
+      value : 853.494;
       when : "!LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1043.59;
+      value : 840.978;
       when : "!LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1043.59;
+      value : 840.978;
       when : "!LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1043.59;
+      value : 840.978;
       when : "!LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1043.59;
+      value : 840.978;
       when : "!LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1043.59;
+      value : 840.978;
       when : "!LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1043.59;
+      value : 840.978;
       when : "!LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 979.68;
+      value : 815.947;
       when : "!LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 979.68;
+      value : 815.947;
       when : "!LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1043.59;
+      value : 840.978;
       when : "!LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1043.59;
+      value : 840.978;
       when : "!LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 979.68;
+      value : 815.946;
       when : "!LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 979.68;
+      value : 815.946;
       when : "!LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1011.63;
+      value : 828.463;
       when : "!LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 979.68;
+      value : 815.947;
       when : "!LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 979.68;
+      value : 815.947;
       when : "!LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 979.68;
+      value : 815.947;
       when : "!LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 979.68;
+      value : 815.947;
       when : "!LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 947.725;
+      value : 803.43;
       when : "!LCK&D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 947.725;
+      value : 803.43;
       when : "!LCK&D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1133.66;
+      value : 940.031;
       when : "LCK&!D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1133.66;
+      value : 940.031;
       when : "LCK&!D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1097.88;
+      value : 923.283;
       when : "LCK&!D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1097.88;
+      value : 923.283;
       when : "LCK&!D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1097.88;
+      value : 923.283;
       when : "LCK&!D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1097.88;
+      value : 923.283;
       when : "LCK&!D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.536;
       when : "LCK&!D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.536;
       when : "LCK&!D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1097.88;
+      value : 923.283;
       when : "LCK&!D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1097.88;
+      value : 923.283;
       when : "LCK&!D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.536;
       when : "LCK&!D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.536;
       when : "LCK&!D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.535;
       when : "LCK&!D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.535;
       when : "LCK&!D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 1026.31;
+      value : 889.788;
       when : "LCK&!D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 1026.31;
+      value : 889.788;
       when : "LCK&!D0&D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1097.88;
+      value : 923.283;
       when : "LCK&D0&!D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1097.88;
+      value : 923.283;
       when : "LCK&D0&!D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.536;
       when : "LCK&D0&!D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.536;
       when : "LCK&D0&!D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.535;
       when : "LCK&D0&!D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.535;
       when : "LCK&D0&!D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 1026.31;
+      value : 889.788;
       when : "LCK&D0&!D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 1026.31;
+      value : 889.788;
       when : "LCK&D0&!D1&D2&D3&CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.535;
       when : "LCK&D0&D1&!D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1062.1;
+      value : 906.535;
       when : "LCK&D0&D1&!D2&!D3&CK";
     }
     leakage_power () {
-      value : 1026.31;
+      value : 889.788;
       when : "LCK&D0&D1&!D2&D3&!CK";
     }
     leakage_power () {
-      value : 1026.31;
+      value : 889.788;
       when : "LCK&D0&D1&!D2&D3&CK";
     }
     leakage_power () {
-      value : 1026.31;
+      value : 889.788;
       when : "LCK&D0&D1&D2&!D3&!CK";
     }
     leakage_power () {
-      value : 1026.31;
+      value : 889.788;
       when : "LCK&D0&D1&D2&!D3&CK";
     }
     leakage_power () {
-      value : 990.527;
+      value : 873.04;
       when : "LCK&D0&D1&D2&D3&!CK";
     }
     leakage_power () {
-      value : 990.527;
+      value : 873.04;
       when : "LCK&D0&D1&D2&D3&CK";
     }
     ff (IQ0, IQ0N) {
@@ -855,44 +855,44 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0141972;
-      rise_capacitance : 0.0140747;
-      fall_capacitance : 0.0143198;
+      capacitance : 0.016477;
+      rise_capacitance : 0.0163563;
+      fall_capacitance : 0.0165976;
       max_transition : 0.3294;
       clock : true;
       min_pulse_width_high : 0.122609;
-      min_pulse_width_low : 0.145203;
+      min_pulse_width_low : 0.126375;
       internal_power () {
         when : "D0&D1&D2&D3";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0120541, 0.011399, 0.0113588");
+          values ("0.0142681, 0.0136287, 0.0135799");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00937653, 0.00861674, 0.00877135");
+          values ("0.0100182, 0.00919175, 0.00922099");
         }
       }
       internal_power () {
         when : "!D0&!D1&!D2&!D3";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0138093, 0.013121, 0.0131036");
+          values ("0.0155596, 0.0148597, 0.0148722");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00867765, 0.00783847, 0.00799648");
+          values ("0.00887306, 0.00773265, 0.00768944");
         }
       }
       internal_power () {
         when : "(D0|D1|D2|D3)&(!D0|!D1|!D2|!D3)";
         rise_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.0129317, 0.01226, 0.0122312");
+          values ("0.0149138, 0.0142442, 0.014226");
         }
         fall_power (pin_energy_3) {
           index_1 ("0.0186, 0.0966, 0.3294");
-          values ("0.00902709, 0.00822761, 0.00838392");
+          values ("0.00944562, 0.0084622, 0.00845521");
         }
       }
     }
@@ -900,9 +900,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00135502;
-      rise_capacitance : 0.00135503;
-      fall_capacitance : 0.00135501;
+      capacitance : 0.00529314;
+      rise_capacitance : 0.00529292;
+      fall_capacitance : 0.00529336;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -911,16 +911,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.144531, 0.244141", \
-            "0.208984, 0.308594" \
+            "0.115234, 0.185547", \
+            "0.167969, 0.238281" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.115234", \
-            "0.0214844, 0.0917969" \
+            "0.0332031, 0.0976562", \
+            "0.00976563, 0.0683594" \
           );
         }
       }
@@ -931,16 +931,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0957031, -0.189453", \
-            "-0.195312, -0.294922" \
+            "-0.0488281, -0.078125", \
+            "-0.101562, -0.166016" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00390625, -0.0195312", \
-            "0.0214844, -0.0488281" \
+            "0.00976563, 0.0273438", \
+            "0.0332031, -0.0078125" \
           );
         }
       }
@@ -949,9 +949,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00128841;
-      rise_capacitance : 0.00128842;
-      fall_capacitance : 0.0012884;
+      capacitance : 0.00518115;
+      rise_capacitance : 0.00518096;
+      fall_capacitance : 0.00518135;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -960,16 +960,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.144531, 0.244141", \
-            "0.208984, 0.308594" \
+            "0.115234, 0.185547", \
+            "0.167969, 0.238281" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.115234", \
-            "0.015625, 0.0859375" \
+            "0.0332031, 0.0917969", \
+            "0.00390625, 0.0683594" \
           );
         }
       }
@@ -980,16 +980,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0957031, -0.189453", \
-            "-0.195312, -0.294922" \
+            "-0.0546875, -0.078125", \
+            "-0.107422, -0.171875" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00390625, -0.0195312", \
-            "0.0273438, -0.0429687" \
+            "0.00976563, 0.0214844", \
+            "0.0332031, -0.0078125" \
           );
         }
       }
@@ -998,9 +998,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00135571;
-      rise_capacitance : 0.00135572;
-      fall_capacitance : 0.0013557;
+      capacitance : 0.00529379;
+      rise_capacitance : 0.00529357;
+      fall_capacitance : 0.00529401;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -1009,16 +1009,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.144531, 0.244141", \
-            "0.208984, 0.308594" \
+            "0.115234, 0.185547", \
+            "0.167969, 0.238281" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.115234", \
-            "0.0214844, 0.0917969" \
+            "0.0332031, 0.0976562", \
+            "0.00976563, 0.0683594" \
           );
         }
       }
@@ -1029,16 +1029,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0957031, -0.189453", \
-            "-0.195312, -0.294922" \
+            "-0.0488281, -0.078125", \
+            "-0.101562, -0.166016" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00390625, -0.0195312", \
-            "0.0214844, -0.0488281" \
+            "0.00976563, 0.0273438", \
+            "0.0332031, -0.0078125" \
           );
         }
       }
@@ -1047,9 +1047,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0012886;
-      rise_capacitance : 0.00128861;
-      fall_capacitance : 0.00128859;
+      capacitance : 0.00518134;
+      rise_capacitance : 0.00518115;
+      fall_capacitance : 0.00518154;
       max_transition : 0.3294;
       timing () {
         related_pin : "LCK";
@@ -1058,16 +1058,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.144531, 0.244141", \
-            "0.208984, 0.308594" \
+            "0.115234, 0.185547", \
+            "0.167969, 0.238281" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0390625, 0.115234", \
-            "0.015625, 0.0859375" \
+            "0.0332031, 0.0917969", \
+            "0.00390625, 0.0683594" \
           );
         }
       }
@@ -1078,16 +1078,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0957031, -0.189453", \
-            "-0.195312, -0.294922" \
+            "-0.0546875, -0.078125", \
+            "-0.107422, -0.171875" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00390625, -0.0195312", \
-            "0.0273438, -0.0429687" \
+            "0.00976563, 0.0214844", \
+            "0.0332031, -0.0078125" \
           );
         }
       }
@@ -1096,9 +1096,9 @@ library (cutclock_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00224657;
-      rise_capacitance : 0.00224657;
-      fall_capacitance : 0.00224657;
+      capacitance : 0.00225222;
+      rise_capacitance : 0.00225222;
+      fall_capacitance : 0.00225222;
       max_transition : 0.3294;
     }
     pin (Q0) {
@@ -1115,36 +1115,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0965563, 0.143336, 0.180693, 0.246475, 0.374129", \
-            "0.133241, 0.179847, 0.217093, 0.282865, 0.410608", \
-            "0.237721, 0.286194, 0.322938, 0.388281, 0.515887" \
+            "0.0964995, 0.143253, 0.18059, 0.24634, 0.373968", \
+            "0.133345, 0.179965, 0.217192, 0.282928, 0.410644", \
+            "0.238165, 0.286664, 0.323394, 0.388713, 0.516298" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0338248, 0.0750762, 0.115701, 0.200884, 0.380586", \
-            "0.0339963, 0.075076, 0.115714, 0.200906, 0.380587", \
-            "0.0424239, 0.0781791, 0.116644, 0.200955, 0.380558" \
+            "0.0337161, 0.0750439, 0.115657, 0.200828, 0.380545", \
+            "0.0339675, 0.0750878, 0.115679, 0.200848, 0.380542", \
+            "0.0424345, 0.0781981, 0.116626, 0.200917, 0.38053" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.147618, 0.189222, 0.214595, 0.251283, 0.311857", \
-            "0.183577, 0.225254, 0.250627, 0.287328, 0.347908", \
-            "0.277718, 0.319464, 0.344847, 0.381556, 0.442134" \
+            "0.149355, 0.190938, 0.216231, 0.252781, 0.313184", \
+            "0.185504, 0.227163, 0.252453, 0.289005, 0.349419", \
+            "0.279569, 0.32133, 0.34663, 0.383187, 0.443598" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0431173, 0.062985, 0.0772233, 0.106184, 0.174195", \
-            "0.0432839, 0.063072, 0.0773054, 0.10625, 0.174225", \
-            "0.043724, 0.0634141, 0.0775448, 0.106388, 0.174275" \
+            "0.0434077, 0.0629777, 0.077063, 0.105895, 0.173904", \
+            "0.0435509, 0.0630849, 0.0771547, 0.105979, 0.173916", \
+            "0.0439913, 0.0634472, 0.0773899, 0.106112, 0.17396" \
           );
         }
       }
@@ -1154,18 +1154,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0114538, 0.0115885, 0.011762, 0.0119217, 0.0120213", \
-            "0.0115571, 0.0116467, 0.0117844, 0.0119384, 0.0120696", \
-            "0.0126385, 0.0124444, 0.0124893, 0.0125817, 0.01272" \
+            "0.0114427, 0.0115808, 0.0117533, 0.0119133, 0.0120104", \
+            "0.0115412, 0.0116327, 0.0117696, 0.011924, 0.0120532", \
+            "0.0126283, 0.0124344, 0.0124789, 0.0125716, 0.0127087" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0177366, 0.0170936, 0.0171169, 0.0171562, 0.0172057", \
-            "0.0179417, 0.0173087, 0.0173248, 0.0173531, 0.0173938", \
-            "0.0191691, 0.0185132, 0.0185197, 0.0185339, 0.0185572" \
+            "0.0176067, 0.0169532, 0.0169743, 0.0170125, 0.0170617", \
+            "0.0178202, 0.017176, 0.0171899, 0.0172171, 0.0172574", \
+            "0.019064, 0.0183983, 0.0184032, 0.0184161, 0.0184391" \
           );
         }
       }
@@ -1184,36 +1184,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0961142, 0.142687, 0.179881, 0.245508, 0.373063", \
-            "0.132835, 0.179266, 0.216361, 0.281979, 0.409615", \
-            "0.237191, 0.285596, 0.32222, 0.387421, 0.51494" \
+            "0.0959261, 0.142429, 0.179594, 0.245188, 0.372718", \
+            "0.132824, 0.179228, 0.216295, 0.281877, 0.409487", \
+            "0.237547, 0.28596, 0.322565, 0.387741, 0.515241" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0335173, 0.0746409, 0.115178, 0.200462, 0.380497", \
-            "0.0337277, 0.0746805, 0.115223, 0.200479, 0.380507", \
-            "0.0422347, 0.0778438, 0.116207, 0.200586, 0.380489" \
+            "0.0333558, 0.074562, 0.115105, 0.200401, 0.380455", \
+            "0.0336418, 0.0746401, 0.115163, 0.20041, 0.380461", \
+            "0.0422373, 0.0778547, 0.116182, 0.200545, 0.380458" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.148377, 0.18996, 0.215443, 0.251947, 0.312584", \
-            "0.184198, 0.225823, 0.251299, 0.287808, 0.348454", \
-            "0.278047, 0.319659, 0.345136, 0.381643, 0.442292" \
+            "0.150162, 0.191727, 0.217116, 0.253468, 0.313943", \
+            "0.186177, 0.227787, 0.25316, 0.289513, 0.349998", \
+            "0.27994, 0.321581, 0.346963, 0.383313, 0.443799" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0433421, 0.0628349, 0.076917, 0.10583, 0.174076", \
-            "0.0434461, 0.0628862, 0.0769899, 0.105876, 0.174092", \
-            "0.0437662, 0.0631387, 0.0771591, 0.105977, 0.174129" \
+            "0.0435689, 0.0628282, 0.0767569, 0.105569, 0.173765", \
+            "0.0436491, 0.0628752, 0.0768049, 0.10562, 0.173768", \
+            "0.0440121, 0.0631608, 0.0769922, 0.105716, 0.173807" \
           );
         }
       }
@@ -1223,18 +1223,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0113988, 0.0115335, 0.011707, 0.0118667, 0.0119663", \
-            "0.0115021, 0.0115917, 0.0117294, 0.0118834, 0.0120146", \
-            "0.0125835, 0.0123894, 0.0124343, 0.0125267, 0.0126649" \
+            "0.0113583, 0.0114965, 0.011669, 0.011829, 0.0119261", \
+            "0.0114569, 0.0115484, 0.0116853, 0.0118397, 0.0119689", \
+            "0.012544, 0.0123501, 0.0123946, 0.0124873, 0.0126244" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0177138, 0.0170708, 0.0170941, 0.0171333, 0.0171829", \
-            "0.0179189, 0.0172859, 0.017302, 0.0173302, 0.0173709", \
-            "0.0191463, 0.0184903, 0.0184968, 0.018511, 0.0185344" \
+            "0.0175845, 0.0169311, 0.0169522, 0.0169904, 0.0170396", \
+            "0.0177981, 0.0171539, 0.0171678, 0.017195, 0.0172353", \
+            "0.0190419, 0.0183762, 0.0183811, 0.018394, 0.018417" \
           );
         }
       }
@@ -1253,36 +1253,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0962355, 0.142605, 0.179851, 0.245477, 0.373131", \
-            "0.132951, 0.179176, 0.216323, 0.28194, 0.409674", \
-            "0.237319, 0.285512, 0.322181, 0.387375, 0.514969" \
+            "0.0961961, 0.142536, 0.179756, 0.245349, 0.372978", \
+            "0.13307, 0.179305, 0.216426, 0.282007, 0.409715", \
+            "0.237782, 0.285986, 0.322637, 0.387806, 0.515379" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0335996, 0.074828, 0.115173, 0.200432, 0.380348", \
-            "0.0338259, 0.0748661, 0.115217, 0.200448, 0.380357", \
-            "0.0423061, 0.0780404, 0.1162, 0.200554, 0.380339" \
+            "0.033499, 0.0747872, 0.115118, 0.200371, 0.380307", \
+            "0.0338057, 0.0748542, 0.115168, 0.200385, 0.380312", \
+            "0.0423194, 0.07806, 0.116179, 0.200515, 0.380307" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.148448, 0.189914, 0.215299, 0.251972, 0.31245", \
-            "0.184269, 0.225777, 0.251155, 0.287833, 0.348317", \
-            "0.278128, 0.319625, 0.344997, 0.381681, 0.442163" \
+            "0.150204, 0.191653, 0.216951, 0.253466, 0.313779", \
+            "0.186214, 0.227708, 0.252995, 0.289507, 0.349828", \
+            "0.279982, 0.321504, 0.346788, 0.383307, 0.443624" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0434012, 0.0630669, 0.076968, 0.105856, 0.173975", \
-            "0.043504, 0.0631269, 0.0770421, 0.105902, 0.173991", \
-            "0.0438277, 0.0633816, 0.0772096, 0.106002, 0.174026" \
+            "0.0436229, 0.0630717, 0.0768163, 0.105596, 0.173667", \
+            "0.0437035, 0.0631214, 0.0768662, 0.105647, 0.17367", \
+            "0.0440594, 0.0634023, 0.0770492, 0.105742, 0.173709" \
           );
         }
       }
@@ -1292,18 +1292,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0114088, 0.0115435, 0.011717, 0.0118767, 0.0119763", \
-            "0.0115121, 0.0116017, 0.0117394, 0.0118934, 0.0120246", \
-            "0.0125935, 0.0123994, 0.0124443, 0.0125367, 0.0126749" \
+            "0.0113965, 0.0115347, 0.0117072, 0.0118671, 0.0119643", \
+            "0.011495, 0.0115866, 0.0117235, 0.0118778, 0.0120071", \
+            "0.0125822, 0.0123883, 0.0124328, 0.0125254, 0.0126625" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0177167, 0.0170737, 0.017097, 0.0171363, 0.0171858", \
-            "0.0179218, 0.0172888, 0.0173049, 0.0173332, 0.0173739", \
-            "0.0191492, 0.0184933, 0.0184998, 0.018514, 0.0185374" \
+            "0.0175864, 0.016933, 0.0169541, 0.0169923, 0.0170415", \
+            "0.0178, 0.0171558, 0.0171697, 0.0171969, 0.0172372", \
+            "0.0190438, 0.0183781, 0.018383, 0.0183959, 0.0184189" \
           );
         }
       }
@@ -1322,36 +1322,36 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0962092, 0.142846, 0.18008, 0.245785, 0.373463", \
-            "0.132946, 0.179455, 0.216591, 0.282276, 0.41002", \
-            "0.237419, 0.285902, 0.322579, 0.387846, 0.515432" \
+            "0.0960137, 0.142585, 0.17979, 0.245462, 0.373115", \
+            "0.132929, 0.179414, 0.216522, 0.282171, 0.40989", \
+            "0.237778, 0.28627, 0.322926, 0.388167, 0.515735" \
           );
         }
         rise_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0335127, 0.0746961, 0.11529, 0.200553, 0.380396", \
-            "0.0337286, 0.0747219, 0.115327, 0.200581, 0.380404", \
-            "0.0421536, 0.0778834, 0.116323, 0.20069, 0.380385" \
+            "0.0333586, 0.0746184, 0.115217, 0.200491, 0.380354", \
+            "0.0336495, 0.0746824, 0.115266, 0.20051, 0.380359", \
+            "0.0421588, 0.07789, 0.116294, 0.200647, 0.380353" \
           );
         }
         cell_fall (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.148413, 0.190245, 0.215688, 0.252361, 0.313023", \
-            "0.184224, 0.226101, 0.251542, 0.288221, 0.348889", \
-            "0.278062, 0.319906, 0.345342, 0.382028, 0.442706" \
+            "0.150198, 0.192016, 0.217371, 0.253887, 0.314377", \
+            "0.186205, 0.228069, 0.253407, 0.289933, 0.35043", \
+            "0.279957, 0.321833, 0.347174, 0.383702, 0.444208" \
           );
         }
         fall_transition (delay_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0434425, 0.0630532, 0.0771879, 0.106079, 0.174094", \
-            "0.043541, 0.0631273, 0.0772532, 0.106128, 0.174105", \
-            "0.0438583, 0.0633727, 0.077413, 0.106209, 0.174137" \
+            "0.0436637, 0.0630535, 0.0770146, 0.105816, 0.173773", \
+            "0.0437403, 0.0630952, 0.0770555, 0.105858, 0.173785", \
+            "0.0441009, 0.0633759, 0.0772358, 0.105946, 0.173813" \
           );
         }
       }
@@ -1361,18 +1361,18 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0112156, 0.0113503, 0.0115238, 0.0116835, 0.0117831", \
-            "0.0113189, 0.0114085, 0.0115462, 0.0117002, 0.0118314", \
-            "0.0124003, 0.0122062, 0.0122511, 0.0123435, 0.0124818" \
+            "0.0111746, 0.0113128, 0.0114853, 0.0116452, 0.0117424", \
+            "0.0112731, 0.0113647, 0.0115016, 0.0116559, 0.0117852", \
+            "0.0123603, 0.0121664, 0.0122109, 0.0123035, 0.0124407" \
           );
         }
         fall_power (energy_3x5) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.001, 0.0125, 0.025, 0.05, 0.1");
           values ( \
-            "0.0176962, 0.0170532, 0.0170765, 0.0171158, 0.0171653", \
-            "0.0179013, 0.0172683, 0.0172844, 0.0173127, 0.0173534", \
-            "0.0191287, 0.0184727, 0.0184792, 0.0184934, 0.0185168" \
+            "0.0175669, 0.0169134, 0.0169345, 0.0169727, 0.0170219", \
+            "0.0177804, 0.0171362, 0.0171501, 0.0171773, 0.0172177", \
+            "0.0190242, 0.0183586, 0.0183634, 0.0183763, 0.0183994" \
           );
         }
       }

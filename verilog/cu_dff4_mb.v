@@ -30,15 +30,15 @@ module cu_dff4_mb (LCK, D0, D1, D2, D3, CK, Q0, Q1, Q2, Q3);
 
     // Typical corner, input slew 0.0966 ns, load 0.0125 pF
     specify
-        (posedge LCK => (Q0 : D0)) = (0.180, 0.225);
-        (posedge LCK => (Q1 : D1)) = (0.179, 0.226);
-        (posedge LCK => (Q2 : D2)) = (0.179, 0.226);
-        (posedge LCK => (Q3 : D3)) = (0.179, 0.226);
-        $setuphold (posedge LCK, D0, 0.309, 0.021);
-        $setuphold (posedge LCK, D1, 0.309, 0.027);
-        $setuphold (posedge LCK, D2, 0.309, 0.021);
-        $setuphold (posedge LCK, D3, 0.309, 0.027);
+        (posedge LCK => (Q0 : D0)) = (0.180, 0.227);
+        (posedge LCK => (Q1 : D1)) = (0.179, 0.228);
+        (posedge LCK => (Q2 : D2)) = (0.179, 0.228);
+        (posedge LCK => (Q3 : D3)) = (0.179, 0.228);
+        $setuphold (posedge LCK, D0, 0.238, 0.033);
+        $setuphold (posedge LCK, D1, 0.238, 0.033);
+        $setuphold (posedge LCK, D2, 0.238, 0.033);
+        $setuphold (posedge LCK, D3, 0.238, 0.033);
         $width (posedge LCK, 0.123);
-        $width (negedge LCK, 0.145);
+        $width (negedge LCK, 0.126);
     endspecify
 endmodule

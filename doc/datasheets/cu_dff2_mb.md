@@ -4,7 +4,7 @@
 
 ## 1 Function
 
-cu_dff2_mb is a 2-bit flip-flop slice of two static master-slave bits behind one shared clock inverter from VDDC, twenty-eight Metal2 tracks wide. Each of its 2 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff2_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit 1a444a4, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_dff2_mb is a 2-bit flip-flop slice of two static master-slave bits behind one shared clock inverter from VDDC, twenty-eight Metal2 tracks wide. Each of its 2 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff2_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit c1c72d9, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
 ## 2 Layout
 
@@ -34,15 +34,15 @@ The figures below are read at the reference point of the cell's grid, an input s
 
 | Figure | cu_dff2_mb, tt | sg13g2_dfrbp_1, tt | Ratio, tt | cu_dff2_mb, ss | sg13g2_dfrbp_1, ss | Ratio, ss |
 |------|------|------|------|------|------|------|
-| Clock to Q, Q rising (ps) | 179.0 | 258.0 | 0.69 | 268.2 | 384.5 | 0.70 |
-| Clock to Q, Q falling (ps) | 206.8 | 236.5 | 0.87 | 296.6 | 357.2 | 0.83 |
-| Setup, D rising (ps) | 195.5 | 125.8 | 1.55 | 251.4 | 205.2 | 1.23 |
-| Setup, D falling (ps) | 70.2 | 123.2 | 0.57 | 95.9 | 191.3 | 0.50 |
-| Hold, D rising (ps) | -152.3 | -68.8 | n/a | -148.4 | -109.0 | n/a |
-| Hold, D falling (ps) | -13.2 | -40.8 | n/a | -1.2 | -55.3 | n/a |
-| Clock pin capacitance per bit (fF) | 4.322 | 2.796 | 1.55 | 4.286 | 2.614 | 1.64 |
-| Clock energy per bit, rising edge, Q held (fJ) | 3.41 | 10.57 | 0.32 | 2.77 | 8.47 | 0.33 |
-| Clock energy per bit, falling edge, Q held (fJ) | 2.35 | 15.37 | 0.15 | 1.95 | 12.87 | 0.15 |
-| Leakage per bit, largest state (pW) | 303.5 | 652.1 | 0.47 | 1344.5 | 3177.0 | 0.42 |
+| Clock to Q, Q rising (ps) | 179.6 | 258.0 | 0.70 | 268.6 | 384.5 | 0.70 |
+| Clock to Q, Q falling (ps) | 208.7 | 236.5 | 0.88 | 299.9 | 357.2 | 0.84 |
+| Setup, D rising (ps) | 151.1 | 125.8 | 1.20 | 225.0 | 205.2 | 1.10 |
+| Setup, D falling (ps) | 58.9 | 123.2 | 0.48 | 85.1 | 191.3 | 0.45 |
+| Hold, D rising (ps) | -67.4 | -68.8 | n/a | -84.0 | -109.0 | n/a |
+| Hold, D falling (ps) | -0.3 | -40.8 | n/a | 5.5 | -55.3 | n/a |
+| Clock pin capacitance per bit (fF) | 4.917 | 2.796 | 1.76 | 4.868 | 2.614 | 1.86 |
+| Clock energy per bit, rising edge, Q held (fJ) | 3.92 | 10.57 | 0.37 | 3.17 | 8.47 | 0.37 |
+| Clock energy per bit, falling edge, Q held (fJ) | 2.40 | 15.37 | 0.16 | 2.02 | 12.87 | 0.16 |
+| Leakage per bit, largest state (pW) | 255.7 | 652.1 | 0.39 | 1248.3 | 3177.0 | 0.39 |
 
 The clock energy is the internal power of the clock pin at each edge. That of sg13g2_dfrbp_1 is the mean of the entries of CLK with the when `(!D * RESET_B * !Q * Q_N)` and `(D * RESET_B * Q * !Q_N)`, the states in which Q holds its level with the reset off. That of cu_dff2_mb is the mean of the entries of LCK with the when `D0&D1` and `!D0&!D1`, in which every data input is held at one level.

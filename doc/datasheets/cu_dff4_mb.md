@@ -4,7 +4,7 @@
 
 ## 1 Function
 
-cu_dff4_mb is a 4-bit flip-flop slice of four static master-slave bits behind one shared clock inverter from VDDC, fifty-three Metal2 tracks wide. Each of its 4 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff4_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit 1a444a4, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_dff4_mb is a 4-bit flip-flop slice of four static master-slave bits behind one shared clock inverter from VDDC, fifty-three Metal2 tracks wide. Each of its 4 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff4_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit c1c72d9, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
 ## 2 Layout
 
@@ -38,15 +38,15 @@ The figures below are read at the reference point of the cell's grid, an input s
 
 | Figure | cu_dff4_mb, tt | sg13g2_dfrbp_1, tt | Ratio, tt | cu_dff4_mb, ss | sg13g2_dfrbp_1, ss | Ratio, ss |
 |------|------|------|------|------|------|------|
-| Clock to Q, Q rising (ps) | 179.8 | 258.0 | 0.70 | 269.0 | 384.5 | 0.70 |
-| Clock to Q, Q falling (ps) | 226.1 | 236.5 | 0.96 | 328.0 | 357.2 | 0.92 |
-| Setup, D rising (ps) | 195.5 | 125.8 | 1.55 | 248.6 | 205.2 | 1.21 |
-| Setup, D falling (ps) | 56.7 | 123.2 | 0.46 | 78.3 | 191.3 | 0.41 |
-| Hold, D rising (ps) | -156.3 | -68.8 | n/a | -165.8 | -109.0 | n/a |
-| Hold, D falling (ps) | -0.6 | -40.8 | n/a | 16.0 | -55.3 | n/a |
-| Clock pin capacitance per bit (fF) | 3.549 | 2.796 | 1.27 | 3.541 | 2.614 | 1.35 |
-| Clock energy per bit, rising edge, Q held (fJ) | 3.06 | 10.57 | 0.29 | 2.51 | 8.47 | 0.30 |
-| Clock energy per bit, falling edge, Q held (fJ) | 2.06 | 15.37 | 0.13 | 1.72 | 12.87 | 0.13 |
-| Leakage per bit, largest state (pW) | 283.4 | 652.1 | 0.43 | 1237.9 | 3177.0 | 0.39 |
+| Clock to Q, Q rising (ps) | 180.0 | 258.0 | 0.70 | 268.5 | 384.5 | 0.70 |
+| Clock to Q, Q falling (ps) | 228.1 | 236.5 | 0.96 | 331.4 | 357.2 | 0.93 |
+| Setup, D rising (ps) | 153.5 | 125.8 | 1.22 | 231.5 | 205.2 | 1.13 |
+| Setup, D falling (ps) | 45.4 | 123.2 | 0.37 | 67.0 | 191.3 | 0.35 |
+| Hold, D rising (ps) | -77.7 | -68.8 | n/a | -107.3 | -109.0 | n/a |
+| Hold, D falling (ps) | 16.9 | -40.8 | n/a | 24.0 | -55.3 | n/a |
+| Clock pin capacitance per bit (fF) | 4.119 | 2.796 | 1.47 | 4.100 | 2.614 | 1.57 |
+| Clock energy per bit, rising edge, Q held (fJ) | 3.56 | 10.57 | 0.34 | 2.90 | 8.47 | 0.34 |
+| Clock energy per bit, falling edge, Q held (fJ) | 2.12 | 15.37 | 0.14 | 1.79 | 12.87 | 0.14 |
+| Leakage per bit, largest state (pW) | 235.0 | 652.1 | 0.36 | 1141.6 | 3177.0 | 0.36 |
 
 The clock energy is the internal power of the clock pin at each edge. That of sg13g2_dfrbp_1 is the mean of the entries of CLK with the when `(!D * RESET_B * !Q * Q_N)` and `(D * RESET_B * Q * !Q_N)`, the states in which Q holds its level with the reset off. That of cu_dff4_mb is the mean of the entries of LCK with the when `D0&D1&D2&D3` and `!D0&!D1&!D2&!D3`, in which every data input is held at one level.
