@@ -307,7 +307,7 @@ bit is repaired before group 2 copies it, the bank's timing model is derived
 from the slices, and the edge bench stands in for the bank's logic and arcs.
 A review of that revision found the cases below. DR-21 is covered by the
 repair of issue 28, and each other row names the issue and item that will
-cover it.
+cover it. Row I-42 is a fault found later, in issue 42.
 
 .. list-table::
    :header-rows: 1
@@ -407,11 +407,18 @@ cover it.
        setup, and the projection of ``check/energy_projection.tcl`` of
        specification section 6.9, from issue 28 items 1 to 3.
      - Covered by the clean-clone CI run of issue 28 at commit 4faf8cc.
-       clk_to_q_group holds at 1.205 at tt and 1.189 at ss, the race bench
-       holds every case at the six corners, which ``make check`` runs, and
-       the projection gives 0.655 at ss, as specification sections 6.9 to
-       6.11 give. The repair took 0.2 um of slave PMOS off LCK_N but kept a
-       slave whose rising write waits for LCK_N, as the probed slaves
-       without that PMOS did not write a one or held S up against a zero,
-       section 6.10.1. The setup of a rising D at the six corners, 41 ps to
-       171 ps at the group's CK pin, is in section 6.11.
+       In that run clk_to_q_group held at 1.205 at tt and 1.189 at ss, the
+       race bench held every case at the six corners, which ``make check``
+       runs, and the projection gave 0.655 at ss. The repair took 0.2 um
+       of slave PMOS off LCK_N but kept a slave whose rising write waits
+       for LCK_N, as the probed slaves without that PMOS did not write a
+       one or held S up against a zero, section 6.10.1. The setup of a
+       rising D at the six corners was 41 ps to 171 ps at the group's CK
+       pin.
+   * - I-42
+     - High
+     - Four D pins on one sg13g2_buf_1 were not written, as each open
+       master's always-on keeper drew current from D.
+     - Master keeper clocked by LCK and LCK_N.
+     - d_fanout_wrong_bits, ``benches/d_fanout.sp``.
+     - Covered at commit c1c72d9. Projection 0.720 misses 0.70.

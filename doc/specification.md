@@ -134,20 +134,21 @@ The driver loads CK with 17% to 20% less capacitance than the kit's buffer, beca
 
 ### 4.3 cu_dff2_mb
 
-cu_dff2_mb is the first flip-flop slice on the clock network of section 11.6, and it fixes the bit pair. Its two bits are static master-slave flip-flops with transmission-gate latches, each of which holds its level through a keeper. LCK itself opens the slaves, and LCK_N, made from LCK by one shared inverter on VDDC in the control region at the left end, opens the masters. The slice is 28 sites wide, the control region 3 and the bit pair 25. Its devices are listed in the table below, those of bit 0 standing for both bits.
+cu_dff2_mb is the first flip-flop slice on the clock network of section 11.6, and it fixes the bit pair. Its two bits are static master-slave flip-flops with transmission-gate latches. The slave holds its level through a keeper that is always on. The master's keeper conducts through a clocked NMOS on LCK and a clocked PMOS on LCK_N, so that it holds M only while the master gate is shut and never opposes D. LCK itself opens the slaves, and LCK_N, made from LCK by one shared inverter on VDDC in the control region at the left end, opens the masters. The slice is 28 sites wide, the control region 3 and the bit pair 25. Its devices are listed in the table below, those of bit 0 standing for both bits.
 
 | Devices | Function | W, NMOS and PMOS (um) | L (um) |
 |---------|----------|-----------------------|--------|
-| MNA, MPA | Shared inverter, LCK to LCK_N, from VDDC | 0.90, 1.00 | 0.13 |
-| MN00, MP00 | Master gate, D0 to M0, NMOS gate LCK_N, PMOS gate LCK | 0.30, 0.37 | 0.13 |
-| MN01, MP01 | Master keeper, MB0 to M0, always on | 0.15, 0.15 | 0.40 |
+| MNA, MPA | Shared inverter, LCK to LCK_N, from VDDC | 0.96, 1.00 | 0.13 |
+| MN00, MP00 | Master gate, D0 to M0, NMOS gate LCK_N, PMOS gate LCK | 0.15, 0.15 | 0.13 |
+| MN01, MP01 | Master keeper, gate MB0, VSS to KN0 and VDD to KP0 | 0.15, 0.15 | 0.13 |
+| MN07, MP07 | Clocked keeper devices, KN0 and KP0 to M0, NMOS gate LCK, PMOS gate LCK_N | 0.15, 0.15 | 0.13 |
 | MN02, MP02 | Master inverter, M0 to MB0 | 0.64, 1.00 | 0.13 |
 | MN03, MP03 | Slave gate, MB0 to S0, NMOS gate LCK, PMOS gate LCK_N | 0.30, 0.70 | 0.13 |
 | MN04, MP04 | Slave keeper, SB0 to S0, always on | 0.15, 0.15 | 0.40 |
 | MN05, MP05 | Slave inverter, S0 to SB0 | 0.30, 0.30 | 0.13 |
 | MN06, MP06 | Output inverter, S0 to Q0, NMOS fingers of 0.90 and 0.50 um, PMOS fingers of 0.60 um | 1.40, 1.20 | 0.13 |
 
-The sizes are those of the clock-to-Q repair of section 6.10. Each bit is one diffusion strip in each half, with its gates in the order master gate, master keeper, master inverter, slave gate, slave keeper, the two output fingers and the slave inverter, from its D contact to its SB contact. The wider NMOS finger of the output inverter is the one beside the slave inverter. The diffusion beside each keeper steps to the keeper's width 0.07 um away from its gate, as the rule Gat.d requires of the gate's end cap. The first bit of the pair is mirrored, so that the D ends of the two bits face each other. Their master gates take LCK_N through one poly bar above the NMOS and LCK through one below the PMOS, and each bar reaches its Metal3 track through a single stub between the two D pins. Each slave gate reaches LCK and LCK_N through a stack of its own between MB and S. The NMOS and PMOS halves of S are joined through the poly of the output and slave inverter gates, which leaves the middle of the S column to the slave gate's stacks. The pins are given in the following table.
+The master gate, the master keeper, its clocked devices and the shared inverter's NMOS have the sizes of section 6.12, and the other devices those of the clock-to-Q repair of section 6.10. Each bit is one diffusion strip in each half, with its gates in the order master gate, clocked keeper device, master keeper, master inverter, slave gate, slave keeper, the two output fingers and the slave inverter, from its D contact to its SB contact. The wider NMOS finger of the output inverter is the one beside the slave inverter. The master gate, the clocked keeper device and the master keeper lie on diffusion of 0.15 um, which widens to the contacts 0.07 um away from each gate, as the rule Gat.d requires of the gate's end cap. The diffusion beside the slave keeper steps in the same way. The first bit of the pair is mirrored, so that the D ends of the two bits face each other. Their master gates take LCK_N through one poly bar above the NMOS, which reaches its Metal3 track through a stub between the two D pins, and LCK through one poly bar below the PMOS, from which a poly spur runs down to a contact stack under the LCK track. The clocked NMOS of each bit reaches LCK through a stack of its own above its gate, and the clocked PMOS takes LCK_N from the master gate's NMOS through a poly bar. Each slave gate reaches LCK and LCK_N through a stack of its own between MB and S. The NMOS and PMOS halves of S are joined through the poly of the output and slave inverter gates, which leaves the middle of the S column to the slave gate's stacks. `magic/clocked_keeper.tcl` paints the master half of each bit, the contacts of each pair's master gates and the shared inverter's NMOS into both flip-flop slices, and the rest of each layout is drawn by hand in Magic. The pins are given in the following table.
 
 | Pin | Direction | Layer | Function |
 |-----|-----------|-------|----------|
@@ -170,11 +171,11 @@ The figures below come from `signoff sim signoff/cutclock.toml phases` and `race
 | Clock to Q0 rising, from CK (ps) | 324.3 | 505.8 |
 | Race cases that failed, of 72 | 0 | 0 |
 
-The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff2_mb.md` sets the main figures beside those of sg13g2_dfrbp_1. In the Liberty files of `make char` at commit f3b135e, the setup of a rising data edge is at most 350 ps at ss, for slews of 0.2 ns, against 402 ps before the repair and 133 ps for the first drawing of the slice, and that of a falling data edge 156 ps. The master's write of a one into M against the master keeper makes the rising edge the slower, as section 6.11 traces. The hold is at most 22 ps at ss, against 45 ps before the repair. The clock pin's own energy at edges that leave every output is given as the internal power of LCK, by the convention of section 7.5.
+The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff2_mb.md` sets the main figures beside those of sg13g2_dfrbp_1. In the Liberty files of `make char` at commit 5902828, the setup of a rising data edge is at most 309 ps at ss, for slews of 0.2 ns, and that of a falling data edge 139 ps. The hold is at most 27 ps at ss. Each D pin takes 5.2 fF at ss, the charge of its open master. The clock pin's own energy at edges that leave every output is given as the internal power of LCK, by the convention of section 7.5.
 
 ### 4.4 cu_dff4_mb
 
-cu_dff4_mb is the 4-bit flip-flop slice of the bank. It holds two bit pairs of cu_dff2_mb behind one control region, so its bits, devices and latch style are those of section 4.3 with two more bits, and the shared inverter MNA, MPA turns LCK into LCK_N for all four. The slice is 53 sites wide (25.44 um), covers 96.16 um2 and holds 58 devices. Each bit takes 24.04 um2 with its share of the shared inverter, against 25.40 um2 in cu_dff2_mb and 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The slice that it replaces, with two sets of three clock inverters and bits of 13 tracks, was 68 sites wide and covered 123.4 um2.
+cu_dff4_mb is the 4-bit flip-flop slice of the bank. It holds two bit pairs of cu_dff2_mb behind one control region, so its bits, devices and latch style are those of section 4.3 with two more bits, and the shared inverter MNA, MPA turns LCK into LCK_N for all four. The slice is 53 sites wide (25.44 um), covers 96.16 um2 and holds 66 devices. Each bit takes 24.04 um2 with its share of the shared inverter, against 25.40 um2 in cu_dff2_mb and 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The slice that it replaces, with two sets of three clock inverters and bits of 13 tracks, was 68 sites wide and covered 123.4 um2.
 
 The second pair lies 25 sites to the right of the first, so that bit 2 and bit 3 repeat bit 0 and bit 1 12.00 um further on. LCK opens the slaves of all four bits, so its Metal3 track runs from the left edge to the slave stack of bit 3 at x = 22.86 um, and LCK_N runs from the shared inverter to x = 22.58 um. The last 2.58 um of both tracks are left empty. The pins are those of cu_dff2_mb in section 4.3, with the data pins at the positions below.
 
@@ -185,7 +186,7 @@ The second pair lies 25 sites to the right of the first, so that bit 2 and bit 3
 
 In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, and the characteriser treats LCK as the clock with one flip-flop group for each bit. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff4_mb.md` sets the main figures beside those of sg13g2_dfrbp_1.
 
-The phase, race, clock-to-Q and setup benches of sections 6.3, 6.7, 6.10 and 6.11 run on this slice behind cu_clkdrv_x4. Its phases are slower than those of cu_dff2_mb, as LCK_N carries four bits, and the slowest phase edge takes 106.4 ps at ss against the 150 ps of phase_slew. The skew of 142.2 ps at ss misses phase_skew, and all 144 race cases hold at each of the six corners of section 6.7. Clock to Q from CK takes 550.5 ps at ss for a rising Q. The Liberty files of `make char` at commit f3b135e give LCK 14.2 fF at ss, about half of it the gates of the bits and the shared inverter and half the Metal3 track with its stacks, and CK 2.25 fF. In the same files the setup of a rising data edge is at most 350 ps at ss, as in cu_dff2_mb, and the hold at most 51 ps at ss, against 22 ps in cu_dff2_mb, whose LCK_N falls sooner after LCK. Before the repair the two figures were 402 ps and 74 ps.
+The phase, race, clock-to-Q and setup benches of sections 6.3, 6.7, 6.10 and 6.11 run on this slice behind cu_clkdrv_x4. Its phases are slower than those of cu_dff2_mb, as LCK_N carries four bits, and section 6.3 gives their slew and skew. All 144 race cases hold at each of the six corners of section 6.7. The Liberty files of `make char` at commit 5902828 give LCK 16.4 fF at ss, and CK 2.25 fF. In the same files the setup of a rising data edge is at most 320 ps at ss, and the hold at most 57 ps at ss, against 27 ps in cu_dff2_mb, whose LCK_N falls sooner after LCK.
 
 ### 4.5 cu_tapdecap_slice
 
@@ -310,51 +311,53 @@ The output PMOS is taken to carry the typical IDSP013 of 215 uA/um until its dra
 
 `benches/phases.sp` clocks cu_clkdrv_x4 and cu_dff4_mb from one CK source with edges of 0.1 ns from 20% to 80% and 30 fF on each Q, and all four bits capture a one at the second rising edge. The two phases are LCK and LCK_N inside cu_dff4_mb, where LCK opens the slaves and LCK_N, made by the shared inverter, the masters. The bench prints the 20% to 80% slew of each phase at both CK edges and the half-supply time of each phase edge. phase_slew_ps is the slowest of the four slews and phase_skew_ps the larger time between the half-supply points of the two phases at either CK edge, for the rows of section 5.2. The bench also prints the clock-to-Q delay of each bit, taken from CK at half the supply through the driver.
 
-The figures below come from `signoff sim signoff/cutclock.toml phases` at commit d51f130, on the cells of the repair of section 6.10. The skew at each edge is taken from the half-supply times that the bench prints.
+The figures below come from `signoff run signoff/cutclock.toml` at commit c1c72d9, on the cells with the clocked master keeper of section 4.3. The skew at each edge is taken from the half-supply times that the bench prints.
 
 | Figure | tt | ss |
 |--------|----|----|
-| LCK rise at the rising CK edge (ps) | 64.6 | 97.4 |
-| LCK_N fall at the rising CK edge (ps) | 49.2 | 77.3 |
-| LCK fall at the falling CK edge (ps) | 56.1 | 90.7 |
-| LCK_N rise at the falling CK edge (ps) | 69.2 | 106.4 |
-| Skew at the rising CK edge (ps) | 72.8 | 118.1 |
-| Skew at the falling CK edge (ps) | 88.1 | 142.2 |
-| Clock to Q0 rising, from CK (ps) | 352.9 | 550.5 |
-| Clock to Q1 rising, from CK (ps) | 351.9 | 548.9 |
-| Clock to Q2 rising, from CK (ps) | 352.0 | 549.1 |
-| Clock to Q3 rising, from CK (ps) | 352.3 | 549.5 |
+| LCK rise at the rising CK edge (ps) | 76.6 | 113.7 |
+| LCK_N fall at the rising CK edge (ps) | 51.7 | 82.3 |
+| LCK fall at the falling CK edge (ps) | 62.4 | 100.8 |
+| LCK_N rise at the falling CK edge (ps) | 75.1 | 116.0 |
+| Skew at the rising CK edge (ps) | 77.7 | 126.3 |
+| Skew at the falling CK edge (ps) | 96.8 | 156.5 |
+| Clock to Q0 rising, from CK (ps) | 361.7 | 564.9 |
+| Clock to Q1 rising, from CK (ps) | 360.7 | 563.0 |
+| Clock to Q2 rising, from CK (ps) | 360.9 | 563.4 |
+| Clock to Q3 rising, from CK (ps) | 361.1 | 563.6 |
 
-The rise of LCK_N is the slowest phase edge at both corners and gives phase_slew_ps, which meets its row with 44 ps to spare at ss. The skew at the falling CK edge gives phase_skew_ps. It is the delay of the shared inverter's PMOS into LCK_N, which carries all four bits, and it misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network. The miss stands in `signoff/pending`. The wider NMOS of the shared inverter shortened the skew at the rising CK edge, at which the masters close, from 145.4 ps to 118.1 ps at ss. Slew and skew lie 14% and 13% below the figures of candidate d at ss in section 11.5. The four bits reach Q within 1.6 ps of each other.
+The slowest phase edge is the rise of LCK at tt and the rise of LCK_N at ss, and phase_slew_ps meets its row with 34 ps to spare at ss. The skew at the falling CK edge gives phase_skew_ps. It is the delay of the shared inverter's PMOS into LCK_N, which carries all four bits, and it misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network. The miss stands in `signoff/pending`. Slew and skew lie 6% and 5% below the figures of candidate d at ss in section 11.5. The four bits reach Q within 1.9 ps of each other.
 
 ### 6.4 Group charge bench
 
-`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb, the group of four bits on the network of section 11.6, at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The figures below come from `signoff sim signoff/cutclock.toml group_charge`, at commit 19f558c before the repair of section 6.10 and at commit d51f130 after it.
+`benches/group_charge.sp` clocks cu_clkdrv_x4 and cu_dff4_mb, the group of four bits on the network of section 11.6, at 200 MHz with the data held low and 30 fF on each Q. It integrates the current of VDD and VDDC over the third period, from 0.1 ns before each CK edge to 0.1 ns before the next, and prints the charge of the rising and the falling edge. The budget of the row group_charge_rise is 17.5 fC at ss, from design review finding DR-3. The figures below come from `signoff sim signoff/cutclock.toml group_charge` at commit c1c72d9, on the cells with the clocked master keeper of section 4.3.
 
-| Figure | Before, tt | Repaired, tt | Before, ss | Repaired, ss |
-|--------|------------|--------------|------------|--------------|
-| Charge at the rising edge (fC) | 22.5 | 22.5 | 20.2 | 20.1 |
-| Charge at the falling edge (fC) | 20.6 | 20.9 | 18.4 | 18.7 |
-| Budget of the rising edge (fC) | | | | 17.5 |
+| Figure | tt | ss |
+|--------|----|----|
+| Charge at the rising edge (fC) | 25.6 | 22.8 |
+| Charge at the falling edge (fC) | 22.0 | 19.8 |
+| VDDC's part of the rising edge (fC) | 23.3 | 20.9 |
+| VDDC's part of the falling edge (fC) | 24.3 | 21.7 |
+| Budget of the rising edge (fC) | | 17.5 |
 
-The repaired group misses the budget by 15% at ss, and the miss stands in `signoff/pending`. The repair left the rising edge's charge 0.1 fC lower at ss, as the narrower slave PMOS pays for the wider NMOS of the shared inverter, and raised the falling edge's by 0.3 fC.
+The group misses the budget by 30% at ss, and the miss stands in `signoff/pending`. What the clocked master keeper adds is given in section 6.12.
 
 The hand calculation of `tests/test_group.tcl` takes LCK as the one net that the supplies charge at the rising edge. CK comes from its own source two stages ahead of LCK, and CK_N and LCK_N fall. The supply is multiplied by three parts of LCK's capacitance in both cells, at the CMILLERN, CMILLERP, CJUNCTIONN and CJUNCTIONP of SG13G2 Process Specification section 2.
 
 1. Wiring is every extracted capacitor from LCK to another net, with the coupling to CK_N and LCK_N counted twice. CK counts once, as a still net.
-2. Clocked gates are the oxide and overlap of the eight gates on LCK in the bits, the master PMOS of 0.37 um and the slave NMOS of 0.30 um of each bit.
+2. Clocked gates are the oxide and overlap of the twelve gates on LCK in the bits, the master PMOS and the clocked keeper NMOS of 0.15 um and the slave NMOS of 0.30 um of each bit.
 3. Inverters are the gates of the shared inverter on LCK and the drain junctions of the driver's output stage on LCK. The gate-to-drain overlap of both stages counts twice, as gate and drain swing against each other.
 
-The hand figure at ss on the cells of the repair of section 6.10, from the CI run of issue 28 at commit 4faf8cc, and the hand figure before the repair are set against the study's prediction for candidate d in the following table. The study splits its charge by two further runs of its copy, one without the wiring and one of the clock inverters alone, as item 1 of section 11.1 describes. Its parts are therefore charges of the copy, and those of the hand figure charges of capacitance on LCK, so the two splits compare only roughly.
+The hand figure at ss on the cells of commit c1c72d9, from a run of `tclsh tests/run.tcl test_group.tcl` on them, is set against the study's prediction for candidate d in the following table. The study splits its charge by two further runs of its copy, one without the wiring and one of the clock inverters alone, as item 1 of section 11.1 describes. Its parts are therefore charges of the copy, and those of the hand figure charges of capacitance on LCK, so the two splits compare only roughly.
 
-| Part at ss | Hand calculation (fC) | Hand calculation before the repair (fC) | Study, candidate d (fC) |
-|------------|-----------------------|-----------------------------------------|-------------------------|
-| Wiring | 10.8 | 10.8 | 10.6 |
-| Clocked gates | 6.2 | 5.5 | 6.7 |
-| Inverters | 6.9 | 6.2 | 4.7 |
-| Rising edge | 23.9 | 22.5 | 22.0 |
+| Part at ss | Hand calculation (fC) | Study, candidate d (fC) |
+|------------|-----------------------|-------------------------|
+| Wiring | 13.0 | 10.6 |
+| Clocked gates | 5.4 | 6.7 |
+| Inverters | 7.0 | 4.7 |
+| Rising edge | 25.4 | 22.0 |
 
-Of the 10.8 fC of wiring, 5.4 fC charge the 2.48 fF between LCK and LCK_N in cu_dff4_mb, and 1.0 fC the coupling of LCK to CK. The test requires the bench within 15% of the hand figure at ss. Before the repair the bench lay 10% below it. After the repair it lies 16% below, 20.03 fC against 23.85 fC, and the case stands in `signoff/pending` as the listed miss test:group/rising_charge. The repair added gate on LCK, the wider master PMOS and the shared inverter's wider NMOS, which the hand figure counts whole, and took gate off LCK_N, which the hand figure leaves out. The hand figure is a sum of capacitance on LCK. It leaves out the current through each inverter while both of its devices conduct, and the charge that VDD and VDDC give where CK_N and LCK_N fall against a net held high, such as the 1.90 fF from LCK_N to VDDC. It counts LCK's capacitance to VDD and VDDC, whose charge flows back into those supplies as LCK rises. The test also holds the hand calculation to a case with a known split and to bench figures just inside and just outside 15% either way, and it fails on a netlist that is missing, garbled or lacks LCK_N. Its cases are in `tests/cases/group/`.
+Of the 13.0 fC of wiring, 6.1 fC charge the 2.81 fF between LCK and LCK_N in cu_dff4_mb, and 1.0 fC the coupling of LCK to CK. The test requires the bench within 15% of the hand figure at ss, and the bench lies 10% below it, 22.78 fC against 25.41 fC. The hand figure is a sum of capacitance on LCK. It leaves out the current through each inverter while both of its devices conduct, and the charge that VDD and VDDC give where CK_N and LCK_N fall against a net held high, such as the 1.90 fF from LCK_N to VDDC. It counts LCK's capacitance to VDD and VDDC, whose charge flows back into those supplies as LCK rises. The test also holds the hand calculation to a case with a known split and to bench figures just inside and just outside 15% either way, and it fails on a netlist that is missing, garbled or lacks LCK_N. Its cases are in `tests/cases/group/`.
 
 Design review finding DR-15 asks that LCK end at the shared inverters. The drawn cell does not meet that action. LCK is itself the phase that opens the slaves, as section 11.6 chose, so it runs on its Metal3 track from the left edge of cu_dff4_mb at x = 0 to the slave gate stack of the last bit at x = 22.86 um, 2.58 um short of the right edge. No part of it runs beyond its last gate, which was the cause of the 4.5 fC that DR-15 found, but its whole length over the bits is charged at each rising edge and lies in the wiring part above.
 
@@ -378,17 +381,15 @@ The loads of item 1 and the capture rows of items 3 to 5 answer the two cases of
 
 The hand figures of `tests/test_decap.tcl` are read from the extracted netlist. The capacitance is the drawn gate area of every device with drain and source on one net and VDDC on its gate or its channel, times 12.2 fF/um2. The resistance is 2.86 kOhm um over the summed width of the PMOS fingers from VDD to VDDC. Both factors are the ss figures of architecture section 5.4, and the test requires each hand figure within 15% of the bench at ss. The hand capacitance is 12% below the bench, which also sees the 19.8 fF of extracted wiring on VDDC and the junctions of the PMOS diffusions on VDDC that the hand figure leaves out.
 
-The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group comes from `signoff sim signoff/cutclock.toml group_charge` at commit d51f130, on the cells of the repair of section 6.10 (its figures charge_rise_vddc_fc and charge_fall_vddc_fc), and the capacitance from the decap bench at commit 6e4528a, whose slice has not changed since. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
+The droop of VDDC at one clock edge is estimated by hand in the table below as the charge that four groups draw from VDDC, over the capacitance of the bank's two tapdecap slices. The charge of one group is VDDC's part of the group charge in section 6.4, and the capacitance comes from the decap bench at commit 6e4528a, whose slice has not changed since. The estimate takes no refill during the edge, so it bounds the droop from above for a given charge.
 
 | Figure | tt | ss |
 |--------|----|----|
-| VDDC charge of one group, rising edge (fC) | 20.7 | 18.5 |
-| VDDC charge of one group, falling edge (fC) | 22.6 | 20.2 |
 | VDDC capacitance of two slices (pF) | 0.917 | 0.889 |
-| Droop, rising edge (mV) | 90 | 83 |
-| Droop, falling edge (mV) | 99 | 91 |
+| Droop, rising edge (mV) | 102 | 94 |
+| Droop, falling edge (mV) | 106 | 98 |
 
-The budget of the row vddc_droop is 100 mV. All four estimates meet it, the falling edge at tt by 1%. Before the repair the same estimate gave 102 mV at tt on the falling edge, from 23.3 fC per group. The falling edge draws more from VDDC, where the shared inverters charge LCK_N, than the rising edge, where the drivers charge LCK. The row is judged by the edge bench, which needs cu_bank16, and it stands in `signoff/pending` with this estimate.
+The budget of the row vddc_droop is 100 mV. Both estimates at ss meet it, and both at tt miss it, the falling edge by 6%. The falling edge draws more from VDDC, where the shared inverters charge LCK_N, than the rising edge, where the drivers charge LCK. The row is judged by the edge bench, which needs cu_bank16, and it stands in `signoff/pending` with this estimate.
 
 ### 6.7 Race bench
 
@@ -417,17 +418,17 @@ Architecture section 5.3.2 allows the first stage of each driver on top of the 0
 
 CK crosses cu_tapdecap_slice as a wire without a port, as section 4.5 states, so no deck can drive it. The bench ck_cap_tapdecap therefore runs `benches/ck_cap_tapdecap.tcl`, which takes as CK the one net of the slice's netlist that is neither a port nor a device terminal. The script makes that net a port of a copy of the subcircuit, runs the stimulus and measures of ck_cap on it with the width from the slice's LEF, and prints tapdecap_ff_per_um and tapdecap_fall_ff_per_um.
 
-The figures of the rising edge are given in the following table, from `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at commit d51f130, with the driver of the repair of section 6.10. The falling edge gives the same figures within 0.01%. Only the driver carries devices on CK, so the figures of the other slices do not depend on the corner.
+The figures of the rising edge are given in the following table, from `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at commit d51f130, with the driver of the repair of section 6.10, and for cu_dff4_mb from `signoff run signoff/cutclock.toml` at commit c1c72d9. The falling edge gives the same figures within 0.01%. Only the driver carries devices on CK, so the figures of the other slices do not depend on the corner.
 
 | Slice | Width (um) | CK at tt (fF) | tt (fF/um) | ss (fF/um) |
 |-------|------------|---------------|------------|------------|
 | cu_clkdrv_x4, beyond its devices | 2.40 | 0.670 | 0.279 | 0.279 |
 | cu_clkdrv_x4, whole | 2.40 | 1.814 | 0.756 | 0.734 |
 | cu_dff2_mb | 13.44 | 1.171 | 0.087 | 0.087 |
-| cu_dff4_mb | 25.44 | 2.246 | 0.088 | 0.088 |
+| cu_dff4_mb | 25.44 | 2.252 | 0.089 | 0.089 |
 | cu_tapdecap_slice | 25.92 | 1.917 | 0.074 | 0.074 |
 
-The flip-flop slices and cu_tapdecap_slice meet their rows with CK on the track of section 3, where the clock study predicted 0.085 fF/um. CK of cu_dff4_mb couples 0.867 fF to LCK and 1.029 fF to VSS, and holds 1.3% more per um than that of cu_dff2_mb, as LCK runs along 22.86 um of its 25.44 um against 10.86 um of 13.44 um. The driver's 0.670 fF beyond its devices are 0.2 fF of Metal3 track and the via stack and poly that reach the first gate, with the coupling to CK_N counted twice as it swings against CK. The miss of the driver stands in `signoff/pending`.
+The flip-flop slices and cu_tapdecap_slice meet their rows with CK on the track of section 3, where the clock study predicted 0.085 fF/um. CK of cu_dff4_mb couples 0.881 fF to LCK and 1.030 fF to VSS, and holds 1.4% more per um than that of cu_dff2_mb, as LCK runs along 22.86 um of its 25.44 um against 10.86 um of 13.44 um. The driver's 0.670 fF beyond its devices are 0.2 fF of Metal3 track and the via stack and poly that reach the first gate, with the coupling to CK_N counted twice as it swings against CK. The miss of the driver stands in `signoff/pending`.
 
 `tests/test_ck_cap.tcl` holds each width parameter of the deck to the SIZE of lef/CELL.lef, and fails on a difference, a missing cell or a garbled LEF. It holds the copy of the driver's devices to the CDL. It also compares three figures of one run at tt with hand figures from the extracted capacitors, within 10%. For cu_dff2_mb and cu_dff4_mb the hand figure is the sum of the capacitors on CK over the width, as nothing on CK moves but CK. For the driver it is the same sum with the coupling to CK_N counted twice and that to LCK not at all, as LCK ends the window at the rail to which CK went. In the run of `tclsh tests/run.tcl test_ck_cap.tcl` at commit 73a6e6e the hand figures are 0.0871, 0.0883 and 0.2782 fF/um, and the bench gives 0.0871, 0.0883 and 0.2783 fF/um. The cases of the test are in `tests/cases/ck_cap/`.
 
@@ -437,59 +438,57 @@ The rows energy_ratio_rise and energy_ratio_fall are judged by the edge bench of
 
 `benches/kit_group.sp` clocks sixteen extracted sg13g2_dfrbp_1 through one sg13g2_buf_4 on the conditions of the group charge bench of section 6.4. The clock runs at 200 MHz with edges of 0.1 ns from 20% to 80%, the data are held low, each Q carries 30 fF, and the charge is integrated over the same rising-edge and falling-edge windows of the third period. The flip-flops are reset before the first edge, so that every Q stays low. The kit side's charge is drawn from the supplies of the flip-flops and of their buffer. In the same deck a second sg13g2_buf_4 drives a lumped capacitor equal to the CK pin of the bank, and the charge from its supply is the charge of the bank's clock buffer. `signoff` provides both kit cells extracted from the kit's layout, as it does for every kit cell in a bench.
 
-The capacitance of the bank's CK pin is summed in the table below from the width of each slice and its CK figure at ss. The figures are those of section 6.8, from `signoff sim signoff/cutclock.toml ck_cap` and `ck_cap_tapdecap` at commit d51f130, with the driver of the repair of section 6.10. cu_end_slice is not drawn, and its width is taken from its planned area of 8 um2 and its figure from the bare CK wire of cu_tapdecap_slice.
+The capacitance of the bank's CK pin is summed in the table below from the width of each slice and its CK figure at ss. The figures are those of section 6.8. cu_end_slice is not drawn, and its width is taken from its planned area of 8 um2 and its figure from the bare CK wire of cu_tapdecap_slice.
 
 | Part of the CK pin | Width (um) | CK figure at ss | In the bank | Capacitance (fF) |
 |--------------------|------------|-----------------|-------------|------------------|
 | cu_clkdrv_x4, beyond its devices | 2.40 | 0.279 fF/um | 4 | 2.68 |
 | cu_clkdrv_x4, first stage | | 1.092 fF | 4 | 4.37 |
-| cu_dff4_mb | 25.44 | 0.0883 fF/um | 4 | 8.99 |
+| cu_dff4_mb | 25.44 | 0.0885 fF/um | 4 | 9.01 |
 | cu_tapdecap_slice | 25.92 | 0.0740 fF/um | 2 | 3.83 |
 | cu_end_slice, planned | 2.12 | 0.0740 fF/um | 2 | 0.31 |
-| Sum | | | | 20.18 |
+| Sum | | | | 20.20 |
 
 The first stage of the driver before the repair took 1.024 fF, and the pin 19.90 fF. At tt the first stage takes 1.144 fF, which would add 0.2 fF, or 1%, to the pin. The deck uses the figures of ss at both corners.
 
-The bank's charge at each edge is four times the charge of one group from the group charge bench plus the charge of the bank's clock buffer. Both sides draw their charge at one supply voltage, so the ratio of the charges is the ratio of the energies. `check/energy_projection.tcl` reads the printed figures of both benches and computes the projection for each corner, and `tests/test_energy_projection.tcl` holds it to a hand case and to missing and garbled figures. The figures below come from `signoff sim signoff/cutclock.toml group_charge` and `kit_group` at commit d51f130, on the cells of the repair of section 6.10.
+The bank's charge at each edge is four times the charge of one group from the group charge bench plus the charge of the bank's clock buffer. Both sides draw their charge at one supply voltage, so the ratio of the charges is the ratio of the energies. `check/energy_projection.tcl` reads the printed figures of both benches and computes the projection for each corner, and `tests/test_energy_projection.tcl` holds it to a hand case and to missing and garbled figures. The figures below come from `signoff sim signoff/cutclock.toml kit_group` at commit 5902828 and from the group charge of section 6.4.
 
 | Figure | tt | ss |
 |--------|----|----|
-| One group, rising edge (fC) | 22.5 | 20.1 |
-| One group, falling edge (fC) | 20.9 | 18.7 |
-| Bank's clock buffer into 20.18 fF, rising edge (fC) | 34.4 | 31.2 |
-| Bank's clock buffer into 20.18 fF, falling edge (fC) | 16.3 | 14.5 |
-| Bank, rising edge (fC) | 124.3 | 111.4 |
-| Bank, falling edge (fC) | 99.8 | 89.4 |
+| Bank's clock buffer into 20.20 fF, rising edge (fC) | 34.5 | 31.2 |
+| Bank's clock buffer into 20.20 fF, falling edge (fC) | 16.3 | 14.5 |
+| Bank, rising edge (fC) | 136.7 | 122.4 |
+| Bank, falling edge (fC) | 104.4 | 93.8 |
 | Kit side, rising edge (fC) | 191.1 | 170.1 |
 | Kit side, falling edge (fC) | 187.4 | 166.5 |
 | Kit side's buffer alone, rising edge (fC) | 74.2 | 64.9 |
 | Kit side's buffer alone, falling edge (fC) | 16.6 | 14.8 |
-| Projected energy ratio, rising edge | 0.650 | 0.655 |
-| Projected energy ratio, falling edge | 0.533 | 0.537 |
+| Projected energy ratio, rising edge | 0.716 | 0.720 |
+| Projected energy ratio, falling edge | 0.557 | 0.563 |
 
-The projection meets energy_ratio_rise with 6% to spare at ss and energy_ratio_fall with 23%, and misses both stretch rows. Before the repair, at commit 71215c2, it gave 0.656 and 0.530 at ss, and the repair was held to no more than 0.656 on the rising edge. The group's rising-edge charge, 20.1 fC at ss against the 17.5 fC of group_charge_rise, makes up 72% of the bank's charge at that edge. The projection leaves out what only the tiled bank holds. These are the CK wiring between the slices beyond the figures above, the drawn end slices, and the recharge of VDDC through the series element of the tapdecap slices, since the group charge bench feeds VDDC from an ideal source. The windows also begin 0.1 ns before each CK edge, where those of the edge bench begin at the edge, and the groups see an edge of 0.1 ns where the bank's clock buffer gives 53 ps at ss. The bench kit_group took 18 s to 32 s per corner in six runs on two cores, extraction of both kit cells included.
+The projection misses energy_ratio_rise by 2.8% at ss and by 2.2% at tt, and meets energy_ratio_fall with 20% to spare at ss. It misses both stretch rows. The group's rising-edge charge, 22.8 fC at ss against the 17.5 fC of group_charge_rise, makes up 75% of the bank's charge at that edge, and section 6.12 gives the part of it that the clocked master keeper adds. The projection leaves out what only the tiled bank holds. These are the CK wiring between the slices beyond the figures above, the drawn end slices, and the recharge of VDDC through the series element of the tapdecap slices, since the group charge bench feeds VDDC from an ideal source. The windows also begin 0.1 ns before each CK edge, where those of the edge bench begin at the edge, and the groups see an edge of 0.1 ns where the bank's clock buffer gives 53 ps at ss. The bench kit_group took 18 s to 32 s per corner in six runs on two cores, extraction of both kit cells included.
 
 `tests/test_kit_group.tcl` holds the width parameters of the deck to the LEF of each drawn slice and runs the bench at ss. It compares the charge of one whole cycle of each side with a hand figure from the kit's Liberty file of ss at an input slew of 0.0966 ns. The kit side's hand figure is sixteen times the rise capacitance of the CLK pin times the supply, plus sixteen times the internal energy of both CLK edges with the data and Q low, over the supply, plus the buffer's internal energy of both edges at its load, over the supply. The bank's buffer is its load times the supply plus its internal energy in the same way. The cycle is compared rather than each edge, because the Liberty file splits the flip-flop's energy about evenly between the edges, where the bench finds 105.2 fC of the sixteen flip-flops' charge at the rising edge and 151.8 fC at the falling edge at ss. The test runs the deck with the simulator options of the characteriser, which move the kit side's charge by 0.1% from that of `signoff sim`, and requires each bench figure within 25% of its hand figure. In its run at commit 71215c2 the kit side drew 336.9 fC against a hand figure of 323.0 fC, and the bank's buffer 45.4 fC against 47.6 fC. In the CI run of issue 28 at commit 4faf8cc, with the bank's CK pin at 20.18 fF, the bank's buffer drew 45.7 fC against 47.9 fC, and the kit side as before.
 
 ### 6.10 Clock-to-Q bench
 
-`benches/clk_to_q.sp` holds one group on the conditions of the edge bench of section 6.5, light enough to run in CI at both corners. A kit sg13g2_buf_4 drives CK of cu_clkdrv_x4 and cu_dff4_mb, and a lumped capacitor carries the rest of the bank's CK pin. The pin is summed in section 6.9 to 20.18 fF at ss, of which the group's own driver and slice, 1.762 fF and 2.247 fF, are in the extracted netlists. Another sg13g2_buf_4 drives one sg13g2_dfrbp_1, with the CLK pins of the other fifteen lumped at the rise_capacitance of the kit's Liberty file of the corner, 2.970 fF at tt and 2.786 fF at ss. Both buffers take one CK source of 200 MHz with edges of 0.1 ns from 20% to 80%, and every Q carries 30 fF. The first edge stores a zero. Every D rises while the clock is high in the first cycle and falls while it is high in the second, so that every Q rises at the second edge and falls at the third.
+`benches/clk_to_q.sp` holds one group on the conditions of the edge bench of section 6.5, light enough to run in CI at both corners. A kit sg13g2_buf_4 drives CK of cu_clkdrv_x4 and cu_dff4_mb, and a lumped capacitor carries the rest of the bank's CK pin. The pin is summed in section 6.9 to 20.20 fF at ss, of which the group's own driver and slice, 1.762 fF and 2.252 fF, are in the extracted netlists. Another sg13g2_buf_4 drives one sg13g2_dfrbp_1, with the CLK pins of the other fifteen lumped at the rise_capacitance of the kit's Liberty file of the corner, 2.970 fF at tt and 2.786 fF at ss. Both buffers take one CK source of 200 MHz with edges of 0.1 ns from 20% to 80%, and every Q carries 30 fF. The first edge stores a zero. Every D rises while the clock is high in the first cycle and falls while it is high in the second, so that every Q rises at the second edge and falls at the third.
 
 Clock to Q runs from the CK source to each Q, both at half the supply. For each Q edge the worst of the four bits is divided by the kit flip-flop's delay of the same edge, and the figure ratio is the larger of the two quotients. A delay that is not positive sets ratio to 99, so that a Q which moves before its clock cannot pass. The project row clk_to_q_group holds ratio to 1.25 at tt and ss. It is the forerunner of the locked row clk_to_q_ratio on one group, and it is removed when the edge bench exists. The bench also prints phase_skew_ps, the larger time from LCK to LCK_N at half the supply at the two capturing edges.
 
-The figures in the following table come from `signoff sim signoff/cutclock.toml clk_to_q`, at commit 36b820b for the group before the repair described below and at commit d51f130 for the repaired group.
+The figures in the following table come from `signoff sim signoff/cutclock.toml clk_to_q`, at commit 36b820b for the group before the repair described below, and at commit 5902828 for the present group.
 
-| Figure | Before, tt | Repaired, tt | Before, ss | Repaired, ss |
-|--------|------------|--------------|------------|--------------|
-| Group, Q rising (ps) | 445.5 | 444.8 | 698.6 | 693.4 |
-| Group, Q falling (ps) | 507.3 | 466.0 | 784.5 | 711.6 |
+| Figure | Before, tt | Present, tt | Before, ss | Present, ss |
+|--------|------------|-------------|------------|-------------|
+| Group, Q rising (ps) | 445.5 | 453.7 | 698.6 | 707.8 |
+| Group, Q falling (ps) | 507.3 | 480.1 | 784.5 | 733.7 |
 | Kit flip-flop, Q rising (ps) | 402.0 | 402.0 | 611.9 | 611.9 |
 | Kit flip-flop, Q falling (ps) | 386.7 | 386.7 | 598.6 | 598.6 |
-| Ratio, Q rising | 1.108 | 1.106 | 1.142 | 1.133 |
-| Ratio, Q falling | 1.312 | 1.205 | 1.311 | 1.189 |
-| Phase skew at the capturing edges (ps) | 89.1 | 72.7 | 145.4 | 118.1 |
+| Ratio, Q rising | 1.108 | 1.128 | 1.142 | 1.157 |
+| Ratio, Q falling | 1.312 | 1.242 | 1.311 | 1.226 |
+| Phase skew at the capturing edges (ps) | 89.1 | 77.7 | 145.4 | 126.2 |
 
-The repaired group meets clk_to_q_group with 3.6% to spare at tt and 4.9% at ss, and the falling Q is still the slower edge. Before the repair the group missed the row by 5% at both corners, close to the clock study's prediction of 1.366 at ss and 1.388 at tt in section 11.5. The four bits lie within 1.6 ps of each other on each edge.
+The present group meets clk_to_q_group with 0.7% to spare at tt and 1.9% at ss, and the falling Q is the slower edge. Before the repair the group missed the row by 5% at both corners, close to the clock study's prediction of 1.366 at ss and 1.388 at tt in section 11.5. The four bits lie within 1.9 ps of each other on each edge.
 
 `tests/test_clk_to_q.tcl` checks the bench. It holds the width parameters of the deck to the LEF of each slice. It runs a copy of the deck in which fifteen more extracted flip-flops take the place of the lumped capacitor, and requires the kit flip-flop's delays within 2% of those with the lumped pins. In its run at commit c3f9dbd the lumped pins gave delays 0.44 ps and 0.83 ps shorter than the sixteen flip-flops at ss, for the rising and the falling Q, and 1.21 ps and 1.01 ps longer at tt, all within 0.3%. The test also measures every delay again from the waveforms of a run at tt with the project's own reader, and requires each printed delay within 0.5 ps, each Q at the other rail before its edge and each ratio equal to the quotient of the printed delays. A copy of the deck with three deliberately wrong measures, a rising Q measured at its fall, a falling Q timed from the wrong edge and a ratio taken over the wrong kit delay, must show exactly those misses. Copies with a heavier load on one bit, in either order, and with the kit's Q pulled towards either rail must move the worst bit and the larger ratio accordingly. Copies in which a Q crosses before its clock must print 99, and a deck without its ratio or with its data held must fail.
 
@@ -510,7 +509,7 @@ The repair was chosen by probe runs on copies of the extracted netlists of commi
 | Slave PMOS at 0.60 um | 1.397 | 1.389 | 19.01 |
 | Slave PMOS removed | Q does not fall | Q does not fall | |
 
-Two slaves without the PMOS were also probed. One had no PMOS at all and never wrote a one. The other was written on both nodes through NMOS devices clocked by LCK alone, with a stack of NMOS devices on LCK and MB pulling SB low. It wrote, but its keeper had to be strong enough to lift S, and the same keeper then held S up against the NMOS that writes a zero, so that the rising Q took 1.39 to 1.73 times the kit's delay in the sizes that wrote at all. Sizing levers were therefore combined, and the gate that they add to LCK was paid for by gate taken off LCK_N. The first stage of the driver was turned round at the same gate width, so that LCK rises sooner. The shared inverter's NMOS, which pulls LCK_N down at the capturing edge, was widened. The slave PMOS was narrowed, which takes gate off LCK_N and pays for the shared inverter's charge. The slave inverter, whose output drives only the slave keeper, was made small, which takes gate off S, and the output inverter was given a wider NMOS and narrower PMOS, which lowers its threshold towards the level that the slave NMOS reaches alone. The master's PMOS and its inverter's NMOS were widened for the setup of section 6.11. The sizes are those of section 4.3, and the table below gives the change of each device.
+Two slaves without the PMOS were also probed. One had no PMOS at all and never wrote a one. The other was written on both nodes through NMOS devices clocked by LCK alone, with a stack of NMOS devices on LCK and MB pulling SB low. It wrote, but its keeper had to be strong enough to lift S, and the same keeper then held S up against the NMOS that writes a zero, so that the rising Q took 1.39 to 1.73 times the kit's delay in the sizes that wrote at all. Sizing levers were therefore combined, and the gate that they add to LCK was paid for by gate taken off LCK_N. The first stage of the driver was turned round at the same gate width, so that LCK rises sooner. The shared inverter's NMOS, which pulls LCK_N down at the capturing edge, was widened. The slave PMOS was narrowed, which takes gate off LCK_N and pays for the shared inverter's charge. The slave inverter, whose output drives only the slave keeper, was made small, which takes gate off S, and the output inverter was given a wider NMOS and narrower PMOS, which lowers its threshold towards the level that the slave NMOS reaches alone. The master's PMOS and its inverter's NMOS were widened for the setup of section 6.11. The table below gives the change of each device in that repair. The master gate and the shared inverter's NMOS have since been resized with the clocked master keeper of section 6.12, and section 4.3 gives the present sizes.
 
 | Device | Before (um) | Repaired (um) |
 |--------|-------------|---------------|
@@ -522,7 +521,7 @@ Two slaves without the PMOS were also probed. One had no PMOS at all and never w
 | Slave inverter, NMOS and PMOS | 0.50, 1.00 | 0.30, 0.30 |
 | Output inverter, NMOS and PMOS | 1.00, 1.50 | 1.40, 1.20 |
 
-The master PMOS was first drawn at 0.40 um at commit 5389392. It gave a group charge of 20.13 fC at ss, and with the driver's larger first stage on the bank's CK pin the projection of section 6.9 came to 0.657, above the 0.656 of the group before the repair, which the repair must not exceed. At 0.37 um the charge is 20.05 fC and the projection 0.655. Every device keeps its place in the bit, and the cell widths are unchanged. The output inverter's wider NMOS finger grows upward beside the slave inverter, and the gate contact of the other finger moved 0.02 um away from it. The master PMOS grows downward, with the poly bar of both master gates 0.10 um lower. The shared inverter's NMOS grows upward, with its gate contact 0.27 um higher.
+The master PMOS was first drawn at 0.40 um at commit 5389392. It gave a group charge of 20.13 fC at ss, and with the driver's larger first stage on the bank's CK pin the projection of section 6.9 came to 0.657, above the 0.656 of the group before the repair, which the repair must not exceed. At 0.37 um the charge was 20.05 fC and the projection 0.655. Every device kept its place in the bit, and the cell widths were unchanged. The output inverter's wider NMOS finger grew upward beside the slave inverter, and the gate contact of the other finger moved 0.02 um away from it. The master PMOS grew downward, with the poly bar of both master gates 0.10 um lower. The shared inverter's NMOS grew upward, with its gate contact 0.27 um higher.
 
 The repaired cells pass drc, lvs, pex, lef and original in `signoff run`, and the kit's KLayout LVS agrees. The race bench holds every case at the six corners of section 6.11. The group's charge is given in section 6.4 and the projected energy ratio in section 6.9.
 
@@ -534,42 +533,42 @@ The repaired cells pass drc, lvs, pex, lef and original in `signoff run`, and th
 
 The setup and hold bench runs at tt and ss with `signoff sim signoff/cutclock.toml`, and both benches run at the six corners of the clock study with `signoff sim signoff/corners.toml`. That configuration holds cu_clkdrv_x4 and cu_dff4_mb at tt and ss and at the skewed corners sf and fs at 1.08 V and 125 C and -40 C, which have no Liberty files. Its one row is race_failures of the race bench of section 6.7, and `make check` runs it, so that the race is judged at all six corners in every CI run.
 
-The setup and hold at tt and ss are given in the following table, from `signoff sim` of the bench at commit d51f130 after the repair of section 6.10. The figures before the repair come from the same bench and `signoff/corners.toml` of commit a8f5b8b on the cells of commit 36b820b.
+The setup and hold at tt and ss are given in the following table, from `signoff sim` of the bench at commit 5902828.
 
-| Figure (ps) | Group before, tt | Group, tt | Kit, tt | Group before, ss | Group, ss | Kit, ss |
-|-------------|------------------|-----------|---------|------------------|-----------|---------|
-| Setup, D rising | 82.7 | 57.8 | 154.1 | 117.6 | 76.1 | 260.4 |
-| Setup, D falling | -86.6 | -65.0 | 144.1 | -141.4 | -108.2 | 238.8 |
-| Hold, D rising | -48.4 | -31.8 | -40.1 | -55.1 | -26.9 | -43.5 |
-| Hold, D falling | 120.9 | 97.7 | -46.8 | 195.6 | 160.7 | -61.7 |
-| Clock to Q, Q rising | 352.8 | 349.5 | 278.2 | 551.3 | 545.3 | 419.9 |
-| Clock to Q, Q falling | 414.7 | 373.2 | 263.1 | 637.2 | 567.0 | 406.6 |
+| Figure (ps) | Group, tt | Kit, tt | Group, ss | Kit, ss |
+|-------------|-----------|---------|-----------|---------|
+| Setup, D rising | 16.3 | 154.1 | 46.2 | 260.4 |
+| Setup, D falling | -81.6 | 144.1 | -124.8 | 238.8 |
+| Hold, D rising | 26.3 | -40.1 | 31.3 | -43.5 |
+| Hold, D falling | 112.6 | -46.8 | 175.7 | -61.7 |
+| Clock to Q, Q rising | 360.5 | 278.2 | 562.6 | 419.9 |
+| Clock to Q, Q falling | 386.3 | 263.1 | 587.8 | 406.6 |
 
-At its CK pin the group needs the data for less time before the edge than the kit flip-flop, because the driver delays LCK, and for longer after it, until LCK_N has closed the masters. Its hold of a falling data edge, 160.7 ps at ss, is the figure that a block must meet when it drives D from a register on the same clock. The Liberty files give the slice's own constraints at LCK, as section 4.4 does.
+At its CK pin the group needs the data for less time before the edge than the kit flip-flop, because the driver delays LCK, and for longer after it, until LCK_N has closed the masters. Its hold of a falling data edge, 175.7 ps at ss, is the figure that a block must meet when it drives D from a register on the same clock. The Liberty files give the slice's own constraints at LCK, as section 4.4 does.
 
-The setup of a rising data edge at the six corners is given in the following table, from `signoff sim signoff/corners.toml setup_hold` on the same cells.
+The setup of a rising data edge at the six corners is given in the following table, from `signoff sim signoff/corners.toml setup_hold` at commit 5902828.
 
-| Corner | Group before (ps) | Group (ps) | Kit (ps) |
-|--------|-------------------|------------|----------|
-| tt, 1.20 V, 25 C | 82.7 | 57.8 | 154.1 |
-| ss, 1.08 V, 125 C | 117.6 | 76.1 | 260.4 |
-| sf, 1.08 V, 125 C | 59.5 | 41.2 | 210.6 |
-| sf, 1.08 V, -40 C | 107.6 | 69.4 | 212.2 |
-| fs, 1.08 V, 125 C | 101.0 | 67.8 | 198.9 |
-| fs, 1.08 V, -40 C | 374.9 | 170.7 | 197.3 |
+| Corner | Group (ps) | Kit (ps) |
+|--------|------------|----------|
+| tt, 1.20 V, 25 C | 16.3 | 154.1 |
+| ss, 1.08 V, 125 C | 46.2 | 260.4 |
+| sf, 1.08 V, 125 C | 16.3 | 210.6 |
+| sf, 1.08 V, -40 C | 14.6 | 212.2 |
+| fs, 1.08 V, 125 C | 26.3 | 198.9 |
+| fs, 1.08 V, -40 C | 31.3 | 197.3 |
 
-The write of the master is traced in the following table, from `signoff sim signoff/corners.toml master_write` on the same cells. Each entry gives the time from D to M0 and from D to MB0.
+The write of the master is traced in the following table, from `signoff sim signoff/corners.toml master_write` at commit 5902828. Each entry gives the time from D to M0 and from D to MB0.
 
-| Corner | D rising, before (ps) | D rising (ps) | D falling, before (ps) | D falling (ps) |
-|--------|-----------------------|---------------|------------------------|----------------|
-| tt, 1.20 V, 25 C | 88.9, 173.2 | 81.5, 142.5 | 59.3, 100.4 | 58.8, 101.1 |
-| ss, 1.08 V, 125 C | 100.8, 234.2 | 89.9, 187.2 | 73.3, 135.0 | 72.8, 136.2 |
-| sf, 1.08 V, 125 C | 80.0, 168.8 | 74.4, 142.6 | 65.1, 109.7 | 64.0, 110.1 |
-| sf, 1.08 V, -40 C | 99.2, 221.7 | 88.9, 177.7 | 75.8, 124.4 | 75.5, 125.5 |
-| fs, 1.08 V, 125 C | 93.4, 191.5 | 84.7, 155.2 | 60.0, 112.5 | 59.5, 113.6 |
-| fs, 1.08 V, -40 C | 306.2, 467.2 | 137.7, 260.1 | 69.7, 122.0 | 69.7, 123.4 |
+| Corner | D rising (ps) | D falling (ps) |
+|--------|---------------|----------------|
+| tt, 1.20 V, 25 C | 45.9, 97.7 | 49.9, 89.7 |
+| ss, 1.08 V, 125 C | 70.0, 146.9 | 71.7, 127.8 |
+| sf, 1.08 V, 125 C | 53.4, 116.2 | 58.9, 99.6 |
+| sf, 1.08 V, -40 C | 58.5, 121.6 | 61.8, 106.7 |
+| fs, 1.08 V, 125 C | 52.5, 108.6 | 55.9, 103.5 |
+| fs, 1.08 V, -40 C | 58.4, 120.6 | 59.0, 106.9 |
 
-The late node is M on a rising data edge. M is written through the master gate against the master keeper, whose NMOS holds M low. The gate's NMOS passes a one only up to about half the supply, and its PMOS was 0.30 um wide, so at fs and -40 C, with slow PMOS and a strong keeper NMOS, M took 306 ps to reach half the supply before the repair, against 70 ps for a falling edge. MB then follows slowly, as M crosses the master inverter's threshold slowly, and reached half the supply 161 ps after M. The repair widened the master PMOS to 0.37 um and the master inverter's NMOS to 0.64 um, which lowers the threshold that M must reach. The rising data edge now reaches M in 138 ps and MB in 260 ps at fs and -40 C, and its setup at the group's CK pin falls from 374.9 ps to 170.7 ps, within the kit flip-flop's 197.3 ps at that corner. At the other five corners the group's setup lies 62% to 80% below the kit's. A wider master PMOS of 0.45 um brought the setup at fs and -40 C to 111 ps in a probe run, at 0.39 fC more per group at ss, which the charge limit of section 6.10 left no room for.
+An open master's keeper is off, so the master gate charges M alone, and both data edges reach M within 72 ps and MB within 147 ps at every corner. The group's setup of a rising data edge lies 82% to 93% below the kit flip-flop's at the six corners.
 
 `tests/test_setup_hold.tcl` checks the bench at one point with a second simulation. It runs the bench at tt and then a deck of its own with three copies of the group and four kit flip-flops on one clock. One copy takes the data 1.2 ns away, one places each of the eight cases 20 ps on the passing side of its printed constraint, and one 20 ps on the failing side. Each case must capture within 1.1 times the reference on the passing side and fail on the other, and the reference delays must agree with the bench's within 1%. The group's rising and falling setups lie more than two margins apart, so a swap of the two would show. The kit's two setups lie 10 ps apart, and a swap of those would not. A stand-in of cu_dff4_mb whose Q pins never move must make the bench print usable 0 and 99000 ps, and a missing or garbled figure must fail.
 
@@ -577,13 +576,29 @@ The late node is M on a rising data edge. M is written through the master gate a
 
 `benches/d_fanout.sp` drives D0 of four extracted cu_dff4_mb from one kit sg13g2_buf_1, and D0 of four extracted cu_dff2_mb from another, with the other D pins held low and 12.5 fF on every Q. LCK comes from an ideal source at 200 MHz with edges of 0.1 ns from 20% to 80%, VDDC from the supply, and the buffers' input is a ramp of 0.1 ns. The input rises while LCK is high in the first cycle and falls while it is high in the second, so that each master opens at a falling LCK edge against the level that it holds. The bench reads each Q0 2 ns after the capturing edges of a one and of a zero, and prints as wrong_bits the count of the 16 that lie on the other side of half the supply. It also prints how far each D net lies from its rail just before each capturing edge.
 
-The results of `signoff sim signoff/cutclock.toml d_fanout` on the cells of commit 2312ce1 are given in the following table. No bit captures the one. Each open master's keeper, whose devices conduct at all times, draws current from the D net until its master flips, and four of them hold the D net of one sg13g2_buf_1 too far below the supply for any master to flip. The row d_fanout_wrong_bits is a listed miss in `signoff/pending`.
+The results of `signoff run signoff/cutclock.toml` at commit c1c72d9 are given in the following table. Every bit captures both levels. The master keeper of section 4.3 conducts only while its master gate is shut, so an open master takes from the D net only the charge of M, and the D net settles at its rail. The Liberty files give each D pin this charge as its capacitance, section 7.1, so that a driver's Liberty load counts it.
 
 | Figure | tt | ss |
 |--------|----|----|
-| Wrong bits of cu_dff4_mb, of 8 | 4 | 4 |
-| Wrong bits of cu_dff2_mb, of 8 | 4 | 4 |
-| D of either slice below the supply before the capture of the one (mV) | 294 | 212 |
+| Wrong bits of cu_dff4_mb, of 8 | 0 | 0 |
+| Wrong bits of cu_dff2_mb, of 8 | 0 | 0 |
+| D of either slice below the supply before the capture of the one (mV) | 0.009 | 0.017 |
+| D of either slice above ground before the capture of the zero (mV) | 0.004 | 0.008 |
+
+#### 6.12.1 Cost of the clocked master keeper
+
+Each bit carries one more NMOS gate on LCK and one more PMOS gate on LCK_N, with the wiring that joins them to their phases. The master gate is 0.15/0.15 um, as no keeper opposes its write, and the shared inverter's NMOS 0.96 um, the widest that the NWell spacing allows, which keeps clk_to_q_group within its row. The figures of the group with the always-on keeper of L = 0.40 um, from the runs at commit d51f130, and those of the present group are set side by side in the following table.
+
+| Figure | Always-on keeper, tt | Clocked keeper, tt | Always-on keeper, ss | Clocked keeper, ss |
+|--------|----------------------|--------------------|----------------------|--------------------|
+| Group charge, rising edge (fC) | 22.5 | 25.6 | 20.1 | 22.8 |
+| Projected energy ratio, rising edge | 0.650 | 0.716 | 0.655 | 0.720 |
+| Clock to Q over the kit's, worse edge | 1.205 | 1.242 | 1.189 | 1.226 |
+| Phase skew (ps) | 88.1 | 96.8 | 142.2 | 156.5 |
+| Estimated VDDC droop, falling edge (mV) | 99 | 106 | 91 | 98 |
+| D0 capacitance of cu_dff4_mb in the Liberty files (fF) | 1.36 | 5.29 | 1.39 | 5.23 |
+
+The clocked keeper raises the group's rising-edge charge by 2.7 fC at ss, through the gates of its clocked devices and the wiring that joins them to LCK and LCK_N. The projection of section 6.9 then misses energy_ratio_rise, and the estimate of section 6.6 misses vddc_droop at tt. Both rows wait for cu_bank16 in `signoff/pending`, which gives these figures. The clock study of section 11.5 found the same cost for feedback clocked in every bit, which keeps its candidates a to c above 28 fC.
 
 ## 7 Characterisation
 
@@ -621,7 +636,7 @@ A clocked cell names its clock, the state and data input of each register, and t
 | Pulse width | Bisection of the high and the low clock pulse at the first input slew of the delay grid, between the ramp plus 5 ps and 1 ns, for both data edges. No pulse narrower than the ramp plus 5 ps is tried, seeded brackets included, so that the clock source's points stay in time order. The high pulse of a rising data edge is bisected over the whole bracket in 8 steps of 3.77 ps. The high pulse of a falling data edge and the low pulse of a rising one are seeded from the high pulses of the other data edge, and the low pulse of a falling data edge from the high pulse of a rising one, each in 6 steps with a reference run of its own and widened as a seeded bracket of setup and hold is. In the run of `make char` on the sources of commit 1f19086 for issue 22, the low pulse of a falling data edge of either flip-flop lay 87 ps to 154 ps below that of a rising edge, but within 57 ps of the high pulse of a rising edge. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
 | Time step | The largest step of the clock-to-output sessions and that of the setup, hold and pulse-width runs are each chosen by the step convergence run of section 7.6. |
 | Window | The plan's settling time after the ramp, 2 ns for cu_dff2_mb, whose outputs stop at 0.1 pF |
-| Pin capacitance | The clock's own rise and fall come first. The clock then rises again and stays high, so that the data inputs move while the masters are closed, as data does after a clock edge. |
+| Pin capacitance | The clock's own rise and fall come first. The clock then stays low, so that the data inputs move while the masters are open and charge the master nodes, as data does before a capturing edge. |
 | Leakage | The operating point of each state is guided by a node set, which puts the master and slave nets that the plan's holds name at the levels that a clock edge with that state's data would leave. Unguided, one operating point of cu_dff4_mb left a latch between its levels and gave 84 uW. |
 
 ### 7.2 Sessions and workers
