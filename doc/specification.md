@@ -576,7 +576,7 @@ An open master's keeper is off, so the master gate charges M alone, and both dat
 
 `benches/d_fanout.sp` drives D0 of four extracted cu_dff4_mb from one kit sg13g2_buf_1, and D0 of four extracted cu_dff2_mb from another, with the other D pins held low and 12.5 fF on every Q. LCK comes from an ideal source at 200 MHz with edges of 0.1 ns from 20% to 80%, VDDC from the supply, and the buffers' input is a ramp of 0.1 ns. The input rises while LCK is high in the first cycle and falls while it is high in the second, so that each master opens at a falling LCK edge against the level that it holds. The bench reads each Q0 2 ns after the capturing edges of a one and of a zero, and prints as wrong_bits the count of the 16 that lie on the other side of half the supply. It also prints how far each D net lies from its rail just before each capturing edge.
 
-The results of `signoff run signoff/cutclock.toml` at commit c1c72d9 are given in the following table. Every bit captures both levels. The master keeper of section 4.3 conducts only while its master gate is shut, so an open master takes from the D net only the charge of M, and the D net settles at its rail. The Liberty files give each D pin this charge as its capacitance, section 7.1, so that a driver's Liberty load counts it.
+The results of `signoff run signoff/cutclock.toml` at commit c1c72d9 are given in the following table. Every bit captures both levels. The master keeper of section 4.3 conducts only while its master gate is shut, so an open master takes from the D net only the charge of M, and the D net settles at its rail. The Liberty files give each D pin this charge as its capacitance, section 7.1, so that a driver's Liberty load counts it. `tests/test_d_capacitance.tcl` holds D0 of cu_dff4_mb at tt to a simulation with LCK low, within 5% on each edge, and requires less than half of it with LCK high. It stands in for the arcs check of `signoff`, which samples cu_dff4_mb with LCK high only and stands in `signoff/pending` for its D pins.
 
 | Figure | tt | ss |
 |--------|----|----|
