@@ -606,14 +606,14 @@ The clocked keeper raises the group's rising-edge charge by 2.7 fC at ss, throug
 
 `benches/constraint_together.tcl` finds the setup and hold of both data edges of each flip-flop slice with every bit of the slice moving the same way, the ordinary edge of a bus, and holds them to the Liberty file of the corner. `signoff sim` runs it once for each slice and corner as the benches constraint_together_dff2 and constraint_together_dff4, on the extracted cell. LCK is a straight ramp of 0.2 ns and every D one of 0.05 ns, both from 20% to 80%, and every Q carries 12.5 fF. An LCK edge 2.5 ns before the tested one stores the old level. The bench bisects every bit in the same transients, each in a bracket from 100 ps below to 156 ps above its Liberty value in 9 halvings, which leave 0.5 ps. A bit passes by the characteriser's rule of section 7.1, with Q across half the supply within 1.1 times its delay in a reference run with the data 1 ns from the clock and within 10% of its rail 2 ns after the edge. The bracket's passing end must pass every bit and its failing end fail every bit, or the bench stops. A constraint is optimistic when it exceeds its Liberty value by more than 5% of itself or 2 ps, and the bench prints the count of optimistic constraints as optimistic and the largest excess as worst_excess_ps for the rows of section 5.2.
 
-The results at commit 5902828, on the Liberty files of that commit, are given in the following table. The setup of a falling data edge is the only optimistic constraint.
+The results of `signoff sim` of both benches at commit 55f402c, on the Liberty files of commit 5902828, are given in the following table. The setup of a falling data edge is the only optimistic constraint.
 
 | Slice | Optimistic, tt | Optimistic, ss | Worst case | Re-simulated, tt and ss (ps) | Liberty, tt and ss (ps) |
 |-------|----------------|----------------|------------|------------------------------|-------------------------|
 | cu_dff2_mb | 0 of 8 | 2 of 8 | Setup of a falling D1 | 27.3, 48.4 | 27.3, 44.9 |
 | cu_dff4_mb | 2 of 16 | 2 of 16 | Setup of a falling D1 and D3 | 10.4, 29.0 | 3.9, 21.5 |
 
-The characteriser bisects the setup and hold with the even and the odd bits of a slice moving in opposite directions, section 7.1, and no Liberty value covers the bits falling together. Both rows stand in `signoff/pending` until the characteriser takes the worst over the data patterns. The bench took 35 s for cu_dff2_mb and 60 s for cu_dff4_mb per corner on one core of the issue's machine.
+The characteriser bisects the setup and hold with the even and the odd bits of a slice moving in opposite directions, section 7.1, and no Liberty value covers the bits falling together. Both rows stand in `signoff/pending` until the characteriser takes the worst over the data patterns. The four runs of that commit, one for each slice and corner, took 79 s side by side on four cores.
 
 `tests/test_together.tcl` holds the tolerance just inside and just past its 2 ps floor and its 5% share, and the count and worst excess to unequal values in both orders. It reads a Liberty file of its own whose every value differs, so that a swapped index or table shows, and it fails on two setup groups of one pin, a garbled value, a missing cell and a file of another corner. It also checks each case's data waveform, the log rule that lets only a bit's missing delay measure pass, and a run without the environment of `signoff sim`. A second simulation checks one point: the bench's deck bisects the setup of a falling D0 and D1 of cu_dff2_mb at tt, and two more runs with the data 2 ps later and 2 ps earlier than that figure must capture and fail. The test's inputs are in `tests/cases/together/`.
 
