@@ -69,10 +69,51 @@ proc constraints::grid {plan} {
     return $points
 }
 
-# Data edge of a bit in a pass, so that over both passes each bit is
-# bisected for both edges
-proc constraints::edge {bit pass} {
-    return [expr {($bit + $pass) % 2 ? "fall" : "rise"}]
+# Passes of setup and hold, each one data pattern on every grid point.
+# Passes 0 and 1 move the even and the odd bits in opposite directions,
+# passes 2 and 3 move every bit together, rising and then falling, and each
+# later pair moves one bit alone, rising and then falling, while the others
+# stay low. A bit's setup or hold is the worst over every pass that moves
+# it with that edge.
+proc constraints::passes {bits} {
+    return [expr {4 + 2 * $bits}]
+}
+
+# Data edge of every bit in a pass, rise, fall or still
+proc constraints::pass_edges {bits pass} {
+    set edges {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        if {$pass < 2} {
+            set moving [expr {($bit + $pass) % 2}]
+        } elseif {$pass < 4} {
+            set moving [expr {$pass - 2}]
+        } elseif {$bit == ($pass - 4) / 2} {
+            set moving [expr {$pass % 2}]
+        } else {
+            lappend edges still
+            continue
+        }
+        lappend edges [expr {$moving ? "fall" : "rise"}]
+    }
+    return $edges
+}
+
+# Bits of a plan's registers
+proc constraints::bit_count {plan} {
+    return [expr {[llength [registers $plan]] / 2}]
+}
+
+# Parameters that a pass bisects, the times of the bits that it moves
+proc constraints::moving {edges} {
+    set result {}
+    set bit 0
+    foreach edge $edges {
+        if {$edge ne "still"} {
+            lappend result time$bit
+        }
+        incr bit
+    }
+    return $result
 }
 
 proc constraints::number {value} {
@@ -88,7 +129,7 @@ proc constraints::number {value} {
 # a reference of its own. The low pulse of a falling data edge of the
 # flip-flops of group 1 lies 87 ps to 154 ps below that of a rising edge,
 # but within 57 ps of the high pulse of a rising edge.
-proc constraints::bisections {kind} {
+proc constraints::bisections {kind {bits 1}} {
     if {$kind eq "pulse"} {
         return {
             high_rise  {}         1
@@ -98,7 +139,7 @@ proc constraints::bisections {kind} {
         }
     }
     set result {}
-    foreach pass {0 1} {
+    for {set pass 0} {$pass < [passes $bits]} {incr pass} {
         lappend result g0p$pass {}      1 \
                        g1p$pass g0p$pass 0 \
                        g2p$pass g0p$pass 1 \
@@ -107,12 +148,12 @@ proc constraints::bisections {kind} {
     return $result
 }
 
-# Transients of a setup, hold or pulse-width session
-proc constraints::transients {kind} {
+# Transients of a setup, hold or pulse-width session of a cell of bits
+proc constraints::transients {kind {bits 1}} {
     variable steps
     variable seeded_steps
     set count 0
-    foreach {tag seed reference} [bisections $kind] {
+    foreach {tag seed reference} [bisections $kind $bits] {
         incr count [expr {$seed eq "" ? 2 + $steps : $seeded_steps + $reference}]
     }
     return $count
@@ -237,17 +278,17 @@ proc constraints::timing_deck {kind plan vdd} {
 
     lappend lines .control
     set grid [grid $plan]
-    foreach {tag seed reference} [bisections $kind] {
-        regexp {^g(\d)p(\d)$} $tag -> point pass
+    foreach {tag seed reference} [bisections $kind $bits] {
+        regexp {^g(\d)p(\d+)$} $tag -> point pass
         lassign [lindex $grid $point] clock_slew data_slew
-        set edges {}
+        set edges [pass_edges $bits $pass]
         lappend lines "alterparam clock_ramp = [number [expr {$clock_slew * 1e-9 / 0.6}]]" \
             "alterparam data_ramp = [number [expr {$data_slew * 1e-9 / 0.6}]]"
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set edge [edge $bit $pass]
-            lappend edges $edge
-            lappend lines "alterparam old$bit = [expr {$edge eq "rise" ? 0 : $vdd}]" \
+        set bit 0
+        foreach edge $edges {
+            lappend lines "alterparam old$bit = [expr {$edge eq "fall" ? $vdd : 0}]" \
                 "alterparam new$bit = [expr {$edge eq "rise" ? $vdd : 0}]"
+            incr bit
         }
         lappend lines {*}[bisection $kind $tag $seed $reference $edges $plan $vdd $times]
     }
@@ -311,6 +352,10 @@ proc constraints::judge {plan vdd times edges reference} {
     foreach {output data} [registers $plan] {
         set net  [sessions::net $output]
         set edge [lindex $edges $bit]
+        if {$edge eq "still"} {
+            incr bit
+            continue
+        }
         set rail [expr {$edge eq "rise" ? $vdd : 0}]
         lappend lines \
             "let pass$bit = 0" \
@@ -331,10 +376,21 @@ proc constraints::judge {plan vdd times edges reference} {
     return $lines
 }
 
-# Expression of the bits' passes that is 1 when every bit passed, or that
-# is above 0 when any did
+# Expression of the moving bits' passes that is 1 when every one passed,
+# or that is above 0 when any did. Bits are a count of bits that all move
+# or a list of edges, whose still bits are left out.
 proc constraints::verdict {bits kind} {
-    set passes [lmap bit [lsearch -all [lrepeat $bits 0] 0] {format pass%d $bit}]
+    if {[string is integer -strict $bits]} {
+        set bits [lrepeat $bits rise]
+    }
+    set passes {}
+    set bit 0
+    foreach edge $bits {
+        if {$edge ne "still"} {
+            lappend passes pass$bit
+        }
+        incr bit
+    }
     return [join $passes [expr {$kind eq "every" ? " * " : " + "}]]
 }
 
@@ -413,15 +469,14 @@ proc constraints::bisection {kind tag seed reference edges plan vdd times} {
     variable steps
     variable seeded_steps
     variable widenings
-    set bits  [llength $edges]
-    set every [verdict $bits every]
-    set any   [verdict $bits any]
+    set every [verdict $edges every]
+    set any   [verdict $edges any]
     lassign [ends $kind $plan] low high
     if {$kind eq "pulse"} {
         set parameters {width}
         set failed $every
     } else {
-        set parameters [lmap bit [lsearch -all $edges *] {format time%d $bit}]
+        set parameters [moving $edges]
         set failed $any
     }
     set lattice [expr {($high - $low) / 2 ** $steps}]
@@ -502,6 +557,7 @@ proc constraints::bisection {kind tag seed reference edges plan vdd times} {
 proc constraints::check_ends {session plan values bisections} {
     variable widenings
     set kind [dict get $session kind]
+    set bits [bit_count $plan]
     foreach {tag seed reference} $bisections {
         if {$reference && [dict get $values top_$tag] != 1} {
             error "$tag: the bracket's high end does not capture"
@@ -512,7 +568,7 @@ proc constraints::check_ends {session plan values bisections} {
         if {$seed eq ""} {
             continue
         }
-        foreach parameter [parameters $kind $plan] {
+        foreach parameter [parameters $kind $plan $tag] {
             if {[dict get $values open_${tag}_$parameter] != 0} {
                 error "[place_name $session $plan $tag $parameter]: the bracket seeded from $seed\
                     holds no bound after $widenings widenings"
@@ -521,13 +577,18 @@ proc constraints::check_ends {session plan values bisections} {
     }
 }
 
-# Bisected parameters of a kind, one time of each bit or the pulse width
-proc constraints::parameters {kind plan} {
+# Bisected parameters of a kind, the pulse width or the time of each bit,
+# or of each bit that a bisection's pass moves
+proc constraints::parameters {kind plan {tag ""}} {
     if {$kind eq "pulse"} {
         return {width}
     }
-    set bits [expr {[llength [registers $plan]] / 2}]
-    return [lmap bit [lsearch -all [lrepeat $bits 0] 0] {format time%d $bit}]
+    set bits [bit_count $plan]
+    if {$tag eq ""} {
+        return [lmap bit [lsearch -all [lrepeat $bits 0] 0] {format time%d $bit}]
+    }
+    regexp {^g\d+p(\d+)$} $tag -> pass
+    return [moving [pass_edges $bits $pass]]
 }
 
 # Cell, corner, arc and grid point of a bisected parameter, as an error
@@ -548,11 +609,11 @@ proc constraints::place_name {session plan tag parameter} {
         return "${where}$side pulse of $clock with data $moving,\
             at slew [lindex [dict get $plan slews] 0] ns"
     }
-    regexp {^g(\d)p(\d)$} $tag -> point pass
+    regexp {^g(\d)p(\d+)$} $tag -> point pass
     set bit  [string range $parameter 4 end]
     set data [lindex [registers $plan] [expr {2 * $bit + 1}]]
     lassign [lindex [grid $plan] $point] clock_slew data_slew
-    set moving [dict get {rise rising fall falling} [edge $bit $pass]]
+    set moving [dict get {rise rising fall falling} [lindex [pass_edges [bit_count $plan] $pass] $bit]]
     return "${where}$kind of $data $moving to $clock,\
         at clock slew $clock_slew ns and data slew $data_slew ns"
 }
@@ -574,7 +635,7 @@ proc constraints::printed {kind plan bisections} {
         if {$reference} {
             lappend names top_$tag
         }
-        foreach parameter [parameters $kind $plan] {
+        foreach parameter [parameters $kind $plan $tag] {
             if {$seed ne ""} {
                 lappend names open_${tag}_$parameter
             }
@@ -591,7 +652,7 @@ proc constraints::read {session plan log} {
     set registers  [registers $plan]
     set bits       [expr {[llength $registers] / 2}]
     set kind       [dict get $session kind]
-    set bisections [bisections $kind]
+    set bisections [bisections $kind $bits]
     set values     [measure::read_prints $log [printed $kind $plan $bisections]]
     check_ends $session $plan $values $bisections
 
@@ -605,7 +666,8 @@ proc constraints::read {session plan log} {
     }
 
     # Table of each data input and edge, rows by clock slew, columns by
-    # data slew, as the grid points run. A case is named by the level that
+    # data slew, as the grid points run, each the largest over the passes
+    # that move the bit with that edge. A case is named by the level that
     # it captures, and Liberty names a table by the data edge that the check
     # times. That edge is the captured level's own for setup, and the edge
     # back to the old level, the opposite one, for hold.
@@ -613,13 +675,20 @@ proc constraints::read {session plan log} {
     set bit 0
     foreach {output data} $registers {
         foreach edge {rise fall} {
-            set pass [expr {[edge $bit 0] eq $edge ? 0 : 1}]
+            set moved {}
+            for {set pass 0} {$pass < [passes $bits]} {incr pass} {
+                if {[lindex [pass_edges $bits $pass] $bit] eq $edge} {
+                    lappend moved $pass
+                }
+            }
             set rows {}
             foreach clock {0 1} {
                 set row {}
                 foreach column {0 1} {
-                    lappend row [lattice $kind $plan \
-                        [dict get $values ${kind}_g[expr {2 * $clock + $column}]p${pass}_time$bit]]
+                    set point [expr {2 * $clock + $column}]
+                    lappend row [measure::greatest [lmap pass $moved {
+                        lattice $kind $plan [dict get $values ${kind}_g${point}p${pass}_time$bit]
+                    }]]
                 }
                 lappend rows $row
             }

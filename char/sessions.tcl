@@ -113,7 +113,9 @@ proc sessions::transients {session plan} {
         bits                 { return [llength [dict get $session arcs]] }
         capacitance - clock  { return 1 }
         leakage              { return [llength [plan::states $plan]] }
-        setup - hold - pulse { return [constraints::transients [dict get $session kind]] }
+        setup - hold - pulse {
+            return [constraints::transients [dict get $session kind] [constraints::bit_count $plan]]
+        }
     }
     error "unknown session kind [dict get $session kind]"
 }

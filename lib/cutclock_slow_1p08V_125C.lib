@@ -342,7 +342,7 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0742188, 0.138672", \
-            "0.0449219, 0.109375" \
+            "0.0507812, 0.109375" \
           );
         }
       }
@@ -353,7 +353,7 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0546875, -0.0546875", \
+            "-0.0488281, -0.0488281", \
             "-0.130859, -0.189453" \
           );
         }
@@ -391,7 +391,7 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0742188, 0.138672", \
-            "0.0449219, 0.109375" \
+            "0.0507812, 0.109375" \
           );
         }
       }
@@ -402,8 +402,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0546875, -0.0546875", \
-            "-0.136719, -0.189453" \
+            "-0.0488281, -0.0429687", \
+            "-0.130859, -0.183594" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -411,7 +411,7 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.00390625, 0.00390625", \
-            "0.0273438, -0.03125" \
+            "0.0273438, -0.0253906" \
           );
         }
       }
@@ -931,8 +931,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0722656, -0.113281", \
-            "-0.136719, -0.201172" \
+            "-0.0664062, -0.113281", \
+            "-0.136719, -0.195312" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -940,7 +940,7 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.015625, 0.0214844", \
-            "0.0507812, -0.00195312" \
+            "0.0566406, 0.00390625" \
           );
         }
       }
@@ -968,8 +968,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0507812, 0.121094", \
-            "0.0214844, 0.0859375" \
+            "0.0566406, 0.121094", \
+            "0.0332031, 0.0859375" \
           );
         }
       }
@@ -980,8 +980,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0722656, -0.113281", \
-            "-0.142578, -0.201172" \
+            "-0.0664062, -0.107422", \
+            "-0.130859, -0.195312" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -989,7 +989,7 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.015625, 0.0214844", \
-            "0.0566406, -0.00195312" \
+            "0.0625, 0.00390625" \
           );
         }
       }
@@ -1029,8 +1029,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0722656, -0.113281", \
-            "-0.136719, -0.201172" \
+            "-0.0664062, -0.113281", \
+            "-0.136719, -0.195312" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -1038,7 +1038,7 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.015625, 0.0214844", \
-            "0.0507812, -0.00195312" \
+            "0.0566406, 0.00390625" \
           );
         }
       }
@@ -1066,8 +1066,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0507812, 0.121094", \
-            "0.0214844, 0.0859375" \
+            "0.0566406, 0.121094", \
+            "0.0332031, 0.0859375" \
           );
         }
       }
@@ -1078,8 +1078,8 @@ library (cutclock_slow_1p08V_125C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0722656, -0.113281", \
-            "-0.142578, -0.201172" \
+            "-0.0664062, -0.107422", \
+            "-0.130859, -0.195312" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -1087,7 +1087,7 @@ library (cutclock_slow_1p08V_125C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.015625, 0.0214844", \
-            "0.0566406, -0.00195312" \
+            "0.0625, 0.00390625" \
           );
         }
       }

@@ -353,7 +353,7 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0429687, -0.0429687", \
+            "-0.0371094, -0.0429687", \
             "-0.101562, -0.166016" \
           );
         }
@@ -361,8 +361,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.00195312, 0.00976563", \
-            "0.00390625, -0.0371094" \
+            "-0.00195312, 0.015625", \
+            "0.00976563, -0.0371094" \
           );
         }
       }
@@ -402,8 +402,8 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0429687, -0.0429687", \
-            "-0.101562, -0.166016" \
+            "-0.0371094, -0.0371094", \
+            "-0.101562, -0.160156" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -940,7 +940,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.00976563, 0.0273438", \
-            "0.0332031, -0.0078125" \
+            "0.0390625, -0.0078125" \
           );
         }
       }
@@ -969,7 +969,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0332031, 0.0917969", \
-            "0.00390625, 0.0683594" \
+            "0.00976563, 0.0683594" \
           );
         }
       }
@@ -980,16 +980,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0546875, -0.078125", \
-            "-0.107422, -0.171875" \
+            "-0.0429687, -0.0722656", \
+            "-0.101562, -0.166016" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00976563, 0.0214844", \
-            "0.0332031, -0.0078125" \
+            "0.00976563, 0.0273438", \
+            "0.0390625, -0.0078125" \
           );
         }
       }
@@ -1038,7 +1038,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.00976563, 0.0273438", \
-            "0.0332031, -0.0078125" \
+            "0.0390625, -0.0078125" \
           );
         }
       }
@@ -1067,7 +1067,7 @@ library (cutclock_typ_1p20V_25C) {
           index_2 ("0.05, 0.2");
           values ( \
             "0.0332031, 0.0917969", \
-            "0.00390625, 0.0683594" \
+            "0.00976563, 0.0683594" \
           );
         }
       }
@@ -1078,16 +1078,16 @@ library (cutclock_typ_1p20V_25C) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0546875, -0.078125", \
-            "-0.107422, -0.171875" \
+            "-0.0429687, -0.0722656", \
+            "-0.101562, -0.166016" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.2");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.00976563, 0.0214844", \
-            "0.0332031, -0.0078125" \
+            "0.00976563, 0.0273438", \
+            "0.0390625, -0.0078125" \
           );
         }
       }

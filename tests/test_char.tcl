@@ -144,7 +144,7 @@ expect_exit char/plan/library 0 [run tclsh char/char.tcl -plan-only] \
     {*70 ngspice sessions planned for 5 cells at tt and ss*}
 expect_exit char/plan/transients 0 [run tclsh char/char.tcl -plan-only] \
     {*transients planned, combinational 100, capacitance 8, operating_point 170,\
-        clock_to_output 76, constraint 588*within the budget of 1440 s*}
+        clock_to_output 76, constraint 2444*within the budget of 1440 s*}
 expect_exit char/budget/at_limit 0 \
     [run tclsh char/char.tcl -plan-only -corners tt -plans tests/cases/char/budget_1000] \
     {*1000 ngspice sessions planned*}

@@ -54,12 +54,20 @@ expect_result constraints/lattice_pulse {
 
 # Each pass of setup and hold bisects its first grid point over the whole
 # bracket, 2 end runs and 8 steps, and seeds the other three, of 6 steps
-# each, one of them with a reference run of its own. The pulse width
-# bisects the high pulse of a rising data edge over the whole bracket and
-# seeds the other three, each with its reference.
-expect_result constraints/transients/setup {constraints::transients setup} [expr {2 * (10 + 6 + 7 + 6)}]
-expect_result constraints/transients/hold  {constraints::transients hold} [expr {2 * (10 + 6 + 7 + 6)}]
-expect_result constraints/transients/pulse {constraints::transients pulse} [expr {10 + 3 * 7}]
+# each, one of them with a reference run of its own. A cell of two bits
+# runs 8 passes and one of four bits 12. The pulse width bisects the high
+# pulse of a rising data edge over the whole bracket and seeds the other
+# three, each with its reference.
+expect_result constraints/transients/setup {constraints::transients setup 2} [expr {8 * (10 + 6 + 7 + 6)}]
+expect_result constraints/transients/hold  {constraints::transients hold 4} [expr {12 * (10 + 6 + 7 + 6)}]
+expect_result constraints/transients/pulse {constraints::transients pulse 4} [expr {10 + 3 * 7}]
+
+# The passes of two bits: opposite edges, both together and each alone
+expect_result constraints/passes_two_bits {
+    lmap pass {0 1 2 3 4 5 6 7} {constraints::pass_edges 2 $pass}
+} {{rise fall} {fall rise} {rise rise} {fall fall} {rise still} {fall still} {still rise} {still fall}}
+expect_result constraints/moving_alone {constraints::moving {still fall still}} time1
+expect_result constraints/verdict_alone {constraints::verdict {still rise fall} every} {pass1 * pass2}
 
 # A seed's bound lies on the lattice of the whole bracket, and the seeded
 # bracket reaches 32 steps of 5.86 ps to either side of it. Its ends are
@@ -108,21 +116,25 @@ expect_result constraints/pulse_low_second_larger {width_case pulse_rise_larger 
 # Each bit's times reach its own data input and edge
 # ============================================================================
 
-# The case's times are 100 + 10 grid + 2 pass + bit steps of 5.86 ps above
-# -0.5 ns. Bit 0 captures a one in pass 0 and bit 1 in pass 1, and rows run
-# by clock slew. A hold case
-# returns the data to its old level after capture, so the case that
-# captures a one is timed on a falling data edge and fills the fall table.
-# The hold log holds the times of the setup log.
+# The case's times are 100 + 20 grid + 2 step + bit steps of 5.86 ps above
+# -0.5 ns, where step is the pass in the setup log and 7 less the pass in
+# the hold log, written by tests/cases/char/constraints/two_bit_logs.tcl.
+# Each table takes the largest over the passes that move the bit with its
+# edge: bit 0 rises in passes 0, 2 and 4, bit 1 falls in passes 0, 3 and
+# 7. The setup log's largest pass and the hold log's smallest win, so the
+# worst is taken with the larger value either last or first. Rows run by
+# clock slew. A hold case returns the data to its old level after
+# capture, so the case that captures a one is timed on a falling data edge
+# and fills the fall table.
 foreach {kind data edge expected} {
-    setup D0 rise {100 110 120 130}
-    setup D0 fall {102 112 122 132}
-    setup D1 fall {101 111 121 131}
-    setup D1 rise {103 113 123 133}
-    hold  D0 fall {100 110 120 130}
-    hold  D0 rise {102 112 122 132}
-    hold  D1 rise {101 111 121 131}
-    hold  D1 fall {103 113 123 133}
+    setup D0 rise {108 128 148 168}
+    setup D0 fall {110 130 150 170}
+    setup D1 fall {115 135 155 175}
+    setup D1 rise {113 133 153 173}
+    hold  D0 fall {114 134 154 174}
+    hold  D0 rise {112 132 152 172}
+    hold  D1 rise {115 135 155 175}
+    hold  D1 fall {113 133 153 173}
 } {
     expect_result constraints/${kind}_$data$edge \
         [list apply {{kind data edge} {

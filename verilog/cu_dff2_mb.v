@@ -24,7 +24,7 @@ module cu_dff2_mb (LCK, D0, D1, CK, Q0, Q1);
     specify
         (posedge LCK => (Q0 : D0)) = (0.180, 0.208);
         (posedge LCK => (Q1 : D1)) = (0.179, 0.209);
-        $setuphold (posedge LCK, D0, 0.227, 0.010);
+        $setuphold (posedge LCK, D0, 0.227, 0.016);
         $setuphold (posedge LCK, D1, 0.227, 0.010);
         $width (posedge LCK, 0.123);
         $width (negedge LCK, 0.123);

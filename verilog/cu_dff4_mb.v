@@ -34,10 +34,10 @@ module cu_dff4_mb (LCK, D0, D1, D2, D3, CK, Q0, Q1, Q2, Q3);
         (posedge LCK => (Q1 : D1)) = (0.179, 0.228);
         (posedge LCK => (Q2 : D2)) = (0.179, 0.228);
         (posedge LCK => (Q3 : D3)) = (0.179, 0.228);
-        $setuphold (posedge LCK, D0, 0.238, 0.033);
-        $setuphold (posedge LCK, D1, 0.238, 0.033);
-        $setuphold (posedge LCK, D2, 0.238, 0.033);
-        $setuphold (posedge LCK, D3, 0.238, 0.033);
+        $setuphold (posedge LCK, D0, 0.238, 0.039);
+        $setuphold (posedge LCK, D1, 0.238, 0.039);
+        $setuphold (posedge LCK, D2, 0.238, 0.039);
+        $setuphold (posedge LCK, D3, 0.238, 0.039);
         $width (posedge LCK, 0.123);
         $width (negedge LCK, 0.126);
     endspecify
