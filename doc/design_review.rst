@@ -307,7 +307,8 @@ bit is repaired before group 2 copies it, the bank's timing model is derived
 from the slices, and the edge bench stands in for the bank's logic and arcs.
 A review of that revision found the cases below. DR-21 is covered by the
 repair of issue 28, and each other row names the issue and item that will
-cover it. Row I-42 is a fault found later, in issue 42.
+cover it. Rows I-42 and I-43 are faults found later, in issues 42 and
+43.
 
 .. list-table::
    :header-rows: 1
@@ -422,3 +423,10 @@ cover it. Row I-42 is a fault found later, in issue 42.
      - Master keeper clocked by LCK and LCK_N.
      - d_fanout_wrong_bits, ``benches/d_fanout.sp``.
      - Covered at commit c1c72d9. Projection 0.720 misses 0.70.
+   * - I-43
+     - High
+     - With every bit falling together, a setup of cu_dff4_mb exceeded its
+       Liberty by 7.5 ps.
+     - Each constraint is the worst over the data patterns.
+     - together_dff2 and together_dff4.
+     - Covered at commit 2fb3674.

@@ -171,7 +171,7 @@ The figures below come from `signoff sim signoff/cutclock.toml phases` and `race
 | Clock to Q0 rising, from CK (ps) | 324.3 | 505.8 |
 | Race cases that failed, of 72 | 0 | 0 |
 
-The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff2_mb.md` sets the main figures beside those of sg13g2_dfrbp_1. In the Liberty files of `make char` at commit 5902828, the setup of a rising data edge is at most 309 ps at ss, for slews of 0.2 ns, and that of a falling data edge 139 ps. The hold is at most 27 ps at ss. Each D pin takes 5.2 fF at ss, the charge of its open master. The clock pin's own energy at edges that leave every output is given as the internal power of LCK, by the convention of section 7.5.
+The phase slew meets its row with more than half to spare. The skew is the delay of the shared inverter and misses the 50 ps of phase_skew at both corners, as section 11.6 predicted for this network, and the miss stands in `signoff/pending`. Clock to Q from CK is 25% shorter at ss than that of the slice that this one replaces. The slice covers 50.80 um2, 25.40 um2 for each bit with its share of the shared inverter, against 49.0 um2 for sg13g2_dfrbpq_1, which adds a reset. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff2_mb.md` sets the main figures beside those of sg13g2_dfrbp_1. In the Liberty files of `make char` at commit 2fb3674, the setup of a rising data edge is at most 309 ps at ss, for slews of 0.2 ns, and that of a falling data edge 139 ps. The hold is at most 27 ps at ss. Each D pin takes 5.2 fF at ss, the charge of its open master. The clock pin's own energy at edges that leave every output is given as the internal power of LCK, by the convention of section 7.5.
 
 ### 4.4 cu_dff4_mb
 
@@ -186,7 +186,7 @@ The second pair lies 25 sites to the right of the first, so that bit 2 and bit 3
 
 In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, and the characteriser treats LCK as the clock with one flip-flop group for each bit. The timing checks and the clock-to-output tables are in the Liberty files, and the one-page datasheet `doc/datasheets/cu_dff4_mb.md` sets the main figures beside those of sg13g2_dfrbp_1.
 
-The phase, race, clock-to-Q and setup benches of sections 6.3, 6.7, 6.10 and 6.11 run on this slice behind cu_clkdrv_x4. Its phases are slower than those of cu_dff2_mb, as LCK_N carries four bits, and section 6.3 gives their slew and skew. All 144 race cases hold at each of the six corners of section 6.7. The Liberty files of `make char` at commit 5902828 give LCK 16.4 fF at ss, and CK 2.25 fF. In the same files the setup of a rising data edge is at most 320 ps at ss, and the hold at most 57 ps at ss, against 27 ps in cu_dff2_mb, whose LCK_N falls sooner after LCK.
+The phase, race, clock-to-Q and setup benches of sections 6.3, 6.7, 6.10 and 6.11 run on this slice behind cu_clkdrv_x4. Its phases are slower than those of cu_dff2_mb, as LCK_N carries four bits, and section 6.3 gives their slew and skew. All 144 race cases hold at each of the six corners of section 6.7. The Liberty files of `make char` at commit 2fb3674 give LCK 16.4 fF at ss, and CK 2.25 fF. In the same files the setup of a rising data edge is at most 320 ps at ss, and the hold at most 63 ps at ss, against 27 ps in cu_dff2_mb, whose LCK_N falls sooner after LCK.
 
 ### 4.5 cu_tapdecap_slice
 
@@ -606,14 +606,14 @@ The clocked keeper raises the group's rising-edge charge by 2.7 fC at ss, throug
 
 `benches/constraint_together.tcl` finds the setup and hold of both data edges of each flip-flop slice with every bit of the slice moving the same way, the ordinary edge of a bus, and holds them to the Liberty file of the corner. `signoff sim` runs it once for each slice and corner as the benches constraint_together_dff2 and constraint_together_dff4, on the extracted cell. LCK is a straight ramp of 0.2 ns and every D one of 0.05 ns, both from 20% to 80%, and every Q carries 12.5 fF. An LCK edge 2.5 ns before the tested one stores the old level. The bench bisects every bit in the same transients, each in a bracket from 100 ps below to 156 ps above its Liberty value in 9 halvings, which leave 0.5 ps. A bit passes by the characteriser's rule of section 7.1, with Q across half the supply within 1.1 times its delay in a reference run with the data 1 ns from the clock and within 10% of its rail 2 ns after the edge. The bracket's passing end must pass every bit and its failing end fail every bit, or the bench stops. A constraint is optimistic when it exceeds its Liberty value by more than 5% of itself or 2 ps, and the bench prints the count of optimistic constraints as optimistic and the largest excess as worst_excess_ps for the rows of section 5.2.
 
-The results of `signoff sim` of both benches at commit 55f402c, on the Liberty files of commit 5902828, are given in the following table. The setup of a falling data edge is the only optimistic constraint.
+The results of `signoff sim` of both benches at commit 2fb3674, on the Liberty files of that commit, whose constraints are the worst over the data patterns of section 7.1, are given in the following table. The worst excess is the largest amount by which a re-simulated constraint exceeds its Liberty value less the tolerance, so a negative figure lies inside it. Both rows hold at both corners.
 
-| Slice | Optimistic, tt | Optimistic, ss | Worst case | Re-simulated, tt and ss (ps) | Liberty, tt and ss (ps) |
-|-------|----------------|----------------|------------|------------------------------|-------------------------|
-| cu_dff2_mb | 0 of 8 | 2 of 8 | Setup of a falling D1 | 27.3, 48.4 | 27.3, 44.9 |
-| cu_dff4_mb | 2 of 16 | 2 of 16 | Setup of a falling D1 and D3 | 10.4, 29.0 | 3.9, 21.5 |
+| Slice | Optimistic, tt | Optimistic, ss | Worst excess, tt (ps) | Worst excess, ss (ps) | Worst case |
+|-------|----------------|----------------|-----------------------|-----------------------|------------|
+| cu_dff2_mb | 0 of 8 | 0 of 8 | -2.0 | -4.9 | Setup of a falling data edge |
+| cu_dff4_mb | 0 of 16 | 0 of 16 | -1.5 | -1.0 | Setup of a falling data edge |
 
-The characteriser bisects the setup and hold with the even and the odd bits of a slice moving in opposite directions, section 7.1, and no Liberty value covers the bits falling together. Both rows stand in `signoff/pending` until the characteriser takes the worst over the data patterns. The four runs of that commit, one for each slice and corner, took 79 s side by side on four cores.
+On the Liberty files of commit 5902828, whose sessions moved the even and the odd bits in opposite directions only, the same benches at commit 55f402c found the setup of a falling D1 and D3 of cu_dff4_mb at 10.4 ps at tt and 29.0 ps at ss against Liberty values of 3.9 ps and 21.5 ps, and missed both rows. The four runs of that commit, one for each slice and corner, took 79 s side by side on four cores.
 
 `tests/test_together.tcl` holds the tolerance just inside and just past its 2 ps floor and its 5% share, and the count and worst excess to unequal values in both orders. It reads a Liberty file of its own whose every value differs, so that a swapped index or table shows, and it fails on two setup groups of one pin, a garbled value, a missing cell and a file of another corner. It also checks each case's data waveform, the log rule that lets only a bit's missing delay measure pass, and a run without the environment of `signoff sim`. A second simulation checks one point: the bench's deck bisects the setup of a falling D0 and D1 of cu_dff2_mb at tt, and two more runs with the data 2 ps later and 2 ps earlier than that figure must capture and fail. The test's inputs are in `tests/cases/together/`.
 
@@ -648,7 +648,7 @@ A clocked cell names its clock, the state and data input of each register, and t
 | Setup and hold | Bisection to the latest data edge, against the rising clock, whose capture still ends within 10% of the supply of the new rail with at most 10% more clock-to-output delay than a reference run with 1 ns of margin. The first grid point of each pass is bisected over the bracket from -0.5 ns to 1 ns in 8 steps of 5.86 ps, after a run at its upper end, which must capture and gives the reference, and one at its lower end, which must not. |
 | Seeded brackets | The other grid points of a pass are bisected in 6 steps inside a bracket of 64 steps around the bound of a neighbouring grid point, 375 ps wide and held inside the whole bracket. The bracket lies on the lattice of the whole bracket, so its bound is the one that the whole bracket would give. Its ends are not run, so a bit that never fails or never passes inside it may have its bound outside. Such a bit's bracket is moved by its own width past the end that the bit never left and bisected again in 6 steps, up to two times, while the other bits rest on their passing end. The characteriser stops with the cell, corner, data input, edge and grid point of a bit that is still open after the second widening. The second grid point is seeded from the first, the third from the first and the fourth from the third, and the points of one clock slew share the reference run of the first of them. ngspice passes each time as text of six digits, so every bound is put back on the lattice of its whole bracket. |
 | Constraint grid | 2 clock slews by 2 data slews, 0.05 ns and 0.2 ns for cu_dff2_mb |
-| Bits | Every bit has its own data time in the same transient. Two passes over the grid give each bit both data edges, bit 0 rising in the first and bit 1 falling. |
+| Bits | Every bit has its own data time in the same transient. A cell of N bits runs 4 + 2N passes over the grid, each one data pattern. The first two move the even and the odd bits in opposite directions, bit 0 rising in the first and bit 1 falling, the next two move every bit together, rising and then falling, and each later pair moves one bit alone, rising and then falling, while the others stay low. Each constraint is the largest over the passes that move its bit with its edge. |
 | Constraint runs | Each run starts from the state that a clock edge would have stored, set by initial conditions on the nets that the plan's holds name, at the levels of each bit's old data. The clock starts low, or high for a low pulse, the data of a hold or pulse-width run starts at its new level, and the capture edge is the run's only clock edge. It comes 1.27 ns after the start for slews up to 0.2 ns, after the earliest edge that a bracket can ask for and half of the slowest ramp, and the output settles for 1.5 ns after it. |
 | Pulse width | Bisection of the high and the low clock pulse at the first input slew of the delay grid, between the ramp plus 5 ps and 1 ns, for both data edges. No pulse narrower than the ramp plus 5 ps is tried, seeded brackets included, so that the clock source's points stay in time order. The high pulse of a rising data edge is bisected over the whole bracket in 8 steps of 3.77 ps. The high pulse of a falling data edge and the low pulse of a rising one are seeded from the high pulses of the other data edge, and the low pulse of a falling data edge from the high pulse of a rising one, each in 6 steps with a reference run of its own and widened as a seeded bracket of setup and hold is. In the run of `make char` on the sources of commit 1f19086 for issue 22, the low pulse of a falling data edge of either flip-flop lay 87 ps to 154 ps below that of a rising edge, but within 57 ps of the high pulse of a rising edge. One width serves every bit, a run passes only when every bit captures, and the larger of both data edges is kept. |
 | Time step | The largest step of the clock-to-output sessions and that of the setup, hold and pulse-width runs are each chosen by the step convergence run of section 7.6. |
@@ -666,13 +666,13 @@ One ngspice session is run for each arc and input slew of a cell without a clock
 | Each bit alone | 4, one for each bit | 1 |
 | Capacitance | 1 | 1 |
 | Clock pin energy | 1 | 1 |
-| Setup or hold | 58, two passes of 10, 6, 7 and 6 | 2 |
+| Setup or hold | 348, twelve passes of 10, 6, 7 and 6 | 2 |
 | Pulse width | 31, 10 for the first bisection and 7 for each other | 1 |
 | Leakage | 64 operating points | 1 |
 
-A widening of a seeded bracket, section 7.1, adds 6 transients to its session, at most 12 for each seeded bracket, and the planned counts below leave them out. No bracket of group 1 was widened in the run of section 7.9, whose setup and hold sessions ran 58 transients each and its pulse-width sessions 31.
+A widening of a seeded bracket, section 7.1, adds 6 transients to its session, at most 12 for each seeded bracket, and the planned counts below leave them out. No bracket of group 1 was widened in the run of section 7.9, whose setup and hold sessions ran 58 transients each and its pulse-width sessions 31. Those sessions had the two passes of opposite edges only.
 
-The characteriser prints the number of sessions it plans, and the number of transients and operating points by step kind with the seconds of one worker that they take at the recorded time of each kind. It stops before running any when the sessions are more than 1,000, or when those seconds are more than 1,440, 12 minutes on two workers, the budget of architecture section 10 for the whole library at both corners. The recorded times are kept in `char/plan.tcl` in whole milliseconds, so that a plan one transient over the budget is told from one at it. Each is the largest mean of one cell at either corner in the profile of section 10.2 and is listed in the following table with its cell. Each kind thus takes the time of its most costly cell, so the plan of group 1 takes 743.9 s at these times. The combinational time of 827 ms in that profile is scaled by 1.54, the growth of the largest mean of a cell when the second edge of an unclocked input moved a window later for issue 29. Two runs of `tclsh char/char.tcl -workers 2`, on the sources of commit 80956b9 and of commit cce8618, each held to two cores of its own at the same time, gave 2,265 ms and 3,488 ms for it.
+The characteriser prints the number of sessions it plans, and the number of transients and operating points by step kind with the seconds of one worker that they take at the recorded time of each kind. It stops before running any when the sessions are more than 1,000, or when those seconds are more than 1,440, 12 minutes on two workers, the budget of architecture section 10 for the whole library at both corners. The recorded times are kept in `char/plan.tcl` in whole milliseconds, so that a plan one transient over the budget is told from one at it. Each is the largest mean of one cell at either corner in the profile of section 10.2 and is listed in the following table with its cell. Each kind thus takes the time of its most costly cell, so the plan of group 1 takes 1,415.8 s at these times, 2,444 constraint transients among them. The combinational time of 827 ms in that profile is scaled by 1.54, the growth of the largest mean of a cell when the second edge of an unclocked input moved a window later for issue 29. Two runs of `tclsh char/char.tcl -workers 2`, on the sources of commit 80956b9 and of commit cce8618, each held to two cores of its own at the same time, gave 2,265 ms and 3,488 ms for it.
 
 | Kind | Recorded time (ms) | Cell and corner |
 |------|--------------------|-----------------|
@@ -714,7 +714,7 @@ The characteriser is tested in `tests/test_char.tcl`. Two of its figures are com
 
 The bisection is tested in `tests/test_constraints.tcl`. Its judge runs in ngspice on an output whose delay is 109 ps and 111 ps against a reference of 100 ps, and passes the first and refuses the second. With two bits, one of them late in either order, the verdict of every bit fails and that of any bit passes. A bracket whose upper end does not capture, or whose lower end does, stops the characteriser, and so does a missing or garbled value. One setup time is checked by a second simulation with its own stimulus, the largest setup of D0 in the typical Liberty file. A data edge 5% earlier must be captured within 10% more delay, and one 30% later must not.
 
-The hold is checked by a second simulation on both data edges, as Liberty names a hold table by the data edge that follows the clock edge and not by the level that the run captures. The test runs the hold session of cu_dff2_mb at tt and at ss with the characteriser's deck, the two corners side by side, and takes the rise and fall tables of D0 as the Liberty writer gives them. Each corner is then checked on its own models, supply and temperature. At the first grid point, with clock and data slews of 0.05 ns, each data edge is simulated 20 ps later than its hold, where the level before the edge must be captured within 10% more delay than with the data edge 1 ns after the clock edge, and 20 ps earlier, where it must not. The two reference runs of a corner serve both readings of its log. The margin spans more than three bisection steps of 5.9 ps, and the check fails when the holds of the two edges lie no more than two margins apart, too close for a swap to show. The same log is also read by a copy of `char/constraints.tcl` patched with `tests/cases/char/constraints/hold_label_swapped.patch`, a deliberate test bug that labels the tables by the captured level again, and the check must reject both of its figures. The run `tclsh tests/run.tcl test_constraints.tcl` at commit 03bfd57 gave the delays in the following table. The holds of the two edges lie 87.8 ps apart at tt and 82.0 ps apart at ss.
+The hold is checked by a second simulation on both data edges, as Liberty names a hold table by the data edge that follows the clock edge and not by the level that the run captures. The test runs the hold session of cu_dff2_mb at tt and at ss with the characteriser's deck, the two corners side by side, and takes the rise and fall tables of D0 as the Liberty writer gives them. Each corner is then checked on its own models, supply and temperature. At the first grid point, with clock and data slews of 0.05 ns, each data edge is simulated 20 ps later than its hold, where the level before the edge must be captured within 10% more delay than with the data edge 1 ns after the clock edge, and 20 ps earlier, where it must not. The two reference runs of a corner serve both readings of its log. The margin spans more than three bisection steps of 5.9 ps, and the check fails when the holds of the two edges lie no more than two margins apart, too close for a swap to show. The same log is also read by a copy of `char/constraints.tcl` patched with `tests/cases/char/constraints/hold_label_swapped.patch`, a deliberate test bug that labels the tables by the captured level again, and the check must reject both of its figures. The run `tclsh tests/run.tcl test_constraints.tcl` at commit 03bfd57 gave the delays in the following table, when the holds of the two edges lay 87.8 ps apart at tt and 82.0 ps apart at ss. With each hold the worst over the data patterns of section 7.1, the run at commit 2fb3674 finds them 35.2 ps apart at tt, within two margins, and that case stands in `signoff/pending` as a listed miss, while the swap is still rejected and the second simulation passes at both corners.
 
 | Corner | Data edge | Hold (ps) | Delay 20 ps later (ps) | Delay 20 ps earlier (ps) | Reference delay (ps) |
 |--------|-----------|-----------|------------------------|--------------------------|----------------------|
@@ -751,7 +751,7 @@ The largest differences lie at the smallest load. Off the diagonal, the rising t
 
 The same file holds the cases of the readers. A rotation of two outputs on three loads must place each bit's delays and transitions at its own loads, from waveform files that the test writes. A session whose output is missing from one transient's file, or whose output does not switch in one transient, stops the reading with the name of the output and the transient. Two outputs on three loads with known shares must give those shares back, and three outputs on three loads, which give every transient the same sum, must stop the characteriser. The correction of each bit is tested with either bit the larger, and without one bit's energy. The transient budget is tested at the count of constraint transients that fits 1,440 s at the recorded time and one transient over it, and a plan of 200 slews by 40 loads, within the session budget, must stop the characteriser.
 
-The cases of the seeded bisections are in `tests/test_constraints.tcl`. A seeded bracket must reach 32 steps of 5.86 ps to either side of its seed, run 6 transients and hold two widening loops of 6 steps, and a log in which a seeded bracket leaves a bound open after its widenings must stop the reading with the data input, edge and grid point, for setup and for the pulse width. A setup or hold session must plan 58 transients and a pulse-width session 31. The initial conditions must put each hold net at its bit's old level or its inverse, and the capture must follow the earliest data edge by half of the slowest ramp and 0.1 ns.
+The cases of the seeded bisections are in `tests/test_constraints.tcl`. A seeded bracket must reach 32 steps of 5.86 ps to either side of its seed, run 6 transients and hold two widening loops of 6 steps, and a log in which a seeded bracket leaves a bound open after its widenings must stop the reading with the data input, edge and grid point, for setup and for the pulse width. A setup session of two bits must plan 232 transients, a hold session of four bits 348 and a pulse-width session 31. The passes of two bits must move them with opposite edges, together and each alone, and a pass that holds a bit still must bisect and judge only the moving bits. The readers take each table as the largest over its passes from logs written by `tests/cases/char/constraints/two_bit_logs.tcl`, in one of which the largest pass and in the other the smallest holds the worst bound. The initial conditions must put each hold net at its bit's old level or its inverse, and the capture must follow the earliest data edge by half of the slowest ramp and 0.1 ns.
 
 The widening and the floor of the pulse width are tested in `tests/test_brackets.tcl` on two behavioural flip-flops of two bits in `tests/cases/char/brackets/`, whose setup and pulse widths are set by their netlists. The masters of test_moving_setup close when the clock, delayed by 500 ps, reaches 1% of its swing, 0.49 of the ramp before its midpoint, so its setup grows and its hold shrinks by 0.49 of the growth of the clock ramp. Each case sets the second constraint slew of its plan and runs a session at tt with the characteriser's deck. The moves between the first and the third grid point are compared with that hand figure, within two lattice steps, and must lie outside the seed's window of 187.5 ps. From the seed of -377 ps, whose first window the whole bracket's low end shifts up to end at -125 ps, two widenings reach a bound of 607 ps. The cases and the run of `tclsh tests/run.tcl test_brackets.tcl` for issue 29 are listed in the following table.
 
@@ -1191,7 +1191,7 @@ The other steps of `.ci/run` are projected from the CI run of issue 21 on commit
 | Project tests | 3.0 | 6.0 | 3 | 3.0 |
 | Whole `.ci/run` | 17.4 | 98.5 | 60 | 38.5 |
 
-The CI run of issue 22, with the cheaper characterisation, took 17.0 minutes against the 17.4 minutes of the group 1 column. The arcs of cu_bank16 take 37 of the 52 minutes of `signoff run`, and its characterisation 18.8 of the 34.4 minutes, so cu_bank16 alone takes the projection past 60 minutes. Neither figure has been measured, since the bank is not tiled yet. The steps projected over their budget stand in `signoff/pending` as listed misses with these figures.
+The CI run of issue 22, with the cheaper characterisation, took 17.0 minutes against the 17.4 minutes of the group 1 column. The arcs of cu_bank16 take 37 of the 52 minutes of `signoff run`, and its characterisation 18.8 of the 34.4 minutes, so cu_bank16 alone takes the projection past 60 minutes. Neither figure has been measured, since the bank is not tiled yet. The steps projected over their budget stand in `signoff/pending` as listed misses with these figures. The projection predates the data patterns of section 7.1, which multiply the constraint transients of a slice of N bits by 2 + N.
 
 ## 11 Clock network study
 

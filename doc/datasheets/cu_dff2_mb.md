@@ -4,7 +4,7 @@
 
 ## 1 Function
 
-cu_dff2_mb is a 2-bit flip-flop slice of two static master-slave bits behind one shared clock inverter from VDDC, twenty-eight Metal2 tracks wide. Each of its 2 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff2_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit c1c72d9, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_dff2_mb is a 2-bit flip-flop slice of two static master-slave bits behind one shared clock inverter from VDDC, twenty-eight Metal2 tracks wide. Each of its 2 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff2_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit 2fb3674, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
 ## 2 Layout
 
@@ -37,9 +37,9 @@ The figures below are read at the reference point of the cell's grid, an input s
 | Clock to Q, Q rising (ps) | 179.6 | 258.0 | 0.70 | 268.6 | 384.5 | 0.70 |
 | Clock to Q, Q falling (ps) | 208.7 | 236.5 | 0.88 | 299.9 | 357.2 | 0.84 |
 | Setup, D rising (ps) | 151.1 | 125.8 | 1.20 | 225.0 | 205.2 | 1.10 |
-| Setup, D falling (ps) | 58.9 | 123.2 | 0.48 | 85.1 | 191.3 | 0.45 |
-| Hold, D rising (ps) | -67.4 | -68.8 | n/a | -84.0 | -109.0 | n/a |
-| Hold, D falling (ps) | -0.3 | -40.8 | n/a | 5.5 | -55.3 | n/a |
+| Setup, D falling (ps) | 58.9 | 123.2 | 0.48 | 86.4 | 191.3 | 0.45 |
+| Hold, D rising (ps) | -62.8 | -68.8 | n/a | -78.1 | -109.0 | n/a |
+| Hold, D falling (ps) | 0.9 | -40.8 | n/a | 6.1 | -55.3 | n/a |
 | Clock pin capacitance per bit (fF) | 4.917 | 2.796 | 1.76 | 4.868 | 2.614 | 1.86 |
 | Clock energy per bit, rising edge, Q held (fJ) | 3.92 | 10.57 | 0.37 | 3.17 | 8.47 | 0.37 |
 | Clock energy per bit, falling edge, Q held (fJ) | 2.40 | 15.37 | 0.16 | 2.02 | 12.87 | 0.16 |

@@ -4,7 +4,7 @@
 
 ## 1 Function
 
-cu_dff4_mb is a 4-bit flip-flop slice of four static master-slave bits behind one shared clock inverter from VDDC, fifty-three Metal2 tracks wide. Each of its 4 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff4_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit c1c72d9, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_dff4_mb is a 4-bit flip-flop slice of four static master-slave bits behind one shared clock inverter from VDDC, fifty-three Metal2 tracks wide. Each of its 4 bits is compared with one sg13g2_dfrbp_1 of the kit. Every figure of cu_dff4_mb on this page comes from its LEF and the Liberty files of the run of `make char` at commit 2fb3674, and every figure of sg13g2_dfrbp_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
 ## 2 Layout
 
@@ -41,9 +41,9 @@ The figures below are read at the reference point of the cell's grid, an input s
 | Clock to Q, Q rising (ps) | 180.0 | 258.0 | 0.70 | 268.5 | 384.5 | 0.70 |
 | Clock to Q, Q falling (ps) | 228.1 | 236.5 | 0.96 | 331.4 | 357.2 | 0.93 |
 | Setup, D rising (ps) | 153.5 | 125.8 | 1.22 | 231.5 | 205.2 | 1.13 |
-| Setup, D falling (ps) | 45.4 | 123.2 | 0.37 | 67.0 | 191.3 | 0.35 |
-| Hold, D rising (ps) | -77.7 | -68.8 | n/a | -107.3 | -109.0 | n/a |
-| Hold, D falling (ps) | 16.9 | -40.8 | n/a | 24.0 | -55.3 | n/a |
+| Setup, D falling (ps) | 45.4 | 123.2 | 0.37 | 68.3 | 191.3 | 0.36 |
+| Hold, D rising (ps) | -73.7 | -68.8 | n/a | -101.4 | -109.0 | n/a |
+| Hold, D falling (ps) | 18.1 | -40.8 | n/a | 25.8 | -55.3 | n/a |
 | Clock pin capacitance per bit (fF) | 4.119 | 2.796 | 1.47 | 4.100 | 2.614 | 1.57 |
 | Clock energy per bit, rising edge, Q held (fJ) | 3.56 | 10.57 | 0.34 | 2.90 | 8.47 | 0.34 |
 | Clock energy per bit, falling edge, Q held (fJ) | 2.12 | 15.37 | 0.14 | 1.79 | 12.87 | 0.14 |
