@@ -121,7 +121,7 @@ The first stage carries 0.75 um of gate on CK, so that CK carries little gate al
 | VDD | Supply | Metal1 rail | NWell bias, 1.2 V nominal |
 | VSS | Ground | Metal1 rail | 0 V |
 
-In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, and the characteriser holds VDDC at that supply. Liberty gives VDDC as the related power pin of CK and LCK.
+In `signoff/cutclock.toml` the cell's `bias` ties VDDC to the corner's supply, and the characteriser holds VDDC at that supply. In the bank VDDC comes through cu_tapdecap_slice and sags at each clock edge, so the bank's clock to Q is longer than the sum of the slices' Liberty arcs, by more than 5% at ss, and the hold of a falling data edge is longer than the Liberty gives. A timing model of the bank taken from these arcs alone fails its 5% or 2 ps. Liberty gives VDDC as the related power pin of CK and LCK.
 
 The area and the input capacitance of the driver are set against those of the kit's sg13g2_buf_1 in the table below, from the LEF and Liberty files of both libraries. The bench of section 6.2 compares the two drivers into the load of one 4-bit group.
 
