@@ -1076,7 +1076,7 @@ A case of the project tests that fails while its check stands is kept, and it is
 
 ### 10.1 CI runs
 
-The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores, during that of issue 20 one file of the project's tests, and during that of issue 21 the characterisation work of issue 22 on up to three cores. The run of issue 23 and that of the last commit of issues 20 to 23 shared the machine for most of their time, each on two cores of its own. During the run of issue 28 one KLayout LVS of the five cells ran on the other cores for a few minutes. It ran the race bench at the six corners of `signoff/corners.toml` in 95 s and the project tests, 628 cases and one listed miss, in 176 s. The machine of the run of issue 29 was about three times slower, as the routed block, which issue 29 did not change, took 83 s against 26 s. Two characterisations of group 1 ran beside it on four other cores for its first 11 minutes. It ran the project tests, 709 cases and one listed miss, in 844 s and the corners in 397 s. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
+The clean-clone runs of `.ci/run` in the table below each started with an empty HOME and were held to two cores of an 8-core machine by `taskset`. The runs of issues 12 and 13 started while the run before them was still going, so for most of their time two or three such runs shared the machine. The last run of issues 8, 12 and 13 had the machine to itself. So did the run of issue 18. During the run of issue 19, the benches of the redrawn cells ran on the other six cores, during that of issue 20 one file of the project's tests, and during that of issue 21 the characterisation work of issue 22 on up to three cores. The run of issue 23 and that of the last commit of issues 20 to 23 shared the machine for most of their time, each on two cores of its own. During the run of issue 28 one KLayout LVS of the five cells ran on the other cores for a few minutes. It ran the race bench at the six corners of `signoff/corners.toml` in 95 s and the project tests, 628 cases and one listed miss, in 176 s. The machine of the run of issue 29 was about three times slower, as the routed block, which issue 29 did not change, took 83 s against 26 s. Two characterisations of group 1 ran beside it on four other cores for its first 11 minutes. It ran the project tests, 709 cases and one listed miss, in 844 s and the corners in 397 s. The run of issues 42 to 44 had the machine to itself and ran the project tests, 744 cases and one listed miss, in 605 s and the corners in 153 s. Its characterisation ran the data patterns of section 7.1, with 2,444 constraint transients against 588 before. Each row names the run by its issue, and the figures that this document names from a CI run come from these runs.
 
 | Run | Commit | .ci/run (s) | Characterisation, 86 sessions (s) | Block (s) | arcs (s) | faults (s) | logic (s) |
 |-----|--------|-------------|-----------------------------------|-----------|----------|------------|-----------|
@@ -1093,6 +1093,7 @@ The clean-clone runs of `.ci/run` in the table below each started with an empty 
 | Issues 20 to 23, last commit | 62638c2 | 947 | 275.9 (70 sessions) | 43 | 308 | 88 | 141 |
 | Issue 28 | 4faf8cc | 752 | 167.5 (70 sessions) | 26 | 162 | 66 | 55 |
 | Issue 29 | cce8618 | 3,035 | 578.2 (70 sessions) | 83 | 701 | 271 | 269 |
+| Issues 42 to 44 | 9a45ccf | 2,559 | 910.6 (70 sessions) | 59 | 608 | 128 | 166 |
 
 The characterisation of the library took from 15.5 to 19.8 minutes on two workers in the runs of issues 8 to 18, over the 15 minutes that the plan allows, 7.2 minutes in the run of issue 19, 5.1 minutes in that of issue 20, after the redraw of cu_dff4_mb, and 7.5 minutes for 90 sessions in that of issue 21, after the clock session and the 5 ps clock-to-output step were added. The 42 sessions of cu_dff4_mb took most of it, and cu_tapdecap_slice adds two leakage sessions of under a second each. Section 10.2 gives the cost of the characterisation after issue 22, and section 10.3 projects it and the other steps for the whole library.
 
