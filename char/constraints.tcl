@@ -383,14 +383,7 @@ proc constraints::verdict {bits kind} {
     if {[string is integer -strict $bits]} {
         set bits [lrepeat $bits rise]
     }
-    set passes {}
-    set bit 0
-    foreach edge $bits {
-        if {$edge ne "still"} {
-            lappend passes pass$bit
-        }
-        incr bit
-    }
+    set passes [lmap parameter [moving $bits] {string replace $parameter 0 3 pass}]
     return [join $passes [expr {$kind eq "every" ? " * " : " + "}]]
 }
 
@@ -557,7 +550,6 @@ proc constraints::bisection {kind tag seed reference edges plan vdd times} {
 proc constraints::check_ends {session plan values bisections} {
     variable widenings
     set kind [dict get $session kind]
-    set bits [bit_count $plan]
     foreach {tag seed reference} $bisections {
         if {$reference && [dict get $values top_$tag] != 1} {
             error "$tag: the bracket's high end does not capture"
@@ -577,18 +569,14 @@ proc constraints::check_ends {session plan values bisections} {
     }
 }
 
-# Bisected parameters of a kind, the pulse width or the time of each bit,
-# or of each bit that a bisection's pass moves
-proc constraints::parameters {kind plan {tag ""}} {
+# Bisected parameters of a bisection, the pulse width or the time of each
+# bit that its pass moves
+proc constraints::parameters {kind plan tag} {
     if {$kind eq "pulse"} {
         return {width}
     }
-    set bits [bit_count $plan]
-    if {$tag eq ""} {
-        return [lmap bit [lsearch -all [lrepeat $bits 0] 0] {format time%d $bit}]
-    }
     regexp {^g\d+p(\d+)$} $tag -> pass
-    return [moving [pass_edges $bits $pass]]
+    return [moving [pass_edges [bit_count $plan] $pass]]
 }
 
 # Cell, corner, arc and grid point of a bisected parameter, as an error
