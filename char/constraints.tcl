@@ -377,13 +377,9 @@ proc constraints::judge {plan vdd times edges reference} {
 }
 
 # Expression of the moving bits' passes that is 1 when every one passed,
-# or that is above 0 when any did. Bits are a count of bits that all move
-# or a list of edges, whose still bits are left out.
-proc constraints::verdict {bits kind} {
-    if {[string is integer -strict $bits]} {
-        set bits [lrepeat $bits rise]
-    }
-    set passes [lmap parameter [moving $bits] {string replace $parameter 0 3 pass}]
+# or that is above 0 when any did, from the edge of every bit
+proc constraints::verdict {edges kind} {
+    set passes [lmap parameter [moving $edges] {string replace $parameter 0 3 pass}]
     return [join $passes [expr {$kind eq "every" ? " * " : " + "}]]
 }
 
@@ -430,7 +426,7 @@ proc constraints::step_lines {kind parameters guarded plan vdd times edges} {
     }
     lappend lines {*}[transient $times] {*}[judge $plan $vdd $times $edges 0]
     if {$kind eq "pulse"} {
-        lappend lines "let verdict = [verdict [llength $edges] every]"
+        lappend lines "let verdict = [verdict $edges every]"
     }
     foreach parameter $parameters {
         set bit    [string range $parameter 4 end]

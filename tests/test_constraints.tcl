@@ -186,7 +186,7 @@ proc verdict_case {name first second} {
     lappend lines ".control" "set reference0 = 100e-12" "set reference1 = 100e-12" \
         "tran 1e-12 [expr {[dict get $times stop] + 10e-12}]" \
         {*}[constraints::judge $::two_bits 1.2 $times {rise rise} 0] \
-        "let every = [constraints::verdict 2 every]" "let any = [constraints::verdict 2 any]" \
+        "let every = [constraints::verdict {rise rise} every]" "let any = [constraints::verdict {rise rise} any]" \
         "print every any" quit .endc .end
     measure::write_text [file join $folder verdict.sp] [join $lines "\n"]\n
     lassign [run sh -c "cd $folder && ngspice -b verdict.sp"] code output
