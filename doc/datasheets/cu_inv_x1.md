@@ -4,7 +4,7 @@
 
 ## 1 Function
 
-cu_inv_x1 is an inverter of one PMOS over one NMOS, three CoreSite sites wide. It is compared with sg13g2_inv_1 of the kit. Every figure of cu_inv_x1 on this page comes from its LEF and the Liberty files of the run of `make char` at commit 2f5f72a, and every figure of sg13g2_inv_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+cu_inv_x1 is an inverter of one PMOS over one NMOS, three CoreSite sites wide. It is compared with sg13g2_inv_1 of the kit. Every figure of cu_inv_x1 on this page comes from its LEF and the Liberty files of the run of `make char` at commit 988c4a6, and every figure of sg13g2_inv_1 from the kit's Liberty files of revision 0.1.4. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 
 ## 2 Layout
 
