@@ -116,14 +116,19 @@ proc deck_widths {deck folder slices {loose {}}} {
     return $result
 }
 
+# Models, temperature and supply of a corner, as signoff puts them in
+# front of a bench
+proc corner_lines {corner} {
+    set settings [plan::corner $corner]
+    return [list ".lib [sessions::models] [dict get $settings models]" \
+        ".temp [dict get $settings temp]" \
+        ".param vdd = [dict get $settings vdd]"]
+}
+
 # Lines of a bench as signoff runs them, with the models, supply and
 # netlists of a corner in front
 proc bench_deck {bench corner netlists} {
-    set settings [plan::corner $corner]
-    set deck [list [lindex $bench 0] \
-        ".lib [sessions::models] [dict get $settings models]" \
-        ".temp [dict get $settings temp]" \
-        ".param vdd = [dict get $settings vdd]"]
+    set deck [list [lindex $bench 0] {*}[corner_lines $corner]]
     foreach netlist $netlists {
         lappend deck ".include [file normalize $netlist]"
     }

@@ -128,13 +128,8 @@ expect_error together/no_environment {
 proc together_run {name case centres} {
     set folder [file join $::scratch $name]
     pool::prepare $folder
-    set settings [plan::corner tt]
     set header [file join $folder header.spice]
-    measure::write_text $header [join [list \
-        ".lib [sessions::models] [dict get $settings models]" \
-        ".temp [dict get $settings temp]" \
-        ".param vdd = [dict get $settings vdd]" \
-        ".option $sessions::options"] "\n"]\n
+    measure::write_text $header [join [list {*}[corner_lines tt] ".option $sessions::options"] "\n"]\n
     set netlist [file normalize build/extracted/cu_dff2_mb.spice]
     set ports [dict get [measure::read_netlist $netlist cu_dff2_mb {}] ports]
     lassign [together::deck $header $netlist cu_dff2_mb $ports $case $centres] text names
